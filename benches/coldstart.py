@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Cold-start bench: rx and div16 with the regulator off, so that VREG stays near 0 V while CKDIV must run."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from habqdll import measure, ngspice  # noqa: E402
+import div16  # noqa: E402
+import rx  # noqa: E402
+
+FREQUENCY = 3.2e9
+START = 8e-9
+CYCLES = 6
+
+
+def edges_in_window(edges, start, length):
+    """Edges at or after start and before start + length."""
+    edges = np.asarray(edges, float)
+    if length <= 0:
+        raise measure.MeasureError("the window has no length")
+    return int(np.count_nonzero((edges >= start) & (edges < start + length)))
+
+
+def regulator_cases():
+    """VREG from the disabled regulator where it exists, and VREG tied to ground through a resistor."""
+    cases = []
+    if (ngspice.ROOT / "spice" / "ldo.sp").exists():
+        cases.append(("", ["Vref VREF 0 0", "Ven EN 0 0", "xldo VREF EN VREG VDD VSS ldo"]))
+    cases.append(("_grounded", ["Rvreg VREG VSS {10k*rfac}"]))
+    return cases
+
+
+def run_case(suffix, regulator, vdd):
+    period = 1.0 / FREQUENCY
+    window = CYCLES * div16.RATIO * period
+    stop = START + window + div16.RATIO * period
+    folder = ngspice.workdir(f"coldstart{suffix}")
+
+    lines = ["* cold-start bench"] + ngspice.header(folder)
+    lines += [line for line in rx.source_lines(FREQUENCY, vdd, 0.0, stop) if not line.startswith("Vreg")]
+    lines += regulator
+    lines += rx.load_lines(vdd)
+    lines += [".options method=trap rshunt=1e10",
+              ".control",
+              f"tran 2e-12 {stop:.6e} 0 2e-12",
+              "wrdata wave.txt " + " ".join(f"v({name})" for name in rx.NAMES[:-1]) + " v(VREG)",
+              "echo habqdll_done",
+              ".endc",
+              ".end"]
+    names = rx.NAMES[:-1] + ["vreg"]
+    _, cpu = ngspice.run("\n".join(lines), folder, "coldstart")
+    wave = measure.read_wrdata(folder / "wave.txt", names)
+    t, ckdiv = wave["ckdiv"]
+    rises = measure.crossings(t, ckdiv, vdd / 2, "rise")
+    count = edges_in_window(rises, START, window)
+    counts = div16.cycle_counts(rx.input_edges(wave), rises[rises >= START])
+    vreg_peak = float(np.max(np.abs(wave["vreg"][1][t >= START])))
+    good = count == CYCLES and bool(np.all(counts == div16.RATIO))
+    print(f"coldstart{suffix}: counts {counts.tolist()}, VREG peak {vreg_peak * 1e3:.1f} mV, cpu {cpu:.1f} s",
+          file=sys.stderr)
+    return count, vreg_peak, good, cpu
+
+
+def main():
+    vdd = ngspice.corner()["vdd"]
+    results = {}
+    good = True
+    total = 0.0
+    try:
+        for suffix, regulator in regulator_cases():
+            count, vreg_peak, ok, cpu = run_case(suffix, regulator, vdd)
+            results[f"coldstart_ckdiv_edges{suffix}"] = count
+            results[f"coldstart_vreg_peak_mv{suffix}"] = vreg_peak * 1e3
+            good = good and ok
+            total += cpu
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"coldstart bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    print(f"coldstart_ok = {int(good)}")
+    print(f"coldstart_cpu_s = {total:.1f}")
+    return 0 if good else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

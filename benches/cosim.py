@@ -1,0 +1,115 @@
+"""Netlist lines that place the logic in a deck through d_cosim and Icarus."""
+
+from pathlib import Path
+
+# ports in declaration order, most significant bit first, as d_cosim maps them
+INPUTS = (["CKDIV", "RST_N", "CMP", "S45", "S135"]
+          + [f"REG_ADDR{bit}" for bit in range(3, -1, -1)]
+          + [f"REG_WDATA{bit}" for bit in range(7, -1, -1)]
+          + ["REG_WE"])
+
+OUTPUTS = ([f"DAC{bit}" for bit in range(6, -1, -1)]
+           + [f"SB{bit}" for bit in range(16, -1, -1)]
+           + [f"FB{bit}" for bit in range(8, -1, -1)]
+           + [f"BT{bit}" for bit in range(3, 0, -1)]
+           + [f"T{bit}" for bit in range(5, -1, -1)]
+           + ["TMODE", "LDO_EN"]
+           + [f"PI{bit}" for bit in range(6, -1, -1)]
+           + [f"PA{bit}" for bit in range(3, -1, -1)]
+           + [f"PAB{bit}" for bit in range(3, -1, -1)]
+           + [f"PB{bit}" for bit in range(3, -1, -1)]
+           + [f"PBB{bit}" for bit in range(3, -1, -1)]
+           + [f"W{bit}" for bit in range(15, -1, -1)]
+           + [f"WB{bit}" for bit in range(15, -1, -1)]
+           + ["LOCK", "ERROR"]
+           + [f"REG_RDATA{bit}" for bit in range(7, -1, -1)])
+
+REGISTER_BUS = ([f"REG_ADDR{bit}" for bit in range(4)]
+                + [f"REG_WDATA{bit}" for bit in range(8)]
+                + ["REG_WE"])
+
+EDGE = 20e-12
+
+
+def _vector(names, width=8):
+    rows = [" ".join(names[start:start + width]) for start in range(0, len(names), width)]
+    return ["+ " + row for row in rows]
+
+
+def register_sources(prefix, writes, span=10e-9):
+    """Sources for the register bus, each write (time, address, data) held for span seconds."""
+    level = {name: [] for name in REGISTER_BUS}
+    last_end = None
+    for time, address, data in sorted(writes):
+        if not (0 <= address < 16 and 0 <= data < 256):
+            raise ValueError(f"register write {address}, {data} does not fit the bus")
+        if time <= 0 or span <= 2 * EDGE:
+            raise ValueError("register writes need a start above 0 and a span above two edges")
+        if last_end is not None and time < last_end:
+            raise ValueError(f"register write at {time:g} s overlaps the one before")
+        last_end = time + span
+        bits = {f"REG_ADDR{bit}": (address >> bit) & 1 for bit in range(4)}
+        bits.update({f"REG_WDATA{bit}": (data >> bit) & 1 for bit in range(8)})
+        bits["REG_WE"] = 1
+        for name, value in bits.items():
+            level[name].append((time, time + span, value))
+
+    lines = []
+    for name in REGISTER_BUS:
+        points = ["0 0"]
+        for start, end, value in level[name]:
+            if value:
+                points += [f"{start:.6g} 0", f"{start + EDGE:.6g} {{vdd}}",
+                           f"{end - EDGE:.6g} {{vdd}}", f"{end:.6g} 0"]
+        if len(points) == 1:
+            lines.append(f"V{prefix}_{name.lower()} {name} 0 0")
+        else:
+            lines.append(f"V{prefix}_{name.lower()} {name} 0 PWL(" + " ".join(points) + ")")
+    return lines
+
+
+def logic_lines(vvp_path, prefix="logic", writes=None):
+    """Bridges and the d_cosim instance of habqdll_logic; nodes carry the port names.
+
+    The register bus is driven from sources of its own: held at 0 V, or carrying writes
+    (time, address, data) when given.
+    """
+    vvp_path = Path(vvp_path)
+    if not vvp_path.exists():
+        raise FileNotFoundError(f"no compiled logic at {vvp_path}")
+    digital_in = [f"{prefix}_{name.lower()}" for name in INPUTS]
+    digital_out = [f"{prefix}_{name.lower()}" for name in OUTPUTS]
+    core_in = [f"{prefix}_reset" if name == "RST_N" else node
+               for name, node in zip(INPUTS, digital_in)]
+
+    # Bridges and d_cosim default to 1 ns delays, so each is set here. noinit keeps the
+    # operating point listing, whose node ERROR the run check would read as a failure, out of the log.
+    lines = [".options noinit",
+             f".model {prefix}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+             " rise_delay=1p fall_delay=1p",
+             f".model {prefix}_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+             f" input_load=1e-15 t_rise={EDGE:g} t_fall={EDGE:g}",
+             f'.model {prefix}_cosim d_cosim simulation="ivlng" sim_args=["{vvp_path}"] delay=1p',
+             f".model {prefix}_or d_or rise_delay=1p fall_delay=1p input_load=1e-15",
+             f"A{prefix}_in ["]
+    lines += _vector(INPUTS + [f"{prefix}_start"])
+    lines += ["+ ] ["]
+    lines += _vector(digital_in + [f"{prefix}_start_d"])
+    lines += [f"+ ] {prefix}_adc"]
+
+    # Icarus takes the inputs of time 0 before its processes wait on them, so a reset held
+    # low from the start is missed. A 20 ps pulse ORed into RST_N gives it a falling edge.
+    lines += [f"V{prefix}_start {prefix}_start 0 PWL(0 {{vdd}} 10p {{vdd}} 30p 0)",
+              f"A{prefix}_reset [{prefix}_rst_n {prefix}_start_d] {prefix}_reset {prefix}_or"]
+
+    lines += [f"A{prefix}_core ["]
+    lines += _vector(core_in)
+    lines += ["+ ] ["]
+    lines += _vector(digital_out)
+    lines += [f"+ ] {prefix}_cosim", f"A{prefix}_out ["]
+    lines += _vector(digital_out)
+    lines += ["+ ] ["]
+    lines += _vector(OUTPUTS)
+    lines += [f"+ ] {prefix}_dac"]
+    lines += register_sources(prefix, writes or [])
+    return lines

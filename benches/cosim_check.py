@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""The logic in ngspice through d_cosim: the integrator driven by a fixed decision pattern."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl"))
+
+from habqdll.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from habqdll.ngspice import SimulationError, run, workdir  # noqa: E402
+from build import build  # noqa: E402
+from cosim import logic_lines  # noqa: E402
+
+VDD = 0.70
+PERIOD = 5e-9
+FIRST_EDGE = 2.5e-9
+EDGE = 25e-12
+RESET_RELEASE = 3e-9
+PRESET_CODE = 121
+LOCK_WINDOW = 8
+
+# acquire down with four reversals, a long run into the slew rule, the top clamp, a dither
+# that must lock, then a run back down
+DECISIONS = ([1] * 6 + [0, 1, 0, 1] + [0] * 20 + [1, 1, 1, 0, 0, 0] + [0] * 24
+             + [1, 0] * 8 + [1] * 22)
+START_WAIT = 4
+UPDATES = len(DECISIONS)
+
+PROBES = ([f"DAC{bit}" for bit in range(7)] + [f"SB{bit}" for bit in range(17)]
+          + [f"FB{bit}" for bit in range(9)] + ["LDO_EN", "LOCK", "CKDIV"])
+
+
+def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64):
+    """Code and LOCK after each update, following the integrator rules."""
+    code = preset
+    tracking = False
+    reversals = 0
+    last = None
+    streak = tally = 0
+    anchor = code
+    window = 0
+    lock = False
+    result = []
+    for decision in decisions:
+        if decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} is not 0 or 1")
+        reversal = last is not None and decision != last
+        streak = 1 if reversal else streak + 1
+        tally = 1 if reversal else tally + 1
+        step = not tracking or tally >= step_count or streak >= slew_count
+        if step:
+            code = max(code - 1, 0) if decision else min(code + 1, 127)
+            tally = 0
+
+        was_tracking = tracking
+        if not tracking and reversal:
+            reversals += 1
+            tracking = reversals == 4
+        last = decision
+
+        if not was_tracking or abs(code - anchor) > 2:
+            lock = False
+            anchor = code
+            window = 0
+        elif window + 1 >= lock_window:
+            lock = True
+            anchor = code
+            window = 0
+        else:
+            window += 1
+        result.append((code, lock))
+    return result
+
+
+def bus_value(levels, vdd):
+    """Integer from bit voltages, least significant bit first; a bit between the rails fails."""
+    value = 0
+    for bit, level in enumerate(levels):
+        if level > 0.8 * vdd:
+            value |= 1 << bit
+        elif level >= 0.2 * vdd:
+            raise MeasureError(f"bit {bit} sits at {level:.3f} V, between the rails")
+    return value
+
+
+def selects(code):
+    """Expected active-low DAC selects (SB, FB) of a code, as integers with bit k for SBk, FBk."""
+    segment, fine = code >> 3, code & 7
+    tap = 8 - fine if segment & 1 else fine
+    sb = ((1 << 17) - 1) & ~(0b11 << segment)
+    fb = ((1 << 9) - 1) & ~(1 << tap)
+    return sb, fb
+
+
+def level_at(waves, name, time):
+    if name not in waves:
+        raise MeasureError(f"no waveform for {name}")
+    t, v = waves[name]
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"{name} has no sample at {time:g} s")
+    return float(np.interp(time, t, v))
+
+
+def decision_source():
+    """CMP changes half a period before each rising CKDIV edge, so it is steady at the edge."""
+    points = ["0 0"]
+    level = 0
+    for index, decision in enumerate(DECISIONS):
+        edge = FIRST_EDGE + EDGE / 2 + (1 + START_WAIT + index) * PERIOD
+        change = edge - PERIOD / 2
+        if decision != level:
+            points += [f"{change:.6g} {level * VDD:g}", f"{change + EDGE:.6g} {decision * VDD:g}"]
+            level = decision
+    return "Vcmp CMP 0 PWL(" + " ".join(points) + ")"
+
+
+def deck(vvp_path):
+    stop = FIRST_EDGE + (START_WAIT + UPDATES + 2) * PERIOD
+    lines = ["* habqdll logic through d_cosim",
+             f".param vdd={VDD}",
+             f"Vckdiv ckdiv_source 0 PULSE(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g}"
+             f" {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+             "Rckdiv ckdiv_source CKDIV 50",
+             f"Vrst RST_N 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} {{vdd}})",
+             decision_source(),
+             "Vs45 S45 0 0",
+             "Vs135 S135 0 0"]
+    lines += logic_lines(vvp_path, "logic", writes=[(4e-9, 5, LOCK_WINDOW)])
+    lines += [".options method=trap",
+              ".control",
+              f"tran 5p {stop:.6g} 0 20p",
+              "set wr_singlescale=0",
+              "wrdata cosim.txt " + " ".join(f"v({name})" for name in PROBES),
+              "echo habqdll_done",
+              ".endc",
+              ".end"]
+    return "\n".join(lines)
+
+
+def check(waves):
+    """Compare the code, selects and LOCK after every update with the reference."""
+    t, v = waves["CKDIV"]
+    edges = [edge for edge in crossings(t, v, VDD / 2, "rise") if edge > RESET_RELEASE]
+    enabled = [edge for edge in edges if level_at(waves, "LDO_EN", edge - 0.5e-9) > VDD / 2]
+    if len(enabled) < UPDATES:
+        raise MeasureError(f"{len(enabled)} enabled CKDIV edges for {UPDATES} decisions")
+    if len(edges) - len(enabled) != START_WAIT:
+        raise MeasureError(f"LDO_EN rose after {len(edges) - len(enabled)} edges, "
+                           f"not {START_WAIT}")
+
+    failures = 0
+    expected = reference(DECISIONS, PRESET_CODE, lock_window=LOCK_WINDOW)
+    for index, (edge, (code, lock)) in enumerate(zip(enabled, expected)):
+        when = edge + 1e-9
+        dac = bus_value([level_at(waves, f"DAC{bit}", when) for bit in range(7)], VDD)
+        sb = bus_value([level_at(waves, f"SB{bit}", when) for bit in range(17)], VDD)
+        fb = bus_value([level_at(waves, f"FB{bit}", when) for bit in range(9)], VDD)
+        locked = bus_value([level_at(waves, "LOCK", when)], VDD)
+        if (dac, (sb, fb), locked) != (code, selects(code), int(lock)):
+            failures += 1
+            print(f"update {index}: code {dac} lock {locked}, expected {code} lock {int(lock)}",
+                  file=sys.stderr)
+    return failures, expected
+
+
+def main():
+    folder = workdir("cosim_check")
+    try:
+        vvp_path = build(ROOT / "build" / "rtl", PRESET_CODE, 0)
+        _, cpu = run(deck(vvp_path), folder, "cosim_check", minutes=10)
+        waves = read_wrdata(folder / "cosim.txt", PROBES)
+        failures, expected = check(waves)
+    except (SimulationError, MeasureError, RuntimeError) as error:
+        print(f"cosim_check failed: {error}", file=sys.stderr)
+        return 1
+
+    codes = [code for code, _ in expected]
+    print(f"code range {min(codes)} to {max(codes)} over {UPDATES} updates, "
+          f"cpu {cpu:.1f} s", file=sys.stderr)
+    print(f"updates = {UPDATES}")
+    print(f"mismatches = {failures}")
+    print(f"cosim_ok = {int(failures == 0)}")
+    return 0 if failures == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Output buffer bench: obuf with lvlup into 20 fF at both ends of its VREG range."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from habqdll import measure, ngspice  # noqa: E402
+import rx  # noqa: E402
+
+FREQUENCY = 3.2e9
+CYCLES = 12
+LOAD = 20e-15
+
+# lowest VREG the level-up must take, and VREG at VDD
+POINTS = [("_vreg_low", 0.40), ("_vreg_vdd", None)]
+
+
+def deck(folder, vdd, vreg, stop):
+    period = 1.0 / FREQUENCY
+    width = period / 2 - rx.EDGE
+    lines = ["* obuf bench"] + ngspice.header(folder) + [
+        f"Vdd VDD 0 {vdd}",
+        f"Vreg VREG 0 {vreg}",
+        "Vss VSS 0 0",
+        # interpolator output stand-in: an inverter on VREG driven through 50 ohm
+        f"Vin SRC 0 PULSE(0 {vreg} {period / 4:.6e} {rx.EDGE} {rx.EDGE} {width:.6e} {period:.6e})",
+        f"Rsrc SRC DRV {rx.SOURCE_OHMS}",
+        "Ndrv_p IN DRV VREG VREG pmos_rvt nfin=2",
+        "Ndrv_n IN DRV VSS VSS nmos_rvt nfin=2",
+        "Cw_IN IN VSS {cwire}",
+        "xbuf IN OUT VDD VREG VSS obuf",
+        f"Cload OUT VSS {LOAD}",
+        # a shunt on every node lets the cold operating point converge, as in the rx bench
+        ".options method=trap rshunt=1e10",
+        ".control",
+        f"tran 1e-12 {stop:.6e} 0 1e-12",
+        "wrdata wave.txt v(IN) v(OUT)",
+        "echo habqdll_done",
+        ".endc",
+        ".end"]
+    return "\n".join(lines)
+
+
+def run_point(suffix, vreg, vdd):
+    period = 1.0 / FREQUENCY
+    stop = (CYCLES + 4) * period
+    folder = ngspice.workdir(f"obuf{suffix}")
+    _, cpu = ngspice.run(deck(folder, vdd, vreg, stop), folder, "obuf")
+    wave = measure.read_wrdata(folder / "wave.txt", ["in", "out"])
+    t = wave["in"][0]
+    start = 4 * period
+    in_rise = measure.crossings(t, wave["in"][1], vreg / 2, "rise")
+    out_rise = measure.crossings(t, wave["out"][1], vdd / 2, "rise")
+    out_fall = measure.crossings(t, wave["out"][1], vdd / 2, "fall")
+    in_rise = in_rise[in_rise >= start]
+    delay = measure.delays(in_rise, out_rise, period)
+    out_late = wave["out"][1][t >= start]
+    swing = float(np.max(out_late) - np.min(out_late))
+    duty = rx.duty_error_pct(out_rise[out_rise >= start], out_fall[out_fall >= start])
+    if delay.size < CYCLES - 2:
+        raise measure.MeasureError(f"only {delay.size} output edges")
+    print(f"obuf{suffix}: delay {np.mean(delay) * 1e12:.2f} ps, swing {swing:.3f} V, duty {duty:.2f} %, "
+          f"cpu {cpu:.1f} s", file=sys.stderr)
+    return float(np.mean(delay)), duty, swing, cpu
+
+
+def main():
+    vdd = ngspice.corner()["vdd"]
+    results = {}
+    good = True
+    total = 0.0
+    try:
+        for suffix, vreg in POINTS:
+            delay, duty, swing, cpu = run_point(suffix, vdd if vreg is None else vreg, vdd)
+            results[f"obuf_delay_ps{suffix}"] = delay * 1e12
+            results[f"obuf_duty_error_pct{suffix}"] = duty
+            results[f"obuf_swing_v{suffix}"] = swing
+            good = good and swing > 0.9 * vdd
+            total += cpu
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"obuf bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    print(f"obuf_ok = {int(good)}")
+    print(f"obuf_cpu_s = {total:.1f}")
+    return 0 if good else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Regulator PSRR bench: VREG ripple for a 30 mV peak-to-peak, 100 MHz sine on VDD, line as load."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from habqdll import measure, ngspice  # noqa: E402
+import rdac  # noqa: E402
+
+RIPPLE_PK_PK = 30e-3
+RIPPLE_HZ = 100e6
+CLOCK_HZ = 3.2e9
+CODES = {"top": 127, "mid": 64, "bottom": 0}
+
+# the first 12 ns hold the clock start and the regulator's recovery from it; two ripple periods follow
+SKIP = 12e-9
+PERIODS = 2
+
+# input clock: each leg through 50 ohm, 0.30 to 0.60 V, 25 ps edges
+SOURCE_OHMS = 50
+CLOCK_LOW = 0.30
+CLOCK_HIGH = 0.60
+CLOCK_EDGE = 25e-12
+LINE = ngspice.ROOT / "spice" / "dline.sp"
+
+# receiver and line at 3.2 GHz draw about 0.15 mA from VREG, which sets the starting state
+LINE_OHMS = 3000
+
+
+def line_present():
+    return LINE.exists()
+
+
+def vreg_load_lines(band=0):
+    """The VREG load: receiver and line at 3.2 GHz with a gate pair on every tap, else a resistor."""
+    if not line_present():
+        return rdac.load_lines()
+    period = 1 / CLOCK_HZ
+    width = period / 2 - CLOCK_EDGE
+    lines = [f"Vckp SP 0 PULSE({CLOCK_LOW} {CLOCK_HIGH} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})",
+             f"Vckn SN 0 PULSE({CLOCK_HIGH} {CLOCK_LOW} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})",
+             f"Rckp SP CKIN_P {SOURCE_OHMS}", f"Rckn SN CKIN_N {SOURCE_OHMS}",
+             "Xrx CKIN_P CKIN_N CK CKB CKD VDD VREG 0 rx",
+             "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 VREG 0 dline"]
+    for k in (1, 2, 3):
+        lines.append(f"Rbt{k} BT{k} {'VDD' if band >= k else '0'} {rdac.DRIVER_OHMS}")
+    for net in ["L", "LB"] + [f"P{k}" for k in range(8)]:
+        lines += [f"Nlp_{net} Y_{net} {net} VREG VREG pmos_rvt nfin=2",
+                  f"Nln_{net} Y_{net} {net} 0 0 nmos_rvt nfin=2",
+                  f"Cly_{net} Y_{net} 0 {{cwire}}"]
+    lines += ["Nckdp YCKD CKD VDD VDD pmos_rvt nfin=2", "Nckdn YCKD CKD 0 0 nmos_rvt nfin=2", "Cyckd YCKD 0 {cwire}"]
+    return lines
+
+
+def start_ohms():
+    return LINE_OHMS if line_present() else rdac.LOAD_OHMS
+
+
+def load_description():
+    if line_present():
+        return "receiver and line at 3.2 GHz, band 0, a gate pair on every tap"
+    return f"{rdac.LOAD_OHMS} ohm resistor in place of the line"
+
+
+def tone_pk_pk(t, v, frequency, start, periods, others=()):
+    """Peak-to-peak amplitude of the frequency component of v over whole periods from start.
+
+    A least-squares fit on a uniform grid of offset, slope, the tone with its second to fourth
+    harmonics, and any other frequencies given (the clock and its harmonics), so that none of
+    them leaks into the tone through the slope term.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size != v.size or t.size < 4 or not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+        raise measure.MeasureError("tone fit needs matching finite arrays with rising time")
+    if periods < 1 or periods != int(periods) or frequency <= 0:
+        raise measure.MeasureError("tone fit needs a positive frequency and a whole number of periods")
+    end = start + periods / frequency
+    if start < t[0] or end > t[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"window {start:.3e} to {end:.3e} s lies outside the waveform")
+    count = 4096 * int(periods)
+    grid = start + (end - start) * np.arange(count) / count
+    values = np.interp(grid, t, v)
+    columns = [np.ones(count), (grid - start) / (end - start)]
+    for f in [frequency * k for k in (1, 2, 3, 4)] + list(others):
+        phase = 2 * np.pi * f * (grid - start)
+        columns += [np.sin(phase), np.cos(phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return 2 * float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def psrr_figures(ripple):
+    """Ripple in mV per position and the worst rejection in dB from {position: (vdd_pk_pk, vreg_pk_pk)}."""
+    if set(ripple) != set(CODES):
+        raise measure.MeasureError(f"ripple needed at {', '.join(CODES)}, got {', '.join(ripple) or 'none'}")
+    figures = {}
+    rejection = []
+    for position, (vdd, vreg) in ripple.items():
+        if not (vdd > 0 and vreg > 0 and np.isfinite(vdd) and np.isfinite(vreg)):
+            raise measure.MeasureError(f"ripple at {position} is not a positive number")
+        figures[f"vreg_ripple_mv_{position}"] = 1e3 * vreg
+        rejection.append(20 * np.log10(vdd / vreg))
+    figures["psrr_db_worst"] = float(min(rejection))
+    return figures
+
+
+def transient_start(state):
+    """Lines that start a transient: the line's latches have no reliable operating point, so a deck
+    with the line starts from the block states with uic and lets the clock set the line."""
+    if line_present():
+        return [rdac.start_line(state, initial=True)], " uic"
+    return [rdac.start_line(state)], ""
+
+
+def deck(folder, code, state, stop):
+    start, mode = transient_start(state)
+    lines = [f"* psrr bench, code {code}"] + ngspice.header(folder)
+    lines += [f"Vdd VDD 0 SIN({{vdd}} {RIPPLE_PK_PK / 2:g} {RIPPLE_HZ:g} 0 0 0)"]
+    lines += rdac.core_lines() + vreg_load_lines() + rdac.static_select_lines(code) + start
+    lines += [".options method=trap",
+              ".control", f"tran 2p {stop:.6g} 0 2p{mode}",
+              "wrdata ripple.txt v(VDD) v(VREG) v(VREF)", "echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def main():
+    folder = ngspice.workdir("psrr")
+    stop = SKIP + PERIODS / RIPPLE_HZ
+    ripple = {}
+    total = 0.0
+    print(f"psrr: load is the {load_description()}", file=sys.stderr)
+    try:
+        for position, code in CODES.items():
+            state, cpu_op = rdac.joint_state(folder, code, start_ohms())
+            _, cpu = ngspice.run(deck(folder, code, state, stop), folder, f"code{code}", minutes=30)
+            wave = measure.read_wrdata(folder / "ripple.txt", ["vdd", "vreg", "vref"])
+            clock = [k * CLOCK_HZ for k in (1, 2, 3, 4)]
+            vdd, vreg, vref = (tone_pk_pk(*wave[name], RIPPLE_HZ, SKIP, PERIODS, clock)
+                               for name in ("vdd", "vreg", "vref"))
+            ripple[position] = (vdd, vreg)
+            total += cpu + cpu_op
+            print(f"psrr: code {code}: VDD {1e3 * vdd:.2f} mV, VREF {1e3 * vref:.3f} mV, VREG {1e3 * vreg:.3f} mV "
+                  f"peak to peak, cpu {cpu + cpu_op:.1f} s", file=sys.stderr)
+        figures = psrr_figures(ripple)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"psrr bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"psrr_cpu_s = {total:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

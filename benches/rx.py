@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Receiver bench: delay, duty cycle, skew and VDD sensitivity of rx with its real loads."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from habqdll import measure, ngspice  # noqa: E402
+
+EDGE = 25e-12
+SOURCE_OHMS = 50
+INPUT_LOW = 0.30
+INPUT_HIGH = 0.60
+SETTLE_CYCLES = 24
+RESET_RELEASE = 0.5e-9
+MEASURE_CYCLES = 16
+
+# VREG at each input rate, inside the 0.42 to 0.56 V design range of the receiver's output stage
+POINTS = [("", 3.2e9, 0.49), ("_2p5g", 2.5e9, 0.42), ("_4g", 4.0e9, 0.56)]
+
+# supply steps of the sensitivity run
+STEP_MV = 10.0
+STEP_EDGE = 25e-12
+STEP_WINDOW = 5e-9
+
+
+def duty_error_pct(rises, falls):
+    """Duty error of a clock in percent: high time over period, less 50, averaged over whole cycles."""
+    rises = np.asarray(rises, float)
+    falls = np.asarray(falls, float)
+    if rises.size < 2 or falls.size < 1:
+        raise measure.MeasureError("a duty cycle needs two rising edges and a falling edge")
+    highs = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} falling edges in the cycle at {start:.4e} s")
+        highs.append((inside[0] - start) / (end - start))
+    return 100.0 * (float(np.mean(highs)) - 0.5)
+
+
+def skew(first, second, period):
+    """Mean time of each edge in first less the nearest edge in second, which must lie within a quarter period."""
+    first = np.asarray(first, float)
+    second = np.asarray(second, float)
+    if first.size == 0 or second.size == 0:
+        raise measure.MeasureError("no edges to compare")
+    index = np.clip(np.searchsorted(second, first), 1, second.size - 1) if second.size > 1 else np.zeros(first.size, int)
+    before = second[np.maximum(index - 1, 0)]
+    after = second[index]
+    nearest = np.where(np.abs(first - before) <= np.abs(first - after), before, after)
+    difference = first - nearest
+    if np.any(np.abs(difference) > period / 4):
+        raise measure.MeasureError("an edge has no partner within a quarter period")
+    return float(np.mean(difference))
+
+
+def worst_step_change(times, values, steps, window):
+    """Largest change of a per-edge value after a supply step, per unit of step.
+
+    steps lists (time, size). Each change is taken against the mean of the last four values before
+    that step and followed for window seconds.
+    """
+    times = np.asarray(times, float)
+    values = np.asarray(values, float)
+    if times.size != values.size:
+        raise measure.MeasureError("edge times and values differ in length")
+    worst = None
+    for when, size in steps:
+        if size == 0:
+            raise measure.MeasureError("a step of zero")
+        before = values[times < when][-4:]
+        after = values[(times >= when) & (times < when + window)]
+        if before.size < 4 or after.size < 4:
+            raise measure.MeasureError(f"fewer than four edges around the step at {when:.3e} s")
+        change = float(np.max(np.abs(after - np.mean(before)))) / abs(size)
+        worst = change if worst is None else max(worst, change)
+    return worst
+
+
+def source_lines(frequency, vdd, vreg, stop, vdd_source=None):
+    """Supplies and the differential input clock through its source resistance."""
+    period = 1.0 / frequency
+    width = period / 2 - EDGE
+    lines = [vdd_source or f"Vdd VDD 0 {vdd}",
+             f"Vreg VREG 0 {vreg}",
+             "Vss VSS 0 0",
+             f"Vinp SRCP 0 PULSE({INPUT_LOW} {INPUT_HIGH} {period / 4:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
+             f"Vinn SRCN 0 PULSE({INPUT_HIGH} {INPUT_LOW} {period / 4:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
+             f"Rsrcp SRCP CKIN_P {SOURCE_OHMS}",
+             f"Rsrcn SRCN CKIN_N {SOURCE_OHMS}"]
+    return lines
+
+
+def load_lines(vdd, release=RESET_RELEASE):
+    """rx with its next stages: the line's input stage on CK and CKB, div16 on CKD."""
+    return [
+        # the divider starts in reset, because its loop has no stable operating point while CKD
+        # sits at mid-supply
+        f"Vrstb RSTBS 0 PWL(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})",
+        "Rrstb RSTBS RSTB 200",
+        "Cw_RSTB RSTB VSS {cwire}",
+        "xrx CKIN_P CKIN_N CK CKB CKD VDD VREG VSS rx",
+        # input stage equivalent, 6-fin inverter per side on VREG
+        "Nlp_p LP CK VREG VREG pmos_rvt nfin=6",
+        "Nlp_n LP CK VSS VSS nmos_rvt nfin=6",
+        "Nln_p LN CKB VREG VREG pmos_rvt nfin=6",
+        "Nln_n LN CKB VSS VSS nmos_rvt nfin=6",
+        "Cw_LP LP VSS {cwire}",
+        "Cw_LN LN VSS {cwire}",
+        "xdiv CKD RSTB CKDIV VDD VSS div16",
+        # comparator clock input equivalent on CKDIV
+        "Nlc_p LC CKDIV VDD VDD pmos_rvt nfin=4",
+        "Nlc_n LC CKDIV VSS VSS nmos_rvt nfin=4",
+        "Cw_LC LC VSS {cwire}",
+    ]
+
+
+def deck(folder, frequency, vdd, vreg, stop, step, vdd_source=None, title="rx bench"):
+    lines = [f"* {title}"] + ngspice.header(folder) + source_lines(frequency, vdd, vreg, stop, vdd_source)
+    lines += load_lines(vdd)
+    # At -40 C the divider's stacked nodes are held only by leakage far below the solver's
+    # tolerance, and the operating point fails without a shunt on every node. 10 Gohm droops a
+    # floating divider node by well under 0.1 V in a 2.5 GHz half cycle.
+    lines += [".options method=trap rshunt=1e10",
+              ".control",
+              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+              "wrdata wave.txt v(CKIN_P) v(CKIN_N) v(CK) v(CKB) v(CKD) v(CKDIV) v(VDD)",
+              "echo habqdll_done",
+              ".endc",
+              ".end"]
+    return "\n".join(lines)
+
+
+NAMES = ["ckin_p", "ckin_n", "ck", "ckb", "ckd", "ckdiv", "vdd"]
+
+
+def input_edges(wave, edge="rise"):
+    t = wave["ckin_p"][0]
+    return measure.crossings(t, wave["ckin_p"][1] - wave["ckin_n"][1], 0.0, edge)
+
+
+def clock_figures(wave, frequency, vreg):
+    """Delay to CK, duty error of CK and CK-to-CKB skew over the last measured cycles."""
+    period = 1.0 / frequency
+    t = wave["ck"][0]
+    start = t[-1] - (MEASURE_CYCLES + 0.5) * period
+    level = vreg / 2
+    ck_rise = measure.crossings(t, wave["ck"][1], level, "rise")
+    ck_fall = measure.crossings(t, wave["ck"][1], level, "fall")
+    ckb_fall = measure.crossings(t, wave["ckb"][1], level, "fall")
+    inputs = input_edges(wave)
+    inputs = inputs[inputs >= start]
+    delay = measure.delays(inputs, ck_rise, period)
+    if delay.size < MEASURE_CYCLES - 1:
+        raise measure.MeasureError(f"only {delay.size} CK edges in the measured cycles")
+    ck_rise_late = ck_rise[ck_rise >= start]
+    return {
+        "delay": float(np.mean(delay)),
+        "delay_spread": float(np.ptp(delay)),
+        "duty": duty_error_pct(ck_rise_late, ck_fall[ck_fall >= start]),
+        "skew": skew(ck_rise_late, ckb_fall, period),
+    }
+
+
+def run_point(suffix, frequency, vreg, point):
+    folder = ngspice.workdir(f"rx{suffix or '_3p2g'}")
+    period = 1.0 / frequency
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES + 1) * period
+    _, cpu = ngspice.run(deck(folder, frequency, point["vdd"], vreg, stop, 2e-12), folder, "rx")
+    wave = measure.read_wrdata(folder / "wave.txt", NAMES)
+    figures = clock_figures(wave, frequency, vreg)
+    print(f"rx{suffix}: {figures}, cpu {cpu:.1f} s", file=sys.stderr)
+    return figures, cpu
+
+
+def run_sensitivity(point):
+    """CK delay after a +10 mV step on VDD and the -10 mV step back, 3.2 GHz, VREG 0.49 V."""
+    frequency, vreg = 3.2e9, 0.49
+    period = 1.0 / frequency
+    vdd = point["vdd"]
+    first = (SETTLE_CYCLES + 8) * period
+    second = first + STEP_WINDOW
+    stop = second + STEP_WINDOW
+    up = vdd + STEP_MV * 1e-3
+    source = (f"Vdd VDD 0 PWL(0 {vdd} {first:.6e} {vdd} {first + STEP_EDGE:.6e} {up} "
+              f"{second:.6e} {up} {second + STEP_EDGE:.6e} {vdd})")
+    folder = ngspice.workdir("rx_vdd_step")
+    _, cpu = ngspice.run(deck(folder, frequency, vdd, vreg, stop, 1e-12, source, "rx supply step"),
+                         folder, "rx_vdd_step")
+    wave = measure.read_wrdata(folder / "wave.txt", NAMES)
+    t = wave["ck"][0]
+    inputs = input_edges(wave)
+    inputs = inputs[inputs > SETTLE_CYCLES * period]
+    ck_rise = measure.crossings(t, wave["ck"][1], vreg / 2, "rise")
+    delay = measure.delays(inputs, ck_rise, period)
+    times = inputs[:delay.size]
+    value = worst_step_change(times, delay * 1e12, [(first, STEP_MV), (second, -STEP_MV)], STEP_WINDOW)
+    print(f"rx supply step: {value:.4f} ps/mV, cpu {cpu:.1f} s", file=sys.stderr)
+    return value, cpu
+
+
+def main():
+    point = ngspice.corner()
+    results = {}
+    total = 0.0
+    try:
+        for suffix, frequency, vreg in POINTS:
+            figures, cpu = run_point(suffix, frequency, vreg, point)
+            total += cpu
+            results[f"rx_delay_ps{suffix}"] = figures["delay"] * 1e12
+            results[f"rx_duty_error_pct{suffix}"] = figures["duty"]
+            results[f"rx_skew_ps{suffix}"] = figures["skew"] * 1e12
+        sensitivity, cpu = run_sensitivity(point)
+        total += cpu
+        results["rx_vdd_sensitivity_ps_per_mv"] = sensitivity
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"rx bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    print(f"rx_cpu_s = {total:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+"""Lock figures of a closed-loop run: codes per update and the 90-degree tap error per cycle."""
+
+import numpy as np
+
+from .measure import MeasureError, crossings, wrapped_phase_error
+
+
+def bits_to_codes(levels, threshold):
+    """Codes from bit waveforms sampled at the same instants, least significant bit first."""
+    levels = np.asarray(levels, float)
+    if levels.ndim != 2 or levels.shape[0] == 0:
+        raise MeasureError("no bit waveforms")
+    weights = 2 ** np.arange(levels.shape[0])
+    return (levels > threshold).astype(int).T @ weights
+
+
+def sample(t, v, at):
+    """Values of a waveform at the given instants (linear interpolation inside the record only)."""
+    t = np.asarray(t, float)
+    at = np.asarray(at, float)
+    if at.size and (at.min() < t[0] or at.max() > t[-1]):
+        raise MeasureError("sampling instant outside the record")
+    return np.interp(at, t, v)
+
+
+def tap_errors(t, reference, tap, level, period, target_fraction=0.25):
+    """Error of the tap against target_fraction of a period, one value a reference rising edge."""
+    starts = crossings(t, reference, level, "rise")
+    ends = crossings(t, tap, level, "rise")
+    if starts.size < 2 or ends.size < 2:
+        raise MeasureError("too few edges for tap errors")
+    after = np.searchsorted(ends, starts, side="right")
+    keep = after < ends.size
+    delay = ends[after[keep]] - starts[keep]
+    return starts[keep], wrapped_phase_error(delay, period, target_fraction)
+
+
+def lock_figures(update_times, codes, cycle_times, errors, window=16, tap_limit=2e-12, code_limit=2):
+    """locked, settled tap error, settling time and the window's code spread.
+
+    Locked needs every code of the last window updates within code_limit of their median and
+    every tap error in that span within tap_limit. The settling time is the first update after
+    which both hold to the end of the run.
+    """
+    update_times = np.asarray(update_times, float)
+    codes = np.asarray(codes, int)
+    cycle_times = np.asarray(cycle_times, float)
+    errors = np.asarray(errors, float)
+    if update_times.size != codes.size:
+        raise MeasureError("update times and codes differ in length")
+    if codes.size < window + 1:
+        raise MeasureError(f"{codes.size} updates, at least {window + 1} needed")
+    if cycle_times.size != errors.size or errors.size == 0:
+        raise MeasureError("no tap errors")
+    start = update_times[-window]
+    final = int(np.median(codes[-window:]))
+    in_window = cycle_times >= start
+    if not np.any(in_window):
+        raise MeasureError("no tap edge inside the lock window")
+    code_ok = np.abs(codes - final) <= code_limit
+    worst_code = int(np.max(np.abs(codes[-window:] - final)))
+    worst_error = float(np.max(np.abs(errors[in_window])))
+    locked = bool(np.all(code_ok[-window:]) and worst_error <= tap_limit)
+
+    settled_at = float("nan")
+    for index in range(codes.size):
+        if np.all(code_ok[index:]) and np.all(np.abs(errors[cycle_times >= update_times[index]]) <= tap_limit):
+            settled_at = float(update_times[index])
+            break
+    return {
+        "locked": int(locked),
+        "tap_error": float(np.mean(errors[in_window])),
+        "tap_error_worst": worst_error,
+        "code": final,
+        "code_spread": worst_code,
+        "settled_at": settled_at,
+    }

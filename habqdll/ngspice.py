@@ -1,0 +1,126 @@
+"""Running ngspice decks for the benches, inside or outside signoff."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+
+# leaf cells, as listed in the signoff configuration; levels are included on top
+LEAVES = ["rx", "lvlup", "ldo", "rdac", "dstage", "mixer", "lpf", "sacomp",
+          "div16", "flsamp", "pislice", "obuf"]
+LEVELS = ["dline", "pi", "habqdll"]
+
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, rfac=1.0, cfac=1.0),
+    "ss": dict(process="SS", vdd=0.665, temp=105, rfac=1.2, cfac=1.2),
+    "ff": dict(process="FF", vdd=0.735, temp=-40, rfac=0.8, cfac=0.8),
+}
+CWIRE = 1.5e-16
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner of this run: signoff's environment, else HABQDLL_CORNER (default tt)."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("HABQDLL_CORNER", "tt")
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}")
+    values = dict(CORNERS[name], name=name)
+    if os.environ.get("SIGNOFF_VDD"):
+        values["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_TEMP"):
+        values["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    if os.environ.get("HABQDLL_TEMP"):
+        values["temp"] = float(os.environ["HABQDLL_TEMP"])
+    return values
+
+
+def header(workdir):
+    """Lines that load models, corner parameters and every subcircuit."""
+    lines = []
+    signoff_header = os.environ.get("SIGNOFF_HEADER")
+    if signoff_header:
+        lines.append(f".include {signoff_header}")
+        temp = os.environ.get("HABQDLL_TEMP")
+        if temp:
+            lines.append(f".temp {temp}")
+    else:
+        point = corner()
+        lines += [f"* {point['name']} temp={point['temp']}",
+                  f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{point['process']}.pm",
+                  f".temp {point['temp']}",
+                  f".param vdd={point['vdd']}",
+                  f".param rfac={point['rfac']}",
+                  f".param cfac={point['cfac']}",
+                  f".param cwire={CWIRE}"]
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        lines.append(f".include {netlist}")
+    else:
+        lines += [f".include {ROOT}/spice/{name}.sp" for name in LEAVES
+                  if (ROOT / "spice" / f"{name}.sp").exists()]
+    lines += [f".include {ROOT}/spice/{name}.sp" for name in LEVELS
+              if (ROOT / "spice" / f"{name}.sp").exists()]
+    return lines
+
+
+def workdir(name):
+    """A run folder of its own: $SIGNOFF_DIR/name under signoff, build/runs/name otherwise."""
+    base = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs")
+    path = Path(base) / name
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    return path
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+def run(deck, folder, name="deck", minutes=30):
+    """Run a deck in folder; return (measures, cpu_seconds). Fails on any error or an unfinished analysis."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    started = os.times()
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: time-out after {minutes} minutes") from None
+    ended = os.times()
+    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    check(text, name, result.returncode)
+    measures = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            try:
+                measures[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return measures, cpu
+
+
+FATAL = re.compile(r"(?im)^\s*(?:\S+:\s*)?(?:error|fatal)\b.*$|"
+                   r"^.*\b(?:timestep too small|source stepping failed|solution failed|op failed|could not be simulated|aborted|no such vector|"
+                   r"unknown subckt|could not find|simulation interrupted)\b.*$")
+
+
+def check(text, name, returncode):
+    """An ngspice run that aborts may still exit 0: look for the error and the end of the analysis."""
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {returncode}\n{text[-2000:]}")
+    bad = [m.group(0) for m in FATAL.finditer(text)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()}")
+    if "habqdll_done" not in text:
+        raise SimulationError(f"{name}: analysis did not reach its end marker (echo habqdll_done)")

@@ -1,0 +1,101 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cosim  # noqa: E402
+
+
+def vectors(lines, instance):
+    """The port vectors of one XSPICE instance, joined over its continuation lines."""
+    text = []
+    inside = False
+    for line in lines:
+        if line.startswith(f"A{instance} "):
+            inside = True
+            text.append(line[len(instance) + 2:])
+        elif inside and line.startswith("+"):
+            text.append(line[1:])
+        elif inside:
+            break
+    groups = re.findall(r"\[([^\]]*)\]", " ".join(text))
+    return [group.split() for group in groups]
+
+
+@pytest.fixture
+def lines(tmp_path):
+    vvp = tmp_path / "logic.vvp"
+    vvp.write_text("stand-in")
+    return cosim.logic_lines(vvp, "lg")
+
+
+def test_port_counts_match_the_module():
+    assert len(cosim.INPUTS) == 5 + 4 + 8 + 1
+    assert len(cosim.OUTPUTS) == 7 + 17 + 9 + 3 + 6 + 2 + 7 + 16 + 32 + 2 + 8
+    assert len(set(cosim.OUTPUTS)) == len(cosim.OUTPUTS)
+
+
+def test_vectors_put_the_most_significant_bit_first():
+    outputs = cosim.OUTPUTS
+    assert outputs.index("DAC6") < outputs.index("DAC0")
+    assert outputs.index("SB16") == outputs.index("SB0") - 16
+    assert outputs[outputs.index("T5"):outputs.index("T0") + 1] == [f"T{k}" for k in range(5, -1, -1)]
+    assert outputs.index("BT3") < outputs.index("BT1")
+    assert cosim.INPUTS[5:9] == ["REG_ADDR3", "REG_ADDR2", "REG_ADDR1", "REG_ADDR0"]
+
+
+def test_bridges_carry_port_names(lines):
+    analog_in, digital_in = vectors(lines, "lg_in")
+    assert analog_in[:-1] == cosim.INPUTS and digital_in[0] == "lg_ckdiv"
+    core_in, core_out = vectors(lines, "lg_core")
+    assert len(core_in) == len(cosim.INPUTS) and len(core_out) == len(cosim.OUTPUTS)
+    assert core_in[1] == "lg_reset"
+    digital_out, analog_out = vectors(lines, "lg_out")
+    assert digital_out == core_out and analog_out == cosim.OUTPUTS
+    for name in ["SB0", "SB16", "FB8", "BT1", "T0", "TMODE", "LDO_EN", "PA0", "PBB3", "W15",
+                 "WB0", "LOCK", "ERROR"]:
+        assert name in analog_out
+
+
+def test_every_delay_is_set(lines):
+    text = "\n".join(lines)
+    assert re.search(r"d_cosim .*delay=1p", text)
+    assert "rise_delay=1p fall_delay=1p" in text
+    assert "t_rise=2e-11 t_fall=2e-11" in text
+    assert "out_high={vdd}" in text
+    assert ".options noinit" in text
+
+
+def test_missing_logic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cosim.logic_lines(tmp_path / "absent.vvp")
+
+
+def test_idle_register_bus_is_held_low(lines):
+    sources = [line for line in lines if line.startswith("Vlg_reg_")]
+    assert len(sources) == 13
+    assert all(line.endswith(" 0 0") for line in sources)
+
+
+def test_register_write_levels():
+    sources = {line.split()[1]: line for line in cosim.register_sources("x", [(4e-9, 5, 0x81)])}
+    assert "PWL" in sources["REG_WE"]
+    assert "PWL" in sources["REG_ADDR0"] and "PWL" in sources["REG_ADDR2"]
+    assert sources["REG_ADDR1"].endswith(" 0 0")
+    assert "PWL" in sources["REG_WDATA7"] and "PWL" in sources["REG_WDATA0"]
+    assert sources["REG_WDATA1"].endswith(" 0 0")
+    points = re.search(r"PWL\((.*)\)", sources["REG_WE"]).group(1).split()
+    times = [float(value) for value in points[0::2]]
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(4e-9) and times[-1] == pytest.approx(14e-9)
+
+
+@pytest.mark.parametrize("writes", [[(4e-9, 16, 0)], [(4e-9, 1, 256)], [(0, 1, 1)],
+                                    [(4e-9, 1, 1), (10e-9, 2, 2)]])
+def test_register_writes_that_cannot_be_driven_fail(writes):
+    with pytest.raises(ValueError):
+        cosim.register_sources("x", writes)

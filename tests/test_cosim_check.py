@@ -1,0 +1,127 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cosim_check as bench  # noqa: E402
+from habqdll.measure import MeasureError  # noqa: E402
+
+
+def codes(decisions, preset, **options):
+    return [code for code, _ in bench.reference(decisions, preset, **options)]
+
+
+def test_acquire_moves_every_update_and_cmp_high_goes_down():
+    assert codes([1, 1, 1, 0], 121) == [120, 119, 118, 119]
+
+
+def test_track_steps_after_four_then_every_update_after_sixteen():
+    entry = [1, 0, 1, 0, 1]
+    result = codes(entry + [0] * 18, 60)
+    after = result[len(entry):]
+    assert after[:3] == [result[len(entry) - 1]] * 3
+    assert after[3] == after[2] + 1
+    assert after[15] - after[14] == 1 and after[16] - after[15] == 1 and after[17] - after[16] == 1
+    assert after[14] - after[3] == 2
+
+
+def test_clamps_at_both_ends():
+    assert codes([1, 1, 1], 1) == [0, 0, 0]
+    assert codes([0, 0, 0], 126) == [127, 127, 127]
+
+
+def test_lock_needs_the_whole_window():
+    entry = [1, 0, 1, 0, 1]
+    result = bench.reference(entry + [0, 1] * 6, 60, lock_window=8)
+    locks = [lock for _, lock in result]
+    assert not any(locks[:len(entry) + 7])
+    assert locks[len(entry) + 7]
+
+
+def test_garbled_decision_fails():
+    with pytest.raises(ValueError):
+        bench.reference([1, 2], 60)
+
+
+def test_bus_value_is_least_significant_first():
+    assert bench.bus_value([0.7, 0.0, 0.0], 0.7) == 1
+    assert bench.bus_value([0.0, 0.0, 0.69], 0.7) == 4
+
+
+def test_bus_value_between_rails_fails():
+    with pytest.raises(MeasureError):
+        bench.bus_value([0.7, 0.35], 0.7)
+
+
+def test_selects_follow_the_segment_parity():
+    sb, fb = bench.selects(121)
+    assert [k for k in range(17) if not sb >> k & 1] == [15, 16]
+    assert [k for k in range(9) if not fb >> k & 1] == [7]
+    sb, fb = bench.selects(2)
+    assert [k for k in range(17) if not sb >> k & 1] == [0, 1]
+    assert [k for k in range(9) if not fb >> k & 1] == [2]
+
+
+def test_decisions_are_steady_at_their_edges():
+    points = re.search(r"PWL\((.*)\)", bench.decision_source()).group(1).split()
+    times = np.array([float(value) for value in points[0::2]])
+    levels = np.array([float(value) for value in points[1::2]])
+    for index, decision in enumerate(bench.DECISIONS):
+        edge = bench.FIRST_EDGE + (1 + bench.START_WAIT + index) * bench.PERIOD
+        for offset in (-0.5e-9, 0.0, 0.5e-9):
+            level = np.interp(edge + offset, times, levels)
+            assert level == pytest.approx(decision * bench.VDD)
+
+
+def synthetic(shift=0):
+    """Waveforms of a logic that follows the reference, with its codes shifted by shift updates."""
+    step = 5e-12
+    t = np.arange(0.0, bench.FIRST_EDGE + (bench.START_WAIT + bench.UPDATES + 2) * bench.PERIOD, step)
+    clock = np.where(((t - bench.FIRST_EDGE) % bench.PERIOD < bench.PERIOD / 2)
+                     & (t >= bench.FIRST_EDGE), bench.VDD, 0.0)
+    expected = bench.reference(bench.DECISIONS, bench.PRESET_CODE, lock_window=bench.LOCK_WINDOW)
+    first = bench.FIRST_EDGE + (1 + bench.START_WAIT) * bench.PERIOD
+    index = np.clip(np.floor((t - first) / bench.PERIOD).astype(int) - shift, -1, len(expected) - 1)
+    code = np.array([bench.PRESET_CODE if k < 0 else expected[k][0] for k in index])
+    lock = np.array([0 if k < 0 else int(expected[k][1]) for k in index])
+    enable_time = bench.FIRST_EDGE + bench.START_WAIT * bench.PERIOD
+    waves = {"CKDIV": (t, clock), "LDO_EN": (t, np.where(t > enable_time, bench.VDD, 0.0)),
+             "LOCK": (t, lock * bench.VDD)}
+    for bit in range(7):
+        waves[f"DAC{bit}"] = (t, (code >> bit & 1) * bench.VDD)
+    selects = [bench.selects(value) for value in range(128)]
+    for bit in range(17):
+        waves[f"SB{bit}"] = (t, np.array([selects[c][0] >> bit & 1 for c in code]) * bench.VDD)
+    for bit in range(9):
+        waves[f"FB{bit}"] = (t, np.array([selects[c][1] >> bit & 1 for c in code]) * bench.VDD)
+    return waves
+
+
+def test_check_passes_a_faithful_logic():
+    failures, _ = bench.check(synthetic())
+    assert failures == 0
+
+
+def test_check_catches_a_logic_one_update_late():
+    failures, _ = bench.check(synthetic(shift=1))
+    assert failures > 10
+
+
+def test_check_fails_on_a_short_run():
+    waves = synthetic()
+    t, v = waves["CKDIV"]
+    waves["CKDIV"] = (t, np.where(t < 100e-9, v, 0.0))
+    with pytest.raises(MeasureError):
+        bench.check(waves)
+
+
+def test_check_fails_on_a_missing_probe():
+    waves = synthetic()
+    del waves["FB3"]
+    with pytest.raises(MeasureError):
+        bench.check(waves)

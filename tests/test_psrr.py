@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import psrr  # noqa: E402
+from habqdll.measure import MeasureError  # noqa: E402
+
+RIPPLE = 100e6
+T = np.sort(np.concatenate([np.linspace(0, 40e-9, 20001), np.linspace(1e-9, 39e-9, 777)]))
+
+
+def test_tone_amplitude_ignores_offset_drift_and_clock():
+    v = 0.5 + 2e3 * T * 1e-6 + 0.4e-3 * np.sin(2 * np.pi * RIPPLE * T + 0.7) \
+        + 3e-3 * np.sin(2 * np.pi * 3.2e9 * T)
+    assert psrr.tone_pk_pk(T, v, RIPPLE, 12e-9, 2, [3.2e9]) == pytest.approx(0.8e-3, rel=2e-3)
+
+
+def test_tone_amplitude_sees_only_its_own_frequency():
+    v = 15e-3 * np.sin(2 * np.pi * 2 * RIPPLE * T) + 5e-3 * np.cos(2 * np.pi * 6.4e9 * T)
+    assert psrr.tone_pk_pk(T, v, RIPPLE, 12e-9, 2, [3.2e9, 6.4e9]) < 1e-6
+    assert psrr.tone_pk_pk(T, 15e-3 * np.sin(2 * np.pi * RIPPLE * T), RIPPLE, 12e-9, 2) == pytest.approx(30e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, periods", [(30e-9, 2), (-1e-9, 1), (12e-9, 0)])
+def test_a_window_outside_the_waveform_fails(start, periods):
+    with pytest.raises(MeasureError):
+        psrr.tone_pk_pk(T, np.zeros_like(T), RIPPLE, start, periods)
+
+
+def test_garbled_waveform_fails():
+    v = np.sin(2 * np.pi * RIPPLE * T)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        psrr.tone_pk_pk(T, v, RIPPLE, 12e-9, 2)
+    with pytest.raises(MeasureError):
+        psrr.tone_pk_pk(T[::-1], v, RIPPLE, 12e-9, 2)
+
+
+def test_figures_and_worst_rejection():
+    figures = psrr.psrr_figures({"top": (30e-3, 0.3e-3), "mid": (30e-3, 0.6e-3), "bottom": (30e-3, 0.03e-3)})
+    assert figures["vreg_ripple_mv_top"] == pytest.approx(0.3)
+    assert figures["vreg_ripple_mv_mid"] == pytest.approx(0.6)
+    assert figures["psrr_db_worst"] == pytest.approx(20 * np.log10(50))
+
+
+@pytest.mark.parametrize("top, bottom", [(0.9e-3, 0.1e-3), (0.1e-3, 0.9e-3)])
+def test_worst_rejection_in_either_order(top, bottom):
+    figures = psrr.psrr_figures({"top": (30e-3, top), "mid": (30e-3, 0.5e-3), "bottom": (30e-3, bottom)})
+    assert figures["psrr_db_worst"] == pytest.approx(20 * np.log10(30 / 0.9))
+
+
+@pytest.mark.parametrize("ripple", [{"top": (30e-3, 1e-3), "mid": (30e-3, 1e-3)},
+                                    {"top": (30e-3, 1e-3), "mid": (30e-3, 0), "bottom": (30e-3, 1e-3)},
+                                    {"top": (30e-3, 1e-3), "mid": (30e-3, np.nan), "bottom": (30e-3, 1e-3)}])
+def test_missing_or_empty_ripple_fails(ripple):
+    with pytest.raises(MeasureError):
+        psrr.psrr_figures(ripple)
