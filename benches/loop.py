@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from habqdll import controls, lockcheck, measure, netlist, ngspice  # noqa: E402
 from benches import cosim  # noqa: E402
+from benches import band as bandbench  # noqa: E402
+from benches import rdac as rdacbench  # noqa: E402
 from rtl import build as rtlbuild  # noqa: E402
 
 FREQUENCY = 3.2e9
@@ -20,11 +22,13 @@ PERIOD = 1 / FREQUENCY
 QUARTER = PERIOD / 4
 UPDATE = 16 * PERIOD
 WINDOW = 16
-RUN_UPDATES = 44
-START_ERROR = 12e-12
+RUN_UPDATES = 56
+START_ERROR = 11e-12
 STEP = 3e-12
-PROBE_CYCLES = 10
+PROBE_CYCLES = 8
 GUARDS = (6, 121)
+START = 6e-9
+SETTLE_SPREAD = 0.5e-12
 
 PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"SB{k}" for k in range(17)] + [f"FB{k}" for k in range(9)]
@@ -32,7 +36,6 @@ PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"PA{k}" for k in range(4)] + [f"PAB{k}" for k in range(4)]
          + [f"PB{k}" for k in range(4)] + [f"PBB{k}" for k in range(4)]
          + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)] + ["VDD", "0"])
-DRIVEN = set(name.lower() for name in PORTS[8:-2])
 
 
 def top_instance():
@@ -56,40 +59,44 @@ def static_controls(levels):
     return [f"vc_{name.lower()} {name} 0 {'{vdd}' if value else 0}" for name, value in levels.items()]
 
 
-def operating_point(folder, name, levels):
-    """Every node voltage of the deck with the logic's outputs held at levels and reset low."""
-    lines = ["habqdll operating point", *ngspice.header(None), *static_controls(levels), *top_instance(),
-             "vrst RSTB 0 0", ".options noinit rshunt=1e10",
-             ".control", "op", "print all", "echo habqdll_done", ".endc", ".end"]
-    measures, cpu = ngspice.run("\n".join(lines), folder, name, minutes=20)
-    nodes = {key: value for key, value in measures.items()
-             if "#" not in key and key.lower() not in DRIVEN and not key.startswith(("src", "vdd"))}
-    if not any(key.endswith("vreg") for key in nodes):
-        raise measure.MeasureError(f"{name}: operating point has no VREG")
-    return nodes, cpu
+def preset(folder, code, band, vdd):
+    """Initial conditions of a run that starts with VREG and the reference at a code.
 
-
-def initial_conditions(nodes):
-    return [f".ic v({node})={value:.6g}" for node, value in sorted(nodes.items())]
+    The whole deck has no reliable operating point (the line, the tri-state interpolator and the
+    dynamic divider float at DC), so runs start from uic. DAC and regulator come from operating
+    points of their own, the line from complementary rails, the receiver's supply filter from VDD.
+    """
+    state, cpu = rdacbench.joint_state(folder, code, bandbench.LINE_LOAD[band])
+    values = {}
+    for node, value in state.items():
+        values["xdut." + node.lower()] = value
+    vreg = state["VREG"]
+    for net, value in bandbench.tap_start(vreg).items():
+        values[f"xdut.{net.lower()}"] = value
+    values.update({"xdut.ck": 0.0, "xdut.ckb": vreg, "xdut.xrx.vddp": vdd})
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))], vreg, cpu
 
 
 def probe(folder, band, code, vdd):
     """Open-loop 90-degree delay at one band and code, every block as transistors."""
     name = f"probe_b{band}_c{code}"
-    levels = controls.reset_state(code, band)
-    nodes, cpu_op = operating_point(folder, name + "_op", levels)
-    stop = PROBE_CYCLES * PERIOD
-    lines = ["habqdll open-loop probe", *ngspice.header(None), *static_controls(levels), *top_instance(),
-             "vrst RSTB 0 0", *initial_conditions(nodes), ".options method=trap noinit rshunt=1e10",
-             ".control", f"tran {STEP:g} {stop:g} 0 {STEP:g}", "set wr_singlescale",
+    initial, vreg, cpu_preset = preset(folder, code, band, vdd)
+    stop = START + PROBE_CYCLES * PERIOD
+    lines = ["habqdll open-loop probe", *ngspice.header(None),
+             *static_controls(controls.reset_state(code, band)), *top_instance(),
+             "vrst RSTB 0 0", *initial, ".options method=trap noinit rshunt=1e10",
+             ".control", f"tran {STEP:g} {stop:g} 0 {STEP:g} uic", "set wr_singlescale",
              f"wrdata {name}.txt v(xdut.l) v(xdut.p2) v(xdut.vreg)", "echo habqdll_done", ".endc", ".end"]
     _, cpu = ngspice.run("\n".join(lines), folder, name, minutes=20)
     data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
-    t, l, p2, vreg = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    tail = data[:, 0] >= START
+    t, l, p2, vreg = (data[tail, k] for k in range(4))
     delay, spread = measure.settled_delay(t, l, p2, float(np.median(vreg)) / 2, count=4, period=PERIOD)
+    if spread > SETTLE_SPREAD:
+        raise measure.MeasureError(f"{name}: delay moves by {spread * 1e12:.2f} ps over 4 cycles")
     print(f"probe band {band} code {code}: {delay * 1e12:.2f} ps, VREG {np.median(vreg):.4f} V, "
-          f"{cpu_op + cpu:.0f} s", file=sys.stderr)
-    return delay, cpu_op + cpu
+          f"{cpu_preset + cpu:.0f} s", file=sys.stderr)
+    return delay, cpu_preset + cpu
 
 
 def find_lock(folder, vdd):
@@ -105,31 +112,42 @@ def find_lock(folder, vdd):
         cpu += used
         if fast > QUARTER:
             raise measure.MeasureError(f"band {band} is above range at code {GUARDS[1]}: {fast * 1e12:.1f} ps")
-        gain = (slow - fast) / (GUARDS[1] - GUARDS[0])
-        estimate = GUARDS[0] + (slow - QUARTER) / gain
+        # the delay is convex in the code, so a third probe at the secant estimate gives the local gain
+        first = GUARDS[0] + (slow - QUARTER) / ((slow - fast) / (GUARDS[1] - GUARDS[0]))
+        middle_code = int(round(first))
+        middle, used = probe(folder, band, middle_code, vdd)
+        cpu += used
+        if middle > QUARTER:
+            near, far = (middle_code, middle), (GUARDS[1], fast)
+        else:
+            near, far = (GUARDS[0], slow), (middle_code, middle)
+        gain = (near[1] - far[1]) / (far[0] - near[0])
+        estimate = near[0] + (near[1] - QUARTER) / gain
         offset = math.ceil(START_ERROR / gain)
-        preset = int(round(estimate)) + offset
-        if preset > 127:
-            preset = int(round(estimate)) - offset
-        if not 0 <= preset <= 127:
+        preset_code = int(round(estimate)) + offset
+        if preset_code > 127:
+            preset_code = int(round(estimate)) - offset
+        if not 0 <= preset_code <= 127:
             raise measure.MeasureError(f"no preset {START_ERROR * 1e12:.0f} ps from lock in band {band}")
-        return {"band": band, "code": int(round(estimate)), "preset": preset, "gain": gain, "cpu": cpu}
+        return {"band": band, "code": int(round(estimate)), "preset": preset_code, "gain": gain, "cpu": cpu}
     raise measure.MeasureError("quadrature lies beyond the slowest band")
 
 
-def loop_deck(vvp, nodes, stop):
+def loop_deck(vvp, initial, stop):
+    release = f"{START:g}"
     lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic"), *top_instance(),
-             "vrst rstsrc 0 pwl(0 0 200p 0 220p {vdd})", "rrst rstsrc RST_N 1k", "rrstb RST_N RSTB 1k",
-             *initial_conditions(nodes), ".options method=trap rshunt=1e10",
-             ".control", f"tran {STEP:g} {stop:g} 0 {STEP:g}", "set wr_singlescale",
+             f"vrst rstsrc 0 pwl(0 0 {release} 0 {START + 20e-12:g} {{vdd}})", "rrst rstsrc RST_N 1k",
+             "rrstb RST_N RSTB 1k", *initial, ".options method=trap rshunt=1e10",
+             ".control", f"tran {STEP:g} {stop:g} 0 {STEP:g} uic", "set wr_singlescale",
              "wrdata waves.txt v(xdut.l) v(xdut.p2) v(xdut.vreg) v(CKDIV) i(vdd) "
-             + " ".join(f"v(DAC{k})" for k in range(7)),
+             + " ".join(f"v(DAC{k})" for k in range(7)) + " "
+             + " ".join(f"v(xdut.p{k})" for k in range(8)),
              "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def analyse(path, vdd):
-    names = ["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)]
+    names = ["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != len(names) + 1:
         raise measure.MeasureError(f"{path}: {data.shape[1]} columns, {len(names) + 1} expected")
@@ -141,12 +159,23 @@ def analyse(path, vdd):
     bits = [lockcheck.sample(t, wave[f"dac{k}"], updates + 1e-9) for k in range(7)]
     codes = lockcheck.bits_to_codes(bits, vdd / 2)
     cycles, errors = lockcheck.tap_errors(t, wave["l"], wave["p2"], vreg / 2, PERIOD)
-    figures = lockcheck.lock_figures(updates, codes, cycles, errors, WINDOW)
+    after = cycles >= START
+    figures = lockcheck.lock_figures(updates, codes, cycles[after], errors[after], WINDOW)
+    figures["settled_at"] -= START
     span = t >= updates[-WINDOW]
-    current = -np.trapz(wave["ivdd"][span], t[span]) / (t[span][-1] - t[span][0])
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    current = -integrate(wave["ivdd"][span], t[span]) / (t[span][-1] - t[span][0])
     figures["power_mw"] = 1e3 * current * vdd
-    figures["initial_error"] = float(np.mean(errors[:4]))
+    before = (cycles > START - 5 * PERIOD) & (cycles < START)
+    if not np.any(before):
+        raise measure.MeasureError("no tap edge before the loop is released")
+    figures["initial_error"] = float(np.mean(errors[before]))
     figures["codes"] = codes
+    window = t >= updates[-WINDOW]
+    taps = [wave[f"p{k}"][window] for k in range(8)]
+    for edge in ("rise", "fall"):
+        spacings = lockcheck.tap_spacings(t[window], taps, vreg / 2, PERIOD, edge)
+        figures[f"spacing_{edge}"] = spacings
     return figures
 
 
@@ -159,9 +188,9 @@ def main():
     print(f"lock near band {found['band']} code {found['code']}, {found['gain'] * 1e12:.3f} ps a code, "
           f"preset {found['preset']}", file=sys.stderr)
     vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], preset_regulator=1)
-    nodes, cpu_op = operating_point(folder, "loop_op", controls.reset_state(found["preset"], found["band"]))
-    stop = RUN_UPDATES * UPDATE
-    text = loop_deck(vvp, nodes, stop)
+    initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
+    stop = START + RUN_UPDATES * UPDATE
+    text = loop_deck(vvp, initial, stop)
     _, cpu = ngspice.run(text, folder, "loop", minutes=85)
     figures = analyse(folder / "waves.txt", vdd)
     counts = netlist.count_deck(netlist.included(text, folder))
@@ -176,6 +205,11 @@ def main():
     print(f"lock_code = {figures['code']}")
     print(f"line_gain_ps_per_code = {found['gain'] * 1e12:.4f}")
     print(f"code_spread_lsb = {figures['code_spread']}")
+    for edge in ("rise", "fall"):
+        spacings = np.array(figures[f"spacing_{edge}"])
+        print(f"tap spacing, {edge}: " + " ".join(f"{value * 1e12:.2f}" for value in spacings) + " ps",
+              file=sys.stderr)
+        print(f"spacing_worst_{edge}_ps = {np.max(np.abs(spacings - PERIOD / 8)) * 1e12:.3f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.2f}")

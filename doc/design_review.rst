@@ -85,3 +85,38 @@ First review
      - blocks the loop
      - SR latch after the StrongARM holds each decision for a whole update.
      - benches/comparator.py (comp_q_stable)
+
+Second review
+-------------
+
+A second review worked four cases through the plan. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - In reset the regulator is off, so VREG is 0 V, the receiver's VREG output stage gives no clock, CKDIV stands still and the sequencer can never enable the regulator.
+     - blocks start-up
+     - The receiver has a second output stage on VDD (CKD) that clocks div16, so CKDIV runs with VREG at 0 V.
+     - benches/coldstart.py (project row cold_start, receiver and divider with the regulator disabled, tt, ss and ff)
+   * - R2-2
+     - TMODE shorts the RF pair while its buffers still drive it, so the trim stores a term proportional to the tap's distance from quadrature (about 3 ps at band 0, code 121).
+     - blocks static error
+     - In TMODE the RF buffers are tri-stated and the shorted pair is held near VREG/2.
+     - benches/detector.py prints the TMODE offset; pending: detector mismatch bench that finds the trim at band 0, code 121 and measures at quadrature
+   * - R2-3
+     - LOCK stays high while the code moves 20 LSB inside a band after a frequency change, because none of the hand-over or loss conditions occurs.
+     - blocks the lock flag
+     - LOCK is held only while the code stays within 2 LSB of the start of its window, and clears as soon as it leaves.
+     - tests/cases/tb_integrator.sv (lock loss under constant decisions); pending: cocotb relock case that requires LOCK to fall first
+   * - R2-4
+     - Four equal decisions per track step follow a 1 LSB disturbance at 15.6 MHz with about 0.8 of its amplitude at 4 GHz, above the 10 MHz tracking bandwidth, and nothing measures it.
+     - blocks tracking bandwidth
+     - Track steps after 8 equal decisions (register STEP, reset value 8).
+     - pending: model bench row of the -3 dB tracking bandwidth at 4 GHz for a 1 LSB disturbance, limit 10 MHz

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .measure import MeasureError, crossings, wrapped_phase_error
+from .measure import MeasureError, crossings, delays, wrapped_phase_error
 
 
 def bits_to_codes(levels, threshold):
@@ -75,3 +75,19 @@ def lock_figures(update_times, codes, cycle_times, errors, window=16, tap_limit=
         "code_spread": worst_code,
         "settled_at": settled_at,
     }
+
+
+def tap_spacings(t, taps, level, period, edge="rise", count=8):
+    """Mean spacing from each tap to the next (P0 to P1, ..., P7 to P0) over the last count edges."""
+    if len(taps) < 2:
+        raise MeasureError("at least two taps are needed")
+    edges = [crossings(t, wave, level, edge) for wave in taps]
+    spacings = []
+    for k in range(len(taps)):
+        values = delays(edges[k], edges[(k + 1) % len(taps)], period)
+        if values.size < count:
+            raise MeasureError(f"tap {k}: {values.size} edges, {count} needed")
+        spacings.append(float(np.mean(values[-count:])))
+    if abs(sum(spacings) - period) > 0.05 * period:
+        raise MeasureError(f"tap spacings add up to {sum(spacings):.4g} s, not one period")
+    return spacings

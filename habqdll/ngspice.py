@@ -71,8 +71,11 @@ def header(workdir):
 
 
 def workdir(name):
-    """A run folder of its own: $SIGNOFF_DIR/name under signoff, build/runs/name otherwise."""
-    base = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs")
+    """A run folder of its own: $SIGNOFF_DIR/name under signoff, build/runs/CORNER_TEMP/name otherwise."""
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        point = corner()
+        base = str(ROOT / "build" / "runs" / f"{point['name']}_{point['temp']:g}")
     path = Path(base) / name
     path.mkdir(parents=True, exist_ok=True)
     (path / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")

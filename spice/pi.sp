@@ -2,51 +2,94 @@
 + PBB0 PBB1 PBB2 PBB3 W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 WB0 WB1 WB2
 + WB3 WB4 WB5 WB6 WB7 WB8 WB9 WB10 WB11 WB12 WB13 WB14 WB15 OUT VREG VSS
 
+* every select reads the complement of its tap (P4 for PA0) because the two-stage bus buffer
+* adds an inversion, so OUT rises on the falling edge of that complement
+
 * bus A select
-* 2 fins: the one gate pair every tap sees
-Na0pu xa0 P0 VREG VREG pmos_rvt nfin=2
-* 4 fins lvt: the select adds little to the 2-fin data device
+* 2 fins rvt: the one gate pair every tap sees
+Na0pu xa0 P4 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Na0pe SELA PAB0 xa0 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Na0ne SELA PA0 ya0 VSS nmos_lvt nfin=4
-* 2 fins: the one gate pair every tap sees
-Na0nd ya0 P0 VSS VSS nmos_rvt nfin=2
-Na1pu xa1 P2 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na0nd ya0 P4 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na1pu xa1 P6 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Na1pe SELA PAB1 xa1 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Na1ne SELA PA1 ya1 VSS nmos_lvt nfin=4
-Na1nd ya1 P2 VSS VSS nmos_rvt nfin=2
-Na2pu xa2 P4 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na1nd ya1 P6 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na2pu xa2 P0 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Na2pe SELA PAB2 xa2 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Na2ne SELA PA2 ya2 VSS nmos_lvt nfin=4
-Na2nd ya2 P4 VSS VSS nmos_rvt nfin=2
-Na3pu xa3 P6 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na2nd ya2 P0 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na3pu xa3 P2 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Na3pe SELA PAB3 xa3 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Na3ne SELA PA3 ya3 VSS nmos_lvt nfin=4
-Na3nd ya3 P6 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Na3nd ya3 P2 VSS VSS nmos_rvt nfin=2
 
 * bus B select
-Nb0pu xb0 P1 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb0pu xb0 P5 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Nb0pe SELB PBB0 xb0 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Nb0ne SELB PB0 yb0 VSS nmos_lvt nfin=4
-Nb0nd yb0 P1 VSS VSS nmos_rvt nfin=2
-Nb1pu xb1 P3 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb0nd yb0 P5 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb1pu xb1 P7 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Nb1pe SELB PBB1 xb1 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Nb1ne SELB PB1 yb1 VSS nmos_lvt nfin=4
-Nb1nd yb1 P3 VSS VSS nmos_rvt nfin=2
-Nb2pu xb2 P5 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb1nd yb1 P7 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb2pu xb2 P1 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Nb2pe SELB PBB2 xb2 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Nb2ne SELB PB2 yb2 VSS nmos_lvt nfin=4
-Nb2nd yb2 P5 VSS VSS nmos_rvt nfin=2
-Nb3pu xb3 P7 VREG VREG pmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb2nd yb2 P1 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb3pu xb3 P3 VREG VREG pmos_rvt nfin=2
+* 4 fins lvt: the enable adds little to the 2-fin data device
 Nb3pe SELB PBB3 xb3 VREG pmos_lvt nfin=4
+* 4 fins lvt: as the pmos enable
 Nb3ne SELB PB3 yb3 VSS nmos_lvt nfin=4
-Nb3nd yb3 P7 VSS VSS nmos_rvt nfin=2
+* 2 fins rvt: the one gate pair every tap sees
+Nb3nd yb3 P3 VSS VSS nmos_rvt nfin=2
 
 * bus buffers
-* 4 fins: the 2-fin selects alone gave 77 ps bus edges and 4.5 ps of INL at ss, VREG 0.41 V
-Nbap BUSA SELA VREG VREG pmos_rvt nfin=4
-Nban BUSA SELA VSS VSS nmos_rvt nfin=4
-Nbbp BUSB SELB VREG VREG pmos_rvt nfin=4
-Nbbn BUSB SELB VSS VSS nmos_rvt nfin=4
+* 12 fins lvt: tapers the 2-fin select drive up to the 64-fin stage
+Nmap MIDA SELA VREG VREG pmos_lvt nfin=12
+* 12 fins lvt: as the pull-up
+Nman MIDA SELA VSS VSS nmos_lvt nfin=12
+* 64 fins slvt: each slice switched onto the bus adds 0.2 ps at ss, against 3 ps at tt with 4 fins rvt
+Nbap BUSA MIDA VREG VREG pmos_slvt nfin=64
+* 64 fins slvt: as the pull-up
+Nban BUSA MIDA VSS VSS nmos_slvt nfin=64
+* 12 fins lvt: tapers the 2-fin select drive up to the 64-fin stage
+Nmbp MIDB SELB VREG VREG pmos_lvt nfin=12
+* 12 fins lvt: as the pull-up
+Nmbn MIDB SELB VSS VSS nmos_lvt nfin=12
+* 64 fins slvt: each slice switched onto the bus adds 0.2 ps at ss, against 3 ps at tt with 4 fins rvt
+Nbbp BUSB MIDB VREG VREG pmos_slvt nfin=64
+* 64 fins slvt: as the pull-up
+Nbbn BUSB MIDB VSS VSS nmos_slvt nfin=64
 
 * slices
 xs0 BUSA BUSB W0 WB0 MIX VREG VSS pislice
@@ -67,16 +110,19 @@ xs14 BUSA BUSB W14 WB14 MIX VREG VSS pislice
 xs15 BUSA BUSB W15 WB15 MIX VREG VSS pislice
 
 * mixing node
-* 3 fF balances the corners: none left ff 3.5 ps early at code 4, 7 fF left ss 6 ps early
-CMIX MIX VSS {3f*cfac}
+* 30 fF slows the mixing edge past the tap spacing: 20 fF left 3.0 ps of INL at ff, 10 fF 4.1 ps
+CMIX MIX VSS {30f*cfac}
 
 * output
 * 2 fins lvt: switches at the window bottom, VREG 0.40 V at ss
 Nop OUT MIX VREG VREG pmos_lvt nfin=2
+* 2 fins lvt: as the pull-up
 Non OUT MIX VSS VSS nmos_lvt nfin=2
 
 Cw_SELA SELA VSS {cwire}
 Cw_SELB SELB VSS {cwire}
+Cw_MIDA MIDA VSS {cwire}
+Cw_MIDB MIDB VSS {cwire}
 Cw_BUSA BUSA VSS {cwire}
 Cw_BUSB BUSB VSS {cwire}
 Cw_MIX MIX VSS {cwire}

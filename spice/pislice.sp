@@ -1,28 +1,21 @@
 .subckt pislice A B EN ENB OUT VREG VSS
 
-* a side, on when EN = 0
-* 1 fin lvt: an all-rvt interpolator gave no output at ss, VREG 0.41 V
-Napu xa A VREG VREG pmos_lvt nfin=1
-* 1 fin: enable next to OUT, so a disabled input reaches OUT only through an off device
-Nape OUT EN xa VREG pmos_lvt nfin=1
-* 1 fin: as the pull-up enable
-Nane OUT ENB ya VSS nmos_lvt nfin=1
+* input select, A when EN = 0
+* 1 fin lvt: drives one driver gate, and every extra fin loads both buses
+Nan A ENB G VSS nmos_lvt nfin=1
+* 1 fin lvt: as the nmos
+Nap A EN G VREG pmos_lvt nfin=1
+* 1 fin lvt: mirror of the A gate
+Nbn B EN G VSS nmos_lvt nfin=1
+* 1 fin lvt: mirror of the A gate
+Nbp B ENB G VREG pmos_lvt nfin=1
+
+* driver
+* 1 fin lvt: rvt left MIX 0.1 V short of VREG at tt
+Ndp OUT G VREG VREG pmos_lvt nfin=1
 * 1 fin lvt: as the pull-up
-Nand ya A VSS VSS nmos_lvt nfin=1
+Ndn OUT G VSS VSS nmos_lvt nfin=1
 
-* b side, on when EN = 1
-* 1 fin: mirror of the a side
-Nbpu xb B VREG VREG pmos_lvt nfin=1
-* 1 fin: mirror of the a side
-Nbpe OUT ENB xb VREG pmos_lvt nfin=1
-* 1 fin: mirror of the a side
-Nbne OUT EN yb VSS nmos_lvt nfin=1
-* 1 fin: mirror of the a side
-Nbnd yb B VSS VSS nmos_lvt nfin=1
-
+Cw_G G VSS {cwire}
 Cw_OUT OUT VSS {cwire}
-Cw_xa xa VSS {cwire}
-Cw_ya ya VSS {cwire}
-Cw_xb xb VSS {cwire}
-Cw_yb yb VSS {cwire}
 .ends

@@ -65,3 +65,35 @@ def test_tap_errors_known_delay():
 def test_sample_outside_record_fails():
     with pytest.raises(MeasureError):
         lockcheck.sample([0, 1], [0, 1], [2])
+
+
+def eight_taps(offsets):
+    t = np.arange(0, 30 * T, 0.5e-12)
+    def clock(delay):
+        phase = np.mod(t - delay, T)
+        return 0.5 * (np.clip(phase / 10e-12, 0, 1) - np.clip((phase - T / 2) / 10e-12, 0, 1))
+    return t, [clock(10e-12 + k * T / 8 + offsets[k]) for k in range(8)]
+
+
+def test_tap_spacings_even_line():
+    t, taps = eight_taps([0.0] * 8)
+    spacings = lockcheck.tap_spacings(t, taps, 0.25, T)
+    assert spacings == pytest.approx([T / 8] * 8, abs=0.05e-12)
+
+
+def test_tap_spacings_see_a_late_tap_on_both_sides():
+    offsets = [0.0] * 8
+    offsets[3] = 3e-12
+    t, taps = eight_taps(offsets)
+    spacings = lockcheck.tap_spacings(t, taps, 0.25, T)
+    assert spacings[2] == pytest.approx(T / 8 + 3e-12, abs=0.05e-12)
+    assert spacings[3] == pytest.approx(T / 8 - 3e-12, abs=0.05e-12)
+    falling = lockcheck.tap_spacings(t, taps, 0.25, T, edge="fall")
+    assert falling[2] == pytest.approx(T / 8 + 3e-12, abs=0.05e-12)
+
+
+def test_tap_spacings_reject_a_missing_tap():
+    t, taps = eight_taps([0.0] * 8)
+    taps[5] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        lockcheck.tap_spacings(t, taps, 0.25, T)
