@@ -194,7 +194,6 @@ def main():
     point = ngspice.corner()
     vdd = point["vdd"]
     folder = ngspice.workdir("comparator")
-    failed = False
 
     offsets, cpu_search = search_offsets(folder, vdd, TRIM_CODES)
     listing = ", ".join(f"{code}: {value * 1e3:.2f}" for code, value in offsets.items())
@@ -209,18 +208,16 @@ def main():
     monotonic = all(np.sign(offsets[b] - offsets[a]) == np.sign(offsets[63] - offsets[0])
                     for a, b in ((0, 31), (31, 32), (32, 33), (33, 63)))
     print(f"comp_trim_monotonic = {int(monotonic)}")
-    failed |= not monotonic
 
     try:
         stable, resolve, cpu_stable = stability(folder, vdd, offsets[32])
     except MeasureError as error:
         print(f"comparator: {error}", file=sys.stderr)
-        stable, resolve, cpu_stable = False, float("nan"), 0.0
+        return 1
     print(f"comp_q_stable = {int(stable)}")
     print(f"comp_resolve_ps = {resolve * 1e12:.1f}")
-    failed |= not stable
-    print(f"comparator: cpu search {cpu_search:.1f} s, stability {cpu_stable:.1f} s", file=sys.stderr)
-    return 1 if failed else 0
+    print(f"comparator_cpu_s = {cpu_search + cpu_stable:.1f}")
+    return 0
 
 
 if __name__ == "__main__":

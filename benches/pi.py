@@ -270,6 +270,7 @@ def main():
         worst_inl, worst_step = max(worst_inl, inl), min(worst_step, step)
     print(f"inl_ps = {worst_inl * 1e12:.4f}")
     print(f"min_step_ps = {worst_step * 1e12:.4f}")
+    print(f"pi_cpu_s = {search_cpu + cpu:.1f}")
 
 
 if __name__ == "__main__":
