@@ -73,7 +73,8 @@ def quadrature_delay(path, period=PERIOD, count=4):
 
 def band_spans(delay, slow_guard=6, fast_guard=121):
     """Delay span of each band between its guard codes."""
-    return {band: delay[band][slow_guard] - delay[band][fast_guard] for band in sorted(delay)}
+    return {band: delay[band][slow_guard] - delay[band][fast_guard] for band in sorted(delay)
+            if slow_guard in delay[band] and fast_guard in delay[band]}
 
 
 def tap_start(vreg):
@@ -207,17 +208,28 @@ def main():
     cpu += cpu_preset
 
     delay = {band: {} for band in BANDS}
+    unsettled = 0
     for index, (band, code) in enumerate(points()):
-        value, vreg = quadrature_delay(folder / f"point{index}.txt")
+        try:
+            value, vreg = quadrature_delay(folder / f"point{index}.txt")
+        except measure.MeasureError as error:
+            # a point that does not settle is counted, and the figures that need it are left out
+            unsettled += 1
+            print(f"band {band} code {code:3d}: {error}", file=sys.stderr)
+            continue
         delay[band][code] = value
         print(f"band {band} code {code:3d}: VREG {vreg:.4f} V, L to P2 {value * 1e12:.2f} ps", file=sys.stderr)
 
     figures = measure.band_figures(delay)
-    print(f"fast_margin_ps = {figures['fast_margin'] * 1e12:.3f}")
-    print(f"slow_margin_ps = {figures['slow_margin'] * 1e12:.3f}")
-    print(f"overlap_pct = {figures['overlap_pct']:.2f}")
-    print(f"fast_margin_codes = {figures['fast_margin_codes']:.2f}")
-    print(f"slow_margin_codes = {figures['slow_margin_codes']:.2f}")
+    print(f"unsettled_points = {unsettled}")
+    scaled = {"fast_margin_ps": figures["fast_margin"] * 1e12, "slow_margin_ps": figures["slow_margin"] * 1e12,
+              "overlap_pct": figures["overlap_pct"], "fast_margin_codes": figures["fast_margin_codes"],
+              "slow_margin_codes": figures["slow_margin_codes"]}
+    for name, number in scaled.items():
+        if np.isfinite(number):
+            print(f"{name} = {number:.3f}")
+        else:
+            print(f"band: {name} is not measured, a point it needs did not settle", file=sys.stderr)
     for band, span in band_spans(delay).items():
         print(f"span_band{band}_ps = {span * 1e12:.3f}")
     print(f"band_cpu_s = {cpu:.1f}")

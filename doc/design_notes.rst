@@ -109,7 +109,7 @@ The band rows are not met yet. The table lists each attempt on the stage, with t
      - tt: slow 1.4, overlap 80%. ff 105 C band 3 at code 6: 81.2 ps. ss -40 C borderline
    * - 4
      - lvt, 20-fin fixed load, 10-fin loads, sram switches (current)
-     - tt 25 C: fast 19.9, slow 17.2, overlap 72.6%. ff -40 C: slow -8.9. ff 105 C: slow -4.7. ss -40 C and 105 C: the line does not settle below VREG of about 0.397 V (band 3, code 0)
+     - tt 25 C: fast 19.9, slow 17.2, overlap 72.6%. ff -40 C: slow -8.9. ff 105 C: slow -4.7. ss -40 C: fast 12.7, band 3 at codes 0 and 6 does not settle (delay moves 25.4 and 12.1 ps over 4 cycles at VREG 0.397 and 0.403 V). ss 105 C: fast 6.4, band 3 at codes 0 and 6 moves 10.7 and 4.4 ps
 
 The range is bounded from both sides by the window following VDD. At ff the window bottom is 0.437 to 0.440 V, too high for band 3 to reach 100 ps, and at ss it is 0.395 V, where the slowest band no longer settles. A window bottom near 0.42 V at every corner, independent of VDD, recovers the 9.4 missing codes at ff with the 8-code design margin (0.43 ps/mV at ff, 105 C). That needs a reference that does not follow VDD and is the next attempt.
 

@@ -59,12 +59,12 @@ First review
      - An input stage driven at VDD swing pulls down harder than up, so odd taps arrive early and spacing alternates.
      - blocks tap spacing, interpolator INL
      - Receiver output stage on VREG, so the input stage sees VREG swing.
-     - benches/band.py prints rising and falling tap spacing at tt; spacing bench with mismatch pending
+     - benches/loop.py prints the worst rising and falling tap spacing with the receiver driving the line and every load attached (spacing_worst_rise_ps, spacing_worst_fall_ps); spacing bench with mismatch pending
    * - DR10
      - Unequal loads on taps and rails skew the line while a bare-line bench passes.
      - blocks tap spacing
      - Dummy copies of every load on the complementary rail or tap inside the line level.
-     - benches/band.py (line with every real load); spacing bench pending
+     - benches/loop.py (whole deck, every real load); spacing bench pending
    * - DR11
      - Stage mismatch and duty error of L put the wrap spacing past 3 ps.
      - blocks tap spacing

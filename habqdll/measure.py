@@ -80,34 +80,43 @@ def wrapped_phase_error(delay, period, target_fraction=0.25):
 def band_figures(delay, fast_target=62.5e-12, slow_target=100e-12, fast_guard=121, slow_guard=6):
     """Range figures from the 90-degree delays of every band.
 
-    delay[band][code] holds the measured delay at codes fast_guard and slow_guard at least, and the
-    range ends 0 and 127 for the slopes. Band 0 is the fastest. Returns margins in s and codes and
-    the least overlap of adjacent bands in percent of the narrower span.
+    delay[band][code] holds the measured delays; a point that could not be measured is absent.
+    Band 0 is the fastest. Returns the margins in s and codes and the least overlap of adjacent
+    bands in percent of the narrower span. A figure whose points are absent is nan: the fast
+    margin needs the fastest band's guard codes, the slow margin the slowest band's, the overlap
+    every band's, and the margins in codes the range ends 127 and 0 as well.
     """
     bands = sorted(delay)
     if len(bands) < 2:
         raise MeasureError("at least two bands are needed")
+    nan = float("nan")
+
+    def value(band, code):
+        result = delay[band].get(code, nan)
+        return result if np.isfinite(result) else nan
+
     for band in bands:
-        for code in (0, slow_guard, fast_guard, 127):
-            if code not in delay[band] or not np.isfinite(delay[band][code]):
-                raise MeasureError(f"band {band} has no delay at code {code}")
-        if not delay[band][slow_guard] > delay[band][fast_guard]:
+        slow, fast = value(band, slow_guard), value(band, fast_guard)
+        if np.isfinite(slow) and np.isfinite(fast) and not slow > fast:
             raise MeasureError(f"band {band}: delay does not fall from code {slow_guard} to {fast_guard}")
+    if all(np.isnan(value(band, code)) for band in bands for code in (slow_guard, fast_guard)):
+        raise MeasureError("no guard code was measured")
     first, last = bands[0], bands[-1]
-    fast = fast_target - delay[first][fast_guard]
-    slow = delay[last][slow_guard] - slow_target
-    fast_slope = (delay[first][fast_guard] - delay[first][127]) / (127 - fast_guard)
-    slow_slope = (delay[last][0] - delay[last][slow_guard]) / slow_guard
+    fast = fast_target - value(first, fast_guard)
+    slow = value(last, slow_guard) - slow_target
+    fast_slope = (value(first, fast_guard) - value(first, 127)) / (127 - fast_guard)
+    slow_slope = (value(last, 0) - value(last, slow_guard)) / slow_guard
     overlaps = []
     for lower, upper in zip(bands, bands[1:]):
-        span_lower = delay[lower][slow_guard] - delay[lower][fast_guard]
-        span_upper = delay[upper][slow_guard] - delay[upper][fast_guard]
-        shared = delay[lower][slow_guard] - delay[upper][fast_guard]
-        overlaps.append(100.0 * shared / min(span_lower, span_upper))
+        span_lower = value(lower, slow_guard) - value(lower, fast_guard)
+        span_upper = value(upper, slow_guard) - value(upper, fast_guard)
+        shared = value(lower, slow_guard) - value(upper, fast_guard)
+        parts = (span_lower, span_upper, shared)
+        overlaps.append(nan if np.any(np.isnan(parts)) else 100.0 * shared / min(span_lower, span_upper))
     return {
         "fast_margin": fast,
         "slow_margin": slow,
-        "fast_margin_codes": fast / fast_slope if fast_slope > 0 else float("nan"),
-        "slow_margin_codes": slow / slow_slope if slow_slope > 0 else float("nan"),
-        "overlap_pct": min(overlaps),
+        "fast_margin_codes": fast / fast_slope if fast_slope > 0 else nan,
+        "slow_margin_codes": slow / slow_slope if slow_slope > 0 else nan,
+        "overlap_pct": nan if any(np.isnan(overlaps)) else min(overlaps),
     }

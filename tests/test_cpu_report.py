@@ -19,7 +19,16 @@ def test_reports_every_bench(tmp_path):
     assert "loop/tt: cpu_s = 900.0" in result.stdout
 
 
-def test_a_log_without_cpu_fails(tmp_path):
+def test_a_run_without_cpu_is_listed(tmp_path):
+    for bench, text in [("band", "overlap_pct = 20\n"), ("loop", "cpu_s = 5.0\n")]:
+        (tmp_path / bench).mkdir()
+        (tmp_path / bench / "command.log").write_text(text)
+    result = run(tmp_path)
+    assert result.returncode == 0
+    assert "band: no CPU figure" in result.stdout
+
+
+def test_logs_without_any_cpu_fail(tmp_path):
     (tmp_path / "band").mkdir()
     (tmp_path / "band" / "command.log").write_text("overlap_pct = 20\n")
     assert run(tmp_path).returncode == 1

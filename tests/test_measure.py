@@ -99,25 +99,44 @@ def test_band_overlap_picks_the_worst_pair_in_either_order():
     assert low < base and other < base
 
 
+def test_band_figures_without_a_range_end():
+    table = bands()
+    del table[3][0]
+    figures = measure.band_figures(table)
+    assert np.isnan(figures["slow_margin_codes"])
+    assert figures["slow_margin"] == pytest.approx(60e-12 * 2.2 - 100e-12)
+    assert figures["fast_margin_codes"] == pytest.approx(22.5 / (1 / 6), rel=1e-6)
+
+
 def test_band_gap_gives_negative_overlap():
     table = bands()
     table[3] = {code: value * 1.5 for code, value in table[3].items()}
     assert measure.band_figures(table)["overlap_pct"] < 0
 
 
-def test_band_figures_reject_missing_and_reversed():
+def test_band_figures_leave_out_what_a_missing_guard_decides():
     table = bands()
-    del table[2][121]
+    del table[3][6]
+    figures = measure.band_figures(table)
+    assert np.isnan(figures["slow_margin"]) and np.isnan(figures["overlap_pct"])
+    assert figures["fast_margin"] == pytest.approx(22.5e-12)
+    table = bands()
+    del table[0][121]
+    figures = measure.band_figures(table)
+    assert np.isnan(figures["fast_margin"]) and np.isnan(figures["overlap_pct"])
+    assert np.isfinite(figures["slow_margin"])
+
+
+def test_band_figures_reject_missing_and_reversed():
     with pytest.raises(measure.MeasureError):
-        measure.band_figures(table)
+        measure.band_figures({band: {} for band in range(4)})
     table = bands()
     table[0][6], table[0][121] = table[0][121], table[0][6]
     with pytest.raises(measure.MeasureError):
         measure.band_figures(table)
     table = bands()
     table[1][6] = float("nan")
-    with pytest.raises(measure.MeasureError):
-        measure.band_figures(table)
+    assert np.isnan(measure.band_figures(table)["overlap_pct"])
 
 
 def test_read_wrdata(tmp_path):
