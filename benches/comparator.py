@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from habqdll import measure, ngspice  # noqa: E402
-from habqdll.measure import MeasureError  # noqa: E402
+from habqdll.measure import MeasureError, logic_levels  # noqa: E402
 
 PERIOD = 5e-9
 EDGE = 25e-12
@@ -24,19 +24,6 @@ def trim_levels(code):
     if not 0 <= code <= 63:
         raise ValueError(f"trim code {code} out of range")
     return [(code >> k) & 1 for k in range(6)]
-
-
-def logic_levels(values, vdd):
-    """0 or 1 for every sampled voltage; a level between 20 and 80 percent of VDD fails."""
-    values = np.asarray(values, float)
-    if values.size == 0:
-        raise MeasureError("no output samples")
-    bits = np.full(values.size, -1)
-    bits[values < 0.2 * vdd] = 0
-    bits[values > 0.8 * vdd] = 1
-    if np.any(bits < 0):
-        raise MeasureError(f"undecided output level {values[bits < 0][0]:.3f} V")
-    return bits
 
 
 def bisect_step(low, high, decision):

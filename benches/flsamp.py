@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from habqdll import measure, ngspice  # noqa: E402
-from habqdll.measure import MeasureError  # noqa: E402
+from habqdll.measure import MeasureError, logic_levels  # noqa: E402
 
 EDGE = 25e-12
 CYCLES = 12
@@ -31,19 +31,6 @@ def supplies(vreg):
 # tap phases in degrees after L: true lock and harmonic lock (90-degree tap at 450 degrees)
 CASES = {"true": (45.0, 135.0), "harmonic": (225.0, 315.0)}
 EXPECTED = {"true": (0, 0), "harmonic": (1, 1)}
-
-
-def logic_levels(values, supply):
-    """0 or 1 for every sampled voltage; an undecided level fails."""
-    values = np.asarray(values, float)
-    if values.size == 0:
-        raise MeasureError("no output samples")
-    bits = np.full(values.size, -1)
-    bits[values < 0.2 * supply] = 0
-    bits[values > 0.8 * supply] = 1
-    if np.any(bits < 0):
-        raise MeasureError(f"undecided output level {values[bits < 0][0]:.3f} V")
-    return bits
 
 
 def sampling_instant(offsets, bits):

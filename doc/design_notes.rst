@@ -24,6 +24,11 @@ Interpolator slice
 Loop start
    The whole deck has no reliable DC operating point (the line, the tri-state interpolator and the dynamic divider float at DC), so the loop bench starts from uic. DAC and regulator are preset from operating points of their own, the line from complementary rails, and the logic and divider are held in reset for 6 ns while the deck settles. PRESET_REGULATOR keeps the regulator enabled through that reset, because VREG is preset.
 
+Run cost
+--------
+
+The loop deck holds 594 transistors and 122 resistors and capacitors, besides one wire estimate on every net. ASAP7's BSIM-CMG devices cost about 9 us of CPU each per Newton iteration in ngspice, and the deck takes about 3.7 iterations a time step, so run cost grows with the transistor count and the step. The tt loop run of the CI sign-off run of commit da27ead took 2578 s of CPU for 366 ns of simulated time (7.0 s per ns, 72 updates after a 6 ns start), plus 230 s for its open-loop probes. A 3 ps maximum step moved a 50 ps line delay by 0.07 ps against a 1 ps step (0.03 ps at 2 ps, 0.11 ps at 4 ps, open-loop probe of the first-cut deck at tt, band 1, code 64), so the loop runs at 3 ps. With tri-state interpolator slices the deck held 622 transistors, so the slices were reworked (Interpolator slice, above).
+
 Receiver
 --------
 

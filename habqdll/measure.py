@@ -77,6 +77,19 @@ def wrapped_phase_error(delay, period, target_fraction=0.25):
     return (error + period / 2) % period - period / 2
 
 
+def logic_levels(values, supply):
+    """0 or 1 for every sampled voltage; a level between 20 and 80 percent of the supply fails."""
+    values = np.asarray(values, float)
+    if values.size == 0:
+        raise MeasureError("no output samples")
+    bits = np.full(values.size, -1)
+    bits[values < 0.2 * supply] = 0
+    bits[values > 0.8 * supply] = 1
+    if np.any(bits < 0):
+        raise MeasureError(f"undecided output level {values[bits < 0][0]:.3f} V")
+    return bits
+
+
 def band_figures(delay, fast_target=62.5e-12, slow_target=100e-12, fast_guard=121, slow_guard=6):
     """Range figures from the 90-degree delays of every band.
 

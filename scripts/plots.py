@@ -31,6 +31,9 @@ def lock_plot(folder, out):
     bits = [lockcheck.sample(t, data[:, 6 + k], updates + 1e-9) for k in range(7)]
     codes = lockcheck.bits_to_codes(bits, vdd / 2)
     cycles, errors = lockcheck.tap_errors(t, l, p2, float(np.median(vreg)) / 2, loop.PERIOD)
+    # the first cycles after the uic start are not part of the loop's response
+    shown = cycles > loop.START - 5 * loop.PERIOD
+    cycles, errors = cycles[shown], errors[shown]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     top.step(updates * 1e9, codes, where="post")
