@@ -146,7 +146,8 @@ def loop_deck(vvp, initial, stop):
     return "\n".join(lines) + "\n"
 
 
-def analyse(path, vdd):
+def trajectory(path, vdd):
+    """Waves of a loop run, the code at each CKDIV rising edge and the 90-degree tap error of each cycle."""
     names = ["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != len(names) + 1:
@@ -159,23 +160,29 @@ def analyse(path, vdd):
     bits = [lockcheck.sample(t, wave[f"dac{k}"], updates + 1e-9) for k in range(7)]
     codes = lockcheck.bits_to_codes(bits, vdd / 2)
     cycles, errors = lockcheck.tap_errors(t, wave["l"], wave["p2"], vreg / 2, PERIOD)
+    return {"t": t, "wave": wave, "vreg": vreg, "updates": updates, "codes": codes,
+            "cycles": cycles, "errors": errors}
+
+
+def analyse(path, vdd):
+    run = trajectory(path, vdd)
+    t, wave, vreg, updates, cycles, errors = (run[key] for key in ("t", "wave", "vreg", "updates",
+                                                                    "cycles", "errors"))
     after = cycles >= START
-    figures = lockcheck.lock_figures(updates, codes, cycles[after], errors[after], WINDOW)
+    figures = lockcheck.lock_figures(updates, run["codes"], cycles[after], errors[after], WINDOW)
     figures["settled_at"] -= START
-    span = t >= updates[-WINDOW]
+    window = t >= updates[-WINDOW]
     integrate = getattr(np, "trapezoid", None) or np.trapz
-    current = -integrate(wave["ivdd"][span], t[span]) / (t[span][-1] - t[span][0])
+    current = -integrate(wave["ivdd"][window], t[window]) / (t[window][-1] - t[window][0])
     figures["power_mw"] = 1e3 * current * vdd
     before = (cycles > START - 5 * PERIOD) & (cycles < START)
     if not np.any(before):
         raise measure.MeasureError("no tap edge before the loop is released")
     figures["initial_error"] = float(np.mean(errors[before]))
-    figures["codes"] = codes
-    window = t >= updates[-WINDOW]
+    figures["codes"] = run["codes"]
     taps = [wave[f"p{k}"][window] for k in range(8)]
     for edge in ("rise", "fall"):
-        spacings = lockcheck.tap_spacings(t[window], taps, vreg / 2, PERIOD, edge)
-        figures[f"spacing_{edge}"] = spacings
+        figures[f"spacing_{edge}"] = lockcheck.tap_spacings(t[window], taps, vreg / 2, PERIOD, edge)
     return figures
 
 

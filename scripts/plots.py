@@ -18,19 +18,13 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop  # noqa: E402
-from habqdll import lockcheck, measure  # noqa: E402
 
 
 def lock_plot(folder, out):
-    data = np.loadtxt(Path(folder) / "waves.txt", ndmin=2)
-    t = data[:, 0]
-    l, p2, vreg, ckdiv = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    vdd = float(np.max(ckdiv))
-    updates = measure.crossings(t, ckdiv, vdd / 2, "rise")
-    updates = updates[updates + 1e-9 < t[-1]]
-    bits = [lockcheck.sample(t, data[:, 6 + k], updates + 1e-9) for k in range(7)]
-    codes = lockcheck.bits_to_codes(bits, vdd / 2)
-    cycles, errors = lockcheck.tap_errors(t, l, p2, float(np.median(vreg)) / 2, loop.PERIOD)
+    path = Path(folder) / "waves.txt"
+    vdd = float(np.max(np.loadtxt(path, ndmin=2, usecols=4)))
+    run = loop.trajectory(path, vdd)
+    updates, codes, cycles, errors = run["updates"], run["codes"], run["cycles"], run["errors"]
     # the first cycles after the uic start are not part of the loop's response
     shown = cycles > loop.START - 5 * loop.PERIOD
     cycles, errors = cycles[shown], errors[shown]
