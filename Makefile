@@ -1,16 +1,38 @@
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := band rx div16 coldstart rdac ldo_step psrr detector comparator pi flsamp cosim_check
+BENCHES := band rx div16 coldstart rdac ldo_step psrr detector comparator duty pi flsamp cosim_check
 
-.PHONY: all loop signoff rtl test ci clean $(BENCHES)
+.PHONY: all loop loop-trims signoff rtl test ci clean $(BENCHES)
 
 all: loop
 
 loop: rtl
 	signoff sim signoff/habqdll.toml loop --corner $(CORNER)
 
+# settled tap error with the offset trim alone and with the swap trim, at tt
+loop-trims: rtl
+	HABQDLL_CORNER=tt HABQDLL_LOOP_TRIM=offset $(PYTHON) benches/loop.py
+	HABQDLL_CORNER=tt $(PYTHON) benches/loop.py
+
 $(BENCHES):
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/$@.py
+
+spacing30:
+	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/spacing.py --seeds 30
+
+.PHONY: rdac30
+
+rdac30:
+	HABQDLL_CORNER=$(CORNER) HABQDLL_SEEDS=30 $(PYTHON) benches/rdac.py
+
+.PHONY: detector-mismatch detector-mismatch30
+
+# detector mismatch run with the calibration of every seed
+detector-mismatch:
+	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/detector.py mismatch 12
+
+detector-mismatch30:
+	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/detector.py mismatch 30
 
 rtl:
 	$(MAKE) -C rtl lint

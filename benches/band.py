@@ -9,18 +9,28 @@ import numpy as np
 
 from habqdll import measure, ngspice
 
+# the slow edge is read at 2.5 GHz and the fast edge at 4 GHz, and every point runs at both
+FREQUENCIES = (2.5e9, 4.0e9)
+SLOW_HZ, FAST_HZ = FREQUENCIES
 PERIOD = 312.5e-12
 EDGE = 25e-12
 BANDS = (0, 1, 2, 3)
 CODES = (0, 6, 121, 127)
-CYCLES = 10
+# the regulator needs about 2.5 ns to recover from the preset under the scaled line, and the
+# last five cycles must come after that
+CYCLES = {SLOW_HZ: 12, FAST_HZ: 14}
 STEP = "2p"
-# resistance that draws the running line's current from VREG, by band
-LINE_LOAD = {0: 10e3, 1: 7.5e3, 2: 6e3, 3: 5e3}
+# resistance that draws the running line's current from VREG at 3.2 GHz, by band (receiver and
+# line with their loads on an ideal 0.48 V, tt); the line charges fixed capacitance, so the
+# resistance scales with the period
+LINE_LOAD = {0: 171, 1: 123, 2: 96, 3: 66}
+LOAD_HZ = 3.2e9
 SETTLE_SPREAD = 0.5e-12
+SWING = (0.1, 0.9)
 
 # external gate pairs on each line output (mixer LO and RF buffers, sampler, interpolator selects)
 LOADS = {"L": 2, "LB": 1, "P1": 2, "P2": 2, "P3": 2, "P4": 1, "P5": 1, "P6": 2, "P7": 1, "P0": 1}
+TAPS = list(LOADS)
 # nets held by sources, which take no preset
 DRIVEN = ({"vdd", "ckp", "ckn", "en", "bt1", "bt2", "bt3"} | {f"sb{k}" for k in range(17)}
           | {f"fb{j}" for j in range(9)})
@@ -50,20 +60,44 @@ def band_levels(band, vdd):
     return {f"bt{k}": vdd if k <= band else 0.0 for k in (1, 2, 3)}
 
 
-def quadrature_delay(path, period=PERIOD, count=4):
-    """Settled L-to-P2 rising delay from a wrdata file of v(L), v(P2), v(VREG), with the mean VREG.
+def line_load(band, frequency):
+    """Resistance that stands in for the running line of a band at an input frequency."""
+    if band not in LINE_LOAD or not frequency > 0:
+        raise ValueError(f"no line load for band {band!r} at {frequency!r} Hz")
+    return LINE_LOAD[band] * LOAD_HZ / frequency
+
+
+def swing_failures(waves, start, vreg, swing=SWING):
+    """Taps that do not reach both swing[0] and swing[1] of VREG after start."""
+    failures = []
+    for name, (t, v) in waves.items():
+        tail = v[t >= start]
+        if tail.size < 2 or tail.min() > swing[0] * vreg or tail.max() < swing[1] * vreg:
+            failures.append(name)
+    return failures
+
+
+def quadrature_delay(path, period=PERIOD, count=4, taps=("L", "P2")):
+    """Settled L-to-P2 rising delay from a wrdata file of the taps and v(VREG), with the mean VREG.
 
     Only the last count + 1 cycles are used, so that start-up edges are left out. The threshold is
-    half of VREG there. A delay spread above SETTLE_SPREAD means the point has not settled.
+    half of VREG there. A delay spread above SETTLE_SPREAD means the point has not settled, and a
+    tap that does not swing from under 10% to over 90% of VREG means the point does not work.
     """
-    waves = measure.read_wrdata(path, ["L", "P2", "VREG"])
-    t, vreg = waves["VREG"]
-    tail = t >= t[-1] - (count + 1) * period
+    waves = measure.read_wrdata(path, list(taps) + ["VREG"])
+    t, vreg = waves.pop("VREG")
+    if "L" not in waves or "P2" not in waves:
+        raise measure.MeasureError(f"{path}: L and P2 are needed")
+    start = t[-1] - (count + 1) * period
+    tail = t >= start
     if t[-1] - t[0] < (count + 2) * period or np.count_nonzero(tail) < 8 * (count + 1):
         raise measure.MeasureError(f"{path}: too short for {count} settled cycles")
     level = 0.5 * float(np.mean(vreg[tail]))
     if not 0.15 < level < 0.5:
         raise measure.MeasureError(f"{path}: VREG of {2 * level:.3f} V is outside the line's range")
+    short = swing_failures(waves, start, 2 * level)
+    if short:
+        raise measure.MeasureError(f"{path}: {', '.join(short)} without a full swing")
     delay, spread = measure.settled_delay(t[tail], waves["L"][1][tail], waves["P2"][1][tail], level,
                                           count=count, edge="rise", period=period)
     if spread > SETTLE_SPREAD:
@@ -77,6 +111,26 @@ def band_spans(delay, slow_guard=6, fast_guard=121):
             if slow_guard in delay[band] and fast_guard in delay[band]}
 
 
+def range_figures(delay):
+    """Band figures from {frequency: {band: {code: delay}}}: the slow margin and the least overlap at
+    SLOW_HZ, where every band runs, and the fast margin at FAST_HZ, each nan where a point it needs is
+    absent."""
+    if set(delay) != set(FREQUENCIES):
+        raise measure.MeasureError(f"delays are needed at {FREQUENCIES} Hz")
+    slow = measure.band_figures(delay[SLOW_HZ], fast_target=0.25 / FAST_HZ, slow_target=0.25 / SLOW_HZ)
+    fast = measure.band_figures(delay[FAST_HZ], fast_target=0.25 / FAST_HZ, slow_target=0.25 / SLOW_HZ)
+    return {"fast_margin_ps": fast["fast_margin"] * 1e12, "slow_margin_ps": slow["slow_margin"] * 1e12,
+            "overlap_pct": slow["overlap_pct"], "fast_margin_codes": fast["fast_margin_codes"],
+            "slow_margin_codes": slow["slow_margin_codes"]}
+
+
+def search_passes(delay, target, slow_guard=6):
+    """True when band search at the fast edge would go past a band: its slow guard code is shorter
+    than the quarter period, or does not work and gives no delay."""
+    value = delay.get(slow_guard)
+    return value is None or not np.isfinite(value) or value < target
+
+
 def tap_start(vreg):
     """Complementary start levels of the line outputs: L and P1 to P4 low, LB, P5 to P7 and P0 at VREG."""
     if not vreg > 0:
@@ -88,14 +142,15 @@ def points():
     return [(band, code) for band in BANDS for code in CODES]
 
 
-def common_lines(vdd):
-    half = PERIOD / 2 - EDGE
+def common_lines(vdd, frequency=LOAD_HZ):
+    period = 1 / frequency
+    half = period / 2 - EDGE
     lines = [
         "",
         "* supply and input clock",
         "Vvdd VDD 0 {vdd}",
-        f"Vckp CKP 0 pulse(0.3 0.6 0 {EDGE} {EDGE} {half} {PERIOD})",
-        f"Vckn CKN 0 pulse(0.6 0.3 0 {EDGE} {EDGE} {half} {PERIOD})",
+        f"Vckp CKP 0 pulse(0.3 0.6 0 {EDGE} {EDGE} {half:.6g} {period:.6g})",
+        f"Vckn CKN 0 pulse(0.6 0.3 0 {EDGE} {EDGE} {half:.6g} {period:.6g})",
         "Rckp CKP CKIN_P 50",
         "Rckn CKN CKIN_N 50",
         "",
@@ -131,18 +186,28 @@ def alter_lines(band, code, vdd):
     return [f"alterparam {name}={value:g}" for name, value in levels.items()]
 
 
-def preset_deck(folder, vdd):
+def preset_deck(folder, vdd, frequency):
     """Operating points of receiver, DAC and regulator at every code, without the line."""
-    lines = ["* band presets"] + ngspice.header(folder) + common_lines(vdd)
+    lines = ["* band presets"] + ngspice.header(folder) + common_lines(vdd, frequency)
     # A static line draws no current, and the pass device's leakage alone would then lift VREG
     # above the window. The resistor stands in for the running line during the operating point.
-    lines += ["", "* running line current", "Rline VREG 0 {rline}", f".param rline={LINE_LOAD[0]:g}"]
+    lines += ["", "* running line current", "Rline VREG 0 {rline}", f".param rline={line_load(0, frequency):g}"]
+    # the scaled line's load pulls the pass gate far from a plain start, where Newton and gmin
+    # stepping fail at ss, -40 C; a guess near the window's middle keeps every point converging
+    lines += ["", PRESET_GUESS]
+    # 10 GOhm on every node clears the one point (band 3, code 6, tt, -40 C) where gmin stepping fails
+    lines += [".options rshunt=1e10"]
     lines += ["", ".control"]
     for index, (band, code) in enumerate(points()):
-        lines += alter_lines(band, code, vdd) + [f"alterparam rline={LINE_LOAD[band]:g}", "reset", "op",
+        lines += alter_lines(band, code, vdd) + [f"alterparam rline={line_load(band, frequency):g}", "reset", "op",
                                                  f"echo preset_point {index}", "print all"]
     lines += ["echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+PRESET_GUESS = (".nodeset v(VREF)=0.48 v(VREG)=0.47 v(xldo.PG)={vdd-0.3} v(xldo.MIR)={vdd-0.25} "
+                "v(xldo.TAIL)=0.25 v(xdac.W)=0.56 v(xdac.F)=0.35 v(xdac.T16)=0.52 v(xdac.T0)=0.43 "
+                "v(xdac.TAIL)=0.25 v(xdac.MIR)={vdd-0.1} v(xdac.RG)={vdd-0.1}")
 
 
 PRESET_LINE = re.compile(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -168,11 +233,11 @@ def read_presets(log, vdd, count):
     return presets
 
 
-def deck(folder, vdd, presets):
-    """Line transients at every point, each started from its own preset."""
+def deck(folder, vdd, presets, frequency, indices=None):
+    """Line transients at the points of indices (default every point), each started from its own preset."""
     free = sorted(set.intersection(*(set(nodes) for nodes in presets.values())) - DRIVEN)
-    lines = ["* band"] + ngspice.header(folder) + common_lines(vdd)
-    lines += ["", "* line", "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 VREG 0 dline", "",
+    lines = ["* band"] + ngspice.header(folder) + common_lines(vdd, frequency)
+    lines += ["", "* line", "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline", "",
               "* external gate pairs"]
     for net, count in LOADS.items():
         for k in range(count):
@@ -187,57 +252,103 @@ def deck(folder, vdd, presets):
     # rise together, and at the slow end of band 3 the line takes tens of cycles to shed that start.
     lines += [f".param ic_{net.lower()}=0" for net in LOADS]
     lines += [".ic " + " ".join(f"v({net})={{ic_{net.lower()}}}" for net in LOADS)]
-    lines += ["", ".options method=trap", f".tran {STEP} {CYCLES * PERIOD:.6g} uic", "", ".control"]
+    lines += ["", ".options method=trap", f".tran {STEP} {CYCLES[frequency] / frequency:.6g} uic", "", ".control"]
+    vectors = " ".join(f"v({net})" for net in TAPS)
     for index, (band, code) in enumerate(points()):
+        if indices is not None and index not in indices:
+            continue
         lines += alter_lines(band, code, vdd)
         lines += [f"alterparam ic{k}={presets[index][node]:.6g}" for k, node in enumerate(free)]
         lines += [f"alterparam ic_{net.lower()}={value:.6g}" for net, value in tap_start(presets[index]["vreg"]).items()]
-        lines += ["reset", "run", f"wrdata point{index}.txt v(L) v(P2) v(VREG)", "destroy all"]
+        lines += ["reset", "run", f"wrdata point{index}.txt {vectors} v(VREG)", "destroy all"]
     lines += ["echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_points(folder, vdd, presets, frequency, indices):
+    """Delays of the working points among indices at one frequency, the count of points that do not
+    work, and the CPU seconds."""
+    tag = f"{frequency / 1e9:g}ghz"
+    for old in folder.glob("point*.txt"):
+        old.unlink()
+    run = f"band_{tag}_" + "_".join(map(str, indices))
+    _, cpu = ngspice.run(deck(folder, vdd, presets, frequency, indices), folder, run, minutes=20)
+    delay, unworking = {}, 0
+    for index in indices:
+        band, code = points()[index]
+        path = folder / f"{tag}_point{index}.txt"
+        (folder / f"point{index}.txt").replace(path)
+        try:
+            value, vreg = quadrature_delay(path, 1 / frequency, taps=TAPS)
+        except measure.MeasureError as error:
+            unworking += 1
+            print(f"band {band} code {code:3d} at {frequency / 1e9:g} GHz does not work: {error}", file=sys.stderr)
+            continue
+        delay[index] = value
+        print(f"band {band} code {code:3d}: VREG {vreg:.4f} V, L to P2 {value * 1e12:.2f} ps "
+              f"at {frequency / 1e9:g} GHz", file=sys.stderr)
+    return delay, unworking, cpu
+
+
+def run_frequency(folder, vdd, frequency):
+    """Delays and the count of points that do not work at one frequency, the window (VREG at codes 0
+    and 127 of band 0, from the presets) and the CPU seconds.
+
+    At SLOW_HZ every band runs at every code. At FAST_HZ the bands run in the order of band search,
+    which stops at the first band whose slow guard reaches the quarter period, so the slower bands
+    are never reached with a fast input and are not run.
+    """
+    tag = f"{frequency / 1e9:g}ghz"
+    for old in folder.glob(f"{tag}_point*.txt"):
+        old.unlink()
+    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency), folder, f"preset_{tag}", minutes=10)
+    presets = read_presets(folder / f"preset_{tag}.log", vdd, len(points()))
+    index_of = {point: index for index, point in enumerate(points())}
+    delay = {band: {} for band in BANDS}
+    unworking = 0
+    groups = [list(range(len(points())))] if frequency == SLOW_HZ else [
+        [index_of[(band, code)] for code in CODES] for band in BANDS]
+    for indices in groups:
+        values, count, seconds = run_points(folder, vdd, presets, frequency, indices)
+        unworking += count
+        cpu += seconds
+        for index, value in values.items():
+            band, code = points()[index]
+            delay[band][code] = value
+        band = points()[indices[0]][0]
+        if frequency != SLOW_HZ and not search_passes(delay[band], 0.25 / frequency):
+            break
+    window = (presets[index_of[(0, 0)]]["vreg"], presets[index_of[(0, 127)]]["vreg"])
+    return delay, unworking, window, cpu
 
 
 def main():
     point = ngspice.corner()
     folder = ngspice.workdir(f"band_{point['name']}_{point['temp']:g}")
-    for old in folder.glob("point*.txt"):
-        old.unlink()
-    _, cpu_preset = ngspice.run(preset_deck(folder, point["vdd"]), folder, "band_preset", minutes=10)
-    presets = read_presets(folder / "band_preset.log", point["vdd"], len(points()))
-    _, cpu = ngspice.run(deck(folder, point["vdd"], presets), folder, "band", minutes=40)
-    cpu += cpu_preset
+    delay, unworking, cpu = {}, 0, 0.0
+    for frequency in FREQUENCIES:
+        delay[frequency], count, window, seconds = run_frequency(folder, point["vdd"], frequency)
+        unworking += count
+        cpu += seconds
 
-    delay = {band: {} for band in BANDS}
-    unsettled = 0
-    for index, (band, code) in enumerate(points()):
-        try:
-            value, vreg = quadrature_delay(folder / f"point{index}.txt")
-        except measure.MeasureError as error:
-            # a point that does not settle is counted, and the figures that need it are left out
-            unsettled += 1
-            print(f"band {band} code {code:3d}: {error}", file=sys.stderr)
-            continue
-        delay[band][code] = value
-        print(f"band {band} code {code:3d}: VREG {vreg:.4f} V, L to P2 {value * 1e12:.2f} ps", file=sys.stderr)
-
-    figures = measure.band_figures(delay)
-    print(f"unsettled_points = {unsettled}")
-    scaled = {"fast_margin_ps": figures["fast_margin"] * 1e12, "slow_margin_ps": figures["slow_margin"] * 1e12,
-              "overlap_pct": figures["overlap_pct"], "fast_margin_codes": figures["fast_margin_codes"],
-              "slow_margin_codes": figures["slow_margin_codes"]}
-    for name, number in scaled.items():
+    figures = range_figures(delay)
+    print(f"unworking_points = {unworking}")
+    print(f"window_bottom_mv = {window[0] * 1e3:.2f}")
+    print(f"window_top_mv = {window[1] * 1e3:.2f}")
+    for name, number in figures.items():
         if np.isfinite(number):
             print(f"{name} = {number:.3f}")
         else:
-            print(f"band: {name} is not measured, a point it needs did not settle", file=sys.stderr)
-    for band, span in band_spans(delay).items():
+            print(f"band: {name} is not measured, a point it needs does not work", file=sys.stderr)
+    for band, span in band_spans(delay[SLOW_HZ]).items():
         print(f"span_band{band}_ps = {span * 1e12:.3f}")
     print(f"band_cpu_s = {cpu:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (ngspice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"band: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -12,18 +13,57 @@ from habqdll.measure import MeasureError, logic_levels  # noqa: E402
 PERIOD = 5e-9
 EDGE = 25e-12
 COMMON_MODE = 0.25
-SEARCH_SPAN = 0.1
+SEARCH_SPAN = 0.14
 SEARCH_STEPS = 14
-TRIM_CODES = (0, 31, 32, 33, 63)
+TRIM_CODES = (0, 31, 32, 63, 64, 65, 95, 96, 127)
+CENTRE = 64
+# code pairs whose step crosses a carry into bit 5 or bit 6
+CARRIES = ((31, 32), (63, 64), (95, 96))
 OVERDRIVE = 1e-3
 UPDATES = 10
+RETRY_STEPS = (1.0, 0.78, 0.87, 0.68, 1.08, 0.59)
+
+
+def spice_number(word):
+    """Value of a SPICE number with an optional scale suffix (f, p, n, u, m)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    word = word.lower()
+    if word and word[-1] in scale:
+        return float(word[:-1]) * scale[word[-1]]
+    return float(word)
+
+
+def run_deck(text, folder, name, steps=RETRY_STEPS):
+    """Run a deck; when it stops with "timestep too small", run it again with another step.
+
+    At ff, -40 C, decks with comparators stop now and then with "timestep too small" at a latch
+    decision, at a time that moves with the step, so a different step gets through. Returns the
+    CPU seconds of every attempt.
+    """
+    started = os.times()
+    lines = text.split("\n")
+    index = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    words = lines[index].split()
+    for attempt, factor in enumerate(steps):
+        if attempt:
+            step = f"{spice_number(words[1]) * factor:.3e}"
+            lines[index] = " ".join([words[0], step, words[2], words[3], step] + words[5:])
+            print(f"comparator: {name} stopped with a time step too small, again at {step} s", file=sys.stderr)
+        try:
+            ngspice.run("\n".join(lines), folder, name)
+            break
+        except ngspice.SimulationError as error:
+            if "too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
+    ended = os.times()
+    return (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
 
 
 def trim_levels(code):
-    """T0..T5 as 0 or 1, offset binary with code 32 neutral."""
-    if not 0 <= code <= 63:
+    """T0..T6 as 0 or 1, offset binary with code 64 neutral."""
+    if not 0 <= code <= 127:
         raise ValueError(f"trim code {code} out of range")
-    return [(code >> k) & 1 for k in range(6)]
+    return [(code >> k) & 1 for k in range(7)]
 
 
 def bisect_step(low, high, decision):
@@ -77,14 +117,14 @@ def clock_driver(name, out, source):
             f"N{name}2p {out} {name}B VDD VDD pmos_rvt nfin=4"]
 
 
-def comparator(name, code, positive, negative):
+def comparator(name, code, positive, negative, cell="sacomp"):
     """One sacomp fed through the low-pass from its own sources, with gate loads on Q and QB."""
     trims = " ".join("VDD" if bit else "0" for bit in trim_levels(code))
     return [f"V{name}P {name}SP 0 {positive}",
             f"V{name}N {name}SN 0 {negative}",
             f"X{name}F {name}SP {name}SN {name}INP {name}INN 0 lpf",
             *clock_driver(f"{name}K", f"{name}CLK", "CKS"),
-            f"X{name} {name}INP {name}INN {name}CLK {trims} {name}Q {name}QB VDD 0 sacomp",
+            f"X{name} {name}INP {name}INN {name}CLK {trims} {name}Q {name}QB VDD 0 {cell}",
             f"N{name}L1 {name}LQ {name}Q 0 0 nmos_rvt nfin=2",
             f"N{name}L2 {name}LQ {name}Q VDD VDD pmos_rvt nfin=2",
             f"N{name}L3 {name}LB {name}QB 0 0 nmos_rvt nfin=2",
@@ -93,11 +133,11 @@ def comparator(name, code, positive, negative):
             f".nodeset v({name}Q)=0 v({name}QB)={{vdd}}"]
 
 
-def deck(folder, parts, stop, vectors, data):
+def deck(folder, parts, stop, vectors, data, fall=1e-9):
     lines = ["comparator testbench"] + ngspice.header(folder) + [
         "VDD VDD 0 {vdd}",
         # clock starts high so that the operating point is the reset state
-        f"VCK CKS 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        f"VCK CKS 0 pulse({{vdd}} 0 {fall:.4e} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         *parts,
         # The direct operating-point attempt can hit a singular matrix on idle devices of the OSDI
         # model, so gmin stepping starts at once.
@@ -129,7 +169,7 @@ def search_offsets(folder, vdd, codes):
             parts += comparator(name, int(name[1:]), COMMON_MODE + diff / 2, COMMON_MODE - diff / 2)
         names = list(probes)
         text = deck(folder, parts, 3.2e-9, ["CKS"] + [f"{n}Q" for n in names], "search.txt")
-        _, seconds = ngspice.run(text, folder, "search")
+        seconds = run_deck(text, folder, "search")
         cpu += seconds
         wave = measure.read_wrdata(folder / "search.txt", ["CKS"] + names)
         decided = {}
@@ -143,6 +183,14 @@ def search_offsets(folder, vdd, codes):
             else:
                 bracket[code] = list(bisect_step(*bracket[code], decided[f"M{code}"]))
     return {code: 0.5 * sum(bracket[code]) for code in codes}, cpu
+
+
+def trim_monotonic(thresholds):
+    """1 when the threshold falls at every step between the measured codes, taken in code order."""
+    codes = sorted(thresholds)
+    if len(codes) < 2:
+        raise MeasureError("two or more codes are needed")
+    return all(thresholds[high] < thresholds[low] for low, high in zip(codes[:-1], codes[1:]))
 
 
 def pwl(points):
@@ -164,10 +212,10 @@ def stability(folder, vdd, offset):
             points_n.append((when, COMMON_MODE - previous / 2))
         points_p.append((when + (1e-12 if k else 0), COMMON_MODE + diff / 2))
         points_n.append((when + (1e-12 if k else 0), COMMON_MODE - diff / 2))
-    parts = comparator("S", 32, pwl(points_p), pwl(points_n))
+    parts = comparator("S", CENTRE, pwl(points_p), pwl(points_n))
     stop = 1e-9 + (UPDATES + 1) * PERIOD + 0.2e-9
     text = deck(folder, parts, stop, ["SCLK", "SQ", "SQB"], "stable.txt")
-    _, seconds = ngspice.run(text, folder, "stable")
+    seconds = run_deck(text, folder, "stable")
     wave = measure.read_wrdata(folder / "stable.txt", ["SCLK", "SQ", "SQB"])
     t, clock = wave["SCLK"]
     decisions, resolve = held_decisions(t, wave["SQ"][1], clock, vdd, PERIOD / 2)
@@ -185,19 +233,18 @@ def main():
     offsets, cpu_search = search_offsets(folder, vdd, TRIM_CODES)
     listing = ", ".join(f"{code}: {value * 1e3:.2f}" for code, value in offsets.items())
     print(f"comparator: thresholds in mV by trim code {listing}", file=sys.stderr)
-    steps = [abs(offsets[c + 1] - offsets[c]) for c in (31, 32)]
-    mean_step = abs(offsets[63] - offsets[0]) / 63
-    print(f"comp_offset_mv = {offsets[32] * 1e3:.3f}")
-    print(f"comp_trim_step_mv = {max(steps + [mean_step]) * 1e3:.3f}")
-    print(f"comp_trim_range_low_mv = {(offsets[0] - offsets[32]) * 1e3:.2f}")
-    print(f"comp_trim_range_high_mv = {(offsets[63] - offsets[32]) * 1e3:.2f}")
-    print(f"comp_trim_range_mv = {min(abs(offsets[0] - offsets[32]), abs(offsets[63] - offsets[32])) * 1e3:.2f}")
-    monotonic = all(np.sign(offsets[b] - offsets[a]) == np.sign(offsets[63] - offsets[0])
-                    for a, b in ((0, 31), (31, 32), (32, 33), (33, 63)))
-    print(f"comp_trim_monotonic = {int(monotonic)}")
+    steps = [offsets[low] - offsets[high] for low, high in CARRIES]
+    mean_step = (offsets[0] - offsets[127]) / 127
+    print(f"comp_offset_mv = {offsets[CENTRE] * 1e3:.3f}")
+    print(f"comp_trim_step_mv = {max(np.abs(steps + [mean_step])) * 1e3:.3f}")
+    print(f"comp_trim_min_carry_step_mv = {min(steps) * 1e3:.3f}")
+    print(f"comp_trim_range_low_mv = {(offsets[0] - offsets[CENTRE]) * 1e3:.2f}")
+    print(f"comp_trim_range_high_mv = {(offsets[127] - offsets[CENTRE]) * 1e3:.2f}")
+    print(f"comp_trim_range_mv = {min(offsets[0] - offsets[CENTRE], offsets[CENTRE] - offsets[127]) * 1e3:.2f}")
+    print(f"comp_trim_monotonic = {int(trim_monotonic(offsets))}")
 
     try:
-        stable, resolve, cpu_stable = stability(folder, vdd, offsets[32])
+        stable, resolve, cpu_stable = stability(folder, vdd, offsets[CENTRE])
     except MeasureError as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1

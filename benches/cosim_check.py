@@ -23,16 +23,23 @@ EDGE = 25e-12
 RESET_RELEASE = 3e-9
 PRESET_CODE = 121
 LOCK_WINDOW = 8
+# reset values of the STEP and SLEW registers
+STEP_COUNT = 8
+SLEW_COUNT = 32
+# unequal, asymmetric presets, so that a reversed or shifted port vector shows
+TRIMS = {"trim": 0x58, "htrim": 0x13, "dtrim": 0x0A}
 
 # acquire down with four reversals, a long run into the slew rule, the top clamp, a dither
 # that must lock, then a run back down
-DECISIONS = ([1] * 6 + [0, 1, 0, 1] + [0] * 20 + [1, 1, 1, 0, 0, 0] + [0] * 24
-             + [1, 0] * 8 + [1] * 22)
+DECISIONS = ([1] * 6 + [0, 1, 0, 1] + [0] * 20 + [1, 1, 1, 0, 0, 0] + [0] * 40
+             + [1, 0] * 8 + [1] * 38)
 START_WAIT = 4
 UPDATES = len(DECISIONS)
 
 PROBES = ([f"DAC{bit}" for bit in range(7)] + [f"SB{bit}" for bit in range(17)]
-          + [f"FB{bit}" for bit in range(9)] + ["LDO_EN", "LOCK", "CKDIV"])
+          + [f"FB{bit}" for bit in range(9)] + ["LDO_EN", "LOCK", "CKDIV"]
+          + [f"T{bit}" for bit in range(7)] + [f"HT{bit}" for bit in range(5)] + [f"DT{bit}" for bit in range(5)]
+          + [f"LS{bit}" for bit in range(3)] + [f"RS{bit}" for bit in range(3)] + ["DM", "TMODE"])
 
 
 def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64):
@@ -154,7 +161,8 @@ def check(waves):
                            f"not {START_WAIT}")
 
     failures = 0
-    expected = reference(DECISIONS, PRESET_CODE, lock_window=LOCK_WINDOW)
+    expected = reference(DECISIONS, PRESET_CODE, step_count=STEP_COUNT, slew_count=SLEW_COUNT,
+                         lock_window=LOCK_WINDOW)
     for index, (edge, (code, lock)) in enumerate(zip(enabled, expected)):
         when = edge + 1e-9
         dac = bus_value([level_at(waves, f"DAC{bit}", when) for bit in range(7)], VDD)
@@ -165,13 +173,28 @@ def check(waves):
             failures += 1
             print(f"update {index}: code {dac} lock {locked}, expected {code} lock {int(lock)}",
                   file=sys.stderr)
+    failures += static_failures(waves, enabled[-1] + 1e-9)
     return failures, expected
+
+
+def static_failures(waves, when):
+    """Trim presets and the normal detector mode on their pins, read through the port vectors."""
+    expected = {"T": (7, TRIMS["trim"]), "HT": (5, TRIMS["htrim"]), "DT": (5, TRIMS["dtrim"]),
+                "LS": (3, 0b001), "RS": (3, 0b010), "DM": (1, 0), "TMODE": (1, 0)}
+    failures = 0
+    for prefix, (width, value) in expected.items():
+        names = [prefix] if width == 1 else [f"{prefix}{bit}" for bit in range(width)]
+        found = bus_value([level_at(waves, name, when) for name in names], VDD)
+        if found != value:
+            failures += 1
+            print(f"{prefix}: {found:#x}, expected {value:#x}", file=sys.stderr)
+    return failures
 
 
 def main():
     folder = workdir("cosim_check")
     try:
-        vvp_path = build(ROOT / "build" / "rtl", PRESET_CODE, 0)
+        vvp_path = build(ROOT / "build" / "rtl", PRESET_CODE, 0, **TRIMS)
         _, cpu = run(deck(vvp_path), folder, "cosim_check", minutes=10)
         waves = read_wrdata(folder / "cosim.txt", PROBES)
         failures, expected = check(waves)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -6,8 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from habqdll import measure, ngspice  # noqa: E402
+from habqdll import calibration, measure, ngspice  # noqa: E402
+from habqdll.calibration import CalibrationError  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
+from benches import comparator  # noqa: E402
 
 PERIOD = 312.5e-12
 QUADRATURE = PERIOD / 4
@@ -22,6 +25,37 @@ SETTLE_TOLERANCE = 0.02
 
 # line supply near lock, as a fraction of VDD
 VREG_FRACTION = {"tt": 0.71, "ss": 0.76, "ff": 0.66}
+
+# mismatch run
+SIGMA = 15e-3
+SEEDS = tuple(range(1, 13))
+SLOPE_PS = 5.0
+NOMINAL_STOP = 9e-9
+NOMINAL_FIT_START = 3e-9
+SEED_STOP = 5e-9
+FIT_START = 2.5e-9
+# 4 ps moves a null by under 0.1 ps against 2 ps, and takes 40% less CPU
+MISMATCH_STEP = 4e-12
+SEARCH_SPAN = 0.1
+SEARCH_STEPS = 8
+SEARCH_FALL = 0.3e-9
+SEARCH_READ = 0.8e-9
+CHECK_READ = 0.5e-9
+CHECK_STOP = 7e-9
+AGREEMENT_PS = 0.2
+
+# selects of each detector mode, all others low
+MODES = {"normal": ("LS0", "RS1"), "swap": ("LS1", "RS0"), "half": ("LS1", "RS2"),
+         "duty": ("LS0", "DM"), "duty_inverted": ("LS2", "DM")}
+SELECTS = ("LS0", "LS1", "LS2", "RS0", "RS1", "RS2", "DM")
+
+# calibration channels: mode, test mode, tap offset in ps
+CHANNELS = {"N": ("normal", False, 0.0), "S": ("swap", False, 0.0),
+            "TN": ("normal", True, 0.0), "TS": ("swap", True, 0.0)}
+SLOPE_CHANNELS = {"NK": ("normal", False, SLOPE_PS), "SK": ("swap", False, SLOPE_PS)}
+# clocks start at once, from mid-rail
+START = 0.0
+START_RAMP = 20e-12
 
 
 def window_mean(t, v, start, stop):
@@ -121,7 +155,7 @@ def pulse(delay, rising=True):
 
 
 def channel(name, offset_ps, tmode, vreg):
-    """Mixer, low-pass and comparator, with their own L, LB, P2 and P6 drivers."""
+    """Selector, mixer, low-pass and comparator, with their own L, LB, P2 and P6 drivers."""
     start = 0.5e-9
     rf = start + QUADRATURE + offset_ps * 1e-12
     lines = [f"VL{name} S{name}L 0 {pulse(start)}",
@@ -131,9 +165,14 @@ def channel(name, offset_ps, tmode, vreg):
     for signal in ("L", "LB", "R", "RB"):
         lines += driver(f"D{name}{signal}", f"{name}{signal}", f"S{name}{signal}")
     lines += clock(f"K{name}", f"{name}CLK")
-    lines += [f"X{name}M {name}L {name}LB {name}R {name}RB {tmode} {name}MP {name}MN VREG 0 mixer",
+    lines += select_lines(name, "normal")
+    controls = " ".join(f"{name}{select}" for select in SELECTS)
+    trims = " ".join("VDD" if bit else "0" for bit in calibration.code_bits(calibration.CENTRE))
+    lines += [f"X{name}S {name}L {name}LB {name}R {name}RB 0 VREG {controls} "
+              f"{name}LO {name}LOB {name}RF {name}RFB VREG 0 dsel",
+              f"X{name}M {name}LO {name}LOB {name}RF {name}RFB {tmode} {name}MP {name}MN VREG 0 mixer",
               f"X{name}F {name}MP {name}MN {name}FP {name}FN 0 lpf",
-              f"X{name}C {name}FP {name}FN {name}CLK 0 0 0 0 0 VDD {name}Q {name}QB VDD 0 sacomp",
+              f"X{name}C {name}FP {name}FN {name}CLK {trims} {name}Q {name}QB VDD 0 sacomp",
               f"N{name}L1 {name}LQ {name}Q 0 0 nmos_rvt nfin=2",
               f"N{name}L2 {name}LQ {name}Q VDD VDD pmos_rvt nfin=2",
               f"N{name}L3 {name}LQB {name}QB 0 0 nmos_rvt nfin=2",
@@ -168,6 +207,483 @@ def build(folder, vreg):
               ".endc",
               ".end"]
     return "\n".join(lines), vectors
+
+
+def mismatched(cell, name, seed, instance, source=None, sigma=SIGMA):
+    """Copy of a subcircuit renamed name, every device with its own threshold draw.
+
+    The draw of each device is SIGMA * sqrt(2 / nfin) times a standard normal from a generator
+    seeded by (seed, instance), so a seed gives the same circuit in every deck and every corner.
+    """
+    text = source if source is not None else (ngspice.ROOT / "spice" / f"{cell}.sp").read_text()
+    rng = np.random.default_rng([seed, instance])
+    out, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            inside = True
+            out.append(" ".join([words[0], name] + words[2:]))
+            continue
+        if not inside:
+            continue
+        if words and words[0].lower() == ".ends":
+            out.append(line)
+            break
+        if words and words[0][0] in "Nn":
+            fins = [w for w in words if w.lower().startswith("nfin=")]
+            if len(fins) != 1:
+                raise MeasureError(f"{cell}: device {words[0]} has no nfin")
+            nfin = float(fins[0].split("=")[1])
+            line = f"{line} delvtrand={sigma * np.sqrt(2 / nfin) * rng.standard_normal():.6f}"
+        out.append(line)
+    if not inside or not out[-1].lower().startswith(".ends"):
+        raise MeasureError(f"no complete subcircuit {cell}")
+    return "\n".join(out)
+
+
+def clock_source(name, node, shape, sign):
+    """A clock source that starts at VREG/2 and joins its waveform within START_RAMP.
+
+    The operating point then holds every tap at mid-rail, where the mixer's output is balanced.
+    A tap resting at a rail would put the whole of VREG across the filter until the first edges.
+    """
+    return [f"{name} {node} {name}M {shape}",
+            f"{name}M {name}M 0 pwl(0 {{{'' if sign > 0 else '-'}vreg/2}} {START_RAMP:.3e} 0)"]
+
+
+def select_lines(name, mode):
+    """Sources holding the selector's controls for one mode."""
+    high = MODES[mode]
+    return [f"V{name}{select} {name}{select} 0 {'{vdd}' if select in high else 0}" for select in SELECTS]
+
+
+def front_channel(name, mode, tmode, offset_ps, cells, start=0.1e-9, ic=None, supply="VREG"):
+    """Selector and mixer into the low-pass, with line-like drivers on L, LB, P2 and P6.
+
+    P4 and P0 rest at the rails, because they only load the selector in these modes. Without a
+    selector cell the mixer takes the taps of the mode directly.
+    """
+    rf = start + QUADRATURE + offset_ps * 1e-12
+    selector, mixer = cells
+    lines = (clock_source(f"VL{name}", f"S{name}L", pulse(start), 1)
+             + clock_source(f"VLB{name}", f"S{name}LB", pulse(start, False), -1)
+             + clock_source(f"VR{name}", f"S{name}R", pulse(rf), 1)
+             + clock_source(f"VRB{name}", f"S{name}RB", pulse(rf, False), -1))
+    for signal in ("L", "LB", "R", "RB"):
+        lines += driver(f"D{name}{signal}", f"{name}{signal}", f"S{name}{signal}")
+    if selector:
+        lines += select_lines(name, mode)
+        controls = " ".join(f"{name}{select}" for select in SELECTS)
+        lines.append(f"X{name}S {name}L {name}LB {name}R {name}RB 0 VREG {controls} "
+                     f"{name}LO {name}LOB {name}RF {name}RFB VREG 0 {selector}")
+        ports = f"{name}LO {name}LOB {name}RF {name}RFB"
+    elif mode == "normal":
+        ports = f"{name}L {name}LB {name}R {name}RB"
+    elif mode == "swap":
+        ports = f"{name}R {name}RB {name}L {name}LB"
+    else:
+        raise MeasureError(f"mode {mode} needs the selector")
+    lines += [f"X{name}M {ports} {'VDD' if tmode else '0'} {name}MP {name}MN VREG 0 {mixer}",
+              f"X{name}F {name}MP {name}MN {name}FP {name}FN 0 lpf"]
+    if supply != "VREG":
+        lines = [line.replace(" VREG", f" {supply}").replace("{vreg", f"{{{supply.lower()}").replace(
+            "{-vreg", f"{{-{supply.lower()}") for line in lines]
+    if ic is not None:
+        common, diff = ic
+        lines.append(f".ic v({name}FP)={common + diff / 2:.5f} v({name}FN)={common - diff / 2:.5f} "
+                     f"v(X{name}F.MP)={common + diff / 2:.5f} v(X{name}F.MN)={common - diff / 2:.5f}")
+    return lines
+
+
+def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=()):
+    lines = ["detector front end"] + ngspice.header(folder) + [
+        f".param vreg={vreg:.5f}",
+        "VDD VDD 0 {vdd}",
+        "VREG VREG 0 {vreg}"] + list(subcircuits)
+    vectors = []
+    for name, parts in channels.items():
+        lines += parts
+        vectors += [f"{name}FP", f"{name}FN"]
+    vectors += list(extra)
+    # Several selector and mixer copies leave the operating point without a solution on idle
+    # devices of the OSDI model. 10 Gohm from every node (50 pA at 0.5 V) gives it one.
+    lines += [".options method=trap noopiter rshunt=1e10",
+              ".control",
+              f"tran {MISMATCH_STEP:.3e} {stop:.4e} 0 {MISMATCH_STEP:.3e}",
+              f"wrdata {data} " + " ".join(f"v({v})" for v in vectors),
+              "echo habqdll_done",
+              ".endc",
+              ".end"]
+    return "\n".join(lines), vectors
+
+
+def period_means(t, v, start, period, stop):
+    """Mean of v over every whole period from start to stop, with the centre time of each."""
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("no whole period in the averaging window")
+    edges = start + period * np.arange(count + 1)
+    means = np.array([window_mean(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    return edges[:-1] + period / 2, means
+
+
+def settled_level(times, means, taus):
+    """Final value of a sum of decaying exponentials with known time constants, by least squares."""
+    times = np.asarray(times, float)
+    means = np.asarray(means, float)
+    if times.size != means.size or times.size < len(taus) + 2:
+        raise MeasureError(f"{times.size} period means for {len(taus) + 1} unknowns")
+    basis = np.column_stack([np.ones_like(times)] + [np.exp(-(times - times[0]) / tau) for tau in taus])
+    solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    return float(solution[0])
+
+
+def front_levels(folder, vreg, cells, channels, name, subcircuits, stop, fit_start, states=None, delays=False,
+                 supplies=None):
+    """Settling records (period centres, differential means in mV) of every channel's filter output.
+
+    states gives each channel's starting (common mode, difference) in V; by default the common mode
+    is VREG/2. supplies names another supply net for some channels. Also returns the common mode
+    of the last period, the L to P2 delay at the selector inputs when delays is set (in ps), and
+    the CPU seconds.
+    """
+    states = states or {}
+    supplies = supplies or {}
+    parts = {key: front_channel(key, *spec, cells, start=START, ic=states.get(key, (vreg / 2, 0.0)),
+                                supply=supplies.get(key, "VREG"))
+             for key, spec in channels.items()}
+    nodes = (("L", "R", "LO", "RF") if cells[0] else ("L", "R")) if delays else ()
+    text, vectors = front_deck(folder, vreg, parts, subcircuits, stop, f"{name}.txt",
+                               [f"{key}{node}" for key in channels for node in nodes])
+    cpu = comparator.run_deck(text, folder, name)
+    wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
+    records, common, tap = {}, {}, {}
+    for key in channels:
+        t, positive = wave[f"{key}FP"]
+        negative = wave[f"{key}FN"][1]
+        times, values = period_means(t, positive - negative, START, PERIOD, stop)
+        keep = times > fit_start
+        records[key] = (times[keep], values[keep] * 1e3)
+        common[key] = window_mean(t, 0.5 * (positive + negative), stop - PERIOD, stop)
+        if delays:
+            tap[key] = selector_delays(t, wave, key, vreg, channels[key][0])
+    return records, common, tap, cpu
+
+
+def path_offset(delays):
+    """Half the difference of the two selector paths of L and those of P2, in ps.
+
+    This is what the selector leaves in the mean of the normal and swapped nulls, so in the
+    residual of the swap trim. Without a selector it is zero.
+    """
+    if "lo" not in delays["N"]:
+        return 0.0
+    return 0.5 * ((delays["N"]["lo"] + delays["S"]["rf"]) - (delays["N"]["rf"] + delays["S"]["lo"]))
+
+
+def selector_delays(t, wave, key, vreg, mode):
+    """L to P2 delay at the selector inputs and the delay of each selector path, in ps."""
+    def delay(start, end):
+        return measure.settled_delay(t, wave[start][1], wave[end][1], vreg / 2, count=4, period=PERIOD)[0] * 1e12
+
+    lo, rf = ("L", "R") if mode == "normal" else ("R", "L")
+    result = {"tap": delay(f"{key}L", f"{key}R")}
+    if f"{key}LO" in wave:
+        result["lo"] = delay(f"{key}{lo}", f"{key}LO")
+        result["rf"] = delay(f"{key}{rf}", f"{key}RF")
+    return result
+
+
+def joint_time_constants(records, grid=np.arange(0.2e-9, 3.01e-9, 0.1e-9)):
+    """Two time constants shared by every record, each record with its own final value."""
+    best = None
+    for k, first in enumerate(grid):
+        for second in grid[k + 1:]:
+            total = 0.0
+            for times, means in records:
+                basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / first),
+                                         np.exp(-(times - times[0]) / second)])
+                solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+                total += float(np.sum((basis @ solution - means) ** 2))
+            if best is None or total < best[0]:
+                best = (total, first, second)
+    if best is None:
+        raise MeasureError("no records to fit")
+    return best[1], best[2]
+
+
+def comparator_decisions(folder, vdd, common, probes, inputs, subcircuits, name):
+    """Decision of every probe (cell, code) with its DC input difference in V, and the CPU.
+
+    A deck that still stops after its retries is split in two, since at ff, -40 C the stop comes
+    from the latch decisions that share its time steps.
+    """
+    started = os.times()
+    keys = list(probes)
+    parts = list(subcircuits)
+    for key in keys:
+        cell, code = probes[key]
+        parts += comparator.comparator(f"C{key}", code, common + inputs[key] / 2, common - inputs[key] / 2, cell)
+    vectors = [f"C{key}Q" for key in keys]
+    text = comparator.deck(folder, parts, SEARCH_READ, vectors, f"{name}.txt", fall=SEARCH_FALL)
+    text = text.replace(".options method=trap noopiter", ".options method=trap noopiter rshunt=1e10")
+    try:
+        comparator.run_deck(text, folder, name, comparator.RETRY_STEPS[:3])
+        wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
+        result = {key: int(measure.logic_levels(wave[f"C{key}Q"][1][-1:], vdd)[0]) for key in keys}
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error).lower() or len(keys) == 1:
+            raise
+        half = len(keys) // 2
+        first = {key: probes[key] for key in keys[:half]}
+        second = {key: probes[key] for key in keys[half:]}
+        result = (comparator_decisions(folder, vdd, common, first, inputs, subcircuits, f"{name}a")[0]
+                  | comparator_decisions(folder, vdd, common, second, inputs, subcircuits, f"{name}b")[0])
+    ended = os.times()
+    return result, (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+
+
+def comparator_thresholds(folder, vdd, common, probes, subcircuits, name="search"):
+    """Input difference in mV at which each probe's Q turns to 1, by bisection.
+
+    probes maps a key to (cell, code); every probe sits in one deck a step. A threshold within a
+    resolution step of the bracket ends lies outside it, and fails.
+    """
+    bracket = {key: [-SEARCH_SPAN, SEARCH_SPAN] for key in probes}
+    cpu = 0.0
+    for _ in range(SEARCH_STEPS):
+        inputs = {key: 0.5 * sum(bracket[key]) for key in probes}
+        decisions, seconds = comparator_decisions(folder, vdd, common, probes, inputs, subcircuits, name)
+        cpu += seconds
+        for key in probes:
+            bracket[key] = list(comparator.bisect_step(*bracket[key], decisions[key]))
+    resolution = 2 * SEARCH_SPAN / 2 ** SEARCH_STEPS
+    result = {}
+    for key, (low, high) in bracket.items():
+        if low <= -SEARCH_SPAN + resolution or high >= SEARCH_SPAN - resolution:
+            raise MeasureError(f"comparator {key}: threshold outside +-{SEARCH_SPAN * 1e3:.0f} mV")
+        result[key] = 0.5 * (low + high) * 1e3
+    return result, cpu
+
+
+def bit_probes(cell):
+    """Codes whose thresholds give the seven bit weights, all within half the trim range."""
+    probes = {f"W{k}": (cell, calibration.CENTRE + 2 ** k) for k in range(6)}
+    probes["W"] = (cell, calibration.CENTRE)
+    # bit 6 from codes 32 and 96, which differ in it alone
+    probes["W6L"] = (cell, 32)
+    probes["W6H"] = (cell, 96)
+    return probes
+
+
+def bit_weights(values):
+    centre = values["W"]
+    return centre, [centre - values[f"W{k}"] for k in range(6)] + [values["W6L"] - values["W6H"]]
+
+
+def seed_cells(seed, sources=None):
+    """Subcircuit texts and names of one seed's selector, mixer and comparator."""
+    sources = sources or {}
+    texts, names = [], {}
+    for index, cell in enumerate(("dsel", "mixer", "sacomp")):
+        name = f"{cell}_s{seed}"
+        if cell in sources and sources[cell] is None:
+            names[cell] = None
+            continue
+        texts.append(mismatched(cell, name, seed, index, sources.get(cell)))
+        names[cell] = name
+    return texts, names
+
+
+def detector_levels(records, taus):
+    return {key: settled_level(times, means, taus) for key, (times, means) in records.items()}
+
+
+def mismatch_run(folder, vreg, seeds=SEEDS, sources=None, check=True, trim_vreg=None):
+    """Detector mismatch run with the calibration of every seed.
+
+    Each seed draws its own selector, mixer and comparator (the low-pass has no transistors). The
+    filter outputs of normal, swapped and both test-mode configurations come from short runs,
+    whose settling is fitted with time constants shared by all of them. The comparator's
+    threshold at code 64 is found per seed and its bit weights on the nominal cell. One seed is
+    then run at its computed trim with its comparator, 0.2 ps either side of the predicted null.
+    With trim_vreg, the test-mode configurations run at that line supply, where the sequencer
+    takes the offset trim, and the rest at vreg. Returns the nominal calibration, a row per seed
+    and the CPU seconds.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {ngspice.OSDI}\n")
+    point = ngspice.corner()
+    vdd = point["vdd"]
+    sources = sources or {}
+    cpu = 0.0
+
+    # nominal detector: slopes, tap delays, settled states and trims
+    subcircuits, renamed = [], {}
+    for index, cell in enumerate(("mixer", "sacomp")):
+        if sources.get(cell):
+            renamed[cell] = f"{cell}_n"
+            subcircuits.append(mismatched(cell, renamed[cell], 0, index, sources[cell], sigma=0.0))
+    supplies, supply_lines = {}, []
+    if trim_vreg is not None:
+        supply_lines = [f".param vregt={trim_vreg:.5f}", "VREGT VREGT 0 {vregt}"]
+        supplies = {"TN": "VREGT", "TS": "VREGT"}
+    selector = None if "dsel" in sources and sources["dsel"] is None else "dsel"
+    cells = (selector, renamed.get("mixer", "mixer"))
+    records, common, tap, seconds = front_levels(folder, vreg, cells, CHANNELS | SLOPE_CHANNELS, "nominal",
+                                                 subcircuits + supply_lines, NOMINAL_STOP, NOMINAL_FIT_START, delays=True,
+                                                 supplies=supplies)
+    cpu += seconds
+    nominal_taus = joint_time_constants(list(records.values()))
+    nominal = detector_levels(records, nominal_taus)
+
+    # seeds start from the nominal state, so that mostly their own deviation settles
+    states = {key: (common[key], nominal[key] * 1e-3) for key in CHANNELS}
+    rows, paths = {}, {0: path_offset(tap)}
+    for seed in seeds:
+        texts, names = seed_cells(seed, sources)
+        rows[seed], _, delays, seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), CHANNELS,
+                                                      f"seed{seed}", texts + supply_lines,
+                                                      SEED_STOP, FIT_START, states, delays=True, supplies=supplies)
+        paths[seed] = path_offset(delays)
+        cpu += seconds
+    taus = joint_time_constants([record for row in rows.values() for record in row.values()]) if rows else None
+    levels = {seed: detector_levels(row, taus) for seed, row in rows.items()}
+    levels[0] = nominal
+    slope = {mode: (nominal[key + "K"] - nominal[key]) / (tap[key + "K"]["tap"] - tap[key]["tap"])
+             for mode, key in (("normal", "N"), ("swap", "S"))}
+
+    # comparator thresholds
+    names_by_seed = {0: renamed.get("sacomp", "sacomp")}
+    probes = bit_probes(names_by_seed[0])
+    texts = list(subcircuits)
+    for seed in seeds:
+        seed_texts, names = seed_cells(seed, sources)
+        texts.append(seed_texts[-1])
+        names_by_seed[seed] = names["sacomp"]
+        probes[f"S{seed}"] = (names["sacomp"], calibration.CENTRE)
+    # the comparator sees the filter's common mode of normal mode
+    values, seconds = comparator_thresholds(folder, vdd, common["N"], probes, texts)
+    cpu += seconds
+    centre, weights = bit_weights(values)
+
+    results = {}
+    quadrature = QUADRATURE * 1e12
+    for seed in (0,) + tuple(seeds):
+        level = levels[seed]
+        table = calibration.thresholds(centre if seed == 0 else values[f"S{seed}"], weights)
+        normal = (level["N"] + slope["normal"] * (quadrature - tap["N"]["tap"]), slope["normal"])
+        swapped = (level["S"] + slope["swap"] * (quadrature - tap["S"]["tap"]), slope["swap"])
+        row = calibration.calibrate(normal, swapped, (level["TN"], level["TS"]), table, quadrature)
+        row.update(normal=normal, front_null_ps=-normal[0] / normal[1], swapped_null_ps=-swapped[0] / swapped[1],
+                   selector_ps=paths[seed] - paths[0],
+                   tmode_mv=(level["TN"], level["TS"]), levels=level, table=table)
+        results[seed] = row
+
+    # thresholds at the final codes, measured rather than summed from the bit weights
+    probes = {f"F{seed}": (names_by_seed[seed], results[seed]["trim_code"]) for seed in results}
+    values, seconds = comparator_thresholds(folder, vdd, common["N"], probes, texts, "final")
+    cpu += seconds
+    for seed, row in results.items():
+        threshold = values[f"F{seed}"]
+        row["summed_threshold_mv"] = row["table"][row["trim_code"]]
+        row["table"] = row["table"].copy()
+        row["table"][row["trim_code"]] = threshold
+        settled = calibration.lock_delay(*row["normal"], threshold, quadrature)
+        row["residual_ps"] = settled - quadrature
+
+    agreement = None
+    if check and seeds:
+        agreement, seconds = check_seed(folder, vreg, seeds[0], results[seeds[0]], tap["N"]["tap"], common["N"],
+                                        sources)
+        cpu += seconds
+    return {"nominal": results[0], "seeds": {seed: results[seed] for seed in seeds}, "taus": taus or nominal_taus,
+            "slopes": slope, "weights": weights, "tap": tap, "check": agreement, "cpu": cpu}
+
+
+def check_seed(folder, vreg, seed, row, tap_delay, common, sources=None):
+    """Run one seed at its computed trim with its comparator, 0.2 ps either side of the null.
+
+    Returns 1 when the comparator reads early on the early side and late on the late side.
+    """
+    vdd = ngspice.corner()["vdd"]
+    texts, names = seed_cells(seed, sources)
+    trims = " ".join("VDD" if bit else "0" for bit in calibration.code_bits(row["trim_code"]))
+    null = QUADRATURE * 1e12 + row["residual_ps"]
+    level = row["table"][row["trim_code"]] * 1e-3
+    channels = {}
+    for key, side in (("E", -AGREEMENT_PS), ("A", AGREEMENT_PS)):
+        parts = front_channel(key, "normal", False, null + side - tap_delay, (names["dsel"], names["mixer"]),
+                              start=START, ic=(common, level))
+        parts += comparator.clock_driver(f"K{key}", f"{key}CLK", "CKS")
+        parts += [f"X{key}C {key}FP {key}FN {key}CLK {trims} {key}Q {key}QB VDD 0 {names['sacomp']}",
+                  f"N{key}L1 {key}LQ {key}Q 0 0 nmos_rvt nfin=2",
+                  f"N{key}L2 {key}LQ {key}Q VDD VDD pmos_rvt nfin=2",
+                  f"N{key}L3 {key}LQB {key}QB 0 0 nmos_rvt nfin=2",
+                  f"N{key}L4 {key}LQB {key}QB VDD VDD pmos_rvt nfin=2",
+                  f".nodeset v({key}Q)=0 v({key}QB)={{vdd}}"]
+        channels[key] = parts
+    texts.append(f"VCK CKS 0 pwl(0 {{vdd}} {CHECK_STOP:.4e} {{vdd}} {CHECK_STOP + EDGE:.4e} 0)")
+    text, vectors = front_deck(folder, vreg, channels, texts, CHECK_STOP + CHECK_READ, "check.txt",
+                               ["EQ", "AQ"])
+    cpu = comparator.run_deck(text, folder, "check")
+    wave = measure.read_wrdata(folder / "check.txt", vectors)
+    early = int(measure.logic_levels(wave["EQ"][1][-1:], vdd)[0])
+    late = int(measure.logic_levels(wave["AQ"][1][-1:], vdd)[0])
+    print(f"detector: seed {seed} at trim {row['trim_code']}: {early} at {null - AGREEMENT_PS:.2f} ps, "
+          f"{late} at {null + AGREEMENT_PS:.2f} ps", file=sys.stderr)
+    return int(early == 1 and late == 0), cpu
+
+
+def report(result, prefix="detector"):
+    """Print the mismatch figures of a mismatch_run result."""
+    rows = result["seeds"]
+    for seed, row in rows.items():
+        print(f"{prefix}: seed {seed} null {row['front_null_ps']:+.3f} swapped {row['swapped_null_ps']:+.3f} "
+              f"tmode {row['tmode_mv'][0]:+.3f}/{row['tmode_mv'][1]:+.3f} mV untrimmed {row['untrimmed_ps']:+.3f} "
+              f"offset trim {row['offset_code']} ({row['offset_trimmed_ps']:+.3f}) swap flip {row['swap_code']} "
+              f"trim {row['trim_code']} residual {row['residual_ps']:+.3f} selector {row['selector_ps']:+.3f} ps",
+              file=sys.stderr)
+
+    def column(key):
+        return [row[key] for row in rows.values()]
+
+    swap_mean = [0.5 * (row["front_null_ps"] + row["swapped_null_ps"]) for row in rows.values()]
+    residual = column("residual_ps")
+    print(f"static_error_untrimmed_ps = {calibration.figure(column('untrimmed_ps')):.3f}")
+    print(f"detector_residual_ps = {calibration.figure(residual):.3f}")
+    print(f"detector_residual_mean_ps = {np.mean(residual):.3f}")
+    print(f"detector_residual_sigma_ps = {np.std(residual, ddof=1):.3f}")
+    print(f"detector_front_null_ps = {calibration.figure(column('front_null_ps')):.3f}")
+    print(f"detector_offset_trimmed_ps = {calibration.figure(column('offset_trimmed_ps')):.3f}")
+    print(f"detector_swap_mean_ps = {calibration.figure(swap_mean):.3f}")
+    print(f"detector_selector_path_ps = {calibration.figure(column('selector_ps')):.3f}")
+    if result["check"] is not None:
+        print(f"detector_calibration_check = {result['check']}")
+    print(f"detector_mismatch_cpu_s = {result['cpu']:.1f}")
+
+
+def nominal_codes(folder, vreg):
+    """Offset, swap-flip and final trim codes of the nominal detector at this corner."""
+    result = mismatch_run(folder, vreg, seeds=(), check=False)
+    nominal = result["nominal"]
+    return {key: nominal[key] for key in ("offset_code", "swap_code", "trim_code")}, result["cpu"]
+
+
+def main_mismatch(count):
+    point = ngspice.corner()
+    vreg = VREG_FRACTION[point["name"]] * point["vdd"]
+    folder = ngspice.workdir("detector_mismatch")
+    result = mismatch_run(folder, vreg, seeds=tuple(range(1, count + 1)))
+    nominal = result["nominal"]
+    print(f"detector: nominal trims offset {nominal['offset_code']} swap flip {nominal['swap_code']} "
+          f"final {nominal['trim_code']}, residual {nominal['residual_ps']:+.3f} ps, time constants "
+          f"{result['taus'][0] * 1e9:.2f} and {result['taus'][1] * 1e9:.2f} ns", file=sys.stderr)
+    report(result)
+    return 0 if result["check"] == 1 else 1
 
 
 def main():
@@ -222,7 +738,9 @@ def main():
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["mismatch"]:
+            sys.exit(main_mismatch(int(sys.argv[2]) if len(sys.argv) > 2 else len(SEEDS)))
         sys.exit(main())
-    except (MeasureError, ngspice.SimulationError) as error:
+    except (MeasureError, CalibrationError, ngspice.SimulationError) as error:
         print(f"detector: {error}", file=sys.stderr)
         sys.exit(1)

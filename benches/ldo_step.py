@@ -15,7 +15,7 @@ import rdac  # noqa: E402
 
 # a segment boundary and back in the middle of the range, and the top code
 RUNS = {"mid": [63, 64, 63], "top": [126, 127]}
-FIRST_STEP = 12e-9
+FIRST_STEP = 24e-9
 SPACING = 30e-9
 BAND = 0.1
 BEFORE = 2e-9

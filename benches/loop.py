@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop settling run of the whole transistor deck with the logic in d_cosim."""
 
-import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -11,8 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from habqdll import controls, lockcheck, measure, netlist, ngspice  # noqa: E402
+from habqdll import calibration, controls, lockcheck, measure, netlist, ngspice  # noqa: E402
 from benches import cosim  # noqa: E402
+from benches import detector  # noqa: E402
 from benches import band as bandbench  # noqa: E402
 from benches import rdac as rdacbench  # noqa: E402
 from rtl import build as rtlbuild  # noqa: E402
@@ -22,29 +23,51 @@ PERIOD = 1 / FREQUENCY
 QUARTER = PERIOD / 4
 UPDATE = 16 * PERIOD
 WINDOW = 16
-RUN_UPDATES = 72
-START_ERROR = 13e-12
-STEP = 3e-12
-PROBE_CYCLES = 8
+START_CODES = 14
+MIN_START_CODES = 12
+MAX_UPDATES = 48
+# 4 ps moved L to P2 by 0.003 ps, its falling edge by 0.025 ps and the filter output by 0.09 mV against
+# 3 ps (open-loop probe, tt, band 1, code 12), and saves 15% of the run; 5 ps moved the falling edge 0.18 ps
+STEP = 4e-12
+# at ff, -40 C a 4 ps step made ngspice reject a step under d_cosim ("time reversal" in the Icarus
+# shim) and stop with "timestep too small" at 5.4 ns; 3 ps runs through
+STEP_BY_CORNER = {"ff": 3e-12}
+PROBE_CYCLES = 6
 GUARDS = (6, 121)
-START = 6e-9
+START = 3e-9
 SETTLE_SPREAD = 0.5e-12
+CENTRE_TRIM = 64
+HTRIM = 16
+DTRIM = 16
+
+# the logic's LOCK, delayed so that the update that raised it is in the record when the run stops
+STOP_DELAY = 2e-9
+STOPPED = re.compile(r"(?m)^.*(?:condition met: stop|pause requested|tran simulation interrupted).*$")
 
 PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"SB{k}" for k in range(17)] + [f"FB{k}" for k in range(9)]
-         + ["LDO_EN", "BT1", "BT2", "BT3"] + [f"T{k}" for k in range(6)] + ["TMODE"]
+         + ["LDO_EN", "BT1", "BT2", "BT3"] + [f"T{k}" for k in range(7)] + ["TMODE"]
+         + [f"LS{k}" for k in range(3)] + [f"RS{k}" for k in range(3)] + ["DM"]
+         + [f"HT{k}" for k in range(5)] + [f"DT{k}" for k in range(5)]
          + [f"PA{k}" for k in range(4)] + [f"PAB{k}" for k in range(4)]
          + [f"PB{k}" for k in range(4)] + [f"PBB{k}" for k in range(4)]
-         + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)] + ["VDD", "0"])
+         + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)] + ["SUPPLY", "0"])
+
+WAVES = (["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
+         + ["lb", "lock"])
 
 
 def top_instance():
-    """The habqdll instance with its input clock, supply, reset and output load."""
+    """The habqdll instance with its input clock, supply, reset and output load.
+
+    The supply node is not named VDD: with the 113 nodes of this instance ngspice turned a node
+    named like the parameter vdd into a node named {vdd}, which left the whole IP unpowered.
+    """
     rows = [" ".join(PORTS[start:start + 12]) for start in range(0, len(PORTS), 12)]
     lines = ["xdut " + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ habqdll"]
     half, edge = PERIOD / 2, 25e-12
     lines += [
-        "vdd VDD 0 {vdd}",
+        "vdd SUPPLY 0 {vdd}",
         f"vckp srcp 0 pulse(0.3 0.6 0 {edge:g} {edge:g} {half - edge:g} {PERIOD:g})",
         f"vckn srcn 0 pulse(0.6 0.3 0 {edge:g} {edge:g} {half - edge:g} {PERIOD:g})",
         "rckp srcp CKIN_P 50",
@@ -77,15 +100,20 @@ def preset(folder, code, band, vdd):
     return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))], vreg, cpu
 
 
-def probe(folder, band, code, vdd):
+def max_step():
+    return STEP_BY_CORNER.get(ngspice.corner()["name"], STEP)
+
+
+def probe(folder, band, code, vdd, trims):
     """Open-loop 90-degree delay at one band and code, every block as transistors."""
     name = f"probe_b{band}_c{code}"
+    step = max_step()
     initial, vreg, cpu_preset = preset(folder, code, band, vdd)
     stop = START + PROBE_CYCLES * PERIOD
-    lines = ["habqdll open-loop probe", *ngspice.header(None),
-             *static_controls(controls.reset_state(code, band)), *top_instance(),
+    levels = controls.reset_state(code, band, trim=trims["trim"], htrim=HTRIM, dtrim=DTRIM)
+    lines = ["habqdll open-loop probe", *ngspice.header(None), *static_controls(levels), *top_instance(),
              "vrst RSTB 0 0", *initial, ".options method=trap noinit rshunt=1e10",
-             ".control", f"tran {STEP:g} {stop:g} 0 {STEP:g} uic", "set wr_singlescale",
+             ".control", f"tran {step:g} {stop:g} 0 {step:g} uic", "set wr_singlescale",
              f"wrdata {name}.txt v(xdut.l) v(xdut.p2) v(xdut.vreg)", "echo habqdll_done", ".endc", ".end"]
     _, cpu = ngspice.run("\n".join(lines), folder, name, minutes=20)
     data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
@@ -96,64 +124,98 @@ def probe(folder, band, code, vdd):
         raise measure.MeasureError(f"{name}: delay moves by {spread * 1e12:.2f} ps over 4 cycles")
     print(f"probe band {band} code {code}: {delay * 1e12:.2f} ps, VREG {np.median(vreg):.4f} V, "
           f"{cpu_preset + cpu:.0f} s", file=sys.stderr)
-    return delay, cpu_preset + cpu
+    return delay, float(np.median(vreg)), cpu_preset + cpu
 
 
-def find_lock(folder, vdd):
-    """Band and lock code from open-loop probes, as band search picks them: the first band,
-    fastest first, whose guard codes bracket quadrature."""
+def start_code(estimate, offset=START_CODES):
+    """The preset, offset codes above the lock estimate, or below it where that leaves the DAC."""
+    code = int(round(estimate))
+    preset_code = code + offset if code + offset <= 127 else code - offset
+    if not 0 <= preset_code <= 127:
+        raise measure.MeasureError(f"no preset {offset} codes from code {code}")
+    return preset_code
+
+
+def find_lock(folder, vdd, trims):
+    """Band, lock code and VREG near lock from open-loop probes, as band search picks them: the first
+    band, fastest first, whose guard codes bracket quadrature."""
     cpu = 0.0
     for band in range(4):
-        slow, used = probe(folder, band, GUARDS[0], vdd)
+        slow, slow_vreg, used = probe(folder, band, GUARDS[0], vdd, trims)
         cpu += used
         if slow < QUARTER:
             continue
-        fast, used = probe(folder, band, GUARDS[1], vdd)
+        fast, fast_vreg, used = probe(folder, band, GUARDS[1], vdd, trims)
         cpu += used
         if fast > QUARTER:
             raise measure.MeasureError(f"band {band} is above range at code {GUARDS[1]}: {fast * 1e12:.1f} ps")
         # the delay is convex in the code, so a third probe at the secant estimate gives the local gain
         first = GUARDS[0] + (slow - QUARTER) / ((slow - fast) / (GUARDS[1] - GUARDS[0]))
         middle_code = int(round(first))
-        middle, used = probe(folder, band, middle_code, vdd)
+        middle, middle_vreg, used = probe(folder, band, middle_code, vdd, trims)
         cpu += used
         if middle > QUARTER:
-            near, far = (middle_code, middle), (GUARDS[1], fast)
+            near, far = (middle_code, middle, middle_vreg), (GUARDS[1], fast, fast_vreg)
         else:
-            near, far = (GUARDS[0], slow), (middle_code, middle)
+            near, far = (GUARDS[0], slow, slow_vreg), (middle_code, middle, middle_vreg)
         gain = (near[1] - far[1]) / (far[0] - near[0])
         estimate = near[0] + (near[1] - QUARTER) / gain
-        offset = math.ceil(START_ERROR / gain)
-        preset_code = int(round(estimate)) + offset
-        if preset_code > 127:
-            preset_code = int(round(estimate)) - offset
-        if not 0 <= preset_code <= 127:
-            raise measure.MeasureError(f"no preset {START_ERROR * 1e12:.0f} ps from lock in band {band}")
-        return {"band": band, "code": int(round(estimate)), "preset": preset_code, "gain": gain, "cpu": cpu}
+        vreg = near[2] + (far[2] - near[2]) * (estimate - near[0]) / (far[0] - near[0])
+        return {"band": band, "code": int(round(estimate)), "preset": start_code(estimate), "gain": gain,
+                "vreg": vreg, "cpu": cpu}
     raise measure.MeasureError("quadrature lies beyond the slowest band")
 
 
-def loop_deck(vvp, initial, stop):
+def stop_lines():
+    """A copy of the logic's LOCK, delayed by STOP_DELAY, that ends the run."""
+    return [f".model stop_delay d_buffer rise_delay={STOP_DELAY:g} fall_delay=1p input_load=1e-15",
+            "Astop logic_lock stop_late stop_delay",
+            ".model stop_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1e-15"
+            f" t_rise={cosim.EDGE:g} t_fall={cosim.EDGE:g}",
+            "Astop_out [stop_late] [LOCK_LATE] stop_dac"]
+
+
+def loop_deck(vvp, initial, stop, vdd):
     release = f"{START:g}"
+    step = max_step()
     lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic"), *top_instance(),
+             *stop_lines(),
              f"vrst rstsrc 0 pwl(0 0 {release} 0 {START + 20e-12:g} {{vdd}})", "rrst rstsrc RST_N 1k",
              "rrstb RST_N RSTB 1k", *initial, ".options method=trap rshunt=1e10",
-             ".control", f"tran {STEP:g} {stop:g} 0 {STEP:g} uic", "set wr_singlescale",
+             ".control", f"stop when v(LOCK_LATE) > {vdd / 2:.4g}",
+             f"tran {step:g} {stop:g} 0 {step:g} uic", "set wr_singlescale",
              "wrdata waves.txt v(xdut.l) v(xdut.p2) v(xdut.vreg) v(CKDIV) i(vdd) "
              + " ".join(f"v(DAC{k})" for k in range(7)) + " "
-             + " ".join(f"v(xdut.p{k})" for k in range(8)),
+             + " ".join(f"v(xdut.p{k})" for k in range(8)) + " v(xdut.lb) v(LOCK)",
              "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def run_to_lock(text, folder, minutes=60):
+    """Run the loop deck, which stops itself once LOCK has held; (stopped at lock, CPU seconds)."""
+    started = os.times()
+    stopped = False
+    try:
+        ngspice.run(text, folder, "loop", minutes=minutes)
+    except ngspice.SimulationError:
+        log = folder / "loop.log"
+        text = log.read_text() if log.exists() else ""
+        if "condition met: stop" not in text:
+            raise
+        # the stop is the only interruption allowed; any other error still fails the run
+        ngspice.check(STOPPED.sub("", text), "loop", 0)
+        stopped = True
+    ended = os.times()
+    return stopped, (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+
+
 def trajectory(path, vdd):
     """Waves of a loop run, the code at each CKDIV rising edge and the 90-degree tap error of each cycle."""
-    names = ["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != len(names) + 1:
-        raise measure.MeasureError(f"{path}: {data.shape[1]} columns, {len(names) + 1} expected")
+    if data.shape[1] != len(WAVES) + 1:
+        raise measure.MeasureError(f"{path}: {data.shape[1]} columns, {len(WAVES) + 1} expected")
     t = data[:, 0]
-    wave = {name: data[:, k + 1] for k, name in enumerate(names)}
+    wave = {name: data[:, k + 1] for k, name in enumerate(WAVES)}
     vreg = float(np.median(wave["vreg"]))
     updates = measure.crossings(t, wave["ckdiv"], vdd / 2, "rise")
     updates = updates[updates + 1e-9 < t[-1]]
@@ -171,6 +233,7 @@ def analyse(path, vdd):
     after = cycles >= START
     figures = lockcheck.lock_figures(updates, run["codes"], cycles[after], errors[after], WINDOW)
     figures["settled_at"] -= START
+    figures["drift"] = lockcheck.code_drift(run["codes"], WINDOW)
     window = t >= updates[-WINDOW]
     integrate = getattr(np, "trapezoid", None) or np.trapz
     current = -integrate(wave["ivdd"][window], t[window]) / (t[window][-1] - t[window][0])
@@ -180,38 +243,85 @@ def analyse(path, vdd):
         raise measure.MeasureError("no tap edge before the loop is released")
     figures["initial_error"] = float(np.mean(errors[before]))
     figures["codes"] = run["codes"]
+    figures["lock_seen"] = int(np.max(wave["lock"][window]) > vdd / 2)
+    # the mixer nulls the mean of both edges of both rails, while the row is read on rising edges of L and P2
+    _, fall = lockcheck.tap_errors(t[window], wave["l"][window], wave["p2"][window], vreg / 2, PERIOD, edge="fall")
+    _, complement = lockcheck.tap_errors(t[window], wave["lb"][window], wave["p6"][window], vreg / 2, PERIOD)
+    figures["tap_error_fall"] = float(np.mean(fall))
+    figures["tap_error_complement"] = float(np.mean(complement))
     taps = [wave[f"p{k}"][window] for k in range(8)]
     for edge in ("rise", "fall"):
         figures[f"spacing_{edge}"] = lockcheck.tap_spacings(t[window], taps, vreg / 2, PERIOD, edge)
     return figures
 
 
+def detector_run(folder, vreg):
+    """Detector mismatch run with the calibration of the nominal detector and of every seed.
+
+    The detector's timing offset moves with its supply (at tt the null moved from +0.26 ps at
+    0.497 V to +2.74 ps at 0.430 V), so it is calibrated at the VREG where the loop locks.
+    """
+    return detector.mismatch_run(folder, vreg)
+
+
 def main():
     point = ngspice.corner()
-    folder = ngspice.workdir("loop")
     vdd = point["vdd"]
+    # HABQDLL_LOOP_TRIM=offset runs with the offset trim alone, to show what the swap trim removes
+    use_swap = os.environ.get("HABQDLL_LOOP_TRIM", "swap") != "offset"
+    folder = ngspice.workdir("loop" if use_swap else "loop_offset_trim")
 
-    found = find_lock(folder, vdd)
-    print(f"lock near band {found['band']} code {found['code']}, {found['gain'] * 1e12:.3f} ps a code, "
-          f"preset {found['preset']}", file=sys.stderr)
-    vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], preset_regulator=1)
+    found = find_lock(folder, vdd, {"trim": CENTRE_TRIM})
+    # A detector run that fails leaves the loop at the centre trim, so that lock is still shown. The
+    # static error is then not printed, and its row fails as missing.
+    try:
+        detector_result = detector_run(ngspice.workdir("loop_detector"), found["vreg"])
+        nominal = detector_result["nominal"]
+        trim = nominal["trim_code"] if use_swap else nominal["offset_code"]
+        trims = f"offset trim {nominal['offset_code']}, swap flip {nominal['swap_code']}"
+    except (calibration.CalibrationError, measure.MeasureError, ngspice.SimulationError) as error:
+        print(f"loop: detector calibration failed ({error}); the loop runs at the centre trim", file=sys.stderr)
+        detector_result, trim, trims = None, CENTRE_TRIM, "uncalibrated"
+    print(f"lock near band {found['band']} code {found['code']}, VREG {found['vreg']:.4f} V, "
+          f"{found['gain'] * 1e12:.3f} ps a code, preset {found['preset']}, comparator trim {trim} "
+          f"({trims})", file=sys.stderr)
+
+    vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], preset_regulator=1, trim=trim,
+                         htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
     initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
-    stop = START + RUN_UPDATES * UPDATE
-    text = loop_deck(vvp, initial, stop)
-    _, cpu = ngspice.run(text, folder, "loop", minutes=85)
+    text = loop_deck(vvp, initial, START + MAX_UPDATES * UPDATE, vdd)
+    stopped, cpu = run_to_lock(text, folder)
     figures = analyse(folder / "waves.txt", vdd)
+
     counts = netlist.count_deck(netlist.included(text, folder))
+    simulated = float(np.loadtxt(folder / "waves.txt", ndmin=1, usecols=0)[-1])
+    start_codes = abs(found["preset"] - figures["code"])
 
     print("codes: " + " ".join(str(code) for code in figures["codes"]), file=sys.stderr)
-    print(f"locked = {figures['locked']}")
+    print(f"locked = {int(figures['locked'] and stopped and figures['lock_seen'])}")
+    print(f"stopped_at_lock = {int(stopped)}")
+    print(f"calibrated = {int(detector_result is not None)}")
+    if detector_result is not None:
+        detector.report(detector_result, prefix="loop")
+        residual = calibration.figure([row["residual_ps"] for row in detector_result["seeds"].values()])
+        if detector_result["check"] == 1:
+            print(f"static_error_ps = {abs(figures['tap_error']) * 1e12 + residual:.3f}")
+        else:
+            print("loop: the seed run at its computed trim disagrees with its calibration, so the static "
+                  "error is not printed", file=sys.stderr)
     print(f"tap_error_ps = {figures['tap_error'] * 1e12:.3f}")
     print(f"tap_error_worst_ps = {figures['tap_error_worst'] * 1e12:.3f}")
+    print(f"tap_error_fall_ps = {figures['tap_error_fall'] * 1e12:.3f}")
+    print(f"tap_error_complement_ps = {figures['tap_error_complement'] * 1e12:.3f}")
     print(f"initial_error_ps = {figures['initial_error'] * 1e12:.3f}")
+    print(f"start_codes = {start_codes}")
     print(f"settling_ns = {figures['settled_at'] * 1e9:.2f}")
     print(f"lock_band = {found['band']}")
     print(f"lock_code = {figures['code']}")
+    print(f"comparator_trim = {trim}")
     print(f"line_gain_ps_per_code = {found['gain'] * 1e12:.4f}")
     print(f"code_spread_lsb = {figures['code_spread']}")
+    print(f"code_drift_lsb = {abs(figures['drift']):.3f}")
     for edge in ("rise", "fall"):
         spacings = np.array(figures[f"spacing_{edge}"])
         print(f"tap spacing, {edge}: " + " ".join(f"{value * 1e12:.2f}" for value in spacings) + " ps",
@@ -219,20 +329,25 @@ def main():
         print(f"spacing_worst_{edge}_ps = {np.max(np.abs(spacings - PERIOD / 8)) * 1e12:.3f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.2f}")
+    print(f"cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
     print(f"cpu_probe_s = {found['cpu'] + cpu_op:.1f}")
+    print(f"simulated_ns = {simulated * 1e9:.1f}")
     print(f"transistors = {counts['transistor']}")
     print(f"passives = {counts['resistor'] + counts['capacitor']}")
-    if abs(figures["initial_error"]) < 10e-12:
-        print(f"start error {figures['initial_error'] * 1e12:.2f} ps is under 10 ps", file=sys.stderr)
-        return 1
-    return 0
+    failed = []
+    if start_codes < MIN_START_CODES:
+        failed.append(f"the run started {start_codes} codes from lock, fewer than {MIN_START_CODES}")
+    if not stopped:
+        failed.append(f"LOCK did not hold within {MAX_UPDATES} updates")
+    for reason in failed:
+        print(f"loop: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
     except (ngspice.SimulationError, measure.MeasureError, netlist.NetlistError, OSError, RuntimeError,
-            ValueError) as error:
+            ValueError, calibration.CalibrationError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -126,7 +126,7 @@ def line_taps(vreg, band, with_pi=True):
         lines.append(f"RS{name} S{name} {name} 50")
     for k in (1, 2, 3):
         lines.append(f"VBT{k} BT{k} 0 {'{vdd}' if band >= k else 0}")
-    lines.append("XLINE CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 VREG 0 dline")
+    lines.append("XLINE CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline")
 
     # mixer LO and RF inputs
     for name in ("L", "LB", "P2", "P6"):

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from habqdll import measure, ngspice  # noqa: E402
+import band  # noqa: E402
 import rdac  # noqa: E402
 
 RIPPLE_PK_PK = 30e-3
@@ -28,8 +29,8 @@ CLOCK_HIGH = 0.60
 CLOCK_EDGE = 25e-12
 LINE = ngspice.ROOT / "spice" / "dline.sp"
 
-# receiver and line at 3.2 GHz draw about 0.15 mA from VREG, which sets the starting state
-LINE_OHMS = 3000
+# receiver and line at 3.2 GHz, band 0, draw about 2.8 mA from VREG, which sets the starting state
+LINE_OHMS = 171
 
 
 def line_present():
@@ -46,7 +47,7 @@ def vreg_load_lines(band=0):
              f"Vckn SN 0 PULSE({CLOCK_HIGH} {CLOCK_LOW} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})",
              f"Rckp SP CKIN_P {SOURCE_OHMS}", f"Rckn SN CKIN_N {SOURCE_OHMS}",
              "Xrx CKIN_P CKIN_N CK CKB CKD VDD VREG 0 rx",
-             "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 VREG 0 dline"]
+             "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline"]
     for k in (1, 2, 3):
         lines.append(f"Rbt{k} BT{k} {'VDD' if band >= k else '0'} {rdac.DRIVER_OHMS}")
     for net in ["L", "LB"] + [f"P{k}" for k in range(8)]:
@@ -111,9 +112,12 @@ def psrr_figures(ripple):
 
 def transient_start(state):
     """Lines that start a transient: the line's latches have no reliable operating point, so a deck
-    with the line starts from the block states with uic and lets the clock set the line."""
+    with the line starts from the block states and complementary tap levels with uic, and the
+    clock sets the rest of the line."""
     if line_present():
-        return [rdac.start_line(state, initial=True)], " uic"
+        taps = band.tap_start(state["VREG"])
+        return [rdac.start_line(state, initial=True),
+                ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in taps.items())], " uic"
     return [rdac.start_line(state)], ""
 
 

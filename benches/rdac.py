@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference DAC bench: VREF at every code, linearity, and the settling of one-LSB steps at VREF."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from habqdll import measure, ngspice  # noqa: E402
+from habqdll import calibration, measure, mismatch, netlist, ngspice  # noqa: E402
 
 CODES = 128
 SEGMENTS = 16
@@ -106,11 +107,13 @@ def core_lines():
 # Newton from a plain start fails for DAC and regulator together at ss, and the gmin stepping
 # that follows can stop on singular steps. Each block alone converges from these guesses, so
 # the benches solve them apart first and start the joint solution from the result.
-DAC_GUESS = {"VREF": "{0.7*vdd}", "xdac.T16": "{0.8*vdd}", "xdac.T0": "{0.6*vdd}", "xdac.E": "{0.6*vdd}",
-             "xdac.O": "{0.6*vdd}", "xdac.SUP": "{vdd}", "xdac.ENB": "0"}
+DAC_GUESS = {"VREF": "0.49", "xdac.T16": "0.535", "xdac.T0": "0.447", "xdac.E": "0.45", "xdac.O": "0.46",
+             "xdac.W": "0.57", "xdac.F": "0.36", "xdac.TAIL": "0.25", "xdac.MIR": "{vdd-0.17}",
+             "xdac.RG": "{vdd-0.17}", "xdac.ENB": "0"}
 LDO_GUESS = {"VREG": "{vref}", "xldo.PG": "{vdd-0.22}", "xldo.MIR": "{vdd-0.25}", "xldo.TAIL": "{vref-0.25}",
              "xldo.NT": "0.4", "xldo.NB": "0.4", "xldo.ENB": "0"}
-DAC_NODES = list(DAC_GUESS) + [f"xdac.T{k}" for k in range(1, 16)] + [f"xdac.N{k}" for k in range(1, 8)]
+DAC_NODES = (list(DAC_GUESS) + ["xdac.BTOP", "xdac.RB", "xdac.RT"] + [f"xdac.T{k}" for k in range(1, 16)]
+             + [f"xdac.N{k}" for k in range(1, 8)])
 LDO_NODES = list(LDO_GUESS) + ["xldo.BTOP", "xldo.DEC"]
 
 
@@ -249,6 +252,76 @@ def step_times(wave, lsb):
     return times
 
 
+# window mismatch: 15 mV * sqrt(2/nfin) on every device of DAC and regulator, seeds 1 to 12
+# (HABQDLL_SEEDS sets the count), the regulator held at each end of the window
+WINDOW_CODES = {"bottom": 0, "top": 127}
+SEED_COUNT = int(os.environ.get("HABQDLL_SEEDS", "12"))
+
+
+def window_deck(folder, seed):
+    """DAC and regulator copies with the mismatch draws of seed (0: none); VREF at both window
+    codes, and the regulator's VREG with its input held at each nominal window end."""
+    texts = [(ngspice.ROOT / "spice" / f"{name}.sp").read_text() for name in ("rdac", "ldo")]
+    cells = netlist.subcircuits(texts)
+    rng = np.random.default_rng(seed)
+    scale = 1.0 if seed else 0.0
+    dac_lines, dac = mismatch.copies(cells, "rdac", f"s{seed}", rng, scale)
+    ldo_lines, ldo = mismatch.copies(cells, "ldo", f"s{seed}", rng, scale)
+    lines = [f"* window, seed {seed}"] + ngspice.header(folder) + dac_lines + ldo_lines
+    lines += ["Vdd VDD 0 {vdd}", f"Ren EN VDD {DRIVER_OHMS}", f"Xdac {' '.join(SELECT_PINS)} EN VREF VDD 0 {dac}"]
+    lines += static_select_lines(WINDOW_CODES["bottom"])
+    lines += ["Vin VIN 0 0.45", f"Xldo VIN EN VREG VDD 0 {ldo}"] + load_lines()
+    lines += [nodeset(DAC_GUESS), ".control"]
+    previous = WINDOW_CODES["bottom"]
+    for position, code in WINDOW_CODES.items():
+        lines += alter_lines(previous, code) + ["op", "let vr = v(vref)", f"echo window_vref {position} $&vr"]
+        previous = code
+    return "\n".join(lines)
+
+
+def window_levels(log):
+    """VREF at each window code from a window run's log."""
+    values = dict(re.findall(r"^window_vref (\S+) (\S+)", log, re.M))
+    if set(values) != set(WINDOW_CODES):
+        raise measure.MeasureError(f"window run gave {', '.join(sorted(values)) or 'nothing'}")
+    return {position: float(value) for position, value in values.items()}
+
+
+def regulator_lines(levels):
+    lines = []
+    for position, level in levels.items():
+        lines += [f"alter vin dc = {level:.6g}", "op", "let vg = v(vreg)", f"echo window_vreg {position} $&vg"]
+    return lines
+
+
+def regulator_levels(log):
+    values = dict(re.findall(r"^window_vreg (\S+) (\S+)", log, re.M))
+    if set(values) != set(WINDOW_CODES):
+        raise measure.MeasureError(f"window run gave no VREG at {', '.join(set(WINDOW_CODES) - set(values))}")
+    return {position: float(value) for position, value in values.items()}
+
+
+def window_run(folder, seed, held=None):
+    """VREG at both window ends for a seed: the seed's VREF plus its regulator offset, with the
+    regulator input held at held (the nominal VREF) or at the seed's own VREF."""
+    deck = window_deck(folder, seed)
+    _, cpu = ngspice.run(deck + "\necho habqdll_done\n.endc\n.end", folder, f"window{seed}", minutes=5)
+    vref = window_levels((folder / f"window{seed}.log").read_text())
+    held = held or vref
+    deck += "\n" + "\n".join(regulator_lines(held)) + "\necho habqdll_done\n.endc\n.end"
+    _, cpu_ldo = ngspice.run(deck, folder, f"window{seed}", minutes=5)
+    vreg = regulator_levels((folder / f"window{seed}.log").read_text())
+    return {position: vref[position] + vreg[position] - held[position] for position in WINDOW_CODES}, cpu + cpu_ldo
+
+
+def window_figures(nominal, seeds):
+    """Nominal window ends in mV and the mismatch figure of their shifts over the seeds."""
+    figures = {f"window_{position}_mv": 1e3 * value for position, value in nominal.items()}
+    shifts = {position: [1e3 * (seed[position] - nominal[position]) for seed in seeds] for position in nominal}
+    figures["window_mismatch_mv"] = max(calibration.figure(values) for values in shifts.values())
+    return figures
+
+
 def main():
     folder = ngspice.workdir("rdac")
     try:
@@ -260,7 +333,16 @@ def main():
         cpu_step += cpu_op
         wave = measure.read_wrdata(folder / "steps.txt", ["vref", "vreg"])
         times = step_times(wave, figures["dac_lsb_mv"] * 1e-3)
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+        nominal, cpu_window = window_run(folder, 0)
+        seeds = []
+        for seed in range(1, SEED_COUNT + 1):
+            ends, cpu = window_run(folder, seed, nominal)
+            cpu_window += cpu
+            seeds.append(ends)
+            print(f"rdac: seed {seed}: window {1e3 * ends['bottom']:.2f} to {1e3 * ends['top']:.2f} mV", file=sys.stderr)
+        figures.update(window_figures(nominal, seeds))
+        cpu_step += cpu_window
+    except (ngspice.SimulationError, measure.MeasureError, calibration.CalibrationError) as error:
         print(f"rdac bench failed: {error}", file=sys.stderr)
         return 1
     print(f"rdac: sweep cpu {cpu_sweep:.1f} s, step cpu {cpu_step:.1f} s", file=sys.stderr)

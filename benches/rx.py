@@ -96,7 +96,7 @@ def source_lines(frequency, vdd, vreg, stop, vdd_source=None):
 
 
 def load_lines(vdd, release=RESET_RELEASE):
-    """rx with its next stages: the line's input stage on CK and CKB, div16 on CKD."""
+    """rx with its next stages: the line on CK and CKB, div16 on CKD."""
     return [
         # the divider starts in reset, because its loop has no stable operating point while CKD
         # sits at mid-supply
@@ -104,13 +104,9 @@ def load_lines(vdd, release=RESET_RELEASE):
         "Rrstb RSTBS RSTB 200",
         "Cw_RSTB RSTB VSS {cwire}",
         "xrx CKIN_P CKIN_N CK CKB CKD VDD VREG VSS rx",
-        # input stage equivalent, 6-fin inverter per side on VREG
-        "Nlp_p LP CK VREG VREG pmos_rvt nfin=6",
-        "Nlp_n LP CK VSS VSS nmos_rvt nfin=6",
-        "Nln_p LN CKB VREG VREG pmos_rvt nfin=6",
-        "Nln_n LN CKB VSS VSS nmos_rvt nfin=6",
-        "Cw_LP LP VSS {cwire}",
-        "Cw_LN LN VSS {cwire}",
+        # the line itself, band 0, both trims at code 16
+        "xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 VSS VSS VSS VSS VSS VSS VSS VDD VSS VSS VSS VSS VDD "
+        "VREG VSS dline",
         "xdiv CKD RSTB CKDIV VDD VSS div16",
         # comparator clock input equivalent on CKDIV
         "Nlc_p LC CKDIV VDD VDD pmos_rvt nfin=4",

@@ -39,13 +39,46 @@ def pi_selects(code):
 
 
 def trim_bits(trim):
-    if not 0 <= trim <= 63:
-        raise ValueError(f"trim {trim} is outside 0 to 63")
-    return {f"T{k}": (trim >> k) & 1 for k in range(6)}
+    if not 0 <= trim <= 127:
+        raise ValueError(f"trim {trim} is outside 0 to 127")
+    return {f"T{k}": (trim >> k) & 1 for k in range(7)}
 
 
-def reset_state(code, band, pi_code=0, trim=32, regulator=1):
+def line_trim_bits(prefix, trim):
+    """HT0..HT4 or DT0..DT4 for a 5-bit line trim."""
+    if prefix not in ("HT", "DT"):
+        raise ValueError(f"no line trim named {prefix}")
+    if not 0 <= trim <= 31:
+        raise ValueError(f"{prefix} trim {trim} is outside 0 to 31")
+    return {f"{prefix}{k}": (trim >> k) & 1 for k in range(5)}
+
+
+# register DETECT: code, LO source, RF source, duty mode, test mode; sources 0 L/LB, 1 P2/P6, 2 P4/P0
+DETECTOR_MODES = {
+    "normal": (0, 0, 1, 0, 0),
+    "swap": (1, 1, 0, 0, 0),
+    "half_line": (2, 1, 2, 0, 0),
+    "duty_l": (3, 0, 1, 1, 0),
+    "duty_p4": (4, 2, 1, 1, 0),
+    "offset": (5, 0, 1, 0, 1),
+    "offset_swap": (6, 1, 0, 0, 1),
+}
+
+
+def detector_selects(mode):
+    """{LS0..2, RS0..2, DM, TMODE: 0/1} of a detector mode."""
+    if mode not in DETECTOR_MODES:
+        raise ValueError(f"no detector mode {mode!r}")
+    _, lo, rf, duty, test = DETECTOR_MODES[mode]
+    levels = {f"LS{k}": int(k == lo) for k in range(3)}
+    levels.update({f"RS{k}": int(k == rf) for k in range(3)})
+    levels.update({"DM": duty, "TMODE": test})
+    return levels
+
+
+def reset_state(code, band, pi_code=0, trim=64, htrim=16, dtrim=16, mode="normal", regulator=1):
     """Levels of every decoded output in reset with the given presets."""
     levels = dac_selects(code) | band_bits(band) | pi_selects(pi_code) | trim_bits(trim)
-    levels.update({"LDO_EN": regulator, "TMODE": 0})
+    levels |= line_trim_bits("HT", htrim) | line_trim_bits("DT", dtrim) | detector_selects(mode)
+    levels["LDO_EN"] = regulator
     return levels

@@ -23,10 +23,12 @@ def sample(t, v, at):
     return np.interp(at, t, v)
 
 
-def tap_errors(t, reference, tap, level, period, target_fraction=0.25):
-    """Error of the tap against target_fraction of a period, one value a reference rising edge."""
-    starts = crossings(t, reference, level, "rise")
-    ends = crossings(t, tap, level, "rise")
+def tap_errors(t, reference, tap, level, period, target_fraction=0.25, edge="rise"):
+    """Error of the tap against target_fraction of a period, one value a reference edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"no edge named {edge}")
+    starts = crossings(t, reference, level, edge)
+    ends = crossings(t, tap, level, edge)
     if starts.size < 2 or ends.size < 2:
         raise MeasureError("too few edges for tap errors")
     after = np.searchsorted(ends, starts, side="right")
@@ -75,6 +77,17 @@ def lock_figures(update_times, codes, cycle_times, errors, window=16, tap_limit=
         "code_spread": worst_code,
         "settled_at": settled_at,
     }
+
+
+def code_drift(codes, window=16):
+    """Mean code of the second half of the last window updates less that of the first half."""
+    codes = np.asarray(codes, float)
+    if window < 2 or window % 2:
+        raise MeasureError(f"a window of {window} updates has no two equal halves")
+    if codes.size < window:
+        raise MeasureError(f"{codes.size} updates, {window} needed")
+    last = codes[-window:]
+    return float(np.mean(last[window // 2:]) - np.mean(last[:window // 2]))
 
 
 def tap_spacings(t, taps, level, period, edge="rise", count=8):

@@ -1,8 +1,10 @@
 """Running ngspice decks for the benches, inside or outside signoff."""
 
+import atexit
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,7 +12,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 
 # leaf cells, as listed in the signoff configuration; levels are included on top
-LEAVES = ["rx", "lvlup", "ldo", "rdac", "dstage", "mixer", "lpf", "sacomp",
+LEAVES = ["rx", "lvlup", "ldo", "rdac", "dstage", "dsel", "mixer", "lpf", "sacomp",
           "div16", "flsamp", "pislice", "obuf"]
 LEVELS = ["dline", "pi", "habqdll"]
 
@@ -70,8 +72,28 @@ def header(workdir):
     return lines
 
 
+def total_cpu():
+    """CPU seconds of this process and every child it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def print_total_cpu():
+    print(f"cpu_total_s = {total_cpu():.1f}", flush=True)
+
+
+def is_bench():
+    return Path(sys.argv[0]).resolve().parent == ROOT / "benches"
+
+
+_cpu_report = []
+
+
 def workdir(name):
     """A run folder of its own: $SIGNOFF_DIR/name under signoff, build/runs/CORNER_TEMP/name otherwise."""
+    # every bench asks for a folder, so its whole CPU time is printed once at exit
+    if is_bench() and not _cpu_report:
+        _cpu_report.append(atexit.register(print_total_cpu))
     base = os.environ.get("SIGNOFF_DIR")
     if not base:
         point = corner()

@@ -6,28 +6,35 @@ import sys
 from pathlib import Path
 
 RTL = Path(__file__).resolve().parent
-SOURCES = ["dac_decode.sv", "pi_decode.sv", "band_decode.sv", "integrator.sv", "regs.sv",
+SOURCES = ["dac_decode.sv", "pi_decode.sv", "band_decode.sv", "detect_decode.sv", "integrator.sv", "regs.sv",
            "habqdll_logic.sv"]
 TOP = "habqdll_logic"
 
 
-def build(outdir, preset_code=121, preset_band=0, preset_regulator=0):
+RANGES = {"code": (0, 127), "band": (0, 3), "regulator": (0, 1), "trim": (0, 127), "htrim": (0, 31),
+          "dtrim": (0, 31), "window": (1, 255)}
+
+
+def build(outdir, preset_code=121, preset_band=0, preset_regulator=0, trim=64, htrim=16, dtrim=16, window=64):
     """Compile with Icarus and return the path of the .vvp file."""
-    preset_code = int(preset_code)
-    preset_band = int(preset_band)
-    preset_regulator = int(preset_regulator)
-    if preset_regulator not in (0, 1):
-        raise ValueError(f"preset regulator {preset_regulator} is neither 0 nor 1")
-    if not 0 <= preset_code <= 127:
-        raise ValueError(f"preset code {preset_code} is outside 0 to 127")
-    if not 0 <= preset_band <= 3:
-        raise ValueError(f"preset band {preset_band} is outside 0 to 3")
+    values = {"code": preset_code, "band": preset_band, "regulator": preset_regulator, "trim": trim,
+              "htrim": htrim, "dtrim": dtrim, "window": window}
+    for name, value in values.items():
+        low, high = RANGES[name]
+        values[name] = int(value)
+        if not low <= values[name] <= high:
+            raise ValueError(f"preset {name} {value} is outside {low} to {high}")
 
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
-    target = outdir / f"{TOP}_c{preset_code}_b{preset_band}_r{preset_regulator}.vvp"
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(target),
-               f"-P{TOP}.PRESET_CODE={preset_code}", f"-P{TOP}.PRESET_BAND={preset_band}", f"-P{TOP}.PRESET_REGULATOR={preset_regulator}"]
+    stem = "_".join(f"{name[0]}{values[name]}" for name in ("code", "band", "regulator"))
+    stem += "_" + "_".join(f"{name}{values[name]}" for name in ("trim", "htrim", "dtrim", "window"))
+    target = outdir / f"{TOP}_{stem}.vvp"
+    parameters = {"PRESET_CODE": "code", "PRESET_BAND": "band", "PRESET_REGULATOR": "regulator",
+                  "PRESET_TRIM": "trim", "PRESET_HTRIM": "htrim", "PRESET_DTRIM": "dtrim",
+                  "PRESET_WINDOW": "window"}
+    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(target)]
+    command += [f"-P{TOP}.{parameter}={values[name]}" for parameter, name in parameters.items()]
     command += [str(RTL / name) for name in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():

@@ -3,7 +3,11 @@
 module habqdll_logic #(
     parameter logic [6:0] PRESET_CODE = 7'd121,
     parameter logic [1:0] PRESET_BAND = 2'd0,
-    parameter logic       PRESET_REGULATOR = 1'b0
+    parameter logic       PRESET_REGULATOR = 1'b0,
+    parameter logic [6:0] PRESET_TRIM = 7'd64,
+    parameter logic [4:0] PRESET_HTRIM = 5'd16,
+    parameter logic [4:0] PRESET_DTRIM = 5'd16,
+    parameter logic [7:0] PRESET_WINDOW = 8'd64
 ) (
     input  logic        CKDIV,
     input  logic        RST_N,
@@ -17,8 +21,13 @@ module habqdll_logic #(
     output logic [16:0] SB,
     output logic [8:0]  FB,
     output logic [3:1]  BT,
-    output logic [5:0]  TRIM,
+    output logic [6:0]  TRIM,
     output logic        TMODE,
+    output logic [2:0]  LS,
+    output logic [2:0]  RS,
+    output logic        DM,
+    output logic [4:0]  HTRIM,
+    output logic [4:0]  DTRIM,
     output logic        LDO_EN,
     output logic [6:0]  PI,
     output logic [3:0]  PA,
@@ -37,6 +46,8 @@ module habqdll_logic #(
     logic [7:0]  slew_count;
     logic [7:0]  lock_window;
     logic        hold;
+    logic        hold_loop;
+    logic [2:0]  mode;
     logic        bypass;
     logic [6:0]  bypass_code;
     logic [11:0] start_wait;
@@ -48,7 +59,11 @@ module habqdll_logic #(
     logic [7:0]  status;
 
     regs #(
-        .PRESET_CODE(PRESET_CODE)
+        .PRESET_CODE(PRESET_CODE),
+        .PRESET_TRIM(PRESET_TRIM),
+        .PRESET_HTRIM(PRESET_HTRIM),
+        .PRESET_DTRIM(PRESET_DTRIM),
+        .PRESET_WINDOW(PRESET_WINDOW)
     ) registers (
         .clk         (CKDIV),
         .rst_n       (RST_N),
@@ -61,12 +76,14 @@ module habqdll_logic #(
         .pi_code     (PI),
         .band        (band_reg),
         .trim        (TRIM),
+        .htrim       (HTRIM),
+        .dtrim       (DTRIM),
+        .mode        (mode),
         .step_count  (step_count),
         .slew_count  (slew_count),
         .lock_window (lock_window),
         .hold        (hold),
         .bypass      (bypass),
-        .tmode       (TMODE),
         .bypass_code (bypass_code),
         .start_wait  (start_wait)
     );
@@ -86,6 +103,9 @@ module habqdll_logic #(
         end
     end
 
+    // every detector mode but normal (the unused code 7 included) holds the code
+    assign hold_loop = hold || (mode != 3'd0);
+
     // bypass keeps the integrator loaded, so leaving it starts acquire from the bypass code
     integrator #(
         .PRESET_CODE(PRESET_CODE)
@@ -93,7 +113,7 @@ module habqdll_logic #(
         .clk         (CKDIV),
         .rst_n       (RST_N),
         .enable      (LDO_EN),
-        .hold        (hold),
+        .hold        (hold_loop),
         .load        (bypass),
         .load_code   (bypass_code),
         .cmp         (CMP),
@@ -117,6 +137,14 @@ module habqdll_logic #(
         .code (DAC),
         .sb   (SB),
         .fb   (FB)
+    );
+
+    detect_decode detector_selects (
+        .mode  (mode),
+        .ls    (LS),
+        .rs    (RS),
+        .dm    (DM),
+        .tmode (TMODE)
     );
 
     band_decode band_selects (

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Print the CPU seconds that every bench run reported, from a signoff run's folder."""
+"""CPU time of the bench runs of a signoff run: each run, the sum, and the largest bench at one corner."""
 
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w*cpu\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+TOTAL = "cpu_total_s"
+BENCH_LIMIT_MIN = 25.0
+SUM_LIMIT_MIN = 180.0
 
 
 def collect(folder):
@@ -16,26 +20,70 @@ def collect(folder):
     return rows
 
 
+def bench_corner(run):
+    """(bench, corner) of a run folder such as band/tt_temp_-40 or loop/tt."""
+    parts = run.parts
+    corner = parts[1].split("_")[0] if len(parts) > 1 else "-"
+    return parts[0], corner
+
+
+def total_of(found):
+    values = [float(value) for name, value in found if name == TOTAL]
+    if len(values) != 1:
+        return None
+    return values[0]
+
+
+# a run_cost row in the pending list keeps a cost over the limits from failing the report
+def waived(pending):
+    if pending is None:
+        return False
+    path = Path(pending)
+    if not path.is_file():
+        raise FileNotFoundError(f"no pending list {path}")
+    return any(line.split()[:1] == ["run_cost"] for line in path.read_text().splitlines())
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: cpu_report.py SIGNOFF_OUT_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: cpu_report.py SIGNOFF_OUT_FOLDER [PENDING_LIST]", file=sys.stderr)
         return 2
     folder = Path(argv[1])
     if not folder.is_dir():
         print(f"no folder {folder}", file=sys.stderr)
         return 1
+    try:
+        listed = waived(argv[2] if len(argv) == 3 else None)
+    except FileNotFoundError as error:
+        print(error, file=sys.stderr)
+        return 1
     rows = collect(folder)
     if not rows:
         print(f"no bench logs under {folder}", file=sys.stderr)
         return 1
-    reported = 0
+
+    status = 0
+    per_bench = defaultdict(float)
     for run, found in rows:
+        total = total_of(found)
         if found:
             print(f"cpu {run}: " + ", ".join(f"{name} = {value}" for name, value in found))
-            reported += 1
-        else:
-            print(f"cpu {run}: no CPU figure, the bench stopped before it printed one (see its command.log)")
-    return 0 if reported else 1
+        if total is None:
+            print(f"cpu {run}: no single {TOTAL} figure, the bench stopped before it printed one "
+                  f"(see its command.log)")
+            status = 1
+            continue
+        per_bench[bench_corner(run)] += total
+
+    total_min = sum(per_bench.values()) / 60
+    (bench, corner), largest = max(per_bench.items(), key=lambda item: item[1]) if per_bench else (("-", "-"), 0.0)
+    over = total_min > SUM_LIMIT_MIN or largest / 60 > BENCH_LIMIT_MIN
+    print(f"cpu sum = {total_min:.1f} min over {len(per_bench)} bench runs (limit {SUM_LIMIT_MIN:g}), "
+          f"largest {bench} at {corner} = {largest / 60:.1f} min (limit {BENCH_LIMIT_MIN:g})"
+          + (", over the limit" if over else ""))
+    if over and not listed:
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -1,81 +1,63 @@
 .subckt dstage IN INB OUT OUTB BT1 BT2 BT3 VREG VSS
 
 * drivers
-* 4 fins lvt: lvt keeps band 3 switching at VREG 0.40 V, ss, -40 C
-Nout_p OUT INB VREG VREG pmos_lvt nfin=4
-* 4 fins lvt: same
-Nout_n OUT INB VSS VSS nmos_lvt nfin=4
-* 4 fins lvt: same
-Noutb_p OUTB IN VREG VREG pmos_lvt nfin=4
-* 4 fins lvt: same
-Noutb_n OUTB IN VSS VSS nmos_lvt nfin=4
+* 128 fins lvt: 32 times the first cut, from the spacing bench mismatch run at tt (seeds 1 to 12),
+* where 4 fins gave sigma 1.9 to 4.0 ps and 128 give 0.3 to 0.6 ps on the non-junction spacings
+* against about 0.7 ps allowed. lvt keeps band 3 switching at the window bottom at ss, -40 C.
+Nout_p OUT INB VREG VREG pmos_lvt nfin=128
+Nout_n OUT INB VSS VSS nmos_lvt nfin=128
+Noutb_p OUTB IN VREG VREG pmos_lvt nfin=128
+Noutb_n OUTB IN VSS VSS nmos_lvt nfin=128
 
 * cross-coupled keepers
-* 2 fins: half the driver, pulls the two rails to cross together
-Nkout_p OUT OUTB VREG VREG pmos_lvt nfin=2
-* 2 fins: same
-Nkout_n OUT OUTB VSS VSS nmos_lvt nfin=2
-* 2 fins: same
-Nkoutb_p OUTB OUT VREG VREG pmos_lvt nfin=2
-* 2 fins: same
-Nkoutb_n OUTB OUT VSS VSS nmos_lvt nfin=2
+* 64 fins: half the driver, pulls the two rails to cross together, scaled with it for matching
+Nkout_p OUT OUTB VREG VREG pmos_lvt nfin=64
+Nkout_n OUT OUTB VSS VSS nmos_lvt nfin=64
+Nkoutb_p OUTB OUT VREG VREG pmos_lvt nfin=64
+Nkoutb_n OUTB OUT VSS VSS nmos_lvt nfin=64
 
 * fixed load
-* 20 fins: sets band 0 near 39 ps for 90 degrees at the top code at ff, 105 C
-Nfix_out_p FIX_OUT OUT VREG VREG pmos_lvt nfin=20
-* 20 fins: same
-Nfix_out_n FIX_OUT OUT VSS VSS nmos_lvt nfin=20
-* 20 fins: same
-Nfix_outb_p FIX_OUTB OUTB VREG VREG pmos_lvt nfin=20
-* 20 fins: same
-Nfix_outb_n FIX_OUTB OUTB VSS VSS nmos_lvt nfin=20
+* 768 fins: sets band 0 near 39 ps for 90 degrees at the top code at ff, 105 C. 38 times the first
+* cut rather than 32, to make up for its external gate loads, which count for little at this size,
+* and so that band 2 still reaches 90 degrees at the window bottom at ff, -40 C, where band 3 at
+* 0.5 V leaves the interpolator's INL at 4.5 ps.
+Nfix_out_p FIX_OUT OUT VREG VREG pmos_lvt nfin=768
+Nfix_out_n FIX_OUT OUT VSS VSS nmos_lvt nfin=768
+Nfix_outb_p FIX_OUTB OUTB VREG VREG pmos_lvt nfin=768
+Nfix_outb_n FIX_OUTB OUTB VSS VSS nmos_lvt nfin=768
 
 * band loads
 * Each load is a switch into the gate of an inverter, which keeps its capacitance nearly flat over
 * the swing. The bleed resistor holds the gate at VSS while the switch is open, so that the load
-* inverter never rests at mid-rail.
-* 2 fins sram: its on-resistance rises at slow, cold corners and isolates part of the load there
-Nsw1_out OUT BT1 LD1_OUT VSS nmos_sram nfin=2
-* 10 fins: one band step, about 25% of the band 0 delay at ff, 105 C
-Nld1_out_p LDY1_OUT LD1_OUT VREG VREG pmos_lvt nfin=10
-* 10 fins: same
-Nld1_out_n LDY1_OUT LD1_OUT VSS VSS nmos_lvt nfin=10
-Rbleed1_out LD1_OUT VSS {200k*rfac}
-* 2 fins sram: same as band 1
-Nsw2_out OUT BT2 LD2_OUT VSS nmos_sram nfin=2
-* 10 fins: same as band 1
-Nld2_out_p LDY2_OUT LD2_OUT VREG VREG pmos_lvt nfin=10
-* 10 fins: same
-Nld2_out_n LDY2_OUT LD2_OUT VSS VSS nmos_lvt nfin=10
-Rbleed2_out LD2_OUT VSS {200k*rfac}
-* 2 fins sram: same as band 1
-Nsw3_out OUT BT3 LD3_OUT VSS nmos_sram nfin=2
-* 10 fins: same as band 1
-Nld3_out_p LDY3_OUT LD3_OUT VREG VREG pmos_lvt nfin=10
-* 10 fins: same
-Nld3_out_n LDY3_OUT LD3_OUT VSS VSS nmos_lvt nfin=10
-Rbleed3_out LD3_OUT VSS {200k*rfac}
-* 2 fins sram: same as band 1
-Nsw1_outb OUTB BT1 LD1_OUTB VSS nmos_sram nfin=2
-* 10 fins: same as band 1
-Nld1_outb_p LDY1_OUTB LD1_OUTB VREG VREG pmos_lvt nfin=10
-* 10 fins: same
-Nld1_outb_n LDY1_OUTB LD1_OUTB VSS VSS nmos_lvt nfin=10
-Rbleed1_outb LD1_OUTB VSS {200k*rfac}
-* 2 fins sram: same as band 1
-Nsw2_outb OUTB BT2 LD2_OUTB VSS nmos_sram nfin=2
-* 10 fins: same as band 1
-Nld2_outb_p LDY2_OUTB LD2_OUTB VREG VREG pmos_lvt nfin=10
-* 10 fins: same
-Nld2_outb_n LDY2_OUTB LD2_OUTB VSS VSS nmos_lvt nfin=10
-Rbleed2_outb LD2_OUTB VSS {200k*rfac}
-* 2 fins sram: same as band 1
-Nsw3_outb OUTB BT3 LD3_OUTB VSS nmos_sram nfin=2
-* 10 fins: same as band 1
-Nld3_outb_p LDY3_OUTB LD3_OUTB VREG VREG pmos_lvt nfin=10
-* 10 fins: same
-Nld3_outb_n LDY3_OUTB LD3_OUTB VSS VSS nmos_lvt nfin=10
-Rbleed3_outb LD3_OUTB VSS {200k*rfac}
+* inverter never rests at mid-rail. The sram switch's on-resistance rises at slow, cold corners
+* and isolates part of the load there.
+* 320 fins a load, one band step, about 25% of the band 0 delay at ff, 105 C. Band 3 adds 1.5
+* steps (480 fins) for the slow edge at ff, which the first cut's band 3 missed. Two steps left
+* band 2 and band 3 without overlap at ff, 105 C in the band bench.
+Nsw1_out OUT BT1 LD1_OUT VSS nmos_sram nfin=64
+Nld1_out_p LDY1_OUT LD1_OUT VREG VREG pmos_lvt nfin=320
+Nld1_out_n LDY1_OUT LD1_OUT VSS VSS nmos_lvt nfin=320
+Rbleed1_out LD1_OUT VSS {6.25k*rfac}
+Nsw2_out OUT BT2 LD2_OUT VSS nmos_sram nfin=64
+Nld2_out_p LDY2_OUT LD2_OUT VREG VREG pmos_lvt nfin=320
+Nld2_out_n LDY2_OUT LD2_OUT VSS VSS nmos_lvt nfin=320
+Rbleed2_out LD2_OUT VSS {6.25k*rfac}
+Nsw3_out OUT BT3 LD3_OUT VSS nmos_sram nfin=96
+Nld3_out_p LDY3_OUT LD3_OUT VREG VREG pmos_lvt nfin=480
+Nld3_out_n LDY3_OUT LD3_OUT VSS VSS nmos_lvt nfin=480
+Rbleed3_out LD3_OUT VSS {4.2k*rfac}
+Nsw1_outb OUTB BT1 LD1_OUTB VSS nmos_sram nfin=64
+Nld1_outb_p LDY1_OUTB LD1_OUTB VREG VREG pmos_lvt nfin=320
+Nld1_outb_n LDY1_OUTB LD1_OUTB VSS VSS nmos_lvt nfin=320
+Rbleed1_outb LD1_OUTB VSS {6.25k*rfac}
+Nsw2_outb OUTB BT2 LD2_OUTB VSS nmos_sram nfin=64
+Nld2_outb_p LDY2_OUTB LD2_OUTB VREG VREG pmos_lvt nfin=320
+Nld2_outb_n LDY2_OUTB LD2_OUTB VSS VSS nmos_lvt nfin=320
+Rbleed2_outb LD2_OUTB VSS {6.25k*rfac}
+Nsw3_outb OUTB BT3 LD3_OUTB VSS nmos_sram nfin=96
+Nld3_outb_p LDY3_OUTB LD3_OUTB VREG VREG pmos_lvt nfin=480
+Nld3_outb_n LDY3_OUTB LD3_OUTB VSS VSS nmos_lvt nfin=480
+Rbleed3_outb LD3_OUTB VSS {4.2k*rfac}
 
 * wire estimates
 Cw_OUT OUT VSS {cwire}

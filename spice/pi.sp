@@ -110,8 +110,9 @@ xs14 BUSA BUSB W14 WB14 MIX VREG VSS pislice
 xs15 BUSA BUSB W15 WB15 MIX VREG VSS pislice
 
 * mixing node
-* 30 fF slows the mixing edge past the tap spacing: 20 fF left 3.0 ps of INL at ff, 10 fF 4.1 ps
-CMIX MIX VSS {30f*cfac}
+* 36 fF slows the mixing edge past the tap spacing: 20 fF left 3.0 ps of INL at ff, 10 fF 4.1 ps,
+* and 30 fF 2.57 ps once the line was scaled for matching and its taps got faster edges
+CMIX MIX VSS {36f*cfac}
 
 * output
 * 2 fins lvt: switches at the window bottom, VREG 0.40 V at ss

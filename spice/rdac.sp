@@ -3,31 +3,55 @@
 * enable
 Ninvp ENB EN VDD VDD pmos_rvt nfin=1 $ 1 fin: static input
 Ninvn ENB EN VSS VSS nmos_rvt nfin=1 $ 1 fin: static input
-Nen SUP ENB VDD VDD pmos_rvt nfin=8 $ 8 fins: about 500 ohm, small against rfilt
+Nbsw BTOP ENB VDD VDD pmos_rvt nfin=4 $ 4 fins: its drop only trims the tail current
+Ntoff RT ENB VSS VSS nmos_rvt nfin=1 $ 1 fin: holds the tail off when disabled
+Npgoff RG EN VDD VDD pmos_rvt nfin=2 $ 2 fins: turns the output device off when disabled
 Nclamp T16 ENB VSS VSS nmos_rvt nfin=1 $ 1 fin: empties cfilt when disabled, leaks under 1 na
 
+* window reference
+* the amplifier balances an sram and an slvt device at equal current, so ra holds their gate-source
+* difference (about 206 mv, set by the work functions) and w sits at that times (ra+rb)/ra, which
+* follows neither vdd nor process. below 100 na a fin the difference falls by up to 20 mv at 105 c.
+Rbias BTOP RB {14k*rfac}
+Nbias RB RB VSS VSS nmos_rvt nfin=4 $ 4 fins: 25 ua bias
+Rrt RB RT {100k*rfac}
+Crt RT VSS {1p*cfac}
+Ntail TAIL RT VSS VSS nmos_rvt nfin=32 $ 32 fins: 200 ua, 100 na a fin in the pair
+Nrs MIR W TAIL VSS nmos_sram nfin=1024 $ 1024 fins: from the 12-seed mismatch run, 1.8 mv sigma at code 0 with nmir
+Nrf RG F TAIL VSS nmos_slvt nfin=1024 $ 1024 fins: matches nrs
+Nmir MIR MIR VDD VDD pmos_slvt nfin=1024 $ 1024 fins: weak inversion weighs as much as the pair in the mismatch run, so equal size
+Nmo RG MIR VDD VDD pmos_slvt nfin=1024 $ 1024 fins: matches nmir
+Nout W RG VDD VDD pmos_slvt nfin=36 $ 36 fins: least corner spread of w, near the mirror's current density
+Ra W F {146.1k*rfac}
+Rb F VSS {253.9k*rfac}
+* dominant pole of the two-stage loop
+Ccomp W VSS {20p*cfac}
+
 * reference filter
-Rfilt SUP T16 {40k*rfac}
-Cfilt T16 VSS {50p*cfac}
+* 1.6 us nominal keeps tau above 1 us at ff, where r and c are both 20% low
+Rfilt W T16 {11k*rfac}
+Cfilt T16 VSS {150p*cfac}
 
 * coarse string
-Rc15 T16 T15 {2.5k*rfac}
-Rc14 T15 T14 {2.5k*rfac}
-Rc13 T14 T13 {2.5k*rfac}
-Rc12 T13 T12 {2.5k*rfac}
-Rc11 T12 T11 {2.5k*rfac}
-Rc10 T11 T10 {2.5k*rfac}
-Rc9 T10 T9 {2.5k*rfac}
-Rc8 T9 T8 {2.5k*rfac}
-Rc7 T8 T7 {2.5k*rfac}
-Rc6 T7 T6 {2.5k*rfac}
-Rc5 T6 T5 {2.5k*rfac}
-Rc4 T5 T4 {2.5k*rfac}
-Rc3 T4 T3 {2.5k*rfac}
-Rc2 T3 T2 {2.5k*rfac}
-Rc1 T2 T1 {2.5k*rfac}
-Rc0 T1 T0 {2.5k*rfac}
-Rbot T0 VSS {120k*rfac}
+* the string spans 0.76 to 0.96 of w, so the top code still reaches the 4 GHz delay at ss, 105 c
+* with the regulator's load drop of about 25 mv at the scaled line's current
+Rc15 T16 T15 {3.26k*rfac}
+Rc14 T15 T14 {3.26k*rfac}
+Rc13 T14 T13 {3.26k*rfac}
+Rc12 T13 T12 {3.26k*rfac}
+Rc11 T12 T11 {3.26k*rfac}
+Rc10 T11 T10 {3.26k*rfac}
+Rc9 T10 T9 {3.26k*rfac}
+Rc8 T9 T8 {3.26k*rfac}
+Rc7 T8 T7 {3.26k*rfac}
+Rc6 T7 T6 {3.26k*rfac}
+Rc5 T6 T5 {3.26k*rfac}
+Rc4 T5 T4 {3.26k*rfac}
+Rc3 T4 T3 {3.26k*rfac}
+Rc2 T3 T2 {3.26k*rfac}
+Rc1 T2 T1 {3.26k*rfac}
+Rc0 T1 T0 {3.26k*rfac}
+Rbot T0 VSS {203k*rfac}
 
 * every switch couples vdd ripple into the string through its gate and
 * bulk. caps on the taps keep vref ripple near 0.2 mV at 100 MHz. fine
@@ -69,14 +93,14 @@ Nsb15 O SB15 T15 VDD pmos_lvt nfin=16 $ 16 fins: ron well under rf/160 at the wi
 Nsb16 E SB16 T16 VDD pmos_lvt nfin=16 $ 16 fins: ron well under rf/160 at the window bottom
 
 * fine string
-Rf0 E N1 {16k*rfac}
-Rf1 N1 N2 {16k*rfac}
-Rf2 N2 N3 {16k*rfac}
-Rf3 N3 N4 {16k*rfac}
-Rf4 N4 N5 {16k*rfac}
-Rf5 N5 N6 {16k*rfac}
-Rf6 N6 N7 {16k*rfac}
-Rf7 N7 O {16k*rfac}
+Rf0 E N1 {21k*rfac}
+Rf1 N1 N2 {21k*rfac}
+Rf2 N2 N3 {21k*rfac}
+Rf3 N3 N4 {21k*rfac}
+Rf4 N4 N5 {21k*rfac}
+Rf5 N5 N6 {21k*rfac}
+Rf6 N6 N7 {21k*rfac}
+Rf7 N7 O {21k*rfac}
 
 * fine switches
 Nfb0 VREF FB0 E VDD pmos_lvt nfin=2 $ 2 fins: no dc current, sets only the settling
@@ -97,7 +121,14 @@ Rhold N4 T8 {1g*rfac}
 
 * wire load
 Cw_ENB ENB VSS {cwire}
-Cw_SUP SUP VSS {cwire}
+Cw_BTOP BTOP VSS {cwire}
+Cw_RB RB VSS {cwire}
+Cw_RT RT VSS {cwire}
+Cw_TAIL TAIL VSS {cwire}
+Cw_MIR MIR VSS {cwire}
+Cw_RG RG VSS {cwire}
+Cw_W W VSS {cwire}
+Cw_F F VSS {cwire}
 Cw_T0 T0 VSS {cwire}
 Cw_T1 T1 VSS {cwire}
 Cw_T2 T2 VSS {cwire}

@@ -19,56 +19,47 @@ Cfilt VDDP VSS {8p*cfac}
 * Both inputs are biased from a shorted replica inverter rather than from their own outputs.
 * Self-bias settles where the output's mean equals the threshold, which skews the duty cycle by
 * the inverter's own p/n imbalance.
-Ccp OUTP XP {8f*cfac}
-Ccn OUTN XN {8f*cfac}
-Rbp XP TRIP {30k*rfac}
-Rbn XN TRIP {30k*rfac}
-* 1 fin lvt: half of a first-stage inverter, same ratio
-Ntrip_p TRIP TRIP VREG VREG pmos_lvt nfin=1
-* 1 fin lvt: same
-Ntrip_n TRIP TRIP VSS VSS nmos_lvt nfin=1
+* 24 fF: scaled with the first stage, so that the coupled swing at XP keeps its size
+Ccp OUTP XP {24f*cfac}
+Ccn OUTN XN {24f*cfac}
+Rbp XP TRIP {10k*rfac}
+Rbn XN TRIP {10k*rfac}
+* 24 fins lvt: a copy of a first-stage inverter, so that its threshold mismatches the stage's no
+* more than the stage's own
+Ntrip_p TRIP TRIP VREG VREG pmos_lvt nfin=24
+Ntrip_n TRIP TRIP VSS VSS nmos_lvt nfin=24
 
 * vreg first stage
-* 2 fins lvt: gain at VREG 0.42 V with 8 fF coupling
-Nyp_p YP XP VREG VREG pmos_lvt nfin=2
-* 2 fins lvt: same
-Nyp_n YP XP VSS VSS nmos_lvt nfin=2
-* 2 fins lvt: same
-Nyn_p YN XN VREG VREG pmos_lvt nfin=2
-* 2 fins lvt: same
-Nyn_n YN XN VSS VSS nmos_lvt nfin=2
+* 24 fins lvt: a threshold offset here shifts both edges of one clock half, so it is sized for the
+* duty error in the spacing bench mismatch run at tt (seeds 1 to 12). 8 fins gave a duty sigma near
+* 6 ps at the line's input, 24 fins 1.8 ps, inside the duty trim's range.
+Nyp_p YP XP VREG VREG pmos_lvt nfin=24
+Nyp_n YP XP VSS VSS nmos_lvt nfin=24
+Nyn_p YN XN VREG VREG pmos_lvt nfin=24
+Nyn_n YN XN VSS VSS nmos_lvt nfin=24
 
 * first-stage keepers
-* 1 fin lvt: light coupling only, because 2 fins add hysteresis that turns common-mode steps
-* into timing
-Nkyp_p YP YN VREG VREG pmos_lvt nfin=1
-* 1 fin lvt: same
-Nkyp_n YP YN VSS VSS nmos_lvt nfin=1
-* 1 fin lvt: same
-Nkyn_p YN YP VREG VREG pmos_lvt nfin=1
-* 1 fin lvt: same
-Nkyn_n YN YP VSS VSS nmos_lvt nfin=1
+* 12 fins lvt: light coupling only, half the first stage, because more adds hysteresis that
+* turns common-mode steps into timing
+Nkyp_p YP YN VREG VREG pmos_lvt nfin=12
+Nkyp_n YP YN VSS VSS nmos_lvt nfin=12
+Nkyn_p YN YP VREG VREG pmos_lvt nfin=12
+Nkyn_n YN YP VSS VSS nmos_lvt nfin=12
 
 * vreg drivers
-* 4 fins lvt: 15 ps edge into the input stage at VREG 0.42 V
-Nck_p CK YP VREG VREG pmos_lvt nfin=4
-* 4 fins lvt: same
-Nck_n CK YP VSS VSS nmos_lvt nfin=4
-* 4 fins lvt: same
-Nckb_p CKB YN VREG VREG pmos_lvt nfin=4
-* 4 fins lvt: same
-Nckb_n CKB YN VSS VSS nmos_lvt nfin=4
+* 48 fins lvt: 15 ps edge into the line's input stage and the duty trim's legs at VREG 0.42 V
+Nck_p CK YP VREG VREG pmos_lvt nfin=48
+Nck_n CK YP VSS VSS nmos_lvt nfin=48
+Nckb_p CKB YN VREG VREG pmos_lvt nfin=48
+Nckb_n CKB YN VSS VSS nmos_lvt nfin=48
 
 * output keepers
-* 2 fins lvt: half the driver, so CK and CKB edges are each the average of both halves and the
+* 24 fins lvt: half the driver, so CK and CKB edges are each the average of both halves and the
 * single-ended duty error of the coupled inputs cancels
-Nkp_p CK CKB VREG VREG pmos_lvt nfin=2
-* 2 fins lvt: same
-Nkp_n CK CKB VSS VSS nmos_lvt nfin=2
-* 2 fins lvt: same
-Nkn_p CKB CK VREG VREG pmos_lvt nfin=2
-* 2 fins lvt: same
-Nkn_n CKB CK VSS VSS nmos_lvt nfin=2
+Nkp_p CK CKB VREG VREG pmos_lvt nfin=24
+Nkp_n CK CKB VSS VSS nmos_lvt nfin=24
+Nkn_p CKB CK VREG VREG pmos_lvt nfin=24
+Nkn_n CKB CK VSS VSS nmos_lvt nfin=24
 
 * coupling to the vdd stage
 Cdp OUTP DXP {8f*cfac}
@@ -77,7 +68,7 @@ Rdp DXP DYP {400k*rfac}
 Rdn DXN DYN {400k*rfac}
 
 * vdd first stage, the OUTN half is a dummy
-* 2 fins: matches the vreg stage load on the pair
+* 2 fins: a light load, the same on both pair outputs
 Ndp_p DYP DXP VDD VDD pmos_rvt nfin=2
 * 2 fins: same
 Ndp_n DYP DXP VSS VSS nmos_rvt nfin=2

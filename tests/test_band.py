@@ -156,3 +156,87 @@ def test_tap_start_gives_complementary_rails():
     assert sorted(net for net, value in levels.items() if value == 0.45) == ["LB", "P0", "P5", "P6", "P7"]
     with pytest.raises(ValueError):
         band.tap_start(0.0)
+
+
+def test_line_load_scales_with_the_period():
+    assert band.line_load(0, 3.2e9) == pytest.approx(band.LINE_LOAD[0])
+    assert band.line_load(0, 4.0e9) == pytest.approx(0.8 * band.LINE_LOAD[0])
+    assert band.line_load(3, 2.5e9) == pytest.approx(1.28 * band.LINE_LOAD[3])
+    with pytest.raises(ValueError):
+        band.line_load(4, 3.2e9)
+    with pytest.raises(ValueError):
+        band.line_load(0, 0)
+
+
+def tap_waves(t, vreg, high=1.0, low=0.0):
+    full = clock(t, 10e-12, vreg)
+    short = low * vreg + (high - low) * clock(t, 30e-12, vreg)
+    return {"L": (t, full), "P3": (t, short)}
+
+
+def test_swing_failures_name_the_short_tap():
+    t = np.arange(0, 10 * PERIOD, 1e-12)
+    assert band.swing_failures(tap_waves(t, 0.5), 5 * PERIOD, 0.5) == []
+    assert band.swing_failures(tap_waves(t, 0.5, high=0.85), 5 * PERIOD, 0.5) == ["P3"]
+    assert band.swing_failures(tap_waves(t, 0.5, low=0.15), 5 * PERIOD, 0.5) == ["P3"]
+    # a tap that swings fully only before start still fails
+    assert band.swing_failures(tap_waves(t, 0.5), 10 * PERIOD, 0.5) == ["L", "P3"]
+
+
+def test_quadrature_delay_rejects_a_tap_without_full_swing(tmp_path):
+    t = np.arange(0, 10 * PERIOD, 1e-12)
+    l, p2 = clock(t, 10e-12, 0.5), clock(t, 88e-12, 0.5)
+    p5 = 0.1 + 0.6 * clock(t, 200e-12, 0.5)
+    path = write_waves(tmp_path / "taps.txt", [(t, l), (t, p2), (t, p5), (t, np.full_like(t, 0.5))])
+    with pytest.raises(MeasureError):
+        band.quadrature_delay(path, taps=("L", "P2", "P5"))
+    full = write_waves(tmp_path / "full.txt", [(t, l), (t, p2), (t, clock(t, 200e-12, 0.5)), (t, np.full_like(t, 0.5))])
+    delay, _ = band.quadrature_delay(full, taps=("L", "P2", "P5"))
+    assert delay == pytest.approx(78e-12, abs=0.1e-12)
+
+
+def table(shift=0.0):
+    return {band_: {0: (80 + 20 * band_ + shift) * 1e-12, 6: (76 + 20 * band_ + shift) * 1e-12,
+                    121: (44 + 16 * band_ + shift) * 1e-12, 127: (43 + 16 * band_ + shift) * 1e-12}
+            for band_ in band.BANDS}
+
+
+def test_range_figures_read_each_edge_at_its_own_frequency():
+    figures = band.range_figures({band.SLOW_HZ: table(6.0), band.FAST_HZ: table()})
+    # slow: band 3 at code 6 is 142 ps at 2.5 GHz; fast: band 0 at code 121 is 44 ps at 4 GHz
+    assert figures["slow_margin_ps"] == pytest.approx(42.0)
+    assert figures["fast_margin_ps"] == pytest.approx(18.5)
+    swapped = band.range_figures({band.SLOW_HZ: table(), band.FAST_HZ: table(6.0)})
+    assert swapped["slow_margin_ps"] == pytest.approx(36.0)
+    assert swapped["fast_margin_ps"] == pytest.approx(12.5)
+
+
+def test_range_figures_take_the_least_overlap_at_the_slow_edge():
+    narrow_low = table()
+    narrow_low[0][6] = 62e-12
+    narrow_high = table()
+    narrow_high[2][6] = 94e-12
+    # band 0 at code 6 against band 1 at code 121: 2 ps shared over the 18 ps span of band 0
+    low = band.range_figures({band.SLOW_HZ: narrow_low, band.FAST_HZ: table()})["overlap_pct"]
+    assert low == pytest.approx(100 * 2 / 18)
+    # band 2 at code 6 against band 3 at code 121: 2 ps shared over the 18 ps span of band 2
+    high = band.range_figures({band.SLOW_HZ: narrow_high, band.FAST_HZ: table()})["overlap_pct"]
+    assert high == pytest.approx(100 * 2 / 18)
+    assert band.range_figures({band.SLOW_HZ: table(), band.FAST_HZ: narrow_low})["overlap_pct"] == pytest.approx(50.0)
+
+
+def test_search_passes_a_band_shorter_than_the_quarter_period():
+    assert band.search_passes({6: 60e-12, 121: 40e-12}, 62.5e-12)
+    assert not band.search_passes({6: 65e-12, 121: 40e-12}, 62.5e-12)
+    assert band.search_passes({121: 40e-12}, 62.5e-12)
+    assert band.search_passes({6: float("nan")}, 62.5e-12)
+
+
+def test_range_figures_need_both_frequencies():
+    with pytest.raises(MeasureError):
+        band.range_figures({band.SLOW_HZ: table()})
+    missing = table()
+    del missing[3][6]
+    figures = band.range_figures({band.SLOW_HZ: missing, band.FAST_HZ: table()})
+    assert np.isnan(figures["slow_margin_ps"])
+    assert figures["fast_margin_ps"] == pytest.approx(18.5)

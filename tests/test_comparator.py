@@ -95,9 +95,30 @@ def test_logic_levels_rejects_a_middle_level():
 
 
 def test_trim_levels_are_offset_binary():
-    assert comparator.trim_levels(32) == [0, 0, 0, 0, 0, 1]
-    assert comparator.trim_levels(0) == [0] * 6
-    assert comparator.trim_levels(63) == [1] * 6
-    assert comparator.trim_levels(33) == [1, 0, 0, 0, 0, 1]
+    assert comparator.trim_levels(64) == [0, 0, 0, 0, 0, 0, 1]
+    assert comparator.trim_levels(0) == [0] * 7
+    assert comparator.trim_levels(127) == [1] * 7
+    assert comparator.trim_levels(65) == [1, 0, 0, 0, 0, 0, 1]
     with pytest.raises(ValueError):
-        comparator.trim_levels(64)
+        comparator.trim_levels(128)
+
+
+def test_trim_monotonic_catches_a_carry_that_goes_the_wrong_way():
+    falling = {code: 0.1 - 1.5e-3 * code for code in comparator.TRIM_CODES}
+    assert comparator.trim_monotonic(falling)
+    wrong = dict(falling)
+    wrong[64] = falling[63] + 1.25e-3
+    assert not comparator.trim_monotonic(wrong)
+    # the order of the table must not matter
+    assert not comparator.trim_monotonic(dict(reversed(list(wrong.items()))))
+    assert comparator.trim_monotonic(dict(reversed(list(falling.items()))))
+    with pytest.raises(MeasureError):
+        comparator.trim_monotonic({64: 0.0})
+
+
+def test_spice_number_reads_scale_suffixes():
+    assert comparator.spice_number("2p") == pytest.approx(2e-12)
+    assert comparator.spice_number("3.2e-09") == pytest.approx(3.2e-9)
+    assert comparator.spice_number("1.5n") == pytest.approx(1.5e-9)
+    with pytest.raises(ValueError):
+        comparator.spice_number("2x")

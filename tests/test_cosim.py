@@ -35,7 +35,7 @@ def lines(tmp_path):
 
 def test_port_counts_match_the_module():
     assert len(cosim.INPUTS) == 5 + 4 + 8 + 1
-    assert len(cosim.OUTPUTS) == 7 + 17 + 9 + 3 + 6 + 2 + 7 + 16 + 32 + 2 + 8
+    assert len(cosim.OUTPUTS) == 7 + 17 + 9 + 3 + 7 + 1 + 3 + 3 + 1 + 5 + 5 + 1 + 7 + 16 + 32 + 2 + 8
     assert len(set(cosim.OUTPUTS)) == len(cosim.OUTPUTS)
 
 
@@ -43,7 +43,10 @@ def test_vectors_put_the_most_significant_bit_first():
     outputs = cosim.OUTPUTS
     assert outputs.index("DAC6") < outputs.index("DAC0")
     assert outputs.index("SB16") == outputs.index("SB0") - 16
-    assert outputs[outputs.index("T5"):outputs.index("T0") + 1] == [f"T{k}" for k in range(5, -1, -1)]
+    assert outputs[outputs.index("T6"):outputs.index("T0") + 1] == [f"T{k}" for k in range(6, -1, -1)]
+    assert outputs[outputs.index("TMODE"):outputs.index("LDO_EN") + 1] == (
+        ["TMODE", "LS2", "LS1", "LS0", "RS2", "RS1", "RS0", "DM"]
+        + [f"HT{k}" for k in range(4, -1, -1)] + [f"DT{k}" for k in range(4, -1, -1)] + ["LDO_EN"])
     assert outputs.index("BT3") < outputs.index("BT1")
     assert cosim.INPUTS[5:9] == ["REG_ADDR3", "REG_ADDR2", "REG_ADDR1", "REG_ADDR0"]
 
@@ -56,7 +59,8 @@ def test_bridges_carry_port_names(lines):
     assert core_in[1] == "lg_reset"
     digital_out, analog_out = vectors(lines, "lg_out")
     assert digital_out == core_out and analog_out == cosim.OUTPUTS
-    for name in ["SB0", "SB16", "FB8", "BT1", "T0", "TMODE", "LDO_EN", "PA0", "PBB3", "W15",
+    for name in ["SB0", "SB16", "FB8", "BT1", "T0", "T6", "TMODE", "LS0", "RS2", "DM", "HT4", "DT0",
+                 "LDO_EN", "PA0", "PBB3", "W15",
                  "WB0", "LOCK", "ERROR"]:
         assert name in analog_out
 

@@ -78,13 +78,15 @@ def test_decisions_are_steady_at_their_edges():
             assert level == pytest.approx(decision * bench.VDD)
 
 
-def synthetic(shift=0):
+def synthetic(shift=0, trims=None):
     """Waveforms of a logic that follows the reference, with its codes shifted by shift updates."""
+    trims = trims or bench.TRIMS
     step = 5e-12
     t = np.arange(0.0, bench.FIRST_EDGE + (bench.START_WAIT + bench.UPDATES + 2) * bench.PERIOD, step)
     clock = np.where(((t - bench.FIRST_EDGE) % bench.PERIOD < bench.PERIOD / 2)
                      & (t >= bench.FIRST_EDGE), bench.VDD, 0.0)
-    expected = bench.reference(bench.DECISIONS, bench.PRESET_CODE, lock_window=bench.LOCK_WINDOW)
+    expected = bench.reference(bench.DECISIONS, bench.PRESET_CODE, step_count=bench.STEP_COUNT,
+                               slew_count=bench.SLEW_COUNT, lock_window=bench.LOCK_WINDOW)
     first = bench.FIRST_EDGE + (1 + bench.START_WAIT) * bench.PERIOD
     index = np.clip(np.floor((t - first) / bench.PERIOD).astype(int) - shift, -1, len(expected) - 1)
     code = np.array([bench.PRESET_CODE if k < 0 else expected[k][0] for k in index])
@@ -99,6 +101,12 @@ def synthetic(shift=0):
         waves[f"SB{bit}"] = (t, np.array([selects[c][0] >> bit & 1 for c in code]) * bench.VDD)
     for bit in range(9):
         waves[f"FB{bit}"] = (t, np.array([selects[c][1] >> bit & 1 for c in code]) * bench.VDD)
+    static = {"T": (7, trims["trim"]), "HT": (5, trims["htrim"]), "DT": (5, trims["dtrim"]),
+              "LS": (3, 0b001), "RS": (3, 0b010)}
+    for prefix, (width, value) in static.items():
+        for bit in range(width):
+            waves[f"{prefix}{bit}"] = (t, np.full(t.size, (value >> bit & 1) * bench.VDD))
+    waves["DM"] = waves["TMODE"] = (t, np.zeros(t.size))
     return waves
 
 
@@ -110,6 +118,16 @@ def test_check_passes_a_faithful_logic():
 def test_check_catches_a_logic_one_update_late():
     failures, _ = bench.check(synthetic(shift=1))
     assert failures > 10
+
+
+def test_check_catches_a_reversed_trim_vector():
+    reversed_trim = int(f"{bench.TRIMS['trim']:07b}"[::-1], 2)
+    assert reversed_trim != bench.TRIMS["trim"]
+    failures, _ = bench.check(synthetic(trims=dict(bench.TRIMS, trim=reversed_trim)))
+    assert failures == 1
+    failures, _ = bench.check(synthetic(trims=dict(bench.TRIMS, htrim=bench.TRIMS["dtrim"],
+                                                   dtrim=bench.TRIMS["htrim"])))
+    assert failures == 2
 
 
 def test_check_fails_on_a_short_run():

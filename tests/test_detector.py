@@ -84,3 +84,165 @@ def test_settle_time_fails_when_still_moving():
     v = t * 1e6
     with pytest.raises(MeasureError):
         detector.settle_time(t, v, 2e-9, 0.01, 0.02, T)
+
+
+CELL = """.subckt demo A B VSS
+* a comment
+N1 A B VSS VSS nmos_lvt nfin=2
+N2 B A VSS VSS pmos_lvt nfin=8
+R1 A B {1k*rfac}
+.ends
+.subckt other A
+N9 A A A A nmos_lvt nfin=2
+.ends
+"""
+
+
+def draws(text):
+    return [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+
+
+def test_mismatched_copies_one_cell_with_a_draw_per_device():
+    text = detector.mismatched("demo", "demo_s3", 3, 0, CELL)
+    assert text.splitlines()[0] == ".subckt demo_s3 A B VSS"
+    assert text.splitlines()[-1] == ".ends"
+    assert "N9" not in text
+    values = draws(text)
+    assert len(values) == 2
+    assert values == draws(detector.mismatched("demo", "demo_x", 3, 0, CELL))
+    assert values != draws(detector.mismatched("demo", "demo_x", 4, 0, CELL))
+    assert values != draws(detector.mismatched("demo", "demo_x", 3, 1, CELL))
+    assert draws(detector.mismatched("demo", "demo_n", 3, 0, CELL, sigma=0.0)) == [0.0, 0.0]
+
+
+def test_mismatched_sigma_follows_the_fin_count():
+    two, eight = [], []
+    for seed in range(400):
+        first, second = draws(detector.mismatched("demo", "d", seed, 0, CELL))
+        two.append(first)
+        eight.append(second)
+    assert np.std(two) == pytest.approx(0.015, rel=0.1)
+    assert np.std(eight) == pytest.approx(0.0075, rel=0.1)
+
+
+def test_mismatched_fails_without_the_cell_or_a_fin_count():
+    with pytest.raises(MeasureError):
+        detector.mismatched("absent", "x", 1, 0, CELL)
+    with pytest.raises(MeasureError):
+        detector.mismatched("demo", "x", 1, 0, CELL.replace(" nfin=8", ""))
+    with pytest.raises(MeasureError):
+        detector.mismatched("demo", "x", 1, 0, CELL.split(".ends")[0])
+
+
+def test_period_means_of_a_ripple_on_a_ramp():
+    t = np.linspace(0, 4e-9, 40001)
+    v = 0.01 + 1e6 * t + 0.05 * np.sin(2 * np.pi * 2 / T * t)
+    centres, means = detector.period_means(t, v, 0.1e-9, T, 4e-9)
+    assert centres.size == 12
+    assert np.allclose(means, 0.01 + 1e6 * centres, atol=1e-5)
+    with pytest.raises(MeasureError):
+        detector.period_means(t, v, 3.9e-9, T, 4e-9)
+
+
+@pytest.mark.parametrize("final", [12.5, -7.0])
+def test_settled_level_and_time_constants_of_a_two_pole_tail(final):
+    times = 1.5e-9 + T * np.arange(10)
+    records = []
+    for start in (30.0, -20.0, 5.0):
+        means = final + start * np.exp(-times / 0.8e-9) - 0.5 * start * np.exp(-times / 1.6e-9)
+        records.append((times, means))
+    first, second = detector.joint_time_constants(records)
+    assert first == pytest.approx(0.8e-9, abs=0.06e-9)
+    assert second == pytest.approx(1.6e-9, abs=0.06e-9)
+    for times, means in records:
+        assert detector.settled_level(times, means, (first, second)) == pytest.approx(final, abs=0.05)
+    # the last period alone would be far off
+    assert abs(records[0][1][-1] - final) > 0.5
+
+
+def test_settled_level_needs_enough_periods():
+    with pytest.raises(MeasureError):
+        detector.settled_level([1e-9, 2e-9, 3e-9], [1.0, 2.0, 3.0], (0.5e-9, 1e-9))
+
+
+def test_bit_weights_from_the_probe_thresholds():
+    values = {"W": 1.0, "W6L": 1.0 + 50.0, "W6H": 1.0 - 46.0}
+    values.update({f"W{k}": 1.0 - 1.5 * 2 ** k for k in range(6)})
+    centre, weights = detector.bit_weights(values)
+    assert centre == 1.0
+    assert weights == pytest.approx([1.5 * 2 ** k for k in range(6)] + [96.0])
+    with pytest.raises(KeyError):
+        detector.bit_weights({"W": 1.0})
+
+
+def test_path_offset_is_half_the_difference_of_the_two_taps_paths():
+    delays = {"N": {"tap": 78.1, "lo": 1.00, "rf": 0.90}, "S": {"tap": 78.1, "lo": 0.95, "rf": 1.05}}
+    assert detector.path_offset(delays) == pytest.approx(0.10)
+    swapped = {"N": {"tap": 78.1, "lo": 0.90, "rf": 1.00}, "S": {"tap": 78.1, "lo": 1.05, "rf": 0.95}}
+    assert detector.path_offset(swapped) == pytest.approx(-0.10)
+    assert detector.path_offset({"N": {"tap": 78.1}, "S": {"tap": 78.1}}) == 0.0
+
+
+def test_front_channel_routes_each_mode():
+    normal = "\n".join(detector.front_channel("A", "normal", False, 0.0, (None, "mixer")))
+    swapped = "\n".join(detector.front_channel("A", "swap", True, 0.0, (None, "mixer")))
+    assert "XAM AL ALB AR ARB 0 AMP AMN VREG 0 mixer" in normal
+    assert "XAM AR ARB AL ALB VDD AMP AMN VREG 0 mixer" in swapped
+    selected = "\n".join(detector.front_channel("A", "swap", False, 0.0, ("dsel", "mixer")))
+    assert "VALS1 ALS1 0 {vdd}" in selected and "VARS0 ARS0 0 {vdd}" in selected
+    assert "VALS0 ALS0 0 0" in selected and "VADM ADM 0 0" in selected
+    with pytest.raises(MeasureError):
+        detector.front_channel("A", "duty", False, 0.0, (None, "mixer"))
+
+
+def test_front_channel_on_its_own_supply():
+    lines = detector.front_channel("A", "normal", True, 0.0, ("dsel", "mixer"), supply="VREGT")
+    text = "\n".join(lines)
+    assert " VREG " not in text + " " and "{vreg}" not in text
+    assert "VREGT" in text and "{vregt}" in text
+
+
+def test_run_deck_retries_a_step_too_small_with_another_step(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(text, folder, name):
+        line = next(line for line in text.split("\n") if line.startswith("tran "))
+        seen.append(line)
+        if len(seen) < 3:
+            raise detector.ngspice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 1e-10")
+        return {}, 1.0
+
+    monkeypatch.setattr(detector.comparator.ngspice, "run", fake_run)
+    detector.comparator.run_deck("title\ntran 4.000e-12 8e-10 0 4.000e-12\n.end", tmp_path, "x")
+    assert len(seen) == 3
+    assert seen[0] == "tran 4.000e-12 8e-10 0 4.000e-12"
+    assert seen[1] == "tran 3.120e-12 8e-10 0 3.120e-12"
+    assert len(set(seen)) == 3
+
+
+def test_run_deck_passes_other_errors_and_gives_up_after_the_ladder(monkeypatch, tmp_path):
+    def other(text, folder, name):
+        raise detector.ngspice.SimulationError(f"{name}: unknown subckt")
+
+    monkeypatch.setattr(detector.comparator.ngspice, "run", other)
+    with pytest.raises(detector.ngspice.SimulationError):
+        detector.comparator.run_deck("title\ntran 4.000e-12 8e-10 0 4.000e-12\n.end", tmp_path, "x")
+    calls = []
+
+    def always(text, folder, name):
+        calls.append(text)
+        raise detector.ngspice.SimulationError(f"{name}: Timestep too small")
+
+    monkeypatch.setattr(detector.comparator.ngspice, "run", always)
+    with pytest.raises(detector.ngspice.SimulationError):
+        detector.comparator.run_deck("title\ntran 4.000e-12 8e-10 0 4.000e-12\n.end", tmp_path, "x")
+    assert len(calls) == len(detector.comparator.RETRY_STEPS)
+
+
+def test_clock_source_starts_at_mid_rail_from_either_level():
+    rising = detector.clock_source("VA", "SA", detector.pulse(0.0), 1)
+    falling = detector.clock_source("VB", "SB", detector.pulse(0.0, False), -1)
+    assert rising[0].startswith("VA SA VAM pulse(0 {vreg}")
+    assert rising[1] == f"VAM VAM 0 pwl(0 {{vreg/2}} {detector.START_RAMP:.3e} 0)"
+    assert falling[0].startswith("VB SB VBM pulse({vreg} 0")
+    assert falling[1] == f"VBM VBM 0 pwl(0 {{-vreg/2}} {detector.START_RAMP:.3e} 0)"

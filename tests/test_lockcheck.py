@@ -62,6 +62,23 @@ def test_tap_errors_known_delay():
     assert errors[-1] == pytest.approx(-8.125e-12, abs=0.05e-12)
 
 
+def test_tap_errors_on_falling_edges_see_a_short_high_time():
+    t = np.arange(0, 20 * T, 0.5e-12)
+    def clock(delay, high):
+        phase = np.mod(t - delay, T)
+        return 0.5 * (np.clip(phase / 10e-12, 0, 1) - np.clip((phase - high) / 10e-12, 0, 1))
+    # the tap rises 80 ps after the reference and falls 74 ps after it
+    reference, tap = clock(5e-12, T / 2), clock(85e-12, T / 2 - 6e-12)
+    _, rise = lockcheck.tap_errors(t, reference, tap, 0.25, T)
+    _, fall = lockcheck.tap_errors(t, reference, tap, 0.25, T, edge="fall")
+    assert rise[-1] == pytest.approx(1.875e-12, abs=0.05e-12)
+    assert fall[-1] == pytest.approx(-4.125e-12, abs=0.05e-12)
+    _, swapped = lockcheck.tap_errors(t, tap, reference, 0.25, T, edge="fall", target_fraction=0.75)
+    assert swapped[-1] == pytest.approx(4.125e-12, abs=0.05e-12)
+    with pytest.raises(MeasureError):
+        lockcheck.tap_errors(t, reference, tap, 0.25, T, edge="both")
+
+
 def test_sample_outside_record_fails():
     with pytest.raises(MeasureError):
         lockcheck.sample([0, 1], [0, 1], [2])
@@ -97,3 +114,19 @@ def test_tap_spacings_reject_a_missing_tap():
     taps[5] = np.zeros_like(t)
     with pytest.raises(MeasureError):
         lockcheck.tap_spacings(t, taps, 0.25, T)
+
+
+def test_code_drift_of_a_walking_code_either_way():
+    settled = [40, 41, 40, 39, 40, 41, 40, 40] * 2
+    assert lockcheck.code_drift([90, 80] + settled) == pytest.approx(0.0)
+    walking = [19, 19, 20, 20, 20, 21, 21, 21, 22, 22, 22, 22, 23, 23, 23, 23]
+    assert lockcheck.code_drift(walking) == pytest.approx(22.5 - 20.125)
+    assert lockcheck.code_drift(walking[::-1]) == pytest.approx(-(22.5 - 20.125))
+    assert lockcheck.code_drift([5, 5, 5, 5, 6, 6, 6, 6], window=8) == pytest.approx(1.0)
+
+
+def test_code_drift_needs_a_full_even_window():
+    with pytest.raises(MeasureError):
+        lockcheck.code_drift([40] * 15)
+    with pytest.raises(MeasureError):
+        lockcheck.code_drift([40] * 20, window=15)

@@ -59,3 +59,17 @@ def test_worst_rejection_in_either_order(top, bottom):
 def test_missing_or_empty_ripple_fails(ripple):
     with pytest.raises(MeasureError):
         psrr.psrr_figures(ripple)
+
+
+def test_transient_start_presets_blocks_and_complementary_taps(monkeypatch):
+    state = {"VREG": 0.45, "VREF": 0.44, "xldo.PG": 0.3}
+    monkeypatch.setattr(psrr, "line_present", lambda: True)
+    lines, mode = psrr.transient_start(state)
+    assert mode == " uic"
+    assert lines[0].startswith(".ic ") and "v(xldo.PG)=0.3" in lines[0]
+    assert "v(L)=0 " in lines[1] and "v(LB)=0.45" in lines[1] and "v(P0)=0.45" in lines[1]
+    with pytest.raises(KeyError):
+        psrr.transient_start({"VREF": 0.44})
+    monkeypatch.setattr(psrr, "line_present", lambda: False)
+    lines, mode = psrr.transient_start(state)
+    assert mode == "" and lines[0].startswith(".nodeset ")

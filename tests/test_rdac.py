@@ -109,3 +109,54 @@ def test_a_waveform_still_moving_at_the_end_fails():
 def test_a_window_outside_the_waveform_fails(start, end, band):
     with pytest.raises(MeasureError):
         rdac.settling_time(T, np.zeros_like(T), start, end, band)
+
+
+WINDOW_LOG = """\
+window_vref bottom 4.470e-01
+window_vref top 5.301e-01
+window_vreg bottom 4.482e-01
+window_vreg top 5.296e-01
+"""
+
+
+def test_window_levels_read_both_ends():
+    assert rdac.window_levels(WINDOW_LOG) == {"bottom": pytest.approx(0.447), "top": pytest.approx(0.5301)}
+    assert rdac.regulator_levels(WINDOW_LOG) == {"bottom": pytest.approx(0.4482), "top": pytest.approx(0.5296)}
+
+
+@pytest.mark.parametrize("log", ["", "window_vref bottom 4.47e-01\n", "window_vref top x\nwindow_vref bottom 0.4\n"])
+def test_window_levels_of_a_short_or_garbled_log_fail(log):
+    with pytest.raises((MeasureError, ValueError)):
+        rdac.window_levels(log)
+
+
+def test_regulator_levels_need_both_ends():
+    with pytest.raises(MeasureError):
+        rdac.regulator_levels("window_vreg top 0.53\n")
+
+
+def test_window_figures_take_the_larger_of_worst_and_three_sigma():
+    nominal = {"bottom": 0.447, "top": 0.530}
+    # bottom shifts alternate +-2 mV (3 sigma about 6.3 mV); top holds one 9 mV outlier
+    seeds = [{"bottom": 0.447 + (2e-3 if k % 2 else -2e-3), "top": 0.530 + (9e-3 if k == 5 else 0.0)} for k in range(12)]
+    figures = rdac.window_figures(nominal, seeds)
+    assert figures["window_bottom_mv"] == pytest.approx(447.0)
+    assert figures["window_top_mv"] == pytest.approx(530.0)
+    assert figures["window_mismatch_mv"] == pytest.approx(9.0)
+    low = [{"bottom": seed["bottom"], "top": 0.530} for seed in seeds]
+    assert rdac.window_figures(nominal, low)["window_mismatch_mv"] == pytest.approx(3 * 2e3 * np.sqrt(12 / 11) * 1e-3)
+
+
+def test_window_figures_need_twelve_seeds():
+    nominal = {"bottom": 0.447, "top": 0.530}
+    with pytest.raises(ValueError):
+        rdac.window_figures(nominal, [nominal] * 11)
+
+
+def test_window_deck_draws_mismatch_only_for_a_seed(tmp_path):
+    plain = rdac.window_deck(tmp_path, 0)
+    drawn = rdac.window_deck(tmp_path, 3)
+    assert "delvtrand=0.000000e+00" in plain
+    offsets = [float(word.split("=")[1]) for word in drawn.split() if word.startswith("delvtrand=")]
+    assert len(offsets) > 30 and np.std(offsets) > 1e-3
+    assert drawn == rdac.window_deck(tmp_path, 3)

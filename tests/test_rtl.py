@@ -58,16 +58,30 @@ def test_decoder_bench_catches_a_wrong_fine_order(tmp_path):
     assert failures(output) > 0
 
 
-@pytest.mark.parametrize("code, band", [(121, 0), (6, 3)])
-def test_top_level_sequence(tmp_path, code, band):
+@pytest.mark.parametrize("code, band, trims", [(121, 0, (64, 16, 16, 64)), (6, 3, (3, 30, 1, 16))])
+def test_top_level_sequence(tmp_path, code, band, trims):
+    names = ("PRESET_TRIM", "PRESET_HTRIM", "PRESET_DTRIM", "PRESET_WINDOW")
     output = simulate(tmp_path, "tb_logic", [CASES / "tb_logic.sv"] + RTL,
-                      [("PRESET_CODE", code), ("PRESET_BAND", band)])
+                      [("PRESET_CODE", code), ("PRESET_BAND", band)] + list(zip(names, trims)))
     assert failures(output) == 0, output
+
+
+def test_top_level_bench_catches_swapped_port_modes(tmp_path):
+    source = (ROOT / "rtl" / "detect_decode.sv").read_text()
+    wrong = source.replace("SWAP: begin\n                ls = 3'b010;\n                rs = 3'b001;",
+                           "SWAP: begin\n                ls = 3'b001;\n                rs = 3'b010;")
+    assert wrong != source
+    (tmp_path / "detect_decode.sv").write_text(wrong)
+    sources = [tmp_path / "detect_decode.sv" if path.name == "detect_decode.sv" else path for path in RTL]
+    output = simulate(tmp_path, "tb_logic", [CASES / "tb_logic.sv"] + sources)
+    assert failures(output) > 0
 
 
 def test_build_places_presets_in_the_name(tmp_path):
     target = build.build(tmp_path, 100, 2)
-    assert target.name == "habqdll_logic_c100_b2_r0.vvp"
+    assert target.name == "habqdll_logic_c100_b2_r0_trim64_htrim16_dtrim16_window64.vvp"
+    target = build.build(tmp_path, 100, 2, 1, trim=70, htrim=3, dtrim=29, window=16)
+    assert target.name == "habqdll_logic_c100_b2_r1_trim70_htrim3_dtrim29_window16.vvp"
     assert target.stat().st_size > 0
 
 
@@ -75,6 +89,13 @@ def test_build_places_presets_in_the_name(tmp_path):
 def test_build_rejects_presets_out_of_range(tmp_path, code, band):
     with pytest.raises(ValueError):
         build.build(tmp_path, code, band)
+
+
+@pytest.mark.parametrize("preset", [{"trim": 128}, {"htrim": 32}, {"dtrim": -1}, {"window": 0},
+                                    {"window": 256}, {"preset_regulator": 2}])
+def test_build_rejects_trims_and_window_out_of_range(tmp_path, preset):
+    with pytest.raises(ValueError):
+        build.build(tmp_path, 64, 1, **preset)
 
 
 def test_build_script_fails_without_arguments():

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from habqdll import calibration, measure, ngspice  # noqa: E402
+from habqdll.calibration import CalibrationError  # noqa: E402
+from habqdll.measure import MeasureError  # noqa: E402
+from benches import comparator, detector  # noqa: E402
+
+PERIOD = detector.PERIOD
+EDGE = detector.EDGE
+START = 0.1e-9
+ERRORS_PS = (-3.0, 3.0)
+SEEDS = tuple(range(1, 13))
+SEED_ERROR_PS = 3.0
+# the seeds take three quarters of the bench's CPU, so they run at the typical corner only
+MISMATCH_CORNERS = ("tt",)
+POLARITIES = {"D": "duty", "I": "duty_inverted"}
+
+
+def clock_pulse(delay, high_ps, inverted=False):
+    """Clock of one period with the given high time, rising at delay (falling, when inverted)."""
+    low, high = ("{vreg}", "0") if inverted else ("0", "{vreg}")
+    width = PERIOD / 2 + high_ps * 1e-12 - EDGE
+    return f"pulse({low} {high} {delay:.4e} {EDGE} {EDGE} {width:.4e} {PERIOD:.4e})"
+
+
+def channel(name, polarity, error_ps, cells, vreg, state=None):
+    """Selector and mixer in duty mode, L/LB and P4/P0 from line-like drivers.
+
+    L is high error_ps longer than half a period, and P4 follows it half a period later with the
+    same high time, as the line passes it on. The filter starts from state (common mode,
+    difference), by default at VREG/2.
+    """
+    common, difference = state or (vreg / 2, 0.0)
+    selector, mixer = cells
+    late = START + PERIOD / 2
+    sources = {"L": clock_pulse(START, error_ps), "LB": clock_pulse(START, error_ps, True),
+               "P4": clock_pulse(late, error_ps), "P0": clock_pulse(late, error_ps, True)}
+    lines = []
+    for signal, shape in sources.items():
+        lines += detector.clock_source(f"V{name}{signal}", f"S{name}{signal}", shape, 1 if signal in ("L", "P4") else -1)
+        lines += detector.driver(f"D{name}{signal}", f"{name}{signal}", f"S{name}{signal}")
+    lines += detector.select_lines(name, POLARITIES[polarity])
+    controls = " ".join(f"{name}{select}" for select in detector.SELECTS)
+    lines += [f"X{name}S {name}L {name}LB 0 VREG {name}P4 {name}P0 {controls} "
+              f"{name}LO {name}LOB {name}RF {name}RFB VREG 0 {selector}",
+              f"X{name}M {name}LO {name}LOB {name}RF {name}RFB 0 {name}MP {name}MN VREG 0 {mixer}",
+              f"X{name}F {name}MP {name}MN {name}FP {name}FN 0 lpf",
+              f".ic v({name}FP)={common + difference / 2:.5f} v({name}FN)={common - difference / 2:.5f} "
+              f"v(X{name}F.MP)={common + difference / 2:.5f} v(X{name}F.MN)={common - difference / 2:.5f}"]
+    return lines
+
+
+def run(folder, vreg, name, channels, subcircuits, stop, fit_start):
+    """Settling records of every channel's filter output in mV, its last common mode, and the CPU."""
+    text, vectors = detector.front_deck(folder, vreg, channels, subcircuits, stop, f"{name}.txt")
+    cpu = comparator.run_deck(text, folder, name)
+    wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
+    records, common = {}, {}
+    for key in channels:
+        t, positive = wave[f"{key}FP"]
+        negative = wave[f"{key}FN"][1]
+        times, means = detector.period_means(t, positive - negative, START, PERIOD, stop)
+        inside = times > fit_start
+        records[key] = (times[inside], means[inside] * 1e3)
+        common[key] = detector.window_mean(t, 0.5 * (positive + negative), stop - PERIOD, stop)
+    return records, common, cpu
+
+
+def slope(levels, polarity):
+    """Least-squares slope in mV per ps of one polarity's output against the high-time error."""
+    errors = np.array(ERRORS_PS)
+    outputs = np.array([levels[f"{polarity}{k}"] for k in range(len(ERRORS_PS))])
+    return float(np.polyfit(errors, outputs, 1)[0])
+
+
+def mismatch_levels(folder, vreg, levels, common, known):
+    """Settled outputs of every seed in both polarities at the known error, started from the
+    nominal state, and the CPU."""
+    states = {polarity: (common[f"{polarity}{known}"], levels[f"{polarity}{known}"] * 1e-3) for polarity in POLARITIES}
+    channels, subcircuits = {}, []
+    for seed in SEEDS:
+        texts, names = detector.seed_cells(seed, {"sacomp": None})
+        subcircuits += texts
+        for polarity in POLARITIES:
+            channels[f"M{seed}{polarity}"] = channel(f"M{seed}{polarity}", polarity, SEED_ERROR_PS,
+                                                     (names["dsel"], names["mixer"]), vreg, states[polarity])
+    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, detector.SEED_STOP, detector.FIT_START)
+    return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
+
+
+def main():
+    point = ngspice.corner()
+    vreg = detector.VREG_FRACTION[point["name"]] * point["vdd"]
+    folder = ngspice.workdir("duty")
+
+    # nominal cells: slope, sign and the reading at a known error
+    channels = {f"{polarity}{k}": channel(f"{polarity}{k}", polarity, error, ("dsel", "mixer"), vreg)
+                for polarity in POLARITIES for k, error in enumerate(ERRORS_PS)}
+    records, common, cpu = run(folder, vreg, "nominal", channels, [], detector.NOMINAL_STOP,
+                               detector.NOMINAL_FIT_START)
+    levels = detector.detector_levels(records, detector.joint_time_constants(list(records.values())))
+
+    # the comparator at code 64 on each settled output, at the filter's common mode
+    probes = {key: ("sacomp", calibration.CENTRE) for key in channels}
+    read, seconds = detector.comparator_decisions(folder, point["vdd"], float(np.mean(list(common.values()))),
+                                                  probes, {key: levels[key] * 1e-3 for key in channels}, [],
+                                                  "decisions")
+    cpu += seconds
+    decisions = list(channels)
+
+    known = ERRORS_PS.index(SEED_ERROR_PS)
+    seed_levels, seconds = (mismatch_levels(folder, vreg, levels, common, known)
+                            if point["name"] in MISMATCH_CORNERS else (None, 0.0))
+    cpu += seconds
+    direct, inverted = slope(levels, "D"), slope(levels, "I")
+    listing = ", ".join(f"{key} {value:.3f}" for key, value in sorted(levels.items()))
+    print(f"duty: filter outputs in mV {listing}", file=sys.stderr)
+    print(f"duty_slope_mv_per_ps = {direct:.3f}")
+    print(f"duty_inverted_slope_mv_per_ps = {inverted:.3f}")
+    expected = {key: int(levels[key] > 0) for key in decisions}
+    sign_ok = direct > 0 and inverted < 0 and all(read[key] == expected[key] for key in decisions)
+    print(f"duty_sign_ok = {int(sign_ok)}")
+
+    mean, first, second = calibration.duty_reading(levels[f"D{known}"], levels[f"I{known}"], direct)
+    print(f"duty_direct_reading_ps = {first:.3f}")
+    print(f"duty_inverted_reading_ps = {second:.3f}")
+    print(f"duty_mean_reading_ps = {mean:.3f}")
+
+    if seed_levels is not None:
+        single, both = [], []
+        for seed in SEEDS:
+            mean, first, second = calibration.duty_reading(seed_levels[f"M{seed}D"], seed_levels[f"M{seed}I"],
+                                                           direct)
+            single += [first - SEED_ERROR_PS, second - SEED_ERROR_PS]
+            both.append(mean - SEED_ERROR_PS)
+            print(f"duty: seed {seed} direct {first:.3f} inverted {second:.3f} mean {mean:.3f} ps", file=sys.stderr)
+        print(f"duty_single_error_ps = {calibration.figure(single):.3f}")
+        print(f"duty_mean_error_ps = {calibration.figure(both):.3f}")
+    print(f"duty_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, CalibrationError, ngspice.SimulationError) as error:
+        print(f"duty: {error}", file=sys.stderr)
+        sys.exit(1)

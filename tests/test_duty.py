@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import duty  # noqa: E402
+
+T = duty.PERIOD
+
+
+def test_clock_pulse_high_time_carries_the_error():
+    words = duty.clock_pulse(0.1e-9, 3.0).strip("pulse()").split()
+    low, high, delay, rise, fall, width, period = words
+    assert (low, high) == ("0", "{vreg}")
+    # high time between the half-swing points is the width plus one edge
+    assert float(width) + float(rise) == pytest.approx(T / 2 + 3e-12)
+    assert float(period) == pytest.approx(T)
+    words = duty.clock_pulse(0.1e-9, -3.0, inverted=True).strip("pulse()").split()
+    assert (words[0], words[1]) == ("{vreg}", "0")
+    assert float(words[5]) + float(words[3]) == pytest.approx(T / 2 - 3e-12)
+
+
+@pytest.mark.parametrize("gain", [3.2, -3.2])
+def test_slope_of_each_polarity_keeps_its_sign(gain):
+    levels = {f"D{k}": gain * e + 0.4 for k, e in enumerate(duty.ERRORS_PS)}
+    levels.update({f"I{k}": -gain * e - 0.4 for k, e in enumerate(duty.ERRORS_PS)})
+    assert duty.slope(levels, "D") == pytest.approx(gain)
+    assert duty.slope(levels, "I") == pytest.approx(-gain)
+
+
+def test_slope_fails_with_a_missing_point():
+    levels = {"D0": -9.6, "D2": 9.6}
+    with pytest.raises(KeyError):
+        duty.slope(levels, "D")
+
+
+def test_channel_selects_the_inverted_polarity_on_select_two():
+    direct = "\n".join(duty.channel("X", "D", 0.0, ("dsel", "mixer"), 0.45))
+    inverted = "\n".join(duty.channel("X", "I", 0.0, ("dsel", "mixer"), 0.45))
+    assert "VXLS0 XLS0 0 {vdd}" in direct and "VXLS2 XLS2 0 0" in direct
+    assert "VXLS2 XLS2 0 {vdd}" in inverted and "VXLS0 XLS0 0 0" in inverted
+    assert "VXDM XDM 0 {vdd}" in direct and "VXDM XDM 0 {vdd}" in inverted
+    assert all(f"VXRS{k} XRS{k} 0 0" in inverted for k in range(3))
