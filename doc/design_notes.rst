@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix. Figures come from transistor-level schematic runs in ngspice at the corner named, unless an entry says otherwise.
+Each entry is a design failure met while building the IP, with its cause and the fix. The first cut's entries come first in each section, then those of revision 2 (calibration by the detector and a line scaled for matching). Figures come from transistor-level schematic runs in ngspice at the corner named, unless an entry says otherwise.
 
 Changes to the plan
 -------------------
@@ -23,6 +23,21 @@ Interpolator slice
 
 Loop start
    The whole deck has no reliable DC operating point (the line, the tri-state interpolator and the dynamic divider float at DC), so the loop bench starts from uic. DAC and regulator are preset from operating points of their own, the line from complementary rails, and the logic and divider are held in reset for 6 ns while the deck settles. PRESET_REGULATOR keeps the regulator enabled through that reset, because VREG is preset.
+
+Line scaled for matching
+   Every line device is 32 times the first cut's fins, so that the non-junction spacings meet their budget from mismatch runs (Tap spacing, below). The fixed load is 768 fins rather than 640, and band 3 adds 1.5 band steps (480 fins) rather than 15% more delay, because two steps left band 3 at 1.39 times band 2 at ff, 105 C and no overlap (Band range, attempt 7).
+
+Window reference inside the DAC
+   The fixed window comes from a flavour-difference reference placed inside rdac.sp, since it serves only the DAC string and keeps the DAC's ports.
+
+Crossed select 2 of the LO selector
+   P4 keeps the high time of L, so select 2 of the LO selector takes P0 to LO and P4 to LOB. Duty mode then reads the line in both polarities through one LO buffer (Detector and calibration, Duty mode polarity).
+
+Slew after 32 equal decisions
+   The SLEW register resets to 32 rather than 16, because at 16 the ss loop ran a limit cycle of four codes (Closed loop, Code walk at ss).
+
+Transistor loop run stops at lock
+   The loop run stops once LOCK rises, with the lock window register preset to 16, and runs at a 4 ps maximum step at tt and ss and 3 ps at ff (Closed loop, Loop run cost).
 
 Run cost
 --------
@@ -118,6 +133,714 @@ The band rows are not met yet. The table lists each attempt on the stage, with t
 
 The range is bounded from both sides by the window following VDD. At ff the window bottom is 0.437 to 0.440 V, too high for band 3 to reach 100 ps, and at ss it is 0.395 V, where the slowest band no longer settles. A window bottom near 0.42 V at every corner, independent of VDD, recovers the 9.4 missing codes at ff with the 8-code design margin (0.43 ps/mV at ff, 105 C). That needs a reference that does not follow VDD and is the next attempt.
 
+A point of the band bench works when every tap (L, LB, P0 to P7) swings from under 10% to over
+90% of VREG over the last five cycles and the L to P2 delay moves by less than 0.5 ps over four
+cycles. Every band runs at codes 0, 6, 121 and 127 at 2.5 GHz, which gives the slow margin and the
+overlap. At 4 GHz the bands run in the order of band search, which stops at the first band whose
+code 6 is longer than 62.5 ps, and band 0 at code 121 gives the fast margin. Slower bands are never
+reached with a 4 GHz input, and near the window bottom they cannot swing fully there (attempt 5).
+The bench prints unworking_points, whose limit is 0.
+
+Attempt 5
+   First cut's line (trims at code 16), fixed window from the reference, 445 to 531 mV at ff,
+   -40 C and 447 to 533 mV at ss, 105 C (band bench, every band and code at both frequencies,
+   schematic). ff, -40 C: slow margin -10.9 ps (band 3 at code 6 is 89.1 ps at 2.5 GHz),
+   fast 25.1 ps, overlap 56.2%, 318 s of CPU. ss, 105 C: slow 14.5 ps, fast 4.9 ps, overlap
+   55.8%, 290 s, and four points without full swing at 4 GHz (bands 2 and 3 at codes 0 and 6, P0
+   and P3 to P7). Cause: band 3 of the first cut is too light for a window bottom that ss, 105 C
+   allows, and the slow bands near the bottom run past the 4 GHz half period. Fix: the 4 GHz run
+   follows band search, the window bottom moves to about 432 mV and band 3 is made heavier.
+
+Window bottom
+   With band 3's loads doubled (20 fins, private copy of the stage) and the window at 417 to
+   525 mV, band 3 at ss, 105 C loses full swing at codes 0 and 6 at 2.5 GHz (P0 and P4), while
+   ff, -40 C reaches 121.7 ps at code 6. At 432 to 522 mV every band 3 point works at ss, 105 C
+   and ss, -40 C, and ff, -40 C reaches 108.3 ps at code 6 (overlap of bands 2 and 3, 55%). The
+   window bottom must stay between about 420 mV (ss, 105 C) and about 445 mV (ff, -40 C, with
+   the doubled band 3).
+
+Attempt 6
+   Window about 432 to 522 mV (Rbot 193.4 kOhm, divider 150.1 and 249.9 kOhm), first cut's line
+   with band 3's loads doubled to 20 fins in a private copy of the stage (band 3 to band 2 delay
+   ratio at the window bottom 1.30 against 1.17, ff, -40 C), first cut's regulator. Band bench,
+   schematic, 2.5 GHz for every band and code and 4 GHz in band-search order:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Window (mV)
+        - Fast margin (ps)
+        - Slow margin (ps)
+        - Overlap (%)
+        - Points not working
+        - CPU (s)
+      * - tt, -40 C
+        - 432.1 to 520.5
+        - 17.14
+        - 19.91
+        - 64.4
+        - 0
+        - 220.0
+      * - tt, 105 C
+        - 436.7 to 525.7
+        - 13.24
+        - 17.30
+        - 42.4
+        - 0
+        - 225.8
+      * - ss, -40 C
+        - 431.9 to 520.3
+        - 8.35
+        - 28.88
+        - 74.4
+        - 0
+        - 215.5
+      * - ss, 105 C
+        - 433.8 to 522.2
+        - 3.17
+        - 31.42
+        - 57.4
+        - 0
+        - 185.0
+      * - ff, -40 C
+        - 432.1 to 520.5
+        - 23.77
+        - 8.31
+        - 55.4
+        - 0
+        - 235.2
+      * - ff, 105 C
+        - 438.5 to 527.8
+        - 20.53
+        - 4.71
+        - 29.2
+        - 0
+        - 261.5
+
+   Every row is met at all six points with this stage, and the bench takes 401 to 497 s of CPU a
+   corner (both temperatures). The slow margin is least at ff, 105 C (12 codes) and the fast
+   margin at ss, 105 C (28 codes). With the committed stage (band 3 at 10 fins) the slow edge
+   misses at ff, -40 C (attempt 5). The band-3 change belongs to the stage and is to be carried
+   into the scaled line.
+
+Start of the reference
+   From EN rising (DAC alone, code 0, 50 ps enable edge), VREF is within 1% of its final value
+   after 5.0 us at ff, -40 C and 11.8 us at ss, 105 C, where the filter's time constant is 2.3 us.
+   The regulator-up wait of 2048 CKDIV cycles is 8.2 us at 4 GHz, so at ss a 4 GHz start enters
+   the offset trim with VREF about 3% low. The first cut's filter (40 kOhm, 50 pF) was slower
+   still. A slower enable ramp (20 ns through 1 kOhm) stops every ss run with "timestep too small"
+   on EN, with the first cut's DAC as well, so the check uses a 50 ps edge.
+
+Attempt 7
+   Scaled line as committed (drivers 128 fins, band steps 320 fins, band 3 two steps of 640
+   fins), window reference at 432 to 522 mV, first cut's regulator, line load of the presets
+   set to the scaled line. ss, 105 C: window 423.0 to 506.7 mV, fast 0.94 ps, slow 42.06 ps,
+   overlap 5.99%, all points working, 206.6 s. ff, 105 C: window 429.0 to 516.4 mV, fast
+   19.10 ps, slow 12.60 ps, overlap -5.11%, 259.4 s. ff, -40 C: fast 22.91 ps, slow 12.74 ps,
+   overlap 37.8%, 284.8 s. ss, -40 C: the preset operating point failed (gmin stepping failed,
+   "DC solution failed"). Cause: band 3's delay is 1.39 times band 2's at code 6 at ff, 105 C
+   (112.6 against 81.1 ps), where the first cut had 1.17 and the band plan about 1.3, so band 3
+   at code 121 is already slower than band 2 at code 6. At ss, 105 C the regulator's drop under
+   band 3's current narrows band 3 further. The preset failed because the scaled line's load
+   (about 85 ohm at 2.5 GHz) pulls the pass gate far from a plain start. Fix: band 3's load at
+   1.5 steps (480 fins, 96-fin switch, 4.17 kOhm bleed, private copy of the stage), a node guess
+   for the presets, and the window top raised to about 530 mV, which the regulator's drop under
+   load brings back near 515 mV at ss. With band 3 at 480 fins and the window of attempt 7,
+   ss, 105 C gave overlap 26.3%, fast 1.09 ps, slow 37.93 ps, and ff, 105 C overlap 16.3%, fast
+   19.19 ps, slow 8.28 ps, every point working.
+
+Attempt 8
+   Scaled line with band 3 at 480 fins (private copy of the stage), window reference raised at the
+   top (VREF about 428 to 530 mV; Rbot 176.2 kOhm, divider 147.9 and 252.1 kOhm), presets with the
+   node guess. ff, -40 C: window 424.7 to 519.7 mV at VREG, fast 23.66 ps, slow 9.25 ps, overlap
+   55.3%, 222.6 s. ff, 105 C: 425.0 to 520.0 mV, fast 19.45 ps, slow 10.03 ps, overlap 24.2%,
+   242.9 s. ss, 105 C: 419.1 to 510.1 mV, fast 1.62 ps, slow 40.43 ps, overlap 32.7%, 175.6 s.
+   ss, -40 C: fast 8.19 ps, slow 29.57 ps, overlap 77.6%, 280.2 s, but eight points do not work
+   at 4 GHz: band 0 at code 0 loses edges and at code 6 moves by 0.66 ps, and band search then
+   goes on to bands 1 to 3, whose codes 0 and 6 lose swing or edges too. tt, -40 C: the preset
+   operating point failed at band 3, code 6. Cause: the top was raised by moving the divider,
+   which also took the bottom down by about 4 mV, and the regulator's drop under the scaled
+   line takes 4 to 10 mV more, so band 0 at ss, -40 C ran at 426 mV, where its edges at 4 GHz no
+   longer fit the half period. The preset failure is a gmin-stepping failure at one point. Fix:
+   the bottom is raised to about 436 mV at VREF and the top to about 533 mV, and the presets carry
+   10 GOhm on every node (rshunt), which clears the failing point and moves VREG by 0.2 mV.
+
+Attempt 9
+   As attempt 8 with the window at about 436 to 533 mV at VREF (Rbot 179.8 kOhm, divider 146.1 and
+   253.9 kOhm) and the rshunt presets. Met at five points: tt, -40 C (fast 18.10, slow 14.49 ps,
+   overlap 62.3%), tt, 105 C (12.96, 19.76, 27.1%), ss, 105 C (2.50, 35.67, 27.3%), ff, -40 C
+   (24.35, 3.89, 52.9%), ff, 105 C (20.21, 6.63, 21.0%), 215 to 246 s each. At ss, -40 C eight
+   points do not work at 4 GHz. VREG dips and recovers over the first 2.5 ns of each 4 GHz point
+   (429.5, 442.1, 433.4, then 436.5 mV a cycle later), so the last five of ten cycles still move:
+   band 0 at code 6 moves 0.95 ps over four cycles after ten cycles, 0.21 ps after twelve and
+   0.01 ps after fourteen. Band search then passes on to bands 2 and 3, which cannot run at 4 GHz
+   there. Fix: fourteen cycles at 4 GHz.
+
+Attempt 10
+   As attempt 9 with fourteen cycles at 4 GHz: every row is met at all six points (band bench,
+   schematic, scaled line with band 3 at 480 fins in a private copy of the stage, first cut's
+   regulator).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Window at VREG (mV)
+        - Fast margin (ps)
+        - Slow margin (ps)
+        - Overlap (%)
+        - Points not working
+        - CPU (s)
+      * - tt, -40 C
+        - 431.5 to 525.8
+        - 18.11
+        - 14.49
+        - 62.3
+        - 0
+        - 195.6
+      * - tt, 105 C
+        - 429.5 to 522.7
+        - 12.98
+        - 19.76
+        - 27.1
+        - 0
+        - 200.7
+      * - ss, -40 C
+        - 431.1 to 524.0
+        - 9.40
+        - 22.79
+        - 76.6
+        - 0
+        - 200.2
+      * - ss, 105 C
+        - 425.9 to 515.7
+        - 2.59
+        - 35.67
+        - 27.3
+        - 0
+        - 224.7
+      * - ff, -40 C
+        - 431.8 to 526.5
+        - 24.35
+        - 3.89
+        - 52.9
+        - 0
+        - 299.7
+      * - ff, 105 C
+        - 432.1 to 526.6
+        - 20.20
+        - 6.63
+        - 21.0
+        - 0
+        - 238.4
+
+   The bench takes 396 s of CPU at tt, 425 s at ss and 538 s at ff, both temperatures together.
+   The least margins are the slow edge at ff, -40 C (3.89 ps, 7.3 codes) and the fast edge at
+   ss, 105 C (2.59 ps, 28 codes). The window's mismatch (about 5.7 mV sigma at code 0, mostly the
+   regulator's offset) is larger than the slow margin at ff, -40 C in codes, so the window is
+   placed for nominal parts only until the regulator's offset is cut.
+
+Attempt 11
+   The line in the tree has a 768-fin fixed load, which attempt 10 did not have. With it the fast edge at ss, 105 C missed by 1.10 ps (band 0 at code 121 at 4 GHz, window of attempt 10, band bench, schematic), while every other point met every row. Cause: the heavier fixed load slows band 0 at the top codes, and at ss the regulator's drop under the line takes about 23 mV from the top of the window. Fix: the string now spans 0.76 to 0.96 of W (3.26 kOhm coarse and 21 kOhm fine resistors, 203 kOhm below, 11 kOhm and 150 pF of filter, 1.6 us nominal), which raises the top by 15 mV and keeps the bottom (VREF 440.1 to 552.2 mV at tt, DNL 0.20 LSB, window mismatch figure 16.8 mV, rdac bench). Band 3 at code 127 at ss, 105 C then moved 0.54 ps over four cycles, because the higher top code draws more current and the regulator takes longer to recover from the preset, so runs at 2.5 GHz last 12 cycles instead of 10. Every row is then met at all six points (band bench, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Fast margin (ps)
+        - Slow margin (ps)
+        - Overlap (%)
+        - Points not working
+      * - tt, -40 C
+        - 17.48
+        - 15.74
+        - 70.1
+        - 0
+      * - tt, 105 C
+        - 11.54
+        - 20.39
+        - 39.1
+        - 0
+      * - ss, -40 C
+        - 8.69
+        - 25.19
+        - 80.8
+        - 0
+      * - ss, 105 C
+        - 0.83
+        - 36.65
+        - 35.0
+        - 0
+      * - ff, -40 C
+        - 23.74
+        - 4.63
+        - 63.5
+        - 0
+      * - ff, 105 C
+        - 18.95
+        - 7.18
+        - 37.4
+        - 0
+
+   The ss, 105 C and ff, -40 C points ran with 12 cycles at 2.5 GHz, the other four with 10, which moves no settled point by more than the 0.5 ps settling limit. The higher top costs regulator ripple at the top code (Regulator, Ripple on the scaled line), which was already over its limit on the scaled line.
+
+Window reference
+----------------
+
+The DAC window no longer follows VDD. A reference inside rdac.sp balances an sram and an slvt NMOS at
+equal current in a two-stage amplifier, so that the feedback divider holds the two flavours'
+gate-source difference (about 206 mV, set by their work functions) across its upper resistor. Its
+output W is that difference times the resistor ratio, about 565 mV, and the DAC string hangs from W
+through the reference filter (11 kOhm, 150 pF, 1.6 us nominal and 1.0 us at ff, where R and C are
+both 20% low). The string gives VREF from 440.1 to 552.2 mV at tt (0.88 mV a code, worst DNL
+0.20 LSB, rdac bench, schematic), and the regulator's drop under the line brings VREG to about
+427 to 542 mV over the six points (band bench, Band range, attempt 11).
+
+Operating point of the reference alone (schematic, DAC at codes 0 and 127, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - W (mV)
+     - VREF, code 0 (mV)
+     - VREF, code 127 (mV)
+     - VDD ±5% moves code 0 by (mV)
+     - Supply current (uA)
+   * - tt, -40 C
+     - 568.0
+     - 445.7
+     - 532.4
+     - 1.1
+     - 156
+   * - tt, 105 C
+     - 575.0
+     - 451.3
+     - 538.9
+     - 4.8
+     - 169
+   * - ss, -40 C
+     - 567.8
+     - 445.6
+     - 532.2
+     - 1.0
+     - 113
+   * - ss, 105 C
+     - 571.5
+     - 448.6
+     - 535.6
+     - 5.8
+     - 123
+   * - ff, -40 C
+     - 568.0
+     - 445.7
+     - 532.4
+     - 1.2
+     - 218
+   * - ff, 105 C
+     - 577.0
+     - 452.8
+     - 540.8
+     - 4.3
+     - 235
+
+These figures were taken with the first divider (window near 446 to 533 mV); the divider now in
+rdac.sp scales every level by the same ratio. The spread over the six points is 7 mV at code 0,
+against 42 mV for the first cut's window, which followed VDD.
+
+Flavour difference at low current
+   Below about 100 nA a fin the sram to slvt difference falls at 105 C (189 mV at 10 nA a fin
+   against 206 mV at 100 nA, tt, diode-connected 10-fin devices), because the two flavours leave
+   weak inversion differently. A first reference with 1024-fin pairs at 20 nA a fin put code 0 at
+   389 mV at tt, 105 C against 452 mV at -40 C. The tail now gives 100 nA a fin (200 uA).
+
+Mismatch of the reference
+   The amplifier's offset reaches the window multiplied by the window level over the flavour
+   difference (about 2.1 at code 0). Sensitivities from single-device offsets (tt): 2.1 mV/mV for
+   each pair device and 1.9 to 2.0 mV/mV for each PMOS mirror device, because the mirror runs in
+   weak inversion like the pair. Twelve seeds (15 mV × sqrt(2/nfin) on every device, seeds 1001 to
+   1012, tt, DC) gave a sigma at code 0 of 4.8 mV with 256-fin pair and 64-fin mirror, 3.6 mV with
+   256 and 256, 1.9 to 2.2 mV with 1024 and 1024. The pair and the mirror are 1024 fins each.
+
+Regulator offset
+   VREG carries the regulator's offset as well. Single-device sensitivities at tt gave 5.4 mV of
+   offset sigma for the first cut's regulator (3.5 mV from each 36-fin input device, 1.6 mV from
+   each 500-fin mirror device), which puts the window's mismatch figure at 16.7 mV at tt and
+   18.7 mV at ss (rdac bench, seeds 1 to 12, 175 ohm on VREG, window divider of attempt 6). A 576-fin input pair with a 1000-fin mirror gave 1.54 mV at tt
+   and 1.61 mV at ss, but its gate capacitance couples the pass gate's movement into VREF, which
+   sits on the high-impedance fine string. At the uic start of the band bench that kick reached
+   700 mV on VREF and took VREG 40 mV above its preset, and VREG was still falling by 2.7 mV a
+   cycle after ten cycles (ff, -40 C, band 3, code 0, delay spread 5.8 ps over four cycles). With
+   36, 96 and 144 fins the spread was 0.20, 0.37 and 0.51 ps at that point, but in the whole band
+   bench the 96-fin pair left every code-6 point unsettled at ff, -40 C and ss, 105 C (0.6 to
+   2.1 ps over four cycles). Code 6 takes VREF from the middle of the fine string, its
+   highest-impedance tap, and the kick spreads into the 300 fF coarse taps, which recover along
+   the string in tens of ns. The regulator keeps the first cut's 36-fin pair and 500-fin mirror
+   (5.4 mV of offset sigma) until the DAC output is buffered or isolated from the pair.
+
+Window mismatch figure
+   The rdac bench draws 15 mV × sqrt(2/nfin) on every device of DAC and regulator (seeds 1 to 12,
+   HABQDLL_SEEDS for more, make rdac30 for 30), and prints window_mismatch_mv, the larger of the
+   worst shift and |mean| + 3 sigma of VREG at codes 0 and 127 with the regulator held at each
+   nominal end. With the divider of attempt 10 it is 16.7 mV at tt and 18.9 mV at ss (16.8 mV at tt with the divider of attempt 11) (12 seeds, 29 and
+   31 s of CPU for the whole bench), nearly all of it the regulator's offset.
+
+Regulator on the scaled line
+----------------------------
+
+Load of the scaled line
+   The receiver and the scaled line with their loads draw 2.81, 3.89, 4.98 and 7.29 mA in bands 0
+   to 3 from an ideal 0.48 V at 3.2 GHz (tt, schematic), against about 0.09 mA for the first cut.
+   The current is that of switched capacitance, so the band bench stands in for the line during
+   its presets with 171, 123, 96 and 66 ohm scaled by 3.2 GHz over the input frequency, and the
+   regulator benches start from 171 ohm. The most the regulator must give in the band bench is
+   band 3 at code 127 at 2.5 GHz, about 6.2 mA, and in operation band 1 at code 127 at 4 GHz,
+   about 5.3 mA.
+
+Load regulation
+   The OTA's gain is about 7 at ss, 105 C, because the short devices' drain-induced barrier
+   lowering sets each one's intrinsic gain near 15. VREG then sits below VREF by an amount that
+   grows with the line current (regulator alone, VREF 0.52 V, resistive load, DC):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - 1 mA
+        - 3 mA
+        - 5 mA
+        - 7 mA
+      * - ss, 105 C
+        - -8.4 mV
+        - -14.5 mV
+        - -20.0 mV
+        - -26.6 mV
+      * - tt, 25 C
+        - -3.9 mV
+        - -7.5 mV
+        - -10.2 mV
+        - -12.8 mV
+      * - ff, -40 C
+        - -2.8 mV
+        - -5.4 mV
+        - -7.3 mV
+        - -8.9 mV
+
+   In the band bench on the scaled line at ss, 105 C, band 3 at code 127 sits at 483 mV against
+   522 mV of VREF, and band 0 at 510 mV. The drop is band dependent, so it narrows the overlap of
+   the heavy bands. A gain that holds VREG within a few mV at 7 mA needs longer (stacked)
+   devices in the OTA, which is left open.
+
+Settling at ss
+   With the first cut's line as load, the regulator settled a one-code step in 19.0 to 21.2 ns
+   at ss (ldo_step, ss, 105 C, codes 63 to 64 to 63 and 126 to 127, new window), against 15 ns,
+   and a 576-fin input pair brought that to 5.6 to 10.1 ns (overshoot 16%, headroom 145 mV at
+   code 127) before the kickback above ruled that pair out. With the scaled line as load (band 0
+   at 3.2 GHz, about 2.8 mA) and the first cut's regulator, code 63 to 64 settles in 9.4 ns and
+   64 to 63 in 18.1 ns with 23% overshoot. The compensation (180 pF with 3 ohm, and 20 pF) was set
+   for loads up to 3 mA at 0.52 V, and the heavier bands draw up to 6 mA, so the regulator's
+   phase margin and settling are open.
+
+Ripple on the scaled line
+   The psrr bench with the scaled line as load (band 0 at 3.2 GHz, about 2.8 mA, 30 mV at 100 MHz
+   on VDD) gives 1.13, 0.62 and 0.54 mV at codes 127, 64 and 0 at tt and 3.10, 1.19 and 0.76 mV
+   at ss, against 0.46, 0.37 and 0.42 mV (tt) and 0.38, 0.29 and 0.29 mV (ss) with the first
+   cut's line, which drew about 0.1 mA. The pass device's output conductance grows with its
+   current (about 4 mS at 2.8 mA, set by drain-induced barrier lowering, whatever the fin count),
+   and 30 mV on VDD then puts about 0.13 mA of ripple into the 8 ohm of the 200 pF at 100 MHz,
+   about 1 mV, before the loss of headroom at the top code. Doubling the series-damped capacitor
+   (360 pF with 3 ohm, private copy) gave 2.48 and 1.01 mV at codes 127 and 64 at ss and left the
+   settling at 18.1 ns (overshoot 18.7%), so capacitance alone does not restore the rows. They
+   need less current through the pass device at the top code (a line drawn for a lower gm/I) or
+   a pass device that keeps its output conductance low at 3 to 6 mA.
+
+Start of the step bench
+   The input pair's gate capacitance couples the pass gate's start transient into VREF, which sits
+   on the high-impedance fine string. With the line started from 0 V the first 15 ns of the run
+   carry a 100 mV kick on VREF, and the first step's figures read the recovery. The first step is
+   now placed at 24 ns.
+
+Presets of the reference
+   With uic every node without an initial value starts at 0 V. The reference's bias nodes (BTOP,
+   RB, RT) were missing from the DAC's preset list, so the tail started off and VREF drifted by
+   several mV through the first 40 ns of every step run. They are preset now.
+
+Tap spacing
+-----------
+
+The spacing bench (benches/spacing.py) runs the receiver, the input stage and the line with their
+real loads on the regulator, with VREF fed from a source through 20 kOhm, the DAC's output
+resistance near mid-segment. Every receiver and line device carries its own threshold offset of
+15 mV × sqrt(2/nfin), drawn per instance from fixed seeds (1 to 12 in CI, 1 to 30 from
+``make spacing30``). Each seed is first run at the nominal lock VREF with both trims at code 16.
+HTRIM and DTRIM are then computed from the seed's half-line error and duty error and from the
+trims' steps measured on the nominal deck, VREF is moved so that the mixer's view of L to P2 (the
+mean of both differential crossings) sits at 78.125 ps, and the seed's last run gives its figure.
+When that run misses 78.125 ps by more than 0.1 ps, a second run follows and the spacings are
+interpolated between the two. The untrimmed figure is the first run moved to lock with the
+nominal VREF response. The figure is the larger of the worst single spacing error and the worst
+|mean| + 3σ of the sixteen spacings (eight on rising edges, eight on falling edges).
+
+Attempt 0: the first cut
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first cut has no trims. At tt (12 seeds, schematic, full loads: first-cut mixer input
+inverters, sampler, whole interpolator with its output buffer; 501 s of CPU) the figure is
+30.8 ps against ±3 ps, and the worst single spacing 22.0 ps (seed 1).
+
+.. list-table:: First cut at tt, 12 seeds
+   :header-rows: 1
+
+   * - Spacing
+     - Rising mean / σ (ps)
+     - Falling mean / σ (ps)
+   * - P0 to P1
+     - +1.97 / 9.42
+     - −3.28 / 9.05
+   * - P1 to P2
+     - +1.00 / 1.92
+     - −0.78 / 3.18
+   * - P2 to P3
+     - −0.01 / 3.60
+     - +0.02 / 2.95
+   * - P3 to P4
+     - +1.90 / 3.28
+     - −2.21 / 2.88
+   * - P4 to P5
+     - −5.89 / 8.42
+     - +5.37 / 7.86
+   * - P5 to P6
+     - +0.38 / 3.05
+     - −0.28 / 3.97
+   * - P6 to P7
+     - −0.60 / 3.34
+     - +1.25 / 3.50
+   * - P7 to P0
+     - +1.25 / 2.17
+     - −0.09 / 3.47
+
+In the nominal first-cut run at tt, L's single-ended high time is 8.5 ps short of half a period
+while the crossing-point duty of L/LB is −0.03 ps, so L and LB cross well away from VREG/2. This
+confirms the review's F1 (σ 10.7 and 8.3 ps on the junctions, 2 to 4 ps elsewhere, worst of
+20 seeds 24 ps). The seeds' duty error (the mean crossing-point duty of L/LB and P4/P0) spans
+−17.8 to +8.2 ps, so most of the junction spread is L's duty, which the 90° lock cannot see. The
+nominal worst spacing is 1.14 ps here, against 3.4 ps in the review, whose lock point was the
+rising edge of P2 alone.
+
+Scaling and load balance
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every line device was scaled 32× in fins (drivers 128, keepers 64, band loads 320), with the fixed
+load at 768 fins rather than 640 to make up for the external gate loads, which no longer count at
+this size, and to keep band 2 in reach at ff (see the interpolator note below). The receiver's VREG
+stage drives the larger input stage with 48-fin drivers. The following systematic errors
+were found on the nominal deck at tt and fixed one at a time (spacing bench, tt, nominal runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - P1 to P2 +2.5 ps on rising edges, 0 on falling edges
+     - HTRIM capacitors switched by an nmos at their top plate pass the low half of the swing
+       but not the high half, so stages 3 and 4 see less load on rising edges than stages 1 and
+       2 with their fixed capacitors
+     - capacitors switched at their bottom plate, where the switch stays near VSS
+   * - stage 1 3.0 ps faster than stages 2 to 4, half-line error +2.5 ps
+     - L and LB lacked the code-16 capacitor that every tap carries, so stage 1 was driven by
+       faster edges
+     - the same fixed capacitor on L and LB
+   * - P1 and P5 high 4.2 ps longer than P0 and P4 (single-ended), P1 to P2 +3.4 ps on rising
+       edges across all seeds
+     - the duty trim added pull-down legs only, so both rails of the input stage fell faster
+       than they rose
+     - each bit adds a pull-up on L and a pull-down on LB, and the fixed code-16 copy the
+       opposite pair, so that both rails keep equal rise and fall strength
+   * - stage 1 4.3 ps faster again with 64-fin legs, then 1.6 ps slower with 68-fin drivers and
+       1.1 ps slower with 84-fin drivers
+     - the duty trim's legs add to the input stage's drive
+     - the input stage is written out in the line, with 92-fin drivers (104 fins left it
+       1.8 ps fast)
+
+Attempts on tap_spacing
+^^^^^^^^^^^^^^^^^^^^^^^
+
+Every figure below comes from the spacing bench at tt (schematic, seeds 1 to 12, interpolator
+taken as its tap selects and bus buffers, which moves no nominal spacing by more than 0.09 ps
+against the whole interpolator with its output buffer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Figure (untrimmed)
+     - Cause of the miss
+     - CPU
+   * - 0
+     - first cut, no trims
+     - 30.8 ps (30.8)
+     - junction σ 9.4 and 8.4 ps from L's duty error, 1.9 to 4.0 ps on the other spacings
+     - 501 s
+   * - 1
+     - line 32× in fins, receiver CK stage scaled, duty trim of nmos legs (2-fin unit), HTRIM
+       switched at the bottom plate
+     - 21.9 ps (25.8)
+     - the receiver's duty error (σ near 6 ps, worst −14.6 ps) lies far outside the duty trim's
+       ±2.3 ps, so five seeds end at a range end; the one-sided legs add +3.4 ps to P1 to P2
+     - 632 s
+   * - 2
+     - receiver first stage and replica 24 fins, symmetric duty legs (4-fin unit), input stage
+       with 68-fin drivers
+     - 5.29 ps (11.6)
+     - after both trims the junctions keep σ 0.7 to 1.4 ps, stage 1 is 1.6 ps slow
+     - 799 s
+   * - 3
+     - duty unit 3 fins (0.53 ps a code), input stage 84 fins
+     - 4.54 ps (10.3)
+     - the line itself changes the duty from L to P4 (mean −1.0 ps, σ about 1.6 ps), and the duty
+       trim nulls only the mean of both, which leaves half the difference on each junction; the
+       worst figure is the falling P4 to P5 spacing (mean +0.85 ps, σ 1.23 ps)
+     - 642 s
+   * - 4
+     - input stage 104 fins
+     - 4.10 ps (10.7)
+     - as attempt 3, with stage 1 now 1.8 ps fast, which pushes HTRIM toward code 4
+     - 538 s
+   * - 5
+     - input stage 92 fins
+     - 3.72 ps (8.71)
+     - half-line error at code 16 now −0.03 ps, duty drift from L to P4 −0.86 ps nominal; the
+       rising P0 to P1 spacing (mean −0.70 ps, σ 1.01 ps) and the falling P4 to P5 spacing
+       (mean +0.36 ps, σ 1.10 ps) hold the figure, worst single error 2.44 ps
+     - 489 s
+   * - 6
+     - fixed load 768 fins (the design in the tree, see the interpolator note below)
+     - 3.39 ps (8.40)
+     - as attempt 5: rising P0 to P1 (mean −0.76 ps, σ 0.88 ps) and falling P4 to P5 (mean
+       +0.26 ps, σ 1.02 ps), worst single error 2.04 ps
+     - 472 s
+
+The non-junction spacings meet their budget from attempt 2 on: σ 0.30 to 0.79 ps and worst
+single error 1.7 ps after trim. The row is held by the junctions. A duty trim that reads L and
+P4/P0 separately cannot help with one trim on the input stage; what would is a smaller duty drift
+along the line (larger or more strongly cross-coupled stages) or a second duty trim on stage 3.
+
+The review's V3 (every receiver and line device 16×: σ 0.5 to 1.2 ps on the non-junction spacings)
+is consistent with these runs. At 32× the untrimmed non-junction σ is 0.32 to 0.64 ps at tt, close
+to the 1/sqrt(fins) scaling from V3, and the untrimmed junction σ is 2.0 to 2.2 ps with the scaled
+receiver.
+
+Interpolator INL at ff on the scaled line
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With a 704-fin fixed load the scaled line was about 3% faster than the first cut in band 2 at ff,
+-40 °C, so band 2 reached only 77.3 ps at the window bottom (0.441 V) and the interpolator bench
+moved to band 3 at 0.499 V. There the interpolator's INL was 4.54 ps (smallest step 1.40 ps,
+pi bench, ff, 194 s of CPU) against 2.5 ps, because its mixing edges speed up with VREG. The
+fixed load was raised to 768 fins, so that band 2 holds quadrature at ff again (80.6 ps at 0.441 V),
+and the mixing capacitor from 30 to 36 fF, since 30 fF still left 2.57 ps in band 2 at 0.446 V.
+The spacing bench in band 1 at ff (VREG 0.415 V, 704-fin load) had given 4.96 ps, with σ up to 1.6 ps on the
+junctions and 1.05 ps on the others at that low supply.
+
+Results of the line in the tree
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table:: Spacing bench, seeds 1 to 12, schematic, trims found per seed
+   :header-rows: 1
+
+   * - Corner
+     - worst_error_ps
+     - Untrimmed
+     - Worst single
+     - Band, lock VREG
+     - Line and receiver current from VREG
+     - Receiver current from VDD
+     - CPU
+   * - tt, 25 °C
+     - 3.42
+     - 8.42
+     - 2.03
+     - 1, 0.448 V
+     - 3.41 mA
+     - 0.198 mA
+     - 402 s
+   * - ss, 105 °C
+     - 3.39
+     - 8.95
+     - 2.17
+     - 0, 0.449 V
+     - 2.88 mA
+     - 0.158 mA
+     - 453 s
+   * - ff, −40 °C
+     - 3.98
+     - 8.44
+     - 2.49
+     - 2, 0.451 V
+     - 4.36 mA
+     - 0.257 mA
+     - 491 s
+
+The junctions hold the figure at every corner: the falling P4 to P5 spacing (tt mean +0.26 ps,
+σ 1.02 ps; ss +0.69 ps, 0.90 ps; ff +0.31 ps, 1.22 ps) and the rising P0 to P1 spacing. Every
+non-junction spacing has σ of 0.27 to 0.98 ps. The bench takes the band that band search would
+take in a window starting near 0.44 V (tt 1, ss 0, ff 2), so that VREG sits inside the window.
+
+The regulator must now deliver up to 4.4 mA into the line at ff, against the 3 mA its pass device
+was sized for.
+
+.. list-table:: Interpolator bench, octant 0, schematic, line in the tree, 36 fF mixing capacitor
+   :header-rows: 1
+
+   * - Corner
+     - Band, VREG
+     - INL
+     - Smallest step
+     - CPU
+   * - tt
+     - 1, 0.443 V
+     - 0.31 ps
+     - 2.31 ps
+     - 150 s
+   * - ss
+     - 0, 0.443 V
+     - 1.14 ps
+     - 2.27 ps
+     - 141 s
+   * - ff
+     - 2, 0.446 V
+     - 2.16 ps
+     - 1.78 ps
+     - 155 s
+
+The quarter delay against an ideal VREG at tt is 73.8 ps at 0.42 V and 44.9 ps at 0.56 V in band 0
+(first cut 71.4 and 41.6 ps) and 88.7 and 50.7 ps in band 1 (87.1 and 47.3 ps). Band 3 was first
+given two band steps, then 2.3 steps (125.5 ps at 0.44 V and 92.4 ps at 0.50 V at tt, 18 to 19%
+above the first cut's 105.9 and 77.4 ps). The band bench found two steps already too many for the
+overlap of bands 2 and 3 at ff, 105 °C, and 1.5 steps enough for every band row, so band 3 now adds
+1.5 steps (480 fins): 113.9 ps at 0.44 V and 84.2 ps at 0.50 V at tt, 7.5 to 8.7% above the first
+cut. The tt spacing figure above was taken with 1.5 steps (attempt 6 with 2.3 steps gave 3.39 ps),
+the ss and ff spacing figures and the interpolator figures with 2.3 steps, which changes only an
+open switch on every tap in bands 0 to 2.
+
+The interpolator selects and bus buffers stand in for the whole interpolator in the spacing bench.
+On the nominal deck at tt the whole interpolator with its output buffer moved no spacing by more
+than 0.09 ps against them (band 1, VREF 0.440 V).
+
+Receiver for matching
+^^^^^^^^^^^^^^^^^^^^^
+
+The receiver's VREG stage was scaled for the larger input stage and for L's duty: first stage and
+its bias replica 24 fins (from 2 and 1), first-stage keepers 12, CK drivers 48, output keepers 24,
+coupling capacitors 24 fF with 10 kOhm bias resistors (the same 240 ps bias time constant). The
+receiver bench now loads CK and CKB with the whole line. At tt it gives a CK delay of 41.6 ps, a
+duty error of −0.06% and 0.65 ps of CK to CKB skew at 3.2 GHz (168 s of CPU). At ss the VDD
+sensitivity is 0.0216 ps/mV against the project's 0.02 ps/mV (0.032 ps/mV before), so that row
+stays pending.
+
 Phase detector
 --------------
 
@@ -132,6 +855,116 @@ MOS capacitors in the trim
 
 Comparator at ff
    At ff, -40 C, the comparator benches stop with "timestep too small" near a clock edge. Node shunts and gear integration did not clear it. The cause is open, and the ff figures of the detector and comparator are missing.
+
+Detector and calibration
+------------------------
+
+Figures in this section come from transistor-level schematic runs in ngspice at the corner named. Mismatch is a delvtrand of 15 mV × sqrt(2/nfin) on every transistor of the selector, mixer and comparator, drawn per instance from seeds 1 to 12 (the generator is seeded by seed and instance, so a seed is the same circuit at every corner). A mismatch figure is the larger of the worst seed and |mean| + 3σ.
+
+Attempt 0: the first cut's detector
+   The first cut's mixer and filter (no selector, no comparator) were run with line-like drivers at tt, seeds 1 to 12, on the functions of the detector mismatch run (4 ps step, 100 s of CPU). The null sits at +0.43 ps without mismatch and moves by a σ of 1.13 ps (mean of the twelve nulls +0.31 ps, worst +1.81 ps, figure 3.70 ps). The test-mode output is −2.74 mV without mismatch in the normal port configuration and +2.73 mV with the ports swapped, and over the seeds −2.94 mV (σ 0.48 mV) and +3.00 mV (σ 0.70 mV). Read in picoseconds, the normal test-mode output moves by a σ of 0.073 ps and correlates with the null by 0.24, so an offset trim taken in test mode cannot see the null shift. The mean of the normal and swapped nulls sits at −0.06 ps with σ 0.19 ps (worst −0.40 ps), and the two shifts correlate by −0.95. The σ of the null, the correlation and the sign flip of the test-mode output agree with the review (F2, V1, V2). Its mean shift of +1.0 ps was not reproduced with these draws (+0.31 ps here, with a standard error of 0.33 ps over 12 seeds), and the mean of both nulls scatters more than the review's 0.12 ps.
+
+Selector switches wired gate to channel
+   The first selector netlist put the select on the drain and the tap on the gate of every switch, so LO swung only 0.12 V and the filter settled 200 mV off. The switches now have the select on the gate.
+
+Duty mode polarity
+   P4 keeps the high time of L, because its rising edges descend from L's rising edges. A selector that put P4 on LO for the second duty reading would read the line twice in the same polarity, and the LO buffer's own duty error would not cancel. Select 2 therefore puts P0 on LO and P4 on LOB. No other mode uses select 2 of the LO selector (half-line mode takes P4 through the RF selector). The mean of both readings is L's high-time error plus half of the line's own high-time error from L to P4, which is zero in the duty bench.
+
+Comparator trim of 7 bits
+   The first cut's 6-bit capacitor trim stepped the wrong way by 1.25 mV from code 31 to 32 at ss. A set bit moves its capacitor from OB to OA, and an open switch leaves the capacitor in series with the switch node, whose only capacitance was the wire estimate and the switch junction. That estimate does not scale with cfac, so the small bits (capacitor well below the node) grew about as cfac squared and the large ones as cfac, and the 1-fin rvt switches also slowed the largest capacitors at ss. The same design extended to 7 bits (40 to 880 aF) stepped the wrong way from code 63 to 64 by 1.5 mV at tt and 7.4 mV at ss. Switches in slvt, scaled with their capacitor, still left bit 0 gaining 1.58 times from tt to ss against 1.24 for bit 6. Each switch node now carries 1 fF of its own, scaled with cfac, and the bits then gain alike from tt to ss (1.24 to 1.31 for bits 1 to 6). The capacitors (219 to 2780 aF) and switch fins (1 to 8) were set against the simulated bit weights at tt and ss (0.25 V common mode): 1.49 mV a step at tt and 1.99 mV at ss, every carry step positive. The comparator bench (0.25 V common mode) then gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - thresholds fall over codes 0, 31, 32, 63, 64, 65, 95, 96, 127
+        - yes
+        - yes
+        - yes
+      * - smallest carry step (mV)
+        - 1.85
+        - 1.90
+        - 1.86
+      * - mean step (mV)
+        - 1.41
+        - 1.74
+        - 1.14
+      * - range about code 64 (mV)
+        - −88.5 to +90.5
+        - −109.8 to +111.7
+        - −71.4 to +73.7
+      * - slowest resolve after a 1 mV overdrive (ps)
+        - 157
+        - 271
+        - 92
+      * - CPU (s)
+        - 143
+        - 157
+        - 310
+
+   At the filter's common mode the steps are about 30% larger (Comparator common mode, below), so the range at ff is about ±99 mV where the detector uses it.
+
+Comparator decks at ff, -40 C
+   Decks with several comparators stop with "timestep too small" at a latch decision at ff, -40 C, and single ones now and then. The stop moves with the time step, with the group of comparators and with the tolerances. None of the options tried (gear, reltol, abstol, chgtol, vntol, itl4, xmu, rshunt), capacitors on the latch and pair nodes, other flavours or the removal of the output latch cleared it in every case, while tt and ss at -40 C and ff at 25 C run clean. A deck that stops is now run again with a shorter step, and in the mismatch run a comparator search deck that still stops is split in two. A 4 ps step made the same stop appear at tt, so comparator decks keep 2 ps. With this the comparator bench gives its first ff figures (16 decks run again, 310 s of CPU): thresholds falling over every measured code, carry steps of at least 1.86 mV, a range of −71.4 to +73.7 mV about code 64, and a decision held across every update. The cause is open.
+
+Operating point of the mismatch decks
+   With several selector and mixer copies in one deck, gmin and source stepping failed, and for some seeds the operating point was found only by the transient's own fallback, which the run checker rejects. A 10 GOhm shunt on every node (``rshunt=1e10``, 50 pA at 0.5 V) gives every deck a direct operating point.
+
+Filter settling in short runs
+   The filter takes about 10 ns to settle to 2%. A run that starts with the taps at a rail puts the whole of VREG across the filter until the first edges, and the first runs left a transient of 25 mV. The taps now start at mid-rail, the nominal detector runs 9 ns to give the settled state of every configuration, every seed starts from that state, and its settled output is fitted with two time constants shared by every record of the run. Against 12 ns runs of three duty-mode seeds, a seed run of 3.2 ns read the mean of both polarities 0.07 to 0.26 ps off, and a run of 5 ns fitted from 2.5 ns 0.02 to 0.05 ps off, so seeds run 5 ns.
+
+Comparator common mode
+   The trim steps depend on the comparator's input common mode: the bit weights are about 30% larger at the filter's common mode in normal mode (about 0.22 V at tt) than at 0.25 V. The mismatch run finds the thresholds at the filter's own common mode. The thresholds summed from single-bit weights missed the direct threshold at the final code by up to 0.8 mV, so the final code of every seed is measured directly.
+
+Calibration residual
+   The detector mismatch run (``python3 benches/detector.py mismatch 12``, or ``make detector-mismatch``) calibrates every seed as the sequencer would. The offset trim nulls the mean of both test-mode readings, the swap search finds the code at which swap mode flips with the line held at the offset-trimmed lock, and the trim is then set to V0 − (Vs − V0)/2 in codes, halves rounded toward V0. The threshold at each seed's final code is measured directly, and seed 1 is also run at its computed trim with its own comparator 0.2 ps either side of the predicted null. At every corner its decisions bracket the null. Line supply near lock is 0.71, 0.76 and 0.66 of VDD at tt, ss and ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure over seeds 1 to 12 (ps)
+        - tt
+        - ss
+        - ff
+      * - untrimmed, comparator at code 64 (static_error_untrimmed_ps)
+        - 7.30
+        - 7.76
+        - 7.63
+      * - null of selector, mixer and filter
+        - 4.58
+        - 4.53
+        - 5.38
+      * - after the offset trim alone
+        - 4.69
+        - 4.64
+        - 5.48
+      * - mean of normal and swapped nulls
+        - 0.60
+        - 0.49
+        - 0.72
+      * - selector's share of the swap residual
+        - 0.045
+        - 0.078
+        - 0.037
+      * - calibrated residual (detector_residual_ps)
+        - 1.07 (mean +0.16, σ 0.30)
+        - 0.81 (mean +0.17, σ 0.21)
+        - 0.96 (mean +0.14, σ 0.28)
+      * - CPU of the run (s)
+        - 385
+        - 429
+        - 906
+
+   The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: the seeds' 5 ns front-end runs take about 240 s, the comparator searches about 100 s, and at ff the stopped comparator decks more than double the searches.
+
+Duty-mode bench
+   The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.58 mV/ps and the inverted one −3.58 mV/ps (3.50 and −3.50 at ss), and each comparator decision has the sign of its filter output. With select 2 wired straight (the fault patch) the inverted polarity reads +3.55 mV/ps, the sign check fails and the mean of both polarities reads 0.00 ps for a 3 ps error (run at tt in a patched copy). Nominal cells read a known +3 ps as 2.95 ps in either polarity. With mismatch on selector and mixer (seeds 1 to 12, 296 s of CPU for the whole bench at tt, 43 s at ss and 31 s at ff without the seeds) one polarity alone is off by a figure of 7.7 ps (σ about 2.5 ps, from the LO buffer), and the mean of both by 0.13 ps, which is the selector's path mismatch. Three of these seeds run for 12 ns read the mean 0.02 to 0.06 ps below the 5 ns runs. The seeds run at tt only; ss and ff print slope and sign.
+
+Nominal null with the selector
+   The detector bench at tt (selector, mixer, filter and comparator, no mismatch, 370 s of CPU) reads a gain of 7.69 mV/ps, a null 0.79 ps late (0.26 ps without the selector), a test-mode output of −3.08 mV and a filter settling time of 10.6 ns. The selector loads LO and RF alike, but the RF buffer's dummy load was sized for a null near quadrature without it. The swap trim takes this offset out with the rest, so the dummy is left as it is.
 
 Interpolator and sampler
 ------------------------
@@ -159,3 +992,84 @@ Reset at time 0
 
 Node named ERROR
    The operating-point listing printed the node ERROR, which the run check read as a failure. Decks with the logic use .options noinit.
+
+Closed loop
+-----------
+
+Loop run cost
+   The first cut's loop run took 43 minutes of CPU at tt (7.0 s per simulated ns, 72 updates after a 6 ns start, 3 ps maximum step), so one corner of the loop bench alone was above the 25 minutes allowed for a bench at one corner. The run now stops once lock holds. A copy of the logic's LOCK, delayed 2 ns by a d_buffer in the testbench, ends the transient through ``stop when``, so the update that raised LOCK is in the record and every figure is still judged on the waves. The lock window register is preset to 16, the reset is released after 3 ns instead of 6 ns, and the preset starts 13 codes from the probes' lock estimate (at least 12 are required, and the bench checks the distance to the settled code from its own waves). On the first cut's deck at tt (band 1, seeds none) the stop came 215 ns after the start, 43 updates from a start 18 codes off, and the run took 954 s of CPU at a 3 ps step (4.4 s per ns) and 689 s at 5 ps.
+
+Maximum step
+   Open-loop probes of the first cut's deck at tt (band 1, code 12, 16 cycles after a 3 ns start) compared maximum steps of 3, 4 and 5 ps. At 4 ps the rising L to P2 delay moved by 0.003 ps, the falling edge by 0.025 ps, the filter output by 0.09 mV (0.012 ps) and every tap spacing by under 0.07 ps. At 5 ps the falling edge moved 0.18 ps, which is outside the 0.1 ps allowed. The loop runs at 4 ps, which saves about 15% against 3 ps (1089 s for 323 ns at tt, 977 s at ss, 64-update runs of the first cut's deck).
+
+Code walk at ss
+   In the first cut's ss run the code walked from 19 to 23 over the last 60 updates. A 72-update run of the first cut's deck at ss (3 ps step, start 20 codes off) repeated it as a limit cycle between codes 20 and 23 with a period of about 40 updates. Neither the reference nor the regulator drifts: VREF at code 20, the filtered string top (T16) and the regulator's tail bias (NT) stayed within 0.1 mV over the run, VREG at code 20 moved 0.4 mV in 170 ns, and a run of DAC and regulator alone from the same preset moved VREF by 0.7 mV and VREG by 0.3 mV in 600 ns. The null lay between codes 21 (filter output 3.2 mV, read late) and 22 (5.1 mV, read early). From code 20, eight late decisions stepped to 21 and eight more to 22, and the sixteenth equal decision started the slew, which steps on every update. The filter and the regulator answer a step about one update late, so the code passed 22 on stale decisions and reached 23, and the same happened on the way down. The SLEW register now resets to 32, so the slew needs four steps in one direction, which only a disturbance larger than the dither brings. The same run with SLEW at 32 (4 ps step, 64 updates) settled into a dither between codes 21 and 22, and at tt between 12 and 13.
+
+Stationarity figure
+   ``code_drift_lsb`` is the difference between the mean codes of the two halves of the last 16 updates. A settled loop dithers between two codes with about 8 to 10 updates on each, because a step needs 8 equal decisions (STEP). Within 16 updates the two halves then differ by anything from 0 to about 1 LSB, depending on where the window falls in the dither: the first cut's tt runs gave 0.75 (3 ps and 5 ps, stopped at LOCK) and 0.625 at the end of 64 updates with SLEW at 32, the ss run with SLEW at 32 gave 0.625. The figure therefore separates a walk of several codes from a dither only where it exceeds 1 LSB.
+
+Static error between the detector testbench and the loop (F3)
+   The first cut's loop settled with the 90-degree tap +1.53 ps late at tt, while the detector testbench put the null at +0.33 ps. The testbench ran its detector at VREG = 0.71 VDD (0.497 V), and the loop locks at tt in band 1 at 0.430 V. The same testbench at 0.430 V put the null at +2.74 ps (and at +0.26 ps at 0.497 V, both from a uic start, tt), because the timing offset of the mixer path, balanced at 0.5 V by the dummy inverter on the RF buffer, grows as VREG falls. In the loop deck itself, open-loop probes at codes 8 and 12 put the filter output's zero at +2.45 ps, so the line's tap waveforms against the testbench's drivers account for -0.3 ps. The comparator at trim 32 read early only above about +6 mV of filter output, and the loop settled there (filter output +5.8 mV at code 12, code 12 to 13), which is -1.0 ps. The three terms, +2.74 - 0.3 - 1.0 ps, give the +1.44 ps mean of the first cut's settled error at tt. The loop bench therefore runs the detector calibration at the VREG that its probes find at the lock estimate, not at a fixed fraction of VDD.
+
+Loop runs of this round
+   The table lists the loop runs of the deck with the selector, the 7-bit comparator and the scaled line (757 transistors), transistor-level, no mismatch in the loop itself. Two earlier versions of the revised deck were run: A, whose comparator search in the detector mismatch run still failed at ss and ff, and B, with the window of band attempt 10 and the line before its final fixed load. Each run starts 13 (A) or 14 (B) codes above the probes' lock estimate, and takes its comparator trim from the detector mismatch run (seeds 1 to 12) at the VREG of that estimate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Comparator trim
+        - Result
+        - Settled tap error (ps)
+        - Drift (LSB)
+        - CPU (s)
+      * - A, tt
+        - 55, swap trim (the check seed read early on both sides of its null)
+        - LOCK after 33 updates, code 11, 10 codes from the start
+        - -1.73 (worst 1.88)
+        - 1.0
+        - 1436 for the bench
+      * - A, tt
+        - 63, offset trim only
+        - LOCK after 44 updates, code 0 to 1 (bottom of band 1)
+        - +1.12
+        - 1.0
+        - 1091 for the loop run
+      * - A, ss
+        - 64, the detector run failed (comparator threshold outside +-100 mV)
+        - pinned at code 0 from update 22, no LOCK
+        - +1.48
+        - 0
+        -
+      * - A, ff
+        - 64, the detector run failed (time step too small in the comparator search)
+        - no LOCK within 48 updates (3 ps step), code 1 to 2
+        - +1.67 (worst 2.40)
+        - 0.625
+        - 1840 for the bench
+      * - B, ss
+        - 58, swap trim (offset trim 63, swap flip 74), check seed agrees
+        - LOCK after 40 updates (200 ns), code 30, 14 codes from the start
+        - -0.50 (worst 0.71), static_error_ps 1.374 with the residual of 0.872
+        - 0.75
+        - 1331 for the bench: loop 844, probes 57, detector run 428
+      * - B, tt
+        - 56, swap trim (offset trim 64, swap flip 80), check seed agrees
+        - LOCK after 40 updates (200 ns), code 17, 17 codes from the start
+        - -0.35 (worst 0.50), static_error_ps 1.580 with the residual of 1.234
+        - 1.0
+        - 1403 for the bench: loop 973, probes 71, detector run 358
+      * - B, ff
+        - 54, swap trim (offset trim 64, swap flip 84), check seed agrees
+        - LOCK after 47 updates (235 ns, 3 ps step), code 15, 24 codes from the start
+        - -0.26 (worst 0.52), static_error_ps 1.774 with the residual of 1.513
+        - 1.0
+        - 2307 for the bench: loop 1414, probes 111, detector run 779, above the 1500 s allowed
+
+   In version A the untrimmed or offset-trimmed detector put the null several ps late of quadrature in the deck, so the loop ran to the slow end of the band it was preset in. The swap trim from the detector mismatch run moved the tt run by 2.85 ps for 8 trim codes and left it 1.73 ps early, in a run whose own check seed had failed.
+
+Supply node of the top-level instance
+   With 113 nodes on the habqdll instance, ngspice 45 turned the node VDD, named like the parameter vdd, into a node named {vdd}, so that the whole IP ran from its initial charges with no supply current (VREG fell 95 mV in 23 ns). With the 103 nodes of the first cut the same line worked. The loop testbench names its supply node SUPPLY.
+
+Logic messages in the loop deck
+   The tt run of version A logged eight "XSPICE time is behind vtime" messages from the d_cosim instance, each with the logic 0.6 ps ahead of ngspice after a rejected step. The logic's outputs carry 1 ps of delay and 20 ps edges, and the codes read from the waves follow the integrator's rules, so the runs were kept. The first cut's runs had none.

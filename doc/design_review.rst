@@ -120,3 +120,83 @@ A second review worked four cases through the plan. Each held for the plan as wr
      - blocks tracking bandwidth
      - Track steps after 8 equal decisions (register STEP, reset value 8).
      - pending: model bench row of the -3 dB tracking bandwidth at 4 GHz for a 1 LSB disturbance, limit 10 MHz
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it locked on transistors at tt, ss and ff, from mismatch runs of its line and detector at tt (15 mV × sqrt(2/nfin) on every device) and its own sign-off run. Its findings led to revision 2 of the plan: calibration by the detector and a line scaled for matching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Tap spacing with mismatch: σ near 10 ps on P0 to P1 and P4 to P5 and 2 to 4 ps on the other spacings, worst seed above 20 ps. The junction spacings carry L's duty error and the second half's error, which the 90-degree lock cannot see.
+     - blocks tap spacing
+     - Line and receiver VREG stage scaled 32 times in fins, load balance on every tap, half-line trim (HTRIM) on stages 3 and 4 and duty trim (DTRIM) on the input stage.
+     - benches/spacing.py (tap_spacing, seeds 1 to 12 at tt, ss and ff, trims found per seed; make spacing30); pending: the junction spacings keep σ near 1 ps after both trims
+   * - F2
+     - Detector null with mismatch moves by σ 1.1 to 1.3 ps, and the test-mode trim sees little of it.
+     - blocks static error
+     - Detector selector and swap trim, which measures the timing offset of the mixer path.
+     - benches/loop.py runs the detector mismatch run with the calibration per seed (static_error_ps, static_error_untrimmed_ps, detector_residual_ps); make detector-mismatch
+   * - F3
+     - The closed loop at tt settled 1.2 ps further from quadrature than the detector testbench's null.
+     - costs margin
+     - Cause: the testbench ran the detector at 0.71 VDD while the loop locks near 0.43 V, where the mixer path's timing offset is larger, and the comparator at its centre trim read early only above about 6 mV. The calibration now runs at the VREG of the lock estimate and the loop starts with the trims preset.
+     - benches/loop.py (tap_error_ps); make loop-trims runs the tt loop with and without the swap trim
+   * - F4
+     - Band plan: the slow edge misses at ff and band 3 stalls at ss, -40 C, because the window follows VDD.
+     - blocks band rows
+     - Fixed window from a flavour-difference reference inside the DAC, band 3 at 1.5 band steps, full-swing rule in the band bench.
+     - benches/band.py at six points (band_fast_edge, band_slow_edge, band_overlap, band_unworking_points)
+   * - F5
+     - Run cost: the loop run took 43 minutes of CPU at tt, so three corners alone exceed the CI time on a 2-core machine.
+     - costs the CI aim
+     - The loop run stops at lock with a 16-update window, starts about 14 codes off, runs at 4 ps where figures agree within 0.1 ps.
+     - scripts/cpu_report.py prints every run's CPU, the sum and the largest bench at one corner in the CI log; pending: the ff loop bench above 25 minutes
+
+Review of revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - A swap trim set to the midpoint of the two flips moves the null to 90 degrees minus twice the offset, because the nulls stay 2e apart at every trim.
+     - blocks static error
+     - Trim set to V0 − (Vs − V0)/2.
+     - tests/test_calibration.py (known answers in both signs); detector mismatch run per seed inside benches/loop.py; pending: cocotb swap-trim case
+   * - R3-2
+     - A junction mode reading P0 against P2 cannot see L's duty error, since the mixer averages both crossings of each port.
+     - blocks tap spacing
+     - Duty mode holds the RF pair at opposite rails and reads the LO tap's duty in both polarities (L/LB, then P0/P4 through the crossed select 2).
+     - benches/duty.py (duty_polarity at every corner, duty_mean_error at tt with 12 seeds); tests/test_calibration.py duty reading in both signs; fault tests/faults/duty_polarity.patch
+   * - R3-3
+     - The swap search must reach the test-mode code plus 2·G·e, beyond a 6-bit trim, and stopped silently at its end.
+     - blocks static error
+     - 7-bit comparator trim of about 1.5 mV; a search that ends at a range end fails.
+     - benches/comparator.py (comparator_trim_monotonic, range printed); habqdll/calibration.py raises at a range end (tests/test_calibration.py); pending: the sequencer's ERROR and its cocotb case
+   * - R3-4
+     - Fixed selector dummies match only one mode, so a trim found with one load leaves about 0.8 ps in another.
+     - costs margin
+     - Every selector input has a twin switch into a dummy buffer that is on whenever the real path is off.
+     - benches/spacing.py loads the taps with the selector in normal mode; pending: trims found through the selector in their own modes come with the sequencer
+   * - R3-5
+     - A transistor run to LOCK with the 64-update window costs about 49 minutes of CPU.
+     - costs the CI aim
+     - Lock window register at 16 for the transistor run, start about 14 codes off with the trims preset, stop once lock holds.
+     - benches/loop.py (cpu_s, cpu_total_s); CPU report in the CI log
+
+The checks made on the first cut's netlists at that review were repeated where the project has a bench: the swap (V1) and the sign change of the test-mode output with the ports (V2) in the first cut's detector at tt (12 seeds: mean of normal and swapped nulls −0.06 ps, σ 0.19 ps, test-mode output −2.74 and +2.73 mV), the scaling of the line (V3) in the spacing bench, the band sweep (V4) in the band bench, and the duty mode (V5) in the duty bench. The figures are in the design notes.

@@ -2,7 +2,7 @@
 """Plots for the documents: lock transient of a loop run and the band tuning curves of a band run.
 
 plots.py lock RUN_FOLDER OUT.png   from the loop bench's waves.txt
-plots.py band LOG OUT.png          from the band bench's stderr listing
+plots.py band LOG OUT.png          from the band bench's stderr listing, its 2.5 GHz points
 """
 
 import re
@@ -43,7 +43,7 @@ def lock_plot(folder, out):
     figure.savefig(out, dpi=90)
 
 
-BAND_LINE = re.compile(r"band (\d) code\s+(\d+): VREG ([0-9.]+) V, L to P2 ([0-9.]+) ps")
+BAND_LINE = re.compile(r"band (\d) code\s+(\d+): VREG ([0-9.]+) V, L to P2 ([0-9.]+) ps at 2\.5 GHz")
 
 
 def band_plot(log, out):
