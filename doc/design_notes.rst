@@ -826,6 +826,16 @@ cut. The tt spacing figure above was taken with 1.5 steps (attempt 6 with 2.3 st
 the ss and ff spacing figures and the interpolator figures with 2.3 steps, which changes only an
 open switch on every tap in bands 0 to 2.
 
+With band 3 at 1.5 steps and the window of band attempt 11, the CI sign-off run of commit a3e0020
+gives 3.42, 3.44 and 4.12 ps at tt, ss and ff (untrimmed 8.42, 8.94 and 8.43 ps), and an
+interpolator INL of 0.29, 1.16 and 2.16 ps with smallest steps of 2.31, 2.27 and 1.79 ps.
+
+The 30-seed run at tt (``make spacing30``, seeds 1 to 30, same tree, 1149 s of CPU) gives
+4.86 ps (untrimmed 10.24 ps). The falling P4 to P5 spacing holds it (mean +0.38 ps, σ 1.50 ps),
+then the rising P0 to P1 spacing (mean −0.38 ps, σ 1.18 ps) and the rising P4 to P5 spacing
+(mean −0.90 ps, σ 0.71 ps). The non-junction spacings have σ of 0.39 to 0.75 ps, and the
+nominal worst spacing is 1.54 ps. Twelve seeds understate the junctions' σ here by about a third.
+
 The interpolator selects and bus buffers stand in for the whole interpolator in the spacing bench.
 On the nominal deck at tt the whole interpolator with its output buffer moved no spacing by more
 than 0.09 ps against them (band 1, VREF 0.440 V).
