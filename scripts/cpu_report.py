@@ -21,10 +21,12 @@ def collect(folder):
 
 
 def bench_corner(run):
-    """(bench, corner) of a run folder such as band/tt_temp_-40 or loop/tt."""
+    """(bench, corner) of a run folder such as spec/band/tt_temp_-40 or loop/tt: the corner is the
+    last folder, the bench the path above it."""
     parts = run.parts
-    corner = parts[1].split("_")[0] if len(parts) > 1 else "-"
-    return parts[0], corner
+    if len(parts) < 2:
+        return parts[0], "-"
+    return "/".join(parts[:-1]), parts[-1].split("_")[0]
 
 
 def total_of(found):

@@ -79,3 +79,12 @@ def test_missing_folder_logs_or_pending_list_fail(tmp_path):
     assert run(tmp_path).returncode == 1
     write(tmp_path, {"pi/tt": "cpu_total_s = 1\n"})
     assert run(tmp_path, tmp_path / "no_pending").returncode == 1
+
+
+def test_runs_under_a_check_folder_are_grouped_by_bench_and_corner(tmp_path):
+    write(tmp_path, {"spec/loop/tt": "cpu_total_s = 1200\n", "spec/loop/ss": "cpu_total_s = 1300\n",
+                     "spec/band/tt_temp_-40": "cpu_total_s = 400\n", "spec/band/tt_temp_105": "cpu_total_s = 500\n"})
+    line = summary(run(tmp_path))
+    assert "over 3 bench runs" in line
+    assert "largest spec/loop at ss = 21.7 min" in line
+    assert "over the limit" not in line
