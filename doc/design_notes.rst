@@ -970,6 +970,8 @@ Calibration residual
 
    The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: the seeds' 5 ns front-end runs take about 240 s, the comparator searches about 100 s, and at ff the stopped comparator decks more than double the searches.
 
+   The 30-seed run at tt (``make detector-mismatch30``, seeds 1 to 30, line supply 0.71 VDD, 1569 s of CPU) gives a calibrated residual of 1.16 ps (mean +0.06 ps, σ 0.37 ps), untrimmed 7.33 ps, a mean of normal and swapped nulls of 0.76 ps and a selector share of 0.054 ps.
+
 Duty-mode bench
    The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.58 mV/ps and the inverted one −3.58 mV/ps (3.50 and −3.50 at ss), and each comparator decision has the sign of its filter output. With select 2 wired straight (the fault patch) the inverted polarity reads +3.55 mV/ps, the sign check fails and the mean of both polarities reads 0.00 ps for a 3 ps error (run at tt in a patched copy). Nominal cells read a known +3 ps as 2.95 ps in either polarity. With mismatch on selector and mixer (seeds 1 to 12, 296 s of CPU for the whole bench at tt, 43 s at ss and 31 s at ff without the seeds) one polarity alone is off by a figure of 7.7 ps (σ about 2.5 ps, from the LO buffer), and the mean of both by 0.13 ps, which is the selector's path mismatch. Three of these seeds run for 12 ns read the mean 0.02 to 0.06 ps below the 5 ns runs. The seeds run at tt only; ss and ff print slope and sign.
 
@@ -1083,3 +1085,44 @@ Supply node of the top-level instance
 
 Logic messages in the loop deck
    The tt run of version A logged eight "XSPICE time is behind vtime" messages from the d_cosim instance, each with the logic 0.6 ps ahead of ngspice after a rejected step. The logic's outputs carry 1 ps of delay and 20 ps edges, and the codes read from the waves follow the integrator's rules, so the runs were kept. The first cut's runs had none.
+
+Loop runs in the sign-off run
+   The CI sign-off run of commit a3e0020 ran the loop bench at tt, ss and ff (transistor-level, 757 transistors, detector mismatch run with seeds 1 to 12 at the VREG of each corner's lock estimate). Every corner locked and stopped at LOCK.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Lock band and code
+        - Start error (ps)
+        - Settled tap error (ps)
+        - Detector residual (ps)
+        - static_error_ps
+        - code_drift_lsb
+        - CPU (s)
+      * - tt
+        - 1, 14
+        - -5.81
+        - -0.28
+        - 1.11 (mean 0.26, σ 0.28)
+        - 1.39
+        - 0.875
+        - 1645
+      * - ss
+        - 0, 24
+        - -4.00
+        - -0.48
+        - 0.93 (mean 0.09, σ 0.28)
+        - 1.41
+        - 0.875
+        - 1542
+      * - ff
+        - 2, 14
+        - -7.85
+        - -0.21
+        - 1.95 (mean 0.47, σ 0.49)
+        - 2.15
+        - 1.0
+        - 2601
+
+   The static error misses at ff. The detector's residual there is 1.95 ps at the lock point in band 2, against 1.51 ps in an earlier ff run that locked at another point and 0.96 ps in the detector mismatch run alone at 0.66 VDD, so the residual after the swap trim moves with the line supply at ff. The residual follows the mean of the normal and swapped nulls, the part of the mixer's offset that is not a timing offset (Detector and calibration, Calibration residual). No design attempt on it has been made yet, and the row stays pending at ff.

@@ -152,17 +152,17 @@ def test_trim_levels_are_binary_and_bounded():
 
 
 def test_rawfile_state_reads_the_last_point():
-    state = spacing.read_raw_state(CASES / "spacing_state.raw")
+    state = spacing.read_raw_state(CASES / "spacing_state_ascii.txt")
     assert state == {"vreg": pytest.approx(0.452), "xldo.pg": pytest.approx(0.21), "p2": pytest.approx(0.0)}
 
 
 def test_garbled_or_missing_rawfile_fails(tmp_path):
     bad = tmp_path / "bad.raw"
-    bad.write_text((CASES / "spacing_state.raw").read_text().replace("0.452", "x"))
+    bad.write_text((CASES / "spacing_state_ascii.txt").read_text().replace("0.452", "x"))
     with pytest.raises(MeasureError):
         spacing.read_raw_state(bad)
     short = tmp_path / "short.raw"
-    short.write_text("\n".join((CASES / "spacing_state.raw").read_text().splitlines()[:-2]))
+    short.write_text("\n".join((CASES / "spacing_state_ascii.txt").read_text().splitlines()[:-2]))
     with pytest.raises(MeasureError):
         spacing.read_raw_state(short)
     with pytest.raises(MeasureError):
