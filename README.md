@@ -45,9 +45,9 @@ Every figure comes from transistor-level schematic runs of the CI sign-off run o
 | Comparator trim monotonic | 1 (project) | 1 | 1 | 1 |  | comparator | met |
 | Duty mode polarity | 1 (project) | 1 | 1 | 1 |  | duty | met |
 | Duty mode, mean of both polarities (ps) | 0.3 (project) | 0.13 |  |  | 0.17 | duty | met |
-| CKDIV running with VREG at 0 V | 1 (project) | COLD_TT | COLD_SS | COLD_FF |  | coldstart | met |
+| CKDIV running with VREG at 0 V | 1 (project) | 1 | 1 | 1 |  | coldstart | met |
 
-The cold-start row comes from the CI sign-off run of commit e13c470, whose circuits are those of a3e0020, because the cold-start bench of a3e0020 did not list the line's stage among its cells. The model rows (lock time, random jitter, model agreement), supply jitter and the logic rows are not built yet and stand in signoff/pending. The loop runs start about 14 codes (4 to 5 ps) from lock with the trims preset from the bench's own calibration of the nominal deck, stop once LOCK holds with the lock window register at 16, and took 1645, 1542 and 2601 s of CPU at tt, ss and ff, probes and detector seeds included, on a machine that ran up to 12 processes on 8 cores. CI prints every bench's CPU time and their sum, which was 201 minutes in that run, against 180 (a pending item, run_cost).
+The cold-start row comes from `signoff sim signoff/habqdll.toml coldstart` at tt, ss and ff on commit 1c0e55e, whose circuits are those of a3e0020, because the cold-start bench of a3e0020 did not list the line's stage among its cells. The model rows (lock time, random jitter, model agreement), supply jitter and the logic rows are not built yet and stand in signoff/pending. The loop runs start about 14 codes (4 to 5 ps) from lock with the trims preset from the bench's own calibration of the nominal deck, stop once LOCK holds with the lock window register at 16, and took 1645, 1542 and 2601 s of CPU at tt, ss and ff, probes and detector seeds included, on a machine that ran up to 12 processes on 8 cores. CI prints every bench's CPU time and their sum, which was 201 minutes in that run, against 180 (a pending item, run_cost).
 
 ![lock transient at tt](doc/lock_tt.png)
 
