@@ -19,6 +19,8 @@ CODES = (0, 6, 121, 127)
 # the regulator needs about 2.5 ns to recover from the preset under the scaled line, and the
 # last five cycles must come after that
 CYCLES = {SLOW_HZ: 12, FAST_HZ: 14}
+# 3 and 4 ps stop with "timestep too small" at CKIN_P a few ps after an input edge on 3 to 15 of
+# the 16 points at 2.5 GHz (tt, -40 C), also with a 1 ps print step, and at 4 ps with itl4=40 or xmu=0.4
 STEP = "2p"
 # resistance that draws the running line's current from VREG at 3.2 GHz, by band (receiver and
 # line with their loads on an ideal 0.48 V, tt); the line charges fixed capacitance, so the
@@ -153,6 +155,8 @@ def common_lines(vdd, frequency=LOAD_HZ):
         f"Vckn CKN 0 pulse(0.6 0.3 0 {EDGE} {EDGE} {half:.6g} {period:.6g})",
         "Rckp CKP CKIN_P 50",
         "Rckn CKN CKIN_N 50",
+        "Cw_CKIN_P CKIN_P 0 {cwire}",
+        "Cw_CKIN_N CKIN_N 0 {cwire}",
         "",
         "* logic outputs",
         "Ven EN 0 {vdd}",

@@ -16,6 +16,8 @@ import rx  # noqa: E402
 FREQUENCY = 3.2e9
 START = 8e-9
 CYCLES = 6
+# 4 ps left every figure within 0.0002 mV of a 2 ps run at tt and ss and saves 23 to 30% of the CPU
+STEP = 4e-12
 
 
 def edges_in_window(edges, start, length):
@@ -47,7 +49,7 @@ def run_case(suffix, regulator, vdd):
     lines += rx.load_lines(vdd)
     lines += [".options method=trap rshunt=1e10",
               ".control",
-              f"tran 2e-12 {stop:.6e} 0 2e-12",
+              f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
               "wrdata wave.txt " + " ".join(f"v({name})" for name in rx.NAMES[:-1]) + " v(VREG)",
               "echo habqdll_done",
               ".endc",

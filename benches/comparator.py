@@ -129,6 +129,10 @@ def comparator(name, code, positive, negative, cell="sacomp"):
             f"N{name}L2 {name}LQ {name}Q VDD VDD pmos_rvt nfin=2",
             f"N{name}L3 {name}LB {name}QB 0 0 nmos_rvt nfin=2",
             f"N{name}L4 {name}LB {name}QB VDD VDD pmos_rvt nfin=2",
+            # the load inverters' outputs are nets of the testbench, so they carry the wire estimate too;
+            # without it their bare drain capacitance stopped ff, -40 C decks with "timestep too small"
+            f"C{name}LQ {name}LQ 0 {{cwire}}",
+            f"C{name}LB {name}LB 0 {{cwire}}",
             # the latch holds in reset, so the operating point has to be told a state
             f".nodeset v({name}Q)=0 v({name}QB)={{vdd}}"]
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The logic in ngspice through d_cosim: the integrator driven by a fixed decision pattern."""
+"""The logic in ngspice through d_cosim: the loop preset driven by a fixed decision pattern."""
 
 import sys
 from pathlib import Path
@@ -26,14 +26,15 @@ LOCK_WINDOW = 8
 # reset values of the STEP and SLEW registers
 STEP_COUNT = 8
 SLEW_COUNT = 32
+# updates of the harmonic-lock check between acquire and track, with S45 = S135 = 0
+HARMONIC_CHECK = 10
 # unequal, asymmetric presets, so that a reversed or shifted port vector shows
 TRIMS = {"trim": 0x58, "htrim": 0x13, "dtrim": 0x0A}
 
-# acquire down with four reversals, a long run into the slew rule, the top clamp, a dither
-# that must lock, then a run back down
-DECISIONS = ([1] * 6 + [0, 1, 0, 1] + [0] * 20 + [1, 1, 1, 0, 0, 0] + [0] * 40
-             + [1, 0] * 8 + [1] * 38)
-START_WAIT = 4
+# acquire down in 2-LSB steps with four reversals, a long run into the slew rule up to the top
+# clamp (fewer than 8 updates there, so no range-end rule fires), a dither that must lock, then a
+# run back down
+DECISIONS = ([1] * 6 + [0, 1, 0, 1] + [0] * 46 + [1, 0] * 8 + [1] * 38)
 UPDATES = len(DECISIONS)
 
 PROBES = ([f"DAC{bit}" for bit in range(7)] + [f"SB{bit}" for bit in range(17)]
@@ -42,8 +43,10 @@ PROBES = ([f"DAC{bit}" for bit in range(7)] + [f"SB{bit}" for bit in range(17)]
           + [f"LS{bit}" for bit in range(3)] + [f"RS{bit}" for bit in range(3)] + ["DM", "TMODE"])
 
 
-def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64):
-    """Code and LOCK after each update, following the integrator rules."""
+def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64, first_step=2,
+              harmonic_check=HARMONIC_CHECK):
+    """Code and LOCK after each update from the acquire preset: steps of first_step until the first
+    reversal, tracking after four, then the harmonic check, and LOCK shown only in track."""
     code = preset
     tracking = False
     reversals = 0
@@ -52,16 +55,27 @@ def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64):
     anchor = code
     window = 0
     lock = False
+    track_at = None
+    outward = 0
     result = []
-    for decision in decisions:
+    for index, decision in enumerate(decisions):
         if decision not in (0, 1):
             raise ValueError(f"decision {decision!r} is not 0 or 1")
+        outward = outward + 1 if (code == 127 and not decision) or (code == 0 and decision) else 0
+        if outward >= 8:
+            raise ValueError(f"update {index}: 8 outward decisions at code {code} start a range-end rule")
+
+        # the sequencer leaves acquire on the edge after the one that set tracking
+        if tracking and track_at is None:
+            track_at = index + harmonic_check
+
         reversal = last is not None and decision != last
-        streak = 1 if reversal else streak + 1
-        tally = 1 if reversal else tally + 1
+        streak = 1 if reversal else min(streak + 1, 255)
+        tally = 1 if reversal else min(tally + 1, 15)
         step = not tracking or tally >= step_count or streak >= slew_count
         if step:
-            code = max(code - 1, 0) if decision else min(code + 1, 127)
+            size = first_step if not tracking and reversals == 0 and not reversal else 1
+            code = max(code - size, 0) if decision else min(code + size, 127)
             tally = 0
 
         was_tracking = tracking
@@ -80,7 +94,8 @@ def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64):
             window = 0
         else:
             window += 1
-        result.append((code, lock))
+        in_track = track_at is not None and index >= track_at
+        result.append((code, lock and in_track))
     return result
 
 
@@ -118,7 +133,7 @@ def decision_source():
     points = ["0 0"]
     level = 0
     for index, decision in enumerate(DECISIONS):
-        edge = FIRST_EDGE + EDGE / 2 + (1 + START_WAIT + index) * PERIOD
+        edge = FIRST_EDGE + EDGE / 2 + (1 + index) * PERIOD
         change = edge - PERIOD / 2
         if decision != level:
             points += [f"{change:.6g} {level * VDD:g}", f"{change + EDGE:.6g} {decision * VDD:g}"]
@@ -127,7 +142,7 @@ def decision_source():
 
 
 def deck(vvp_path):
-    stop = FIRST_EDGE + (START_WAIT + UPDATES + 2) * PERIOD
+    stop = FIRST_EDGE + (UPDATES + 2) * PERIOD
     lines = ["* habqdll logic through d_cosim",
              f".param vdd={VDD}",
              f"Vckdiv ckdiv_source 0 PULSE(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g}"
@@ -153,17 +168,13 @@ def check(waves):
     """Compare the code, selects and LOCK after every update with the reference."""
     t, v = waves["CKDIV"]
     edges = [edge for edge in crossings(t, v, VDD / 2, "rise") if edge > RESET_RELEASE]
-    enabled = [edge for edge in edges if level_at(waves, "LDO_EN", edge - 0.5e-9) > VDD / 2]
-    if len(enabled) < UPDATES:
-        raise MeasureError(f"{len(enabled)} enabled CKDIV edges for {UPDATES} decisions")
-    if len(edges) - len(enabled) != START_WAIT:
-        raise MeasureError(f"LDO_EN rose after {len(edges) - len(enabled)} edges, "
-                           f"not {START_WAIT}")
+    if len(edges) < UPDATES:
+        raise MeasureError(f"{len(edges)} CKDIV edges after the reset for {UPDATES} decisions")
 
     failures = 0
     expected = reference(DECISIONS, PRESET_CODE, step_count=STEP_COUNT, slew_count=SLEW_COUNT,
                          lock_window=LOCK_WINDOW)
-    for index, (edge, (code, lock)) in enumerate(zip(enabled, expected)):
+    for index, (edge, (code, lock)) in enumerate(zip(edges, expected)):
         when = edge + 1e-9
         dac = bus_value([level_at(waves, f"DAC{bit}", when) for bit in range(7)], VDD)
         sb = bus_value([level_at(waves, f"SB{bit}", when) for bit in range(17)], VDD)
@@ -173,14 +184,15 @@ def check(waves):
             failures += 1
             print(f"update {index}: code {dac} lock {locked}, expected {code} lock {int(lock)}",
                   file=sys.stderr)
-    failures += static_failures(waves, enabled[-1] + 1e-9)
+    failures += static_failures(waves, edges[UPDATES - 1] + 1e-9)
     return failures, expected
 
 
 def static_failures(waves, when):
-    """Trim presets and the normal detector mode on their pins, read through the port vectors."""
+    """Trim presets, the regulator enable and the normal detector mode on their pins, read through the
+    port vectors."""
     expected = {"T": (7, TRIMS["trim"]), "HT": (5, TRIMS["htrim"]), "DT": (5, TRIMS["dtrim"]),
-                "LS": (3, 0b001), "RS": (3, 0b010), "DM": (1, 0), "TMODE": (1, 0)}
+                "LS": (3, 0b001), "RS": (3, 0b010), "DM": (1, 0), "TMODE": (1, 0), "LDO_EN": (1, 1)}
     failures = 0
     for prefix, (width, value) in expected.items():
         names = [prefix] if width == 1 else [f"{prefix}{bit}" for bit in range(width)]
@@ -194,7 +206,7 @@ def static_failures(waves, when):
 def main():
     folder = workdir("cosim_check")
     try:
-        vvp_path = build(ROOT / "build" / "rtl", PRESET_CODE, 0, **TRIMS)
+        vvp_path = build(ROOT / "build" / "rtl", PRESET_CODE, 0, preset_regulator=1, **TRIMS)
         _, cpu = run(deck(vvp_path), folder, "cosim_check", minutes=10)
         waves = read_wrdata(folder / "cosim.txt", PROBES)
         failures, expected = check(waves)

@@ -32,7 +32,9 @@ SEEDS = tuple(range(1, 13))
 SLOPE_PS = 5.0
 NOMINAL_STOP = 9e-9
 NOMINAL_FIT_START = 3e-9
-SEED_STOP = 5e-9
+# 4 ns moved the fitted levels by under 0.11 mV (0.02 ps) in normal and swap mode and 0.26 mV in test
+# mode against 5 ns (tt, seeds 1 to 12), and saves a fifth of the seed runs
+SEED_STOP = 4e-9
 FIT_START = 2.5e-9
 # 4 ps moves a null by under 0.1 ps against 2 ps, and takes 40% less CPU
 MISMATCH_STEP = 4e-12
@@ -177,6 +179,8 @@ def channel(name, offset_ps, tmode, vreg):
               f"N{name}L2 {name}LQ {name}Q VDD VDD pmos_rvt nfin=2",
               f"N{name}L3 {name}LQB {name}QB 0 0 nmos_rvt nfin=2",
               f"N{name}L4 {name}LQB {name}QB VDD VDD pmos_rvt nfin=2",
+              f"C{name}LQ {name}LQ 0 {{cwire}}",
+              f"C{name}LQB {name}LQB 0 {{cwire}}",
               f".nodeset v({name}Q)=0 v({name}QB)={{vdd}}",
               # start the filter at its common mode, so the slow corner settles inside the run
               f".ic v({name}FP)={vreg / 2:.4f} v({name}FN)={vreg / 2:.4f}"]
@@ -624,6 +628,8 @@ def check_seed(folder, vreg, seed, row, tap_delay, common, sources=None):
                   f"N{key}L2 {key}LQ {key}Q VDD VDD pmos_rvt nfin=2",
                   f"N{key}L3 {key}LQB {key}QB 0 0 nmos_rvt nfin=2",
                   f"N{key}L4 {key}LQB {key}QB VDD VDD pmos_rvt nfin=2",
+                  f"C{key}LQ {key}LQ 0 {{cwire}}",
+                  f"C{key}LQB {key}LQB 0 {{cwire}}",
                   f".nodeset v({key}Q)=0 v({key}QB)={{vdd}}"]
         channels[key] = parts
     texts.append(f"VCK CKS 0 pwl(0 {{vdd}} {CHECK_STOP:.4e} {{vdd}} {CHECK_STOP + EDGE:.4e} 0)")
@@ -673,11 +679,15 @@ def nominal_codes(folder, vreg):
     return {key: nominal[key] for key in ("offset_code", "swap_code", "trim_code")}, result["cpu"]
 
 
-def main_mismatch(count):
+def main_mismatch(count, vreg=None, trim_vreg=None):
+    """Mismatch run at a line supply (default a fixed fraction of VDD), with the offset trim taken at
+    trim_vreg when given."""
     point = ngspice.corner()
-    vreg = VREG_FRACTION[point["name"]] * point["vdd"]
-    folder = ngspice.workdir("detector_mismatch")
-    result = mismatch_run(folder, vreg, seeds=tuple(range(1, count + 1)))
+    vreg = vreg or VREG_FRACTION[point["name"]] * point["vdd"]
+    name = "detector_mismatch" + (f"_{vreg * 1e3:.0f}" if trim_vreg is None else f"_{vreg * 1e3:.0f}_{trim_vreg * 1e3:.0f}")
+    folder = ngspice.workdir(name)
+    print(f"detector: line supply {vreg:.4f} V, offset trim at {trim_vreg or vreg:.4f} V", file=sys.stderr)
+    result = mismatch_run(folder, vreg, seeds=tuple(range(1, count + 1)), trim_vreg=trim_vreg)
     nominal = result["nominal"]
     print(f"detector: nominal trims offset {nominal['offset_code']} swap flip {nominal['swap_code']} "
           f"final {nominal['trim_code']}, residual {nominal['residual_ps']:+.3f} ps, time constants "
@@ -739,7 +749,8 @@ def main():
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["mismatch"]:
-            sys.exit(main_mismatch(int(sys.argv[2]) if len(sys.argv) > 2 else len(SEEDS)))
+            supplies = [float(value) for value in sys.argv[3:5]]
+            sys.exit(main_mismatch(int(sys.argv[2]) if len(sys.argv) > 2 else len(SEEDS), *supplies))
         sys.exit(main())
     except (MeasureError, CalibrationError, ngspice.SimulationError) as error:
         print(f"detector: {error}", file=sys.stderr)

@@ -17,6 +17,8 @@ EDGE = detector.EDGE
 START = 0.1e-9
 ERRORS_PS = (-3.0, 3.0)
 SEEDS = tuple(range(1, 13))
+# the duty seeds keep 5 ns, the length their mean error was measured with
+SEED_STOP = 5e-9
 SEED_ERROR_PS = 3.0
 # the seeds take three quarters of the bench's CPU, so they run at the typical corner only
 MISMATCH_CORNERS = ("tt",)
@@ -91,7 +93,7 @@ def mismatch_levels(folder, vreg, levels, common, known):
         for polarity in POLARITIES:
             channels[f"M{seed}{polarity}"] = channel(f"M{seed}{polarity}", polarity, SEED_ERROR_PS,
                                                      (names["dsel"], names["mixer"]), vreg, states[polarity])
-    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, detector.SEED_STOP, detector.FIT_START)
+    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START)
     return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
 
 

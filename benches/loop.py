@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop settling run of the whole transistor deck with the logic in d_cosim."""
 
+import importlib.util
 import os
 import re
 import sys
@@ -16,7 +17,12 @@ from benches import cosim  # noqa: E402
 from benches import detector  # noqa: E402
 from benches import band as bandbench  # noqa: E402
 from benches import rdac as rdacbench  # noqa: E402
-from rtl import build as rtlbuild  # noqa: E402
+from benches import model as modelbench  # noqa: E402
+from habqdll import model  # noqa: E402
+# benches/rtl.py shares the name of the rtl folder, so the build script is loaded by its path
+_spec = importlib.util.spec_from_file_location("rtl_build", ROOT / "rtl" / "build.py")
+rtlbuild = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(rtlbuild)
 
 FREQUENCY = 3.2e9
 PERIOD = 1 / FREQUENCY
@@ -29,11 +35,11 @@ MAX_UPDATES = 48
 # 4 ps moved L to P2 by 0.003 ps, its falling edge by 0.025 ps and the filter output by 0.09 mV against
 # 3 ps (open-loop probe, tt, band 1, code 12), and saves 15% of the run; 5 ps moved the falling edge 0.18 ps
 STEP = 4e-12
-# at ff, -40 C a 4 ps step made ngspice reject a step under d_cosim ("time reversal" in the Icarus
-# shim) and stop with "timestep too small" at 5.4 ns; 3 ps runs through
+# at ff, -40 C a 4 ps step stops the run with "timestep too small" (cause unrecorded) under d_cosim, at
+# 5.4 ns, 12.9 and 14.1 ns in three runs, after the Icarus shim reports "XSPICE time is behind vtime" at
+# the CKDIV edges; one 33 ns run went through; 3 ps runs through
 STEP_BY_CORNER = {"ff": 3e-12}
 PROBE_CYCLES = 6
-GUARDS = (6, 121)
 START = 3e-9
 SETTLE_SPREAD = 0.5e-12
 CENTRE_TRIM = 64
@@ -42,7 +48,7 @@ DTRIM = 16
 
 # the logic's LOCK, delayed so that the update that raised it is in the record when the run stops
 STOP_DELAY = 2e-9
-STOPPED = re.compile(r"(?m)^.*(?:condition met: stop|pause requested|tran simulation interrupted).*$")
+STOPPED = re.compile(r"(?m)^.*(?:condition met: stop|pause requested|(?:tran )?simulation interrupted).*$")
 
 PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"SB{k}" for k in range(17)] + [f"FB{k}" for k in range(9)]
@@ -54,10 +60,19 @@ PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)] + ["SUPPLY", "0"])
 
 WAVES = (["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
-         + ["lb", "lock"])
+         + ["lb", "lock", "ckin_p", "ckin_n", "piout", "ckout"])
+
+# supply ripple after lock at the slow corner: 30 mV pk-pk at 100 MHz on VDD, interpolator at code 0
+RIPPLE_CORNERS = ("ss",)
+RIPPLE_AMPLITUDE = 15e-3
+RIPPLE_HZ = 100e6
+# the regulator answers the ripple within about 1 ns (its fitted natural frequency is near 0.8 GHz at ss)
+RIPPLE_SETTLE = 5e-9
+RIPPLE_PERIODS = 3
+TLOCK = re.compile(r"(?m)^habqdll_tlock\s+([-+0-9.eE]+)\s*$")
 
 
-def top_instance():
+def top_instance(ripple=False):
     """The habqdll instance with its input clock, supply, reset and output load.
 
     The supply node is not named VDD: with the 113 nodes of this instance ngspice turned a node
@@ -67,13 +82,18 @@ def top_instance():
     lines = ["xdut " + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ habqdll"]
     half, edge = PERIOD / 2, 25e-12
     lines += [
-        "vdd SUPPLY 0 {vdd}",
+        "vdd SUPPLY vrip {vdd}",
+        # the ripple source stays at 0 V until the run has locked; the control block then starts it
+        f"vripple vrip 0 sin(0 0 {RIPPLE_HZ:g} 0)" if ripple else "vripple vrip 0 0",
         f"vckp srcp 0 pulse(0.3 0.6 0 {edge:g} {edge:g} {half - edge:g} {PERIOD:g})",
         f"vckn srcn 0 pulse(0.6 0.3 0 {edge:g} {edge:g} {half - edge:g} {PERIOD:g})",
         "rckp srcp CKIN_P 50",
         "rckn srcn CKIN_N 50",
         "cload CKOUT 0 20f",
     ]
+    # every testbench net carries the wire estimate; bare bridge inputs stopped ff, -40 C runs with
+    # "timestep too small" at a 4 ps step
+    lines += [f"cw_{name.lower()} {name} 0 {{cwire}}" for name in PORTS if name not in ("SUPPLY", "0", "CKOUT")]
     return lines
 
 
@@ -136,34 +156,50 @@ def start_code(estimate, offset=START_CODES):
     return preset_code
 
 
-def find_lock(folder, vdd, trims):
-    """Band, lock code and VREG near lock from open-loop probes, as band search picks them: the first
-    band, fastest first, whose guard codes bracket quadrature."""
-    cpu = 0.0
-    for band in range(4):
-        slow, slow_vreg, used = probe(folder, band, GUARDS[0], vdd, trims)
-        cpu += used
-        if slow < QUARTER:
-            continue
-        fast, fast_vreg, used = probe(folder, band, GUARDS[1], vdd, trims)
-        cpu += used
-        if fast > QUARTER:
-            raise measure.MeasureError(f"band {band} is above range at code {GUARDS[1]}: {fast * 1e12:.1f} ps")
-        # the delay is convex in the code, so a third probe at the secant estimate gives the local gain
-        first = GUARDS[0] + (slow - QUARTER) / ((slow - fast) / (GUARDS[1] - GUARDS[0]))
-        middle_code = int(round(first))
-        middle, middle_vreg, used = probe(folder, band, middle_code, vdd, trims)
-        cpu += used
-        if middle > QUARTER:
-            near, far = (middle_code, middle, middle_vreg), (GUARDS[1], fast, fast_vreg)
-        else:
-            near, far = (GUARDS[0], slow, slow_vreg), (middle_code, middle, middle_vreg)
-        gain = (near[1] - far[1]) / (far[0] - near[0])
-        estimate = near[0] + (near[1] - QUARTER) / gain
-        vreg = near[2] + (far[2] - near[2]) * (estimate - near[0]) / (far[0] - near[0])
-        return {"band": band, "code": int(round(estimate)), "preset": start_code(estimate), "gain": gain,
-                "vreg": vreg, "cpu": cpu}
-    raise measure.MeasureError("quadrature lies beyond the slowest band")
+def lock_estimate(folder, vdd, params, details, trims):
+    """Band and lock code from the fitted model, corrected by one open-loop probe of the whole deck.
+
+    The model's line runs carry the line's loads but not the rest of the IP, and at ff they placed the
+    lock about 5 codes from the whole deck's, so one probe at the model's code sets the preset.
+    """
+    band = details["lock_band"]
+    code = int(min(max(round(details["lock_code"]), 0), 127))
+    delay, vreg, cpu = probe(folder, band, code, vdd, trims)
+    gain = params.gain_s_per_code(band, code, FREQUENCY)
+    estimate = code + (delay - QUARTER) / gain
+    if not 0 <= estimate <= 127:
+        raise measure.MeasureError(f"the probe at band {band} code {code} ({delay * 1e12:.2f} ps) puts the "
+                                   f"lock at code {estimate:.1f}, outside the DAC")
+    vreg += params.vreg(band, int(round(estimate)), FREQUENCY) - params.vreg(band, code, FREQUENCY)
+    return {"band": band, "code": int(round(estimate)), "preset": start_code(estimate), "gain": gain,
+            "vreg": vreg, "cpu": cpu, "model_code": details["lock_code"]}
+
+
+def update_errors(run):
+    """Mean 90-degree tap error over the cycles of each update after the release, in s."""
+    updates = run["updates"][run["updates"] > START]
+    cycles, errors = run["cycles"], run["errors"]
+    means = []
+    for start, stop in zip(updates[:-1], updates[1:]):
+        inside = (cycles >= start) & (cycles < stop)
+        if not np.any(inside):
+            raise measure.MeasureError(f"no tap edge between updates at {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        means.append(float(np.mean(errors[inside])))
+    return np.array(means)
+
+
+def model_comparison(params, found, trim_offset_mv, path, vdd, until):
+    """Largest difference between the transistor and model phase trajectories while settling, in percent
+    of the initial error, with both trajectories per update from the same preset."""
+    run = trajectory(path, vdd, until)
+    transistor = update_errors(run)
+    record = model.trajectory(params, found["preset"], found["band"], FREQUENCY, trim_offset_mv, transistor.size)
+    predicted = np.array([np.mean(errors) for errors in np.reshape(record["cycle_errors_ps"], (-1, 16))]) * 1e-12
+    count = min(transistor.size, predicted.size)
+    before = (run["cycles"] > START - 5 * PERIOD) & (run["cycles"] < START)
+    initial = float(np.mean(run["errors"][before]))
+    error = model.model_error_pct(transistor[:count], predicted[:count], initial)
+    return error, transistor[:count], predicted[:count], record
 
 
 def stop_lines():
@@ -175,24 +211,45 @@ def stop_lines():
             "Astop_out [stop_late] [LOCK_LATE] stop_dac"]
 
 
-def loop_deck(vvp, initial, stop, vdd):
+def ripple_lines():
+    """Control lines that start the VDD ripple where the run locked and stop after the jitter window."""
+    length = RIPPLE_SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 2 * PERIOD
+    return ["let tlock = time[length(time) - 1]",
+            "echo habqdll_tlock $&tlock",
+            f"let tend = tlock + {length:g}",
+            f"alter @vripple[sin] = [ 0 {RIPPLE_AMPLITUDE:g} {RIPPLE_HZ:g} $&tlock ]",
+            "delete all",
+            "stop when time > $&tend",
+            "resume"]
+
+
+def loop_deck(vvp, initial, stop, vdd, ripple=False):
     release = f"{START:g}"
     step = max_step()
-    lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic"), *top_instance(),
+    lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic"), *top_instance(ripple),
              *stop_lines(),
              f"vrst rstsrc 0 pwl(0 0 {release} 0 {START + 20e-12:g} {{vdd}})", "rrst rstsrc RST_N 1k",
-             "rrstb RST_N RSTB 1k", *initial, ".options method=trap rshunt=1e10",
+             "rrstb RST_N RSTB 1k", "cw_rst_n RST_N 0 {cwire}", "cw_lock_late LOCK_LATE 0 {cwire}", *initial, ".options method=trap rshunt=1e10",
              ".control", f"stop when v(LOCK_LATE) > {vdd / 2:.4g}",
-             f"tran {step:g} {stop:g} 0 {step:g} uic", "set wr_singlescale",
+             f"tran {step:g} {stop:g} 0 {step:g} uic", *(ripple_lines() if ripple else []),
+             "set wr_singlescale",
              "wrdata waves.txt v(xdut.l) v(xdut.p2) v(xdut.vreg) v(CKDIV) i(vdd) "
              + " ".join(f"v(DAC{k})" for k in range(7)) + " "
-             + " ".join(f"v(xdut.p{k})" for k in range(8)) + " v(xdut.lb) v(LOCK)",
+             + " ".join(f"v(xdut.p{k})" for k in range(8)) + " v(xdut.lb) v(LOCK)"
+             + " v(CKIN_P) v(CKIN_N) v(xdut.piout) v(CKOUT)",
              "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+LOCK_STOP = re.compile(r"(?im)condition met: stop\s+when v\(lock_late\)")
+
+
 def run_to_lock(text, folder, minutes=60):
-    """Run the loop deck, which stops itself once LOCK has held; (stopped at lock, CPU seconds)."""
+    """Run the loop deck, which stops itself once LOCK has held.
+
+    Returns (stopped at lock, the time of that stop or None, CPU seconds). A deck with the ripple
+    run goes on after the stop and prints the time at which it resumed.
+    """
     started = os.times()
     stopped = False
     try:
@@ -202,18 +259,31 @@ def run_to_lock(text, folder, minutes=60):
         text = log.read_text() if log.exists() else ""
         if "condition met: stop" not in text:
             raise
-        # the stop is the only interruption allowed; any other error still fails the run
+        # the stops are the only interruptions allowed; any other error still fails the run
         ngspice.check(STOPPED.sub("", text), "loop", 0)
-        stopped = True
+        stopped = bool(LOCK_STOP.search(text))
     ended = os.times()
-    return stopped, (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    log = (folder / "loop.log").read_text()
+    found = TLOCK.findall(log)
+    tlock = float(found[-1]) if found and stopped else None
+    return stopped, tlock, (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
 
 
-def trajectory(path, vdd):
-    """Waves of a loop run, the code at each CKDIV rising edge and the 90-degree tap error of each cycle."""
+def read_waves(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != len(WAVES) + 1:
         raise measure.MeasureError(f"{path}: {data.shape[1]} columns, {len(WAVES) + 1} expected")
+    return data
+
+
+def trajectory(path, vdd, until=None):
+    """Waves of a loop run, the code at each CKDIV rising edge and the 90-degree tap error of each cycle.
+
+    until cuts the record where the run stopped at lock, before a ripple run that follows it.
+    """
+    data = read_waves(path)
+    if until is not None:
+        data = data[data[:, 0] <= until]
     t = data[:, 0]
     wave = {name: data[:, k + 1] for k, name in enumerate(WAVES)}
     vreg = float(np.median(wave["vreg"]))
@@ -226,8 +296,8 @@ def trajectory(path, vdd):
             "cycles": cycles, "errors": errors}
 
 
-def analyse(path, vdd):
-    run = trajectory(path, vdd)
+def analyse(path, vdd, until=None):
+    run = trajectory(path, vdd, until)
     t, wave, vreg, updates, cycles, errors = (run[key] for key in ("t", "wave", "vreg", "updates",
                                                                     "cycles", "errors"))
     after = cycles >= START
@@ -255,6 +325,25 @@ def analyse(path, vdd):
     return figures
 
 
+def supply_jitter(path, vdd, tlock):
+    """Peak-to-peak edge jitter at the interpolator output and at CKOUT over the ripple window."""
+    data = read_waves(path)
+    wave = {name: data[:, k + 1] for k, name in enumerate(WAVES)}
+    t = data[:, 0]
+    start = tlock + RIPPLE_SETTLE
+    stop = start + RIPPLE_PERIODS / RIPPLE_HZ
+    if t[-1] < stop:
+        raise measure.MeasureError(f"the ripple run ended at {t[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    reference = wave["ckin_p"] - wave["ckin_n"]
+    edges = int(RIPPLE_PERIODS / RIPPLE_HZ / PERIOD) - 1
+    window = (t > start) & (t < stop)
+    piout = wave["piout"][window]
+    level = 0.5 * (np.max(piout) + np.min(piout))
+    at_pi = lockcheck.edge_jitter(t, reference, wave["piout"], 0.0, level, start, stop, PERIOD, edges)
+    at_out = lockcheck.edge_jitter(t, reference, wave["ckout"], 0.0, vdd / 2, start, stop, PERIOD, edges)
+    return at_pi, at_out
+
+
 def detector_run(folder, vreg):
     """Detector mismatch run with the calibration of the nominal detector and of every seed.
 
@@ -271,7 +360,8 @@ def main():
     use_swap = os.environ.get("HABQDLL_LOOP_TRIM", "swap") != "offset"
     folder = ngspice.workdir("loop" if use_swap else "loop_offset_trim")
 
-    found = find_lock(folder, vdd, {"trim": CENTRE_TRIM})
+    params, details = modelbench.fit_for_corner(ngspice.workdir("loop_model"))
+    found = lock_estimate(folder, vdd, params, details, {"trim": CENTRE_TRIM})
     # A detector run that fails leaves the loop at the centre trim, so that lock is still shown. The
     # static error is then not printed, and its row fails as missing.
     try:
@@ -282,16 +372,33 @@ def main():
     except (calibration.CalibrationError, measure.MeasureError, ngspice.SimulationError) as error:
         print(f"loop: detector calibration failed ({error}); the loop runs at the centre trim", file=sys.stderr)
         detector_result, trim, trims = None, CENTRE_TRIM, "uncalibrated"
-    print(f"lock near band {found['band']} code {found['code']}, VREG {found['vreg']:.4f} V, "
+    print(f"model lock code {found['model_code']:.1f}; "
+          f"lock near band {found['band']} code {found['code']}, VREG {found['vreg']:.4f} V, "
           f"{found['gain'] * 1e12:.3f} ps a code, preset {found['preset']}, comparator trim {trim} "
           f"({trims})", file=sys.stderr)
 
     vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], preset_regulator=1, trim=trim,
                          htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
     initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
-    text = loop_deck(vvp, initial, START + MAX_UPDATES * UPDATE, vdd)
-    stopped, cpu = run_to_lock(text, folder)
-    figures = analyse(folder / "waves.txt", vdd)
+    ripple = point["name"] in RIPPLE_CORNERS
+    stop = START + MAX_UPDATES * UPDATE + (RIPPLE_SETTLE + (RIPPLE_PERIODS + 1) / RIPPLE_HZ if ripple else 0.0)
+    text = loop_deck(vvp, initial, stop, vdd, ripple)
+    stopped, tlock, cpu = run_to_lock(text, folder)
+    figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
+
+    try:
+        offset_mv = 0.0
+        if detector_result is not None:
+            table = detector_result["nominal"]["table"]
+            offset_mv = float(table[trim] - table[CENTRE_TRIM])
+        agreement, measured, predicted, record = model_comparison(params, found, offset_mv, folder / "waves.txt", vdd,
+                                                                  tlock if ripple else None)
+        print("model comparison, error per update in ps, transistors / model: "
+              + " ".join(f"{a * 1e12:.2f}/{b * 1e12:.2f}" for a, b in zip(measured, predicted)), file=sys.stderr)
+        print(f"model_error_pct = {agreement:.2f}")
+    except (model.ModelError, measure.MeasureError, KeyError, IndexError, ValueError) as error:
+        print(f"loop: model comparison failed ({type(error).__name__}: {error}); model_error_pct is not printed",
+              file=sys.stderr)
 
     counts = netlist.count_deck(netlist.included(text, folder))
     simulated = float(np.loadtxt(folder / "waves.txt", ndmin=1, usecols=0)[-1])
@@ -327,10 +434,18 @@ def main():
         print(f"tap spacing, {edge}: " + " ".join(f"{value * 1e12:.2f}" for value in spacings) + " ps",
               file=sys.stderr)
         print(f"spacing_worst_{edge}_ps = {np.max(np.abs(spacings - PERIOD / 8)) * 1e12:.3f}")
+    if ripple:
+        if tlock is None:
+            print("loop: the run did not lock, so the ripple run did not start", file=sys.stderr)
+        else:
+            at_pi, at_out = supply_jitter(folder / "waves.txt", vdd, tlock)
+            print(f"supply_dj_ps = {at_pi * 1e12:.3f}")
+            print(f"supply_dj_ckout_ps = {at_out * 1e12:.3f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
     print(f"cpu_probe_s = {found['cpu'] + cpu_op:.1f}")
+    print(f"cpu_model_fit_s = {sum(details['cpu'].values()):.1f}")
     print(f"simulated_ns = {simulated * 1e9:.1f}")
     print(f"transistors = {counts['transistor']}")
     print(f"passives = {counts['resistor'] + counts['capacitor']}")

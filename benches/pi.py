@@ -32,6 +32,9 @@ IDEAL_FRACTION = 0.71
 # zero (uic) with the supplies ramped over RAMP, and the first cycles are not measured.
 OPTIONS = ".options method=trap"
 RAMP = 200e-12
+# 3 ps moved inl_ps and min_step_ps by under 0.01 ps against 2 ps at tt and ff and saves 17 to 20%
+# of the CPU; 4 ps moved the ff INL by 0.043 ps, more than a tenth of its 0.34 ps margin
+STEP = "3p"
 
 
 def supplies(vreg):
@@ -145,7 +148,7 @@ def line_taps(vreg, band, with_pi=True):
 def search_deck(folder, vreg, band):
     lines = ["pi bench, line supply search", *ngspice.header(folder), "",
              *supplies(vreg), "", *line_taps(vreg, band, with_pi=False), "",
-             OPTIONS, f".tran 1p {SEARCH_CYCLES * PERIOD:.5e} 0 2p uic", ".control", "run",
+             OPTIONS, f".tran 1p {SEARCH_CYCLES * PERIOD:.5e} 0 {STEP} uic", ".control", "run",
              "wrdata search.dat v(L) v(P2)", "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -222,7 +225,7 @@ def deck(folder, codes, vreg, band=None):
 
     stop = start + len(codes) * hold
     lines += [OPTIONS,
-              f".tran 1p {stop:.5e} 0 2p uic",
+              f".tran 1p {stop:.5e} 0 {STEP} uic",
               ".control", "run",
               "wrdata pi.dat v(L) v(OUT) v(XPI.MIX)", "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines), start, hold

@@ -21,6 +21,8 @@ CODES = {"top": 127, "mid": 64, "bottom": 0}
 # the first 12 ns hold the clock start and the regulator's recovery from it; two ripple periods follow
 SKIP = 12e-9
 PERIODS = 2
+# 4 ps moved every ripple figure by under 0.02 mV against 2 ps at tt and ss and halves the CPU
+STEP = 4e-12
 
 # input clock: each leg through 50 ohm, 0.30 to 0.60 V, 25 ps edges
 SOURCE_OHMS = 50
@@ -127,7 +129,7 @@ def deck(folder, code, state, stop):
     lines += [f"Vdd VDD 0 SIN({{vdd}} {RIPPLE_PK_PK / 2:g} {RIPPLE_HZ:g} 0 0 0)"]
     lines += rdac.core_lines() + vreg_load_lines() + rdac.static_select_lines(code) + start
     lines += [".options method=trap",
-              ".control", f"tran 2p {stop:.6g} 0 2p{mode}",
+              ".control", f"tran {STEP:.3e} {stop:.6g} 0 {STEP:.3e}{mode}",
               "wrdata ripple.txt v(VDD) v(VREG) v(VREF)", "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines)
 

@@ -31,9 +31,12 @@ DAC_OHMS = "20k"
 # make spacing30; seed 0 is the deck without mismatch.
 SEEDS = 12
 
+# 3 settling cycles kept every tt figure within 0.02 ps, but at ss one seed's DTRIM moved by a code
+# and worst_error_ps by 0.064 ps, so the seed runs keep 5
 SETTLE_CYCLES = 5
 WARM_CYCLES = 36
 MEASURE_CYCLES = 4
+# 4 ps moved the nominal spacings by up to 0.25 ps and worst_error_ps by 0.43 ps against 2 ps (tt)
 STEP = "2p"
 TRIM_BITS = 5
 TRIM_CENTRE = 16

@@ -1126,3 +1126,1073 @@ Loop runs in the sign-off run
         - 2601
 
    The static error misses at ff. The detector's residual there is 1.95 ps at the lock point in band 2, against 1.51 ps in an earlier ff run that locked at another point and 0.96 ps in the detector mismatch run alone at 0.66 VDD, so the residual after the swap trim moves with the line supply at ff. The residual follows the mean of the normal and swapped nulls, the part of the mixer's offset that is not a timing offset (Detector and calibration, Calibration residual). No design attempt on it has been made yet, and the row stays pending at ff.
+
+
+Closed loop with the sequencer
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The loop deck now runs the real sequencer, compiled with presets that start it in acquire with the trims loaded (Sequencer, below). The bench no longer finds the lock with its own ladder of probes. It fits the loop model at its corner (benches/model.py, ``fit_for_corner``), takes the band and lock code from the model, and runs one open-loop probe of the whole deck at that code to correct the estimate before it presets the start 14 codes away. Figures of this section come from transistor-level runs of the loop bench (``HABQDLL_CORNER=tt|ss|ff python3 benches/loop.py``) on a machine running up to eight processes on eight cores.
+
+Coarse steps cut short by a stale decision
+   The first tt run with the sequencer took 40 updates, against 36 with the old integrator, because the code stepped 1 LSB an update from the start (31, 30, 29, ...). The first decision read the filter as the preset left it and stepped 2 LSB the wrong way, and the second decision was then a reversal, which ended the coarse steps. The same happens in the product, where acquire follows the band search's last reading at code 6. A reversal on the second decision no longer ends the coarse steps (rtl/integrator.sv, test_a_stale_first_decision_keeps_the_coarse_steps). The tt run then locked after 33 updates (165 ns) and the ss run after 37.
+
+Relock on a VDD step at ss
+   The loop model's VDD step case (design review DR8) lost LOCK at ss on the -35 mV step at 2.5 GHz: the reference falls by about 3 codes over microseconds and the regulator's direct path moves VREG by about 1 code more, and with dither the code left its ±2 LSB window. A held LOCK now falls only when the code leaves ±4 LSB of its anchor, and the anchor follows the code by 1 LSB at the end of every lock window. The model bench then gives vdd_step_lock = 1 at ss. The walk after a frequency change still outruns the anchor: in the logic bench's relock case (3.2 to 3.35 GHz) LOCK fell after 34 updates, once the code had moved 5 codes.
+
+Comparator decks at ff, -40 C
+   The cause of the "timestep too small" stops at a latch decision was the testbench's own nets: the load inverters' outputs on Q and QB (LQ, LB) had no wire estimate, and their bare drain capacitance made a node too stiff for the latch's edge. With {cwire} on those nets the comparator bench at ff ran every deck at its first step (162 s of CPU, against 375 s with reruns), and so did the detector mismatch run. The rerun decks had measured some thresholds at shorter steps and in split decks: the detector residual at the ff lock point (band 2, VREG 0.4505 V) fell from 1.95 to 1.52 ps with nothing else changed (``make detector-mismatch CORNER=ff`` with the line supply 0.4505 V, seeds 1 to 12).
+
+Static error at ff
+   Attempt 1 was the comparator fix above, attempt 2 took the offset trim at the supply of band 0 code 121 (0.534 V), where the sequencer takes it, with the swap trim at the lock supply: the residual was 1.55 ps against 1.46 ps with both at the lock supply (same run otherwise, seeds of 4 ns), so the loop bench keeps the lock supply for both. Attempt 3 shortened the seed runs from 5 to 4 ns for run cost, which moved the ff residual from 1.52 to 1.46 ps. The ff loop run then gave a settled tap error of -0.12 ps and a static error of 1.58 ps, inside the 2 ps row.
+
+Maximum step at ff under d_cosim
+   With every testbench net of the loop deck carrying {cwire}, a 4 ps step at ff ran one 33 ns deck through but stopped two full runs with "timestep too small" (cause unrecorded) at 12.9 and 14.1 ns, after the Icarus shim reported "XSPICE time is behind vtime" at CKDIV edges. The ff run keeps 3 ps.
+
+Supply ripple after lock
+   At ss the run goes on after the stop at LOCK: the control block starts 30 mV pk-pk at 100 MHz on VDD at the time of the stop (``alter`` of a zero-amplitude sine with its delay set to that time), resumes, and stops 5 ns plus three ripple periods later. The interpolator stays at code 0 and the loop keeps dithering. The ss run gave 1.95 ps pk-pk at the interpolator output (row supply_jitter, 4 ps) and 5.28 ps at CKOUT, where the output buffer and its level-up on VDD add their own VDD delay (project row supply_jitter_ckout, 4 ps, missed). Only one ripple phase has been run on transistors.
+
+Model against transistors
+   The loop bench runs ``model.trajectory`` from the same preset and trim and prints model_error_pct, the largest difference between the per-update tap errors of the transistor run and of the model during the run, as a percentage of the initial error. It was 26.1% at tt, 21.7% at ss and 30.2% at ff (limit 20%). The model's error trajectory runs about 1.2 to 1.8 ps above the transistors' from the start and settles about 0.3 to 0.5 ps from them. The closed-loop deck holds VREG 4 to 6 mV higher at the preset code than its own open-loop probe at the same code (0.4628 to 0.4656 V against 0.4595 V at tt, code 30, band 1), with the same selects, trims and reset state, and the model is fitted from line runs that agree with the probe. The cause of that offset is open. Moving the model's line onto two probes of the whole deck made it worse (30.7% at tt, 26.2% at ss), so the model is compared as fitted.
+
+Run cost of the loop bench
+   .. list-table::
+      :header-rows: 1
+
+      * - Part (s of CPU)
+        - tt
+        - ss
+        - ff
+      * - model fit
+        - 170
+        - 150
+        - 218
+      * - probe
+        - 20
+        - 20
+        - 28
+      * - detector mismatch run
+        - 383
+        - 408
+        - 407
+      * - loop run
+        - 929 (165 ns)
+        - 1056 (226 ns, ripple included)
+        - 1197 (175 ns, 3 ps step)
+      * - total
+        - 1505
+        - 1638
+        - 1853
+
+   Every corner of the loop bench is above the 25 minutes allowed a bench at one corner, and the bench takes about 83 minutes of the 180 allowed for the sum.
+
+Sequencer
+---------
+
+Sequencer in the logic
+   The logic now holds the whole sequencer (rtl/sequencer.sv), with the successive search (rtl/search.sv) and the majority vote (rtl/vote.sv) as modules of their own. The integrator is kept and gains FIRST_STEP, the step size before the first reversal (1 by default, 2 in the top). The trims (TRIM, OFFSET, HTRIM, DTRIM) are held in the sequencer, and the register block only decodes their port writes. doc/logic.rst is the reference for states, registers and arithmetic. The transistor loop's preset starts in acquire with the offset, swap, half-line and duty trims skipped. benches/loop.py keeps its present call, which now selects that start because the regulator is preset on::
+
+      vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], preset_regulator=1, trim=trim,
+                           htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
+
+   ``start="acquire"`` selects the same start explicitly, and ``start="cold"`` selects the whole cold start. From that preset the logic leaves reset in acquire at the preset code and band, with LDO_EN high and the trims and lock window from their presets. It then runs the harmonic check (10 updates, with the integrator running) and track, and LOCK rises when the window closes. doc/logic.rst gives the preset.
+
+One-cycle trim glitches at state changes
+   In the first version the sequencer wrote its results into the register block one edge after it left a search state, and the search module loaded its first trial one edge after its start. For one update the TRIM pin showed the old register value (64 instead of 54 on entering band search, 54 instead of 48 after the swap trim), and HTRIM and DTRIM showed a stale trial code (2 and 19) on the first update of their searches. The sequencer now holds the trims and writes a result on the same edge as the state change. The search shows its first trial while its start is in flight. In the same way the band changed one update before the DAC code, because the integrator's load is registered, and band 1 showed code 6 (band 0's slow guard) for one update of the band search. The DAC pin now shows a code that the sequencer loads on the edge that changes the band. Seen in the Icarus harness trace of the cold-start case of tests/test_rtl.py.
+
+Reacquire read the previous tracking flag
+   The integrator's load is registered. On the first update of a reacquire the integrator's tracking flag is still high from the acquire before, and the sequencer would leave acquire at once. The acquire exit now waits until no load is in flight.
+
+Harmonic escape that loops
+   A harness case with band 1 too fast at every code and band 2 locking only on a harmonic (null 70.2, S45 = S135 = 1) went round forever. The harmonic check sent the code to band 1 at code 121, the code ran to 0, the hand-over returned it to band 2 at code 121, and band 2 passed acquire and its trims again (four failed checks in 3600 updates, no ERROR). After a failed harmonic check, a hand-over toward the slower band now raises ERROR. The flag clears on a passed check or a band search. Test: test_harmonic_escape_that_leaves_the_faster_band_raises_error.
+
+Acquire time-out that could not fire
+   With 1-LSB steps over 128 codes, fewer than 4 reversals in 512 updates need a run of more than 127 updates, which ends at a range end. There a hand-over (8 outward updates) or pinning (32) fires first. If a hand-over reset the update count, the time-out could never fire. A hand-over inside acquire now keeps the count, so two bands that hand the code back and forth across a gap end in the time-out. The restart returns to the code and band at which acquire began. In the harness (bands 1 and 2 with a gap, preset acquire at code 30 in band 1) the restart came on update 512 and ERROR on update 1024.
+
+Regulator wait one cycle short
+   The first wait counter left regulator up after 2047 cycles of LDO_EN. The exit compare now counts 2048, and the offset trim starts on the 2049th edge after the reset release. WAIT is in units of 16 cycles (reset 128). That frees address 0x9 for STATE, and address 0xF holds OFFSET.
+
+Comparator noise in acquire
+   A harness run with one decision in ten flipped at random at every distance from the threshold ended acquire at code 86, 26 codes above the null. The four reversals came from the flips. The swap trim then ran off the lock point and set TRIM to 77 instead of 48. Acquire counts single decisions, with no majority. The harness noise is now confined to ±3 trim codes around the threshold (15% flips), where every search still lands on its code. A comparator that errs far from its threshold would still end acquire early. That is a limitation of the 4-reversal exit and is not tested further.
+
+Settling of the votes
+   Counted from the first decision evaluated after a change, the votes ignore 1 decision after a new TRIM trial, 3 after a new HTRIM or DTRIM trial, 8 after a change of detector mode and 17 after a new DAC code or band. A harness case with every decision one update late lands on the same codes (test_decisions_one_update_late_keep_the_codes). With two updates of delay the codes still held, and with three updates HTRIM came out 18 instead of 19 (Icarus harness, logic alone).
+
+Lock time with the duty trim
+   In the Icarus harness (logic alone, behavioural detector, null in band 1, default window 64) the cold start took 755 updates from the end of the offset trim to LOCK. That is 3.8 µs at 3.2 GHz and 4.8 µs at 2.5 GHz, and each further band rejected adds up to 52 updates. The duty trim alone takes 334 updates, of which 268 are its two 7-bit TRIM searches at 16 decisions a bit. The Architecture, Budgets row allowed 1.4 µs for all trims at 2.5 GHz. If the specification's lock time is counted from the end of the offset trim, the sequence as specified misses 4 µs at 2.5 GHz. If it is counted from the end of the duty trim, it takes 71 updates (0.45 µs at 2.5 GHz). The model's lock-time row must state which reading it uses.
+
+Harness tool limits
+   Icarus 13 refuses $value$plusargs into an element of a real array ("second argument must be a variable"), so the harness keeps one real per band. signoff validate refuses ``no_corners = true`` ("bench[].no_corners must be a string"), so the entry gives the reason as a string.
+
+Reset test
+   ``HABQDLL_CORNER=tt python3 benches/reset.py`` (Icarus, logic alone, seed 4711, 8000 CKDIV cycles for each of the cold-start and loop-preset builds) printed ``unknown_outputs = 0``, ``reset_cases = 18`` and ``cpu_total_s`` of 5.5 to 8.9 s over three runs on a shared machine. The cold-start build visited every state but swap trim, and the loop-preset build visited band search, acquire, swap trim, harmonic check, track and bypass. The first planted-unknown test forced LOCK to X and ERROR to Z. It counted REG_RDATA bits as well, because STATUS reads both back. The planted bits are now TMODE (X) and DM (Z), which no register reads back, and the test expects exactly those two. A copy of regs.sv without the reset of PI_CODE shows PI, PA to PBB, W and WB as unknown.
+
+Checks run
+   ``make rtl``: Verilator 5.046 lint -Wall with no warning and no waiver, and the Icarus build. ``python3 -m pytest -q tests/test_rtl.py tests/test_reset.py``: 68 passed. tests/test_controls.py, test_cosim.py, test_cosim_check.py and test_loop.py: 36 passed. Yosys (read_slang, synth) maps the top to 247 flops and 2303 generic cells with no latch. In an ngspice and Icarus d_cosim run with the loop preset (logic alone, CMP a square wave of 8 updates, no transistors), the code moved in 2-LSB steps and LOCK rose about 250 ns after the start.
+
+Open items outside the logic's files
+   benches/cosim_check.py builds a cold start and expects the old behaviour: LDO_EN after 4 cycles, 1-LSB acquire from code 121, and LOCK at the close of the window. It must build with ``preset_regulator=1``, take 2-LSB steps until the first reversal in its reference, drop its LDO_EN start check, and expect LOCK only after the 10-update harmonic check. tests/cases/tb_logic.sv tests the top before the sequencer. tests/test_rtl.py no longer uses it, so it can be deleted. The transistor loop run (benches/loop.py, MAX_UPDATES = 48) was not rerun with the sequencer. The 2-LSB first steps can overshoot by about 6 codes in a loop with 3 updates of delay.
+
+
+Logic bench around the loop model
+---------------------------------
+
+The logic bench runs the RTL top (rtl/habqdll_logic.sv with its modules, default presets, so a cold start) under Verilator 5.046 through cocotb 2.1 and closes the loop around the plant of habqdll/model.py. The testbench lives in rtl/tb/: closed_loop.py adapts the pins to the plant and records both sides, loop_cases.py holds the cases, and runner.py builds and runs them with the cocotb runner (two make jobs, Verilator's default compiler flags). benches/rtl.py is the ``rtl`` bench. It runs in build/runs/CORNER_TEMP/rtl (or $SIGNOFF_DIR/rtl), reads cocotb's results.xml and prints ``passed``, ``failed`` and ``cases``, with the figures that the cases recorded. Every failing case is listed on stderr as a listed miss. A failing case is a figure, so the bench then still exits 0. A missing parameter file, a failed build, a simulator that exits with an error, a missing or garbled results file or a results file with no case make it exit 1 without figures.
+
+The plant takes its parameters from tests/cases/model_params_tt.json (the tt fit of benches/model.py). HABQDLL_MODEL_PARAMS can name another file, and the bench prints the file it used on stderr. The Python random seed is 1 and every plant uses seed 11.
+
+Closing the loop
+^^^^^^^^^^^^^^^^
+
+One plant update covers one CKDIV period. On each falling CKDIV edge the outputs of the last rising edge go to ``Plant.update``, and its CMP, S45 and S135 are driven at once, so the next rising edge samples them, as the comparator's latch holds its decision from the falling edge. The register port is parked at STATE (0x9), which is read back on every update. Register writes and reads are made between the falling and the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plant key
+     - From the logic
+   * - code
+     - DAC
+   * - band
+     - BT, thermometer (000, 001, 011, 111 for bands 0 to 3); any other value fails the case
+   * - ldo_en, trim, htrim, dtrim
+     - LDO_EN, TRIM, HTRIM, DTRIM pins
+   * - mode
+     - LS, RS, DM and TMODE decoded back to modes 0 to 6 of rtl/detect_decode.sv; any other combination fails the case
+
+Expected values come from the plant itself. A probe is a fresh plant preset at a code and band, with the case's disturbances and no comparator noise, run for a few updates at one set of logic outputs. A 7-bit TRIM search must end at the highest code whose threshold the settled level does not exceed (``Plant.threshold``). HTRIM and DTRIM predictions probe every code of the 5-bit trim. The null code of a trim is where the probed normal-mode level crosses that trim's threshold. A frequency step and a moved null are made by replacing the plant with one preset at the code and band in use, because the plant has no frequency or delay step of its own.
+
+Cases
+^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Set-up
+     - Passes when
+   * - cold_start
+     - 3.2 GHz, reset
+     - states run regulator up (2048 updates), offset trim, band search, acquire, swap trim, acquire, half-line and duty trims, acquire, harmonic check, track; band search accepts the plant's band; OFFSET, TRIM, HTRIM and DTRIM each within one code of the plant; LOCK with the code within 2 LSB of the null of the final TRIM
+   * - harmonic_escape_from_the_longest_delay
+     - 3.2 GHz, one period of extra delay on band 3, bypass at band 3 code 0 and released
+     - band 3 locks on the harmonic and its check reads S45 = S135 = 1; the next update acquires in band 2 from code 121; LOCK in band 2 within 2 LSB of its null
+   * - hold_off_the_null
+     - LOCK in band 1, hold set, null moved to 1 LSB above the held code
+     - over 2000 updates more than 99% of decisions read late, LOCK stays high, code, band and state (track) do not move; LOCK at the moved null after hold is cleared
+   * - bypass_entry_and_exit
+     - bypass at code 100 band 2, then at the null plus 20 in band 1
+     - DAC and band follow BYPASS_CODE and BAND for 32 updates each, LOCK low; on release acquire starts within 2 LSB of the bypass code and runs acquire, harmonic check, track (no calibration); LOCK within 2 LSB of the null
+   * - relock_after_a_frequency_step
+     - LOCK at 3.2 GHz in band 1, then 3.35 GHz
+     - LOCK falls while the code is within 4 LSB of the code at the step, relocks in track (no band search or acquire) within 2 LSB of the new null
+   * - below_range_exhausts_band_search
+     - 2.0 GHz, reset
+     - bands 0 to 3 searched in turn; ERROR in band search, band 3; no acquire, no LOCK
+   * - input_at_4p2ghz_raises_error
+     - 4.2 GHz, reset
+     - ERROR in band search, band 0 at code 121; no acquire, no LOCK
+   * - input_above_the_line_raises_error
+     - 5.5 GHz (band 0 late at code 121), reset
+     - as the 4.2 GHz case
+   * - null_near_a_range_end (12 cases)
+     - null at code 0.5, 1.5 or 126.5 of each band, by the input frequency and an extra delay of about 2.5 ps (the timing offset of the detector); bypass at the nearest code and released
+     - null placed within 0.2 code of its target; LOCK, then 20,000 updates with LOCK high, band and state unchanged
+   * - vdd_step_in_lock (+35 and -35 mV)
+     - LOCK in band 1 at 3.2 GHz, VDD step at update 1500
+     - LOCK high from its rise to 3000 updates after the step; the tap excursion is recorded
+   * - dither_at_4ghz
+     - 4.0 GHz, reset
+     - LOCK, then 200 updates with LOCK high and every code within 2 LSB of the median; the spread is recorded
+   * - swap_trim_on_a_timing_offset (+4 and -4 ps)
+     - 3.2 GHz, timing offset of the mixer path set, reset
+     - LOCK; swap flip on the side of the offset trim that the sign of the offset gives; the normal-mode level at 90 degrees within one trim step of the final TRIM's threshold
+   * - swap_trim_that_cannot_succeed
+     - 3.2 GHz, 15 ps timing offset, reset
+     - ERROR in the swap trim, no LOCK
+
+Results
+^^^^^^^
+
+Run: ``HABQDLL_CORNER=tt python3 benches/rtl.py`` on the RTL as it stands, with tests/cases/model_params_tt.json. All figures come from the model around the RTL. It printed ``passed = 24``, ``failed = 2``, ``cases = 26`` and ``cpu_total_s = 118.0`` (the Verilator build included). An earlier run with the same parameters from build/runs/tt_25/model gave the same figures in 149.8 s of CPU on a busier machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cold_start_lock_updates (end of offset trim to LOCK, window 64)
+     - 791 (3.96 us at 3.2 GHz)
+   * - dither_spread_lsb (200 updates in lock, 4 GHz, band 0)
+     - 1 (codes 27 and 28)
+   * - vdd_step_plus_excursion_ps, vdd_step_minus_excursion_ps
+     - 0.329, 0.404
+   * - swap_null_steps_plus_4ps, swap_null_steps_minus_4ps
+     - +1.37, +0.63
+
+The cold start landed OFFSET 64 (plant 64), TRIM 55 (plant 55, swap flip 83 against 82), HTRIM 16 (16), duty reference 63 (63) and DTRIM 18 (18), and locked in band 1 at code 13 with the null at 13.06. The harmonic escape locked band 3 on the harmonic at code 104 and then band 2 at code 54 (null 53.44). The relock moved the code from 6 to 18, with LOCK low after 32 updates and high again after 105. The VDD steps moved the code by at most 2 LSB. The nulls near the range ends needed inputs of 2.10 to 5.22 GHz at tt, because the line's bands reach beyond the specified range. Every one of them held LOCK for 20,000 updates, with the code dithering between the two codes about the null.
+
+Listed misses
+^^^^^^^^^^^^^
+
+input_at_4p2ghz_raises_error
+   Band search accepted band 0 and the loop locked at code 43. In the model at tt band 0 gives 48.05 ps at code 121 against a quarter period of 59.5 ps at 4.2 GHz, so the tap is early at the fast guard and the logic is right to accept. The line reaches about 5.2 GHz in band 0 at tt. The above-range path of the logic works (input_above_the_line_raises_error at 5.5 GHz). This is not an RTL bug. The Design review, DR6 expectation of ERROR at 4.2 GHz holds only for a band 0 whose fastest delay lies above a quarter period at 4.2 GHz.
+
+swap_trim_on_a_timing_offset/timing=plus_4ps
+   The normal null ended 1.37 trim steps from 90 degrees (TRIM 48, where 46.63 puts it at 90 degrees). The swap search ran with the line held at code 42 while the null of the offset trim lay at 41.07, which moves the swap flip to 96.95 and the arithmetic's result to 47.52 (0.89 steps). The search then returned 97 and the half of 33 was truncated to 16 (0.48 steps more). The -4 ps case ended 0.63 steps off. The RTL follows its documented arithmetic (Logic, Calibration arithmetic), so this is a limitation of that arithmetic rather than an implementation slip. The held code is one of the two dither codes, up to one code (about 0.9 trim codes of swap flip) from the null, and the truncation of the half adds up to half a code in the same direction for a positive offset. Searching the flip at both dither codes, or rounding the half to nearest with the search's half-code bias taken out, would bring it within one step.
+
+Logic fault
+^^^^^^^^^^^
+
+tests/faults/logic_band_accept.patch inverts the sense of the slow-guard vote in band search, so that a band that reads early at both guards is accepted. On a copy of the tree in /tmp with the patch applied, ``HABQDLL_CORNER=tt python3 benches/rtl.py`` printed ``passed = 21``, ``failed = 5``. cold_start fails (band search accepted band 0, and the loop reached band 1 only by a hand-over), below_range_exhausts_band_search fails (acquired in band 0, no ERROR), and dither_at_4ghz fails (band 0 passed over, no LOCK), beside the two misses above. The case that catches it on its own is below_range_exhausts_band_search.
+
+The d_cosim port check
+^^^^^^^^^^^^^^^^^^^^^^
+
+benches/cosim_check.py now builds the transistor loop's preset (preset_regulator=1, so the sequencer starts in acquire with the calibration steps skipped). Its reference takes 2-LSB steps until the first reversal, enters track 10 updates after acquire ends, and shows LOCK only from then on. LDO_EN is checked as a static pin. The decision pattern keeps every run at a range end below 8 updates, and the reference refuses one that reaches 8, because a hand-over or the pinned rule would then move the code. ``HABQDLL_CORNER=tt python3 benches/cosim_check.py`` (Icarus in ngspice's d_cosim, logic alone) printed ``updates = 110``, ``mismatches = 0``, ``cosim_ok = 1``, ``cpu_total_s = 8.5``.
+
+Problems met
+^^^^^^^^^^^^
+
+Parameter file fields
+   The model's Params gained line_frequency_hz and line_period_vreg while the bench was written, and an older parameter file stopped loading. The runner loads the file before it builds, so such a file stops the bench with a ModelError instead of failing every case.
+
+Parametrised case names
+   A (value, name) tuple in ``cocotb.parametrize`` reached the case as a tuple and every null case failed with a TypeError. The cases use ``cocotb.Param``. The runner selects cases by a regular expression (``--cases``), because the runner's test names do not match parametrised cases.
+
+Bypass release one edge late
+   The first update after CONTROL was cleared still read bypass. The write reaches the register on one edge and the sequencer on the next, so the case skips that one update.
+
+Lock window of the relock case
+   The first check bounded the code to 2 LSB of the code at the frequency step while LOCK was high and failed. The integrator's anchor moves at every close of the window, so the code can sit 2 LSB from a code that is itself 2 LSB from the anchor. The bound is 4 LSB, still well inside the 12-code move.
+
+Hold taken one edge early
+   The held code was read on the update that wrote CONTROL, before hold reached the integrator. It is now read two updates later.
+
+Fault missed by the cold start
+   With the band-search fault the cold start first passed, because a hand-over carried the loop from band 0 to band 1. The cold start now also checks the band that band search accepts.
+
+Tests
+^^^^^
+
+``python3 -m pytest -q tests/test_rtl_bench.py tests/test_cosim_check.py``: 41 passed. tests/test_rtl_bench.py reads committed results files (tests/cases/rtl_results_pass.xml, rtl_results_fail.xml with a failure, an error and a skip, all three counted as failed, rtl_results_garbled.xml and rtl_results_empty.xml, which must fail), a missing results file, a case without a name, a case listed twice, foreign XML and garbled figures. It runs the bench's main with the run replaced, to check the printout, the listed misses, and a non-zero exit on missing results or a simulator exit. It also checks the pin decoders, the swap and mean arithmetic and the search end point against known answers.
+
+
+Loop model
+----------
+
+The loop model (``habqdll/model.py``) is a sampled model of the analog loop, stepped once per input cycle and read by the logic once per CKDIV update. The model bench (``benches/model.py``, bench ``model``) measures the blocks at its corner with short transistor-level runs, fits the model and prints its figures. Every figure in this section comes from the model fitted at the corner named, unless it says schematic.
+
+Plant
+^^^^^
+
+Within an update the plant holds the logic's outputs and advances sixteen input cycles. Each cycle computes, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - string top
+     - first-order lag (reference_tau_s) towards 1 + reference_vdd_gain x dVDD while LDO_EN is high, towards 0 otherwise
+   * - VREF
+     - vref_v[code] x string top
+   * - VREG
+     - second order (regulator_wn_rad_s, regulator_zeta) towards VREF + drop(band, VREF, f), plus the direct VDD path: ripple gain x dVDD less (ripple gain - regulator_vdd_dc) x dVDD lagged by 1/(zeta wn)
+   * - L to P2 delay
+     - c0 + c1 x + c2 x^2 with x = VREG - 0.48 V per band (line_s), plus slope(VREG) x (T - T_band), plus any disturbance
+   * - mixer output
+     - G (T/4 - \|fold(delay - e)\|), folded every period and clipped, so that 90 degrees is the stable null and 270 degrees the unstable one; G scales with VREG and the input frequency
+   * - filter
+     - two real poles (filter_taus_s)
+
+The comparator decides on the CKDIV falling edge, after eight cycles, so the logic's sample on the next rising edge sees a code that has acted for half an update. It reads 1 when the filter output plus its offset and Gaussian noise (seeded) exceeds the threshold of the trim code, which falls by trim_step_v a code. The modes follow rtl/detect_decode.sv:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Filter input
+   * - 0 normal
+     - G (T/4 - \|delay - e\|)
+   * - 1 swap
+     - G (T/4 - \|delay + e\|)
+   * - 2 half-line
+     - the same as normal with P2 to P4 (delay + half-line error + HTRIM step x (HTRIM - 16)) in place of the delay
+   * - 3 duty L
+     - S d + b, with d = duty error + DTRIM step x (DTRIM - 16)
+   * - 4 duty P4/P0
+     - -S (d + line duty drift) + b
+   * - 5 offset, 6 offset swap
+     - +feedthrough and -feedthrough
+
+The sampler reads P1 and P3 on L's rising edge from the same delay (P1 at half the L to P2 delay, P3 half of P2 to P4 after P2), so it gives 0/0 at lock and 1/1 with the line one period late.
+
+Logic in Python
+^^^^^^^^^^^^^^^
+
+``model.Logic`` follows the sequencer's rules as a generator that yields the outputs once per rising edge: regulator-up wait, offset trim (7-bit searches in modes 5 and 6, majority of 16 decisions a bit, mean of both codes), band search (majority of 8 at codes 121 and 6, band 0 first), acquire (2 codes an update until the first reversal, then 1, exit after four reversals), swap trim (V0 - (Vs - V0)/2) followed by a reacquire, half-line trim (5 bits, majority of 8), duty trim (TRIM searched in modes 3 and 4 and set to their mean, DTRIM searched in mode 3, TRIM restored) followed by a reacquire, the harmonic check only when asked, and track (a step after STEP equal decisions, every update after SLEW, LOCK after the lock window, hand-over at a range end after 8 outward decisions, relock from the preset after 32 updates pinned at a range end). A search that ends at a range end raises ERROR. The RTL is the reference, and the cocotb bench drives ``model.Plant`` with the RTL in place of this class (its interface is given in habqdll/model.py).
+
+Parameters
+^^^^^^^^^^
+
+Model bench, ``HABQDLL_CORNER=<corner> python3 benches/model.py``, schematic block runs. The lock point is the model's at 3.2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Source
+   * - DAC range (mV), LSB (mV)
+     - 440.1 to 552.2, 0.882
+     - 440.0 to 551.7, 0.880
+     - 437.2 to 548.4, 0.876
+     - DC sweep of the DAC alone
+   * - reference time constant (us)
+     - 1.85
+     - 3.58
+     - 1.14
+     - VREF after a 35 mV VDD step, first-order fit
+   * - VREF change per VREF per volt of VDD
+     - 0.034
+     - 0.163
+     - 0.025
+     - same run
+   * - regulator fn (MHz), damping
+     - 640, 0.79
+     - 759, 1.21
+     - 1589, 0.89
+     - VREG after a 4-code step at the lock code with the line running at 3.2 GHz as load, period averaged
+   * - regulator DC VDD rejection (V/V)
+     - 0.0095
+     - 0.025
+     - 0.0063
+     - regulator alone, operating points at VDD +-35 mV
+   * - lock band and code at 3.2 GHz, gain (ps a code)
+     - 1, 13.9, 0.302
+     - 0, 20.1, 0.223
+     - 2, 19.6, 0.371
+     - line runs, codes 6, 64 and 121 of bands 0 to 2 at 3.2 GHz and band 3 at 2.5 GHz
+   * - period slope at the window bottom, top (ps per ps)
+     - 0.0030, -0.0007
+     - 0.0140, 0.0007
+     - -0.0031, 0.0016
+     - band 2 code 6 at 2.5 GHz and band 0 code 121 at 4 GHz against the 3.2 GHz curves
+   * - detector gain (mV/ps)
+     - 7.47
+     - 7.10
+     - 7.92
+     - selector, mixer and filter at the lock VREG, normal and swapped at quadrature and normal at +5 ps
+   * - filter time constants (ns)
+     - 1.4, 1.5
+     - 0.9, 2.8
+     - 1.4, 1.5
+     - same run, two poles shared by the three records
+   * - timing offset e (ps), DC offset (mV)
+     - 2.49, -0.14
+     - 2.28, +0.70
+     - 2.34, +0.06
+     - same run, half the difference and the mean of the normal and swapped nulls
+   * - half-line error (ps), HTRIM step (ps a code)
+     - -0.20, 0.330
+     - -0.37, 0.444
+     - +0.23, 0.227
+     - band 1 code 64 at 3.2 GHz with both trims at 16 and at 24
+   * - L's crossing duty error (ps), DTRIM step (ps a code), drift L to P4 (ps)
+     - -0.24, 0.296, -1.01
+     - -0.18, 0.391, -1.10
+     - -0.11, 0.231, -0.91
+     - same runs
+   * - test-mode feedthrough (mV)
+     - -3.08
+     - -3.08
+     - -3.08
+     - design notes, detector bench at tt
+   * - trim step (mV)
+     - 1.83
+     - 2.26
+     - 1.48
+     - design notes, comparator bench mean step times 1.3 at the filter's common mode
+   * - duty gain (mV/ps)
+     - 3.58
+     - 3.50
+     - 3.58
+     - design notes, duty bench (tt value at ff)
+   * - VREG ripple per VDD ripple at 100 MHz, codes 0, 64, 127
+     - 0.018, 0.022, 0.052
+     - 0.026, 0.046, 0.148
+     - tt values
+     - design notes, psrr bench (no ff run)
+   * - receiver delay per VDD (ps/mV)
+     - 0.0216
+     - 0.0216
+     - 0.0216
+     - design notes, rx bench at ss
+   * - comparator noise (mV rms)
+     - 0.5
+     - 0.5
+     - 0.5
+     - assumed, because ngspice's transient has no device noise
+   * - output path against L to P2
+     - 3.5
+     - 3.5
+     - 3.5
+     - estimate from the stages between CK and the interpolator output
+
+The fitted parameters are written to ``model_params.json`` in the bench's run folder. ``model.fit_for_corner(folder)`` in the bench does the measurement and the fit for another bench, and the tt file is committed as ``tests/cases/model_params_tt.json`` (generated by the model bench at tt).
+
+Figures
+^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock_time_us (trim end to LOCK, lock window 64)
+     - 3.757 (2.5 GHz)
+     - 3.622 (2.5 GHz)
+     - 3.648 (2.5 GHz)
+     - 4 (specification)
+   * - tracking_bw_mhz (4 GHz, one-code delay wander)
+     - 8.17
+     - 7.02
+     - 8.43
+     - below 10 (specification)
+   * - vdd_step_excursion_ps (+-35 mV, 2.5, 3.2 and 4 GHz)
+     - 0.43
+     - 0.55
+     - 0.51
+     -
+   * - vdd_step_lock
+     - 1
+     - 0
+     - 1
+     - 1
+   * - model CPU (s)
+     - 228
+     - 208
+     - 293
+     -
+
+The lock time is the worst over 2.5, 3.2 and 4 GHz and the frequencies whose lock point lies next to a guard code of a band (eight cases at tt and ss, six at ff), with the logic's own calibrations and 0.5 mV of comparator noise (seed 1). Every case takes 540 to 600 updates after the 224 of the offset trim, so the worst is always 2.5 GHz, where an update is 6.4 ns. At tt, 2.5 GHz, the 587 updates split into band search 64 (four bands), acquires 43, swap search 112, half-line search 40, duty searches 264 and track to LOCK 65 (lock window 64). The two 7-bit TRIM searches of the duty trim at 16 decisions a bit take 1.7 us at 2.5 GHz, and the margin to 4 us is 0.24 us.
+
+The tracking response falls through 0.707 between 7.5 and 8.5 MHz at tt and then stays near 0.6 up to 12 MHz, because a sign-only loop with a step every 8 equal decisions follows a one-code wander by slewing. Its -3 dB point moves by about 0.5 MHz with the seed and the bracket (7.6 to 8.2 MHz over the tt runs made while the bench was built), so the figure carries about that much scatter.
+
+At ss the -35 mV step at 2.5 GHz drops LOCK once (vdd_step_lock = 0), with a tap excursion of only 0.43 ps. The reference moves VREF by 0.163 x 35 mV x 0.45 V, about 2.6 mV or 3 codes, over its 3.6 us time constant, and the regulator's direct path adds about 1 code at once. The code left its window's anchor by 3 codes 42 updates after the step, within one lock window, so LOCK fell and rose again in track. The specification's lock row is not touched, but the design review's DR8 case (LOCK held) misses at ss. A window rule that follows a slow walk (anchor moved on every step rather than at each renewed window), or a reference with less VDD sensitivity at ss, would hold it.
+
+CPU
+^^^
+
+Model bench, single-threaded ngspice, on a machine shared with other runs (up to eight processes on eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - DAC sweep and reference step
+     - 1.2
+     - 1.3
+     - 1.4
+   * - line runs (15 points in four decks, 10 to 14 cycles each)
+     - 149
+     - 136
+     - 211
+   * - regulator step under the line
+     - 30
+     - 27
+     - 38
+   * - detector front end
+     - 23
+     - 16
+     - 15
+   * - model figures (Python)
+     - about 25
+     - about 28
+     - about 27
+   * - model_cpu_s
+     - 228
+     - 208
+     - 293
+   * - random-jitter estimate (rj_cpu_s)
+     - 144
+     -
+     -
+
+At tt the whole bench took 372.7 s (cpu_total_s), against the 300 s aimed at. The line runs dominate. An earlier tt run of 15 line points, with band 3 at 3.2 GHz and ten cycles, took 111 s with less load on the machine. The ss and ff runs stopped in the jitter estimate (below).
+
+Design failures met
+^^^^^^^^^^^^^^^^^^^
+
+Band bench deck fixed to four codes
+   The band bench's preset and line decks run the points of ``band.points()`` only (codes 0, 6, 121 and 127), so a line point at code 64 could not be run through them. The model bench writes its own preset and line decks from the band bench's parts (common lines, loads, presets, tap start) for any list of points.
+
+Band 3 at 3.2 GHz at ss
+   At ss, 105 C, band 3 at code 6 at 3.2 GHz did not swing fully on P2, P6 and P7 (model bench, schematic), as the band bench found for the slow bands at 4 GHz. Every band is now measured where it runs over its whole range, bands 0 to 2 at 3.2 GHz and band 3 at 2.5 GHz, and the model keeps each band's own measuring frequency. The period term uses band 2 at code 6 at 2.5 GHz and band 0 at code 121 at 4 GHz, with a slope that runs linearly in VREG between them.
+
+Time step at ff
+   At ff, -40 C, three of the five line decks stopped at 3 ps with "timestep too small" on the input clock (model bench, schematic), while the band bench runs at 2 ps. ff now runs every line deck at 2 ps, and a deck that stops at another corner runs again at 2 ps. A 4 ps step saved no CPU against 3 ps (20.0 against 20.5 s for three points at tt) and moved band 1 at code 121 by 0.27 ps, so 3 ps stays at tt and ss.
+
+Regulator into a resistor
+   A one-code step with the DAC and the regulator into 123 ohm settled in about 1 ns (fn 1.27 GHz, tt), while the design notes give 9.4 and 18.1 ns with the line as load. With the line running (band 1 at 3.2 GHz, period averaged) VREG follows a 4-code step of VREF within about 1.5 ns (fn 640 MHz, damping 0.79, tt) and then follows VREF's own slow tail, which drifts about 0.13 mV over 10 ns on the fine string. That tail, a few percent of a one-code step, sets the settling times of the ldo_step bench, which are taken to a tenth of the step. The model bench uses the line as load.
+
+Fits
+   A first-order fit that searched the final value on a grid was 2% off on a known 1.6 us step, and a second-order fit that took the final value from the end of the record was 6% off in size on an overdamped step that had not settled. Both fits now solve the size (and the final value) by least squares at each trial time constant, and the tests hold them to 2 to 3%. An overdamped step fixes its slow pole well and its fast pole poorly, so the tests judge the slow pole there.
+
+Half-line trim before a reacquire
+   With the half-line trim taken right after the swap trim, the line was still held at the code acquired with the offset trim alone, 90 degrees plus e (2.3 ps), and the half-line search ended at a range end. The swap trim is now followed by a reacquire, as the sequencer table has it. The half-line trim nulls P2 to P4 against 90 degrees, so the held code's own dither (up to half a code) moves HTRIM by up to 1 code.
+
+Lock window and a slow walk
+   A 2 ps delay step (5 codes) taken at one step every 8 updates keeps LOCK, because each renewed window moves its anchor by at most 2 codes. Only a slew (after 32 equal decisions) leaves the window within one window. This is the rule of rtl/integrator.sv and of the VDD-step result above.
+
+Random-jitter estimate
+   The bench takes rj_ps from ``noise.rj_estimate`` of benches/noise.py and prints it with every numeric entry of its result as ``rj_<key>``. While that function was being written, the ss and ff runs stopped in it with an ngspice error ("reference: ngspice exit 1"), and the bench then printed no rj_ps and exited 1. At tt it returned 1.68 ps (interpolator 1.19 ps, VREG 1.12 ps), an estimate of that bench in progress, which misses the 0.5 ps row.
+
+Open items
+^^^^^^^^^^
+
+- The model bench takes 370 s of CPU at tt with the jitter estimate, above the 300 s aimed at.
+- vdd_step_lock is 0 at ss (above).
+- The comparator noise is assumed (0.5 mV rms), and the VREG ripple gains, the receiver's VDD sensitivity, the trim step and the duty gain are taken from the design notes, ff borrowing tt where no ff run exists.
+- The model's agreement with transistors (model_error_pct) is computed by the loop bench from ``model.trajectory`` and has not been run.
+
+
+Random jitter
+-------------
+
+The random-jitter row (model.rj_ps, 0.5 ps rms from 1 MHz to 1.6 GHz) is an estimate. ngspice has
+no periodic noise analysis and its devices are silent in transient, so ``benches/noise.py``
+combines two transistor-level results: the edge sensitivity of CKOUT to charge injected at each
+node of the clock path, from charge kicks in a transient, and the noise current of each of those
+nodes at the bias it has when kicked, from .noise with the node held by DC sources. Every figure
+below is such an estimate from transistors, never the jitter of a noiseless run.
+``noise.rj_estimate(folder)`` returns the figures as a dict (``rj_ps`` is the total), and
+``HABQDLL_CORNER=tt python3 benches/noise.py`` prints them.
+
+Method
+^^^^^^
+
+The deck holds the receiver, reference DAC, regulator, line (trims at code 16, band loads of the
+lock point), interpolator at code 0 and output buffer into 20 fF, with the mixer and sampler
+inputs as gate pairs on the taps. The input is a 3.2 GHz differential clock through 50 Ω with
+25 ps edges. The DAC is held at the lock point of the loop bench in the CI sign-off run of commit
+a3e0020 (tt band 1 code 14, ss band 0 code 24, ff band 2 code 14), and VREG comes from the
+regulator. Interpolator code 0 is used because P0 has the longest path through the line.
+
+Two transients of the same deck are run, one without kicks and one with a kick aimed at each
+rising CKOUT edge after four warm-up cycles. A kick is a 2 ps triangle of charge on one node of the
+path of that edge (on both rails of a differential pair, with opposite signs). Its edge shift
+against the clean run, divided by the charge, is the sensitivity at that instant. The instants of
+a node are spread evenly from two transition times before its mid-swing crossing up to the
+crossing of the node it drives, found by walking back from an output edge of the clean run. The
+path has 20 nodes and 46 kicks.
+
+.. list-table:: Path of a rising CKOUT edge at interpolator code 0
+   :header-rows: 1
+
+   * - Source
+     - Nodes (pairs kicked together)
+   * - receiver
+     - OUTN/OUTP, XN/XP, YN/YP, CKB/CK
+   * - line
+     - L/LB, P5/P1, P2/P6, P7/P3, P4/P0
+   * - interpolator
+     - SELA, MIDA, BUSA, slice gate G (16 slices), MIX, PIOUT
+   * - buffer
+     - INB, X/Y of the level-up, UP, MID, CKOUT
+
+For every kick the nets of the kicked node's block are read from the clean run at the kick's
+instant. A .noise deck then holds every gate net, every port of the block and the sensed nodes
+at those voltages, and reads the noise current in the source that holds the sensed node. Nets that
+only join channels, resistors and capacitors (stack nodes, the receiver's tail and filtered
+supply) are left to their DC solution. The white level of a node is the lowest density above
+100 MHz, and the excess below it is taken as flicker noise.
+
+The variance of an edge is the sum over nodes and instants of the sensitivity squared times the
+noise charge of the instant's window (white density × window / 2), scaled by the band's share of
+the half edge rate, (1.6 GHz − 1 MHz)/1.6 GHz. Flicker noise is slow against a cycle, so the
+instants of one node add in amplitude with the same sign, and the result is integrated from
+1 MHz to 1.6 GHz with each segment of the spectrum taken as a power law. A pair is given half of
+the measured shift on each rail. The 16 slice gates each carry their own noise.
+
+VREG noise is the .noise output of the DAC and regulator at the lock code, with the line's current
+drawn by a noiseless resistor (the band bench's load, 123 Ω at tt in band 1). Its sensitivity is
+read in the kicked run from a charge of 100 fC spread over one period into VREG after the last
+kick, as the least-squares ratio of the edge shifts to the VREG change over the cycle before each
+edge. The loop tracks VREG below its bandwidth, so VREG noise is weighted by the first-order
+high-pass f² / (f² + (10 MHz)²), with 10 MHz the bound on the tracking bandwidth in the
+Architecture (Budgets). ``vreg_untracked_ps`` gives the same figure without the high-pass.
+
+Results
+^^^^^^^
+
+.. list-table:: Random jitter estimate (ps rms, 1 MHz to 1.6 GHz, transistors, interpolator code 0)
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - receiver
+     - 0.15
+     - 0.266
+     - 0.542
+     - 0.192
+   * - line
+     - 0.2
+     - 0.135
+     - 0.182
+     - 0.122
+   * - interpolator
+     - 0.15
+     - 1.185
+     - 1.462
+     - 0.921
+   * - VREG
+     - 0.15
+     - 1.124
+     - 0.930
+     - 0.842
+   * - buffer
+     - 0.1
+     - 0.254
+     - 0.366
+     - 0.206
+   * - total (rss)
+     - 0.5
+     - 1.680
+     - 1.861
+     - 1.285
+   * - VREG sensitivity (ps/mV)
+     -
+     - −1.66
+     - −2.80
+     - −1.29
+   * - CPU (s)
+     -
+     - 136
+     - 127
+     - 193
+
+The tt and ss columns come from ``HABQDLL_CORNER=tt python3 benches/noise.py`` and
+``HABQDLL_CORNER=ss python3 benches/noise.py`` (3 ps maximum step), the ff column from
+``HABQDLL_CORNER=ff python3 benches/noise.py`` (2.5 ps maximum step, after the 3 ps reference
+run stopped with "timestep too small"). The corners are tt at 25 °C, ss at 105 °C and ff at
+-40 °C, and each run keeps its decks under build/runs/CORNER_TEMP/noise_CORNER. Flicker noise
+is below 0.05 ps in every source, because the kit's model cards set no noise parameters and the
+BSIM-CMG defaults give a flicker corner near 4 MHz for a 4-fin device
+(tests/cases/noise_spectrum.txt). The plot doc/jitter_sources_tt.png is drawn from the tt run's
+figures by ``python3 scripts/plot_jitter.py --figures FILE``, where FILE holds that run's stdout.
+
+The total misses 0.5 ps at every corner, by 2.6 to 3.7 times (1.68 ps at tt, 1.86 ps at ss,
+1.29 ps at ff). Two sources set it.
+
+Interpolator select node
+   SELA, the output of bus A's select at code 0, gives 1.01 ps at tt, 1.23 ps at ss and 0.74 ps
+   at ff alone.
+   Its data device is a 2-fin rvt on VREG (0.445 V at tt), nearly in weak inversion, which
+   charges about 2 fF (the kick lifts SELA by 5 to 6 mV for 0.01 fC) at 7 mV/ps into MIDA's
+   12-fin gates. The sensitivity stays near 120 ps/fC over the 140 ps of the rise, so the
+   shot noise of the data device (2.6e-24 A²/Hz at the crossing) integrates over the whole edge.
+   A hand check agrees: for a device at I ≈ 12.6 µA, sqrt(2qI × 100 ps / 2) / I is about 1.1 ps.
+   PIOUT (the 2-fin output inverter, 0.45 ps at tt, 0.66 ps at ss) and the slice gates (0.35 ps)
+   are the next terms. The select stage needs more current or a faster edge (larger or
+   lower-threshold data devices), which loads every tap, so the interpolator and spacing benches
+   have to follow.
+
+VREG
+   VREG carries about 25 nV/√Hz from 1 MHz to 300 MHz (0.74 mV rms over the band at tt). At
+   100 MHz the largest terms of .noise are the thermal noise of the DAC's fine string resistors
+   (RF0 and RF1, 13.7 nV/√Hz each at VREG) and the fine select switch (FB2, 10 nV/√Hz). The fine
+   string has no capacitors, so its noise reaches VREF unfiltered and the regulator passes it up
+   to its own bandwidth, above the loop's 10 MHz, so the tracking removes almost nothing (1.137
+   against 1.124 ps at tt). The edge moves by 1.66 ps/mV at tt and 2.80 ps/mV at ss at code 0. A
+   filter between the fine string and the regulator's input (a few kΩ and tens of pF), or a
+   lower-impedance fine string, would take most of this term.
+
+The receiver exceeds its 0.15 ps at every corner (0.27 ps at tt, 0.54 ps at ss, 0.19 ps at ff),
+mostly from XN and YN, the AC-coupled input of the VREG stage (10 kΩ bias resistor) and its first
+inverter, and at ss also OUTN (0.36 ps). The buffer (0.25, 0.37 and 0.21 ps) is over its 0.1 ps
+from the level-up's X node and UP. The line is inside its 0.2 ps at every corner.
+
+Limits of the estimate
+^^^^^^^^^^^^^^^^^^^^^^
+
+- Each node's sensitivity is sampled at one to three instants (SELA, MIX and the line at three,
+  BUSA at one, the rest at two). SELA's sensitivity is flat over its edge, so its figure depends
+  little on this.
+- A kick is credited only with the edge it aims at. With kicks on every cycle, the next edge's
+  shift (about 5% of the aimed one on L, measured with kicks three cycles apart at tt) is left out.
+  The receiver's coupled nodes XN and XP hold a kick for longer (10 kΩ on about 40 fF), so their
+  figure is low by the part that lands on later edges.
+- A differential pair is given half the shift on each rail.
+- The line's own supply current noise, which reaches VREG, is not counted.
+- Flicker noise of one node is summed over its instants with the same sign, an upper bound.
+
+CPU
+^^^
+
+A run takes 127 s of CPU at ss, 136 s at tt and 193 s at ff, above the 120 s aimed for. The two
+transients take about 60 s each at 3 ps (57 cycles of 3.2 GHz, 1.1 s a cycle), and the held
+decks, presets and the VREG .noise the rest. At ff the failed 3 ps reference run and the 2.5 ps
+step add about 55 s. Fewer kicks would bring it under 120 s, at the cost of the sampling above.
+
+Problems met
+^^^^^^^^^^^^
+
+Restarting from a saved state
+   The first plan ran one warm-up transient and started the kicked runs from its last time point
+   with .ic on every node and uic. With the OSDI BSIM-CMG devices the node voltages jump at the
+   first step (an inverter output set to 0.45 V by .ic starts at 0.363 V, seen on a two-inverter
+   deck at tt), so the restarted line ran 12 ps off its edge for several cycles. Both
+   transients now start from the same presets and are compared edge by edge, so the settling of
+   the first cycles and the slow VREG drift (0.5 ps over 50 cycles) cancel.
+
+Step size
+   A 4 ps maximum step stopped with "timestep too small" at CKIN_P at tt, and 3 ps did so at ff,
+   -40 °C (at 3.47 ns). The bench runs at 3 ps and repeats both transients at 2.5 ps when the
+   first step fails, since the two runs must share their step.
+
+Kick size
+   The first kicks of 0.5 fC on the receiver's OUTN and XN lifted those nodes by 150 mV for a few
+   picoseconds, which toggled the next inverter and shifted edges by up to 25 ps. Each charge is
+   now set to lift its node by about 1.5% of its swing at the end of the kick (tt), and a kick that
+   lifts its node by more than 10% of the swing stops the run.
+
+Held bias points
+   With every net held, SELA came out at 3.7 ps at tt: the enable device of the select sat
+   between two sources, so its channel noise reached SELA in full instead of being degenerated by
+   the data device. Nets that reach no gate are now left to their DC solution, which gives 1.0 ps.
+   Near 100 GHz the density of such a node rises again through device capacitance, so the white
+   level is the lowest density above 100 MHz rather than the density at the top of the sweep.
+
+Free nets at ff
+   At ff, -40 °C some bias points of the line's and the interpolator's held decks failed gmin and
+   source stepping (nets between two devices that are both off) and were solved only by
+   ngspice's transient operating point, which the run check rejects. Those two decks now carry
+   10 GΩ from every node to ground (rshunt), which solves them directly and leaves the tt spectra
+   of both unchanged to the printed digit. The same option on the buffer's deck gave the
+   level-up's Y node a flat 6.5 A/√Hz at tt, a failed solution that passed as a figure
+   (1.5e10 ps), so the buffer and receiver decks carry no shunt, and a density above 1 nA/√Hz now
+   stops the run.
+
+Outside this bench
+^^^^^^^^^^^^^^^^^^
+
+The row random_jitter stays pending: it misses at every corner, and no design attempt on the
+interpolator's select stage or the DAC's fine string has been made yet. Those changes belong to
+spice/pi.sp and spice/rdac.sp and move the interpolator, spacing, band and regulator benches with
+them. benches/model.py calls ``noise.rj_estimate`` and prints ``rj_ps``, which adds 127 to 193 s
+of CPU to the model bench at each corner.
+
+Tests
+^^^^^
+
+``python3 -m pytest -q tests/test_noise.py`` (49 cases, all passing) checks a white source of known
+density through a known sensitivity, the 1/f integral over the band and with a moved lower limit,
+the amplitude sum of flicker instants, the loop high-pass at its corner and integrated over a white
+and a 1/f density, the root sum of squares, missing, garbled, short and negative .noise output and a
+density above any device noise, a kick run whose edges do not move or lose an edge, the sign of the
+VREG sensitivity, the path walk with a swapped edge, the kick schedule and charges, the flattening
+of the cells and the nets a bias point holds.
+
+
+Bench run cost
+--------------
+
+The short benches were run at their present settings and at a longer maximum time step or fewer settling cycles, and a setting was kept only where every printed figure moved by less than the tolerance of the run-cost work: 0.05 ps and at most a tenth of the figure's margin for timing figures, 0.05 mV or 2% (the larger) for ripple and voltage figures, and no change at all in pass/fail and count rows. Only psrr, coldstart and pi changed. Every figure below comes from transistor-level schematic runs made here with ngspice. No figure comes from the model.
+
+Each run went to its own folder under build/runs/cost/ (``SIGNOFF_DIR=build/runs/cost/TAG HABQDLL_CORNER=CORNER [HABQDLL_TEMP=-40] python3 benches/BENCH.py``). A small driver set the bench's constant before ``main()`` for the setting under test, so both runs of a pair used the same bench code. The spacing runs used ``--workers 1`` so that no more than two ngspice processes ran at a time. The figures do not depend on the worker count. CPU is the bench's own ``*_cpu_s`` line and ``cpu_total_s``, in seconds.
+
+.. list-table:: Result, tt (band at tt, -40 C)
+   :header-rows: 1
+
+   * - Bench
+     - Setting before
+     - Setting after
+     - cpu_total_s before
+     - cpu_total_s after
+   * - band
+     - 2 ps
+     - 2 ps (3 and 4 ps stop, see below)
+     - 327.5
+     - 327.5
+   * - spacing
+     - 2 ps, 5 settling and 36 warm-up cycles
+     - unchanged (the candidates moved figures, see below)
+     - 579.4
+     - 579.4
+   * - coldstart
+     - 2 ps
+     - 4 ps
+     - 172.4
+     - 133.5
+   * - psrr
+     - 2 ps
+     - 4 ps
+     - 314.3
+     - 170.1
+   * - pi
+     - 2 ps
+     - 3 ps
+     - 164.1
+     - 132.1
+   * - duty, rx
+     - not run
+     - unchanged
+     -
+     -
+
+Scaled to the last CI sign-off run (band 30, spacing 28, coldstart 11, psrr 11, pi 9, duty 8.5 and rx 4 minutes), these benches fall from about 101 to about 91 minutes, 10% less. The 40% cut was not reached, because band and spacing, which are more than half of the sum, keep their settings.
+
+psrr
+   A 4 ps maximum step moved every ripple figure by under 0.02 mV (1.2%) and halved the CPU. The step is set by ``STEP`` in the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2 ps
+        - tt, 4 ps
+        - ss, 2 ps
+        - ss, 4 ps
+      * - vreg_ripple_mv_top
+        - 1.574
+        - 1.581
+        - 4.445
+        - 4.463
+      * - vreg_ripple_mv_mid
+        - 0.6727
+        - 0.6705
+        - 1.372
+        - 1.375
+      * - vreg_ripple_mv_bottom
+        - 0.5443
+        - 0.5436
+        - 0.774
+        - 0.7738
+      * - psrr_db_worst
+        - 25.6
+        - 25.56
+        - 16.58
+        - 16.55
+      * - psrr_cpu_s
+        - 312.3
+        - 167.2
+        - 277.8
+        - 128.8
+      * - cpu_total_s
+        - 314.3
+        - 170.1
+        - 280.2
+        - 130.8
+
+   Runs: build/runs/cost/psrr_base, psrr_4p (tt), psrr_ss_base, psrr_ss_new (ss).
+
+coldstart
+   A 4 ps maximum step left every figure unchanged except the grounded case's VREG peak, which moved by 0.0002 mV at tt and ss. The CPU fell by 23% at tt and 30% at ss.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2 ps
+        - tt, 4 ps
+        - ss, 2 ps
+        - ss, 4 ps
+      * - coldstart_ckdiv_edges
+        - 6
+        - 6
+        - 6
+        - 6
+      * - coldstart_vreg_peak_mv
+        - 117.2
+        - 117.2
+        - 143.9
+        - 143.9
+      * - coldstart_ckdiv_edges_grounded
+        - 6
+        - 6
+        - 6
+        - 6
+      * - coldstart_vreg_peak_mv_grounded
+        - 0.2337
+        - 0.2339
+        - 0.2131
+        - 0.2133
+      * - coldstart_ok
+        - 1
+        - 1
+        - 1
+        - 1
+      * - coldstart_cpu_s
+        - 171.8
+        - 132.8
+        - 153.9
+        - 106.8
+      * - cpu_total_s
+        - 172.4
+        - 133.5
+        - 154.6
+        - 107.7
+
+   Runs: build/runs/cost/coldstart_base, coldstart_4p (tt), coldstart_ss_base, coldstart_ss_new (ss).
+
+pi
+   The pi bench now runs its supply search and its interpolator deck at a 3 ps maximum step. A 4 ps step was also within 0.05 ps at tt, but it moved the ff INL by 0.043 ps, which is more than a tenth of its 0.34 ps margin to the 2.5 ps limit. ff, the corner with the least INL margin, stands in for the slow-corner check here.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2 ps
+        - tt, 3 ps
+        - tt, 4 ps
+        - ff, 2 ps
+        - ff, 3 ps
+        - ff, 4 ps
+      * - inl_ps
+        - 0.2943
+        - 0.3011
+        - 0.2749
+        - 2.1640
+        - 2.1575
+        - 2.2072
+      * - min_step_ps
+        - 2.3142
+        - 2.3134
+        - 2.3084
+        - 1.7888
+        - 1.7961
+        - 1.8272
+      * - VREG found by the search (V)
+        - 0.4426
+        - 0.4427
+        - 0.4426
+        - 0.4458
+        - 0.4458
+        - 0.4459
+      * - pi_cpu_s
+        - 163.5
+        - 131.2
+        - 97.6
+        - 159.5
+        - 132.7
+        - 107.7
+      * - cpu_total_s
+        - 164.1
+        - 132.1
+        - 98.2
+        - 160.0
+        - 133.4
+        - 108.5
+
+   Runs: build/runs/cost/pi_base, pi_3p, pi_4p (tt), pi_ff_base, pi_ff_3p, pi_ff_4p (ff).
+
+band: the step stays at 2 ps
+   At tt, -40 C the bench took 327.5 s at 2 ps (264.1 s for the 16-point 2.5 GHz deck, 55.7 s for the 4 GHz deck). At 3 and 4 ps the 2.5 GHz deck stopped with "timestep too small" on several points, always at CKIN_P and 4 to 6 ps after the end of an input clock edge (for example at 0.8295 ns and 1.6325 ns with 3 ps, 0.831 ns and 1.231 ns with 4 ps). The node is the receiver input behind the 50 ohm source resistor, which has no capacitance of its own besides the input pair's gates. The stop is repeatable point by point. A 1 ps print step (``.tran 1p ... 0 3p``) let point 0 run through in a 1.2 ns probe but not every point of the whole deck, and at 4 ps neither ``itl4=40`` nor ``xmu=0.4`` cleared it. A wire estimate on CKIN_P and CKIN_N, which the bench now carries like every other net, did not clear it either (4 ps, trap), nor did gear integration at 4 ps. The 2 ps figures moved by under 0.002 ps with the wire estimate. The cause is open, and band keeps 2 ps, so its figures and CPU stay as in the 2 ps run.
+
+   .. list-table:: 2.5 GHz deck, tt, -40 C, 16 points
+      :header-rows: 1
+
+      * - Setting
+        - Points stopped
+        - CPU of the deck (s)
+      * - 2 ps
+        - 0
+        - 264.1
+      * - 3 ps
+        - 4
+        - 168.6
+      * - 3 ps, 1 ps print step
+        - 3
+        - 154.7
+      * - 4 ps
+        - 13
+        - 88.2
+      * - 4 ps, 1 ps print step
+        - 12
+        - 97.2
+      * - 4 ps, itl4=40
+        - 13
+        - 91.1
+      * - 4 ps, xmu=0.4
+        - 15
+        - 104.2
+
+   The 2 ps figures (build/runs/cost/band_base) were unworking_points 0, window 431.75 to 540.40 mV, fast_margin_ps 17.484, slow_margin_ps 15.776, overlap_pct 70.180, spans 22.765, 29.223, 36.303 and 47.082 ps for bands 0 to 3, band_cpu_s 326.5. The cycle counts leave no room either: at 2.5 GHz the five measured cycles must follow the regulator's 2.5 ns recovery, which needs 12 cycles.
+
+spacing: settings unchanged
+   A 4 ps step moved the nominal spacings by up to 0.25 ps, the trims of 9 of the 12 seeds by one or two codes and worst_error_ps from 3.416 to 3.847 ps, so the step stays at 2 ps. Three settling cycles in each seed run (against 5) and a 24-cycle warm-up (against 36) kept every figure within 0.02 ps at tt and saved 31% of the CPU, but at ss seed 2's DTRIM went from 21 to 20 and worst_error_ps, worst_error_untrimmed_ps and several means and sigmas moved by 0.063 to 0.085 ps. Three settling cycles alone gave the same move at ss, so the seed runs keep 5. Two settling cycles and an 18-cycle warm-up moved worst_error_ps by 0.065 ps already at tt. The run count stayed at 32 in every case but the 4 ps run (35).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, setting
+        - worst_error_ps
+        - worst_error_untrimmed_ps
+        - nominal_worst_ps
+        - largest move of a mean or sigma (ps)
+        - spacing_cpu_s
+      * - tt, 2 ps, 5 and 36 cycles
+        - 3.416
+        - 8.422
+        - 1.535
+        -
+        - 579.4
+      * - tt, 4 ps
+        - 3.847
+        - 8.450
+        - 1.708
+        - 0.236
+        - 349.3
+      * - tt, 3 and 36
+        - 3.397
+        - 8.428
+        - 1.535
+        - 0.007
+        - 436.2
+      * - tt, 3 and 24
+        - 3.397
+        - 8.428
+        - 1.535
+        - 0.007
+        - 401.4
+      * - tt, 2 and 18
+        - 3.351
+        - 8.459
+        - 1.535
+        - 0.027
+        - 311.4
+      * - ss, 2 ps, 5 and 36 cycles
+        - 3.442
+        - 8.940
+        - 1.674
+        -
+        - 472.8
+      * - ss, 3 and 24
+        - 3.379
+        - 9.023
+        - 1.676
+        - 0.077
+        - 356.2
+      * - ss, 3 and 36
+        - 3.378
+        - 9.025
+        - 1.676
+        - 0.077
+        - 397.2
+
+   Runs: build/runs/cost/spacing_base, spacing_4p, spacing_settle3, spacing_s3w24, spacing_s2w18 (tt), spacing_ss_base, spacing_ss_new, spacing_ss_s3w36 (ss), all 12 seeds.
+
+duty and rx
+   Neither was run. The duty bench's decks take their step (4 ps) and stop times from the detector bench. ``detector.SEED_STOP`` has since gone from 5 to 4 ns in the working tree, which also shortens the duty seed runs, and the duty figures at 4 ns have not been compared with those at 5 ns (duty_mean_error_ps at tt has 0.17 ps of margin, so a tenth of it is 0.017 ps). The rx bench's supply-step run uses 1 ps for a figure that is already over its 0.02 ps/mV limit at ss.

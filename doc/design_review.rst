@@ -24,12 +24,12 @@ First review
      - One code step per update with three updates of loop delay gives a 2 LSB limit cycle, and at 4 GHz four updates are shorter than the regulator's settling.
      - blocks supply jitter
      - A code step in track needs several equal decisions; regulator 10% settling of at most 15 ns.
-     - benches/ldo_step.py (settling); dither in LSB printed by the loop run (code_spread_lsb); 4 GHz model case pending
+     - benches/ldo_step.py (settling); dither in LSB printed by the loop run (code_spread_lsb); cocotb case dither_at_4ghz (benches/rtl.py, spread over 200 updates in lock)
    * - DR3
      - Supply jitter judged at one interpolator code misses code 0, which has the longest VREG path, and the figure depends on the ripple phase.
      - costs margin
      - Supply-jitter run at interpolator code 0 and two ripple phases.
-     - pending: ripple run of the loop bench at ss
+     - benches/loop.py ripple run at ss, interpolator code 0 (supply_dj_ps, supply_dj_ckout_ps); one ripple phase on transistors, the second phase pending
    * - DR4
      - A differential-to-CMOS receiver wholly on VDD puts 1.5 to 2 ps of supply jitter on the clock at ss.
      - blocks supply jitter
@@ -44,17 +44,17 @@ First review
      - A lock point near a DAC end, or the unstable 270-degree crossing, is accepted by band search and LOCK never holds.
      - blocks lock
      - Band search at guard codes 121 and 6 accepting only (+, -), hand-over at a DAC end, loss of lock only when pinned at a range end, acquire time-out.
-     - pending: sequencer and its cocotb cases
+     - tests/test_rtl.py (band search accept, above and below range, unstable crossing); cocotb cases null_near_a_range_end at codes 0.5, 1.5 and 126.5 of each band held 20,000 updates, below_range_exhausts_band_search, and input_at_4p2ghz_raises_error, a listed miss because band 0 reaches about 5.2 GHz at tt
    * - DR7
      - Hold and bypass freeze the code off the null, so the equal-decision rule relocks from the preset.
      - blocks hold and bypass
      - Loss of lock and hand-over disabled in hold and bypass; leaving bypass loads the integrator.
-     - pending: sequencer and its cocotb hold and bypass cases
+     - cocotb cases hold_off_the_null (2000 updates 1 LSB off the null) and bypass_entry_and_exit; tests/test_rtl.py hold and bypass
    * - DR8
      - A 35 mV VDD step moves VREF by many LSB faster than track can follow.
      - blocks holding lock
      - Reference filter tau of at least 1 us; track slews at 1 LSB per update after 16 equal decisions.
-     - pending: model case and tt transistor case of a 35 mV VDD step after lock
+     - model bench (vdd_step_excursion_ps, project row vdd_step_lock at tt, ss and ff) and cocotb case vdd_step_in_lock; LOCK falls only beyond 4 LSB once held; pending: tt transistor case
    * - DR9
      - An input stage driven at VDD swing pulls down harder than up, so odd taps arrive early and spacing alternates.
      - blocks tap spacing, interpolator INL
@@ -114,12 +114,12 @@ A second review worked four cases through the plan. Each held for the plan as wr
      - LOCK stays high while the code moves 20 LSB inside a band after a frequency change, because none of the hand-over or loss conditions occurs.
      - blocks the lock flag
      - LOCK is held only while the code stays within 2 LSB of the start of its window, and clears as soon as it leaves.
-     - tests/cases/tb_integrator.sv (lock loss under constant decisions); pending: cocotb relock case that requires LOCK to fall first
+     - tests/cases/tb_integrator.sv (lock loss under constant decisions); cocotb case relock_after_a_frequency_step (LOCK falls before the relock)
    * - R2-4
      - Four equal decisions per track step follow a 1 LSB disturbance at 15.6 MHz with about 0.8 of its amplitude at 4 GHz, above the 10 MHz tracking bandwidth, and nothing measures it.
      - blocks tracking bandwidth
      - Track steps after 8 equal decisions (register STEP, reset value 8).
-     - pending: model bench row of the -3 dB tracking bandwidth at 4 GHz for a 1 LSB disturbance, limit 10 MHz
+     - model bench, project row tracking_bandwidth (-3 dB at 4 GHz for a 1 LSB disturbance, limit 10 MHz)
 
 Review of the first cut
 -----------------------
@@ -177,7 +177,7 @@ Review of revision 2
      - A swap trim set to the midpoint of the two flips moves the null to 90 degrees minus twice the offset, because the nulls stay 2e apart at every trim.
      - blocks static error
      - Trim set to V0 − (Vs − V0)/2.
-     - tests/test_calibration.py (known answers in both signs); detector mismatch run per seed inside benches/loop.py; pending: cocotb swap-trim case
+     - tests/test_calibration.py and tests/test_rtl.py (known answers in both signs); detector mismatch run per seed inside benches/loop.py; cocotb case swap_trim_on_a_timing_offset at +4 and -4 ps (the +4 ps case lands 1.37 trim steps off and is a listed miss)
    * - R3-2
      - A junction mode reading P0 against P2 cannot see L's duty error, since the mixer averages both crossings of each port.
      - blocks tap spacing
@@ -187,7 +187,7 @@ Review of revision 2
      - The swap search must reach the test-mode code plus 2·G·e, beyond a 6-bit trim, and stopped silently at its end.
      - blocks static error
      - 7-bit comparator trim of about 1.5 mV; a search that ends at a range end fails.
-     - benches/comparator.py (comparator_trim_monotonic, range printed); habqdll/calibration.py raises at a range end (tests/test_calibration.py); pending: the sequencer's ERROR and its cocotb case
+     - benches/comparator.py (comparator_trim_monotonic, range printed); habqdll/calibration.py raises at a range end (tests/test_calibration.py); tests/test_rtl.py swap search at a range end; cocotb case swap_trim_that_cannot_succeed (ERROR)
    * - R3-4
      - Fixed selector dummies match only one mode, so a trim found with one load leaves about 0.8 ps in another.
      - costs margin

@@ -104,3 +104,25 @@ def tap_spacings(t, taps, level, period, edge="rise", count=8):
     if abs(sum(spacings) - period) > 0.05 * period:
         raise MeasureError(f"tap spacings add up to {sum(spacings):.4g} s, not one period")
     return spacings
+
+
+def edge_jitter(t, reference, output, reference_level, output_level, start, stop, period, min_edges):
+    """Peak-to-peak of the output's rising-edge times against the reference's over [start, stop].
+
+    Each output edge is paired with the reference edge before it, and the delays are unwrapped about
+    their median, so a constant delay of any length drops out.
+    """
+    if not stop > start:
+        raise MeasureError("the jitter window is empty")
+    starts = crossings(t, reference, reference_level, "rise")
+    ends = crossings(t, output, output_level, "rise")
+    ends = ends[(ends >= start) & (ends <= stop)]
+    if ends.size < min_edges:
+        raise MeasureError(f"{ends.size} output edges in the jitter window, {min_edges} needed")
+    before = np.searchsorted(starts, ends, side="right") - 1
+    if np.any(before < 0):
+        raise MeasureError("an output edge without a reference edge before it")
+    delay = ends - starts[before]
+    centre = np.median(delay)
+    deviation = (delay - centre + period / 2) % period - period / 2
+    return float(np.max(deviation) - np.min(deviation))

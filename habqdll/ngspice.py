@@ -121,6 +121,8 @@ def run(deck, folder, name="deck", minutes=30):
         raise SimulationError(f"{name}: time-out after {minutes} minutes") from None
     ended = os.times()
     cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    if os.environ.get("HABQDLL_TRACE"):
+        print(f"ngspice {folder.name}/{name}: {cpu:.1f} s", file=sys.stderr)
     text = result.stdout + result.stderr
     log.write_text(text)
     check(text, name, result.returncode)

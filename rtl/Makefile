@@ -2,7 +2,7 @@ ROOT := $(abspath ..)
 OUT ?= $(ROOT)/build/rtl
 PRESET_CODE ?= 121
 PRESET_BAND ?= 0
-SOURCES := dac_decode.sv pi_decode.sv band_decode.sv detect_decode.sv integrator.sv regs.sv habqdll_logic.sv
+SOURCES := dac_decode.sv pi_decode.sv band_decode.sv detect_decode.sv integrator.sv vote.sv search.sv sequencer.sv regs.sv habqdll_logic.sv
 
 .PHONY: all lint clean
 

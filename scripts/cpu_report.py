@@ -29,6 +29,14 @@ def bench_corner(run):
     return "/".join(parts[:-1]), parts[-1].split("_")[0]
 
 
+def fault_stand_in(run, totals):
+    """CPU of the unplanted run that a fault run repeats (faults/NAME/run/spec/BENCH/CORNER), or None."""
+    parts = run.parts
+    if len(parts) < 4 or parts[0] != "faults" or parts[2] != "run":
+        return None
+    return totals.get(type(run)(*parts[3:]))
+
+
 def total_of(found):
     values = [float(value) for name, value in found if name == TOTAL]
     if len(values) != 1:
@@ -66,15 +74,22 @@ def main(argv):
 
     status = 0
     per_bench = defaultdict(float)
+    totals = {run: total_of(found) for run, found in rows}
     for run, found in rows:
-        total = total_of(found)
+        total = totals[run]
         if found:
             print(f"cpu {run}: " + ", ".join(f"{name} = {value}" for name, value in found))
         if total is None:
-            print(f"cpu {run}: no single {TOTAL} figure, the bench stopped before it printed one "
-                  f"(see its command.log)")
-            status = 1
-            continue
+            stand_in = fault_stand_in(run, totals)
+            if stand_in is None:
+                print(f"cpu {run}: no single {TOTAL} figure, the bench stopped before it printed one "
+                      f"(see its command.log)")
+                status = 1
+                continue
+            # the fault check stops a planted run once the fault is caught; the unplanted run of the same
+            # bench and corner bounds what it would have cost
+            print(f"cpu {run}: stopped before it printed {TOTAL}, counted as the unplanted run's {stand_in:.1f} s")
+            total = stand_in
         per_bench[bench_corner(run)] += total
 
     total_min = sum(per_bench.values()) / 60

@@ -16,8 +16,10 @@ def codes(decisions, preset, **options):
     return [code for code, _ in bench.reference(decisions, preset, **options)]
 
 
-def test_acquire_moves_every_update_and_cmp_high_goes_down():
-    assert codes([1, 1, 1, 0], 121) == [120, 119, 118, 119]
+def test_acquire_moves_two_codes_until_the_first_reversal_and_cmp_high_goes_down():
+    assert codes([1, 1, 1, 0, 1, 0], 121) == [119, 117, 115, 116, 115, 116]
+    assert codes([0, 0, 1], 60) == [62, 64, 63]
+    assert codes([1, 1, 0], 60, first_step=1) == [59, 58, 59]
 
 
 def test_track_steps_after_four_then_every_update_after_sixteen():
@@ -37,10 +39,26 @@ def test_clamps_at_both_ends():
 
 def test_lock_needs_the_whole_window():
     entry = [1, 0, 1, 0, 1]
-    result = bench.reference(entry + [0, 1] * 6, 60, lock_window=8)
+    result = bench.reference(entry + [0, 1] * 12, 60, lock_window=16)
     locks = [lock for _, lock in result]
-    assert not any(locks[:len(entry) + 7])
-    assert locks[len(entry) + 7]
+    assert not any(locks[:len(entry) + 15])
+    assert locks[len(entry) + 15]
+
+
+def test_lock_shows_only_after_the_harmonic_check():
+    entry = [1, 0, 1, 0, 1]
+    locks = [lock for _, lock in bench.reference(entry + [0, 1] * 12, 60, lock_window=2)]
+    assert locks.index(True) == len(entry) + bench.HARMONIC_CHECK
+    locks = [lock for _, lock in bench.reference(entry + [0, 1] * 12, 60, lock_window=2, harmonic_check=0)]
+    assert locks.index(True) == len(entry) + 1
+
+
+def test_eight_outward_decisions_are_refused():
+    bench.reference([0] * 7, 127)
+    with pytest.raises(ValueError):
+        bench.reference([0] * 8, 127)
+    with pytest.raises(ValueError):
+        bench.reference([1] * 12, 4)
 
 
 def test_garbled_decision_fails():
@@ -72,7 +90,7 @@ def test_decisions_are_steady_at_their_edges():
     times = np.array([float(value) for value in points[0::2]])
     levels = np.array([float(value) for value in points[1::2]])
     for index, decision in enumerate(bench.DECISIONS):
-        edge = bench.FIRST_EDGE + (1 + bench.START_WAIT + index) * bench.PERIOD
+        edge = bench.FIRST_EDGE + (1 + index) * bench.PERIOD
         for offset in (-0.5e-9, 0.0, 0.5e-9):
             level = np.interp(edge + offset, times, levels)
             assert level == pytest.approx(decision * bench.VDD)
@@ -82,18 +100,16 @@ def synthetic(shift=0, trims=None):
     """Waveforms of a logic that follows the reference, with its codes shifted by shift updates."""
     trims = trims or bench.TRIMS
     step = 5e-12
-    t = np.arange(0.0, bench.FIRST_EDGE + (bench.START_WAIT + bench.UPDATES + 2) * bench.PERIOD, step)
+    t = np.arange(0.0, bench.FIRST_EDGE + (bench.UPDATES + 2) * bench.PERIOD, step)
     clock = np.where(((t - bench.FIRST_EDGE) % bench.PERIOD < bench.PERIOD / 2)
                      & (t >= bench.FIRST_EDGE), bench.VDD, 0.0)
     expected = bench.reference(bench.DECISIONS, bench.PRESET_CODE, step_count=bench.STEP_COUNT,
                                slew_count=bench.SLEW_COUNT, lock_window=bench.LOCK_WINDOW)
-    first = bench.FIRST_EDGE + (1 + bench.START_WAIT) * bench.PERIOD
+    first = bench.FIRST_EDGE + bench.PERIOD
     index = np.clip(np.floor((t - first) / bench.PERIOD).astype(int) - shift, -1, len(expected) - 1)
     code = np.array([bench.PRESET_CODE if k < 0 else expected[k][0] for k in index])
     lock = np.array([0 if k < 0 else int(expected[k][1]) for k in index])
-    enable_time = bench.FIRST_EDGE + bench.START_WAIT * bench.PERIOD
-    waves = {"CKDIV": (t, clock), "LDO_EN": (t, np.where(t > enable_time, bench.VDD, 0.0)),
-             "LOCK": (t, lock * bench.VDD)}
+    waves = {"CKDIV": (t, clock), "LDO_EN": (t, np.full(t.size, bench.VDD)), "LOCK": (t, lock * bench.VDD)}
     for bit in range(7):
         waves[f"DAC{bit}"] = (t, (code >> bit & 1) * bench.VDD)
     selects = [bench.selects(value) for value in range(128)]
@@ -143,3 +159,26 @@ def test_check_fails_on_a_missing_probe():
     del waves["FB3"]
     with pytest.raises(MeasureError):
         bench.check(waves)
+
+
+def test_check_catches_the_regulator_off():
+    waves = synthetic()
+    t, _ = waves["LDO_EN"]
+    waves["LDO_EN"] = (t, np.zeros(t.size))
+    failures, _ = bench.check(waves)
+    assert failures == 1
+
+
+def test_check_catches_lock_before_the_harmonic_check():
+    waves = synthetic()
+    expected = bench.reference(bench.DECISIONS, bench.PRESET_CODE, step_count=bench.STEP_COUNT,
+                               slew_count=bench.SLEW_COUNT, lock_window=bench.LOCK_WINDOW, harmonic_check=0)
+    early = bench.reference(bench.DECISIONS, bench.PRESET_CODE, step_count=bench.STEP_COUNT,
+                            slew_count=bench.SLEW_COUNT, lock_window=bench.LOCK_WINDOW)
+    assert [lock for _, lock in expected] != [lock for _, lock in early]
+    t, _ = waves["LOCK"]
+    first = bench.FIRST_EDGE + bench.PERIOD
+    index = np.clip(np.floor((t - first) / bench.PERIOD).astype(int), -1, len(expected) - 1)
+    waves["LOCK"] = (t, np.array([0 if k < 0 else int(expected[k][1]) for k in index]) * bench.VDD)
+    failures, _ = bench.check(waves)
+    assert failures == 3

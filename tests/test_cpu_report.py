@@ -88,3 +88,20 @@ def test_runs_under_a_check_folder_are_grouped_by_bench_and_corner(tmp_path):
     assert "over 3 bench runs" in line
     assert "largest spec/loop at ss = 21.7 min" in line
     assert "over the limit" not in line
+
+
+def test_a_stopped_fault_run_counts_as_its_unplanted_run(tmp_path):
+    write(tmp_path, {"spec/duty/tt": "cpu_total_s = 120.0\n", "faults/polarity/run/spec/duty/tt": "",
+                     "faults/polarity/run/spec/duty/ss": "cpu_total_s = 30.0\n"})
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stdout
+    assert "counted as the unplanted run's 120.0 s" in result.stdout
+    # the stand-in and the ss fault run add to the unplanted runs: 120 + 120 + 30 s
+    assert "cpu sum = 4.5 min" in summary(result)
+
+
+def test_a_stopped_fault_run_without_its_unplanted_run_fails(tmp_path):
+    write(tmp_path, {"spec/duty/ss": "cpu_total_s = 120.0\n", "faults/polarity/run/spec/duty/tt": ""})
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert "faults/polarity/run/spec/duty/tt: no single cpu_total_s" in result.stdout

@@ -130,3 +130,46 @@ def test_code_drift_needs_a_full_even_window():
         lockcheck.code_drift([40] * 15)
     with pytest.raises(MeasureError):
         lockcheck.code_drift([40] * 20, window=15)
+
+
+def _clocks(amplitude, delay=0.23e-9, period=312.5e-12, cycles=160, ripple=10e-9, step=1e-12):
+    t = np.arange(0, cycles * period, step)
+    reference = np.sin(2 * np.pi * t / period)
+    shift = delay + amplitude * np.sin(2 * np.pi * t / ripple)
+    output = np.sin(2 * np.pi * (t - shift) / period)
+    return t, reference, output
+
+
+def test_edge_jitter_of_a_known_modulation():
+    for amplitude in (1e-12, 2.5e-12):
+        t, reference, output = _clocks(amplitude)
+        value = lockcheck.edge_jitter(t, reference, output, 0.0, 0.0, 5e-9, 45e-9, 312.5e-12, 96)
+        assert value == pytest.approx(2 * amplitude, rel=0.05)
+
+
+def test_edge_jitter_ignores_a_constant_delay_across_a_period():
+    t, reference, output = _clocks(0.0, delay=0.31e-9)
+    assert lockcheck.edge_jitter(t, reference, output, 0.0, 0.0, 5e-9, 45e-9, 312.5e-12, 96) < 0.05e-12
+
+
+def test_edge_jitter_reads_rising_edges_only():
+    period = 312.5e-12
+    t = np.arange(0, 160 * period, 1e-12)
+    reference = np.sin(2 * np.pi * t / period)
+    # rising edges fixed 0.1 period after the reference's, falling edges moved by +-3 ps
+    phase = (t / period - 0.1) % 1.0
+    width = 0.5 + 3e-12 / period * np.sin(2 * np.pi * t / 10e-9)
+    output = np.where(phase < width, 1.0, -1.0)
+    value = lockcheck.edge_jitter(t, reference, output, 0.0, 0.0, 5e-9, 45e-9, period, 96)
+    # grid quantisation of the square edges leaves 0.5 ps; falling edges would add 6 ps or half a period
+    assert value < 1e-12
+
+
+def test_edge_jitter_needs_enough_edges_and_a_window():
+    t, reference, output = _clocks(1e-12)
+    with pytest.raises(MeasureError):
+        lockcheck.edge_jitter(t, reference, output, 0.0, 0.0, 5e-9, 10e-9, 312.5e-12, 96)
+    with pytest.raises(MeasureError):
+        lockcheck.edge_jitter(t, reference, output, 0.0, 0.0, 10e-9, 5e-9, 312.5e-12, 1)
+    with pytest.raises(MeasureError):
+        lockcheck.edge_jitter(t, reference, np.zeros_like(t) - 1, 0.0, 0.0, 5e-9, 45e-9, 312.5e-12, 96)

@@ -116,11 +116,25 @@ module tb_integrator;
         end
         hold = 1'b0;
 
-        // leaving the window clears lock
-        for (int k = 0; k < 20; k++) update(1'b1);
-        if (lock !== 1'b0 || code !== 7'd55) begin
-            failures++;
-            $display("FAIL lock loss: code %0d lock %b", code, lock);
+        // a held lock follows its anchor one code a window and falls once the walk outruns it
+        begin
+            int fell;
+            fell = -1;
+            for (int k = 0; k < 20; k++) begin
+                update(1'b1);
+                if (lock === 1'b1 && ((code > dut.anchor) ? code - dut.anchor : dut.anchor - code) > 4) begin
+                    failures++;
+                    $display("FAIL lock held at code %0d, anchor %0d", code, dut.anchor);
+                end
+                if (lock !== 1'b1 && fell < 0) fell = k;
+            end
+            if (fell < 0 || code !== 7'd55) begin
+                failures++;
+                $display("FAIL lock loss: code %0d lock %b", code, lock);
+            end else if (fell < 12) begin
+                failures++;
+                $display("FAIL lock fell on update %0d, before the walk left 4 codes of a following anchor", fell);
+            end
         end
 
         // bottom clamp in acquire

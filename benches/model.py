@@ -1,0 +1,534 @@
+#!/usr/bin/env python3
+"""Loop model bench: short block runs at the corner, the fitted z-domain model and its figures."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from habqdll import measure, model, ngspice  # noqa: E402
+from benches import band as bandbench  # noqa: E402
+from benches import detector  # noqa: E402
+from benches import ldo_step  # noqa: E402
+from benches import rdac  # noqa: E402
+
+NOMINAL_HZ = model.NOMINAL_HZ
+SLOW_HZ, FAST_HZ = 2.5e9, 4.0e9
+LINE_CODES = (6, 64, 121)
+# ten cycles leave five settled ones after the preset at 3.2 GHz; the band edges take the band bench's counts
+LINE_CYCLES = 10
+# 3 ps moved the L to P2 delay by 0.03 to 0.06 ps against the band bench's 2 ps (band 1, codes 6
+# and 121, tt) and takes a third less CPU; at ff, -40 C three of five decks stopped with "timestep too
+# small" on the input clock, so ff runs at 2 ps and a deck that stops elsewhere runs again at 2 ps
+LINE_STEP = {"ff": "2p"}.get(ngspice.corner()["name"], "3p")
+RETRY_STEP = "2p"
+# each band is measured where it runs over its whole range: band 3 cannot swing fully near code 6 at
+# 3.2 GHz at ss, 105 C, so it is measured at 2.5 GHz like the band bench's slow edge
+BAND_HZ = (NOMINAL_HZ, NOMINAL_HZ, NOMINAL_HZ, SLOW_HZ)
+# period slopes: band 2 at its slow guard at 2.5 GHz, band 0 at its fast guard at 4 GHz
+SLOPE_POINTS = ((SLOW_HZ, (2, 6)), (FAST_HZ, (0, 121)))
+TRIM_BAND, TRIM_CODE = 1, 64
+TRIM_PROBE = 8
+
+VDD_STEP = 0.035
+REFERENCE_STEP_AT = 0.2e-6
+REFERENCE_STOP = 10e-6
+# the regulator recovers from the preset under the line within about 2.5 ns, then steps by a few codes
+# and settles within about 1.5 ns at tt (VREF's own slow tail is a few percent of the step)
+REGULATOR_STEP_AT = 4e-9
+REGULATOR_SPAN = 6e-9
+REGULATOR_CODES = 4
+DETECTOR_STOP = 5e-9
+DETECTOR_FIT_START = 2.5e-9
+
+# figures taken from the design notes, by corner; ff has no ripple or receiver run, so it takes tt's
+RIPPLE_MV_PER_30MV = {"tt": (0.54, 0.67, 1.57), "ss": (0.77, 1.37, 4.45), "ff": (0.54, 0.67, 1.57)}
+TRIM_STEP_MV = {"tt": 1.41, "ss": 1.74, "ff": 1.14}
+# the trim steps are about 30% larger at the filter's common mode than in the comparator bench
+TRIM_COMMON_MODE = 1.3
+DUTY_GAIN_MV_PER_PS = {"tt": 3.58, "ss": 3.50, "ff": 3.58}
+DUTY_BENCH_VREG = 0.71
+TMODE_FEEDTHROUGH_MV = -3.08
+RECEIVER_PS_PER_MV = 0.0216
+# not measured: ngspice's transient has no device noise
+COMPARATOR_NOISE_V = 0.5e-3
+# the interpolator output moves with VREG through the receiver's VREG stage, the input stage, up to
+# four line stages and the interpolator, about 3.5 times the two stages from L to P2
+OUTPUT_PATH_RATIO = 3.5
+
+LOCK_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
+STEP_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def dac_curve(folder):
+    _, cpu = ngspice.run(rdac.sweep_deck(folder), folder, "dac_sweep", minutes=10)
+    return rdac.read_points((folder / "dac_sweep.log").read_text()), cpu
+
+
+def reference_deck(folder, code):
+    lines = ["* reference filter, VDD step"] + ngspice.header(folder)
+    lines += [f"Vdd VDD 0 pwl(0 {{vdd}} {REFERENCE_STEP_AT:g} {{vdd}} {REFERENCE_STEP_AT + 1e-9:g} {{vdd+{VDD_STEP}}})",
+              f"Ren EN VDD {rdac.DRIVER_OHMS}", f"Xdac {' '.join(rdac.SELECT_PINS)} EN VREF VDD 0 rdac"]
+    lines += rdac.static_select_lines(code) + [rdac.nodeset(rdac.DAC_GUESS), ".options method=trap"]
+    lines += [".control", f"tran 2n {REFERENCE_STOP:g} 0 5n", "wrdata reference.txt v(VREF)",
+              "echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def reference_step(folder, code=64):
+    """Time constant of the string top and VREF's relative change per volt of VDD."""
+    _, cpu = ngspice.run(reference_deck(folder, code), folder, "reference", minutes=10)
+    wave = measure.read_wrdata(folder / "reference.txt", ["vref"])
+    t, v = wave["vref"]
+    tau, size = model.fit_first_order(t, v, REFERENCE_STEP_AT + 1e-9, REFERENCE_STOP)
+    before = float(np.interp(REFERENCE_STEP_AT, t, v))
+    return {"tau": tau, "gain": size / before / VDD_STEP}, cpu
+
+
+def regulator_deck(folder, vdd, preset, frequency, band, code, step=LINE_STEP):
+    """The line at one band with the DAC stepping from code by REGULATOR_CODES, from its preset."""
+    free = sorted(set(preset) - bandbench.DRIVEN)
+    lines = [f"* regulator step under the line, band {band}, code {code}"] + ngspice.header(folder)
+    lines += [line for line in bandbench.common_lines(vdd, frequency) if not line.startswith(("Vsb", "Vfb", ".param bt"))]
+    lines += rdac.sequence_select_lines([code, code + REGULATOR_CODES], REGULATOR_STEP_AT, REGULATOR_SPAN)
+    lines += [f".param {name}={value:g}" for name, value in bandbench.band_levels(band, vdd).items()]
+    lines += line_lines(16, 16)
+    lines += [".ic " + " ".join(f"v({node})={preset[node]:.6g}" for node in free)]
+    lines += [".ic " + " ".join(f"v({net})={value:.6g}" for net, value in bandbench.tap_start(preset["vreg"]).items())]
+    stop = REGULATOR_STEP_AT + REGULATOR_SPAN
+    lines += [".options method=trap", ".control", f"tran {step} {stop:g} 0 {step} uic",
+              "wrdata regulator.txt v(VREG) v(VREF)", "echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_deck(folder, vref, ohms, vdd):
+    lines = ["* regulator, VDD rejection at DC"] + ngspice.header(folder)
+    lines += ["Vdd VDD 0 {vdd}", f"Ren EN VDD {rdac.DRIVER_OHMS}", f"Vref VREF 0 {vref:.9g}",
+              "Xldo VREF EN VREG VDD 0 ldo"] + rdac.load_lines(ohms)
+    lines += [rdac.nodeset({**rdac.LDO_GUESS, "VREG": f"{vref:.6g}", "xldo.TAIL": f"{vref - 0.25:.6g}"}),
+              ".control"]
+    for name, supply in (("low", vdd - VDD_STEP), ("high", vdd + VDD_STEP)):
+        lines += [f"alter vdd dc = {supply:.6g}", "op", "let vg = v(vreg)", f"echo supply_point {name} $&vg"]
+    lines += ["echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def supply_points(log):
+    values = dict(re.findall(r"^supply_point (\S+) (\S+)", log, re.M))
+    if set(values) != {"low", "high"}:
+        raise measure.MeasureError("the supply run gave no VREG at both supplies")
+    return {name: float(value) for name, value in values.items()}
+
+
+def regulator(folder, code, band, vdd):
+    """Second-order fit of VREG's answer to a step of a few codes with the line running at 3.2 GHz as
+    its load, and VREG's DC change per volt of VDD with the regulator alone."""
+    point = (band, code)
+    _, cpu = ngspice.run(preset_deck(folder, vdd, NOMINAL_HZ, [point]), folder, "preset_regulator", minutes=10)
+    preset = bandbench.read_presets(folder / "preset_regulator.log", vdd, 1)[0]
+    for step in (LINE_STEP, RETRY_STEP):
+        started = os.times()
+        try:
+            ngspice.run(regulator_deck(folder, vdd, preset, NOMINAL_HZ, band, code, step), folder, "regulator",
+                        minutes=20)
+            break
+        except ngspice.SimulationError as error:
+            if "too small" not in str(error).lower() or step == RETRY_STEP:
+                raise
+            print(f"model: regulator stopped with a time step too small, again at {RETRY_STEP}", file=sys.stderr)
+        finally:
+            ended = os.times()
+            cpu += (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    wave = ldo_step.smooth(measure.read_wrdata(folder / "regulator.txt", ["vreg", "vref"]))
+    t, vreg = wave["vreg"]
+    wn, zeta, size, rms = model.fit_second_order(t, vreg, REGULATOR_STEP_AT,
+                                                 REGULATOR_STEP_AT + REGULATOR_SPAN - 1 / NOMINAL_HZ)
+    reference = np.interp(REGULATOR_STEP_AT + REGULATOR_SPAN - 1 / NOMINAL_HZ, *wave["vref"]) - \
+        np.interp(REGULATOR_STEP_AT - 0.2e-9, *wave["vref"])
+    ohms = bandbench.line_load(band, NOMINAL_HZ)
+    _, seconds = ngspice.run(supply_deck(folder, preset["vref"], ohms, vdd), folder, "supply", minutes=5)
+    cpu += seconds
+    levels = supply_points((folder / "supply.log").read_text())
+    return {"wn": wn, "zeta": zeta, "size": size, "reference": float(reference), "fit_rms": rms,
+            "vdd_dc": (levels["high"] - levels["low"]) / (2 * VDD_STEP)}, cpu
+
+
+def trim_bits(value):
+    return " ".join("VDD" if (value >> k) & 1 else "0" for k in range(5))
+
+
+def preset_deck(folder, vdd, frequency, points):
+    """Operating points of receiver, DAC and regulator at each (band, code), as the band bench takes them."""
+    lines = ["* line presets"] + ngspice.header(folder) + bandbench.common_lines(vdd, frequency)
+    lines += ["Rline VREG 0 {rline}", f".param rline={bandbench.line_load(0, frequency):g}",
+              bandbench.PRESET_GUESS, ".options rshunt=1e10", ".control"]
+    for index, (band, code) in enumerate(points):
+        lines += bandbench.alter_lines(band, code, vdd)
+        lines += [f"alterparam rline={bandbench.line_load(band, frequency):g}", "reset", "op",
+                  f"echo preset_point {index}", "print all"]
+    lines += ["echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def line_lines(htrim, dtrim):
+    """The line with its trims and the band bench's external gate pairs."""
+    lines = [f"Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 {trim_bits(htrim)} {trim_bits(dtrim)} "
+             "VREG 0 dline"]
+    for net, count in bandbench.LOADS.items():
+        for k in range(count):
+            node = f"E{net}{k}"
+            lines += [f"Nload_{net}{k}_n {node} {net} 0 0 nmos_rvt nfin=2",
+                      f"Nload_{net}{k}_p {node} {net} VREG VREG pmos_rvt nfin=2",
+                      f"Cw_{node} {node} 0 {{cwire}}"]
+    return lines
+
+
+def line_deck(folder, vdd, presets, frequency, points, htrim=16, dtrim=16, step=LINE_STEP):
+    """Line transients at each (band, code) from its preset, the band bench's loads, trims as given."""
+    free = sorted(set.intersection(*(set(nodes) for nodes in presets.values())) - bandbench.DRIVEN)
+    lines = ["* line points"] + ngspice.header(folder) + bandbench.common_lines(vdd, frequency)
+    lines += line_lines(htrim, dtrim)
+    lines += [f".param ic{k}=0" for k in range(len(free))]
+    lines += [f".ic v({node})={{ic{k}}}" for k, node in enumerate(free)]
+    lines += [f".param ic_{net.lower()}=0" for net in bandbench.LOADS]
+    lines += [".ic " + " ".join(f"v({net})={{ic_{net.lower()}}}" for net in bandbench.LOADS)]
+    cycles = bandbench.CYCLES.get(frequency, LINE_CYCLES)
+    lines += [".options method=trap", f".tran {step} {cycles / frequency:.6g} uic", ".control"]
+    vectors = " ".join(f"v({net})" for net in bandbench.TAPS)
+    for index, (band, code) in enumerate(points):
+        lines += bandbench.alter_lines(band, code, vdd)
+        lines += [f"alterparam ic{k}={presets[index][node]:.6g}" for k, node in enumerate(free)]
+        lines += [f"alterparam ic_{net.lower()}={value:.6g}"
+                  for net, value in bandbench.tap_start(presets[index]["vreg"]).items()]
+        lines += ["reset", "run", f"wrdata point{index}.txt {vectors} v(VREG)", "destroy all"]
+    lines += ["echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing_duty(t, positive, negative, period, count=4):
+    """High time of a differential pair at its crossings, less half a period, over the last count cycles."""
+    difference = np.asarray(positive) - np.asarray(negative)
+    rises = measure.crossings(t, difference, 0.0, "rise")
+    falls = measure.crossings(t, difference, 0.0, "fall")
+    highs = measure.delays(rises, falls, period)
+    if highs.size < count:
+        raise measure.MeasureError(f"{highs.size} high times, {count} needed")
+    return float(np.mean(highs[-count:])) - period / 2
+
+
+def line_point_details(path, period):
+    """Half-line error (P2 to P4 less L to P2), L's crossing duty error and the duty drift from L to P4."""
+    waves = measure.read_wrdata(path, bandbench.TAPS + ["VREG"])
+    t, vreg = waves["VREG"]
+    tail = t >= t[-1] - 5 * period
+    level = 0.5 * float(np.mean(vreg[tail]))
+    t = t[tail]
+
+    def wave(name):
+        return waves[name][1][tail]
+
+    first, _ = measure.settled_delay(t, wave("L"), wave("P2"), level, period=period)
+    second, _ = measure.settled_delay(t, wave("P2"), wave("P4"), level, period=period)
+    duty_l = crossing_duty(t, wave("L"), wave("LB"), period)
+    duty_p4 = crossing_duty(t, wave("P4"), wave("P0"), period)
+    return {"half_line": second - first, "duty": duty_l, "drift": duty_p4 - duty_l}
+
+
+def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
+    """L to P2 delay and VREG at each (band, code), started from presets as the band bench starts them."""
+    name = f"{frequency / 1e9:g}ghz{tag}"
+    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency, points), folder, f"preset_{name}", minutes=10)
+    presets = bandbench.read_presets(folder / f"preset_{name}.log", vdd, len(points))
+    for step in (LINE_STEP, RETRY_STEP):
+        for old in folder.glob("point*.txt"):
+            old.unlink()
+        started = os.times()
+        try:
+            ngspice.run(line_deck(folder, vdd, presets, frequency, points, htrim, dtrim, step), folder,
+                        f"line_{name}", minutes=20)
+            break
+        except ngspice.SimulationError as error:
+            if "too small" not in str(error).lower() or step == RETRY_STEP:
+                raise
+            print(f"model: line_{name} stopped with a time step too small, again at {RETRY_STEP}", file=sys.stderr)
+        finally:
+            ended = os.times()
+            cpu += (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    result = {}
+    for index, point in enumerate(points):
+        path = folder / f"line_{name}_point{index}.txt"
+        (folder / f"point{index}.txt").replace(path)
+        delay, vreg = bandbench.quadrature_delay(path, 1 / frequency, taps=bandbench.TAPS)
+        result[point] = {"delay": delay, "vreg": vreg, "path": path}
+        print(f"model: band {point[0]} code {point[1]:3d} at {frequency / 1e9:g} GHz{tag}: VREG {vreg:.4f} V, "
+              f"L to P2 {delay * 1e12:.2f} ps", file=sys.stderr)
+    return result, cpu
+
+
+def fit_line(vref, points):
+    """Per band: VREG less VREF as a straight line in VREF, and the delay as a quadratic in VREG."""
+    drops, lines = [], []
+    for band in range(model.BANDS):
+        rows = [(code, value) for (b, code), value in points.items() if b == band]
+        if len(rows) < 3:
+            raise BenchError(f"band {band} has {len(rows)} line points, 3 are needed")
+        references = np.array([vref[code] for code, _ in rows])
+        supplies = np.array([value["vreg"] for _, value in rows])
+        delays = np.array([value["delay"] for _, value in rows])
+        drop, _ = model.fit_polynomial(references - model.VREG_CENTRE, supplies - references, 1)
+        line, _ = model.fit_polynomial(supplies - model.VREG_CENTRE, delays, 2)
+        if not line[1] < 0:
+            raise BenchError(f"band {band}: the delay does not fall as VREG rises")
+        drops.append(drop)
+        lines.append(line)
+    return drops, lines
+
+
+def period_slope(line, frequency, line_frequency, point):
+    """Delay change per second of period between a run at frequency and the band's curve at its VREG."""
+    c0, c1, c2 = line
+    x = point["vreg"] - model.VREG_CENTRE
+    return (point["delay"] - (c0 + c1 * x + c2 * x * x)) / (1 / frequency - 1 / line_frequency)
+
+
+def detector_front(folder, vreg):
+    """Gain, filter time constants, timing offset and DC offset of selector, mixer and filter."""
+    channels = {"N": detector.CHANNELS["N"], "S": detector.CHANNELS["S"], "NK": detector.SLOPE_CHANNELS["NK"]}
+    records, _, tap, cpu = detector.front_levels(folder, vreg, ("dsel", "mixer"), channels, "detector", [],
+                                                 DETECTOR_STOP, DETECTOR_FIT_START, delays=True)
+    taus = detector.joint_time_constants(list(records.values()))
+    level = detector.detector_levels(records, taus)
+    gain = -(level["NK"] - level["N"]) / (tap["NK"]["tap"] - tap["N"]["tap"])
+    if not gain > 0:
+        raise BenchError(f"detector gain {gain:.3f} mV/ps: the output does not fall as the tap moves late")
+    null_normal = tap["N"]["tap"] + level["N"] / gain
+    null_swapped = tap["S"]["tap"] + level["S"] / gain
+    quarter = detector.QUADRATURE * 1e12
+    return {"gain": gain * 1e9, "taus": sorted(taus), "timing_offset": 0.5 * (null_normal - null_swapped) * 1e-12,
+            "offset": gain * (0.5 * (null_normal + null_swapped) - quarter) * 1e-3,
+            "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter}, cpu
+
+
+def fit_for_corner(folder):
+    """Measure the blocks at this corner and return the fitted model parameters (also written as JSON)."""
+    folder = Path(folder)
+    point = ngspice.corner()
+    name, vdd = point["name"], point["vdd"]
+    cpu = {}
+    sources = {}
+
+    vref, cpu["dac"] = dac_curve(folder)
+    sources["vref_v"] = "measured: DC sweep of the DAC alone over every code"
+    reference, cpu["reference"] = reference_step(folder)
+    sources["reference_tau_s"] = f"measured: VREF after a {VDD_STEP * 1e3:g} mV VDD step, first-order fit"
+    sources["reference_vdd_gain"] = "measured: same run, final VREF change per VREF per volt of VDD"
+
+    line, cpu["line"] = {}, 0.0
+    runs = {}
+    for band, frequency in enumerate(BAND_HZ):
+        runs.setdefault(frequency, []).extend((band, code) for code in LINE_CODES)
+    for frequency, point in SLOPE_POINTS:
+        runs.setdefault(frequency, []).append(point)
+    measured = {}
+    for frequency, points in runs.items():
+        result, seconds = run_line(folder, vdd, frequency, points)
+        cpu["line"] += seconds
+        measured[frequency] = result
+    for band, frequency in enumerate(BAND_HZ):
+        line.update({point: value for point, value in measured[frequency].items() if point[0] == band})
+    trimmed, seconds = run_line(folder, vdd, NOMINAL_HZ, [(TRIM_BAND, TRIM_CODE)], 16 + TRIM_PROBE,
+                                16 + TRIM_PROBE, "_trims")
+    cpu["line"] += seconds
+    drops, lines = fit_line(vref, line)
+    sources["drop_v"] = "measured: VREG of the line runs less the DAC's VREF, straight line per band"
+    sources["line_s"] = (f"measured: L to P2 at codes {', '.join(map(str, LINE_CODES))} of bands 0 to 2 at 3.2 GHz "
+                         "and band 3 at 2.5 GHz")
+    sources["line_frequency_hz"] = "frequency of each band's line runs"
+    slopes, supplies = [], []
+    for frequency, (band, code) in SLOPE_POINTS:
+        point = measured[frequency][(band, code)]
+        slopes.append(period_slope(lines[band], frequency, BAND_HZ[band], point))
+        supplies.append(point["vreg"])
+    if not supplies[0] < supplies[1]:
+        raise BenchError("the slow-edge slope point does not lie below the fast-edge one in VREG")
+    sources["line_period_slope"] = "measured: band 2 code 6 at 2.5 GHz and band 0 code 121 at 4 GHz against 3.2 GHz"
+    sources["line_period_vreg"] = "VREG of those two runs"
+
+    base = line_point_details(line[(TRIM_BAND, TRIM_CODE)]["path"], 1 / NOMINAL_HZ)
+    moved = line_point_details(trimmed[(TRIM_BAND, TRIM_CODE)]["path"], 1 / NOMINAL_HZ)
+    half_step = (moved["half_line"] - base["half_line"]) / TRIM_PROBE
+    duty_step = (moved["duty"] - base["duty"]) / TRIM_PROBE
+    if not half_step > 0 or not duty_step > 0:
+        raise BenchError(f"trim steps of {half_step * 1e12:.3f} ps (HTRIM) and {duty_step * 1e12:.3f} ps (DTRIM): "
+                         "a higher code must lengthen stages 3 and 4 and L's high time")
+    for key in ("half_line_error_s", "duty_error_s", "line_duty_drift_s", "half_line_step_s", "duty_step_s"):
+        sources[key] = f"measured: band {TRIM_BAND} code {TRIM_CODE} at 3.2 GHz, trims 16 and {16 + TRIM_PROBE}"
+
+    # partial parameters give the lock point, where the regulator and the detector are measured
+    draft = model.Params(
+        corner=name, vref_v=[float(v) for v in vref], reference_tau_s=reference["tau"],
+        reference_vdd_gain=reference["gain"], regulator_wn_rad_s=2 * math.pi * 50e6, regulator_zeta=1.0,
+        regulator_vdd_dc=0.0, regulator_vdd_ripple=[v / 30 for v in RIPPLE_MV_PER_30MV[name]], drop_v=drops,
+        line_s=lines, line_frequency_hz=list(BAND_HZ), line_period_slope=slopes, line_period_vreg=supplies,
+        detector_gain_v_per_s=7e9, detector_vreg_v=0.45,
+        detector_limit_v=0.35, filter_taus_s=[1e-9, 1.5e-9], detector_offset_v=0.0, timing_offset_s=0.0,
+        tmode_feedthrough_v=TMODE_FEEDTHROUGH_MV * 1e-3,
+        trim_step_v=TRIM_STEP_MV[name] * TRIM_COMMON_MODE * 1e-3, comparator_noise_v=COMPARATOR_NOISE_V,
+        duty_gain_v_per_s=DUTY_GAIN_MV_PER_PS[name] * 1e9, duty_buffer_v=0.0, duty_error_s=base["duty"],
+        duty_step_s=duty_step, line_duty_drift_s=base["drift"], half_line_error_s=base["half_line"],
+        half_line_step_s=half_step, receiver_vdd_s_per_v=RECEIVER_PS_PER_MV * 1e-9,
+        output_path_ratio=OUTPUT_PATH_RATIO).check()
+    lock_band = draft.search_band(NOMINAL_HZ)
+    if lock_band is None:
+        raise BenchError("no band reaches a quarter period at 3.2 GHz")
+    lock_code = draft.lock_code(lock_band, NOMINAL_HZ)
+    if lock_code is None:
+        raise BenchError(f"band {lock_band} has no lock code at 3.2 GHz")
+    code = int(min(max(round(lock_code), 0), model.CODES - 1 - REGULATOR_CODES))
+    lock_vreg = draft.vreg(lock_band, code, NOMINAL_HZ)
+
+    ldo, cpu["regulator"] = regulator(folder, code, lock_band, vdd)
+    front, cpu["detector"] = detector_front(folder, lock_vreg)
+    sources["regulator_wn_rad_s"] = (f"measured: VREG after a code step {code} to {code + REGULATOR_CODES}, line "
+                                     f"running in band {lock_band} at 3.2 GHz, period averaged, second-order fit")
+    sources["regulator_zeta"] = sources["regulator_wn_rad_s"]
+    sources["regulator_vdd_dc"] = f"measured: regulator alone, DC operating points at VDD +-{VDD_STEP * 1e3:g} mV"
+    sources["regulator_vdd_ripple"] = ("design notes: psrr bench, 30 mV at 100 MHz, codes 0, 64 and 127"
+                                       + (" (ff has no psrr run: tt values)" if name == "ff" else ""))
+    for key in ("detector_gain_v_per_s", "filter_taus_s", "timing_offset_s", "detector_offset_v"):
+        sources[key] = f"measured: selector, mixer and filter at VREG {lock_vreg:.4f} V, normal, swapped and +5 ps"
+    sources["detector_vreg_v"] = "VREG of the detector run"
+    sources["detector_limit_v"] = "assumed: 0.8 of VREG, the mixer output's reach; it matters only far from lock"
+    sources["tmode_feedthrough_v"] = "design notes: detector bench test-mode output at tt"
+    sources["trim_step_v"] = f"design notes: comparator bench mean step at {name}, times 1.3 at the filter's common mode"
+    sources["comparator_noise_v"] = "assumed: ngspice's transient has no device noise"
+    sources["duty_gain_v_per_s"] = f"design notes: duty bench slope at {name if name != 'ff' else 'tt'}"
+    sources["duty_buffer_v"] = "nominal: no mismatch in the buffers"
+    sources["receiver_vdd_s_per_v"] = "design notes: rx bench at ss, used at every corner"
+    sources["output_path_ratio"] = "estimate: stages from CK to the interpolator output against the two of L to P2"
+    sources["latency_updates"] = "RTL: DAC selects are decoded from the code register without a pipeline stage"
+
+    params = model.Params(
+        **{**draft.__dict__, "regulator_wn_rad_s": ldo["wn"], "regulator_zeta": ldo["zeta"],
+           "regulator_vdd_dc": ldo["vdd_dc"], "detector_gain_v_per_s": front["gain"], "detector_vreg_v": lock_vreg,
+           "detector_limit_v": 0.8 * lock_vreg, "filter_taus_s": front["taus"],
+           "detector_offset_v": front["offset"], "timing_offset_s": front["timing_offset"], "sources": sources}).check()
+    params.save(folder / "model_params.json",
+                generator=f"generated by benches/model.py (fit_for_corner), HABQDLL_CORNER={name} python3 benches/model.py")
+    details = {"cpu": cpu, "lock_band": lock_band, "lock_code": lock_code, "lock_vreg": lock_vreg,
+               "regulator": ldo, "front": front}
+    return params, details
+
+
+def figures(params):
+    """Lock time, tracking bandwidth and VDD steps of the model at this corner."""
+    results = {}
+    cases = [(None, None, frequency) for frequency in LOCK_FREQUENCIES]
+    cases += model.band_edge_frequencies(params, SLOW_HZ, FAST_HZ)
+    times = []
+    for band, code, frequency in cases:
+        seconds, record = model.lock_time(params, frequency)
+        label = f"{frequency / 1e9:.3f} GHz" + (f" (band {band} lock near code {code})" if band is not None else "")
+        print(f"model: lock at {label}: {seconds * 1e6:.3f} us, band {record['band'][-1]}, code "
+              f"{record['code'][-1]}, {record['updates']} updates", file=sys.stderr)
+        times.append(seconds)
+    results["lock_time_us"] = max(times) * 1e6
+    results["lock_cases"] = len(times)
+
+    results["tracking_bw_mhz"] = model.tracking_bandwidth(params, FAST_HZ) / 1e6
+
+    excursions, held = [], []
+    for frequency in STEP_FREQUENCIES:
+        for size in (VDD_STEP, -VDD_STEP):
+            excursion, lock, _ = model.vdd_step(params, frequency, size)
+            print(f"model: VDD step {size * 1e3:+.0f} mV at {frequency / 1e9:g} GHz: excursion "
+                  f"{excursion * 1e12:.3f} ps, LOCK held {lock}", file=sys.stderr)
+            excursions.append(excursion)
+            held.append(lock)
+    results["vdd_step_excursion_ps"] = max(excursions) * 1e12
+    results["vdd_step_lock"] = min(held)
+    return results
+
+
+def parameter_lines(params):
+    lines = []
+    for key, value in params.__dict__.items():
+        if key in ("corner", "sources", "vref_v", "line_frequency_hz"):
+            continue
+        array = np.asarray(value, float)
+        if array.ndim == 0:
+            lines.append(f"model_{key} = {float(array):.6g}")
+        else:
+            for index, item in np.ndenumerate(array):
+                lines.append(f"model_{key}_{'_'.join(map(str, index))} = {item:.6g}")
+    vref = np.asarray(params.vref_v)
+    lines += [f"model_vref_code0_v = {vref[0]:.6g}", f"model_vref_code127_v = {vref[-1]:.6g}",
+              f"model_dac_lsb_mv = {1e3 * (vref[-1] - vref[0]) / 127:.6g}"]
+    return lines
+
+
+def main():
+    started = ngspice.total_cpu()
+    folder = ngspice.workdir("model")
+    params, details = fit_for_corner(folder)
+    band, code = details["lock_band"], details["lock_code"]
+    gain = params.gain_s_per_code(band, int(round(code)), NOMINAL_HZ)
+    print(f"model: lock at 3.2 GHz in band {band} near code {code:.1f}, VREG {details['lock_vreg']:.4f} V, "
+          f"{gain * 1e12:.3f} ps a code; detector nulls {details['front']['null_normal_ps']:+.3f} ps normal, "
+          f"{details['front']['null_swapped_ps']:+.3f} ps swapped", file=sys.stderr)
+    ldo = details["regulator"]
+    print(f"model: regulator step of {ldo['size'] * 1e3:.3f} mV on VREG for {ldo['reference'] * 1e3:.3f} mV on VREF, "
+          f"fn {ldo['wn'] / 2 / math.pi / 1e6:.1f} MHz, zeta {ldo['zeta']:.3f}, fit rms {ldo['fit_rms']:.3f} of the step",
+          file=sys.stderr)
+    for part, seconds in details["cpu"].items():
+        print(f"model: {part} runs {seconds:.1f} s of CPU", file=sys.stderr)
+
+    results = figures(params)
+    for line in parameter_lines(params):
+        print(line)
+    print(f"lock_band_3g2 = {band}")
+    print(f"lock_code_3g2 = {code:.2f}")
+    print(f"line_gain_ps_per_code_3g2 = {gain * 1e12:.4f}")
+    for key in ("lock_time_us", "tracking_bw_mhz", "vdd_step_excursion_ps"):
+        print(f"{key} = {results[key]:.4f}")
+    print(f"vdd_step_lock = {results['vdd_step_lock']}")
+    print(f"lock_cases = {results['lock_cases']}")
+    print(f"model_cpu_s = {ngspice.total_cpu() - started:.1f}")
+
+    # the random-jitter estimate comes from its own bench's function, never from this model
+    try:
+        from benches import noise
+    except ImportError as error:
+        print(f"model: the random-jitter estimate cannot run: {error}", file=sys.stderr)
+        return 1
+    try:
+        estimate = noise.rj_estimate(ngspice.workdir("model_noise"))
+        rj = float(estimate["rj_ps"])
+    except Exception as error:  # the estimate's own failure ends this bench as a failure, never as a figure
+        print(f"model: the random-jitter estimate failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print("model: rj_ps is an estimate from .noise and stage sensitivities, not a measured jitter", file=sys.stderr)
+    print(f"rj_ps = {rj:.4f}")
+    for key, value in estimate.items():
+        if key != "rj_ps" and isinstance(value, (int, float)):
+            print(f"rj_{key} = {float(value):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError, model.ModelError, BenchError, OSError,
+            ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
