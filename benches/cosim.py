@@ -1,5 +1,6 @@
 """Netlist lines that place the logic in a deck through d_cosim and Icarus."""
 
+import os
 from pathlib import Path
 
 # ports in declaration order, most significant bit first, as d_cosim maps them
@@ -74,15 +75,22 @@ def register_sources(prefix, writes, span=10e-9):
     return lines
 
 
-def logic_lines(vvp_path, prefix="logic", writes=None):
+def logic_lines(vvp_path, prefix="logic", writes=None, base=None):
     """Bridges and the d_cosim instance of habqdll_logic; nodes carry the port names.
 
     The register bus is driven from sources of its own: held at 0 V, or carrying writes
-    (time, address, data) when given.
+    (time, address, data) when given. base is the folder in which ngspice runs the deck: the
+    compiled logic is then named relative to it, because ngspice lowercases the model's arguments
+    and an absolute path with a capital letter in it is not found.
     """
     vvp_path = Path(vvp_path)
     if not vvp_path.exists():
         raise FileNotFoundError(f"no compiled logic at {vvp_path}")
+    if base is not None:
+        vvp_path = Path(os.path.relpath(vvp_path.resolve(), Path(base).resolve()))
+    if str(vvp_path) != str(vvp_path).lower():
+        raise ValueError(f"ngspice would lowercase the path of the compiled logic, {vvp_path}; "
+                         "name it relative to the run folder")
     digital_in = [f"{prefix}_{name.lower()}" for name in INPUTS]
     digital_out = [f"{prefix}_{name.lower()}" for name in OUTPUTS]
     core_in = [f"{prefix}_reset" if name == "RST_N" else node

@@ -141,7 +141,7 @@ def decision_source():
     return "Vcmp CMP 0 PWL(" + " ".join(points) + ")"
 
 
-def deck(vvp_path):
+def deck(vvp_path, base=None):
     stop = FIRST_EDGE + (UPDATES + 2) * PERIOD
     lines = ["* habqdll logic through d_cosim",
              f".param vdd={VDD}",
@@ -152,7 +152,7 @@ def deck(vvp_path):
              decision_source(),
              "Vs45 S45 0 0",
              "Vs135 S135 0 0"]
-    lines += logic_lines(vvp_path, "logic", writes=[(4e-9, 5, LOCK_WINDOW)])
+    lines += logic_lines(vvp_path, "logic", writes=[(4e-9, 5, LOCK_WINDOW)], base=base)
     lines += [".options method=trap",
               ".control",
               f"tran 5p {stop:.6g} 0 20p",
@@ -207,7 +207,7 @@ def main():
     folder = workdir("cosim_check")
     try:
         vvp_path = build(ROOT / "build" / "rtl", PRESET_CODE, 0, preset_regulator=1, **TRIMS)
-        _, cpu = run(deck(vvp_path), folder, "cosim_check", minutes=10)
+        _, cpu = run(deck(vvp_path, folder), folder, "cosim_check", minutes=10)
         waves = read_wrdata(folder / "cosim.txt", PROBES)
         failures, expected = check(waves)
     except (SimulationError, MeasureError, RuntimeError) as error:

@@ -223,10 +223,11 @@ def ripple_lines():
             "resume"]
 
 
-def loop_deck(vvp, initial, stop, vdd, ripple=False):
+def loop_deck(vvp, initial, stop, vdd, ripple=False, base=None):
     release = f"{START:g}"
     step = max_step()
-    lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic"), *top_instance(ripple),
+    lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic", base=base),
+             *top_instance(ripple),
              *stop_lines(),
              f"vrst rstsrc 0 pwl(0 0 {release} 0 {START + 20e-12:g} {{vdd}})", "rrst rstsrc RST_N 1k",
              "rrstb RST_N RSTB 1k", "cw_rst_n RST_N 0 {cwire}", "cw_lock_late LOCK_LATE 0 {cwire}", *initial, ".options method=trap rshunt=1e10",
@@ -382,7 +383,7 @@ def main():
     initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
     ripple = point["name"] in RIPPLE_CORNERS
     stop = START + MAX_UPDATES * UPDATE + (RIPPLE_SETTLE + (RIPPLE_PERIODS + 1) / RIPPLE_HZ if ripple else 0.0)
-    text = loop_deck(vvp, initial, stop, vdd, ripple)
+    text = loop_deck(vvp, initial, stop, vdd, ripple, base=folder)
     stopped, tlock, cpu = run_to_lock(text, folder)
     figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
 

@@ -139,7 +139,8 @@ def run(deck, folder, name="deck", minutes=30):
 
 FATAL = re.compile(r"(?im)^\s*(?:\S+:\s*)?(?:error|fatal)\b.*$|"
                    r"^.*\b(?:timestep too small|source stepping failed|solution failed|op failed|could not be simulated|aborted|no such vector|"
-                   r"unknown subckt|could not find|simulation interrupted)\b.*$")
+                   r"unknown subckt|could not find|simulation interrupted|unable to open input file|"
+                   r"mismatched XSPICE/co-simulator)\b.*$")
 
 
 def check(text, name, returncode):

@@ -103,3 +103,15 @@ def test_register_write_levels():
 def test_register_writes_that_cannot_be_driven_fail(writes):
     with pytest.raises(ValueError):
         cosim.register_sources("x", writes)
+
+
+def test_logic_is_named_relative_to_the_run_folder(tmp_path):
+    folder = tmp_path / "Run"
+    (folder / "rtl").mkdir(parents=True)
+    vvp = folder / "rtl" / "logic.vvp"
+    vvp.write_text("stand-in")
+    text = "\n".join(cosim.logic_lines(vvp, "lg", base=folder))
+    assert 'sim_args=["rtl/logic.vvp"]' in text
+    # ngspice lowercases the argument, so a capital letter in it would point at another file
+    with pytest.raises(ValueError):
+        cosim.logic_lines(vvp, "lg")

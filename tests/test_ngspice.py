@@ -35,3 +35,11 @@ def test_recovered_gmin_warning_passes():
 
 def test_node_named_error_in_a_listing_passes():
     ngspice.check("Node  Voltage\nlogic_error   0.000\nhabqdll_done\n", "deck", 0)
+
+
+def test_logic_that_did_not_load_fails_the_run():
+    # ngspice carries on without the co-simulator when its compiled logic cannot be opened
+    for line in ("/tmp/run/rtl/logic.vvp: Unable to open input file.",
+                 "Instance: alogic_core   Message: Warning: mismatched XSPICE/co-simulator input counts: 18/0."):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.check(f"{line}\nhabqdll_done\n", "loop", 0)
