@@ -16,8 +16,10 @@ import rx  # noqa: E402
 FREQUENCY = 3.2e9
 START = 8e-9
 CYCLES = 6
-# 4 ps left every figure within 0.0002 mV of a 2 ps run at tt and ss and saves 23 to 30% of the CPU
+# 4 ps left every figure within 0.0002 mV of a 2 ps run at tt and ss and saves 23 to 30% of the CPU;
+# at ff, -40 C it stopped with "timestep too small" at the input node CKIN_P, so ff keeps 2 ps
 STEP = 4e-12
+STEP_BY_CORNER = {"ff": 2e-12}
 
 
 def edges_in_window(edges, start, length):
@@ -42,6 +44,7 @@ def run_case(suffix, regulator, vdd):
     window = CYCLES * div16.RATIO * period
     stop = START + window + div16.RATIO * period
     folder = ngspice.workdir(f"coldstart{suffix}")
+    step = STEP_BY_CORNER.get(ngspice.corner()["name"], STEP)
 
     lines = ["* cold-start bench"] + ngspice.header(folder)
     lines += [line for line in rx.source_lines(FREQUENCY, vdd, 0.0, stop) if not line.startswith("Vreg")]
@@ -49,7 +52,7 @@ def run_case(suffix, regulator, vdd):
     lines += rx.load_lines(vdd)
     lines += [".options method=trap rshunt=1e10",
               ".control",
-              f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               "wrdata wave.txt " + " ".join(f"v({name})" for name in rx.NAMES[:-1]) + " v(VREG)",
               "echo habqdll_done",
               ".endc",

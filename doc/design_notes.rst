@@ -1154,6 +1154,9 @@ Supply ripple after lock
 Model against transistors
    The loop bench runs ``model.trajectory`` from the same preset and trim and prints model_error_pct, the largest difference between the per-update tap errors of the transistor run and of the model during the run, as a percentage of the initial error. It was 26.1% at tt, 21.7% at ss and 30.2% at ff (limit 20%). The model's error trajectory runs about 1.2 to 1.8 ps above the transistors' from the start and settles about 0.3 to 0.5 ps from them. The closed-loop deck holds VREG 4 to 6 mV higher at the preset code than its own open-loop probe at the same code (0.4628 to 0.4656 V against 0.4595 V at tt, code 30, band 1), with the same selects, trims and reset state, and the model is fitted from line runs that agree with the probe. Moving the model's line onto two probes of the whole deck made it worse (30.7% at tt, 26.2% at ss), so the model is compared as fitted. The offset comes from the start of the loop deck: until the logic's first reset edge (the 20 ps pulse that Icarus needs, ending at 30 ps) the output bridges hold every select low, so all DAC string switches close and LDO_EN is low for 20 to 100 ps. VREF jumps from its preset 0.4665 V to 0.64 V and comes back to 0.4712 V at 2.9 ns, 4.7 mV high, and recovers only slowly after that (a 3 ns run of the tt deck from the preset of code 30, band 1, VREF and the selects recorded). With the pulse moved to 1 to 2 ps VREF was 1.9 mV high at 2.9 ns. The probes drive the selects from DC sources and see no such step. The fix, logic outputs that are valid from the first time point of the run, is not made yet.
 
+Cold start at ff at 4 ps
+   The cold-start bench's 4 ps step was compared with 2 ps at tt and ss only. In the CI run of commit d0b9f64 it stopped at ff, -40 C with "timestep too small" at CKIN_P, the input node behind the 50 ohm source that also stops the band bench at 3 and 4 ps. The ff corner keeps 2 ps (coldstart_ok = 1, CKDIV edges 16 cycles apart with VREG at 0 V, 196 s of CPU, ``HABQDLL_CORNER=ff python3 benches/coldstart.py``).
+
 Compiled logic not found in a clone with a capital letter in its path
    The first clean-clone CI run of this revision, in a folder whose name held a capital letter, ran the tt loop deck without its logic: ngspice lowercases the arguments of the d_cosim model, so the absolute path of the compiled logic pointed at a folder that did not exist. ngspice printed "Unable to open input file" and warnings of mismatched port counts, and went on with the logic's outputs at their start levels, and the bench failed later on a missing lock window instead of on the load. The logic is now named relative to the run folder, a path that would change under lowercasing is refused when the deck is written, and both ngspice messages fail a run.
 

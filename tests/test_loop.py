@@ -73,7 +73,7 @@ def test_stop_trigger_follows_the_logic_lock():
     lines = loop.stop_lines()
     assert any(line.startswith("Astop logic_lock ") for line in lines)
     assert any("rise_delay=2e-09" in line for line in lines)
-    deck = loop.loop_deck(Path(__file__), [".ic v(x)=0"], 100e-9, 0.7)
+    deck = loop.loop_deck(Path(__file__), [".ic v(x)=0"], 100e-9, 0.7, base=Path(__file__).parent)
     assert "stop when v(LOCK_LATE) > 0.35" in deck
     assert deck.index("stop when") < deck.index("tran ")
 
