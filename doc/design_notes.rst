@@ -1189,7 +1189,7 @@ Run cost of the loop bench
         - 1638
         - 1853
 
-   Every corner of the loop bench is above the 25 minutes allowed a bench at one corner, and the bench takes about 83 minutes of the 180 allowed for the sum.
+   Every corner of the loop bench is above the 25 minutes allowed a bench at one corner, and the bench takes about 83 minutes of the 180 allowed for the sum. In the CI run of commit bff128c every bench and corner summed 207.7 minutes (loop 83.5, band 32.1, spacing 27.8, model 18.0, comparator 8.1, duty 6.9, pi 6.7, coldstart 6.7, faults about 6, psrr 5.8, rx 3.7, logic bench 2.4), on a machine running up to 12 processes on 8 cores. The largest parts still open to a cut are the input node that keeps band (and the cold start at ff) at 2 ps, the ff loop run's 3 ps step under d_cosim, and the detector mismatch run's seed and comparator decks (about 400 s a corner).
 
 Sequencer
 ---------

@@ -56,7 +56,7 @@ The transistor figures come from schematic (transistor-level) ngspice runs at tt
 | Duty mode, mean of both polarities (ps) | 0.3 (project) | 0.13 |  |  | 0.17 | duty | met |
 | CKDIV running with VREG at 0 V | 1 (project) | 1 | 1 | 1 |  | coldstart | met |
 
-The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. These runs took 1505, 1638 and 1853 s of CPU at tt, ss and ff on a machine running up to eight processes on eight cores, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI prints every bench's CPU time and their sum. Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
+The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. These runs took 1505, 1638 and 1853 s of CPU at tt, ss and ff on a machine running up to eight processes on eight cores, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI prints every bench's CPU time and their sum, which was 207.7 minutes in the CI run of commit bff128c, against 180. Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
 
 ![lock transient at tt](doc/lock_tt.png)
 
