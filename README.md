@@ -19,7 +19,7 @@ The logic (rtl/, SystemVerilog) runs in the loop deck through ngspice's d_cosim 
 
 ## Results
 
-The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). The loop, model and logic rows come from this revision's bench runs (`HABQDLL_CORNER=tt|ss|ff python3 benches/loop.py`, `benches/model.py`, `benches/rtl.py`, `benches/reset.py`); the band, spacing, comparator, duty, rx and cold-start rows from the CI sign-off run of commit a3e0020, whose circuits these are; the interpolator and regulator ripple rows from that run's circuits at the 3 and 4 ps steps the benches use now (Design notes, Bench run cost). "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
+The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). The loop, model and logic rows come from this revision's bench runs (`HABQDLL_CORNER=tt|ss|ff python3 benches/loop.py`, `benches/model.py`, `benches/rtl.py`, `benches/reset.py`), and the clean-clone CI run of commit bff128c gave the same figures; the band, spacing, comparator, duty, rx and cold-start rows from the CI sign-off run of commit a3e0020, whose circuits these are; the interpolator and regulator ripple rows from that run's circuits at the 3 and 4 ps steps the benches use now (Design notes, Bench run cost). "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
 
 | Row | Limit | tt | ss | ff | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
