@@ -237,18 +237,25 @@ def read_presets(log, vdd, count):
     return presets
 
 
+def gate_load_lines(loads=LOADS):
+    """The external gate pairs on the line's taps, each output with its wire estimate."""
+    lines = []
+    for net, count in loads.items():
+        for k in range(count):
+            node = f"E{net}{k}"
+            lines += [f"Nload_{net}{k}_n {node} {net} 0 0 nmos_rvt nfin=2",
+                      f"Nload_{net}{k}_p {node} {net} VREG VREG pmos_rvt nfin=2",
+                      f"Cw_{node} {node} 0 {{cwire}}"]
+    return lines
+
+
 def deck(folder, vdd, presets, frequency, indices=None):
     """Line transients at the points of indices (default every point), each started from its own preset."""
     free = sorted(set.intersection(*(set(nodes) for nodes in presets.values())) - DRIVEN)
     lines = ["* band"] + ngspice.header(folder) + common_lines(vdd, frequency)
     lines += ["", "* line", "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline", "",
               "* external gate pairs"]
-    for net, count in LOADS.items():
-        for k in range(count):
-            node = f"E{net}{k}"
-            lines += [f"Nload_{net}{k}_n {node} {net} 0 0 nmos_rvt nfin=2",
-                      f"Nload_{net}{k}_p {node} {net} VREG VREG pmos_rvt nfin=2",
-                      f"Cw_{node} {node} 0 {{cwire}}"]
+    lines += gate_load_lines()
     lines += ["", "* presets"]
     lines += [f".param ic{k}=0" for k in range(len(free))]
     lines += [f".ic v({node})={{ic{k}}}" for k, node in enumerate(free)]

@@ -184,12 +184,7 @@ def line_lines(htrim, dtrim):
     """The line with its trims and the band bench's external gate pairs."""
     lines = [f"Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 {trim_bits(htrim)} {trim_bits(dtrim)} "
              "VREG 0 dline"]
-    for net, count in bandbench.LOADS.items():
-        for k in range(count):
-            node = f"E{net}{k}"
-            lines += [f"Nload_{net}{k}_n {node} {net} 0 0 nmos_rvt nfin=2",
-                      f"Nload_{net}{k}_p {node} {net} VREG VREG pmos_rvt nfin=2",
-                      f"Cw_{node} {node} 0 {{cwire}}"]
+    lines += bandbench.gate_load_lines()
     return lines
 
 

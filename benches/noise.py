@@ -114,12 +114,7 @@ def chain_lines(band_number, code, vdd):
     lines += ["", "* line, trims at code 16",
               "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline",
               "", "* mixer and sampler inputs"]
-    for net, count in LOADS.items():
-        for k in range(count):
-            node = f"E{net}{k}"
-            lines += [f"Nload_{net}{k}_n {node} {net} 0 0 nmos_rvt nfin=2",
-                      f"Nload_{net}{k}_p {node} {net} VREG VREG pmos_rvt nfin=2",
-                      f"Cw_{node} {node} 0 {{cwire}}"]
+    lines += band.gate_load_lines(LOADS)
     lines += ["", "* interpolator and output buffer"]
     for name, level in pi.code_controls(PI_CODE).items():
         lines.append(f"Vc{name} {name} 0 {'{vdd}' if level else 0}")

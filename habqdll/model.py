@@ -894,9 +894,8 @@ def step_waveform(t, start, end):
     return (t >= start) & (t <= end)
 
 
-def fit_first_order(t, v, start, end):
-    """Time constant and size of a first-order step from start: final value and amplitude by least
-    squares at each time constant of a log grid, refined around the best."""
+def step_record(t, v, start, end):
+    """Checked arrays of a step response, the points from start to end and the last value before start."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     if t.shape != v.shape or t.size < 8 or not np.all(np.isfinite(v)):
@@ -905,7 +904,13 @@ def fit_first_order(t, v, start, end):
     before = v[t < start]
     if np.count_nonzero(inside) < 8 or before.size == 0:
         raise ModelError("too few points around the step")
-    initial = float(before[-1])
+    return t, v, inside, float(before[-1])
+
+
+def fit_first_order(t, v, start, end):
+    """Time constant and size of a first-order step from start: final value and amplitude by least
+    squares at each time constant of a log grid, refined around the best."""
+    t, v, inside, initial = step_record(t, v, start, end)
     times, values = t[inside] - start, v[inside]
     if np.ptp(values) <= 1e-9 * max(abs(initial), 1.0):
         raise ModelError("the step has no size")
@@ -945,15 +950,7 @@ def fit_second_order(t, v, start, end):
     """Natural frequency, damping and size of a step response from start: the size by least squares
     at each point of a log grid in wn and zeta, then a shrinking pattern search. Returns the rms error
     as a fraction of the size as well."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.shape != v.shape or t.size < 8 or not np.all(np.isfinite(v)):
-        raise ModelError("a step fit needs matching finite arrays")
-    inside = step_waveform(t, start, end)
-    before = v[t < start]
-    if np.count_nonzero(inside) < 8 or before.size == 0:
-        raise ModelError("too few points around the step")
-    initial = float(before[-1])
+    t, v, inside, initial = step_record(t, v, start, end)
     times, rise = t[inside] - start, v[inside] - initial
     if np.ptp(rise) <= 1e-9 * max(abs(initial), 1.0):
         raise ModelError("the step has no size")
