@@ -1,6 +1,6 @@
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := band rx div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise rtl reset
+BENCHES := band rx div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
 .PHONY: all loop loop-trims signoff rtl test ci clean $(BENCHES)
 
@@ -17,8 +17,22 @@ loop-trims: rtl
 $(BENCHES):
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/$@.py
 
+# the logic bench, named apart from the rtl target that compiles the logic
+.PHONY: rtl-bench
+rtl-bench: rtl
+	$(PYTHON) benches/rtl.py
+
 spacing30:
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/spacing.py --seeds 30
+
+.PHONY: model-params
+
+# the committed model fit of each corner, which benches/model.py --check compares with fresh runs
+model-params:
+	mkdir -p habqdll/params
+	for corner in tt ss ff; do \
+		HABQDLL_CORNER=$$corner $(PYTHON) benches/model.py --save habqdll/params/$$corner.json > /dev/null || exit 1; \
+	done
 
 .PHONY: rdac30
 

@@ -19,9 +19,11 @@ CODES = (0, 6, 121, 127)
 # the regulator needs about 2.5 ns to recover from the preset under the scaled line, and the
 # last five cycles must come after that
 CYCLES = {SLOW_HZ: 12, FAST_HZ: 14}
-# 3 and 4 ps stop with "timestep too small" at CKIN_P a few ps after an input edge on 3 to 15 of
-# the 16 points at 2.5 GHz (tt, -40 C), also with a 1 ps print step, and at 4 ps with itl4=40 or xmu=0.4
-STEP = "2p"
+# 3 ps moved the band margins by 0.02 to 0.16 ps against 2 ps at all six points and takes a
+# fifth less CPU. The stops at 3 and 4 ps were NaN from the kit model's gate tunnelling term on a
+# Newton iterate at the divider stand-in's unloaded output (Design notes, Bench run cost); with
+# that output loaded, 4 ps still stops at ff, -40 C elsewhere in the receiver, 3 ps runs through
+STEP = "3p"
 # resistance that draws the running line's current from VREG at 3.2 GHz, by band (receiver and
 # line with their loads on an ideal 0.48 V, tt); the line charges fixed capacitance, so the
 # resistance scales with the period
@@ -176,10 +178,14 @@ def common_lines(vdd, frequency=LOAD_HZ):
         f"Xdac {sb} {fb} EN VREF VDD 0 rdac",
         "Xldo VREF EN VREG VDD 0 ldo",
         "",
-        "* divider clock input on CKD",
+        "* divider clock input on CKD, loaded by a gate pair as the divider's first stage loads its",
+        "* clock gates; unloaded, its output was a node of under 1 fF on which Newton left the model",
         "Nckd_n CKDX CKD 0 0 nmos_rvt nfin=5",
         "Nckd_p CKDX CKD VDD VDD pmos_rvt nfin=4",
         "Cw_CKDX CKDX 0 {cwire}",
+        "Nckx_n CKDY CKDX 0 0 nmos_rvt nfin=2",
+        "Nckx_p CKDY CKDX VDD VDD pmos_rvt nfin=2",
+        "Cw_CKDY CKDY 0 {cwire}",
     ]
     return lines
 

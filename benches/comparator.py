@@ -21,6 +21,11 @@ CENTRE = 64
 CARRIES = ((31, 32), (63, 64), (95, 96))
 OVERDRIVE = 1e-3
 UPDATES = 10
+# a search deck's clock falls at 0.3 ns and its decision is read at 0.8 ns, as in the detector's
+# comparator search; against the former 1 ns and 3.2 ns every threshold at tt came out the same to
+# 0.01 mV (the decision resolves within 160 ps) for a third of the CPU
+SEARCH_FALL = 0.3e-9
+SEARCH_READ = 0.8e-9
 RETRY_STEPS = (1.0, 0.78, 0.87, 0.68, 1.08, 0.59)
 
 
@@ -172,14 +177,14 @@ def search_offsets(folder, vdd, codes):
         for name, diff in probes.items():
             parts += comparator(name, int(name[1:]), COMMON_MODE + diff / 2, COMMON_MODE - diff / 2)
         names = list(probes)
-        text = deck(folder, parts, 3.2e-9, ["CKS"] + [f"{n}Q" for n in names], "search.txt")
+        text = deck(folder, parts, SEARCH_READ, ["CKS"] + [f"{n}Q" for n in names], "search.txt", fall=SEARCH_FALL)
         seconds = run_deck(text, folder, "search")
         cpu += seconds
         wave = measure.read_wrdata(folder / "search.txt", ["CKS"] + names)
         decided = {}
         for name in names:
             t, q = wave[name]
-            decided[name] = int(logic_levels(q[t > 3.0e-9], vdd)[-1])
+            decided[name] = int(logic_levels(q[-1:], vdd)[0])
         for code in codes:
             if step == 0:
                 if (decided[f"L{code}"], decided[f"H{code}"]) != (0, 1):

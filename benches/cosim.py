@@ -75,13 +75,31 @@ def register_sources(prefix, writes, span=10e-9):
     return lines
 
 
-def logic_lines(vvp_path, prefix="logic", writes=None, base=None):
+# the logic's outputs are held at their reset values until Icarus has taken its reset
+POWER_ON = 40e-12
+# with reset values, each output's edge comes from a fast bridge through this RC (7.3 ps, a 16 ps
+# 10-90% edge like the 20 ps ramp of the plain bridge), whose capacitor starts at the reset value
+EDGE_OHMS = 500
+EDGE_FARADS = 14.6e-15
+
+
+def logic_lines(vvp_path, prefix="logic", writes=None, base=None, reset_bits=None):
     """Bridges and the d_cosim instance of habqdll_logic; nodes carry the port names.
 
     The register bus is driven from sources of its own: held at 0 V, or carrying writes
     (time, address, data) when given. base is the folder in which ngspice runs the deck: the
     compiled logic is then named relative to it, because ngspice lowercases the model's arguments
     and an absolute path with a capital letter in it is not found.
+
+    XSPICE starts every digital node at 0, and with uic d_cosim posts Icarus's values only after the
+    first time point, so without reset_bits every output sits at 0 V for the first 20 to 40 ps: every
+    DAC select closed, the regulator and the DAC disabled, which moved VREF and VREG by several mV for
+    the whole run. reset_bits (build.reset_values, one bit an output in OUTPUTS order) ORs each output
+    whose reset value is 1 with a power-on signal that falls at POWER_ON, and each output then leaves
+    a fast bridge through an RC whose capacitor starts (.ic) at the output's reset value; the bridge
+    reaches the held value within a fraction of a picosecond, so the analog side never sees the
+    digital start. After POWER_ON the gate passes the logic's output unchanged, and the outputs that
+    reset to 0 have no gate.
     """
     vvp_path = Path(vvp_path)
     if not vvp_path.exists():
@@ -91,8 +109,12 @@ def logic_lines(vvp_path, prefix="logic", writes=None, base=None):
     if str(vvp_path) != str(vvp_path).lower():
         raise ValueError(f"ngspice would lowercase the path of the compiled logic, {vvp_path}; "
                          "name it relative to the run folder")
+    if reset_bits is not None and (len(reset_bits) != len(OUTPUTS) or set(reset_bits) - {"0", "1"}):
+        raise ValueError(f"reset_bits needs {len(OUTPUTS)} bits of 0 and 1, one an output")
     digital_in = [f"{prefix}_{name.lower()}" for name in INPUTS]
     digital_out = [f"{prefix}_{name.lower()}" for name in OUTPUTS]
+    held = [bit == "1" for bit in reset_bits] if reset_bits is not None else [False] * len(OUTPUTS)
+    bridged = [f"{node}_h" if hold else node for node, hold in zip(digital_out, held)]
     core_in = [f"{prefix}_reset" if name == "RST_N" else node
                for name, node in zip(INPUTS, digital_in)]
 
@@ -120,10 +142,35 @@ def logic_lines(vvp_path, prefix="logic", writes=None, base=None):
     lines += _vector(core_in)
     lines += ["+ ] ["]
     lines += _vector(digital_out)
-    lines += [f"+ ] {prefix}_cosim", f"A{prefix}_out ["]
-    lines += _vector(digital_out)
-    lines += ["+ ] ["]
-    lines += _vector(OUTPUTS)
-    lines += [f"+ ] {prefix}_dac"]
+    lines += [f"+ ] {prefix}_cosim"]
+    if reset_bits is None:
+        lines += [f"A{prefix}_out ["]
+        lines += _vector(digital_out)
+        lines += ["+ ] ["]
+        lines += _vector(OUTPUTS)
+        lines += [f"+ ] {prefix}_dac"]
+    else:
+        lines += [f".model {prefix}_hold d_or rise_delay=1e-15 fall_delay=1e-15 input_load=1e-15",
+                  f".model {prefix}_por_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+                  " rise_delay=1e-15 fall_delay=1e-15",
+                  f".model {prefix}_fast_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+                  " input_load=1e-15 t_rise=1e-13 t_fall=1e-13",
+                  f"V{prefix}_power_on {prefix}_power_on 0 PWL(0 {{vdd}} {POWER_ON:.4g} {{vdd}} "
+                  f"{POWER_ON + 1e-12:.4g} 0)",
+                  f"A{prefix}_power_on [{prefix}_power_on] [{prefix}_power_on_d] {prefix}_por_adc"]
+        lines += [f"A{prefix}_hold_{k} [{node} {prefix}_power_on_d] {out} {prefix}_hold"
+                  for k, (node, out, hold) in enumerate(zip(digital_out, bridged, held)) if hold]
+        driven = [f"{prefix}_{name.lower()}_a" for name in OUTPUTS]
+        lines += [f"A{prefix}_out ["]
+        lines += _vector(bridged)
+        lines += ["+ ] ["]
+        lines += _vector(driven)
+        lines += [f"+ ] {prefix}_fast_dac"]
+        for name, node in zip(OUTPUTS, driven):
+            lines += [f"R{prefix}_{name.lower()} {node} {name} {EDGE_OHMS:g}",
+                      f"C{prefix}_{name.lower()} {name} 0 {EDGE_FARADS:g}"]
+        starts = [f"v({name})={{vdd}}" for name, hold in zip(OUTPUTS, held) if hold]
+        starts += [f"v({name})=0" for name, hold in zip(OUTPUTS, held) if not hold]
+        lines += [".ic " + " ".join(starts[start:start + 8]) for start in range(0, len(starts), 8)]
     lines += register_sources(prefix, writes or [])
     return lines

@@ -20,8 +20,6 @@ SEEDS = tuple(range(1, 13))
 # the duty seeds keep 5 ns, the length their mean error was measured with
 SEED_STOP = 5e-9
 SEED_ERROR_PS = 3.0
-# the seeds take three quarters of the bench's CPU, so they run at the typical corner only
-MISMATCH_CORNERS = ("tt",)
 POLARITIES = {"D": "duty", "I": "duty_inverted"}
 
 
@@ -97,17 +95,43 @@ def mismatch_levels(folder, vreg, levels, common, known):
     return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
 
 
-def main():
+def main(argv=None):
+    """Nominal slope, sign and reading at the corner; with --seeds, the mismatch seeds' mean error.
+
+    The seeds run as a bench of their own (duty_mismatch, at tt), so that a run of the nominal part
+    alone, such as the duty_polarity fault's, does not pay for them.
+    """
+    args = sys.argv[1:] if argv is None else argv
+    if args not in ([], ["--seeds"]):
+        raise ValueError(f"duty: unknown arguments {' '.join(args)}; the only option is --seeds")
+    seeds = args == ["--seeds"]
     point = ngspice.corner()
     vreg = detector.VREG_FRACTION[point["name"]] * point["vdd"]
-    folder = ngspice.workdir("duty")
+    folder = ngspice.workdir("duty_mismatch" if seeds else "duty")
 
-    # nominal cells: slope, sign and the reading at a known error
+    # nominal cells: slope, sign and the reading at a known error; the seeds start from their state
     channels = {f"{polarity}{k}": channel(f"{polarity}{k}", polarity, error, ("dsel", "mixer"), vreg)
                 for polarity in POLARITIES for k, error in enumerate(ERRORS_PS)}
     records, common, cpu = run(folder, vreg, "nominal", channels, [], detector.NOMINAL_STOP,
                                detector.NOMINAL_FIT_START)
     levels = detector.detector_levels(records, detector.joint_time_constants(list(records.values())))
+    direct, inverted = slope(levels, "D"), slope(levels, "I")
+    known = ERRORS_PS.index(SEED_ERROR_PS)
+
+    if seeds:
+        seed_levels, seconds = mismatch_levels(folder, vreg, levels, common, known)
+        cpu += seconds
+        single, both = [], []
+        for seed in SEEDS:
+            mean, first, second = calibration.duty_reading(seed_levels[f"M{seed}D"], seed_levels[f"M{seed}I"],
+                                                           direct)
+            single += [first - SEED_ERROR_PS, second - SEED_ERROR_PS]
+            both.append(mean - SEED_ERROR_PS)
+            print(f"duty: seed {seed} direct {first:.3f} inverted {second:.3f} mean {mean:.3f} ps", file=sys.stderr)
+        print(f"duty_single_error_ps = {calibration.figure(single):.3f}")
+        print(f"duty_mean_error_ps = {calibration.figure(both):.3f}")
+        print(f"duty_cpu_s = {cpu:.1f}")
+        return 0
 
     # the comparator at code 64 on each settled output, at the filter's common mode
     probes = {key: ("sacomp", calibration.CENTRE) for key in channels}
@@ -116,12 +140,6 @@ def main():
                                                   "decisions")
     cpu += seconds
     decisions = list(channels)
-
-    known = ERRORS_PS.index(SEED_ERROR_PS)
-    seed_levels, seconds = (mismatch_levels(folder, vreg, levels, common, known)
-                            if point["name"] in MISMATCH_CORNERS else (None, 0.0))
-    cpu += seconds
-    direct, inverted = slope(levels, "D"), slope(levels, "I")
     listing = ", ".join(f"{key} {value:.3f}" for key, value in sorted(levels.items()))
     print(f"duty: filter outputs in mV {listing}", file=sys.stderr)
     print(f"duty_slope_mv_per_ps = {direct:.3f}")
@@ -134,17 +152,6 @@ def main():
     print(f"duty_direct_reading_ps = {first:.3f}")
     print(f"duty_inverted_reading_ps = {second:.3f}")
     print(f"duty_mean_reading_ps = {mean:.3f}")
-
-    if seed_levels is not None:
-        single, both = [], []
-        for seed in SEEDS:
-            mean, first, second = calibration.duty_reading(seed_levels[f"M{seed}D"], seed_levels[f"M{seed}I"],
-                                                           direct)
-            single += [first - SEED_ERROR_PS, second - SEED_ERROR_PS]
-            both.append(mean - SEED_ERROR_PS)
-            print(f"duty: seed {seed} direct {first:.3f} inverted {second:.3f} mean {mean:.3f} ps", file=sys.stderr)
-        print(f"duty_single_error_ps = {calibration.figure(single):.3f}")
-        print(f"duty_mean_error_ps = {calibration.figure(both):.3f}")
     print(f"duty_cpu_s = {cpu:.1f}")
     return 0
 
@@ -152,6 +159,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, CalibrationError, ngspice.SimulationError) as error:
+    except (MeasureError, CalibrationError, ngspice.SimulationError, ValueError) as error:
         print(f"duty: {error}", file=sys.stderr)
         sys.exit(1)

@@ -223,10 +223,11 @@ def ripple_lines():
             "resume"]
 
 
-def loop_deck(vvp, initial, stop, vdd, ripple=False, base=None):
+def loop_deck(vvp, initial, stop, vdd, ripple=False, base=None, reset_bits=None):
     release = f"{START:g}"
     step = max_step()
-    lines = ["habqdll closed loop", *ngspice.header(None), *cosim.logic_lines(vvp, "logic", base=base),
+    lines = ["habqdll closed loop", *ngspice.header(None),
+             *cosim.logic_lines(vvp, "logic", base=base, reset_bits=reset_bits),
              *top_instance(ripple),
              *stop_lines(),
              f"vrst rstsrc 0 pwl(0 0 {release} 0 {START + 20e-12:g} {{vdd}})", "rrst rstsrc RST_N 1k",
@@ -361,7 +362,8 @@ def main():
     use_swap = os.environ.get("HABQDLL_LOOP_TRIM", "swap") != "offset"
     folder = ngspice.workdir("loop" if use_swap else "loop_offset_trim")
 
-    params, details = modelbench.fit_for_corner(ngspice.workdir("loop_model"))
+    # the loop runs at 3.2 GHz in one band, so its model is fitted for 3.2 GHz alone
+    params, details = modelbench.fit_for_corner(ngspice.workdir("loop_model"), lean=True)
     found = lock_estimate(folder, vdd, params, details, {"trim": CENTRE_TRIM})
     # A detector run that fails leaves the loop at the centre trim, so that lock is still shown. The
     # static error is then not printed, and its row fails as missing.
@@ -378,12 +380,18 @@ def main():
           f"{found['gain'] * 1e12:.3f} ps a code, preset {found['preset']}, comparator trim {trim} "
           f"({trims})", file=sys.stderr)
 
-    vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], preset_regulator=1, trim=trim,
-                         htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
+    presets = dict(preset_regulator=1, trim=trim, htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
+    vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], **presets)
+    # HABQDLL_LOOP_OUTPUTS=reset starts the logic's outputs at their reset values (cosim.logic_lines);
+    # not the default yet, because the ff run then ends on a faster VREG drift (Design notes, Closed
+    # loop with the sequencer)
+    reset_bits = None
+    if os.environ.get("HABQDLL_LOOP_OUTPUTS", "bridges") == "reset":
+        reset_bits = rtlbuild.reset_values(folder / "rtl", found["preset"], found["band"], **presets)
     initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
     ripple = point["name"] in RIPPLE_CORNERS
     stop = START + MAX_UPDATES * UPDATE + (RIPPLE_SETTLE + (RIPPLE_PERIODS + 1) / RIPPLE_HZ if ripple else 0.0)
-    text = loop_deck(vvp, initial, stop, vdd, ripple, base=folder)
+    text = loop_deck(vvp, initial, stop, vdd, ripple, base=folder, reset_bits=reset_bits)
     stopped, tlock, cpu = run_to_lock(text, folder)
     figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
 

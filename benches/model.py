@@ -24,9 +24,10 @@ LINE_CODES = (6, 64, 121)
 # ten cycles leave five settled ones after the preset at 3.2 GHz; the band edges take the band bench's counts
 LINE_CYCLES = 10
 # 3 ps moved the L to P2 delay by 0.03 to 0.06 ps against the band bench's 2 ps (band 1, codes 6
-# and 121, tt) and takes a third less CPU; at ff, -40 C three of five decks stopped with "timestep too
-# small" on the input clock, so ff runs at 2 ps and a deck that stops elsewhere runs again at 2 ps
-LINE_STEP = {"ff": "2p"}.get(ngspice.corner()["name"], "3p")
+# and 121, tt) and takes a third less CPU. At ff, -40 C line decks stopped with "timestep too small"
+# until the band bench's divider stand-in got its gate load (Design notes, Bench run cost); a deck
+# that stops runs again at 2 ps
+LINE_STEP = "3p"
 RETRY_STEP = "2p"
 # each band is measured where it runs over its whole range: band 3 cannot swing fully near code 6 at
 # 3.2 GHz at ss, 105 C, so it is measured at 2.5 GHz like the band bench's slow edge
@@ -61,6 +62,11 @@ COMPARATOR_NOISE_V = 0.5e-3
 # the interpolator output moves with VREG through the receiver's VREG stage, the input stage, up to
 # four line stages and the interpolator, about 3.5 times the two stages from L to P2
 OUTPUT_PATH_RATIO = 3.5
+
+# a fresh DAC sweep and reference step must reproduce the committed fit this closely (a quarter of
+# the 0.88 mV LSB; the runs are deterministic, so an unchanged circuit gives the same numbers)
+CHECK_VREF_V = 0.2e-3
+CHECK_TAU = 0.02
 
 LOCK_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
 STEP_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
@@ -270,10 +276,11 @@ def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
     return result, cpu
 
 
-def fit_line(vref, points):
-    """Per band: VREG less VREF as a straight line in VREF, and the delay as a quadratic in VREG."""
+def fit_line(vref, points, bands=model.BANDS):
+    """Per band from 0 to bands - 1: VREG less VREF as a straight line in VREF, and the delay as a
+    quadratic in VREG."""
     drops, lines = [], []
-    for band in range(model.BANDS):
+    for band in range(bands):
         rows = [(code, value) for (b, code), value in points.items() if b == band]
         if len(rows) < 3:
             raise BenchError(f"band {band} has {len(rows)} line points, 3 are needed")
@@ -314,8 +321,12 @@ def detector_front(folder, vreg):
             "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter}, cpu
 
 
-def fit_for_corner(folder):
-    """Measure the blocks at this corner and return the fitted model parameters (also written as JSON)."""
+def fit_for_corner(folder, lean=False):
+    """Measure the blocks at this corner and return the fitted model parameters (also written as JSON).
+
+    lean fits the model for 3.2 GHz alone, as the loop bench uses it: bands 0 to 2 at 3.2 GHz, with
+    neither band 3 nor the period slopes (bands_measured 3), which saves the 2.5 and 4 GHz line runs.
+    """
     folder = Path(folder)
     point = ngspice.corner()
     name, vdd = point["name"], point["vdd"]
@@ -330,34 +341,41 @@ def fit_for_corner(folder):
 
     line, cpu["line"] = {}, 0.0
     runs = {}
-    for band, frequency in enumerate(BAND_HZ):
-        runs.setdefault(frequency, []).extend((band, code) for code in LINE_CODES)
-    for frequency, point in SLOPE_POINTS:
+    bands = [band for band, frequency in enumerate(BAND_HZ) if not lean or frequency == NOMINAL_HZ]
+    for band in bands:
+        runs.setdefault(BAND_HZ[band], []).extend((band, code) for code in LINE_CODES)
+    for frequency, point in ([] if lean else SLOPE_POINTS):
         runs.setdefault(frequency, []).append(point)
     measured = {}
     for frequency, points in runs.items():
         result, seconds = run_line(folder, vdd, frequency, points)
         cpu["line"] += seconds
         measured[frequency] = result
-    for band, frequency in enumerate(BAND_HZ):
-        line.update({point: value for point, value in measured[frequency].items() if point[0] == band})
+    for band in bands:
+        line.update({point: value for point, value in measured[BAND_HZ[band]].items() if point[0] == band})
     trimmed, seconds = run_line(folder, vdd, NOMINAL_HZ, [(TRIM_BAND, TRIM_CODE)], 16 + TRIM_PROBE,
                                 16 + TRIM_PROBE, "_trims")
     cpu["line"] += seconds
-    drops, lines = fit_line(vref, line)
+    drops, lines = fit_line(vref, line, len(bands))
+    frequencies = [BAND_HZ[band] if band in bands else math.nan for band in range(model.BANDS)]
+    drops += [[math.nan] * 2] * (model.BANDS - len(bands))
+    lines += [[math.nan] * 3] * (model.BANDS - len(bands))
     sources["drop_v"] = "measured: VREG of the line runs less the DAC's VREF, straight line per band"
-    sources["line_s"] = (f"measured: L to P2 at codes {', '.join(map(str, LINE_CODES))} of bands 0 to 2 at 3.2 GHz "
-                         "and band 3 at 2.5 GHz")
+    sources["line_s"] = (f"measured: L to P2 at codes {', '.join(map(str, LINE_CODES))} of bands 0 to 2 at 3.2 GHz"
+                         + ("; band 3 not measured (fit for 3.2 GHz)" if lean else " and band 3 at 2.5 GHz"))
     sources["line_frequency_hz"] = "frequency of each band's line runs"
-    slopes, supplies = [], []
-    for frequency, (band, code) in SLOPE_POINTS:
-        point = measured[frequency][(band, code)]
-        slopes.append(period_slope(lines[band], frequency, BAND_HZ[band], point))
-        supplies.append(point["vreg"])
-    if not supplies[0] < supplies[1]:
-        raise BenchError("the slow-edge slope point does not lie below the fast-edge one in VREG")
-    sources["line_period_slope"] = "measured: band 2 code 6 at 2.5 GHz and band 0 code 121 at 4 GHz against 3.2 GHz"
-    sources["line_period_vreg"] = "VREG of those two runs"
+    slopes, supplies = [math.nan, math.nan], [math.nan, math.nan]
+    if not lean:
+        slopes, supplies = [], []
+        for frequency, (band, code) in SLOPE_POINTS:
+            point = measured[frequency][(band, code)]
+            slopes.append(period_slope(lines[band], frequency, BAND_HZ[band], point))
+            supplies.append(point["vreg"])
+        if not supplies[0] < supplies[1]:
+            raise BenchError("the slow-edge slope point does not lie below the fast-edge one in VREG")
+    sources["line_period_slope"] = ("not measured (fit for 3.2 GHz)" if lean else
+                                    "measured: band 2 code 6 at 2.5 GHz and band 0 code 121 at 4 GHz against 3.2 GHz")
+    sources["line_period_vreg"] = "not measured (fit for 3.2 GHz)" if lean else "VREG of those two runs"
 
     base = line_point_details(line[(TRIM_BAND, TRIM_CODE)]["path"], 1 / NOMINAL_HZ)
     moved = line_point_details(trimmed[(TRIM_BAND, TRIM_CODE)]["path"], 1 / NOMINAL_HZ)
@@ -374,7 +392,8 @@ def fit_for_corner(folder):
         corner=name, vref_v=[float(v) for v in vref], reference_tau_s=reference["tau"],
         reference_vdd_gain=reference["gain"], regulator_wn_rad_s=2 * math.pi * 50e6, regulator_zeta=1.0,
         regulator_vdd_dc=0.0, regulator_vdd_ripple=[v / 30 for v in RIPPLE_MV_PER_30MV[name]], drop_v=drops,
-        line_s=lines, line_frequency_hz=list(BAND_HZ), line_period_slope=slopes, line_period_vreg=supplies,
+        line_s=lines, line_frequency_hz=frequencies, line_period_slope=slopes, line_period_vreg=supplies,
+        bands_measured=len(bands),
         detector_gain_v_per_s=7e9, detector_vreg_v=0.45,
         detector_limit_v=0.35, filter_taus_s=[1e-9, 1.5e-9], detector_offset_v=0.0, timing_offset_s=0.0,
         tmode_feedthrough_v=TMODE_FEEDTHROUGH_MV * 1e-3,
@@ -419,7 +438,8 @@ def fit_for_corner(folder):
            "detector_limit_v": 0.8 * lock_vreg, "filter_taus_s": front["taus"],
            "detector_offset_v": front["offset"], "timing_offset_s": front["timing_offset"], "sources": sources}).check()
     params.save(folder / "model_params.json",
-                generator=f"generated by benches/model.py (fit_for_corner), HABQDLL_CORNER={name} python3 benches/model.py")
+                generator=(f"generated by benches/model.py (fit_for_corner{', lean, for the loop bench' if lean else ''}), "
+                           f"HABQDLL_CORNER={name} python3 benches/{'loop' if lean else 'model'}.py"))
     details = {"cpu": cpu, "lock_band": lock_band, "lock_code": lock_code, "lock_vreg": lock_vreg,
                "regulator": ldo, "front": front}
     return params, details
@@ -472,10 +492,58 @@ def parameter_lines(params):
     return lines
 
 
-def main():
+def compare_with_committed(committed, vref, reference):
+    """Differences of a fresh DAC curve and reference step from a committed fit, and the tracking
+    bandwidth of both. Returns (worst VREF difference in V, relative tau difference, list of reasons)."""
+    vref = np.asarray(vref, float)
+    if vref.shape != (model.CODES,):
+        raise BenchError(f"the DAC sweep gave {vref.size} codes, {model.CODES} are needed")
+    difference = vref - np.asarray(committed.vref_v, float)
+    worst = float(np.max(np.abs(difference)))
+    tau = reference["tau"] / committed.reference_tau_s - 1
+    reasons = []
+    if worst > CHECK_VREF_V:
+        code = int(np.argmax(np.abs(difference)))
+        reasons.append(f"the DAC curve moved from the committed fit by {difference[code] * 1e3:+.3f} mV at code {code}")
+    if abs(tau) > CHECK_TAU:
+        reasons.append(f"the reference time constant moved by {tau * 100:+.1f}% from the committed fit")
+    return worst, tau, reasons
+
+
+def check(path):
+    """Short check that the DAC and reference at this corner still give the committed model fit."""
+    committed = model.Params.load(path)
+    corner = ngspice.corner()["name"]
+    if committed.corner != corner:
+        raise BenchError(f"{path} holds the {committed.corner} fit, and this run is at {corner}")
+    folder = ngspice.workdir("model_check")
+    vref, _ = dac_curve(folder)
+    reference, _ = reference_step(folder)
+    worst, tau, reasons = compare_with_committed(committed, vref, reference)
+    fresh = model.Params(**{**committed.__dict__, "vref_v": [float(v) for v in vref],
+                            "reference_tau_s": reference["tau"]}).check()
+    print(f"check_vref_worst_mv = {worst * 1e3:.4f}")
+    print(f"check_reference_tau_pct = {tau * 100:.3f}")
+    # the committed fit's own figure is the model bench's tracking_bw_mhz at this corner
+    print(f"check_tracking_bw_mhz = {model.tracking_bandwidth(fresh, FAST_HZ) / 1e6:.4f}")
+    for reason in reasons:
+        print(f"model check: {reason}")
+    print(f"check_ok = {int(not reasons)}")
+    return 1 if reasons else 0
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) not in (0, 2) or (args and args[0] not in ("--check", "--save")):
+        raise ValueError("usage: model.py [--check PARAMS.json | --save PARAMS.json]")
+    if args and args[0] == "--check":
+        return check(args[1])
     started = ngspice.total_cpu()
     folder = ngspice.workdir("model")
     params, details = fit_for_corner(folder)
+    if args:
+        params.save(args[1], generator=f"generated by make model-params (HABQDLL_CORNER={params.corner} "
+                                       f"python3 benches/model.py --save {args[1]})")
     band, code = details["lock_band"], details["lock_code"]
     gain = params.gain_s_per_code(band, int(round(code)), NOMINAL_HZ)
     print(f"model: lock at 3.2 GHz in band {band} near code {code:.1f}, VREG {details['lock_vreg']:.4f} V, "

@@ -1152,7 +1152,12 @@ Supply ripple after lock
    At ss the run goes on after the stop at LOCK: the control block starts 30 mV pk-pk at 100 MHz on VDD at the time of the stop (``alter`` of a zero-amplitude sine with its delay set to that time), resumes, and stops 5 ns plus three ripple periods later. The interpolator stays at code 0 and the loop keeps dithering. The ss run gave 1.95 ps pk-pk at the interpolator output (row supply_jitter, 4 ps) and 5.28 ps at CKOUT, where the output buffer and its level-up on VDD add their own VDD delay (project row supply_jitter_ckout, 4 ps, missed). Only one ripple phase has been run on transistors.
 
 Model against transistors
-   The loop bench runs ``model.trajectory`` from the same preset and trim and prints model_error_pct, the largest difference between the per-update tap errors of the transistor run and of the model during the run, as a percentage of the initial error. It was 26.1% at tt, 21.7% at ss and 30.2% at ff (limit 20%). The model's error trajectory runs about 1.2 to 1.8 ps above the transistors' from the start and settles about 0.3 to 0.5 ps from them. The closed-loop deck holds VREG 4 to 6 mV higher at the preset code than its own open-loop probe at the same code (0.4628 to 0.4656 V against 0.4595 V at tt, code 30, band 1), with the same selects, trims and reset state, and the model is fitted from line runs that agree with the probe. Moving the model's line onto two probes of the whole deck made it worse (30.7% at tt, 26.2% at ss), so the model is compared as fitted. The offset comes from the start of the loop deck: until the logic's first reset edge (the 20 ps pulse that Icarus needs, ending at 30 ps) the output bridges hold every select low, so all DAC string switches close and LDO_EN is low for 20 to 100 ps. VREF jumps from its preset 0.4665 V to 0.64 V and comes back to 0.4712 V at 2.9 ns, 4.7 mV high, and recovers only slowly after that (a 3 ns run of the tt deck from the preset of code 30, band 1, VREF and the selects recorded). With the pulse moved to 1 to 2 ps VREF was 1.9 mV high at 2.9 ns. The probes drive the selects from DC sources and see no such step. The fix, logic outputs that are valid from the first time point of the run, is not made yet.
+   The loop bench runs ``model.trajectory`` from the same preset and trim and prints model_error_pct, the largest difference between the per-update tap errors of the transistor run and of the model during the run, as a percentage of the initial error. It was 26.1% at tt, 21.7% at ss and 30.2% at ff (limit 20%). The model's error trajectory runs about 1.2 to 1.8 ps above the transistors' from the start and settles about 0.3 to 0.5 ps from them. The closed-loop deck holds VREG 4 to 6 mV higher at the preset code than its own open-loop probe at the same code (0.4628 to 0.4656 V against 0.4595 V at tt, code 30, band 1), with the same selects, trims and reset state, and the model is fitted from line runs that agree with the probe. Moving the model's line onto two probes of the whole deck made it worse (30.7% at tt, 26.2% at ss), so the model is compared as fitted. The offset comes from the start of the loop deck: until the logic's first reset edge (the 20 ps pulse that Icarus needs, ending at 30 ps) the output bridges hold every select low, so all DAC string switches close and LDO_EN is low for 20 to 100 ps. VREF jumps from its preset 0.4665 V to 0.64 V and comes back to 0.4712 V at 2.9 ns, 4.7 mV high, and recovers only slowly after that (a 3 ns run of the tt deck from the preset of code 30, band 1, VREF and the selects recorded). With the pulse moved to 1 to 2 ps VREF was 1.9 mV high at 2.9 ns. The probes drive the selects from DC sources and see no such step.
+
+Logic outputs at their reset values from the first time point
+   XSPICE starts every digital node at 0, and with ``uic`` neither d_cosim nor the XSPICE gates post a value before the first time point, so a plain bridge starts every output at 0 V and ramps it from there. The deck now asks the compiled logic for its outputs under reset (``build.reset_values``, a short Icarus run of the same sources and presets), ORs each output that resets to 1 with a power-on signal that falls at 40 ps, and drives every port through a fast bridge and an RC of 7.3 ps (a 16 ps 10 to 90% edge, as the 20 ps ramp before) whose capacitor starts at the reset value (``cosim.logic_lines``). A 1 ns run of the tt deck from the preset of band 1, code 28 then ended with VREF at 463.2 mV and VREG at 455.9 mV, against 471.2 and 464.0 mV with the plain bridges and 464.4 and 456.8 mV with a full operating point instead of ``uic``, which would be the reference but does not converge at ff. A DC operating point of the whole deck was tried first: source stepping converged at tt after gmin stepping failed, but every method, the transient operating point included, failed at ff.
+
+   In the tt loop run the transistor and model trajectories now agree within 0.2 ps from the release until the error crosses the null (-4.76/-4.78 ps at the first update, 0.14/-0.06 ps at the ninth), and the run started 15 codes from its lock, as the probe predicted, against 16 with the error of the plain bridges. The transistor loop then makes one more 2-LSB step than the model before its first reversal, so the trajectories part by 1.1 ps at the tenth update, and model_error_pct came out at 27.4% (``HABQDLL_CORNER=tt python3 benches/loop.py`` on the working tree; the initial error is now -4.08 ps against -6.04 ps before, which raises the percentage for the same difference). At ff the same change gave 18.8% (met), but the run ended with a settled tap error of -0.74 ps and a static error of 2.20 ps, over the 2 ps row: at a fixed code VREG rose by about 0.2 mV an update after the lock (449.7 to 451.4 mV over eight updates), against 0.12 mV an update in the CI run of commit bff128c, and the loop, which steps once in eight updates, trailed it. The drift is there with either start; the plain bridges' VREF step at the start decays the other way and hid part of it. Its likely cause is the preset, whose regulator operating point carries the line as a fixed tt resistor at every corner (loop_code_drift in the pending list). The held outputs stay an option of the bench (``HABQDLL_LOOP_OUTPUTS=reset``) until the preset is the steady state at every corner, and the loop keeps the plain bridges. This is the third recorded attempt on model_agreement, after the model as fitted and the model moved onto two probes.
 
 Cold start at ff at 4 ps
    The cold-start bench's 4 ps step was compared with 2 ps at tt and ss only. In the CI run of commit d0b9f64 it stopped at ff, -40 C with "timestep too small" at CKIN_P, the input node behind the 50 ohm source that also stops the band bench at 3 and 4 ps. The ff corner keeps 2 ps (coldstart_ok = 1, CKDIV edges 16 cycles apart with VREG at 0 V, 196 s of CPU, ``HABQDLL_CORNER=ff python3 benches/coldstart.py``).
@@ -1830,6 +1835,75 @@ mostly from XN and YN, the AC-coupled input of the VREG stage (10 kΩ bias resis
 inverter, and at ss also OUTN (0.36 ps). The buffer (0.25, 0.37 and 0.21 ps) is over its 0.1 ps
 from the level-up's X node and UP. The line is inside its 0.2 ps at every corner.
 
+Design attempts on the estimate
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Five changes to the clock path and the reference DAC were tried at tt, each on a copy of the tree and each run with ``HABQDLL_CORNER=tt python3 benches/noise.py`` (transistors, 3 ps maximum step, 46 kicks; an estimate from .noise and stage sensitivities, like every figure of this section). None reaches 0.5 ps, and none is adopted yet: A and E change the load of every tap, so the band, spacing and loop benches must be run again before either can land, and B misses the DAC's linearity.
+
+.. list-table:: Random jitter estimate by source at tt (ps rms, 1 MHz to 1.6 GHz)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - interpolator
+     - VREG
+     - buffer
+     - receiver
+     - line
+     - rj_ps
+   * - as built
+     -
+     - 1.184
+     - 1.125
+     - 0.254
+     - 0.265
+     - 0.135
+     - 1.679
+   * - A
+     - select data devices 2-fin rvt to 4-fin slvt, pmos enables 4-fin lvt to 8-fin slvt
+     - 0.803
+     - 0.930
+     - 0.319
+     - 0.233
+     - 0.111
+     - 1.295
+   * - B
+     - DAC fine string 21 to 5.25 kOhm, fine switches 2 to 8 fins
+     - 1.192
+     - 0.346
+     - 0.253
+     - 0.265
+     - 0.134
+     - 1.301
+   * - C
+     - A and B
+     - 0.787
+     - 0.389
+     - 0.320
+     - 0.237
+     - 0.110
+     - 0.970
+   * - D
+     - A and 20 fF from VREF to ground, string unchanged
+     - 0.802
+     - 0.305
+     - 0.320
+     - 0.224
+     - 0.110
+     - 0.949
+   * - E
+     - C, output inverter 2 to 4 fins, slice transmission gates 1 to 2 fins
+     - 0.754
+     - 0.418
+     - 0.229
+     - 0.233
+     - 0.111
+     - 0.929
+
+A took SELA from 1.006 to 0.244 ps, and the interpolator's INL stayed met (0.270 ps against 0.301 ps, smallest step 2.287 ps, ``benches/pi.py`` at tt; E gave 0.349 and 2.254 ps). B raised the DAC's DNL to 0.732 LSB and its worst step settling to 2.44 ns (``benches/rdac.py``), against 0.196 LSB and 0.43 ns as built, and draws 0.11 uA more. D keeps the DNL and adds no current, but the 20 fF on VREF stretches a middle-tap step to 2.2 to 2.5 ns, about half the 5 ns update, which the loop bench would have to confirm. A resistor string alone cannot meet the 0.15 ps VREG budget: kT/C noise within a 1 ns settling time needs about 3 kOhm of source resistance.
+
+The VREG column is the bench's own figure, whose sensitivity fit is not reliable: benches/noise.py skips the edge that follows the VREG charge step and fits the next two, while the regulator is recovering, so the fitted sensitivity moves with the DAC (-0.77 to -1.07 ps/mV in B to E, against -1.66 as built). The edge right after the step gives -1.75 ps/mV on the path as built and -1.35 on A's path. With those, the totals are 1.413 (B), 1.039 (C), 1.050 (D) and 0.988 ps (E). The fit is to be corrected before the next design round.
+
 Limits of the estimate
 ^^^^^^^^^^^^^^^^^^^^^^
 
@@ -2136,6 +2210,72 @@ band: the step stays at 2 ps
         - 104.2
 
    The 2 ps figures (build/runs/cost/band_base) were unworking_points 0, window 431.75 to 540.40 mV, fast_margin_ps 17.484, slow_margin_ps 15.776, overlap_pct 70.180, spans 22.765, 29.223, 36.303 and 47.082 ps for bands 0 to 3, band_cpu_s 326.5. The cycle counts leave no room either: at 2.5 GHz the five measured cycles must follow the regulator's 2.5 ns recovery, which needs 12 cycles.
+
+band: 3 ps, once the cause of the stops was found
+   The stops above were traced on single points of the 2.5 GHz deck. With ngspice's ``ngdebug`` set, every attempt after the stop reports "non-convergence, node ckin_p is nan": a device returned NaN on a Newton iterate, and NaN then stays in the solution whatever the step, so the step falls to its 5e-24 s floor. CKIN_P is named only because it is the first node of the deck that a source does not hold; with the receiver moved to the end of the netlist the same stop named an internal node of the DAC. The stop needs neither the line nor the regulator: the receiver with its CKD load alone stops at 4 ps at tt, -40 C. A DC sweep of each flavour alone (gate and drain from -30 to +30 V, bulk at -1, 0 and +1 V, ff, -40 C) gave no NaN, and with the kit's gate-to-channel tunnelling term switched off in a copy of the model card (``igcmod = 0``, a diagnosis only: the benches keep the kit's cards) all nine stopped ff, -40 C points of a receiver-only deck ran through at 4 ps. So the NaN comes from that term on an iterate far from the solution, where the model has no voltage limiting in ngspice.
+
+   Iterates go far on nodes with little capacitance and strong drivers. The band bench's stand-in for the divider's clock input (a 5/4-fin inverter on CKD) had only the wire estimate on its output, a node well under 1 fF. Loaded by a 2-fin gate pair, as the divider's first stage loads its own clock gates, every point at tt, ss and ff, 105 C ran through at 4 ps; at ff, -40 C nine of 16 points still stopped at 4 ps, in the receiver (a receiver-only deck stops the same way), where loading one more node (the dummy driver's output) only moved the stops to other points. At 3 ps with the loaded stand-in every point of all six corners ran through, so the bench runs at 3 ps. The model bench's line decks share these lines and now run at 3 ps at ff too (they stopped there at 3 ps before). The loop bench at ff, which holds the whole IP and no stand-in, keeps 3 ps.
+
+   .. list-table:: band at 3 ps with the loaded stand-in, against the CI sign-off run of commit bff128c (2 ps)
+      :header-rows: 1
+
+      * - Corner
+        - fast_margin_ps 2 ps
+        - fast_margin_ps 3 ps
+        - slow_margin_ps 2 ps
+        - slow_margin_ps 3 ps
+        - band_cpu_s 2 ps
+        - band_cpu_s 3 ps
+      * - tt, -40 C
+        - 17.485
+        - 17.356
+        - 15.776
+        - 15.810
+        - 300.8
+        - 237.1
+      * - tt, 105 C
+        - 11.534
+        - 11.569
+        - 20.418
+        - 20.448
+        - 298.0
+        - 237.9
+      * - ss, -40 C
+        - 8.694
+        - 8.553
+        - 25.229
+        - 25.239
+        - 297.5
+        - 240.1
+      * - ss, 105 C
+        - 0.831
+        - 0.875
+        - 36.648
+        - 36.662
+        - 294.1
+        - 228.2
+      * - ff, -40 C
+        - 23.739
+        - 23.577
+        - 4.625
+        - 4.651
+        - 372.3
+        - 298.3
+      * - ff, 105 C
+        - 18.951
+        - 18.995
+        - 7.206
+        - 7.238
+        - 360.7
+        - 273.7
+
+   Every point worked at every corner (unworking_points 0). The margins moved by 0.01 to 0.16 ps. The 3 ps runs shared eight cores with up to eight other processes. Transistor-level schematic runs; no figure here comes from the model.
+
+comparator: shorter search decks
+   The comparator bench's threshold search ran each bisection step as a 3.2 ns deck with the clock falling at 1 ns. The detector's comparator search already reads a decision from a 0.8 ns deck with the clock falling at 0.3 ns, and the decision resolves within 160 ps (comp_resolve_ps 157.1 at tt). With those times every threshold at tt came out the same to 0.01 mV (codes 0 to 127: 89.47, 46.46, 44.61, 1.02, -1.03, -2.54, -44.63, -46.48 and -89.49 mV), and every printed comparator figure was unchanged, while the bench's CPU fell from about 160 to 66 s. The stability run keeps its ten 5 ns updates.
+
+duty: the seeds as a bench of their own
+   The duty_polarity fault reran the whole duty bench at every corner, twelve mismatch seeds at tt included (330 s in the CI run of commit bff128c), though its row reads only the nominal sign. The seeds now run as the bench duty_mismatch (``benches/duty.py --seeds``, at tt), which repeats the nominal run its seeds start from (about 30 s), and the duty bench keeps the nominal slope, sign and readings at every corner.
 
 spacing: settings unchanged
    A 4 ps step moved the nominal spacings by up to 0.25 ps, the trims of 9 of the 12 seeds by one or two codes and worst_error_ps from 3.416 to 3.847 ps, so the step stays at 2 ps. Three settling cycles in each seed run (against 5) and a 24-cycle warm-up (against 36) kept every figure within 0.02 ps at tt and saved 31% of the CPU, but at ss seed 2's DTRIM went from 21 to 20 and worst_error_ps, worst_error_untrimmed_ps and several means and sigmas moved by 0.063 to 0.085 ps. Three settling cycles alone gave the same move at ss, so the seed runs keep 5. Two settling cycles and an 18-cycle warm-up moved worst_error_ps by 0.065 ps already at tt. The run count stayed at 32 in every case but the 4 ps run (35).

@@ -63,26 +63,47 @@ class Params:
     receiver_vdd_s_per_v: float
     output_path_ratio: float
     latency_updates: int = 0
+    # a fit for one frequency measures bands 0 to bands_measured - 1 at their own frequency only: the
+    # other bands' rows and the period slopes are then NaN, and any use of them is an error
+    bands_measured: int = BANDS
     sources: dict = field(default_factory=dict)
+
+    LINE_FIELDS = ("line_s", "drop_v", "line_frequency_hz", "line_period_slope", "line_period_vreg")
 
     def check(self):
         vref = np.asarray(self.vref_v, float)
         if vref.shape != (CODES,) or not np.all(np.isfinite(vref)) or not np.all(np.diff(vref) > 0):
             raise ModelError("vref_v needs 128 finite values rising with the code")
+        if not isinstance(self.bands_measured, int) or not 1 <= self.bands_measured <= BANDS:
+            raise ModelError(f"bands_measured must be 1 to {BANDS}")
+        measured = self.bands_measured
         if len(self.line_s) != BANDS or any(len(row) != 3 for row in self.line_s):
             raise ModelError("line_s needs three coefficients for each of four bands")
         if len(self.drop_v) != BANDS or any(len(row) != 2 for row in self.drop_v):
             raise ModelError("drop_v needs an offset and a slope for each of four bands")
-        if len(self.line_frequency_hz) != BANDS or min(self.line_frequency_hz) <= 0:
-            raise ModelError("line_frequency_hz needs a positive frequency for each of four bands")
-        if len(self.line_period_slope) != 2 or len(self.line_period_vreg) != 2 or \
-                not self.line_period_vreg[0] < self.line_period_vreg[1]:
+        if len(self.line_frequency_hz) != BANDS:
+            raise ModelError("line_frequency_hz needs a frequency for each of four bands")
+        for name in ("line_s", "drop_v", "line_frequency_hz"):
+            rows = np.asarray(getattr(self, name), float).reshape(BANDS, -1)
+            if not np.all(np.isfinite(rows[:measured])):
+                raise ModelError(f"{name} is not finite for a measured band")
+            if not np.all(np.isnan(rows[measured:])):
+                raise ModelError(f"{name} has values for a band the fit did not measure")
+        if not min(self.line_frequency_hz[:measured]) > 0:
+            raise ModelError("line_frequency_hz needs a positive frequency for each measured band")
+        slopes = np.asarray(self.line_period_slope, float)
+        supplies = np.asarray(self.line_period_vreg, float)
+        if slopes.shape != (2,) or supplies.shape != (2,):
+            raise ModelError("two period slopes at two rising line supplies are needed")
+        unmeasured = measured < BANDS and np.all(np.isnan(slopes)) and np.all(np.isnan(supplies))
+        if not unmeasured and not (np.all(np.isfinite(slopes)) and np.all(np.isfinite(supplies))
+                                   and supplies[0] < supplies[1]):
             raise ModelError("two period slopes at two rising line supplies are needed")
         if len(self.filter_taus_s) != 2 or len(self.regulator_vdd_ripple) != 3:
             raise ModelError("two filter time constants and three ripple gains are needed")
         for item in fields(self):
             value = getattr(self, item.name)
-            if item.name in ("corner", "sources"):
+            if item.name in ("corner", "sources") + self.LINE_FIELDS:
                 continue
             numbers = np.asarray(value, float).ravel()
             if not np.all(np.isfinite(numbers)):
@@ -108,7 +129,8 @@ class Params:
     @classmethod
     def from_dict(cls, values):
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name not in ("latency_updates", "sources")}
+        required = {item.name for item in fields(cls)
+                    if item.name not in ("latency_updates", "bands_measured", "sources")}
         missing = required - set(values)
         if missing:
             raise ModelError(f"parameters missing: {', '.join(sorted(missing))}")
@@ -139,8 +161,13 @@ class Params:
     def vref(self, code):
         return self.vref_v[int(code)]
 
+    def _measured(self, band):
+        if not 0 <= band < self.bands_measured:
+            raise ModelError(f"band {band} was not measured in this fit (bands 0 to {self.bands_measured - 1})")
+
     def drop(self, band, vref, frequency):
         """VREG less VREF under the running line, which draws a current in proportion to the frequency."""
+        self._measured(band)
         offset, slope = self.drop_v[band]
         return (offset + slope * (vref - VREG_CENTRE)) * frequency / self.line_frequency_hz[band]
 
@@ -151,10 +178,16 @@ class Params:
     def line_delay(self, band, vreg, frequency):
         """L to P2 delay of a band at a line supply: a quadratic in VREG at the band's own measuring
         frequency, and a period term whose slope falls from the bottom of the window to the top."""
+        self._measured(band)
         x = vreg - VREG_CENTRE
         c0, c1, c2 = self.line_s[band]
+        delay = c0 + c1 * x + c2 * x * x
+        if frequency == self.line_frequency_hz[band]:
+            return delay
+        if not np.all(np.isfinite(self.line_period_slope)):
+            raise ModelError(f"band {band} at {frequency:g} Hz needs the period slopes, which this fit did not measure")
         slope = float(np.interp(vreg, self.line_period_vreg, self.line_period_slope))
-        return c0 + c1 * x + c2 * x * x + slope * (1 / frequency - 1 / self.line_frequency_hz[band])
+        return delay + slope * (1 / frequency - 1 / self.line_frequency_hz[band])
 
     def delay_at_code(self, band, code, frequency):
         return self.line_delay(band, self.vreg(band, code, frequency), frequency)

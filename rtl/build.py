@@ -59,6 +59,28 @@ TOP_INSTANCE = r"""
                     .PRESET_WINDOW(PRESET_WINDOW), .PRESET_STATE(PRESET_STATE), .PRESET_SKIP(PRESET_SKIP)) dut (.*);
 """
 
+# every output of the top in the order of the concatenation below, most significant bit first; the
+# cosim bridges list the same bits in the same order
+OUTPUT_VECTORS = ("DAC", "SB", "FB", "BT", "TRIM", "TMODE", "LS", "RS", "DM", "HTRIM", "DTRIM", "LDO_EN", "PI",
+                  "PA", "PAB", "PB", "PBB", "W", "WB", "LOCK", "ERROR", "REG_RDATA")
+OUTPUT_WIDTH = 127
+
+# prints every output bit of the top while reset is held, after a reset edge that every process sees
+RESET_BENCH = r"""
+`timescale 1ns / 1ps
+module reset_values #(
+TOP_PARAMETERS
+);
+TOP_INSTANCE
+
+    initial begin
+        #0.1 RST_N = 1'b0;
+        #1 $display("reset_values %b", {OUTPUT_LIST});
+        $finish;
+    end
+endmodule
+"""
+
 RANGES = {"code": (0, 127), "band": (0, 3), "regulator": (0, 1), "trim": (0, 127), "htrim": (0, 31),
           "dtrim": (0, 31), "window": (1, 255)}
 
@@ -109,6 +131,37 @@ def build(outdir, preset_code=121, preset_band=0, preset_regulator=0, trim=64, h
     if result.returncode != 0 or not target.exists():
         raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return target
+
+
+def reset_values(outdir, preset_code=121, preset_band=0, preset_regulator=0, trim=64, htrim=16, dtrim=16,
+                 window=64, start=None):
+    """The top's outputs while reset is held, as a string of OUTPUT_WIDTH bits in OUTPUT_VECTORS order.
+
+    Icarus runs the compiled sources with the presets; an output that is X or Z while reset is held
+    is an error, since the analog deck could not start from it.
+    """
+    values = parameters(preset_code, preset_band, preset_regulator, trim, htrim, dtrim, window, start)
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    bench = outdir / "reset_values.sv"
+    bench.write_text(RESET_BENCH.replace("TOP_PARAMETERS", TOP_PARAMETERS.strip("\n"))
+                     .replace("TOP_INSTANCE", TOP_INSTANCE.strip("\n"))
+                     .replace("OUTPUT_LIST", ", ".join(OUTPUT_VECTORS)))
+    target = outdir / "reset_values.vvp"
+    command = ["iverilog", "-g2012", "-s", "reset_values", "-o", str(target)]
+    command += [f"-Preset_values.{name}={value}" for name, value in values.items()]
+    command += [str(bench)] + [str(RTL / name) for name in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise RuntimeError(f"iverilog failed on the reset bench:\n{result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=60)
+    found = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("reset_values ")]
+    if result.returncode != 0 or len(found) != 1:
+        raise RuntimeError(f"the reset bench printed no outputs:\n{result.stdout}{result.stderr}")
+    bits = found[0]
+    if len(bits) != OUTPUT_WIDTH or set(bits) - {"0", "1"}:
+        raise RuntimeError(f"the outputs under reset are not {OUTPUT_WIDTH} known bits: {bits}")
+    return bits
 
 
 def main(argv):

@@ -115,3 +115,32 @@ def test_logic_is_named_relative_to_the_run_folder(tmp_path):
     # ngspice lowercases the argument, so a capital letter in it would point at another file
     with pytest.raises(ValueError):
         cosim.logic_lines(vvp, "lg")
+
+
+def test_reset_values_hold_the_outputs_that_reset_high(tmp_path):
+    vvp = tmp_path / "logic.vvp"
+    vvp.write_text("stand-in")
+    bits = "".join("1" if name in ("SB3", "LDO_EN", "W0") else "0" for name in cosim.OUTPUTS)
+    lines = cosim.logic_lines(vvp, "lg", reset_bits=bits)
+    held = [line for line in lines if line.startswith("Alg_hold_")]
+    assert len(held) == 3
+    assert any("[lg_sb3 lg_power_on_d] lg_sb3_h" in line for line in held)
+    digital_out, analog_out = vectors(lines, "lg_out")
+    assert digital_out[cosim.OUTPUTS.index("LDO_EN")] == "lg_ldo_en_h"
+    assert digital_out[cosim.OUTPUTS.index("SB4")] == "lg_sb4"
+    assert analog_out == [f"lg_{name.lower()}_a" for name in cosim.OUTPUTS]
+    # every output reaches its port through the edge RC, whose capacitor starts at the reset value
+    assert "Rlg_sb3 lg_sb3_a SB3 500" in lines
+    starts = " ".join(line for line in lines if line.startswith(".ic "))
+    assert "v(SB3)={vdd}" in starts and "v(LDO_EN)={vdd}" in starts and "v(SB4)=0" in starts
+    assert starts.count("v(") == len(cosim.OUTPUTS)
+    power_on = next(line for line in lines if line.startswith("Vlg_power_on "))
+    assert "4e-11" in power_on
+
+
+@pytest.mark.parametrize("bits", ["1" * 10, "2" * len(cosim.OUTPUTS), "x" + "0" * (len(cosim.OUTPUTS) - 1)])
+def test_garbled_reset_values_fail(tmp_path, bits):
+    vvp = tmp_path / "logic.vvp"
+    vvp.write_text("stand-in")
+    with pytest.raises(ValueError):
+        cosim.logic_lines(vvp, "lg", reset_bits=bits)

@@ -497,3 +497,91 @@ def test_supply_points_need_both_supplies():
     assert modelbench.supply_points("supply_point low 0.45\nsupply_point high 0.4502\n") == {"low": 0.45, "high": 0.4502}
     with pytest.raises(measure.MeasureError):
         modelbench.supply_points("supply_point low 0.45\n")
+
+
+def lean_params(**changes):
+    """The straight-line plant fitted for 3.2 GHz alone: bands 0 to 2, no band 3, no period slopes."""
+    base = linear_params()
+    values = dict(line_s=base.line_s[:3] + [[math.nan] * 3], drop_v=base.drop_v[:3] + [[math.nan] * 2],
+                  line_frequency_hz=[3.2e9] * 3 + [math.nan], line_period_slope=[math.nan, math.nan],
+                  line_period_vreg=[math.nan, math.nan], bands_measured=3)
+    values.update(changes)
+    return linear_params(**values)
+
+
+def test_lean_fit_keeps_the_measured_bands_at_their_frequency():
+    full, lean = linear_params(), lean_params()
+    for band in range(3):
+        assert lean.delay_at_code(band, 20, 3.2e9) == pytest.approx(full.delay_at_code(band, 20, 3.2e9))
+    assert lean.lock_code(1, 3.2e9) == pytest.approx(LOCK_CODE, abs=0.01)
+    assert lean.search_band(3.2e9) == full.search_band(3.2e9)
+    record = model.trajectory(lean, 60, 1, 3.2e9, 0.0, 40)
+    assert abs(record["cycle_errors_ps"][-1]) < 1.0
+
+
+def test_lean_fit_refuses_what_it_did_not_measure():
+    lean = lean_params()
+    with pytest.raises(model.ModelError, match="band 3"):
+        lean.delay_at_code(3, 20, 3.2e9)
+    with pytest.raises(model.ModelError, match="period slopes"):
+        lean.delay_at_code(1, 20, 4.0e9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"line_s": linear_params().line_s[:3] + [[0.0, 0.0, 0.0]]},
+    {"line_s": [[math.nan] * 3] + linear_params().line_s[1:3] + [[math.nan] * 3]},
+    {"bands_measured": 0},
+    {"bands_measured": 5},
+    {"line_period_slope": [math.nan, 0.0]}])
+def test_lean_fit_with_values_in_the_wrong_place_fails(changes):
+    with pytest.raises(model.ModelError):
+        lean_params(**changes)
+
+
+def test_full_fit_needs_the_period_slopes():
+    with pytest.raises(model.ModelError):
+        linear_params(line_period_slope=[math.nan, math.nan], line_period_vreg=[math.nan, math.nan])
+
+
+def test_lean_fit_survives_json(tmp_path):
+    lean = lean_params()
+    lean.save(tmp_path / "lean.json")
+    again = model.Params.load(tmp_path / "lean.json")
+    assert again.bands_measured == 3
+    assert again.delay_at_code(2, 64, 3.2e9) == pytest.approx(lean.delay_at_code(2, 64, 3.2e9))
+
+
+def test_check_passes_an_unchanged_fit():
+    committed = linear_params()
+    worst, tau, reasons = modelbench.compare_with_committed(
+        committed, committed.vref_v, {"tau": committed.reference_tau_s})
+    assert worst == 0 and tau == 0 and reasons == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_names_a_moved_dac_code_in_either_sign(sign):
+    committed = linear_params()
+    vref = np.array(committed.vref_v)
+    vref[70] += sign * 0.3e-3
+    worst, _, reasons = modelbench.compare_with_committed(committed, vref, {"tau": committed.reference_tau_s})
+    assert worst == pytest.approx(0.3e-3)
+    assert len(reasons) == 1 and "code 70" in reasons[0] and ("+0.300" if sign > 0 else "-0.300") in reasons[0]
+    # a tenth of an LSB passes
+    vref[70] = committed.vref_v[70] + sign * 0.1e-3
+    assert modelbench.compare_with_committed(committed, vref, {"tau": committed.reference_tau_s})[2] == []
+
+
+def test_check_names_a_moved_reference_and_a_short_sweep():
+    committed = linear_params()
+    reasons = modelbench.compare_with_committed(committed, committed.vref_v,
+                                                {"tau": committed.reference_tau_s * 1.05})[2]
+    assert len(reasons) == 1 and "+5.0%" in reasons[0]
+    with pytest.raises(modelbench.BenchError):
+        modelbench.compare_with_committed(committed, committed.vref_v[:100], {"tau": committed.reference_tau_s})
+
+
+def test_check_rejects_garbled_arguments():
+    with pytest.raises(ValueError):
+        modelbench.main(["--check"])
+    with pytest.raises(ValueError):
+        modelbench.main(["--verify", "x.json"])

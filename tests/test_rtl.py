@@ -751,3 +751,31 @@ def test_verilator_lint_is_clean():
                             + [str(path) for path in RTL], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "%Warning" not in result.stderr
+
+
+def test_reset_values_follow_the_presets(tmp_path):
+    outputs = [name for vector, width in zip(build.OUTPUT_VECTORS, (7, 17, 9, 3, 7, 1, 3, 3, 1, 5, 5, 1, 7,
+                                                                      4, 4, 4, 4, 16, 16, 1, 1, 8))
+               for name in ([vector] if width == 1 else [f"{vector}{k + (vector == 'BT')}"
+                                                          for k in range(width - 1, -1, -1)])]
+    assert len(outputs) == build.OUTPUT_WIDTH
+    bits = dict(zip(outputs, build.reset_values(tmp_path, 40, 1, 1, trim=70, htrim=3, dtrim=29, window=16)))
+    # code 40: segment 5, so coarse selects 5 and 6 close (active low); the odd segment's fine
+    # string runs downward, so its fine step 0 is select 8
+    assert [k for k in range(17) if bits[f"SB{k}"] == "0"] == [5, 6]
+    assert [k for k in range(9) if bits[f"FB{k}"] == "0"] == [8]
+    assert int("".join(bits[f"DAC{k}"] for k in range(6, -1, -1)), 2) == 40
+    assert int("".join(bits[f"TRIM{k}"] for k in range(6, -1, -1)), 2) == 70
+    assert int("".join(bits[f"HTRIM{k}"] for k in range(4, -1, -1)), 2) == 3
+    assert bits["LDO_EN"] == "1" and bits["LOCK"] == "0"
+    # band 1 raises the first thermometer bit only
+    assert (bits["BT3"], bits["BT2"], bits["BT1"]) == ("0", "0", "1")
+    # code 41, one step up in the same segment: the fine select moves down from 8
+    other = dict(zip(outputs, build.reset_values(tmp_path, 41, 2, 0)))
+    assert [k for k in range(9) if other[f"FB{k}"] == "0"] == [7]
+    assert other["LDO_EN"] == "0" and (other["BT3"], other["BT2"], other["BT1"]) == ("0", "1", "1")
+
+
+def test_reset_values_reject_presets_out_of_range(tmp_path):
+    with pytest.raises(ValueError):
+        build.reset_values(tmp_path, 128, 0)
