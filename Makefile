@@ -27,7 +27,7 @@ spacing30:
 
 .PHONY: model-params
 
-# the committed model fit of each corner, which benches/model.py --check compares with fresh runs
+# the model fit of each corner; benches/model.py --check compares fresh runs with the committed tt fit
 model-params:
 	mkdir -p habqdll/params
 	for corner in tt ss ff; do \

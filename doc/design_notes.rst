@@ -1900,7 +1900,7 @@ Five changes to the clock path and the reference DAC were tried at tt, each on a
      - 0.111
      - 0.929
 
-A took SELA from 1.006 to 0.244 ps, and the interpolator's INL stayed met (0.270 ps against 0.301 ps, smallest step 2.287 ps, ``benches/pi.py`` at tt; E gave 0.349 and 2.254 ps). B raised the DAC's DNL to 0.732 LSB and its worst step settling to 2.44 ns (``benches/rdac.py``), against 0.196 LSB and 0.43 ns as built, and draws 0.11 uA more. D keeps the DNL and adds no current, but the 20 fF on VREF stretches a middle-tap step to 2.2 to 2.5 ns, about half the 5 ns update, which the loop bench would have to confirm. A resistor string alone cannot meet the 0.15 ps VREG budget: kT/C noise within a 1 ns settling time needs about 3 kOhm of source resistance.
+A took SELA from 1.006 to 0.244 ps, and the interpolator's INL stayed met (0.270 ps against 0.301 ps, smallest step 2.287 ps, ``benches/pi.py`` at tt; E gave 0.349 and 2.254 ps). B raised the DAC's DNL to 0.732 LSB and its worst step settling to 2.44 ns (``benches/rdac.py``), against 0.196 LSB and 0.43 ns as built, and draws 0.11 uA more. D keeps the DNL and adds no current, but the 20 fF on VREF stretches a middle-tap step to 2.2 to 2.5 ns, about half the 5 ns update, which the loop bench would have to confirm. A resistor string alone cannot meet the 0.15 ps VREG budget: kT/C noise within a 1 ns settling time needs about 3 kOhm of source resistance. A second series of runs on the same bench moved all eight selects to slvt with the data devices kept at 2 fins (1.330 ps; SELA 0.431 ps) and added 20 fF on VREF to it (0.866 ps as printed, about 1.0 ps with the step-edge sensitivity below, worst DAC step 2.47 ns); the spacing bench on that tree gave 3.394 ps against 3.416 ps (12 seeds, tt), so the faster selects do not disturb the taps. After those two changes the interpolator (0.77 ps) and VREG (0.57 ps) are still the largest terms, and the regulator's mirror and input pair add about 5 nV/sqrt(Hz) of the 22 nV/sqrt(Hz) left on VREG at 100 MHz.
 
 The VREG column is the bench's own figure, whose sensitivity fit is not reliable: benches/noise.py skips the edge that follows the VREG charge step and fits the next two, while the regulator is recovering, so the fitted sensitivity moves with the DAC (-0.77 to -1.07 ps/mV in B to E, against -1.66 as built). The edge right after the step gives -1.75 ps/mV on the path as built and -1.35 on A's path. With those, the totals are 1.413 (B), 1.039 (C), 1.050 (D) and 0.988 ps (E). The fit is to be corrected before the next design round.
 
@@ -2276,6 +2276,15 @@ comparator: shorter search decks
 
 duty: the seeds as a bench of their own
    The duty_polarity fault reran the whole duty bench at every corner, twelve mismatch seeds at tt included (330 s in the CI run of commit bff128c), though its row reads only the nominal sign. The seeds now run as the bench duty_mismatch (``benches/duty.py --seeds``, at tt), which repeats the nominal run its seeds start from (about 30 s), and the duty bench keeps the nominal slope, sign and readings at every corner.
+
+Loop bench: steps and the model fit
+   The loop run's cost is set by the edges, not by the step limit: at tt a 4.5 ps limit took as much CPU as 4 ps (1278 against 1258 s for the same 165 ns, both on a loaded machine) and moved the settled tap error from -0.243 to -0.344 ps, and at ss a 5 ps limit ran 6.4 s a simulated ns. At ff, 4 ps stopped again at 12.9 ns, so ff keeps 3 ps. The loop bench now fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``), without the 2.5 and 4 GHz line decks, which were about 45% of the fit's line CPU; in the CI run of commit 86e8f93 the fit took 135 to 169 s against 163 to 254 s in the CI run of commit bff128c.
+
+Other settings tried
+   Spacing at 3 ps (tt, 12 seeds) gave worst_error_ps 3.289 against 3.416 and nominal_worst_ps 1.683 against 1.535, with 10% less CPU, and four settling cycles with a 24-cycle warm-up at ss moved two means by 0.067 ps, so spacing keeps 2 ps and five settling cycles. Band with 10 and 12 cycles (against 12 and 14) lost one point at ss, 105 C to the settling check. Cold start at ff at 3 ps saved 11 s of 178.
+
+CPU time and load
+   The CI run of commit 86e8f93 summed 223.0 minutes. Against the CI run of commit bff128c (207.7 minutes) the comparator fell from 8.1 to 4.2 minutes, the faults from 5.8 to 2.7 and band from 32.1 to 29.6, while benches whose work had not changed took 4 to 37% more CPU (psrr 5.8 to 8.0, model 18.0 to 21.5, loop tt 1570 to 1826 s). Both runs used signoff's default of one job a core on the eight cores, and the first quarter of the later run shared them with two other ngspice workers. The CPU time of a bench grows with the load, so a sum near the 180-minute line is decided by the machine's load as much as by the benches; the cuts that remain must come from work, not from settings.
 
 spacing: settings unchanged
    A 4 ps step moved the nominal spacings by up to 0.25 ps, the trims of 9 of the 12 seeds by one or two codes and worst_error_ps from 3.416 to 3.847 ps, so the step stays at 2 ps. Three settling cycles in each seed run (against 5) and a 24-cycle warm-up (against 36) kept every figure within 0.02 ps at tt and saved 31% of the CPU, but at ss seed 2's DTRIM went from 21 to 20 and worst_error_ps, worst_error_untrimmed_ps and several means and sigmas moved by 0.063 to 0.085 ps. Three settling cycles alone gave the same move at ss, so the seed runs keep 5. Two settling cycles and an 18-cycle warm-up moved worst_error_ps by 0.065 ps already at tt. The run count stayed at 32 in every case but the 4 ps run (35).

@@ -19,7 +19,7 @@ The logic (rtl/, SystemVerilog) runs in the loop deck through ngspice's d_cosim 
 
 ## Results
 
-The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). The loop, model and logic rows come from this revision's bench runs (`HABQDLL_CORNER=tt|ss|ff python3 benches/loop.py`, `benches/model.py`, `benches/rtl.py`, `benches/reset.py`), and the clean-clone CI run of commit bff128c gave the same figures; the band, spacing, comparator, duty, rx and cold-start rows from the CI sign-off run of commit a3e0020, whose circuits these are; the interpolator and regulator ripple rows from that run's circuits at the 3 and 4 ps steps the benches use now (Design notes, Bench run cost). "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
+The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). Every row comes from the clean-clone CI sign-off run of commit 86e8f93 (`bash .ci/run`, which runs `signoff run signoff/habqdll.toml`). "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
 
 | Row | Limit | tt | ss | ff | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,19 +30,19 @@ The transistor figures come from schematic (transistor-level) ngspice runs at tt
 | Detector residual after calibration (ps) |  | 1.20 | 0.93 | 1.46 |  | loop | part of static error |
 | Supply jitter, interpolator output, 30 mV at 100 MHz (ps pk-pk) | 4 |  | 1.95 |  | 2.05 | loop | met (one ripple phase) |
 | Supply jitter at CKOUT (ps pk-pk) | 4 (project) |  | 5.28 |  | -1.28 | loop | pending |
-| Model against transistors (%) | 20 | 26.1 | 21.7 | 30.2 | -10.2 | loop | pending |
+| Model against transistors (%) | 20 | 26.1 | 21.7 | 32.5 | -12.5 | loop | pending |
 | Power at 3.2 GHz (mW) | 6 | 3.45 | 2.67 | 4.67 | 2.55 at tt | loop | met (judged at tt) |
-| Lock time, trim end to LOCK, worst case (us, model) | 4 | 3.77 | 3.65 | 3.65 | 0.23 | model | met |
-| Random jitter 1 MHz to 1.6 GHz (ps rms, estimate) | 0.5 | 1.68 | 1.86 | 1.28 | -1.36 | model | pending |
-| Tracking bandwidth at 4 GHz (MHz, model) | 10 (project) | 8.17 | 7.02 | 8.43 | 1.57 | model | met |
+| Lock time, trim end to LOCK, worst case (us, model) | 4 | 3.77 | 3.65 | 3.67 | 0.23 | model | met |
+| Random jitter 1 MHz to 1.6 GHz (ps rms, estimate) | 0.5 | 1.68 | 1.86 | 1.45 | -1.36 | model | pending |
+| Tracking bandwidth at 4 GHz (MHz, model) | 10 (project) | 8.17 | 7.02 | 8.02 | 1.83 | model | met |
 | LOCK held through +-35 mV VDD steps (model) | 1 (project) | 1 | 1 | 1 |  | model | met |
 | Logic bench cases passed / failed (model around the RTL) | 5 / 0 | 24 / 2 |  |  |  | rtl | cases met, failures pending |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | reset | met |
 | Tap spacing with mismatch (ps) | 3 | 3.42 | 3.44 | 4.12 | -1.12 | spacing | pending |
 | Tap spacing without trims (ps, printed) |  | 8.42 | 8.94 | 8.43 |  | spacing | printed |
-| Band fast edge margin, -40 / 105 C (ps) | 0 | 17.5 / 11.5 | 8.7 / 0.8 | 23.7 / 19.0 | 0.80 | band | met |
-| Band slow edge margin, -40 / 105 C (ps) | 0 | 15.8 / 20.4 | 25.2 / 36.6 | 4.6 / 7.2 | 4.60 | band | met |
-| Band overlap, -40 / 105 C (%) | 10 | 70.2 / 39.0 | 80.9 / 35.0 | 63.5 / 37.5 | 25.00 | band | met |
+| Band fast edge margin, -40 / 105 C (ps) | 0 | 17.4 / 11.6 | 8.6 / 0.9 | 23.6 / 19.0 | 0.88 | band | met |
+| Band slow edge margin, -40 / 105 C (ps) | 0 | 15.8 / 20.4 | 25.2 / 36.7 | 4.7 / 7.2 | 4.65 | band | met |
+| Band overlap, -40 / 105 C (%) | 10 | 70.5 / 39.0 | 80.8 / 35.1 | 63.4 / 37.3 | 25.08 | band | met |
 | Band points not working, -40 / 105 C | 0 (project) | 0 / 0 | 0 / 0 | 0 / 0 | 0.00 | band | met |
 | Interpolator INL, octant 0 (ps) | 2.5 | 0.30 | 1.16 | 2.16 | 0.34 | pi | met (stretch 1.5 missed at ff) |
 | Interpolator smallest step (ps) | 0 | 2.31 | 2.27 | 1.80 | 1.80 | pi | met |
@@ -56,7 +56,7 @@ The transistor figures come from schematic (transistor-level) ngspice runs at tt
 | Duty mode, mean of both polarities (ps) | 0.3 (project) | 0.13 |  |  | 0.17 | duty | met |
 | CKDIV running with VREG at 0 V | 1 (project) | 1 | 1 | 1 |  | coldstart | met |
 
-The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. These runs took 1505, 1638 and 1853 s of CPU at tt, ss and ff on a machine running up to eight processes on eight cores, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI prints every bench's CPU time and their sum, which was 207.7 minutes in the CI run of commit bff128c, against 180. Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
+The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. In the CI run of commit 86e8f93 these runs took 1826, 1943 and 1959 s of CPU at tt, ss and ff, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI prints every bench's CPU time and their sum, which was 223.0 minutes in that run, against 180; the same benches summed 207.7 minutes in the CI run of commit bff128c, and the CPU time of a run grows with the load on the machine's eight cores (Design notes, Bench run cost). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
 
 ![lock transient at tt](doc/lock_tt.png)
 
@@ -64,7 +64,7 @@ The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code
 
 ![random jitter by source at tt, estimate](doc/jitter_sources_tt.png)
 
-The lock transient is made by scripts/plots.py from the tt loop run above (`HABQDLL_CORNER=tt python3 benches/loop.py`, then `python3 scripts/plots.py lock build/runs/tt_25/loop doc/lock_tt.png`), and the tuning curves by the same script from the band bench of the CI sign-off run of commit a3e0020 at tt, 105 C (2.5 GHz input). Delays were measured at codes 0, 6, 121 and 127 only, and straight lines join them, although the delay is convex in the code. The jitter plot is made by scripts/plot_jitter.py from the noise estimate at tt (`HABQDLL_CORNER=tt python3 benches/noise.py`); it is an estimate from .noise and stage sensitivities, with each source's budget beside it.
+The lock transient is made by scripts/plots.py from the tt loop run above (`HABQDLL_CORNER=tt python3 benches/loop.py`, then `python3 scripts/plots.py lock build/runs/tt_25/loop doc/lock_tt.png`), and the tuning curves by the same script from the band bench of the CI sign-off run of commit a3e0020 at tt, 105 C (2.5 GHz input, 2 ps step). Delays were measured at codes 0, 6, 121 and 127 only, and straight lines join them, although the delay is convex in the code. The jitter plot is made by scripts/plot_jitter.py from the noise estimate at tt (`HABQDLL_CORNER=tt python3 benches/noise.py`); it is an estimate from .noise and stage sensitivities, with each source's budget beside it.
 
 Rows not yet met and parts not yet built are listed, each with its reason, in signoff/pending, which CI prints. The design notes (doc/design_notes.rst) hold every design failure with its cause and fix, and the numbered attempts on each row still missed.
 
@@ -78,7 +78,7 @@ make            # closed-loop run at the typical corner (signoff sim ... loop --
 make test       # the project's tests
 ```
 
-`make CORNER=ss band` runs one block bench at one corner outside signoff (band, rx, div16, coldstart, rdac, ldo_step, psrr, detector, comparator, pi, flsamp, spacing, duty, model, noise, rtl, reset). The model bench fits the loop model at the corner and prints its rows; the rtl bench runs the logic under Verilator around that model (doc/model.rst, doc/logic.rst). Mismatch runs with 30 seeds are make targets: `make spacing30`, `make detector-mismatch30` and `make rdac30`. `make loop-trims` runs the tt loop with and without the swap trim. `make signoff` runs `signoff run signoff/habqdll.toml`, and `bash .ci/run` runs what CI runs.
+`make CORNER=ss band` runs one block bench at one corner outside signoff (band, rx, div16, coldstart, rdac, ldo_step, psrr, detector, comparator, pi, flsamp, spacing, duty, model, noise, reset), and `make rtl-bench` the logic bench. The model bench fits the loop model at the corner and prints its rows; the rtl bench runs the logic under Verilator around that model (doc/model.rst, doc/logic.rst). `make model-params` writes the model fit of each corner to habqdll/params (the tt fit is committed), and `python3 benches/model.py --check habqdll/params/tt.json` compares a fresh DAC sweep and reference step with it in under a minute. Mismatch runs with 30 seeds are make targets: `make spacing30`, `make detector-mismatch30` and `make rdac30`. `make loop-trims` runs the tt loop with and without the swap trim. `make signoff` runs `signoff run signoff/habqdll.toml`, and `bash .ci/run` runs what CI runs.
 
 ## Files
 
