@@ -2284,7 +2284,7 @@ Other settings tried
    Spacing at 3 ps (tt, 12 seeds) gave worst_error_ps 3.289 against 3.416 and nominal_worst_ps 1.683 against 1.535, with 10% less CPU, and four settling cycles with a 24-cycle warm-up at ss moved two means by 0.067 ps, so spacing keeps 2 ps and five settling cycles. Band with 10 and 12 cycles (against 12 and 14) lost one point at ss, 105 C to the settling check. Cold start at ff at 3 ps saved 11 s of 178.
 
 CPU time and load
-   The CI run of commit 86e8f93 summed 223.0 minutes. Against the CI run of commit bff128c (207.7 minutes) the comparator fell from 8.1 to 4.2 minutes, the faults from 5.8 to 2.7 and band from 32.1 to 29.6, while benches whose work had not changed took 4 to 37% more CPU (psrr 5.8 to 8.0, model 18.0 to 21.5, loop tt 1570 to 1826 s). Both runs used signoff's default of one job a core on the eight cores, and the first quarter of the later run shared them with two other ngspice workers. The CPU time of a bench grows with the load, so a sum near the 180-minute line is decided by the machine's load as much as by the benches; the cuts that remain must come from work, not from settings.
+   The CI run of commit 86e8f93 summed 223.0 minutes. Against the CI run of commit bff128c (207.7 minutes) the comparator fell from 8.1 to 4.2 minutes, the faults from 5.8 to 2.7 and band from 32.1 to 29.6, while benches whose work had not changed took 4 to 37% more CPU (psrr 5.8 to 8.0, model 18.0 to 21.5, loop tt 1570 to 1826 s). Both runs used signoff's default of one job a core on the eight cores, and the first quarter of the later run shared them with two other ngspice workers. The CPU time of a bench grows with the load: the comparator bench at tt took 53 s alone, 67 s with three copies of it beside it and 85 s in the CI run beside seven other benches. CI therefore runs sign-off with two jobs (``signoff run -j 2``), as on the two-core machine it must fit. The CI run of commit 74932b3 then summed 191.2 minutes in 99 minutes of wall time, with the same figures: band 22.1 minutes (29.6 before), spacing 25.8, model 20.1, comparator 3.0, and the loop bench 27.5, 30.0 and 31.1 minutes at tt, ss and ff (88.5 in all, with 1063 to 1280 s of loop run, 412 to 465 s of detector mismatch run and 120 to 144 s of model fit). The loop bench is nearly half of the sum, and its run is set by the number of updates it simulates (33 to 37 at 5 ns), so the cuts that remain must come from the loop's work: a preset that is the steady state, so that the run starts the intended 14 codes from lock and ends stationary, and fewer detector decks.
 
 spacing: settings unchanged
    A 4 ps step moved the nominal spacings by up to 0.25 ps, the trims of 9 of the 12 seeds by one or two codes and worst_error_ps from 3.416 to 3.847 ps, so the step stays at 2 ps. Three settling cycles in each seed run (against 5) and a 24-cycle warm-up (against 36) kept every figure within 0.02 ps at tt and saved 31% of the CPU, but at ss seed 2's DTRIM went from 21 to 20 and worst_error_ps, worst_error_untrimmed_ps and several means and sigmas moved by 0.063 to 0.085 ps. Three settling cycles alone gave the same move at ss, so the seed runs keep 5. Two settling cycles and an 18-cycle warm-up moved worst_error_ps by 0.065 ps already at tt. The run count stayed at 32 in every case but the 4 ps run (35).

@@ -19,7 +19,7 @@ The logic (rtl/, SystemVerilog) runs in the loop deck through ngspice's d_cosim 
 
 ## Results
 
-The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). Every row comes from the clean-clone CI sign-off run of commit 86e8f93 (`bash .ci/run`, which runs `signoff run signoff/habqdll.toml`). "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
+The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). Every row comes from the clean-clone CI sign-off runs of commits 86e8f93 and 74932b3, which gave the same figures (`bash .ci/run`, which runs `signoff run -j 2 signoff/habqdll.toml`). "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
 
 | Row | Limit | tt | ss | ff | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The transistor figures come from schematic (transistor-level) ngspice runs at tt
 | Duty mode, mean of both polarities (ps) | 0.3 (project) | 0.13 |  |  | 0.17 | duty | met |
 | CKDIV running with VREG at 0 V | 1 (project) | 1 | 1 | 1 |  | coldstart | met |
 
-The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. In the CI run of commit 86e8f93 these runs took 1826, 1943 and 1959 s of CPU at tt, ss and ff, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI prints every bench's CPU time and their sum, which was 223.0 minutes in that run, against 180; the same benches summed 207.7 minutes in the CI run of commit bff128c, and the CPU time of a run grows with the load on the machine's eight cores (Design notes, Bench run cost). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
+The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. In the CI run of commit 74932b3 these runs took 1648, 1798 and 1865 s of CPU at tt, ss and ff, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI runs sign-off with two jobs, as on the two-core machine it must fit, and prints every bench's CPU time and their sum, which was 191.2 minutes in that run against 180, in 99 minutes of wall time (Design notes, Bench run cost). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
 
 ![lock transient at tt](doc/lock_tt.png)
 
