@@ -123,13 +123,17 @@ def build(outdir, preset_code=121, preset_band=0, preset_regulator=0, trim=64, h
             f"_window{values['PRESET_WINDOW']}")
     if values["PRESET_STATE"] != STATES["acquire" if values["PRESET_REGULATOR"] == 1 else "cold"]:
         stem += f"_{start}"
-    target = outdir / f"{TOP}_{stem}.vvp"
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(target)]
-    command += [f"-P{TOP}.{name}={value}" for name, value in values.items()]
-    command += [str(RTL / name) for name in SOURCES]
+    return compile_logic(TOP, outdir / f"{TOP}_{stem}.vvp", values)
+
+
+def compile_logic(top, target, values, extra=()):
+    """Icarus build of the logic's sources (and extra files) with top's parameters set; the .vvp path."""
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(target)]
+    command += [f"-P{top}.{name}={value}" for name, value in values.items()]
+    command += [str(path) for path in extra] + [str(RTL / name) for name in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
-        raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
     return target
 
 
@@ -147,13 +151,7 @@ def reset_values(outdir, preset_code=121, preset_band=0, preset_regulator=0, tri
     bench.write_text(RESET_BENCH.replace("TOP_PARAMETERS", TOP_PARAMETERS.strip("\n"))
                      .replace("TOP_INSTANCE", TOP_INSTANCE.strip("\n"))
                      .replace("OUTPUT_LIST", ", ".join(OUTPUT_VECTORS)))
-    target = outdir / "reset_values.vvp"
-    command = ["iverilog", "-g2012", "-s", "reset_values", "-o", str(target)]
-    command += [f"-Preset_values.{name}={value}" for name, value in values.items()]
-    command += [str(bench)] + [str(RTL / name) for name in SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise RuntimeError(f"iverilog failed on the reset bench:\n{result.stdout}{result.stderr}")
+    target = compile_logic("reset_values", outdir / "reset_values.vvp", values, [bench])
     result = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=60)
     found = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("reset_values ")]
     if result.returncode != 0 or len(found) != 1:
