@@ -3,7 +3,7 @@
 * stage 1, on CK
 Np1_1 U1 QB1 VDD VDD pmos_rvt nfin=2 $ 2 fins: precharges A within a 4 GHz half cycle at ss
 Np2_1 A1 CK U1 VDD pmos_rvt nfin=2 $ 2 fins: same
-Nn1_1 A1 QB1 VSS VSS nmos_rvt nfin=2 $ 2 fins: same
+Nn1_1 A1 QB1 VSS VSS nmos_rvt nfin=2 $ 2 fins: discharges A within a 4 GHz half cycle at ss
 Np3_1 B1 CK VDD VDD pmos_rvt nfin=2 $ 2 fins: precharges B within a 4 GHz half cycle at ss
 Nn2_1 B1 A1 V1 VSS nmos_rvt nfin=2 $ 2 fins: discharges B before QB evaluates
 Nn3_1 V1 CK VSS VSS nmos_rvt nfin=2 $ 2 fins: same

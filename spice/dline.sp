@@ -20,7 +20,7 @@ Nikoutb_p LB L VREG VREG pmos_lvt nfin=64
 Nikoutb_n LB L VSS VSS nmos_lvt nfin=64
 
 * fixed load
-* 704 fins: sets band 0 near 39 ps for 90 degrees at the top code at ff, 105 C
+* 768 fins: a stage's fixed load
 Nifix_out_p IFIX_L L VREG VREG pmos_lvt nfin=768
 Nifix_out_n IFIX_L L VSS VSS nmos_lvt nfin=768
 Nifix_outb_p IFIX_LB LB VREG VREG pmos_lvt nfin=768
@@ -31,7 +31,7 @@ Nifix_outb_n IFIX_LB LB VSS VSS nmos_lvt nfin=768
 * the swing. The bleed resistor holds the gate at VSS while the switch is open, so that the load
 * inverter never rests at mid-rail. The sram switch's on-resistance rises at slow, cold corners
 * and isolates part of the load there.
-* 320 fins a load, one band step, about 25% of the band 0 delay at ff, 105 C
+* 320 fins a load, one band step, and band 3 1.5 steps (480 fins), as in a stage
 Nisw1_out L BT1 ILD1_L VSS nmos_sram nfin=64
 Nild1_out_p ILDY1_L ILD1_L VREG VREG pmos_lvt nfin=320
 Nild1_out_n ILDY1_L ILD1_L VSS VSS nmos_lvt nfin=320

@@ -21,8 +21,8 @@ NIDMP DMB DM VREG VREG pmos_rvt nfin=1
 
 * lo selector
 * 4 fins slvt a side: the selector leaves at most 0.078 ps in the swap-trim residual (figure
-* over seeds 1 to 12 of the detector mismatch run, 0.045 at tt, 0.078 at ss, 0.037 at ff),
-* against 0.1 ps allowed
+* over seeds 1 to 12 of the detector mismatch run, 0.045 at tt, 0.078 at ss, 0.037 at ff)
+* and 0.13 ps in the duty-mode mean at tt, against 0.3 ps allowed for its path mismatch
 NLS0AN LO LS0 L VSS nmos_slvt nfin=4
 NLS0AP LO LSB0 L VREG pmos_slvt nfin=4
 NLS0BN LOB LS0 LB VSS nmos_slvt nfin=4

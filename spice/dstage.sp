@@ -17,10 +17,10 @@ Nkoutb_p OUTB OUT VREG VREG pmos_lvt nfin=64
 Nkoutb_n OUTB OUT VSS VSS nmos_lvt nfin=64
 
 * fixed load
-* 768 fins: sets band 0 near 39 ps for 90 degrees at the top code at ff, 105 C. 38 times the first
-* cut rather than 32, to make up for its external gate loads, which count for little at this size,
-* and so that band 2 still reaches 90 degrees at the window bottom at ff, -40 C, where band 3 at
-* 0.5 V leaves the interpolator's INL at 4.5 ps.
+* 768 fins: 38 times the first cut's 20 rather than 32, to make up for its external gate loads,
+* which count for little at this size, and so that band 2 still reaches 90 degrees at the window
+* bottom at ff, -40 C, where band 3 at 0.5 V leaves the interpolator's INL at 4.5 ps. It also
+* slows band 0 at the top codes, which leaves under 1 ps of fast margin at ss, 105 C
 Nfix_out_p FIX_OUT OUT VREG VREG pmos_lvt nfin=768
 Nfix_out_n FIX_OUT OUT VSS VSS nmos_lvt nfin=768
 Nfix_outb_p FIX_OUTB OUTB VREG VREG pmos_lvt nfin=768
@@ -31,9 +31,9 @@ Nfix_outb_n FIX_OUTB OUTB VSS VSS nmos_lvt nfin=768
 * the swing. The bleed resistor holds the gate at VSS while the switch is open, so that the load
 * inverter never rests at mid-rail. The sram switch's on-resistance rises at slow, cold corners
 * and isolates part of the load there.
-* 320 fins a load, one band step, about 25% of the band 0 delay at ff, 105 C. Band 3 adds 1.5
-* steps (480 fins) for the slow edge at ff, which the first cut's band 3 missed. Two steps left
-* band 2 and band 3 without overlap at ff, 105 C in the band bench.
+* 320 fins a load, one band step, which adds 13 to 20% to band 0's quarter delay at tt. Band 3
+* adds 1.5 steps (480 fins) for the slow edge at ff, which the first cut's band 3 missed. Two steps
+* left band 2 and band 3 without overlap at ff, 105 C in the band bench.
 Nsw1_out OUT BT1 LD1_OUT VSS nmos_sram nfin=64
 Nld1_out_p LDY1_OUT LD1_OUT VREG VREG pmos_lvt nfin=320
 Nld1_out_n LDY1_OUT LD1_OUT VSS VSS nmos_lvt nfin=320

@@ -10,7 +10,7 @@ Nd3p D3 P3 VREG VREG pmos_rvt nfin=2
 Nd3n D3 P3 VSS VSS nmos_rvt nfin=2
 
 * clock
-* 2 fins: CK and CKB each drive sixteen 1-fin pass devices
+* 2 fins: CK and CKB each drive eight 1-fin devices of the two flops
 Ncip CK CKB VREG VREG pmos_rvt nfin=2
 Ncin CK CKB VSS VSS nmos_rvt nfin=2
 

@@ -8,7 +8,7 @@ C1P MP VSS {100f*cfac}
 C1N MN VSS {100f*cfac}
 
 * second section
-* ten times r1 and a tenth of c1, so the sections barely load each other
+* ten times r1 and about a tenth of c1, so the sections barely load each other
 R2P MP OUTP {60k*rfac}
 R2N MN OUTN {60k*rfac}
 C2P OUTP VSS {11.7f*cfac}

@@ -1,7 +1,7 @@
 .subckt mixer L LB RF RFB TMODE OUTP OUTN VREG VSS
 
 * lo buffer
-* 2 fins rvt: the standard load on a line output
+* 2 fins rvt: the standard gate load of a tap, here behind a selector switch
 NLIA LA L VSS VSS nmos_rvt nfin=2
 NLIAP LA L VREG VREG pmos_rvt nfin=2
 NLIB LAB LB VSS VSS nmos_rvt nfin=2
@@ -47,7 +47,8 @@ NS4P OUTN LO RD VREG pmos_slvt nfin=4
 * LO and LOB drive switch gates while RD and RDB drive switch channels, which load less. A dummy
 * inverter on each rf output slows the rf path toward the lo path. Its size is set from the null
 * of the detector testbench, not from the buffer delays alone, because switch timing also moves it.
-* 8 fins slvt: detector null near quadrature at tt
+* 8 fins slvt: null near quadrature at tt without the selector, 0.79 ps late with it, which the
+* swap trim removes
 NDRN DRD RD VSS VSS nmos_slvt nfin=8
 NDRP DRD RD VREG VREG pmos_slvt nfin=8
 NDBN DRDB RDB VSS VSS nmos_slvt nfin=8

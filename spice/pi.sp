@@ -115,7 +115,7 @@ xs15 BUSA BUSB W15 WB15 MIX VREG VSS pislice
 CMIX MIX VSS {36f*cfac}
 
 * output
-* 2 fins lvt: switches at the window bottom, VREG 0.40 V at ss
+* 2 fins lvt: switches at the window bottom at ss, where rvt gave no output at VREG 0.41 V
 Nop OUT MIX VREG VREG pmos_lvt nfin=2
 * 2 fins lvt: as the pull-up
 Non OUT MIX VSS VSS nmos_lvt nfin=2

@@ -13,11 +13,11 @@ Nclamp T16 ENB VSS VSS nmos_rvt nfin=1 $ 1 fin: empties cfilt when disabled, lea
 * difference (about 206 mv, set by the work functions) and w sits at that times (ra+rb)/ra, which
 * follows neither vdd nor process. below 100 na a fin the difference falls by up to 20 mv at 105 c.
 Rbias BTOP RB {14k*rfac}
-Nbias RB RB VSS VSS nmos_rvt nfin=4 $ 4 fins: 25 ua bias
+Nbias RB RB VSS VSS nmos_rvt nfin=4 $ 4 fins: about 18 ua at tt through rbias and nbsw
 Rrt RB RT {100k*rfac}
 Crt RT VSS {1p*cfac}
-Ntail TAIL RT VSS VSS nmos_rvt nfin=32 $ 32 fins: 200 ua, 100 na a fin in the pair
-Nrs MIR W TAIL VSS nmos_sram nfin=1024 $ 1024 fins: from the 12-seed mismatch run, 1.8 mv sigma at code 0 with nmir
+Ntail TAIL RT VSS VSS nmos_rvt nfin=32 $ 32 fins: 8 times the bias, about 140 ua at tt, 70 na a fin in the pair
+Nrs MIR W TAIL VSS nmos_sram nfin=1024 $ 1024 fins: 1.9 to 2.2 mv sigma at code 0 with nmir, 12-seed mismatch run
 Nrf RG F TAIL VSS nmos_slvt nfin=1024 $ 1024 fins: matches nrs
 Nmir MIR MIR VDD VDD pmos_slvt nfin=1024 $ 1024 fins: weak inversion weighs as much as the pair in the mismatch run, so equal size
 Nmo RG MIR VDD VDD pmos_slvt nfin=1024 $ 1024 fins: matches nmir
@@ -34,7 +34,7 @@ Cfilt T16 VSS {150p*cfac}
 
 * coarse string
 * the string spans 0.76 to 0.96 of w, so the top code still reaches the 4 GHz delay at ss, 105 c
-* with the regulator's load drop of about 25 mv at the scaled line's current
+* with the regulator's load drop of about 23 mv at the scaled line's current
 Rc15 T16 T15 {3.26k*rfac}
 Rc14 T15 T14 {3.26k*rfac}
 Rc13 T14 T13 {3.26k*rfac}
@@ -53,9 +53,9 @@ Rc1 T2 T1 {3.26k*rfac}
 Rc0 T1 T0 {3.26k*rfac}
 Rbot T0 VSS {203k*rfac}
 
-* every switch couples vdd ripple into the string through its gate and
-* bulk. caps on the taps keep vref ripple near 0.2 mV at 100 MHz. fine
-* nodes carry no cap, because a bus jump would then kick the taps for 10 ns.
+* every switch couples vdd ripple into the string through its gate and bulk, so every coarse tap
+* carries 300 fF (0.2 to 0.3 mV of vref ripple at 100 MHz on the first cut's string). the fine
+* nodes carry none, because caps there left 16 to 20 ns tails after a segment boundary
 Ct0 T0 VSS {300f*cfac}
 Ct1 T1 VSS {300f*cfac}
 Ct2 T2 VSS {300f*cfac}
