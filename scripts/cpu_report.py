@@ -54,10 +54,34 @@ def waived(pending):
     return any(line.split()[:1] == ["run_cost"] for line in path.read_text().splitlines())
 
 
+def options(argv):
+    """Positional arguments and the values of --jobs and --wall-s; a garbled value raises ValueError."""
+    positional, values = [], {}
+    words = list(argv[1:])
+    while words:
+        word = words.pop(0)
+        if word in ("--jobs", "--wall-s"):
+            if not words:
+                raise ValueError(f"{word} needs a value")
+            value = float(words.pop(0))
+            if not value > 0 or (word == "--jobs" and value != int(value)):
+                raise ValueError(f"{word} {value:g} is not a positive {'count' if word == '--jobs' else 'time'}")
+            values[word] = value
+        else:
+            positional.append(word)
+    return positional, values
+
+
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: cpu_report.py SIGNOFF_OUT_FOLDER [PENDING_LIST]", file=sys.stderr)
+    try:
+        positional, values = options(argv)
+    except ValueError as error:
+        print(f"cpu_report.py: {error}", file=sys.stderr)
         return 2
+    if len(positional) not in (1, 2):
+        print("usage: cpu_report.py SIGNOFF_OUT_FOLDER [PENDING_LIST] [--jobs N] [--wall-s SECONDS]", file=sys.stderr)
+        return 2
+    argv = [argv[0]] + positional
     folder = Path(argv[1])
     if not folder.is_dir():
         print(f"no folder {folder}", file=sys.stderr)
@@ -98,6 +122,11 @@ def main(argv):
     print(f"cpu sum = {total_min:.1f} min over {len(per_bench)} bench runs (limit {SUM_LIMIT_MIN:g}), "
           f"largest {bench} at {corner} = {largest / 60:.1f} min (limit {BENCH_LIMIT_MIN:g})"
           + (", over the limit" if over else ""))
+    if "--jobs" in values:
+        # a bench's CPU time grows with the load beside it, so the sum holds only for this job count
+        print(f"sign-off jobs at a time = {int(values['--jobs'])}, the load at which the cpu sum was measured")
+    if "--wall-s" in values:
+        print(f"wall time of the sign-off run = {values['--wall-s'] / 60:.1f} min")
     if over and not listed:
         status = 1
     return status

@@ -105,3 +105,20 @@ def test_a_stopped_fault_run_without_its_unplanted_run_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 1
     assert "faults/polarity/run/spec/duty/tt: no single cpu_total_s" in result.stdout
+
+
+def test_job_count_and_wall_time_are_printed(tmp_path):
+    write(tmp_path, {"pi/tt": "cpu_total_s = 60\n"})
+    result = run(tmp_path, "--jobs", 4, "--wall-s", 5400)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "cpu sum = 1.0 min" in summary(result)
+    assert "sign-off jobs at a time = 4, the load at which the cpu sum was measured" in result.stdout
+    assert "wall time of the sign-off run = 90.0 min" in result.stdout
+
+
+def test_garbled_job_count_or_wall_time_fails(tmp_path):
+    write(tmp_path, {"pi/tt": "cpu_total_s = 60\n"})
+    assert run(tmp_path, "--jobs", "two").returncode == 2
+    assert run(tmp_path, "--jobs", 1.5).returncode == 2
+    assert run(tmp_path, "--wall-s", -3).returncode == 2
+    assert run(tmp_path, "--wall-s").returncode == 2
