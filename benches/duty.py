@@ -95,6 +95,32 @@ def mismatch_levels(folder, vreg, levels, common, known):
     return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
 
 
+def gain_and_buffer(folder, vreg, stop, fit_start, name="duty_gain"):
+    """Duty gain in mV per ps, the buffer term in mV and the CPU, from the nominal cells at a line
+    supply, one channel of each polarity at the known error.
+
+    The direct polarity reads S e + b and the inverted one -S e + b, so half their difference over e
+    is the gain and half their sum the buffer term.
+    """
+    known = ERRORS_PS.index(SEED_ERROR_PS)
+    channels = {f"{polarity}{known}": channel(f"{polarity}{known}", polarity, SEED_ERROR_PS, ("dsel", "mixer"), vreg)
+                for polarity in POLARITIES}
+    records, _, cpu = run(folder, vreg, name, channels, [], stop, fit_start)
+    levels = detector.detector_levels(records, detector.joint_time_constants(list(records.values())))
+    return duty_terms(levels[f"D{known}"], levels[f"I{known}"], SEED_ERROR_PS), cpu
+
+
+def duty_terms(direct, inverted, error_ps):
+    """Gain in mV per ps and buffer term in mV from both polarities' outputs (mV) at a positive error."""
+    if not error_ps > 0:
+        raise MeasureError("the known high-time error must be positive")
+    if not direct > 0 or not inverted < 0:
+        raise MeasureError(f"duty outputs {direct:+.3f} (direct) and {inverted:+.3f} mV (inverted) for "
+                           f"{error_ps:+g} ps: the direct one must read positive and the inverted one negative")
+    return {"gain_mv_per_ps": (direct - inverted) / (2 * error_ps), "buffer_mv": 0.5 * (direct + inverted),
+            "direct_mv": direct, "inverted_mv": inverted}
+
+
 def main(argv=None):
     """Nominal slope, sign and reading at the corner; with --seeds, the mismatch seeds' mean error.
 

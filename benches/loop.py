@@ -60,7 +60,7 @@ PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)] + ["SUPPLY", "0"])
 
 WAVES = (["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
-         + ["lb", "lock", "ckin_p", "ckin_n", "piout", "ckout"])
+         + ["lb", "lock", "ckin_p", "ckin_n", "piout", "ckout", "cmp"])
 
 # supply ripple after lock at the slow corner: 30 mV pk-pk at 100 MHz on VDD, interpolator at code 0
 RIPPLE_CORNERS = ("ss",)
@@ -170,9 +170,10 @@ def lock_estimate(folder, vdd, params, details, trims):
     if not 0 <= estimate <= 127:
         raise measure.MeasureError(f"the probe at band {band} code {code} ({delay * 1e12:.2f} ps) puts the "
                                    f"lock at code {estimate:.1f}, outside the DAC")
+    probed = {"delay": delay, "vreg": vreg}
     vreg += params.vreg(band, int(round(estimate)), FREQUENCY) - params.vreg(band, code, FREQUENCY)
     return {"band": band, "code": int(round(estimate)), "preset": start_code(estimate), "gain": gain,
-            "vreg": vreg, "cpu": cpu, "model_code": details["lock_code"]}
+            "vreg": vreg, "cpu": cpu, "model_code": details["lock_code"], "probe": probed}
 
 
 def update_errors(run):
@@ -188,12 +189,26 @@ def update_errors(run):
     return np.array(means)
 
 
-def model_comparison(params, found, trim_offset_mv, path, vdd, until):
+def model_comparison(params, found, threshold_mv, path, vdd, until):
     """Largest difference between the transistor and model phase trajectories while settling, in percent
-    of the initial error, with both trajectories per update from the same preset."""
+    of the initial error, with both trajectories per update from the same preset.
+
+    threshold_mv is the comparator's threshold at the run's trim (the detector run's table[trim]). The
+    logic's first edge after the release takes the decision that the comparator's latch has held since
+    the start of the run, not one on the preset's filter output, so the model takes the same decision
+    (v(CMP) at that edge) before its first update. The model's line is moved by the probe of the whole
+    deck: the probe's L to P2 less the model's at the probe's VREG.
+    """
     run = trajectory(path, vdd, until)
     transistor = update_errors(run)
-    record = model.trajectory(params, found["preset"], found["band"], FREQUENCY, trim_offset_mv, transistor.size)
+    first = run["updates"][run["updates"] > START][0]
+    held = int(lockcheck.sample(run["t"], run["wave"]["cmp"], [first])[0] > vdd / 2)
+    probed = found["probe"]
+    offset = probed["delay"] - params.line_delay(found["band"], probed["vreg"], FREQUENCY)
+    print(f"model comparison: held decision {held} at {first * 1e9:.3f} ns, line moved by {offset * 1e12:+.3f} ps "
+          f"(probe at VREG {probed['vreg'] * 1e3:.2f} mV), comparator threshold {threshold_mv:.2f} mV", file=sys.stderr)
+    record = model.trajectory(params, found["preset"], found["band"], FREQUENCY, threshold_mv, transistor.size,
+                              held_cmp=held, line_offset_s=offset)
     predicted = np.array([np.mean(errors) for errors in np.reshape(record["cycle_errors_ps"], (-1, 16))]) * 1e-12
     count = min(transistor.size, predicted.size)
     before = (run["cycles"] > START - 5 * PERIOD) & (run["cycles"] < START)
@@ -238,7 +253,7 @@ def loop_deck(vvp, initial, stop, vdd, ripple=False, base=None, reset_bits=None)
              "wrdata waves.txt v(xdut.l) v(xdut.p2) v(xdut.vreg) v(CKDIV) i(vdd) "
              + " ".join(f"v(DAC{k})" for k in range(7)) + " "
              + " ".join(f"v(xdut.p{k})" for k in range(8)) + " v(xdut.lb) v(LOCK)"
-             + " v(CKIN_P) v(CKIN_N) v(xdut.piout) v(CKOUT)",
+             + " v(CKIN_P) v(CKIN_N) v(xdut.piout) v(CKOUT) v(CMP)",
              "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -396,12 +411,11 @@ def main():
     figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
 
     try:
-        offset_mv = 0.0
-        if detector_result is not None:
-            table = detector_result["nominal"]["table"]
-            offset_mv = float(table[trim] - table[CENTRE_TRIM])
-        agreement, measured, predicted, record = model_comparison(params, found, offset_mv, folder / "waves.txt", vdd,
-                                                                  tlock if ripple else None)
+        if detector_result is None:
+            raise model.ModelError("the comparator's threshold at the run's trim is unknown without the detector run")
+        threshold_mv = float(detector_result["nominal"]["table"][trim])
+        agreement, measured, predicted, record = model_comparison(params, found, threshold_mv, folder / "waves.txt",
+                                                                  vdd, tlock if ripple else None)
         print("model comparison, error per update in ps, transistors / model: "
               + " ".join(f"{a * 1e12:.2f}/{b * 1e12:.2f}" for a, b in zip(measured, predicted)), file=sys.stderr)
         print(f"model_error_pct = {agreement:.2f}")

@@ -4,7 +4,9 @@
 import math
 import os
 import re
+import shutil
 import sys
+from dataclasses import fields
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from habqdll import measure, model, ngspice  # noqa: E402
 from benches import band as bandbench  # noqa: E402
-from benches import detector  # noqa: E402
+from benches import comparator, detector, duty, psrr, rx  # noqa: E402
 from benches import ldo_step  # noqa: E402
 from benches import rdac  # noqa: E402
 
@@ -29,6 +31,9 @@ LINE_CYCLES = 10
 # that stops runs again at 2 ps
 LINE_STEP = "3p"
 RETRY_STEP = "2p"
+# a point whose delay still moves by more than the band bench's 0.5 ps over its last four cycles runs
+# again with four more cycles; the clean points lie under 0.35 ps at every corner
+RETRY_CYCLES = 14
 # each band is measured where it runs over its whole range: band 3 cannot swing fully near code 6 at
 # 3.2 GHz at ss, 105 C, so it is measured at 2.5 GHz like the band bench's slow edge
 BAND_HZ = (NOMINAL_HZ, NOMINAL_HZ, NOMINAL_HZ, SLOW_HZ)
@@ -48,20 +53,29 @@ REGULATOR_CODES = 4
 DETECTOR_STOP = 5e-9
 DETECTOR_FIT_START = 2.5e-9
 
-# figures taken from the design notes, by corner; ff has no ripple or receiver run, so it takes tt's
-RIPPLE_MV_PER_30MV = {"tt": (0.54, 0.67, 1.57), "ss": (0.77, 1.37, 4.45), "ff": (0.54, 0.67, 1.57)}
-TRIM_STEP_MV = {"tt": 1.41, "ss": 1.74, "ff": 1.14}
-# the trim steps are about 30% larger at the filter's common mode than in the comparator bench
-TRIM_COMMON_MODE = 1.3
-DUTY_GAIN_MV_PER_PS = {"tt": 3.58, "ss": 3.50, "ff": 3.58}
-DUTY_BENCH_VREG = 0.71
-TMODE_FEEDTHROUGH_MV = -3.08
-RECEIVER_PS_PER_MV = 0.0216
-# not measured: ngspice's transient has no device noise
-COMPARATOR_NOISE_V = 0.5e-3
+# the far channel's tap sits 8 ps after L, where the triangle through the measured gain lies well
+# above the mixer's reach; the test-mode channels read the feedthrough in both port configurations
+FAR_OFFSET_PS = -70.0
+FRONT_CHANNELS = {"N": detector.CHANNELS["N"], "S": detector.CHANNELS["S"], "NK": detector.SLOPE_CHANNELS["NK"],
+                  "TN": detector.CHANNELS["TN"], "TS": detector.CHANNELS["TS"], "FE": ("normal", False, FAR_OFFSET_PS)}
+
+# ripple transfer in .ac with the line replaced by the resistance that draws its measured current
+RIPPLE_CODES = (0, 64, 127)
+RIPPLE_BAND = 0
+
+# thresholds at these codes give bits 0 to 4 (64 to 95), bit 5 (64 to 96) and bit 6 (32 to 96), each
+# inside the search span, where codes 0 and 127 lie about 146 mV from code 64 at tt
+TRIM_CODES = (32, 64, 95, 96)
+
 # the interpolator output moves with VREG through the receiver's VREG stage, the input stage, up to
-# four line stages and the interpolator, about 3.5 times the two stages from L to P2
+# four line stages and the interpolator, about 3.5 times the two stages from L to P2. No run of this
+# bench holds the interpolator, and no figure of the model reads the output error.
 OUTPUT_PATH_RATIO = 3.5
+
+# what a source may say: a run at the fit's corner, an RTL fact, or the one netlist estimate
+RTL_FIELDS = ("latency_updates",)
+NETLIST_ESTIMATES = ("output_path_ratio",)
+BANNED_SOURCES = ("design notes", "assumed", "tt values", "nominal:")
 
 # a fresh DAC sweep and reference step must reproduce the committed fit this closely (a quarter of
 # the 0.88 mV LSB; the runs are deterministic, so an unchanged circuit gives the same numbers)
@@ -136,9 +150,9 @@ def supply_points(log):
     return {name: float(value) for name, value in values.items()}
 
 
-def regulator(folder, code, band, vdd):
+def regulator(folder, code, band, vdd, ohms):
     """Second-order fit of VREG's answer to a step of a few codes with the line running at 3.2 GHz as
-    its load, and VREG's DC change per volt of VDD with the regulator alone."""
+    its load, and VREG's DC change per volt of VDD with the regulator alone into ohms."""
     point = (band, code)
     _, cpu = ngspice.run(preset_deck(folder, vdd, NOMINAL_HZ, [point]), folder, "preset_regulator", minutes=10)
     preset = bandbench.read_presets(folder / "preset_regulator.log", vdd, 1)[0]
@@ -161,7 +175,6 @@ def regulator(folder, code, band, vdd):
                                                  REGULATOR_STEP_AT + REGULATOR_SPAN - 1 / NOMINAL_HZ)
     reference = np.interp(REGULATOR_STEP_AT + REGULATOR_SPAN - 1 / NOMINAL_HZ, *wave["vref"]) - \
         np.interp(REGULATOR_STEP_AT - 0.2e-9, *wave["vref"])
-    ohms = bandbench.line_load(band, NOMINAL_HZ)
     _, seconds = ngspice.run(supply_deck(folder, preset["vref"], ohms, vdd), folder, "supply", minutes=5)
     cpu += seconds
     levels = supply_points((folder / "supply.log").read_text())
@@ -194,26 +207,70 @@ def line_lines(htrim, dtrim):
     return lines
 
 
-def line_deck(folder, vdd, presets, frequency, points, htrim=16, dtrim=16, step=LINE_STEP):
+REGULATOR_LINE = "Xldo VREF EN VREG VDD 0 ldo"
+
+
+def sensed_lines(lines):
+    """The band bench's common lines with the regulator output read through a 0 V source, so that
+    i(vload) is the current of receiver, line and loads."""
+    if lines.count(REGULATOR_LINE) != 1:
+        raise BenchError("the common lines hold no single regulator to read the load current at")
+    index = lines.index(REGULATOR_LINE)
+    return lines[:index] + ["Xldo VREF EN VREGS VDD 0 ldo", "Vload VREGS VREG 0"] + lines[index + 1:]
+
+
+def line_deck(folder, vdd, presets, frequency, points, htrim=16, dtrim=16, step=LINE_STEP, cycles=None):
     """Line transients at each (band, code) from its preset, the band bench's loads, trims as given."""
     free = sorted(set.intersection(*(set(nodes) for nodes in presets.values())) - bandbench.DRIVEN)
-    lines = ["* line points"] + ngspice.header(folder) + bandbench.common_lines(vdd, frequency)
+    lines = ["* line points"] + ngspice.header(folder) + sensed_lines(bandbench.common_lines(vdd, frequency))
     lines += line_lines(htrim, dtrim)
     lines += [f".param ic{k}=0" for k in range(len(free))]
     lines += [f".ic v({node})={{ic{k}}}" for k, node in enumerate(free)]
+    lines += [".param ic_vregs=0", ".ic v(VREGS)={ic_vregs}"]
     lines += [f".param ic_{net.lower()}=0" for net in bandbench.LOADS]
     lines += [".ic " + " ".join(f"v({net})={{ic_{net.lower()}}}" for net in bandbench.LOADS)]
-    cycles = bandbench.CYCLES.get(frequency, LINE_CYCLES)
+    cycles = cycles or bandbench.CYCLES.get(frequency, LINE_CYCLES)
     lines += [".options method=trap", f".tran {step} {cycles / frequency:.6g} uic", ".control"]
     vectors = " ".join(f"v({net})" for net in bandbench.TAPS)
     for index, (band, code) in enumerate(points):
         lines += bandbench.alter_lines(band, code, vdd)
         lines += [f"alterparam ic{k}={presets[index][node]:.6g}" for k, node in enumerate(free)]
+        lines += [f"alterparam ic_vregs={presets[index]['vreg']:.6g}"]
         lines += [f"alterparam ic_{net.lower()}={value:.6g}"
                   for net, value in bandbench.tap_start(presets[index]["vreg"]).items()]
-        lines += ["reset", "run", f"wrdata point{index}.txt {vectors} v(VREG)", "destroy all"]
+        lines += ["reset", "run", f"wrdata point{index}.txt {vectors} v(VREG)", f"wrdata load{index}.txt v(VREG) i(vload)",
+                  "destroy all"]
     lines += ["echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def load_current(path, period, count=5):
+    """Mean VREG and mean load current over the last count periods of a load file."""
+    wave = measure.read_wrdata(path, ["vreg", "current"])
+    t, vreg = wave["vreg"]
+    start = t[-1] - count * period
+    if t[-1] - t[0] < (count + 1) * period or np.count_nonzero(t >= start) < 8:
+        raise measure.MeasureError(f"{path}: too short for {count} periods")
+    supply = detector.window_mean(t, vreg, start, t[-1])
+    current = detector.window_mean(t, wave["current"][1], start, t[-1])
+    if not current > 0:
+        raise measure.MeasureError(f"{path}: the load draws {current * 1e3:.3f} mA from VREG")
+    return supply, current
+
+
+def line_ohms(points, band, vreg):
+    """Resistance that draws the line's current at a VREG, from a straight line of current in VREG
+    through the band's measured points."""
+    rows = [value for (b, _), value in points.items() if b == band]
+    if len(rows) < 2:
+        raise BenchError(f"band {band} has {len(rows)} load currents, 2 are needed")
+    supplies = np.array([row["vreg"] for row in rows])
+    currents = np.array([row["load_a"] for row in rows])
+    slope, offset = np.polyfit(supplies, currents, 1)
+    current = offset + slope * vreg
+    if not current > 0:
+        raise BenchError(f"band {band} would draw {current * 1e3:.3f} mA at VREG {vreg:.4f} V")
+    return vreg / current
 
 
 def crossing_duty(t, positive, negative, period, count=4):
@@ -245,17 +302,15 @@ def line_point_details(path, period):
     return {"half_line": second - first, "duty": duty_l, "drift": duty_p4 - duty_l}
 
 
-def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
-    """L to P2 delay and VREG at each (band, code), started from presets as the band bench starts them."""
-    name = f"{frequency / 1e9:g}ghz{tag}"
-    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency, points), folder, f"preset_{name}", minutes=10)
-    presets = bandbench.read_presets(folder / f"preset_{name}.log", vdd, len(points))
+def line_runs(folder, vdd, presets, frequency, points, htrim, dtrim, name, cycles):
+    """CPU seconds of the line deck, run again at the retry step after a time step too small."""
+    cpu = 0.0
     for step in (LINE_STEP, RETRY_STEP):
-        for old in folder.glob("point*.txt"):
+        for old in list(folder.glob("point*.txt")) + list(folder.glob("load*.txt")):
             old.unlink()
         started = os.times()
         try:
-            ngspice.run(line_deck(folder, vdd, presets, frequency, points, htrim, dtrim, step), folder,
+            ngspice.run(line_deck(folder, vdd, presets, frequency, points, htrim, dtrim, step, cycles), folder,
                         f"line_{name}", minutes=20)
             break
         except ngspice.SimulationError as error:
@@ -265,14 +320,39 @@ def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
         finally:
             ended = os.times()
             cpu += (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    return cpu
+
+
+def line_points(folder, frequency, points, name, tag):
+    """Delay, VREG and load current of every point of a finished line deck."""
     result = {}
     for index, point in enumerate(points):
         path = folder / f"line_{name}_point{index}.txt"
         (folder / f"point{index}.txt").replace(path)
         delay, vreg = bandbench.quadrature_delay(path, 1 / frequency, taps=bandbench.TAPS)
-        result[point] = {"delay": delay, "vreg": vreg, "path": path}
+        load = folder / f"line_{name}_load{index}.txt"
+        (folder / f"load{index}.txt").replace(load)
+        _, current = load_current(load, 1 / frequency)
+        result[point] = {"delay": delay, "vreg": vreg, "path": path, "load_a": current, "deck": f"line_{name}"}
         print(f"model: band {point[0]} code {point[1]:3d} at {frequency / 1e9:g} GHz{tag}: VREG {vreg:.4f} V, "
-              f"L to P2 {delay * 1e12:.2f} ps", file=sys.stderr)
+              f"L to P2 {delay * 1e12:.2f} ps, load {current * 1e3:.3f} mA", file=sys.stderr)
+    return result
+
+
+def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
+    """L to P2 delay and VREG at each (band, code), started from presets as the band bench starts them."""
+    name = f"{frequency / 1e9:g}ghz{tag}"
+    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency, points), folder, f"preset_{name}", minutes=10)
+    presets = bandbench.read_presets(folder / f"preset_{name}.log", vdd, len(points))
+    for cycles in (None, RETRY_CYCLES):
+        cpu += line_runs(folder, vdd, presets, frequency, points, htrim, dtrim, name, cycles)
+        try:
+            result = line_points(folder, frequency, points, name, tag)
+            break
+        except measure.MeasureError as error:
+            if "delay moves" not in str(error) or cycles == RETRY_CYCLES:
+                raise
+            print(f"model: line_{name}: {error}, again with {RETRY_CYCLES} cycles", file=sys.stderr)
     return result, cpu
 
 
@@ -304,11 +384,12 @@ def period_slope(line, frequency, line_frequency, point):
 
 
 def detector_front(folder, vreg):
-    """Gain, filter time constants, timing offset and DC offset of selector, mixer and filter."""
-    channels = {"N": detector.CHANNELS["N"], "S": detector.CHANNELS["S"], "NK": detector.SLOPE_CHANNELS["NK"]}
-    records, _, tap, cpu = detector.front_levels(folder, vreg, ("dsel", "mixer"), channels, "detector", [],
-                                                 DETECTOR_STOP, DETECTOR_FIT_START, delays=True)
-    taus = detector.joint_time_constants(list(records.values()))
+    """Gain, filter time constants, timing offset and DC offset of selector, mixer and filter, the
+    test-mode feedthrough, the output's reach far from quadrature and the filter's common mode."""
+    records, common, tap, cpu = detector.front_levels(folder, vreg, ("dsel", "mixer"), FRONT_CHANNELS, "detector",
+                                                      [], DETECTOR_STOP, DETECTOR_FIT_START, delays=True)
+    # the poles come from the channels near quadrature, where the mixer is linear
+    taus = detector.joint_time_constants([records[key] for key in ("N", "S", "NK")])
     level = detector.detector_levels(records, taus)
     gain = -(level["NK"] - level["N"]) / (tap["NK"]["tap"] - tap["N"]["tap"])
     if not gain > 0:
@@ -318,7 +399,98 @@ def detector_front(folder, vreg):
     quarter = detector.QUADRATURE * 1e12
     return {"gain": gain * 1e9, "taus": sorted(taus), "timing_offset": 0.5 * (null_normal - null_swapped) * 1e-12,
             "offset": gain * (0.5 * (null_normal + null_swapped) - quarter) * 1e-3,
-            "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter}, cpu
+            "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter,
+            "tmode_mv": (level["TN"], level["TS"]), "feedthrough": feedthrough(level["TN"], level["TS"]),
+            "limit": output_limit(level["FE"], tap["FE"]["tap"], gain), "far_mv": level["FE"],
+            "far_tap_ps": tap["FE"]["tap"], "common": common["N"]}, cpu
+
+
+def feedthrough(normal_mv, swapped_mv):
+    """Test-mode feedthrough in V: the part of both test-mode outputs that changes sign with the ports."""
+    if not normal_mv * swapped_mv < 0:
+        raise BenchError(f"test-mode outputs {normal_mv:+.3f} and {swapped_mv:+.3f} mV: the feedthrough must "
+                         "change sign with the ports")
+    return 0.5 * (normal_mv - swapped_mv) * 1e-3
+
+
+def output_limit(level_mv, tap_ps, gain_mv_per_ps, period_ps=detector.PERIOD * 1e12):
+    """The filter output's reach in V from a tap early of quadrature, which the triangle through the
+    measured gain must overshoot there, or the output has not reached its limit."""
+    triangle = gain_mv_per_ps * (period_ps / 4 - tap_ps)
+    if not 0 < tap_ps < period_ps / 4:
+        raise BenchError(f"the far tap at {tap_ps:.2f} ps does not lie between L and quadrature")
+    if not 0 < level_mv < 0.98 * triangle:
+        raise BenchError(f"the far tap reads {level_mv:.1f} mV against {triangle:.1f} mV of the triangle: "
+                         "the output has not reached its limit")
+    return level_mv * 1e-3
+
+
+def trim_step(values):
+    """Mean threshold step in V a trim code from the thresholds in mV at TRIM_CODES: bits 0 to 4, bit 5
+    and bit 6 over the 127 codes that they span together."""
+    groups = {"bits 0 to 4": values[64] - values[95], "bit 5": values[64] - values[96],
+              "bit 6": values[32] - values[96]}
+    wrong = [name for name, value in groups.items() if not value > 0]
+    if wrong:
+        raise BenchError(f"{', '.join(wrong)} do not lower the threshold ({groups})")
+    return sum(groups.values()) / 127 * 1e-3
+
+
+def comparator_trim(folder, vdd, common):
+    """Trim step at the filter's common mode, the thresholds in mV and the CPU."""
+    probes = {f"T{code}": ("sacomp", code) for code in TRIM_CODES}
+    values, cpu = detector.comparator_thresholds(folder, vdd, common, probes, [], "trim")
+    thresholds = {code: values[f"T{code}"] for code in TRIM_CODES}
+    return trim_step(thresholds), thresholds, cpu
+
+
+def subfolder(folder, name):
+    """A folder inside a run folder with the same ngspice settings."""
+    path = Path(folder) / name
+    path.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(Path(folder) / ".spiceinit", path / ".spiceinit")
+    return path
+
+
+def ripple_gains(folder, vref, drops, points):
+    """VREG ripple per volt of VDD ripple at RIPPLE_CODES from .ac of DAC and regulator, each code into
+    the resistance that draws the band's measured line current at its VREG."""
+    vreg = [vref[code] + drops[RIPPLE_BAND][0] + drops[RIPPLE_BAND][1] * (vref[code] - model.VREG_CENTRE)
+            for code in RIPPLE_CODES]
+    ohms = [line_ohms(points, RIPPLE_BAND, supply) for supply in vreg]
+    result, cpu = psrr.ac_ripple(folder, RIPPLE_CODES, ohms)
+    return [result[code]["gain_vreg"] for code in RIPPLE_CODES], {"ohms": ohms, "ac": result}, cpu
+
+
+def source_problems(params):
+    """Every field whose source is not a run at the fit's corner (or an RTL fact, or the listed
+    netlist estimate), as a list of reasons."""
+    problems = []
+    others = [name for name in ngspice.CORNERS if name != params.corner]
+    for item in fields(model.Params):
+        if item.name in ("corner", "sources"):
+            continue
+        text = params.sources.get(item.name)
+        if not isinstance(text, str) or not text.strip():
+            problems.append(f"{item.name} has no source")
+            continue
+        lowered = text.lower()
+        value = np.asarray(getattr(params, item.name), float)
+        if item.name in RTL_FIELDS:
+            allowed = text.startswith("RTL:")
+        elif item.name in NETLIST_ESTIMATES:
+            allowed = text.startswith("estimate from the netlist:")
+        elif item.name in model.Params.LINE_FIELDS and value.size and np.all(np.isnan(value)):
+            allowed = text.startswith("not measured")
+        else:
+            allowed = text.startswith("measured:") and re.search(rf"\b{params.corner}\b", text) is not None
+        if not allowed:
+            problems.append(f"{item.name}: '{text}' is not a run at {params.corner}")
+        banned = [phrase for phrase in BANNED_SOURCES if phrase in lowered]
+        banned += [name for name in others if re.search(rf"\b{name}\b", lowered)]
+        if banned:
+            problems.append(f"{item.name}: '{text}' names {', '.join(banned)}")
+    return problems
 
 
 def fit_for_corner(folder, lean=False):
@@ -327,17 +499,25 @@ def fit_for_corner(folder, lean=False):
     lean fits the model for 3.2 GHz alone, as the loop bench uses it: bands 0 to 2 at 3.2 GHz, with
     neither band 3 nor the period slopes (bands_measured 3), which saves the 2.5 and 4 GHz line runs.
     """
+    # the comparator noise has its own function; without it the fit cannot finish, so stop before the runs
+    if not callable(getattr(comparator, "input_noise", None)):
+        raise BenchError("benches/comparator.py has no input_noise(folder, vdd, common): the comparator noise "
+                         "cannot be measured")
     folder = Path(folder)
     point = ngspice.corner()
     name, vdd = point["name"], point["vdd"]
     cpu = {}
     sources = {}
 
+    def run(*decks):
+        listed = ", ".join(decks[:-1]) + " and " + decks[-1] if len(decks) > 1 else decks[0]
+        return f"{listed} at {name}"
+
     vref, cpu["dac"] = dac_curve(folder)
-    sources["vref_v"] = "measured: DC sweep of the DAC alone over every code"
+    sources["vref_v"] = f"measured: {run('dac_sweep')}, DC sweep of the DAC alone over every code"
     reference, cpu["reference"] = reference_step(folder)
-    sources["reference_tau_s"] = f"measured: VREF after a {VDD_STEP * 1e3:g} mV VDD step, first-order fit"
-    sources["reference_vdd_gain"] = "measured: same run, final VREF change per VREF per volt of VDD"
+    sources["reference_tau_s"] = f"measured: {run('reference')}, VREF after a {VDD_STEP * 1e3:g} mV VDD step, first-order fit"
+    sources["reference_vdd_gain"] = f"measured: {run('reference')}, final VREF change per VREF per volt of VDD"
 
     line, cpu["line"] = {}, 0.0
     runs = {}
@@ -360,10 +540,12 @@ def fit_for_corner(folder, lean=False):
     frequencies = [BAND_HZ[band] if band in bands else math.nan for band in range(model.BANDS)]
     drops += [[math.nan] * 2] * (model.BANDS - len(bands))
     lines += [[math.nan] * 3] * (model.BANDS - len(bands))
-    sources["drop_v"] = "measured: VREG of the line runs less the DAC's VREF, straight line per band"
-    sources["line_s"] = (f"measured: L to P2 at codes {', '.join(map(str, LINE_CODES))} of bands 0 to 2 at 3.2 GHz"
-                         + ("; band 3 not measured (fit for 3.2 GHz)" if lean else " and band 3 at 2.5 GHz"))
-    sources["line_frequency_hz"] = "frequency of each band's line runs"
+    line_decks = run(*sorted({measured[BAND_HZ[band]][(band, LINE_CODES[0])]["deck"] for band in bands}))
+    sources["drop_v"] = f"measured: {line_decks}, VREG of the line runs less the DAC's VREF, straight line per band"
+    sources["line_s"] = (f"measured: {line_decks}, L to P2 at codes {', '.join(map(str, LINE_CODES))} of bands 0 to 2 "
+                         "at 3.2 GHz" + ("; band 3 not measured (fit for 3.2 GHz)" if lean else " and band 3 at 2.5 GHz"))
+    sources["line_frequency_hz"] = f"measured: {line_decks}, frequency of each band's line run"
+    sources["bands_measured"] = f"measured: {line_decks}, bands 0 to {len(bands) - 1} with line runs"
     slopes, supplies = [math.nan, math.nan], [math.nan, math.nan]
     if not lean:
         slopes, supplies = [], []
@@ -373,9 +555,11 @@ def fit_for_corner(folder, lean=False):
             supplies.append(point["vreg"])
         if not supplies[0] < supplies[1]:
             raise BenchError("the slow-edge slope point does not lie below the fast-edge one in VREG")
+    slope_decks = run(*(measured[frequency][point]["deck"] for frequency, point in SLOPE_POINTS)) if not lean else ""
     sources["line_period_slope"] = ("not measured (fit for 3.2 GHz)" if lean else
-                                    "measured: band 2 code 6 at 2.5 GHz and band 0 code 121 at 4 GHz against 3.2 GHz")
-    sources["line_period_vreg"] = "not measured (fit for 3.2 GHz)" if lean else "VREG of those two runs"
+                                    f"measured: {slope_decks}, band 2 code 6 at 2.5 GHz and band 0 code 121 at 4 GHz "
+                                    "against the curves of their bands")
+    sources["line_period_vreg"] = "not measured (fit for 3.2 GHz)" if lean else f"measured: {slope_decks}, VREG of those runs"
 
     base = line_point_details(line[(TRIM_BAND, TRIM_CODE)]["path"], 1 / NOMINAL_HZ)
     moved = line_point_details(trimmed[(TRIM_BAND, TRIM_CODE)]["path"], 1 / NOMINAL_HZ)
@@ -385,22 +569,28 @@ def fit_for_corner(folder, lean=False):
         raise BenchError(f"trim steps of {half_step * 1e12:.3f} ps (HTRIM) and {duty_step * 1e12:.3f} ps (DTRIM): "
                          "a higher code must lengthen stages 3 and 4 and L's high time")
     for key in ("half_line_error_s", "duty_error_s", "line_duty_drift_s", "half_line_step_s", "duty_step_s"):
-        sources[key] = f"measured: band {TRIM_BAND} code {TRIM_CODE} at 3.2 GHz, trims 16 and {16 + TRIM_PROBE}"
+        sources[key] = (f"measured: {run(line[(TRIM_BAND, TRIM_CODE)]['deck'], trimmed[(TRIM_BAND, TRIM_CODE)]['deck'])}, "
+                        f"band {TRIM_BAND} code {TRIM_CODE} at 3.2 GHz, trims 16 and {16 + TRIM_PROBE}")
 
-    # partial parameters give the lock point, where the regulator and the detector are measured
+    ripple, ripple_details, cpu["ripple"] = ripple_gains(folder, vref, drops, line)
+    sources["regulator_vdd_ripple"] = (
+        f"measured: {run(*(f'ripple_ac{code}' for code in RIPPLE_CODES))}, .ac of DAC and regulator at 100 MHz at "
+        f"codes {', '.join(map(str, RIPPLE_CODES))}, each into the resistance that draws band {RIPPLE_BAND}'s line "
+        f"current of {run(line[(RIPPLE_BAND, LINE_CODES[0])]['deck'])} at its VREG")
+
+    # partial parameters give the lock point, where the regulator, the detector and the receiver are measured
     draft = model.Params(
         corner=name, vref_v=[float(v) for v in vref], reference_tau_s=reference["tau"],
         reference_vdd_gain=reference["gain"], regulator_wn_rad_s=2 * math.pi * 50e6, regulator_zeta=1.0,
-        regulator_vdd_dc=0.0, regulator_vdd_ripple=[v / 30 for v in RIPPLE_MV_PER_30MV[name]], drop_v=drops,
+        regulator_vdd_dc=0.0, regulator_vdd_ripple=ripple, drop_v=drops,
         line_s=lines, line_frequency_hz=frequencies, line_period_slope=slopes, line_period_vreg=supplies,
         bands_measured=len(bands),
         detector_gain_v_per_s=7e9, detector_vreg_v=0.45,
         detector_limit_v=0.35, filter_taus_s=[1e-9, 1.5e-9], detector_offset_v=0.0, timing_offset_s=0.0,
-        tmode_feedthrough_v=TMODE_FEEDTHROUGH_MV * 1e-3,
-        trim_step_v=TRIM_STEP_MV[name] * TRIM_COMMON_MODE * 1e-3, comparator_noise_v=COMPARATOR_NOISE_V,
-        duty_gain_v_per_s=DUTY_GAIN_MV_PER_PS[name] * 1e9, duty_buffer_v=0.0, duty_error_s=base["duty"],
+        tmode_feedthrough_v=0.0, trim_step_v=1e-3, comparator_noise_v=0.0,
+        duty_gain_v_per_s=3.5e9, duty_buffer_v=0.0, duty_error_s=base["duty"],
         duty_step_s=duty_step, line_duty_drift_s=base["drift"], half_line_error_s=base["half_line"],
-        half_line_step_s=half_step, receiver_vdd_s_per_v=RECEIVER_PS_PER_MV * 1e-9,
+        half_line_step_s=half_step, receiver_vdd_s_per_v=0.0,
         output_path_ratio=OUTPUT_PATH_RATIO).check()
     lock_band = draft.search_band(NOMINAL_HZ)
     if lock_band is None:
@@ -411,43 +601,77 @@ def fit_for_corner(folder, lean=False):
     code = int(min(max(round(lock_code), 0), model.CODES - 1 - REGULATOR_CODES))
     lock_vreg = draft.vreg(lock_band, code, NOMINAL_HZ)
 
-    ldo, cpu["regulator"] = regulator(folder, code, lock_band, vdd)
-    front, cpu["detector"] = detector_front(folder, lock_vreg)
-    sources["regulator_wn_rad_s"] = (f"measured: VREG after a code step {code} to {code + REGULATOR_CODES}, line "
-                                     f"running in band {lock_band} at 3.2 GHz, period averaged, second-order fit")
+    ohms = line_ohms(line, lock_band, lock_vreg)
+    ldo, cpu["regulator"] = regulator(folder, code, lock_band, vdd, ohms)
+    sources["regulator_wn_rad_s"] = (f"measured: {run('regulator')}, VREG after a code step {code} to "
+                                     f"{code + REGULATOR_CODES}, line running in band {lock_band} at 3.2 GHz, period "
+                                     "averaged, second-order fit")
     sources["regulator_zeta"] = sources["regulator_wn_rad_s"]
-    sources["regulator_vdd_dc"] = f"measured: regulator alone, DC operating points at VDD +-{VDD_STEP * 1e3:g} mV"
-    sources["regulator_vdd_ripple"] = ("design notes: psrr bench, 30 mV at 100 MHz, codes 0, 64 and 127"
-                                       + (" (ff has no psrr run: tt values)" if name == "ff" else ""))
+    sources["regulator_vdd_dc"] = (f"measured: {run('supply')}, regulator alone at DC operating points at VDD "
+                                   f"+-{VDD_STEP * 1e3:g} mV into {ohms:.1f} ohm, the band {lock_band} line current "
+                                   f"of {run(line[(lock_band, LINE_CODES[0])]['deck'])}")
+
+    front, cpu["detector"] = detector_front(folder, lock_vreg)
     for key in ("detector_gain_v_per_s", "filter_taus_s", "timing_offset_s", "detector_offset_v"):
-        sources[key] = f"measured: selector, mixer and filter at VREG {lock_vreg:.4f} V, normal, swapped and +5 ps"
-    sources["detector_vreg_v"] = "VREG of the detector run"
-    sources["detector_limit_v"] = "assumed: 0.8 of VREG, the mixer output's reach; it matters only far from lock"
-    sources["tmode_feedthrough_v"] = "design notes: detector bench test-mode output at tt"
-    sources["trim_step_v"] = f"design notes: comparator bench mean step at {name}, times 1.3 at the filter's common mode"
-    sources["comparator_noise_v"] = "assumed: ngspice's transient has no device noise"
-    sources["duty_gain_v_per_s"] = f"design notes: duty bench slope at {name if name != 'ff' else 'tt'}"
-    sources["duty_buffer_v"] = "nominal: no mismatch in the buffers"
-    sources["receiver_vdd_s_per_v"] = "design notes: rx bench at ss, used at every corner"
-    sources["output_path_ratio"] = "estimate: stages from CK to the interpolator output against the two of L to P2"
+        sources[key] = (f"measured: {run('detector')}, selector, mixer and filter at VREG {lock_vreg:.4f} V, normal, "
+                        "swapped and +5 ps")
+    sources["detector_vreg_v"] = f"measured: {run('detector')}, the fitted VREG of the lock point, where it ran"
+    sources["detector_limit_v"] = (f"measured: {run('detector')}, filter output with the tap {FAR_OFFSET_PS:+g} ps "
+                                   "from quadrature, settled level")
+    sources["tmode_feedthrough_v"] = (f"measured: {run('detector')}, test-mode output in the normal and the swapped "
+                                      "port configuration, half their difference")
+
+    noise, noise_details, cpu["comparator noise"] = comparator.input_noise(folder, vdd, front["common"])
+    sources["comparator_noise_v"] = (f"measured: {run('ladder', 'kicks', 'device_noise', 'source_noise')}, comparator "
+                                     f"input noise at code 64 with its filter at a common mode of {front['common']:.4f} V, "
+                                     "charge kicks and .noise at their bias points (an estimate, as ngspice's transient "
+                                     "has no device noise)")
+
+    trim, thresholds, cpu["trim"] = comparator_trim(folder, vdd, front["common"])
+    sources["trim_step_v"] = (f"measured: {run('trim')}, comparator thresholds at codes "
+                              f"{', '.join(map(str, TRIM_CODES))} at the filter's common mode of {front['common']:.4f} V "
+                              "in normal mode, bits 0 to 6 summed over 127 codes")
+
+    terms, cpu["duty"] = duty.gain_and_buffer(subfolder(folder, "duty"), lock_vreg, DETECTOR_STOP, DETECTOR_FIT_START)
+    sources["duty_gain_v_per_s"] = (f"measured: {run('duty_gain')}, selector, mixer and filter in duty mode at VREG "
+                                    f"{lock_vreg:.4f} V, both polarities at a high-time error of "
+                                    f"{duty.SEED_ERROR_PS:+g} ps, half their difference")
+    sources["duty_buffer_v"] = f"measured: {run('duty_gain')}, same channels, half the sum of both polarities"
+
+    receiver, cpu["receiver"] = rx.supply_sensitivity(subfolder(folder, "rx"), vdd, lock_vreg)
+    sources["receiver_vdd_s_per_v"] = (f"measured: {run('rx_supply_low', 'rx_supply_high')}, CK delay of rx with the line "
+                                       f"as load at 3.2 GHz, VREG {lock_vreg:.4f} V, largest change within "
+                                       f"{rx.SUPPLY_CYCLES} cycles of a VDD step of -{rx.SUPPLY_STEP_MV:g} and "
+                                       f"+{rx.SUPPLY_STEP_MV:g} mV")
+
+    sources["output_path_ratio"] = ("estimate from the netlist: stages from CK to the interpolator output against the "
+                                    "two of L to P2; no figure of the model reads the output error")
     sources["latency_updates"] = "RTL: DAC selects are decoded from the code register without a pipeline stage"
 
     params = model.Params(
         **{**draft.__dict__, "regulator_wn_rad_s": ldo["wn"], "regulator_zeta": ldo["zeta"],
            "regulator_vdd_dc": ldo["vdd_dc"], "detector_gain_v_per_s": front["gain"], "detector_vreg_v": lock_vreg,
-           "detector_limit_v": 0.8 * lock_vreg, "filter_taus_s": front["taus"],
-           "detector_offset_v": front["offset"], "timing_offset_s": front["timing_offset"], "sources": sources}).check()
+           "detector_limit_v": front["limit"], "filter_taus_s": front["taus"],
+           "detector_offset_v": front["offset"], "timing_offset_s": front["timing_offset"],
+           "tmode_feedthrough_v": front["feedthrough"], "trim_step_v": trim, "comparator_noise_v": noise,
+           "duty_gain_v_per_s": terms["gain_mv_per_ps"] * 1e9, "duty_buffer_v": terms["buffer_mv"] * 1e-3,
+           "receiver_vdd_s_per_v": receiver, "sources": sources}).check()
+    problems = source_problems(params)
+    if problems:
+        raise BenchError("; ".join(problems))
     params.save(folder / "model_params.json",
                 generator=(f"generated by benches/model.py (fit_for_corner{', lean, for the loop bench' if lean else ''}), "
                            f"HABQDLL_CORNER={name} python3 benches/{'loop' if lean else 'model'}.py"))
     details = {"cpu": cpu, "lock_band": lock_band, "lock_code": lock_code, "lock_vreg": lock_vreg,
-               "regulator": ldo, "front": front}
+               "regulator": ldo, "front": front, "ripple": ripple_details, "line_ohms": ohms,
+               "thresholds": thresholds, "duty": terms, "noise": noise_details}
     return params, details
 
 
 def figures(params):
-    """Lock time, tracking bandwidth and VDD steps of the model at this corner."""
-    results = {}
+    """Lock time, tracking bandwidth and VDD steps of the model at this corner. A figure that the model
+    cannot give is left out and its reason kept in results["failures"]."""
+    results = {"failures": {}}
     cases = [(None, None, frequency) for frequency in LOCK_FREQUENCIES]
     cases += model.band_edge_frequencies(params, SLOW_HZ, FAST_HZ)
     times = []
@@ -460,7 +684,11 @@ def figures(params):
     results["lock_time_us"] = max(times) * 1e6
     results["lock_cases"] = len(times)
 
-    results["tracking_bw_mhz"] = model.tracking_bandwidth(params, FAST_HZ) / 1e6
+    # a failed bandwidth leaves the other figures to be printed, and the bench still fails
+    try:
+        results["tracking_bw_mhz"] = model.tracking_bandwidth(params, FAST_HZ) / 1e6
+    except model.ModelError as error:
+        results["failures"]["tracking_bw_mhz"] = str(error)
 
     excursions, held = [], []
     for frequency in STEP_FREQUENCIES:
@@ -553,6 +781,25 @@ def main(argv=None):
     print(f"model: regulator step of {ldo['size'] * 1e3:.3f} mV on VREG for {ldo['reference'] * 1e3:.3f} mV on VREF, "
           f"fn {ldo['wn'] / 2 / math.pi / 1e6:.1f} MHz, zeta {ldo['zeta']:.3f}, fit rms {ldo['fit_rms']:.3f} of the step",
           file=sys.stderr)
+    ripple = details["ripple"]
+    for ripple_code, ohms in zip(RIPPLE_CODES, ripple["ohms"]):
+        ac = ripple["ac"][ripple_code]
+        print(f"model: ripple at code {ripple_code:3d} into {ohms:.1f} ohm (VREG {ac['dc_vreg']:.4f} V): "
+              f"{ac['gain_vreg'] * 30:.3f} mV on VREG and {ac['gain_vref'] * 30:.3f} mV on VREF for 30 mV",
+              file=sys.stderr)
+    front = details["front"]
+    print(f"model: test mode {front['tmode_mv'][0]:+.3f} mV normal, {front['tmode_mv'][1]:+.3f} mV swapped; "
+          f"tap at {front['far_tap_ps']:.2f} ps reads {front['far_mv']:.1f} mV; filter common mode "
+          f"{front['common']:.4f} V", file=sys.stderr)
+    listing = ", ".join(f"{trim_code}: {value:+.2f}" for trim_code, value in details["thresholds"].items())
+    print(f"model: comparator thresholds in mV by trim code {listing}", file=sys.stderr)
+    duty_terms = details["duty"]
+    print(f"model: duty outputs {duty_terms['direct_mv']:+.3f} mV direct and {duty_terms['inverted_mv']:+.3f} mV "
+          f"inverted for {duty.SEED_ERROR_PS:+g} ps, buffer term {duty_terms['buffer_mv']:+.3f} mV", file=sys.stderr)
+    parts = details["noise"]
+    print(f"model: comparator noise {params.comparator_noise_v * 1e3:.3f} mV rms (comparator "
+          f"{parts.get('comparator_v', math.nan) * 1e3:.3f}, filter {parts.get('filter_v', math.nan) * 1e3:.3f} mV), "
+          "an estimate from .noise and charge-kick sensitivities", file=sys.stderr)
     for part, seconds in details["cpu"].items():
         print(f"model: {part} runs {seconds:.1f} s of CPU", file=sys.stderr)
 
@@ -563,7 +810,10 @@ def main(argv=None):
     print(f"lock_code_3g2 = {code:.2f}")
     print(f"line_gain_ps_per_code_3g2 = {gain * 1e12:.4f}")
     for key in ("lock_time_us", "tracking_bw_mhz", "vdd_step_excursion_ps"):
-        print(f"{key} = {results[key]:.4f}")
+        if key in results:
+            print(f"{key} = {results[key]:.4f}")
+    for key, reason in results["failures"].items():
+        print(f"model: {key} cannot be given: {reason}", file=sys.stderr)
     print(f"vdd_step_lock = {results['vdd_step_lock']}")
     print(f"lock_cases = {results['lock_cases']}")
     print(f"model_cpu_s = {ngspice.total_cpu() - started:.1f}")
@@ -585,7 +835,7 @@ def main(argv=None):
     for key, value in estimate.items():
         if key != "rj_ps" and isinstance(value, (int, float)):
             print(f"rj_{key} = {float(value):.4f}")
-    return 0
+    return 1 if results["failures"] else 0
 
 
 if __name__ == "__main__":

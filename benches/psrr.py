@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Regulator PSRR bench: VREG ripple for a 30 mV peak-to-peak, 100 MHz sine on VDD, line as load."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -132,6 +133,48 @@ def deck(folder, code, state, stop):
               ".control", f"tran {STEP:.3e} {stop:.6g} 0 {STEP:.3e}{mode}",
               "wrdata ripple.txt v(VDD) v(VREG) v(VREF)", "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines)
+
+
+def ac_deck(folder, code, state, ohms, frequency=RIPPLE_HZ):
+    """DAC and regulator at a code into a resistor, a unit AC source on VDD, VREG and VREF printed."""
+    lines = [f"* vreg ripple transfer, code {code}"] + ngspice.header(folder)
+    lines += ["Vdd VDD 0 dc {vdd} ac 1"] + rdac.core_lines() + rdac.load_lines(ohms) + rdac.static_select_lines(code)
+    lines += [rdac.start_line(state), ".control", "op", "let dc_vreg = v(vreg)", "echo ripple_dc_vreg $&dc_vreg",
+              f"ac lin 1 {frequency:g} {frequency:g}",
+              "let gain_vreg = mag(v(vreg))", "let gain_vref = mag(v(vref))",
+              "echo ripple_gain_vreg $&gain_vreg", "echo ripple_gain_vref $&gain_vref",
+              "echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def ac_values(log):
+    """VREG at the operating point and the VREG and VREF ripple per volt of VDD ripple from an AC log."""
+    values = dict(re.findall(r"^ripple_(\w+) (\S+)", log, re.M))
+    names = ("dc_vreg", "gain_vreg", "gain_vref")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasureError(f"the AC run printed no {', '.join(missing)}")
+    try:
+        result = {name: float(values[name]) for name in names}
+    except ValueError:
+        raise measure.MeasureError("the AC run printed a value that is not a number") from None
+    if not all(np.isfinite(value) and value > 0 for value in result.values()):
+        raise measure.MeasureError(f"the AC run gave {result}")
+    return result
+
+
+def ac_ripple(folder, codes, ohms, frequency=RIPPLE_HZ):
+    """VREG ripple per volt of VDD ripple at each code, with the running line replaced by the
+    resistance that draws its current (ohms, one per code), and the CPU seconds."""
+    if len(ohms) != len(codes) or not all(value > 0 for value in ohms):
+        raise measure.MeasureError("every code needs a positive load resistance")
+    result, total = {}, 0.0
+    for code, load in zip(codes, ohms):
+        state, cpu_op = rdac.joint_state(folder, code, load)
+        _, cpu = ngspice.run(ac_deck(folder, code, state, load, frequency), folder, f"ripple_ac{code}", minutes=5)
+        result[code] = ac_values((folder / f"ripple_ac{code}.log").read_text())
+        total += cpu_op + cpu
+    return result, total
 
 
 def main():

@@ -14,7 +14,10 @@ sys.path.insert(0, str(ROOT / "rtl" / "tb"))
 
 from habqdll.ngspice import workdir  # noqa: E402
 
-PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+PARAMS = ROOT / "habqdll" / "params" / "tt.json"
+FIXED_PLANT = ("The loop is closed around a fixed plant, the committed tt fit of the model. Sign-off runs each "
+               "bench on its own, so this bench cannot read the model bench's fit of the same run. "
+               "benches/model.py --check compares the committed fit with fresh DAC and reference runs.")
 
 
 class ResultsError(RuntimeError):
@@ -68,8 +71,13 @@ def main(argv):
     # --case NAME runs one case and fails when it fails, as a fault's own test
     case = argv[argv.index("--case") + 1] if "--case" in argv[:-1] else None
     folder = workdir("rtl" if case is None else f"rtl_{case}")
-    params = Path(os.environ.get("HABQDLL_MODEL_PARAMS", PARAMS))
-    print(f"model parameters: {params}", file=sys.stderr)
+    named = os.environ.get("HABQDLL_MODEL_PARAMS")
+    params = Path(named) if named else PARAMS
+    if named:
+        print(f"model parameters: {params} (HABQDLL_MODEL_PARAMS)", file=sys.stderr)
+    else:
+        print(f"model parameters: {params}", file=sys.stderr)
+        print(FIXED_PLANT, file=sys.stderr)
     try:
         import runner
         results = runner.run(folder, params, case)

@@ -199,6 +199,97 @@ def run_sensitivity(point):
     return value, cpu
 
 
+# supply step: two runs from the operating point at nominal VDD, which moves by -10 and +10 mV at
+# 1.5 ns, after the start-up transient. Both runs are the same deck until then, so their CK delays
+# agree there, and the largest difference within eight cycles after the move is the step's answer.
+# At ff it peaks about 0.9 ns after the move and then falls by a fifth with the VDD-side loads' time
+# constant; at tt it rises to within 2% of its final value in 1.65 ns.
+SUPPLY_STEP_MV = 10.0
+SUPPLY_MOVE = 1.5e-9
+SUPPLY_CYCLES = 8
+SUPPLY_TIME_STEP = 2e-12
+SUPPLY_AGREEMENT = 0.02
+
+
+def cycle_delays(wave, level, start, period):
+    """Input edge times after start and the CK rising delay of each."""
+    t = wave["ck"][0]
+    inputs = input_edges(wave)
+    inputs = inputs[inputs > start]
+    delay = measure.delays(inputs, measure.crossings(t, wave["ck"][1], level, "rise"), period)
+    return inputs[:delay.size], delay
+
+
+def step_sensitivity(low, high, change, move, agreement=SUPPLY_AGREEMENT):
+    """CK delay change per volt of VDD: the largest difference of matched (edge times, delays) of the
+    low and high runs after the move, signed, over the change in VDD between them.
+
+    Before the move the runs must agree within agreement of that difference.
+    """
+    (times_low, delay_low), (times_high, delay_high) = low, high
+    count = min(times_low.size, times_high.size)
+    if not change > 0:
+        raise measure.MeasureError("the supply change must be positive")
+    if np.any(np.abs(times_low[:count] - times_high[:count]) > 1e-13):
+        raise measure.MeasureError("the two runs' input edges do not match")
+    times = np.asarray(times_low[:count])
+    difference = np.asarray(delay_high[:count]) - np.asarray(delay_low[:count])
+    before, after = difference[times < move], difference[times >= move]
+    if before.size < 2 or after.size < 4:
+        raise measure.MeasureError(f"{before.size} cycles before and {after.size} after the move, 2 and 4 are needed")
+    peak = float(after[np.argmax(np.abs(after))])
+    if np.max(np.abs(before)) > agreement * abs(peak):
+        raise measure.MeasureError(f"the runs differ by {np.max(np.abs(before)) * 1e12:.4f} ps before the move, "
+                                   f"against {peak * 1e12:.4f} ps after it")
+    return peak / change
+
+
+def supply_loads():
+    """rx with the line on CK and CKB as load_lines has it, and on CKD the gate pairs of the divider's
+    first stage in place of the divider."""
+    lines = [line for line in load_lines(0.0) if line.split()[0].lower() in ("xrx", "xline")]
+    return lines + ["Nckd_n CKDX CKD VSS VSS nmos_rvt nfin=5",
+                    "Nckd_p CKDX CKD VDD VDD pmos_rvt nfin=4",
+                    "Cw_CKDX CKDX VSS {cwire}",
+                    "Nckx_n CKDY CKDX VSS VSS nmos_rvt nfin=2",
+                    "Nckx_p CKDY CKDX VDD VDD pmos_rvt nfin=2",
+                    "Cw_CKDY CKDY VSS {cwire}"]
+
+
+def supply_deck(folder, frequency, vdd, vreg, stop, step, supply):
+    """One run of the supply step: VDD moves from nominal to supply at SUPPLY_MOVE."""
+    source = f"Vdd VDD 0 PWL(0 {vdd} {SUPPLY_MOVE:.4e} {vdd} {SUPPLY_MOVE + STEP_EDGE:.4e} {supply:.6g})"
+    lines = [f"* rx supply step, VDD to {supply:.6g} V"] + ngspice.header(folder)
+    lines += source_lines(frequency, vdd, vreg, stop, source) + supply_loads()
+    lines += [".options method=trap rshunt=1e10",
+              ".control",
+              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+              "wrdata wave.txt v(CKIN_P) v(CKIN_N) v(CK)",
+              "echo habqdll_done",
+              ".endc",
+              ".end"]
+    return "\n".join(lines)
+
+
+def supply_sensitivity(folder, vdd, vreg, frequency=3.2e9, step=SUPPLY_TIME_STEP):
+    """CK delay change per volt of VDD for a step, with the line as load (s/V), and the CPU seconds.
+
+    The divider is left out: at ff, -40 C, its reset node found an operating point at some VDD and
+    VREG pairs and not at others (VREG 0.4466 V at VDD 0.725 V, not at 0.735 V).
+    """
+    period = 1.0 / frequency
+    stop = SUPPLY_MOVE + (SUPPLY_CYCLES + 0.5) * period
+    runs, cpu = [], 0.0
+    for name, sign in (("low", -1), ("high", 1)):
+        text = supply_deck(folder, frequency, vdd, vreg, stop, step, vdd + sign * SUPPLY_STEP_MV * 1e-3)
+        _, seconds = ngspice.run(text, folder, f"rx_supply_{name}", minutes=20)
+        cpu += seconds
+        wave = measure.read_wrdata(Path(folder) / "wave.txt", ["ckin_p", "ckin_n", "ck"])
+        # at ss the first CK edge comes 0.76 ns into the run, so the two cycles before the move are read
+        runs.append(cycle_delays(wave, vreg / 2, SUPPLY_MOVE - 2 * period, period))
+    return step_sensitivity(*runs, 2 * SUPPLY_STEP_MV * 1e-3, SUPPLY_MOVE), cpu
+
+
 def main():
     point = ngspice.corner()
     results = {}

@@ -200,3 +200,91 @@ Review of revision 2
      - benches/loop.py (cpu_s, cpu_total_s); CPU report in the CI log
 
 The checks made on the first cut's netlists at that review were repeated where the project has a bench: the swap (V1) and the sign change of the test-mode output with the ports (V2) in the first cut's detector at tt (12 seeds: mean of normal and swapped nulls −0.06 ps, σ 0.19 ps, test-mode output −2.74 and +2.73 mV), the scaling of the line (V3) in the spacing bench, the band sweep (V4) in the band bench, and the duty mode (V5) in the duty bench. The figures are in the design notes.
+
+Review of the second cut
+------------------------
+
+The second cut (scaled line, selector and trims, sequencer, fitted model) was reviewed after it landed, from its netlists, benches and pending list, a rerun of its clean-clone CI, and runs of the spacing bench and of the loop deck with a VDD step at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The model bench took the regulator's ripple transfer, the comparator's trim step, the duty gain, the test-mode feedthrough and the receiver's VDD sensitivity from the design notes, ff borrowing tt, and assumed 0.5 mV rms of comparator noise.
+     - blocks the model rows
+     - Every parameter is measured by the model bench at its own corner, the comparator noise from charge kicks and .noise at the comparator's bias points.
+     - benches/model.py prints every parameter with the run that made it; tests/test_model.py fails on a source that is not a run at the corner
+   * - S2
+     - The circuit fault meant to move a row of the model (a DAC fine resistor off) was caught by comparing a fresh DAC sweep with the committed tt fit, so no model row failed.
+     - blocks the fault list
+     - A circuit slip whose patch makes a row of the model bench itself fail.
+     - FAULT_ROW_PLACEHOLDER
+   * - S3
+     - The loop run's regulator preset carried the line as the tt resistor at every corner, and at ff VREG at a held code rose 0.1 to 0.2 mV an update after lock, so the static error was read while the plant drifted.
+     - costs margin, hides a drift
+     - PRESET_FIX_PLACEHOLDER
+     - benches/loop.py at tt, ss and ff: held-code run (preset_drift_mv_per_update and its slowest node) and the stationarity row loop_stationary (code_median_distance_lsb)
+   * - S4
+     - The logic bench expected ERROR for a 4.2 GHz input that band 0 can reach (about 5.2 GHz at tt), so the case tested nothing the line cannot do.
+     - costs coverage
+     - The 4.2 GHz case stays as a listed miss, and the range case takes its input 10% above band 0's reach at the model's corner.
+     - benches/rtl.py, cases input_above_the_line_raises_error and input_at_4p2ghz_raises_error (listed miss)
+   * - S5
+     - The output buffer's level-up with 1-fin pull-ups gives 3 to 8.5% duty error at CKOUT, 5.28 ps pk-pk of supply jitter at ss and 0.25 ps of the random jitter.
+     - blocks project rows
+     - Output buffer of revision 3 (Architecture, Output).
+     - not built: the second design round takes it; CKOUT rows in signoff/pending (supply_jitter_ckout, obuf_duty)
+   * - S6
+     - The random-jitter estimate was never checked against a transient noise run, and its VREG sensitivity is fitted while the regulator recovers.
+     - blocks random_jitter as a figure
+     - Transient cross-check of the two largest terms before the redesign is judged.
+     - not built: the second design round takes it; signoff/pending (random_jitter, noise_vreg_fit)
+   * - S7
+     - A -35 mV VDD step after lock at tt moved the 90-degree tap by 0.55 ps but the interpolator output by up to 5.6 ps, through VDD-referred gates on VREG-domain switches, the receiver and the VREG shift that compensates them.
+     - costs supply-jitter margin
+     - Mend the paths, and hold the output's shift to a project row.
+     - not built: the second design round takes it; signoff/pending (dr8_vdd_step)
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - A VREF filter in track delays every code step, so a bang-bang loop cycles past its lock window, and near a DAC end it starts a false hand-over.
+     - blocks lock
+     - The integrator ignores a set number of updates after each code step; SLEW stays at 32.
+     - not built: the VREF filter comes with the second design round, with its model and cocotb cases
+   * - R4-2
+     - No mix of regulator sizing, a VREF filter or a series RC after the regulator meets a 0.15 ps VREG line of the jitter budget.
+     - blocks random_jitter
+     - VREG line of 0.3 ps, VREF filter of at least 0.47 pF kept charged while bypassed.
+     - not built: the second design round takes it; noise bench and band bench with the filter then
+   * - R4-3
+     - A second duty trim removes nothing from the junction spacings, whose residual is a crossing part and a level part.
+     - blocks tap spacing
+     - No second duty trim; the spacing bench splits each junction into both parts at the select threshold.
+     - not built: the split comes with the second design round; tap_spacing in signoff/pending
+   * - R4-4
+     - Reading L and P4 alone in both polarities doubles the duty searches and the lock time.
+     - blocks lock time
+     - Dropped with R4-3; the lock-time budget counts updates measured in the model, whose logic takes the RTL's updates on every edge.
+     - model bench lock_time_us; tests/test_rtl.py compares the model's logic with the RTL edge by edge
+   * - R4-5
+     - A stationarity rule over two 32-update windows doubles the loop run's cost, and a VREG drift limit fails a settled run behind a filter.
+     - costs the CI aim
+     - Stop at LOCK with a window of 16, a held-code run shows the preset's steady state, and the run is stationary when no code of the last 16 lies more than 1 from their median.
+     - benches/loop.py (preset_drift_mv_per_update, code_median_distance_lsb, project row loop_stationary at tt, ss and ff)

@@ -27,7 +27,7 @@ After reset the sequencer enables the regulator, trims the detector's offset, fi
      - WAIT × 16 cycles (2048 at reset); to offset trim, or band search when the offset trim is skipped
    * - 1
      - offset trim
-     - TMODE with normal ports (mode 5), then swapped ports (mode 6); a 7-bit TRIM search in each, 16 decisions a bit; TRIM and OFFSET set to the mean of the two codes
+     - TMODE with normal ports (mode 5), then swapped ports (mode 6); a 7-bit TRIM search in each, 8 decisions a bit; TRIM and OFFSET set to the mean of the two codes
      - band search; ERROR when either search ends at code 0 or 127
    * - 2
      - band search
@@ -39,7 +39,7 @@ After reset the sequencer enables the regulator, trims the detector's offset, fi
      - after 4 reversals: the next calibration step owed, else harmonic check (track when that is skipped); 512 updates without them restart acquire once from its start code and band, the second time ERROR
    * - 4
      - swap trim
-     - code held, swap mode (mode 1), 7-bit TRIM search, 16 decisions a bit, giving Vs; TRIM set to V0 − (Vs − V0)/2
+     - code held; normal mode, 2-bit TRIM search from V0 − 2, 8 decisions a bit, giving Vn; swap mode (mode 1), 7-bit TRIM search, 8 decisions a bit, giving Vs; TRIM set to V0 − (Vs − Vn)/2
      - reacquire at the held code; ERROR when Vs is 0 or 127 or the result leaves 0 to 127
    * - 5
      - half-line trim
@@ -47,7 +47,7 @@ After reset the sequencer enables the regulator, trims the detector's offset, fi
      - duty trim, or reacquire when the duty trim is skipped
    * - 6
      - duty trim
-     - code held; TRIM searched in mode 3 and in mode 4 (7 bits, 16 decisions a bit), then DTRIM searched in mode 3 (5 bits, 8 decisions a bit) with TRIM at the mean of those two codes; TRIM back to its register value
+     - code held; TRIM searched in mode 3 and in mode 4 (7 bits, 8 decisions a bit), then DTRIM searched in mode 3 (5 bits, 8 decisions a bit) with TRIM at the mean of those two codes; TRIM back to its register value
      - reacquire at the held code
    * - 7
      - harmonic check
@@ -89,7 +89,7 @@ ERROR holds until reset. The sequencer stays in the state that raised it, so the
 Searches and votes
 ------------------
 
-Every calibration reading is a vote of 8 or 16 decisions. A vote reads high when more than half of its decisions are high, and a tie reads low. After each change the decisions of a settling time are ignored, counted from the first decision whose evaluation starts on the edge of the change:
+Every calibration reading is a vote of 8 decisions. A vote reads high when more than half of its decisions are high, and a tie reads low. After each change the decisions of a settling time are ignored, counted from the first decision whose evaluation starts on the edge of the change. The decision on the edge that takes the result is not counted either, so a trial lasts the ignored decisions, 8 counted ones and one more update.
 
 .. list-table::
    :header-rows: 1
@@ -101,15 +101,21 @@ Every calibration reading is a vote of 8 or 16 decisions. A vote reads high when
    * - a new HTRIM or DTRIM trial
      - 3
    * - a change of detector mode (first trial of a search)
-     - 8
+     - 4
    * - a new DAC code or band (band search)
-     - 17
+     - 4
    * - entering the harmonic check or a new set of samples in track
      - 1, after a two-flop synchroniser on S45 and S135
 
+The settling after a code, band or mode change is set by the filter's two time constants (1.4 and 1.5 ns in the tt fit), against which the regulator (640 MHz, damping 0.79) is fast. In the loop model at 4 GHz (4 ns an update) the largest band-search swing, 165 mV at the comparator from code 121 to code 6 in band 1, is within 0.009 trim steps of its final value at the fifth decision and within 0.11 steps at the fourth. Mode changes at the null move the comparator input by 27 mV or less. Both figures come from the model's plant with the tt fit (habqdll/params/tt.json) and its noise off. The regulator's fit comes from a step of four codes, so the settling of a full-range code step on transistors has not been measured.
+
+A vote of 8 decisions against one of 16 changes the calibration little at the comparator noise expected. In the loop model (lock_time at 3.2 GHz, tt fit, seeds 1 to 40) the swap-trim result spread by 0.31 codes (standard deviation) with either count at 0.5 mV rms of noise, by 0.57 against 0.45 codes at 1.3 mV and by 0.67 against 0.55 codes at 2.2 mV. The mean tap error over the lock window spread by 0.13 against 0.10 ps at 1.3 mV and 0.17 against 0.13 ps at 2.2 mV, with a largest error of 0.41 ps (votes of 8, 2.2 mV).
+
 The searches are successive approximations from the most significant bit down, starting at code 64 (7 bits) or 16 (5 bits). A TRIM or DTRIM trial bit is kept when the vote reads low, so the search ends at the highest code that still reads low. An HTRIM trial bit is kept when the vote reads high, because a higher HTRIM delays P4 and turns CMP low. A search that ends at 0 or 127 has not found a flip within the range.
 
-In the Icarus harness of tests/test_rtl.py (logic alone, behavioural detector, null in band 1) the steps took these numbers of updates: 2048 for the regulator wait, 134 for each offset search, 26 for each guard code of the band search, 134 for the swap search, 66 for the half-line search, 334 for the duty trim (134, 134 and 66), 10 for the harmonic check, and 8 for each reacquire near the null. From the end of the offset trim to LOCK the cold start took 755 updates with the default lock window of 64. That is 3.8 µs at 3.2 GHz (5 ns an update) and 4.8 µs at 2.5 GHz. Each further band that band search rejects adds up to 52 updates.
+The reference search of the swap trim covers only the four codes from V0 − 2 to V0 + 1 (from 0 to 3 when V0 is below 2, and from 124 to 127 when it is above 125), with votes of 8 decisions. A result at either end of this window is used as it is and raises no ERROR.
+
+A 7-bit search takes 74 updates (13 for the first trial, 10 for each later one and one to take the result), a 5-bit HTRIM or DTRIM search 62 (13, then 12 for each later trial, and one), the swap reference 24 and a guard code of the band search 13. In the Icarus harness of tests/test_rtl.py (logic alone, behavioural detector, null in band 1) the cold start took 2048 updates for the regulator wait, 148 for the offset trim, 52 for the band search, 98 for the swap trim, 62 for the half-line trim, 210 for the duty trim (74, 74 and 62), 10 for the harmonic check and 7 or 8 for each reacquire near the null. From the end of the offset trim to LOCK it took 538 updates with the default lock window of 64, which is 2.7 µs at 3.2 GHz (5 ns an update) and 3.4 µs at 2.5 GHz. Each further band that band search rejects adds up to 26 updates.
 
 Calibration arithmetic
 ----------------------
@@ -120,7 +126,9 @@ Offset trim
    The TMODE output changes sign with the ports, so the offset trim takes the mean of both configurations: V0 = (C5 + C6) / 2, with a half rounded up, where C5 and C6 are the search results in modes 5 and 6. V0 is written to TRIM and to OFFSET.
 
 Swap trim
-   With the line locked at TRIM = V0, the swap search gives the flip Vs. The nulls of the two port configurations stay 2e apart at every trim, so TRIM is set to V0 − (Vs − V0)/2, which puts the normal null at 90 degrees. The half is truncated toward zero, which rounds it toward V0 (as swap_code in habqdll/calibration.py). For example, V0 = 54 and Vs = 67 give 48, and V0 = 54 and Vs = 41 give 60.
+   The line is held at the code where the acquire at TRIM = V0 ended. The normal-mode search gives the flip Vn there and the swap search gives Vs. The readings of the two port configurations stay 2e apart wherever the line is held, so Vs − Vn is 2e in trim codes, and TRIM is set to V0 − (Vs − Vn)/2, which puts the normal null at 90 degrees. The half is truncated toward zero, which rounds it toward V0. For example, V0 = 54, Vn = 54 and Vs = 67 give 48, and V0 = 54, Vn = 55 and Vs = 41 give 61.
+
+   The held code is one of the two codes about the null of V0 and can lie up to one code from it, which moves Vs by one to two trim codes in the model at tt. Vn moves with it, so the difference does not depend on the held code. habqdll/calibration.py holds the line exactly at the null of V0, so there Vn = V0 and its swap_code uses V0 in place of Vn.
 
 Half-line trim
    In half-line mode (LO = P2, RF = P4) the comparator runs at the calibrated TRIM. The search ends at the highest HTRIM whose vote still reads high, where P4 is still early on P2.
@@ -386,5 +394,11 @@ Verification
 ------------
 
 tests/test_rtl.py runs the top in Icarus inside a harness whose behavioural detector reads every mode in trim codes, so that each search lands on a code known from the harness's own parameters. It covers the cold start with every search, the swap arithmetic in both signs, band search with accepted, above-range and below-range inputs, the acquire time-out, harmonic-lock escape and its errors, hold, bypass, loss of lock, hand-over, pinning and the transistor loop's preset. Verilator lint (-Wall) runs on the same sources through ``make rtl``.
+
+The loop model's logic (``Logic`` in habqdll/model.py), which the model's lock time runs, must take the same decisions as the RTL on the same edges. tests/test_rtl.py drives it with a Python copy of the harness's detector and compares state, band, DAC code, trims, detector mode and LOCK with the RTL on every edge, for the cold start, a rejected band, both signs of the swap arithmetic, harmonic-lock escape from a cold start and from a preset, every ERROR of band search, offset, swap and harmonic check, a harmonic lock found in track and a loss of lock. The two differ at the range ends, which are listed as expected failures. The model's acquire takes a decision on the edge that loads the neighbouring band and restarts its time-out count there, and its track counts an update as outward from the code after the step and pins on any decision at a range end.
+
+The logic bench (benches/rtl.py) runs the top under Verilator with its loops closed around the plant of the loop model (habqdll/model.py). The plant is fixed: it is the committed tt fit, habqdll/params/tt.json. Sign-off runs each bench on its own, so the logic bench cannot read the fit that the model bench makes in the same run, and the logic's rules do not depend on the transistor corner. ``python3 benches/model.py --check habqdll/params/tt.json`` compares the committed fit with fresh DAC and reference runs. The bench prints the parameter file and this reason on stderr. HABQDLL_MODEL_PARAMS names another parameter file.
+
+The bench's above-range input lies 10% above band 0's reach, the frequency at which band 0's delay at code 121 is a quarter period in the plant. The detector's timing offset (2.5 ps in the tt fit) alone moves the flip about 5% above the reach. The case first checks in a probe of the plant that band 0 reads late at code 121 at that input.
 
 The reset bench (benches/reset.py) builds the cold start and the transistor loop's preset and drives each for 8000 CKDIV cycles with random CMP, S45, S135 and register writes, and with resets asserted and released at random points between clock edges (seed 4711). It samples every output bit twice a cycle from the first release on, and as each later reset is asserted, and prints the number of output bits that ever read X or Z (unknown_outputs) and the number of resets released (reset_cases).

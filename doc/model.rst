@@ -15,9 +15,77 @@ Parameters
    params, details = modelbench.fit_for_corner(folder)   # runs the short block benches
 
 
-``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json`` is the fit of the present circuit at tt, written by ``make model-params``; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The two tt copies agree to a few parts in 10^4; the logic bench still reads the older one.
+``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json`` is the fit of the present circuit at tt, written by ``make model-params``; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters, and the logic bench still reads it.
 
 The loop bench fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``): bands 0 to 2 at 3.2 GHz, without band 3 and the period slopes. Such a fit has ``bands_measured = 3``, holds NaN in the rows it did not measure, and raises ``ModelError`` when a band or a frequency it did not measure is asked for.
+
+Sources
+^^^^^^^
+
+Every parameter is measured by the model bench at the corner of the fit, and its entry in ``params.sources`` names the deck and the corner (for example ``measured: trim at ss, ...``). Two entries are not runs: ``latency_updates`` is a fact of the RTL, and ``output_path_ratio`` is an estimate from the netlist. A lean fit gives ``not measured (fit for 3.2 GHz)`` for the period slopes that it leaves as NaN. ``fit_for_corner`` refuses to save a fit whose sources break these rules (``source_problems`` in benches/model.py), and it stops before its first run when ``input_noise`` of benches/comparator.py is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - decks
+     - measurement
+   * - vref_v
+     - dac_sweep
+     - DC sweep of the DAC alone over every code
+   * - reference_tau_s, reference_vdd_gain
+     - reference
+     - VREF after a 35 mV VDD step at code 64, first-order fit
+   * - drop_v, line_s, line_frequency_hz, bands_measured
+     - line_3.2ghz, line_2.5ghz
+     - VREG and L to P2 at codes 6, 64 and 121, bands 0 to 2 at 3.2 GHz and band 3 at 2.5 GHz, each started from its operating point in preset_<frequency>
+   * - line_period_slope, line_period_vreg
+     - line_2.5ghz, line_4ghz
+     - band 2 at code 6 at 2.5 GHz and band 0 at code 121 at 4 GHz against the curves of their bands
+   * - half_line_error_s, half_line_step_s, duty_error_s, duty_step_s, line_duty_drift_s
+     - line_3.2ghz, line_3.2ghz_trims
+     - band 1 at code 64 with both trims at 16 and at 24
+   * - regulator_vdd_ripple
+     - ripple_ac0, ripple_ac64, ripple_ac127
+     - .ac at 100 MHz of DAC and regulator at codes 0, 64 and 127, each into the resistance that draws band 0's line current at that code's VREG
+   * - regulator_wn_rad_s, regulator_zeta
+     - regulator
+     - VREG after a 4-code step from the lock code with the line running in the lock band at 3.2 GHz, period averaged, second-order fit
+   * - regulator_vdd_dc
+     - supply
+     - regulator alone at VDD 35 mV below and above nominal, into the lock band's line resistance
+   * - detector_gain_v_per_s, filter_taus_s, timing_offset_s, detector_offset_v, detector_vreg_v
+     - detector
+     - selector, mixer and filter at the lock VREG, normal and swapped at quadrature and normal 5 ps late, two poles shared by these three channels
+   * - tmode_feedthrough_v
+     - detector
+     - test mode in the normal and the swapped port configuration, half their difference
+   * - detector_limit_v
+     - detector
+     - normal mode with the tap 70 ps early of quadrature (8 ps after L)
+   * - trim_step_v
+     - trim
+     - comparator thresholds at codes 32, 64, 95 and 96 at the filter's common mode in normal mode, bits 0 to 4, bit 5 and bit 6 summed over 127 codes
+   * - duty_gain_v_per_s, duty_buffer_v
+     - duty_gain
+     - selector, mixer and filter in duty mode at the lock VREG, both polarities at +3 ps of high-time error, half their difference over 3 ps and half their sum
+   * - receiver_vdd_s_per_v
+     - rx_supply_low, rx_supply_high
+     - CK delay of the receiver loaded by the line at 3.2 GHz, VREG held at the lock VREG, after a VDD step of -10 and +10 mV
+   * - comparator_noise_v
+     - ladder, kicks, device_noise, source_noise
+     - ``input_noise`` of benches/comparator.py at code 64 and the filter's common mode, from charge kicks and .noise at their bias points (an estimate)
+   * - output_path_ratio
+     -
+     - estimate from the netlist, 3.5
+
+The line decks read the load current of receiver, line and gate loads through a 0 V source between the regulator output and VREG, averaged over the last five cycles. A straight line of that current in VREG through a band's three points gives the resistance that stands in for the running line in the ripple and supply runs, so these runs use the corner's own current. The ripple runs are small-signal. The decoupling on VREG (about 8 ohm at 100 MHz at tt) dominates the load, so the line's own capacitance on VREG is left out. The psrr bench, which runs the line in a transient with the ripple on VDD, is the cross-check of this method.
+
+The comparator decides on the filter output, so the trim step is taken at the filter's common mode in normal mode (read from the detector run), not at the 0.25 V of the comparator bench. Codes 0 and 127 lie outside the threshold search's +-100 mV (about 146 mV from code 64 at tt), and the four codes used stay within it.
+
+The receiver's VDD sensitivity comes from two runs that are the same deck until VDD moves by -10 mV in one and +10 mV in the other at 1.5 ns. The largest difference of their CK delays within eight cycles after the move, over 20 mV, is the figure, signed (a higher VDD shortens the delay). The runs agree before the move, so the start-up drift of the receiver's bias (about 0.1 ps over the first few ns) cancels, which a single step in one run would carry. At ff the answer peaks about 0.9 ns after the step and then falls by a fifth with the time constant of the receiver's VDD-side loads, and at tt it rises to within 2% of its final value in 1.65 ns. CKD carries the gate pairs of the divider's first stage in place of the divider, because at ff, -40 C, the divider's reset node found no operating point at some pairs of VDD and VREG.
+
+``output_path_ratio`` scales the line's tap error into the interpolator output's error in ``output_error_ps``. The interpolator is in no run of this bench, and no row of the model reads ``output_error_ps`` (lock time, tracking bandwidth and the VDD step use the tap error), so the ratio stays an estimate from the stage count between CK and the interpolator output against the two stages from L to P2.
 
 Plant
 -----
@@ -146,5 +214,31 @@ Other entry points
 ------------------
 
 - ``model.Logic(registers, start="reset" | "offset" | "band_search" | "acquire", code, band, trim, htrim, dtrim)`` and ``model.run_loop(plant, logic, updates, until_lock)``: the Python reference of the sequencer.
-- ``model.trajectory(params, preset_code, band, frequency_hz, trim_mv_offset, updates, window=16)``: the transistor loop run's start (settled at the preset code, acquire with 2 LSB steps until the first reversal, harmonic check, track with a lock window of 16, no comparator noise). ``trim_mv_offset`` is the comparator threshold at the preset trim less the threshold at code 64, in mV at the filter output (from a comparator table, ``table[trim] - table[64]``, or about ``(64 - trim) * params.trim_step_v * 1e3``): the loop settles with the tap at 90 degrees + e + D/G - trim_mv_offset / G, where e and D are the fitted ``timing_offset_s`` and ``detector_offset_v``. Returns a dict with per-update lists ``code``, ``lock``, ``error_ps`` (tap error at each update's end), ``updates_s`` (time of each update from the start) and ``cycle_errors_ps`` (16 per update).
+- ``model.trajectory(params, preset_code, band, frequency_hz, threshold_mv, updates, window=16, seed=1, held_cmp=None, line_offset_s=0.0)``: the transistor loop run's start (settled at the preset code, acquire with 2 LSB steps until the first reversal, harmonic check, track with a lock window of 16, no comparator noise). ``threshold_mv`` is the comparator's threshold at the run's trim in mV at the filter output, as a comparator table gives it (``table[trim]``, with the comparator's own offset at code 64), or about ``(64 - trim) * params.trim_step_v * 1e3`` without a table. The loop settles with the tap at 90 degrees + e + D/G - threshold_mv / G, where e and D are the fitted ``timing_offset_s`` and ``detector_offset_v``. ``held_cmp`` (0 or 1) is a decision that the logic takes before the first update. ``line_offset_s`` is added to the delay of every band, which moves the lock code but not the settled tap error. Returns a dict with per-update lists ``code`` (after each update's decision), ``lock``, ``error_ps`` (tap error at each update's end), ``updates_s`` (time of each update from the start) and ``cycle_errors_ps`` (16 per update).
 - ``model.model_error_pct(transistor_errors, model_errors, initial_error)``: 100 x max |transistor - model| / |initial error|, for two aligned trajectories of equal length; fails on unequal lengths, non-finite values or a zero initial error.
+
+Comparison with the transistor loop
+-----------------------------------
+
+The loop bench runs ``model.trajectory`` beside the transistor loop run (``model_comparison`` in benches/loop.py). Both records hold one value an update, the mean 90-degree tap error over the input cycles between two CKDIV rising edges, from the first rising edge after the reset is released. ``model_error_pct`` is the largest difference between the two records in percent of the transistor run's initial error, the mean over the last five cycles before the release. The model starts from the run's preset code, band and trim, and from three further quantities of the transistor run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - taken from
+     - argument
+   * - decision held by the comparator's latch at the release
+     - v(CMP) at the first CKDIV rising edge after the release
+     - ``held_cmp``
+   * - comparator threshold at the run's trim
+     - the detector run's comparator table, ``table[trim]``
+     - ``threshold_mv``
+   * - line delay of the whole deck against the model's
+     - the open-loop probe's L to P2 less ``params.line_delay`` at the probe's VREG
+     - ``line_offset_s``
+
+The divider holds CKDIV low while the reset is low, and the comparator takes one decision at the start of the run, before the filter output has settled, and holds it in its latch. The logic's first edge after the release takes that decision, not one on the preset's filter output, and steps 2 LSB with it. The model takes the same decision before its first update, so its record also starts after one decision.
+
+The comparator table holds the comparator's own offset at code 64, which is not in the fitted ``detector_offset_v``, so the absolute threshold is used rather than its difference from code 64. The model's line runs carry the line's loads but not the rest of the IP, and the whole deck puts the tap later at the same VREG, so the model's line is moved by the probe's difference at the corner.
+

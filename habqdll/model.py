@@ -444,6 +444,20 @@ def read_outputs(outputs):
     return values
 
 
+# decisions ignored before a vote, counted from the first one evaluated after the change
+SETTLE_TRIM = 1
+SETTLE_LINE = 3
+SETTLE_MODE = 4
+SETTLE_CODE = 4
+
+VOTES = 8
+
+# a set of sampler readings, taken every SAMPLER_PERIOD updates, passes with SAMPLER_PASS clean ones
+SAMPLER_COUNT = 8
+SAMPLER_PASS = 5
+SAMPLER_PERIOD = 10
+
+
 @dataclass
 class Registers:
     step_count: int = 8
@@ -452,8 +466,7 @@ class Registers:
     start_wait: int = 2048
     acquire_first_step: int = 2
     acquire_limit: int = 512
-    harmonic_check: bool = False
-    harmonic_updates: int = 1
+    harmonic_check: bool = True
     skip_offset: bool = False
     skip_swap: bool = False
     skip_half_line: bool = False
@@ -469,6 +482,8 @@ class Logic:
         self.registers = registers or Registers()
         self.code, self.band = code, band
         self.trim, self.htrim, self.dtrim = trim, htrim, dtrim
+        self.offset = trim
+        self.owed, self.escaping = "swap", False
         self.mode = MODES["normal"]
         self.regulator_on = 0 if start == "reset" else 1
         self.lock = 0
@@ -483,7 +498,8 @@ class Logic:
 
     def outputs(self):
         return {"code": self.code, "band": self.band, "ldo_en": self.regulator_on, "trim": self.trim,
-                "mode": self.mode, "htrim": self.htrim, "dtrim": self.dtrim, "lock": self.lock,
+                "mode": self.mode, "htrim": self.htrim, "dtrim": self.dtrim,
+                "lock": self.lock if self.state == "track" else 0,
                 "error": self.error, "state": self.state}
 
     def step(self, inputs):
@@ -506,18 +522,28 @@ class Logic:
             ones += int(inputs["cmp"])
         return 2 * ones > count
 
-    def _search(self, name, bits, count, keep_when_high):
-        """Successive search of a trim field, most significant bit first; ERROR at a range end."""
+    def _vote(self, count, ignored):
+        """Majority of count decisions after ignored ones, a tie low; the decision on the edge that takes
+        the result is not counted either."""
+        yield from self._wait(ignored)
+        high = yield from self._majority(count)
+        yield from self._wait(1)
+        return high
+
+    def _search(self, name, bits, count, keep_when_high, settle, origin=0):
+        """Successive search of a trim field from origin, most significant bit first. The first trial
+        follows a mode change; the result shows for one update before it is taken."""
         value = 0
+        ignored = SETTLE_MODE
         for bit in reversed(range(bits)):
-            setattr(self, name, value | (1 << bit))
-            high = yield from self._majority(count)
+            setattr(self, name, origin + (value | (1 << bit)))
+            high = yield from self._vote(count, ignored)
+            ignored = settle
             if high == keep_when_high:
                 value |= 1 << bit
-        setattr(self, name, value)
-        if value in (0, 2 ** bits - 1):
-            self._fail(f"{name} search ended at a range end")
-        return value
+        setattr(self, name, origin + value)
+        yield from self._wait(1)
+        return origin + value
 
     def _fail(self, reason):
         self.error = 1
@@ -530,8 +556,9 @@ class Logic:
         try:
             if start == "reset":
                 self.state = "regulator_up"
-                yield from self._wait(self.registers.start_wait)
+                yield from self._wait(1)
                 self.regulator_on = 1
+                yield from self._wait(self.registers.start_wait)
                 start = "offset"
             if start == "offset":
                 if not self.registers.skip_offset:
@@ -539,10 +566,9 @@ class Logic:
                 start = "band_search"
             if start == "band_search":
                 yield from self._band_search()
-                start = "acquire"
-            if start == "acquire":
+                yield from self._load(FAST_GUARD, self.band)
+            elif start == "acquire":
                 yield from self._acquire()
-                yield from self._calibrations()
             yield from self._lock_loop()
         except StopLogic:
             while True:
@@ -550,30 +576,45 @@ class Logic:
 
     def _offset_trim(self):
         self.state = "offset"
-        self.mode = MODES["offset"]
-        normal = yield from self._search("trim", 7, 16, False)
-        self.mode = MODES["offset_swap"]
-        swapped = yield from self._search("trim", 7, 16, False)
-        self.trim = (normal + swapped) // 2
-        self.trims_found["offset"] = self.trim
+        codes = []
+        for mode in ("offset", "offset_swap"):
+            self.mode = MODES[mode]
+            code = yield from self._search("trim", 7, VOTES, False, SETTLE_TRIM)
+            if code in (0, CODES - 1):
+                self._fail(f"offset trim search in {mode} mode ended at a range end")
+            codes.append(code)
+        self.trim = self.offset = (codes[0] + codes[1] + 1) // 2
+        self.trims_found["offset"] = self.offset
         self.mode = MODES["normal"]
 
     def _band_search(self):
-        """First band, fastest first, that reads early at its fast guard and late at its slow guard."""
+        """First band, fastest first, that reads early at its fast guard and late at its slow guard. A
+        band late at its fast guard is passed over, except band 0, where it means above range."""
         self.state = "band_search"
         self.mode = MODES["normal"]
-        self.lock = 0
+        self.lock, self.tracking = 0, 0
+        self.owed, self.escaping = "swap", False
+        if not self.registers.skip_swap:
+            self.trim = self.offset
         for band in range(BANDS):
-            self.band = band
-            self.code = FAST_GUARD
-            early = yield from self._majority(8)
-            if not early:
-                self._fail("above range" if band == 0 else f"band {band} is late at its fast guard")
-            self.code = SLOW_GUARD
-            early = yield from self._majority(8)
-            if not early:
-                return
+            self.band, self.code = band, FAST_GUARD
+            early = yield from self._vote(VOTES, SETTLE_CODE)
+            if not early and band == 0:
+                self._fail("above range")
+            if early:
+                self.code = SLOW_GUARD
+                early = yield from self._vote(VOTES, SETTLE_CODE)
+                if not early:
+                    return
         self._fail("below range")
+
+    def _load(self, code, band):
+        """Acquire from a code loaded into the integrator, which takes no decision on the load edge."""
+        self.state = "acquire"
+        self.code, self.band = code, band
+        self.lock, self.tracking = 0, 0
+        yield from self._wait(1)
+        yield from self._acquire()
 
     def _acquire(self):
         """Steps every update, larger while no reversal has come, until four reversals; a range end with
@@ -617,6 +658,8 @@ class Logic:
         neighbour = self.band - 1 if cmp == 0 else self.band + 1
         if not 0 <= neighbour < BANDS:
             return False
+        if self.escaping and neighbour > self.band:
+            self._fail("the band below a harmonic lock handed over to the slower band")
         self.band = neighbour
         self.code = SLOW_GUARD if cmp == 0 else FAST_GUARD
         self.lock = 0
@@ -625,65 +668,123 @@ class Logic:
     def _move(self, cmp, size=1):
         self.code = int(np.clip(self.code - size if cmp else self.code + size, 0, CODES - 1))
 
-    def _calibrations(self):
-        """Swap trim, then half-line and duty trims, each with the line held and followed by a reacquire."""
+    def _calibrate(self):
+        """The calibration owed after an acquire, ending in a reacquire at the held code; False when none
+        is owed."""
         registers = self.registers
-        if not registers.skip_swap:
-            self.state = "swap"
-            offset = self.trim
-            self.mode = MODES["swap"]
-            flip = yield from self._search("trim", 7, 16, False)
-            self.trim = offset - int((flip - offset) / 2)
-            if not 0 <= self.trim < CODES:
-                self._fail("swap trim outside the code range")
-            self.trims_found["swap_flip"] = flip
-            yield from self._acquire()
-        if not registers.skip_half_line:
-            self.state = "half_line"
-            self.mode = MODES["half_line"]
-            yield from self._search("htrim", 5, 8, True)
-        if not registers.skip_duty:
-            self.state = "duty"
-            held = self.trim
-            self.mode = MODES["duty_l"]
-            direct = yield from self._search("trim", 7, 16, False)
-            self.mode = MODES["duty_p4"]
-            inverted = yield from self._search("trim", 7, 16, False)
-            self.trim = (direct + inverted) // 2
-            self.mode = MODES["duty_l"]
-            yield from self._search("dtrim", 5, 8, False)
-            self.trim = held
+        if self.owed == "swap" and not registers.skip_swap:
+            yield from self._swap_trim()
+            self.owed = "lines"
+        elif self.owed != "none" and not (registers.skip_half_line and registers.skip_duty):
+            if not registers.skip_half_line:
+                self.state = "half_line"
+                self.mode = MODES["half_line"]
+                yield from self._search("htrim", 5, VOTES, True, SETTLE_LINE)
+            if not registers.skip_duty:
+                yield from self._duty_trim()
+            self.owed = "none"
+        else:
+            self.owed = "none"
+            return False
         self.mode = MODES["normal"]
         self.trims_found.update(trim=self.trim, htrim=self.htrim, dtrim=self.dtrim)
-        if not (registers.skip_half_line and registers.skip_duty):
-            yield from self._acquire()
+        yield from self._load(self.code, self.band)
+        return True
 
-    def _harmonic(self):
-        """True when S45 and S135 both read 0 at every sample."""
-        self.state = "harmonic"
-        clean = True
-        for _ in range(self.registers.harmonic_updates):
-            inputs = yield from self._sample()
-            clean = clean and not inputs["s45"] and not inputs["s135"]
-        return clean
+    def _swap_trim(self):
+        """Normal-mode flip Vn at the held code, searched from V0 - 2 to V0 + 1, then the swap flip Vs;
+        TRIM becomes V0 - (Vs - Vn) / 2 with the half truncated toward zero."""
+        self.state = "swap"
+        self.mode = MODES["normal"]
+        origin = min(max(self.offset - 2, 0), CODES - 4)
+        normal = yield from self._search("trim", 2, VOTES, False, SETTLE_TRIM, origin)
+        self.mode = MODES["swap"]
+        flip = yield from self._search("trim", 7, VOTES, False, SETTLE_TRIM)
+        trim = self.offset - int((flip - normal) / 2)
+        if flip in (0, CODES - 1):
+            self._fail("swap trim search ended at a range end")
+        if not 0 <= trim < CODES:
+            self._fail("swap trim outside the code range")
+        self.trim = trim
+        self.trims_found.update(swap_reference=normal, swap_flip=flip)
+
+    def _duty_trim(self):
+        """TRIM searched on L and on P4/P0, DTRIM searched on L with TRIM at their mean, TRIM restored."""
+        self.state = "duty"
+        held = self.trim
+        codes = []
+        for mode in ("duty_l", "duty_p4"):
+            self.mode = MODES[mode]
+            code = yield from self._search("trim", 7, VOTES, False, SETTLE_TRIM)
+            codes.append(code)
+        self.trim = (codes[0] + codes[1] + 1) // 2
+        self.mode = MODES["duty_l"]
+        yield from self._search("dtrim", 5, VOTES, False, SETTLE_LINE)
+        self.trim = held
+
+    @staticmethod
+    def _follow(tracker, inputs):
+        """One update of the integrator in track; how it left, or None while it stays."""
+        try:
+            tracker.send(inputs)
+        except StopIteration as stop:
+            return stop.value
+        return None
+
+    @staticmethod
+    def _clean(inputs):
+        return int(not inputs["s45"] and not inputs["s135"])
 
     def _lock_loop(self):
-        """Harmonic check, then track with the lock window, hand-over and loss of lock."""
-        registers = self.registers
+        """From the end of each acquire: the calibration owed, else the harmonic check and track. The
+        integrator runs in track from the acquire's last edge on, through the harmonic check."""
         while True:
-            if registers.harmonic_check:
-                clean = yield from self._harmonic()
-                if not clean:
-                    if self.band == 0:
-                        self._fail("harmonic lock in band 0")
-                    self.band -= 1
-                    self.code = FAST_GUARD
-                    yield from self._acquire()
+            tracker = self._track()
+            next(tracker)
+            self.state = "acquire"
+            inputs = yield
+            outcome = self._follow(tracker, inputs)
+            if outcome is None:
+                calibrated = yield from self._calibrate()
+                if calibrated:
                     continue
-            outcome = yield from self._track()
-            if outcome == "preset":
+                outcome = yield from self._check(tracker, inputs)
+            if outcome == "handover":
+                yield from self._load(self.code, self.band)
+            elif outcome == "preset":
                 yield from self._band_search()
-            yield from self._acquire()
+                yield from self._load(FAST_GUARD, self.band)
+            else:
+                if self.band == 0:
+                    self._fail("harmonic lock in band 0")
+                self.owed, self.escaping = "swap", True
+                if not self.registers.skip_swap:
+                    self.trim = self.offset
+                yield from self._load(FAST_GUARD, self.band - 1)
+
+    def _check(self, tracker, inputs):
+        """Harmonic check, then track, with the sampler read in sets through a two-flop synchroniser: a
+        set taken SAMPLER_PERIOD updates after the last counts the first SAMPLER_COUNT readings of them.
+        Returns "harmonic" for a failed check, else how track left."""
+        checking = self.registers.harmonic_check
+        self.state = "harmonic" if checking else "track"
+        readings = [self._clean(inputs)]
+        while True:
+            inputs = yield
+            outcome = self._follow(tracker, inputs)
+            if outcome is not None:
+                return outcome
+            readings.append(self._clean(inputs))
+            if len(readings) <= SAMPLER_PERIOD:
+                continue
+            passed = sum(readings[:SAMPLER_COUNT]) >= SAMPLER_PASS
+            readings = readings[SAMPLER_PERIOD:]
+            if self.state == "harmonic":
+                if not passed:
+                    return "harmonic"
+                self.state, self.escaping = "track", False
+            elif checking and not passed:
+                return "preset"
 
     def _track(self):
         """Integrator in track: a step after STEP equal decisions, every update after SLEW; returns how it left."""
@@ -766,6 +867,7 @@ def lock_time(params, frequency, seed=1, registers=None, updates=20000, **distur
                          f"({getattr(logic, 'reason', 'still ' + logic.state)})")
     trimmed = record["state"].index("band_search") + 1 if "band_search" in record["state"] else 0
     record["offset_updates"] = trimmed
+    record["trims"] = dict(logic.trims_found)
     return (record["updates"] - trimmed) * CYCLES_PER_UPDATE / frequency, record
 
 
@@ -783,18 +885,30 @@ def band_edge_frequencies(params, low=2.5e9, high=4.0e9):
     return result
 
 
-def trajectory(params, preset_code, band, frequency_hz, trim_mv_offset, updates, window=16, seed=1):
+def trajectory(params, preset_code, band, frequency_hz, threshold_mv, updates, window=16, seed=1, held_cmp=None,
+               line_offset_s=0.0):
     """Codes and 90-degree tap errors per update from a settled preset, as the transistor loop run starts:
     acquire, harmonic check, track with the given lock window, no comparator noise.
 
-    trim_mv_offset is the comparator threshold at the preset trim less the threshold at code 64, in mV
-    at the filter output (positive for a trim below 64); the loop settles that much over the gain earlier.
+    threshold_mv is the comparator's threshold at the run's trim in mV at the filter output, as the
+    comparator table of a detector run gives it (table[trim], the comparator's own offset at code 64
+    included); the loop settles that much over the gain earlier. line_offset_s is added to the line
+    delay of every band.
+
+    held_cmp is the decision that the comparator's latch holds when the reset is released. The logic
+    takes it on its first edge, before the first update, so the record starts one decision later, as the
+    transistor run's record does. Without it the first decision is the plant's own.
     """
     plant = Plant(params, frequency_hz, seed=seed, preset_code=preset_code, preset_band=band,
-                  detector_offset_v=params.detector_offset_v - trim_mv_offset * 1e-3, comparator_noise_v=0.0)
+                  detector_offset_v=params.detector_offset_v - threshold_mv * 1e-3, comparator_noise_v=0.0,
+                  extra_delay_s=line_offset_s)
     registers = Registers(lock_window=window, harmonic_check=True, skip_swap=True, skip_half_line=True,
                           skip_duty=True)
     logic = Logic(registers, start="acquire", code=preset_code, band=band)
+    if held_cmp is not None:
+        if held_cmp not in (0, 1):
+            raise ModelError(f"held decision {held_cmp!r} is neither 0 nor 1")
+        logic.step({"cmp": int(held_cmp), "s45": 0, "s135": 0})
     record = run_loop(plant, logic, updates)
     record["updates_s"] = [(k + 1) * CYCLES_PER_UPDATE / frequency_hz for k in range(record["updates"])]
     return record
@@ -856,15 +970,20 @@ def tracking_response(params, frequency, wander_hz, periods=8, seed=1, settle_up
     if code is None:
         raise ModelError(f"band {band} has no lock code at {frequency / 1e9:.3f} GHz")
     start = int(round(code))
-    amplitude = params.gain_s_per_code(band, start, frequency)
     update = CYCLES_PER_UPDATE / frequency
     lead = settle_updates * update
-    plant = Plant(params, frequency, seed=seed, preset_code=start, preset_band=band,
-                  delay_wander=(amplitude, wander_hz, -2 * math.pi * wander_hz * lead))
-    plant.settings["delay_wander"] = None
+    # The comparator's measured noise (about 2 mV rms) is as large as a one-code wander at the filter
+    # (about 2.2 mV), so with it the answer stays near 0.8 at every frequency and has no -3 dB point.
+    # The noiseless loop follows a wander at least as fast as the noisy one, so its bandwidth bounds
+    # the product's from above, which is the side the limit judges.
+    plant = Plant(params, frequency, seed=seed, preset_code=start, preset_band=band, comparator_noise_v=0.0)
     logic = Logic(Registers(skip_swap=True, skip_half_line=True, skip_duty=True), start="acquire",
                   code=start, band=band)
-    run_loop(plant, logic, settle_updates)
+    settled = run_loop(plant, logic, settle_updates)
+    # the detector's offsets move the settled code away from the line's own quarter-period code (18
+    # codes at ss, 4 GHz), where the line gain differs, so the wander is one code where the loop sits
+    held = int(round(float(np.median(settled["code"][-64:]))))
+    amplitude = params.gain_s_per_code(band, held, frequency)
     plant.settings["delay_wander"] = (amplitude, wander_hz, -2 * math.pi * wander_hz * lead)
     count = int(math.ceil(periods / (wander_hz * update)))
     record = run_loop(plant, logic, count)

@@ -86,12 +86,17 @@ module sequencer #(
     localparam logic [6:0] FAST_GUARD = 7'd121;
     localparam logic [6:0] SLOW_GUARD = 7'd6;
 
-    // decisions ignored before a vote, on top of the one taken while the vote starts
+    // decisions ignored before a vote, on top of those taken while it starts (two for the first trial of
+    // a search, else one); four in all after a code, band or mode change settle the largest band-search
+    // swing to a hundredth of a trim step at 4 GHz through the filter's 1.4 and 1.5 ns
     localparam logic [4:0] SETTLE_TRIM = 5'd0;
     localparam logic [4:0] SETTLE_LINE = 5'd2;
-    localparam logic [4:0] SETTLE_MODE = 5'd6;
-    localparam logic [4:0] SETTLE_CODE = 5'd16;
+    localparam logic [4:0] SETTLE_MODE = 5'd2;
+    localparam logic [4:0] SETTLE_CODE = 5'd3;
     localparam logic [4:0] SETTLE_SAMPLER = 5'd0;
+
+    // decisions a vote
+    localparam logic [4:0] VOTES = 5'd8;
 
     localparam logic [9:0] ACQUIRE_LIMIT = 10'd511;
     localparam logic [5:0] HANDOVER_COUNT = 6'd8;
@@ -128,18 +133,17 @@ module sequencer #(
     logic [2:0]  search_width;
     logic        search_rising;
     logic [4:0]  search_settle;
-    logic [4:0]  search_count;
 
     logic        vote_start;
     logic        vote_ready;
     logic        vote_high;
     logic [4:0]  vote_settle;
-    logic [4:0]  vote_count;
 
     logic [6:0]  mean;
     logic signed [8:0] swap_move;
     logic signed [8:0] swap_half;
     logic signed [8:0] swap_trim;
+    logic [6:0]  window_base;
     logic        search_at_end;
     logic        at_offset;
 
@@ -181,11 +185,10 @@ module sequencer #(
         end else if (state == DUTY_TRIM && phase == 2'd2) begin
             search_width  = 3'd5;
             search_settle = SETTLE_LINE;
+        end else if (state == SWAP_TRIM && phase == 2'd0) begin
+            search_width  = 3'd2;
         end
     end
-
-    // votes of 16 for the comparator trim, 8 for the line trims, band search and sampler
-    assign search_count = (search_width == 3'd7) ? 5'd16 : 5'd8;
 
     search trim_search (
         .clk          (clk),
@@ -196,7 +199,7 @@ module sequencer #(
         .rising       (search_rising),
         .settle_first (SETTLE_MODE),
         .settle       (search_settle),
-        .count        (search_count),
+        .count        (VOTES),
         .cmp          (cmp),
         .busy         (search_busy),
         .code         (search_code),
@@ -204,7 +207,6 @@ module sequencer #(
     );
 
     assign vote_settle = (state == BAND_SEARCH) ? SETTLE_CODE : SETTLE_SAMPLER;
-    assign vote_count  = 5'd8;
 
     vote check (
         .clk    (clk),
@@ -212,7 +214,7 @@ module sequencer #(
         .start  (vote_start),
         .enable (advance),
         .settle (vote_settle),
-        .count  (vote_count),
+        .count  (VOTES),
         .sample ((state == BAND_SEARCH) ? cmp : clean),
         .ready  (vote_ready),
         .high   (vote_high)
@@ -223,8 +225,11 @@ module sequencer #(
     // mean of two codes, halves rounded up
     assign mean = (first_code >> 1) + (search_code >> 1) + {6'd0, first_code[0] | search_code[0]};
 
-    // swap arithmetic: V0 - (Vs - V0) / 2 with the half rounded toward zero
-    assign swap_move = $signed({2'b00, search_code}) - $signed({2'b00, offset});
+    // the normal-mode flip at the held code is searched from V0 - 2 to V0 + 1
+    assign window_base = (offset < 7'd2) ? 7'd0 : (offset > 7'd125) ? 7'd124 : offset - 7'd2;
+
+    // swap arithmetic: V0 - (Vs - Vn) / 2 with the half rounded toward zero
+    assign swap_move = $signed({2'b00, search_code}) - $signed({2'b00, first_code});
     assign swap_half = (swap_move < 0) ? -((-swap_move) >>> 1) : (swap_move >>> 1);
     assign swap_trim = $signed({2'b00, offset}) - swap_half;
 
@@ -249,8 +254,11 @@ module sequencer #(
                 trim_value    = offset;
             end
             SWAP_TRIM: begin
-                mode          = SWAP;
+                mode          = (phase == 2'd0) ? NORMAL : SWAP;
                 trim_override = 1'b1;
+                if (phase == 2'd0) begin
+                    trim_value = window_base + trial_code;
+                end
             end
             HALF_LINE_TRIM: begin
                 mode           = HALF_LINE;
@@ -487,9 +495,14 @@ module sequencer #(
                         end
                     end
 
+                    // a reference at a window end is used as it is, which leaves part of the held
+                    // code's distance from the null in the result
                     SWAP_TRIM: begin
                         if (!search_busy) begin
-                            if (search_at_end || swap_trim < 0 || swap_trim > 9'sd127) begin
+                            if (phase == 2'd0) begin
+                                first_code <= window_base + search_code;
+                                begin_search(SWAP_TRIM, 2'd1);
+                            end else if (search_at_end || swap_trim < 0 || swap_trim > 9'sd127) begin
                                 error <= 1'b1;
                             end else begin
                                 trim <= swap_trim[6:0];

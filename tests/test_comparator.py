@@ -122,3 +122,230 @@ def test_spice_number_reads_scale_suffixes():
     assert comparator.spice_number("1.5n") == pytest.approx(1.5e-9)
     with pytest.raises(ValueError):
         comparator.spice_number("2x")
+
+
+# input-referred noise arithmetic
+
+INSTANTS = 10e-12 * np.arange(10)
+WIDTHS = np.full(10, 10e-12)
+
+
+def flat(value, count=10):
+    return np.full(count, value)
+
+
+def test_instant_widths_reach_halfway_to_each_neighbour():
+    widths = comparator.instant_widths([0.0, 2e-12, 6e-12, 7e-12])
+    assert widths == pytest.approx([2e-12, 3e-12, 2.5e-12, 1e-12], rel=1e-9)
+    assert comparator.instant_widths(INSTANTS) == pytest.approx(WIDTHS, rel=1e-9)
+    with pytest.raises(MeasureError):
+        comparator.instant_widths([0.0, 2e-12, 1e-12])
+    with pytest.raises(MeasureError):
+        comparator.instant_widths([0.0])
+
+
+def test_white_noise_through_a_known_sensitivity_gives_its_rms():
+    # 1e14 V/C for 100 ps on 4e-24 A^2/Hz: 2e-24 * 1e28 * 1e-10 = 2e-6 V^2
+    parts = comparator.device_variances({"xa": flat(1e14)}, WIDTHS, {"n1": flat(4e-24)}, {"n1": ("xa", "0")})
+    assert np.sqrt(parts["n1"]) == pytest.approx(np.sqrt(2e-6), rel=1e-9)
+
+
+def test_a_factor_of_two_in_density_or_sensitivity_shows_in_sigma():
+    terminals = {"n1": ("xa", "vdd")}
+    base = comparator.device_variances({"xa": flat(1e14)}, WIDTHS, {"n1": flat(4e-24)}, terminals)["n1"]
+    double_s = comparator.device_variances({"xa": flat(1e14)}, WIDTHS, {"n1": flat(8e-24)}, terminals)["n1"]
+    double_h = comparator.device_variances({"xa": flat(2e14)}, WIDTHS, {"n1": flat(4e-24)}, terminals)["n1"]
+    assert np.sqrt(double_s / base) == pytest.approx(np.sqrt(2), rel=1e-9)
+    assert np.sqrt(double_h / base) == pytest.approx(2, rel=1e-9)
+
+
+def test_a_device_between_two_kicked_nodes_sees_their_difference_either_way_round():
+    sensitivity = {"xa": flat(1e14), "oa": flat(3e14)}
+    forward = comparator.device_variances(sensitivity, WIDTHS, {"n1": flat(4e-24)}, {"n1": ("oa", "xa")})["n1"]
+    backward = comparator.device_variances(sensitivity, WIDTHS, {"n1": flat(4e-24)}, {"n1": ("xa", "oa")})["n1"]
+    assert forward == pytest.approx(backward, rel=1e-12)
+    assert forward == pytest.approx(2e-24 * 4e28 * 1e-10, rel=1e-9)
+
+
+def test_device_variances_reject_a_garbled_or_missing_density():
+    with pytest.raises(MeasureError):
+        comparator.device_variances({"xa": flat(1e14)}, WIDTHS, {"n1": flat(4e-24, 9)}, {"n1": ("xa", "0")})
+    with pytest.raises(MeasureError):
+        comparator.device_variances({"xa": flat(1e14)}, WIDTHS, {"n1": flat(np.nan)}, {"n1": ("xa", "0")})
+    with pytest.raises(MeasureError):
+        comparator.device_variances({"xa": flat(1e14)}, WIDTHS, {}, {"n1": ("xa", "0")})
+
+
+def kick_records(responses, charge=20e-18, reference=0.001, gain=-15.0):
+    """Records of kicks whose input-referred effect per coulomb is given by node."""
+    return [(node, k, charge, reference + h * charge * gain) for node, values in responses.items()
+            for k, h in enumerate(values)]
+
+
+def sigma_from_records(records, terminals, reference=0.001, gain=-15.0):
+    sensitivity = comparator.kick_sensitivities(records, reference, gain, 10)
+    densities = {device: flat(4e-24) for device in terminals}
+    return np.sqrt(sum(comparator.device_variances(sensitivity, WIDTHS, densities, terminals).values()))
+
+
+TERMINALS = {"nina": ("xa", "tail"), "ninb": ("xb", "tail"), "nlpa": ("oa", "xa"), "nlpb": ("ob", "xb"),
+             "ntail": ("tail", "vdd")}
+SHAPES = {"xa": np.linspace(1e14, 0, 10), "xb": -np.linspace(0.9e14, 0, 10), "oa": flat(-5e13),
+          "ob": flat(6e13), "tail": flat(1e13)}
+
+
+def test_kick_sensitivities_recover_volts_per_coulomb():
+    sensitivity = comparator.kick_sensitivities(kick_records(SHAPES), 0.001, -15.0, 10)
+    for node, values in SHAPES.items():
+        assert sensitivity[node] == pytest.approx(values, rel=1e-9, abs=1.0)
+
+
+def test_a_kick_of_the_other_sign_leaves_sigma_unchanged():
+    records = kick_records(SHAPES)
+    flipped = [(node, k, -charge, 2 * 0.001 - response) if node == "oa" else (node, k, charge, response)
+               for node, k, charge, response in records]
+    assert sigma_from_records(flipped, TERMINALS) == pytest.approx(sigma_from_records(records, TERMINALS), rel=1e-12)
+
+
+def test_a_missing_node_fails_or_changes_sigma():
+    records = kick_records(SHAPES)
+    without = [record for record in records if record[0] != "xb"]
+    with pytest.raises(MeasureError):
+        sigma_from_records(without, TERMINALS)
+    kept = {device: ends for device, ends in TERMINALS.items() if "xb" not in ends}
+    assert sigma_from_records(without, kept) < 0.9 * sigma_from_records(records, TERMINALS)
+
+
+def test_kick_sensitivities_reject_missing_or_garbled_records():
+    records = kick_records(SHAPES)
+    with pytest.raises(MeasureError):
+        comparator.kick_sensitivities(records[:-1], 0.001, -15.0, 10)
+    garbled = list(records)
+    garbled[3] = (garbled[3][0], garbled[3][1], garbled[3][2], np.nan)
+    with pytest.raises(MeasureError):
+        comparator.kick_sensitivities(garbled, 0.001, -15.0, 10)
+    garbled[3] = (records[3][0], records[3][1], 0.0, records[3][3])
+    with pytest.raises(MeasureError):
+        comparator.kick_sensitivities(garbled, 0.001, -15.0, 10)
+    with pytest.raises(MeasureError):
+        comparator.kick_sensitivities(records + records[:1], 0.001, -15.0, 10)
+    with pytest.raises(MeasureError):
+        comparator.kick_sensitivities([], 0.001, -15.0, 10)
+    with pytest.raises(MeasureError):
+        comparator.kick_sensitivities(records, 0.001, 0.0, 10)
+
+
+def test_flicker_of_one_over_f_adds_in_amplitude_over_its_band():
+    frequencies = np.logspace(6, 11, 51)
+    excess = {"n1": np.tile(1e-12 / frequencies, (10, 1))}
+    variance = comparator.device_flicker({"xa": flat(1e14)}, WIDTHS, excess, {"n1": ("xa", "0")}, frequencies,
+                                         low=1e6, high=1e8)["n1"]
+    assert variance == pytest.approx((1e14 * 1e-10) ** 2 * 1e-12 * np.log(100), rel=1e-6)
+    # opposite signs in one decision cancel for a slow current
+    cancel = np.where(np.arange(10) < 5, 1e14, -1e14)
+    assert comparator.device_flicker({"xa": cancel}, WIDTHS, excess, {"n1": ("xa", "0")}, frequencies,
+                                     low=1e6, high=1e8)["n1"] == pytest.approx(0.0, abs=1e-30)
+
+
+def write_spectra(path, frequencies, columns):
+    data = np.column_stack([part for column in columns for part in (frequencies, column)])
+    np.savetxt(path, data)
+
+
+def test_read_device_spectra_squares_each_device(tmp_path):
+    frequencies = np.logspace(6, 11, 51)
+    path = tmp_path / "k0_h3.txt"
+    write_spectra(path, frequencies, [np.full(51, 2e-12), np.full(51, 1e-12)])
+    spectra = comparator.read_device_spectra(path, ["nina_xr", "nlpa_xr"], frequencies)
+    assert spectra["nina_xr"] == pytest.approx(np.full(51, 4e-24), rel=1e-9)
+    assert spectra["nlpa_xr"] == pytest.approx(np.full(51, 1e-24), rel=1e-9)
+
+
+def test_read_device_spectra_fails_on_a_missing_or_garbled_file(tmp_path):
+    frequencies = np.logspace(6, 11, 51)
+    with pytest.raises(MeasureError):
+        comparator.read_device_spectra(tmp_path / "absent.txt", ["nina_xr"], frequencies)
+    path = tmp_path / "k0_h3.txt"
+    path.write_text("1e6 2e-12\nnot a number\n")
+    with pytest.raises(MeasureError):
+        comparator.read_device_spectra(path, ["nina_xr"], frequencies)
+    write_spectra(path, frequencies, [np.full(51, 2e-12)])
+    with pytest.raises(MeasureError):
+        comparator.read_device_spectra(path, ["nina_xr", "nlpa_xr"], frequencies)
+    with pytest.raises(MeasureError):
+        comparator.read_device_spectra(path, ["nina_xr"], frequencies * 1.1)
+    for bad in (np.full(51, np.nan), np.zeros(51), np.full(51, -1e-12), np.full(51, 1e-6)):
+        write_spectra(path, frequencies, [bad])
+        with pytest.raises(MeasureError):
+            comparator.read_device_spectra(path, ["nina_xr"], frequencies)
+
+
+def test_channel_terminals_keep_devices_on_kicked_nodes():
+    devices = [("nina_xr", ["xr.xa", "rinp", "xr.tail", "vdd"], []),
+               ("nlna_xr", ["xr.oa", "xr.ob", "0", "0"], []),
+               ("nian_xr", ["xr.ia", "xr.oa", "0", "0"], []),
+               ("ca0_xr", ["xr.oa", "xr.ca0"], [])]
+    terminals, sensed = comparator.channel_terminals(devices, "xr")
+    assert terminals == {"nina_xr": ("xa", "tail"), "nlna_xr": ("oa", "0")}
+    assert sensed == {"nina_xr": "xr.xa", "nlna_xr": "xr.oa"}
+    with pytest.raises(MeasureError):
+        comparator.channel_terminals(devices + [("nta0_xr", ["xr.ca0", "t0", "xr.oa", "0"], [])], "xr")
+
+
+def ladder_waves(threshold, edge=100e-12, tau=20e-12):
+    t = np.arange(0, 400e-12, 0.5e-12)
+    clock = np.clip(0.7 - 0.7 * (t - edge + 5e-12) / 10e-12, 0, 0.7)
+    gain = np.where(t > edge, -np.expm1((t - edge) / tau), 0.0)
+    waves = [gain * (diff - threshold) for diff in comparator.LADDER]
+    return t, clock, waves, gain
+
+
+def test_ladder_points_find_edge_threshold_and_linear_time():
+    t, clock, waves, gain = ladder_waves(-1.2e-3)
+    edge, threshold, linear = comparator.ladder_points(t, clock, waves, comparator.LADDER, 0.7)
+    assert edge == pytest.approx(100e-12, abs=0.1e-12)
+    assert threshold == pytest.approx(-1.2e-3, abs=1e-7)
+    assert linear == pytest.approx(100e-12 + 20e-12 * np.log(1 + comparator.LADDER_GAIN), abs=0.5e-12)
+
+
+def test_ladder_points_fail_outside_the_ladder_or_without_gain():
+    t, clock, waves, gain = ladder_waves(-9e-3)
+    with pytest.raises(MeasureError):
+        comparator.ladder_points(t, clock, waves, comparator.LADDER, 0.7)
+    t, clock, waves, gain = ladder_waves(0.0, tau=1e-9)
+    with pytest.raises(MeasureError):
+        comparator.ladder_points(t, clock, waves, comparator.LADDER, 0.7)
+    t, clock, waves, gain = ladder_waves(0.0)
+    with pytest.raises(MeasureError):
+        comparator.ladder_points(t, clock, waves[::-1], comparator.LADDER[::-1], 0.7)
+
+
+def test_white_samples_carry_their_density():
+    rng = np.random.default_rng(5)
+    times = 100e-12 * np.arange(20)
+    points = comparator.white_samples(times, comparator.instant_widths(times), flat(4e-24, 20), 2e-12, rng)
+    values = np.array([i for _, i in points[1:-1]])
+    assert np.std(values) == pytest.approx(np.sqrt(4e-24 / 4e-12), rel=0.05)
+    assert points[0][1] == 0.0 and points[-1][1] == 0.0
+    assert np.all(np.diff([t for t, _ in points]) > 0)
+    with pytest.raises(MeasureError):
+        comparator.white_samples(times, comparator.instant_widths(times), flat(4e-24, 19), 2e-12, rng)
+
+
+def test_probit_fit_recovers_threshold_and_noise():
+    rng = np.random.default_rng(2)
+    diffs = rng.uniform(-4e-3, 4e-3, 400)
+    decisions = (diffs + rng.normal(0, 1.5e-3, diffs.size) > 0.5e-3).astype(int)
+    mu, sigma = comparator.probit_fit(diffs, decisions)
+    assert mu == pytest.approx(0.5e-3, abs=0.3e-3)
+    assert sigma == pytest.approx(1.5e-3, rel=0.2)
+    # a decision that follows the input's sign the other way round is not a noisy comparator
+    with pytest.raises(MeasureError):
+        comparator.probit_fit(diffs, np.ones(diffs.size, int))
+    with pytest.raises(MeasureError):
+        comparator.probit_fit(diffs, decisions[:-1])
+
+
+def test_normal_cdf_matches_known_values():
+    assert comparator.normal_cdf([0.0, 1.0, -1.0, 2.0]) == pytest.approx([0.5, 0.841345, 0.158655, 0.977250],
+                                                                         abs=1e-6)

@@ -46,3 +46,19 @@ def test_channel_selects_the_inverted_polarity_on_select_two():
     assert "VXLS2 XLS2 0 {vdd}" in inverted and "VXLS0 XLS0 0 0" in inverted
     assert "VXDM XDM 0 {vdd}" in direct and "VXDM XDM 0 {vdd}" in inverted
     assert all(f"VXRS{k} XRS{k} 0 0" in inverted for k in range(3))
+
+
+
+@pytest.mark.parametrize("direct, inverted", [(10.7, -10.3), (10.3, -10.7)])
+def test_duty_terms_split_gain_and_buffer_in_both_orders(direct, inverted):
+    terms = duty.duty_terms(direct, inverted, 3.0)
+    assert terms["gain_mv_per_ps"] == pytest.approx(3.5)
+    assert terms["buffer_mv"] == pytest.approx(0.5 * (direct + inverted))
+    assert terms["direct_mv"] == direct and terms["inverted_mv"] == inverted
+
+
+@pytest.mark.parametrize("direct, inverted, error", [(10.5, 10.5, 3.0), (-10.5, -10.5, 3.0), (-10.5, 10.5, 3.0),
+                                                     (10.5, -10.5, 0.0)])
+def test_duty_terms_fail_on_a_wrong_sign(direct, inverted, error):
+    with pytest.raises(duty.MeasureError):
+        duty.duty_terms(direct, inverted, error)

@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+from dataclasses import fields
 from pathlib import Path
 
 import numpy as np
@@ -111,20 +112,23 @@ def test_dither_amplitude_follows_the_latency(latency):
 
 def test_lock_time_of_a_hand_computed_case():
     # from code 60 acquire steps 2 codes an update to code 40 (10 updates), four reversals take
-    # 4 more, and the lock window of 16 updates follows: LOCK at update 30
+    # 4 more, and the lock window of 16 updates follows: LOCK at update 30. The harmonic check takes
+    # the 10 updates after the acquire's last one, while the window runs.
     params = linear_params()
     plant = model.Plant(params, 3.2e9, preset_code=60, preset_band=1)
     logic = model.Logic(skip_all(lock_window=16), start="acquire", code=60, band=1)
     record = model.run_loop(plant, logic, 200, until_lock=True)
     assert record["code"][9] == 40
-    assert record["state"][13] == "track"
+    assert record["state"][13] == "acquire"
+    assert record["state"][14:24] == ["harmonic"] * 10 and record["state"][24] == "track"
     assert record["updates"] == 30
 
 
 def test_lock_time_counts_from_the_end_of_the_offset_trim():
     params = linear_params()
     seconds, record = model.lock_time(params, 3.2e9, registers=skip_all(lock_window=16))
-    assert record["offset_updates"] == 2 * 7 * 16
+    # two searches of 74 updates: 13 for the first trial, 10 for each of the six others, 1 to take the result
+    assert record["offset_updates"] == 2 * (13 + 6 * 10 + 1)
     assert seconds == pytest.approx((record["updates"] - record["offset_updates"]) * 16 / 3.2e9)
     assert record["band"][-1] == 1
 
@@ -222,7 +226,7 @@ def test_band_search_below_and_above_range():
     for frequency, reason, extra in ((1.5e9, "below range", 0.0), (5.5e9, "above range", 40e-12)):
         plant = model.Plant(params, frequency, preset_code=model.FAST_GUARD, preset_band=0, extra_delay_s=extra)
         logic = model.Logic(start="band_search")
-        record = model.run_loop(plant, logic, 200)
+        record = model.run_loop(plant, logic, 400)
         assert record["error"] == 1
         assert logic.reason == reason
 
@@ -585,3 +589,383 @@ def test_check_rejects_garbled_arguments():
         modelbench.main(["--check"])
     with pytest.raises(ValueError):
         modelbench.main(["--verify", "x.json"])
+
+
+# parameter sources
+
+def measured_sources(corner="tt"):
+    """A source for every field: each a run at the corner, the RTL fact and the netlist estimate."""
+    sources = {item.name: f"measured: deck {item.name}_run at {corner}" for item in fields(model.Params)
+               if item.name not in ("corner", "sources")}
+    sources["latency_updates"] = "RTL: DAC selects are decoded without a pipeline stage"
+    sources["output_path_ratio"] = "estimate from the netlist: stages from CK to the interpolator output"
+    return sources
+
+
+def test_committed_fit_takes_every_parameter_from_a_run_at_its_corner():
+    params = model.Params.load(ROOT / "habqdll" / "params" / "tt.json")
+    assert modelbench.source_problems(params) == []
+
+
+def test_complete_sources_pass_and_every_field_needs_one():
+    params = linear_params(sources=measured_sources())
+    assert modelbench.source_problems(params) == []
+    sources = measured_sources()
+    del sources["trim_step_v"]
+    problems = modelbench.source_problems(linear_params(sources=sources))
+    assert len(problems) == 1 and "trim_step_v" in problems[0]
+
+
+@pytest.mark.parametrize("field, text", [
+    ("regulator_vdd_ripple", "design notes: psrr bench, codes 0, 64 and 127 at tt"),
+    ("comparator_noise_v", "assumed: 0.5 mV at tt"),
+    ("receiver_vdd_s_per_v", "measured: deck rx_supply at ss"),
+    ("duty_gain_v_per_s", "measured: deck duty_gain at tt and ff"),
+    ("trim_step_v", "measured: tt values of the comparator bench"),
+    ("duty_buffer_v", "nominal: no mismatch in the buffers at tt"),
+    ("detector_limit_v", "measured: deck detector"),
+    ("tmode_feedthrough_v", "deck detector at tt"),
+    ("output_path_ratio", "estimate: stages from CK at tt"),
+    ("latency_updates", "measured: deck regulator at tt")])
+def test_a_source_that_is_not_a_run_at_the_corner_fails(field, text):
+    sources = measured_sources()
+    sources[field] = text
+    problems = modelbench.source_problems(linear_params(sources=sources))
+    assert problems and all(field in problem for problem in problems)
+
+
+def test_corner_names_are_read_as_words():
+    sources = measured_sources("ss")
+    sources["regulator_vdd_dc"] = "measured: deck supply at ss, regulator alone, its pass device across the supply"
+    assert modelbench.source_problems(linear_params(corner="ss", sources=sources)) == []
+    # an ss fit may not rest on a tt run
+    sources["vref_v"] = "measured: deck dac_sweep at tt"
+    problems = modelbench.source_problems(linear_params(corner="ss", sources=sources))
+    assert problems and all("vref_v" in problem for problem in problems)
+
+
+def test_a_lean_fit_may_leave_only_its_unmeasured_rows_unmeasured():
+    sources = measured_sources()
+    sources["line_period_slope"] = sources["line_period_vreg"] = "not measured (fit for 3.2 GHz)"
+    assert modelbench.source_problems(lean_params(sources=sources)) == []
+    # the full fit has those rows, so it must say which runs made them
+    problems = modelbench.source_problems(linear_params(sources=sources))
+    assert len(problems) == 2
+
+
+# bench arithmetic of the new runs
+
+def write_load(path, current, vreg=0.48, period=PERIOD, cycles=10):
+    t = np.linspace(0, cycles * period, 2001)
+    ripple = 0.4 * current * np.sin(2 * np.pi * t / period * 2)
+    data = np.column_stack([t, vreg + 0.002 * np.sin(2 * np.pi * t / period), t, current + ripple])
+    np.savetxt(path, data)
+
+
+def test_load_current_of_a_known_wave(tmp_path):
+    write_load(tmp_path / "load.txt", 3.1e-3)
+    supply, current = modelbench.load_current(tmp_path / "load.txt", PERIOD)
+    assert current == pytest.approx(3.1e-3, rel=1e-3)
+    assert supply == pytest.approx(0.48, abs=1e-4)
+    write_load(tmp_path / "reversed.txt", -3.1e-3)
+    with pytest.raises(measure.MeasureError):
+        modelbench.load_current(tmp_path / "reversed.txt", PERIOD)
+    (tmp_path / "garbled.txt").write_text("0 0.48 0\n1e-12 0.48\n")
+    with pytest.raises(measure.MeasureError):
+        modelbench.load_current(tmp_path / "garbled.txt", PERIOD)
+    with pytest.raises(measure.MeasureError):
+        modelbench.load_current(tmp_path / "missing.txt", PERIOD)
+
+
+def test_line_resistance_follows_the_measured_current():
+    # 6 mA per volt through the origin less 0.2 mA: 0.5 V draws 2.8 mA
+    points = {(0, code): {"vreg": vreg, "load_a": 6e-3 * vreg - 0.2e-3}
+              for code, vreg in ((6, 0.44), (64, 0.49), (121, 0.54))}
+    points[(1, 64)] = {"vreg": 0.49, "load_a": 9e-3}
+    assert modelbench.line_ohms(points, 0, 0.5) == pytest.approx(0.5 / 2.8e-3, rel=1e-9)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.line_ohms(points, 1, 0.5)
+
+
+def test_sensed_lines_read_the_regulator_output():
+    lines = ["Vvdd VDD 0 {vdd}", modelbench.REGULATOR_LINE, "Xrx CKIN_P CKIN_N CK CKB CKD VDD VREG 0 rx"]
+    sensed = modelbench.sensed_lines(lines)
+    assert sensed[1:3] == ["Xldo VREF EN VREGS VDD 0 ldo", "Vload VREGS VREG 0"]
+    assert sensed[0] == lines[0] and sensed[3] == lines[2]
+    with pytest.raises(modelbench.BenchError):
+        modelbench.sensed_lines(lines[:1])
+
+
+@pytest.mark.parametrize("normal, swapped, expected", [(-5.0, 5.2, -5.1e-3), (4.0, -3.0, 3.5e-3)])
+def test_feedthrough_is_the_part_that_follows_the_ports(normal, swapped, expected):
+    assert modelbench.feedthrough(normal, swapped) == pytest.approx(expected)
+
+
+def test_feedthrough_of_one_sign_fails():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.feedthrough(-5.0, -4.0)
+
+
+def test_output_limit_needs_a_clipped_output():
+    # 7.5 mV/ps from 8 ps to quadrature asks for 526 mV
+    assert modelbench.output_limit(408.0, 8.0, 7.5) == pytest.approx(0.408)
+    for level, tap in ((520.0, 8.0), (-408.0, 8.0), (300.0, 80.0), (300.0, -2.0)):
+        with pytest.raises(modelbench.BenchError):
+            modelbench.output_limit(level, tap, 7.5)
+
+
+def test_trim_step_of_known_bit_weights():
+    weights = [1.5 * 2 ** k for k in range(7)]
+    thresholds = {code: 4.0 - sum(w * (((code >> k) & 1) - ((64 >> k) & 1)) for k, w in enumerate(weights))
+                  for code in modelbench.TRIM_CODES}
+    assert modelbench.trim_step(thresholds) == pytest.approx(1.5e-3)
+    # a threshold that rises with the code is a trim wired the wrong way
+    flipped = {code: -value for code, value in thresholds.items()}
+    with pytest.raises(modelbench.BenchError):
+        modelbench.trim_step(flipped)
+    with pytest.raises(KeyError):
+        modelbench.trim_step({64: 4.0, 95: -40.0})
+
+
+def test_fit_stops_before_any_run_without_the_comparator_noise(monkeypatch, tmp_path):
+    monkeypatch.delattr(modelbench.comparator, "input_noise", raising=False)
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("a deck ran")
+    monkeypatch.setattr(modelbench.ngspice, "run", no_run)
+    with pytest.raises(modelbench.BenchError, match="input_noise"):
+        modelbench.fit_for_corner(tmp_path)
+
+
+# the logic's votes and sampler sets, with scripted decisions
+
+def scripted(logic, decisions, samplers=()):
+    samplers = list(samplers) + [0] * (len(decisions) - len(samplers))
+    return [logic.step({"cmp": cmp, "s45": s45, "s135": 0}) for cmp, s45 in zip(decisions, samplers)]
+
+
+@pytest.mark.parametrize("counted, accepted", [([1, 1, 1, 1, 0, 0, 0, 0], False), ([1, 1, 1, 1, 1, 0, 0, 0], True),
+                                               ([0, 0, 0, 0, 1, 1, 1, 1], False)])
+def test_guard_vote_ignores_its_settling_and_reads_a_tie_low(counted, accepted):
+    # four decisions ignored after the code change, eight counted, one lost on the edge that takes the result
+    logic = model.Logic(start="band_search")
+    rows = scripted(logic, [0] * 4 + counted + [1] + [1] * 4)
+    assert [row["code"] for row in rows[:12]] == [model.FAST_GUARD] * 12
+    if accepted:
+        assert rows[12]["code"] == model.SLOW_GUARD and rows[12]["state"] == "band_search"
+    else:
+        assert rows[12]["error"] == 1 and logic.reason == "above range"
+
+
+@pytest.mark.parametrize("harmonic, passed", [((5, 7, 9), True), ((5, 7, 9, 12), False), ((5, 6, 7, 8), False),
+                                              ((9, 10, 11, 13, 14), True)])
+def test_harmonic_check_counts_eight_synchronised_samples(harmonic, passed):
+    # four reversals end the acquire on decision 5; the check takes the next 10 updates and reads the
+    # sampler of the first 8 of them, so a set of 8 passes with 5 clean samples and 13 and 14 never count
+    logic = model.Logic(skip_all(), start="acquire", code=40, band=1)
+    decisions = [1, 0, 1, 0, 1] + [0, 1] * 8
+    rows = scripted(logic, decisions, [int(k in harmonic) for k in range(len(decisions))])
+    assert rows[4]["state"] == "acquire"
+    assert [row["state"] for row in rows[5:15]] == ["harmonic"] * 10
+    if passed:
+        assert rows[15]["state"] == "track" and rows[15]["band"] == 1
+    else:
+        assert rows[15]["state"] == "acquire" and rows[15]["band"] == 0 and rows[15]["code"] == model.FAST_GUARD
+
+
+def test_figures_keep_the_others_when_the_bandwidth_fails(monkeypatch):
+    record = {"band": [1], "code": [40], "updates": 600}
+    monkeypatch.setattr(modelbench.model, "band_edge_frequencies", lambda *arguments: [])
+    monkeypatch.setattr(modelbench.model, "lock_time",
+                        lambda params, frequency: (3e-6 if frequency == 2.5e9 else 2e-6, record))
+
+    def no_bandwidth(*arguments, **keywords):
+        raise model.ModelError("response 0.668 at 2e+06 Hz is already below -3 dB")
+    monkeypatch.setattr(modelbench.model, "tracking_bandwidth", no_bandwidth)
+    monkeypatch.setattr(modelbench.model, "vdd_step",
+                        lambda params, frequency, size: (0.3e-12 if size > 0 else 0.4e-12, int(frequency < 4e9), None))
+    results = modelbench.figures(linear_params())
+    assert results["lock_time_us"] == pytest.approx(3.0)
+    assert results["vdd_step_excursion_ps"] == pytest.approx(0.4)
+    assert results["vdd_step_lock"] == 0
+    assert "tracking_bw_mhz" not in results and "below -3 dB" in results["failures"]["tracking_bw_mhz"]
+
+
+# start of the model comparison with the transistor loop
+
+@pytest.mark.parametrize("held, code", [(None, 54), (0, 56), (1, 52)])
+def test_trajectory_takes_the_held_decision_before_the_first_update(held, code):
+    record = model.trajectory(linear_params(), 54, 1, 3.2e9, 0.0, 10, held_cmp=held)
+    assert record["updates"] == 10
+    assert record["error_ps"][0] == pytest.approx((LOCK_CODE - code) * 0.4, abs=0.05)
+    assert np.mean(record["cycle_errors_ps"][:16]) == pytest.approx((LOCK_CODE - code) * 0.4, abs=0.05)
+    # the tap is early at the preset, so the plant's first decision steps the code down by 2
+    assert record["code"][0] == code - 2
+
+
+@pytest.mark.parametrize("held", [2, -1, "1"])
+def test_trajectory_refuses_a_garbled_held_decision(held):
+    with pytest.raises(model.ModelError):
+        model.trajectory(linear_params(), 54, 1, 3.2e9, 0.0, 10, held_cmp=held)
+
+
+@pytest.mark.parametrize("offset_ps, codes", [(0.8, {42, 43}), (-0.8, {38, 39})])
+def test_line_offset_moves_the_start_and_the_lock_code(offset_ps, codes):
+    record = model.trajectory(linear_params(), 54, 1, 3.2e9, 0.0, 80, line_offset_s=offset_ps * 1e-12)
+    assert record["error_ps"][0] == pytest.approx((LOCK_CODE - 54) * 0.4 + offset_ps, abs=0.05)
+    assert set(record["code"][-30:]) <= codes
+    assert abs(np.mean(record["error_ps"][-40:])) < 0.3
+
+
+def test_threshold_below_zero_settles_the_tap_late():
+    record = model.trajectory(linear_params(), 54, 1, 3.2e9, -3.75, 200)
+    assert np.mean(record["error_ps"][-60:]) == pytest.approx(0.5, abs=0.25)
+
+
+def comparison_run(loop, predicted_s, held, shift_s, vdd=0.7):
+    """A transistor record whose update means are the given ones plus shift_s, with CMP at held until
+    half an update after the first edge that follows the release."""
+    first = loop.START + 0.2e-9
+    updates = np.concatenate([[loop.START - loop.UPDATE], first + loop.UPDATE * np.arange(len(predicted_s) + 1)])
+    cycles = np.concatenate([loop.START - loop.PERIOD * np.arange(5, 0, -1) + 0.01e-9,
+                             first + loop.PERIOD * np.arange(16 * len(predicted_s)) + 0.05e-9])
+    errors = np.concatenate([np.full(5, -6e-12), np.repeat(predicted_s, 16) + shift_s])
+    t = np.array([0.0, first + 0.5 * loop.UPDATE, first + 0.5 * loop.UPDATE + 1e-12, updates[-1] + 1e-9])
+    cmp = np.array([held, held, 1 - held, 1 - held]) * vdd
+    return {"t": t, "wave": {"cmp": cmp}, "updates": updates, "cycles": cycles, "errors": errors}
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_model_comparison_takes_the_held_decision_and_the_probe(monkeypatch, held):
+    from benches import loop
+    params = linear_params()
+    vreg = params.vreg(1, 40, loop.FREQUENCY)
+    found = {"preset": 54, "band": 1,
+             "probe": {"delay": params.line_delay(1, vreg, loop.FREQUENCY) + 0.8e-12, "vreg": vreg}}
+    expected = model.trajectory(params, 54, 1, loop.FREQUENCY, 5.0, 12, held_cmp=held, line_offset_s=0.8e-12)
+    means = np.reshape(expected["cycle_errors_ps"], (-1, 16)).mean(axis=1) * 1e-12
+    monkeypatch.setattr(loop, "trajectory", lambda path, vdd, until: comparison_run(loop, means, held, 0.3e-12))
+    error, measured, predicted, record = loop.model_comparison(params, found, 5.0, "waves.txt", 0.7, None)
+    assert predicted == pytest.approx(means, abs=1e-16)
+    assert measured == pytest.approx(means + 0.3e-12, abs=1e-16)
+    assert record["code"] == expected["code"]
+    assert error == pytest.approx(100 * 0.3 / 6)
+
+    # the other held decision starts the model 4 codes away, 1.6 ps at 0.4 ps a code
+    other = model.trajectory(params, 54, 1, loop.FREQUENCY, 5.0, 12, held_cmp=1 - held, line_offset_s=0.8e-12)
+    assert abs(other["error_ps"][0] - expected["error_ps"][0]) == pytest.approx(1.6, abs=0.05)
+
+
+def test_model_comparison_fails_without_the_probe_or_the_comparator_wave(monkeypatch):
+    from benches import loop
+    params = linear_params()
+    means = np.full(12, -5e-12)
+    run = comparison_run(loop, means, 1, 0.0)
+    monkeypatch.setattr(loop, "trajectory", lambda path, vdd, until: run)
+    with pytest.raises(KeyError):
+        loop.model_comparison(params, {"preset": 54, "band": 1}, 5.0, "waves.txt", 0.7, None)
+    run["wave"] = {}
+    found = {"preset": 54, "band": 1, "probe": {"delay": 78e-12, "vreg": 0.48}}
+    with pytest.raises(KeyError):
+        loop.model_comparison(params, found, 5.0, "waves.txt", 0.7, None)
+
+
+def stand_in_runs(monkeypatch, tmp_path):
+    """Every run of fit_for_corner replaced by the straight-line plant's answers, so that the fit and
+    its sources can be checked without ngspice."""
+    plant = linear_params()
+    vref = np.array(plant.vref_v)
+    monkeypatch.setenv("HABQDLL_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(modelbench, "dac_curve", lambda folder: (vref, 0.0))
+    monkeypatch.setattr(modelbench, "reference_step", lambda folder: ({"tau": 1.6e-6, "gain": 0.03}, 0.0))
+
+    def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
+        result = {}
+        for band, code in points:
+            vreg = float(vref[code])
+            result[(band, code)] = {"delay": plant.line_delay(band, vreg, 3.2e9) + 1e-15 * (vreg - 0.48) ** 2,
+                                    "vreg": vreg, "path": f"{frequency:g}{tag}", "load_a": vreg / 160.0,
+                                    "deck": f"line_{frequency / 1e9:g}ghz{tag}"}
+        return result, 0.0
+    monkeypatch.setattr(modelbench, "run_line", run_line)
+    monkeypatch.setattr(modelbench, "line_point_details",
+                        lambda path, period: {"half_line": 0.5e-12 if "trims" in path else -0.2e-12,
+                                              "duty": 2e-12 if "trims" in path else -0.3e-12, "drift": -1e-12})
+    monkeypatch.setattr(modelbench.psrr, "ac_ripple",
+                        lambda folder, codes, ohms: ({code: {"gain_vreg": 0.02, "gain_vref": 0.006, "dc_vreg": 0.48}
+                                                      for code in codes}, 0.0))
+    monkeypatch.setattr(modelbench, "regulator", lambda folder, code, band, vdd, ohms: (
+        {"wn": 4e9, "zeta": 0.8, "size": 3.4e-3, "reference": 3.5e-3, "fit_rms": 0.005, "vdd_dc": 0.009}, 0.0))
+    monkeypatch.setattr(modelbench, "detector_front", lambda folder, vreg: (
+        {"gain": 7.5e9, "taus": [1.4e-9, 1.5e-9], "timing_offset": 2.5e-12, "offset": 0.0, "null_normal_ps": 2.5,
+         "null_swapped_ps": -2.5, "tmode_mv": (-5.1, 5.2), "feedthrough": -5.15e-3, "limit": 0.41, "far_mv": 410.0,
+         "far_tap_ps": 8.3, "common": 0.1886}, 0.0))
+    monkeypatch.setattr(modelbench, "comparator_trim",
+                        lambda folder, vdd, common: (2.3e-3, {32: 72.3, 64: -2.0, 95: -72.3, 96: -76.2}, 0.0))
+    monkeypatch.setattr(modelbench.duty, "gain_and_buffer", lambda folder, vreg, stop, start: (
+        {"gain_mv_per_ps": 3.43, "buffer_mv": 0.02, "direct_mv": 10.3, "inverted_mv": -10.3}, 0.0))
+    monkeypatch.setattr(modelbench.rx, "supply_sensitivity", lambda folder, vdd, vreg: (-2.3e-11, 0.0))
+    monkeypatch.setattr(modelbench.comparator, "input_noise", lambda folder, vdd, common: (1.8e-3, {}, 0.0),
+                        raising=False)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+
+@pytest.mark.parametrize("lean", [False, True])
+def test_a_fit_names_a_run_at_its_corner_for_every_parameter(monkeypatch, tmp_path, lean):
+    stand_in_runs(monkeypatch, tmp_path)
+    params, details = modelbench.fit_for_corner(tmp_path, lean=lean)
+    assert modelbench.source_problems(params) == []
+    assert params.trim_step_v == 2.3e-3 and params.comparator_noise_v == 1.8e-3
+    assert params.duty_gain_v_per_s == pytest.approx(3.43e9) and params.duty_buffer_v == pytest.approx(0.02e-3)
+    assert params.tmode_feedthrough_v == -5.15e-3 and params.detector_limit_v == 0.41
+    assert params.receiver_vdd_s_per_v == -2.3e-11 and params.regulator_vdd_ripple == [0.02] * 3
+    assert "ripple_ac0, ripple_ac64 and ripple_ac127 at tt" in params.sources["regulator_vdd_ripple"]
+    assert "line_3.2ghz at tt" in params.sources["regulator_vdd_ripple"]
+    # the regulator's supply run draws the lock band's measured current at the lock VREG
+    assert details["line_ohms"] == pytest.approx(160.0)
+    assert model.Params.load(tmp_path / "model_params.json").sources == params.sources
+
+
+def test_line_points_that_still_move_run_again_with_more_cycles(monkeypatch, tmp_path):
+    from benches import model as bench
+    from habqdll import measure
+    calls = []
+    monkeypatch.setattr(bench.ngspice, "run", lambda *args, **kwargs: ({}, 1.0))
+    monkeypatch.setattr(bench.bandbench, "read_presets", lambda *args: {0: {"vreg": 0.5}})
+    monkeypatch.setattr(bench, "line_runs", lambda *args: calls.append(args[-1]) or 2.0)
+
+    def points(*args):
+        if len(calls) == 1:
+            raise measure.MeasureError("point0.txt: delay moves by 0.53 ps over 4 cycles")
+        return {(2, 121): {"delay": 60e-12}}
+
+    monkeypatch.setattr(bench, "line_points", points)
+    result, cpu = bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
+    assert calls == [None, bench.RETRY_CYCLES]
+    assert result == {(2, 121): {"delay": 60e-12}}
+    assert cpu == 5.0
+
+    def garbled(*args):
+        raise measure.MeasureError("point0.txt: L and P2 are needed")
+
+    calls.clear()
+    monkeypatch.setattr(bench, "line_points", garbled)
+    with pytest.raises(measure.MeasureError):
+        bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
+    assert calls == [None]
+
+
+def test_line_points_that_move_after_the_retry_fail(monkeypatch, tmp_path):
+    from benches import model as bench
+    from habqdll import measure
+    monkeypatch.setattr(bench.ngspice, "run", lambda *args, **kwargs: ({}, 1.0))
+    monkeypatch.setattr(bench.bandbench, "read_presets", lambda *args: {0: {"vreg": 0.5}})
+    monkeypatch.setattr(bench, "line_runs", lambda *args: 2.0)
+
+    def moving(*args):
+        raise measure.MeasureError("point0.txt: delay moves by 0.6 ps over 4 cycles")
+
+    monkeypatch.setattr(bench, "line_points", moving)
+    with pytest.raises(measure.MeasureError):
+        bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])

@@ -73,3 +73,34 @@ def test_transient_start_presets_blocks_and_complementary_taps(monkeypatch):
     monkeypatch.setattr(psrr, "line_present", lambda: False)
     lines, mode = psrr.transient_start(state)
     assert mode == "" and lines[0].startswith(".nodeset ")
+
+
+AC_LOG = "ripple_dc_vreg 0.4896\nripple_gain_vreg 0.0215\nripple_gain_vref 0.0060\n"
+
+
+def test_ac_values_read_vreg_and_vref_apart():
+    values = psrr.ac_values("Circuit: x\n" + AC_LOG + "habqdll_done\n")
+    assert values == {"dc_vreg": pytest.approx(0.4896), "gain_vreg": pytest.approx(0.0215),
+                      "gain_vref": pytest.approx(0.0060)}
+
+
+@pytest.mark.parametrize("log", [AC_LOG.replace("ripple_gain_vreg 0.0215\n", ""),
+                                 AC_LOG.replace("0.0215", "nan"), AC_LOG.replace("0.0215", "-0.0215"),
+                                 AC_LOG.replace("0.0215", "0.02x"), ""])
+def test_missing_or_garbled_ac_values_fail(log):
+    with pytest.raises(MeasureError):
+        psrr.ac_values(log)
+
+
+def test_ac_deck_puts_the_unit_source_on_vdd_and_the_load_on_vreg(tmp_path):
+    text = psrr.ac_deck(tmp_path, 64, {"VREG": 0.49, "VREF": 0.49}, 175.2)
+    assert "Vdd VDD 0 dc {vdd} ac 1" in text
+    assert "Rload VREG 0 175.2" in text
+    assert "ac lin 1 1e+08 1e+08" in text and "mag(v(vreg))" in text
+
+
+def test_ac_ripple_needs_a_load_for_every_code(tmp_path):
+    with pytest.raises(MeasureError):
+        psrr.ac_ripple(tmp_path, (0, 64, 127), (170.0, 171.0))
+    with pytest.raises(MeasureError):
+        psrr.ac_ripple(tmp_path, (0, 64), (170.0, 0.0))

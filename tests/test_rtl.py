@@ -8,10 +8,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "rtl"))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import build  # noqa: E402
-from habqdll.calibration import swap_code  # noqa: E402
+import cosim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / name for name in build.SOURCES]
@@ -235,6 +236,17 @@ def highest(width, keeps):
     return code
 
 
+def swap_code(offset, flip, normal):
+    """V0 - (Vs - Vn) / 2, the half rounded toward V0."""
+    return offset - int((flip - normal) / 2)
+
+
+def normal_flip(offset, reading):
+    """Where the 2-bit search from V0 - 2 ends for a normal-mode reading in trim codes (TRIM excluded)."""
+    base = min(max(offset - 2, 0), 124)
+    return base + highest(2, lambda step: reading + base + step - 64 <= 0)
+
+
 # harness defaults, as in HARNESS
 MODEL = {"null0": -20.0, "null1": 60.4, "null2": 200.0, "null3": 300.0, "gain": 2.0, "offset": 10.3,
          "feedthrough": 3.4, "timing": 6.2, "half_null": 19.4, "half_gain": 1.5, "duty_null": 12.6,
@@ -250,9 +262,10 @@ def expected_codes(rows, model=()):
     offset = (normal_port + swapped_port + 1) // 2
 
     swap = last(rows, "swap_trim")
-    null = m[f"null{swap['band']}"]
-    flip = highest(7, lambda trim: m["gain"] * (swap["dac"] - null) - m["timing"] + base + trim <= 0)
-    trim = swap_code(offset, flip)
+    line = m["gain"] * (swap["dac"] - m[f"null{swap['band']}"])
+    normal = normal_flip(offset, line + m["timing"] + m["offset"])
+    flip = highest(7, lambda trim: line - m["timing"] + base + trim <= 0)
+    trim = swap_code(offset, flip, normal)
     htrim = highest(5, lambda code: m["half_gain"] * (m["half_null"] - code) + m["timing"] + base + trim > 0)
 
     before = last(rows, "half_line_trim")["dtrim"]
@@ -261,7 +274,8 @@ def expected_codes(rows, model=()):
     on_p4 = highest(7, lambda code: -duty + m["buffer"] + base + code <= 0)
     reference = (on_l + on_p4 + 1) // 2
     dtrim = highest(5, lambda code: m["duty_gain"] * (code - m["duty_null"]) + m["buffer"] + base + reference <= 0)
-    return {"offset": offset, "flip": flip, "trim": trim, "htrim": htrim, "reference": reference, "dtrim": dtrim}
+    return {"offset": offset, "normal": normal, "flip": flip, "trim": trim, "htrim": htrim, "reference": reference,
+            "dtrim": dtrim}
 
 
 def found_codes(rows):
@@ -296,16 +310,21 @@ def test_cold_start_lands_every_search_on_its_code(tmp_path):
     assert last(rows, "band_search")["band"] == 1
     assert {row["trim"] for row in rows if row["name"] == "acquire"} >= {54}
 
-    # swap at the held code: flip where 2 (code - 60.4) - 6.2 + 10.3 + trim - 64 crosses zero
-    held = last(rows, "swap_trim")["dac"]
+    # swap at the held code: the normal-mode flip, searched from 52 to 55, where
+    # 2 (code - 60.4) + 6.2 + 10.3 + trim - 64 crosses zero, then the swap flip with the timing reversed
+    swap = [row for row in rows if row["name"] == "swap_trim"]
+    modes = [row["mode"] for row in swap]
+    assert set(modes) == {0, 1} and modes == sorted(modes)
+    assert {row["trim"] for row in swap if row["mode"] == 0} <= {52, 53, 54, 55}
+    held = swap[-1]["dac"]
+    normal = normal_flip(54, 2 * (held - 60.4) + 6.2 + 10.3)
     flip = highest(7, lambda trim: 2 * (held - 60.4) - 6.2 + 10.3 + trim - 64 <= 0)
-    assert flip in (64, 66)
-    final = swap_code(54, flip)
-    assert last(rows, "half_line_trim")["trim"] == final
-    assert final in (49, 48)
+    assert (normal, flip) in ((54, 66), (52, 64))
+    final = swap_code(54, flip, normal)
+    assert last(rows, "half_line_trim")["trim"] == final == 48
 
-    # half-line at the swap trim: at TRIM 48 HTRIM 19 still reads early and 20 late, at 49 one code more
-    assert last(rows, "duty_trim")["htrim"] == {48: 19, 49: 20}[final]
+    # half-line at the swap trim: at TRIM 48 HTRIM 19 still reads early and 20 late
+    assert last(rows, "duty_trim")["htrim"] == 19
     assert {row["mode"] for row in rows if row["name"] == "half_line_trim"} == {2}
 
     # duty: TRIM flips at 41 on L and 55 on P4/P0, DTRIM searched at their mean 48
@@ -348,31 +367,53 @@ def test_noise_without_a_majority_moves_the_codes(tmp_path):
     assert offsets != {54} or any(row["error"] for row in rows)
 
 
-@pytest.mark.parametrize("timing", [6.2, -7.7, 0.6, -3.1])
-def test_swap_arithmetic_in_both_signs(tmp_path, timing):
+def test_swap_code_known_answers():
+    assert swap_code(54, 66, 54) == 48 and swap_code(54, 64, 52) == 48
+    assert swap_code(54, 67, 54) == 48 and swap_code(54, 41, 54) == 60
+    assert swap_code(54, 47, 54) == 57 and swap_code(54, 61, 54) == 51
+    assert normal_flip(54, 10.3) == 53 and normal_flip(54, 12.0) == 52
+    # beyond the window the search ends at its nearer end
+    assert normal_flip(54, 5.0) == 55 and normal_flip(54, 20.0) == 52
+    assert normal_flip(1, 62.5) == 1 and normal_flip(126, -62.0) == 126 and normal_flip(126, -70.0) == 127
+
+
+# the result does not depend on which of the two codes about the null is held; the ideal trims are
+# 47.5, 61.4, 53.1 and 56.8
+@pytest.mark.parametrize("timing, expected", [(6.2, 48), (-7.7, 62), (0.6, 53), (-3.1, 57)])
+def test_swap_arithmetic_in_both_signs(tmp_path, timing, expected):
     rows = sequence(tmp_path, model=[("timing", timing)], events=[short_wait()], cycles=2000)
     held = last(rows, "swap_trim")["dac"]
+    normal = normal_flip(54, 2 * (held - 60.4) + timing + 10.3)
     flip = highest(7, lambda trim: 2 * (held - 60.4) - timing + 10.3 + trim - 64 <= 0)
-    expected = swap_code(54, flip)
-    # halves round toward the offset trim
-    assert expected == 54 - int((flip - 54) / 2)
+    assert swap_code(54, flip, normal) == expected
     assert last(rows, "half_line_trim")["trim"] == expected
-    assert (flip > 54) == (timing > 0)
+    assert (flip > normal) == (timing > 0)
+
+
+def test_swap_reference_at_a_window_end_is_used_as_it_is(tmp_path):
+    # six trim codes a DAC code put both codes about the null 3 trim codes from V0
+    model = [("gain", 6.0), ("null1", 61.58)]
+    rows = sequence(tmp_path, model=model, events=[short_wait()], cycles=2000)
+    expected = expected_codes(rows, model)
+    assert expected["normal"] in (52, 55)
+    assert matches(rows, model), (found_codes(rows), expected)
 
 
 def test_swap_half_rounded_away_from_the_offset_trim_is_caught(tmp_path):
-    # deliberate test bug in a copy: the half is floored, which differs for an odd move below V0
+    # deliberate test bug in a copy: the half is floored, which differs for an odd move below Vn
     source = (ROOT / "rtl" / "sequencer.sv").read_text()
     wrong = source.replace("assign swap_half = (swap_move < 0) ? -((-swap_move) >>> 1) : (swap_move >>> 1);",
                            "assign swap_half = swap_move >>> 1;")
     assert wrong != source
     (tmp_path / "sequencer.sv").write_text(wrong)
     sources = [tmp_path / "sequencer.sv" if path.name == "sequencer.sv" else path for path in RTL]
-    rows = sequence(tmp_path, model=[("timing", -3.1)], events=[short_wait()], cycles=2000, sources=sources)
+    model = [("timing", -3.4), ("offset", 10.1)]
+    rows = sequence(tmp_path, model=model, events=[short_wait()], cycles=2000, sources=sources)
     held = last(rows, "swap_trim")["dac"]
-    flip = highest(7, lambda trim: 2 * (held - 60.4) + 3.1 + 10.3 + trim - 64 <= 0)
-    assert (flip - 54) % 2 == 1 and flip < 54
-    assert last(rows, "half_line_trim")["trim"] != swap_code(54, flip)
+    normal = normal_flip(54, 2 * (held - 60.4) - 3.4 + 10.1)
+    flip = highest(7, lambda trim: 2 * (held - 60.4) + 3.4 + 10.1 + trim - 64 <= 0)
+    assert (flip - normal) % 2 == 1 and flip < normal
+    assert last(rows, "half_line_trim")["trim"] != swap_code(54, flip, normal)
 
 
 def test_swap_search_at_a_range_end_raises_error(tmp_path):
@@ -541,7 +582,8 @@ def test_code_leaving_its_window_drops_lock_and_relocks_in_track(tmp_path):
     rows = sequence(tmp_path, events=events, cycles=2100)
     assert rows[1699]["lock"] == 1
     dropped = next(index for index in range(1700, 2100) if not rows[index]["lock"])
-    assert dropped < 1730
+    # up to 5 codes from the anchor: four steps of STEP 8, the fifth once SLEW 32 is reached
+    assert dropped <= 1700 + 34
     assert all(row["name"] == "track" for row in rows[1700:])
     assert rows[-1]["lock"] == 1 and abs(rows[-1]["dac"] - 70.4) <= 1.5
 
@@ -691,8 +733,9 @@ def test_swap_trim_catches_swapped_port_modes(tmp_path):
     sources = [tmp_path / "detect_decode.sv" if path.name == "detect_decode.sv" else path for path in RTL]
     rows = sequence(tmp_path, events=[short_wait()], cycles=1400, sources=sources)
     held = last(rows, "swap_trim")["dac"]
+    normal = normal_flip(54, 2 * (held - 60.4) + 6.2 + 10.3)
     flip = highest(7, lambda trim: 2 * (held - 60.4) - 6.2 + 10.3 + trim - 64 <= 0)
-    assert last(rows, "half_line_trim")["trim"] != swap_code(54, flip)
+    assert last(rows, "half_line_trim")["trim"] != swap_code(54, flip, normal)
 
 
 def test_build_places_presets_in_the_name(tmp_path):
@@ -754,10 +797,7 @@ def test_verilator_lint_is_clean():
 
 
 def test_reset_values_follow_the_presets(tmp_path):
-    outputs = [name for vector, width in zip(build.OUTPUT_VECTORS, (7, 17, 9, 3, 7, 1, 3, 3, 1, 5, 5, 1, 7,
-                                                                      4, 4, 4, 4, 16, 16, 1, 1, 8))
-               for name in ([vector] if width == 1 else [f"{vector}{k + (vector == 'BT')}"
-                                                          for k in range(width - 1, -1, -1)])]
+    outputs = cosim.OUTPUTS
     assert len(outputs) == build.OUTPUT_WIDTH
     bits = dict(zip(outputs, build.reset_values(tmp_path, 40, 1, 1, trim=70, htrim=3, dtrim=29, window=16)))
     # code 40: segment 5, so coarse selects 5 and 6 close (active low); the odd segment's fine
@@ -765,8 +805,8 @@ def test_reset_values_follow_the_presets(tmp_path):
     assert [k for k in range(17) if bits[f"SB{k}"] == "0"] == [5, 6]
     assert [k for k in range(9) if bits[f"FB{k}"] == "0"] == [8]
     assert int("".join(bits[f"DAC{k}"] for k in range(6, -1, -1)), 2) == 40
-    assert int("".join(bits[f"TRIM{k}"] for k in range(6, -1, -1)), 2) == 70
-    assert int("".join(bits[f"HTRIM{k}"] for k in range(4, -1, -1)), 2) == 3
+    assert int("".join(bits[f"T{k}"] for k in range(6, -1, -1)), 2) == 70
+    assert int("".join(bits[f"HT{k}"] for k in range(4, -1, -1)), 2) == 3
     assert bits["LDO_EN"] == "1" and bits["LOCK"] == "0"
     # band 1 raises the first thermometer bit only
     assert (bits["BT3"], bits["BT2"], bits["BT1"]) == ("0", "0", "1")
@@ -779,3 +819,151 @@ def test_reset_values_follow_the_presets(tmp_path):
 def test_reset_values_reject_presets_out_of_range(tmp_path):
     with pytest.raises(ValueError):
         build.reset_values(tmp_path, 128, 0)
+
+
+# the loop model's logic against the RTL
+
+TWIN_STATES = {"regulator_up": "regulator_up", "offset": "offset_trim", "band_search": "band_search",
+               "acquire": "acquire", "swap": "swap_trim", "half_line": "half_line_trim", "duty": "duty_trim",
+               "harmonic": "harmonic_check", "track": "track"}
+
+
+def harness_readings(outputs, m):
+    """The harness detector's reading in trim codes for each detector mode, TRIM excluded."""
+    line = m["gain"] * (outputs["code"] - m[f"null{outputs['band']}"])
+    duty = m["duty_gain"] * (outputs["dtrim"] - m["duty_null"])
+    return {0: line + m["timing"] + m["offset"], 1: line - m["timing"] + m["offset"],
+            2: m["half_gain"] * (m["half_null"] - outputs["htrim"]) + m["timing"] + m["offset"],
+            3: duty + m["buffer"] + m["offset"], 4: -duty + m["buffer"] + m["offset"],
+            5: m["offset"] + m["feedthrough"], 6: m["offset"] - m["feedthrough"]}
+
+
+def twin_rows(count, model=(), harmonic=0, events=(), wait=16, start="reset", preset=None, **registers):
+    """The loop model's logic around the harness detector, one row a CKDIV edge as the harness prints.
+    Events change a null (kind 1) or the harmonic bands (kind 2) from the decision of their cycle on,
+    because the harness applies them before the comparator decides."""
+    from habqdll import model as loop
+    m = dict(MODEL, **dict(model))
+    logic = loop.Logic(loop.Registers(start_wait=wait, **registers), start=start, **(preset or {}))
+    outputs = logic.outputs()
+    rows = []
+    for edge in range(count):
+        for when, kind, first, second in events:
+            if when == edge and kind == 1:
+                m[f"null{first}"] = second / 100
+            elif when == edge and kind == 2:
+                harmonic = first
+        reading = harness_readings(outputs, m)[outputs["mode"]] + outputs["trim"] - 64
+        sampler = (harmonic >> outputs["band"]) & 1
+        outputs = logic.step({"cmp": int(reading > 0), "s45": sampler, "s135": sampler})
+        rows.append(outputs)
+    return rows, logic
+
+
+def twin_mismatches(rows, twins):
+    """Edges at which the model's logic and the RTL differ in state, band, codes, mode, LOCK or ERROR."""
+    found = []
+    for index, (row, twin) in enumerate(zip(rows, twins)):
+        if row["error"] != twin["error"]:
+            found.append((index, "error", row["error"], twin["error"]))
+            continue
+        if row["error"]:
+            continue
+        for key, value in (("name", TWIN_STATES[twin["state"]]), ("band", twin["band"]), ("dac", twin["code"]),
+                           ("trim", twin["trim"]), ("htrim", twin["htrim"]), ("dtrim", twin["dtrim"]),
+                           ("mode", twin["mode"]), ("lock", twin["lock"]), ("ldo_en", twin["ldo_en"])):
+            if row[key] != value:
+                found.append((index, key, row[key], value))
+    return found
+
+
+def state_counts(names):
+    counts = {}
+    for name in names:
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+def test_model_logic_takes_the_rtl_updates_in_every_state(tmp_path):
+    rows = sequence(tmp_path, events=[short_wait()], cycles=1300)
+    twins, _ = twin_rows(1300)
+    assert twin_mismatches(rows, twins) == []
+
+    # TRIM searches of 13 + 6 x 10 + 1, guard codes of 4 + 8 + 1, a swap reference of 13 + 10 + 1,
+    # HTRIM and DTRIM searches of 13 + 4 x 12 + 1, and a harmonic check of 10
+    counts = state_counts(TWIN_STATES[twin["state"]] for twin in twins)
+    assert counts == state_counts(row["name"] for row in rows)
+    assert {name: counts[name] for name in ("offset_trim", "band_search", "swap_trim", "half_line_trim", "duty_trim",
+                                            "harmonic_check")} == {
+        "offset_trim": 148, "band_search": 52, "swap_trim": 98, "half_line_trim": 62, "duty_trim": 210,
+        "harmonic_check": 10}
+    start = [row["name"] for row in rows].index("band_search")
+    assert first_lock(rows) - start == 538
+
+
+@pytest.mark.parametrize("model, harmonic, events, cycles", [
+    ([("null1", -5.0), ("null2", 90.7)], 0, [], 1400),
+    ([("timing", -7.7)], 0, [], 1300),
+    ([("null1", 5.0), ("null2", 70.2)], 4, [], 2600),
+    ([("gain", -2.0), ("null0", 200.0), ("null1", 60.4), ("null2", 60.4), ("null3", 60.4)], 0, [], 800),
+    ([("null0", 126.0)], 0, [], 500),
+    ([("null0", -20.0), ("null1", -10.0), ("null2", 70.2)], 4, [], 1400),
+    ([("null0", 60.4)], 1, [], 1400),
+    ([("timing", 45.0)], 0, [], 1000),
+    ([("offset", -70.0)], 0, [], 400),
+    ([], 0, [(1800, 2, 2, 0)], 2000),
+    ([], 0, [(1700, 1, 1, 7040)], 2100),
+], ids=["band_2", "negative_timing", "harmonic_escape", "unstable_crossing", "above_range", "escape_error",
+        "harmonic_in_band_0", "swap_range_end", "offset_range_end", "harmonic_in_track", "loss_of_lock"])
+def test_model_logic_follows_the_rtl_edge_by_edge(tmp_path, model, harmonic, events, cycles):
+    rows = sequence(tmp_path, model=model + [("harmonic", harmonic)], events=[short_wait()] + events, cycles=cycles)
+    twins, _ = twin_rows(cycles, model=model, harmonic=harmonic, events=events)
+    assert twin_mismatches(rows, twins) == []
+
+
+def test_model_logic_follows_a_harmonic_escape_from_a_preset(tmp_path):
+    presets = [("PRESET_STATE", 3), ("PRESET_REGULATOR", 1), ("PRESET_CODE", 90), ("PRESET_BAND", 2),
+               ("PRESET_TRIM", 54)]
+    model = [("null1", 40.2), ("null2", 70.2)]
+    rows = sequence(tmp_path, model=model + [("harmonic", 4)], presets=presets, cycles=2600)
+    twins, _ = twin_rows(2600, model=model, harmonic=4, start="acquire", preset={"code": 90, "band": 2, "trim": 54})
+    assert twin_mismatches(rows, twins) == []
+
+
+# The model's integrator (Logic._acquire and Logic._track) differs from the RTL at the range ends: its
+# acquire takes a decision on the edge that loads the neighbouring band and restarts its update count
+# there, and its track counts an update as outward from the code after the step and pins on any
+# decision at a range end.
+@pytest.mark.xfail(strict=True, reason="the model's hand-over and pinning rules differ from the RTL's")
+@pytest.mark.parametrize("model, events, cycles", [
+    ([], [(1700, 1, 1, 15000), (1700, 1, 0, 2000)], 2400),
+    ([], [(1700, 1, 1, -3000), (1700, 1, 2, 11000)], 2400),
+    ([("null0", 60.4), ("null1", 300.0)], [(1700, 1, 0, 14000)], 2200),
+], ids=["faster_band", "slower_band", "pinned"])
+def test_model_logic_follows_the_rtl_at_a_range_end(tmp_path, model, events, cycles):
+    rows = sequence(tmp_path, model=model, events=[short_wait()] + events, cycles=cycles)
+    twins, _ = twin_rows(cycles, model=model, events=events)
+    assert twin_mismatches(rows, twins) == []
+
+
+@pytest.mark.xfail(strict=True, reason="the model's acquire hands over without the load edge of the RTL")
+def test_model_logic_follows_the_rtl_through_an_acquire_time_out(tmp_path):
+    presets = [("PRESET_STATE", 3), ("PRESET_REGULATOR", 1), ("PRESET_CODE", 30), ("PRESET_BAND", 1),
+               ("PRESET_SKIP", 0x0F)]
+    model = [("null1", -20.0), ("null2", 140.0)]
+    rows = sequence(tmp_path, model=model, presets=presets, cycles=1100)
+    twins, _ = twin_rows(1100, model=model, start="acquire", preset={"code": 30, "band": 1}, skip_offset=True,
+                         skip_swap=True, skip_half_line=True, skip_duty=True)
+    assert twin_mismatches(rows, twins) == []
+
+
+def test_twin_comparison_catches_a_changed_settling_count(tmp_path):
+    # deliberate test bug in a copy: one more decision ignored after each TRIM trial
+    source = (ROOT / "rtl" / "sequencer.sv").read_text()
+    wrong = source.replace("localparam logic [4:0] SETTLE_TRIM = 5'd0;", "localparam logic [4:0] SETTLE_TRIM = 5'd1;")
+    assert wrong != source
+    (tmp_path / "sequencer.sv").write_text(wrong)
+    sources = [tmp_path / "sequencer.sv" if path.name == "sequencer.sv" else path for path in RTL]
+    rows = sequence(tmp_path, events=[short_wait()], cycles=400, sources=sources)
+    twins, _ = twin_rows(400)
+    assert twin_mismatches(rows, twins)[0][0] == 16 + 13 + 10

@@ -125,6 +125,27 @@ def test_a_crashed_simulation_stops_the_bench(monkeypatch, tmp_path, capsys):
     assert "failed =" not in capsys.readouterr().out
 
 
+def test_the_plant_is_the_committed_tt_fit(monkeypatch, tmp_path, capsys):
+    used = []
+
+    def run(folder, params, pattern=None):
+        used.append(Path(params))
+        return CASES / "rtl_results_pass.xml"
+
+    monkeypatch.setitem(sys.modules, "runner", types.SimpleNamespace(run=run))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("HABQDLL_MODEL_PARAMS", raising=False)
+    assert bench.main([]) == 0
+    assert used == [ROOT / "habqdll" / "params" / "tt.json"]
+    assert "fixed plant, the committed tt fit" in capsys.readouterr().err
+
+    other = tmp_path / "other.json"
+    monkeypatch.setenv("HABQDLL_MODEL_PARAMS", str(other))
+    assert bench.main([]) == 0
+    assert used[-1] == other
+    assert "fixed plant" not in capsys.readouterr().err
+
+
 def test_missing_model_parameters_stop_the_run(tmp_path):
     import runner
     from habqdll.model import ModelError
@@ -153,10 +174,13 @@ def test_detector_selects_decode_every_mode():
 
 
 def test_swap_arithmetic_rounds_the_half_toward_the_offset_trim():
-    assert closed_loop.swap_result(54, 67) == 48
-    assert closed_loop.swap_result(54, 41) == 60
-    assert closed_loop.swap_result(64, 97) == 48
-    assert closed_loop.swap_result(64, 30) == 81
+    assert closed_loop.swap_result(54, 67, 54) == 48
+    assert closed_loop.swap_result(54, 41, 54) == 60
+    # the half of Vs - Vn, not of Vs - V0
+    assert closed_loop.swap_result(64, 97, 62) == 47
+    assert closed_loop.swap_result(64, 30, 64) == 81
+    assert closed_loop.swap_result(64, 29, 63) == 81
+    assert closed_loop.swap_result(64, 29, 65) == 82
 
 
 def test_mean_rounds_a_half_up():
@@ -191,9 +215,52 @@ def test_search_ends_at_the_highest_code_that_reads_low():
     assert closed_loop.last_low_trim(comparator, 1.0) == 0
 
 
+def test_swap_reference_ends_in_its_window():
+    comparator = Threshold()
+    assert closed_loop.reference_trim(comparator, 0.0, 64) == 64
+    assert closed_loop.reference_trim(comparator, 1.5e-3, 64) == 62
+    assert closed_loop.reference_trim(comparator, -1.5e-3, 64) == 65
+    assert closed_loop.reference_trim(comparator, 10e-3, 64) == 62
+    assert closed_loop.reference_trim(comparator, -10e-3, 64) == 65
+    assert closed_loop.reference_trim(Threshold(offset=1e-3), 0.0, 64) == 63
+    assert closed_loop.reference_trim(comparator, 1.0, 1) == 0
+
+
 def test_one_case_fails_the_run_when_it_fails(monkeypatch, tmp_path, capsys):
     fake_runner(monkeypatch, tmp_path, CASES / "rtl_results_fail.xml")
     assert bench.main(["--case", "dither_at_4ghz"]) == 1
     assert "case dither_at_4ghz failed" in capsys.readouterr().out
     fake_runner(monkeypatch, tmp_path, CASES / "rtl_results_pass.xml")
     assert bench.main(["--case", "cold_start"]) == 0
+
+
+class Line:
+    """A band whose delay is fixed plus a share of the period."""
+
+    def __init__(self, delay, period_share=0.0):
+        self.delay, self.period_share = delay, period_share
+
+    def delay_at_code(self, band, code, frequency):
+        return self.delay + self.period_share / frequency
+
+
+def test_reach_is_where_the_delay_is_a_quarter_period():
+    assert closed_loop.reach(Line(50e-12), 0, 121) == pytest.approx(5.0e9, rel=1e-9)
+    # 0.25 / f = 40 ps + 0.1 / f gives 3.75 GHz
+    assert closed_loop.reach(Line(40e-12, 0.1), 0, 121) == pytest.approx(3.75e9, rel=1e-9)
+    assert closed_loop.reach(Line(100e-12), 0, 121) == pytest.approx(2.5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", [Line(300e-12), Line(30e-12), Line(float("nan"))])
+def test_reach_outside_the_plant_range_fails(line):
+    with pytest.raises(closed_loop.BenchError):
+        closed_loop.reach(line, 0, 121)
+
+
+def test_band_zero_reach_of_the_committed_fit():
+    from habqdll import model
+
+    params = model.Params.load(ROOT / "habqdll" / "params" / "tt.json")
+    fastest = closed_loop.reach(params, 0, model.FAST_GUARD)
+    assert params.delay_at_code(0, model.FAST_GUARD, fastest) * fastest == pytest.approx(0.25, rel=1e-9)
+    assert fastest * 1.1 < 6e9

@@ -74,3 +74,70 @@ def test_worst_step_change_rejects_bad_input():
         rx.worst_step_change(times, values, [(9.5e-9, 0.0)], 5e-9)
     with pytest.raises(MeasureError):
         rx.worst_step_change(times, values[:-1], [(9.5e-9, 10.0)], 5e-9)
+
+
+def stepped(before_ps, after_ps, move=1.5e-9, count=12):
+    """Edge times from 0.4 ns and delays that take after_ps from the first edge after move."""
+    times = 0.4e-9 + np.arange(count) * PERIOD
+    return times, np.where(times < move, before_ps, after_ps) * 1e-12
+
+
+def test_step_sensitivity_keeps_its_sign_in_both_orders():
+    low, high = stepped(41.83, 41.83 + 0.2), stepped(41.83, 41.83 - 0.2)
+    assert rx.step_sensitivity(low, high, 20e-3, 1.5e-9) == pytest.approx(-0.4e-12 / 20e-3, rel=1e-6)
+    assert rx.step_sensitivity(high, low, 20e-3, 1.5e-9) == pytest.approx(0.4e-12 / 20e-3, rel=1e-6)
+
+
+def test_step_sensitivity_takes_the_peak_after_the_move():
+    times, delays = stepped(41.83, 41.83)
+    after = times >= 1.5e-9
+    answer = np.zeros(times.size)
+    answer[after] = -0.47e-12 * np.exp(-(times[after] - times[after][1]) ** 2 / 1e-19) - 0.38e-12
+    peak = rx.step_sensitivity((times, delays), (times, delays + answer), 20e-3, 1.5e-9)
+    assert peak == pytest.approx(-0.85e-12 / 20e-3, rel=1e-6)
+
+
+def test_step_sensitivity_rejects_runs_that_differ_early_or_do_not_match():
+    low, high = stepped(41.83, 41.83), stepped(41.5, 41.5)
+    with pytest.raises(MeasureError):
+        rx.step_sensitivity(low, high, 20e-3, 1.5e-9)
+    low, high = stepped(41.83, 41.83), stepped(41.83, 41.48)
+    with pytest.raises(MeasureError):
+        rx.step_sensitivity(low, (high[0] + 5e-12, high[1]), 20e-3, 1.5e-9)
+    with pytest.raises(MeasureError):
+        rx.step_sensitivity((low[0][:6], low[1][:6]), high, 20e-3, 1.5e-9)
+    with pytest.raises(MeasureError):
+        rx.step_sensitivity(low, high, 0.0, 1.5e-9)
+
+
+def fake_run(tmp_path, decks):
+    """An ngspice stand-in that writes a CK lagging the input by 41.83 ps, by 0.35 ps less once VDD has
+    moved up and by 0.35 ps more once it has moved down."""
+    def run(text, folder, name, minutes=30):
+        decks.append((name, text))
+        t = np.linspace(0, 5e-9, 5001)
+        ckin = np.sin(2 * np.pi * (t - 1e-9) / PERIOD)
+        change = 0.175e-12 if text.count("0.69)") == 1 else -0.175e-12
+        lag = 41.83e-12 + np.where(t > 1.6e-9, change, 0.0)
+        ck = 0.225 + 0.225 * np.sin(2 * np.pi * (t - 1e-9 - lag) / PERIOD)
+        np.savetxt(tmp_path / "wave.txt", np.column_stack([t, 0.45 + ckin / 10, t, 0.45 - ckin / 10, t, ck]))
+        return {}, 1.0
+    return run
+
+
+def test_supply_sensitivity_moves_each_run_from_the_nominal_operating_point(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(rx.ngspice, "run", fake_run(tmp_path, decks))
+    value, cpu = rx.supply_sensitivity(tmp_path, 0.7, 0.45)
+    assert [name for name, _ in decks] == ["rx_supply_low", "rx_supply_high"]
+    assert "Vdd VDD 0 PWL(0 0.7 1.5000e-09 0.7 1.5250e-09 0.69)" in decks[0][1]
+    assert "Vdd VDD 0 PWL(0 0.7 1.5000e-09 0.7 1.5250e-09 0.71)" in decks[1][1]
+    assert value == pytest.approx(-0.35e-12 / 20e-3, rel=1e-2)
+    assert cpu == 2.0
+
+
+def test_supply_loads_keep_the_line_and_put_gates_on_ckd():
+    lines = rx.supply_loads()
+    names = [line.split()[0].lower() for line in lines]
+    assert "xline" in names and "xrx" in names and "xdiv" not in names and "vrstb" not in names
+    assert any(line.startswith("Nckd_n CKDX CKD ") for line in lines)

@@ -73,14 +73,46 @@ def mean_code(first, second):
     return (first + second + 1) // 2
 
 
-def swap_result(offset, flip):
-    return offset - int((flip - offset) / 2)
+def reference_trim(plant, level, offset):
+    """Where the 2-bit search of the swap trim's reference ends: the highest code from offset - 2 to
+    offset + 1 whose threshold the normal-mode level does not exceed, or offset - 2."""
+    base = min(max(offset - 2, 0), model.CODES - 4)
+    codes = [code for code in range(base, base + 4) if level <= plant.threshold(code)]
+    return max(codes) if codes else base
+
+
+def swap_result(offset, flip, reference):
+    return offset - int((flip - reference) / 2)
 
 
 def null_delay(plant, trim, vreg):
     """Line delay at which the normal-mode level meets the comparator threshold of a trim code."""
     gain = detector_gain(plant.params, vreg, plant.frequency)
     return plant.period / 4 + plant.settings["timing_offset_s"] - plant.threshold(trim) / gain
+
+
+def reach(params, band, code, low=1e9, high=6e9):
+    """Input frequency at which a band's delay at a code is a quarter period, by bisection.
+
+    The delay less a quarter period rises with the frequency, so one crossing lies between low and high
+    or the band does not reach a quarter period in the plant's frequency range.
+    """
+    def late(frequency):
+        delay = params.delay_at_code(band, code, frequency)
+        if not math.isfinite(delay):
+            raise BenchError(f"band {band} has no finite delay at code {code} and {frequency / 1e9:.3f} GHz")
+        return delay - 0.25 / frequency
+
+    if late(low) >= 0 or late(high) <= 0:
+        raise BenchError(f"band {band} at code {code} meets a quarter period nowhere from {low / 1e9:g} to "
+                         f"{high / 1e9:g} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if late(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def placement(params, band, code, trim=model.CENTRE_TRIM):

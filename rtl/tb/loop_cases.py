@@ -7,14 +7,17 @@ import cocotb
 from cocotb import Param
 
 from closed_loop import (BAND, BYPASS, BYPASS_CODE, CONTROL, HOLD, HTRIM, DTRIM, OFFSET, STATES, TRIM, Figures,
-                         Loop, last_low_trim, mean_code, parameters, placement, spans, states_visited,
-                         swap_result)
+                         Loop, last_low_trim, mean_code, parameters, placement, reach, reference_trim, spans,
+                         states_visited, swap_result)
 from habqdll import model
 
 NOMINAL = model.NOMINAL_HZ
 COLD_START_LIMIT = 6000
 LOCK_LIMIT = 3000
 SEED = 11
+
+# the detector's timing offset alone (2.5 ps at tt) moves band 0's flip about 5% above its reach
+ABOVE_REACH_MARGIN = 0.10
 
 REGULATOR_UP, OFFSET_TRIM, BAND_SEARCH, ACQUIRE, SWAP_TRIM = 0, 1, 2, 3, 4
 HALF_LINE_TRIM, DUTY_TRIM, HARMONIC_CHECK, TRACK, BYPASS_STATE = 5, 6, 7, 8, 9
@@ -157,14 +160,20 @@ async def calibration_checks(dut, params, frequency, settings, rows, offset, tri
     log(dut, f"offset trim {offset}, plant {predicted}")
     require(failures, abs(offset - predicted) <= 1, f"offset trim {offset}, the plant gives {predicted}")
 
-    # swap trim at the code held
+    # swap trim at the code held: normal-mode reference, then the swap flip
     swap = [row for row in rows if row["state"] == SWAP_TRIM]
     held = swap[-1]["code"], swap[-1]["band"]
+    plant, inputs = probe(params, frequency, settings, held[0], held[1], mode=0, trim=offset)
+    reference = reference_trim(plant, inputs["filter_v"], offset)
     plant, inputs = probe(params, frequency, settings, held[0], held[1], mode=1, trim=offset)
     flip = last_low_trim(plant, inputs["filter_v"])
-    predicted = swap_result(offset, flip)
-    log(dut, f"swap flip at TRIM {swap[-1]['trim']}, plant {flip}; trim {trim}, plant {predicted}")
-    require(failures, abs(trim - predicted) <= 1, f"swap trim {trim}, the plant gives {predicted} (flip {flip})")
+    predicted = swap_result(offset, flip, reference)
+    log(dut, f"swap flip at TRIM {swap[-1]['trim']}, plant {flip} (reference {reference}); trim {trim}, "
+             f"plant {predicted}")
+    require(failures, [row["mode"] for row in swap[:1] + swap[-1:]] == [0, 1],
+            "the swap trim does not search in normal mode and then in swap mode")
+    require(failures, abs(trim - predicted) <= 1, f"swap trim {trim}, the plant gives {predicted} (flip {flip}, "
+                                                  f"reference {reference})")
 
     # half-line trim: highest HTRIM that still reads early
     half = [row for row in rows if row["state"] == HALF_LINE_TRIM]
@@ -407,6 +416,7 @@ async def below_range_exhausts_band_search(dut):
 async def input_at_4p2ghz_raises_error(dut):
     """4.2 GHz, above the specified range: ERROR from band search without acquiring."""
     params, loop, last = await cold(dut, 4.2e9, {})
+    log(dut, f"band 0 reaches {reach(params, 0, model.FAST_GUARD) / 1e9:.3f} GHz at code {model.FAST_GUARD}")
     if last is not None and last["lock"]:
         log(dut, f"locked in band {last['band']} at code {last['code']}")
     finish(dut, out_of_range_checks(loop.rows, last, 0, model.FAST_GUARD))
@@ -414,12 +424,18 @@ async def input_at_4p2ghz_raises_error(dut):
 
 @cocotb.test()
 async def input_above_the_line_raises_error(dut):
-    """5.5 GHz, where band 0 is late at its fast guard: ERROR from band search without acquiring."""
-    frequency = 5.5e9
+    """Above band 0's reach at its fast guard by a margin: ERROR from band search without acquiring."""
     params = parameters()
+    fastest = reach(params, 0, model.FAST_GUARD)
+    frequency = fastest * (1 + ABOVE_REACH_MARGIN)
     failures = []
     require(failures, params.delay_at_code(0, model.FAST_GUARD, frequency) > 0.25 / frequency,
-            "band 0 reaches a quarter period at 5.5 GHz, so the case tests nothing")
+            f"band 0 reaches a quarter period at {frequency / 1e9:.3f} GHz, so the case tests nothing")
+    plant, inputs = probe(params, frequency, {}, model.FAST_GUARD, 0)
+    require(failures, inputs["filter_v"] < plant.threshold(model.CENTRE_TRIM),
+            f"band 0 reads early at its fast guard at {frequency / 1e9:.3f} GHz, so the case tests nothing")
+    log(dut, f"band 0 reaches {fastest / 1e9:.3f} GHz at code {model.FAST_GUARD}, input {frequency / 1e9:.3f} GHz")
+    figures.record("band_0_reach_ghz", fastest / 1e9)
     params, loop, last = await cold(dut, frequency, {})
     finish(dut, failures + out_of_range_checks(loop.rows, last, 0, model.FAST_GUARD))
 
@@ -505,7 +521,7 @@ async def swap_trim_on_a_timing_offset(dut, timing):
     if last is not None and last["lock"]:
         offset = await loop.read(OFFSET)
         trim = await loop.read(TRIM)
-        swap = [row for row in loop.rows if row["state"] == SWAP_TRIM]
+        swap = [row for row in loop.rows if row["state"] == SWAP_TRIM and row["mode"] == 1]
         flip = swap[-1]["trim"]
         require(failures, (flip - offset) * timing > 0, f"swap flip {flip} on the wrong side of {offset}")
         plant, _ = probe(params, frequency, settings, last["code"], last["band"])
@@ -516,12 +532,15 @@ async def swap_trim_on_a_timing_offset(dut, timing):
 
         # where the steps of the arithmetic lose their fractions
         held, band = swap[-1]["code"], swap[-1]["band"]
-        plant, inputs = probe(params, frequency, settings, held, band, mode=1, trim=offset)
-        exact_flip = model.CENTRE_TRIM - (inputs["filter_v"] - plant.threshold(model.CENTRE_TRIM)) / params.trim_step_v
+        exact = {}
+        for mode in (0, 1):
+            plant, inputs = probe(params, frequency, settings, held, band, mode=mode, trim=offset)
+            level_above = inputs["filter_v"] - plant.threshold(model.CENTRE_TRIM)
+            exact[mode] = model.CENTRE_TRIM - level_above / params.trim_step_v
         centre = null_code(params, frequency, settings, band, offset)
         exact_trim = (level - plant.threshold(model.CENTRE_TRIM)) / -params.trim_step_v + model.CENTRE_TRIM
-        log(dut, f"swap search held code {held}, null of the offset trim at {centre:.2f}; flip {exact_flip:.2f} "
-                 f"there, trim for 90 degrees {exact_trim:.2f}")
+        log(dut, f"swap search held code {held}, null of the offset trim at {centre:.2f}; normal flip {exact[0]:.2f} "
+                 f"and swap flip {exact[1]:.2f} there, trim for 90 degrees {exact_trim:.2f}")
         figures.record(f"swap_null_steps_{'plus' if timing > 0 else 'minus'}_4ps", distance)
     finish(dut, failures)
 

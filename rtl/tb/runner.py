@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "rtl"))
 from build import SOURCES, TOP  # noqa: E402
 
 MODULE = "loop_cases"
-PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+PARAMS = ROOT / "habqdll" / "params" / "tt.json"
 
 # two make jobs, since the machine is shared with ngspice runs
 BUILD_JOBS = 2
