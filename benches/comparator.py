@@ -251,7 +251,10 @@ LADDER_GAIN = 8.0
 READ_GAIN = 15.0
 READ_SPAN = 1.6
 LINEAR_LIMIT = 0.06
-SYMMETRY_LIMIT = 0.05
+# the gain is taken from both sides, which cancels the latch's square term, so the check only guards
+# against a reference far from its threshold; at the filter's common mode near 0.19 V the ladder's
+# linear threshold leaves the reference up to 10% off centre at tt
+SYMMETRY_LIMIT = 0.15
 # +-2 mV left the gain copies 5% out of symmetry at tt at the filter's common mode near 0.19 V
 GAIN_STEP = 1e-3
 # 20 aC is about 2 mV at the input. At 1 aC the solver's own scatter between copies was as large

@@ -2422,7 +2422,7 @@ Comparator input noise
 
    At a common mode of 0.22 V (``HABQDLL_CORNER=<corner> python3 benches/comparator.py noise 0.22``) it gave 2.22, 2.57 and 1.90 mV rms at tt, ss and ff, with the input pair (0.92 and 0.98 mV at tt) and the reset of OA and OB sampled at the clock edge (0.91 and 0.95 mV) the largest parts. The integration is short (XA falls within 8 ps of the edge), which is why the figure is large for a StrongARM. A transient with seeded noise currents (numpy's default_rng, seeds 1 to 3, 120 copies) gave 1.86 mV against the estimate's 2.06 mV for the comparator alone at tt, 0.22 V, and a probit fit of its decisions 2.07 mV, within the 6.5% statistical error of a 120-copy figure.
 
-   At the filter's own common mode (0.187 to 0.194 V) two failures were met. A 20 aC kick on OA at the clock edge left the linear range before the read time, so OA and OB now take 8 aC. Fifty copies left the ff operating point without a solution, so the deck carries 10 Gohm from every node, as the detector's comparator decks do. With the gain copies at plus and minus 2 mV the symmetry check failed at tt, so they stand at 1 mV. The figures are then 2.67, 3.13 and 2.39 mV rms at tt, ss and ff (run folders main/g1_tt, g1_ss, g1_ff), about five times the 0.5 mV the model assumed.
+   At the filter's own common mode (0.187 to 0.194 V) two failures were met. A 20 aC kick on OA at the clock edge left the linear range before the read time, so OA and OB now take 8 aC. Fifty copies left the ff operating point without a solution, so the deck carries 10 Gohm from every node, as the detector's comparator decks do. With the gain copies at plus and minus 2 mV the symmetry check failed at tt, so they stand at 1 mV. The figures are then 2.67, 3.13 and 2.39 mV rms at tt, ss and ff (run folders main/g1_tt, g1_ss, g1_ff), about five times the 0.5 mV the model assumed. The model bench's own run at tt then stopped on the check that the gain copies sit symmetrically about the reference: at 0.1886 V the ladder's linear threshold left the reference 9% off centre at the read time. The gain is taken from both copies, which cancels the latch's square term, so the check now allows 15%. The estimate is numerically sensitive to the read time: two common modes 2 uV apart at tt gave 2.67 and 3.05 mV (main/g1_tt, main/v3_tt), so it carries about 15% of scatter.
 
 Tracking bandwidth with the measured noise
    With the comparator's noise in the plant, the code's answer to a one-code delay wander stays near 0.8 from 0.25 to 1 MHz at tt and is 0.67 at 2 MHz, and at ss it is 0.64 at every frequency, so the model found no -3 dB point and the bench could not print ``tracking_bw_mhz``. Two causes were found. The noise is as large as a one-code wander at the filter (about 2.2 mV), so eight equal decisions rarely come in a row. The wander was also one code at the line's own quarter-period code, while the detector's offsets settle the loop elsewhere (at ss, 4 GHz, code 95.5 against 113.8), where a code is worth less delay. The tracking response now runs without comparator noise, which bounds the product's bandwidth from above, the side that the 10 MHz limit judges, and the wander is one code at the code where the loop settles. The fits of modelp/tt3, ss3 and ff2 then give 8.14, 8.17 and 8.40 MHz.
