@@ -2453,3 +2453,6 @@ Logic bench, range case and listed misses
    input_at_4p2ghz_raises_error stays as a listed miss. Band 0 gives 48.05 ps at code 121 against a quarter period of 59.5 ps at 4.2 GHz, so band search accepts band 0 and the loop locks at code 42. Nothing the logic samples tells a 4.2 GHz input from one inside 2.5 to 4 GHz, since CKDIV is the input divided by 16. An ERROR there needs a measure of the input frequency against another clock, which the specification does not provide, and stopping band 0 short of its reach would weaken the band plan. No change of the logic was tried for it.
 
    swap_trim_on_a_timing_offset at +4 ps is repaired. With TRIM = V0 - (Vs - V0)/2 the normal null ended 1.37 trim steps from 90 degrees, because the swap search held the line at code 42 while the null of V0 lay at 41.07, which moved the swap flip by 0.89 steps. Four repairs were tried. The half rounded to nearest passed the case only because the search returned 97 where the flip lay at 96.95 (worst 1.83 steps in a model sweep over 2.5, 3.2 and 4 GHz and offsets of -6 to +6 ps). Searching the swap flip at both codes about the null, or the normal-mode flip Vn with a full 7-bit search, cost one more 7-bit search and 4.48 us of lock time at 2.5 GHz. The adopted rule searches Vn from V0 - 2 to V0 + 1 (2 bits, 8 decisions a bit) and sets TRIM to V0 - (Vs - Vn)/2, which takes the held code out of the result: the +4 and -4 ps cases land 0.37 steps off and the sweep's worst fell from 1.83 to 1.09 steps. What remains grows with the offset (0.37, 0.73 and 1.09 steps at +4, +5 and +6 ps), so it is not a rounding term, and its cause has not been traced. The rule is in rtl/sequencer.sv and in the model's logic together. The logic bench gave 25 passed and 1 failed with the fit committed before this round (run folder rtlb/after).
+
+Logic bench with the measured comparator noise
+   Around the regenerated tt fit, whose comparator noise is the measured 2.75 mV rms, the logic bench gave 18 passed and 8 failed (``python3 benches/rtl.py``, run folder main/rtl_check), against 25 and 1 with the assumed 0.5 mV. The nulls half a code from a range end in bands 0, 1 and 2 and at 126.5 in bands 1 and 2 lost LOCK about 100 to 120 times in 20,000 updates and moved band or state: the noise, as large as a one-code error at the filter, gives runs of eight outward decisions at a range end, which start a hand-over (design review DR6). The hold case expects every decision 1 LSB off the null to read late and saw 80%. The swap trim at -4 ps and the 4.2 GHz input also failed. These are listed misses, and no change of the logic has been tried for them yet: a hand-over rule that needs more than eight outward decisions, or a comparator with less noise (its input pair and the reset of its latch outputs carry most of it), are the candidates.
