@@ -465,12 +465,7 @@ def device_flicker(sensitivity, widths, excess, terminals, frequencies, low=FLIC
 def read_device_spectra(path, devices, frequencies, limit=1e-9):
     """{device: A^2/Hz} from a wrdata file of per-device onoise vectors (A/sqrt(Hz) through a 1 ohm sense)."""
     path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
+    data = measure.load_table(path)
     if data.shape != (len(frequencies), 2 * len(devices)):
         raise MeasureError(f"{path}: {data.shape} values for {len(devices)} devices at {len(frequencies)} frequencies")
     result = {}

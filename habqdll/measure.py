@@ -9,15 +9,21 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file (time, value pairs per vector) into {name: (t, v)}."""
+def load_table(path):
+    """The numbers of a whitespace table file as a 2-D array; a missing or garbled file fails."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is garbled: {error}") from None
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (time, value pairs per vector) into {name: (t, v)}."""
+    path = Path(path)
+    data = load_table(path)
     if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
     if not np.all(np.isfinite(data)):
