@@ -2430,7 +2430,7 @@ Tracking bandwidth with the measured noise
 Lock time with the model's logic matched to the RTL
    The model's lock time is run by its Python copy of the logic. That copy ignored no decisions before a vote and left out the harmonic check, so at tt it gave 3.77 us where the logic as built needed more. tests/test_rtl.py now drives the copy with a Python copy of the Icarus harness's detector and compares it with the RTL on every edge: they agree in the cold start, band search with its errors, the swap, half-line and duty trims, harmonic escape, a harmonic lock found in track and loss of lock, and in the logic bench's cold start at 3.2 GHz (821 updates in both). Four differences at the DAC's range ends, none on the lock-time path, stay as expected failures there (model_logic_range_ends in signoff/pending). With the copy matched, the model gave 5.79 us at tt (2.5 GHz, band 3, 905 updates from the end of the offset trim).
 
-   Attempt 1, votes of 8 decisions in place of 16 on the 7-bit TRIM searches, gave 4.74 us (741 updates). In the loop model (3.2 GHz, tt fit, seeds 1 to 40) this widens the swap trim's spread from 0.55 to 0.67 codes and the lock-window tap error's from 0.13 to 0.17 ps (largest 0.41 ps) at 2.2 mV of comparator noise, against the 2 ps of static error allowed. Attempt 2 also cut the decisions ignored after a DAC code, band or detector-mode change to 4, from 17 and 8. At 4 GHz the largest band-search swing in the model (165 mV) lies within 0.009 trim steps of its final value at the fifth decision, and on transistors the same steps settle within four updates at every corner (Band search settling). Both changes are in rtl/sequencer.sv and in the model together. With the comparator noise measured at the filter's common mode the worst case is 3.94 us at tt and 3.75 us at ss, and 4.03 us at ff, over the limit (``model.lock_time`` over the bench's cases with the fits of modelp/tt3, ss3 and ff2 and the noise of main/g1). The model bench on the committed tree then gave 3.88 us at tt (comparator noise 2.75 mV rms, run folder main/save3_tt). lock_time stays in signoff/pending with these two attempts.
+   Attempt 1, votes of 8 decisions in place of 16 on the 7-bit TRIM searches, gave 4.74 us (741 updates). In the loop model (3.2 GHz, tt fit, seeds 1 to 40) this widens the swap trim's spread from 0.55 to 0.67 codes and the lock-window tap error's from 0.13 to 0.17 ps (largest 0.41 ps) at 2.2 mV of comparator noise, against the 2 ps of static error allowed. Attempt 2 also cut the decisions ignored after a DAC code, band or detector-mode change to 4, from 17 and 8. At 4 GHz the largest band-search swing in the model (165 mV) lies within 0.009 trim steps of its final value at the fifth decision, and on transistors the same steps settle within four updates at every corner (Band search settling). Both changes are in rtl/sequencer.sv and in the model together. With the comparator noise measured at the filter's common mode the worst case is 3.94 us at tt and 3.75 us at ss, and 4.03 us at ff, over the limit (``model.lock_time`` over the bench's cases with the fits of modelp/tt3, ss3 and ff2 and the noise of main/g1). The model bench on the committed tree then gave 3.88 us at tt and 4.032 us at ff (comparator noise 2.75 and 2.39 mV rms, run folders main/save3_tt and main/model_ff; tracking bandwidth 8.14 and 8.40 MHz, vdd_step_lock 1 at both). lock_time stays in signoff/pending with these two attempts.
 
 Band search settling
    Band search ignores four decisions after a new code, band or detector mode, 16 ns at 4 GHz. Its two largest steps were run on transistors with the regulator deck's loads at 4 GHz (``python3 benches/ldo_step.py --band-steps``, run folders bigstep/tt, ss and ff): code 121 to 6 in band 0, and band 0 to 1 at code 6 to 121. VREG came within 0.22 mV and the L to P2 delay of each cycle within 0.1 ps of their final values within 2.87, 2.87 and 3.83 updates at tt, ss and ff, and passed through the detector filter's two poles within 3.36, 3.72 and 3.52 updates, leaving at most 0.061 ps at the first counted decision. The slowest is VREG after the band switch at ss, a regulator tail of about 3 ns under the heavier band 1 load.
