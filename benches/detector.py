@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
 import os
+import pickle
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,15 +36,20 @@ SLOPE_PS = 5.0
 NOMINAL_STOP = 9e-9
 NOMINAL_FIT_START = 3e-9
 # 4 ns moved the fitted levels by under 0.11 mV (0.02 ps) in normal and swap mode and 0.26 mV in test
-# mode against 5 ns (tt, seeds 1 to 12), and saves a fifth of the seed runs
-SEED_STOP = 4e-9
+# mode against 5 ns (tt, seeds 1 to 12), and saves a fifth of the seed runs. The fit reads whole
+# periods, the last of them ending at 3.75 ns, so the run stops just after it.
+SEED_STOP = 3.76e-9
 FIT_START = 2.5e-9
 # 4 ps moves a null by under 0.1 ps against 2 ps, and takes 40% less CPU
 MISMATCH_STEP = 4e-12
 SEARCH_SPAN = 0.1
 SEARCH_STEPS = 8
-SEARCH_FALL = 0.3e-9
-SEARCH_READ = 0.8e-9
+SEARCH_CELLS = 2 ** SEARCH_STEPS
+# The clock falls once the operating point is in place, and the decision keeps 0.5 ns to resolve
+SEARCH_FALL = 0.05e-9
+SEARCH_READ = SEARCH_FALL + 0.5e-9
+# cells either side of the summed threshold where the final-code search starts
+GUESS_CELLS = 4
 CHECK_READ = 0.5e-9
 CHECK_STOP = 7e-9
 AGREEMENT_PS = 0.2
@@ -321,6 +329,58 @@ def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=()):
     return "\n".join(lines), vectors
 
 
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice lists in a run's log."""
+    lines = log.splitlines()
+    start = next((k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution"), None)
+    if start is None:
+        raise MeasureError("the log lists no initial transient solution")
+    values, listed = {}, False
+    for line in lines[start + 1:]:
+        words = line.split()
+        if words[:2] == ["Node", "Voltage"]:
+            listed = True
+            continue
+        if not listed or (words and set(words[0]) == {"-"}):
+            continue
+        if len(words) != 2:
+            break
+        try:
+            value = float(words[1])
+        except ValueError:
+            break
+        # branch currents and the model's internal nodes
+        if "#" not in words[0]:
+            values[words[0].lower()] = value
+    if not values:
+        raise MeasureError("the initial transient solution lists no node")
+    return values
+
+
+def with_nodesets(text, values):
+    """The deck with a .nodeset for every node of values that it contains and neither holds by .ic
+    nor sets itself.
+
+    Newton then starts from that operating point, so the direct attempt is made again (no noopiter).
+    A node inside an instance counts as contained when the deck names the instance.
+    """
+    lines = text.split("\n")
+    held, names = set(), set()
+    for line in lines:
+        if line.lower().startswith((".ic", ".nodeset")):
+            held.update(node.lower() for node in re.findall(r"v\(([^)]+)\)", line))
+        elif line and line[0] not in ".*":
+            names.update(word.lower() for word in line.split())
+    pairs = [f"v({node})={value:.6e}" for node, value in values.items()
+             if node not in held and node.split(".")[0] in names]
+    index = next((k for k, line in enumerate(lines) if line.startswith(".options")), None)
+    if index is None:
+        raise MeasureError("the deck has no .options line")
+    lines[index] = lines[index].replace(" noopiter", "")
+    nodesets = [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "\n".join(lines[:index] + nodesets + lines[index:])
+
+
 def period_means(t, v, start, period, stop):
     """Mean of v over every whole period from start to stop, with the centre time of each."""
     count = int(np.floor((stop - start) / period + 1e-9))
@@ -342,23 +402,30 @@ def settled_level(times, means, taus):
     return float(solution[0])
 
 
-def front_levels(folder, vreg, cells, channels, name, subcircuits, stop, fit_start, states=None, delays=False,
-                 supplies=None):
-    """Settling records (period centres, differential means in mV) of every channel's filter output.
-
-    states gives each channel's starting (common mode, difference) in V; by default the common mode
-    is VREG/2. supplies names another supply net for some channels. Also returns the common mode
-    of the last period, the L to P2 delay at the selector inputs when delays is set (in ps), and
-    the CPU seconds.
-    """
+def front_text(folder, vreg, cells, channels, name, subcircuits, stop, states=None, delays=False, supplies=None):
+    """Deck and vectors of front_levels."""
     states = states or {}
     supplies = supplies or {}
     parts = {key: front_channel(key, *spec, cells, start=START, ic=states.get(key, (vreg / 2, 0.0)),
                                 supply=supplies.get(key, "VREG"))
              for key, spec in channels.items()}
     nodes = (("L", "R", "LO", "RF") if cells[0] else ("L", "R")) if delays else ()
-    text, vectors = front_deck(folder, vreg, parts, subcircuits, stop, f"{name}.txt",
-                               [f"{key}{node}" for key in channels for node in nodes])
+    return front_deck(folder, vreg, parts, subcircuits, stop, f"{name}.txt",
+                      [f"{key}{node}" for key in channels for node in nodes])
+
+
+def front_levels(folder, vreg, cells, channels, name, subcircuits, stop, fit_start, states=None, delays=False,
+                 supplies=None, nodesets=None):
+    """Settling records (period centres, differential means in mV) of every channel's filter output.
+
+    states gives each channel's starting (common mode, difference) in V; by default the common mode
+    is VREG/2. supplies names another supply net for some channels, and nodesets an operating point
+    to start Newton from. Also returns the common mode of the last period, the L to P2 delay at the
+    selector inputs when delays is set (in ps), and the CPU seconds.
+    """
+    text, vectors = front_text(folder, vreg, cells, channels, name, subcircuits, stop, states, delays, supplies)
+    if nodesets:
+        text = with_nodesets(text, nodesets)
     cpu = comparator.run_deck(text, folder, name)
     wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
     records, common, tap = {}, {}, {}
@@ -416,6 +483,21 @@ def joint_time_constants(records, grid=np.arange(0.2e-9, 3.01e-9, 0.1e-9)):
     return best[1], best[2]
 
 
+def comparator_text(folder, common, probes, inputs, subcircuits, name):
+    """Search deck of every probe (cell, code) at its DC input difference in V, and its vectors."""
+    parts = list(subcircuits)
+    for key, (cell, code) in probes.items():
+        parts += comparator.comparator(f"C{key}", code, common + inputs[key] / 2, common - inputs[key] / 2, cell)
+    # Under gmin stepping a .nodeset of the output latch is lost, and the operating point left Q and QB
+    # at mid-rail. Resolving took until about 0.3 ns and moved a threshold by 0.1 mV when the clock
+    # fell sooner. .ic holds the reset state instead, so the clock can fall at once, and gmin
+    # stepping takes a third of the iterations.
+    parts = [line.replace(".nodeset", ".ic") if line.startswith(".nodeset v(C") else line for line in parts]
+    vectors = [f"C{key}Q" for key in probes]
+    text = comparator.deck(folder, parts, SEARCH_READ, vectors, f"{name}.txt", fall=SEARCH_FALL)
+    return text.replace(".options method=trap noopiter", ".options method=trap noopiter rshunt=1e10"), vectors
+
+
 def comparator_decisions(folder, vdd, common, probes, inputs, subcircuits, name):
     """Decision of every probe (cell, code) with its DC input difference in V, and the CPU.
 
@@ -424,13 +506,7 @@ def comparator_decisions(folder, vdd, common, probes, inputs, subcircuits, name)
     """
     started = os.times()
     keys = list(probes)
-    parts = list(subcircuits)
-    for key in keys:
-        cell, code = probes[key]
-        parts += comparator.comparator(f"C{key}", code, common + inputs[key] / 2, common - inputs[key] / 2, cell)
-    vectors = [f"C{key}Q" for key in keys]
-    text = comparator.deck(folder, parts, SEARCH_READ, vectors, f"{name}.txt", fall=SEARCH_FALL)
-    text = text.replace(".options method=trap noopiter", ".options method=trap noopiter rshunt=1e10")
+    text, vectors = comparator_text(folder, common, probes, inputs, subcircuits, name)
     try:
         comparator.run_deck(text, folder, name, comparator.RETRY_STEPS[:3])
         wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
@@ -447,26 +523,91 @@ def comparator_decisions(folder, vdd, common, probes, inputs, subcircuits, name)
     return result, (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
 
 
-def comparator_thresholds(folder, vdd, common, probes, subcircuits, name="search"):
-    """Input difference in mV at which each probe's Q turns to 1, by bisection.
+def unique_probes(probes, inputs):
+    """One probe for every cell and code at the same input, and the probe that stands for each key."""
+    first = {}
+    for key in probes:
+        first.setdefault((probes[key], inputs[key]), key)
+    return {key: probes[key] for key in first.values()}, {key: first[(probes[key], inputs[key])] for key in probes}
 
-    probes maps a key to (cell, code); every probe sits in one deck a step. A threshold within a
-    resolution step of the bracket ends lies outside it, and fails.
+
+def shared_decisions(folder, vdd, common, probes, inputs, subcircuits, name):
+    """comparator_decisions with one comparator for every probe of the same cell and code at the same input."""
+    unique, stand_in = unique_probes(probes, inputs)
+    decided, cpu = comparator_decisions(folder, vdd, common, unique, inputs, subcircuits, name)
+    return {key: decided[stand_in[key]] for key in probes}, cpu
+
+
+def grid_input(index):
+    """Input difference in V at a point of the search grid, from -SEARCH_SPAN at 0."""
+    return -SEARCH_SPAN + index * 2 * SEARCH_SPAN / SEARCH_CELLS
+
+
+def search_points(brackets):
+    """Next input of every probe still searching: the middle of its bracket, or an end to confirm."""
+    points = {}
+    for key, (low, high, low_known, high_known) in brackets.items():
+        if high - low > 1:
+            points[key] = (low + high) // 2
+        elif not low_known:
+            points[key] = low
+        elif not high_known:
+            points[key] = high
+    return points
+
+
+def search_update(bracket, index, decision):
+    """Bracket [low, high, low confirmed, high confirmed] after a decision at grid point index.
+
+    Q = 1 above the threshold. A failed check of an end moves the bracket beyond it, to the end
+    of the span.
     """
-    bracket = {key: [-SEARCH_SPAN, SEARCH_SPAN] for key in probes}
+    low, high, low_known, high_known = bracket
+    if decision not in (0, 1):
+        raise MeasureError(f"decision {decision} is not 0 or 1")
+    if high - low > 1:
+        return [low, index, low_known, True] if decision else [index, high, True, high_known]
+    if index == low:
+        return [low, high, True, high_known] if decision == 0 else [0, low, True, True]
+    if index == high:
+        return [low, high, low_known, True] if decision == 1 else [high, SEARCH_CELLS, True, True]
+    raise MeasureError(f"grid point {index} is neither the middle nor an end of [{low}, {high}]")
+
+
+def comparator_thresholds(folder, vdd, common, probes, subcircuits, name="search", guesses=None):
+    """Input difference in mV at which each probe's Q turns to 1, by bisection on a grid.
+
+    probes maps a key to (cell, code). The grid has SEARCH_CELLS cells over +-SEARCH_SPAN, and a
+    threshold within a cell of its ends lies outside it and fails. A probe with a guess (mV) starts
+    from GUESS_CELLS cells either side of it, and an end of that bracket that no decision has
+    confirmed is checked at the end, so the result is the cell that a search over the whole span
+    finds. Every probe still searching sits in one deck a step.
+    """
+    guesses = guesses or {}
+    brackets = {}
+    for key in probes:
+        if key in guesses:
+            cell = int(np.floor((guesses[key] * 1e-3 + SEARCH_SPAN) / (2 * SEARCH_SPAN) * SEARCH_CELLS))
+            low, high = max(cell - GUESS_CELLS, 0), min(cell + GUESS_CELLS, SEARCH_CELLS)
+            brackets[key] = [low, high, low == 0, high == SEARCH_CELLS]
+        else:
+            brackets[key] = [0, SEARCH_CELLS, True, True]
     cpu = 0.0
-    for _ in range(SEARCH_STEPS):
-        inputs = {key: 0.5 * sum(bracket[key]) for key in probes}
-        decisions, seconds = comparator_decisions(folder, vdd, common, probes, inputs, subcircuits, name)
+    while True:
+        points = search_points(brackets)
+        if not points:
+            break
+        inputs = {key: grid_input(index) for key, index in points.items()}
+        active = {key: probes[key] for key in points}
+        decisions, seconds = shared_decisions(folder, vdd, common, active, inputs, subcircuits, name)
         cpu += seconds
-        for key in probes:
-            bracket[key] = list(comparator.bisect_step(*bracket[key], decisions[key]))
-    resolution = 2 * SEARCH_SPAN / 2 ** SEARCH_STEPS
+        for key, index in points.items():
+            brackets[key] = search_update(brackets[key], index, decisions[key])
     result = {}
-    for key, (low, high) in bracket.items():
-        if low <= -SEARCH_SPAN + resolution or high >= SEARCH_SPAN - resolution:
+    for key, (low, high, _, _) in brackets.items():
+        if low <= 1 or high >= SEARCH_CELLS - 1:
             raise MeasureError(f"comparator {key}: threshold outside +-{SEARCH_SPAN * 1e3:.0f} mV")
-        result[key] = 0.5 * (low + high) * 1e3
+        result[key] = 0.5 * (grid_input(low) + grid_input(high)) * 1e3
     return result, cpu
 
 
@@ -515,13 +656,18 @@ def mismatch_run(folder, vreg, seeds=SEEDS, sources=None, check=True, trim_vreg=
     takes the offset trim, and the rest at vreg. Returns the nominal calibration, a row per seed
     and the CPU seconds.
     """
+    return seed_stage(nominal_stage(folder, vreg, sources, trim_vreg), seeds, check)
+
+
+def nominal_stage(folder, vreg, sources=None, trim_vreg=None):
+    """The nominal detector's calibration (its trims in state["nominal"]) and all that the seeds
+    take from it, as one picklable state."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {ngspice.OSDI}\n")
-    point = ngspice.corner()
-    vdd = point["vdd"]
+    vdd = ngspice.corner()["vdd"]
     sources = sources or {}
     cpu = 0.0
 
@@ -541,71 +687,193 @@ def mismatch_run(folder, vreg, seeds=SEEDS, sources=None, check=True, trim_vreg=
                                                  subcircuits + supply_lines, NOMINAL_STOP, NOMINAL_FIT_START, delays=True,
                                                  supplies=supplies)
     cpu += seconds
+    # The seeds start Newton from the nominal operating point, which their draws move by millivolts.
+    # gmin stepping on each seed deck took a sixth of its CPU.
+    try:
+        start = initial_solution((folder / "nominal.log").read_text())
+    except MeasureError as error:
+        print(f"detector: {error}; every seed deck finds its own operating point", file=sys.stderr)
+        start = None
     nominal_taus = joint_time_constants(list(records.values()))
     nominal = detector_levels(records, nominal_taus)
-
-    # seeds start from the nominal state, so that mostly their own deviation settles
-    states = {key: (common[key], nominal[key] * 1e-3) for key in CHANNELS}
-    rows, paths = {}, {0: path_offset(tap)}
-    for seed in seeds:
-        texts, names = seed_cells(seed, sources)
-        rows[seed], _, delays, seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), CHANNELS,
-                                                      f"seed{seed}", texts + supply_lines,
-                                                      SEED_STOP, FIT_START, states, delays=True, supplies=supplies)
-        paths[seed] = path_offset(delays)
-        cpu += seconds
-    taus = joint_time_constants([record for row in rows.values() for record in row.values()]) if rows else None
-    levels = {seed: detector_levels(row, taus) for seed, row in rows.items()}
-    levels[0] = nominal
     slope = {mode: (nominal[key + "K"] - nominal[key]) / (tap[key + "K"]["tap"] - tap[key]["tap"])
              for mode, key in (("normal", "N"), ("swap", "S"))}
 
-    # comparator thresholds
-    names_by_seed = {0: renamed.get("sacomp", "sacomp")}
-    probes = bit_probes(names_by_seed[0])
-    texts = list(subcircuits)
-    for seed in seeds:
-        seed_texts, names = seed_cells(seed, sources)
-        texts.append(seed_texts[-1])
-        names_by_seed[seed] = names["sacomp"]
-        probes[f"S{seed}"] = (names["sacomp"], calibration.CENTRE)
-    # the comparator sees the filter's common mode of normal mode
-    values, seconds = comparator_thresholds(folder, vdd, common["N"], probes, texts)
+    # the nominal comparator's threshold at code 64 and its bit weights
+    comparator_cell = renamed.get("sacomp", "sacomp")
+    values, seconds = comparator_thresholds(folder, vdd, common["N"], bit_probes(comparator_cell), subcircuits)
     cpu += seconds
     centre, weights = bit_weights(values)
-
-    results = {}
-    quadrature = QUADRATURE * 1e12
-    for seed in (0,) + tuple(seeds):
-        level = levels[seed]
-        table = calibration.thresholds(centre if seed == 0 else values[f"S{seed}"], weights)
-        normal = (level["N"] + slope["normal"] * (quadrature - tap["N"]["tap"]), slope["normal"])
-        swapped = (level["S"] + slope["swap"] * (quadrature - tap["S"]["tap"]), slope["swap"])
-        row = calibration.calibrate(normal, swapped, (level["TN"], level["TS"]), table, quadrature)
-        row.update(normal=normal, front_null_ps=-normal[0] / normal[1], swapped_null_ps=-swapped[0] / swapped[1],
-                   selector_ps=paths[seed] - paths[0],
-                   tmode_mv=(level["TN"], level["TS"]), levels=level, table=table)
-        results[seed] = row
-
-    # thresholds at the final codes, measured rather than summed from the bit weights
-    probes = {f"F{seed}": (names_by_seed[seed], results[seed]["trim_code"]) for seed in results}
-    values, seconds = comparator_thresholds(folder, vdd, common["N"], probes, texts, "final")
+    state = {"folder": str(folder), "vreg": vreg, "sources": sources, "supply_lines": supply_lines,
+             "supplies": supplies, "subcircuits": subcircuits, "records": records, "common": common, "tap": tap,
+             "start": start, "nominal_taus": nominal_taus, "levels": nominal, "slope": slope, "centre": centre,
+             "weights": weights, "comparator": comparator_cell, "path": path_offset(tap)}
+    row = calibrated_row(state, nominal, calibration.thresholds(centre, weights), state["path"])
+    final, seconds = final_thresholds(state, {0: row}, {0: comparator_cell}, subcircuits, "final_nominal")
     cpu += seconds
-    for seed, row in results.items():
-        threshold = values[f"F{seed}"]
+    state["nominal"] = final[0]
+    state["cpu"] = cpu
+    return state
+
+
+def calibrated_row(state, level, table, path):
+    """Calibration of one detector from its settled levels and its comparator's threshold table."""
+    quadrature = QUADRATURE * 1e12
+    tap, slope = state["tap"], state["slope"]
+    normal = (level["N"] + slope["normal"] * (quadrature - tap["N"]["tap"]), slope["normal"])
+    swapped = (level["S"] + slope["swap"] * (quadrature - tap["S"]["tap"]), slope["swap"])
+    row = calibration.calibrate(normal, swapped, (level["TN"], level["TS"]), table, quadrature)
+    row.update(normal=normal, front_null_ps=-normal[0] / normal[1], swapped_null_ps=-swapped[0] / swapped[1],
+               selector_ps=path - state["path"], tmode_mv=(level["TN"], level["TS"]), levels=level, table=table)
+    return row
+
+
+def final_thresholds(state, rows, cells, subcircuits, name):
+    """Each row with its comparator's threshold at its final code measured rather than summed from the
+    bit weights, and its residual at that threshold; rows and cells are keyed alike."""
+    vdd = ngspice.corner()["vdd"]
+    probes = {f"F{key}": (cells[key], row["trim_code"]) for key, row in rows.items()}
+    guesses = {f"F{key}": row["table"][row["trim_code"]] for key, row in rows.items()}
+    values, cpu = comparator_thresholds(Path(state["folder"]), vdd, state["common"]["N"], probes, subcircuits, name,
+                                        guesses)
+    quadrature = QUADRATURE * 1e12
+    for key, row in rows.items():
+        threshold = values[f"F{key}"]
         row["summed_threshold_mv"] = row["table"][row["trim_code"]]
         row["table"] = row["table"].copy()
         row["table"][row["trim_code"]] = threshold
         settled = calibration.lock_delay(*row["normal"], threshold, quadrature)
         row["residual_ps"] = settled - quadrature
+    return rows, cpu
+
+
+def seed_stage(state, seeds=SEEDS, check=True):
+    """The seeds of a mismatch run, each calibrated with the nominal state's slopes and bit weights,
+    and the result of mismatch_run."""
+    folder, vreg = Path(state["folder"]), state["vreg"]
+    vdd = ngspice.corner()["vdd"]
+    sources = state["sources"]
+    common, tap = state["common"], state["tap"]
+    cpu = state["cpu"]
+
+    # seeds start from the nominal state, so that mostly their own deviation settles
+    states = {key: (common[key], state["levels"][key] * 1e-3) for key in CHANNELS}
+    rows, paths = {}, {}
+    for seed in seeds:
+        texts, names = seed_cells(seed, sources)
+        rows[seed], _, delays, seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), CHANNELS,
+                                                      f"seed{seed}", texts + state["supply_lines"],
+                                                      SEED_STOP, FIT_START, states, delays=True,
+                                                      supplies=state["supplies"], nodesets=state["start"])
+        paths[seed] = path_offset(delays)
+        cpu += seconds
+    taus = joint_time_constants([record for row in rows.values() for record in row.values()]) if rows else None
+    levels = {seed: detector_levels(row, taus) for seed, row in rows.items()}
+
+    # each seed's comparator at code 64, with the nominal bit weights
+    names_by_seed, texts, probes = {}, [], {}
+    for seed in seeds:
+        seed_texts, names = seed_cells(seed, sources)
+        texts.append(seed_texts[-1])
+        names_by_seed[seed] = names["sacomp"]
+        probes[f"S{seed}"] = (names["sacomp"], calibration.CENTRE)
+    results = {}
+    if seeds:
+        # the comparator sees the filter's common mode of normal mode
+        values, seconds = comparator_thresholds(folder, vdd, common["N"], probes, texts, "search_seeds")
+        cpu += seconds
+        for seed in seeds:
+            table = calibration.thresholds(values[f"S{seed}"], state["weights"])
+            results[seed] = calibrated_row(state, levels[seed], table, paths[seed])
+        results, seconds = final_thresholds(state, results, names_by_seed, texts, "final")
+        cpu += seconds
 
     agreement = None
     if check and seeds:
         agreement, seconds = check_seed(folder, vreg, seeds[0], results[seeds[0]], tap["N"]["tap"], common["N"],
                                         sources)
         cpu += seconds
-    return {"nominal": results[0], "seeds": {seed: results[seed] for seed in seeds}, "taus": taus or nominal_taus,
-            "slopes": slope, "weights": weights, "tap": tap, "check": agreement, "cpu": cpu}
+    return {"nominal": state["nominal"], "seeds": {seed: results[seed] for seed in seeds},
+            "taus": taus or state["nominal_taus"], "slopes": state["slope"], "weights": state["weights"], "tap": tap,
+            "check": agreement, "cpu": cpu,
+            "front": {"records": state["records"], "tap": tap, "common": common, "vreg": vreg}}
+
+
+class SeedProcess:
+    """seed_stage in a process of its own, so that the seeds run beside another simulation.
+
+    The state goes to the process and its result comes back as pickles in the state's folder. The
+    process and its ngspice runs are waited for only in result(), so a CPU figure taken around the
+    other simulation never holds them; the bench's cpu_total_s does.
+    """
+
+    CODE = ("import pickle, sys\n"
+            "from benches import detector\n"
+            "state = pickle.loads(open(sys.argv[1], 'rb').read())\n"
+            "result = detector.seed_stage(state, tuple(int(seed) for seed in sys.argv[3:]), True)\n"
+            "open(sys.argv[2], 'wb').write(pickle.dumps(result))\n")
+
+    def __init__(self, state, seeds=SEEDS, minutes=60):
+        folder = Path(state["folder"])
+        self.source = folder / "nominal_stage.pickle"
+        self.output = folder / "seed_stage.pickle"
+        self.log = folder / "seed_stage.log"
+        self.output.unlink(missing_ok=True)
+        self.source.write_bytes(pickle.dumps(state))
+        self.minutes = minutes
+        root = Path(__file__).resolve().parent.parent
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen([sys.executable, "-c", self.CODE, str(self.source), str(self.output),
+                                             *map(str, seeds)], cwd=root, stdin=subprocess.DEVNULL, stdout=log,
+                                            stderr=subprocess.STDOUT)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+    def result(self):
+        """mismatch_run's result; a process that fails, times out or leaves no result raises MeasureError."""
+        try:
+            code = self.process.wait(timeout=self.minutes * 60)
+        except subprocess.TimeoutExpired:
+            self.stop()
+            raise MeasureError(f"the seeds did not finish within {self.minutes} minutes") from None
+        text = self.log.read_text(errors="replace").strip()
+        if text:
+            print(text, file=sys.stderr)
+        if code != 0:
+            raise MeasureError(f"the seeds' process exited with {code}: {text[-400:]}")
+        try:
+            result = pickle.loads(self.output.read_bytes())
+        except (OSError, pickle.UnpicklingError, EOFError) as error:
+            raise MeasureError(f"the seeds' process left no result ({error})") from None
+        if not isinstance(result, dict) or not {"nominal", "seeds", "check", "cpu"} <= set(result):
+            raise MeasureError("the seeds' result lacks the nominal calibration, the seeds or the check")
+        return result
+
+
+def front_parameters(result):
+    """Gain, filter time constants, timing offset, DC offset and both nulls of the nominal selector,
+    mixer and filter from a mismatch_run result, in the units of the loop model.
+
+    The time constants come from the records near quadrature (normal, swapped and +5 ps), where the
+    mixer is linear.
+    """
+    records, tap = result["front"]["records"], result["front"]["tap"]
+    taus = joint_time_constants([records[key] for key in ("N", "S", "NK")])
+    level = detector_levels({key: records[key] for key in ("N", "S", "NK", "TN", "TS")}, taus)
+    gain = -(level["NK"] - level["N"]) / (tap["NK"]["tap"] - tap["N"]["tap"])
+    if not gain > 0:
+        raise MeasureError(f"detector gain {gain:.3f} mV/ps: the output does not fall as the tap moves late")
+    null_normal = tap["N"]["tap"] + level["N"] / gain
+    null_swapped = tap["S"]["tap"] + level["S"] / gain
+    quarter = QUADRATURE * 1e12
+    return {"gain": gain * 1e9, "taus": sorted(taus), "timing_offset": 0.5 * (null_normal - null_swapped) * 1e-12,
+            "offset": gain * (0.5 * (null_normal + null_swapped) - quarter) * 1e-3,
+            "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter,
+            "tmode_mv": (level["TN"], level["TS"]), "common": result["front"]["common"]["N"],
+            "vreg": result["front"]["vreg"]}
 
 
 def check_seed(folder, vreg, seed, row, tap_delay, common, sources=None):

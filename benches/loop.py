@@ -361,13 +361,15 @@ def supply_jitter(path, vdd, tlock):
     return at_pi, at_out
 
 
-def detector_run(folder, vreg):
-    """Detector mismatch run with the calibration of the nominal detector and of every seed.
+def detector_start(folder, vreg):
+    """The nominal detector's calibration, and its seeds started in a process of their own.
 
     The detector's timing offset moves with its supply (at tt the null moved from +0.26 ps at
-    0.497 V to +2.74 ps at 0.430 V), so it is calibrated at the VREG where the loop locks.
+    0.497 V to +2.74 ps at 0.430 V), so it is calibrated at the VREG where the loop locks. The loop
+    run needs the nominal trim alone, so the seeds run beside it.
     """
-    return detector.mismatch_run(folder, vreg)
+    state = detector.nominal_stage(folder, vreg)
+    return state, detector.SeedProcess(state)
 
 
 def main():
@@ -380,40 +382,53 @@ def main():
     # the loop runs at 3.2 GHz in one band, so its model is fitted for 3.2 GHz alone
     params, details = modelbench.fit_for_corner(ngspice.workdir("loop_model"), lean=True)
     found = lock_estimate(folder, vdd, params, details, {"trim": CENTRE_TRIM})
-    # A detector run that fails leaves the loop at the centre trim, so that lock is still shown. The
-    # static error is then not printed, and its row fails as missing.
+    # A nominal calibration that fails leaves the loop at the centre trim, so that lock is still shown.
+    # The static error is then not printed, and its row fails as missing, as it does when the seeds fail.
+    nominal, seeds = None, None
     try:
-        detector_result = detector_run(ngspice.workdir("loop_detector"), found["vreg"])
-        nominal = detector_result["nominal"]
+        state, seeds = detector_start(ngspice.workdir("loop_detector"), found["vreg"])
+        nominal = state["nominal"]
         trim = nominal["trim_code"] if use_swap else nominal["offset_code"]
         trims = f"offset trim {nominal['offset_code']}, swap flip {nominal['swap_code']}"
     except (calibration.CalibrationError, measure.MeasureError, ngspice.SimulationError) as error:
         print(f"loop: detector calibration failed ({error}); the loop runs at the centre trim", file=sys.stderr)
-        detector_result, trim, trims = None, CENTRE_TRIM, "uncalibrated"
+        trim, trims = CENTRE_TRIM, "uncalibrated"
     print(f"model lock code {found['model_code']:.1f}; "
           f"lock near band {found['band']} code {found['code']}, VREG {found['vreg']:.4f} V, "
           f"{found['gain'] * 1e12:.3f} ps a code, preset {found['preset']}, comparator trim {trim} "
           f"({trims})", file=sys.stderr)
 
-    presets = dict(preset_regulator=1, trim=trim, htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
-    vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], **presets)
-    # HABQDLL_LOOP_OUTPUTS=reset starts the logic's outputs at their reset values (cosim.logic_lines);
-    # not the default yet, because the ff run then ends on a faster VREG drift (Design notes, Closed
-    # loop with the sequencer)
-    reset_bits = None
-    if os.environ.get("HABQDLL_LOOP_OUTPUTS", "bridges") == "reset":
-        reset_bits = rtlbuild.reset_values(folder / "rtl", found["preset"], found["band"], **presets)
-    initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
-    ripple = point["name"] in RIPPLE_CORNERS
-    stop = START + MAX_UPDATES * UPDATE + (RIPPLE_SETTLE + (RIPPLE_PERIODS + 1) / RIPPLE_HZ if ripple else 0.0)
-    text = loop_deck(vvp, initial, stop, vdd, ripple, base=folder, reset_bits=reset_bits)
-    stopped, tlock, cpu = run_to_lock(text, folder)
+    # the seeds' process ends with the bench, whatever stops the loop run
+    try:
+        presets = dict(preset_regulator=1, trim=trim, htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
+        vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], **presets)
+        # HABQDLL_LOOP_OUTPUTS=reset starts the logic's outputs at their reset values (cosim.logic_lines);
+        # not the default yet, because the ff run then ends on a faster VREG drift (Design notes, Closed
+        # loop with the sequencer)
+        reset_bits = None
+        if os.environ.get("HABQDLL_LOOP_OUTPUTS", "bridges") == "reset":
+            reset_bits = rtlbuild.reset_values(folder / "rtl", found["preset"], found["band"], **presets)
+        initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
+        ripple = point["name"] in RIPPLE_CORNERS
+        stop = START + MAX_UPDATES * UPDATE + (RIPPLE_SETTLE + (RIPPLE_PERIODS + 1) / RIPPLE_HZ if ripple else 0.0)
+        text = loop_deck(vvp, initial, stop, vdd, ripple, base=folder, reset_bits=reset_bits)
+        stopped, tlock, cpu = run_to_lock(text, folder)
+    except BaseException:
+        if seeds is not None:
+            seeds.stop()
+        raise
+    detector_result = None
+    if seeds is not None:
+        try:
+            detector_result = seeds.result()
+        except measure.MeasureError as error:
+            print(f"loop: detector seeds failed ({error})", file=sys.stderr)
     figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
 
     try:
-        if detector_result is None:
+        if nominal is None:
             raise model.ModelError("the comparator's threshold at the run's trim is unknown without the detector run")
-        threshold_mv = float(detector_result["nominal"]["table"][trim])
+        threshold_mv = float(nominal["table"][trim])
         agreement, measured, predicted, record = model_comparison(params, found, threshold_mv, folder / "waves.txt",
                                                                   vdd, tlock if ripple else None)
         print("model comparison, error per update in ps, transistors / model: "

@@ -246,3 +246,244 @@ def test_clock_source_starts_at_mid_rail_from_either_level():
     assert rising[1] == f"VAM VAM 0 pwl(0 {{vreg/2}} {detector.START_RAMP:.3e} 0)"
     assert falling[0].startswith("VB SB VBM pulse({vreg} 0")
     assert falling[1] == f"VBM VBM 0 pwl(0 {{-vreg/2}} {detector.START_RAMP:.3e} 0)"
+
+
+def bisection(threshold, span=detector.SEARCH_SPAN, steps=detector.SEARCH_STEPS):
+    low, high = -span, span
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if middle > threshold else (middle, high)
+    return 0.5 * (low + high) * 1e3
+
+
+def fake_comparators(monkeypatch, thresholds):
+    """Ideal comparators in place of the search decks; returns the probe keys of every deck."""
+    decks = []
+
+    def decide(folder, vdd, common, probes, inputs, subcircuits, name):
+        decks.append(sorted(probes))
+        return {key: int(inputs[key] > thresholds[key]) for key in probes}, 1.0
+
+    monkeypatch.setattr(detector, "comparator_decisions", decide)
+    return decks
+
+
+THRESHOLDS = {"A": 0.0123, "B": -0.0411, "C": 0.0007, "D": 0.0660}
+
+
+def test_grid_search_over_the_span_matches_plain_bisection(monkeypatch):
+    decks = fake_comparators(monkeypatch, THRESHOLDS)
+    probes = {key: ("sacomp", 64 + k) for k, key in enumerate(THRESHOLDS)}
+    values, _ = detector.comparator_thresholds("unused", 0.7, 0.2, probes, [])
+    for key, threshold in THRESHOLDS.items():
+        assert values[key] == pytest.approx(bisection(threshold), abs=1e-9)
+        assert abs(values[key] - threshold * 1e3) <= 0.5 * 200 / 256
+    assert len(decks) == detector.SEARCH_STEPS
+
+
+@pytest.mark.parametrize("miss_mv", [0.6, -0.6, 9.0, -9.0])
+def test_grid_search_from_a_guess_finds_the_same_cell(monkeypatch, miss_mv):
+    decks = fake_comparators(monkeypatch, THRESHOLDS)
+    probes = {key: ("sacomp", 64 + k) for k, key in enumerate(THRESHOLDS)}
+    guesses = {key: value * 1e3 + miss_mv for key, value in THRESHOLDS.items()}
+    values, _ = detector.comparator_thresholds("unused", 0.7, 0.2, probes, [], guesses=guesses)
+    for key, threshold in THRESHOLDS.items():
+        assert values[key] == pytest.approx(bisection(threshold), abs=1e-9)
+    # a close guess takes three decks, a far one checks the end of its bracket and goes on
+    assert len(decks) == 3 if abs(miss_mv) < 1 else len(decks) > 4
+
+
+def test_grid_search_shares_a_comparator_between_equal_probes(monkeypatch):
+    decks = fake_comparators(monkeypatch, {"W5": 0.03, "W6H": 0.03, "S1": -0.02})
+    probes = {"W5": ("sacomp", 96), "W6H": ("sacomp", 96), "S1": ("sacomp_s1", 64)}
+    values, _ = detector.comparator_thresholds("unused", 0.7, 0.2, probes, [])
+    assert values["W5"] == values["W6H"] == pytest.approx(bisection(0.03), abs=1e-9)
+    assert all(len(deck) == 2 for deck in decks)
+
+
+@pytest.mark.parametrize("threshold", [0.0995, -0.0995, 0.2])
+def test_grid_search_fails_outside_the_span(monkeypatch, threshold):
+    fake_comparators(monkeypatch, {"A": threshold})
+    with pytest.raises(MeasureError):
+        detector.comparator_thresholds("unused", 0.7, 0.2, {"A": ("sacomp", 64)}, [])
+    with pytest.raises(MeasureError):
+        detector.comparator_thresholds("unused", 0.7, 0.2, {"A": ("sacomp", 64)}, [], guesses={"A": 90.0})
+
+
+def test_search_deck_holds_the_output_latch_and_reads_half_a_nanosecond_after_the_fall(tmp_path):
+    text, vectors = detector.comparator_text(tmp_path, 0.22, {"A": ("sacomp", 64), "B": ("sacomp_s1", 70)},
+                                             {"A": 0.004, "B": -0.002}, [], "search")
+    lines = text.split("\n")
+    assert ".ic v(CAQ)=0 v(CAQB)={vdd}" in lines and ".ic v(CBQ)=0 v(CBQB)={vdd}" in lines
+    assert not any(line.startswith(".nodeset") for line in lines)
+    assert vectors == ["CAQ", "CBQ"]
+    sources = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith(("VCAP ", "VCAN "))}
+    assert sources == pytest.approx({"VCAP": 0.222, "VCAN": 0.218})
+    assert any(line.startswith("XCB ") and line.endswith(" sacomp_s1") for line in lines)
+    clock = next(line for line in lines if line.startswith("VCK "))
+    tran = next(line for line in lines if line.startswith("tran "))
+    fall = detector.comparator.spice_number(clock.split()[5])
+    read = detector.comparator.spice_number(tran.split()[2])
+    assert read - fall == pytest.approx(0.5e-9)
+    assert ".options method=trap noopiter rshunt=1e10" in lines
+
+
+def test_search_update_rejects_a_garbled_decision_or_point():
+    with pytest.raises(MeasureError):
+        detector.search_update([0, 256, True, True], 128, 2)
+    with pytest.raises(MeasureError):
+        detector.search_update([10, 11, False, True], 40, 0)
+
+
+DECK = """front
+R1 A B 1k
+.ic v(AFP)=0.2 v(XAF.MP)=0.2
+.nodeset v(CQ)=0
+.options method=trap noopiter rshunt=1e10
+.control
+tran 4p 1n 0 4p
+.endc
+.end"""
+
+
+def test_nodesets_cover_every_free_node_and_drop_noopiter():
+    values = {"afp": 0.21, "xaf.mp": 0.21, "cq": 0.7, "b": 0.3, "xas.lsb0": 1e-9, "nkl": 0.4, "xnks.lsb0": 0.0}
+    text = detector.with_nodesets(DECK.replace("R1 A B 1k", "R1 A B 1k\nXAS A B dsel"), values)
+    lines = text.split("\n")
+    nodesets = [line for line in lines if line.startswith(".nodeset v(b)")]
+    assert nodesets == [".nodeset v(b)=3.000000e-01 v(xas.lsb0)=1.000000e-09"]
+    assert lines.index(nodesets[0]) < lines.index(".options method=trap rshunt=1e10")
+    assert "noopiter" not in text and ".nodeset v(CQ)=0" in text
+    with pytest.raises(MeasureError):
+        detector.with_nodesets(DECK.replace(".options", "*"), values)
+
+
+LOG = """Circuit: detector front end
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+snl                                     0.2485
+xns.lsb0                           1.84263e-09
+N.XNS.NLS0AN#t                        0.4
+vdd#branch                        -1.2e-05
+
+No. of Data Rows : 1291
+"""
+
+
+def test_initial_solution_reads_every_node_voltage_and_no_current():
+    values = detector.initial_solution(LOG.replace("vdd#branch", "xnm.la 0.25\nvdd#branch"))
+    assert values == {"vdd": 0.7, "snl": 0.2485, "xns.lsb0": 1.84263e-09, "xnm.la": 0.25}
+
+
+def test_initial_solution_fails_without_a_listing():
+    with pytest.raises(MeasureError):
+        detector.initial_solution(LOG.replace("Initial Transient Solution", "Operating point"))
+    with pytest.raises(MeasureError):
+        detector.initial_solution("Initial Transient Solution\n----\n\nNode Voltage\n---- ----\nvdd#branch 1e-5\n")
+    with pytest.raises(MeasureError):
+        detector.initial_solution("Initial Transient Solution\n\nNode Voltage\n---- ----\nvdd 0.7x\n")
+
+
+def settling(final, times):
+    return final + 8.0 * np.exp(-(times - times[0]) / 0.8e-9) - 3.0 * np.exp(-(times - times[0]) / 1.6e-9)
+
+
+FRONT_LEVELS = {"N": 5.0, "S": -3.0, "NK": -30.0, "TN": -3.1, "TS": 3.2, "SK": -38.0, "FE": 300.0}
+FRONT_TAPS = {"N": 78.10, "S": 78.14, "NK": 83.10, "TN": 78.10, "TS": 78.14, "SK": 83.14, "FE": 8.125}
+
+
+def front_records():
+    times = 3e-9 + T * (np.arange(14) + 0.5)
+    records = {key: (times, settling(level, times)) for key, level in FRONT_LEVELS.items()}
+    tap = {key: {"tap": value, "lo": 1.0, "rf": 1.0} for key, value in FRONT_TAPS.items()}
+    return records, tap
+
+
+def test_front_parameters_agree_with_the_model_fit_on_the_same_records(monkeypatch, tmp_path):
+    from benches import model as modelbench
+
+    records, tap = front_records()
+    common = {key: 0.21 for key in records}
+    monkeypatch.setattr(modelbench.detector, "front_levels", lambda *args, **kwargs: (records, common, tap, 3.0))
+    fitted, _ = modelbench.detector_front(tmp_path, 0.46)
+    result = {"front": {"records": {key: records[key] for key in detector.CHANNELS | detector.SLOPE_CHANNELS},
+                        "tap": tap, "common": common, "vreg": 0.46}}
+    front = detector.front_parameters(result)
+    for key in ("gain", "timing_offset", "offset", "null_normal_ps", "null_swapped_ps"):
+        assert front[key] == pytest.approx(fitted[key], rel=1e-9, abs=1e-15)
+    assert front["taus"] == pytest.approx(fitted["taus"], rel=1e-9)
+    assert front["tmode_mv"] == pytest.approx(fitted["tmode_mv"], rel=1e-9)
+    # 35 mV over 5 ps, and nulls 0.714 ps late (normal) and 0.443 ps early (swapped)
+    assert front["gain"] == pytest.approx(7.0e9, rel=1e-3)
+    assert front["null_normal_ps"] == pytest.approx(78.10 + 5 / 7 - 78.125, abs=2e-3)
+    assert front["null_swapped_ps"] == pytest.approx(78.14 - 3 / 7 - 78.125, abs=2e-3)
+
+
+def test_front_parameters_fail_on_a_reversed_slope_or_a_missing_record():
+    records, tap = front_records()
+    tap = dict(tap, NK={"tap": 73.10, "lo": 1.0, "rf": 1.0})
+    with pytest.raises(MeasureError):
+        detector.front_parameters({"front": {"records": records, "tap": tap, "common": {"N": 0.2}, "vreg": 0.46}})
+    records, tap = front_records()
+    del records["NK"]
+    with pytest.raises(KeyError):
+        detector.front_parameters({"front": {"records": records, "tap": tap, "common": {"N": 0.2}, "vreg": 0.46}})
+
+
+# the seeds in a process of their own, and the final thresholds of a stage
+
+def seed_process(monkeypatch, tmp_path, body, seeds=(1, 2)):
+    monkeypatch.setattr(detector.SeedProcess, "CODE", "import pickle, sys\n" + body)
+    return detector.SeedProcess({"folder": str(tmp_path), "cpu": 1.0}, seeds, minutes=1)
+
+
+def test_seed_process_returns_the_result_its_process_writes(monkeypatch, tmp_path):
+    body = ("state = pickle.loads(open(sys.argv[1], 'rb').read())\n"
+            "result = {'nominal': {'trim_code': 70}, 'seeds': {int(s): {} for s in sys.argv[3:]}, 'check': 1,"
+            " 'cpu': state['cpu'] + 2.0}\n"
+            "open(sys.argv[2], 'wb').write(pickle.dumps(result))\n")
+    result = seed_process(monkeypatch, tmp_path, body, seeds=(3, 5)).result()
+    assert result["seeds"] == {3: {}, 5: {}} and result["cpu"] == 3.0 and result["nominal"]["trim_code"] == 70
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("raise SystemExit(4)\n", "exited with 4"),
+    ("open(sys.argv[2], 'wb').write(b'garbled')\n", "no result"),
+    ("pass\n", "no result"),
+    ("open(sys.argv[2], 'wb').write(pickle.dumps({'nominal': {}, 'cpu': 1.0}))\n", "lacks")])
+def test_a_seed_process_that_fails_or_leaves_no_result_fails(monkeypatch, tmp_path, body, reason):
+    with pytest.raises(MeasureError, match=reason):
+        seed_process(monkeypatch, tmp_path, body).result()
+
+
+def test_a_seed_process_that_does_not_end_fails(monkeypatch, tmp_path):
+    process = seed_process(monkeypatch, tmp_path, "import time\ntime.sleep(30)\n")
+    process.minutes = 0.02
+    with pytest.raises(MeasureError, match="within"):
+        process.result()
+    assert process.process.poll() is not None
+
+
+@pytest.mark.parametrize("level, residual", [(2.0, 2.0), (-3.0, -3.0)])
+def test_final_thresholds_give_the_residual_at_the_measured_threshold(monkeypatch, tmp_path, level, residual):
+    # a detector 'level' mV at quadrature falling 1 mV/ps meets a measured threshold of 0 mV 'level' ps late
+    monkeypatch.setattr(detector.ngspice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+    seen = {}
+
+    def thresholds(folder, vdd, common, probes, subcircuits, name, guesses):
+        seen.update(probes=probes, guesses=guesses, name=name)
+        return {key: 0.0 for key in probes}, 1.5
+
+    monkeypatch.setattr(detector, "comparator_thresholds", thresholds)
+    table = np.full(128, 0.4)
+    rows = {7: {"trim_code": 70, "table": table, "normal": (level, -1.0)}}
+    state = {"folder": str(tmp_path), "common": {"N": 0.25}}
+    result, cpu = detector.final_thresholds(state, rows, {7: "sacomp_s7"}, [], "final")
+    assert cpu == 1.5 and seen["probes"] == {"F7": ("sacomp_s7", 70)} and seen["guesses"] == {"F7": 0.4}
+    assert result[7]["residual_ps"] == pytest.approx(residual)
+    assert result[7]["summed_threshold_mv"] == 0.4 and result[7]["table"][70] == 0.0 and table[70] == 0.4
