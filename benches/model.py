@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Loop model bench: short block runs at the corner, the fitted z-domain model and its figures."""
 
+import json
 import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 from dataclasses import fields
 from pathlib import Path
@@ -480,7 +482,8 @@ def source_problems(params):
             allowed = text.startswith("RTL:")
         elif item.name in NETLIST_ESTIMATES:
             allowed = text.startswith("estimate from the netlist:")
-        elif item.name in model.Params.LINE_FIELDS and value.size and np.all(np.isnan(value)):
+        elif (item.name in model.Params.LINE_FIELDS + model.Params.LEAN_FIELDS and value.size
+              and np.all(np.isnan(value))):
             allowed = text.startswith("not measured")
         else:
             allowed = text.startswith("measured:") and re.search(rf"\b{params.corner}\b", text) is not None
@@ -498,6 +501,9 @@ def fit_for_corner(folder, lean=False):
 
     lean fits the model for 3.2 GHz alone, as the loop bench uses it: bands 0 to 2 at 3.2 GHz, with
     neither band 3 nor the period slopes (bands_measured 3), which saves the 2.5 and 4 GHz line runs.
+    It also leaves out the comparator noise, the duty gain and buffer term and the receiver's VDD
+    sensitivity (NaN, "not measured"), which the loop's trajectory does not read; they took 87 s of
+    the model bench's CPU at tt.
     """
     # the comparator noise has its own function; without it the fit cannot finish, so stop before the runs
     if not callable(getattr(comparator, "input_noise", None)):
@@ -621,28 +627,38 @@ def fit_for_corner(folder, lean=False):
     sources["tmode_feedthrough_v"] = (f"measured: {run('detector')}, test-mode output in the normal and the swapped "
                                       "port configuration, half their difference")
 
-    noise, noise_details, cpu["comparator noise"] = comparator.input_noise(folder, vdd, front["common"])
-    sources["comparator_noise_v"] = (f"measured: {run('ladder', 'kicks', 'device_noise', 'source_noise')}, comparator "
-                                     f"input noise at code 64 with its filter at a common mode of {front['common']:.4f} V, "
-                                     "charge kicks and .noise at their bias points (an estimate, as ngspice's transient "
-                                     "has no device noise)")
+    unmeasured = "not measured (fit for the loop bench's model comparison, whose trajectory runs without it)"
+    noise, noise_details = math.nan, {}
+    if lean:
+        sources["comparator_noise_v"] = unmeasured
+    else:
+        noise, noise_details, cpu["comparator noise"] = comparator.input_noise(folder, vdd, front["common"])
+        sources["comparator_noise_v"] = (f"measured: {run('ladder', 'kicks', 'device_noise', 'source_noise')}, comparator "
+                                         f"input noise at code 64 with its filter at a common mode of {front['common']:.4f} V, "
+                                         "charge kicks and .noise at their bias points (an estimate, as ngspice's transient "
+                                         "has no device noise)")
 
     trim, thresholds, cpu["trim"] = comparator_trim(folder, vdd, front["common"])
     sources["trim_step_v"] = (f"measured: {run('trim')}, comparator thresholds at codes "
                               f"{', '.join(map(str, TRIM_CODES))} at the filter's common mode of {front['common']:.4f} V "
                               "in normal mode, bits 0 to 6 summed over 127 codes")
 
-    terms, cpu["duty"] = duty.gain_and_buffer(subfolder(folder, "duty"), lock_vreg, DETECTOR_STOP, DETECTOR_FIT_START)
-    sources["duty_gain_v_per_s"] = (f"measured: {run('duty_gain')}, selector, mixer and filter in duty mode at VREG "
-                                    f"{lock_vreg:.4f} V, both polarities at a high-time error of "
-                                    f"{duty.SEED_ERROR_PS:+g} ps, half their difference")
-    sources["duty_buffer_v"] = f"measured: {run('duty_gain')}, same channels, half the sum of both polarities"
+    terms, receiver = {"gain_mv_per_ps": math.nan, "buffer_mv": math.nan}, math.nan
+    if lean:
+        for key in ("duty_gain_v_per_s", "duty_buffer_v", "receiver_vdd_s_per_v"):
+            sources[key] = unmeasured
+    else:
+        terms, cpu["duty"] = duty.gain_and_buffer(subfolder(folder, "duty"), lock_vreg, DETECTOR_STOP, DETECTOR_FIT_START)
+        sources["duty_gain_v_per_s"] = (f"measured: {run('duty_gain')}, selector, mixer and filter in duty mode at VREG "
+                                        f"{lock_vreg:.4f} V, both polarities at a high-time error of "
+                                        f"{duty.SEED_ERROR_PS:+g} ps, half their difference")
+        sources["duty_buffer_v"] = f"measured: {run('duty_gain')}, same channels, half the sum of both polarities"
 
-    receiver, cpu["receiver"] = rx.supply_sensitivity(subfolder(folder, "rx"), vdd, lock_vreg)
-    sources["receiver_vdd_s_per_v"] = (f"measured: {run('rx_supply_low', 'rx_supply_high')}, CK delay of rx with the line "
-                                       f"as load at 3.2 GHz, VREG {lock_vreg:.4f} V, largest change within "
-                                       f"{rx.SUPPLY_CYCLES} cycles of a VDD step of -{rx.SUPPLY_STEP_MV:g} and "
-                                       f"+{rx.SUPPLY_STEP_MV:g} mV")
+        receiver, cpu["receiver"] = rx.supply_sensitivity(subfolder(folder, "rx"), vdd, lock_vreg)
+        sources["receiver_vdd_s_per_v"] = (f"measured: {run('rx_supply_low', 'rx_supply_high')}, CK delay of rx with the line "
+                                           f"as load at 3.2 GHz, VREG {lock_vreg:.4f} V, largest change within "
+                                           f"{rx.SUPPLY_CYCLES} cycles of a VDD step of -{rx.SUPPLY_STEP_MV:g} and "
+                                           f"+{rx.SUPPLY_STEP_MV:g} mV")
 
     sources["output_path_ratio"] = ("estimate from the netlist: stages from CK to the interpolator output against the "
                                     "two of L to P2; no figure of the model reads the output error")
@@ -738,6 +754,55 @@ def compare_with_committed(committed, vref, reference):
     return worst, tau, reasons
 
 
+class Estimate:
+    """benches/noise.py's rj_estimate in a process of its own, whose figures come back as JSON.
+
+    The process and its ngspice runs are waited for only in result(), after the fit, so the fit's
+    own CPU figures never hold them; the bench's cpu_total_s does.
+    """
+
+    CODE = ("import json, sys\n"
+            "from benches import noise\n"
+            "figures = noise.rj_estimate(sys.argv[1])\n"
+            "kept = {key: float(value) for key, value in figures.items() if isinstance(value, (int, float))}\n"
+            "open(sys.argv[2], 'w').write(json.dumps(kept))\n")
+
+    def __init__(self, folder, minutes=30):
+        self.folder = Path(folder)
+        self.output = self.folder / "rj_estimate.json"
+        self.output.unlink(missing_ok=True)
+        self.log = self.folder / "rj_estimate.log"
+        self.minutes = minutes
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen([sys.executable, "-c", self.CODE, str(self.folder), str(self.output)],
+                                            cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+    def result(self):
+        """The estimate's figures; a process that fails, times out or leaves no figures raises BenchError."""
+        try:
+            code = self.process.wait(timeout=self.minutes * 60)
+        except subprocess.TimeoutExpired:
+            self.stop()
+            raise BenchError(f"no estimate within {self.minutes} minutes") from None
+        text = self.log.read_text(errors="replace").strip()
+        if text:
+            print(text, file=sys.stderr)
+        if code != 0:
+            raise BenchError(f"the estimate's process exited with {code}: {text[-400:]}")
+        try:
+            figures = json.loads(self.output.read_text())
+        except (OSError, ValueError) as error:
+            raise BenchError(f"the estimate left no figures ({error})") from None
+        if not isinstance(figures, dict) or "rj_ps" not in figures:
+            raise BenchError("the estimate's figures hold no rj_ps")
+        return figures
+
+
 def check(path):
     """Short check that the DAC and reference at this corner still give the committed model fit."""
     committed = model.Params.load(path)
@@ -768,7 +833,13 @@ def main(argv=None):
         return check(args[1])
     started = ngspice.total_cpu()
     folder = ngspice.workdir("model")
-    params, details = fit_for_corner(folder)
+    # the estimate reads nothing that the fit makes, so it runs beside it
+    rj = Estimate(ngspice.workdir("model_noise"))
+    try:
+        params, details = fit_for_corner(folder)
+    except BaseException:
+        rj.stop()
+        raise
     if args:
         params.save(args[1], generator=f"generated by make model-params (HABQDLL_CORNER={params.corner} "
                                        f"python3 benches/model.py --save {args[1]})")
@@ -820,18 +891,13 @@ def main(argv=None):
 
     # the random-jitter estimate comes from its own bench's function, never from this model
     try:
-        from benches import noise
-    except ImportError as error:
-        print(f"model: the random-jitter estimate cannot run: {error}", file=sys.stderr)
-        return 1
-    try:
-        estimate = noise.rj_estimate(ngspice.workdir("model_noise"))
-        rj = float(estimate["rj_ps"])
-    except Exception as error:  # the estimate's own failure ends this bench as a failure, never as a figure
-        print(f"model: the random-jitter estimate failed: {type(error).__name__}: {error}", file=sys.stderr)
+        estimate = rj.result()
+        rj_ps = float(estimate["rj_ps"])
+    except (BenchError, KeyError, TypeError, ValueError) as error:
+        print(f"model: the random-jitter estimate failed: {error}", file=sys.stderr)
         return 1
     print("model: rj_ps is an estimate from .noise and stage sensitivities, not a measured jitter", file=sys.stderr)
-    print(f"rj_ps = {rj:.4f}")
+    print(f"rj_ps = {rj_ps:.4f}")
     for key, value in estimate.items():
         if key != "rj_ps" and isinstance(value, (int, float)):
             print(f"rj_{key} = {float(value):.4f}")

@@ -17,7 +17,7 @@ Parameters
 
 ``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json`` is the fit of the present circuit at tt, written by ``make model-params``; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters and serves the tests only; the logic bench reads habqdll/params/tt.json.
 
-The loop bench fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``): bands 0 to 2 at 3.2 GHz, without band 3 and the period slopes. Such a fit has ``bands_measured = 3``, holds NaN in the rows it did not measure, and raises ``ModelError`` when a band or a frequency it did not measure is asked for.
+The loop bench fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``): bands 0 to 2 at 3.2 GHz, without band 3 and the period slopes. Such a fit has ``bands_measured = 3``, holds NaN in the rows it did not measure, and raises ``ModelError`` when a band or a frequency it did not measure is asked for. It also leaves the comparator noise, the duty gain and buffer term and the receiver's VDD sensitivity unmeasured (NaN, with a source that starts "not measured"), because the loop's trajectory runs without comparator noise, duty mode or a VDD change; the plant raises ``ModelError`` when a run asks for noise, duty mode or a VDD change from such a fit. A full fit must hold all four.
 
 Sources
 ^^^^^^^

@@ -69,6 +69,9 @@ class Params:
     sources: dict = field(default_factory=dict)
 
     LINE_FIELDS = ("line_s", "drop_v", "line_frequency_hz", "line_period_slope", "line_period_vreg")
+    # A fit for one frequency (the loop bench's) also leaves these NaN: the loop's trajectory runs
+    # without comparator noise, duty mode or a VDD change, and the plant refuses any use of them.
+    LEAN_FIELDS = ("comparator_noise_v", "duty_gain_v_per_s", "duty_buffer_v", "receiver_vdd_s_per_v")
 
     def check(self):
         vref = np.asarray(self.vref_v, float)
@@ -105,12 +108,16 @@ class Params:
             value = getattr(self, item.name)
             if item.name in ("corner", "sources") + self.LINE_FIELDS:
                 continue
+            if item.name in self.LEAN_FIELDS and measured < BANDS and np.isnan(value):
+                continue
             numbers = np.asarray(value, float).ravel()
             if not np.all(np.isfinite(numbers)):
                 raise ModelError(f"{item.name} is not finite")
         positive = ("reference_tau_s", "regulator_wn_rad_s", "regulator_zeta", "detector_gain_v_per_s",
                     "detector_vreg_v", "detector_limit_v", "trim_step_v", "duty_gain_v_per_s")
         for name in positive:
+            if name in self.LEAN_FIELDS and np.isnan(getattr(self, name)):
+                continue
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive")
         if min(self.filter_taus_s) <= 0 or self.comparator_noise_v < 0 or self.latency_updates < 0:
@@ -333,6 +340,9 @@ class Plant:
             half = delay + s["half_line_error_s"] + p.half_line_step_s * (htrim - CENTRE_FINE_TRIM)
             return triangle(half, self.period, offset, gain, limit)
         duty = s["duty_error_s"] + p.duty_step_s * (dtrim - CENTRE_FINE_TRIM)
+        if mode in (MODES["duty_l"], MODES["duty_p4"]) and not (np.isfinite(duty_gain)
+                                                                and np.isfinite(s["duty_buffer_v"])):
+            raise ModelError("duty mode needs the duty gain and buffer term, which this fit did not measure")
         if mode == MODES["duty_l"]:
             return float(np.clip(duty_gain * duty + s["duty_buffer_v"], -limit, limit))
         if mode == MODES["duty_p4"]:
@@ -384,6 +394,8 @@ class Plant:
         for _ in range(half):
             self._cycle(code, band, regulator_on, mode, htrim, dtrim)
             errors.append(self.delay - self.period / 4)
+        if np.isnan(self.settings["comparator_noise_v"]):
+            raise ModelError("the comparator noise was not measured in this fit; give comparator_noise_v")
         noise = self.rng.normal(0.0, self.settings["comparator_noise_v"]) if self.settings["comparator_noise_v"] else 0.0
         self.cmp = int(self.filter[1] + noise > self.threshold(trim))
         for _ in range(CYCLES_PER_UPDATE - half):
@@ -393,7 +405,12 @@ class Plant:
 
         s45, s135 = self.sampler(band, htrim)
         error = self.delay - self.period / 4
-        output = (self.params.receiver_vdd_s_per_v * self.supply_change + self.params.output_path_ratio * error)
+        receiver = self.params.receiver_vdd_s_per_v
+        if np.isnan(receiver):
+            if self.supply_change:
+                raise ModelError("a VDD change needs the receiver's VDD sensitivity, which this fit did not measure")
+            receiver = 0.0
+        output = receiver * self.supply_change + self.params.output_path_ratio * error
         return {"cmp": self.cmp, "s45": s45, "s135": s135, "phase_error_ps": error * 1e12,
                 "cycle_errors_ps": [value * 1e12 for value in errors], "output_error_ps": output * 1e12,
                 "vreg_v": self.vreg, "filter_v": self.filter[1], "time_s": self.time,

@@ -523,6 +523,44 @@ def test_lean_fit_keeps_the_measured_bands_at_their_frequency():
     assert abs(record["cycle_errors_ps"][-1]) < 1.0
 
 
+UNMEASURED = {name: math.nan for name in model.Params.LEAN_FIELDS}
+
+
+def test_lean_fit_without_noise_duty_and_receiver_still_runs_the_trajectory():
+    lean = lean_params(**UNMEASURED)
+    record = model.trajectory(lean, 60, 1, 3.2e9, 0.0, 40)
+    again = model.trajectory(lean_params(), 60, 1, 3.2e9, 0.0, 40)
+    assert record["cycle_errors_ps"] == pytest.approx(again["cycle_errors_ps"])
+
+
+def test_lean_fit_refuses_noise_duty_and_a_supply_step_it_did_not_measure():
+    lean = lean_params(**UNMEASURED)
+    with pytest.raises(model.ModelError, match="noise"):
+        model.lock_time(lean, 3.2e9)
+    with pytest.raises(model.ModelError, match="receiver"):
+        model.vdd_step(lean_params(**{**UNMEASURED, "comparator_noise_v": 0.0}), 3.2e9, 0.035)
+    plant = model.Plant(lean, 3.2e9)
+    with pytest.raises(model.ModelError, match="duty"):
+        plant._mixer(model.MODES["duty_l"], 78e-12, model.CENTRE_FINE_TRIM, model.CENTRE_FINE_TRIM)
+
+
+@pytest.mark.parametrize("name", model.Params.LEAN_FIELDS)
+def test_a_full_fit_needs_noise_duty_and_receiver(name):
+    with pytest.raises(model.ModelError, match=name):
+        linear_params(**{name: math.nan})
+
+
+def test_lean_sources_may_say_not_measured_only_where_nan():
+    sources = measured_sources()
+    sources["line_period_slope"] = sources["line_period_vreg"] = "not measured (fit for 3.2 GHz)"
+    for name in model.Params.LEAN_FIELDS:
+        sources[name] = "not measured (fit for the loop bench's model comparison)"
+    assert modelbench.source_problems(lean_params(sources=sources, **UNMEASURED)) == []
+    # a value with no run behind it
+    problems = modelbench.source_problems(lean_params(sources=sources))
+    assert len(problems) == len(model.Params.LEAN_FIELDS)
+
+
 def test_lean_fit_refuses_what_it_did_not_measure():
     lean = lean_params()
     with pytest.raises(model.ModelError, match="band 3"):
@@ -916,10 +954,17 @@ def test_a_fit_names_a_run_at_its_corner_for_every_parameter(monkeypatch, tmp_pa
     stand_in_runs(monkeypatch, tmp_path)
     params, details = modelbench.fit_for_corner(tmp_path, lean=lean)
     assert modelbench.source_problems(params) == []
-    assert params.trim_step_v == 2.3e-3 and params.comparator_noise_v == 1.8e-3
-    assert params.duty_gain_v_per_s == pytest.approx(3.43e9) and params.duty_buffer_v == pytest.approx(0.02e-3)
+    assert params.trim_step_v == 2.3e-3
     assert params.tmode_feedthrough_v == -5.15e-3 and params.detector_limit_v == 0.41
-    assert params.receiver_vdd_s_per_v == -2.3e-11 and params.regulator_vdd_ripple == [0.02] * 3
+    assert params.regulator_vdd_ripple == [0.02] * 3
+    if lean:
+        # the loop's trajectory reads none of these, so the loop bench's fit leaves them out
+        for name in model.Params.LEAN_FIELDS:
+            assert math.isnan(getattr(params, name)) and params.sources[name].startswith("not measured")
+        assert not {"comparator noise", "duty", "receiver"} & set(details["cpu"])
+    else:
+        assert params.comparator_noise_v == 1.8e-3 and params.receiver_vdd_s_per_v == -2.3e-11
+        assert params.duty_gain_v_per_s == pytest.approx(3.43e9) and params.duty_buffer_v == pytest.approx(0.02e-3)
     assert "ripple_ac0, ripple_ac64 and ripple_ac127 at tt" in params.sources["regulator_vdd_ripple"]
     assert "line_3.2ghz at tt" in params.sources["regulator_vdd_ripple"]
     # the regulator's supply run draws the lock band's measured current at the lock VREG
@@ -969,3 +1014,34 @@ def test_line_points_that_move_after_the_retry_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "line_points", moving)
     with pytest.raises(measure.MeasureError):
         bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
+
+
+# the random-jitter estimate's own process beside the fit
+
+def estimate_with(monkeypatch, tmp_path, body):
+    monkeypatch.setattr(modelbench.Estimate, "CODE", "import sys\n" + body)
+    return modelbench.Estimate(tmp_path, minutes=1)
+
+
+def test_estimate_returns_the_figures_its_process_writes(monkeypatch, tmp_path):
+    figures = estimate_with(monkeypatch, tmp_path,
+                            "open(sys.argv[2], 'w').write('{\"rj_ps\": 1.25, \"rj_vreg_ps\": 0.5}')\n").result()
+    assert figures == {"rj_ps": 1.25, "rj_vreg_ps": 0.5}
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("raise SystemExit(3)\n", "exited with 3"),
+    ("open(sys.argv[2], 'w').write('{\"rj_ps\": 1.2')\n", "no figures"),
+    ("open(sys.argv[2], 'w').write('{\"rj_vreg_ps\": 0.5}')\n", "no rj_ps"),
+    ("pass\n", "no figures")])
+def test_an_estimate_that_fails_or_leaves_no_figure_fails(monkeypatch, tmp_path, body, reason):
+    with pytest.raises(modelbench.BenchError, match=reason):
+        estimate_with(monkeypatch, tmp_path, body).result()
+
+
+def test_an_estimate_that_does_not_end_fails(monkeypatch, tmp_path):
+    estimate = estimate_with(monkeypatch, tmp_path, "import time\ntime.sleep(30)\n")
+    estimate.minutes = 0.02
+    with pytest.raises(modelbench.BenchError, match="within"):
+        estimate.result()
+    assert estimate.process.poll() is not None
