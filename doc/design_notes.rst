@@ -2444,6 +2444,10 @@ Model against transistors, the held decision
 
    Attempt 5: two static terms were measured against the whole deck. The open-loop probe's L to P2 was 0.59 ps longer than the model's line at the probe's VREG at tt (78.74 against 78.15 ps, band 1, code 14) and 0.35 ps at ff, and the comparator threshold had been passed as table[trim] less table[64], which leaves out the comparator's own offset of -2.73 mV at code 64. The comparison now moves the model's line by the probe's difference (``line_offset_s``) and uses the absolute threshold. With both, on the same runs, model_error_pct was 18.4% at tt and 17.0% at ff. The largest differences left are in the dither after the first reversal, where one decision with under 1 mV of margin sends the two loops different ways, and at the end, where the deck's VREG still rises at a fixed code. The loop bench takes attempts 4 and 5 with its plain bridges; its own runs of them at tt, ss and ff are those of the CI sign-off run.
 
+   The loop bench's own runs with attempts 4 and 5 and its plain bridges gave 26.54%, 21.92% and 28.71% at tt, ss and ff (sign-off run of commit 4efecf2 with eight jobs, run folder runs/ci_head). They stay above the reset-output runs' figures because the bridges hold every logic output at 0 V for the first 20 to 40 ps, which moves VREF and VREG by several millivolts for the whole run (Closed loop with the sequencer).
+
+   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling). On a tt run in a working copy it gave 15.9%. It is not in the loop bench: that tt loop run did not finish within 60 minutes on a loaded machine, which the CI time cannot carry, and its ss and ff runs were not made. model_agreement stays in signoff/pending with the bench's figures above.
+
 Model fault on the VDD-step row
    tests/faults/reference_output_diode.patch wires the gate of the window reference's output device to its own drain W in place of the amplifier output RG, a slip in a netlist line. The device becomes a diode from VDD, the amplifier no longer sets W, and VREF follows VDD: the model bench's reference step gives 1.66, 1.60 and 1.70 of relative VREF change per volt of VDD at tt, ss and ff, against 0.034, 0.163 and 0.025. The window itself moves by only -1.0, +2.5 and -2.1%. vdd_step_lock falls from 1 to 0 at every corner, every one of the six VDD-step cases losing LOCK, while lock_time and tracking_bw_mhz stay within their limits (model bench on a patched clone, run folders fault/clone). At ss the faulted window left one line point's delay moving by 0.53 ps over its last four cycles, over the band bench's 0.5 ps, and the bench stopped. A line deck whose delay still moves now runs again with 14 cycles, as a deck stopped by its time step runs again at 2 ps; the clean points move by at most 0.34 ps. A study of about 700 single slips in the regulator found none that fails the row at ff without wrecking the regulator, and the three model rows have no other robust lever.
 
@@ -2456,3 +2460,14 @@ Logic bench, range case and listed misses
 
 Logic bench with the measured comparator noise
    Around the regenerated tt fit, whose comparator noise is the measured 2.75 mV rms, the logic bench gave 18 passed and 8 failed (``python3 benches/rtl.py``, run folder main/rtl_check), against 25 and 1 with the assumed 0.5 mV. The nulls half a code from a range end in bands 0, 1 and 2 and at 126.5 in bands 1 and 2 lost LOCK about 100 to 120 times in 20,000 updates and moved band or state: the noise, as large as a one-code error at the filter, gives runs of eight outward decisions at a range end, which start a hand-over (design review DR6). The hold case expects every decision 1 LSB off the null to read late and saw 80%. The swap trim at -4 ps and the 4.2 GHz input also failed. These are listed misses, and no change of the logic has been tried for them yet: a hand-over rule that needs more than eight outward decisions, or a comparator with less noise (its input pair and the reset of its latch outputs carry most of it), are the candidates.
+
+Run cost of the CI run
+   The CI run of commit 4efecf2, with four sign-off jobs on eight cores, did not finish within its 120 minutes. A sign-off run of the same commit on a clean clone here, with eight jobs on the eight cores and nothing else running beside it (run folder runs/ci_head), had finished every bench but the loop's after 47 minutes and the loop bench after 67 minutes, and its faults ran after that. Its benches took about 166 minutes of CPU without the loop bench, and the loop bench 48.1, 52.4 and 55.6 minutes at tt, ss and ff (loop run 1829, 2072 and 2274 s, detector mismatch run 661, 692 and 689 s, model fit 360, 345 and 322 s), all raised by the load of eight jobs. The model bench took 637 to 708 s a corner, and the fault on vdd_step_lock runs it again at all three. About 300 minutes of CPU cannot end within 120 minutes on four jobs, so CI now runs one job a core: more jobs raise every bench's CPU time with the load, but the wall time is the limit that a landing must meet, and the CPU sum is printed with the job count at which it was measured. The plan's four jobs on eight cores stand again once the sum is under 180 minutes (run_cost in signoff/pending).
+
+   Five changes shorten the run. None moved a figure by more than 0.012 ps (tt, against the sign-off run above: detector residual 1.197 to 1.209 ps, static error 1.440 to 1.452 ps; tap error -0.243 ps, untrimmed static error 11.702 ps and model_error_pct 26.54% unchanged; model bench lock time, tracking bandwidth, VDD step and rj_ps unchanged to the printed digit).
+
+   - The loop bench's detector seeds run beside its loop run. The detector mismatch run is now a nominal stage (``detector.nominal_stage``: the nominal front, its comparator's bit probes and its final code), which gives the loop run its trim, and a seed stage (``detector.seed_stage``) that runs in a process of its own (``detector.SeedProcess``) while ngspice runs the loop deck. The nominal comparator's probes are searched in decks of their own, apart from the seeds'. The loop bench at tt then took 42 minutes of wall time beside the sign-off run above, against 55 for the same bench in it.
+   - The detector's seed decks start Newton from the nominal deck's initial transient solution (.nodeset), stop at 3.76 ns, just after the last whole period that the fit reads, hold the comparator latches by .ic so the search clocks fall at 0.05 ns, and search each final code from four grid cells either side of its summed threshold, confirming the ends of that bracket. The detector mismatch run at tt took 518 s against 661 s (both beside other runs).
+   - The loop bench's model fit leaves out the comparator noise, the duty gain and buffer term and the receiver's VDD sensitivity, which the loop's trajectory does not read (87 s at tt).
+   - The model bench runs the random-jitter estimate in a process of its own beside the fit (``modelbench.Estimate``): 8.2 minutes of wall time at tt against 10.8.
+   - The loop bench comes first in signoff/habqdll.toml, so its three corners start at once.

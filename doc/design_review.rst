@@ -224,12 +224,12 @@ The second cut (scaled line, selector and trims, sequencer, fitted model) was re
      - The circuit fault meant to move a row of the model (a DAC fine resistor off) was caught by comparing a fresh DAC sweep with the committed tt fit, so no model row failed.
      - blocks the fault list
      - A circuit slip whose patch makes a row of the model bench itself fail.
-     - FAULT_ROW_PLACEHOLDER
+     - tests/faults/reference_output_diode.patch, a [[fault]] with fails = "spec:vdd_step_lock": the window reference's output device wired as a diode; vdd_step_lock falls to 0 at tt, ss and ff on patched clones
    * - S3
      - The loop run's regulator preset carried the line as the tt resistor at every corner, and at ff VREG at a held code rose 0.1 to 0.2 mV an update after lock, so the static error was read while the plant drifted.
      - costs margin, hides a drift
-     - PRESET_FIX_PLACEHOLDER
-     - benches/loop.py at tt, ss and ff: held-code run (preset_drift_mv_per_update and its slowest node) and the stationarity row loop_stationary (code_median_distance_lsb)
+     - Not built yet: a start forced from the probe's last point during an operating point, a held-code run and the stationarity figure were tried in a working copy and are not in the loop bench (loop_code_drift in signoff/pending)
+     - not built: the loop bench still prints code_drift_lsb, which reads the dither (loop_code_drift in signoff/pending)
    * - S4
      - The logic bench expected ERROR for a 4.2 GHz input that band 0 can reach (about 5.2 GHz at tt), so the case tested nothing the line cannot do.
      - costs coverage
