@@ -2,7 +2,6 @@
 import os
 import pickle
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -799,58 +798,30 @@ def seed_stage(state, seeds=SEEDS, check=True):
             "front": {"records": state["records"], "tap": tap, "common": common, "vreg": vreg}}
 
 
-class SeedProcess:
-    """seed_stage in a process of its own, so that the seeds run beside another simulation.
+SEED_STAGE = ("import pickle, sys\n"
+              "from benches import detector\n"
+              "state = pickle.loads(open(sys.argv[1], 'rb').read())\n"
+              "result = detector.seed_stage(state, tuple(int(seed) for seed in sys.argv[3:]), True)\n"
+              "open(sys.argv[2], 'wb').write(pickle.dumps(result))\n")
 
-    The state goes to the process and its result comes back as pickles in the state's folder. The
-    process and its ngspice runs are waited for only in result(), so a CPU figure taken around the
-    other simulation never holds them; the bench's cpu_total_s does.
-    """
 
-    CODE = ("import pickle, sys\n"
-            "from benches import detector\n"
-            "state = pickle.loads(open(sys.argv[1], 'rb').read())\n"
-            "result = detector.seed_stage(state, tuple(int(seed) for seed in sys.argv[3:]), True)\n"
-            "open(sys.argv[2], 'wb').write(pickle.dumps(result))\n")
+def start_seeds(state, seeds=SEEDS, minutes=60):
+    """seed_stage beside another simulation; the state goes to the process and its result comes back
+    as a pickle in the state's folder (seed_result)."""
+    folder = Path(state["folder"])
+    source, output = folder / "nominal_stage.pickle", folder / "seed_stage.pickle"
+    source.write_bytes(pickle.dumps(state))
+    return ngspice.Beside(SEED_STAGE, [source, output, *seeds], folder / "seed_stage.log", output, minutes)
 
-    def __init__(self, state, seeds=SEEDS, minutes=60):
-        folder = Path(state["folder"])
-        self.source = folder / "nominal_stage.pickle"
-        self.output = folder / "seed_stage.pickle"
-        self.log = folder / "seed_stage.log"
-        self.output.unlink(missing_ok=True)
-        self.source.write_bytes(pickle.dumps(state))
-        self.minutes = minutes
-        root = Path(__file__).resolve().parent.parent
-        with open(self.log, "w") as log:
-            self.process = subprocess.Popen([sys.executable, "-c", self.CODE, str(self.source), str(self.output),
-                                             *map(str, seeds)], cwd=root, stdin=subprocess.DEVNULL, stdout=log,
-                                            stderr=subprocess.STDOUT)
 
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-        self.process.wait()
-
-    def result(self):
-        """mismatch_run's result; a process that fails, times out or leaves no result raises MeasureError."""
-        try:
-            code = self.process.wait(timeout=self.minutes * 60)
-        except subprocess.TimeoutExpired:
-            self.stop()
-            raise MeasureError(f"the seeds did not finish within {self.minutes} minutes") from None
-        text = self.log.read_text(errors="replace").strip()
-        if text:
-            print(text, file=sys.stderr)
-        if code != 0:
-            raise MeasureError(f"the seeds' process exited with {code}: {text[-400:]}")
-        try:
-            result = pickle.loads(self.output.read_bytes())
-        except (OSError, pickle.UnpicklingError, EOFError) as error:
-            raise MeasureError(f"the seeds' process left no result ({error})") from None
-        if not isinstance(result, dict) or not {"nominal", "seeds", "check", "cpu"} <= set(result):
-            raise MeasureError("the seeds' result lacks the nominal calibration, the seeds or the check")
-        return result
+def seed_result(path):
+    try:
+        result = pickle.loads(Path(path).read_bytes())
+    except pickle.UnpicklingError as error:
+        raise ValueError(f"garbled ({error})") from None
+    if not isinstance(result, dict) or not {"nominal", "seeds", "check", "cpu"} <= set(result):
+        raise ValueError("the seeds' result lacks the nominal calibration, the seeds or the check")
+    return result
 
 
 def front_parameters(result):

@@ -369,7 +369,7 @@ def detector_start(folder, vreg):
     run needs the nominal trim alone, so the seeds run beside it.
     """
     state = detector.nominal_stage(folder, vreg)
-    return state, detector.SeedProcess(state)
+    return state, detector.start_seeds(state)
 
 
 def main():
@@ -420,8 +420,8 @@ def main():
     detector_result = None
     if seeds is not None:
         try:
-            detector_result = seeds.result()
-        except measure.MeasureError as error:
+            detector_result = seeds.result(detector.seed_result)
+        except ngspice.SimulationError as error:
             print(f"loop: detector seeds failed ({error})", file=sys.stderr)
     figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
 

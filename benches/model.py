@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import fields
 from pathlib import Path
@@ -754,53 +753,25 @@ def compare_with_committed(committed, vref, reference):
     return worst, tau, reasons
 
 
-class Estimate:
-    """benches/noise.py's rj_estimate in a process of its own, whose figures come back as JSON.
-
-    The process and its ngspice runs are waited for only in result(), after the fit, so the fit's
-    own CPU figures never hold them; the bench's cpu_total_s does.
-    """
-
-    CODE = ("import json, sys\n"
+ESTIMATE = ("import json, sys\n"
             "from benches import noise\n"
             "figures = noise.rj_estimate(sys.argv[1])\n"
             "kept = {key: float(value) for key, value in figures.items() if isinstance(value, (int, float))}\n"
             "open(sys.argv[2], 'w').write(json.dumps(kept))\n")
 
-    def __init__(self, folder, minutes=30):
-        self.folder = Path(folder)
-        self.output = self.folder / "rj_estimate.json"
-        self.output.unlink(missing_ok=True)
-        self.log = self.folder / "rj_estimate.log"
-        self.minutes = minutes
-        with open(self.log, "w") as log:
-            self.process = subprocess.Popen([sys.executable, "-c", self.CODE, str(self.folder), str(self.output)],
-                                            cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
 
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-        self.process.wait()
+def start_estimate(folder, minutes=30):
+    """benches/noise.py's rj_estimate beside the fit; its figures come back as JSON (estimate_figures)."""
+    folder = Path(folder)
+    return ngspice.Beside(ESTIMATE, [folder, folder / "rj_estimate.json"], folder / "rj_estimate.log",
+                          folder / "rj_estimate.json", minutes)
 
-    def result(self):
-        """The estimate's figures; a process that fails, times out or leaves no figures raises BenchError."""
-        try:
-            code = self.process.wait(timeout=self.minutes * 60)
-        except subprocess.TimeoutExpired:
-            self.stop()
-            raise BenchError(f"no estimate within {self.minutes} minutes") from None
-        text = self.log.read_text(errors="replace").strip()
-        if text:
-            print(text, file=sys.stderr)
-        if code != 0:
-            raise BenchError(f"the estimate's process exited with {code}: {text[-400:]}")
-        try:
-            figures = json.loads(self.output.read_text())
-        except (OSError, ValueError) as error:
-            raise BenchError(f"the estimate left no figures ({error})") from None
-        if not isinstance(figures, dict) or "rj_ps" not in figures:
-            raise BenchError("the estimate's figures hold no rj_ps")
-        return figures
+
+def estimate_figures(path):
+    figures = json.loads(Path(path).read_text())
+    if not isinstance(figures, dict) or "rj_ps" not in figures:
+        raise ValueError("the estimate's figures hold no rj_ps")
+    return figures
 
 
 def check(path):
@@ -834,7 +805,7 @@ def main(argv=None):
     started = ngspice.total_cpu()
     folder = ngspice.workdir("model")
     # the estimate reads nothing that the fit makes, so it runs beside it
-    rj = Estimate(ngspice.workdir("model_noise"))
+    rj = start_estimate(ngspice.workdir("model_noise"))
     try:
         params, details = fit_for_corner(folder)
     except BaseException:
@@ -891,9 +862,9 @@ def main(argv=None):
 
     # the random-jitter estimate comes from its own bench's function, never from this model
     try:
-        estimate = rj.result()
+        estimate = rj.result(estimate_figures)
         rj_ps = float(estimate["rj_ps"])
-    except (BenchError, KeyError, TypeError, ValueError) as error:
+    except (ngspice.SimulationError, TypeError, ValueError) as error:
         print(f"model: the random-jitter estimate failed: {error}", file=sys.stderr)
         return 1
     print("model: rj_ps is an estimate from .noise and stage sensitivities, not a measured jitter", file=sys.stderr)

@@ -152,3 +152,45 @@ def check(text, name, returncode):
         raise SimulationError(f"{name}: {bad[0].strip()}")
     if "habqdll_done" not in text:
         raise SimulationError(f"{name}: analysis did not reach its end marker (echo habqdll_done)")
+
+
+class Beside:
+    """A Python script in a process of its own, so that its simulations run beside the bench's.
+
+    The script runs from the project's root with the bench's environment, its output goes to log and
+    its result to the file output. The process and its ngspice runs are waited for only in result(),
+    so a CPU figure that the bench takes meanwhile never holds them; the bench's cpu_total_s does.
+    """
+
+    def __init__(self, code, args, log, output, minutes):
+        self.log = Path(log)
+        self.output = Path(output)
+        self.output.unlink(missing_ok=True)
+        self.minutes = minutes
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen([sys.executable, "-c", code, *map(str, args)], cwd=ROOT,
+                                            stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+    def result(self, read):
+        """read(output) once the script has ended, with its output printed to stderr. A script that
+        times out or exits with an error, or an output that read refuses (OSError, ValueError or
+        EOFError), raises SimulationError."""
+        try:
+            code = self.process.wait(timeout=self.minutes * 60)
+        except subprocess.TimeoutExpired:
+            self.stop()
+            raise SimulationError(f"the process did not finish within {self.minutes} minutes") from None
+        text = self.log.read_text(errors="replace").strip()
+        if text:
+            print(text, file=sys.stderr)
+        if code != 0:
+            raise SimulationError(f"the process exited with {code}: {text[-400:]}")
+        try:
+            return read(self.output)
+        except (OSError, ValueError, EOFError) as error:
+            raise SimulationError(f"the process left no result: {error}") from None

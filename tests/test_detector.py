@@ -1,3 +1,4 @@
+import pickle
 import sys
 from pathlib import Path
 
@@ -435,38 +436,35 @@ def test_front_parameters_fail_on_a_reversed_slope_or_a_missing_record():
         detector.front_parameters({"front": {"records": records, "tap": tap, "common": {"N": 0.2}, "vreg": 0.46}})
 
 
-# the seeds in a process of their own, and the final thresholds of a stage
+# the seeds' result from their own process, and the final thresholds of a stage
 
-def seed_process(monkeypatch, tmp_path, body, seeds=(1, 2)):
-    monkeypatch.setattr(detector.SeedProcess, "CODE", "import pickle, sys\n" + body)
-    return detector.SeedProcess({"folder": str(tmp_path), "cpu": 1.0}, seeds, minutes=1)
-
-
-def test_seed_process_returns_the_result_its_process_writes(monkeypatch, tmp_path):
-    body = ("state = pickle.loads(open(sys.argv[1], 'rb').read())\n"
-            "result = {'nominal': {'trim_code': 70}, 'seeds': {int(s): {} for s in sys.argv[3:]}, 'check': 1,"
-            " 'cpu': state['cpu'] + 2.0}\n"
-            "open(sys.argv[2], 'wb').write(pickle.dumps(result))\n")
-    result = seed_process(monkeypatch, tmp_path, body, seeds=(3, 5)).result()
-    assert result["seeds"] == {3: {}, 5: {}} and result["cpu"] == 3.0 and result["nominal"]["trim_code"] == 70
+def test_seed_result_is_read_from_its_pickle(tmp_path):
+    result = {"nominal": {"trim_code": 70}, "seeds": {3: {}}, "check": 1, "cpu": 3.0}
+    (tmp_path / "seeds.pickle").write_bytes(pickle.dumps(result))
+    assert detector.seed_result(tmp_path / "seeds.pickle") == result
 
 
-@pytest.mark.parametrize("body, reason", [
-    ("raise SystemExit(4)\n", "exited with 4"),
-    ("open(sys.argv[2], 'wb').write(b'garbled')\n", "no result"),
-    ("pass\n", "no result"),
-    ("open(sys.argv[2], 'wb').write(pickle.dumps({'nominal': {}, 'cpu': 1.0}))\n", "lacks")])
-def test_a_seed_process_that_fails_or_leaves_no_result_fails(monkeypatch, tmp_path, body, reason):
-    with pytest.raises(MeasureError, match=reason):
-        seed_process(monkeypatch, tmp_path, body).result()
+@pytest.mark.parametrize("content", [b"garbled", pickle.dumps({"nominal": {}, "cpu": 1.0}), pickle.dumps([1])])
+def test_a_seed_result_that_is_garbled_or_short_fails(tmp_path, content):
+    (tmp_path / "seeds.pickle").write_bytes(content)
+    with pytest.raises(ValueError):
+        detector.seed_result(tmp_path / "seeds.pickle")
+    with pytest.raises(OSError):
+        detector.seed_result(tmp_path / "missing.pickle")
 
 
-def test_a_seed_process_that_does_not_end_fails(monkeypatch, tmp_path):
-    process = seed_process(monkeypatch, tmp_path, "import time\ntime.sleep(30)\n")
-    process.minutes = 0.02
-    with pytest.raises(MeasureError, match="within"):
-        process.result()
-    assert process.process.poll() is not None
+def test_start_seeds_hands_the_state_and_the_seeds_to_the_seed_stage(monkeypatch, tmp_path):
+    seen = {}
+
+    class Stand:
+        def __init__(self, code, args, log, output, minutes):
+            seen.update(code=code, args=args, output=output)
+
+    monkeypatch.setattr(detector.ngspice, "Beside", Stand)
+    detector.start_seeds({"folder": str(tmp_path), "cpu": 2.0}, (4, 9))
+    assert pickle.loads((tmp_path / "nominal_stage.pickle").read_bytes()) == {"folder": str(tmp_path), "cpu": 2.0}
+    assert seen["args"][2:] == [4, 9] and seen["output"] == tmp_path / "seed_stage.pickle"
+    assert "detector.seed_stage(state" in seen["code"]
 
 
 @pytest.mark.parametrize("level, residual", [(2.0, 2.0), (-3.0, -3.0)])

@@ -1016,32 +1016,22 @@ def test_line_points_that_move_after_the_retry_fail(monkeypatch, tmp_path):
         bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
 
 
-# the random-jitter estimate's own process beside the fit
+# the random-jitter estimate's figures from its own process beside the fit
 
-def estimate_with(monkeypatch, tmp_path, body):
-    monkeypatch.setattr(modelbench.Estimate, "CODE", "import sys\n" + body)
-    return modelbench.Estimate(tmp_path, minutes=1)
-
-
-def test_estimate_returns_the_figures_its_process_writes(monkeypatch, tmp_path):
-    figures = estimate_with(monkeypatch, tmp_path,
-                            "open(sys.argv[2], 'w').write('{\"rj_ps\": 1.25, \"rj_vreg_ps\": 0.5}')\n").result()
-    assert figures == {"rj_ps": 1.25, "rj_vreg_ps": 0.5}
+def test_estimate_figures_are_read_from_json(tmp_path):
+    (tmp_path / "rj.json").write_text('{"rj_ps": 1.25, "rj_vreg_ps": 0.5}')
+    assert modelbench.estimate_figures(tmp_path / "rj.json") == {"rj_ps": 1.25, "rj_vreg_ps": 0.5}
 
 
-@pytest.mark.parametrize("body, reason", [
-    ("raise SystemExit(3)\n", "exited with 3"),
-    ("open(sys.argv[2], 'w').write('{\"rj_ps\": 1.2')\n", "no figures"),
-    ("open(sys.argv[2], 'w').write('{\"rj_vreg_ps\": 0.5}')\n", "no rj_ps"),
-    ("pass\n", "no figures")])
-def test_an_estimate_that_fails_or_leaves_no_figure_fails(monkeypatch, tmp_path, body, reason):
-    with pytest.raises(modelbench.BenchError, match=reason):
-        estimate_with(monkeypatch, tmp_path, body).result()
+@pytest.mark.parametrize("text", ['{"rj_ps": 1.2', '{"rj_vreg_ps": 0.5}', "[1.2]"])
+def test_estimate_figures_without_rj_fail(tmp_path, text):
+    (tmp_path / "rj.json").write_text(text)
+    with pytest.raises(ValueError):
+        modelbench.estimate_figures(tmp_path / "rj.json")
+    with pytest.raises(OSError):
+        modelbench.estimate_figures(tmp_path / "missing.json")
 
 
-def test_an_estimate_that_does_not_end_fails(monkeypatch, tmp_path):
-    estimate = estimate_with(monkeypatch, tmp_path, "import time\ntime.sleep(30)\n")
-    estimate.minutes = 0.02
-    with pytest.raises(modelbench.BenchError, match="within"):
-        estimate.result()
-    assert estimate.process.poll() is not None
+def test_the_estimate_script_runs_noise_rj_estimate():
+    assert "noise.rj_estimate(sys.argv[1])" in modelbench.ESTIMATE
+    compile(modelbench.ESTIMATE, "estimate", "exec")

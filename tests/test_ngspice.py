@@ -43,3 +43,37 @@ def test_logic_that_did_not_load_fails_the_run():
                  "Instance: alogic_core   Message: Warning: mismatched XSPICE/co-simulator input counts: 18/0."):
         with pytest.raises(ngspice.SimulationError):
             ngspice.check(f"{line}\nhabqdll_done\n", "loop", 0)
+
+
+# a script beside the bench's simulations
+
+def beside(tmp_path, code, minutes=1):
+    return ngspice.Beside(code, [tmp_path / "out", 7], tmp_path / "log", tmp_path / "out", minutes)
+
+
+def test_beside_returns_what_its_reader_makes_of_the_output(tmp_path, capsys):
+    script = "import sys\nprint('figure', sys.argv[2])\nopen(sys.argv[1], 'w').write('1.5')\n"
+    assert beside(tmp_path, script).result(lambda path: float(path.read_text())) == 1.5
+    assert "figure 7" in capsys.readouterr().err
+
+
+def test_beside_clears_an_old_output(tmp_path):
+    (tmp_path / "out").write_text("1.5")
+    with pytest.raises(ngspice.SimulationError, match="no result"):
+        beside(tmp_path, "pass\n").result(lambda path: float(path.read_text()))
+
+
+@pytest.mark.parametrize("script, reason", [
+    ("print('half')\nraise SystemExit(5)\n", "exited with 5: half"),
+    ("import sys\nopen(sys.argv[1], 'w').write('garbled')\n", "no result"),
+    ("pass\n", "no result")])
+def test_a_script_beside_that_fails_or_leaves_no_result_raises(tmp_path, script, reason):
+    with pytest.raises(ngspice.SimulationError, match=reason):
+        beside(tmp_path, script).result(lambda path: float(path.read_text()))
+
+
+def test_a_script_beside_that_does_not_end_is_stopped_and_fails(tmp_path):
+    late = beside(tmp_path, "import time\ntime.sleep(30)\n", minutes=0.02)
+    with pytest.raises(ngspice.SimulationError, match="within"):
+        late.result(lambda path: path.read_text())
+    assert late.process.poll() is not None
