@@ -2466,8 +2466,8 @@ Run cost of the CI run
 
    Five changes shorten the run. None moved a figure by more than 0.012 ps (tt, against the sign-off run above: detector residual 1.197 to 1.209 ps, static error 1.440 to 1.452 ps; tap error -0.243 ps, untrimmed static error 11.702 ps and model_error_pct 26.54% unchanged; model bench lock time, tracking bandwidth, VDD step and rj_ps unchanged to the printed digit).
 
-   - The loop bench's detector seeds run beside its loop run. The detector mismatch run is now a nominal stage (``detector.nominal_stage``: the nominal front, its comparator's bit probes and its final code), which gives the loop run its trim, and a seed stage (``detector.seed_stage``) that runs in a process of its own (``detector.SeedProcess``) while ngspice runs the loop deck. The nominal comparator's probes are searched in decks of their own, apart from the seeds'. The loop bench at tt then took 42 minutes of wall time beside the sign-off run above, against 55 for the same bench in it.
+   - The loop bench's detector seeds run beside its loop run. The detector mismatch run is now a nominal stage (``detector.nominal_stage``: the nominal front, its comparator's bit probes and its final code), which gives the loop run its trim, and a seed stage (``detector.seed_stage``) that runs in a process of its own (``detector.start_seeds`` with ``ngspice.Beside``) while ngspice runs the loop deck. The nominal comparator's probes are searched in decks of their own, apart from the seeds'. The loop bench at tt then took 42 minutes of wall time beside the sign-off run above, against 55 for the same bench in it.
    - The detector's seed decks start Newton from the nominal deck's initial transient solution (.nodeset), stop at 3.76 ns, just after the last whole period that the fit reads, hold the comparator latches by .ic so the search clocks fall at 0.05 ns, and search each final code from four grid cells either side of its summed threshold, confirming the ends of that bracket. The detector mismatch run at tt took 518 s against 661 s (both beside other runs).
    - The loop bench's model fit leaves out the comparator noise, the duty gain and buffer term and the receiver's VDD sensitivity, which the loop's trajectory does not read (87 s at tt).
-   - The model bench runs the random-jitter estimate in a process of its own beside the fit (``modelbench.Estimate``): 8.2 minutes of wall time at tt against 10.8.
+   - The model bench runs the random-jitter estimate in a process of its own beside the fit (``start_estimate`` in benches/model.py): 8.2 minutes of wall time at tt against 10.8.
    - The loop bench comes first in signoff/habqdll.toml, so its three corners start at once.
