@@ -2446,7 +2446,37 @@ Model against transistors, the held decision
 
    The loop bench's own runs with attempts 4 and 5 and its plain bridges gave 26.54%, 21.92% and 28.71% at tt, ss and ff (sign-off run of commit 4efecf2 with eight jobs, run folder runs/ci_head). They stay above the reset-output runs' figures because the bridges hold every logic output at 0 V for the first 20 to 40 ps, which moves VREF and VREG by several millivolts for the whole run (Closed loop with the sequencer).
 
-   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling). On a tt run in a working copy it gave 15.9%. It is not in the loop bench: that tt loop run did not finish within 60 minutes on a loaded machine, which the CI time cannot carry, and its ss and ff runs were not made. model_agreement stays in signoff/pending with the bench's figures above.
+   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling), and the model's line moved onto the probe at the probe's code. In a working copy it gave 15.9% at tt and 20.20% at ff; its ss run did not give a figure (Per-corner preset in a working copy, below). It is not in the loop bench yet, so model_agreement stays in signoff/pending with the bench's figures above.
+
+Per-corner preset in a working copy
+   The per-corner preset and the stationarity figure are built in a working copy of benches/loop.py that is not in the bench yet. The open-loop probe records its last six periods with the regulator's currents, and the deck's VREG load is their mean over the last four (3.611 mA at tt at code 14). Every node of the IP then starts at the probe's last point, which ends on a whole period, with DAC and regulator from operating points at the preset code into a resistor that draws that load, forced during the operating point (.ic without uic). A held-code run of two updates, with the logic's outputs held at their reset levels, reads VREG over the last four periods before each update edge, and the loop run starts from its last point. ``code_median_distance_lsb`` (the largest distance of the last 16 codes from their median) replaces ``code_drift_lsb``, with a project row at most 1.
+
+   .. list-table:: Loop bench in the working copy (transistor-level schematic runs, beside the CI run of commit 79c79bd and other loop runs)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ff
+      * - preset drift of VREG, mV an update (LSB)
+        - -0.0054 (-0.0067)
+        - -0.0060 (-0.0072)
+      * - slowest node of the held run, mV an update
+        - FLP, +2.70
+        - FLP, +1.32
+      * - code_median_distance_lsb
+        - 1.0
+        - 0.5
+      * - static_error_ps (at most 2)
+        - 1.354
+        - 1.743
+      * - model_error_pct (at most 20)
+        - 15.90
+        - 20.20
+      * - loop run CPU, s
+        - 1447
+        - 926
+
+   The slowest node is the detector filter's output, which the comparator reads only after the release. At ss the loop deck started from its operating point printed "time reversal (2.3e-11->2.16e-11) in Icarus Shim VPI" at 23 ps: ngspice rejected a time point after d_cosim had moved the logic on. The run went on to LOCK, but the run check rejects the error line, so the bench gave no figure, twice, the second time with the same numbers. Whether a reversal inside the reset, where the logic's outputs do not change, may pass, or whether the start must avoid it, has not been decided, so loop_code_drift stays in signoff/pending.
 
 Model fault on the VDD-step row
    tests/faults/reference_output_diode.patch wires the gate of the window reference's output device to its own drain W in place of the amplifier output RG, a slip in a netlist line. The device becomes a diode from VDD, the amplifier no longer sets W, and VREF follows VDD: the model bench's reference step gives 1.66, 1.60 and 1.70 of relative VREF change per volt of VDD at tt, ss and ff, against 0.034, 0.163 and 0.025. The window itself moves by only -1.0, +2.5 and -2.1%. vdd_step_lock falls from 1 to 0 at every corner, every one of the six VDD-step cases losing LOCK, while lock_time and tracking_bw_mhz stay within their limits (model bench on a patched clone, run folders fault/clone). At ss the faulted window left one line point's delay moving by 0.53 ps over its last four cycles, over the band bench's 0.5 ps, and the bench stopped. A line deck whose delay still moves now runs again with 14 cycles, as a deck stopped by its time step runs again at 2 ps; the clean points move by at most 0.34 ps. A study of about 700 single slips in the regulator found none that fails the row at ff without wrecking the regulator, and the three model rows have no other robust lever.
