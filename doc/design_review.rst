@@ -287,4 +287,4 @@ Review of revision 3
      - A stationarity rule over two 32-update windows doubles the loop run's cost, and a VREG drift limit fails a settled run behind a filter.
      - costs the CI aim
      - Stop at LOCK with a window of 16, a held-code run shows the preset's steady state, and the run is stationary when no code of the last 16 lies more than 1 from their median.
-     - benches/loop.py (preset_drift_mv_per_update, code_median_distance_lsb, project row loop_stationary at tt, ss and ff)
+     - not built: a working copy of benches/loop.py prints preset_drift_mv_per_update and code_median_distance_lsb, met at tt and ff, and its ss run stopped on a d_cosim time reversal (loop_code_drift in signoff/pending)
