@@ -2503,3 +2503,5 @@ Run cost of the CI run
    - The loop bench comes first in signoff/habqdll.toml, so its three corners start at once.
 
    The clean-clone CI run of commit 79c79bd (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running for its first 40 minutes and two loop runs beside it after that) took 54 minutes of wall time, 53.3 of them in sign-off: the loop bench's three corners ended after about 46 minutes, and the faults took 521 s after them. Its CPU sum was 283.8 minutes at eight jobs over 38 bench runs, faults included, with the loop bench at 35.3, 36.4 and 37.6 minutes at tt, ss and ff (loop run 1381, 1492 and 1452 s, detector mismatch run 481, 465 and 514 s, model fit 218, 194 and 242 s) and the model bench at 10.4 to 11.9 minutes. Every loop and model figure equals the sign-off run of commit 4efecf2 at ss and ff, and at tt within the 0.012 ps given above.
+
+   The clean-clone CI run of commit 8efeac4, which differs from 79c79bd only in its documents, ran alone on the eight cores: 41 minutes of wall time, 40.0 of them in sign-off (faults 553 s), and a CPU sum of 201.6 minutes at eight jobs, with the loop bench at 24.2, 25.8 and 28.0 minutes at tt, ss and ff (loop run 997, 1109 and 1200 s, detector mismatch run 286, 288 and 301 s, model fit 144, 125 and 147 s) and the model bench at 6.3 to 7.0 minutes a corner. Its figures equal those of 79c79bd.
