@@ -757,9 +757,9 @@ def seed_stage(state, seeds=SEEDS, check=True):
 
     # seeds start from the nominal state, so that mostly their own deviation settles
     states = {key: (common[key], state["levels"][key] * 1e-3) for key in CHANNELS}
-    rows, paths = {}, {}
+    rows, paths, cells = {}, {}, {seed: seed_cells(seed, sources) for seed in seeds}
     for seed in seeds:
-        texts, names = seed_cells(seed, sources)
+        texts, names = cells[seed]
         rows[seed], _, delays, seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), CHANNELS,
                                                       f"seed{seed}", texts + state["supply_lines"],
                                                       SEED_STOP, FIT_START, states, delays=True,
@@ -772,7 +772,7 @@ def seed_stage(state, seeds=SEEDS, check=True):
     # each seed's comparator at code 64, with the nominal bit weights
     names_by_seed, texts, probes = {}, [], {}
     for seed in seeds:
-        seed_texts, names = seed_cells(seed, sources)
+        seed_texts, names = cells[seed]
         texts.append(seed_texts[-1])
         names_by_seed[seed] = names["sacomp"]
         probes[f"S{seed}"] = (names["sacomp"], calibration.CENTRE)
@@ -794,8 +794,7 @@ def seed_stage(state, seeds=SEEDS, check=True):
         cpu += seconds
     return {"nominal": state["nominal"], "seeds": {seed: results[seed] for seed in seeds},
             "taus": taus or state["nominal_taus"], "slopes": state["slope"], "weights": state["weights"], "tap": tap,
-            "check": agreement, "cpu": cpu,
-            "front": {"records": state["records"], "tap": tap, "common": common, "vreg": vreg}}
+            "check": agreement, "cpu": cpu}
 
 
 SEED_STAGE = ("import pickle, sys\n"
@@ -822,29 +821,6 @@ def seed_result(path):
     if not isinstance(result, dict) or not {"nominal", "seeds", "check", "cpu"} <= set(result):
         raise ValueError("the seeds' result lacks the nominal calibration, the seeds or the check")
     return result
-
-
-def front_parameters(result):
-    """Gain, filter time constants, timing offset, DC offset and both nulls of the nominal selector,
-    mixer and filter from a mismatch_run result, in the units of the loop model.
-
-    The time constants come from the records near quadrature (normal, swapped and +5 ps), where the
-    mixer is linear.
-    """
-    records, tap = result["front"]["records"], result["front"]["tap"]
-    taus = joint_time_constants([records[key] for key in ("N", "S", "NK")])
-    level = detector_levels({key: records[key] for key in ("N", "S", "NK", "TN", "TS")}, taus)
-    gain = -(level["NK"] - level["N"]) / (tap["NK"]["tap"] - tap["N"]["tap"])
-    if not gain > 0:
-        raise MeasureError(f"detector gain {gain:.3f} mV/ps: the output does not fall as the tap moves late")
-    null_normal = tap["N"]["tap"] + level["N"] / gain
-    null_swapped = tap["S"]["tap"] + level["S"] / gain
-    quarter = QUADRATURE * 1e12
-    return {"gain": gain * 1e9, "taus": sorted(taus), "timing_offset": 0.5 * (null_normal - null_swapped) * 1e-12,
-            "offset": gain * (0.5 * (null_normal + null_swapped) - quarter) * 1e-3,
-            "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter,
-            "tmode_mv": (level["TN"], level["TS"]), "common": result["front"]["common"]["N"],
-            "vreg": result["front"]["vreg"]}
 
 
 def check_seed(folder, vreg, seed, row, tap_delay, common, sources=None):

@@ -390,52 +390,6 @@ def test_initial_solution_fails_without_a_listing():
         detector.initial_solution("Initial Transient Solution\n\nNode Voltage\n---- ----\nvdd 0.7x\n")
 
 
-def settling(final, times):
-    return final + 8.0 * np.exp(-(times - times[0]) / 0.8e-9) - 3.0 * np.exp(-(times - times[0]) / 1.6e-9)
-
-
-FRONT_LEVELS = {"N": 5.0, "S": -3.0, "NK": -30.0, "TN": -3.1, "TS": 3.2, "SK": -38.0, "FE": 300.0}
-FRONT_TAPS = {"N": 78.10, "S": 78.14, "NK": 83.10, "TN": 78.10, "TS": 78.14, "SK": 83.14, "FE": 8.125}
-
-
-def front_records():
-    times = 3e-9 + T * (np.arange(14) + 0.5)
-    records = {key: (times, settling(level, times)) for key, level in FRONT_LEVELS.items()}
-    tap = {key: {"tap": value, "lo": 1.0, "rf": 1.0} for key, value in FRONT_TAPS.items()}
-    return records, tap
-
-
-def test_front_parameters_agree_with_the_model_fit_on_the_same_records(monkeypatch, tmp_path):
-    from benches import model as modelbench
-
-    records, tap = front_records()
-    common = {key: 0.21 for key in records}
-    monkeypatch.setattr(modelbench.detector, "front_levels", lambda *args, **kwargs: (records, common, tap, 3.0))
-    fitted, _ = modelbench.detector_front(tmp_path, 0.46)
-    result = {"front": {"records": {key: records[key] for key in detector.CHANNELS | detector.SLOPE_CHANNELS},
-                        "tap": tap, "common": common, "vreg": 0.46}}
-    front = detector.front_parameters(result)
-    for key in ("gain", "timing_offset", "offset", "null_normal_ps", "null_swapped_ps"):
-        assert front[key] == pytest.approx(fitted[key], rel=1e-9, abs=1e-15)
-    assert front["taus"] == pytest.approx(fitted["taus"], rel=1e-9)
-    assert front["tmode_mv"] == pytest.approx(fitted["tmode_mv"], rel=1e-9)
-    # 35 mV over 5 ps, and nulls 0.714 ps late (normal) and 0.443 ps early (swapped)
-    assert front["gain"] == pytest.approx(7.0e9, rel=1e-3)
-    assert front["null_normal_ps"] == pytest.approx(78.10 + 5 / 7 - 78.125, abs=2e-3)
-    assert front["null_swapped_ps"] == pytest.approx(78.14 - 3 / 7 - 78.125, abs=2e-3)
-
-
-def test_front_parameters_fail_on_a_reversed_slope_or_a_missing_record():
-    records, tap = front_records()
-    tap = dict(tap, NK={"tap": 73.10, "lo": 1.0, "rf": 1.0})
-    with pytest.raises(MeasureError):
-        detector.front_parameters({"front": {"records": records, "tap": tap, "common": {"N": 0.2}, "vreg": 0.46}})
-    records, tap = front_records()
-    del records["NK"]
-    with pytest.raises(KeyError):
-        detector.front_parameters({"front": {"records": records, "tap": tap, "common": {"N": 0.2}, "vreg": 0.46}})
-
-
 # the seeds' result from their own process, and the final thresholds of a stage
 
 def test_seed_result_is_read_from_its_pickle(tmp_path):
