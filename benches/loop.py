@@ -2,6 +2,7 @@
 """Closed-loop settling run of the whole transistor deck with the logic in d_cosim."""
 
 import importlib.util
+import math
 import os
 import re
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from habqdll import calibration, controls, lockcheck, measure, netlist, ngspice  # noqa: E402
+from habqdll import calibration, controls, lockcheck, measure, netlist, ngspice, rawfile  # noqa: E402
 from benches import cosim  # noqa: E402
 from benches import detector  # noqa: E402
 from benches import band as bandbench  # noqa: E402
@@ -40,8 +41,15 @@ STEP = 4e-12
 # the CKDIV edges; one 33 ns run went through; 3 ps runs through
 STEP_BY_CORNER = {"ff": 3e-12}
 PROBE_CYCLES = 6
+PROBE_RECORD = 6
 START = 3e-9
 SETTLE_SPREAD = 0.5e-12
+# the held-code run reads each node over the last periods before an update edge, and the drift is the
+# change between the last two reads
+HELD_UPDATES = 2
+HELD_READ = 4
+HELD_NODES = ("vreg", "vref", "xdac.t16", "xdac.w", "xdac.rt", "xdac.t0", "xdac.t8", "xldo.nt", "xldo.pg",
+              "xldo.dec", "xrx.vddp", "xrx.dxp", "xrx.trip", "flp", "fln")
 CENTRE_TRIM = 64
 HTRIM = 16
 DTRIM = 16
@@ -59,8 +67,13 @@ PORTS = (["CKIN_P", "CKIN_N", "CKOUT", "RSTB", "CKDIV", "CMP", "S45", "S135"]
          + [f"PB{k}" for k in range(4)] + [f"PBB{k}" for k in range(4)]
          + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)] + ["SUPPLY", "0"])
 
-WAVES = (["l", "p2", "vreg", "ckdiv", "ivdd"] + [f"dac{k}" for k in range(7)] + [f"p{k}" for k in range(8)]
-         + ["lb", "lock", "ckin_p", "ckin_n", "piout", "ckout", "cmp"])
+# the comparator's inputs are the detector filter's outputs (FLP, FLN)
+WAVE_VECTORS = {"l": "v(xdut.l)", "p2": "v(xdut.p2)", "vreg": "v(xdut.vreg)", "ckdiv": "v(CKDIV)", "ivdd": "i(vdd)",
+                **{f"dac{k}": f"v(DAC{k})" for k in range(7)}, **{f"p{k}": f"v(xdut.p{k})" for k in range(8)},
+                "lb": "v(xdut.lb)", "lock": "v(LOCK)", "ckin_p": "v(CKIN_P)", "ckin_n": "v(CKIN_N)",
+                "piout": "v(xdut.piout)", "ckout": "v(CKOUT)", "cmp": "v(CMP)", "flp": "v(xdut.flp)",
+                "fln": "v(xdut.fln)"}
+WAVES = tuple(WAVE_VECTORS)
 
 # supply ripple after lock at the slow corner: 30 mV pk-pk at 100 MHz on VDD, interpolator at code 0
 RIPPLE_CORNERS = ("ss",)
@@ -102,22 +115,103 @@ def static_controls(levels):
     return [f"vc_{name.lower()} {name} 0 {'{vdd}' if value else 0}" for name, value in levels.items()]
 
 
-def preset(folder, code, band, vdd):
-    """Initial conditions of a run that starts with VREG and the reference at a code.
+def supply_draw(cells, cell, supply, prefix):
+    """The elements of a cell (flattened) on one of its nets, as (ngspice current vector, sign), where the
+    sign makes the current the one the element draws from the net. A transistor counts by its drain
+    and source, and a resistor or capacitor by its two nodes."""
+    cells = {name.lower(): body for name, body in cells.items()}
+    if cell.lower() not in cells:
+        raise netlist.NetlistError(f"no subcircuit {cell}")
+    supply = supply.lower()
+    found = []
 
-    The whole deck has no reliable operating point (the line, the tri-state interpolator and the
-    dynamic divider float at DC), so runs start from uic. DAC and regulator come from operating
-    points of their own, the line from complementary rails, the receiver's supply filter from VDD.
+    def walk(name, nets, path):
+        _, body = cells[name]
+        for line in body:
+            words = line.split()
+            what = netlist.kind(line)
+            element = f"{prefix}{path}{words[0].lower()}"
+            if what == "transistor":
+                drain, _, source = (nets.get(net.lower(), path + net.lower()) for net in words[1:4])
+                sign = (drain == supply) - (source == supply)
+                if sign:
+                    found.append((f"@n.{element}[ids]", sign))
+            elif what in ("resistor", "capacitor", "wire"):
+                first, second = (nets.get(net.lower(), path + net.lower()) for net in words[1:3])
+                sign = (first == supply) - (second == supply)
+                if sign:
+                    found.append((f"@{words[0][0].lower()}.{element}[i]", sign))
+            elif what == "instance":
+                words = [word for word in words if "=" not in word]
+                child = words[-1].lower()
+                if child not in cells:
+                    raise netlist.NetlistError(f"{name} uses undefined subcircuit {child}")
+                pins = [nets.get(net.lower(), path + net.lower()) for net in words[1:-1]]
+                if len(pins) != len(cells[child][0]):
+                    raise netlist.NetlistError(f"{words[0]} has {len(pins)} pins, {child} has {len(cells[child][0])} ports")
+                walk(child, {port.lower(): pin for port, pin in zip(cells[child][0], pins)},
+                     path + words[0].lower() + ".")
+
+    walk(cell.lower(), {port.lower(): port.lower() for port in cells[cell.lower()][0]}, "")
+    if not found:
+        raise netlist.NetlistError(f"no element of {cell} draws from {supply}")
+    return found
+
+
+
+
+def period_mean(t, value, period, count):
+    """Time average of a waveform over its last count periods, on the run's own time points."""
+    value = np.asarray(value, float)
+    if not np.all(np.isfinite(value)):
+        raise measure.MeasureError("a sample is not finite")
+    return detector.window_mean(t, value, float(np.asarray(t, float)[-1]) - count * period, float(np.asarray(t, float)[-1]))
+
+
+def operating_point(folder, code, load_ohms):
+    """DAC and regulator at a code from operating points of their own, named as in the deck."""
+    state, cpu = rdacbench.joint_state(folder, code, load_ohms)
+    return {"xdut." + node.lower(): value for node, value in state.items()}, cpu
+
+
+def ic_lines(values, width=16):
+    items = sorted(values.items())
+    return [".ic " + " ".join(f"v({node})={value:.7g}" for node, value in items[start:start + width])
+            for start in range(0, len(items), width)]
+
+
+def probe_start(folder, code, band, vdd):
+    """Initial conditions of the open-loop probe, which starts with uic.
+
+    ngspice 45 does not start the charges of OSDI devices from the initial conditions, so a uic start
+    kicks every node in the first step. The probe only has to settle its line, and its last point
+    gives every other run its start. DAC and regulator come from operating points of their own with
+    the band's running line as a resistor, the line from complementary rails, the receiver's VDD-side
+    bias near its trip point and the detector filter at its common mode.
     """
-    state, cpu = rdacbench.joint_state(folder, code, bandbench.LINE_LOAD[band])
-    values = {}
-    for node, value in state.items():
-        values["xdut." + node.lower()] = value
-    vreg = state["VREG"]
-    for net, value in bandbench.tap_start(vreg).items():
-        values[f"xdut.{net.lower()}"] = value
+    values, cpu = operating_point(folder, code, bandbench.LINE_LOAD[band])
+    vreg = values["xdut.vreg"]
+    values.update({f"xdut.{net.lower()}": value for net, value in bandbench.tap_start(vreg).items()})
     values.update({"xdut.ck": 0.0, "xdut.ckb": vreg, "xdut.xrx.vddp": vdd})
-    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))], vreg, cpu
+    values.update({f"xdut.xrx.{node}": vdd / 2 for node in ("dxp", "dxn", "dyp", "dyn")})
+    values.update({f"xdut.{node}": vreg / 2 for node in ("mxp", "mxn", "flp", "fln", "xlpf.mp", "xlpf.mn")})
+    return values, cpu
+
+
+def regulator_output(cells):
+    """The regulator's elements on VREG. Less their sum, the current is the deck's VREG load.
+
+    The drain currents of the devices that draw from VREG summed 10 to 20% above this in the held
+    runs (2.6% above a 0 V source in a test of two inverters), while at DC the regulator's side agrees
+    with a 0 V source exactly, so the load is read on the regulator and its decoupling.
+    """
+    return supply_draw(cells, "ldo", "VREG", "xdut.xldo.")
+
+
+def deck_cells():
+    return netlist.subcircuits((ngspice.ROOT / "spice" / f"{name}.sp").read_text()
+                               for name in ngspice.LEAVES + ngspice.LEVELS
+                               if (ngspice.ROOT / "spice" / f"{name}.sp").exists())
 
 
 def max_step():
@@ -125,26 +219,53 @@ def max_step():
 
 
 def probe(folder, band, code, vdd, trims):
-    """Open-loop 90-degree delay at one band and code, every block as transistors."""
+    """Open-loop 90-degree delay at one band and code, every block as transistors, with the VREG
+    currents of the deck and its last point.
+
+    The run ends a whole number of periods after time 0, so that its last point has the clock phase
+    with which every run starts. The receiver's supply filter has not settled by then, so its value
+    comes from the input pair's mean current (through its load resistors) in the filter resistor.
+    """
     name = f"probe_b{band}_c{code}"
     step = max_step()
-    initial, vreg, cpu_preset = preset(folder, code, band, vdd)
-    stop = START + PROBE_CYCLES * PERIOD
+    start, cpu_preset = probe_start(folder, code, band, vdd)
+    stop = math.ceil((START + PROBE_CYCLES * PERIOD) / PERIOD - 1e-6) * PERIOD
     levels = controls.reset_state(code, band, trim=trims["trim"], htrim=HTRIM, dtrim=DTRIM)
+    cells = deck_cells()
+    output = regulator_output(cells)
+    pair = [f"@r.xdut.xrx.{name}[i]" for name in ("rloadp", "rloadn")]
+    extra = [vector for vector, _ in output] + pair + ["@r.xdut.xrx.rfilt[i]"]
     lines = ["habqdll open-loop probe", *ngspice.header(None), *static_controls(levels), *top_instance(),
-             "vrst RSTB 0 0", *initial, ".options method=trap noinit rshunt=1e10",
-             ".control", f"tran {step:g} {stop:g} 0 {step:g} uic", "set wr_singlescale",
-             f"wrdata {name}.txt v(xdut.l) v(xdut.p2) v(xdut.vreg)", "echo habqdll_done", ".endc", ".end"]
+             "vrst RSTB 0 0", *ic_lines(start), ".options method=trap noinit rshunt=1e10",
+             ".control", "save all " + " ".join(extra),
+             f"tran {step:g} {stop:g} {stop - PROBE_RECORD * PERIOD:g} {step:g} uic",
+             "set filetype=binary", f"write {name}.raw", "echo habqdll_done", ".endc", ".end"]
     _, cpu = ngspice.run("\n".join(lines), folder, name, minutes=20)
-    data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
-    tail = data[:, 0] >= START
-    t, l, p2, vreg = (data[tail, k] for k in range(4))
-    delay, spread = measure.settled_delay(t, l, p2, float(np.median(vreg)) / 2, count=4, period=PERIOD)
+    raw = rawfile.read(folder / f"{name}.raw")
+    missing = [vector for vector in ["time", "v(xdut.l)", "v(xdut.p2)", "v(xdut.vreg)", "v(xdut.xrx.vddp)"] + extra
+               if vector not in raw]
+    if missing:
+        raise measure.MeasureError(f"{name}: no vector {', '.join(missing[:4])}")
+    t = raw["time"]
+    if abs(t[-1] - stop) > 1e-15:
+        raise measure.MeasureError(f"{name}: ended at {t[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
+    vreg = raw["v(xdut.vreg)"]
+    delay, spread = measure.settled_delay(t, raw["v(xdut.l)"], raw["v(xdut.p2)"], float(np.median(vreg)) / 2,
+                                          count=4, period=PERIOD)
     if spread > SETTLE_SPREAD:
         raise measure.MeasureError(f"{name}: delay moves by {spread * 1e12:.2f} ps over 4 cycles")
-    print(f"probe band {band} code {code}: {delay * 1e12:.2f} ps, VREG {np.median(vreg):.4f} V, "
+    load = -sum(sign * period_mean(t, raw[vector], PERIOD, 4) for vector, sign in output)
+    current = sum(period_mean(t, raw[vector], PERIOD, 4) for vector in pair)
+    supply = period_mean(t, vreg, PERIOD, 4)
+    if not load > 0 or not current > 0:
+        raise measure.MeasureError(f"{name}: VREG load of {load * 1e3:.3f} mA, receiver pair {current * 1e3:.3f} mA")
+    ohms = float(np.median((vdd - raw["v(xdut.xrx.vddp)"]) / raw["@r.xdut.xrx.rfilt[i]"]))
+    last = {node[2:-1]: float(values[-1]) for node, values in raw.items()
+            if node.startswith("v(xdut.") and "#" not in node}
+    last["xdut.xrx.vddp"] = vdd - ohms * current
+    print(f"probe band {band} code {code}: {delay * 1e12:.2f} ps, VREG {supply:.4f} V, load {load * 1e3:.3f} mA, "
           f"{cpu_preset + cpu:.0f} s", file=sys.stderr)
-    return delay, float(np.median(vreg)), cpu_preset + cpu
+    return {"delay": delay, "vreg": supply, "load_ohms": supply / load, "last": last, "cpu": cpu_preset + cpu}
 
 
 def start_code(estimate, offset=START_CODES):
@@ -164,16 +285,93 @@ def lock_estimate(folder, vdd, params, details, trims):
     """
     band = details["lock_band"]
     code = int(min(max(round(details["lock_code"]), 0), 127))
-    delay, vreg, cpu = probe(folder, band, code, vdd, trims)
+    result = probe(folder, band, code, vdd, trims)
     gain = params.gain_s_per_code(band, code, FREQUENCY)
-    estimate = code + (delay - QUARTER) / gain
+    estimate = code + (result["delay"] - QUARTER) / gain
     if not 0 <= estimate <= 127:
-        raise measure.MeasureError(f"the probe at band {band} code {code} ({delay * 1e12:.2f} ps) puts the "
-                                   f"lock at code {estimate:.1f}, outside the DAC")
-    probed = {"delay": delay, "vreg": vreg}
-    vreg += params.vreg(band, int(round(estimate)), FREQUENCY) - params.vreg(band, code, FREQUENCY)
+        raise measure.MeasureError(f"the probe at band {band} code {code} ({result['delay'] * 1e12:.2f} ps) puts "
+                                   f"the lock at code {estimate:.1f}, outside the DAC")
+    vreg = result["vreg"] + params.vreg(band, int(round(estimate)), FREQUENCY) - params.vreg(band, code, FREQUENCY)
     return {"band": band, "code": int(round(estimate)), "preset": start_code(estimate), "gain": gain,
-            "vreg": vreg, "cpu": cpu, "model_code": details["lock_code"], "probe": probed}
+            "vreg": vreg, "cpu": result["cpu"], "model_code": details["lock_code"], "probe": result}
+
+
+def start_state(folder, code, probed):
+    """Node voltages that start a run at a code, forced during its operating point.
+
+    Every node of the IP starts at the probe's last point, which has the clock phase of time 0. DAC
+    and regulator, whose filters take microseconds, come from operating points at the code, the
+    regulator with a resistor that draws the deck's VREG current at the probe's VREG.
+    """
+    values = dict(probed["last"])
+    state, cpu = operating_point(folder, code, probed["load_ohms"])
+    values.update(state)
+    return values, cpu
+
+
+def held_deck(code, band, trim, start, stop):
+    """The whole deck with the logic's outputs held by sources at their reset levels, started (forced
+    during the operating point) from a run's start. It records every node of the IP from the first read."""
+    levels = controls.reset_state(code, band, trim=trim, htrim=HTRIM, dtrim=DTRIM)
+    step = max_step()
+    vectors = sorted(f"v({node})" for node in start) + [vector for vector, _ in regulator_output(deck_cells())]
+    rows = [" ".join(vectors[index:index + 8]) for index in range(0, len(vectors), 8)]
+    lines = ["habqdll held code", *ngspice.header(None), *static_controls(levels), *top_instance(),
+             "vrst RSTB 0 0", *ic_lines(start), ".options method=trap noinit rshunt=1e10", ".control",
+             *(f"save {row}" for row in rows), f"tran {step:g} {stop:g} {UPDATE - HELD_READ * PERIOD:g} {step:g}",
+             "set filetype=binary", "write held.raw", "echo habqdll_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def update_reads(t, value, count, periods=HELD_READ, update=UPDATE):
+    """Mean of a waveform over the last periods before each of the first count update edges after time 0."""
+    t, value = np.asarray(t, float), np.asarray(value, float)
+    if t.size < 2 or t.size != value.size or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("held run: no finite record")
+    if t[0] > update - periods * PERIOD + 1e-15 or t[-1] < count * update - 1e-15:
+        raise measure.MeasureError(f"held run: record of {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns, "
+                                   f"{count} updates needed")
+    return np.array([period_mean(t[t <= k * update + 1e-15], value[t <= k * update + 1e-15], PERIOD, periods)
+                     for k in range(1, count + 1)])
+
+
+def held_figures(t, waves, count=HELD_UPDATES):
+    """Each node's change from the second-last to the last update read, and the node other than VREG
+    whose change is largest."""
+    drift = {}
+    for node, value in waves.items():
+        reads = update_reads(t, value, count)
+        drift[node] = float(reads[-1] - reads[-2])
+    if "vreg" not in drift or len(drift) < 2:
+        raise measure.MeasureError("held run: VREG and at least one other node are needed")
+    slowest = max((node for node in drift if node != "vreg"), key=lambda node: abs(drift[node]))
+    return drift, slowest
+
+
+def held_run(folder, code, band, trim, start):
+    """The start of a run with its code held: drift per update of VREG and of its slowest node, and the
+    last point, which then starts the loop.
+
+    VREG is read over the last periods before each update edge, after the regulator has answered
+    the difference between the load at the probe's code and at this one.
+    """
+    stop = HELD_UPDATES * UPDATE
+    _, cpu = ngspice.run(held_deck(code, band, trim, start, stop), folder, "held", minutes=20)
+    raw = rawfile.read(folder / "held.raw")
+    output = regulator_output(deck_cells())
+    missing = [f"v({node})" for node in start if f"v({node})" not in raw]
+    missing += [vector for vector in ["time"] + [vector for vector, _ in output] if vector not in raw]
+    if missing:
+        raise measure.MeasureError(f"held run: no vector {', '.join(missing[:4])}")
+    t = raw["time"]
+    if abs(t[-1] - stop) > 1e-15:
+        raise measure.MeasureError(f"held run: ended at {t[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
+    waves = {node: raw[f"v(xdut.{node})"] for node in HELD_NODES}
+    drift, slowest = held_figures(t, waves)
+    load = -update_reads(t, sum(sign * raw[vector] for vector, sign in output), HELD_UPDATES)[-1]
+    last = {node: float(raw[f"v({node})"][-1]) for node in start}
+    return {"drift": drift, "slowest": slowest, "load": load,
+            "reads": update_reads(t, waves["vreg"], HELD_UPDATES), "start": start["xdut.vreg"], "last": last, "cpu": cpu}
 
 
 def update_errors(run):
@@ -196,17 +394,18 @@ def model_comparison(params, found, threshold_mv, path, vdd, until):
     threshold_mv is the comparator's threshold at the run's trim (the detector run's table[trim]). The
     logic's first edge after the release takes the decision that the comparator's latch has held since
     the start of the run, not one on the preset's filter output, so the model takes the same decision
-    (v(CMP) at that edge) before its first update. The model's line is moved by the probe of the whole
-    deck: the probe's L to P2 less the model's at the probe's VREG.
+    (v(CMP) at that edge) before its first update. The model's line is moved onto the probe of the whole
+    deck at the probe's code (lock_estimate), so that the model's lock lies at the bench's estimate.
     """
     run = trajectory(path, vdd, until)
     transistor = update_errors(run)
     first = run["updates"][run["updates"] > START][0]
     held = int(lockcheck.sample(run["t"], run["wave"]["cmp"], [first])[0] > vdd / 2)
     probed = found["probe"]
-    offset = probed["delay"] - params.line_delay(found["band"], probed["vreg"], FREQUENCY)
+    code = int(min(max(round(found["model_code"]), 0), 127))
+    offset = probed["delay"] - params.delay_at_code(found["band"], code, FREQUENCY)
     print(f"model comparison: held decision {held} at {first * 1e9:.3f} ns, line moved by {offset * 1e12:+.3f} ps "
-          f"(probe at VREG {probed['vreg'] * 1e3:.2f} mV), comparator threshold {threshold_mv:.2f} mV", file=sys.stderr)
+          f"(probe at code {code}), comparator threshold {threshold_mv:.2f} mV", file=sys.stderr)
     record = model.trajectory(params, found["preset"], found["band"], FREQUENCY, threshold_mv, transistor.size,
                               held_cmp=held, line_offset_s=offset)
     predicted = np.array([np.mean(errors) for errors in np.reshape(record["cycle_errors_ps"], (-1, 16))]) * 1e-12
@@ -238,7 +437,8 @@ def ripple_lines():
             "resume"]
 
 
-def loop_deck(vvp, initial, stop, vdd, ripple=False, base=None, reset_bits=None):
+def loop_deck(vvp, initial, stop, vdd, reset_bits, ripple=False, base=None):
+    """The closed-loop deck, which starts from its initial conditions forced during an operating point."""
     release = f"{START:g}"
     step = max_step()
     lines = ["habqdll closed loop", *ngspice.header(None),
@@ -248,24 +448,46 @@ def loop_deck(vvp, initial, stop, vdd, ripple=False, base=None, reset_bits=None)
              f"vrst rstsrc 0 pwl(0 0 {release} 0 {START + 20e-12:g} {{vdd}})", "rrst rstsrc RST_N 1k",
              "rrstb RST_N RSTB 1k", "cw_rst_n RST_N 0 {cwire}", "cw_lock_late LOCK_LATE 0 {cwire}", *initial, ".options method=trap rshunt=1e10",
              ".control", f"stop when v(LOCK_LATE) > {vdd / 2:.4g}",
-             f"tran {step:g} {stop:g} 0 {step:g} uic", *(ripple_lines() if ripple else []),
+             f"tran {step:g} {stop:g} 0 {step:g}", *(ripple_lines() if ripple else []),
              "set wr_singlescale",
-             "wrdata waves.txt v(xdut.l) v(xdut.p2) v(xdut.vreg) v(CKDIV) i(vdd) "
-             + " ".join(f"v(DAC{k})" for k in range(7)) + " "
-             + " ".join(f"v(xdut.p{k})" for k in range(8)) + " v(xdut.lb) v(LOCK)"
-             + " v(CKIN_P) v(CKIN_N) v(xdut.piout) v(CKOUT) v(CMP)",
+             "wrdata waves.txt " + " ".join(WAVE_VECTORS.values()),
              "echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 LOCK_STOP = re.compile(r"(?im)condition met: stop\s+when v\(lock_late\)")
+# d_cosim cannot take Icarus back in time: when ngspice rejects a time point after the logic has seen
+# it, the shim prints this line and Icarus stays at the later time. Inside the reset the logic's
+# outputs hold their reset values whatever its time, so a reversal there changes nothing the analog
+# side sees; any other reversal, or one whose times do not parse, still fails the run.
+REVERSAL = re.compile(r"(?m)^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$")
 
 
-def run_to_lock(text, folder, minutes=60):
+def reset_reversals(text):
+    """The log without the d_cosim time reversals that lie wholly before the release, and their count."""
+    count = 0
+
+    def inside(match):
+        nonlocal count
+        try:
+            times = [float(match.group(1)), float(match.group(2))]
+        except ValueError:
+            return match.group(0)
+        if max(times) >= START or min(times) < 0:
+            return match.group(0)
+        count += 1
+        return ""
+
+    return REVERSAL.sub(inside, text), count
+
+
+def run_to_lock(text, folder, minutes=85):
     """Run the loop deck, which stops itself once LOCK has held.
 
     Returns (stopped at lock, the time of that stop or None, CPU seconds). A deck with the ripple
-    run goes on after the stop and prints the time at which it resumed.
+    run goes on after the stop and prints the time at which it resumed. The run is bounded by its
+    count of updates, and minutes only guards against a hung simulator, within the bench's 90
+    minutes in signoff/habqdll.toml: on a loaded machine a corner took over 40 minutes of wall time.
     """
     started = os.times()
     stopped = False
@@ -274,11 +496,17 @@ def run_to_lock(text, folder, minutes=60):
     except ngspice.SimulationError:
         log = folder / "loop.log"
         text = log.read_text() if log.exists() else ""
-        if "condition met: stop" not in text:
+        cleaned, reversals = reset_reversals(text)
+        if "condition met: stop" in text:
+            # the stops are the only interruptions allowed; any other error still fails the run
+            cleaned = STOPPED.sub("", cleaned)
+        elif not reversals:
             raise
-        # the stops are the only interruptions allowed; any other error still fails the run
-        ngspice.check(STOPPED.sub("", text), "loop", 0)
+        ngspice.check(cleaned, "loop", 0)
         stopped = bool(LOCK_STOP.search(text))
+        if reversals:
+            print(f"loop: {reversals} d_cosim time reversal(s) inside the reset, before {START * 1e9:g} ns, "
+                  "where the logic's outputs hold their reset values", file=sys.stderr)
     ended = os.times()
     log = (folder / "loop.log").read_text()
     found = TLOCK.findall(log)
@@ -320,7 +548,7 @@ def analyse(path, vdd, until=None):
     after = cycles >= START
     figures = lockcheck.lock_figures(updates, run["codes"], cycles[after], errors[after], WINDOW)
     figures["settled_at"] -= START
-    figures["drift"] = lockcheck.code_drift(run["codes"], WINDOW)
+    figures["median_distance"] = lockcheck.code_median_distance(run["codes"], WINDOW)
     window = t >= updates[-WINDOW]
     integrate = getattr(np, "trapezoid", None) or np.trapz
     current = -integrate(wave["ivdd"][window], t[window]) / (t[window][-1] - t[window][0])
@@ -400,18 +628,23 @@ def main():
 
     # the seeds' process ends with the bench, whatever stops the loop run
     try:
+        start, cpu_start = start_state(folder, found["preset"], found["probe"])
+        held = None
+        try:
+            held = held_run(folder, found["preset"], found["band"], trim, start)
+        except (measure.MeasureError, ngspice.SimulationError) as error:
+            print(f"loop: the held-code run failed ({error})", file=sys.stderr)
+        if held is not None:
+            start = held["last"]
+
+        # The logic's outputs start at their reset values: the operating point that starts the run sees
+        # the logic's outputs at 0 through plain bridges, which closes every DAC switch (cosim.logic_lines).
         presets = dict(preset_regulator=1, trim=trim, htrim=HTRIM, dtrim=DTRIM, window=WINDOW)
         vvp = rtlbuild.build(folder / "rtl", found["preset"], found["band"], **presets)
-        # HABQDLL_LOOP_OUTPUTS=reset starts the logic's outputs at their reset values (cosim.logic_lines);
-        # not the default yet, because the ff run then ends on a faster VREG drift (Design notes, Closed
-        # loop with the sequencer)
-        reset_bits = None
-        if os.environ.get("HABQDLL_LOOP_OUTPUTS", "bridges") == "reset":
-            reset_bits = rtlbuild.reset_values(folder / "rtl", found["preset"], found["band"], **presets)
-        initial, _, cpu_op = preset(folder, found["preset"], found["band"], vdd)
+        reset_bits = rtlbuild.reset_values(folder / "rtl", found["preset"], found["band"], **presets)
         ripple = point["name"] in RIPPLE_CORNERS
         stop = START + MAX_UPDATES * UPDATE + (RIPPLE_SETTLE + (RIPPLE_PERIODS + 1) / RIPPLE_HZ if ripple else 0.0)
-        text = loop_deck(vvp, initial, stop, vdd, ripple, base=folder, reset_bits=reset_bits)
+        text = loop_deck(vvp, ic_lines(start), stop, vdd, reset_bits, ripple, base=folder)
         stopped, tlock, cpu = run_to_lock(text, folder)
     except BaseException:
         if seeds is not None:
@@ -466,7 +699,20 @@ def main():
     print(f"comparator_trim = {trim}")
     print(f"line_gain_ps_per_code = {found['gain'] * 1e12:.4f}")
     print(f"code_spread_lsb = {figures['code_spread']}")
-    print(f"code_drift_lsb = {abs(figures['drift']):.3f}")
+    print(f"code_median_distance_lsb = {figures['median_distance']:.1f}")
+    if held is not None:
+        code = found["preset"]
+        lsb = abs(params.vreg(found["band"], code + (1 if code < 127 else -1), FREQUENCY)
+                  - params.vreg(found["band"], code, FREQUENCY))
+        drift, slowest = held["drift"], held["slowest"]
+        print(f"held code {code}: VREG {held['start'] * 1e3:.3f} mV at the start and "
+              + ", ".join(f"{value * 1e3:.3f}" for value in held["reads"]) + " mV at the update edges, "
+              f"load {held['load'] * 1e3:.3f} mA against "
+              f"{found['probe']['vreg'] / found['probe']['load_ohms'] * 1e3:.3f} mA at the probe's code; "
+              f"slowest node {slowest}, {drift[slowest] * 1e3:+.4f} mV an update",
+              file=sys.stderr)
+        print(f"preset_drift_mv_per_update = {drift['vreg'] * 1e3:.4f}")
+        print(f"preset_drift_lsb_per_update = {drift['vreg'] / lsb:.4f}")
     for edge in ("rise", "fall"):
         spacings = np.array(figures[f"spacing_{edge}"])
         print(f"tap spacing, {edge}: " + " ".join(f"{value * 1e12:.2f}" for value in spacings) + " ps",
@@ -482,7 +728,10 @@ def main():
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
-    print(f"cpu_probe_s = {found['cpu'] + cpu_op:.1f}")
+    print(f"cpu_probe_s = {found['cpu']:.1f}")
+    print(f"cpu_held_s = {cpu_start + (held['cpu'] if held is not None else 0.0):.1f}")
+    if detector_result is not None:
+        print(f"cpu_detector_s = {detector_result['cpu']:.1f}")
     print(f"cpu_model_fit_s = {sum(details['cpu'].values()):.1f}")
     print(f"simulated_ns = {simulated * 1e9:.1f}")
     print(f"transistors = {counts['transistor']}")
@@ -492,6 +741,8 @@ def main():
         failed.append(f"the run started {start_codes} codes from lock, fewer than {MIN_START_CODES}")
     if not stopped:
         failed.append(f"LOCK did not hold within {MAX_UPDATES} updates")
+    if held is None:
+        failed.append("the held-code run gave no drift")
     for reason in failed:
         print(f"loop: {reason}", file=sys.stderr)
     return 1 if failed else 0

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from habqdll import measure, netlist, ngspice  # noqa: E402
+from habqdll import measure, netlist, ngspice, rawfile  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
 import band  # noqa: E402
 import pi  # noqa: E402
@@ -174,32 +174,10 @@ def transient_deck(folder, chain, presets, stop, saved, step, extra=()):
 
 def read_raw(path):
     """Vectors of an ngspice raw file, binary or ascii, as {name: array} with lower-case names."""
-    path = Path(path)
-    if not path.exists():
-        raise NoiseError(f"{path} is missing")
-    blob = path.read_bytes()
-    try:
-        marker = blob.find(b"Binary:\n")
-        text = blob[:marker].decode() if marker >= 0 else blob.decode()
-        lines = text.splitlines()
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1].lower() for k in range(count)]
-        if marker >= 0:
-            data = np.frombuffer(blob[marker + 8:], dtype="<f8", count=points * count).reshape(points, count)
-        else:
-            values = lines.index("Values:") + 1
-            numbers = []
-            for line in lines[values:]:
-                words = line.split()
-                numbers.extend(words[1:] if len(numbers) % count == 0 and len(words) == 2 else words)
-            data = np.array(numbers, float).reshape(points, count)
-    except (StopIteration, ValueError, IndexError, UnicodeDecodeError) as error:
-        raise NoiseError(f"{path} is garbled: {error}") from None
-    if points < 2 or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path} holds too few points or a value that is not finite")
-    return {name: data[:, k].copy() for k, name in enumerate(names)}
+    raw = rawfile.read(path)
+    if len(next(iter(raw.values()))) < 2:
+        raise NoiseError(f"{path} holds fewer than two points")
+    return raw
 
 
 def read_spectrum(path, frequencies, limit=DENSITY_LIMIT):

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from habqdll import measure, mismatch, netlist, ngspice  # noqa: E402
+from habqdll import measure, mismatch, netlist, ngspice, rawfile  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
 
 PERIOD = 312.5e-12
@@ -152,36 +152,8 @@ def vref_for(base_lock, base_vref, slope, target=QUARTER):
 
 
 def read_raw_state(path):
-    """Node voltages at the last point of an ascii ngspice rawfile, by lower-case node name."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise MeasureError(f"{path} is not an ascii rawfile") from None
-    names = [lines[start + k].split()[1].lower() for k in range(count)]
-    body = [line.split() for line in lines[values_at:] if line.strip()]
-    if len(body) < count or len(body) % count:
-        raise MeasureError(f"{path}: {len(body)} values for {count} variables")
-    last = body[-count:]
-    try:
-        values = [float(words[-1]) for words in last]
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    state = {}
-    for name, value in zip(names, values):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if name == "time" or "#" in name or name.startswith("i("):
-            continue
-        state[name] = value
-    if not state:
-        raise MeasureError(f"{path} holds no node voltage")
-    return state
+    """Node voltages at the last point of an ngspice rawfile, by lower-case node name."""
+    return rawfile.node_state(rawfile.read(path))
 
 
 class Line:

@@ -1157,7 +1157,7 @@ Model against transistors
 Logic outputs at their reset values from the first time point
    XSPICE starts every digital node at 0, and with ``uic`` neither d_cosim nor the XSPICE gates post a value before the first time point, so a plain bridge starts every output at 0 V and ramps it from there. The deck now asks the compiled logic for its outputs under reset (``build.reset_values``, a short Icarus run of the same sources and presets), ORs each output that resets to 1 with a power-on signal that falls at 40 ps, and drives every port through a fast bridge and an RC of 7.3 ps (a 16 ps 10 to 90% edge, as the 20 ps ramp before) whose capacitor starts at the reset value (``cosim.logic_lines``). A 1 ns run of the tt deck from the preset of band 1, code 28 then ended with VREF at 463.2 mV and VREG at 455.9 mV, against 471.2 and 464.0 mV with the plain bridges and 464.4 and 456.8 mV with a full operating point instead of ``uic``, which would be the reference but does not converge at ff. A DC operating point of the whole deck was tried first: source stepping converged at tt after gmin stepping failed, but every method, the transient operating point included, failed at ff.
 
-   In the tt loop run the transistor and model trajectories now agree within 0.2 ps from the release until the error crosses the null (-4.76/-4.78 ps at the first update, 0.14/-0.06 ps at the ninth), and the run started 15 codes from its lock, as the probe predicted, against 16 with the error of the plain bridges. The transistor loop then makes one more 2-LSB step than the model before its first reversal, so the trajectories part by 1.1 ps at the tenth update, and model_error_pct came out at 27.4% (``HABQDLL_CORNER=tt python3 benches/loop.py`` on the working tree; the initial error is now -4.08 ps against -6.04 ps before, which raises the percentage for the same difference). At ff the same change gave 18.8% (met), but the run ended with a settled tap error of -0.74 ps and a static error of 2.20 ps, over the 2 ps row: at a fixed code VREG rose by about 0.2 mV an update after the lock (449.7 to 451.4 mV over eight updates), against 0.12 mV an update in the CI run of commit bff128c, and the loop, which steps once in eight updates, trailed it. The drift is there with either start; the plain bridges' VREF step at the start decays the other way and hid part of it. Its likely cause is the preset, whose regulator operating point carries the line as a fixed tt resistor at every corner (loop_code_drift in the pending list). The held outputs stay an option of the bench (``HABQDLL_LOOP_OUTPUTS=reset``) until the preset is the steady state at every corner, and the loop keeps the plain bridges. This is the third recorded attempt on model_agreement, after the model as fitted and the model moved onto two probes.
+   In the tt loop run the transistor and model trajectories now agree within 0.2 ps from the release until the error crosses the null (-4.76/-4.78 ps at the first update, 0.14/-0.06 ps at the ninth), and the run started 15 codes from its lock, as the probe predicted, against 16 with the error of the plain bridges. The transistor loop then makes one more 2-LSB step than the model before its first reversal, so the trajectories part by 1.1 ps at the tenth update, and model_error_pct came out at 27.4% (``HABQDLL_CORNER=tt python3 benches/loop.py`` on the working tree; the initial error is now -4.08 ps against -6.04 ps before, which raises the percentage for the same difference). At ff the same change gave 18.8% (met), but the run ended with a settled tap error of -0.74 ps and a static error of 2.20 ps, over the 2 ps row: at a fixed code VREG rose by about 0.2 mV an update after the lock (449.7 to 451.4 mV over eight updates), against 0.12 mV an update in the CI run of commit bff128c, and the loop, which steps once in eight updates, trailed it. The drift is there with either start; the plain bridges' VREF step at the start decays the other way and hid part of it. Its likely cause is the preset, whose regulator operating point carried the line as a fixed tt resistor at every corner (since replaced, Per-corner preset and stationary ends). The held outputs stay an option of the bench (``HABQDLL_LOOP_OUTPUTS=reset``) until the preset is the steady state at every corner, and the loop keeps the plain bridges. This is the third recorded attempt on model_agreement, after the model as fitted and the model moved onto two probes.
 
 Cold start at ff at 4 ps
    The cold-start bench's 4 ps step was compared with 2 ps at tt and ss only. In the CI run of commit d0b9f64 it stopped at ff, -40 C with "timestep too small" at CKIN_P, the input node behind the 50 ohm source that also stops the band bench at 3 and 4 ps. The ff corner keeps 2 ps (coldstart_ok = 1, CKDIV edges 16 cycles apart with VREG at 0 V, 196 s of CPU, ``HABQDLL_CORNER=ff python3 benches/coldstart.py``).
@@ -2435,7 +2435,7 @@ Lock time with the model's logic matched to the RTL
 Band search settling
    Band search ignores four decisions after a new code, band or detector mode, 16 ns at 4 GHz. Its two largest steps were run on transistors with the regulator deck's loads at 4 GHz (``python3 benches/ldo_step.py --band-steps``, run folders bigstep/tt, ss and ff): code 121 to 6 in band 0, and band 0 to 1 at code 6 to 121. VREG came within 0.22 mV and the L to P2 delay of each cycle within 0.1 ps of their final values within 2.87, 2.87 and 3.83 updates at tt, ss and ff, and passed through the detector filter's two poles within 3.36, 3.72 and 3.52 updates, leaving at most 0.061 ps at the first counted decision. The slowest is VREG after the band switch at ss, a regulator tail of about 3 ns under the heavier band 1 load.
 
-   These runs showed that every deck started with uic from a preset drifts. The DAC alone, started with uic from the line deck's preset, reproduces the drift: the reference amplifier's output W jumps from 577 to about 660 mV within 15 ns and creeps back, and T16 follows through its 1.6 us filter, so VREF rises by 10 to 80 uV/ns for over 100 ns. Started from its own operating point the DAC shows none. ngspice refuses .ic on the devices' internal nodes, which then start from 0 V under uic, the likely cause of the kick. The drift made the ff and tt band steps look slower than they are (11.5 and 15.3 ns), and it is likely the cause of the VREG drift at a held code after lock in the loop run (loop_code_drift in signoff/pending).
+   These runs showed that every deck started with uic from a preset drifts. The DAC alone, started with uic from the line deck's preset, reproduces the drift: the reference amplifier's output W jumps from 577 to about 660 mV within 15 ns and creeps back, and T16 follows through its 1.6 us filter, so VREF rises by 10 to 80 uV/ns for over 100 ns. Started from its own operating point the DAC shows none. ngspice refuses .ic on the devices' internal nodes, which then start from 0 V under uic, the likely cause of the kick. The drift made the ff and tt band steps look slower than they are (11.5 and 15.3 ns), and it was the likely cause of the VREG drift at a held code after lock in the loop run, which the start forced from the probe's last point removed (Per-corner preset and stationary ends).
 
 Model against transistors, the held decision
    The comparator is clocked by CKDIV, which the divider holds low while the reset is low. The StrongARM takes one decision at the start of the run, and its latch holds it until the first CKDIV rising edge after the release, where the logic takes it as its first decision. In the tt loop run with the logic's outputs at their reset values (band 1, preset code 30, trim 56) CMP went low within 20 ps and stayed low until the first rising edge at 3.228 ns, while the filter output stood at 44 to 50 mV, far above the comparator's threshold of about 19 mV. The logic took the held late decision and stepped from code 30 to 32, away from lock, and stepped down by 2 from the next update on. With every comparator node at 0 V the latch reads the sign of the threshold at the trim, and the trims of the loop runs (56, 58 and 54 at tt, ss and ff) lie below 64, so every run began with one step away from lock. The model took its first decision on the settled filter and stepped from 30 to 28, so at the same update the transistor loop was two codes further from lock, which cost it one more coarse step before its first reversal.
@@ -2446,37 +2446,50 @@ Model against transistors, the held decision
 
    The loop bench's own runs with attempts 4 and 5 and its plain bridges gave 26.54%, 21.92% and 28.71% at tt, ss and ff (sign-off run of commit 4efecf2 with eight jobs, run folder runs/ci_head). They stay above the reset-output runs' figures because the bridges hold every logic output at 0 V for the first 20 to 40 ps, which moves VREF and VREG by several millivolts for the whole run (Closed loop with the sequencer).
 
-   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling), and the model's line moved onto the probe at the probe's code. In a working copy it gave 15.9% at tt and 20.20% at ff; its ss run did not give a figure (Per-corner preset in a working copy, below). It is not in the loop bench yet, so model_agreement stays in signoff/pending with the bench's figures above.
+   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling), and the model's line moved onto the probe at the probe's code. It is in the loop bench (Per-corner preset and stationary ends, below) and gave 15.90%, 29.52% and 20.20% at tt, ss and ff (loop bench runs of the working tree before the change was committed). At tt and ff the two trajectories now agree through the acquisition and the error is spread over the dither. At ss they agree to within 0.23 ps until the first reversal, and after it the transistor loop settles 0.3 to 0.5 ps early of the model's (-0.53 against -0.02 ps for eight updates), the offset of the whole deck's detector null against the fitted detector's that attempt 5 left at ss. No bench measures the whole deck's detector null apart from the loop run, so model_agreement stays in signoff/pending with these figures and six recorded attempts.
 
-Per-corner preset in a working copy
-   The per-corner preset and the stationarity figure are built in a working copy of benches/loop.py that is not in the bench yet. The open-loop probe records its last six periods with the regulator's currents, and the deck's VREG load is their mean over the last four (3.611 mA at tt at code 14). Every node of the IP then starts at the probe's last point, which ends on a whole period, with DAC and regulator from operating points at the preset code into a resistor that draws that load, forced during the operating point (.ic without uic). A held-code run of two updates, with the logic's outputs held at their reset levels, reads VREG over the last four periods before each update edge, and the loop run starts from its last point. ``code_median_distance_lsb`` (the largest distance of the last 16 codes from their median) replaces ``code_drift_lsb``, with a project row at most 1.
+Per-corner preset and stationary ends
+   The loop run's regulator preset carries the corner's own line current, and every slow node starts at its settled value. The open-loop probe records its last six periods with the regulator's currents (binary raw file), and the deck's VREG load is their mean over the last four (3.611 mA at tt at code 14). Every node of the IP then starts at the probe's last point, which ends on a whole period, with DAC and regulator from operating points at the preset code into a resistor that draws that load, forced during the operating point (.ic without uic). A held-code run of two updates, with the logic's outputs held at their reset levels, reads VREG over the last four periods before each update edge, prints the drift per update and names the node that moves most, and the loop run starts from its last point. ``code_median_distance_lsb`` (the largest distance of the last 16 codes from their median) replaces ``code_drift_lsb``, which read the dither, with the project row loop_stationary at most 1.
 
-   .. list-table:: Loop bench in the working copy (transistor-level schematic runs, beside the CI run of commit 79c79bd and other loop runs)
+   .. list-table:: Loop bench with the per-corner preset (transistor-level schematic runs of the loop bench on the working tree before the change was committed)
       :header-rows: 1
 
       * - Figure
         - tt
+        - ss
         - ff
       * - preset drift of VREG, mV an update (LSB)
         - -0.0054 (-0.0067)
+        - -0.0051 (-0.0066)
         - -0.0060 (-0.0072)
-      * - slowest node of the held run, mV an update
+      * - node that moves most in the held run, mV an update
         - FLP, +2.70
+        - XRX.DXP, -3.08
         - FLP, +1.32
-      * - code_median_distance_lsb
+      * - code_median_distance_lsb (at most 1)
+        - 1.0
         - 1.0
         - 0.5
       * - static_error_ps (at most 2)
         - 1.354
+        - 1.248
         - 1.743
       * - model_error_pct (at most 20)
         - 15.90
+        - 29.52
         - 20.20
       * - loop run CPU, s
         - 1447
+        - 1001
         - 926
+      * - loop bench CPU, s
+        - not recorded
+        - 1454
+        - 1432
 
-   The slowest node is the detector filter's output, which the comparator reads only after the release. At ss the loop deck started from its operating point printed "time reversal (2.3e-11->2.16e-11) in Icarus Shim VPI" at 23 ps: ngspice rejected a time point after d_cosim had moved the logic on. The run went on to LOCK, but the run check rejects the error line, so the bench gave no figure, twice, the second time with the same numbers. Whether a reversal inside the reset, where the logic's outputs do not change, may pass, or whether the start must avoid it, has not been decided, so loop_code_drift stays in signoff/pending.
+   The nodes that move most are the detector filter's output, which the comparator reads only after the release, and at ss the receiver's input bias, which settles through its coupling capacitors; VREG itself moves by under 0.01 LSB an update at every corner, so the preset is the regulator's steady state. The tt run shared the machine with other loop runs, so its CPU figure is high.
+
+   At ss the loop deck started from its operating point prints "time reversal (2.3e-11->2.16e-11) in Icarus Shim VPI" at 23 ps: ngspice rejected a time point after d_cosim had moved Icarus on, and Icarus cannot go back. Both times lie inside the reset, which holds until 3 ns, where the logic's outputs keep their reset values whatever Icarus's time, so nothing the analog side sees changes. The loop bench therefore takes out a reversal whose two times both lie before the release, says how many it took out, and fails on any other reversal or one whose times do not parse (tests/test_loop.py). A smaller first time step was not tried, since the rejection depends on the run's own steps and a rerun costs a whole loop run.
 
 Model fault on the VDD-step row
    tests/faults/reference_output_diode.patch wires the gate of the window reference's output device to its own drain W in place of the amplifier output RG, a slip in a netlist line. The device becomes a diode from VDD, the amplifier no longer sets W, and VREF follows VDD: the model bench's reference step gives 1.66, 1.60 and 1.70 of relative VREF change per volt of VDD at tt, ss and ff, against 0.034, 0.163 and 0.025. The window itself moves by only -1.0, +2.5 and -2.1%. vdd_step_lock falls from 1 to 0 at every corner, every one of the six VDD-step cases losing LOCK, while lock_time and tracking_bw_mhz stay within their limits (model bench on a patched clone, run folders fault/clone). At ss the faulted window left one line point's delay moving by 0.53 ps over its last four cycles, over the band bench's 0.5 ps, and the bench stopped. A line deck whose delay still moves now runs again with 14 cycles, as a deck stopped by its time step runs again at 2 ps; the clean points move by at most 0.34 ps. A study of about 700 single slips in the regulator found none that fails the row at ff without wrecking the regulator, and the three model rows have no other robust lever.

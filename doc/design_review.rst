@@ -228,8 +228,8 @@ The second cut (scaled line, selector and trims, sequencer, fitted model) was re
    * - S3
      - The loop run's regulator preset carried the line as the tt resistor at every corner, and at ff VREG at a held code rose 0.1 to 0.2 mV an update after lock, so the static error was read while the plant drifted.
      - costs margin, hides a drift
-     - Not built yet: a start forced from the probe's last point during an operating point, a held-code run and the stationarity figure were tried in a working copy and are not in the loop bench (loop_code_drift in signoff/pending)
-     - not built: the loop bench still prints code_drift_lsb, which reads the dither (loop_code_drift in signoff/pending)
+     - The probe's mean regulator current over its last four periods sets the deck's VREG load at each corner, every node starts from the probe's last point forced during the operating point, and a held-code run reads VREG before each update edge.
+     - loop bench: preset_drift_mv_per_update (-0.0054, -0.0051 and -0.0060 mV at tt, ss and ff) and the held run's node that moves most, printed at every corner; static_error met at ff with the per-corner preset (1.743 ps)
    * - S4
      - The logic bench expected ERROR for a 4.2 GHz input that band 0 can reach (about 5.2 GHz at tt), so the case tested nothing the line cannot do.
      - costs coverage
@@ -287,4 +287,4 @@ Review of revision 3
      - A stationarity rule over two 32-update windows doubles the loop run's cost, and a VREG drift limit fails a settled run behind a filter.
      - costs the CI aim
      - Stop at LOCK with a window of 16, a held-code run shows the preset's steady state, and the run is stationary when no code of the last 16 lies more than 1 from their median.
-     - not built: a working copy of benches/loop.py prints preset_drift_mv_per_update and code_median_distance_lsb, met at tt and ff, and its ss run stopped on a d_cosim time reversal (loop_code_drift in signoff/pending)
+     - loop bench code_median_distance_lsb, project row loop_stationary (at most 1): 1.0, 1.0 and 0.5 at tt, ss and ff; tests/test_lockcheck.py

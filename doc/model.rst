@@ -15,7 +15,7 @@ Parameters
    params, details = modelbench.fit_for_corner(folder)   # runs the short block benches
 
 
-``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json`` is the fit of the present circuit at tt, written by ``make model-params``; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters and serves the tests only; the logic bench reads habqdll/params/tt.json.
+``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json`` is the fit of the present circuit at tt, written by ``make model-params``; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters, and the logic bench still reads it.
 
 The loop bench fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``): bands 0 to 2 at 3.2 GHz, without band 3 and the period slopes. Such a fit has ``bands_measured = 3``, holds NaN in the rows it did not measure, and raises ``ModelError`` when a band or a frequency it did not measure is asked for. It also leaves the comparator noise, the duty gain and buffer term and the receiver's VDD sensitivity unmeasured (NaN, with a source that starts "not measured"), because the loop's trajectory runs without comparator noise, duty mode or a VDD change; the plant raises ``ModelError`` when a run asks for noise, duty mode or a VDD change from such a fit. A full fit must hold all four.
 
@@ -234,11 +234,11 @@ The loop bench runs ``model.trajectory`` beside the transistor loop run (``model
    * - comparator threshold at the run's trim
      - the detector run's comparator table, ``table[trim]``
      - ``threshold_mv``
-   * - line delay of the whole deck against the model's
-     - the open-loop probe's L to P2 less ``params.line_delay`` at the probe's VREG
+   * - delay of the whole deck against the model's
+     - the open-loop probe's L to P2 less ``params.delay_at_code`` at the probe's band and code
      - ``line_offset_s``
 
-The divider holds CKDIV low while the reset is low, and the comparator takes one decision at the start of the run, before the filter output has settled, and holds it in its latch. The logic's first edge after the release takes that decision, not one on the preset's filter output, and steps 2 LSB with it. The model takes the same decision before its first update, so its record also starts after one decision.
+The divider holds CKDIV low while the reset is low, so the comparator's latch keeps the decision it has at the start of the run, taken before the filter output has settled or carried in the preset. The logic's first edge after the release takes that decision, not one on the preset's filter output, and steps 2 LSB with it. The model takes the same decision before its first update, so its record also starts after one decision.
 
-The comparator table holds the comparator's own offset at code 64, which is not in the fitted ``detector_offset_v``, so the absolute threshold is used rather than its difference from code 64. The model's line runs carry the line's loads but not the rest of the IP, and the whole deck puts the tap later at the same VREG, so the model's line is moved by the probe's difference at the corner.
+The comparator table holds the comparator's own offset at code 64, which is not in the fitted ``detector_offset_v``, so the absolute threshold is used rather than its difference from code 64. The model's line runs carry the line's loads but not the rest of the IP, and the DAC and regulator are fitted without the rest of the IP as well, so the whole deck puts the tap later at the same code. The bench already places its lock estimate with that probe, and the model's delay is moved onto the probe at the probe's code, so that the model locks at the same estimate.
 

@@ -79,15 +79,25 @@ def lock_figures(update_times, codes, cycle_times, errors, window=16, tap_limit=
     }
 
 
-def code_drift(codes, window=16):
-    """Mean code of the second half of the last window updates less that of the first half."""
-    codes = np.asarray(codes, float)
-    if window < 2 or window % 2:
-        raise MeasureError(f"a window of {window} updates has no two equal halves")
-    if codes.size < window:
-        raise MeasureError(f"{codes.size} updates, {window} needed")
+def code_median_distance(codes, window=16):
+    """Largest distance of the last window codes from their median, in LSB.
+
+    A loop that dithers between two codes stays within 0.5 of that median, while a walk over the
+    window puts its ends a code or more away. The median of an even count is the mean of its two
+    middle codes.
+    """
+    try:
+        codes = np.asarray(codes, float)
+    except (TypeError, ValueError):
+        raise MeasureError("codes are not numbers") from None
+    if codes.ndim != 1:
+        raise MeasureError(f"codes of shape {codes.shape}, one row expected")
+    if window < 1 or codes.size < window:
+        raise MeasureError(f"{codes.size} codes, {window} needed")
     last = codes[-window:]
-    return float(np.mean(last[window // 2:]) - np.mean(last[:window // 2]))
+    if not np.all(np.isfinite(last)) or np.any(last != np.round(last)):
+        raise MeasureError("a code that is not a whole number")
+    return float(np.max(np.abs(last - np.median(last))))
 
 
 def tap_spacings(t, taps, level, period, edge="rise", count=8):

@@ -116,20 +116,43 @@ def test_tap_spacings_reject_a_missing_tap():
         lockcheck.tap_spacings(t, taps, 0.25, T)
 
 
-def test_code_drift_of_a_walking_code_either_way():
-    settled = [40, 41, 40, 39, 40, 41, 40, 40] * 2
-    assert lockcheck.code_drift([90, 80] + settled) == pytest.approx(0.0)
+def test_median_distance_of_a_dither_and_a_held_code():
+    dither = [40, 41, 41, 40, 40, 41, 41, 40, 40, 41, 41, 40, 40, 41, 41, 40]
+    assert lockcheck.code_median_distance([90, 70] + dither) == pytest.approx(0.5)
+    assert lockcheck.code_median_distance([12] * 16) == 0.0
+    # one code 2 away from a median of 12
+    assert lockcheck.code_median_distance([12] * 15 + [14]) == pytest.approx(2.0)
+    assert lockcheck.code_median_distance([14] + [12] * 15) == pytest.approx(2.0)
+    assert lockcheck.code_median_distance([12] * 15 + [10]) == pytest.approx(2.0)
+
+
+def test_median_distance_of_an_even_count_uses_both_middle_codes():
+    # sorted 20 20 21 23: median 20.5, so 23 lies 2.5 away
+    assert lockcheck.code_median_distance([23, 20, 21, 20], window=4) == pytest.approx(2.5)
+    assert lockcheck.code_median_distance([20, 20, 21, 23], window=4) == pytest.approx(2.5)
+    assert lockcheck.code_median_distance([5, 6, 7], window=3) == pytest.approx(1.0)
+
+
+def test_median_distance_fails_a_walk_either_way():
     walking = [19, 19, 20, 20, 20, 21, 21, 21, 22, 22, 22, 22, 23, 23, 23, 23]
-    assert lockcheck.code_drift(walking) == pytest.approx(22.5 - 20.125)
-    assert lockcheck.code_drift(walking[::-1]) == pytest.approx(-(22.5 - 20.125))
-    assert lockcheck.code_drift([5, 5, 5, 5, 6, 6, 6, 6], window=8) == pytest.approx(1.0)
+    assert lockcheck.code_median_distance(walking) == pytest.approx(2.5)
+    assert lockcheck.code_median_distance(walking[::-1]) == pytest.approx(2.5)
+    assert lockcheck.code_median_distance(walking) > 1
 
 
-def test_code_drift_needs_a_full_even_window():
+def test_median_distance_needs_enough_whole_codes():
     with pytest.raises(MeasureError):
-        lockcheck.code_drift([40] * 15)
+        lockcheck.code_median_distance([40] * 15)
     with pytest.raises(MeasureError):
-        lockcheck.code_drift([40] * 20, window=15)
+        lockcheck.code_median_distance([])
+    with pytest.raises(MeasureError):
+        lockcheck.code_median_distance([40] * 15 + [float("nan")])
+    with pytest.raises(MeasureError):
+        lockcheck.code_median_distance([40] * 15 + [40.5])
+    with pytest.raises(MeasureError):
+        lockcheck.code_median_distance([[40] * 16, [41] * 16])
+    with pytest.raises(MeasureError):
+        lockcheck.code_median_distance(["40"] * 15 + ["x"])
 
 
 def _clocks(amplitude, delay=0.23e-9, period=312.5e-12, cycles=160, ripple=10e-9, step=1e-12):

@@ -7,8 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import loop  # noqa: E402
-from habqdll import measure, ngspice  # noqa: E402
+from benches import cosim, loop  # noqa: E402
+from habqdll import measure, netlist, ngspice  # noqa: E402
 
 
 def small_deck(control):
@@ -73,9 +73,32 @@ def test_stop_trigger_follows_the_logic_lock():
     lines = loop.stop_lines()
     assert any(line.startswith("Astop logic_lock ") for line in lines)
     assert any("rise_delay=2e-09" in line for line in lines)
-    deck = loop.loop_deck(Path(__file__), [".ic v(x)=0"], 100e-9, 0.7, base=Path(__file__).parent)
+    deck = loop.loop_deck(Path(__file__), [".ic v(x)=0"], 100e-9, 0.7, "0" * len(cosim.OUTPUTS),
+                          base=Path(__file__).parent)
     assert "stop when v(LOCK_LATE) > 0.35" in deck
     assert deck.index("stop when") < deck.index("tran ")
+    # the run starts from an operating point with its initial conditions forced, never from uic
+    assert "uic" not in deck.split(".control")[1]
+
+
+def test_waves_carry_the_comparator_and_its_inputs():
+    deck = loop.loop_deck(Path(__file__), [".ic v(x)=0"], 100e-9, 0.7, "0" * len(cosim.OUTPUTS),
+                          base=Path(__file__).parent)
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata waves.txt"))
+    vectors = line.split()[2:]
+    assert len(vectors) == len(loop.WAVES)
+    assert vectors[loop.WAVES.index("cmp")] == "v(CMP)"
+    assert vectors[loop.WAVES.index("flp")] == "v(xdut.flp)" and vectors[loop.WAVES.index("fln")] == "v(xdut.fln)"
+
+
+def test_read_waves_checks_the_column_count(tmp_path):
+    import numpy as np
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.ones((3, len(loop.WAVES) + 1)))
+    assert loop.read_waves(path).shape == (3, len(loop.WAVES) + 1)
+    np.savetxt(path, np.ones((3, len(loop.WAVES))))
+    with pytest.raises(measure.MeasureError):
+        loop.read_waves(path)
 
 
 def test_ports_match_the_top_level():
@@ -98,3 +121,103 @@ def test_update_errors_average_the_cycles_of_each_update():
     run["errors"] = errors[16:]
     with pytest.raises(measure.MeasureError):
         loop.update_errors(run)
+
+
+CELLS = {
+    "top": (["A", "Y", "VSUP", "VSS"], ["xa A B VSUP VSS inv", "xb B Y VSUP VSS inv",
+                                         "Nsink VSUP A VSS VSS nmos_rvt nfin=2", "Nother B A VSS VSS nmos_rvt nfin=2",
+                                         "Rload Y VSUP 1k", "Cdec VSUP VSS 1p"]),
+    "inv": (["IN", "OUT", "VP", "VN"], ["Np OUT IN VP VP pmos_lvt nfin=2", "Nn OUT IN VN VN nmos_lvt nfin=2"]),
+}
+
+
+def test_supply_draw_follows_the_hierarchy_and_the_current_sign():
+    rows = loop.supply_draw(CELLS, "top", "VSUP", "xdut.")
+    assert sorted(rows) == sorted([("@n.xdut.xa.np[ids]", -1), ("@n.xdut.xb.np[ids]", -1),
+                                   ("@n.xdut.nsink[ids]", 1), ("@r.xdut.rload[i]", -1), ("@c.xdut.cdec[i]", 1)])
+    assert loop.supply_draw(CELLS, "inv", "VN", "") == [("@n.nn[ids]", -1)]
+
+
+def test_supply_draw_fails_without_a_device_or_cell():
+    with pytest.raises(netlist.NetlistError):
+        loop.supply_draw(CELLS, "top", "NOWHERE", "")
+    with pytest.raises(netlist.NetlistError):
+        loop.supply_draw(CELLS, "missing", "VSUP", "")
+    broken = dict(CELLS, top=(["A"], ["xa A B inv"]))
+    with pytest.raises(netlist.NetlistError):
+        loop.supply_draw(broken, "top", "A", "")
+
+
+def test_period_mean_of_a_pulse_train():
+    import numpy as np
+    t = np.arange(0, 10 * loop.PERIOD, 1e-13)
+    high = (t % loop.PERIOD) < 0.25 * loop.PERIOD
+    assert loop.period_mean(t, np.where(high, 4e-3, 0.0), loop.PERIOD, 4) == pytest.approx(1e-3, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        loop.period_mean(t[t > 8 * loop.PERIOD], high, loop.PERIOD, 4)
+
+
+def held_waves(vreg_slope, other_slope, update=loop.UPDATE):
+    import numpy as np
+    t = np.arange(0, 2 * update + 1e-12, 1e-12)
+    ripple = 5e-3 * np.sin(2 * np.pi * t / loop.PERIOD)
+    return t, {"vreg": 0.45 + vreg_slope * t / update + ripple, "xdac.t16": 0.55 + other_slope * t / update,
+               "xldo.nt": 0.43 + 1e-6 * t / update}
+
+
+def test_held_figures_read_a_known_drift_per_update():
+    t, waves = held_waves(0.2e-3, -0.5e-3)
+    drift, slowest = loop.held_figures(t, waves)
+    assert drift["vreg"] == pytest.approx(0.2e-3, rel=0.02)
+    assert slowest == "xdac.t16" and drift[slowest] == pytest.approx(-0.5e-3, rel=0.02)
+    t, waves = held_waves(-0.2e-3, 0.0)
+    drift, slowest = loop.held_figures(t, waves)
+    assert drift["vreg"] == pytest.approx(-0.2e-3, rel=0.02)
+    assert slowest == "xldo.nt"
+
+
+def test_held_figures_need_the_whole_record():
+    t, waves = held_waves(0.2e-3, 0.0)
+    cut = t < 1.5 * loop.UPDATE
+    with pytest.raises(measure.MeasureError):
+        loop.held_figures(t[cut], {node: value[cut] for node, value in waves.items()})
+    waves["vreg"][10] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        loop.held_figures(t, waves)
+    with pytest.raises(measure.MeasureError):
+        loop.held_figures(t, {"xdac.t16": waves["xdac.t16"]})
+
+
+def test_ic_lines_give_every_node_once():
+    values = {f"xdut.n{k}": 0.001 * k for k in range(40)}
+    lines = loop.ic_lines(values)
+    assert len(lines) == 3 and all(line.startswith(".ic ") for line in lines)
+    found = dict(item.split("=") for line in lines for item in line.split()[1:])
+    assert found == {f"v(xdut.n{k})": f"{0.001 * k:.7g}" for k in range(40)}
+
+
+def test_reversal_inside_the_reset_is_taken_out_and_counted():
+    text = "a\nError: time reversal (2.3e-11->2.163673969e-11) in Icarus Shim VPI!\nb\n"
+    cleaned, count = loop.reset_reversals(text)
+    assert count == 1 and "reversal" not in cleaned and cleaned.startswith("a\n") and "b" in cleaned
+
+
+def test_reversal_after_the_release_or_garbled_stays():
+    after = f"Error: time reversal ({loop.START + 1e-12:g}->{loop.START - 1e-12:g}) in Icarus Shim VPI!\n"
+    garbled = "Error: time reversal (2.3e-11->x) in Icarus Shim VPI!\n"
+    negative = "Error: time reversal (2e-12->-1e-12) in Icarus Shim VPI!\n"
+    for text in (after, garbled, negative):
+        cleaned, count = loop.reset_reversals(text)
+        assert count == 0 and cleaned == text
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check(loop.reset_reversals(after + "habqdll_done\n")[0], "loop", 0)
+
+
+def test_stopped_run_with_a_reversal_in_the_reset_passes_and_one_after_fails(folder):
+    # quoted, since ngspice's echo takes an unquoted > for a redirection
+    inside = 'echo "Error: time reversal (2.3e-11->2.2e-11) in Icarus Shim VPI!"'
+    stopped, _, _ = loop.run_to_lock(small_deck(["stop when v(lock_late) > 0.5", "tran 10p 20n", inside]), folder)
+    assert stopped and "time reversal" in (folder / "loop.log").read_text()
+    after = inside.replace("2.3e-11->2.2e-11", "4e-09->3.9e-09")
+    with pytest.raises(ngspice.SimulationError):
+        loop.run_to_lock(small_deck(["stop when v(lock_late) > 0.5", "tran 10p 20n", after]), folder)

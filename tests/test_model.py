@@ -877,9 +877,8 @@ def comparison_run(loop, predicted_s, held, shift_s, vdd=0.7):
 def test_model_comparison_takes_the_held_decision_and_the_probe(monkeypatch, held):
     from benches import loop
     params = linear_params()
-    vreg = params.vreg(1, 40, loop.FREQUENCY)
-    found = {"preset": 54, "band": 1,
-             "probe": {"delay": params.line_delay(1, vreg, loop.FREQUENCY) + 0.8e-12, "vreg": vreg}}
+    found = {"preset": 54, "band": 1, "model_code": 40.3,
+             "probe": {"delay": params.delay_at_code(1, 40, loop.FREQUENCY) + 0.8e-12}}
     expected = model.trajectory(params, 54, 1, loop.FREQUENCY, 5.0, 12, held_cmp=held, line_offset_s=0.8e-12)
     means = np.reshape(expected["cycle_errors_ps"], (-1, 16)).mean(axis=1) * 1e-12
     monkeypatch.setattr(loop, "trajectory", lambda path, vdd, until: comparison_run(loop, means, held, 0.3e-12))
@@ -901,9 +900,9 @@ def test_model_comparison_fails_without_the_probe_or_the_comparator_wave(monkeyp
     run = comparison_run(loop, means, 1, 0.0)
     monkeypatch.setattr(loop, "trajectory", lambda path, vdd, until: run)
     with pytest.raises(KeyError):
-        loop.model_comparison(params, {"preset": 54, "band": 1}, 5.0, "waves.txt", 0.7, None)
+        loop.model_comparison(params, {"preset": 54, "band": 1, "model_code": 40.3}, 5.0, "waves.txt", 0.7, None)
     run["wave"] = {}
-    found = {"preset": 54, "band": 1, "probe": {"delay": 78e-12, "vreg": 0.48}}
+    found = {"preset": 54, "band": 1, "model_code": 40.3, "probe": {"delay": 78e-12}}
     with pytest.raises(KeyError):
         loop.model_comparison(params, found, 5.0, "waves.txt", 0.7, None)
 

@@ -56,7 +56,7 @@ The transistor figures come from schematic (transistor-level) ngspice runs at tt
 | Duty mode, mean of both polarities (ps) | 0.3 (project) | 0.13 |  |  | 0.17 | duty | met |
 | CKDIV running with VREG at 0 V | 1 (project) | 1 | 1 | 1 |  | coldstart | met |
 
-The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. In the CI run of commit 74932b3 these runs took 1648, 1798 and 1865 s of CPU at tt, ss and ff, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI runs sign-off with one job a core and prints every bench's CPU time, their sum with the job count at which it was measured, and its wall time. With four jobs on eight cores the CI run of commit 4efecf2 did not finish within 120 minutes; with eight jobs, the detector seeds beside the loop run and the jitter estimate beside the model fit, the clean-clone CI run of commit 8efeac4, alone on eight cores, took 41 minutes of wall time and 201.6 minutes of CPU at that load, against 180 (Design notes, Repairs of the second cut, Run cost of the CI run). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
+The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. Every node starts from the probe's last point, with the regulator loaded by the probe's own line current at the corner, and a held-code run of two updates shows that VREG moves by under 0.01 LSB an update there. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. The run is stationary when none of the last 16 codes lies more than 1 from their median (project row loop_stationary). In the CI run of commit 74932b3 these runs took 1648, 1798 and 1865 s of CPU at tt, ss and ff, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI runs sign-off with one job a core and prints every bench's CPU time, their sum with the job count at which it was measured, and its wall time. With four jobs on eight cores the CI run of commit 4efecf2 did not finish within 120 minutes; with eight jobs, the detector seeds beside the loop run and the jitter estimate beside the model fit, the clean-clone CI run of commit 8efeac4, alone on eight cores, took 41 minutes of wall time and 201.6 minutes of CPU at that load, against 180 (Design notes, Repairs of the second cut, Run cost of the CI run). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
 
 The tt and ff lock times and tracking bandwidths come from the model bench on the committed tree (`HABQDLL_CORNER=tt python3 benches/model.py`, and the same at ff; comparator noise 2.75 and 2.39 mV rms; the tt run also wrote habqdll/params/tt.json). The ss lock time is the model's (`model.lock_time` over the model bench's cases) with the fit that the model bench made at ss earlier in this round, whose comparator noise was then replaced by the figure measured at the filter's common mode (3.13 mV rms, `python3 benches/comparator.py noise`), and the ss tracking bandwidth comes from the same fit. The model's logic now takes the RTL's updates on every edge, and the tracking bandwidth is taken with the comparator noiseless, which bounds the product's bandwidth from above. The logic bench row is `python3 benches/rtl.py` around the committed tt fit; with the fit of before this round, whose comparator noise was the assumed 0.5 mV, it gave 25 passed and 1 failed. Every model parameter is now measured at its corner (Design notes, Repairs of the second cut).
 
