@@ -196,8 +196,9 @@ def alter_lines(band, code, vdd):
     return [f"alterparam {name}={value:g}" for name, value in levels.items()]
 
 
-def preset_deck(folder, vdd, frequency):
-    """Operating points of receiver, DAC and regulator at every code, without the line."""
+def preset_deck(folder, vdd, frequency, indices=None):
+    """Operating points of receiver, DAC and regulator at the points of indices (default every point),
+    without the line. The markers count the points run, from 0."""
     lines = ["* band presets"] + ngspice.header(folder) + common_lines(vdd, frequency)
     # A static line draws no current, and the pass device's leakage alone would then lift VREG
     # above the window. The resistor stands in for the running line during the operating point.
@@ -208,9 +209,13 @@ def preset_deck(folder, vdd, frequency):
     # 10 GOhm on every node clears the one point (band 3, code 6, tt, -40 C) where gmin stepping fails
     lines += [".options rshunt=1e10"]
     lines += ["", ".control"]
-    for index, (band, code) in enumerate(points()):
+    chosen = range(len(points())) if indices is None else list(indices)
+    if not all(isinstance(index, int) and 0 <= index < len(points()) for index in chosen):
+        raise ValueError(f"preset points {chosen!r} are outside 0 to {len(points()) - 1}")
+    for marker, index in enumerate(chosen):
+        band, code = points()[index]
         lines += alter_lines(band, code, vdd) + [f"alterparam rline={line_load(band, frequency):g}", "reset", "op",
-                                                 f"echo preset_point {index}", "print all"]
+                                                 f"echo preset_point {marker}", "print all"]
     lines += ["echo habqdll_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -269,8 +274,9 @@ def deck(folder, vdd, presets, frequency, indices=None):
     # rise together, and at the slow end of band 3 the line takes tens of cycles to shed that start.
     lines += [f".param ic_{net.lower()}=0" for net in LOADS]
     lines += [".ic " + " ".join(f"v({net})={{ic_{net.lower()}}}" for net in LOADS)]
-    lines += ["", ".options method=trap", f".tran {STEP} {CYCLES[frequency] / frequency:.6g} uic", "", ".control"]
     vectors = " ".join(f"v({net})" for net in TAPS)
+    lines += ["", f".save {vectors} v(VREG)"]
+    lines += [".options method=trap", f".tran {STEP} {CYCLES[frequency] / frequency:.6g} uic", "", ".control"]
     for index, (band, code) in enumerate(points()):
         if indices is not None and index not in indices:
             continue
@@ -318,14 +324,18 @@ def run_frequency(folder, vdd, frequency):
     tag = f"{frequency / 1e9:g}ghz"
     for old in folder.glob(f"{tag}_point*.txt"):
         old.unlink()
-    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency), folder, f"preset_{tag}", minutes=10)
-    presets = read_presets(folder / f"preset_{tag}.log", vdd, len(points()))
     index_of = {point: index for index, point in enumerate(points())}
     delay = {band: {} for band in BANDS}
-    unworking = 0
+    presets, unworking, cpu = {}, 0, 0.0
     groups = [list(range(len(points())))] if frequency == SLOW_HZ else [
         [index_of[(band, code)] for code in CODES] for band in BANDS]
     for indices in groups:
+        # at FAST_HZ a band's operating points are solved only when band search reaches it
+        run = f"preset_{tag}" if len(groups) == 1 else f"preset_{tag}_band{points()[indices[0]][0]}"
+        _, seconds = ngspice.run(preset_deck(folder, vdd, frequency, indices), folder, run, minutes=10)
+        cpu += seconds
+        found = read_presets(folder / f"{run}.log", vdd, len(indices))
+        presets.update({index: found[marker] for marker, index in enumerate(indices)})
         values, count, seconds = run_points(folder, vdd, presets, frequency, indices)
         unworking += count
         cpu += seconds

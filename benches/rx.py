@@ -277,12 +277,24 @@ def supply_sensitivity(folder, vdd, vreg, frequency=3.2e9, step=SUPPLY_TIME_STEP
     The divider is left out: at ff, -40 C, its reset node found an operating point at some VDD and
     VREG pairs and not at others (VREG 0.4466 V at VDD 0.725 V, not at 0.735 V).
     """
+    from benches import detector
+
     period = 1.0 / frequency
     stop = SUPPLY_MOVE + (SUPPLY_CYCLES + 0.5) * period
-    runs, cpu = [], 0.0
+    runs, cpu, start = [], 0.0, None
     for name, sign in (("low", -1), ("high", 1)):
         text = supply_deck(folder, frequency, vdd, vreg, stop, step, vdd + sign * SUPPLY_STEP_MV * 1e-3)
+        # both runs start from the same operating point, so the second takes the first's as its
+        # Newton start, which saves the gmin and source stepping
+        if start:
+            text = detector.with_nodesets(text, start)
         _, seconds = ngspice.run(text, folder, f"rx_supply_{name}", minutes=20)
+        if start is None:
+            try:
+                start = detector.initial_solution((Path(folder) / f"rx_supply_{name}.log").read_text())
+            except (OSError, measure.MeasureError) as error:
+                print(f"rx: {error}; the second supply run finds its own operating point", file=sys.stderr)
+                start = {}
         cpu += seconds
         wave = measure.read_wrdata(Path(folder) / "wave.txt", ["ckin_p", "ckin_n", "ck"])
         # at ss the first CK edge comes 0.76 ns into the run, so the two cycles before the move are read

@@ -2479,15 +2479,15 @@ Per-corner preset and stationary ends
         - 29.52
         - 20.20
       * - loop run CPU, s
-        - 1447
+        - 1059
         - 1001
         - 926
       * - loop bench CPU, s
-        - not recorded
+        - 1550
         - 1454
         - 1432
 
-   The nodes that move most are the detector filter's output, which the comparator reads only after the release, and at ss the receiver's input bias, which settles through its coupling capacitors; VREG itself moves by under 0.01 LSB an update at every corner, so the preset is the regulator's steady state. The tt run shared the machine with other loop runs, so its CPU figure is high.
+   The nodes that move most are the detector filter's output, which the comparator reads only after the release, and at ss the receiver's input bias, which settles through its coupling capacitors; VREG itself moves by under 0.01 LSB an update at every corner, so the preset is the regulator's steady state. Every run shared the machine with three to five other simulations, which raises its CPU time.
 
    At ss the loop deck started from its operating point prints "time reversal (2.3e-11->2.16e-11) in Icarus Shim VPI" at 23 ps: ngspice rejected a time point after d_cosim had moved Icarus on, and Icarus cannot go back. Both times lie inside the reset, which holds until 3 ns, where the logic's outputs keep their reset values whatever Icarus's time, so nothing the analog side sees changes. The loop bench therefore takes out a reversal whose two times both lie before the release, says how many it took out, and fails on any other reversal or one whose times do not parse (tests/test_loop.py). A smaller first time step was not tried, since the rejection depends on the run's own steps and a rerun costs a whole loop run.
 

@@ -1,5 +1,6 @@
 """Sampled loop model of habqdll: the plant one CKDIV update at a time, and the logic's rules in Python."""
 
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field, fields
@@ -27,6 +28,38 @@ LOSS_DISTANCE = 4
 
 class ModelError(ValueError):
     pass
+
+
+def interp(x, xp, fp):
+    """np.interp for one value, to the bit, without numpy's per-call cost on the plant's every cycle."""
+    x = float(x)
+    last = len(xp) - 1
+    if x != x or last < 1:
+        return float(np.interp(x, xp, fp))
+    if x == xp[last]:
+        return float(fp[last])
+    if x > xp[last]:
+        return float(fp[last])
+    if x < xp[0]:
+        return float(fp[0])
+    j = bisect.bisect_right(xp, x) - 1
+    if j == last:
+        return float(fp[j])
+    if xp[j] == x:
+        return float(fp[j])
+    low, high = float(fp[j]), float(fp[j + 1])
+    slope = (high - low) / (float(xp[j + 1]) - float(xp[j]))
+    value = slope * (x - float(xp[j])) + low
+    if value != value:
+        value = slope * (x - float(xp[j + 1])) + high
+        if value != value and low == high:
+            value = low
+    return value
+
+
+def clip(value, low, high):
+    """np.clip for one value (a NaN stays NaN)."""
+    return float(min(max(value, low), high))
 
 
 @dataclass
@@ -191,9 +224,9 @@ class Params:
         delay = c0 + c1 * x + c2 * x * x
         if frequency == self.line_frequency_hz[band]:
             return delay
-        if not np.all(np.isfinite(self.line_period_slope)):
+        if not all(math.isfinite(value) for value in self.line_period_slope):
             raise ModelError(f"band {band} at {frequency:g} Hz needs the period slopes, which this fit did not measure")
-        slope = float(np.interp(vreg, self.line_period_vreg, self.line_period_slope))
+        slope = interp(vreg, self.line_period_vreg, self.line_period_slope)
         return delay + slope * (1 / frequency - 1 / self.line_frequency_hz[band])
 
     def delay_at_code(self, band, code, frequency):
@@ -224,7 +257,7 @@ class Params:
 
     def ripple_gain(self, code):
         """VREG ripple per volt of VDD ripple at 100 MHz, interpolated between codes 0, 64 and 127."""
-        return float(np.interp(code, (0, 64, 127), self.regulator_vdd_ripple))
+        return interp(code, (0, 64, 127), self.regulator_vdd_ripple)
 
     def tap_s_per_v(self, band, vreg, frequency):
         """Change of the 90-degree tap delay per volt of VREG (negative: a higher supply is faster)."""
@@ -236,7 +269,7 @@ def triangle(delay, period, offset, gain, limit):
     """Mixer output of two square waves: gain times the distance of the delay from quadrature, folded
     every period, so it nulls at 90 degrees (stable) and 270 degrees, and clipped at limit."""
     folded = (delay - offset + period / 2) % period - period / 2
-    return float(np.clip(gain * (period / 4 - abs(folded)), -limit, limit))
+    return clip(gain * (period / 4 - abs(folded)), -limit, limit)
 
 
 class Plant:
@@ -325,7 +358,7 @@ class Plant:
     def _mixer(self, mode, delay, htrim, dtrim):
         p = self.params
         s = self.settings
-        if not np.isfinite(delay):
+        if not math.isfinite(delay):
             return 0.0
         scale = (self.vreg / p.detector_vreg_v) * (self.frequency / NOMINAL_HZ)
         gain = p.detector_gain_v_per_s * scale
@@ -344,9 +377,9 @@ class Plant:
                                                                 and np.isfinite(s["duty_buffer_v"])):
             raise ModelError("duty mode needs the duty gain and buffer term, which this fit did not measure")
         if mode == MODES["duty_l"]:
-            return float(np.clip(duty_gain * duty + s["duty_buffer_v"], -limit, limit))
+            return clip(duty_gain * duty + s["duty_buffer_v"], -limit, limit)
         if mode == MODES["duty_p4"]:
-            return float(np.clip(-duty_gain * (duty + s["line_duty_drift_s"]) + s["duty_buffer_v"], -limit, limit))
+            return clip(-duty_gain * (duty + s["line_duty_drift_s"]) + s["duty_buffer_v"], -limit, limit)
         if mode == MODES["offset"]:
             return s["tmode_feedthrough_v"]
         if mode == MODES["offset_swap"]:
@@ -372,7 +405,8 @@ class Plant:
 
         # the pass device passes VDD at once, the regulator's loop takes it back to its DC rejection
         self.supply_slow = supply + (self.supply_slow - supply) * self.regulator_decay
-        direct = p.ripple_gain(code) * supply - (p.ripple_gain(code) - p.regulator_vdd_dc) * self.supply_slow
+        ripple = p.ripple_gain(code)
+        direct = ripple * supply - (ripple - p.regulator_vdd_dc) * self.supply_slow
         self.vreg = float(self.regulator[0] + (direct if regulator_on else 0.0))
         self.delay = self._line(band, self.vreg)
         self.supply_change = supply

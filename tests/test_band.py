@@ -240,3 +240,74 @@ def test_range_figures_need_both_frequencies():
     figures = band.range_figures({band.SLOW_HZ: missing, band.FAST_HZ: table()})
     assert np.isnan(figures["slow_margin_ps"])
     assert figures["fast_margin_ps"] == pytest.approx(18.5)
+
+
+def test_preset_deck_runs_the_chosen_points_in_order(tmp_path):
+    deck = band.preset_deck(tmp_path, 0.7, 4.0e9, [4, 5, 6, 7])
+    markers = [line for line in deck.splitlines() if line.startswith("echo preset_point")]
+    assert markers == [f"echo preset_point {k}" for k in range(4)]
+    # band 1 at 4 GHz: BT1 high only, and the line load of band 1 scaled to the shorter period
+    assert deck.count("alterparam rline=98.4") == 4
+    assert deck.count("alterparam bt1=0.7") == 4
+    assert "alterparam bt2=0.7" not in deck
+    # codes 0, 6, 121 and 127 close fine taps 0, 6, 7 and 1
+    closed = [line for line in deck.splitlines() if line.startswith("alterparam fb") and line.endswith("=0")]
+    assert closed == ["alterparam fb0=0", "alterparam fb6=0", "alterparam fb7=0", "alterparam fb1=0"]
+    every = band.preset_deck(tmp_path, 0.7, 2.5e9)
+    assert every.count("echo preset_point") == len(band.points())
+    assert every == band.preset_deck(tmp_path, 0.7, 2.5e9, range(len(band.points())))
+
+
+@pytest.mark.parametrize("indices", [[16], [-1], [0, 2.0]])
+def test_preset_deck_rejects_unknown_points(tmp_path, indices):
+    with pytest.raises(ValueError):
+        band.preset_deck(tmp_path, 0.7, 4.0e9, indices)
+
+
+def test_line_deck_keeps_only_the_written_vectors(tmp_path):
+    presets = {index: {"vreg": 0.45, "vref": 0.44, "xdac.t16": 0.55} for index in range(len(band.points()))}
+    lines = band.deck(tmp_path, 0.7, presets, band.FAST_HZ, [0, 1]).splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith(".save")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata")]
+    assert saved == [[f"v({net})" for net in band.TAPS] + ["v(VREG)"]]
+    assert written == saved * 2
+
+
+def test_fast_presets_follow_band_search(tmp_path, monkeypatch):
+    runs, seen = [], {}
+
+    def run(deck, folder, name, minutes):
+        runs.append((name, deck.count("echo preset_point")))
+        return {}, 1.0
+
+    def read_presets(log, vdd, count):
+        assert log.name == f"{runs[-1][0]}.log"
+        return {marker: {"vreg": 0.40 + 0.01 * len(runs) + 0.001 * marker} for marker in range(count)}
+
+    def run_points(folder, vdd, presets, frequency, indices):
+        seen.update({index: presets[index]["vreg"] for index in indices})
+        # band 0 is shorter than the quarter period at code 6, band 1 reaches it
+        return {index: (60e-12 if index < 4 else 70e-12) for index in indices}, 0, 2.0
+
+    monkeypatch.setattr(band.ngspice, "run", run)
+    monkeypatch.setattr(band, "read_presets", read_presets)
+    monkeypatch.setattr(band, "run_points", run_points)
+    delay, unworking, window, cpu = band.run_frequency(tmp_path, 0.7, band.FAST_HZ)
+    assert runs == [("preset_4ghz_band0", 4), ("preset_4ghz_band1", 4)]
+    assert sorted(seen) == list(range(8))
+    assert seen[4] == pytest.approx(0.42) and seen[7] == pytest.approx(0.423)
+    assert window == pytest.approx((0.41, 0.413))
+    assert cpu == pytest.approx(6.0)
+    assert sorted(delay[1]) == list(band.CODES) and delay[2] == {}
+
+
+def test_fast_presets_refuse_a_missing_point(tmp_path, monkeypatch):
+    log_text = "preset_point 0\nvref = 0.44\nvreg = 0.45\n"
+
+    def run(deck, folder, name, minutes):
+        (folder / f"{name}.log").write_text(log_text)
+        return {}, 1.0
+
+    monkeypatch.setattr(band.ngspice, "run", run)
+    with pytest.raises(MeasureError):
+        band.run_frequency(tmp_path, 0.7, band.FAST_HZ)

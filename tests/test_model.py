@@ -1034,3 +1034,18 @@ def test_estimate_figures_without_rj_fail(tmp_path, text):
 def test_the_estimate_script_runs_noise_rj_estimate():
     assert "noise.rj_estimate(sys.argv[1])" in modelbench.ESTIMATE
     compile(modelbench.ESTIMATE, "estimate", "exec")
+
+
+def test_scalar_interp_and_clip_match_numpy_to_the_bit():
+    rng = np.random.default_rng(3)
+    for _ in range(2000):
+        xp = np.sort(rng.normal(size=3))
+        fp = rng.normal(size=3)
+        for x in (rng.normal(), xp[0], xp[1], xp[2], xp[0] - 1, xp[2] + 1, float("nan")):
+            expected = np.interp(x, xp, fp)
+            got = model.interp(x, list(xp), list(fp))
+            assert got == expected or (math.isnan(got) and math.isnan(expected))
+    assert model.interp(32, (0, 64, 127), (1.0, 3.0, 0.0)) == 2.0
+    assert model.interp(127, (0, 64, 127), (1.0, 3.0, 0.0)) == 0.0
+    assert model.clip(2.0, -1.0, 1.0) == 1.0 and model.clip(-2.0, -1.0, 1.0) == -1.0
+    assert model.clip(0.25, -1.0, 1.0) == 0.25 and math.isnan(model.clip(float("nan"), -1.0, 1.0))

@@ -141,3 +141,37 @@ def test_supply_loads_keep_the_line_and_put_gates_on_ckd():
     names = [line.split()[0].lower() for line in lines]
     assert "xline" in names and "xrx" in names and "xdiv" not in names and "vrstb" not in names
     assert any(line.startswith("Nckd_n CKDX CKD ") for line in lines)
+
+
+SOLUTION = ("Initial Transient Solution\n--------------------------\n\nNode Voltage\n---- -------\n"
+            "ck 0.3125\nxrx.outp 0.41\nvdd#branch -1e-4\n\nNo. of Data Rows : 2\n")
+
+
+def test_supply_runs_share_the_first_operating_point(monkeypatch, tmp_path):
+    decks = []
+    wave = fake_run(tmp_path, decks)
+
+    def run(text, folder, name, minutes=30):
+        (tmp_path / f"{name}.log").write_text(SOLUTION)
+        return wave(text, folder, name, minutes)
+
+    monkeypatch.setattr(rx.ngspice, "run", run)
+    value, _ = rx.supply_sensitivity(tmp_path, 0.7, 0.45)
+    assert value == pytest.approx(-0.35e-12 / 20e-3, rel=1e-2)
+    assert ".nodeset" not in decks[0][1]
+    assert ".nodeset v(ck)=3.125000e-01 v(xrx.outp)=4.100000e-01" in decks[1][1].split("\n")
+
+
+def test_supply_runs_without_a_listed_solution_each_find_their_own(monkeypatch, tmp_path, capsys):
+    decks = []
+    wave = fake_run(tmp_path, decks)
+
+    def run(text, folder, name, minutes=30):
+        (tmp_path / f"{name}.log").write_text("Circuit: rx supply step\nhabqdll_done\n")
+        return wave(text, folder, name, minutes)
+
+    monkeypatch.setattr(rx.ngspice, "run", run)
+    value, _ = rx.supply_sensitivity(tmp_path, 0.7, 0.45)
+    assert value == pytest.approx(-0.35e-12 / 20e-3, rel=1e-2)
+    assert not any(".nodeset" in text for _, text in decks)
+    assert "finds its own operating point" in capsys.readouterr().err
