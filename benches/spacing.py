@@ -34,6 +34,9 @@ SEEDS = 12
 # 3 settling cycles kept every tt figure within 0.02 ps, but at ss one seed's DTRIM moved by a code
 # and worst_error_ps by 0.064 ps, so the seed runs keep 5
 SETTLE_CYCLES = 5
+# a rerun starts from the end state of its seed's first run, so only the trim and VREF steps have to
+# settle, and 2 cycles kept seed 1's figures within 0.006 ps of 5 cycles from the warm-up state (tt)
+RERUN_SETTLE_CYCLES = 2
 WARM_CYCLES = 36
 MEASURE_CYCLES = 4
 # 4 ps moved the nominal spacings by up to 0.25 ps and worst_error_ps by 0.43 ps against 2 ps (tt)
@@ -236,7 +239,8 @@ class Line:
         lines += [".options method=trap", f".tran 1p {stop:.6g} {start:.6g} {STEP}{' uic' if uic else ''}",
                   ".control", "run", f"wrdata {tag}.dat {probes}"]
         if keep_state:
-            lines += ["set filetype=ascii", "write state.raw"]
+            # binary, since an ascii file of the kept cycles is 28 MB and slow to write and read
+            lines += ["set filetype=binary", "write state.raw"]
         lines += ["echo habqdll_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -324,15 +328,15 @@ class Line:
         waves = measure.read_wrdata(folder / f"s{seed}.dat", WAVES)
         t = waves["L"][0]
         result = figures(t, {key: value for key, (_, value) in waves.items()}, settled=settled)
-        result.update(vref=vref, htrim=htrim, dtrim=dtrim, seed=seed, cpu=cpu)
+        result.update(vref=vref, htrim=htrim, dtrim=dtrim, seed=seed, scale=scale, cpu=cpu)
         if keep_state:
             result["state"] = read_raw_state(folder / "state.raw")
         return result
 
     def warm_up(self, vref, current):
-        """Nominal runs long enough for the regulator to settle under the running line; the end
-        state of the second starts every later run. The first measures the line's current, from
-        which the second takes its regulator operating point."""
+        """Nominal runs long enough for the regulator to settle under the running line. The first
+        starts with uic from the regulator's operating point into current, the second from the
+        first's whole state, and the second's end state starts every later run but the reruns."""
         state = self.regulator_state(vref, vref / current)
         vreg = state["vreg"]
         start = {**state, "ck": 0.0, "ckb": vreg, "xrx.vddp": self.vdd}
@@ -350,11 +354,20 @@ class Line:
         self.state_vref = vref
         return result
 
-    def run(self, seed, vref, htrim=TRIM_CENTRE, dtrim=TRIM_CENTRE, scale=1.0):
+    def run(self, seed, vref, htrim=TRIM_CENTRE, dtrim=TRIM_CENTRE, scale=1.0, keep_state=False):
         if self.state is None:
             raise MeasureError("the warm-up run has not been made")
         initial = self.initial(self.state, vref - self.state_vref)
-        return self.simulate(seed, vref, htrim, dtrim, scale, initial, SETTLE_CYCLES + MEASURE_CYCLES + 1)
+        return self.simulate(seed, vref, htrim, dtrim, scale, initial, SETTLE_CYCLES + MEASURE_CYCLES + 1,
+                             keep_state)
+
+    def rerun(self, start, vref, htrim, dtrim):
+        """A run of start's deck from start's end state, at other trims or another VREF."""
+        if "state" not in start:
+            raise MeasureError(f"seed {start['seed']}: the run to start from kept no state")
+        initial = self.initial(start["state"], vref - start["vref"])
+        return self.simulate(start["seed"], vref, htrim, dtrim, start["scale"], initial,
+                             RERUN_SETTLE_CYCLES + MEASURE_CYCLES + 1)
 
 
 # band and first VREF guess of each corner, for the warm-up run; the band is the one band search
@@ -400,7 +413,7 @@ def nominal(line, vref_guess):
 def calibrate(line, seed, vref, jacobian):
     """Trims and lock of one seed: a run at the nominal lock, codes from the measured errors and
     steps, then runs at those codes until P2 sits within LOCK_TOLERANCE of 90 degrees."""
-    first = line.run(seed, vref)
+    first = line.run(seed, vref, keep_state=True)
     measured = quantities(first)
     untrimmed = measured + jacobian[:, 0] * (QUARTER - measured[0]) / jacobian[0, 0]
     htrim = dtrim = TRIM_CENTRE
@@ -417,15 +430,16 @@ def calibrate(line, seed, vref, jacobian):
         vref = vref_for(measured[0] + shift, vref, jacobian[0, 0])
     else:
         vref = vref_for(measured[0], vref, jacobian[0, 0])
-    runs = [line.run(seed, vref, htrim, dtrim)]
+    runs = [line.rerun(first, vref, htrim, dtrim)]
     if abs(runs[-1]["lock"] - QUARTER) > LOCK_TOLERANCE:
-        runs.append(line.run(seed, vref_for(runs[-1]["lock"], vref, jacobian[0, 0]), htrim, dtrim))
+        runs.append(line.rerun(first, vref_for(runs[-1]["lock"], vref, jacobian[0, 0]), htrim, dtrim))
     final = quantities(runs[-1])
     if len(runs) == 2:
         a, b = quantities(runs[0]), final
         if abs(b[0] - a[0]) < 1e-15:
             raise MeasureError(f"seed {seed}: two VREF settings give the same lock")
         final = a + (b - a) * (QUARTER - a[0]) / (b[0] - a[0])
+    first.pop("state")
     return {"seed": seed, "untrimmed": untrimmed, "trimmed": final, "htrim": htrim, "dtrim": dtrim,
             "vref": runs[-1]["vref"], "first": first, "last": runs[-1]}
 

@@ -2287,7 +2287,7 @@ CPU time and load
    The CI run of commit 86e8f93 summed 223.0 minutes. Against the CI run of commit bff128c (207.7 minutes) the comparator fell from 8.1 to 4.2 minutes, the faults from 5.8 to 2.7 and band from 32.1 to 29.6, while benches whose work had not changed took 4 to 37% more CPU (psrr 5.8 to 8.0, model 18.0 to 21.5, loop tt 1570 to 1826 s). Both runs used signoff's default of one job a core on the eight cores, and the first quarter of the later run shared them with two other ngspice workers. The CPU time of a bench grows with the load: the comparator bench at tt took 53 s alone, 67 s with three copies of it beside it and 85 s in the CI run beside seven other benches. CI therefore runs sign-off with two jobs (``signoff run -j 2``), as on the two-core machine it must fit. The CI run of commit 74932b3 then summed 191.2 minutes in 99 minutes of wall time, with the same figures: band 22.1 minutes (29.6 before), spacing 25.8, model 20.1, comparator 3.0, and the loop bench 27.5, 30.0 and 31.1 minutes at tt, ss and ff (88.5 in all, with 1063 to 1280 s of loop run, 412 to 465 s of detector mismatch run and 120 to 144 s of model fit). The loop bench is nearly half of the sum, and its run is set by the number of updates it simulates (33 to 37 at 5 ns), so the cuts that remain must come from the loop's work: a preset that is the steady state, so that the run starts the intended 14 codes from lock and ends stationary, and fewer detector decks.
 
 spacing: settings unchanged
-   A 4 ps step moved the nominal spacings by up to 0.25 ps, the trims of 9 of the 12 seeds by one or two codes and worst_error_ps from 3.416 to 3.847 ps, so the step stays at 2 ps. Three settling cycles in each seed run (against 5) and a 24-cycle warm-up (against 36) kept every figure within 0.02 ps at tt and saved 31% of the CPU, but at ss seed 2's DTRIM went from 21 to 20 and worst_error_ps, worst_error_untrimmed_ps and several means and sigmas moved by 0.063 to 0.085 ps. Three settling cycles alone gave the same move at ss, so the seed runs keep 5. Two settling cycles and an 18-cycle warm-up moved worst_error_ps by 0.065 ps already at tt. The run count stayed at 32 in every case but the 4 ps run (35).
+   A 4 ps step moved the nominal spacings by up to 0.25 ps, the trims of 9 of the 12 seeds by one or two codes and worst_error_ps from 3.416 to 3.847 ps, so the step stays at 2 ps. Three settling cycles in each seed run (against 5) and a 24-cycle warm-up (against 36) kept every figure within 0.02 ps at tt and saved 31% of the CPU, but at ss seed 2's DTRIM went from 21 to 20 and worst_error_ps, worst_error_untrimmed_ps and several means and sigmas moved by 0.063 to 0.085 ps. Three settling cycles alone gave the same move at ss, so the seed runs keep 5. A seed's trimmed runs later came to start from the end of that seed's own first run, which needs 2 settling cycles (Run cost of the CI run). Two settling cycles and an 18-cycle warm-up moved worst_error_ps by 0.065 ps already at tt. The run count stayed at 32 in every case but the 4 ps run (35).
 
    .. list-table::
       :header-rows: 1
@@ -2518,3 +2518,31 @@ Run cost of the CI run
    The clean-clone CI run of commit 79c79bd (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running for its first 40 minutes and two loop runs beside it after that) took 54 minutes of wall time, 53.3 of them in sign-off: the loop bench's three corners ended after about 46 minutes, and the faults took 521 s after them. Its CPU sum was 283.8 minutes at eight jobs over 38 bench runs, faults included, with the loop bench at 35.3, 36.4 and 37.6 minutes at tt, ss and ff (loop run 1381, 1492 and 1452 s, detector mismatch run 481, 465 and 514 s, model fit 218, 194 and 242 s) and the model bench at 10.4 to 11.9 minutes. Every loop and model figure equals the sign-off run of commit 4efecf2 at ss and ff, and at tt within the 0.012 ps given above.
 
    The clean-clone CI run of commit 8efeac4, which differs from 79c79bd only in its documents, ran alone on the eight cores: 41 minutes of wall time, 40.0 of them in sign-off (faults 553 s), and a CPU sum of 201.6 minutes at eight jobs, with the loop bench at 24.2, 25.8 and 28.0 minutes at tt, ss and ff (loop run 997, 1109 and 1200 s, detector mismatch run 286, 288 and 301 s, model fit 144, 125 and 147 s) and the model bench at 6.3 to 7.0 minutes a corner. Its figures equal those of 79c79bd.
+
+   The clean-clone CI run of commit 99f04aa, alone on the eight cores, summed 194.9 minutes of CPU at eight jobs in 38 minutes of wall time, with the loop bench at 23.1, 24.6 and 26.7 minutes at tt, ss and ff. Five more changes each make the same measurement cheaper. Each was measured against the run before it, side by side on the same machine, because the load of other runs moves a bench's CPU by up to 20%.
+
+   .. list-table:: Run-cost changes after commit 99f04aa (transistor-level schematic runs at tt unless named)
+      :header-rows: 1
+
+      * - Change
+        - Figures
+        - CPU saved
+      * - Loop bench: the start forced from the probe's last point and the held-code run (Per-corner preset and stationary ends)
+        - new figures, given there
+        - loop run 1135 to 926 s at ff, about the same at tt and ss; the held run adds 44 to 56 s a corner
+      * - Model plant: single values interpolated and clipped in plain floats (``model.interp``, ``model.clip``, equal to numpy's to the bit, tests/test_model.py)
+        - every model figure unchanged to the bit
+        - 27.7 to 12.0 s for the model bench's figures, six model runs a CI run; the logic bench closes its loops around the same plant
+      * - Band bench: each 4 GHz band's operating points solved only when band search reaches it
+        - every waveform byte-identical at tt and ff, -40 C
+        - 3.1 s at tt and 1.7 s at ff of 200 to 250 s a corner
+      * - Receiver supply runs: the second starts Newton from the first's initial solution (.nodeset)
+        - receiver_vdd_s_per_v moves by 8e-7 of itself, CK by under 20 nV
+        - 1.5 to 2.5 s a model run
+      * - Spacing bench: each seed's trimmed runs start from the end of its own first run, with 2 settling cycles against 5, and that run's state is written as a binary raw file
+        - worst_error_ps 3.416 to 3.397 at tt, 3.442 to 3.435 at ss and 4.118 to 4.111 at ff, every other figure within 0.007 ps, every seed's trims and run count unchanged
+        - 34 to 41 s a corner (paired runs at tt, 533 to 492 s and 510 to 475 s)
+
+   Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
+
+   Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).

@@ -169,6 +169,12 @@ def test_garbled_or_missing_rawfile_fails(tmp_path):
         spacing.read_raw_state(tmp_path / "none.raw")
 
 
+def test_rerun_needs_a_kept_state(tmp_path):
+    line = spacing.Line(tmp_path, ROOT / "spice", 1)
+    with pytest.raises(MeasureError):
+        line.rerun({"seed": 3, "vref": 0.455, "scale": 1.0, "lock": 78e-12}, 0.456, 18, 14)
+
+
 def test_figures_refuse_a_dead_supply():
     t, waves = taps([k * PERIOD / 8 for k in range(8)], level=0.05)
     waves.update(L=waves["P0"], LB=waves["P4"], VREGL=np.full_like(t, 0.05),
