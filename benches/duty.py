@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -57,9 +58,14 @@ def channel(name, polarity, error_ps, cells, vreg, state=None):
     return lines
 
 
-def run(folder, vreg, name, channels, subcircuits, stop, fit_start):
-    """Settling records of every channel's filter output in mV, its last common mode, and the CPU."""
+def run(folder, vreg, name, channels, subcircuits, stop, fit_start, nodesets=None):
+    """Settling records of every channel's filter output in mV, its last common mode, and the CPU.
+
+    nodesets gives node voltages to start the operating point's Newton iteration from.
+    """
     text, vectors = detector.front_deck(folder, vreg, channels, subcircuits, stop, f"{name}.txt")
+    if nodesets:
+        text = detector.with_nodesets(text, nodesets)
     cpu = comparator.run_deck(text, folder, name)
     wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
     records, common = {}, {}
@@ -80,18 +86,42 @@ def slope(levels, polarity):
     return float(np.polyfit(errors, outputs, 1)[0])
 
 
-def mismatch_levels(folder, vreg, levels, common, known):
+def renamed_nodes(values, source, target):
+    """The node voltages of channel source among values, under the names they take in channel target.
+
+    Every node of a channel is its name, possibly after one letter (S, V, D or X), and then a
+    signal or instance name that begins with a letter.
+    """
+    pattern = re.compile(rf"([svdx]?){re.escape(source.lower())}([a-z].*)")
+    renamed = {}
+    for node, value in values.items():
+        match = pattern.fullmatch(node.lower())
+        if match:
+            renamed[match.group(1) + target.lower() + match.group(2)] = value
+    if not renamed:
+        raise MeasureError(f"no node of channel {source} in the initial solution")
+    return renamed
+
+
+def mismatch_levels(folder, vreg, levels, common, known, start=None):
     """Settled outputs of every seed in both polarities at the known error, started from the
-    nominal state, and the CPU."""
+    nominal state, and the CPU.
+
+    start is the nominal deck's initial solution. Each seed channel then starts Newton from its
+    nominal channel's operating point, which the seed's draws move by millivolts.
+    """
     states = {polarity: (common[f"{polarity}{known}"], levels[f"{polarity}{known}"] * 1e-3) for polarity in POLARITIES}
-    channels, subcircuits = {}, []
+    channels, subcircuits, nodesets = {}, [], {}
     for seed in SEEDS:
         texts, names = detector.seed_cells(seed, {"sacomp": None})
         subcircuits += texts
         for polarity in POLARITIES:
-            channels[f"M{seed}{polarity}"] = channel(f"M{seed}{polarity}", polarity, SEED_ERROR_PS,
-                                                     (names["dsel"], names["mixer"]), vreg, states[polarity])
-    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START)
+            key = f"M{seed}{polarity}"
+            channels[key] = channel(key, polarity, SEED_ERROR_PS, (names["dsel"], names["mixer"]), vreg,
+                                    states[polarity])
+            if start:
+                nodesets.update(renamed_nodes(start, f"{polarity}{known}", key))
+    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START, nodesets)
     return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
 
 
@@ -145,7 +175,14 @@ def main(argv=None):
     known = ERRORS_PS.index(SEED_ERROR_PS)
 
     if seeds:
-        seed_levels, seconds = mismatch_levels(folder, vreg, levels, common, known)
+        # Gmin stepping on the 24 channels of the seed deck took half of its CPU, so the seeds start
+        # Newton from the nominal deck's operating point instead.
+        try:
+            start = detector.initial_solution((folder / "nominal.log").read_text())
+        except MeasureError as error:
+            print(f"duty: {error}; the seed deck finds its own operating point", file=sys.stderr)
+            start = None
+        seed_levels, seconds = mismatch_levels(folder, vreg, levels, common, known, start)
         cpu += seconds
         single, both = [], []
         for seed in SEEDS:

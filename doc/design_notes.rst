@@ -2542,6 +2542,9 @@ Run cost of the CI run
       * - Spacing bench: each seed's trimmed runs start from the end of its own first run, with 2 settling cycles against 5, and that run's state is written as a binary raw file
         - worst_error_ps 3.416 to 3.397 at tt, 3.442 to 3.435 at ss and 4.118 to 4.111 at ff, every other figure within 0.007 ps, every seed's trims and run count unchanged
         - 34 to 41 s a corner (paired runs at tt, 533 to 492 s and 510 to 475 s)
+      * - Duty seeds: the seed deck's 24 channels start Newton from the nominal deck's initial solution, each under its own channel's node names (``duty.renamed_nodes``)
+        - duty_mean_error_ps 0.129938 to 0.129939, every seed's reading within 4e-6 ps
+        - duty_mismatch 412 to 195 s at tt (paired runs); the seed deck's operating point took about 180 s of gmin and source stepping, and takes 4.6 s
 
    Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
 

@@ -62,3 +62,29 @@ def test_duty_terms_split_gain_and_buffer_in_both_orders(direct, inverted):
 def test_duty_terms_fail_on_a_wrong_sign(direct, inverted, error):
     with pytest.raises(duty.MeasureError):
         duty.duty_terms(direct, inverted, error)
+
+
+def test_renamed_nodes_take_the_seed_channel_names():
+    values = {"dd1la": 0.2485, "d1lo": 1.5e-5, "xd1s.lsb0": 0.497, "vd1lm": 0.2485, "sd1p4": 0.2485,
+              "d0lo": 0.3, "di1la": 0.1, "vdd": 0.7, "vreg": 0.497}
+    renamed = duty.renamed_nodes(values, "D1", "M7D")
+    assert renamed == {"dm7dla": 0.2485, "m7dlo": 1.5e-5, "xm7ds.lsb0": 0.497, "vm7dlm": 0.2485, "sm7dp4": 0.2485}
+
+
+def test_renamed_nodes_name_only_nodes_of_the_seed_channel():
+    nominal = duty.channel("I1", "I", 3.0, ("dsel", "mixer"), 0.45)
+    seed = duty.channel("M12I", "I", 3.0, ("dsel_s12", "mixer_s12"), 0.45, (0.23, 0.01))
+    words = {word.lower() for line in nominal if line[0] not in ".*" for word in line.split()}
+    # every word of the channel but its devices' names
+    values = {word: 0.1 for word in words if "i1" in word and word[0] not in "nr"}
+    renamed = duty.renamed_nodes(values | {"xi1s.dl0a": 0.2}, "I1", "M12I")
+    names = {word.lower() for line in seed if line[0] not in ".*" for word in line.split()}
+    assert len(renamed) == len(values) + 1
+    assert set(node.split(".")[0] for node in renamed) <= names
+
+
+def test_renamed_nodes_fail_without_a_node_of_the_channel():
+    with pytest.raises(duty.MeasureError):
+        duty.renamed_nodes({"d0lo": 0.3, "vdd": 0.7}, "D1", "M1D")
+    with pytest.raises(duty.MeasureError):
+        duty.renamed_nodes({}, "D1", "M1D")
