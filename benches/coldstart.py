@@ -16,10 +16,11 @@ import rx  # noqa: E402
 FREQUENCY = 3.2e9
 START = 8e-9
 CYCLES = 6
-# 4 ps left every figure within 0.0002 mV of a 2 ps run at tt and ss and saves 23 to 30% of the CPU;
-# at ff, -40 C it stopped with "timestep too small" at the input node CKIN_P, so ff keeps 2 ps
+# 4 ps left every figure within 0.0002 mV of a 2 ps run at tt and ss and saves 23 to 30% of the CPU.
+# Larger steps stop with "timestep too small" at the input node CKIN_P (4 ps at ff, -40 C, and 5 ps
+# at tt). 3 ps at ff moved the grounded VREG peak by 0.85% from a 2 ps run and saves a third of the CPU.
 STEP = 4e-12
-STEP_BY_CORNER = {"ff": 2e-12}
+STEP_BY_CORNER = {"ff": 3e-12}
 
 
 def edges_in_window(edges, start, length):

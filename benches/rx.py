@@ -25,6 +25,8 @@ POINTS = [("", 3.2e9, 0.49), ("_2p5g", 2.5e9, 0.42), ("_4g", 4.0e9, 0.56)]
 STEP_MV = 10.0
 STEP_EDGE = 25e-12
 STEP_WINDOW = 5e-9
+# 2 ps, as in the other runs: at ss the result came within 0.00006 ps/mV of a 1 ps run for about 40% less CPU
+STEP_TIME_STEP = 2e-12
 
 
 def duty_error_pct(rises, falls):
@@ -185,7 +187,7 @@ def run_sensitivity(point):
     source = (f"Vdd VDD 0 PWL(0 {vdd} {first:.6e} {vdd} {first + STEP_EDGE:.6e} {up} "
               f"{second:.6e} {up} {second + STEP_EDGE:.6e} {vdd})")
     folder = ngspice.workdir("rx_vdd_step")
-    _, cpu = ngspice.run(deck(folder, frequency, vdd, vreg, stop, 1e-12, source, "rx supply step"),
+    _, cpu = ngspice.run(deck(folder, frequency, vdd, vreg, stop, STEP_TIME_STEP, source, "rx supply step"),
                          folder, "rx_vdd_step")
     wave = measure.read_wrdata(folder / "wave.txt", NAMES)
     t = wave["ck"][0]

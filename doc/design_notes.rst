@@ -2545,6 +2545,9 @@ Run cost of the CI run
       * - Duty seeds: the seed deck's 24 channels start Newton from the nominal deck's initial solution, each under its own channel's node names (``duty.renamed_nodes``)
         - duty_mean_error_ps 0.129938 to 0.129939, every seed's reading within 4e-6 ps
         - duty_mismatch 412 to 195 s at tt (paired runs); the seed deck's operating point took about 180 s of gmin and source stepping, and takes 4.6 s
+      * - Receiver VDD-step run at 2 ps in place of 1 ps, as the bench's other runs; cold start at ff at 3 ps in place of 2 ps (4 ps at ff and 5 ps at tt stop with "timestep too small" at CKIN_P)
+        - rx_vdd_sensitivity_ps_per_mv 0.021638 to 0.021585 at ss, every other rx figure unchanged to its printed digit; cold start at ff: edge counts unchanged, grounded VREG peak 0.062414 to 0.061875 mV (0.85%)
+        - rx at ss 208 to 168 s, cold start at ff 190 to 127 s (paired runs)
 
    Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
 
