@@ -13,9 +13,8 @@ from habqdll.measure import MeasureError  # noqa: E402
 PERIOD = 312.5e-12
 EDGE = 25e-12
 CONTROL_EDGE = 20e-12
-CYCLES_PER_CODE = 4
+CYCLES_PER_CODE = 3
 SETTLE_CYCLES = 2
-GUARD = 0.1 * PERIOD
 LEAD_CYCLES = 3
 
 # line supply window as fractions of VDD, and its search
@@ -103,6 +102,21 @@ def code_phases(t_ref, t_out, windows, period):
     return np.unwrap(np.asarray(phases) * 2 * np.pi / period) * period / (2 * np.pi)
 
 
+def code_windows(count, start, hold):
+    """The period after each code's settling cycles, as (start, stop) times.
+
+    One period holds exactly one output edge, and no edge before the next code change can see that
+    change, so a window may end where the next code begins.
+    """
+    if count < 1 or hold < (SETTLE_CYCLES + 1) * PERIOD * (1 - 1e-9):
+        raise MeasureError(f"{count} codes held {hold:.4g} s leave no settled period to measure")
+    windows = []
+    for index in range(count):
+        settled = start + index * hold + SETTLE_CYCLES * PERIOD
+        windows.append((settled, settled + PERIOD))
+    return windows
+
+
 def ideal_taps(vreg):
     """Eight taps and L from VREG inverters, each fed through 50 ohm from its own trapezoid."""
     lines = []
@@ -169,6 +183,11 @@ def line_supply(folder, vdd):
     for band in range(4):
         slow, spent = quarter_delay(folder, low, band)
         cpu += spent
+
+        # a band already faster than a quarter period at its slow end cannot hold the target
+        if slow < target:
+            print(f"band {band}: quarter delay {slow * 1e12:.1f} ps at {low:.3f} V", file=sys.stderr)
+            continue
         fast, spent = quarter_delay(folder, high, band)
         cpu += spent
         print(f"band {band}: quarter delay {slow * 1e12:.1f} ps at {low:.3f} V, {fast * 1e12:.1f} ps at "
@@ -259,9 +278,7 @@ def main():
     half = vreg / 2
     t_ref = measure.crossings(t, v_l, half, "rise")
     t_out = measure.crossings(t, v_out, half, "rise")
-    windows = [(start + index * hold + SETTLE_CYCLES * PERIOD, start + (index + 1) * hold - GUARD)
-               for index in range(len(codes))]
-    phases = code_phases(t_ref, t_out, windows, PERIOD)
+    phases = code_phases(t_ref, t_out, code_windows(len(codes), start, hold), PERIOD)
 
     worst_inl, worst_step = 0.0, np.inf
     for number, octant in enumerate(octants):

@@ -2548,7 +2548,13 @@ Run cost of the CI run
       * - Receiver VDD-step run at 2 ps in place of 1 ps, as the bench's other runs; cold start at ff at 3 ps in place of 2 ps (4 ps at ff and 5 ps at tt stop with "timestep too small" at CKIN_P)
         - rx_vdd_sensitivity_ps_per_mv 0.021638 to 0.021585 at ss, every other rx figure unchanged to its printed digit; cold start at ff: edge counts unchanged, grounded VREG peak 0.062414 to 0.061875 mV (0.85%)
         - rx at ss 208 to 168 s, cold start at ff 190 to 127 s (paired runs)
+      * - Interpolator bench: each code held three periods in place of four, read on the one period after its two settling periods (the old window averaged the third and fourth edges, which agree within 0.006 ps); the line supply search no longer runs a band's fast end when its slow end is already faster than a quarter period
+        - inl_ps 0.3011 to 0.3010 at tt, 1.1606 to 1.1567 at ss, unchanged at ff; min_step_ps within 0.006 ps; the search ends at the same band and VREG at every corner
+        - 12 to 24% a corner (paired runs, for example 121 to 91 s at ff)
+      * - The model plant's speed also serves the logic bench, which closes its loops around it
+        - 18 passed and 8 listed misses, as before
+        - 173 to 91 s
 
    Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
 
-   Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
+   The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).

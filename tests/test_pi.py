@@ -110,3 +110,60 @@ def test_code_phases_without_edges_fail():
     t_ref = np.arange(10) * period
     with pytest.raises(MeasureError):
         pi.code_phases(t_ref, t_ref[:3] + 10e-12, [(5 * period, 9 * period)], period)
+
+
+def search_model(scale):
+    """Quarter delay of a band at a line supply, slower for higher bands and lower supplies."""
+    calls = []
+
+    def quarter_delay(folder, vreg, band):
+        calls.append((round(vreg, 6), band))
+        return (50e-12 + scale * band) * 0.17 / (vreg - 0.25), 1.0
+    return quarter_delay, calls
+
+
+def test_line_supply_settles_in_the_first_band_that_holds_a_quarter_period(monkeypatch, tmp_path):
+    quarter_delay, calls = search_model(20e-12)
+    monkeypatch.setattr(pi, "quarter_delay", quarter_delay)
+    band, vreg, delay, cpu = pi.line_supply(tmp_path, 0.7)
+    assert band == 2
+    assert abs(delay - pi.PERIOD / 4) < pi.SEARCH_TOLERANCE
+    assert vreg == pytest.approx(0.25 + 90 * 0.17 / 78.125, abs=0.5e-3)
+    assert calls[:4] == [(0.42, 0), (0.42, 1), (0.42, 2), (0.56, 2)]
+    assert cpu == len(calls)
+
+
+def test_line_supply_without_a_band_fails_after_one_run_per_band(monkeypatch, tmp_path):
+    quarter_delay, calls = search_model(5e-12)
+    monkeypatch.setattr(pi, "quarter_delay", quarter_delay)
+    with pytest.raises(MeasureError):
+        pi.line_supply(tmp_path, 0.7)
+    assert calls == [(0.42, band) for band in range(4)]
+
+
+def test_deck_holds_each_code_for_its_settling_and_measured_cycles(tmp_path):
+    text, start, hold = pi.deck(tmp_path, [0, 1, 2], 0.45)
+    assert start == pytest.approx(pi.LEAD_CYCLES * pi.PERIOD)
+    assert hold == pytest.approx(3 * pi.PERIOD)
+    assert f".tran 1p {start + 3 * hold:.5e} 0 " in text
+    assert f"VCW0 W0 0 PWL(0.00000e+00 0 {start + hold:.5e} 0 {start + hold + pi.CONTROL_EDGE:.5e} {{vdd}})" in text
+
+
+def test_code_windows_take_the_period_after_the_settling_cycles():
+    period = pi.PERIOD
+    windows = pi.code_windows(2, 3 * period, 3 * period)
+    assert windows == [pytest.approx((5 * period, 6 * period)), pytest.approx((8 * period, 9 * period))]
+
+    # one output edge every period, code 1 later by 2.4 ps and off by 1 ps more in its first period
+    t_ref = np.arange(12) * period
+    t_out = t_ref + 100e-12
+    t_out[6:] += 2.4e-12
+    t_out[6] += 1e-12
+    phases = pi.code_phases(t_ref, t_out, windows, period)
+    assert phases == pytest.approx([100e-12, 102.4e-12], abs=1e-16)
+
+
+@pytest.mark.parametrize("count, hold", [(0, 3 * 312.5e-12), (4, 2.5 * 312.5e-12)])
+def test_code_windows_without_a_settled_period_fail(count, hold):
+    with pytest.raises(MeasureError):
+        pi.code_windows(count, 0.0, hold)
