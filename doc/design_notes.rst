@@ -2446,12 +2446,12 @@ Model against transistors, the held decision
 
    The loop bench's own runs with attempts 4 and 5 and its plain bridges gave 26.54%, 21.92% and 28.71% at tt, ss and ff (sign-off run of commit 4efecf2 with eight jobs, run folder runs/ci_head). They stay above the reset-output runs' figures because the bridges hold every logic output at 0 V for the first 20 to 40 ps, which moves VREF and VREG by several millivolts for the whole run (Closed loop with the sequencer).
 
-   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling), and the model's line moved onto the probe at the probe's code. It is in the loop bench (Per-corner preset and stationary ends, below) and gave 15.90%, 29.52% and 20.20% at tt, ss and ff (loop bench runs of the working tree before the change was committed). At tt and ff the two trajectories now agree through the acquisition and the error is spread over the dither. At ss they agree to within 0.23 ps until the first reversal, and after it the transistor loop settles 0.3 to 0.5 ps early of the model's (-0.53 against -0.02 ps for eight updates), the offset of the whole deck's detector null against the fitted detector's that attempt 5 left at ss. No bench measures the whole deck's detector null apart from the loop run, so model_agreement stays in signoff/pending with these figures and six recorded attempts.
+   Attempt 6: a start forced during an operating point from the open-loop probe's last point, with the logic's outputs at their reset values, so that the loop deck starts from the probe's steady state rather than from uic with the devices' internal nodes at 0 V (Band search settling), and the model's line moved onto the probe at the probe's code. It is in the loop bench (Per-corner preset and stationary ends, below) and gave 15.90%, 29.52% and 20.20% at tt, ss and ff (loop bench runs of the working tree before the change was committed, and the clean-clone CI run of commit 180be3e to the printed digit). At tt and ff the two trajectories now agree through the acquisition and the error is spread over the dither. At ss they agree to within 0.23 ps until the first reversal, and after it the transistor loop settles 0.3 to 0.5 ps early of the model's (-0.53 against -0.02 ps for eight updates), the offset of the whole deck's detector null against the fitted detector's that attempt 5 left at ss. No bench measures the whole deck's detector null apart from the loop run, so model_agreement stays in signoff/pending with these figures and six recorded attempts.
 
 Per-corner preset and stationary ends
    The loop run's regulator preset carries the corner's own line current, and every slow node starts at its settled value. The open-loop probe records its last six periods with the regulator's currents (binary raw file), and the deck's VREG load is their mean over the last four (3.611 mA at tt at code 14). Every node of the IP then starts at the probe's last point, which ends on a whole period, with DAC and regulator from operating points at the preset code into a resistor that draws that load, forced during the operating point (.ic without uic). A held-code run of two updates, with the logic's outputs held at their reset levels, reads VREG over the last four periods before each update edge, prints the drift per update and names the node that moves most, and the loop run starts from its last point. ``code_median_distance_lsb`` (the largest distance of the last 16 codes from their median) replaces ``code_drift_lsb``, which read the dither, with the project row loop_stationary at most 1.
 
-   .. list-table:: Loop bench with the per-corner preset (transistor-level schematic runs of the loop bench on the working tree before the change was committed)
+   .. list-table:: Loop bench with the per-corner preset (transistor-level schematic runs of the loop bench on the working tree before the change was committed; the clean-clone CI run of commit 180be3e gave every figure but the CPU again)
       :header-rows: 1
 
       * - Figure
@@ -2519,7 +2519,7 @@ Run cost of the CI run
 
    The clean-clone CI run of commit 8efeac4, which differs from 79c79bd only in its documents, ran alone on the eight cores: 41 minutes of wall time, 40.0 of them in sign-off (faults 553 s), and a CPU sum of 201.6 minutes at eight jobs, with the loop bench at 24.2, 25.8 and 28.0 minutes at tt, ss and ff (loop run 997, 1109 and 1200 s, detector mismatch run 286, 288 and 301 s, model fit 144, 125 and 147 s) and the model bench at 6.3 to 7.0 minutes a corner. Its figures equal those of 79c79bd.
 
-   The clean-clone CI run of commit 99f04aa, alone on the eight cores, summed 194.9 minutes of CPU at eight jobs in 38 minutes of wall time, with the loop bench at 23.1, 24.6 and 26.7 minutes at tt, ss and ff. Five more changes each make the same measurement cheaper. Each was measured against the run before it, side by side on the same machine, because the load of other runs moves a bench's CPU by up to 20%.
+   The clean-clone CI run of commit 99f04aa, alone on the eight cores, summed 194.9 minutes of CPU at eight jobs in 38 minutes of wall time, with the loop bench at 23.1, 24.6 and 26.7 minutes at tt, ss and ff. The changes below make the same measurements cheaper, and each but the first was measured against the code before it, side by side on the same machine, because the load of other runs moves a bench's CPU by up to 20%.
 
    .. list-table:: Run-cost changes after commit 99f04aa (transistor-level schematic runs at tt unless named)
       :header-rows: 1
@@ -2529,7 +2529,7 @@ Run cost of the CI run
         - CPU saved
       * - Loop bench: the start forced from the probe's last point and the held-code run (Per-corner preset and stationary ends)
         - new figures, given there
-        - loop run 1135 to 926 s at ff, about the same at tt and ss; the held run adds 44 to 56 s a corner
+        - not a saving: not run side by side; the CI run of commit 180be3e gave loop runs of 1157, 1178 and 1190 s at tt, ss and ff against 947, 1053 and 1135 s in the run of commit 99f04aa, on a slower machine (below), and the held run adds 47 to 72 s a corner
       * - Model plant: single values interpolated and clipped in plain floats (``model.interp``, ``model.clip``, equal to numpy's to the bit, tests/test_model.py)
         - every model figure unchanged to the bit
         - 27.7 to 12.0 s for the model bench's figures, six model runs a CI run; the logic bench closes its loops around the same plant
@@ -2557,4 +2557,6 @@ Run cost of the CI run
 
    Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
 
-   The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
+   The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with this run's figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
+
+   Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).

@@ -19,26 +19,26 @@ The logic (rtl/, SystemVerilog) runs in the loop deck through ngspice's d_cosim 
 
 ## Results
 
-The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). Every row comes from the clean-clone CI sign-off runs of commits 86e8f93 and 74932b3, which gave the same figures (`bash .ci/run`, which then ran `signoff run -j 2 signoff/habqdll.toml`), except the lock time, the tracking bandwidth and the logic bench, whose rows come from the runs named below the table, made after the model's parameters were all measured at the corner and its logic matched to the RTL. "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
+The transistor figures come from schematic (transistor-level) ngspice runs at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C); the band rows also run each corner at -40 and 105 C. Mismatch figures are the larger of the worst seed and |mean| + 3 sigma over seeds 1 to 12 (15 mV x sqrt(2/nfin) on every device). The loop, spacing and interpolator rows come from the clean-clone CI sign-off run of commit 180be3e (`bash .ci/run` with an empty HOME, which ran `signoff run -j 8 signoff/habqdll.toml`), the other rows from the CI sign-off runs of commits 86e8f93 and 74932b3, which gave the same figures, except the lock time, the tracking bandwidth and the logic bench, whose rows come from the runs named below the table, made after the model's parameters were all measured at the corner and its logic matched to the RTL; the run of commit 180be3e gave those rows again to the printed digit. "Model" marks a figure of the fitted loop model, whose parameters come from transistor runs at the same corner. No row is judged on an extracted layout.
 
 | Row | Limit | tt | ss | ff | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | Lock on transistors (typical and every corner) | 1 | 1 | 1 | 1 |  | loop | met |
-| Static error after trim (ps) | 2 | 1.44 | 1.40 | 1.58 | 0.42 | loop | met |
-| Static error untrimmed (ps, printed) |  | 11.70 | 12.02 | 11.13 |  | loop | printed |
-| Settled 90-degree tap error of the loop (ps) |  | -0.24 | -0.47 | -0.12 |  | loop | part of static error |
-| Detector residual after calibration (ps) |  | 1.20 | 0.93 | 1.46 |  | loop | part of static error |
-| Supply jitter, interpolator output, 30 mV at 100 MHz (ps pk-pk) | 4 |  | 1.95 |  | 2.05 | loop | met (one ripple phase) |
-| Supply jitter at CKOUT (ps pk-pk) | 4 (project) |  | 5.28 |  | -1.28 | loop | pending |
-| Model against transistors (%) | 20 | 26.1 | 21.7 | 32.5 | -12.5 | loop | pending |
-| Power at 3.2 GHz (mW) | 6 | 3.45 | 2.67 | 4.67 | 2.55 at tt | loop | met (judged at tt) |
+| Static error after trim (ps) | 2 | 1.35 | 1.25 | 1.74 | 0.26 | loop | met |
+| Static error untrimmed (ps, printed) |  | 11.73 | 12.01 | 11.21 |  | loop | printed |
+| Settled 90-degree tap error of the loop (ps) |  | -0.12 | -0.34 | 0.30 |  | loop | part of static error |
+| Detector residual after calibration (ps) |  | 1.23 | 0.91 | 1.45 |  | loop | part of static error |
+| Supply jitter, interpolator output, 30 mV at 100 MHz (ps pk-pk) | 4 |  | 1.88 |  | 2.12 | loop | met (one ripple phase) |
+| Supply jitter at CKOUT (ps pk-pk) | 4 (project) |  | 5.23 |  | -1.23 | loop | pending |
+| Model against transistors (%) | 20 | 15.9 | 29.5 | 20.2 | -9.5 | loop | pending |
+| Power at 3.2 GHz (mW) | 6 | 3.45 | 2.66 | 4.66 | 2.55 at tt | loop | met (judged at tt) |
 | Lock time, trim end to LOCK, worst case (us, model) | 4 | 3.88 | 3.75 | 4.03 | -0.03 | model | pending (ff) |
 | Random jitter 1 MHz to 1.6 GHz (ps rms, estimate) | 0.5 | 1.68 | 1.86 | 1.45 | -1.36 | model | pending |
 | Tracking bandwidth at 4 GHz (MHz, model, noiseless comparator) | 10 (project) | 8.14 | 8.17 | 8.40 | 1.60 | model | met |
 | LOCK held through +-35 mV VDD steps (model) | 1 (project) | 1 | 1 | 1 |  | model | met |
 | Logic bench cases passed / failed (model around the RTL) | 5 / 0 | 18 / 8 |  |  |  | rtl | cases met, failures pending |
 | Outputs unknown after reset (Icarus) | 0 | 0 |  |  |  | reset | met |
-| Tap spacing with mismatch (ps) | 3 | 3.42 | 3.44 | 4.12 | -1.12 | spacing | pending |
+| Tap spacing with mismatch (ps) | 3 | 3.40 | 3.44 | 4.11 | -1.11 | spacing | pending |
 | Tap spacing without trims (ps, printed) |  | 8.42 | 8.94 | 8.43 |  | spacing | printed |
 | Band fast edge margin, -40 / 105 C (ps) | 0 | 17.4 / 11.6 | 8.6 / 0.9 | 23.6 / 19.0 | 0.88 | band | met |
 | Band slow edge margin, -40 / 105 C (ps) | 0 | 15.8 / 20.4 | 25.2 / 36.7 | 4.7 / 7.2 | 4.65 | band | met |
@@ -55,8 +55,9 @@ The transistor figures come from schematic (transistor-level) ngspice runs at tt
 | Duty mode polarity | 1 (project) | 1 | 1 | 1 |  | duty | met |
 | Duty mode, mean of both polarities (ps) | 0.3 (project) | 0.13 |  |  | 0.17 | duty | met |
 | CKDIV running with VREG at 0 V | 1 (project) | 1 | 1 | 1 |  | coldstart | met |
+| Loop run stationary: last 16 codes from their median (LSB) | 1 (project) | 1.0 | 1.0 | 0.5 | 0 | loop | met |
 
-The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. Every node starts from the probe's last point, with the regulator loaded by the probe's own line current at the corner, and a held-code run of two updates shows that VREG moves by under 0.01 LSB an update there. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. The run is stationary when none of the last 16 codes lies more than 1 from their median (project row loop_stationary). In the CI run of commit 74932b3 these runs took 1648, 1798 and 1865 s of CPU at tt, ss and ff, above the 25 minutes allowed a bench at one corner (pending, run_cost). CI runs sign-off with one job a core and prints every bench's CPU time, their sum with the job count at which it was measured, and its wall time. With four jobs on eight cores the CI run of commit 4efecf2 did not finish within 120 minutes; with eight jobs, the detector seeds beside the loop run and the jitter estimate beside the model fit, the clean-clone CI run of commit 8efeac4, alone on eight cores, took 41 minutes of wall time and 201.6 minutes of CPU at that load, against 180 (Design notes, Repairs of the second cut, Run cost of the CI run). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
+The loop runs start about 14 codes (4 to 6 ps) from lock, with the band and code estimated by the loop model fitted at the corner and corrected by one open-loop probe of the whole deck, and with the trims preset from the bench's own calibration of the nominal deck. Every node starts from the probe's last point, with the regulator loaded by the probe's own line current at the corner, and a held-code run of two updates shows that VREG moves by under 0.01 LSB an update there. The logic in the deck is the product's sequencer, compiled to start in acquire with the trims loaded, and the run stops once LOCK holds with the lock window register at 16; at ss it then goes on for 35 ns with the VDD ripple. The run is stationary when none of the last 16 codes lies more than 1 from their median (project row loop_stationary). CI runs sign-off with one job a core and prints every bench's CPU time, their sum with the job count at which it was measured, and its wall time. The clean-clone CI run of commit 180be3e, alone on eight cores with eight jobs, took 44 minutes of wall time and summed 214.7 minutes of CPU, against 180, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff, against 25 a bench and corner; benches whose work had not changed took 3 to 23% more CPU than in the run of commit 99f04aa (194.9 minutes), so the sum moves with the machine's load by more than the savings of the last round (pending, run_cost; Design notes, Repairs of the second cut, Run cost of the CI run). Random jitter is an estimate from .noise at the cycle's bias points and stage sensitivities from charge kicks, never a measured jitter.
 
 The tt and ff lock times and tracking bandwidths come from the model bench on the committed tree (`HABQDLL_CORNER=tt python3 benches/model.py`, and the same at ff; comparator noise 2.75 and 2.39 mV rms; the tt run also wrote habqdll/params/tt.json). The ss lock time is the model's (`model.lock_time` over the model bench's cases) with the fit that the model bench made at ss earlier in this round, whose comparator noise was then replaced by the figure measured at the filter's common mode (3.13 mV rms, `python3 benches/comparator.py noise`), and the ss tracking bandwidth comes from the same fit. The model's logic now takes the RTL's updates on every edge, and the tracking bandwidth is taken with the comparator noiseless, which bounds the product's bandwidth from above. The logic bench row is `python3 benches/rtl.py` around the committed tt fit; with the fit of before this round, whose comparator noise was the assumed 0.5 mV, it gave 25 passed and 1 failed. Every model parameter is now measured at its corner (Design notes, Repairs of the second cut).
 
