@@ -2557,6 +2557,6 @@ Run cost of the CI run
 
    Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
 
-   The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with this run's figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
+   The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. A second clean-clone CI run of commit 6090517, which changes only documents and the pending list, gave every row the same figure and summed 227.4 minutes in 45 minutes of wall time, with the comparator at 233.3 s and the loop bench at 31.6, 31.6 and 33.6 minutes. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with these runs' figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
 
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
