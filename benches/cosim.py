@@ -94,7 +94,8 @@ def logic_lines(vvp_path, prefix="logic", writes=None, base=None, reset_bits=Non
     XSPICE starts every digital node at 0, and d_cosim posts Icarus's values only after the first
     time point, both with uic and after an operating point, so without reset_bits every output sits
     at 0 V for the first 20 to 40 ps: every DAC select closed, the regulator and the DAC disabled,
-    which moved VREF and VREG by several mV for the whole run. reset_bits (build.reset_values, one bit an output in OUTPUTS order) ORs each output
+    which moved VREF and VREG by several mV for the whole run. reset_bits (build.reset_values, one bit
+    an output in OUTPUTS order) ORs each output
     whose reset value is 1 with a power-on signal that falls at POWER_ON, and each output then leaves
     a fast bridge through an RC whose capacitor starts (.ic) at the output's reset value; the bridge
     reaches the held value within a fraction of a picosecond, so the analog side never sees the

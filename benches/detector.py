@@ -356,6 +356,16 @@ def initial_solution(log):
     return values
 
 
+def newton_start(log, owner, fallback):
+    """initial_solution of the log at path log, or None with a note from owner on stderr that fallback
+    (the runs that would have started from it) finds its own operating point."""
+    try:
+        return initial_solution(Path(log).read_text())
+    except MeasureError as error:
+        print(f"{owner}: {error}; {fallback} finds its own operating point", file=sys.stderr)
+        return None
+
+
 def with_nodesets(text, values):
     """The deck with a .nodeset for every node of values that it contains and neither holds by .ic
     nor sets itself.
@@ -688,11 +698,7 @@ def nominal_stage(folder, vreg, sources=None, trim_vreg=None):
     cpu += seconds
     # The seeds start Newton from the nominal operating point, which their draws move by millivolts.
     # gmin stepping on each seed deck took a sixth of its CPU.
-    try:
-        start = initial_solution((folder / "nominal.log").read_text())
-    except MeasureError as error:
-        print(f"detector: {error}; every seed deck finds its own operating point", file=sys.stderr)
-        start = None
+    start = newton_start(folder / "nominal.log", "detector", "every seed deck")
     nominal_taus = joint_time_constants(list(records.values()))
     nominal = detector_levels(records, nominal_taus)
     slope = {mode: (nominal[key + "K"] - nominal[key]) / (tap[key + "K"]["tap"] - tap[key]["tap"])

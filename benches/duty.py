@@ -177,11 +177,7 @@ def main(argv=None):
     if seeds:
         # Gmin stepping on the 24 channels of the seed deck took half of its CPU, so the seeds start
         # Newton from the nominal deck's operating point instead.
-        try:
-            start = detector.initial_solution((folder / "nominal.log").read_text())
-        except MeasureError as error:
-            print(f"duty: {error}; the seed deck finds its own operating point", file=sys.stderr)
-            start = None
+        start = detector.newton_start(folder / "nominal.log", "duty", "the seed deck")
         seed_levels, seconds = mismatch_levels(folder, vreg, levels, common, known, start)
         cpu += seconds
         single, both = [], []

@@ -158,14 +158,12 @@ def supply_draw(cells, cell, supply, prefix):
     return found
 
 
-
-
 def period_mean(t, value, period, count):
     """Time average of a waveform over its last count periods, on the run's own time points."""
-    value = np.asarray(value, float)
-    if not np.all(np.isfinite(value)):
-        raise measure.MeasureError("a sample is not finite")
-    return detector.window_mean(t, value, float(np.asarray(t, float)[-1]) - count * period, float(np.asarray(t, float)[-1]))
+    t, value = np.asarray(t, float), np.asarray(value, float)
+    if t.size < 2 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("fewer than two samples, or a sample that is not finite")
+    return detector.window_mean(t, value, t[-1] - count * period, t[-1])
 
 
 def operating_point(folder, code, load_ohms):
@@ -309,12 +307,13 @@ def start_state(folder, code, probed):
     return values, cpu
 
 
-def held_deck(code, band, trim, start, stop):
+def held_deck(code, band, trim, start, stop, currents):
     """The whole deck with the logic's outputs held by sources at their reset levels, started (forced
-    during the operating point) from a run's start. It records every node of the IP from the first read."""
+    during the operating point) from a run's start. It records every node of the IP and the current
+    vectors from the first read."""
     levels = controls.reset_state(code, band, trim=trim, htrim=HTRIM, dtrim=DTRIM)
     step = max_step()
-    vectors = sorted(f"v({node})" for node in start) + [vector for vector, _ in regulator_output(deck_cells())]
+    vectors = sorted(f"v({node})" for node in start) + list(currents)
     rows = [" ".join(vectors[index:index + 8]) for index in range(0, len(vectors), 8)]
     lines = ["habqdll held code", *ngspice.header(None), *static_controls(levels), *top_instance(),
              "vrst RSTB 0 0", *ic_lines(start), ".options method=trap noinit rshunt=1e10", ".control",
@@ -356,9 +355,10 @@ def held_run(folder, code, band, trim, start):
     the difference between the load at the probe's code and at this one.
     """
     stop = HELD_UPDATES * UPDATE
-    _, cpu = ngspice.run(held_deck(code, band, trim, start, stop), folder, "held", minutes=20)
-    raw = rawfile.read(folder / "held.raw")
     output = regulator_output(deck_cells())
+    _, cpu = ngspice.run(held_deck(code, band, trim, start, stop, [vector for vector, _ in output]), folder, "held",
+                         minutes=20)
+    raw = rawfile.read(folder / "held.raw")
     missing = [f"v({node})" for node in start if f"v({node})" not in raw]
     missing += [vector for vector in ["time"] + [vector for vector, _ in output] if vector not in raw]
     if missing:
@@ -730,8 +730,6 @@ def main():
     print(f"cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
     print(f"cpu_probe_s = {found['cpu']:.1f}")
     print(f"cpu_held_s = {cpu_start + (held['cpu'] if held is not None else 0.0):.1f}")
-    if detector_result is not None:
-        print(f"cpu_detector_s = {detector_result['cpu']:.1f}")
     print(f"cpu_model_fit_s = {sum(details['cpu'].values()):.1f}")
     print(f"simulated_ns = {simulated * 1e9:.1f}")
     print(f"transistors = {counts['transistor']}")

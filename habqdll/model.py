@@ -36,15 +36,11 @@ def interp(x, xp, fp):
     last = len(xp) - 1
     if x != x or last < 1:
         return float(np.interp(x, xp, fp))
-    if x == xp[last]:
-        return float(fp[last])
-    if x > xp[last]:
+    if x >= xp[last]:
         return float(fp[last])
     if x < xp[0]:
         return float(fp[0])
     j = bisect.bisect_right(xp, x) - 1
-    if j == last:
-        return float(fp[j])
     if xp[j] == x:
         return float(fp[j])
     low, high = float(fp[j]), float(fp[j + 1])

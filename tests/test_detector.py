@@ -381,6 +381,17 @@ def test_initial_solution_reads_every_node_voltage_and_no_current():
     assert values == {"vdd": 0.7, "snl": 0.2485, "xns.lsb0": 1.84263e-09, "xnm.la": 0.25}
 
 
+def test_newton_start_reads_a_log_or_gives_none(tmp_path, capsys):
+    log = tmp_path / "nominal.log"
+    log.write_text(LOG)
+    assert detector.newton_start(log, "duty", "the seed deck") == detector.initial_solution(LOG)
+    log.write_text(LOG.replace("Initial Transient Solution", "Operating point"))
+    assert detector.newton_start(log, "duty", "the seed deck") is None
+    assert "duty:" in capsys.readouterr().err
+    with pytest.raises(OSError):
+        detector.newton_start(tmp_path / "absent.log", "duty", "the seed deck")
+
+
 def test_initial_solution_fails_without_a_listing():
     with pytest.raises(MeasureError):
         detector.initial_solution(LOG.replace("Initial Transient Solution", "Operating point"))
