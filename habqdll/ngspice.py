@@ -22,6 +22,7 @@ CORNERS = {
     "ff": dict(process="FF", vdd=0.735, temp=-40, rfac=0.8, cfac=0.8),
 }
 CWIRE = 1.5e-16
+OVERRIDES = ("vdd", "rfac", "cfac", "cwire")
 
 
 class SimulationError(RuntimeError):
@@ -40,7 +41,23 @@ def corner():
         values["temp"] = float(os.environ["SIGNOFF_TEMP"])
     if os.environ.get("HABQDLL_TEMP"):
         values["temp"] = float(os.environ["HABQDLL_TEMP"])
+    values["cwire"] = CWIRE
+    for key in OVERRIDES:
+        text = os.environ.get(f"HABQDLL_{key.upper()}")
+        if text:
+            try:
+                values[key] = float(text)
+            except ValueError:
+                raise SimulationError(f"HABQDLL_{key.upper()}={text!r} is not a number") from None
+            if not values[key] > 0:
+                raise SimulationError(f"HABQDLL_{key.upper()}={text!r} is not positive")
     return values
+
+
+def overridden():
+    """Corner values moved from the corner's own by HABQDLL_VDD, _RFAC, _CFAC or _CWIRE (crossings and
+    doubled wire loads, run outside signoff)."""
+    return [key for key in OVERRIDES if os.environ.get(f"HABQDLL_{key.upper()}")]
 
 
 def header(workdir):
@@ -48,6 +65,9 @@ def header(workdir):
     lines = []
     signoff_header = os.environ.get("SIGNOFF_HEADER")
     if signoff_header:
+        if overridden():
+            raise SimulationError("HABQDLL_" + ", HABQDLL_".join(k.upper() for k in overridden())
+                                  + " cannot act on signoff's corner header")
         lines.append(f".include {signoff_header}")
         temp = os.environ.get("HABQDLL_TEMP")
         if temp:
@@ -60,7 +80,7 @@ def header(workdir):
                   f".param vdd={point['vdd']}",
                   f".param rfac={point['rfac']}",
                   f".param cfac={point['cfac']}",
-                  f".param cwire={CWIRE}"]
+                  f".param cwire={point['cwire']}"]
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         lines.append(f".include {netlist}")
@@ -97,7 +117,8 @@ def workdir(name):
     base = os.environ.get("SIGNOFF_DIR")
     if not base:
         point = corner()
-        base = str(ROOT / "build" / "runs" / f"{point['name']}_{point['temp']:g}")
+        tag = "".join(f"_{key}{point[key]:g}" for key in overridden())
+        base = str(ROOT / "build" / "runs" / f"{point['name']}_{point['temp']:g}{tag}")
     path = Path(base) / name
     path.mkdir(parents=True, exist_ok=True)
     (path / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")

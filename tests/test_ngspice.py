@@ -77,3 +77,54 @@ def test_a_script_beside_that_does_not_end_is_stopped_and_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="within"):
         late.result(lambda path: path.read_text())
     assert late.process.poll() is not None
+
+
+def _clear_corner_env(monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                "SIGNOFF_DIR", "HABQDLL_TEMP", "HABQDLL_VDD", "HABQDLL_RFAC", "HABQDLL_CFAC",
+                "HABQDLL_CWIRE"):
+        monkeypatch.delenv(key, raising=False)
+
+
+def test_crossing_overrides_reach_the_header_and_the_run_folder(monkeypatch, tmp_path):
+    _clear_corner_env(monkeypatch)
+    monkeypatch.setenv("HABQDLL_CORNER", "ff")
+    monkeypatch.setenv("HABQDLL_TEMP", "105")
+    monkeypatch.setenv("HABQDLL_VDD", "0.665")
+    monkeypatch.setenv("HABQDLL_RFAC", "1.2")
+    monkeypatch.setenv("HABQDLL_CWIRE", "3e-16")
+    point = ngspice.corner()
+    assert (point["vdd"], point["temp"], point["rfac"], point["cfac"], point["cwire"]) == (0.665, 105, 1.2, 0.8, 3e-16)
+    text = "\n".join(ngspice.header(tmp_path))
+    assert "7nm_FF.pm" in text and ".temp 105" in text
+    assert ".param vdd=0.665" in text and ".param rfac=1.2" in text and ".param cfac=0.8" in text
+    assert ".param cwire=3e-16" in text
+    assert ngspice.overridden() == ["vdd", "rfac", "cwire"]
+
+
+def test_corner_without_overrides_keeps_its_own_values(monkeypatch, tmp_path):
+    _clear_corner_env(monkeypatch)
+    monkeypatch.setenv("HABQDLL_CORNER", "ss")
+    point = ngspice.corner()
+    assert (point["vdd"], point["rfac"], point["cwire"]) == (0.665, 1.2, 1.5e-16)
+    assert ngspice.overridden() == []
+    assert ".param cwire=1.5e-16" in "\n".join(ngspice.header(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["", "abc", "-3e-16", "0"])
+def test_a_garbled_override_fails(monkeypatch, text):
+    _clear_corner_env(monkeypatch)
+    monkeypatch.setenv("HABQDLL_CWIRE", text)
+    if text == "":
+        assert ngspice.corner()["cwire"] == 1.5e-16
+    else:
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.corner()
+
+
+def test_an_override_under_signoffs_header_fails(monkeypatch, tmp_path):
+    _clear_corner_env(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("HABQDLL_CWIRE", "3e-16")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.header(tmp_path)
