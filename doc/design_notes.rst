@@ -1441,7 +1441,7 @@ The sampler reads P1 and P3 on L's rising edge from the same delay (P1 at half t
 Logic in Python
 ^^^^^^^^^^^^^^^
 
-``model.Logic`` follows the sequencer's rules as a generator that yields the outputs once per rising edge: regulator-up wait, offset trim (7-bit searches in modes 5 and 6, majority of 16 decisions a bit, mean of both codes), band search (majority of 8 at codes 121 and 6, band 0 first), acquire (2 codes an update until the first reversal, then 1, exit after four reversals), swap trim (V0 - (Vs - V0)/2) followed by a reacquire, half-line trim (5 bits, majority of 8), duty trim (TRIM searched in modes 3 and 4 and set to their mean, DTRIM searched in mode 3, TRIM restored) followed by a reacquire, the harmonic check only when asked, and track (a step after STEP equal decisions, every update after SLEW, LOCK after the lock window, hand-over at a range end after 8 outward decisions, relock from the preset after 32 updates pinned at a range end). A search that ends at a range end raises ERROR. The RTL is the reference, and the cocotb bench drives ``model.Plant`` with the RTL in place of this class (its interface is given in habqdll/model.py).
+``model.Logic`` follows the sequencer's rules as a generator that yields the outputs once per rising edge: regulator-up wait, offset trim (7-bit searches in modes 5 and 6, majority of 16 decisions a bit, mean of both codes), band search (majority of 8 at codes 121 and 6, band 0 first), acquire (2 codes an update until the first reversal, then 1, exit after four reversals), swap trim (V0 - (Vs - V0)/2) followed by a reacquire, half-line trim (5 bits, majority of 8), duty trim (TRIM searched in modes 3 and 4 and set to their mean, DTRIM searched in mode 3, TRIM restored) followed by a reacquire, the harmonic check only when asked, and track (a step after STEP equal decisions, every update after SLEW, LOCK after the lock window, hand-over at a range end after 8 outward decisions, relock from the preset after 32 outward decisions at a range end with no neighbouring band, in acquire as in track). A search that ends at a range end raises ERROR. The RTL is the reference, and the cocotb bench drives ``model.Plant`` with the RTL in place of this class (its interface is given in habqdll/model.py).
 
 Parameters
 ^^^^^^^^^^
@@ -2428,7 +2428,7 @@ Tracking bandwidth with the measured noise
    With the comparator's noise in the plant, the code's answer to a one-code delay wander stays near 0.8 from 0.25 to 1 MHz at tt and is 0.67 at 2 MHz, and at ss it is 0.64 at every frequency, so the model found no -3 dB point and the bench could not print ``tracking_bw_mhz``. Two causes were found. The noise is as large as a one-code wander at the filter (about 2.2 mV), so eight equal decisions rarely come in a row. The wander was also one code at the line's own quarter-period code, while the detector's offsets settle the loop elsewhere (at ss, 4 GHz, code 95.5 against 113.8), where a code is worth less delay. The tracking response now runs without comparator noise, which bounds the product's bandwidth from above, the side that the 10 MHz limit judges, and the wander is one code at the code where the loop settles. The fits of modelp/tt3, ss3 and ff2 then give 8.14, 8.17 and 8.40 MHz.
 
 Lock time with the model's logic matched to the RTL
-   The model's lock time is run by its Python copy of the logic. That copy ignored no decisions before a vote and left out the harmonic check, so at tt it gave 3.77 us where the logic as built needed more. tests/test_rtl.py now drives the copy with a Python copy of the Icarus harness's detector and compares it with the RTL on every edge: they agree in the cold start, band search with its errors, the swap, half-line and duty trims, harmonic escape, a harmonic lock found in track and loss of lock, and in the logic bench's cold start at 3.2 GHz (821 updates in both). Four differences at the DAC's range ends, none on the lock-time path, stay as expected failures there (model_logic_range_ends in signoff/pending). With the copy matched, the model gave 5.79 us at tt (2.5 GHz, band 3, 905 updates from the end of the offset trim).
+   The model's lock time is run by its Python copy of the logic. That copy ignored no decisions before a vote and left out the harmonic check, so at tt it gave 3.77 us where the logic as built needed more. tests/test_rtl.py now drives the copy with a Python copy of the Icarus harness's detector and compares it with the RTL on every edge: they agree in the cold start, band search with its errors, the swap, half-line and duty trims, harmonic escape, a harmonic lock found in track and loss of lock, and in the logic bench's cold start at 3.2 GHz (821 updates in both). Four differences at the DAC's range ends, none on the lock-time path, stayed as expected failures there at first. The copy now counts an outward decision from the code at which it was taken, keeps acquire's update count across a hand-over with a load edge that takes no decision, pins on 32 outward decisions in acquire too, and restarts a timed-out acquire from its first code and band; the four cases agree with the RTL on every edge, and the model's lock times, tracking bandwidth and VDD-step excursions on the fits of tt, ss and ff from the clean-clone CI run of commit 0d9739b are unchanged to the last printed digit. With the copy matched, the model gave 5.79 us at tt (2.5 GHz, band 3, 905 updates from the end of the offset trim).
 
    Attempt 1, votes of 8 decisions in place of 16 on the 7-bit TRIM searches, gave 4.74 us (741 updates). In the loop model (3.2 GHz, tt fit, seeds 1 to 40) this widens the swap trim's spread from 0.55 to 0.67 codes and the lock-window tap error's from 0.13 to 0.17 ps (largest 0.41 ps) at 2.2 mV of comparator noise, against the 2 ps of static error allowed. Attempt 2 also cut the decisions ignored after a DAC code, band or detector-mode change to 4, from 17 and 8. At 4 GHz the largest band-search swing in the model (165 mV) lies within 0.009 trim steps of its final value at the fifth decision, and on transistors the same steps settle within four updates at every corner (Band search settling). Both changes are in rtl/sequencer.sv and in the model together. With the comparator noise measured at the filter's common mode the worst case is 3.94 us at tt and 3.75 us at ss, and 4.03 us at ff, over the limit (``model.lock_time`` over the bench's cases with the fits of modelp/tt3, ss3 and ff2 and the noise of main/g1). The model bench on the committed tree then gave 3.88 us at tt and 4.032 us at ff (comparator noise 2.75 and 2.39 mV rms, run folders main/save3_tt and main/model_ff; tracking bandwidth 8.14 and 8.40 MHz, vdd_step_lock 1 at both). lock_time stays in signoff/pending with these two attempts.
 

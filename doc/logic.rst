@@ -395,7 +395,7 @@ Verification
 
 tests/test_rtl.py runs the top in Icarus inside a harness whose behavioural detector reads every mode in trim codes, so that each search lands on a code known from the harness's own parameters. It covers the cold start with every search, the swap arithmetic in both signs, band search with accepted, above-range and below-range inputs, the acquire time-out, harmonic-lock escape and its errors, hold, bypass, loss of lock, hand-over, pinning and the transistor loop's preset. Verilator lint (-Wall) runs on the same sources through ``make rtl``.
 
-The loop model's logic (``Logic`` in habqdll/model.py), which the model's lock time runs, must take the same decisions as the RTL on the same edges. tests/test_rtl.py drives it with a Python copy of the harness's detector and compares state, band, DAC code, trims, detector mode and LOCK with the RTL on every edge, for the cold start, a rejected band, both signs of the swap arithmetic, harmonic-lock escape from a cold start and from a preset, every ERROR of band search, offset, swap and harmonic check, a harmonic lock found in track and a loss of lock. The two differ at the range ends, which are listed as expected failures. The model's acquire takes a decision on the edge that loads the neighbouring band and restarts its time-out count there, and its track counts an update as outward from the code after the step and pins on any decision at a range end.
+The loop model's logic (``Logic`` in habqdll/model.py), which the model's lock time runs, must take the same decisions as the RTL on the same edges. tests/test_rtl.py drives it with a Python copy of the harness's detector and compares state, band, DAC code, trims, detector mode and LOCK with the RTL on every edge, for the cold start, a rejected band, both signs of the swap arithmetic, harmonic-lock escape from a cold start and from a preset, every ERROR of band search, offset, swap and harmonic check, a harmonic lock found in track, a loss of lock, and the range ends: a hand-over to a faster and to a slower band, 32 outward decisions with no neighbour, and an acquire that times out across a gap between two bands. At a range end both count an update as outward from the code at which its decision was taken, a hand-over inside acquire keeps the update count and its load edge takes no decision, and the restart after a time-out loads the code and band at which acquire began.
 
 The logic bench (benches/rtl.py) runs the top under Verilator with its loops closed around the plant of the loop model (habqdll/model.py). The plant is fixed: it is the committed tt fit, habqdll/params/tt.json. Sign-off runs each bench on its own, so the logic bench cannot read the fit that the model bench makes in the same run, and the logic's rules do not depend on the transistor corner. ``python3 benches/model.py --check habqdll/params/tt.json`` compares the committed fit with fresh DAC and reference runs. The bench prints the parameter file and this reason on stderr. HABQDLL_MODEL_PARAMS names another parameter file.
 

@@ -25,6 +25,7 @@ MODES = {"normal": 0, "swap": 1, "half_line": 2, "duty_l": 3, "duty_p4": 4, "off
 
 LOCK_DISTANCE = 2
 LOSS_DISTANCE = 4
+PINNED_UPDATES = 32
 
 class ModelError(ValueError):
     pass
@@ -615,7 +616,7 @@ class Logic:
                 yield from self._band_search()
                 yield from self._load(FAST_GUARD, self.band)
             elif start == "acquire":
-                yield from self._acquire()
+                yield from self._acquire(loaded=False)
             yield from self._lock_loop()
         except StopLogic:
             while True:
@@ -661,40 +662,59 @@ class Logic:
         self.code, self.band = code, band
         self.lock, self.tracking = 0, 0
         yield from self._wait(1)
-        yield from self._acquire()
+        yield from self._acquire(loaded=True)
 
-    def _acquire(self):
-        """Steps every update, larger while no reversal has come, until four reversals; a range end with
-        outward decisions hands over to the neighbouring band."""
+    def _acquire(self, loaded):
+        """Steps every update, larger while no reversal has come, until four reversals. A range end with
+        eight outward decisions hands over to the neighbouring band, which keeps the update count, and
+        32 with no neighbour go back to band search. After the update limit, which counts the load edge
+        when there was one, the acquire restarts once from its first code and band."""
         self.state = "acquire"
         self.mode = MODES["normal"]
         self.tracking = 0
         self.lock = 0
-        attempt = 0
-        while attempt < 2:
-            reversals, last, outward, count, coarse = 0, None, 0, 0, True
-            while count < self.registers.acquire_limit:
+        first_code, first_band = self.code, self.band
+        restarted = False
+        limit = self.registers.acquire_limit
+        count = int(loaded)
+        reversals, last, outward, decisions, coarse = 0, None, 0, 0, True
+        while True:
+            count += 1
+            inputs = yield from self._sample()
+            cmp = int(inputs["cmp"])
+            decisions += 1
+            reversal = last is not None and cmp != last
+            if reversal:
+                reversals += 1
+            # a reversal within the first two decisions reads the filter from before the load
+            if reversal and decisions > 2:
+                coarse = False
+            outward = outward + 1 if self._outward(cmp) else 0
+            if outward >= 8 and self._hand_over(cmp):
+                # the load edge takes no decision but counts as an update
+                yield from self._wait(1)
                 count += 1
-                inputs = yield from self._sample()
-                cmp = int(inputs["cmp"])
-                reversal = last is not None and cmp != last
-                if reversal:
-                    reversals += 1
-                # a reversal within the first two decisions reads the filter from before the acquire
-                if reversal and count > 2:
-                    coarse = False
-                outward = outward + 1 if self._outward(cmp) else 0
-                if outward >= 8 and self._hand_over(cmp):
-                    reversals, last, outward, count, coarse = 0, None, 0, 0, True
-                    continue
+                reversals, last, outward, decisions, coarse = 0, None, 0, 0, True
+            elif outward >= PINNED_UPDATES:
+                self.lock = 0
+                yield from self._band_search()
+                yield from self._load(FAST_GUARD, self.band)
+                return
+            else:
                 size = self.registers.acquire_first_step if coarse else 1
                 self._move(cmp, size)
                 last = cmp
-                if reversals >= 4:
-                    self.last, self.streak, self.tally = cmp, 1, 0
-                    return
-            attempt += 1
-        self._fail("acquire found no four reversals")
+            if count >= limit:
+                if restarted:
+                    self._fail("acquire found no four reversals")
+                restarted = True
+                self.code, self.band = first_code, first_band
+                yield from self._wait(1)
+                count = 1
+                reversals, last, outward, decisions, coarse = 0, None, 0, 0, True
+            elif reversals >= 4:
+                self.last, self.streak, self.tally = cmp, 1, 0
+                return
 
     def _outward(self, cmp):
         return (self.code == CODES - 1 and cmp == 0) or (self.code == 0 and cmp == 1)
@@ -838,10 +858,11 @@ class Logic:
         registers = self.registers
         self.state = "track"
         self.tracking = 1
-        anchor, window, outward, pinned = self.code, 0, 0, 0
+        anchor, window, outward = self.code, 0, 0
         while True:
             inputs = yield from self._sample()
             cmp = int(inputs["cmp"])
+            outward = outward + 1 if self._outward(cmp) else 0
             reversal = cmp != self.last
             self.streak = 1 if reversal else min(self.streak + 1, 255)
             tally = 1 if reversal else min(self.tally + 1, 15)
@@ -864,12 +885,10 @@ class Logic:
             else:
                 window += 1
 
-            # hand-over and range-end watch
-            outward = outward + 1 if self._outward(cmp) else 0
-            pinned = pinned + 1 if self.code in (0, CODES - 1) else 0
+            # hand-over and range-end watch, on the code the decision was taken at
             if outward >= 8 and self._hand_over(cmp):
                 return "handover"
-            if pinned >= 32:
+            if outward >= PINNED_UPDATES:
                 self.lock = 0
                 return "preset"
 

@@ -930,11 +930,7 @@ def test_model_logic_follows_a_harmonic_escape_from_a_preset(tmp_path):
     assert twin_mismatches(rows, twins) == []
 
 
-# The model's integrator (Logic._acquire and Logic._track) differs from the RTL at the range ends: its
-# acquire takes a decision on the edge that loads the neighbouring band and restarts its update count
-# there, and its track counts an update as outward from the code after the step and pins on any
-# decision at a range end.
-@pytest.mark.xfail(strict=True, reason="the model's hand-over and pinning rules differ from the RTL's")
+# range ends: hand-over to a faster and a slower band, and 32 outward decisions with no neighbour
 @pytest.mark.parametrize("model, events, cycles", [
     ([], [(1700, 1, 1, 15000), (1700, 1, 0, 2000)], 2400),
     ([], [(1700, 1, 1, -3000), (1700, 1, 2, 11000)], 2400),
@@ -946,7 +942,6 @@ def test_model_logic_follows_the_rtl_at_a_range_end(tmp_path, model, events, cyc
     assert twin_mismatches(rows, twins) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the model's acquire hands over without the load edge of the RTL")
 def test_model_logic_follows_the_rtl_through_an_acquire_time_out(tmp_path):
     presets = [("PRESET_STATE", 3), ("PRESET_REGULATOR", 1), ("PRESET_CODE", 30), ("PRESET_BAND", 1),
                ("PRESET_SKIP", 0x0F)]
