@@ -16,6 +16,9 @@ from habqdll.ngspice import SimulationError, run, workdir  # noqa: E402
 from build import build  # noqa: E402
 from cosim import logic_lines  # noqa: E402
 
+# the sequencer's hand-over count; the reference refuses a pattern that would start it
+HANDOVER_UPDATES = 16
+
 VDD = 0.70
 PERIOD = 5e-9
 FIRST_EDGE = 2.5e-9
@@ -62,8 +65,9 @@ def reference(decisions, preset, step_count=4, slew_count=16, lock_window=64, fi
         if decision not in (0, 1):
             raise ValueError(f"decision {decision!r} is not 0 or 1")
         outward = outward + 1 if (code == 127 and not decision) or (code == 0 and decision) else 0
-        if outward >= 8:
-            raise ValueError(f"update {index}: 8 outward decisions at code {code} start a range-end rule")
+        if outward >= HANDOVER_UPDATES:
+            raise ValueError(f"update {index}: {HANDOVER_UPDATES} outward decisions at code {code} start a "
+                             "range-end rule")
 
         # the sequencer leaves acquire on the edge after the one that set tracking
         if tracking and track_at is None:

@@ -1217,7 +1217,7 @@ Harmonic escape that loops
    A harness case with band 1 too fast at every code and band 2 locking only on a harmonic (null 70.2, S45 = S135 = 1) went round forever. The harmonic check sent the code to band 1 at code 121, the code ran to 0, the hand-over returned it to band 2 at code 121, and band 2 passed acquire and its trims again (four failed checks in 3600 updates, no ERROR). After a failed harmonic check, a hand-over toward the slower band now raises ERROR. The flag clears on a passed check or a band search. Test: test_harmonic_escape_that_leaves_the_faster_band_raises_error.
 
 Acquire time-out that could not fire
-   With 1-LSB steps over 128 codes, fewer than 4 reversals in 512 updates need a run of more than 127 updates, which ends at a range end. There a hand-over (8 outward updates) or pinning (32) fires first. If a hand-over reset the update count, the time-out could never fire. A hand-over inside acquire now keeps the count, so two bands that hand the code back and forth across a gap end in the time-out. The restart returns to the code and band at which acquire began. In the harness (bands 1 and 2 with a gap, preset acquire at code 30 in band 1) the restart came on update 512 and ERROR on update 1024.
+   With 1-LSB steps over 128 codes, fewer than 4 reversals in 512 updates need a run of more than 127 updates, which ends at a range end. There a hand-over (8 outward updates, 16 since the logic bench's range-end cases) or pinning (32) fires first. If a hand-over reset the update count, the time-out could never fire. A hand-over inside acquire now keeps the count, so two bands that hand the code back and forth across a gap end in the time-out. The restart returns to the code and band at which acquire began. In the harness (bands 1 and 2 with a gap, preset acquire at code 30 in band 1) the restart came on update 512 and ERROR on update 1024.
 
 Regulator wait one cycle short
    The first wait counter left regulator up after 2047 cycles of LDO_EN. The exit compare now counts 2048, and the offset trim starts on the 2049th edge after the reset release. WAIT is in units of 16 cycles (reset 128). That frees address 0x9 for STATE, and address 0xF holds OFFSET.
@@ -1359,7 +1359,7 @@ tests/faults/logic_band_accept.patch inverts the sense of the slow-guard vote in
 The d_cosim port check
 ^^^^^^^^^^^^^^^^^^^^^^
 
-benches/cosim_check.py now builds the transistor loop's preset (preset_regulator=1, so the sequencer starts in acquire with the calibration steps skipped). Its reference takes 2-LSB steps until the first reversal, enters track 10 updates after acquire ends, and shows LOCK only from then on. LDO_EN is checked as a static pin. The decision pattern keeps every run at a range end below 8 updates, and the reference refuses one that reaches 8, because a hand-over or the pinned rule would then move the code. ``HABQDLL_CORNER=tt python3 benches/cosim_check.py`` (Icarus in ngspice's d_cosim, logic alone) printed ``updates = 110``, ``mismatches = 0``, ``cosim_ok = 1``, ``cpu_total_s = 8.5``.
+benches/cosim_check.py now builds the transistor loop's preset (preset_regulator=1, so the sequencer starts in acquire with the calibration steps skipped). Its reference takes 2-LSB steps until the first reversal, enters track 10 updates after acquire ends, and shows LOCK only from then on. LDO_EN is checked as a static pin. The decision pattern keeps every run at a range end below 8 updates, and the reference refuses one that reaches the hand-over count (8 then, 16 now), because a hand-over or the pinned rule would then move the code. ``HABQDLL_CORNER=tt python3 benches/cosim_check.py`` (Icarus in ngspice's d_cosim, logic alone) printed ``updates = 110``, ``mismatches = 0``, ``cosim_ok = 1``, ``cpu_total_s = 8.5``.
 
 Problems met
 ^^^^^^^^^^^^
@@ -1441,7 +1441,7 @@ The sampler reads P1 and P3 on L's rising edge from the same delay (P1 at half t
 Logic in Python
 ^^^^^^^^^^^^^^^
 
-``model.Logic`` follows the sequencer's rules as a generator that yields the outputs once per rising edge: regulator-up wait, offset trim (7-bit searches in modes 5 and 6, majority of 16 decisions a bit, mean of both codes), band search (majority of 8 at codes 121 and 6, band 0 first), acquire (2 codes an update until the first reversal, then 1, exit after four reversals), swap trim (V0 - (Vs - V0)/2) followed by a reacquire, half-line trim (5 bits, majority of 8), duty trim (TRIM searched in modes 3 and 4 and set to their mean, DTRIM searched in mode 3, TRIM restored) followed by a reacquire, the harmonic check only when asked, and track (a step after STEP equal decisions, every update after SLEW, LOCK after the lock window, hand-over at a range end after 8 outward decisions, relock from the preset after 32 outward decisions at a range end with no neighbouring band, in acquire as in track). A search that ends at a range end raises ERROR. The RTL is the reference, and the cocotb bench drives ``model.Plant`` with the RTL in place of this class (its interface is given in habqdll/model.py).
+``model.Logic`` follows the sequencer's rules as a generator that yields the outputs once per rising edge: regulator-up wait, offset trim (7-bit searches in modes 5 and 6, majority of 16 decisions a bit, mean of both codes), band search (majority of 8 at codes 121 and 6, band 0 first), acquire (2 codes an update until the first reversal, then 1, exit after four reversals), swap trim (V0 - (Vs - V0)/2) followed by a reacquire, half-line trim (5 bits, majority of 8), duty trim (TRIM searched in modes 3 and 4 and set to their mean, DTRIM searched in mode 3, TRIM restored) followed by a reacquire, the harmonic check only when asked, and track (a step after STEP equal decisions, every update after SLEW, LOCK after the lock window, hand-over at a range end after 16 outward decisions, relock from the preset after 32 outward decisions at a range end with no neighbouring band, in acquire as in track). A search that ends at a range end raises ERROR. The RTL is the reference, and the cocotb bench drives ``model.Plant`` with the RTL in place of this class (its interface is given in habqdll/model.py).
 
 Parameters
 ^^^^^^^^^^
@@ -2503,6 +2503,8 @@ Logic bench, range case and listed misses
 
 Logic bench with the measured comparator noise
    Around the regenerated tt fit, whose comparator noise is the measured 2.75 mV rms, the logic bench gave 18 passed and 8 failed (``python3 benches/rtl.py``, run folder main/rtl_check), against 25 and 1 with the assumed 0.5 mV. The nulls half a code from a range end in bands 0, 1 and 2 and at 126.5 in bands 1 and 2 lost LOCK about 100 to 120 times in 20,000 updates and moved band or state: the noise, as large as a one-code error at the filter, gives runs of eight outward decisions at a range end, which start a hand-over (design review DR6). The hold case expects every decision 1 LSB off the null to read late and saw 80%. The swap trim at -4 ps and the 4.2 GHz input also failed. These are listed misses, and no change of the logic has been tried for them yet: a hand-over rule that needs more than eight outward decisions, or a comparator with less noise (its input pair and the reset of its latch outputs carry most of it), are the candidates.
+
+   Attempt 1 on these misses: the hand-over count went from 8 to 16 outward decisions (rtl/sequencer.sv HANDOVER_COUNT, the model's HANDOVER_UPDATES, and the cosim check's reference). The logic bench (``python3 benches/rtl.py`` at commit 15fa560 plus this change, logic under Verilator around the committed tt fit) then gave 23 passed and 3 failed: the five null_near_a_range_end cases held LOCK, band and state for 20,000 updates, and every recorded figure of the bench (cold start in 580 updates, dither spread 2 LSB, swap null steps, VDD-step excursions) is unchanged. The model's lock times, tracking bandwidth and VDD steps on the fits of the clean-clone CI run of commit 0d9739b are unchanged at tt, ss and ff. A real hand-over now waits 16 updates (80 ns at 3.2 GHz) instead of 8. With 16, a time-out in the harness case fell on the edge of a hand-over, which takes priority, and the count then passed the limit of 511 without firing; the time-out now compares with at least the limit, and the harness raised ERROR on update 1025 instead of 1024. The remaining misses are hold_off_the_null and swap_trim_on_a_timing_offset at -4 ps, which the comparator's noise sets, and input_at_4p2ghz_raises_error, which needs a measure of the input frequency that the logic does not have.
 
 Run cost of the CI run
    The CI run of commit 4efecf2, with four sign-off jobs on eight cores, did not finish within its 120 minutes. A sign-off run of the same commit on a clean clone here, with eight jobs on the eight cores and nothing else running beside it (run folder runs/ci_head), had finished every bench but the loop's after 47 minutes and the loop bench after 67 minutes, and its faults ran after that. Its benches took about 166 minutes of CPU without the loop bench, and the loop bench 48.1, 52.4 and 55.6 minutes at tt, ss and ff (loop run 1829, 2072 and 2274 s, detector mismatch run 661, 692 and 689 s, model fit 360, 345 and 322 s), all raised by the load of eight jobs. The model bench took 637 to 708 s a corner, and the fault on vdd_step_lock runs it again at all three. About 300 minutes of CPU cannot end within 120 minutes on four jobs, so CI now runs one job a core: more jobs raise every bench's CPU time with the load, but the wall time is the limit that a landing must meet, and the CPU sum is printed with the job count at which it was measured. The plan's four jobs on eight cores stand again once the sum is under 180 minutes (run_cost in signoff/pending).

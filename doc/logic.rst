@@ -71,7 +71,7 @@ Range ends
 
 A code at 127 with CMP low, or at 0 with CMP high, reads outward. In acquire, harmonic check and track the sequencer counts consecutive updates that read outward.
 
-* After 8 such updates the band is handed over. From code 127 the next faster band is loaded at code 6, and from code 0 the next slower band at code 121. The integrator then acquires (LOCK low). A hand-over inside acquire keeps the acquire update count, so bands that hand the code back and forth across a gap end in the acquire time-out.
+* After 16 such updates the band is handed over. The comparator's noise, about one code at the filter, gives runs of eight outward decisions when the null lies half a code from a range end, so a count of 8 handed over a band that held the null. From code 127 the next faster band is loaded at code 6, and from code 0 the next slower band at code 121. The integrator then acquires (LOCK low). A hand-over inside acquire keeps the acquire update count, so bands that hand the code back and forth across a gap end in the acquire time-out. The time-out compares the count as at least its limit, because a hand-over on the limit's own edge takes priority and the count passes the limit on its load edge.
 * Where there is no neighbour (code 127 in band 0, code 0 in band 3), 32 such updates relock from the preset through band search. That search raises ERROR when the input has left the range.
 * After a failed harmonic check, a hand-over toward the slower band raises ERROR. The faster band cannot then reach the null that the slower one held only as a harmonic.
 

@@ -25,6 +25,7 @@ MODES = {"normal": 0, "swap": 1, "half_line": 2, "duty_l": 3, "duty_p4": 4, "off
 
 LOCK_DISTANCE = 2
 LOSS_DISTANCE = 4
+HANDOVER_UPDATES = 16
 PINNED_UPDATES = 32
 
 class ModelError(ValueError):
@@ -666,7 +667,7 @@ class Logic:
 
     def _acquire(self, loaded):
         """Steps every update, larger while no reversal has come, until four reversals. A range end with
-        eight outward decisions hands over to the neighbouring band, which keeps the update count, and
+        16 outward decisions hands over to the neighbouring band, which keeps the update count, and
         32 with no neighbour go back to band search. After the update limit, which counts the load edge
         when there was one, the acquire restarts once from its first code and band."""
         self.state = "acquire"
@@ -690,7 +691,7 @@ class Logic:
             if reversal and decisions > 2:
                 coarse = False
             outward = outward + 1 if self._outward(cmp) else 0
-            if outward >= 8 and self._hand_over(cmp):
+            if outward >= HANDOVER_UPDATES and self._hand_over(cmp):
                 # the load edge takes no decision but counts as an update
                 yield from self._wait(1)
                 count += 1
@@ -886,7 +887,7 @@ class Logic:
                 window += 1
 
             # hand-over and range-end watch, on the code the decision was taken at
-            if outward >= 8 and self._hand_over(cmp):
+            if outward >= HANDOVER_UPDATES and self._hand_over(cmp):
                 return "handover"
             if outward >= PINNED_UPDATES:
                 self.lock = 0

@@ -99,7 +99,7 @@ module sequencer #(
     localparam logic [4:0] VOTES = 5'd8;
 
     localparam logic [9:0] ACQUIRE_LIMIT = 10'd511;
-    localparam logic [5:0] HANDOVER_COUNT = 6'd8;
+    localparam logic [5:0] HANDOVER_COUNT = 6'd16;
     localparam logic [5:0] PINNED_COUNT = 6'd32;
 
     logic [1:0]  s45_sync;
@@ -481,7 +481,7 @@ module sequencer #(
                                 state      <= skip[SKIP_HARMONIC] ? TRACK : HARMONIC_CHECK;
                                 vote_start <= 1'b1;
                             end
-                        end else if (acquire_count == ACQUIRE_LIMIT) begin
+                        end else if (acquire_count >= ACQUIRE_LIMIT) begin
                             if (restarted) begin
                                 error <= 1'b1;
                             end else begin

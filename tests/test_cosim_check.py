@@ -53,12 +53,13 @@ def test_lock_shows_only_after_the_harmonic_check():
     assert locks.index(True) == len(entry) + 1
 
 
-def test_eight_outward_decisions_are_refused():
-    bench.reference([0] * 7, 127)
+def test_a_hand_over_count_of_outward_decisions_is_refused():
+    bench.reference([0] * 15, 127)
     with pytest.raises(ValueError):
-        bench.reference([0] * 8, 127)
+        bench.reference([0] * 16, 127)
     with pytest.raises(ValueError):
-        bench.reference([1] * 12, 4)
+        bench.reference([1] * 24, 4)
+    assert bench.HANDOVER_UPDATES == 16
 
 
 def test_garbled_decision_fails():

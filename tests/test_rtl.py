@@ -500,8 +500,9 @@ def test_acquire_time_out_restarts_once_then_raises_error(tmp_path):
     restart = next(index for index, row in enumerate(rows) if row["restarted"])
     assert restart == 511
     assert rows[restart + 1]["dac"] == 30 and rows[restart + 1]["band"] == 1
+    # the second time-out comes on the load edge after a hand-over, which takes priority on its own edge
     error = next(index for index, row in enumerate(rows) if row["error"])
-    assert error == 1023
+    assert error == 1024
     assert rows[error]["name"] == "acquire" and rows[-1]["error"] == 1
 
 
