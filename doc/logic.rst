@@ -32,7 +32,7 @@ After reset the sequencer enables the regulator, trims the detector's offset, fi
    * - 2
      - band search
      - bands 0 to 3 in turn, 8 decisions at code 121 and then 8 at code 6, normal mode
-     - the first band read (+ at 121, − at 6) goes to acquire at code 121; − at 121 in band 0 is above range and no band accepted is below range, both ERROR
+     - the first band read (+ at 121, − at 6) goes to acquire at code 6, where the search left it; − at 121 in band 0 is above range and no band accepted is below range, both ERROR
    * - 3
      - acquire
      - integrator steps 2 LSB an update until the first reversal from the third decision on, then 1 LSB
@@ -115,7 +115,7 @@ The searches are successive approximations from the most significant bit down, s
 
 The reference search of the swap trim covers only the four codes from V0 − 2 to V0 + 1 (from 0 to 3 when V0 is below 2, and from 124 to 127 when it is above 125), with votes of 8 decisions. A result at either end of this window is used as it is and raises no ERROR.
 
-A 7-bit search takes 74 updates (13 for the first trial, 10 for each later one and one to take the result), a 5-bit HTRIM or DTRIM search 62 (13, then 12 for each later trial, and one), the swap reference 24 and a guard code of the band search 13. In the Icarus harness of tests/test_rtl.py (logic alone, behavioural detector, null in band 1) the cold start took 2048 updates for the regulator wait, 148 for the offset trim, 52 for the band search, 98 for the swap trim, 62 for the half-line trim, 210 for the duty trim (74, 74 and 62), 10 for the harmonic check and 7 or 8 for each reacquire near the null. From the end of the offset trim to LOCK it took 538 updates with the default lock window of 64, which is 2.7 µs at 3.2 GHz (5 ns an update) and 3.4 µs at 2.5 GHz. Each further band that band search rejects adds up to 26 updates.
+A 7-bit search takes 74 updates (13 for the first trial, 10 for each later one and one to take the result), a 5-bit HTRIM or DTRIM search 62 (13, then 12 for each later trial, and one), the swap reference 24 and a guard code of the band search 13. In the Icarus harness of tests/test_rtl.py (logic alone, behavioural detector, null in band 1) the cold start took 2048 updates for the regulator wait, 148 for the offset trim, 52 for the band search, 98 for the swap trim, 62 for the half-line trim, 210 for the duty trim (74, 74 and 62), 10 for the harmonic check and 7 or 8 for each reacquire near the null. From the end of the offset trim to LOCK it took 533 updates with the default lock window of 64, which is 2.7 µs at 3.2 GHz (5 ns an update) and 3.4 µs at 2.5 GHz. Acquire after band search starts from code 6, where the search's last vote left the code, and not from code 121. The slowest inputs need the most band search (three rejected bands for 2.5 GHz in band 3) and lock near the slow end of their band, so this start shortens the worst lock time of the model from 4.03 to 3.67 µs at ff, 3.75 to 3.60 µs at ss and 3.88 to 3.71 µs at tt (model, fits of the clean-clone CI run of commit 0d9739b), while a lock near code 121 takes up to about 60 updates longer than before. Each further band that band search rejects adds up to 26 updates.
 
 Calibration arithmetic
 ----------------------

@@ -615,7 +615,7 @@ class Logic:
                 start = "band_search"
             if start == "band_search":
                 yield from self._band_search()
-                yield from self._load(FAST_GUARD, self.band)
+                yield from self._load(SLOW_GUARD, self.band)
             elif start == "acquire":
                 yield from self._acquire(loaded=False)
             yield from self._lock_loop()
@@ -699,7 +699,7 @@ class Logic:
             elif outward >= PINNED_UPDATES:
                 self.lock = 0
                 yield from self._band_search()
-                yield from self._load(FAST_GUARD, self.band)
+                yield from self._load(SLOW_GUARD, self.band)
                 return
             else:
                 size = self.registers.acquire_first_step if coarse else 1
@@ -821,7 +821,7 @@ class Logic:
                 yield from self._load(self.code, self.band)
             elif outcome == "preset":
                 yield from self._band_search()
-                yield from self._load(FAST_GUARD, self.band)
+                yield from self._load(SLOW_GUARD, self.band)
             else:
                 if self.band == 0:
                     self._fail("harmonic lock in band 0")

@@ -444,7 +444,7 @@ module sequencer #(
                                 // late at the shortest delay: above range
                                 error <= 1'b1;
                             end else if (phase == 2'd1 && !vote_high) begin
-                                begin_acquire(FAST_GUARD, band);
+                                begin_acquire(SLOW_GUARD, band);
                             end else if (band == 2'd3) begin
                                 // no band holds the lock point: below range
                                 error <= 1'b1;
