@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := band rx div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
-.PHONY: all loop loop-trims signoff rtl test ci clean $(BENCHES)
+.PHONY: all loop loop-trims signoff rtl test ci clean datasheet $(BENCHES)
 
 all: loop
 
@@ -57,6 +57,16 @@ test:
 
 signoff: rtl
 	signoff run signoff/habqdll.toml
+
+# figures of the datasheet and the README from a sign-off report, with spec/values.csv beside it
+REPORT ?= build/signoff/habqdll/report.json
+RUN ?=
+
+datasheet:
+	@test -n "$(RUN)" || { echo "RUN must name the run that made $(REPORT)"; exit 1; }
+	$(PYTHON) scripts/block_diagram.py doc/block_diagram.png
+	$(PYTHON) scripts/area.py --rst doc/datasheet_area.rst
+	$(PYTHON) scripts/datasheet_figures.py $(REPORT) --run "$(RUN)" --output doc/datasheet_figures.rst --readme README.md
 
 ci:
 	bash .ci/run
