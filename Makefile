@@ -22,6 +22,11 @@ $(BENCHES):
 rtl-bench: rtl
 	$(PYTHON) benches/rtl.py
 
+# timing diagrams of the logic for doc/logic.rst, from the trace cases of rtl/tb/trace_cases.py
+.PHONY: timing-diagrams
+timing-diagrams:
+	$(PYTHON) scripts/timing_diagrams.py --out doc/timing --folder build/timing
+
 spacing30:
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/spacing.py --seeds 30
 

@@ -84,6 +84,7 @@ CHECK_VREF_V = 0.2e-3
 CHECK_TAU = 0.02
 
 LOCK_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
+RIPPLE_PHASES = 16
 STEP_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
 
 
@@ -715,6 +716,15 @@ def figures(params):
             held.append(lock)
     results["vdd_step_excursion_ps"] = max(excursions) * 1e12
     results["vdd_step_lock"] = min(held)
+
+    # ripple phase: the 200 MHz updates are locked to the 100 MHz ripple at 3.2 GHz
+    spread, jitters, held = model.ripple_phase_spread(params, NOMINAL_HZ, phases=RIPPLE_PHASES)
+    print(f"model: ripple of 30 mV at 100 MHz at {RIPPLE_PHASES} phases: tap jitter "
+          f"{', '.join(f'{jitter * 1e12:.3f}' for jitter in jitters)} ps pk-pk, LOCK held {held}", file=sys.stderr)
+    if not held:
+        results["failures"]["ripple_phase_spread_pct"] = "LOCK fell during the ripple"
+    else:
+        results["ripple_phase_spread_pct"] = spread
     return results
 
 
@@ -855,7 +865,7 @@ def fit_and_report(args, started, folder, rj):
     print(f"lock_band_3g2 = {band}")
     print(f"lock_code_3g2 = {code:.2f}")
     print(f"line_gain_ps_per_code_3g2 = {gain * 1e12:.4f}")
-    for key in ("lock_time_us", "tracking_bw_mhz", "vdd_step_excursion_ps"):
+    for key in ("lock_time_us", "tracking_bw_mhz", "vdd_step_excursion_ps", "ripple_phase_spread_pct"):
         if key in results:
             print(f"{key} = {results[key]:.4f}")
     for key, reason in results["failures"].items():

@@ -2506,6 +2506,8 @@ Logic bench with the measured comparator noise
 
    Attempt 1 on these misses: the hand-over count went from 8 to 16 outward decisions (rtl/sequencer.sv HANDOVER_COUNT, the model's HANDOVER_UPDATES, and the cosim check's reference). The logic bench (``python3 benches/rtl.py`` at commit 15fa560 plus this change, logic under Verilator around the committed tt fit) then gave 23 passed and 3 failed: the five null_near_a_range_end cases held LOCK, band and state for 20,000 updates, and every recorded figure of the bench (cold start in 580 updates, dither spread 2 LSB, swap null steps, VDD-step excursions) is unchanged. The model's lock times, tracking bandwidth and VDD steps on the fits of the clean-clone CI run of commit 0d9739b are unchanged at tt, ss and ff. A real hand-over now waits 16 updates (80 ns at 3.2 GHz) instead of 8. With 16, a time-out in the harness case fell on the edge of a hand-over, which takes priority, and the count then passed the limit of 511 without firing; the time-out now compares with at least the limit, and the harness raised ERROR on update 1025 instead of 1024. The remaining misses are hold_off_the_null and swap_trim_on_a_timing_offset at -4 ps, which the comparator's noise sets, and input_at_4p2ghz_raises_error, which needs a measure of the input frequency that the logic does not have.
 
+   Supply jitter and the ripple's phase (design review DR3). At 3.2 GHz the 200 MHz updates are locked to the 100 MHz ripple, so the loop's decisions could turn the ripple into code steps that depend on its phase. The loop model now starts the ripple (30 mV pk-pk, 100 MHz, comparator noise off as in the transistor run) in lock at 16 phases and reads the 90-degree tap's peak-to-peak error over three ripple periods after 5 ns (``model.ripple_phase_spread``). The spread over the phases, as a share of the largest, is the project row supply_jitter_ripple_phase (at most 10% at ss). The model bench at ss (``signoff sim signoff/habqdll.toml model --corner ss`` at commit 1f9fa39 plus this change) gave 0.242 ps pk-pk at every phase, a spread of 0.0005%, with LOCK held: the two decisions a ripple period read the ripple at opposite phases and never make the four equal decisions of a code step. The transistor figure (1.88 ps at the interpolator output) is mostly the direct VDD paths of the interpolator and its gates, which the model does not carry; over whole ripple periods their peak-to-peak does not depend on the phase. In the linear test plant with a pass-through VREG ripple, some phases do add a code step (0.4 ps), which tests/test_model.py keeps as the known answer of the measure.
+
    Lock time, attempt 3: acquire after band search now starts from the slow guard (code 6), where band search leaves the code, instead of the fast guard (code 121). The worst case of the lock time is the slowest input, 2.5 GHz, which band search finds last (band 3, three bands rejected) and whose null lies near the slow end of that band, 60 codes from code 121. In the model with the fits of the clean-clone CI run of commit 0d9739b the worst lock time went from 3.878, 3.753 and 4.032 µs to 3.712, 3.600 and 3.667 µs at tt, ss and ff; tracking bandwidth and the VDD-step excursions are unchanged, and nulls near code 121 now take up to about 60 updates longer (at most 3.56 µs at tt). The logic bench then gave 24 passed and 2 failed (swap_trim_on_a_timing_offset at -4 ps now passes, with 0.02 steps from the null), cold start in 527 updates against 580 and a dither spread of 1 LSB against 2. In the Icarus harness one noisy cold start (tests/test_rtl.py, 15% of decisions flipped within 3 trim codes of the threshold, seed 7) now lands DTRIM at 13 against 12: a majority of 8 with that flip rate is wrong about once in 20 votes near the threshold, and that case stays as a listed expected failure.
 
 Run cost of the CI run

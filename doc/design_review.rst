@@ -29,7 +29,7 @@ First review
      - Supply jitter judged at one interpolator code misses code 0, which has the longest VREG path, and the figure depends on the ripple phase.
      - costs margin
      - Supply-jitter run at interpolator code 0 and two ripple phases.
-     - benches/loop.py ripple run at ss, interpolator code 0 (supply_dj_ps, supply_dj_ckout_ps); one ripple phase on transistors, the second phase pending
+     - benches/loop.py ripple run at ss, interpolator code 0 (supply_dj_ps, supply_dj_ckout_ps), one ripple phase on transistors; the phase in the loop model, 16 phases at ss (project row supply_jitter_ripple_phase, benches/model.py)
    * - DR4
      - A differential-to-CMOS receiver wholly on VDD puts 1.5 to 2 ps of supply jitter on the clock at ss.
      - blocks supply jitter

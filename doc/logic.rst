@@ -390,10 +390,41 @@ rtl/build.py compiles the logic with Icarus for d_cosim. build(outdir, preset_co
 
 The transistor loop run (benches/loop.py) starts from a preset VREG, so it builds with preset_regulator=1 and the trims from its own calibration of the nominal deck, with a lock window of 16. The logic then leaves reset in acquire at the preset code and band with LDO_EN high, and PRESET_SKIP is 0b01111 (offset, swap, half-line and duty trims skipped). No trim moves during the run and the detector stays in normal mode. The sequence is acquire, harmonic check (10 updates, with the integrator running) and track, and LOCK rises when the 16-update window closes, which the harmonic check does not delay. In the Icarus harness a start 12 codes from the null gave LOCK after 25 to 27 updates (logic alone, no loop delay).
 
+Timing diagrams
+---------------
+
+The diagrams are drawn from short closed-loop runs of the RTL. rtl/tb/trace_cases.py runs the top under cocotb and Verilator, as the logic bench does, with the loop model's plant at the committed tt fit (habqdll/params/tt.json) around it, and records the logic's outputs once an update. ``make timing-diagrams`` runs the six cases and redraws every PNG under doc/timing with scripts/timing_diagrams.py, which writes the case into each PNG's subtitle and into its metadata (Software, Source). The logic is the RTL and the loop is the model, so the settling of the filter and the code of the null are the model's at tt and not the transistors'. The figures quoted below come from the run of the RTL of commit 9b29eca.
+
+The x axis counts CKDIV updates from the release of RST_N, one row a rising edge. The state row names each state where the name fits and otherwise shows its STATE code from the sequencer table. "CMP high in 8" is the share of high decisions in the last 8 updates. Red dashed lines mark register writes and changes of the input, drawn from the update on which they take effect.
+
+.. figure:: timing/startup.png
+
+   Cold start at 3.2 GHz (case startup). The regulator wait of 2048 updates is drawn squeezed. The offset trim takes 148 updates in modes 5 and 6, band search rejects band 0 and accepts band 1 after 52, and LOCK rises at update 2726, 526 updates after the offset trim, when the 64-update lock window closes, which the harmonic check does not delay.
+
+.. figure:: timing/hold.png
+
+   Hold in track (case hold). After hold is set the input moves to 3.279 GHz, which puts the null 6 codes above the held code 6. The code and LOCK stay put for 150 updates while every decision reads late. After hold is cleared the code walks to the new null, LOCK falls when it leaves 4 LSB of its anchor and rises again 64 updates later, all in track.
+
+.. figure:: timing/bypass.png
+
+   Bypass from lock (case bypass). LOCK falls on the update that enters bypass, and the DAC code and band follow BYPASS_CODE and BAND (code 100 in band 2, then code 26 in band 1). Clearing bypass starts acquire from code 26 in band 1, followed by the harmonic check and track, and LOCK rises 82 updates after the release.
+
+.. figure:: timing/relock.png
+
+   Input step from 3.2 to 3.35 GHz in lock (case relock). The integrator follows in track from code 6 to 17 without leaving the state. LOCK falls 34 updates after the step and rises again 70 updates later.
+
+.. figure:: timing/handover.png
+
+   Band hand-over (case handover). The input steps from 3.2 to 3.1 GHz, where band 1 holds no null in the plant. The code runs down to 0 in track, and after 16 updates that read outward there the next slower band (band 2) is loaded at code 121. Acquire, the harmonic check and track follow, and LOCK rises at code 38 of band 2.
+
+.. figure:: timing/error.png
+
+   Input 10% above band 0's reach at code 121, 5.68 GHz (case error). Band search reads late at the fast guard of band 0, which is above range, and ERROR rises 13 updates into band search. The sequencer stays in band search at band 0 and code 121, and LOCK stays low.
+
 Verification
 ------------
 
-tests/test_rtl.py runs the top in Icarus inside a harness whose behavioural detector reads every mode in trim codes, so that each search lands on a code known from the harness's own parameters. It covers the cold start with every search, the swap arithmetic in both signs, band search with accepted, above-range and below-range inputs, the acquire time-out, harmonic-lock escape and its errors, hold, bypass, loss of lock, hand-over, pinning and the transistor loop's preset. Verilator lint (-Wall) runs on the same sources through ``make rtl``.
+tests/test_rtl.py runs the top in Icarus inside a harness whose behavioural detector reads every mode in trim codes, so that each search lands on a code known from the harness's own parameters. It covers the cold start with every search, the swap arithmetic in both signs, band search with accepted, above-range and below-range inputs, the acquire time-out, harmonic-lock escape and its errors, hold, bypass, loss of lock, hand-over, pinning and the transistor loop's preset. Verilator lint (-Wall) runs on the same sources through ``make rtl``. tests/test_timing_diagrams.py runs the start-up case of the timing diagrams and checks its states in order from reset to LOCK, the regulator wait and that LOCK is high only in track.
 
 The loop model's logic (``Logic`` in habqdll/model.py), which the model's lock time runs, must take the same decisions as the RTL on the same edges. tests/test_rtl.py drives it with a Python copy of the harness's detector and compares state, band, DAC code, trims, detector mode and LOCK with the RTL on every edge, for the cold start, a rejected band, both signs of the swap arithmetic, harmonic-lock escape from a cold start and from a preset, every ERROR of band search, offset, swap and harmonic check, a harmonic lock found in track, a loss of lock, and the range ends: a hand-over to a faster and to a slower band, 32 outward decisions with no neighbour, and an acquire that times out across a gap between two bands. At a range end both count an update as outward from the code at which its decision was taken, a hand-over inside acquire keeps the update count and its load edge takes no decision, and the restart after a time-out loads the code and band at which acquire began.
 

@@ -1089,6 +1089,42 @@ def vdd_step(params, frequency, size_v, seed=1, settle_updates=600, after_update
     return excursion, held, after
 
 
+def ripple_jitter(params, frequency, phase_rad, pk_pk_v=0.030, ripple_hz=100e6, periods=3, settle_s=5e-9,
+                  seed=1, settle_updates=600):
+    """Peak-to-peak error (s) of the 90-degree tap over whole periods of a VDD ripple that starts in lock at
+    phase_rad, and whether LOCK held. The comparator's noise is off, as in the transistor ripple run."""
+    band = params.search_band(frequency)
+    if band is None:
+        raise ModelError(f"no band at {frequency / 1e9:.3f} GHz")
+    start = int(round(params.lock_code(band, frequency)))
+    plant = Plant(params, frequency, seed=seed, preset_code=start, preset_band=band, comparator_noise_v=0.0)
+    logic = Logic(Registers(skip_swap=True, skip_half_line=True, skip_duty=True), start="acquire",
+                  code=start, band=band)
+    before = run_loop(plant, logic, settle_updates)
+    if not before["lock"][-1]:
+        raise ModelError("no LOCK before the ripple")
+    plant.settings["vdd_ripple"] = (pk_pk_v, ripple_hz, phase_rad - 2 * math.pi * ripple_hz * plant.time)
+    skip = math.ceil(settle_s * frequency)
+    window = int(round(periods * frequency / ripple_hz))
+    after = run_loop(plant, logic, math.ceil((skip + window) / CYCLES_PER_UPDATE) + 1)
+    errors = after["cycle_errors_ps"][skip:skip + window]
+    if len(errors) < window:
+        raise ModelError("the ripple run ended before its window")
+    held = int(not after["error"] and all(after["lock"]))
+    return (max(errors) - min(errors)) * 1e-12, held
+
+
+def ripple_phase_spread(params, frequency, phases=4, **options):
+    """Supply jitter of the tap at equally spaced ripple phases: (spread in percent of the largest, the
+    jitters in s, LOCK held at every phase)."""
+    results = [ripple_jitter(params, frequency, 2 * math.pi * k / phases, **options) for k in range(phases)]
+    jitters = [jitter for jitter, _ in results]
+    largest = max(jitters)
+    if not largest > 0:
+        raise ModelError("the ripple moved the tap by nothing")
+    return 100 * (largest - min(jitters)) / largest, jitters, min(held for _, held in results)
+
+
 # fits
 
 def fit_polynomial(x, y, degree):

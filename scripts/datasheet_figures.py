@@ -192,6 +192,9 @@ def judge(row, corners, report, values, statuses, pending):
     binding = not row.get("stretch") and ("min" in row or "max" in row)
     if binding:
         if row["name"] not in statuses:
+            # a row added to the configuration after the run has neither a figure nor a verdict there
+            if found is None:
+                return cells, "not run (row added after this run)"
             raise ReportError(f"spec.{row['name']}: binding row without a spec item in the report")
         if (statuses[row["name"]] == "pass") != (status == "met"):
             raise ReportError(f"spec.{row['name']}: the report says {statuses[row['name']]}, the values say {status}")

@@ -165,3 +165,26 @@ def test_corner_missing_from_values_is_not_run(tmp_path):
 def test_value_that_is_not_a_number_fails(tmp_path):
     values = (CASES / "values.csv").read_text().replace("inl,tt,0.3,", "inl,tt,nan,")
     assert copy_case(tmp_path, values).returncode != 0
+
+
+def test_row_added_after_the_run_is_not_run(tmp_path):
+    folder = tmp_path / "case"
+    folder.mkdir()
+    for name in ("report.json", "limits.toml", "pending", "values.csv"):
+        shutil.copy(CASES / name, folder / name)
+    (folder / "config.toml").write_text((CASES / "config.toml").read_text() + '''
+[[spec]]
+name = "added"
+figure = "model.added_figure"
+max = 10
+unit = "%"
+about = "a row added after the run"
+''')
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder / "report.json"), "--run", "case",
+                             "--limits", str(folder / "limits.toml"), "--config", str(folder / "config.toml"),
+                             "--pending", str(folder / "pending"), "--values", str(folder / "values.csv"),
+                             "--output", str(tmp_path / "figures.rst")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    added = rows((tmp_path / "figures.rst").read_text())["added"]
+    assert added[-1] == "not run (row added after this run)"
+    assert "met" not in added[-1]

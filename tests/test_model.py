@@ -1049,3 +1049,37 @@ def test_scalar_interp_and_clip_match_numpy_to_the_bit():
     assert model.interp(127, (0, 64, 127), (1.0, 3.0, 0.0)) == 0.0
     assert model.clip(2.0, -1.0, 1.0) == 1.0 and model.clip(-2.0, -1.0, 1.0) == -1.0
     assert model.clip(0.25, -1.0, 1.0) == 0.25 and math.isnan(model.clip(float("nan"), -1.0, 1.0))
+
+
+# supply ripple in lock
+
+def test_ripple_jitter_is_the_regulator_pass_through():
+    # 10% of a 30 mV pk-pk ripple reaches VREG, 3 mV at 0.4 ps a millivolt: 1.2 ps pk-pk on the tap
+    for gain, expected in ((0.1, 1.2), (0.2, 2.4)):
+        params = linear_params(regulator_vdd_ripple=[gain] * 3, regulator_vdd_dc=gain)
+        jitter, held = model.ripple_jitter(params, 3.2e9, 0.0)
+        assert held == 1
+        assert jitter * 1e12 == pytest.approx(expected, rel=0.02)
+
+
+def test_ripple_jitter_without_pass_through_is_the_dither():
+    jitter, held = model.ripple_jitter(linear_params(), 3.2e9, 0.0)
+    assert held == 1 and jitter * 1e12 == pytest.approx(0.4, rel=0.02)
+
+
+@pytest.mark.parametrize("values", [[1.0, 0.8, 0.9, 1.0], [0.8, 1.0, 1.0, 0.9]])
+def test_ripple_phase_spread_is_taken_against_the_largest(monkeypatch, values):
+    answers = iter([(value * 1e-12, 1) for value in values])
+    monkeypatch.setattr(model, "ripple_jitter", lambda *args, **options: next(answers))
+    spread, jitters, held = model.ripple_phase_spread(linear_params(), 3.2e9, phases=4)
+    assert spread == pytest.approx(20.0)
+    assert held == 1 and len(jitters) == 4
+
+
+def test_ripple_phase_spread_fails_on_no_jitter_and_reports_a_lost_lock(monkeypatch):
+    monkeypatch.setattr(model, "ripple_jitter", lambda *args, **options: (0.0, 1))
+    with pytest.raises(model.ModelError):
+        model.ripple_phase_spread(linear_params(), 3.2e9, phases=4)
+    answers = iter([(1e-12, 1), (1e-12, 0)])
+    monkeypatch.setattr(model, "ripple_jitter", lambda *args, **options: next(answers))
+    assert model.ripple_phase_spread(linear_params(), 3.2e9, phases=2)[2] == 0

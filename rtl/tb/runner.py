@@ -19,8 +19,8 @@ PARAMS = ROOT / "habqdll" / "params" / "tt.json"
 BUILD_JOBS = 2
 
 
-def run(folder, params=PARAMS, pattern=None):
-    """Build into folder/sim_build and run the cases; returns the path of cocotb's results file.
+def run(folder, params=PARAMS, pattern=None, module=MODULE, environment=None, jobs=BUILD_JOBS):
+    """Build into folder/sim_build and run the cases of a test module; returns the path of cocotb's results file.
 
     The model parameters are checked before the build, so that a missing or garbled file stops
     the run instead of failing every case the same way.
@@ -41,16 +41,16 @@ def run(folder, params=PARAMS, pattern=None):
         if stale.exists():
             stale.unlink()
 
-    cocotb_runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    cocotb_runner.MAX_PARALLEL_BUILD_JOBS = jobs
     simulator = cocotb_runner.get_runner("verilator")
     simulator.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel=TOP,
                     build_dir=folder / "sim_build", always=True,
                     log_file=folder / "build.log")
     path = os.pathsep.join([str(TB), str(ROOT)] + [item for item in [os.environ.get("PYTHONPATH")] if item])
-    return simulator.test(test_module=MODULE, hdl_toplevel=TOP, test_filter=pattern, test_dir=TB,
-                          build_dir=folder / "sim_build", results_xml=str(results), seed=1,
-                          extra_env={"HABQDLL_MODEL_PARAMS": str(params), "HABQDLL_RTL_FIGURES": str(figures),
-                                     "PYTHONPATH": path},
+    extra_env = {"HABQDLL_MODEL_PARAMS": str(params), "HABQDLL_RTL_FIGURES": str(figures), "PYTHONPATH": path}
+    extra_env.update(environment or {})
+    return simulator.test(test_module=module, hdl_toplevel=TOP, test_filter=pattern, test_dir=TB,
+                          build_dir=folder / "sim_build", results_xml=str(results), seed=1, extra_env=extra_env,
                           log_file=folder / "sim.log")
 
 
