@@ -1,6 +1,6 @@
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := band rx div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
+BENCHES := band rx obuf div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
 .PHONY: all loop loop-trims signoff rtl test ci clean datasheet $(BENCHES)
 

@@ -20,6 +20,14 @@ LOAD = 20e-15
 POINTS = [("_vreg_low", 0.40), ("_vreg_vdd", None)]
 
 
+def worst_duty(duties):
+    """Largest magnitude of the points' duty errors."""
+    values = np.asarray(list(duties), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no duty error, or one that is not a number")
+    return float(np.max(np.abs(values)))
+
+
 def deck(folder, vdd, vreg, stop):
     period = 1.0 / FREQUENCY
     width = period / 2 - rx.EDGE
@@ -27,13 +35,15 @@ def deck(folder, vdd, vreg, stop):
         f"Vdd VDD 0 {vdd}",
         f"Vreg VREG 0 {vreg}",
         "Vss VSS 0 0",
-        # interpolator output stand-in: an inverter on VREG driven through 50 ohm
+        # interpolator output stand-in: its 2-fin lvt output inverter on VREG, driven through 50 ohm
         f"Vin SRC 0 PULSE(0 {vreg} {period / 4:.6e} {rx.EDGE} {rx.EDGE} {width:.6e} {period:.6e})",
         f"Rsrc SRC DRV {rx.SOURCE_OHMS}",
-        "Ndrv_p IN DRV VREG VREG pmos_rvt nfin=2",
-        "Ndrv_n IN DRV VSS VSS nmos_rvt nfin=2",
+        "Cw_DRV DRV VSS {cwire}",
+        "Ndrv_p IN DRV VREG VREG pmos_lvt nfin=2",
+        "Ndrv_n IN DRV VSS VSS nmos_lvt nfin=2",
         "Cw_IN IN VSS {cwire}",
         "xbuf IN OUT VDD VREG VSS obuf",
+        # a lane's clock input, as in the loop bench
         f"Cload OUT VSS {LOAD}",
         # a shunt on every node lets the cold operating point converge, as in the rx bench
         ".options method=trap rshunt=1e10",
@@ -55,6 +65,7 @@ def run_point(suffix, vreg, vdd):
     t = wave["in"][0]
     start = 4 * period
     in_rise = measure.crossings(t, wave["in"][1], vreg / 2, "rise")
+    in_fall = measure.crossings(t, wave["in"][1], vreg / 2, "fall")
     out_rise = measure.crossings(t, wave["out"][1], vdd / 2, "rise")
     out_fall = measure.crossings(t, wave["out"][1], vdd / 2, "fall")
     in_rise = in_rise[in_rise >= start]
@@ -62,10 +73,11 @@ def run_point(suffix, vreg, vdd):
     out_late = wave["out"][1][t >= start]
     swing = float(np.max(out_late) - np.min(out_late))
     duty = rx.duty_error_pct(out_rise[out_rise >= start], out_fall[out_fall >= start])
+    in_duty = rx.duty_error_pct(in_rise, in_fall[in_fall >= start])
     if delay.size < CYCLES - 2:
         raise measure.MeasureError(f"only {delay.size} output edges")
-    print(f"obuf{suffix}: delay {np.mean(delay) * 1e12:.2f} ps, swing {swing:.3f} V, duty {duty:.2f} %, "
-          f"cpu {cpu:.1f} s", file=sys.stderr)
+    print(f"obuf{suffix}: delay {np.mean(delay) * 1e12:.2f} ps, swing {swing:.3f} V, duty {duty:.2f} % "
+          f"(input {in_duty:.2f} %), cpu {cpu:.1f} s", file=sys.stderr)
     return float(np.mean(delay)), duty, swing, cpu
 
 
@@ -82,6 +94,8 @@ def main():
             results[f"obuf_swing_v{suffix}"] = swing
             good = good and swing > 0.9 * vdd
             total += cpu
+        duties = [results[f"obuf_duty_error_pct{suffix}"] for suffix, _ in POINTS]
+        results["obuf_duty_error_pct"] = worst_duty(duties)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"obuf bench failed: {error}", file=sys.stderr)
         return 1

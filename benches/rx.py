@@ -22,11 +22,22 @@ MEASURE_CYCLES = 16
 POINTS = [("", 3.2e9, 0.49), ("_2p5g", 2.5e9, 0.42), ("_4g", 4.0e9, 0.56)]
 
 # supply steps of the sensitivity run
+# The first step waits 48 cycles. Until then the CK delay still falls as the load supply filter
+# settles from the operating point (about 2.4 ns at ss), a curve that the straight trend taken out
+# of each step would not follow over the window.
+STEP_SETTLE_CYCLES = 48
+TREND_EDGES = 8
 STEP_MV = 10.0
 STEP_EDGE = 25e-12
 STEP_WINDOW = 5e-9
-# 2 ps, as in the other runs: at ss the result came within 0.00006 ps/mV of a 1 ps run for about 40% less CPU
-STEP_TIME_STEP = 2e-12
+# the step back waits two windows, so that the first step's slow tail (the load supply filter) has
+# nearly died out under the straight trend fitted before it
+STEP_GAP = 10e-9
+# 3 ps: at ss the figure came 0.00009 ps/mV below a 2 ps run for about 28% less CPU, which pays for
+# the longer settling and gap. At ff, -40 C, 3 ps stopped with "timestep too small" at CKIN_P half a
+# nanosecond after the step, so ff keeps 2 ps.
+STEP_TIME_STEP = 3e-12
+STEP_TIME_STEP_FF = 2e-12
 
 
 def duty_error_pct(rises, falls):
@@ -60,27 +71,32 @@ def skew(first, second, period):
     return float(np.mean(difference))
 
 
-def worst_step_change(times, values, steps, window):
-    """Largest change of a per-edge value after a supply step, per unit of step.
+def step_changes(times, values, steps, window, span=TREND_EDGES):
+    """Change of a per-edge value after each supply step, per unit of step, signed.
 
-    steps lists (time, size). Each change is taken against the mean of the last four values before
-    that step and followed for window seconds.
+    steps lists (time, size). Each change is the largest departure within window seconds of its step
+    from the straight line fitted to the last span values before it, which must lie at least half a
+    window after any earlier step.
     """
     times = np.asarray(times, float)
     values = np.asarray(values, float)
     if times.size != values.size:
         raise measure.MeasureError("edge times and values differ in length")
-    worst = None
+    changes = []
+    earliest = -np.inf
     for when, size in steps:
         if size == 0:
             raise measure.MeasureError("a step of zero")
-        before = values[times < when][-4:]
-        after = values[(times >= when) & (times < when + window)]
-        if before.size < 4 or after.size < 4:
-            raise measure.MeasureError(f"fewer than four edges around the step at {when:.3e} s")
-        change = float(np.max(np.abs(after - np.mean(before)))) / abs(size)
-        worst = change if worst is None else max(worst, change)
-    return worst
+        before = np.nonzero((times < when) & (times >= earliest))[0][-span:]
+        after = (times >= when) & (times < when + window)
+        if before.size < span or np.count_nonzero(after) < 4:
+            raise measure.MeasureError(f"{before.size} edges before and {np.count_nonzero(after)} after the step at "
+                                       f"{when:.3e} s, {span} and 4 are needed")
+        slope, offset = np.polyfit(times[before] - when, values[before], 1)
+        departure = values[after] - (offset + slope * (times[after] - when))
+        changes.append(float(departure[np.argmax(np.abs(departure))]) / size)
+        earliest = when + window / 2
+    return changes
 
 
 def source_lines(frequency, vdd, vreg, stop, vdd_source=None):
@@ -180,14 +196,15 @@ def run_sensitivity(point):
     frequency, vreg = 3.2e9, 0.49
     period = 1.0 / frequency
     vdd = point["vdd"]
-    first = (SETTLE_CYCLES + 8) * period
-    second = first + STEP_WINDOW
+    first = STEP_SETTLE_CYCLES * period
+    second = first + STEP_GAP
     stop = second + STEP_WINDOW
     up = vdd + STEP_MV * 1e-3
     source = (f"Vdd VDD 0 PWL(0 {vdd} {first:.6e} {vdd} {first + STEP_EDGE:.6e} {up} "
               f"{second:.6e} {up} {second + STEP_EDGE:.6e} {vdd})")
     folder = ngspice.workdir("rx_vdd_step")
-    _, cpu = ngspice.run(deck(folder, frequency, vdd, vreg, stop, STEP_TIME_STEP, source, "rx supply step"),
+    step = STEP_TIME_STEP_FF if point["name"] == "ff" else STEP_TIME_STEP
+    _, cpu = ngspice.run(deck(folder, frequency, vdd, vreg, stop, step, source, "rx supply step"),
                          folder, "rx_vdd_step")
     wave = measure.read_wrdata(folder / "wave.txt", NAMES)
     t = wave["ck"][0]
@@ -196,8 +213,10 @@ def run_sensitivity(point):
     ck_rise = measure.crossings(t, wave["ck"][1], vreg / 2, "rise")
     delay = measure.delays(inputs, ck_rise, period)
     times = inputs[:delay.size]
-    value = worst_step_change(times, delay * 1e12, [(first, STEP_MV), (second, -STEP_MV)], STEP_WINDOW)
-    print(f"rx supply step: {value:.4f} ps/mV, cpu {cpu:.1f} s", file=sys.stderr)
+    changes = step_changes(times, delay * 1e12, [(first, STEP_MV), (second, -STEP_MV)], STEP_WINDOW)
+    value = max(abs(change) for change in changes)
+    print(f"rx supply step: {changes[0]:+.5f} ps/mV up, {changes[1]:+.5f} ps/mV down, cpu {cpu:.1f} s",
+          file=sys.stderr)
     return value, cpu
 
 

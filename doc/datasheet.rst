@@ -424,7 +424,7 @@ Wire-load capacitors are no devices and are left out. Resistors are listed but n
 
 .. include:: datasheet_area.rst
 
-The estimate from ``python3 scripts/area.py`` on the netlists of this tree is about 0.041 mm². The capacitors take almost all of it: 380 pF of MOS capacitance (200 pF on VREG, the reference filter's 150 pF, the reference amplifier's 20 pF compensation and 10 pF in smaller filters) against about 58,000 fins.
+The estimate from ``python3 scripts/area.py`` on the netlists of this tree is about 0.042 mm². The capacitors take almost all of it: 384 pF of MOS capacitance (200 pF on VREG, the reference filter's 150 pF, the reference amplifier's 20 pF compensation and 14 pF in smaller filters, 12 pF of them on the receiver's load supply) against about 58,000 fins.
 
 Logic area
    The logic's area comes from the flow bench (the OpenROAD flow of the logic) and is given in the design notes, section Logic layout. No figure is given here until that run is made.

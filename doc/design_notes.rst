@@ -56,6 +56,57 @@ VDD sensitivity
 Bias settling
    400k replica-bias resistors left 4.4 ns of settling and 1.5 ps of drift in the measured delay. They are 30k now.
 
+Drift in the supply-step run
+   The supply-step run measured each VDD step against the mean of the four CK delays before it, and its first step came 32 cycles (10 ns) after the operating point. The load supply filter was still settling from its operating-point value then, with a time constant of about 2.4 ns at ss, so the CK delay fell by about 0.001 ps a cycle before the step and kept falling inside the 5 ns window, which the figure counted as part of the step. The run now steps VDD up by 10 mV after 48 cycles (15 ns) and back 10 ns later, and reads each step as the largest departure within 5 ns from a straight line fitted to the 8 CK delays before it (``rx.step_changes``). The step back waits two windows because the first step's own slow tail also follows the filter, and a straight line laid on that tail 5 ns after the step overstated the second step (0.0204 against 0.0189 ps/mV with the 12 pF filter below). With the receiver unchanged, the row's figure at ss went from 0.0216 ps/mV (CI run of commit 0d9739b) to 0.0212 ps/mV (0.0207 for the step up, 0.0212 for the step down, 2 ps time step). The settled sensitivity is about the same: 3.2 GHz clock runs of the bench at VDD 0.665 and 0.675 V gave CK delays of 48.529 and 48.312 ps, 0.0217 ps/mV.
+
+Path of the VDD sensitivity
+   Copies of the step deck at ss put one part at a time on a constant supply at the nominal VDD (32-cycle start, step up only, so the start's drift leaves about 0.0015 ps/mV in each figure). With the line's trim gates on it the step still moved CK by 0.0197 ps/mV (0.0198 for the deck as built), and with the receiver's VDD output stage on it by 0.0218 ps/mV. With the receiver's whole VDD pin, or only its filter resistor, on the constant supply the step moved CK by under 0.004 ps/mV. The delay therefore follows the pair's load supply VDDP, and the settled change is the pair's own, which the coupling capacitors pass on to the VREG stage.
+
+Attempt 1 on the VDD sensitivity: a slower load supply filter
+   The filter capacitor went from 8 to 12 pF (14.4 pF at ss, a time constant of 4.3 ns against 2.9 ns, about half a period of the 100 MHz ripple). The operating point does not change, so the settled sensitivity stays near 0.022 ps/mV, but within the 5 ns window the step moves CK by 0.0179 ps/mV up and 0.0189 ps/mV down at ss (2 ps time step), and the row is met. Every clock figure of the rx bench stayed the same to its printed digit at ss (delay 48.53, 54.60 and 44.85 ps, duty error −0.054, +0.042 and −0.140%, skew 0.568, 0.314 and 0.697 ps at 3.2, 2.5 and 4 GHz). For a sine on VDD, a first-order filter of 4.3 ns passes 0.35 of the settled change at 100 MHz against 0.48 at 2.9 ns (a calculation, not a run).
+
+   With the 10 ns gap the step run took 91.6 s of CPU at ss, against 66.7 s with a 5 ns gap, so its time step went from 2 to 3 ps. That moved the figure from 0.01885 to 0.01876 ps/mV at ss (0.5%, against 6% of margin) and the CPU to 70.8 s. The run's former timing (first step after 32 cycles, 5 ns gap, 2 ps) took 67.1 s on the same circuit and machine. With that timing the trend reading gave 0.0167 ps/mV up and 0.0205 ps/mV down, the first low because the straight trend overshoots the start's decaying drift and the second high because it overshoots the first step's tail.
+
+   .. list-table:: rx bench with the 12 pF filter and a 3 ps step run (``signoff sim signoff/habqdll.toml rx`` on commit 9b29eca with this change)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - VDD step, up / down (ps/mV)
+        - −0.0144 / −0.0150
+        - −0.0179 / −0.0188
+        - −0.0110 / −0.0111
+      * - rx_vdd_sensitivity_ps_per_mv (row at ss, 0.02)
+        - 0.0150
+        - 0.0188
+        - 0.0111
+      * - CK delay at 3.2 GHz (ps)
+        - 41.58
+        - 48.53
+        - 34.42
+      * - CK duty error at 3.2 GHz (%)
+        - −0.058
+        - −0.054
+        - −0.063
+      * - CK to CKB skew at 3.2 GHz (ps)
+        - 0.65
+        - 0.57
+        - 0.63
+      * - step run CPU (s)
+        - 63.0
+        - 70.8
+        - 94.2
+      * - bench CPU (s)
+        - 181.0
+        - 187.8
+        - stops at 2.5 GHz
+
+   At ff the time step of the step run stays 2 ps, because at 3 ps it stopped with "timestep too small" at CKIN_P 0.47 ns after the first step. The ff bench run stops at the operating point of its 2.5 GHz clock run (VREG 0.42 V, "timestep too small" at RSTB in the transient's operating point), with the receiver of commit 9b29eca as well, and CI runs the rx bench only at ss. Its ff column therefore takes the 3.2 GHz clock figures from that bench run and the step figures from the step run alone (``HABQDLL_CORNER=ff`` with ``rx.run_sensitivity``). The 4 GHz clock run at ff gives a delay of 30.85 ps, a duty error of −0.014% and 0.44 ps of skew.
+
+   The model's tt fit (habqdll/params/tt.json) keeps the receiver sensitivity measured with the 8 pF filter, −0.0232 ps/mV. The fit's own runs (``rx.supply_sensitivity`` at tt, VREG 0.4458 V) now give −0.0187 ps/mV. The model reads it only into the output error of its records, which no row reads, so the fit is left as it is until its next regeneration.
+
 Divider and level-up
 --------------------
 
@@ -67,6 +118,35 @@ Reset edge
 
 Output buffer duty error
    The level-up's PMOS pull-up is slow against its pull-down, which leaves 3 to 8.5% duty error at CKOUT. It is an open item of the output buffer.
+
+Output buffer bench
+   benches/obuf.py drives the output buffer from a copy of the interpolator's output inverter (2 fins lvt on VREG), whose input comes through 50 ohm from a 25 ps trapezoid at 3.2 GHz, and loads CKOUT with the 20 fF of a lane's clock input. It runs at VREG 0.40 V and at VREG equal to VDD, and the project row ckout_duty takes the larger duty error of the two against 1%. The figures below are from ``signoff sim signoff/habqdll.toml obuf`` at each corner on commit 9b29eca with the bench's row added. The stand-in inverter's own duty error at IN is −0.09 to −0.51%, of the other sign, so the buffer's own part is slightly larger than the row's figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - duty error at VREG 0.40 V (%)
+        - 6.68
+        - 8.13
+        - 5.41
+      * - duty error at VREG = VDD (%)
+        - 5.09
+        - 6.46
+        - 4.04
+      * - delay IN to CKOUT at VREG 0.40 V (ps)
+        - 50.0
+        - 65.0
+        - 39.5
+      * - bench CPU (s)
+        - 2.1
+        - 2.5
+        - 2.5
+
+   The high time is long at every point. The level-up's node X falls through a 4-fin slvt pull-down but rises only through a 1-fin rvt cross-coupled pull-up, so the falling edge of its output, and of CKOUT, comes late. The row is pending until the output stage is redesigned (a buffer on VREG, or a level-up sized for equal edges).
 
 Regulator and reference DAC
 ---------------------------
@@ -849,7 +929,8 @@ coupling capacitors 24 fF with 10 kOhm bias resistors (the same 240 ps bias time
 receiver bench now loads CK and CKB with the whole line. At tt it gives a CK delay of 41.6 ps, a
 duty error of −0.06% and 0.65 ps of CK to CKB skew at 3.2 GHz (168 s of CPU). At ss the VDD
 sensitivity is 0.0216 ps/mV against the project's 0.02 ps/mV (0.032 ps/mV before), so that row
-stays pending.
+stayed pending until the supply-step run was corrected and the load supply filter enlarged (Receiver,
+Attempt 1 on the VDD sensitivity).
 
 Phase detector
 --------------
@@ -864,7 +945,39 @@ MOS capacitors in the trim
    Trim devices with drain and source tied made the first operating-point attempt fail about half the time. Switched ideal capacitors with 1-fin NMOS switches replace them.
 
 Comparator at ff
-   At ff, -40 C, the comparator benches stop with "timestep too small" near a clock edge. Node shunts and gear integration did not clear it. The cause is open, and the ff figures of the detector and comparator are missing.
+   At ff, -40 C, the first comparator benches stopped with "timestep too small" near a clock edge, and node shunts and gear integration did not clear it. The cause was the testbench's load inverters on Q and QB, whose outputs had no wire estimate (Closed loop, Comparator decks at ff, -40 C). In the clean-clone CI run of commit 0d9739b no comparator deck stopped at any corner. The bench reruns a stopped deck with another step and prints a notice when it does, and no notice appears in its log at tt, ss or ff, while the kept logs of the last search deck and of the held-decision deck reach their end marker without a stop. The row comparator_decision_held is met at every corner (comp_q_stable = 1 over 10 alternating updates of 1 mV overdrive).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (comparator bench, CI run of commit 0d9739b)
+        - tt
+        - ss
+        - ff
+      * - decision held across every update
+        - 1
+        - 1
+        - 1
+      * - slowest resolve after a 1 mV overdrive (ps)
+        - 157.1
+        - 270.7
+        - 91.7
+      * - threshold at trim code 64 (mV)
+        - −1.03
+        - −0.95
+        - −1.15
+      * - smallest carry step (mV)
+        - 1.85
+        - 1.90
+        - 1.83
+      * - thresholds fall over codes 0, 31, 32, 63, 64, 65, 95, 96, 127
+        - 1
+        - 1
+        - 1
+      * - CPU (s)
+        - 79.6
+        - 75.6
+        - 69.3
 
 Detector and calibration
 ------------------------
@@ -992,6 +1105,13 @@ Code-dependent bus load
 
 Mixing edge at ff
    The unstacked slice inverter is about twice as strong as the tri-state stack, so the mixing edges got faster and INL at ff was 4.1 ps with 10 fF and 3.0 ps with 20 fF on the mixing node. 30 fF gives 2.2 ps at ff and 1.5 ps at ss. More would help ff and hurt ss.
+
+INL at ff
+   The clean-clone CI run of commit 0d9739b gives an INL of 0.30 ps at tt, 1.16 ps at ss and 2.16 ps at ff against 2.5 ps (stretch 1.5 ps), on octant 0 at 3.2 GHz (line in band 2 at VREG 0.4458 V at ff). The ff figure is a one-sided bow. Every code lies late of the end-point line, by 1.91 to 2.16 ps at codes 7 to 11 and most at code 9, and the steps shrink from 2.69 ps at code 3 to 1.80 ps at code 16 (mean 2.39 ps). The bow is already on the mixing node. The fall of MIX read at 0.35 VREG, where the output inverter switches at ff (0.45 VREG at tt), follows the output edge within 0.07 ps at every code, and the output inverter and buffer add a delay that is constant within 0.04 ps from code 6 on.
+
+   Two terms of opposite sign make it up. A copy of the ff deck that also saved the buses (same VREG and band, 64 s of CPU) shows each bus edge moving with the slices it drives: from code 0 to 16 the rising edge of BUSA comes 2.3 ps earlier and that of BUSB 2.4 ps later, about 0.145 ps a slice, while SELA, SELB and the taps move by under 0.05 ps. Weighted by the code, this bends the phase early by about 8 × 0.145 ps = 1.16 ps at mid-octant, the size and sign of the ss figure. The mixing itself bends it late by about 3.3 ps at ff. There the 20 to 80% fall of MIX takes 32.7 ps at codes 0 and 16, shorter than the 38.2 ps between the taps (54 ps against 39.2 ps at tt, 83 ps against 41.4 ps at ss). The slices that still hold the late tap then fight those that have switched, MIX pauses partway down until the late tap arrives, and with the output threshold at 0.35 VREG the pause is read late for every code above about 5. Read at 0.7 VREG, the diagnostic record bends the other way, 3.34 ps early at code 4.
+
+   Margin at ff needs a mixing edge longer than the tap spacing at ff, from more capacitance on MIX or weaker slice drivers. The recorded sizes (3.0 ps with 20 fF, 2.57 ps with 30 fF, 2.16 ps with 36 fF) point to about 45 fF for the 1.5 ps stretch, a slower edge at ss and more noise, so the noise round must size the two together. The bus term offsets part of the mixing term at ff, so faster bus buffers or lighter slice gates would raise the ff INL by up to 1.16 ps unless the mixing edge is slowed with them.
 
 Dynamic sampler flop
    The first, dynamic sampler flop had a floating output at DC, and a keeper then beat the stacked pull-up so that harmonic lock read 0/0 at 4 GHz. A static master-slave flop replaces it.

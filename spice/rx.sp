@@ -11,9 +11,11 @@ Rloadn VDDP OUTN {1.3k*rfac}
 
 * load supply filter
 * The loads hang from a filtered supply because a VDD step moves the pair's common mode, which
-* the coupling capacitors pass to the first stage as a timing shift.
+* the coupling capacitors pass to the first stage as a timing shift. The settled CK delay still
+* moves by about 0.022 ps/mV of VDDP at ss, so 12 pF holds the filter's time constant near 4.3 ns
+* at ss, close to half a period of a 100 MHz ripple.
 Rfilt VDD VDDP {250*rfac}
-Cfilt VDDP VSS {8p*cfac}
+Cfilt VDDP VSS {12p*cfac}
 
 * coupling to the vreg stage
 * Both inputs are biased from a shorted replica inverter rather than from their own outputs.

@@ -48,32 +48,52 @@ def test_skew_rejects_unpaired_or_empty():
         rx.skew([], base, PERIOD)
 
 
-def steps_signal(first_change, second_change):
-    times = np.arange(30) * 1e-9
-    values = np.full(times.size, 10.0)
-    values[10:] += first_change
-    values[20:] += second_change
+STEP_TIMES = [(15e-9, 10.0), (20e-9, -10.0)]
+
+
+def drifting_steps(first_ps, second_ps, drift_ps_per_ns=-0.005, settle=0.4e-9):
+    """CK delays at 3.2 GHz with a linear drift and two settling steps of the given sizes."""
+    times = 5e-9 + PERIOD / 4 + np.arange(64) * PERIOD
+    values = 48.5 + drift_ps_per_ns * times * 1e9
+    for (when, _), size in zip(STEP_TIMES, (first_ps, second_ps)):
+        late = times >= when
+        values[late] += size * (1 - np.exp(-(times[late] - when) / settle))
     return times, values
 
 
-def test_worst_step_change_picks_the_larger_in_both_orders():
-    steps = [(9.5e-9, 10.0), (19.5e-9, -10.0)]
-    times, values = steps_signal(0.5, -1.5)
-    assert rx.worst_step_change(times, values, steps, 5e-9) == pytest.approx(0.15)
-    times, values = steps_signal(1.5, -0.5)
-    assert rx.worst_step_change(times, values, steps, 5e-9) == pytest.approx(0.15)
-    times, values = steps_signal(0.5, -0.2)
-    assert rx.worst_step_change(times, values, steps, 5e-9) == pytest.approx(0.05)
+def test_step_changes_take_out_the_drift():
+    changes = rx.step_changes(*drifting_steps(-0.21, 0.21), STEP_TIMES, 5e-9)
+    assert changes[0] == pytest.approx(-0.021, rel=0.03)
+    assert changes[1] == pytest.approx(-0.021, rel=0.03)
+    changes = rx.step_changes(*drifting_steps(-0.42, 0.0), STEP_TIMES, 5e-9)
+    assert changes[0] == pytest.approx(-0.042, rel=0.03)
+    assert changes[1] == pytest.approx(0.0, abs=0.005 * 0.042)
+    changes = rx.step_changes(*drifting_steps(0.21, -0.105, drift_ps_per_ns=0.01), STEP_TIMES, 5e-9)
+    assert changes[0] == pytest.approx(0.021, rel=0.03)
+    assert changes[1] == pytest.approx(0.0105, rel=0.03)
 
 
-def test_worst_step_change_rejects_bad_input():
-    times, values = steps_signal(0.5, -0.5)
+def test_step_changes_of_a_trend_alone_are_zero():
+    changes = rx.step_changes(*drifting_steps(0.0, 0.0), STEP_TIMES, 5e-9)
+    assert changes == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_step_changes_fit_no_span_across_an_earlier_step():
+    times, values = drifting_steps(-0.21, 0.21)
     with pytest.raises(MeasureError):
-        rx.worst_step_change(times, values, [(1.5e-9, 10.0)], 5e-9)
+        rx.step_changes(times, values, [(15e-9, 10.0), (16e-9, -10.0)], 5e-9)
+
+
+def test_step_changes_reject_bad_input():
+    times, values = drifting_steps(-0.21, 0.21)
     with pytest.raises(MeasureError):
-        rx.worst_step_change(times, values, [(9.5e-9, 0.0)], 5e-9)
+        rx.step_changes(times, values, [(6e-9, 10.0)], 5e-9)
     with pytest.raises(MeasureError):
-        rx.worst_step_change(times, values[:-1], [(9.5e-9, 10.0)], 5e-9)
+        rx.step_changes(times, values, [(15e-9, 0.0)], 5e-9)
+    with pytest.raises(MeasureError):
+        rx.step_changes(times, values[:-1], STEP_TIMES, 5e-9)
+    with pytest.raises(MeasureError):
+        rx.step_changes(times, values, [(30e-9, 10.0)], 5e-9)
 
 
 def stepped(before_ps, after_ps, move=1.5e-9, count=12):
