@@ -32,7 +32,8 @@ spacing30:
 
 .PHONY: model-params
 
-# the model fit of each corner; benches/model.py --check compares fresh runs with the committed tt fit
+# the model fit of each corner with its random-jitter estimate beside it (<corner>_jitter.json), as the
+# package carries them; benches/model.py --check compares fresh runs with the committed tt fit
 model-params:
 	mkdir -p habqdll/params
 	for corner in tt ss ff; do \

@@ -15,14 +15,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from habqdll import measure, model, ngspice  # noqa: E402
+from habqdll import jitter, measure, model, ngspice  # noqa: E402
 from benches import band as bandbench  # noqa: E402
 from benches import comparator, detector, duty, psrr, rx  # noqa: E402
 from benches import ldo_step  # noqa: E402
 from benches import rdac  # noqa: E402
 
 NOMINAL_HZ = model.NOMINAL_HZ
-SLOW_HZ, FAST_HZ = 2.5e9, 4.0e9
+SLOW_HZ, FAST_HZ = model.SLOW_HZ, model.FAST_HZ
 LINE_CODES = (6, 64, 121)
 # ten cycles leave five settled ones after the preset at 3.2 GHz; the band edges take the band bench's counts
 LINE_CYCLES = 10
@@ -43,7 +43,7 @@ SLOPE_POINTS = ((SLOW_HZ, (2, 6)), (FAST_HZ, (0, 121)))
 TRIM_BAND, TRIM_CODE = 1, 64
 TRIM_PROBE = 8
 
-VDD_STEP = 0.035
+VDD_STEP = model.VDD_STEP_V
 REFERENCE_STEP_AT = 0.2e-6
 REFERENCE_STOP = 10e-6
 # the regulator recovers from the preset under the line within about 2.5 ns, then steps by a few codes
@@ -82,10 +82,6 @@ BANNED_SOURCES = ("design notes", "assumed", "tt values", "nominal:")
 # the 0.88 mV LSB; the runs are deterministic, so an unchanged circuit gives the same numbers)
 CHECK_VREF_V = 0.2e-3
 CHECK_TAU = 0.02
-
-LOCK_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
-RIPPLE_PHASES = 16
-STEP_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
 
 
 class BenchError(RuntimeError):
@@ -685,46 +681,21 @@ def fit_for_corner(folder, lean=False):
 
 
 def figures(params):
-    """Lock time, tracking bandwidth and VDD steps of the model at this corner. A figure that the model
-    cannot give is left out and its reason kept in results["failures"]."""
-    results = {"failures": {}}
-    cases = [(None, None, frequency) for frequency in LOCK_FREQUENCIES]
-    cases += model.band_edge_frequencies(params, SLOW_HZ, FAST_HZ)
-    times = []
-    for band, code, frequency in cases:
-        seconds, record = model.lock_time(params, frequency)
+    """Lock time, tracking bandwidth and VDD steps of the model at this corner (model.corner_figures),
+    with every case on stderr."""
+    results = model.corner_figures(params)
+    for case in results["lock"]:
+        frequency, band, code = case["frequency_hz"], case["edge_band"], case["edge_code"]
         label = f"{frequency / 1e9:.3f} GHz" + (f" (band {band} lock near code {code})" if band is not None else "")
-        print(f"model: lock at {label}: {seconds * 1e6:.3f} us, band {record['band'][-1]}, code "
-              f"{record['code'][-1]}, {record['updates']} updates", file=sys.stderr)
-        times.append(seconds)
-    results["lock_time_us"] = max(times) * 1e6
-    results["lock_cases"] = len(times)
-
-    # a failed bandwidth leaves the other figures to be printed, and the bench still fails
-    try:
-        results["tracking_bw_mhz"] = model.tracking_bandwidth(params, FAST_HZ) / 1e6
-    except model.ModelError as error:
-        results["failures"]["tracking_bw_mhz"] = str(error)
-
-    excursions, held = [], []
-    for frequency in STEP_FREQUENCIES:
-        for size in (VDD_STEP, -VDD_STEP):
-            excursion, lock, _ = model.vdd_step(params, frequency, size)
-            print(f"model: VDD step {size * 1e3:+.0f} mV at {frequency / 1e9:g} GHz: excursion "
-                  f"{excursion * 1e12:.3f} ps, LOCK held {lock}", file=sys.stderr)
-            excursions.append(excursion)
-            held.append(lock)
-    results["vdd_step_excursion_ps"] = max(excursions) * 1e12
-    results["vdd_step_lock"] = min(held)
-
-    # ripple phase: the 200 MHz updates are locked to the 100 MHz ripple at 3.2 GHz
-    spread, jitters, held = model.ripple_phase_spread(params, NOMINAL_HZ, phases=RIPPLE_PHASES)
-    print(f"model: ripple of 30 mV at 100 MHz at {RIPPLE_PHASES} phases: tap jitter "
-          f"{', '.join(f'{jitter * 1e12:.3f}' for jitter in jitters)} ps pk-pk, LOCK held {held}", file=sys.stderr)
-    if not held:
-        results["failures"]["ripple_phase_spread_pct"] = "LOCK fell during the ripple"
-    else:
-        results["ripple_phase_spread_pct"] = spread
+        print(f"model: lock at {label}: {case['seconds'] * 1e6:.3f} us, band {case['band']}, code "
+              f"{case['code']}, {case['updates']} updates", file=sys.stderr)
+    for step in results["steps"]:
+        print(f"model: VDD step {step['size_v'] * 1e3:+.0f} mV at {step['frequency_hz'] / 1e9:g} GHz: excursion "
+              f"{step['excursion_s'] * 1e12:.3f} ps, LOCK held {step['held']}", file=sys.stderr)
+    ripple = results["ripple"]
+    print(f"model: ripple of 30 mV at 100 MHz at {len(ripple['jitters_s'])} phases: tap jitter "
+          f"{', '.join(f'{jitter * 1e12:.3f}' for jitter in ripple['jitters_s'])} ps pk-pk, LOCK held "
+          f"{ripple['held']}", file=sys.stderr)
     return results
 
 
@@ -782,6 +753,21 @@ def estimate_figures(path):
     if not isinstance(figures, dict) or "rj_ps" not in figures:
         raise ValueError("the estimate's figures hold no rj_ps")
     return figures
+
+
+def save_estimate(params_path, corner, estimate):
+    """The random-jitter estimate beside a saved fit, as <corner>_jitter.json with its lock point."""
+    # benches/noise.py imports its neighbours by their bare names, so it is loaded only for a save
+    from benches import noise
+
+    band, code = noise.LOCK[corner]
+    path = Path(params_path).with_name(f"{Path(params_path).stem}_jitter.json")
+    point = {"frequency_hz": noise.FREQUENCY, "band": band, "code": code, "interpolator_code": noise.PI_CODE,
+             "low_hz": noise.LOW_HZ, "high_hz": noise.HIGH_HZ}
+    generator = (f"generated by make model-params (HABQDLL_CORNER={corner} python3 benches/model.py --save "
+                 f"{params_path}), rj_estimate of benches/noise.py beside the fit")
+    jitter.save_estimate(path, corner, estimate, point, generator)
+    return path
 
 
 def check(path):
@@ -886,6 +872,8 @@ def fit_and_report(args, started, folder, rj):
     for key, value in estimate.items():
         if key != "rj_ps" and isinstance(value, (int, float)):
             print(f"rj_{key} = {float(value):.4f}")
+    if args:
+        save_estimate(args[1], params.corner, estimate)
     return 1 if results["failures"] else 0
 
 

@@ -3,6 +3,113 @@ Loop model
 
 ``habqdll/model.py`` holds the plant (``Plant``), the parameters (``Params``), a Python reference of the logic (``Logic``) and the figures built on them. The logic bench (benches/rtl.py) runs the RTL under Verilator in place of ``Logic`` and drives ``Plant`` once per CKDIV rising edge. The model bench (benches/model.py) fits the parameters at a corner from short block runs and prints the model's rows; the loop bench fits them again at its own corner and compares the model's settling with the transistors' (model_error_pct).
 
+Using the model
+---------------
+
+The loop model installs as a Python package from the repository root and needs numpy alone:
+
+::
+
+   python3 -m pip install .
+   habqdll-model report --frequency 3.2e9 --corner tt      # or: python3 -m habqdll.report ...
+
+The package holds ``habqdll/model.py``, the fits of tt, ss and ff (``habqdll/params/<corner>.json``) and the random-jitter estimate made beside each fit (``habqdll/params/<corner>_jitter.json``). ``make model-params`` writes all six, and each file's ``generator`` line names the command that made it. Every parameter comes from a transistor-level (schematic) run at its corner, and the figures below are the model's, computed from those parameters without a simulation. The other modules of habqdll are installed too, but they serve the benches, which are not installed and need the repository, its netlists, ngspice and the PDK.
+
+Calls take seconds, hertz and volts. The fits cover input frequencies of 2.5 to 4 GHz, the range of the specification, where the fit's line runs and period slopes were taken; the report refuses a frequency outside it. ``Plant`` itself accepts 1 to 6 GHz for the out-of-range cases below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - call
+     - returns
+   * - ``model.load_corner(corner)``
+     - ``Params`` of the committed fit at tt, ss or ff; ``ModelError`` for any other name or a fit for one frequency
+   * - ``model.fit_generator(model.corner_path(corner))``
+     - the generator line of the fit
+   * - ``model.settled_start(params, frequency_hz)``
+     - (band, code): the band that band search takes without noise and the whole code nearest its quarter-period point (``params.lock_code`` gives the fractional code, ``params.gain_s_per_code`` the delay per code)
+   * - ``model.lock_time(params, frequency_hz, seed=1)``
+     - (seconds, record): time from the end of the offset trim to LOCK, and the run's record; ``record["band"][-1]`` and ``record["code"][-1]`` are the band and code at LOCK, ``record["trims"]`` the trim codes found
+   * - ``model.tracking_bandwidth(params, frequency_hz)``
+     - -3 dB frequency in Hz of the code's answer to a one-code delay wander after lock, searched from 2 to 100 MHz; ``ModelError`` where the -3 dB point lies outside that span
+   * - ``model.tracking_bound(params, frequency_hz)``
+     - (Hz, relation): the same answer with relation ``=``, or the end of the span with ``<`` or ``>`` where the point lies outside it; the span ends at 0.4 of the update rate where that is below 100 MHz (80 MHz at 3.2 GHz), because the code is read once an update and a wander at half the update rate aliases
+   * - ``model.phase_step(params, frequency_hz, step_s)``
+     - record of the updates after a step of the line delay taken in lock: per update ``code``, ``error_ps`` (90-degree tap error), ``cycle_errors_ps`` (16 an update), ``lock`` and ``updates_s`` (time from the step), with ``reference_ps`` and ``code_before`` from before the step
+   * - ``model.vdd_step(params, frequency_hz, size_v)``
+     - (excursion in s, LOCK held throughout as 1 or 0, record of the updates after the step)
+   * - ``model.corner_figures(params)``
+     - the model bench's rows at the fit's corner: ``lock_time_us`` (worst of the range ends, 3.2 GHz and every band edge), ``tracking_bw_mhz`` at 4 GHz, ``vdd_step_excursion_ps`` and ``vdd_step_lock`` over +-35 mV at 2.5, 3.2 and 4 GHz, and every case
+   * - ``jitter.load_corner(corner)``
+     - the random-jitter estimate (``Estimate``): ``rj_ps``, ``source_ps()``, ``flicker_ps()``, ``budget()`` and the lock ``point`` it was made at
+   * - ``report.make_report(corner, frequency_hz)``
+     - the rows of the report below; ``report.render`` prints them
+
+::
+
+   from habqdll import jitter, model
+
+   params = model.load_corner("ss")
+   seconds, record = model.lock_time(params, 3.2e9)
+   step = model.phase_step(params, 3.2e9, 2e-12)
+   budget = jitter.load_corner("ss").budget()
+
+``lock_time``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. At some inputs the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz (0.688 at tt and 3.2 GHz, ``tracking_response`` of the model with the committed tt fit, and still 0.81 at 0.25 MHz, against 1.03 to 1.13 at 4 GHz), so the report gives ``< 2.0000`` there. Why the answer at that input stays near 0.8 down to 0.25 MHz has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
+
+The report prints the generator lines of the fit and the estimate, then one row a figure with its unit and its source (``fit`` or ``estimate``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - unit
+     - figure
+   * - search_band, quarter_code, line_gain_ps_per_code, vreg_v
+     - , code, ps, V
+     - band that band search takes without noise, fractional code of the quarter period in it, L to P2 delay per code and VREG there
+   * - lock_band, lock_code, lock_time_us, lock_updates, offset_trim
+     - , code, us, , code
+     - band and code at LOCK, lock time from the end of the offset trim, updates from the start of the offset trim, and the offset trim found
+   * - tracking_bw_mhz
+     - MHz
+     - ``tracking_bound`` at this input
+   * - vdd_step_up_ps, vdd_step_down_ps, vdd_step_lock
+     - ps, ps,
+     - tap excursion after a +35 and a -35 mV VDD step in lock, and whether LOCK held through both
+   * - dac_lsb_mv, vref_low_v, vref_high_v, reference_tau_us, regulator_fn_mhz, regulator_zeta, detector_gain_mv_per_ps, comparator_noise_mv, trim_step_mv
+     - mV, V, V, us, MHz, , mV/ps, mV rms, mV
+     - fitted block parameters
+   * - rj_<source>_ps, rj_total_ps
+     - ps rms
+     - random-jitter estimate by source (receiver, line, interpolator, buffer, VREG) and in total, printed as a table of its own beside each budget
+
+An unknown corner, a frequency outside 2.5 to 4 GHz, a missing or garbled parameter or estimate file, or a figure that the model cannot give ends the command with a message on stderr and exit code 2.
+
+Random jitter
+^^^^^^^^^^^^^
+
+The model gives no random jitter of its own. The figures in ``<corner>_jitter.json`` are an estimate from .noise at the cycle's bias points and output-edge sensitivities from charge kicks, made by ``rj_estimate`` of benches/noise.py beside the model fit at the same corner (transistor-level ngspice), never a measured jitter. Each corner's estimate is made at one lock point at 3.2 GHz (tt band 1 code 14, ss band 0 code 24, ff band 2 code 14), interpolator code 0, integrated from 1 MHz to 1.6 GHz, and the report gives it whatever input frequency is asked for. The budgets beside it are those of the plan (Architecture, Budgets). Without a transistor run the package gives, for each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - rj_ps
+     - total, root sum of squares of the five sources
+   * - receiver_ps, line_ps, interpolator_ps, buffer_ps, vreg_ps
+     - each source, white and flicker together
+   * - <source>_flicker_ps
+     - flicker part of each device source
+   * - vreg_sensitivity_ps_per_mv, vreg_untracked_ps
+     - output edge shift per mV of VREG, and VREG's term with none of it tracked by the loop (the loop's high-pass corner at 1 mHz rather than 10 MHz)
+   * - node_<node>_ps, peak_ps_per_fc_<node>
+     - term of each kicked node and its peak sensitivity in ps per fC
+   * - kicks, step_ps
+     - charge kicks in the run and its maximum time step
+
+It cannot give the jitter at another input frequency, band, DAC code, interpolator code, temperature or supply, or after a circuit change. Each of these needs a new transistor run (``HABQDLL_CORNER=tt python3 benches/noise.py`` at its lock point, or ``make model-params`` for all three corners).
+
 Parameters
 ----------
 
@@ -15,7 +122,7 @@ Parameters
    params, details = modelbench.fit_for_corner(folder)   # runs the short block benches
 
 
-``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json`` is the fit of the present circuit at tt, written by ``make model-params``; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters, and the logic bench still reads it.
+``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json``, ``ss.json`` and ``ff.json`` are the fits of the present circuit, written by ``make model-params`` with the random-jitter estimate of each corner beside them; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters, and the logic bench still reads it.
 
 The loop bench fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``): bands 0 to 2 at 3.2 GHz, without band 3 and the period slopes. Such a fit has ``bands_measured = 3``, holds NaN in the rows it did not measure, and raises ``ModelError`` when a band or a frequency it did not measure is asked for. It also leaves the comparator noise, the duty gain and buffer term and the receiver's VDD sensitivity unmeasured (NaN, with a source that starts "not measured"), because the loop's trajectory runs without comparator noise, duty mode or a VDD change; the plant raises ``ModelError`` when a run asks for noise, duty mode or a VDD change from such a fit. A full fit must hold all four.
 

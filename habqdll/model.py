@@ -15,6 +15,9 @@ CENTRE_FINE_TRIM = 16
 FAST_GUARD = 121
 SLOW_GUARD = 6
 NOMINAL_HZ = 3.2e9
+# input range of the specification, where the fit's line runs and period slopes were taken
+SLOW_HZ = 2.5e9
+FAST_HZ = 4.0e9
 CYCLES_PER_UPDATE = 16
 VREG_CENTRE = 0.48
 # below this supply the line stops and the detector sees no edges
@@ -27,6 +30,14 @@ LOCK_DISTANCE = 2
 LOSS_DISTANCE = 4
 HANDOVER_UPDATES = 16
 PINNED_UPDATES = 32
+
+VDD_STEP_V = 0.035
+LOCK_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
+STEP_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
+RIPPLE_PHASES = 16
+
+CORNERS = ("tt", "ss", "ff")
+PARAMS_FOLDER = Path(__file__).resolve().parent / "params"
 
 class ModelError(ValueError):
     pass
@@ -924,7 +935,13 @@ def run_loop(plant, logic, updates, until_lock=False):
 # figures of the model
 
 def lock_time(params, frequency, seed=1, registers=None, updates=20000, **disturbances):
-    """Time from the end of the offset trim to LOCK, in seconds, with the logic's own calibrations."""
+    """Time from the end of the offset trim to LOCK, in seconds, with the logic's own calibrations.
+
+    The plant starts at band 0, code 121, with the regulator up, and the logic at its offset trim. The
+    comparator carries the fit's noise, drawn from seed. Returns (seconds, record), where record is
+    run_loop's record up to LOCK (``record["band"][-1]`` and ``record["code"][-1]`` are the band and
+    code at LOCK), with ``offset_updates`` and ``trims``, the trim codes that the logic found.
+    """
     registers = registers or Registers()
     plant = Plant(params, frequency, seed=seed, preset_code=FAST_GUARD, preset_band=0, **disturbances)
     logic = Logic(registers, start="offset")
@@ -1062,13 +1079,51 @@ def tracking_response(params, frequency, wander_hz, periods=8, seed=1, settle_up
 
 
 def tracking_bandwidth(params, frequency=4.0e9, low=2e6, high=100e6, seed=1, periods=16):
-    """-3 dB frequency of the code's answer to a one-code delay wander, after lock at frequency."""
+    """-3 dB frequency in Hz of the code's answer to a one-code delay wander, after lock at frequency.
+
+    The comparator is noiseless here (see tracking_response), so the figure bounds the product's
+    tracking bandwidth from above.
+    """
     return bandwidth(lambda f: tracking_response(params, frequency, f, periods=periods, seed=seed), low, high,
                      steps=10)
 
 
+def tracking_bound(params, frequency, low=2e6, high=None, seed=1, periods=16):
+    """tracking_bandwidth, or the end of its search span where the -3 dB point lies outside it.
+
+    Returns (hz, relation): relation is "=" for a -3 dB point found from low to high, "<" when the
+    response is already below -3 dB at low, and ">" when it is still above at high. Where the point is
+    found, hz is tracking_bandwidth's answer to the bit.
+
+    The code is read once an update, so a wander near half the update rate aliases (100 MHz is exactly
+    half of it at 3.2 GHz). Without a given high the span ends at 100 MHz or at 0.4 of the update rate,
+    whichever is lower; at 4 GHz the two are equal.
+    """
+    if high is None:
+        high = min(100e6, frequency / (2.5 * CYCLES_PER_UPDATE))
+    responses = {}
+
+    def response(wander_hz):
+        if wander_hz not in responses:
+            responses[wander_hz] = tracking_response(params, frequency, wander_hz, periods=periods, seed=seed)
+        return responses[wander_hz]
+
+    level = 1 / math.sqrt(2)
+    if not response(low) > level:
+        return low, "<"
+    if not response(high) < level:
+        return high, ">"
+    return bandwidth(response, low, high, steps=10), "="
+
+
 def vdd_step(params, frequency, size_v, seed=1, settle_updates=600, after_updates=3000):
-    """Largest tap excursion (s) after a VDD step taken in lock, and whether LOCK held throughout."""
+    """Largest tap excursion (s) after a VDD step taken in lock, and whether LOCK held throughout.
+
+    The loop starts settled at the quarter-period code with the fit's comparator noise, and the step
+    of size_v volts comes half an update after settle_updates. Returns (excursion, held, record), with
+    the excursion taken against the mean tap error of the 64 updates before the step and record the
+    run_loop record of the after_updates that follow it.
+    """
     band = params.search_band(frequency)
     if band is None:
         raise ModelError(f"no band at {frequency / 1e9:.3f} GHz")
@@ -1087,6 +1142,51 @@ def vdd_step(params, frequency, size_v, seed=1, settle_updates=600, after_update
     excursion = float(np.max(np.abs(np.asarray(after["cycle_errors_ps"]) - reference))) * 1e-12
     held = int(not after["error"] and all(after["lock"]))
     return excursion, held, after
+
+
+def settled_start(params, frequency):
+    """Band that band search takes at frequency and the whole code nearest its quarter-period point."""
+    band = params.search_band(frequency)
+    if band is None:
+        raise ModelError(f"no band at {frequency / 1e9:.3f} GHz")
+    code = params.lock_code(band, frequency)
+    if code is None:
+        raise ModelError(f"band {band} has no lock code at {frequency / 1e9:.3f} GHz")
+    return band, int(round(code))
+
+
+def phase_step(params, frequency, step_s, seed=1, settle_updates=600, after_updates=600, **disturbances):
+    """Tap error and code per update after a step of the line delay, taken in lock.
+
+    A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in
+    place, so the loop meets a phase step as a step of the line delay against a quarter period. The
+    loop starts settled at the quarter-period code with the fit's comparator noise (unless a
+    disturbance says otherwise), runs settle_updates, and then step_s is added to the delay of every
+    band. Returns the record of the updates after the step (run_loop's keys) with ``updates_s``, the
+    time of each update from the step, ``reference_ps``, the mean tap error over the last 64 updates
+    before it, and ``code_before``, the median code over those updates.
+    """
+    if not math.isfinite(step_s):
+        raise ModelError(f"phase step {step_s!r} s is not finite")
+    band, start = settled_start(params, frequency)
+    plant = Plant(params, frequency, seed=seed, preset_code=start, preset_band=band, **disturbances)
+    logic = Logic(Registers(skip_swap=True, skip_half_line=True, skip_duty=True), start="acquire",
+                  code=start, band=band)
+    before = run_loop(plant, logic, settle_updates)
+    if not before["lock"][-1]:
+        raise ModelError("no LOCK before the phase step")
+    tail = 64 * CYCLES_PER_UPDATE
+    reference = float(np.mean(before["cycle_errors_ps"][-tail:]))
+    held = float(np.median(before["code"][-64:]))
+    plant.extra_delay = {key: value + step_s for key, value in plant.extra_delay.items()}
+    after = run_loop(plant, logic, after_updates)
+    if after["error"]:
+        raise ModelError("the logic raised ERROR after the phase step")
+    update = CYCLES_PER_UPDATE / frequency
+    after["updates_s"] = [(k + 1) * update for k in range(after["updates"])]
+    after["reference_ps"] = reference
+    after["code_before"] = held
+    return after
 
 
 def ripple_jitter(params, frequency, phase_rad, pk_pk_v=0.030, ripple_hz=100e6, periods=3, settle_s=5e-9,
@@ -1123,6 +1223,83 @@ def ripple_phase_spread(params, frequency, phases=4, **options):
     if not largest > 0:
         raise ModelError("the ripple moved the tap by nothing")
     return 100 * (largest - min(jitters)) / largest, jitters, min(held for _, held in results)
+
+
+# corner figures
+
+def corner_figures(params):
+    """The model bench's rows at the fit's corner: the worst lock time over the range ends, 3.2 GHz and
+    every band edge, the tracking bandwidth at 4 GHz, the VDD steps of +-35 mV at 2.5, 3.2 and 4
+    GHz, and the spread of the tap's ripple jitter over 16 ripple phases at 3.2 GHz. A bandwidth that the model cannot give is left out with its reason in ``failures``; the other
+    rows are still given. ``lock`` and ``steps`` hold every case."""
+    results = {"failures": {}, "lock": [], "steps": []}
+    cases = [(None, None, frequency) for frequency in LOCK_FREQUENCIES]
+    cases += band_edge_frequencies(params, SLOW_HZ, FAST_HZ)
+    for band, code, frequency in cases:
+        seconds, record = lock_time(params, frequency)
+        results["lock"].append({"frequency_hz": frequency, "edge_band": band, "edge_code": code,
+                                "seconds": seconds, "band": record["band"][-1], "code": record["code"][-1],
+                                "updates": record["updates"]})
+    results["lock_time_us"] = max(case["seconds"] for case in results["lock"]) * 1e6
+    results["lock_cases"] = len(results["lock"])
+
+    try:
+        results["tracking_bw_mhz"] = tracking_bandwidth(params, FAST_HZ) / 1e6
+    except ModelError as error:
+        results["failures"]["tracking_bw_mhz"] = str(error)
+
+    for frequency in STEP_FREQUENCIES:
+        for size in (VDD_STEP_V, -VDD_STEP_V):
+            excursion, held, _ = vdd_step(params, frequency, size)
+            results["steps"].append({"frequency_hz": frequency, "size_v": size, "excursion_s": excursion,
+                                     "held": held})
+    results["vdd_step_excursion_ps"] = max(step["excursion_s"] for step in results["steps"]) * 1e12
+    results["vdd_step_lock"] = min(step["held"] for step in results["steps"])
+
+    # at 3.2 GHz the 200 MHz updates are locked to a 100 MHz ripple, so its phase could matter
+    spread, jitters, held = ripple_phase_spread(params, NOMINAL_HZ, phases=RIPPLE_PHASES)
+    results["ripple"] = {"jitters_s": jitters, "held": held}
+    if held:
+        results["ripple_phase_spread_pct"] = spread
+    else:
+        results["failures"]["ripple_phase_spread_pct"] = "LOCK fell during the ripple"
+    return results
+
+
+# committed fits
+
+def corner_path(corner):
+    if corner not in CORNERS:
+        raise ModelError(f"unknown corner {corner!r}; the committed fits are {', '.join(CORNERS)}")
+    return PARAMS_FOLDER / f"{corner}.json"
+
+
+def load_corner(corner):
+    """The parameters that ``make model-params`` fitted at a corner (tt, ss or ff), from the package.
+
+    Every parameter comes from a transistor-level run at that corner; ``params.sources`` names the
+    run of each. A lean fit (bands_measured below 4) is refused.
+    """
+    path = corner_path(corner)
+    params = Params.load(path)
+    if params.corner != corner:
+        raise ModelError(f"{path.name} holds the {params.corner} fit, not {corner}")
+    if params.bands_measured != BANDS:
+        raise ModelError(f"{path.name} is a fit for one frequency ({params.bands_measured} bands measured)")
+    return params
+
+
+def fit_generator(path):
+    """The generator line of a parameter or estimate file, which names the command that made it."""
+    path = Path(path)
+    try:
+        values = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path.name} cannot be read: {error}") from None
+    line = values.get("generator") if isinstance(values, dict) else None
+    if not isinstance(line, str) or not line.strip():
+        raise ModelError(f"{path.name} names no generator")
+    return line
 
 
 # fits

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-# Architecture, Budgets: random jitter 1 MHz to 1.6 GHz, ps rms
-BUDGET = {"receiver": 0.15, "line": 0.2, "interpolator": 0.15, "vreg": 0.15, "buffer": 0.1, "total": 0.5}
+from habqdll.jitter import BUDGET_PS as BUDGET  # noqa: E402
+
 LABELS = {"receiver": "receiver", "line": "line", "interpolator": "interpolator", "vreg": "VREG",
           "buffer": "buffer", "total": "total (rss)"}
 

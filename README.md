@@ -71,9 +71,18 @@ make rtl        # lint the logic and compile it for d_cosim
 
 `make test` runs the project's tests, and `make` the closed-loop run at the typical corner (`signoff sim signoff/habqdll.toml loop --corner tt`).
 
-`make CORNER=ss band` runs one block bench at one corner outside signoff (band, rx, div16, coldstart, rdac, ldo_step, psrr, detector, comparator, pi, flsamp, spacing, duty, model, noise, reset), and `make rtl-bench` the logic bench. The model bench fits the loop model at the corner and prints its rows; the rtl bench runs the logic under Verilator around that model (doc/model.rst, doc/logic.rst). `make model-params` writes the model fit of each corner to habqdll/params (the tt fit is committed), and `python3 benches/model.py --check habqdll/params/tt.json` compares a fresh DAC sweep and reference step with it in under a minute. Mismatch runs with 30 seeds are make targets: `make spacing30`, `make detector-mismatch30` and `make rdac30`. `make loop-trims` runs the tt loop with and without the swap trim. `make signoff` runs `signoff run signoff/habqdll.toml`, and `bash .ci/run` runs what CI runs.
+`make CORNER=ss band` runs one block bench at one corner outside signoff (band, rx, div16, coldstart, rdac, ldo_step, psrr, detector, comparator, pi, flsamp, spacing, duty, model, noise, reset), and `make rtl-bench` the logic bench. The model bench fits the loop model at the corner and prints its rows; the rtl bench runs the logic under Verilator around that model (doc/model.rst, doc/logic.rst). `make model-params` writes the model fit and the random-jitter estimate of each corner to habqdll/params (all three are committed), and `python3 benches/model.py --check habqdll/params/tt.json` compares a fresh DAC sweep and reference step with it in under a minute. Mismatch runs with 30 seeds are make targets: `make spacing30`, `make detector-mismatch30` and `make rdac30`. `make loop-trims` runs the tt loop with and without the swap trim. `make signoff` runs `signoff run signoff/habqdll.toml`, and `bash .ci/run` runs what CI runs.
 
 `make datasheet REPORT=build/signoff/habqdll/report.json RUN="..."` redraws the block diagram, recounts the area table and rewrites the figures tables of the datasheet and of this README from a sign-off report, where RUN names the run that made it.
+
+## Loop model
+
+The loop model installs as a Python package, with numpy as its one dependency, and carries the model bench's fits of tt, ss and ff and the random-jitter estimate made beside each. Its command prints the model's figures at one input frequency (2.5 to 4 GHz) and corner: band and code at lock, lock time, tracking bandwidth, VDD-step excursions, the fitted block parameters and the jitter estimate by source against its budget, each with its unit and the generator line of its parameters (doc/model.rst, Using the model).
+
+```
+python3 -m pip install .
+habqdll-model report --frequency 3.2e9 --corner tt
+```
 
 ## Files
 
