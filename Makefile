@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := band rx obuf div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
-.PHONY: all loop loop-trims signoff rtl test ci clean datasheet $(BENCHES)
+.PHONY: all loop loop-trims signoff rtl test ci clean datasheet flow $(BENCHES)
 
 all: loop
 
@@ -16,6 +16,10 @@ loop-trims: rtl
 
 $(BENCHES):
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/$@.py
+
+# the logic through the stock OpenROAD flow, work files in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # the logic bench, named apart from the rtl target that compiles the logic
 .PHONY: rtl-bench

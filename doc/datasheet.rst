@@ -427,4 +427,4 @@ Wire-load capacitors are no devices and are left out. Resistors are listed but n
 The estimate from ``python3 scripts/area.py`` on the netlists of this tree is about 0.042 mm². The capacitors take almost all of it: 384 pF of MOS capacitance (200 pF on VREG, the reference filter's 150 pF, the reference amplifier's 20 pF compensation and 14 pF in smaller filters, 12 pF of them on the receiver's load supply) against about 58,000 fins.
 
 Logic area
-   The logic's area comes from the flow bench (the OpenROAD flow of the logic) and is given in the design notes, section Logic layout. No figure is given here until that run is made.
+   336.9 µm² in 2925 cells (250 flip-flops), from the flow bench's routed layout of the logic (``make flow``, the OpenROAD flow of the asap7 platform at 35% core utilisation; design notes, section Logic layout). The block's own floorplan, core margin included, is larger.

@@ -1508,6 +1508,110 @@ Tests
 ``python3 -m pytest -q tests/test_rtl_bench.py tests/test_cosim_check.py``: 41 passed. tests/test_rtl_bench.py reads committed results files (tests/cases/rtl_results_pass.xml, rtl_results_fail.xml with a failure, an error and a skip, all three counted as failed, rtl_results_garbled.xml and rtl_results_empty.xml, which must fail), a missing results file, a case without a name, a case listed twice, foreign XML and garbled figures. It runs the bench's main with the run replaced, to check the printout, the listed misses, and a non-zero exit on missing results or a simulator exit. It also checks the pin decoders, the swap and mean arithmetic and the search end point against known answers.
 
 
+Logic layout
+------------
+
+The logic (top habqdll_logic, every module in rtl/) goes through the stock OpenROAD flow of the asap7 platform in $FLOW_HOME (/opt/orfs/flow by default) with the design configuration flow/config.mk. flow/run.py is the ``flow`` bench and the ``make flow`` target. It empties build/flow, runs the flow's ``finish`` target there with WORK_HOME pointing into build/flow, and then times the routed layout again in one OpenROAD session a corner. ``python3 flow/run.py --reports`` repeats only the timing, power and area reports on the layout already in build/flow. Yosys reads the sources through read_slang.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - synthesis corner
+     - CORNER = WC
+   * - repair corners
+     - CORNERS = slow fast, SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES), FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+   * - margins
+     - HOLD_SLACK_MARGIN = 20 ps, SETUP_SLACK_MARGIN = 0
+   * - floorplan
+     - CORE_UTILIZATION = 35%, aspect ratio 1, CORE_MARGIN = 2 um, PLACE_DENSITY = 0.45
+   * - threads
+     - NUM_CORES = 1, because sign-off runs one bench a core
+   * - timing repair
+     - SKIP_CTS_REPAIR_TIMING = 1, then flow/post_cts.tcl reads the SDC again with the tree built, repairs setup and hold and legalises
+
+The port budgets in flow/constraint.sdc count from the mean clock arrival at the registers (``at_mean_arrival`` of the sign-off install's sdc.tcl). Before the tree they count from the clock port, so the SDC is read again once the tree is built. The SDC is in ps and fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - CKDIV
+     - 4000 ps (the 4 GHz input divided by 16), uncertainty 100 ps setup and 20 ps hold, 30 ps transition
+     - highest input frequency of the specification
+   * - derate
+     - 0.95 early, 1.05 late, on cells and nets
+     - the specification's 5% derate
+   * - REG_ADDR, REG_WDATA, REG_WE, RST_N
+     - input delay 0 to 30% of the period
+     - assumed driven by a host register on CKDIV, with the reset released by such a register
+   * - CMP
+     - input delay 0 to 50% of the period plus 400 ps
+     - the comparator decides on the falling edge, and its slowest resolve in the comparator bench is 271 ps at ss for a 1 mV overdrive
+   * - S45, S135
+     - input delay 0, no hold check
+     - flops clocked by tap L into two-flop synchronisers
+   * - every control output
+     - output delay 0 to 40% of the period
+     - the analog blocks take each control within the cycle
+   * - REG_RDATA
+     - output delay 0 to 10% of the period
+     - assumed taken by a host flop beside the logic
+   * - drivers and loads
+     - BUFx2_ASAP7_75t_R on every input, 4 fF on every output
+     - assumed, a few switch gates and their wire
+
+The register read is combinational from REG_ADDR, and STATUS carries CMP straight from the comparator's latch. In the first run, with 40% of the period on REG_RDATA and CMP 800 ps after the falling edge, the path from CMP to REG_RDATA failed setup by 776 ps at the slow corner, because CMP arrives only after the falling edge. The read is therefore budgeted apart. A host that needs more of the cycle must register the read, or the CMP bit of STATUS must pass a flop in the logic.
+
+Figures
+^^^^^^^
+
+Every slack is the worse of setup and hold (recovery and removal included) in a session that loads one corner's Liberty, the routed SPEF of OpenRCX and flow/constraint.sdc afresh. The script stops with an error when check_setup reports an unclocked register, an unconstrained endpoint or a combinational loop, or when any step or report is missing or does not parse. ``violations`` is the detailed router's DRC count plus the nets that break the antenna rule after routing, both read from the route log and checked against the router's DRC report. Power comes from the routed netlist at the typical corner (TC_NLDM_LIB_FILES) with CKDIV at 200 MHz (3.2 GHz input), every input toggling 0.2 times a cycle and OpenSTA propagating that activity through the logic. Area and cell count cover the logic's standard cells with the tie cells, not taps or fillers.
+
+Run: ``make flow`` (python3 flow/run.py) on the change that added the flow, over commit 9b29eca, on a machine with a load of about 11 on 8 cores. All figures come from the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - slack_slow_ns (hold, REG_WDATA[2] to registers.step_count[2])
+     - 0.0576
+   * - slack_fast_ns (hold, REG_WDATA[2] to registers.step_count[2])
+     - 0.0179
+   * - setup slack at slow (loop_integrator.anchor[6], a 3.8 ns path through the integrator's window arithmetic)
+     - 0.085 ns
+   * - setup slack at fast
+     - 0.823 ns
+   * - violations
+     - 0
+   * - power_mw (typical, 200 MHz)
+     - 0.474
+   * - area_um2
+     - 336.93 (core 886.9 um2)
+   * - cells
+     - 2925, of which 250 flops and 251 tie cells
+   * - cpu_total_s
+     - 736 (13.5 minutes of wall time with one thread), of which 501 s detailed routing
+
+The same run with two threads gave the same figures in about the same CPU time and 9 minutes of wall time, and ``signoff sim signoff/habqdll.toml flow`` gave them again in 792 s of CPU beside a second flow run. Routing on M2 to M5 instead of M7 took as long. With the logic's 0.474 mW and the loop bench's 3.446 mW at tt (clean-clone CI run of commit 0d9739b), the goal power_total_mw reads 3.92 mW against 6 mW.
+
+The platform's KLayout DRC deck (the flow's ``make drc``) is not part of the figure. A trial on an earlier layout of this logic had reached line 187 of its 561 after about 4 minutes and was stopped to keep the bench short. The flow's ``make lvs`` fails as installed and is not run either.
+
+Layout fault
+^^^^^^^^^^^^
+
+tests/faults/flow.patch writes the register read's output budget in percent (``set read_pct 10``) where the SDC takes a fraction of the period. On a copy of the tree with the patch applied, ``python3 flow/run.py`` printed ``slack_slow_ns = -38.7671`` and ``slack_fast_ns = -38.6288`` (725 s of CPU), so the fault fails the row logic_slack_slow.
+
+Tests
+^^^^^
+
+tests/test_flow.py reads report excerpts in tests/cases/flow_*: worst slack from ``report_worst_slack`` with setup or hold the worse one in either order, the route log's last violation count and last antenna check against the DRC report, the Total row of ``report_power`` and the cell report. A garbled number, a missing line or report, an unfinished route, a DRC report that disagrees with the log, a power table in another unit or a row that does not add up must fail.
+
+
 Loop model
 ----------
 
