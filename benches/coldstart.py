@@ -32,11 +32,12 @@ def edges_in_window(edges, start, length):
 
 
 def regulator_cases():
-    """VREG from the disabled regulator where it exists, and VREG tied to ground through a resistor."""
+    """VREG from the disabled regulator where it exists (regulator 1 of the deck), and VREG tied to
+    ground through a resistor (regulator 2)."""
     cases = []
     if (ngspice.ROOT / "spice" / "ldo.sp").exists():
-        cases.append(("", ["Vref VREF 0 0", "Ven EN 0 0", "xldo VREF EN VREG VDD VSS ldo"]))
-    cases.append(("_grounded", ["Rvreg VREG VSS {10k*rfac}"]))
+        cases.append(("", 1))
+    cases.append(("_grounded", 2))
     return cases
 
 
@@ -47,20 +48,9 @@ def run_case(suffix, regulator, vdd):
     folder = ngspice.workdir(f"coldstart{suffix}")
     step = STEP_BY_CORNER.get(ngspice.corner()["name"], STEP)
 
-    lines = ["* cold-start bench"] + ngspice.header(folder)
-    lines += [line for line in rx.source_lines(FREQUENCY, vdd, 0.0, stop) if not line.startswith("Vreg")]
-    lines += regulator
-    lines += rx.load_lines(vdd)
-    lines += [".options method=trap rshunt=1e10",
-              ".control",
-              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-              "wrdata wave.txt " + " ".join(f"v({name})" for name in rx.NAMES[:-1]) + " v(VREG)",
-              "echo habqdll_done",
-              ".endc",
-              ".end"]
-    names = rx.NAMES[:-1] + ["vreg"]
-    _, cpu = ngspice.run("\n".join(lines), folder, "coldstart")
-    wave = measure.read_wrdata(folder / "wave.txt", names)
+    values = dict(freq=FREQUENCY, regulator=regulator, tstop=stop, tstep=step)
+    _, cpu = ngspice.run_deck("coldstart", folder, values)
+    wave = measure.read_wrdata(folder / "wave.txt", rx.NAMES)
     t, ckdiv = wave["ckdiv"]
     rises = measure.crossings(t, ckdiv, vdd / 2, "rise")
     count = edges_in_window(rises, START, window)

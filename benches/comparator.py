@@ -21,13 +21,7 @@ TRIM_CODES = (0, 31, 32, 63, 64, 65, 95, 96, 127)
 CENTRE = 64
 # code pairs whose step crosses a carry into bit 5 or bit 6
 CARRIES = ((31, 32), (63, 64), (95, 96))
-OVERDRIVE = 1e-3
 UPDATES = 10
-# a search deck's clock falls at 0.3 ns and its decision is read at 0.8 ns, as in the detector's
-# comparator search; against the former 1 ns and 3.2 ns every threshold at tt came out the same to
-# 0.01 mV (the decision resolves within 160 ps) for a third of the CPU
-SEARCH_FALL = 0.3e-9
-SEARCH_READ = 0.8e-9
 RETRY_STEPS = (1.0, 0.78, 0.87, 0.68, 1.08, 0.59)
 
 
@@ -162,37 +156,55 @@ def deck(folder, parts, stop, vectors, data, fall=1e-9):
     return "\n".join(lines)
 
 
+SLOTS = 9
+
+
+def run_bench_deck(deck, folder, values, name, steps=RETRY_STEPS):
+    """run_deck's retries for benches/DECK.sp, whose tstep parameter takes each step; returns the CPU
+    seconds of every attempt."""
+    started = os.times()
+    for attempt, factor in enumerate(steps):
+        step = float(f"{2e-12 * factor:.3e}")
+        if attempt:
+            print(f"comparator: {name} stopped with a time step too small, again at {step:.3e} s", file=sys.stderr)
+        try:
+            ngspice.run_deck(deck, folder, dict(values, tstep=step), name)
+            break
+        except ngspice.SimulationError as error:
+            if "too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
+    ended = os.times()
+    return (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+
+
 def search_offsets(folder, vdd, codes):
-    """Input difference at which Q turns to 1 for every trim code, all codes in one deck a step."""
+    """Input difference at which Q turns to 1 for every trim code, one code a slot of the search deck."""
+    codes = list(codes)
+    if len(codes) != SLOTS:
+        raise MeasureError(f"the search deck takes {SLOTS} codes, not {len(codes)}")
     bracket = {code: [-SEARCH_SPAN, SEARCH_SPAN] for code in codes}
+    names = [f"Q{slot}" for slot in range(1, SLOTS + 1)]
     cpu = 0.0
 
-    # bracket check, then bisection
+    # bracket check at both ends, then bisection
     for step in range(SEARCH_STEPS + 1):
-        probes = {}
-        for code in codes:
+        if step == 0:
+            runs = [[bracket[code][end] for code in codes] for end in (0, 1)]
+        else:
+            runs = [[0.5 * sum(bracket[code]) for code in codes]]
+        decided = []
+        for diffs in runs:
+            values = {f"code{slot}": code for slot, code in enumerate(codes, 1)}
+            values.update({f"diff{slot}": diff for slot, diff in enumerate(diffs, 1)})
+            cpu += run_bench_deck("comparator_search", folder, values, "search")
+            wave = measure.read_wrdata(folder / "search.txt", ["CKS"] + names)
+            decided.append([int(logic_levels(wave[name][1][-1:], vdd)[0]) for name in names])
+        for index, code in enumerate(codes):
             if step == 0:
-                probes[f"L{code}"], probes[f"H{code}"] = bracket[code]
-            else:
-                probes[f"M{code}"] = 0.5 * sum(bracket[code])
-        parts = []
-        for name, diff in probes.items():
-            parts += comparator(name, int(name[1:]), COMMON_MODE + diff / 2, COMMON_MODE - diff / 2)
-        names = list(probes)
-        text = deck(folder, parts, SEARCH_READ, ["CKS"] + [f"{n}Q" for n in names], "search.txt", fall=SEARCH_FALL)
-        seconds = run_deck(text, folder, "search")
-        cpu += seconds
-        wave = measure.read_wrdata(folder / "search.txt", ["CKS"] + names)
-        decided = {}
-        for name in names:
-            t, q = wave[name]
-            decided[name] = int(logic_levels(q[-1:], vdd)[0])
-        for code in codes:
-            if step == 0:
-                if (decided[f"L{code}"], decided[f"H{code}"]) != (0, 1):
+                if (decided[0][index], decided[1][index]) != (0, 1):
                     raise MeasureError(f"code {code}: threshold outside +-{SEARCH_SPAN * 1e3:.0f} mV")
             else:
-                bracket[code] = list(bisect_step(*bracket[code], decided[f"M{code}"]))
+                bracket[code] = list(bisect_step(*bracket[code], decided[0][index]))
     return {code: 0.5 * sum(bracket[code]) for code in codes}, cpu
 
 
@@ -204,29 +216,11 @@ def trim_monotonic(thresholds):
     return all(thresholds[high] < thresholds[low] for low, high in zip(codes[:-1], codes[1:]))
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4e} {v:.6f}" for t, v in points) + ")"
-
-
 def stability(folder, vdd, offset):
     """Alternating decisions around the threshold for UPDATES updates, inputs moved mid-update."""
-    start = 1e-9 + EDGE / 2
     signs = [1 if k % 2 == 0 else -1 for k in range(UPDATES + 1)]
-    points_p, points_n = [], []
-    for k, sign in enumerate(signs):
-        diff = offset + sign * OVERDRIVE
-        # move the inputs 0.5 ns after an evaluation starts, so the low-pass settles before the next
-        when = 0.0 if k == 0 else start + (k - 1) * PERIOD + 0.5e-9
-        if k:
-            previous = offset + signs[k - 1] * OVERDRIVE
-            points_p.append((when, COMMON_MODE + previous / 2))
-            points_n.append((when, COMMON_MODE - previous / 2))
-        points_p.append((when + (1e-12 if k else 0), COMMON_MODE + diff / 2))
-        points_n.append((when + (1e-12 if k else 0), COMMON_MODE - diff / 2))
-    parts = comparator("S", CENTRE, pwl(points_p), pwl(points_n))
     stop = 1e-9 + (UPDATES + 1) * PERIOD + 0.2e-9
-    text = deck(folder, parts, stop, ["SCLK", "SQ", "SQB"], "stable.txt")
-    seconds = run_deck(text, folder, "stable")
+    seconds = run_bench_deck("comparator_stable", folder, {"offset": offset, "tstop": stop}, "stable")
     wave = measure.read_wrdata(folder / "stable.txt", ["SCLK", "SQ", "SQB"])
     t, clock = wave["SCLK"]
     decisions, resolve = held_decisions(t, wave["SQ"][1], clock, vdd, PERIOD / 2)

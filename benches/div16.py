@@ -47,8 +47,7 @@ def run_point(suffix, frequency, point):
     period = 1.0 / frequency
     start = 8 * period
     stop = start + (PERIODS + 1.2) * RATIO * period
-    deck = rx.deck(folder, frequency, point["vdd"], VREG, stop, 2e-12, title="div16 bench")
-    _, cpu = ngspice.run(deck, folder, "div16")
+    _, cpu = ngspice.run_deck("rx", folder, rx.deck(folder, frequency, point["vdd"], VREG, stop, 2e-12), "div16")
     wave = measure.read_wrdata(folder / "wave.txt", rx.NAMES)
     ratio, counts, duty = divider_figures(wave, frequency, point["vdd"], start)
     print(f"div16{suffix}: counts {counts.tolist()}, ratio {ratio:.4f}, duty {duty:.3f} %, cpu {cpu:.1f} s",

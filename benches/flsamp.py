@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from habqdll import measure, ngspice  # noqa: E402
 from habqdll.measure import MeasureError, logic_levels  # noqa: E402
 
-EDGE = 25e-12
 CYCLES = 12
 SWEEP_STEP = 1e-12
 SWEEP_SPAN = 40e-12
@@ -18,19 +17,10 @@ SWEEP_SPAN = 40e-12
 FRACTIONS = (0.60, 0.80)
 FREQUENCIES = (4.0, 2.5)
 
-# The operating point of the sampler with the line did not converge at ff, -40 C, so every run
-# starts from zero (uic) with the supplies ramped over RAMP, and the first cycles are not measured.
-OPTIONS = ".options method=trap"
-RAMP = 200e-12
-
-
-def supplies(vreg):
-    return [f"VDD VDD 0 PWL(0 0 {RAMP:.3e} {{vdd}})", f"VREG VREG 0 PWL(0 0 {RAMP:.3e} {vreg:.4f})"]
-
-
 # tap phases in degrees after L: true lock and harmonic lock (90-degree tap at 450 degrees)
 CASES = {"true": (45.0, 135.0), "harmonic": (225.0, 315.0)}
 EXPECTED = {"true": (0, 0), "harmonic": (1, 1)}
+PROBES = ["LT", "S45T", "S135T", "LH", "S45H", "S135H"]
 
 
 def sampling_instant(offsets, bits):
@@ -52,72 +42,6 @@ def sampling_instant(offsets, bits):
         raise MeasureError("captured bits do not change once from caught to missed")
     k = changes[0]
     return 0.5 * (offsets[k] + offsets[k + 1])
-
-
-def driver(lines, name, source):
-    lines.append(source)
-    lines.append(f"RS{name} S{name} G{name} 50")
-    lines.append(f"NDP{name} {name} G{name} VREG VREG pmos_rvt nfin=4")
-    lines.append(f"NDN{name} {name} G{name} 0 0 nmos_rvt nfin=4")
-    lines.append(f"CW{name} {name} 0 {{cwire}}")
-
-
-def output_load(lines, name):
-    lines.append(f"NLP{name} LD{name} {name} VDD VDD pmos_rvt nfin=2")
-    lines.append(f"NLN{name} LD{name} {name} 0 0 nmos_rvt nfin=2")
-    lines.append(f"CWLD{name} LD{name} 0 {{cwire}}")
-
-
-def clock_source(name, period, phase, vreg):
-    """Trapezoid that, after an inverting driver, rises phase degrees after the reference."""
-    delay = (phase / 360.0 % 1.0) * period + period / 2
-    return (f"VS{name} S{name} 0 PULSE({vreg:.4f} 0 {delay:.5e} {EDGE:.3e} {EDGE:.3e} "
-            f"{period / 2 - EDGE:.5e} {period:.5e})")
-
-
-def state_deck(folder, period, vreg):
-    lines = [f"flsamp states at {1e-9 / period:.2f} GHz", *ngspice.header(folder), "",
-             *supplies(vreg), ""]
-    probes = []
-    for case, (phase1, phase3) in CASES.items():
-        suffix = case[0].upper()
-        for tap, phase in ((f"L{suffix}", 0.0), (f"A{suffix}", phase1), (f"C{suffix}", phase3)):
-            driver(lines, tap, clock_source(tap, period, phase, vreg))
-        lines.append(f"XF{suffix} L{suffix} A{suffix} C{suffix} S45{suffix} S135{suffix} VDD VREG 0 flsamp")
-        output_load(lines, f"S45{suffix}")
-        output_load(lines, f"S135{suffix}")
-        lines.append("")
-        probes += [f"L{suffix}", f"S45{suffix}", f"S135{suffix}"]
-    stop = (CYCLES + 0.5) * period
-    lines += [OPTIONS, f".tran 1p {stop:.5e} 0 2p uic", ".control", "run",
-              "wrdata states.dat " + " ".join(f"v({p})" for p in probes),
-              "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines), probes
-
-
-def sweep_deck(folder, period, vreg, offsets):
-    """L as a steady clock; P1 rises and P3 falls offsets[k] after the k-th L edge."""
-    lines = ["flsamp sampling instant", *ngspice.header(folder), "",
-             *supplies(vreg), ""]
-    first = 2 * period
-    driver(lines, "L", clock_source("L", period, 0.0, vreg))
-
-    # sources are inverted by the drivers
-    rise, fall = [(0.0, vreg)], [(0.0, 0.0)]
-    for k, offset in enumerate(offsets):
-        edge = first + period / 2 + k * period + offset
-        rise += [(edge, vreg), (edge + EDGE, 0.0), (edge + period / 2, 0.0), (edge + period / 2 + EDGE, vreg)]
-        fall += [(edge, 0.0), (edge + EDGE, vreg), (edge + period / 2, vreg), (edge + period / 2 + EDGE, 0.0)]
-    for name, points in (("A", rise), ("C", fall)):
-        pwl = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-        driver(lines, name, f"VS{name} S{name} 0 PWL({pwl})")
-    lines.append("XF L A C S45 S135 VDD VREG 0 flsamp")
-    output_load(lines, "S45")
-    output_load(lines, "S135")
-    stop = first + (len(offsets) + 1.5) * period
-    lines += ["", OPTIONS, f".tran 1p {stop:.5e} 0 2p uic", ".control", "run",
-              "wrdata sweep.dat v(L) v(A) v(C) v(XF.S1) v(XF.S3)", "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines)
 
 
 def read_states(path, probes, period, vdd, vreg):
@@ -178,17 +102,20 @@ def main():
         period = 1e-9 / gigahertz
         for fraction in FRACTIONS:
             vreg = fraction * vdd
-            text, probes = state_deck(folder, period, vreg)
-            _, cpu = ngspice.run(text, folder, "states", minutes=10)
+            # the deck takes VREG to the 0.1 mV
+            values = dict(freq=gigahertz * 1e9, vreg=round(vreg, 4), tstop=(CYCLES + 0.5) * period)
+            _, cpu = ngspice.run_deck("flsamp_states", folder, values, "states", minutes=10)
             total += cpu
-            states[gigahertz, fraction] = read_states(folder / "states.dat", probes, period, vdd, vreg)
+            states[gigahertz, fraction] = read_states(folder / "states.dat", PROBES, period, vdd, vreg)
             print(f"flsamp {point['name']} {gigahertz} GHz vreg={vreg:.3f} V: {states[gigahertz, fraction]}",
                   file=sys.stderr)
             if gigahertz != 4.0:
                 continue
 
             offsets = np.arange(-SWEEP_SPAN, SWEEP_SPAN + SWEEP_STEP / 2, SWEEP_STEP)
-            _, cpu = ngspice.run(sweep_deck(folder, period, vreg, offsets), folder, "sweep", minutes=15)
+            values = dict(freq=gigahertz * 1e9, vreg=round(vreg, 4), offset=offsets[0], step=SWEEP_STEP,
+                          count=offsets.size, tstop=2 * period + (offsets.size + 1.5) * period)
+            _, cpu = ngspice.run_deck("flsamp_sweep", folder, values, "sweep", minutes=15)
             total += cpu
             instants = read_sweep(folder / "sweep.dat", period, vreg)
             setup = min(setup, period / 8 + min(instants.values()))

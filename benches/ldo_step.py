@@ -64,15 +64,12 @@ def step_response(t, v, start, end, band=BAND, before=BEFORE):
     return settle, overshoot, size
 
 
-def deck(folder, codes, state, stop):
-    start, mode = psrr.transient_start(state)
-    lines = [f"* ldo step bench, codes {' '.join(map(str, codes))}"] + ngspice.header(folder)
-    lines += ["Vdd VDD 0 {vdd}"] + rdac.core_lines() + psrr.vreg_load_lines()
-    lines += rdac.sequence_select_lines(codes, FIRST_STEP, SPACING) + start
-    lines += [".options method=trap",
-              ".control", f"tran 2p {stop:.6g} 0 2p{mode}",
-              "wrdata step.txt v(VDD) v(VREG) v(VREF)", "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines)
+def deck(codes, stop):
+    """Parameters of benches/ldo_step.sp for a run of two or three codes."""
+    if len(codes) not in (2, 3):
+        raise measure.MeasureError(f"the step deck takes two or three codes, not {len(codes)}")
+    last = codes[2] if len(codes) == 3 else codes[1]
+    return dict(c0=codes[0], c1=codes[1], c2=last, first=FIRST_STEP, spacing=SPACING, tstop=stop)
 
 
 def smooth(wave):
@@ -287,9 +284,9 @@ def report_band_steps():
 
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else argv
+    args = ngspice.bench_arguments(sys.argv[1:] if argv is None else argv)
     if args not in ([], ["--band-steps"]):
-        raise SystemExit("usage: ldo_step.py [--band-steps]")
+        raise SystemExit("usage: ldo_step.py [--band-steps] [--params DIR [--deck DECK]]")
     if args:
         return report_band_steps()
     return max(regulator_steps(), report_band_steps())
@@ -305,7 +302,9 @@ def regulator_steps():
         for name, codes in RUNS.items():
             state, cpu_op = rdac.joint_state(folder, codes[0], psrr.start_ohms())
             stop = FIRST_STEP + (len(codes) - 1) * SPACING
-            _, cpu = ngspice.run(deck(folder, codes, state, stop), folder, name, minutes=30)
+            start, _ = psrr.transient_start(state)
+            _, cpu = ngspice.run_deck("ldo_step", folder, deck(codes, stop), name, {"start.inc": "\n".join(start)},
+                                      minutes=30)
             total += cpu + cpu_op
             wave = smooth(measure.read_wrdata(folder / "step.txt", ["vdd", "vreg", "vref"]))
             for k in range(1, len(codes)):

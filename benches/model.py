@@ -89,7 +89,7 @@ class BenchError(RuntimeError):
 
 
 def dac_curve(folder):
-    _, cpu = ngspice.run(rdac.sweep_deck(folder), folder, "dac_sweep", minutes=10)
+    _, cpu = ngspice.run_deck("rdac_sweep", folder, {}, "dac_sweep", minutes=10)
     return rdac.read_points((folder / "dac_sweep.log").read_text()), cpu
 
 

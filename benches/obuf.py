@@ -14,7 +14,6 @@ import rx  # noqa: E402
 
 FREQUENCY = 3.2e9
 CYCLES = 12
-LOAD = 20e-15
 
 # lowest VREG the level-up must take, and VREG at VDD
 POINTS = [("_vreg_low", 0.40), ("_vreg_vdd", None)]
@@ -28,39 +27,11 @@ def worst_duty(duties):
     return float(np.max(np.abs(values)))
 
 
-def deck(folder, vdd, vreg, stop):
-    period = 1.0 / FREQUENCY
-    width = period / 2 - rx.EDGE
-    lines = ["* obuf bench"] + ngspice.header(folder) + [
-        f"Vdd VDD 0 {vdd}",
-        f"Vreg VREG 0 {vreg}",
-        "Vss VSS 0 0",
-        # interpolator output stand-in: its 2-fin lvt output inverter on VREG, driven through 50 ohm
-        f"Vin SRC 0 PULSE(0 {vreg} {period / 4:.6e} {rx.EDGE} {rx.EDGE} {width:.6e} {period:.6e})",
-        f"Rsrc SRC DRV {rx.SOURCE_OHMS}",
-        "Cw_DRV DRV VSS {cwire}",
-        "Ndrv_p IN DRV VREG VREG pmos_lvt nfin=2",
-        "Ndrv_n IN DRV VSS VSS nmos_lvt nfin=2",
-        "Cw_IN IN VSS {cwire}",
-        "xbuf IN OUT VDD VREG VSS obuf",
-        # a lane's clock input, as in the loop bench
-        f"Cload OUT VSS {LOAD}",
-        # a shunt on every node lets the cold operating point converge, as in the rx bench
-        ".options method=trap rshunt=1e10",
-        ".control",
-        f"tran 1e-12 {stop:.6e} 0 1e-12",
-        "wrdata wave.txt v(IN) v(OUT)",
-        "echo habqdll_done",
-        ".endc",
-        ".end"]
-    return "\n".join(lines)
-
-
 def run_point(suffix, vreg, vdd):
     period = 1.0 / FREQUENCY
     stop = (CYCLES + 4) * period
     folder = ngspice.workdir(f"obuf{suffix}")
-    _, cpu = ngspice.run(deck(folder, vdd, vreg, stop), folder, "obuf")
+    _, cpu = ngspice.run_deck("obuf", folder, dict(freq=FREQUENCY, vreg=vreg, tstop=stop))
     wave = measure.read_wrdata(folder / "wave.txt", ["in", "out"])
     t = wave["in"][0]
     start = 4 * period

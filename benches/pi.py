@@ -11,7 +11,6 @@ from habqdll import measure, ngspice  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
 
 PERIOD = 312.5e-12
-EDGE = 25e-12
 CONTROL_EDGE = 20e-12
 CYCLES_PER_CODE = 3
 SETTLE_CYCLES = 2
@@ -22,23 +21,6 @@ WINDOW = (0.60, 0.80)
 SEARCH_CYCLES = 10
 SEARCH_STEPS = 6
 SEARCH_TOLERANCE = 0.1e-12
-
-# supply of the stand-in taps when the line is not there
-IDEAL_FRACTION = 0.71
-
-# Tri-state stacks and latches leave nodes between off devices, and the operating point did not
-# converge at ff, -40 C, even with shunt resistors on every node. Every run therefore starts from
-# zero (uic) with the supplies ramped over RAMP, and the first cycles are not measured.
-OPTIONS = ".options method=trap"
-RAMP = 200e-12
-# 3 ps moved inl_ps and min_step_ps by under 0.01 ps against 2 ps at tt and ff and saves 17 to 20%
-# of the CPU; 4 ps moved the ff INL by 0.043 ps, more than a tenth of its 0.34 ps margin
-STEP = "3p"
-
-
-def supplies(vreg):
-    return [f"VDD VDD 0 PWL(0 0 {RAMP:.3e} {{vdd}})", f"VREG VREG 0 PWL(0 0 {RAMP:.3e} {vreg:.4f})"]
-
 
 def code_controls(code):
     """Levels (0 or 1) of PA, PAB, PB, PBB, W and WB for interpolator code 0 to 127."""
@@ -117,58 +99,10 @@ def code_windows(count, start, hold):
     return windows
 
 
-def ideal_taps(vreg):
-    """Eight taps and L from VREG inverters, each fed through 50 ohm from its own trapezoid."""
-    lines = []
-    names = ["L"] + [f"P{k}" for k in range(8)]
-    offsets = [0.0] + [(k if k else 8) * PERIOD / 8 for k in range(8)]
-    for name, offset in zip(names, offsets):
-        delay = (offset % PERIOD) + PERIOD / 2
-        lines.append(f"VS{name} S{name} 0 PULSE({vreg:.4f} 0 {delay:.5e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})")
-        lines.append(f"RS{name} S{name} G{name} 50")
-        lines.append(f"NDP{name} {name} G{name} VREG VREG pmos_rvt nfin=4")
-        lines.append(f"NDN{name} {name} G{name} 0 0 nmos_rvt nfin=4")
-        lines.append(f"CW{name} {name} 0 {{cwire}}")
-    lines += ["NLP LX L VREG VREG pmos_rvt nfin=2", "NLN LX L 0 0 nmos_rvt nfin=2", "CWLX LX 0 {cwire}"]
-    return lines
-
-
-def line_taps(vreg, band, with_pi=True):
-    """The line driven at VREG swing through 50 ohm, with the mixer inputs as gate pairs and the sampler."""
-    lines = []
-    for name, low, high in (("CK", 0, vreg), ("CKB", vreg, 0)):
-        lines.append(f"VS{name} S{name} 0 PULSE({low:.4f} {high:.4f} {PERIOD / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})")
-        lines.append(f"RS{name} S{name} {name} 50")
-    for k in (1, 2, 3):
-        lines.append(f"VBT{k} BT{k} 0 {'{vdd}' if band >= k else 0}")
-    lines.append("XLINE CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline")
-
-    # mixer LO and RF inputs
-    for name in ("L", "LB", "P2", "P6"):
-        lines += [f"NMP{name} MX{name} {name} VREG VREG pmos_rvt nfin=2",
-                  f"NMN{name} MX{name} {name} 0 0 nmos_rvt nfin=2", f"CWMX{name} MX{name} 0 {{cwire}}"]
-    lines.append("XFLS L P1 P3 S45 S135 VDD VREG 0 flsamp")
-
-    # interpolator inputs, when the interpolator itself is left out
-    if not with_pi:
-        for k in range(8):
-            lines += [f"NIP{k} IX{k} P{k} VREG VREG pmos_rvt nfin=2", f"NIN{k} IX{k} P{k} 0 0 nmos_rvt nfin=2",
-                      f"CWIX{k} IX{k} 0 {{cwire}}"]
-    return lines
-
-
-def search_deck(folder, vreg, band):
-    lines = ["pi bench, line supply search", *ngspice.header(folder), "",
-             *supplies(vreg), "", *line_taps(vreg, band, with_pi=False), "",
-             OPTIONS, f".tran 1p {SEARCH_CYCLES * PERIOD:.5e} 0 {STEP} uic", ".control", "run",
-             "wrdata search.dat v(L) v(P2)", "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines)
-
-
 def quarter_delay(folder, vreg, band):
-    _, cpu = ngspice.run(search_deck(folder, vreg, band), folder, "search", minutes=10)
+    # the deck takes VREG to the 0.1 mV
+    values = dict(vreg=round(vreg, 4), band=band, tstop=SEARCH_CYCLES * PERIOD)
+    _, cpu = ngspice.run_deck("pi_search", folder, values, "search", minutes=10)
     waves = measure.read_wrdata(folder / "search.dat", ["L", "P2"])
     t = waves["L"][0]
     delay, _ = measure.settled_delay(t, waves["L"][1], waves["P2"][1], vreg / 2, count=4, period=PERIOD)
@@ -208,18 +142,10 @@ def line_supply(folder, vdd):
     raise MeasureError("no band holds a quarter-period delay inside the supply window")
 
 
-def deck(folder, codes, vreg, band=None):
-    lines = ["pi bench", *ngspice.header(folder), ""]
-    lines += [*supplies(vreg), ""]
-
-    # taps
-    start = LEAD_CYCLES * PERIOD
-    lines += ideal_taps(vreg) if band is None else line_taps(vreg, band)
-    lines.append("")
-
-    # codes from VDD-level control sources
+def control_lines(codes, start, hold):
+    """VDD-level control sources that hold codes[0] until start + hold and each next code for hold."""
     levels = [code_controls(code) for code in codes]
-    hold = CYCLES_PER_CODE * PERIOD
+    lines = []
     for name in levels[0]:
         points = [(0.0, levels[0][name])]
         for index in range(1, len(codes)):
@@ -229,30 +155,22 @@ def deck(folder, codes, vreg, band=None):
                 points.append((change + CONTROL_EDGE, levels[index][name]))
         pwl = " ".join(f"{t:.5e} {'{vdd}' if v else 0}" for t, v in points)
         lines.append(f"VC{name} {name} 0 PWL({pwl})")
-    lines.append("")
+    return lines
 
-    ports = ([f"P{k}" for k in range(8)] + [f"PA{k}" for k in range(4)] + [f"PAB{k}" for k in range(4)]
-             + [f"PB{k}" for k in range(4)] + [f"PBB{k}" for k in range(4)]
-             + [f"W{k}" for k in range(16)] + [f"WB{k}" for k in range(16)])
-    lines.append("XPI " + " ".join(ports) + " OUT VREG 0 pi")
-    if (ngspice.ROOT / "spice" / "obuf.sp").exists():
-        lines += ["XOB OUT CKOUT VDD VREG 0 obuf", "CLOAD CKOUT 0 20f"]
-    else:
-        lines += ["NOP OB OUT VREG VREG pmos_rvt nfin=2", "NON OB OUT 0 0 nmos_rvt nfin=2",
-                  "COB OB 0 {cwire}"]
-    lines.append("")
 
-    stop = start + len(codes) * hold
-    lines += [OPTIONS,
-              f".tran 1p {stop:.5e} 0 {STEP} uic",
-              ".control", "run",
-              "wrdata pi.dat v(L) v(OUT) v(XPI.MIX)", "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines), start, hold
+def deck(codes, vreg, band):
+    """Parameters and control sources (controls.inc) of benches/pi.sp for a code sequence, with the
+    time at which the first code's measured hold begins and the hold of every code."""
+    start = LEAD_CYCLES * PERIOD
+    hold = CYCLES_PER_CODE * PERIOD
+    values = dict(vreg=round(vreg, 4), band=band, tstop=start + len(codes) * hold)
+    return values, {"controls.inc": "\n".join(control_lines(codes, start, hold))}, start, hold
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--octant", type=int, action="append")
+    ngspice.add_hand_options(parser)
     args = parser.parse_args()
     octants = args.octant or [0]
 
@@ -261,14 +179,10 @@ def main():
     for octant in octants:
         codes += list(range(16 * octant, 16 * octant + 17))
     folder = ngspice.workdir("pi")
-    if (ngspice.ROOT / "spice" / "dline.sp").exists():
-        band, vreg, quarter, search_cpu = line_supply(folder, point["vdd"])
-        source = f"line in band {band}, quarter delay {quarter * 1e12:.2f} ps"
-    else:
-        band, vreg, search_cpu = None, IDEAL_FRACTION * point["vdd"], 0.0
-        source = "stand-in taps"
-    text, start, hold = deck(folder, [code % 128 for code in codes], vreg, band)
-    _, cpu = ngspice.run(text, folder, "pi", minutes=30)
+    band, vreg, quarter, search_cpu = line_supply(folder, point["vdd"])
+    source = f"line in band {band}, quarter delay {quarter * 1e12:.2f} ps"
+    values, controls, start, hold = deck([code % 128 for code in codes], vreg, band)
+    _, cpu = ngspice.run_deck("pi", folder, values, "pi", controls, minutes=30)
     print(f"pi bench: {point['name']}, {source}, vreg={vreg:.4f} V, cpu {search_cpu:.1f} s search "
           f"and {cpu:.1f} s interpolator", file=sys.stderr)
 

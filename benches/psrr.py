@@ -14,7 +14,6 @@ from habqdll import measure, ngspice  # noqa: E402
 import band  # noqa: E402
 import rdac  # noqa: E402
 
-RIPPLE_PK_PK = 30e-3
 RIPPLE_HZ = 100e6
 CLOCK_HZ = 3.2e9
 CODES = {"top": 127, "mid": 64, "bottom": 0}
@@ -22,14 +21,7 @@ CODES = {"top": 127, "mid": 64, "bottom": 0}
 # the first 12 ns hold the clock start and the regulator's recovery from it; two ripple periods follow
 SKIP = 12e-9
 PERIODS = 2
-# 4 ps moved every ripple figure by under 0.02 mV against 2 ps at tt and ss and halves the CPU
-STEP = 4e-12
 
-# input clock: each leg through 50 ohm, 0.30 to 0.60 V, 25 ps edges
-SOURCE_OHMS = 50
-CLOCK_LOW = 0.30
-CLOCK_HIGH = 0.60
-CLOCK_EDGE = 25e-12
 LINE = ngspice.ROOT / "spice" / "dline.sp"
 
 # receiver and line at 3.2 GHz, band 0, draw about 2.8 mA from VREG, which sets the starting state
@@ -38,27 +30,6 @@ LINE_OHMS = 171
 
 def line_present():
     return LINE.exists()
-
-
-def vreg_load_lines(band=0):
-    """The VREG load: receiver and line at 3.2 GHz with a gate pair on every tap, else a resistor."""
-    if not line_present():
-        return rdac.load_lines()
-    period = 1 / CLOCK_HZ
-    width = period / 2 - CLOCK_EDGE
-    lines = [f"Vckp SP 0 PULSE({CLOCK_LOW} {CLOCK_HIGH} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})",
-             f"Vckn SN 0 PULSE({CLOCK_HIGH} {CLOCK_LOW} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:.6g} {period:.6g})",
-             f"Rckp SP CKIN_P {SOURCE_OHMS}", f"Rckn SN CKIN_N {SOURCE_OHMS}",
-             "Xrx CKIN_P CKIN_N CK CKB CKD VDD VREG 0 rx",
-             "Xline CK CKB L LB P0 P1 P2 P3 P4 P5 P6 P7 BT1 BT2 BT3 0 0 0 0 VDD 0 0 0 0 VDD VREG 0 dline"]
-    for k in (1, 2, 3):
-        lines.append(f"Rbt{k} BT{k} {'VDD' if band >= k else '0'} {rdac.DRIVER_OHMS}")
-    for net in ["L", "LB"] + [f"P{k}" for k in range(8)]:
-        lines += [f"Nlp_{net} Y_{net} {net} VREG VREG pmos_rvt nfin=2",
-                  f"Nln_{net} Y_{net} {net} 0 0 nmos_rvt nfin=2",
-                  f"Cly_{net} Y_{net} 0 {{cwire}}"]
-    lines += ["Nckdp YCKD CKD VDD VDD pmos_rvt nfin=2", "Nckdn YCKD CKD 0 0 nmos_rvt nfin=2", "Cyckd YCKD 0 {cwire}"]
-    return lines
 
 
 def start_ohms():
@@ -124,17 +95,6 @@ def transient_start(state):
     return [rdac.start_line(state)], ""
 
 
-def deck(folder, code, state, stop):
-    start, mode = transient_start(state)
-    lines = [f"* psrr bench, code {code}"] + ngspice.header(folder)
-    lines += [f"Vdd VDD 0 SIN({{vdd}} {RIPPLE_PK_PK / 2:g} {RIPPLE_HZ:g} 0 0 0)"]
-    lines += rdac.core_lines() + vreg_load_lines() + rdac.static_select_lines(code) + start
-    lines += [".options method=trap",
-              ".control", f"tran {STEP:.3e} {stop:.6g} 0 {STEP:.3e}{mode}",
-              "wrdata ripple.txt v(VDD) v(VREG) v(VREF)", "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines)
-
-
 def ac_deck(folder, code, state, ohms, frequency=RIPPLE_HZ):
     """DAC and regulator at a code into a resistor, a unit AC source on VDD, VREG and VREF printed."""
     lines = [f"* vreg ripple transfer, code {code}"] + ngspice.header(folder)
@@ -186,7 +146,9 @@ def main():
     try:
         for position, code in CODES.items():
             state, cpu_op = rdac.joint_state(folder, code, start_ohms())
-            _, cpu = ngspice.run(deck(folder, code, state, stop), folder, f"code{code}", minutes=30)
+            start, _ = transient_start(state)
+            _, cpu = ngspice.run_deck("psrr", folder, {"code": code, "tstop": stop}, f"code{code}",
+                                      {"start.inc": "\n".join(start)}, minutes=30)
             wave = measure.read_wrdata(folder / "ripple.txt", ["vdd", "vreg", "vref"])
             clock = [k * CLOCK_HZ for k in (1, 2, 3, 4)]
             vdd, vreg, vref = (tone_pk_pk(*wave[name], RIPPLE_HZ, SKIP, PERIODS, clock)

@@ -60,18 +60,6 @@ def static_select_lines(code):
     return lines
 
 
-def alter_lines(previous, code):
-    """Control lines that move the resistor-pair drivers from one code to the next."""
-    before, after = pin_levels(previous), pin_levels(code)
-    lines = []
-    for pin in SELECT_PINS:
-        if before[pin] != after[pin]:
-            closed = after[pin]
-            lines.append(f"alter rhi_{pin.lower()} = {OPEN_OHMS if closed else DRIVER_OHMS:g}")
-            lines.append(f"alter rlo_{pin.lower()} = {DRIVER_OHMS if closed else OPEN_OHMS:g}")
-    return lines
-
-
 def sequence_select_lines(codes, first, spacing):
     """Select drivers for a code sequence: codes[0] from the start, codes[k] from first + (k - 1) * spacing."""
     levels = [pin_levels(code) for code in codes]
@@ -121,19 +109,16 @@ def nodeset(values):
     return ".nodeset " + " ".join(f"v({node})={value}" for node, value in values.items())
 
 
-def echo_lines(nodes):
-    lines = []
-    for k, node in enumerate(nodes):
-        lines += [f"let node{k} = v({node})", f"echo node_value {node} $&node{k}"]
-    return lines
-
-
 def read_values(log, nodes):
-    values = dict(re.findall(r"^node_value (\S+) (\S+)", log, re.M))
-    missing = [node for node in nodes if node not in values]
+    """Node voltages from the node_value lines of a log, for nodes in any case (ngspice lowers them)."""
+    values = {node.lower(): value for node, value in re.findall(r"^node_value (\S+) (\S+)", log, re.M)}
+    missing = [node for node in nodes if node.lower() not in values]
     if missing:
         raise measure.MeasureError(f"no operating point value for {', '.join(missing)}")
-    return {node: float(values[node]) for node in nodes}
+    try:
+        return {node: float(values[node.lower()]) for node in nodes}
+    except ValueError:
+        raise measure.MeasureError("an operating point value is not a number") from None
 
 
 def dac_lines(code):
@@ -146,18 +131,9 @@ def joint_state(folder, code, load_ohms=LOAD_OHMS):
 
     The regulator runs into a resistor that draws about what the real load draws when running.
     """
-    deck = ["* rdac operating point"] + ngspice.header(folder) + dac_lines(code) + [nodeset(DAC_GUESS)]
-    deck += [".control", "op"] + echo_lines(DAC_NODES) + ["echo habqdll_done", ".endc", ".end"]
-    _, cpu_dac = ngspice.run("\n".join(deck), folder, "op_dac", minutes=5)
+    _, cpu_dac = ngspice.run_deck("rdac_op", folder, {"code": code}, "op_dac", minutes=5)
     dac = read_values((folder / "op_dac.log").read_text(), DAC_NODES)
-    vref = dac["VREF"]
-    guess = {node: value.replace("{vref}", f"{vref:.6g}").replace("{vref-0.25}", f"{vref - 0.25:.6g}")
-             for node, value in LDO_GUESS.items()}
-    deck = ["* ldo operating point"] + ngspice.header(folder)
-    deck += ["Vdd VDD 0 {vdd}", f"Ren EN VDD {DRIVER_OHMS}", f"Vref VREF 0 {vref:.9g}", "Xldo VREF EN VREG VDD 0 ldo"]
-    deck += load_lines(load_ohms) + [nodeset(guess), ".control", "op"] + echo_lines(LDO_NODES)
-    deck += ["echo habqdll_done", ".endc", ".end"]
-    _, cpu_ldo = ngspice.run("\n".join(deck), folder, "op_ldo", minutes=5)
+    _, cpu_ldo = ngspice.run_deck("ldo_op", folder, {"vref": dac["VREF"], "load": load_ohms}, "op_ldo", minutes=5)
     ldo = read_values((folder / "op_ldo.log").read_text(), LDO_NODES)
     return {**dac, **ldo}, cpu_dac + cpu_ldo
 
@@ -219,28 +195,6 @@ def read_points(log):
     return np.array([values[code] for code in range(CODES)])
 
 
-def sweep_deck(folder):
-    # the regulator input is a gate, so VREF is swept with the DAC alone
-    lines = ["* rdac bench, code sweep"] + ngspice.header(folder) + dac_lines(0)
-    lines += [nodeset(DAC_GUESS), ".options reltol=1e-5"]
-    lines += [".control", "op", "let vr = v(vref)", "echo dac_point 0 $&vr"]
-    for code in range(1, CODES):
-        lines += alter_lines(code - 1, code)
-        lines += ["op", "let vr = v(vref)", f"echo dac_point {code} $&vr"]
-    lines += ["echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines)
-
-
-def step_deck(folder, stop, start):
-    lines = ["* rdac bench, one-LSB steps"] + ngspice.header(folder)
-    lines += ["Vdd VDD 0 {vdd}"] + core_lines() + load_lines()
-    lines += sequence_select_lines(STEP_CODES, FIRST_STEP, STEP_SPACING) + [start]
-    lines += [".options method=trap",
-              ".control", f"tran 2p {stop:.6g} 0 2p",
-              "wrdata steps.txt v(VREF) v(VREG)", "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines)
-
-
 def step_times(wave, lsb):
     """Settling time of VREF after every step of the sequence, in seconds."""
     t, v = wave["vref"]
@@ -258,25 +212,15 @@ WINDOW_CODES = {"bottom": 0, "top": 127}
 SEED_COUNT = int(os.environ.get("HABQDLL_SEEDS", "12"))
 
 
-def window_deck(folder, seed):
-    """DAC and regulator copies with the mismatch draws of seed (0: none); VREF at both window
-    codes, and the regulator's VREG with its input held at each nominal window end."""
+def seed_cells(seed):
+    """DAC and regulator copies (rdac_seed, ldo_seed) with the mismatch draws of seed (0: none)."""
     texts = [(ngspice.ROOT / "spice" / f"{name}.sp").read_text() for name in ("rdac", "ldo")]
     cells = netlist.subcircuits(texts)
     rng = np.random.default_rng(seed)
     scale = 1.0 if seed else 0.0
-    dac_lines, dac = mismatch.copies(cells, "rdac", f"s{seed}", rng, scale)
-    ldo_lines, ldo = mismatch.copies(cells, "ldo", f"s{seed}", rng, scale)
-    lines = [f"* window, seed {seed}"] + ngspice.header(folder) + dac_lines + ldo_lines
-    lines += ["Vdd VDD 0 {vdd}", f"Ren EN VDD {DRIVER_OHMS}", f"Xdac {' '.join(SELECT_PINS)} EN VREF VDD 0 {dac}"]
-    lines += static_select_lines(WINDOW_CODES["bottom"])
-    lines += ["Vin VIN 0 0.45", f"Xldo VIN EN VREG VDD 0 {ldo}"] + load_lines()
-    lines += [nodeset(DAC_GUESS), ".control"]
-    previous = WINDOW_CODES["bottom"]
-    for position, code in WINDOW_CODES.items():
-        lines += alter_lines(previous, code) + ["op", "let vr = v(vref)", f"echo window_vref {position} $&vr"]
-        previous = code
-    return "\n".join(lines)
+    dac_lines, _ = mismatch.copies(cells, "rdac", "seed", rng, scale)
+    ldo_lines, _ = mismatch.copies(cells, "ldo", "seed", rng, scale)
+    return "\n".join(dac_lines + ldo_lines)
 
 
 def window_levels(log):
@@ -285,13 +229,6 @@ def window_levels(log):
     if set(values) != set(WINDOW_CODES):
         raise measure.MeasureError(f"window run gave {', '.join(sorted(values)) or 'nothing'}")
     return {position: float(value) for position, value in values.items()}
-
-
-def regulator_lines(levels):
-    lines = []
-    for position, level in levels.items():
-        lines += [f"alter vin dc = {level:.6g}", "op", "let vg = v(vreg)", f"echo window_vreg {position} $&vg"]
-    return lines
 
 
 def regulator_levels(log):
@@ -304,12 +241,13 @@ def regulator_levels(log):
 def window_run(folder, seed, held=None):
     """VREG at both window ends for a seed: the seed's VREF plus its regulator offset, with the
     regulator input held at held (the nominal VREF) or at the seed's own VREF."""
-    deck = window_deck(folder, seed)
-    _, cpu = ngspice.run(deck + "\necho habqdll_done\n.endc\n.end", folder, f"window{seed}", minutes=5)
+    cells = {"seed.inc": seed_cells(seed)}
+    values = dict(bottom=WINDOW_CODES["bottom"], top=WINDOW_CODES["top"], regulate=0, held_bottom=0.0, held_top=0.0)
+    _, cpu = ngspice.run_deck("rdac_window", folder, values, f"window{seed}", cells, minutes=5)
     vref = window_levels((folder / f"window{seed}.log").read_text())
     held = held or vref
-    deck += "\n" + "\n".join(regulator_lines(held)) + "\necho habqdll_done\n.endc\n.end"
-    _, cpu_ldo = ngspice.run(deck, folder, f"window{seed}", minutes=5)
+    values.update(regulate=1, held_bottom=held["bottom"], held_top=held["top"])
+    _, cpu_ldo = ngspice.run_deck("rdac_window", folder, values, f"window{seed}", cells, minutes=5)
     vreg = regulator_levels((folder / f"window{seed}.log").read_text())
     return {position: vref[position] + vreg[position] - held[position] for position in WINDOW_CODES}, cpu + cpu_ldo
 
@@ -325,11 +263,14 @@ def window_figures(nominal, seeds):
 def main():
     folder = ngspice.workdir("rdac")
     try:
-        _, cpu_sweep = ngspice.run(sweep_deck(folder), folder, "sweep", minutes=10)
+        _, cpu_sweep = ngspice.run_deck("rdac_sweep", folder, {}, "sweep", minutes=10)
         figures = dac_figures(read_points((folder / "sweep.log").read_text()))
         stop = FIRST_STEP + (len(STEP_CODES) - 1) * STEP_SPACING
         state, cpu_op = joint_state(folder, STEP_CODES[0])
-        _, cpu_step = ngspice.run(step_deck(folder, stop, start_line(state)), folder, "steps", minutes=20)
+        codes = {f"c{index}": code for index, code in enumerate(STEP_CODES)}
+        values = dict(codes, first=FIRST_STEP, spacing=STEP_SPACING, tstop=stop)
+        _, cpu_step = ngspice.run_deck("rdac_steps", folder, values, "steps", {"start.inc": start_line(state)},
+                                       minutes=20)
         cpu_step += cpu_op
         wave = measure.read_wrdata(folder / "steps.txt", ["vref", "vreg"])
         times = step_times(wave, figures["dac_lsb_mv"] * 1e-3)

@@ -133,23 +133,16 @@ def load_lines(vdd, release=RESET_RELEASE):
     ]
 
 
-def deck(folder, frequency, vdd, vreg, stop, step, vdd_source=None, title="rx bench"):
-    lines = [f"* {title}"] + ngspice.header(folder) + source_lines(frequency, vdd, vreg, stop, vdd_source)
-    lines += load_lines(vdd)
-    # At -40 C the divider's stacked nodes are held only by leakage far below the solver's
-    # tolerance, and the operating point fails without a shunt on every node. 10 Gohm droops a
-    # floating divider node by well under 0.1 V in a 2.5 GHz half cycle.
-    lines += [".options method=trap rshunt=1e10",
-              ".control",
-              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-              "wrdata wave.txt v(CKIN_P) v(CKIN_N) v(CK) v(CKB) v(CKD) v(CKDIV) v(VDD)",
-              "echo habqdll_done",
-              ".endc",
-              ".end"]
-    return "\n".join(lines)
+def deck(folder, frequency, vdd, vreg, stop, step, vdd_source=None):
+    """Parameters of benches/rx.sp for one run. vdd_source is None or a VDD step as (time up, time
+    back, volts); VDD itself is the corner's, so vdd must match it."""
+    if abs(vdd - ngspice.corner()["vdd"]) > 1e-9:
+        raise ngspice.SimulationError(f"the receiver deck runs at the corner's VDD, not {vdd} V")
+    up, down, size = vdd_source or (0.0, 0.0, 0.0)
+    return dict(freq=frequency, vreg=vreg, tstop=stop, tstep=step, vstep=size, tup=up, tdown=down)
 
 
-NAMES = ["ckin_p", "ckin_n", "ck", "ckb", "ckd", "ckdiv", "vdd"]
+NAMES = ["ckin_p", "ckin_n", "ck", "ckb", "ckd", "ckdiv", "vdd", "vreg"]
 
 
 def input_edges(wave, edge="rise"):
@@ -184,7 +177,7 @@ def run_point(suffix, frequency, vreg, point):
     folder = ngspice.workdir(f"rx{suffix or '_3p2g'}")
     period = 1.0 / frequency
     stop = (SETTLE_CYCLES + MEASURE_CYCLES + 1) * period
-    _, cpu = ngspice.run(deck(folder, frequency, point["vdd"], vreg, stop, 2e-12), folder, "rx")
+    _, cpu = ngspice.run_deck("rx", folder, deck(folder, frequency, point["vdd"], vreg, stop, 2e-12))
     wave = measure.read_wrdata(folder / "wave.txt", NAMES)
     figures = clock_figures(wave, frequency, vreg)
     print(f"rx{suffix}: {figures}, cpu {cpu:.1f} s", file=sys.stderr)
@@ -199,13 +192,10 @@ def run_sensitivity(point):
     first = STEP_SETTLE_CYCLES * period
     second = first + STEP_GAP
     stop = second + STEP_WINDOW
-    up = vdd + STEP_MV * 1e-3
-    source = (f"Vdd VDD 0 PWL(0 {vdd} {first:.6e} {vdd} {first + STEP_EDGE:.6e} {up} "
-              f"{second:.6e} {up} {second + STEP_EDGE:.6e} {vdd})")
     folder = ngspice.workdir("rx_vdd_step")
     step = STEP_TIME_STEP_FF if point["name"] == "ff" else STEP_TIME_STEP
-    _, cpu = ngspice.run(deck(folder, frequency, vdd, vreg, stop, step, source, "rx supply step"),
-                         folder, "rx_vdd_step")
+    values = deck(folder, frequency, vdd, vreg, stop, step, (first, second, STEP_MV * 1e-3))
+    _, cpu = ngspice.run_deck("rx", folder, values, "rx_vdd_step")
     wave = measure.read_wrdata(folder / "wave.txt", NAMES)
     t = wave["ck"][0]
     inputs = input_edges(wave)

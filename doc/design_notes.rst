@@ -2210,6 +2210,51 @@ VREG sensitivity, the path walk with a swapped edge, the kick schedule and charg
 of the cells and the nets a bias point holds.
 
 
+Benches
+-------
+
+Most benches keep their circuit, sources and analysis in a plain ngspice deck under benches/, and the Python script only writes the run's parameters, runs the deck and measures. A deck begins with its title line, says in the comment below how to run it by hand, lists its parameters on ``* parameters:`` lines and includes ``params.inc``. The script writes params.inc into the run folder for every run. It holds the corner header (the models, .temp, the vdd, rfac, cfac and cwire parameters and the cells outside signoff, or signoff's header and netlist inside it) and a .param line for every listed parameter. A listed parameter without a value, or a value for a name the deck does not list, stops the script before ngspice starts. Where a variant changes more than numbers, the script writes a netlist fragment that the deck includes by name: a seed's device copies (seed.inc), a starting state (start.inc) or the interpolator's code sequence (controls.inc).
+
+Three facts of ngspice 45 shape the decks. A relative .include is resolved against the working directory and not against the deck's folder, so every run starts in its run folder and the deck itself is never copied. The start-up file .spiceinit is read from the deck's folder first and then from SPICE_USERINIT_DIR, which signoff points at a file of its own without the hsa behaviour, so the scripts set SPICE_USERINIT_DIR to the run folder, whose .spiceinit sets one thread, hsa and the OSDI model. An .if branch that is not taken must still name only known subcircuits, so a deck picks between variants with .if only where every bench that runs it includes the same cells (the rx bench under signoff has no ldo, so the cold start's disabled regulator has a deck of its own).
+
+.. list-table:: Decks
+   :header-rows: 1
+
+   * - Deck
+     - Benches
+     - Parameters
+   * - rx.sp
+     - rx, div16
+     - input frequency, VREG, VDD step
+   * - coldstart.sp
+     - coldstart
+     - VREG from the disabled regulator or a resistor
+   * - obuf.sp
+     - obuf
+     - VREG
+   * - rdac_sweep.sp, rdac_op.sp, ldo_op.sp, rdac_steps.sp, rdac_window.sp
+     - rdac (rdac_sweep.sp also model, rdac_op.sp and ldo_op.sp also psrr, ldo_step and noise)
+     - DAC code or code sequence, VREF, load, window codes
+   * - flsamp_states.sp, flsamp_sweep.sp
+     - flsamp
+     - frequency, VREG, data-edge offsets
+   * - pi_search.sp, pi.sp
+     - pi
+     - VREG, band, code sequence
+   * - psrr.sp
+     - psrr
+     - DAC code
+   * - ldo_step.sp
+     - ldo_step
+     - two or three DAC codes
+   * - comparator_search.sp, comparator_stable.sp
+     - comparator
+     - nine trim codes and input differences, threshold
+
+Moving the benches onto these decks left every figure that they print at tt the same to its last printed digit, and the receiver's unrounded delays moved by under 1e-20 s (transistor-level schematic runs at tt of commit 9b29eca and of the decks, ``signoff sim signoff/habqdll.toml BENCH --corner tt`` for rx, coldstart, pi, psrr and comparator, ``HABQDLL_CORNER=tt python3 benches/BENCH.py`` for div16, obuf, rdac, flsamp and ldo_step, and ``model.py --check habqdll/params/tt.json``). The receiver, cold-start, interpolator and PSRR runs take the same time points as before, and the comparator's search now checks its bracket in two runs of nine comparators instead of one of eighteen. The flsamp bench stops at tt before and after (pending list, flsamp_sweep).
+
+To run a deck by hand, ``python3 benches/rx.py --params DIR`` writes DIR/params.inc and DIR/.spiceinit for the corner in HABQDLL_CORNER and stops before its first run. ``--deck NAME`` lets the bench simulate up to its first run of benches/NAME.sp and writes that run's files instead, which a deck that needs an earlier result (an operating point or a supply search) requires. Then ``cd DIR && ngspice ROOT/benches/rx.sp`` runs it, ROOT being the project's root. The band, detector, duty, spacing, noise, model, loop and cosim_check benches still build their decks in Python, as do the model bench's receiver supply step, the regulator's AC transfer deck, the band-search part of ldo_step and the comparator's noise runs (``comparator.py noise``).
+
 Bench run cost
 --------------
 

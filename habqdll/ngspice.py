@@ -1,6 +1,8 @@
 """Running ngspice decks for the benches, inside or outside signoff."""
 
 import atexit
+import math
+import numbers
 import os
 import re
 import subprocess
@@ -121,22 +123,140 @@ def workdir(name):
         base = str(ROOT / "build" / "runs" / f"{point['name']}_{point['temp']:g}{tag}")
     path = Path(base) / name
     path.mkdir(parents=True, exist_ok=True)
-    (path / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    write_spiceinit(path)
     return path
 
 
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+
+
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+PARAMETERS = re.compile(r"^\*\s*parameters:(.*)$", re.MULTILINE)
+BENCHES = ROOT / "benches"
+
+
+def deck_path(deck):
+    """benches/DECK.sp, which must exist."""
+    path = BENCHES / f"{deck}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no deck {path}")
+    return path
+
+
+def deck_parameters(deck):
+    """Names on the '* parameters:' lines of benches/DECK.sp, in their order."""
+    text = deck_path(deck).read_text()
+    names = [name for line in PARAMETERS.findall(text) for name in line.split()]
+    if len(set(names)) != len(names):
+        raise SimulationError(f"{deck}.sp lists a parameter twice")
+    return names
+
+
+def number(value):
+    """A .param value: the shortest text that reads back as the same float."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise SimulationError(f"{value!r} is not a number")
+    if not math.isfinite(value):
+        raise SimulationError(f"{value!r} is not finite")
+    return str(int(value)) if isinstance(value, numbers.Integral) else repr(float(value))
+
+
+def write_params(folder, deck, values, fragments=None):
+    """Write folder/params.inc for benches/DECK.sp and the netlist fragments that the deck includes.
+
+    params.inc holds the corner header and a .param line for every parameter that the deck lists.
+    A listed parameter without a value, or a value for one that is not listed, fails.
+    """
+    folder = Path(folder)
+    names = deck_parameters(deck)
+    missing = [name for name in names if name not in values]
+    extra = [name for name in values if name not in names]
+    if missing or extra:
+        raise SimulationError(f"{deck}.sp: " + "; ".join(
+            part for part in (missing and "no value for " + ", ".join(missing),
+                              extra and "not a parameter of the deck: " + ", ".join(extra)) if part))
+    lines = [f"* parameters of {deck}.sp, written by its bench", *header(folder)]
+    lines += [f".param {name}={number(values[name])}" for name in names]
+    (folder / "params.inc").write_text("\n".join(lines) + "\n")
+    for file, text in (fragments or {}).items():
+        if Path(file).name != file:
+            raise SimulationError(f"fragment {file} must be a plain file name")
+        (folder / file).write_text(text if text.endswith("\n") else text + "\n")
+    return folder / "params.inc"
+
+
+def option(name):
+    """The value after --NAME on a bench's command line, else None."""
+    if not is_bench() or f"--{name}" not in sys.argv:
+        return None
+    index = sys.argv.index(f"--{name}")
+    if index + 1 >= len(sys.argv) or sys.argv[index + 1].startswith("--"):
+        raise SimulationError(f"--{name} needs a value")
+    return sys.argv[index + 1]
+
+
+def add_hand_options(parser):
+    """--params and --deck for a bench that parses its own command line."""
+    parser.add_argument("--params", help="write the params.inc of a deck to this folder and stop")
+    parser.add_argument("--deck", help="the deck whose params.inc --params writes (default: the first)")
+
+
+def bench_arguments(args):
+    """args without the --params and --deck options and their values."""
+    args, kept = list(args), []
+    while args:
+        word = args.pop(0)
+        if word in ("--params", "--deck"):
+            if not args:
+                raise SimulationError(f"{word} needs a value")
+            args.pop(0)
+        else:
+            kept.append(word)
+    return kept
+
+
+def run_deck(deck, folder, values, name=None, fragments=None, minutes=30):
+    """Run benches/DECK.sp in folder with its params.inc; return (measures, cpu_seconds).
+
+    With --params DIR on the bench's command line, the bench runs up to its first run of the deck
+    named by --deck (default: its first deck), writes that run's params.inc and fragments to DIR
+    instead and stops.
+    """
+    hand, wanted = option("params"), option("deck")
+    if wanted and not hand:
+        raise SimulationError("--deck needs --params")
+    if hand and wanted not in (None, deck):
+        deck_path(wanted)
+    if hand and wanted in (None, deck):
+        hand = Path(hand).resolve()
+        hand.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(hand)
+        write_params(hand, deck, values, fragments)
+        print(f"cd {hand} && ngspice {deck_path(deck)}")
+        raise SystemExit(0)
+    write_params(folder, deck, values, fragments)
+    return execute(deck_path(deck), folder, name or deck, minutes)
 
 
 def run(deck, folder, name="deck", minutes=30):
     """Run a deck in folder; return (measures, cpu_seconds). Fails on any error or an unfinished analysis."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    return execute(Path(path.name), folder, name, minutes)
+
+
+def execute(path, folder, name, minutes):
+    """ngspice on path with folder as its working directory, logged to folder/NAME.log."""
+    folder = Path(folder)
+    log = folder / f"{name}.log"
+    # ngspice takes its .spiceinit from the deck's folder first and then from SPICE_USERINIT_DIR,
+    # which signoff sets to its own, so a deck under benches/ is pointed at the run folder's
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     started = os.times()
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, env=environment,
                                 text=True, timeout=minutes * 60, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: time-out after {minutes} minutes") from None

@@ -213,3 +213,12 @@ def test_a_search_record_without_edges_fails():
     flat = (t, np.full_like(t, 0.45))
     with pytest.raises(MeasureError):
         ldo_step.search_steps({"vreg": flat, "vref": flat, "l": flat, "p2": flat})
+
+
+def test_step_deck_parameters_repeat_the_last_of_two_codes():
+    assert ldo_step.deck([63, 64, 63], 84e-9) == dict(c0=63, c1=64, c2=63, first=ldo_step.FIRST_STEP,
+                                                      spacing=ldo_step.SPACING, tstop=84e-9)
+    assert ldo_step.deck([126, 127], 54e-9)["c2"] == 127
+    for codes in ([64], [1, 2, 3, 4]):
+        with pytest.raises(MeasureError):
+            ldo_step.deck(codes, 54e-9)

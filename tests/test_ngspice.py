@@ -1,3 +1,9 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from habqdll import ngspice
@@ -128,3 +134,164 @@ def test_an_override_under_signoffs_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("HABQDLL_CWIRE", "3e-16")
     with pytest.raises(ngspice.SimulationError):
         ngspice.header(tmp_path)
+
+
+# decks under benches/ and their parameter files
+
+DECK = """divider with a parameter file
+* parameters: ohms tstop
+.include params.inc
+V1 IN 0 PULSE(0 {vdd} 10p 10p 10p 1n 2n)
+R1 IN OUT {ohms}
+R2 OUT 0 1k
+.tran 10p {tstop}
+.control
+run
+meas tran vout max v(OUT)
+echo habqdll_done
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def deck_folder(monkeypatch, tmp_path):
+    _clear_corner_env(monkeypatch)
+    monkeypatch.setenv("HABQDLL_CORNER", "tt")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "divider.sp").write_text(DECK)
+    monkeypatch.setattr(ngspice, "BENCHES", benches)
+    run = tmp_path / "run"
+    run.mkdir()
+    return run
+
+
+def test_params_hold_the_corner_header_and_every_value(deck_folder):
+    path = ngspice.write_params(deck_folder, "divider", {"tstop": 2e-9, "ohms": 3000})
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("*")
+    assert lines[-2:] == [".param ohms=3000", ".param tstop=2e-09"]
+    assert "7nm_TT.pm" in lines[2] and ".param vdd=0.7" in lines
+
+
+def test_a_value_reads_back_exactly():
+    for value in (1 / 3.2e9, 0.4523, 41 / 3.2e9, -4e-11):
+        assert float(ngspice.number(value)) == value
+    assert ngspice.number(16) == "16"
+
+
+@pytest.mark.parametrize("values", [
+    {"tstop": 2e-9},
+    {"tstop": 2e-9, "ohms": 3000, "extra": 1.0},
+    {"tstop": 2e-9, "ohms": float("nan")},
+    {"tstop": 2e-9, "ohms": "3k"},
+    {"tstop": 2e-9, "ohms": True}])
+def test_a_missing_extra_or_garbled_value_fails(deck_folder, values):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.write_params(deck_folder, "divider", values)
+    assert not (deck_folder / "params.inc").exists()
+
+
+def test_a_missing_deck_fails(deck_folder):
+    with pytest.raises(ngspice.SimulationError, match="no deck"):
+        ngspice.run_deck("nodeck", deck_folder, {})
+
+
+def test_a_fragment_must_stay_in_the_run_folder(deck_folder):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.write_params(deck_folder, "divider", {"tstop": 2e-9, "ohms": 1000}, {"../seed.inc": "* x"})
+
+
+def test_a_deck_runs_from_its_own_folder_with_the_params_of_the_run_folder(deck_folder):
+    ngspice.write_spiceinit(deck_folder)
+    measures, _ = ngspice.run_deck("divider", deck_folder, {"ohms": 3000, "tstop": 2e-9})
+    assert measures["vout"] == pytest.approx(0.7 * 1000 / 4000, rel=1e-3)
+    assert not (deck_folder / "divider.sp").exists()
+    assert "habqdll_done" in (deck_folder / "divider.log").read_text()
+    measures, _ = ngspice.run_deck("divider", deck_folder, {"ohms": 1000, "tstop": 2e-9}, "again")
+    assert measures["vout"] == pytest.approx(0.35, rel=1e-3)
+
+
+def test_a_deck_whose_params_are_missing_fails(deck_folder):
+    ngspice.write_spiceinit(deck_folder)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.execute(ngspice.deck_path("divider"), deck_folder, "divider", 1)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*.sp")), ids=lambda path: path.name)
+def test_every_bench_deck_has_a_title_its_parameters_and_an_end_marker(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].strip() and lines[0][0] not in ".*+"
+    assert any(line.startswith("* By hand: python3 benches/") for line in lines[1:4])
+    assert ".include params.inc" in lines
+    assert any(line.startswith("* parameters:") for line in lines)
+    assert "echo habqdll_done" in lines and lines[-1] == ".end"
+
+
+def test_params_option_writes_the_first_deck_and_stops(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "HABQDLL_"))}
+    env["HABQDLL_CORNER"] = "ss"
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "obuf.py"), "--params", str(tmp_path / "hand")],
+                            capture_output=True, text=True, env=env, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert f"cd {tmp_path / 'hand'} && ngspice {ROOT / 'benches' / 'obuf.sp'}" in result.stdout
+    text = (tmp_path / "hand" / "params.inc").read_text()
+    assert "7nm_SS.pm" in text and ".param vreg=0.4" in text and ".param freq=3200000000.0" in text
+    assert "osdi" in (tmp_path / "hand" / ".spiceinit").read_text()
+    assert not (tmp_path / "hand" / "wave.txt").exists()
+
+
+def test_bench_arguments_drop_the_hand_options():
+    assert ngspice.bench_arguments(["--params", "dir", "--band-steps", "--deck", "ldo_step"]) == ["--band-steps"]
+    assert ngspice.bench_arguments([]) == []
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.bench_arguments(["--band-steps", "--params"])
+
+
+HEADER_PARAMETERS = {"vdd", "rfac", "cfac", "cwire"}
+
+
+def deck_names(text):
+    """Names that a deck's brace expressions read, and the names the deck and its header define."""
+    body = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    read = set()
+    for expression in re.findall(r"\{([^{}]*)\}", body):
+        expression = re.sub(r"(?<![\w.])[0-9.]+(?:[eE][-+]?\d+)?[A-Za-z]*", " ", expression)
+        read |= {word.lower() for word in re.findall(r"[A-Za-z_]\w*(?!\w*\s*\()", expression)}
+    listed = " ".join(ngspice.PARAMETERS.findall(text))
+    defined = set(HEADER_PARAMETERS) | {name.lower() for name in listed.split()}
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".param", ".csparam", ".subckt", "+"):
+            defined |= {word.split("=")[0].lower() for word in words[1:] if "=" in word}
+        elif words and words[0].lower() == ".func":
+            defined |= {word.lower() for word in re.findall(r"[A-Za-z_]\w*", line.split("{")[0])[1:]}
+    return read, defined
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*.sp")), ids=lambda path: path.name)
+def test_every_name_a_bench_deck_reads_is_a_parameter_or_its_own(path):
+    read, defined = deck_names(path.read_text())
+    assert read <= defined, f"{path.name} reads {sorted(read - defined)} without a definition"
+
+
+def test_the_name_check_finds_an_unlisted_name():
+    read, defined = deck_names(DECK.replace("{ohms}", "{ohms*scale}"))
+    assert read - defined == {"scale"}
+    read, defined = deck_names(DECK)
+    assert read <= defined
+
+
+def test_a_deck_takes_the_run_folders_spiceinit_whatever_signoff_sets(deck_folder, monkeypatch, tmp_path):
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(other))
+    ngspice.write_spiceinit(deck_folder)
+    ngspice.run_deck("divider", deck_folder, {"ohms": 3000, "tstop": 2e-9})
+    assert "Compatibility modes selected: hs a" in (deck_folder / "divider.log").read_text()
+    assert not (ngspice.ROOT / "benches" / ".spiceinit").exists()

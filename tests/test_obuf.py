@@ -25,8 +25,7 @@ def test_worst_duty_rejects_missing_or_garbled_points():
 
 
 def test_deck_drives_through_the_source_and_loads_the_output():
-    text = obuf.deck(Path("/nonexistent"), 0.7, 0.45, 5e-9)
-    lines = text.splitlines()
-    assert any(line.startswith("Rsrc SRC DRV") for line in lines)
+    lines = (Path(obuf.__file__).parent / "obuf.sp").read_text().splitlines()
+    assert "Rsrc SRC DRV 50" in lines
     assert "xbuf IN OUT VDD VREG VSS obuf" in lines
-    assert any(line.startswith("Cload OUT VSS 2e-14") for line in lines)
+    assert "Cload OUT VSS 20f" in lines

@@ -141,12 +141,15 @@ def test_line_supply_without_a_band_fails_after_one_run_per_band(monkeypatch, tm
     assert calls == [(0.42, band) for band in range(4)]
 
 
-def test_deck_holds_each_code_for_its_settling_and_measured_cycles(tmp_path):
-    text, start, hold = pi.deck(tmp_path, [0, 1, 2], 0.45)
+def test_deck_holds_each_code_for_its_settling_and_measured_cycles():
+    values, fragments, start, hold = pi.deck([0, 1, 2], 0.45678, 2)
     assert start == pytest.approx(pi.LEAD_CYCLES * pi.PERIOD)
     assert hold == pytest.approx(3 * pi.PERIOD)
-    assert f".tran 1p {start + 3 * hold:.5e} 0 " in text
+    assert values == {"vreg": 0.4568, "band": 2, "tstop": pytest.approx(start + 3 * hold)}
+    text = fragments["controls.inc"]
     assert f"VCW0 W0 0 PWL(0.00000e+00 0 {start + hold:.5e} 0 {start + hold + pi.CONTROL_EDGE:.5e} {{vdd}})" in text
+    assert f"VCW1 W1 0 PWL(0.00000e+00 0 {start + 2 * hold:.5e} 0 {start + 2 * hold + pi.CONTROL_EDGE:.5e} {{vdd}})" in text
+    assert "VCPA0 PA0 0 PWL(0.00000e+00 {vdd})" in text.split("\n")
 
 
 def test_code_windows_take_the_period_after_the_settling_cycles():

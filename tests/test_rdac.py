@@ -1,10 +1,13 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import rdac  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
@@ -37,12 +40,44 @@ def test_a_code_out_of_range_or_garbled_fails(code):
         rdac.selects(code)
 
 
-def test_alter_lines_move_only_the_changed_drivers():
-    lines = rdac.alter_lines(7, 8)
-    changed = sorted({line.split()[1].split("_", 1)[1] for line in lines})
-    assert changed == ["fb7", "fb8", "sb0", "sb2"]
-    assert f"alter rlo_sb2 = {rdac.DRIVER_OHMS}" in lines
-    assert f"alter rhi_sb0 = {rdac.DRIVER_OHMS}" in lines
+def select_run(tmp_path, deck, read, code=None):
+    """The select drivers of a bench deck alone, VDD at 1 V, with read in place of the VREF read: the
+    closed pins of each code as two bit masks (coarse, fine) from ngspice."""
+    lines, skip = [], False
+    for line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines():
+        head = line.split()[0].lower() if line.split() else ""
+        if head in ("xdac", ".nodeset", ".include") or (skip and head == "+"):
+            skip = head != ".include"
+            continue
+        skip = False
+        lines.append(line)
+    masks = [" + ".join(f"(v({pin}{k}) lt 0.5)*{2 ** k}" for k in range(count)) for pin, count in (("sb", 17), ("fb", 9))]
+    echo = f"let coarse = {masks[0]}\nlet fine = {masks[1]}\necho select_point $&code $&coarse $&fine\n"
+    text, count = re.subn(read, lambda match: echo, "\n".join(lines) + "\n", flags=re.S)
+    assert count == 1
+    text = text.replace("\n", "\n.param vdd=1" + ("" if code is None else f" code={code}") + "\n", 1)
+    if code is not None:
+        text = text.replace(".control\nop\n", ".control\nop\nlet code = " + str(code) + "\n")
+    (tmp_path / "select.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "select.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    points = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("select_point "):
+            number, coarse, fine = (int(float(word)) for word in line.split()[1:])
+            points[number] = ([k for k in range(17) if coarse >> k & 1], [k for k in range(9) if fine >> k & 1])
+    return points
+
+
+def test_the_sweep_deck_closes_the_switches_of_every_code(tmp_path):
+    points = select_run(tmp_path, "rdac_sweep", r"let vr = v\(vref\)\n")
+    assert sorted(points) == list(range(rdac.CODES))
+    assert all(points[code] == closed(code) for code in range(rdac.CODES))
+
+
+@pytest.mark.parametrize("code", [0, 7, 8, 15, 62, 65, 127])
+def test_the_operating_point_deck_closes_the_switches_of_its_code(tmp_path, code):
+    points = select_run(tmp_path, "rdac_op", r"foreach node.*?\nend\n", code)
+    assert points == {code: closed(code)}
 
 
 def ramp(lsb=1.1e-3, start=0.42):
@@ -153,10 +188,59 @@ def test_window_figures_need_twelve_seeds():
         rdac.window_figures(nominal, [nominal] * 11)
 
 
-def test_window_deck_draws_mismatch_only_for_a_seed(tmp_path):
-    plain = rdac.window_deck(tmp_path, 0)
-    drawn = rdac.window_deck(tmp_path, 3)
+def test_operating_point_values_are_read_in_any_case():
+    log = "node_value vref 0.494759\nnode_value xdac.t16 0.553047\nnode_value xdac.mir 5.3e-01\n"
+    assert rdac.read_values(log, ["VREF", "xdac.T16", "xdac.MIR"]) == {"VREF": 0.494759, "xdac.T16": 0.553047,
+                                                                    "xdac.MIR": 0.53}
+    with pytest.raises(MeasureError):
+        rdac.read_values(log, ["VREF", "xdac.T0"])
+    with pytest.raises(MeasureError):
+        rdac.read_values("node_value vref garbled\n", ["VREF"])
+
+
+def test_seed_cells_draw_mismatch_only_for_a_seed():
+    plain = rdac.seed_cells(0)
+    drawn = rdac.seed_cells(3)
     assert "delvtrand=0.000000e+00" in plain
+    assert ".subckt rdac_seed " in drawn and ".subckt ldo_seed " in drawn
     offsets = [float(word.split("=")[1]) for word in drawn.split() if word.startswith("delvtrand=")]
     assert len(offsets) > 30 and np.std(offsets) > 1e-3
-    assert drawn == rdac.window_deck(tmp_path, 3)
+    assert drawn == rdac.seed_cells(3)
+
+
+def sequence_levels(tmp_path, deck, codes, first=2e-9, spacing=4e-9):
+    """The select drivers of a code-sequence deck alone, VDD at 1 V: the closed pins in the middle of
+    each code's hold, from an ngspice transient."""
+    pins = [f"SB{k}" for k in range(17)] + [f"FB{k}" for k in range(9)]
+    stop = first + (len(codes) - 1) * spacing
+    lines, skip = [], False
+    for line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines():
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".include" or head.startswith(("x", "n")) or (skip and head == "+"):
+            skip = head != ".include"
+            continue
+        skip = False
+        lines.append(line)
+    values = " ".join(f"c{index}={code}" for index, code in enumerate(codes))
+    text = "\n".join(lines).replace("\n", f"\n.param vdd=1 cwire=1e-16 {values} first={first} spacing={spacing} "
+                                          f"tstop={stop}\n", 1)
+    text = re.sub(r"\.control\n.*?\.endc", ".control\nrun\nwrdata pins.txt " + " ".join(f"v({pin})" for pin in pins)
+                  + "\n.endc", text, flags=re.S)
+    text = re.sub(r"uic\n", "\n", text)
+    (tmp_path / "sequence.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "sequence.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    data = np.loadtxt(tmp_path / "pins.txt", ndmin=2)
+    t = data[:, 0]
+    result = []
+    for index in range(len(codes)):
+        middle = first / 2 if index == 0 else first + (index - 0.5) * spacing
+        low = [pin for k, pin in enumerate(pins) if np.interp(middle, t, data[:, 2 * k + 1]) < 0.5]
+        result.append(([int(pin[2:]) for pin in low if pin.startswith("SB")],
+                       [int(pin[2:]) for pin in low if pin.startswith("FB")]))
+    return result
+
+
+@pytest.mark.parametrize("deck, codes", [("rdac_steps", [0, 7, 8, 15, 64, 127]), ("ldo_step", [63, 64, 63]),
+                                         ("ldo_step", [126, 127, 16])])
+def test_a_step_deck_holds_each_code_of_its_sequence(tmp_path, deck, codes):
+    assert sequence_levels(tmp_path, deck, codes) == [closed(code) for code in codes]
