@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := band rx obuf div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
-.PHONY: all loop loop-trims signoff rtl test ci clean datasheet flow $(BENCHES)
+.PHONY: all loop loop-trims signoff rtl test ci clean datasheet flow wireloads $(BENCHES)
 
 all: loop
 
@@ -64,6 +64,14 @@ rtl:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# every transistor bench at its corners with twice the wire load, against a nominal signoff report
+JOBS ?= 1
+NOMINAL ?= build/signoff/habqdll/report.json
+NOMINAL_RUN ?= signoff run of $(NOMINAL)
+wireloads: rtl
+	$(PYTHON) scripts/wireloads.py --jobs $(JOBS) --nominal $(NOMINAL) --nominal-run "$(NOMINAL_RUN)" \
+		$(if $(NOMINAL_VALUES),--nominal-values $(NOMINAL_VALUES)) $(WIRELOADS_FLAGS)
 
 signoff: rtl
 	signoff run signoff/habqdll.toml

@@ -2835,3 +2835,120 @@ Run cost of the CI run
    The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. A second clean-clone CI run of commit 6090517, which changes only documents and the pending list, gave every row the same figure and summed 227.4 minutes in 45 minutes of wall time, with the comparator at 233.3 s and the loop bench at 31.6, 31.6 and 33.6 minutes. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with these runs' figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
 
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
+
+Doubled wire loads
+------------------
+
+No analog layout is drawn, so every local net of the IP carries an estimated wire load of cwire (0.15 fF at every corner). ``make wireloads`` runs every transistor bench of signoff/habqdll.toml with cwire doubled to 0.3 fF and sets each row's figure and margin beside those of a nominal signoff run. The benches run outside signoff on the project's own corner header (HABQDLL_CORNER and HABQDLL_CWIRE, and HABQDLL_TEMP for the band bench) at the corners and temperatures at which their rows are judged. That gives 31 runs: loop, model, spacing, pi, comparator, duty and coldstart at tt, ss and ff, band at every corner at -40 and 105 C, psrr at tt and ss, rx at ss and the duty seeds at tt. Each run's output is kept in build/wireloads/logs and the table is written to build/wireloads/table.rst and to stdout.
+
+The nominal figures come from the report.json of a signoff run (NOMINAL) and, corner by corner, from the values.csv of the same run (NOMINAL_VALUES, by default spec/values.csv beside the report), whose worst value of each row must equal the report's. A bench that exits with an error, a figure that is not printed, a garbled figure line and a row missing from the nominal report are written in the table's note column, and the target then exits 1 after the whole table has been written.
+
+Runs start longest first. The loop and model benches start a second process of their own (the detector seeds and the jitter estimate), so the job limit (JOBS) counts ngspice processes rather than benches. While more than JOBS run, the ngspice runs started last are stopped (SIGSTOP), and they are continued oldest first once there is room. A bench between two ngspice runs counts as one process. ``--keep`` reuses the logs of runs that ended with status 0, and ``--adopt RUN=PID`` takes over a run from an earlier, stopped process of the script.
+
+Results
+^^^^^^^
+
+The table below was made by ``make wireloads JOBS=3 NOMINAL=... NOMINAL_VALUES=...`` on the benches and netlists of commit 9b29eca (only scripts/wireloads.py, the Makefile and documents changed beside them) and compares them with the clean-clone CI run of commit 0d9739b, from which commit 9b29eca differs only in the corner overrides of habqdll/ngspice.py. Every figure on both sides comes from transistor-level schematic runs in ngspice, with the loop model fitted to them for the model bench's rows. The 31 runs summed 190.4 minutes of CPU (loop 1794, 1772 and 1708 s at ff, ss and tt, spacing 482 to 525 s, model 402 to 450 s a corner) at a load average of 6 to 11 on eight cores, of which these runs made three.
+
+Every row that passes at nominal still passes with doubled loads, with three exceptions:
+
+- static_error at ff is not printed. The loop bench's detector mismatch run stops because one seed's swap search target (-83.28 mV) lies below the comparator trim range (-78.52 to 114.45 mV). The nominal detector's swap flip moves from code 81 to 98 at ff and from 74 to 82 at ss, and at ss static_error rises from 1.248 to 1.963 ps, 0.037 ps inside its limit. static_error_untrimmed at ff is missing for the same reason.
+- comparator_decision_held and comparator_trim_monotonic at ff are not printed, because the comparator bench exits with an error. A deck of its threshold search has no operating point (gmin and source stepping fail at the initial time point, at the bench's six time steps and at 2, 1 and 0.5 ps). The same deck fails with the nominal 0.15 fF as well, so the doubled load only moved the bisection onto inputs (comparator M0 at 279.7 and 220.3 mV) where the testbench's start fails. The comparator itself is not shown to fail.
+- pi_inl_stretch at ss fails (1.973 ps against 1.5 ps, 1.157 ps at nominal). pi_inl itself keeps 0.53 ps of margin there, and the interpolator's INL also rises at tt (0.301 to 0.914 ps) but falls at ff (2.158 to 1.221 ps).
+
+The rows that already fail at nominal fail with doubled loads too: model_agreement at ss, tap_spacing, random_jitter, regulator_ripple_top, regulator_ripple_mid at ss, receiver_vdd_sensitivity and supply_jitter_ckout. Of these, random_jitter at ss (1.862 to 2.167 ps) and supply_jitter_ckout (5.229 to 5.760 ps) move furthest. The margins that shrink most among the passing rows are lock_time at tt (0.122 to 0.058 us), duty_mean_error (0.170 to 0.034 ps) and band_fast_edge at ss, 105 C (0.875 to 0.635 ps). lock_time at ff (4.032 to 3.994 us), model_agreement at ff and pi_inl_stretch at ff pass with doubled loads and fail at nominal. The other band rows and the cold start, duty polarity, lock, tracking and VDD-step rows move little.
+
+The failures with doubled loads are in signoff/pending under wireload_static_error, wireload_comparator_ff and wireload_pi_inl_stretch.
+
+=========================  ===========  ====================  =======  ========  =======  ========  ==============================================
+Row                        Corner       Limit                 Doubled  Margin    Nominal  Margin    Note
+=========================  ===========  ====================  =======  ========  =======  ========  ==============================================
+band_fast_edge             tt temp=-40  at least 0 ps         17.34    17.34     17.36    17.36     --
+band_fast_edge             tt temp=105  at least 0 ps         11.47    11.47     11.57    11.57     --
+band_fast_edge             ss temp=-40  at least 0 ps         8.589    8.589     8.553    8.553     --
+band_fast_edge             ss temp=105  at least 0 ps         0.635    0.635     0.875    0.875     --
+band_fast_edge             ff temp=-40  at least 0 ps         23.56    23.56     23.58    23.58     --
+band_fast_edge             ff temp=105  at least 0 ps         18.68    18.68     19       19        --
+band_slow_edge             tt temp=-40  at least 0 ps         16.11    16.11     15.81    15.81     --
+band_slow_edge             tt temp=105  at least 0 ps         20.71    20.71     20.45    20.45     --
+band_slow_edge             ss temp=-40  at least 0 ps         25.52    25.52     25.24    25.24     --
+band_slow_edge             ss temp=105  at least 0 ps         36.99    36.99     36.66    36.66     --
+band_slow_edge             ff temp=-40  at least 0 ps         4.882    4.882     4.651    4.651     --
+band_slow_edge             ff temp=105  at least 0 ps         7.368    7.368     7.238    7.238     --
+band_overlap               tt temp=-40  at least 10 %         70.28    60.28     70.48    60.48     --
+band_overlap               tt temp=105  at least 10 %         39.5     29.5      39.03    29.03     --
+band_overlap               ss temp=-40  at least 10 %         81.03    71.03     80.78    70.78     --
+band_overlap               ss temp=105  at least 10 %         34.88    24.88     35.08    25.08     --
+band_overlap               ff temp=-40  at least 10 %         63.75    53.75     63.4     53.4      --
+band_overlap               ff temp=105  at least 10 %         37.62    27.62     37.27    27.27     --
+lock_typical               tt           at least 1            1        0         1        0         --
+lock_corners               tt           at least 1            1        0         1        0         --
+lock_corners               ss           at least 1            1        0         1        0         --
+lock_corners               ff           at least 1            1        0         1        0         --
+static_error               tt           at most 2 ps          1.365    0.635     1.354    0.646     --
+static_error               ss           at most 2 ps          1.963    0.037     1.248    0.752     --
+static_error               ff           at most 2 ps          --       --        1.743    0.257     static_error_ps not printed
+static_error_untrimmed     tt           none                  13.97    --        11.73    --        stretch
+static_error_untrimmed     ss           none                  14.11    --        12.01    --        stretch
+static_error_untrimmed     ff           none                  --       --        11.21    --        static_error_untrimmed_ps not printed, stretch
+supply_jitter              ss           at most 4 ps pk-pk    1.978    2.022     1.881    2.119     --
+supply_jitter_stretch      ss           at most 2.5 ps pk-pk  1.978    0.522     1.881    0.619     stretch
+power                      tt           at most 6 mW          3.474    2.526     3.446    2.554     --
+model_agreement            tt           at most 20 %          11.45    8.55      15.9     4.1       --
+model_agreement            ss           at most 20 %          26.18    -6.18     29.52    -9.52     fails at both
+model_agreement            ff           at most 20 %          9.54     10.46     20.2     -0.2      fails at nominal only
+tap_spacing                tt           at most 3 ps          3.111    -0.111    3.397    -0.397    fails at both
+tap_spacing                ss           at most 3 ps          3.42     -0.42     3.435    -0.435    fails at both
+tap_spacing                ff           at most 3 ps          4.076    -1.076    4.111    -1.111    fails at both
+pi_inl                     tt           at most 2.5 ps        0.9135   1.587     0.301    2.199     --
+pi_inl                     ss           at most 2.5 ps        1.973    0.5268    1.157    1.343     --
+pi_inl                     ff           at most 2.5 ps        1.221    1.279     2.158    0.3425    --
+pi_inl_stretch             tt           at most 1.5 ps        0.9135   0.5865    0.301    1.199     stretch
+pi_inl_stretch             ss           at most 1.5 ps        1.973    -0.4732   1.157    0.3433    fails with doubled loads only, stretch
+pi_inl_stretch             ff           at most 1.5 ps        1.221    0.2794    2.158    -0.6575   fails at nominal only, stretch
+pi_monotonic               tt           at least 0 ps         2.169    2.169     2.314    2.314     --
+pi_monotonic               ss           at least 0 ps         2.152    2.152     2.273    2.273     --
+pi_monotonic               ff           at least 0 ps         1.982    1.982     1.796    1.796     --
+lock_time                  tt           at most 4 us          3.942    0.0576    3.878    0.1216    --
+lock_time                  ss           at most 4 us          3.808    0.192     3.753    0.247     --
+lock_time                  ff           at most 4 us          3.994    0.0064    4.032    -0.032    fails at nominal only
+random_jitter              tt           at most 0.5 ps rms    1.717    -1.217    1.679    -1.179    fails at both
+random_jitter              ss           at most 0.5 ps rms    2.167    -1.667    1.862    -1.362    fails at both
+random_jitter              ff           at most 0.5 ps rms    1.27     -0.7704   1.449    -0.9487   fails at both
+regulator_ripple_top       tt           at most 1 mV pk-pk    1.597    -0.597    1.581    -0.581    fails at both
+regulator_ripple_top       ss           at most 1 mV pk-pk    4.478    -3.478    4.463    -3.463    fails at both
+regulator_ripple_mid       tt           at most 1 mV pk-pk    0.6763   0.3237    0.6705   0.3295    --
+regulator_ripple_mid       ss           at most 1 mV pk-pk    1.382    -0.382    1.375    -0.375    fails at both
+regulator_ripple_bottom    tt           at most 1 mV pk-pk    0.5458   0.4542    0.5436   0.4564    --
+regulator_ripple_bottom    ss           at most 1 mV pk-pk    0.7751   0.2249    0.7738   0.2262    --
+receiver_vdd_sensitivity   ss           at most 0.02 ps/mV    0.02232  -0.00232  0.02158  -0.00158  fails at both
+comparator_decision_held   tt           at least 1            1        0         1        0         --
+comparator_decision_held   ss           at least 1            1        0         1        0         --
+comparator_decision_held   ff           at least 1            --       --        1        0         bench exited with 1
+cold_start                 tt           at least 1            1        0         1        0         --
+cold_start                 ss           at least 1            1        0         1        0         --
+cold_start                 ff           at least 1            1        0         1        0         --
+band_unworking_points      tt temp=-40  at most 0             0        0         0        0         --
+band_unworking_points      tt temp=105  at most 0             0        0         0        0         --
+band_unworking_points      ss temp=-40  at most 0             0        0         0        0         --
+band_unworking_points      ss temp=105  at most 0             0        0         0        0         --
+band_unworking_points      ff temp=-40  at most 0             0        0         0        0         --
+band_unworking_points      ff temp=105  at most 0             0        0         0        0         --
+comparator_trim_monotonic  tt           at least 1            1        0         1        0         --
+comparator_trim_monotonic  ss           at least 1            1        0         1        0         --
+comparator_trim_monotonic  ff           at least 1            --       --        1        0         bench exited with 1
+duty_polarity              tt           at least 1            1        0         1        0         --
+duty_polarity              ss           at least 1            1        0         1        0         --
+duty_polarity              ff           at least 1            1        0         1        0         --
+duty_mean_error            tt           at most 0.3 ps        0.266    0.034     0.13     0.17      --
+tracking_bandwidth         tt           at most 10 MHz        8.268    1.732     8.143    1.857     --
+tracking_bandwidth         ss           at most 10 MHz        8.268    1.732     8.174    1.826     --
+tracking_bandwidth         ff           at most 10 MHz        8.492    1.508     8.395    1.605     --
+vdd_step_lock              tt           at least 1            1        0         1        0         --
+vdd_step_lock              ss           at least 1            1        0         1        0         --
+vdd_step_lock              ff           at least 1            1        0         1        0         --
+loop_stationary            tt           at most 1 LSB         0.5      0.5       1        0         --
+loop_stationary            ss           at most 1 LSB         1        0         1        0         --
+loop_stationary            ff           at most 1 LSB         0.5      0.5       0.5      0.5       --
+supply_jitter_ckout        ss           at most 4 ps pk-pk    5.76     -1.76     5.229    -1.229    fails at both
+=========================  ===========  ====================  =======  ========  =======  ========  ==============================================
