@@ -562,7 +562,7 @@ Regulator offset
 Window mismatch figure
    The rdac bench draws 15 mV × sqrt(2/nfin) on every device of DAC and regulator (seeds 1 to 12,
    HABQDLL_SEEDS for more, make rdac30 for 30), and prints window_mismatch_mv, the larger of the
-   worst shift and |mean| + 3 sigma of VREG at codes 0 and 127 with the regulator held at each
+   worst shift and the absolute mean + 3 sigma of VREG at codes 0 and 127 with the regulator held at each
    nominal end. With the divider of attempt 10 it is 16.7 mV at tt and 18.9 mV at ss (16.8 mV at tt with the divider of attempt 11) (12 seeds, 29 and
    31 s of CPU for the whole bench), nearly all of it the regulator's offset.
 
@@ -660,7 +660,7 @@ mean of both differential crossings) sits at 78.125 ps, and the seed's last run 
 When that run misses 78.125 ps by more than 0.1 ps, a second run follows and the spacings are
 interpolated between the two. The untrimmed figure is the first run moved to lock with the
 nominal VREF response. The figure is the larger of the worst single spacing error and the worst
-|mean| + 3σ of the sixteen spacings (eight on rising edges, eight on falling edges).
+the absolute mean + 3σ of the sixteen spacings (eight on rising edges, eight on falling edges).
 
 Attempt 0: the first cut
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -982,7 +982,7 @@ Comparator at ff
 Detector and calibration
 ------------------------
 
-Figures in this section come from transistor-level schematic runs in ngspice at the corner named. Mismatch is a delvtrand of 15 mV × sqrt(2/nfin) on every transistor of the selector, mixer and comparator, drawn per instance from seeds 1 to 12 (the generator is seeded by seed and instance, so a seed is the same circuit at every corner). A mismatch figure is the larger of the worst seed and |mean| + 3σ.
+Figures in this section come from transistor-level schematic runs in ngspice at the corner named. Mismatch is a delvtrand of 15 mV × sqrt(2/nfin) on every transistor of the selector, mixer and comparator, drawn per instance from seeds 1 to 12 (the generator is seeded by seed and instance, so a seed is the same circuit at every corner). A mismatch figure is the larger of the worst seed and the absolute mean + 3σ.
 
 Attempt 0: the first cut's detector
    The first cut's mixer and filter (no selector, no comparator) were run with line-like drivers at tt, seeds 1 to 12, on the functions of the detector mismatch run (4 ps step, 100 s of CPU). The null sits at +0.43 ps without mismatch and moves by a σ of 1.13 ps (mean of the twelve nulls +0.31 ps, worst +1.81 ps, figure 3.70 ps). The test-mode output is −2.74 mV without mismatch in the normal port configuration and +2.73 mV with the ports swapped, and over the seeds −2.94 mV (σ 0.48 mV) and +3.00 mV (σ 0.70 mV). Read in picoseconds, the normal test-mode output moves by a σ of 0.073 ps and correlates with the null by 0.24, so an offset trim taken in test mode cannot see the null shift. The mean of the normal and swapped nulls sits at −0.06 ps with σ 0.19 ps (worst −0.40 ps), and the two shifts correlate by −0.95. The σ of the null, the correlation and the sign flip of the test-mode output agree with the review (F2, V1, V2). Its mean shift of +1.0 ps was not reproduced with these draws (+0.31 ps here, with a standard error of 0.33 ps over 12 seeds), and the mean of both nulls scatters more than the review's 0.12 ps.

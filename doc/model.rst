@@ -322,7 +322,7 @@ Other entry points
 
 - ``model.Logic(registers, start="reset" | "offset" | "band_search" | "acquire", code, band, trim, htrim, dtrim)`` and ``model.run_loop(plant, logic, updates, until_lock)``: the Python reference of the sequencer.
 - ``model.trajectory(params, preset_code, band, frequency_hz, threshold_mv, updates, window=16, seed=1, held_cmp=None, line_offset_s=0.0)``: the transistor loop run's start (settled at the preset code, acquire with 2 LSB steps until the first reversal, harmonic check, track with a lock window of 16, no comparator noise). ``threshold_mv`` is the comparator's threshold at the run's trim in mV at the filter output, as a comparator table gives it (``table[trim]``, with the comparator's own offset at code 64), or about ``(64 - trim) * params.trim_step_v * 1e3`` without a table. The loop settles with the tap at 90 degrees + e + D/G - threshold_mv / G, where e and D are the fitted ``timing_offset_s`` and ``detector_offset_v``. ``held_cmp`` (0 or 1) is a decision that the logic takes before the first update. ``line_offset_s`` is added to the delay of every band, which moves the lock code but not the settled tap error. Returns a dict with per-update lists ``code`` (after each update's decision), ``lock``, ``error_ps`` (tap error at each update's end), ``updates_s`` (time of each update from the start) and ``cycle_errors_ps`` (16 per update).
-- ``model.model_error_pct(transistor_errors, model_errors, initial_error)``: 100 x max |transistor - model| / |initial error|, for two aligned trajectories of equal length; fails on unequal lengths, non-finite values or a zero initial error.
+- ``model.model_error_pct(transistor_errors, model_errors, initial_error)``: 100 x the largest absolute difference of transistor and model over the absolute initial error, for two aligned trajectories of equal length; fails on unequal lengths, non-finite values or a zero initial error.
 
 Comparison with the transistor loop
 -----------------------------------
