@@ -916,6 +916,8 @@ then the rising P0 to P1 spacing (mean −0.38 ps, σ 1.18 ps) and the rising P4
 (mean −0.90 ps, σ 0.71 ps). The non-junction spacings have σ of 0.39 to 0.75 ps, and the
 nominal worst spacing is 1.54 ps. Twelve seeds understate the junctions' σ here by about a third.
 
+The 30-seed runs at ss and ff (``make CORNER=ss spacing30`` and ``make CORNER=ff spacing30`` at commit e44fbc7, with the receiver's 12 pF load-supply filter) give 4.79 ps at ss (untrimmed 10.05 ps, nominal worst 1.68 ps, 889 s of CPU) and 5.16 ps at ff (untrimmed 9.75 ps, nominal worst 1.61 ps, 1009 s of CPU), from transistor schematics. The junction spacings hold the worst at both corners, as at tt, so the 30-seed figure stays 1.3 to 1.8 ps above the twelve-seed one at every corner.
+
 The interpolator selects and bus buffers stand in for the whole interpolator in the spacing bench.
 On the nominal deck at tt the whole interpolator with its output buffer moved no spacing by more
 than 0.09 ps against them (band 1, VREF 0.440 V).
@@ -1084,6 +1086,8 @@ Calibration residual
    The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: the seeds' 5 ns front-end runs take about 240 s, the comparator searches about 100 s, and at ff the stopped comparator decks more than double the searches.
 
    The 30-seed run at tt (``make detector-mismatch30``, seeds 1 to 30, line supply 0.71 VDD, 1569 s of CPU) gives a calibrated residual of 1.16 ps (mean +0.06 ps, σ 0.37 ps), untrimmed 7.33 ps, a mean of normal and swapped nulls of 0.76 ps and a selector share of 0.054 ps.
+
+   The 30-seed runs at ss and ff (``make CORNER=ss detector-mismatch30`` and the same at ff, commit e44fbc7, line supply 0.5054 V at ss and 0.4851 V at ff, transistor schematics) give a calibrated residual of 1.06 ps at ss (mean -0.19 ps, σ 0.29 ps, untrimmed 7.70 ps) and 1.31 ps at ff (mean -0.02 ps, σ 0.43 ps, untrimmed 7.53 ps), in about 660 s of CPU each. At ff the run's own check passed: seed 1, run whole at its computed trim 0.2 ps either side of its computed null, read early on the early side and late on the late side. At ss the check failed. Seed 1 (trim 60, computed residual -0.169 ps) read late on both sides (77.76 and 78.16 ps), so its true null lies more than 0.2 ps early of the computed one. In the loop bench at ss, whose line supply and offset trim point differ, the same seed's check passed. The ss figure is therefore not confirmed by its own check, which stays open in signoff/pending (dr12_detector_mismatch).
 
 Duty-mode bench
    The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.58 mV/ps and the inverted one −3.58 mV/ps (3.50 and −3.50 at ss), and each comparator decision has the sign of its filter output. With select 2 wired straight (the fault patch) the inverted polarity reads +3.55 mV/ps, the sign check fails and the mean of both polarities reads 0.00 ps for a 3 ps error (run at tt in a patched copy). Nominal cells read a known +3 ps as 2.95 ps in either polarity. With mismatch on selector and mixer (seeds 1 to 12, 296 s of CPU for the whole bench at tt, 43 s at ss and 31 s at ff without the seeds) one polarity alone is off by a figure of 7.7 ps (σ about 2.5 ps, from the LO buffer), and the mean of both by 0.13 ps, which is the selector's path mismatch. Three of these seeds run for 12 ns read the mean 0.02 to 0.06 ps below the 5 ns runs. The seeds run at tt only; ss and ff print slope and sign.
