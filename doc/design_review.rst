@@ -59,22 +59,22 @@ First review
      - An input stage driven at VDD swing pulls down harder than up, so odd taps arrive early and spacing alternates.
      - blocks tap spacing, interpolator INL
      - Receiver output stage on VREG, so the input stage sees VREG swing.
-     - benches/loop.py prints the worst rising and falling tap spacing with the receiver driving the line and every load attached (spacing_worst_rise_ps, spacing_worst_fall_ps); spacing bench with mismatch pending
+     - benches/loop.py prints the worst rising and falling tap spacing with the receiver driving the line and every load attached (spacing_worst_rise_ps, spacing_worst_fall_ps); benches/spacing.py drives the line through the receiver with mismatch on every device, 12 seeds in CI at tt, ss and ff
    * - DR10
      - Unequal loads on taps and rails skew the line while a bare-line bench passes.
      - blocks tap spacing
      - Dummy copies of every load on the complementary rail or tap inside the line level.
-     - benches/loop.py (whole deck, every real load); spacing bench pending
+     - benches/loop.py (whole deck, every real load); benches/spacing.py (receiver, input stage and line with the loads of the whole deck)
    * - DR11
      - Stage mismatch and duty error of L put the wrap spacing past 3 ps.
      - blocks tap spacing
      - Stage sigma of at most 0.45 ps and duty error of at most 0.1%, or a foreground trim of stages 3 and 4.
-     - pending: spacing bench, 30 seeds at every corner
+     - benches/spacing.py, 12 seeds in CI (tap_spacing), and ``make spacing30`` at tt, ss and ff (4.86, 4.79 and 5.16 ps); the row is not met (signoff/pending)
    * - DR12
      - Offset trim with the RF pair shorted cannot see the mixer's switch-timing offset.
      - blocks static error
      - Budget for it, switches and LO edge sized for small sigma, chopping as fallback.
-     - pending: detector mismatch run with live LO and RF at quadrature
+     - benches/detector.py mismatch run with live LO and RF at quadrature and each seed's trims applied, 12 seeds inside the loop bench at every corner, and ``make detector-mismatch30`` at tt, ss and ff (1.16, 1.06 and 1.31 ps); the ss run's own check of seed 1 is open (signoff/pending, dr12_detector_mismatch)
    * - DR13
      - The transistor loop run costs 40 to 80 minutes at ss.
      - costs the CI aim
