@@ -1269,6 +1269,8 @@ Comparator decks at ff, -40 C
 Static error at ff
    Attempt 1 was the comparator fix above, attempt 2 took the offset trim at the supply of band 0 code 121 (0.534 V), where the sequencer takes it, with the swap trim at the lock supply: the residual was 1.55 ps against 1.46 ps with both at the lock supply (same run otherwise, seeds of 4 ns), so the loop bench keeps the lock supply for both. Attempt 3 shortened the seed runs from 5 to 4 ns for run cost, which moved the ff residual from 1.52 to 1.46 ps. The ff loop run then gave a settled tap error of -0.12 ps and a static error of 1.58 ps, inside the 2 ps row.
 
+   The product's trim point at tt and ss (``python3 benches/detector.py mismatch 12 VREG TRIM_VREG`` at commit 805d42e, seeds 1 to 12, transistor schematics): with the line at the loop's lock supply and the offset trim at the supply of band 0 code 121 from the committed fits, the calibrated residual was 1.156 ps at tt (line 0.4472 V, trim 0.5375 V; mean +0.310 ps, σ 0.282 ps) against 1.232 ps with both at the lock supply (mean +0.315, σ 0.306), and 0.907 ps at ss (line 0.4474 V, trim 0.5262 V) against 0.906 ps. Each run's own check passed. Taking the offset trim where the sequencer takes it moves the residual by -0.08 ps at tt, +0.001 ps at ss and +0.09 ps at ff, so the static error at the product's trim point stays within 0.1 ps of the loop bench's figure, which keeps the lock supply.
+
 Maximum step at ff under d_cosim
    With every testbench net of the loop deck carrying {cwire}, a 4 ps step at ff ran one 33 ns deck through but stopped two full runs with "timestep too small" (cause unrecorded) at 12.9 and 14.1 ns, after the Icarus shim reported "XSPICE time is behind vtime" at CKDIV edges. The ff run keeps 3 ps.
 
