@@ -109,7 +109,7 @@ A second review worked four cases through the plan. Each held for the plan as wr
      - TMODE shorts the RF pair while its buffers still drive it, so the trim stores a term proportional to the tap's distance from quadrature (about 3 ps at band 0, code 121).
      - blocks static error
      - In TMODE the RF buffers are tri-stated and the shorted pair is held near VREG/2.
-     - benches/detector.py prints the TMODE offset; pending: detector mismatch bench that finds the trim at band 0, code 121 and measures at quadrature
+     - benches/detector.py prints the TMODE offset; its mismatch run takes the trim at the supply of band 0, code 121 and measures at quadrature (``benches/detector.py mismatch 12 VREG TRIM_VREG``, residual 1.16 ps at tt and 0.91 ps at ss, design notes, Closed loop with the sequencer)
    * - R2-3
      - LOCK stays high while the code moves 20 LSB inside a band after a frequency change, because none of the hand-over or loss conditions occurs.
      - blocks the lock flag
