@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := band rx obuf div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
-.PHONY: all loop loop-trims signoff rtl test ci clean datasheet flow wireloads $(BENCHES)
+.PHONY: all loop loop-trims signoff rtl test ci clean datasheet flow flow-drc wireloads $(BENCHES)
 
 all: loop
 
@@ -20,6 +20,10 @@ $(BENCHES):
 # the logic through the stock OpenROAD flow, work files in build/flow
 flow:
 	$(PYTHON) flow/run.py
+
+# the flow with the platform's KLayout DRC deck on its GDS, outside CI for its run time
+flow-drc:
+	$(PYTHON) flow/run.py --drc
 
 # the logic bench, named apart from the rtl target that compiles the logic
 .PHONY: rtl-bench

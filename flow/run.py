@@ -141,6 +141,19 @@ def total_power_w(path):
     return total
 
 
+def drc_violations(path):
+    """Items of KLayout's report database from the platform's DRC deck."""
+    import xml.etree.ElementTree as ElementTree
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise FlowError(f"{path}: no DRC report ({error})")
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise FlowError(f"{path}: not a KLayout report database")
+    return len(items.findall("item"))
+
+
 def cell_report(path):
     """(cells, area in um2) of the logic's standard cells."""
     text = _text(path)
@@ -203,6 +216,14 @@ def main(argv):
     power = total_power_w(reports / "power_typical.rpt")
     cells, area = cell_report(reports / "cells.rpt")
 
+    # the platform's KLayout deck takes longer than the flow itself, so it runs only when asked
+    drc = None
+    if "--drc" in argv:
+        database = reports / "6_drc.lyrdb"
+        database.unlink(missing_ok=True)
+        run(make_args(home) + ["drc"], WORK / "drc.log")
+        drc = drc_violations(database)
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
@@ -210,6 +231,8 @@ def main(argv):
     print(f"power_mw = {power * 1000:.5f}")
     print(f"area_um2 = {area:.2f}")
     print(f"cells = {cells}")
+    if drc is not None:
+        print(f"drc_violations = {drc}")
     print(f"cpu_total_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

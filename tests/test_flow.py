@@ -141,3 +141,21 @@ def test_missing_tool_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(flow.FlowError, match="missing tool: openroad"):
         flow.check_tools()
+
+
+# layout DRC
+
+def test_drc_counts_every_item():
+    assert flow.drc_violations(CASES / "flow_drc_two.lyrdb") == 2
+    assert flow.drc_violations(CASES / "flow_drc_clean.lyrdb") == 0
+
+
+def test_drc_truncated_missing_or_foreign_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.drc_violations(CASES / "flow_drc_truncated.lyrdb")
+    with pytest.raises(flow.FlowError):
+        flow.drc_violations(tmp_path / "missing.lyrdb")
+    foreign = tmp_path / "foreign.lyrdb"
+    foreign.write_text("<?xml version='1.0'?><report><items><item/></items></report>")
+    with pytest.raises(flow.FlowError):
+        flow.drc_violations(foreign)
