@@ -177,24 +177,25 @@ def run_bench_deck(deck, folder, values, name, steps=RETRY_STEPS):
     return (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
 
 
-def search_offsets(folder, vdd, codes):
+def search_offsets(folder, vdd, codes, common=COMMON_MODE, span=SEARCH_SPAN, steps=SEARCH_STEPS):
     """Input difference at which Q turns to 1 for every trim code, one code a slot of the search deck."""
     codes = list(codes)
     if len(codes) != SLOTS:
         raise MeasureError(f"the search deck takes {SLOTS} codes, not {len(codes)}")
-    bracket = {code: [-SEARCH_SPAN, SEARCH_SPAN] for code in codes}
+    bracket = {code: [-span, span] for code in codes}
     names = [f"Q{slot}" for slot in range(1, SLOTS + 1)]
     cpu = 0.0
 
     # bracket check at both ends, then bisection
-    for step in range(SEARCH_STEPS + 1):
+    for step in range(steps + 1):
         if step == 0:
             runs = [[bracket[code][end] for code in codes] for end in (0, 1)]
         else:
             runs = [[0.5 * sum(bracket[code]) for code in codes]]
         decided = []
         for diffs in runs:
-            values = {f"code{slot}": code for slot, code in enumerate(codes, 1)}
+            values = {"cm": common}
+            values.update({f"code{slot}": code for slot, code in enumerate(codes, 1)})
             values.update({f"diff{slot}": diff for slot, diff in enumerate(diffs, 1)})
             cpu += run_bench_deck("comparator_search", folder, values, "search")
             wave = measure.read_wrdata(folder / "search.txt", ["CKS"] + names)
@@ -202,7 +203,7 @@ def search_offsets(folder, vdd, codes):
         for index, code in enumerate(codes):
             if step == 0:
                 if (decided[0][index], decided[1][index]) != (0, 1):
-                    raise MeasureError(f"code {code}: threshold outside +-{SEARCH_SPAN * 1e3:.0f} mV")
+                    raise MeasureError(f"code {code}: threshold outside +-{span * 1e3:.0f} mV")
             else:
                 bracket[code] = list(bisect_step(*bracket[code], decided[0][index]))
     return {code: 0.5 * sum(bracket[code]) for code in codes}, cpu
@@ -214,6 +215,21 @@ def trim_monotonic(thresholds):
     if len(codes) < 2:
         raise MeasureError("two or more codes are needed")
     return all(thresholds[high] < thresholds[low] for low, high in zip(codes[:-1], codes[1:]))
+
+
+def trim_range(thresholds):
+    """Thresholds at codes 127 and 0, the middle of that range, the threshold at code 64 and the mean
+    step, all in V."""
+    missing = [code for code in (0, CENTRE, 127) if code not in thresholds]
+    if missing:
+        raise MeasureError(f"no threshold at code {missing[0]}")
+    bottom, top, centre = thresholds[127], thresholds[0], thresholds[CENTRE]
+    if not all(np.isfinite([bottom, top, centre])):
+        raise MeasureError("a threshold that is not a number")
+    if not bottom < centre < top:
+        raise MeasureError("the thresholds do not fall from code 0 through 64 to 127")
+    return {"bottom": bottom, "top": top, "middle": 0.5 * (top + bottom), "centre": centre,
+            "step": (top - bottom) / 127}
 
 
 def stability(folder, vdd, offset):
@@ -828,6 +844,35 @@ def noise_main(arguments):
     return 0
 
 
+# the trim range at the filter's common mode is about 1.6 times that at 0.25 V, beyond SEARCH_SPAN
+RANGE_SPAN = 0.3
+RANGE_STEPS = 15
+
+
+def range_main(arguments):
+    """Trim range at a given input common mode, such as the filter's in normal mode."""
+    if len(arguments) != 1:
+        raise MeasureError("comparator.py range takes one common mode in V")
+    try:
+        common = float(arguments[0])
+    except ValueError:
+        raise MeasureError(f"common mode {arguments[0]!r} is not a number") from None
+    point = ngspice.corner()
+    folder = ngspice.workdir("comparator_range")
+    offsets, cpu = search_offsets(folder, point["vdd"], TRIM_CODES, common, RANGE_SPAN, RANGE_STEPS)
+    listing = ", ".join(f"{code}: {value * 1e3:.2f}" for code, value in offsets.items())
+    print(f"comparator: {point['name']}, common mode {common:g} V, thresholds in mV by trim code {listing}",
+          file=sys.stderr)
+    figures = trim_range(offsets)
+    print(f"comp_range_bottom_mv = {figures['bottom'] * 1e3:.2f}")
+    print(f"comp_range_top_mv = {figures['top'] * 1e3:.2f}")
+    print(f"comp_range_middle_mv = {figures['middle'] * 1e3:.2f}")
+    print(f"comp_range_code64_mv = {figures['centre'] * 1e3:.2f}")
+    print(f"comp_range_step_mv = {figures['step'] * 1e3:.3f}")
+    print(f"comp_range_cpu_s = {cpu:.1f}")
+    return 0
+
+
 def main():
     point = ngspice.corner()
     vdd = point["vdd"]
@@ -859,7 +904,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(noise_main(sys.argv[2:]) if sys.argv[1:2] == ["noise"] else main())
+        mode = sys.argv[1:2]
+        if mode == ["noise"]:
+            sys.exit(noise_main(sys.argv[2:]))
+        sys.exit(range_main(sys.argv[2:]) if mode == ["range"] else main())
     except (MeasureError, ngspice.SimulationError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,14 +1,14 @@
 comparator threshold search, nine comparators a run
 * By hand: python3 benches/comparator.py --params DIR writes DIR/params.inc for the corner in
 * HABQDLL_CORNER (the lower ends of the bracket check), then cd DIR && ngspice ROOT/benches/comparator_search.sp
-* parameters: tstep code1 code2 code3 code4 code5 code6 code7 code8 code9
+* parameters: tstep cm code1 code2 code3 code4 code5 code6 code7 code8 code9
 * parameters: diff1 diff2 diff3 diff4 diff5 diff6 diff7 diff8 diff9
 .include params.inc
 
 * The clock falls at 0.3 ns and the decision is read at 0.8 ns. Against a fall at 1 ns and a read at
 * 3.2 ns every threshold at tt came out the same to 0.01 mV (the decision resolves within 160 ps)
 * for a third of the CPU.
-.param period=5n edge=25p cm=0.25 fall=0.3n read=0.8n
+.param period=5n edge=25p fall=0.3n read=0.8n
 
 VDD VDD 0 {vdd}
 * the clock starts high, so the operating point is the reset state
@@ -41,8 +41,10 @@ NL4 LB QB VDD VDD pmos_rvt nfin=2
 * ff, -40 C decks with "timestep too small".
 CLQ LQ 0 {cwire}
 CLB LB 0 {cwire}
-* the latch holds in reset, so the operating point is told a state
-.nodeset v(Q)=0 v(QB)={vdd}
+* The nand latch holds in reset, so its state is held at Q low during the operating point. A
+* nodeset left it at its metastable point (Q and QB near VDD/2), from which it fell either way
+* about 0.1 ns into the run, and at ff on some input pairs no homotopy found even that point.
+.ic v(Q)=0 v(QB)={vdd}
 .ends
 
 X1 CKS Q1 VDD probe code={code1} diff={diff1}

@@ -29,7 +29,8 @@ NSL3 SLB SQB 0 0 nmos_rvt nfin=2
 NSL4 SLB SQB VDD VDD pmos_rvt nfin=2
 CSLQ SLQ 0 {cwire}
 CSLB SLB 0 {cwire}
-.nodeset v(SQ)=0 v(SQB)={vdd}
+* the nand latch starts with Q low, as in the search deck
+.ic v(SQ)=0 v(SQB)={vdd}
 
 .options method=trap noopiter
 .tran {tstep} {tstop} 0 {tstep}

@@ -947,7 +947,7 @@ MOS capacitors in the trim
    Trim devices with drain and source tied made the first operating-point attempt fail about half the time. Switched ideal capacitors with 1-fin NMOS switches replace them.
 
 Comparator at ff
-   At ff, -40 C, the first comparator benches stopped with "timestep too small" near a clock edge, and node shunts and gear integration did not clear it. The cause was the testbench's load inverters on Q and QB, whose outputs had no wire estimate (Closed loop, Comparator decks at ff, -40 C). In the clean-clone CI run of commit 0d9739b no comparator deck stopped at any corner. The bench reruns a stopped deck with another step and prints a notice when it does, and no notice appears in its log at tt, ss or ff, while the kept logs of the last search deck and of the held-decision deck reach their end marker without a stop. The row comparator_decision_held is met at every corner (comp_q_stable = 1 over 10 alternating updates of 1 mV overdrive).
+   At ff, -40 C, the first comparator benches stopped with "timestep too small" near a clock edge, and node shunts and gear integration did not clear it. The cause was the testbench's load inverters on Q and QB, whose outputs had no wire estimate (Closed loop, Comparator decks at ff, -40 C). In the clean-clone CI run of commit 0d9739b no comparator deck stopped at any corner. The bench reruns a stopped deck with another step and prints a notice when it does, and no notice appears in its log at tt, ss or ff, while the kept logs of the last search deck and of the held-decision deck reach their end marker without a stop. The row comparator_decision_held is met at every corner (comp_q_stable = 1 over 10 alternating updates of 1 mV overdrive). Both comparator decks now start with the output latch held at Q low (Doubled wire loads, Comparator start).
 
    .. list-table::
       :header-rows: 1
@@ -1030,7 +1030,7 @@ Comparator trim of 7 bits
         - 157
         - 310
 
-   At the filter's common mode the steps are about 30% larger (Comparator common mode, below), so the range at ff is about ±99 mV where the detector uses it.
+   At the filter's common mode the steps are about 1.6 times larger, so the range at ff is ±118.8 mV where the detector uses it (Trim range and the codes of the calibration, below).
 
 Comparator decks at ff, -40 C
    Decks with several comparators stop with "timestep too small" at a latch decision at ff, -40 C, and single ones now and then. The stop moves with the time step, with the group of comparators and with the tolerances. None of the options tried (gear, reltol, abstol, chgtol, vntol, itl4, xmu, rshunt), capacitors on the latch and pair nodes, other flavours or the removal of the output latch cleared it in every case, while tt and ss at -40 C and ff at 25 C run clean. A deck that stops is now run again with a shorter step, and in the mismatch run a comparator search deck that still stops is split in two. A 4 ps step made the same stop appear at tt, so comparator decks keep 2 ps. With this the comparator bench gives its first ff figures (16 decks run again, 310 s of CPU): thresholds falling over every measured code, carry steps of at least 1.86 mV, a range of −71.4 to +73.7 mV about code 64, and a decision held across every update. The cause is open.
@@ -1042,7 +1042,78 @@ Filter settling in short runs
    The filter takes about 10 ns to settle to 2%. A run that starts with the taps at a rail puts the whole of VREG across the filter until the first edges, and the first runs left a transient of 25 mV. The taps now start at mid-rail, the nominal detector runs 9 ns to give the settled state of every configuration, every seed starts from that state, and its settled output is fitted with two time constants shared by every record of the run. Against 12 ns runs of three duty-mode seeds, a seed run of 3.2 ns read the mean of both polarities 0.07 to 0.26 ps off, and a run of 5 ns fitted from 2.5 ns 0.02 to 0.05 ps off, so seeds run 5 ns.
 
 Comparator common mode
-   The trim steps depend on the comparator's input common mode: the bit weights are about 30% larger at the filter's common mode in normal mode (about 0.22 V at tt) than at 0.25 V. The mismatch run finds the thresholds at the filter's own common mode. The thresholds summed from single-bit weights missed the direct threshold at the final code by up to 0.8 mV, so the final code of every seed is measured directly.
+   The trim steps depend on the comparator's input common mode: the bit weights are about 1.6 times larger at the filter's common mode in normal mode (0.185 to 0.188 V in the loop bench) than at 0.25 V. The mismatch run finds the thresholds at the filter's own common mode. The thresholds summed from single-bit weights missed the direct threshold at the final code by up to 0.8 mV, so the final code of every seed is measured directly.
+
+Trim range and the codes of the calibration
+   ``python3 benches/comparator.py range CM`` runs the threshold search of the comparator bench at the input common mode CM, with a bracket of ±300 mV and 15 bisection steps. At the filter's common mode of the nominal detector in normal mode (0.1851, 0.1876 and 0.1856 V at tt, ss and ff, loop bench of the CI run of commit 0d9739b) it gives the thresholds below (schematic, ``HABQDLL_CORNER=CORNER python3 benches/comparator.py range CM`` on commit 69203d1 with the search deck's common mode as a parameter, 46 to 56 s of CPU a corner).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Threshold (mV)
+        - tt
+        - ss
+        - ff
+        - ff, cwire 0.3 fF
+      * - code 0
+        - 144.86
+        - 171.89
+        - 118.77
+        - 95.11
+      * - code 64
+        - −2.43
+        - −2.19
+        - −2.65
+        - −3.69
+      * - code 127
+        - −144.92
+        - −171.91
+        - −118.84
+        - −95.17
+      * - middle of the range
+        - −0.03
+        - −0.01
+        - −0.03
+        - −0.03
+      * - mean step
+        - 2.282
+        - 2.707
+        - 1.871
+        - 1.498
+
+   The range is centred on zero input difference to within 0.04 mV. Code 64 sits 0.8 to 1.4 steps below the middle, because bit 6 weighs 1.6 to 2.8 steps more than bits 0 to 5 together (the step from code 63 to 64).
+
+   The codes that the calibration needs are not centred there. Each seed goes from its offset trim code V0 up to its swap flip Vs, and its final trim lies at V0 − (Vs − V0)/2, so the codes reach twice as far above V0 as below it. The nominal detector takes its offset trim at code 63 at every corner and flips in swap mode at codes 77, 74 and 81 at tt, ss and ff, because its normal and swapped outputs sit about +18 and −18 mV from the null at quadrature, the port asymmetry that the swap trim removes. Over seeds 1 to 12 of the loop bench's detector mismatch run (CI run of commit 0d9739b, schematic) the codes are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Codes
+        - tt
+        - ss
+        - ff
+      * - offset trim
+        - 54 to 77
+        - 54 to 75
+        - 53 to 79
+      * - swap flip
+        - 50 to 97
+        - 52 to 90
+        - 47 to 109
+      * - final trim
+        - 41 to 68
+        - 45 to 69
+        - 35 to 66
+      * - middle of the codes used
+        - 69
+        - 67.5
+        - 72
+      * - spare codes below and above
+        - 41 and 30
+        - 45 and 37
+        - 35 and 18
+
+   The codes used are centred 4 to 8.5 codes above the middle of the range (63.5), which is 11 to 16 mV lower in threshold. Centring them would take every threshold about 13 mV lower at the filter's common mode (about 6 codes), for example a fixed offset in the comparator. That would leave 25 to 42 spare codes on either side at every corner, against 18 to 45 now. With every wire load doubled the nominal detector's swap flip at ff moves from code 81 to 98 and the step falls to 1.50 mV, and one seed's swap target (−83.28 mV) fell 4.76 mV below its range (Doubled wire loads). A table 13 mV lower would have put that target inside the range. The comparator circuit is unchanged, and the twelve seeds bound the codes only roughly (the 30-seed runs at ss and ff have not been made).
 
 Calibration residual
    The detector mismatch run (``python3 benches/detector.py mismatch 12``, or ``make detector-mismatch``) calibrates every seed as the sequencer would. The offset trim nulls the mean of both test-mode readings, the swap search finds the code at which swap mode flips with the line held at the offset-trimmed lock, and the trim is then set to V0 − (Vs − V0)/2 in codes, halves rounded toward V0. The threshold at each seed's final code is measured directly, and seed 1 is also run at its computed trim with its own comparator 0.2 ps either side of the predicted null. At every corner its decisions bracket the null. Line supply near lock is 0.71, 0.76 and 0.66 of VDD at tt, ss and ff.
@@ -1119,6 +1190,29 @@ INL at ff
 
 Dynamic sampler flop
    The first, dynamic sampler flop had a floating output at DC, and a keeper then beat the stacked pull-up so that harmonic lock read 0/0 at 4 GHz. A static master-slave flop replaces it.
+
+Sampler at 4 GHz and VREG at 0.6 VDD
+   The flsamp bench sweeps the edges of P1 and P3 from 40 ps before L to 40 ps after it in 1 ps steps, one step a cycle, and stops at tt and ss at VREG = 0.6 VDD because the captured bits do not change exactly once. The bench is not the cause. At tt, 0.42 V, the flop does not complete a change of state within one cycle. The P3 flop's master stays at intermediate levels (M3 0.27 to 0.33 V and MB3 0.20 to 0.30 V) through every closed phase of the first 3 ns, and S3 keeps the level it had from the start at every offset. The P1 flop's slave needs three cycles to rise after its first capture (0.03, 0.27 and 0.42 V at the reads). The slave nodes are driven by 1-fin rvt devices at 0.42 V and carry the level-up's 4-fin slvt input gates, a likely cause that has not been isolated. Because the flop carries its state from cycle to cycle, the sweep measures its history. The same deck started at 140 ps before L in 2 ps steps gives one change on each output (rising P1 caught up to −19.0 ps, falling P3 up to +2.9 ps). With the data toggling every cycle, so that every capture is a change of state, a high level on the slave nodes at the read reaches only 0.52 to 0.80 of VREG at tt, 0.42 V, and 0.50 to 0.67 at ss, 0.40 V, never the 0.8 of VREG that the bench takes as decided. These are schematic runs of benches/flsamp_sweep.sp and a toggling copy of it, on commit 69203d1.
+
+   At tt, 0.8 VDD, and at ff at both ends of the window, the sweep gives one clean change (ss at 0.8 VDD is not reached). Every true-lock and harmonic-lock state after 12 cycles that the bench reaches is right: 4 GHz at 0.6 VDD at tt and ss, and both frequencies at both ends at ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - flsamp at 4 GHz (schematic)
+        - rising P1 caught up to (ps)
+        - falling P3 caught up to (ps)
+      * - tt, VREG 0.56 V
+        - −8.5
+        - −3.4
+      * - ff, VREG 0.441 V
+        - −14.0
+        - −0.7
+      * - ff, VREG 0.588 V
+        - −5.5
+        - −2.6
+
+   The ff rows come from ``HABQDLL_CORNER=ff python3 benches/flsamp.py``, which prints a setup margin of 17.23 ps and a hold margin of 31.91 ps (an eighth of the period on either side of L). The tt row is the bench's own sweep deck run alone at 0.8 VDD, which the bench does not reach at tt, and it alone would give 22.73 and 34.61 ps. A sampler that settles within one cycle at 0.6 VDD (stronger latches or a lighter level-up input) is left to the next design round.
 
 Logic in ngspice
 ----------------
@@ -2255,7 +2349,7 @@ Three facts of ngspice 45 shape the decks. A relative .include is resolved again
      - two or three DAC codes
    * - comparator_search.sp, comparator_stable.sp
      - comparator
-     - nine trim codes and input differences, threshold
+     - nine trim codes, input differences and common mode, threshold
 
 Moving the benches onto these decks left every figure that they print at tt the same to its last printed digit, and the receiver's unrounded delays moved by under 1e-20 s (transistor-level schematic runs at tt of commit 9b29eca and of the decks, ``signoff sim signoff/habqdll.toml BENCH --corner tt`` for rx, coldstart, pi, psrr and comparator, ``HABQDLL_CORNER=tt python3 benches/BENCH.py`` for div16, obuf, rdac, flsamp and ldo_step, and ``model.py --check habqdll/params/tt.json``). The receiver, cold-start, interpolator and PSRR runs take the same time points as before, and the comparator's search now checks its bracket in two runs of nine comparators instead of one of eighteen. The flsamp bench stops at tt before and after (pending list, flsamp_sweep).
 
@@ -2859,12 +2953,12 @@ The table below was made by ``make wireloads JOBS=3 NOMINAL=... NOMINAL_VALUES=.
 Every row that passes at nominal still passes with doubled loads, with three exceptions:
 
 - static_error at ff is not printed. The loop bench's detector mismatch run stops because one seed's swap search target (-83.28 mV) lies below the comparator trim range (-78.52 to 114.45 mV). The nominal detector's swap flip moves from code 81 to 98 at ff and from 74 to 82 at ss, and at ss static_error rises from 1.248 to 1.963 ps, 0.037 ps inside its limit. static_error_untrimmed at ff is missing for the same reason.
-- comparator_decision_held and comparator_trim_monotonic at ff are not printed, because the comparator bench exits with an error. A deck of its threshold search has no operating point (gmin and source stepping fail at the initial time point, at the bench's six time steps and at 2, 1 and 0.5 ps). The same deck fails with the nominal 0.15 fF as well, so the doubled load only moved the bisection onto inputs (comparator M0 at 279.7 and 220.3 mV) where the testbench's start fails. The comparator itself is not shown to fail.
+- comparator_decision_held and comparator_trim_monotonic at ff are not printed, because the comparator bench exits with an error. A deck of its threshold search has no operating point (gmin and source stepping fail at the initial time point, at the bench's six time steps and at 2, 1 and 0.5 ps). The same deck fails with the nominal 0.15 fF as well, so the doubled load only moved the bisection onto inputs (comparator M0 at 279.7 and 220.3 mV) where the testbench's start fails. The start has since been repaired (Comparator start, below), and both rows pass at ff with doubled loads.
 - pi_inl_stretch at ss fails (1.973 ps against 1.5 ps, 1.157 ps at nominal). pi_inl itself keeps 0.53 ps of margin there, and the interpolator's INL also rises at tt (0.301 to 0.914 ps) but falls at ff (2.158 to 1.221 ps).
 
 The rows that already fail at nominal fail with doubled loads too: model_agreement at ss, tap_spacing, random_jitter, regulator_ripple_top, regulator_ripple_mid at ss, receiver_vdd_sensitivity and supply_jitter_ckout. Of these, random_jitter at ss (1.862 to 2.167 ps) and supply_jitter_ckout (5.229 to 5.760 ps) move furthest. The margins that shrink most among the passing rows are lock_time at tt (0.122 to 0.058 us), duty_mean_error (0.170 to 0.034 ps) and band_fast_edge at ss, 105 C (0.875 to 0.635 ps). lock_time at ff (4.032 to 3.994 us), model_agreement at ff and pi_inl_stretch at ff pass with doubled loads and fail at nominal. The other band rows and the cold start, duty polarity, lock, tracking and VDD-step rows move little.
 
-The failures with doubled loads are in signoff/pending under wireload_static_error, wireload_comparator_ff and wireload_pi_inl_stretch.
+The failures with doubled loads are in signoff/pending under wireload_static_error and wireload_pi_inl_stretch.
 
 =========================  ===========  ====================  =======  ========  =======  ========  ==============================================
 Row                        Corner       Limit                 Doubled  Margin    Nominal  Margin    Note
@@ -2958,3 +3052,43 @@ loop_stationary            ss           at most 1 LSB         1        0        
 loop_stationary            ff           at most 1 LSB         0.5      0.5       0.5      0.5       --
 supply_jitter_ckout        ss           at most 4 ps pk-pk    5.76     -1.76     5.229    -1.229    fails at both
 =========================  ===========  ====================  =======  ========  =======  ========  ==============================================
+
+Comparator start
+^^^^^^^^^^^^^^^^
+
+The comparator's output is a nand latch, which holds either state while the comparator is in reset, and the search deck only gave it a nodeset (Q low). In every run, at every corner and at nominal load too, the operating point ended on the latch's metastable point instead, with Q and QB both near VDD/2 (0.348, 0.339 and 0.359 V at tt, ss and ff in both decks of the CI run of commit 0d9739b), and each latch fell to one side or the other about 0.1 ns into the run. On some input pairs at ff the solver's path from the nodeset towards that point met a singular matrix, and no homotopy got through. The failing deck of the string-built bench (commit 9b29eca) fails the same way with 0.15 fF and runs when the nodeset is replaced, and the deck under benches/ runs the same inputs at 0.15 and 0.3 fF.
+
+Both comparator decks (comparator_search.sp and comparator_stable.sp) now hold Q low and QB at VDD during the operating point (``.ic`` without uic), and the latch keeps that state up to the first decision. Every figure that the comparator bench prints at tt, ss and ff at nominal load is the same to its last digit as before the change (``HABQDLL_CORNER=CORNER python3 benches/comparator.py`` on commit 69203d1 before and after, schematic). With every wire load doubled, ``HABQDLL_CORNER=ff HABQDLL_CWIRE=3e-16 python3 benches/comparator.py`` now gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (comparator bench at ff, schematic)
+     - cwire 0.3 fF
+     - cwire 0.15 fF
+   * - decision held across every update (comparator_decision_held)
+     - 1
+     - 1
+   * - thresholds fall over codes 0, 31, 32, 63, 64, 65, 95, 96, 127 (comparator_trim_monotonic)
+     - 1
+     - 1
+   * - threshold at trim code 64 (mV)
+     - −1.957
+     - −1.154
+   * - smallest carry step (mV)
+     - 2.427
+     - 1.829
+   * - largest step (mV)
+     - 3.896
+     - 2.290
+   * - range about code 64 (mV)
+     - −57.46 to +61.35
+     - −71.33 to +73.61
+   * - slowest resolve after a 1 mV overdrive (ps)
+     - 100.9
+     - 91.7
+   * - CPU (s)
+     - 59.1
+     - 66.9
+
+The detector's and the noise estimate's comparator decks are built in Python by comparator.comparator and still start from the nodeset, so their latches also start at the metastable point. They run with a 10 GOhm shunt on every node and have not failed, and a change there would move the loop bench's figures, so they are left as they are.

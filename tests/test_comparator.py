@@ -116,6 +116,37 @@ def test_trim_monotonic_catches_a_carry_that_goes_the_wrong_way():
         comparator.trim_monotonic({64: 0.0})
 
 
+def test_trim_range_of_an_offset_table():
+    # 1.5 mV a code with its middle 20 mV above zero, so code 64 sits half a code below 20 mV
+    table = {code: 0.020 + 1.5e-3 * (63.5 - code) for code in comparator.TRIM_CODES}
+    figures = comparator.trim_range(table)
+    assert figures["bottom"] == pytest.approx(0.020 - 1.5e-3 * 63.5)
+    assert figures["top"] == pytest.approx(0.020 + 1.5e-3 * 63.5)
+    assert figures["middle"] == pytest.approx(0.020)
+    assert figures["centre"] == pytest.approx(0.01925)
+    assert figures["step"] == pytest.approx(1.5e-3)
+
+
+def test_trim_range_fails_on_swapped_ends_or_a_missing_code():
+    table = {code: 1.5e-3 * (63.5 - code) for code in comparator.TRIM_CODES}
+    swapped = dict(table)
+    swapped[0], swapped[127] = table[127], table[0]
+    with pytest.raises(MeasureError):
+        comparator.trim_range(swapped)
+    with pytest.raises(MeasureError):
+        comparator.trim_range({code: value for code, value in table.items() if code != 127})
+    garbled = dict(table)
+    garbled[64] = float("nan")
+    with pytest.raises(MeasureError):
+        comparator.trim_range(garbled)
+
+
+@pytest.mark.parametrize("arguments", [[], ["0.19", "0.2"], ["cm"]])
+def test_range_mode_needs_one_common_mode(arguments):
+    with pytest.raises(MeasureError):
+        comparator.range_main(arguments)
+
+
 def test_spice_number_reads_scale_suffixes():
     assert comparator.spice_number("2p") == pytest.approx(2e-12)
     assert comparator.spice_number("3.2e-09") == pytest.approx(3.2e-9)
