@@ -1,5 +1,6 @@
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 2
 BENCHES := band rx obuf div16 coldstart rdac ldo_step psrr detector comparator duty pi spacing flsamp cosim_check model noise reset
 
 .PHONY: all loop loop-trims signoff rtl test ci clean datasheet flow flow-drc wireloads $(BENCHES)
@@ -61,6 +62,11 @@ detector-mismatch:
 
 detector-mismatch30:
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/detector.py mismatch 30
+
+# each block's shortest bench at the four crossings of process, temperature, supply and passives
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 rtl:
 	$(MAKE) -C rtl lint

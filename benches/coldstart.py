@@ -21,6 +21,12 @@ CYCLES = 6
 # at tt). 3 ps at ff moved the grounded VREG peak by 0.85% from a 2 ps run and saves a third of the CPU.
 STEP = 4e-12
 STEP_BY_CORNER = {"ff": 3e-12}
+# A deck that still stops with "timestep too small" at CKIN_P runs once more at 2 ps (seen at ff, -40 C
+# with R and C 20% high).
+RETRY_STEP = 2e-12
+# The disabled regulator's state, for a deck whose operating point fails without it (ss, -40 C). It is
+# not set from the start, because at ff, -40 C with R and C 20% high the operating point then fails.
+REGULATOR_OFF = ".nodeset v(xldo.ENB)={vdd} v(xldo.PG)={vdd} v(VREG)=0"
 
 
 def edges_in_window(edges, start, length):
@@ -49,7 +55,20 @@ def run_case(suffix, regulator, vdd):
     step = STEP_BY_CORNER.get(ngspice.corner()["name"], STEP)
 
     values = dict(freq=FREQUENCY, regulator=regulator, tstop=stop, tstep=step)
-    _, cpu = ngspice.run_deck("coldstart", folder, values)
+    start = {"start.inc": ""}
+    try:
+        _, cpu = ngspice.run_deck("coldstart", folder, values, fragments=start)
+    except ngspice.SimulationError as error:
+        if ngspice.operating_point_failed(error) and regulator == 1:
+            start = {"start.inc": REGULATOR_OFF}
+            note = "its operating point failed, again from the regulator's off state"
+        elif "timestep too small" in str(error).lower() and step > RETRY_STEP:
+            values["tstep"] = RETRY_STEP
+            note = f"stopped with a time step too small at {step:.0e} s, again at {RETRY_STEP:.0e} s"
+        else:
+            raise
+        print(f"coldstart{suffix}: {note}", file=sys.stderr)
+        _, cpu = ngspice.run_deck("coldstart", folder, values, fragments=start)
     wave = measure.read_wrdata(folder / "wave.txt", rx.NAMES)
     t, ckdiv = wave["ckdiv"]
     rises = measure.crossings(t, ckdiv, vdd / 2, "rise")

@@ -46,6 +46,9 @@ Cw_LC LC VSS {cwire}
 * At -40 C the divider's stacked nodes are held only by leakage far below the solver's tolerance,
 * and the operating point fails without a shunt on every node. 10 Gohm droops a floating divider
 * node by well under 0.1 V in a 2.5 GHz half cycle.
+* a start guess, empty unless a failed operating point asks for one
+.include start.inc
+
 .options method=trap rshunt=1e10
 .tran {tstep} {tstop} 0 {tstep}
 

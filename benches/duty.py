@@ -58,6 +58,12 @@ def channel(name, polarity, error_ps, cells, vreg, state=None):
     return lines
 
 
+# The clock sources start at VREG/2, which leaves drivers, selector and LO buffer at their threshold.
+# At ss, -40 C no operating point is found there, so a deck whose operating point fails runs once more
+# with the sources starting at their rails.
+MID_RAIL_START = re.compile(r"pwl\(0 \{-?vreg/2\} [-+0-9.e]+ 0\)")
+
+
 def run(folder, vreg, name, channels, subcircuits, stop, fit_start, nodesets=None):
     """Settling records of every channel's filter output in mV, its last common mode, and the CPU.
 
@@ -66,7 +72,14 @@ def run(folder, vreg, name, channels, subcircuits, stop, fit_start, nodesets=Non
     text, vectors = detector.front_deck(folder, vreg, channels, subcircuits, stop, f"{name}.txt")
     if nodesets:
         text = detector.with_nodesets(text, nodesets)
-    cpu = comparator.run_deck(text, folder, name)
+    try:
+        cpu = comparator.run_deck(text, folder, name)
+    except ngspice.SimulationError as error:
+        if not ngspice.operating_point_failed(error) or not MID_RAIL_START.search(text):
+            raise
+        print(f"duty: {name}: the operating point failed, again with the clocks starting at their rails",
+              file=sys.stderr)
+        cpu = comparator.run_deck(MID_RAIL_START.sub("0", text), folder, name)
     wave = measure.read_wrdata(folder / f"{name}.txt", vectors)
     records, common = {}, {}
     for key in channels:

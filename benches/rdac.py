@@ -238,10 +238,25 @@ def regulator_levels(log):
     return {position: float(value) for position, value in values.items()}
 
 
+# VREG as a nodeset as well, for a seed whose regulator operating point fails from the DAC's guesses
+# alone (seed 2 at ss, -40 C); only then, so that no other run moves
+VREG_START = {"VREG": "0.49"}
+
+
 def window_run(folder, seed, held=None):
     """VREG at both window ends for a seed: the seed's VREF plus its regulator offset, with the
     regulator input held at held (the nominal VREF) or at the seed's own VREF."""
-    cells = {"seed.inc": seed_cells(seed)}
+    try:
+        return window_levels_of(folder, seed, held, "")
+    except ngspice.SimulationError as error:
+        if not ngspice.operating_point_failed(error):
+            raise
+        print(f"rdac: seed {seed}: an operating point failed, again with VREG preset", file=sys.stderr)
+        return window_levels_of(folder, seed, held, nodeset(VREG_START))
+
+
+def window_levels_of(folder, seed, held, start):
+    cells = {"seed.inc": seed_cells(seed), "start.inc": start}
     values = dict(bottom=WINDOW_CODES["bottom"], top=WINDOW_CODES["top"], regulate=0, held_bottom=0.0, held_top=0.0)
     _, cpu = ngspice.run_deck("rdac_window", folder, values, f"window{seed}", cells, minutes=5)
     vref = window_levels((folder / f"window{seed}.log").read_text())

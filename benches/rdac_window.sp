@@ -83,6 +83,8 @@ Rload VREG 0 175
 
 .nodeset v(VREF)=0.49 v(xdac.T16)=0.535 v(xdac.T0)=0.447 v(xdac.E)=0.45 v(xdac.O)=0.46 v(xdac.W)=0.57
 + v(xdac.F)=0.36 v(xdac.TAIL)=0.25 v(xdac.MIR)={vdd-0.17} v(xdac.RG)={vdd-0.17} v(xdac.ENB)=0
+* a further start guess, empty unless a failed operating point asks for one
+.include start.inc
 
 .control
 op

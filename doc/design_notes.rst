@@ -2960,9 +2960,8 @@ The rows that already fail at nominal fail with doubled loads too: model_agreeme
 
 The failures with doubled loads are in signoff/pending under wireload_static_error and wireload_pi_inl_stretch.
 
-=========================  ===========  ====================  =======  ========  =======  ========  ==============================================
+
 Row                        Corner       Limit                 Doubled  Margin    Nominal  Margin    Note
-=========================  ===========  ====================  =======  ========  =======  ========  ==============================================
 band_fast_edge             tt temp=-40  at least 0 ps         17.34    17.34     17.36    17.36     --
 band_fast_edge             tt temp=105  at least 0 ps         11.47    11.47     11.57    11.57     --
 band_fast_edge             ss temp=-40  at least 0 ps         8.589    8.589     8.553    8.553     --
@@ -3051,7 +3050,6 @@ loop_stationary            tt           at most 1 LSB         0.5      0.5      
 loop_stationary            ss           at most 1 LSB         1        0         1        0         --
 loop_stationary            ff           at most 1 LSB         0.5      0.5       0.5      0.5       --
 supply_jitter_ckout        ss           at most 4 ps pk-pk    5.76     -1.76     5.229    -1.229    fails at both
-=========================  ===========  ====================  =======  ========  =======  ========  ==============================================
 
 Comparator start
 ^^^^^^^^^^^^^^^^
@@ -3092,3 +3090,445 @@ Both comparator decks (comparator_search.sp and comparator_stable.sp) now hold Q
      - 66.9
 
 The detector's and the noise estimate's comparator decks are built in Python by comparator.comparator and still start from the nodeset, so their latches also start at the metastable point. They run with a 10 GOhm shunt on every node and have not failed, and a change there would move the loop bench's figures, so they are left as they are.
+Crossings
+---------
+
+The sign-off corners move devices, temperature, supply and the passives together. Four crossing points move them apart, so that a block which depends on one of them against another is seen at the combination that hurts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Temperature
+     - VDD
+     - R and C
+   * - ss_cold
+     - ss
+     - -40 C
+     - 0.665 V
+     - +20%
+   * - ff_hot_low_vdd
+     - ff
+     - 105 C
+     - 0.665 V
+     - -20%
+   * - ss_rc_low
+     - ss
+     - 105 C
+     - 0.665 V
+     - -20%
+   * - ff_rc_high
+     - ff
+     - -40 C
+     - 0.735 V
+     - +20%
+
+Note that ss_cold is the ss corner's own supply and passives at -40 C. The band bench already runs there in sign-off, and its figures at ss_cold equal those of sign-off, but every other bench runs at ss only at 105 C.
+
+``make crossings JOBS=2`` (scripts/crossings.py) runs each block's shortest bench at every crossing outside sign-off, through HABQDLL_CORNER, HABQDLL_TEMP, HABQDLL_VDD, HABQDLL_RFAC and HABQDLL_CFAC, with at most JOBS benches at a time. Every printed figure is compared with each row of signoff/habqdll.limits.toml and signoff/habqdll.toml that limits it, whatever corners sign-off restricts the row to, and the restriction is named beside the result. A bench that stops, prints a line that is not a figure or leaves out a limited figure is a failure in the table, with the first line of its error. A missed stretch row is marked but does not fail the target. The table goes to stdout and to build/crossings/table.rst, the benches' output to build/crossings/logs/, and the target exits non-zero after writing the whole table if any row missed or any bench failed.
+
+Bench choice
+   The shortest bench of each block was taken from the CPU times of the clean-clone CI run of commit 0d9739b (eight jobs on eight cores) and, for the benches that CI does not run, from runs at tt at commit 9b29eca made two at a time beside other simulations. A bench that covers several blocks counts once. The band bench is no block's shortest, but it alone measures the locked range rows, so it runs as well.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Blocks
+        - Bench
+        - CPU at tt (s)
+        - Longer benches of the same blocks (s)
+      * - obuf, lvlup
+        - obuf
+        - 3.9 (standalone)
+        - pi 121.8
+      * - flsamp
+        - flsamp
+        - 16.0 (standalone, the bench fails, below)
+        - pi 121.8
+      * - dsel, mixer, lpf, sacomp
+        - duty
+        - 38.0
+        - comparator 80.1
+      * - rdac, ldo
+        - rdac
+        - 39.5 (standalone)
+        - coldstart 110.9 (ldo disabled), psrr 211.0, ldo_step stopped after 240
+      * - rx, dstage, div16
+        - coldstart
+        - 110.9
+        - div16 164.3 (standalone), rx 195.8 (at ss)
+      * - pislice
+        - pi
+        - 121.8
+        - spacing 570.4
+      * - (range rows)
+        - band
+        - 252.4 at -40 C, 243.2 at 105 C
+        -
+
+   The rows of the rx, comparator, psrr, spacing, duty_mismatch, loop and model benches are therefore not checked at the crossings.
+
+Results
+   The table below comes from ``make crossings JOBS=2`` at commit 9b29eca with the crossing script and the bench mends below, on transistor-level schematics. No figure comes from the model. The run summed 2479 s of CPU over its 28 bench runs, two at a time beside other simulations (load average 4 to 8 on eight cores). A limit is shown for every figure that a row limits, with the row's name. Sign-off checks pi_inl, pi_monotonic and cold_start at tt, ss (105 C) and ff (-40 C), duty_polarity at every corner and the band rows at -40 and 105 C of every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Figure
+        - Limit (row)
+        - ss_cold
+        - ff_hot_low_vdd
+        - ss_rc_low
+        - ff_rc_high
+      * - obuf
+        - obuf_delay_ps_vreg_low
+        -
+        - 74.41
+        - 45.9
+        - 69.39
+        - 50.57
+      * - obuf
+        - obuf_duty_error_pct_vreg_low
+        -
+        - 6.781
+        - 5.955
+        - 8.449
+        - 2.784
+      * - obuf
+        - obuf_swing_v_vreg_low
+        -
+        - 0.6733
+        - 0.6736
+        - 0.6673
+        - 0.747
+      * - obuf
+        - obuf_delay_ps_vreg_vdd
+        -
+        - 46.78
+        - 35.99
+        - 54.74
+        - 28.2
+      * - obuf
+        - obuf_duty_error_pct_vreg_vdd
+        -
+        - 6.231
+        - 5.066
+        - 6.55
+        - 4.154
+      * - obuf
+        - obuf_swing_v_vreg_vdd
+        -
+        - 0.6735
+        - 0.6737
+        - 0.6681
+        - 0.7471
+      * - obuf
+        - obuf_ok
+        -
+        - 1
+        - 1
+        - 1
+        - 1
+      * - flsamp
+        - flsamp_true_ok
+        -
+        - failed to run
+        - 1
+        - failed to run
+        - 1
+      * - flsamp
+        - flsamp_harmonic_ok
+        -
+        - failed to run
+        - 1
+        - failed to run
+        - 1
+      * - flsamp
+        - setup_margin_ps
+        -
+        - failed to run
+        - 15.22
+        - failed to run
+        - 17.23
+      * - flsamp
+        - hold_margin_ps
+        -
+        - failed to run
+        - 32.63
+        - failed to run
+        - 31.91
+      * - duty
+        - duty_slope_mv_per_ps
+        -
+        - 3.749
+        - 3.126
+        - 3.555
+        - 3.459
+      * - duty
+        - duty_inverted_slope_mv_per_ps
+        -
+        - -3.748
+        - -3.131
+        - -3.557
+        - -3.459
+      * - duty
+        - duty_sign_ok
+        - >= 1 (duty_polarity)
+        - 1
+        - 1
+        - 1
+        - 1
+      * - duty
+        - duty_direct_reading_ps
+        -
+        - 3.011
+        - 2.941
+        - 2.964
+        - 3.017
+      * - duty
+        - duty_inverted_reading_ps
+        -
+        - 3.012
+        - 3.162
+        - 3.093
+        - 3.006
+      * - duty
+        - duty_mean_reading_ps
+        -
+        - 3.012
+        - 3.052
+        - 3.029
+        - 3.011
+      * - rdac
+        - vref_min_v
+        -
+        - 0.437
+        - 0.4394
+        - 0.4387
+        - 0.4374
+      * - rdac
+        - vref_max_v
+        -
+        - 0.5482
+        - 0.551
+        - 0.5501
+        - 0.5488
+      * - rdac
+        - dac_lsb_mv
+        -
+        - 0.8759
+        - 0.8787
+        - 0.8776
+        - 0.8769
+      * - rdac
+        - dac_dnl_lsb
+        -
+        - 0.1931
+        - 0.2074
+        - 0.2386
+        - 0.1712
+      * - rdac
+        - dac_monotonic
+        -
+        - 1
+        - 1
+        - 1
+        - 1
+      * - rdac
+        - window_bottom_mv
+        -
+        - 432.2
+        - 429.3
+        - 427.6
+        - 433.1
+      * - rdac
+        - window_top_mv
+        -
+        - 539.8
+        - 535.9
+        - 532.7
+        - 543
+      * - rdac
+        - window_mismatch_mv
+        -
+        - 16.83
+        - 19.15
+        - 18.77
+        - 17.05
+      * - rdac
+        - dac_settle_ns
+        -
+        - 0.439
+        - 0.429
+        - 0.445
+        - 0.531
+      * - coldstart
+        - coldstart_ckdiv_edges
+        -
+        - 6
+        - 6
+        - 6
+        - 6
+      * - coldstart
+        - coldstart_vreg_peak_mv
+        -
+        - 92.07
+        - 96.56
+        - 137.5
+        - 90.32
+      * - coldstart
+        - coldstart_ckdiv_edges_grounded
+        -
+        - 6
+        - 6
+        - 6
+        - 6
+      * - coldstart
+        - coldstart_vreg_peak_mv_grounded
+        -
+        - 0.07266
+        - 0.235
+        - 0.08081
+        - 0.2219
+      * - coldstart
+        - coldstart_ok
+        - >= 1 (cold_start)
+        - 1
+        - 1
+        - 1
+        - 1
+      * - pi
+        - inl_ps
+        - <= 2.5 (pi_inl); <= 1.5 (pi_inl_stretch)
+        - 9.795
+        - 1.023
+        - 0.6992
+        - 1.39
+      * - pi
+        - min_step_ps
+        - >= 0 (pi_monotonic)
+        - -0.1723
+        - 2.106
+        - 2.234
+        - 2.014
+      * - band
+        - unworking_points
+        - <= 0 (band_unworking_points)
+        - 0
+        - 0
+        - 0
+        - 0
+      * - band
+        - window_bottom_mv
+        -
+        - 431.3
+        - 427.5
+        - 426
+        - 432.3
+      * - band
+        - window_top_mv
+        -
+        - 537.6
+        - 531.4
+        - 527.7
+        - 541.8
+      * - band
+        - fast_margin_ps
+        - >= 0 (band_fast_edge)
+        - 8.553
+        - 17.55
+        - 2.53
+        - 22.83
+      * - band
+        - slow_margin_ps
+        - >= 0 (band_slow_edge)
+        - 25.24
+        - 2.404
+        - 32.48
+        - 7.175
+      * - band
+        - overlap_pct
+        - >= 10 (band_overlap)
+        - 80.78
+        - 28.58
+        - 34.8
+        - 64.01
+      * - band
+        - fast_margin_codes
+        -
+        - 52.91
+        - 220.1
+        - 26.13
+        - 331.4
+      * - band
+        - slow_margin_codes
+        -
+        - 32.35
+        - 5.875
+        - 60.8
+        - 11.51
+      * - band
+        - span_band0_ps
+        -
+        - 28.81
+        - 13.19
+        - 20.07
+        - 19.13
+      * - band
+        - span_band1_ps
+        -
+        - 35.89
+        - 17.27
+        - 25.48
+        - 25.09
+      * - band
+        - span_band2_ps
+        -
+        - 42.84
+        - 21.05
+        - 30.12
+        - 31.88
+      * - band
+        - span_band3_ps
+        -
+        - 53.51
+        - 27.02
+        - 35.09
+        - 42.18
+
+   Every row is met at ff_hot_low_vdd, ss_rc_low and ff_rc_high, where every bench but flsamp at ss_rc_low ran. The smallest timing margins there are the slow band edge at ff_hot_low_vdd (2.40 ps, against 4.65 ps at ff, -40 C in sign-off) and the fast band edge at ss_rc_low (2.53 ps, against 0.88 ps at ss, 105 C in sign-off, where the passives are 20% high). At ss_cold the interpolator misses pi_inl and pi_monotonic, and the sampler bench fails at both ss crossings as it does at tt. Each is in signoff/pending.
+
+Interpolator at ss, -40 C
+   With the line in band 0 at VREG 0.444 V (quarter delay 78.15 ps), the octant spans 49.41 ps against the 39.06 ps tap spacing, and its steps grow from 2.48 to 5.24 ps at mid-octant and fall to -0.17 ps at its end, which gives an INL of 9.80 ps. At ss, 105 C the same band and nearly the same VREG (0.441 V) give a span of 41.37 ps and 1.16 ps of INL (CI run of commit 0d9739b). Because the span itself grows, the interpolator's output delay moves with the code by about 10 ps across the octant, as the code-dependent bus load did at tt before the two-stage bus buffers (Interpolator and sampler). With C 20% low at ss, -40 C (HABQDLL_CFAC=0.8, which scales the 30 fF on the mixing node, run at the same commit) the INL falls to 4.11 ps, the span to 45.48 ps and the smallest step rises to 1.13 ps, so the mixing node's capacitance takes part, and the temperature more. The cause is not established and no circuit change was made.
+
+Duty bench at ss, -40 C
+   The operating point of the duty bench's deck failed in gmin and source stepping, and the comparator's reruns at shorter steps stopped the same way. A deck of one channel failed alike, and without its mixer the same channel converged at once. The clock sources start at VREG/2, so every driver, the selector and the mixer's LO buffer sit near their switching threshold at DC, a high-gain chain in which Newton finds no solution with the ss models at -40 C. With the sources starting at their rails the operating point converges in 2 s, so a deck whose operating point fails now runs once more that way (below). The bench then reads a slope of 3.749 and -3.748 mV/ps and 3.011 and 3.012 ps for the known 3 ps error, against 3.50 and -3.50 mV/ps at ss, 105 C.
+
+Sampler bench
+   The sampler bench fails at tt on the committed tree, and at ss_cold and ss_rc_low, with "captured bits do not change once from caught to missed", and runs at both ff crossings (setup margin 15.22 and 17.23 ps, hold margin 32.63 and 31.91 ps). At tt, 4 GHz and VREG 0.42 V the slave node S1 reads 0.03, 0.27 and 0.42 V 0.9 period after the first three clock edges that follow the data's first change. In the first two high phases of L it rises only to 0.32 and 0.38 V, and the keeper pulls it back toward 0 V once the slave closes, so the flop takes three cycles to pass one change. The sweep's first edge therefore reads the old level and the next is between levels, and the bits change twice. Starting the sweep two cycles later does not move this. The states at true and harmonic lock, which hold for many cycles, read correctly wherever they ran.
+
+Mends of the benches
+   Three benches stopped at a crossing for a reason of the bench's own and now try once more, only after the same deck has failed, so that every run that passed before runs the same deck and gives the same figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, crossing
+        - Stop
+        - Retry
+      * - coldstart, ss_cold
+        - operating point of the deck with the disabled regulator (gmin and source stepping fail)
+        - the same deck with a nodeset of the regulator's off state (ENB and PG at VDD, VREG at 0 V), which fails if it is set from the start at ff_rc_high
+      * - coldstart, ff_rc_high
+        - "timestep too small" with the 3 ps step of ff, in both cases (at CKIN_P at 10.47 ns with the disabled regulator)
+        - the same deck at 2 ps
+      * - rdac, ss_cold
+        - operating point of seed 2's regulator with its input at the top of the window (every node NaN)
+        - the same deck with VREG 0.49 V added to the DAC's nodeset
+      * - duty, ss_cold
+        - operating point of the nominal deck, with every clock source at VREG/2
+        - the same deck with the sources starting at their rails (the 20 ps ramp from VREG/2 removed)
+
+   Unconditional nodesets were tried first. The VREG nodeset in the rdac window runs moved window_mismatch_mv at tt from 16.8445 to 16.8544 mV, so both are retries now.

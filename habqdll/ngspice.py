@@ -284,6 +284,14 @@ FATAL = re.compile(r"(?im)^\s*(?:\S+:\s*)?(?:error|fatal)\b.*$|"
                    r"mismatched XSPICE/co-simulator)\b.*$")
 
 
+OPERATING_POINT = re.compile(r"(?i)\b(?:op failed|operating point could not be simulated|source stepping failed)\b")
+
+
+def operating_point_failed(error):
+    """Whether a failed run stopped in its operating point rather than in the transient that follows."""
+    return bool(OPERATING_POINT.search(str(error)))
+
+
 def check(text, name, returncode):
     """An ngspice run that aborts may still exit 0: look for the error and the end of the analysis."""
     if returncode != 0:

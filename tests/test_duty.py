@@ -88,3 +88,18 @@ def test_renamed_nodes_fail_without_a_node_of_the_channel():
         duty.renamed_nodes({"d0lo": 0.3, "vdd": 0.7}, "D1", "M1D")
     with pytest.raises(duty.MeasureError):
         duty.renamed_nodes({}, "D1", "M1D")
+
+
+def test_rail_start_replaces_both_mid_rail_offsets():
+    from benches import detector
+    lines = detector.clock_source("VD0L", "SD0L", "pulse(0 {vreg} 1e-10)", 1)
+    lines += detector.clock_source("VD0LB", "SD0LB", "pulse({vreg} 0 1e-10)", -1)
+    text = "\n".join(lines)
+    assert len(duty.MID_RAIL_START.findall(text)) == 2
+    railed = duty.MID_RAIL_START.sub("0", text).splitlines()
+    assert railed[1] == "VD0LM VD0LM 0 0" and railed[3] == "VD0LBM VD0LBM 0 0"
+    assert railed[0] == lines[0] and railed[2] == lines[2]
+
+
+def test_rail_start_leaves_other_sources_alone():
+    assert not duty.MID_RAIL_START.search("VREG VREG 0 {vreg}\nVX X 0 pwl(0 0 2e-11 {vreg})")

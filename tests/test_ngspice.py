@@ -295,3 +295,13 @@ def test_a_deck_takes_the_run_folders_spiceinit_whatever_signoff_sets(deck_folde
     ngspice.run_deck("divider", deck_folder, {"ohms": 3000, "tstop": 2e-9})
     assert "Compatibility modes selected: hs a" in (deck_folder / "divider.log").read_text()
     assert not (ngspice.ROOT / "benches" / ".spiceinit").exists()
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("cs: ngspice exit 1\nWarning: source stepping failed\nError: Transient op failed, timestep too small", True),
+    ("window2: ngspice exit 1\nError: The operating point could not be simulated successfully.", True),
+    ("cs: ngspice exit 1\ndoAnalyses: TRAN:  Timestep too small; time = 1.04711e-08", False),
+    ("cs: analysis did not reach its end marker (echo habqdll_done)", False),
+])
+def test_operating_point_failure_is_told_from_a_transient_stop(text, expected):
+    assert ngspice.operating_point_failed(ngspice.SimulationError(text)) is expected
