@@ -1712,6 +1712,8 @@ Tests
 tests/test_flow.py reads report excerpts in tests/cases/flow_*: worst slack from ``report_worst_slack`` with setup or hold the worse one in either order, the route log's last violation count and last antenna check against the DRC report, the Total row of ``report_power`` and the cell report. A garbled number, a missing line or report, an unfinished route, a DRC report that disagrees with the log, a power table in another unit or a row that does not add up must fail.
 
 
+``make flow-drc`` runs the flow and then the platform's KLayout DRC deck (asap7.lydrc, through the flow's own ``drc`` target) on the final GDS, and prints ``drc_violations``, the count of items in its report database. It is not part of the flow bench, because the deck takes longer than the flow. At commit f1f9808 (logic with the hand-over after 16 outward decisions and acquire from the slow guard) the flow gave slack 0.0684 ns at slow and 0.0217 ns at fast, no router violation, 0.334 mW, 338.11 µm² and 2948 cells, and the deck found 146 items (1417 s of CPU for both): M4.S.5 44, M1.S.6 20, V1.S.4 10, V0.S.1 4, M4.S.3 2, M1.S.4-5 1, six via enclosure items on V2 to V5, twelve LIG, SDT and GATE items, which lie on layers that only the cells draw, and 47 items under an unnamed category. The detailed router counts none of them, so the router's rules and the deck differ. They are not yet analysed, and signoff/pending lists the layout as not DRC clean (logic_layout_drc).
+
 Loop model
 ----------
 
