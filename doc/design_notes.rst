@@ -646,6 +646,122 @@ Presets of the reference
    RB, RT) were missing from the DAC's preset list, so the tail started off and VREF drifted by
    several mV through the first 40 ns of every step run. They are preset now.
 
+Regulator redesign for the scaled line
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A probe deck of the regulator alone (VREF from a source at 0.552 V, a resistor drawing 2.8 mA, AC
+from VDD) located the first cut's ripple at ss. The 2000-fin pass device ran at a source-gate
+voltage of 218 mV with 111 mV across it, near triode, and passed about 27 mS of output
+conductance, 2.73 mV for 30 mV on VDD, while the OTA's gain of about 7 gave little loop gain at
+100 MHz. In the psrr bench the line adds two parts that the probe lacks: the receiver's current
+moves with VDD, and the input pair's gate-drain capacitance couples the pass gate, which follows
+VDD, into VREF on the fine string (0.45 mV of VREF ripple at code 127 at ss). Three attempts
+followed, and none is adopted, so the regulator is still the first cut's. Every figure is from
+transistor schematics, and the bench figures come from this tree's psrr, ldo_step and rdac benches
+run outside signoff and from ``signoff sim signoff/habqdll.toml band``.
+
+.. list-table:: Regulator attempts against the first cut
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - Ripple at codes 127, 64, 0, ss (mV pk-pk)
+     - 4.463, 1.375, 0.774
+     - 1.573, 0.877, 0.806
+     - 0.704, 0.406, 0.355
+     - 1.374, 0.651, 0.607
+   * - Ripple at codes 127, 64, 0, tt (mV pk-pk)
+     - 1.581, 0.671, 0.544
+     - not run
+     - not run
+     - 0.763, 0.437, 0.449
+   * - VREF ripple at code 127, ss (mV pk-pk)
+     - 0.452
+     - 0.442
+     - 0.052
+     - 0.583
+   * - ldo_settle_ns and overshoot at ss
+     - 18.93 ns, 13.9%
+     - not run
+     - 24.6 ns at 63 to 64 (stopped after the mid-range steps)
+     - 18.90 ns, 10.4%
+   * - window_mismatch_mv at tt and ss (12 seeds)
+     - 16.84, 19.68
+     - not run
+     - 12.25 at tt
+     - 14.37, 15.94
+
+The first cut's psrr figures are the clean-clone CI run of commit 0d9739b, its ldo_step figures
+come from ``HABQDLL_CORNER=ss python3 benches/ldo_step.py`` and its window figures from
+``python3 benches/rdac.py`` at tt and ss, both with the first cut's regulator.
+
+Attempt 1: a pass device in weak inversion
+   A 6000-fin pass device and three times the tail current (126 fins, 750 uA) cut the ripple at
+   code 127 at ss to 1.57 mV. In the probe, 8000 fins gave more ripple than 4000 with the first
+   cut's tail current and about the same as 6000 with four times that current, because the larger
+   gate loads the OTA. The figure at code 127 stayed over 1 mV, because VREF still carried
+   0.44 mV. Not adopted.
+
+Attempt 2: an RC filter ahead of the pair
+   1.25 kOhm and 1.2 pF between VREF and the pair's gate absorb the pair's charge, and VREF
+   ripple fell to 0.05 mV. With a 144-fin pair, an 8000-fin pass device, 360 pF in the damped
+   decoupling branch and a 30-fin sink, the ripple was 0.70, 0.41 and 0.36 mV at ss. The
+   capacitor hangs on the fine string, whose source resistance reaches about 43 kOhm, so VREF
+   itself moved by only 0.15 mV of a 1.08 mV step within the 29 ns window, and the step 63 to 64
+   settled in 24.6 ns. Not adopted. Two variants were dropped on the way. VDD fed through 0.3 pF
+   onto the sink's gate lowered the probe's ripple but raised the bench's (1.45 against
+   1.15 mV at code 127, ss), and the 100-fin sink gave 0.99 against 0.90 mV for 30 fins, because
+   the sink's current adds to the pass device's.
+
+Attempt 3: a cascoded OTA
+   The pair drives the mirror and the pass gate through 144-fin cascodes whose gate is VDD
+   through 100 kOhm and 1 pF, so the pair's drains stay quiet and VREF sees less of the pass
+   gate. The pass device is 8000 fins, the tail 126 fins and the sink 30 fins, and the
+   decoupling is the first cut's. Ripple at ss is 1.37, 0.65 and 0.61 mV at codes 127, 64 and 0
+   (tt 0.76, 0.44 and 0.45 mV), so the mid and bottom rows are met at both corners and the
+   top row at tt. At code 127 at ss VREF still carries 0.58 mV. With 360 pF in the damped branch
+   (as in attempt 2) the pair of 72 fins gave 0.36 mV of VREF ripple and 1.16 mV of VREG ripple,
+   36 fins 0.25 and 1.31 mV, and 144 fins 0.57 and 1.21 mV. The 360 pF branch was dropped, because
+   VREG then falls only as fast as the line discharges it: in band search at ss (ldo_step) the
+   step from code 121 to 6 took 14.62 ns against 11.49 ns, the detector filter settled in 4.9
+   updates against 3.7, and the first counted decision saw 0.63 ps against 0.06 ps. In the probe
+   at ss, 105 C the offset is +9.9, +1.7 and -5.2 mV at 1, 2.8 and 7 mA (first cut -9.3, -16.4
+   and about -29 mV), and the regulator's own current at tt rises from 0.85 to 0.95 mA.
+
+   At ss the mid-range steps settle in 0.88 and 1.00 ns with 10.4% overshoot (first cut 3.68 and
+   12.30 ns, 13.9%), and at code 127 VREG moves by 0.96 of VREF's step (0.77 before, with
+   113.5 mV of headroom left at the top code). The step 126 to 127 still takes 18.90 ns, because
+   VREF itself takes 19.07 ns: it jumps by 70% of the step within a nanosecond and creeps the rest
+   over about 30 ns. That tail belongs to the DAC, not the regulator.
+
+   The pair and the mirror were sized from the rdac bench's mismatch draws (seeds 1 to 12, tt,
+   window_mismatch_mv): 19.91, 16.58 and 14.95 mV with 36, 72 and 144-fin pairs and a 500-fin
+   mirror, and 15.50 mV with a 72-fin pair and a 1000-fin mirror (these comparisons ran the
+   bench's window runs on the attempt's cell with the 360 pF branch, and the rdac bench itself
+   gave 14.37 mV at tt and 15.94 mV at ss with the 144-fin pair). The cascodes add their own
+   offset (12.25 mV for the 144-fin pair without them). The attempt used the 144-fin pair and
+   the 500-fin mirror.
+
+   The band bench rejected the attempt (``signoff sim signoff/habqdll.toml band``, first cut
+   from the clean-clone CI run of commit 0d9739b). At ff, 105 C VREG sat 14 to 18 mV higher at
+   code 0 than with the first cut (band 3 0.4476 against 0.4299 V), slow_margin_ps fell from
+   7.238 to -0.886 and one point stopped working, and at ff, -40 C the preset's operating point
+   failed. At ss, 105 C fast_margin_ps rose from 0.875 to 4.115 and slow_margin_ps fell from
+   36.662 to 26.204, but band 0 at code 6 (2.5 GHz) moved by 0.76 ps over its last four cycles,
+   the unsettled code 6 that the 96-fin pair gave before (Regulator offset). The ss, -40 C and tt
+   points were not run. The probe at ff, 105 C shows the
+   cause: the regulator's offset is +16.3 and +6.4 mV at 1 and 2.8 mA (first cut -5.6 and
+   -9.6 mV), and the offset grows as the load falls. Its cause has not been isolated. The
+   8000-fin pass device runs at less than half of the 500-fin mirror's current density at
+   2.8 mA, against about equal density in the first cut, so the mirror's output device sees a
+   different drain voltage from its input, and the smaller sink lightens the load further. A next
+   attempt should size the mirror for the pass device's density at the line's current (about
+   1000 fins), show the offset at ff, 105 C in the probe before the benches, and give the band
+   presets a guess for the cascode nodes.
+
 Tap spacing
 -----------
 
