@@ -475,13 +475,17 @@ def held_nets(devices, ports, sensed):
     return [n for n in block_nets(devices) if n in keep]
 
 
-def held_deck(folder, devices, nets, points, sweep=NOISE_SWEEP, shunt=False):
+def held_deck(folder, devices, nets, points, sweep=NOISE_SWEEP, shunt=False, guess=False):
     """The held nets on DC sources at each bias point in turn; .noise of the current into each sensed net.
 
     points is a list of ({net: volts}, [sensed nets], tag), with a value for every net of the
     block; the nets not held find their own DC solution. The sense is the holding source's own
     current through a 1 ohm current-controlled source, so the output density reads in A/sqrt(Hz).
+    With guess, the deck holds one point and starts each free net's DC solution from that
+    point's value (.nodeset), for a point whose free nets found a false solution in the shared deck.
     """
+    if guess and len(points) != 1:
+        raise NoiseError("a deck that starts from a guess holds one bias point")
     every = block_nets(devices)
     alias = {n: f"h{k}" for k, n in enumerate(every)}
     lines = ["* held bias points for noise"] + ngspice.header(folder)
@@ -497,6 +501,9 @@ def held_deck(folder, devices, nets, points, sweep=NOISE_SWEEP, shunt=False):
     # and 10 GOhm on every node solves them. The same shunt gave the level-up's Y node a density
     # of 6.5 A/sqrt(Hz) at tt, so only the decks that need it carry it.
     lines += [".options rshunt=1e10"] if shunt else []
+    if guess:
+        values = points[0][0]
+        lines += [f".nodeset v({alias[n]})={values[n]:.6g}" for n in every if n not in nets and n in values]
     lines += [".control"]
     plot = 0
     files = []
@@ -543,9 +550,32 @@ def noise_densities(folder, devices, chain, schedule, reference, frequencies):
             points.append((values, members, f"k{number}"))
         text, files = held_deck(folder, block, nets, points, shunt=source in SHUNTED)
         ngspice.run(text, folder, f"held_{source}", minutes=10)
-        for tag, node, path in files:
-            densities[(int(tag[1:]), node)] = read_spectrum(path, frequencies)
+        for point in points:
+            tag = point[2]
+            try:
+                spectra = {node: read_spectrum(path, frequencies) for t, node, path in files if t == tag}
+            except NoiseError as error:
+                spectra = held_retry(folder, block, nets, point, source, frequencies, error)
+            for node, density in spectra.items():
+                densities[(int(tag[1:]), node)] = density
     return densities
+
+
+def held_retry(folder, block, nets, point, source, frequencies, error):
+    """One bias point again in its own deck, every free net started from its value in the
+    reference run. At ff, -40 C a free net of the line (the dangling output of a fixed-load
+    inverter) once settled at a false DC solution in the shared deck, with amperes of current
+    in its holding sources and a flat density far above any device's. Fails if the retry fails."""
+    retry = subfolder(folder, f"retry_{source}_{point[2]}")
+    text, files = held_deck(retry, block, nets, [point], shunt=source in SHUNTED, guess=True)
+    ngspice.run(text, retry, "held", minutes=10)
+    try:
+        spectra = {node: read_spectrum(path, frequencies) for _, node, path in files}
+    except NoiseError as again:
+        raise NoiseError(f"{error}; the retry from the reference run's values failed too: {again}") from None
+    print(f"noise: bias point {point[2]} of the {source} deck retried from the reference run's values "
+          f"after: {error}", file=sys.stderr)
+    return spectra
 
 
 # estimate

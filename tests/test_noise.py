@@ -350,6 +350,49 @@ def test_held_deck_senses_each_node_at_each_point(tmp_path):
     assert "noise1.onoise_spectrum" in text and "noise5.onoise_spectrum" in text
 
 
+
+def test_held_deck_from_a_guess_starts_only_the_free_nets(tmp_path):
+    devices = noise.flatten(netlist.subcircuits([CELLS]), "Xbuf P Q VREG 0 two")
+    every = noise.block_nets(devices)
+    held = [n for n in every if n != "xbuf.mid"]
+    values = {n: 0.2 for n in every}
+    values["xbuf.mid"] = 0.43
+    text, _ = noise.held_deck(tmp_path, devices, held, [(values, ["q"], "k3")], guess=True)
+    alias = every.index("xbuf.mid")
+    assert [line for line in text.splitlines() if line.startswith(".nodeset")] == [f".nodeset v(h{alias})=0.43"]
+    plain, _ = noise.held_deck(tmp_path, devices, held, [(values, ["q"], "k3")])
+    assert ".nodeset" not in plain
+
+
+def test_held_deck_from_a_guess_with_two_points_fails(tmp_path):
+    devices = noise.flatten(netlist.subcircuits([CELLS]), "Xbuf P Q VREG 0 two")
+    nets = noise.block_nets(devices)
+    values = {n: 0.2 for n in nets}
+    with pytest.raises(MeasureError):
+        noise.held_deck(tmp_path, devices, nets, [(values, ["q"], "k0"), (values, ["q"], "k1")], guess=True)
+
+
+@pytest.mark.parametrize("density, passes", [(4e-12, True), (2.3e-4, False)])
+def test_held_retry_keeps_a_sane_spectrum_and_fails_on_a_false_one(tmp_path, monkeypatch, density, passes):
+    devices = noise.flatten(netlist.subcircuits([CELLS]), "Xbuf P Q VREG 0 two")
+    nets = noise.block_nets(devices)
+    f = noise.sweep_frequencies()
+
+    def run(text, folder, name, minutes):
+        for line in text.splitlines():
+            if line.startswith("wrdata "):
+                write_spectrum(folder / line.split()[1], f, np.full(f.size, density))
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    point = ({n: 0.2 for n in nets}, ["q"], "k7")
+    first = noise.NoiseError("k7_h2.txt: a density of 0.000229 is above 1e-09")
+    if passes:
+        spectra = noise.held_retry(tmp_path, devices, nets, point, "line", f, first)
+        assert list(spectra) == ["q"] and spectra["q"] == pytest.approx(np.full(f.size, 1.6e-23))
+    else:
+        with pytest.raises(MeasureError, match="retry"):
+            noise.held_retry(tmp_path, devices, nets, point, "line", f, first)
+
 STACK = """
 .subckt tri A EN Y VDD VSS
 Nd X A VDD VDD pmos_rvt nfin=2
