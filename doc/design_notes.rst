@@ -2407,6 +2407,17 @@ Free nets at ff
    (1.5e10 ps), so the buffer and receiver decks carry no shunt, and a density above 1 nA/√Hz now
    stops the run.
 
+False solution of a free net at ff
+   In the clean-clone CI run of commit 2282fe0 the model bench stopped at ff: kick 18 of the
+   line's held deck gave a flat 229 µA/√Hz on the stage-3 OUTB node. The shared deck's operating
+   point at that bias had put the dangling output of the 768-fin fixed-load inverter at 0.148 V
+   with its input at 0.098 V and VREG at 0.445 V, a false solution with 4.6e18 A in the holding
+   source; a .nodeset of that net alone, or a shunt of 1 GΩ, gives the true 0.445 V and 0.88 mA.
+   A bias point whose spectrum fails the checks of the shared deck is now run again in a deck of
+   its own, each free net started from its value in the reference run (.nodeset), and the run
+   still stops if that fails too. The ff estimate with the retry is 1.449 ps (transistors,
+   ``HABQDLL_CORNER=ff``, commit a8c05f3), as before.
+
 Outside this bench
 ^^^^^^^^^^^^^^^^^^
 
