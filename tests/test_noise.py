@@ -350,7 +350,6 @@ def test_held_deck_senses_each_node_at_each_point(tmp_path):
     assert "noise1.onoise_spectrum" in text and "noise5.onoise_spectrum" in text
 
 
-
 def test_held_deck_from_a_guess_starts_only_the_free_nets(tmp_path):
     devices = noise.flatten(netlist.subcircuits([CELLS]), "Xbuf P Q VREG 0 two")
     every = noise.block_nets(devices)
@@ -392,6 +391,7 @@ def test_held_retry_keeps_a_sane_spectrum_and_fails_on_a_false_one(tmp_path, mon
     else:
         with pytest.raises(MeasureError, match="retry"):
             noise.held_retry(tmp_path, devices, nets, point, "line", f, first)
+
 
 STACK = """
 .subckt tri A EN Y VDD VSS
