@@ -54,7 +54,7 @@ model-params:
 rdac30:
 	HABQDLL_CORNER=$(CORNER) HABQDLL_SEEDS=30 $(PYTHON) benches/rdac.py
 
-.PHONY: detector-mismatch detector-mismatch30
+.PHONY: detector-mismatch detector-mismatch30 detector-mismatch-second detector-top
 
 # detector mismatch run with the calibration of every seed
 detector-mismatch:
@@ -62,6 +62,14 @@ detector-mismatch:
 
 detector-mismatch30:
 	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/detector.py mismatch 30
+
+# the second set of draws, seeds 1001 to 1012
+detector-mismatch-second:
+	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/detector.py mismatch second
+
+# detector slopes of the whole IP open-loop four codes either side of lock, against the detector bench's
+detector-top:
+	HABQDLL_CORNER=$(CORNER) $(PYTHON) benches/detector_top.py
 
 # each block's shortest bench at the four crossings of process, temperature, supply and passives
 .PHONY: crossings

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import pickle
+import random
 import re
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from habqdll import calibration, measure, ngspice  # noqa: E402
+from habqdll import calibration, measure, model, ngspice  # noqa: E402
 from habqdll.calibration import CalibrationError  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
 from benches import comparator  # noqa: E402
@@ -31,6 +32,9 @@ VREG_FRACTION = {"tt": 0.71, "ss": 0.76, "ff": 0.66}
 # mismatch run
 SIGMA = 15e-3
 SEEDS = tuple(range(1, 13))
+# second set of twelve draws, each from one stream over the three cells
+STREAM_SEEDS = 1000
+SECOND_SEEDS = tuple(range(1001, 1013))
 SLOPE_PS = 5.0
 NOMINAL_STOP = 9e-9
 NOMINAL_FIT_START = 3e-9
@@ -62,6 +66,10 @@ SELECTS = ("LS0", "LS1", "LS2", "RS0", "RS1", "RS2", "DM")
 CHANNELS = {"N": ("normal", False, 0.0), "S": ("swap", False, 0.0),
             "TN": ("normal", True, 0.0), "TS": ("swap", True, 0.0)}
 SLOPE_CHANNELS = {"NK": ("normal", False, SLOPE_PS), "SK": ("swap", False, SLOPE_PS)}
+# The loop moves the tap through the line's supply, which is also the detector's, so each mode's slope
+# is read along that path: the tap PATH_PS late with VREG lowered by PATH_PS over the line's gain.
+PATH_PS = 4.0
+PATH_CHANNELS = {"NP": ("normal", False, PATH_PS), "SP": ("swap", False, PATH_PS)}
 # clocks start at once, from mid-rail
 START = 0.0
 START_RAMP = 20e-12
@@ -220,14 +228,19 @@ def build(folder, vreg):
     return "\n".join(lines), vectors
 
 
-def mismatched(cell, name, seed, instance, source=None, sigma=SIGMA):
+def mismatched(cell, name, seed, instance, source=None, sigma=SIGMA, stream=None):
     """Copy of a subcircuit renamed name, every device with its own threshold draw.
 
     The draw of each device is SIGMA * sqrt(2 / nfin) times a standard normal from a generator
     seeded by (seed, instance), so a seed gives the same circuit in every deck and every corner.
+    A stream (random.Random) given instead is drawn from in device order and left where it ends.
     """
     text = source if source is not None else (ngspice.ROOT / "spice" / f"{cell}.sp").read_text()
-    rng = np.random.default_rng([seed, instance])
+    if stream is None:
+        rng = np.random.default_rng([seed, instance])
+        normal = rng.standard_normal
+    else:
+        normal = lambda: stream.gauss(0.0, 1.0)  # noqa: E731
     out, inside = [], False
     for line in text.splitlines():
         words = line.split()
@@ -245,7 +258,7 @@ def mismatched(cell, name, seed, instance, source=None, sigma=SIGMA):
             if len(fins) != 1:
                 raise MeasureError(f"{cell}: device {words[0]} has no nfin")
             nfin = float(fins[0].split("=")[1])
-            line = f"{line} delvtrand={sigma * np.sqrt(2 / nfin) * rng.standard_normal():.6f}"
+            line = f"{line} delvtrand={sigma * np.sqrt(2 / nfin) * normal():.6f}"
         out.append(line)
     if not inside or not out[-1].lower().startswith(".ends"):
         raise MeasureError(f"no complete subcircuit {cell}")
@@ -424,12 +437,13 @@ def front_text(folder, vreg, cells, channels, name, subcircuits, stop, states=No
 
 
 def front_levels(folder, vreg, cells, channels, name, subcircuits, stop, fit_start, states=None, delays=False,
-                 supplies=None, nodesets=None):
+                 supplies=None, nodesets=None, volts=None):
     """Settling records (period centres, differential means in mV) of every channel's filter output.
 
     states gives each channel's starting (common mode, difference) in V; by default the common mode
-    is VREG/2. supplies names another supply net for some channels, and nodesets an operating point
-    to start Newton from. Also returns the common mode of the last period, the L to P2 delay at the
+    is VREG/2. supplies names another supply net for some channels, volts gives each such net's
+    voltage (the tap delays are read at half of it), and nodesets an operating point to start
+    Newton from. Also returns the common mode of the last period, the L to P2 delay at the
     selector inputs when delays is set (in ps), and the CPU seconds.
     """
     text, vectors = front_text(folder, vreg, cells, channels, name, subcircuits, stop, states, delays, supplies)
@@ -446,7 +460,8 @@ def front_levels(folder, vreg, cells, channels, name, subcircuits, stop, fit_sta
         records[key] = (times[keep], values[keep] * 1e3)
         common[key] = window_mean(t, 0.5 * (positive + negative), stop - PERIOD, stop)
         if delays:
-            tap[key] = selector_delays(t, wave, key, vreg, channels[key][0])
+            supply = (supplies or {}).get(key, "VREG")
+            tap[key] = selector_delays(t, wave, key, (volts or {}).get(supply, vreg), channels[key][0])
     return records, common, tap, cpu
 
 
@@ -636,15 +651,20 @@ def bit_weights(values):
 
 
 def seed_cells(seed, sources=None):
-    """Subcircuit texts and names of one seed's selector, mixer and comparator."""
+    """Subcircuit texts and names of one seed's selector, mixer and comparator.
+
+    A seed of STREAM_SEEDS or above draws every device of the three cells, in file order, from one
+    random.Random(seed), a law of its own beside the per-instance generator of the lower seeds.
+    """
     sources = sources or {}
+    stream = random.Random(seed) if seed >= STREAM_SEEDS else None
     texts, names = [], {}
     for index, cell in enumerate(("dsel", "mixer", "sacomp")):
         name = f"{cell}_s{seed}"
         if cell in sources and sources[cell] is None:
             names[cell] = None
             continue
-        texts.append(mismatched(cell, name, seed, index, sources.get(cell)))
+        texts.append(mismatched(cell, name, seed, index, sources.get(cell), stream=stream))
         names[cell] = name
     return texts, names
 
@@ -653,24 +673,43 @@ def detector_levels(records, taus):
     return {key: settled_level(times, means, taus) for key, (times, means) in records.items()}
 
 
-def mismatch_run(folder, vreg, seeds=SEEDS, sources=None, check=True, trim_vreg=None):
+def mismatch_run(folder, vreg, line_gain, seeds=SEEDS, sources=None, check=True, trim_vreg=None):
     """Detector mismatch run with the calibration of every seed.
 
     Each seed draws its own selector, mixer and comparator (the low-pass has no transistors). The
-    filter outputs of normal, swapped and both test-mode configurations come from short runs,
-    whose settling is fitted with time constants shared by all of them. The comparator's
-    threshold at code 64 is found per seed and its bit weights on the nominal cell. One seed is
-    then run at its computed trim with its comparator, 0.2 ps either side of the predicted null.
+    filter outputs of normal, swapped and both test-mode configurations, and of both path channels
+    (line_gain is the line's gain at vreg in ps per mV), come from short runs, whose settling is
+    fitted with time constants shared by all of them. The comparator's threshold at code 64 is
+    found per seed and its bit weights on the nominal cell. The first seed that calibrates is then
+    run at its computed trim with its comparator, 0.2 ps either side of the predicted null.
     With trim_vreg, the test-mode configurations run at that line supply, where the sequencer
     takes the offset trim, and the rest at vreg. Returns the nominal calibration, a row per seed
     and the CPU seconds.
     """
-    return seed_stage(nominal_stage(folder, vreg, sources, trim_vreg), seeds, check)
+    return seed_stage(nominal_stage(folder, vreg, sources, trim_vreg, line_gain), seeds, check)
 
 
-def nominal_stage(folder, vreg, sources=None, trim_vreg=None):
+def path_supply(vreg, line_gain):
+    """Line supply of the path channels, from the line's gain in ps per mV at vreg."""
+    if not line_gain > 0:
+        raise MeasureError(f"line gain {line_gain} ps/mV: the tap must move early as VREG rises")
+    return vreg - PATH_PS / line_gain * 1e-3
+
+
+def path_slopes(levels, tap):
+    """Slope of each mode in mV/ps along the loop's path, from its channel at quadrature and its path channel."""
+    slopes = {}
+    for mode, key in (("normal", "N"), ("swap", "S")):
+        step = tap[key + "P"]["tap"] - tap[key]["tap"]
+        if not step > 0.5 * PATH_PS:
+            raise MeasureError(f"{mode} path channel moved the tap by {step:.3f} ps, not about {PATH_PS} ps")
+        slopes[mode] = (levels[key + "P"] - levels[key]) / step
+    return slopes
+
+
+def nominal_stage(folder, vreg, sources=None, trim_vreg=None, line_gain=None):
     """The nominal detector's calibration (its trims in state["nominal"]) and all that the seeds
-    take from it, as one picklable state."""
+    take from it, as one picklable state. line_gain is the line's gain at vreg in ps per mV."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
@@ -682,38 +721,42 @@ def nominal_stage(folder, vreg, sources=None, trim_vreg=None):
 
     # nominal detector: slopes, tap delays, settled states and trims
     subcircuits, renamed = [], {}
-    for index, cell in enumerate(("mixer", "sacomp")):
+    for index, cell in enumerate(("dsel", "mixer", "sacomp")):
         if sources.get(cell):
             renamed[cell] = f"{cell}_n"
             subcircuits.append(mismatched(cell, renamed[cell], 0, index, sources[cell], sigma=0.0))
-    supplies, supply_lines = {}, []
+    volts = {"VREGP": path_supply(vreg, line_gain)}
+    supply_lines = [f".param vregp={volts['VREGP']:.5f}", "VREGP VREGP 0 {vregp}"]
+    supplies = {key: "VREGP" for key in PATH_CHANNELS}
     if trim_vreg is not None:
-        supply_lines = [f".param vregt={trim_vreg:.5f}", "VREGT VREGT 0 {vregt}"]
-        supplies = {"TN": "VREGT", "TS": "VREGT"}
-    selector = None if "dsel" in sources and sources["dsel"] is None else "dsel"
+        volts["VREGT"] = trim_vreg
+        supply_lines += [f".param vregt={trim_vreg:.5f}", "VREGT VREGT 0 {vregt}"]
+        supplies |= {"TN": "VREGT", "TS": "VREGT"}
+    selector = None if "dsel" in sources and sources["dsel"] is None else renamed.get("dsel", "dsel")
     cells = (selector, renamed.get("mixer", "mixer"))
-    records, common, tap, seconds = front_levels(folder, vreg, cells, CHANNELS | SLOPE_CHANNELS, "nominal",
+    records, common, tap, seconds = front_levels(folder, vreg, cells, CHANNELS | PATH_CHANNELS, "nominal",
                                                  subcircuits + supply_lines, NOMINAL_STOP, NOMINAL_FIT_START, delays=True,
-                                                 supplies=supplies)
+                                                 supplies=supplies, volts=volts)
     cpu += seconds
     # The seeds start Newton from the nominal operating point, which their draws move by millivolts.
     # gmin stepping on each seed deck took a sixth of its CPU.
     start = newton_start(folder / "nominal.log", "detector", "every seed deck")
     nominal_taus = joint_time_constants(list(records.values()))
     nominal = detector_levels(records, nominal_taus)
-    slope = {mode: (nominal[key + "K"] - nominal[key]) / (tap[key + "K"]["tap"] - tap[key]["tap"])
-             for mode, key in (("normal", "N"), ("swap", "S"))}
+    slope = path_slopes(nominal, tap)
 
     # the nominal comparator's threshold at code 64 and its bit weights
     comparator_cell = renamed.get("sacomp", "sacomp")
     values, seconds = comparator_thresholds(folder, vdd, common["N"], bit_probes(comparator_cell), subcircuits)
     cpu += seconds
     centre, weights = bit_weights(values)
-    state = {"folder": str(folder), "vreg": vreg, "sources": sources, "supply_lines": supply_lines,
-             "supplies": supplies, "subcircuits": subcircuits, "records": records, "common": common, "tap": tap,
+    state = {"folder": str(folder), "vreg": vreg, "line_gain": line_gain, "sources": sources, "supply_lines": supply_lines,
+             "supplies": supplies, "volts": volts, "subcircuits": subcircuits, "records": records, "common": common, "tap": tap,
              "start": start, "nominal_taus": nominal_taus, "levels": nominal, "slope": slope, "centre": centre,
              "weights": weights, "comparator": comparator_cell, "path": path_offset(tap)}
-    row = calibrated_row(state, nominal, calibration.thresholds(centre, weights), state["path"])
+    row = calibrated_row(state, nominal, calibration.thresholds(centre, weights), state["path"], tap, slope)
+    if row["range_end"]:
+        raise CalibrationError("the nominal detector's offset or swap search ends at a range end")
     final, seconds = final_thresholds(state, {0: row}, {0: comparator_cell}, subcircuits, "final_nominal")
     cpu += seconds
     state["nominal"] = final[0]
@@ -721,15 +764,16 @@ def nominal_stage(folder, vreg, sources=None, trim_vreg=None):
     return state
 
 
-def calibrated_row(state, level, table, path):
-    """Calibration of one detector from its settled levels and its comparator's threshold table."""
+def calibrated_row(state, level, table, path, tap, slope):
+    """Calibration of one detector from its settled levels, tap delays and path slopes, and its
+    comparator's threshold table."""
     quadrature = QUADRATURE * 1e12
-    tap, slope = state["tap"], state["slope"]
     normal = (level["N"] + slope["normal"] * (quadrature - tap["N"]["tap"]), slope["normal"])
     swapped = (level["S"] + slope["swap"] * (quadrature - tap["S"]["tap"]), slope["swap"])
     row = calibration.calibrate(normal, swapped, (level["TN"], level["TS"]), table, quadrature)
     row.update(normal=normal, front_null_ps=-normal[0] / normal[1], swapped_null_ps=-swapped[0] / swapped[1],
-               selector_ps=path - state["path"], tmode_mv=(level["TN"], level["TS"]), levels=level, table=table)
+               selector_ps=path - state["path"], tmode_mv=(level["TN"], level["TS"]), levels=level, table=table,
+               slopes=dict(slope))
     return row
 
 
@@ -737,12 +781,13 @@ def final_thresholds(state, rows, cells, subcircuits, name):
     """Each row with its comparator's threshold at its final code measured rather than summed from the
     bit weights, and its residual at that threshold; rows and cells are keyed alike."""
     vdd = ngspice.corner()["vdd"]
-    probes = {f"F{key}": (cells[key], row["trim_code"]) for key, row in rows.items()}
-    guesses = {f"F{key}": row["table"][row["trim_code"]] for key, row in rows.items()}
+    trimmed = {key: row for key, row in rows.items() if not row["range_end"]}
+    probes = {f"F{key}": (cells[key], row["trim_code"]) for key, row in trimmed.items()}
+    guesses = {f"F{key}": row["table"][row["trim_code"]] for key, row in trimmed.items()}
     values, cpu = comparator_thresholds(Path(state["folder"]), vdd, state["common"]["N"], probes, subcircuits, name,
                                         guesses)
     quadrature = QUADRATURE * 1e12
-    for key, row in rows.items():
+    for key, row in trimmed.items():
         threshold = values[f"F{key}"]
         row["summed_threshold_mv"] = row["table"][row["trim_code"]]
         row["table"] = row["table"].copy()
@@ -753,8 +798,8 @@ def final_thresholds(state, rows, cells, subcircuits, name):
 
 
 def seed_stage(state, seeds=SEEDS, check=True):
-    """The seeds of a mismatch run, each calibrated with the nominal state's slopes and bit weights,
-    and the result of mismatch_run."""
+    """The seeds of a mismatch run, each calibrated with its own path slopes and the nominal
+    comparator's bit weights, and the result of mismatch_run."""
     folder, vreg = Path(state["folder"]), state["vreg"]
     vdd = ngspice.corner()["vdd"]
     sources = state["sources"]
@@ -762,15 +807,17 @@ def seed_stage(state, seeds=SEEDS, check=True):
     cpu = state["cpu"]
 
     # seeds start from the nominal state, so that mostly their own deviation settles
-    states = {key: (common[key], state["levels"][key] * 1e-3) for key in CHANNELS}
-    rows, paths, cells = {}, {}, {seed: seed_cells(seed, sources) for seed in seeds}
+    channels = CHANNELS | PATH_CHANNELS
+    states = {key: (common[key], state["levels"][key] * 1e-3) for key in channels}
+    rows, paths, taps, cells = {}, {}, {}, {seed: seed_cells(seed, sources) for seed in seeds}
     for seed in seeds:
         texts, names = cells[seed]
-        rows[seed], _, delays, seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), CHANNELS,
-                                                      f"seed{seed}", texts + state["supply_lines"],
-                                                      SEED_STOP, FIT_START, states, delays=True,
-                                                      supplies=state["supplies"], nodesets=state["start"])
-        paths[seed] = path_offset(delays)
+        rows[seed], _, taps[seed], seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), channels,
+                                                          f"seed{seed}", texts + state["supply_lines"],
+                                                          SEED_STOP, FIT_START, states, delays=True,
+                                                          supplies=state["supplies"], nodesets=state["start"],
+                                                          volts=state["volts"])
+        paths[seed] = path_offset(taps[seed])
         cpu += seconds
     taus = joint_time_constants([record for row in rows.values() for record in row.values()]) if rows else None
     levels = {seed: detector_levels(row, taus) for seed, row in rows.items()}
@@ -789,15 +836,18 @@ def seed_stage(state, seeds=SEEDS, check=True):
         cpu += seconds
         for seed in seeds:
             table = calibration.thresholds(values[f"S{seed}"], state["weights"])
-            results[seed] = calibrated_row(state, levels[seed], table, paths[seed])
+            results[seed] = calibrated_row(state, levels[seed], table, paths[seed], taps[seed],
+                                           path_slopes(levels[seed], taps[seed]))
         results, seconds = final_thresholds(state, results, names_by_seed, texts, "final")
         cpu += seconds
 
     agreement = None
     if check and seeds:
-        agreement, seconds = check_seed(folder, vreg, seeds[0], results[seeds[0]], tap["N"]["tap"], common["N"],
-                                        sources)
-        cpu += seconds
+        calibrated = [seed for seed in seeds if not results[seed]["range_end"]]
+        agreement = 0
+        if calibrated:
+            agreement, seconds = check_seed(folder, state, calibrated[0], results[calibrated[0]], taps[calibrated[0]])
+            cpu += seconds
     return {"nominal": state["nominal"], "seeds": {seed: results[seed] for seed in seeds},
             "taus": taus or state["nominal_taus"], "slopes": state["slope"], "weights": state["weights"], "tap": tap,
             "check": agreement, "cpu": cpu}
@@ -829,20 +879,26 @@ def seed_result(path):
     return result
 
 
-def check_seed(folder, vreg, seed, row, tap_delay, common, sources=None):
-    """Run one seed at its computed trim with its comparator, 0.2 ps either side of the null.
+def check_seed(folder, state, seed, row, taps):
+    """Run one seed at its computed trim with its comparator, 0.2 ps either side of the null, each side
+    on the line supply at which the loop puts the tap there.
 
     Returns 1 when the comparator reads early on the early side and late on the late side.
     """
     vdd = ngspice.corner()["vdd"]
-    texts, names = seed_cells(seed, sources)
+    vreg, common = state["vreg"], state["common"]["N"]
+    texts, names = seed_cells(seed, state["sources"])
     trims = " ".join("VDD" if bit else "0" for bit in calibration.code_bits(row["trim_code"]))
     null = QUADRATURE * 1e12 + row["residual_ps"]
     level = row["table"][row["trim_code"]] * 1e-3
     channels = {}
     for key, side in (("E", -AGREEMENT_PS), ("A", AGREEMENT_PS)):
-        parts = front_channel(key, "normal", False, null + side - tap_delay, (names["dsel"], names["mixer"]),
-                              start=START, ic=(common, level))
+        supply = f"VREG{key}"
+        error = row["residual_ps"] + side
+        texts += [f".param {supply.lower()}={vreg - error / state['line_gain'] * 1e-3:.5f}",
+                  f"{supply} {supply} 0 {{{supply.lower()}}}"]
+        parts = front_channel(key, "normal", False, null + side - taps["N"]["tap"], (names["dsel"], names["mixer"]),
+                              start=START, ic=(common, level), supply=supply)
         parts += comparator.clock_driver(f"K{key}", f"{key}CLK", "CKS")
         parts += [f"X{key}C {key}FP {key}FN {key}CLK {trims} {key}Q {key}QB VDD 0 {names['sacomp']}",
                   f"N{key}L1 {key}LQ {key}Q 0 0 nmos_rvt nfin=2",
@@ -865,56 +921,87 @@ def check_seed(folder, vreg, seed, row, tap_delay, common, sources=None):
     return int(early == 1 and late == 0), cpu
 
 
+def draw_sets(seeds):
+    """Seeds split into the first set (the per-instance generator) and the second (one stream each)."""
+    return {"first": [seed for seed in seeds if seed < STREAM_SEEDS],
+            "second": [seed for seed in seeds if seed >= STREAM_SEEDS]}
+
+
 def report(result, prefix="detector"):
-    """Print the mismatch figures of a mismatch_run result."""
+    """Print the mismatch figures of a mismatch_run result, each set of draws on its own, and return
+    each set's calibrated residual figure, or None for a set in which a search ended at a range end."""
     rows = result["seeds"]
     for seed, row in rows.items():
+        ending = " (range end: ERROR)" if row["range_end"] else ""
         print(f"{prefix}: seed {seed} null {row['front_null_ps']:+.3f} swapped {row['swapped_null_ps']:+.3f} "
+              f"slopes {row['slopes']['normal']:.3f}/{row['slopes']['swap']:.3f} mV/ps "
               f"tmode {row['tmode_mv'][0]:+.3f}/{row['tmode_mv'][1]:+.3f} mV untrimmed {row['untrimmed_ps']:+.3f} "
               f"offset trim {row['offset_code']} ({row['offset_trimmed_ps']:+.3f}) swap flip {row['swap_code']} "
-              f"trim {row['trim_code']} residual {row['residual_ps']:+.3f} selector {row['selector_ps']:+.3f} ps",
-              file=sys.stderr)
+              f"trim {row['trim_code']} residual {row['residual_ps']:+.3f} selector {row['selector_ps']:+.3f} ps"
+              f"{ending}", file=sys.stderr)
 
-    def column(key):
-        return [row[key] for row in rows.values()]
+    figures = {}
+    for name, seeds in draw_sets(rows).items():
+        if not seeds:
+            continue
+        chosen = [rows[seed] for seed in seeds]
+        suffix = "" if name == "first" else "_second"
 
-    swap_mean = [0.5 * (row["front_null_ps"] + row["swapped_null_ps"]) for row in rows.values()]
-    residual = column("residual_ps")
-    print(f"static_error_untrimmed_ps = {calibration.figure(column('untrimmed_ps')):.3f}")
-    print(f"detector_residual_ps = {calibration.figure(residual):.3f}")
-    print(f"detector_residual_mean_ps = {np.mean(residual):.3f}")
-    print(f"detector_residual_sigma_ps = {np.std(residual, ddof=1):.3f}")
-    print(f"detector_front_null_ps = {calibration.figure(column('front_null_ps')):.3f}")
-    print(f"detector_offset_trimmed_ps = {calibration.figure(column('offset_trimmed_ps')):.3f}")
-    print(f"detector_swap_mean_ps = {calibration.figure(swap_mean):.3f}")
-    print(f"detector_selector_path_ps = {calibration.figure(column('selector_ps')):.3f}")
+        def column(key):
+            return [row[key] for row in chosen]
+
+        ends = sum(row["range_end"] for row in chosen)
+        print(f"detector_range_ends{suffix} = {ends}")
+        print(f"static_error_untrimmed{suffix}_ps = {calibration.figure(column('untrimmed_ps')):.3f}")
+        print(f"detector_front_null{suffix}_ps = {calibration.figure(column('front_null_ps')):.3f}")
+        print(f"detector_offset_trimmed{suffix}_ps = {calibration.figure(column('offset_trimmed_ps')):.3f}")
+        swap_mean = [0.5 * (row["front_null_ps"] + row["swapped_null_ps"]) for row in chosen]
+        print(f"detector_swap_mean{suffix}_ps = {calibration.figure(swap_mean):.3f}")
+        print(f"detector_selector_path{suffix}_ps = {calibration.figure(column('selector_ps')):.3f}")
+        figures[name] = None
+        if ends:
+            print(f"{prefix}: {ends} of {len(seeds)} draws of the {name} set end a search at a range end, so that "
+                  f"set's calibrated residual is not printed", file=sys.stderr)
+            continue
+        residual = column("residual_ps")
+        figures[name] = calibration.figure(residual)
+        print(f"detector_residual{suffix}_ps = {figures[name]:.3f}")
+        print(f"detector_residual_mean{suffix}_ps = {np.mean(residual):.3f}")
+        print(f"detector_residual_sigma{suffix}_ps = {np.std(residual, ddof=1):.3f}")
     if result["check"] is not None:
         print(f"detector_calibration_check = {result['check']}")
     print(f"detector_mismatch_cpu_s = {result['cpu']:.1f}")
+    return figures
 
 
-def nominal_codes(folder, vreg):
-    """Offset, swap-flip and final trim codes of the nominal detector at this corner."""
-    result = mismatch_run(folder, vreg, seeds=(), check=False)
-    nominal = result["nominal"]
-    return {key: nominal[key] for key in ("offset_code", "swap_code", "trim_code")}, result["cpu"]
+def committed_line_gain(vreg):
+    """The line's gain in ps per mV at vreg in the band that locks 3.2 GHz, from the committed fit of
+    this corner (for runs outside the loop bench, which fits its own)."""
+    params = model.load_corner(ngspice.corner()["name"])
+    band = params.search_band(1 / PERIOD)
+    if band is None:
+        raise MeasureError("the committed fit has no band for 3.2 GHz")
+    return -params.tap_s_per_v(band, vreg, 1 / PERIOD) * 1e9
 
 
-def main_mismatch(count, vreg=None, trim_vreg=None):
+def main_mismatch(seeds, vreg=None, trim_vreg=None):
     """Mismatch run at a line supply (default a fixed fraction of VDD), with the offset trim taken at
     trim_vreg when given."""
     point = ngspice.corner()
     vreg = vreg or VREG_FRACTION[point["name"]] * point["vdd"]
     name = "detector_mismatch" + (f"_{vreg * 1e3:.0f}" if trim_vreg is None else f"_{vreg * 1e3:.0f}_{trim_vreg * 1e3:.0f}")
     folder = ngspice.workdir(name)
-    print(f"detector: line supply {vreg:.4f} V, offset trim at {trim_vreg or vreg:.4f} V", file=sys.stderr)
-    result = mismatch_run(folder, vreg, seeds=tuple(range(1, count + 1)), trim_vreg=trim_vreg)
+    gain = committed_line_gain(vreg)
+    print(f"detector: line supply {vreg:.4f} V, offset trim at {trim_vreg or vreg:.4f} V, line gain "
+          f"{gain:.4f} ps/mV", file=sys.stderr)
+    result = mismatch_run(folder, vreg, gain, seeds=seeds, trim_vreg=trim_vreg)
     nominal = result["nominal"]
     print(f"detector: nominal trims offset {nominal['offset_code']} swap flip {nominal['swap_code']} "
-          f"final {nominal['trim_code']}, residual {nominal['residual_ps']:+.3f} ps, time constants "
+          f"final {nominal['trim_code']}, residual {nominal['residual_ps']:+.3f} ps, path slopes "
+          f"{nominal['slopes']['normal']:.3f} and {nominal['slopes']['swap']:.3f} mV/ps, time constants "
           f"{result['taus'][0] * 1e9:.2f} and {result['taus'][1] * 1e9:.2f} ns", file=sys.stderr)
-    report(result)
-    return 0 if result["check"] == 1 else 1
+    figures = report(result)
+    return 0 if result["check"] == 1 and all(value is not None for value in figures.values()) else 1
 
 
 def main():
@@ -970,8 +1057,13 @@ def main():
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["mismatch"]:
+            # mismatch COUNT [VREG [TRIM_VREG]]: seeds 1 to COUNT; mismatch second: the second set
+            if sys.argv[2:3] == ["second"]:
+                chosen = SECOND_SEEDS
+            else:
+                chosen = tuple(range(1, (int(sys.argv[2]) if len(sys.argv) > 2 else len(SEEDS)) + 1))
             supplies = [float(value) for value in sys.argv[3:5]]
-            sys.exit(main_mismatch(int(sys.argv[2]) if len(sys.argv) > 2 else len(SEEDS), *supplies))
+            sys.exit(main_mismatch(chosen, *supplies))
         sys.exit(main())
     except (MeasureError, CalibrationError, ngspice.SimulationError) as error:
         print(f"detector: {error}", file=sys.stderr)

@@ -589,15 +589,16 @@ def supply_jitter(path, vdd, tlock):
     return at_pi, at_out
 
 
-def detector_start(folder, vreg):
-    """The nominal detector's calibration, and its seeds started in a process of their own.
+def detector_start(folder, vreg, line_gain):
+    """The nominal detector's calibration, and both sets of seeds started in a process of their own.
 
     The detector's timing offset moves with its supply (at tt the null moved from +0.26 ps at
-    0.497 V to +2.74 ps at 0.430 V), so it is calibrated at the VREG where the loop locks. The loop
-    run needs the nominal trim alone, so the seeds run beside it.
+    0.497 V to +2.74 ps at 0.430 V), so it is calibrated at the VREG where the loop locks, with its
+    slopes read along the line's own supply path (line_gain in ps per mV). The loop run needs the
+    nominal trim alone, so the seeds run beside it.
     """
-    state = detector.nominal_stage(folder, vreg)
-    return state, detector.start_seeds(state)
+    state = detector.nominal_stage(folder, vreg, line_gain=line_gain)
+    return state, detector.start_seeds(state, detector.SEEDS + detector.SECOND_SEEDS)
 
 
 def main():
@@ -614,7 +615,9 @@ def main():
     # The static error is then not printed, and its row fails as missing, as it does when the seeds fail.
     nominal, seeds = None, None
     try:
-        state, seeds = detector_start(ngspice.workdir("loop_detector"), found["vreg"])
+        code = int(min(max(found["code"], 0), 127))
+        line_gain = -params.tap_s_per_v(found["band"], params.vreg(found["band"], code, FREQUENCY), FREQUENCY) * 1e9
+        state, seeds = detector_start(ngspice.workdir("loop_detector"), found["vreg"], line_gain)
         nominal = state["nominal"]
         trim = nominal["trim_code"] if use_swap else nominal["offset_code"]
         trims = f"offset trim {nominal['offset_code']}, swap flip {nominal['swap_code']}"
@@ -680,10 +683,13 @@ def main():
     print(f"stopped_at_lock = {int(stopped)}")
     print(f"calibrated = {int(detector_result is not None)}")
     if detector_result is not None:
-        detector.report(detector_result, prefix="loop")
-        residual = calibration.figure([row["residual_ps"] for row in detector_result["seeds"].values()])
+        residuals = detector.report(detector_result, prefix="loop")
+        ends = sum(row["range_end"] for row in detector_result["seeds"].values())
+        print(f"calibration_range_ends = {ends}")
         if detector_result["check"] == 1:
-            print(f"static_error_ps = {abs(figures['tap_error']) * 1e12 + residual:.3f}")
+            for name, suffix in (("first", ""), ("second", "_second")):
+                if residuals.get(name) is not None:
+                    print(f"static_error{suffix}_ps = {abs(figures['tap_error']) * 1e12 + residuals[name]:.3f}")
         else:
             print("loop: the seed run at its computed trim disagrees with its calibration, so the static "
                   "error is not printed", file=sys.stderr)

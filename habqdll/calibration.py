@@ -38,17 +38,17 @@ def thresholds(centre, weights):
 def search(target, table):
     """Code at which a comparator reading target flips, as a successive search finds it.
 
-    The search ends at the code whose threshold lies nearest the target. A target beyond either
-    end of the table is a failed search, as the sequencer raises ERROR there.
+    The search ends at the code whose threshold lies nearest the target, so a target beyond either
+    end of the table ends at code 0 or 127, where the sequencer raises ERROR (at_range_end).
     """
     table = np.asarray(table, float)
     if table.size != CODES or not np.isfinite(target):
         raise CalibrationError("a threshold table of 128 codes and a finite target are needed")
-    step = np.max(np.abs(np.diff(table)))
-    if target > table[0] + step / 2 or target < table[-1] - step / 2:
-        raise CalibrationError(f"target {target:.2f} mV lies outside the trim range "
-                               f"{table[-1]:.2f} to {table[0]:.2f} mV")
     return int(np.argmin(np.abs(table - target)))
+
+
+def at_range_end(code):
+    return code <= 0 or code >= CODES - 1
 
 
 def swap_code(offset_code, swap_flip):
@@ -70,22 +70,29 @@ def lock_delay(level, slope, threshold, quadrature):
 def calibrate(normal, swapped, tmode, table, quadrature):
     """Offset trim, swap trim and the residual of one detector.
 
-    normal and swapped are (output at quadrature, slope) of the two port configurations, tmode the
-    test-mode outputs of both configurations, table the comparator's threshold by code. The
-    offset trim nulls the mean of both test-mode outputs, because the rf feedthrough changes sign
-    with the ports.
+    normal and swapped are (output at quadrature, slope) of the two port configurations, each slope
+    taken along the path by which the loop moves the tap, and tmode the test-mode outputs of both
+    configurations, table the comparator's threshold by code. The offset trim nulls the mean of
+    both test-mode outputs, because the rf feedthrough changes sign with the ports. A search that
+    ends at code 0 or 127, or a swap trim outside the codes, is an ERROR of the sequencer: the row
+    then has range_end set and no residual (NaN).
     """
     level_normal, slope_normal = normal
     level_swapped, slope_swapped = swapped
     offset = search(0.5 * (tmode[0] + tmode[1]), table)
     locked = lock_delay(level_normal, slope_normal, table[offset], quadrature)
     flip = search(level_swapped + slope_swapped * (locked - quadrature), table)
-    final = swap_code(offset, flip)
     untrimmed = lock_delay(level_normal, slope_normal, table[CENTRE], quadrature)
+    row = {"offset_code": offset, "swap_code": flip, "untrimmed_ps": untrimmed - quadrature,
+           "offset_trimmed_ps": locked - quadrature}
+    try:
+        if at_range_end(offset) or at_range_end(flip):
+            raise CalibrationError("a search ends at a range end")
+        final = swap_code(offset, flip)
+    except CalibrationError:
+        return row | {"trim_code": None, "residual_ps": float("nan"), "range_end": True}
     settled = lock_delay(level_normal, slope_normal, table[final], quadrature)
-    return {"offset_code": offset, "swap_code": flip, "trim_code": final,
-            "untrimmed_ps": untrimmed - quadrature, "offset_trimmed_ps": locked - quadrature,
-            "residual_ps": settled - quadrature}
+    return row | {"trim_code": final, "residual_ps": settled - quadrature, "range_end": False}
 
 
 def figure(values):

@@ -39,17 +39,22 @@ def test_thresholds_reject_a_weight_of_the_wrong_sign_or_count():
         calibration.thresholds(0.0, [-w for w in WEIGHTS])
 
 
-def test_search_finds_the_nearest_code_and_fails_past_the_ends():
+def test_search_finds_the_nearest_code_and_ends_at_a_range_end_past_the_table():
     values = table()
     assert calibration.search(0.0, values) == 64
     assert calibration.search(-15.2, values) == 74
     assert calibration.search(15.2, values) == 54
-    with pytest.raises(CalibrationError):
-        calibration.search(100.0, values)
-    with pytest.raises(CalibrationError):
-        calibration.search(-100.0, values)
+    assert calibration.search(100.0, values) == 0
+    assert calibration.search(-100.0, values) == 127
     with pytest.raises(CalibrationError):
         calibration.search(float("nan"), values)
+    with pytest.raises(CalibrationError):
+        calibration.search(0.0, values[:100])
+
+
+@pytest.mark.parametrize("code, ended", [(0, True), (1, False), (64, False), (126, False), (127, True)])
+def test_range_ends_are_the_first_and_last_codes(code, ended):
+    assert calibration.at_range_end(code) is ended
 
 
 @pytest.mark.parametrize("offset_code, flip, expected", [
@@ -72,6 +77,36 @@ def test_calibration_puts_the_null_at_quadrature_for_either_sign(timing):
     assert abs(row["residual_ps"]) < 0.15
     assert row["untrimmed_ps"] == pytest.approx(timing + 6.0 / GAIN, abs=1e-9)
     assert (row["swap_code"] - row["offset_code"]) * timing > 0
+
+
+@pytest.mark.parametrize("timing", [3.0, -3.0])
+def test_unequal_path_slopes_leave_the_timing_offset_times_one_less_their_ratio(timing):
+    # along the loop's path the swapped slope is 8/6 of the normal one, so the halving of the swap
+    # trim lands timing * (1 - 8/6) from quadrature, and equal slopes land on it
+    normal = (6.0 * timing, -6.0)
+    swapped = (-8.0 * timing, -8.0)
+    row = calibration.calibrate(normal, swapped, (0.0, 0.0), table(), QUADRATURE)
+    assert not row["range_end"]
+    assert row["residual_ps"] == pytest.approx(-timing / 3, abs=0.15)
+    equal = calibration.calibrate(normal, (-6.0 * timing, -6.0), (0.0, 0.0), table(), QUADRATURE)
+    assert abs(equal["residual_ps"]) < 0.15
+
+
+@pytest.mark.parametrize("timing", [7.0, -7.0])
+def test_a_swap_target_past_the_table_is_a_range_end_without_residual(timing):
+    normal, swapped = detector(0.0, timing)
+    row = calibration.calibrate(normal, swapped, (0.0, 0.0), table(), QUADRATURE)
+    assert row["range_end"]
+    assert row["swap_code"] == (127 if timing > 0 else 0)
+    assert row["trim_code"] is None and np.isnan(row["residual_ps"])
+    inside = calibration.calibrate(*detector(0.0, timing / 2), (0.0, 0.0), table(), QUADRATURE)
+    assert not inside["range_end"] and abs(inside["residual_ps"]) < 0.15
+
+
+def test_an_offset_trim_at_a_range_end_is_an_error_of_the_calibration():
+    normal, swapped = detector(0.0, 0.0)
+    row = calibration.calibrate(normal, swapped, (-120.0, -120.0), table(), QUADRATURE)
+    assert row["offset_code"] == 127 and row["range_end"]
 
 
 def test_calibration_midpoint_would_double_the_error():

@@ -444,9 +444,76 @@ def test_final_thresholds_give_the_residual_at_the_measured_threshold(monkeypatc
 
     monkeypatch.setattr(detector, "comparator_thresholds", thresholds)
     table = np.full(128, 0.4)
-    rows = {7: {"trim_code": 70, "table": table, "normal": (level, -1.0)}}
+    rows = {7: {"trim_code": 70, "table": table, "normal": (level, -1.0), "range_end": False},
+            8: {"trim_code": None, "table": table, "normal": (level, -1.0), "range_end": True, "residual_ps": np.nan}}
     state = {"folder": str(tmp_path), "common": {"N": 0.25}}
-    result, cpu = detector.final_thresholds(state, rows, {7: "sacomp_s7"}, [], "final")
+    result, cpu = detector.final_thresholds(state, rows, {7: "sacomp_s7", 8: "sacomp_s8"}, [], "final")
     assert cpu == 1.5 and seen["probes"] == {"F7": ("sacomp_s7", 70)} and seen["guesses"] == {"F7": 0.4}
+    assert set(result) == {7, 8} and np.isnan(result[8]["residual_ps"])
     assert result[7]["residual_ps"] == pytest.approx(residual)
     assert result[7]["summed_threshold_mv"] == 0.4 and result[7]["table"][70] == 0.0 and table[70] == 0.4
+
+
+# slopes along the line's supply path, the second set of draws and the range ends
+
+def test_path_supply_lowers_vreg_by_the_path_step_over_the_line_gain():
+    assert detector.path_supply(0.45, 0.4) == pytest.approx(0.45 - detector.PATH_PS / 0.4 * 1e-3)
+    assert detector.path_supply(0.45, 0.2) < detector.path_supply(0.45, 0.4) < 0.45
+    for gain in (0.0, -0.4, float("nan")):
+        with pytest.raises(MeasureError):
+            detector.path_supply(0.45, gain)
+
+
+@pytest.mark.parametrize("normal, swap", [(-6.0, -8.0), (-8.0, -6.0)])
+def test_path_slopes_come_from_each_mode_and_its_path_channel(normal, swap):
+    tap = {"N": {"tap": 78.1}, "S": {"tap": 78.2}, "NP": {"tap": 82.1}, "SP": {"tap": 82.2}}
+    levels = {"N": 5.0, "S": -5.0, "NP": 5.0 + 4 * normal, "SP": -5.0 + 4 * swap}
+    slopes = detector.path_slopes(levels, tap)
+    assert slopes == {"normal": pytest.approx(normal), "swap": pytest.approx(swap)}
+
+
+def test_path_slopes_fail_when_the_path_channel_left_the_tap_in_place_or_is_missing():
+    levels = {"N": 5.0, "S": -5.0, "NP": -19.0, "SP": -29.0}
+    still = {"N": {"tap": 78.1}, "S": {"tap": 78.2}, "NP": {"tap": 78.1}, "SP": {"tap": 82.2}}
+    with pytest.raises(MeasureError):
+        detector.path_slopes(levels, still)
+    moved = dict(still, NP={"tap": 82.1})
+    with pytest.raises(KeyError):
+        detector.path_slopes({"N": 5.0, "S": -5.0}, moved)
+
+
+def test_second_set_draws_one_stream_over_the_three_cells_in_file_order():
+    import random
+
+    seed = detector.SECOND_SEEDS[4]
+    texts, names = detector.seed_cells(seed)
+    assert names == {"dsel": f"dsel_s{seed}", "mixer": f"mixer_s{seed}", "sacomp": f"sacomp_s{seed}"}
+    stream = random.Random(seed)
+    expected = []
+    for cell in ("dsel", "mixer", "sacomp"):
+        for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
+            words = line.split()
+            if words and words[0][0] in "Nn":
+                fins = float(next(w for w in words if w.lower().startswith("nfin=")).split("=")[1])
+                expected.append(round(stream.gauss(0.0, 0.015 * np.sqrt(2 / fins)), 6))
+    assert [value for text in texts for value in draws(text)] == expected
+    first, _ = detector.seed_cells(5)
+    assert [value for text in first for value in draws(text)] != expected
+
+
+def report_row(residual, range_end=False):
+    return {"front_null_ps": 1.0, "swapped_null_ps": -1.0, "slopes": {"normal": -6.0, "swap": -7.0},
+            "tmode_mv": (-3.0, 3.0), "untrimmed_ps": 2.0, "offset_code": 63, "offset_trimmed_ps": 1.0,
+            "swap_code": 127 if range_end else 70, "trim_code": None if range_end else 60,
+            "residual_ps": np.nan if range_end else residual, "selector_ps": 0.01, "range_end": range_end}
+
+
+def test_report_prints_each_set_and_no_residual_for_a_set_with_a_range_end(capsys):
+    seeds = {seed: report_row(0.5 if seed % 2 else -0.5) for seed in detector.SEEDS}
+    seeds |= {seed: report_row(0.1, range_end=seed == 1005) for seed in detector.SECOND_SEEDS}
+    figures = detector.report({"seeds": seeds, "check": 1, "cpu": 10.0})
+    printed = capsys.readouterr().out
+    # six residuals of +0.5 and six of -0.5: mean 0, sigma 0.522, so the figure is 3 sigma
+    assert figures["first"] == pytest.approx(3 * np.std([0.5, -0.5] * 6, ddof=1)) and figures["second"] is None
+    assert "detector_range_ends = 0" in printed and "detector_range_ends_second = 1" in printed
+    assert "detector_residual_ps = 1.567" in printed and "detector_residual_second_ps" not in printed

@@ -1,0 +1,114 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import detector_top  # noqa: E402
+from habqdll.measure import MeasureError  # noqa: E402
+
+CODES = (10, 18)
+
+
+def runs(normal=(5.0, 24.0), swap=(-35.0, -13.0), delays=(80.0, 77.0), vregs=(442.0, 449.0)):
+    """Four runs keyed as the bench keys them, with levels in mV, delays in ps and VREG in mV."""
+    result = {}
+    for mode, levels in (("normal", normal), ("swap", swap)):
+        for code, level, delay, vreg in zip(CODES, levels, delays, vregs):
+            result[(mode, code)] = {"level_mv": level, "delay_ps": delay, "vreg_mv": vreg}
+    return result
+
+
+def test_slope_is_the_same_in_both_orders_of_the_points():
+    forward = detector_top.two_point_slope(80.0, 5.0, 77.0, 24.0)
+    backward = detector_top.two_point_slope(77.0, 24.0, 80.0, 5.0)
+    assert forward == backward
+
+
+def test_mode_slopes_known_answer():
+    slopes = detector_top.mode_slopes(runs(), CODES)
+    # the level rises by 19 and 22 mV as the tap moves 3 ps early
+    assert slopes["normal"] == pytest.approx(-19.0 / 3.0, rel=1e-12)
+    assert slopes["swap"] == pytest.approx(-22.0 / 3.0, rel=1e-12)
+
+
+def test_mode_slopes_do_not_depend_on_the_order_of_the_codes():
+    forward = detector_top.mode_slopes(runs(), CODES)
+    backward = detector_top.mode_slopes(runs(), CODES[::-1])
+    assert forward == pytest.approx(backward, rel=1e-12)
+
+
+def test_line_gain_known_answer_and_sign():
+    # 3 ps earlier for 7 mV more VREG
+    assert detector_top.line_gain(runs(), CODES) == pytest.approx(3.0 / 7.0, rel=1e-12)
+    assert detector_top.line_gain(runs(), CODES[::-1]) == pytest.approx(3.0 / 7.0, rel=1e-12)
+    with pytest.raises(MeasureError):
+        detector_top.line_gain(runs(delays=(77.0, 80.0)), CODES)
+
+
+def test_ratio_and_difference_known_answers():
+    assert detector_top.ratio(-7.7, -6.6) == pytest.approx(7.7 / 6.6, rel=1e-12)
+    assert detector_top.difference_pct(-7.7, -8.0) == pytest.approx(-3.75, rel=1e-12)
+    assert detector_top.difference_pct(-8.8, -8.0) == pytest.approx(10.0, rel=1e-12)
+    with pytest.raises(MeasureError):
+        detector_top.ratio(1.0, 0.0)
+    with pytest.raises(MeasureError):
+        detector_top.difference_pct(math.nan, 1.0)
+
+
+def test_missing_run_or_field_fails():
+    incomplete = runs()
+    del incomplete[("swap", 18)]
+    with pytest.raises(MeasureError, match="swap run at code 18"):
+        detector_top.mode_slopes(incomplete, CODES)
+    incomplete = runs()
+    del incomplete[("normal", 10)]["vreg_mv"]
+    with pytest.raises(MeasureError, match="vreg_mv"):
+        detector_top.line_gain(incomplete, CODES)
+
+
+def test_garbled_points_fail():
+    with pytest.raises(MeasureError):
+        detector_top.mode_slopes(runs(normal=(math.nan, 24.0)), CODES)
+    with pytest.raises(MeasureError):
+        detector_top.mode_slopes(runs(delays=(78.0, 78.0)), CODES)
+    garbled = runs()
+    garbled[("normal", 18)]["level_mv"] = "n/a"
+    with pytest.raises(MeasureError, match="not a number"):
+        detector_top.mode_slopes(garbled, CODES)
+
+
+def settling(final, start, times, taus=(1.7e-9, 1.9e-9), share=0.4):
+    decay = [np.exp(-(times - times[0]) / tau) for tau in taus]
+    return final + (start - final) * (share * decay[0] + (1 - share) * decay[1])
+
+
+def test_settled_levels_recover_known_finals():
+    times = detector_top.FIT_START + detector_top.PERIOD * (np.arange(32) + 0.5)
+    finals = {"a": 5.3, "b": 24.1, "c": -35.5, "d": -13.8}
+    starts = {"a": 37.7, "b": 47.9, "c": 10.2, "d": 22.2}
+    records = {key: (times, settling(finals[key], starts[key], times)) for key in finals}
+    levels, taus, misfits = detector_top.settled_levels(records)
+    for key, final in finals.items():
+        assert levels[key] == pytest.approx(final, abs=0.02)
+        assert misfits[key] < 0.01
+
+
+def test_settled_levels_refuse_short_garbled_or_misfitting_records():
+    times = detector_top.FIT_START + detector_top.PERIOD * (np.arange(32) + 0.5)
+    with pytest.raises(MeasureError):
+        detector_top.settled_levels({})
+    with pytest.raises(MeasureError):
+        detector_top.settled_levels({"a": (times[:3], settling(5.0, 30.0, times[:3]))})
+    values = settling(5.0, 30.0, times)
+    values[7] = math.nan
+    with pytest.raises(MeasureError, match="garbled"):
+        detector_top.settled_levels({"a": (times, values)})
+    # a step half-way through is no settling record
+    stepped = settling(5.0, 30.0, times) + np.where(times > times[16], 4.0, 0.0)
+    with pytest.raises(MeasureError, match="misses"):
+        detector_top.settled_levels({"a": (times, stepped)})
