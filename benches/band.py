@@ -34,6 +34,11 @@ SWING = (0.1, 0.9)
 
 # external gate pairs on each line output (mixer LO and RF buffers, sampler, interpolator selects)
 LOADS = {"L": 2, "LB": 1, "P1": 2, "P2": 2, "P3": 2, "P4": 1, "P5": 1, "P6": 2, "P7": 1, "P0": 1}
+# The detector's input buffers grew from 2 to 16 fins, which adds 56 fins of gate to every tap, and
+# the line's fixed loads shrank by as much. The line carries the added fins on the taps the selector
+# never reads, so these taps get them as one more gate pair.
+DETECTOR_TAPS = ("L", "LB", "P2", "P6", "P4", "P0")
+DETECTOR_FINS = 28
 TAPS = list(LOADS)
 # nets held by sources, which take no preset
 DRIVEN = ({"vdd", "ckp", "ckn", "en", "bt1", "bt2", "bt3"} | {f"sb{k}" for k in range(17)}
@@ -249,7 +254,8 @@ def read_presets(log, vdd, count):
 
 
 def gate_load_lines(loads=LOADS):
-    """The external gate pairs on the line's taps, each output with its wire estimate."""
+    """The external gate pairs on the line's taps and the detector's on the taps it reads, each output
+    with its wire estimate."""
     lines = []
     for net, count in loads.items():
         for k in range(count):
@@ -257,6 +263,11 @@ def gate_load_lines(loads=LOADS):
             lines += [f"Nload_{net}{k}_n {node} {net} 0 0 nmos_rvt nfin=2",
                       f"Nload_{net}{k}_p {node} {net} VREG VREG pmos_rvt nfin=2",
                       f"Cw_{node} {node} 0 {{cwire}}"]
+    for net in DETECTOR_TAPS:
+        node = f"D{net}"
+        lines += [f"Ndet_{net}_n {node} {net} 0 0 nmos_rvt nfin={DETECTOR_FINS}",
+                  f"Ndet_{net}_p {node} {net} VREG VREG pmos_rvt nfin={DETECTOR_FINS}",
+                  f"Cw_{node} {node} 0 {{cwire}}"]
     return lines
 
 

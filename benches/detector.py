@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from habqdll import calibration, measure, model, ngspice  # noqa: E402
+from habqdll import calibration, measure, model, ngspice, rawfile  # noqa: E402
 from habqdll.calibration import CalibrationError  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
 from benches import comparator  # noqa: E402
@@ -36,7 +36,9 @@ SEEDS = tuple(range(1, 13))
 STREAM_SEEDS = 1000
 SECOND_SEEDS = tuple(range(1001, 1013))
 SLOPE_PS = 5.0
-NOMINAL_STOP = 9e-9
+# The nominal run ends a whole number of periods after time 0, so that its last point, from which
+# every seed deck starts, has the clock phase of time 0.
+NOMINAL_STOP = 28 * PERIOD
 NOMINAL_FIT_START = 3e-9
 # 4 ns moved the fitted levels by under 0.11 mV (0.02 ps) in normal and swap mode and 0.26 mV in test
 # mode against 5 ns (tt, seeds 1 to 12), and saves a fifth of the seed runs. The fit reads whole
@@ -281,18 +283,24 @@ def select_lines(name, mode):
     return [f"V{name}{select} {name}{select} 0 {'{vdd}' if select in high else 0}" for select in SELECTS]
 
 
-def front_channel(name, mode, tmode, offset_ps, cells, start=0.1e-9, ic=None, supply="VREG"):
+def front_channel(name, mode, tmode, offset_ps, cells, start=0.1e-9, ic=None, supply="VREG", running=False):
     """Selector and mixer into the low-pass, with line-like drivers on L, LB, P2 and P6.
 
     P4 and P0 rest at the rails, because they only load the selector in these modes. Without a
-    selector cell the mixer takes the taps of the mode directly.
+    selector cell the mixer takes the taps of the mode directly. A running channel's clocks start on
+    their waveforms, for a deck that starts from a whole running state.
     """
     rf = start + QUADRATURE + offset_ps * 1e-12
     selector, mixer = cells
-    lines = (clock_source(f"VL{name}", f"S{name}L", pulse(start), 1)
-             + clock_source(f"VLB{name}", f"S{name}LB", pulse(start, False), -1)
-             + clock_source(f"VR{name}", f"S{name}R", pulse(rf), 1)
-             + clock_source(f"VRB{name}", f"S{name}RB", pulse(rf, False), -1))
+    if running:
+        # a period earlier, so that every clock is already on its waveform at time 0
+        lines = [f"VL{name} S{name}L 0 {pulse(start - PERIOD)}", f"VLB{name} S{name}LB 0 {pulse(start - PERIOD, False)}",
+                 f"VR{name} S{name}R 0 {pulse(rf - PERIOD)}", f"VRB{name} S{name}RB 0 {pulse(rf - PERIOD, False)}"]
+    else:
+        lines = (clock_source(f"VL{name}", f"S{name}L", pulse(start), 1)
+                 + clock_source(f"VLB{name}", f"S{name}LB", pulse(start, False), -1)
+                 + clock_source(f"VR{name}", f"S{name}R", pulse(rf), 1)
+                 + clock_source(f"VRB{name}", f"S{name}RB", pulse(rf, False), -1))
     for signal in ("L", "LB", "R", "RB"):
         lines += driver(f"D{name}{signal}", f"{name}{signal}", f"S{name}{signal}")
     if selector:
@@ -319,7 +327,7 @@ def front_channel(name, mode, tmode, offset_ps, cells, start=0.1e-9, ic=None, su
     return lines
 
 
-def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=()):
+def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=(), state_file=None):
     lines = ["detector front end"] + ngspice.header(folder) + [
         f".param vreg={vreg:.5f}",
         "VDD VDD 0 {vdd}",
@@ -335,6 +343,7 @@ def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=()):
               ".control",
               f"tran {MISMATCH_STEP:.3e} {stop:.4e} 0 {MISMATCH_STEP:.3e}",
               f"wrdata {data} " + " ".join(f"v({v})" for v in vectors),
+              *(["set filetype=binary", f"write {state_file}"] if state_file else []),
               "echo habqdll_done",
               ".endc",
               ".end"]
@@ -424,29 +433,66 @@ def settled_level(times, means, taus):
     return float(solution[0])
 
 
-def front_text(folder, vreg, cells, channels, name, subcircuits, stop, states=None, delays=False, supplies=None):
+def front_text(folder, vreg, cells, channels, name, subcircuits, stop, states=None, delays=False, supplies=None,
+               initial=None, keep_state=False):
     """Deck and vectors of front_levels."""
     states = states or {}
     supplies = supplies or {}
-    parts = {key: front_channel(key, *spec, cells, start=START, ic=states.get(key, (vreg / 2, 0.0)),
-                                supply=supplies.get(key, "VREG"))
+    parts = {key: front_channel(key, *spec, cells, start=START,
+                                ic=None if initial else states.get(key, (vreg / 2, 0.0)),
+                                supply=supplies.get(key, "VREG"), running=bool(initial))
              for key, spec in channels.items()}
     nodes = (("L", "R", "LO", "RF") if cells[0] else ("L", "R")) if delays else ()
-    return front_deck(folder, vreg, parts, subcircuits, stop, f"{name}.txt",
-                      [f"{key}{node}" for key in channels for node in nodes])
+    text, vectors = front_deck(folder, vreg, parts, subcircuits, stop, f"{name}.txt",
+                               [f"{key}{node}" for key in channels for node in nodes],
+                               f"{name}_state.raw" if keep_state else None)
+    if initial:
+        text = with_state(text, initial)
+    return text, vectors
+
+
+def driven_nodes(text):
+    """Nodes that a voltage source of the deck holds, in lower case."""
+    return {line.split()[1].lower() for line in text.split("\n")
+            if line[:1] in "Vv" and len(line.split()) > 2}
+
+
+def with_state(text, state):
+    """The deck with a .ic for every node of state that it contains and no source holds.
+
+    A node inside an instance counts as contained when the deck names the instance. Without .ic the
+    deck would find its own operating point with the clocks at rest.
+    """
+    driven, names = driven_nodes(text), set()
+    for line in text.split("\n"):
+        if line and line[0] not in ".*":
+            names.update(word.lower() for word in line.split())
+    pairs = [f"v({node})={value:.6e}" for node, value in sorted(state.items())
+             if node not in driven and node.split(".")[0] in names]
+    if not pairs:
+        raise MeasureError("the state holds no node of the deck")
+    lines = text.split("\n")
+    index = next((k for k, line in enumerate(lines) if line.startswith(".options")), None)
+    if index is None:
+        raise MeasureError("the deck has no .options line")
+    held = [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "\n".join(lines[:index] + held + lines[index:])
 
 
 def front_levels(folder, vreg, cells, channels, name, subcircuits, stop, fit_start, states=None, delays=False,
-                 supplies=None, nodesets=None, volts=None):
+                 supplies=None, nodesets=None, volts=None, initial=None, keep_state=False):
     """Settling records (period centres, differential means in mV) of every channel's filter output.
 
     states gives each channel's starting (common mode, difference) in V; by default the common mode
     is VREG/2. supplies names another supply net for some channels, volts gives each such net's
     voltage (the tap delays are read at half of it), and nodesets an operating point to start
-    Newton from. Also returns the common mode of the last period, the L to P2 delay at the
+    Newton from. initial is a whole running state (node voltages at a whole number of periods)
+    from which the deck starts in place of states, and keep_state writes the deck's own last
+    point to NAME_state.raw. Also returns the common mode of the last period, the L to P2 delay at the
     selector inputs when delays is set (in ps), and the CPU seconds.
     """
-    text, vectors = front_text(folder, vreg, cells, channels, name, subcircuits, stop, states, delays, supplies)
+    text, vectors = front_text(folder, vreg, cells, channels, name, subcircuits, stop, states, delays, supplies,
+                               initial, keep_state)
     if nodesets:
         text = with_nodesets(text, nodesets)
     cpu = comparator.run_deck(text, folder, name)
@@ -689,6 +735,14 @@ def mismatch_run(folder, vreg, line_gain, seeds=SEEDS, sources=None, check=True,
     return seed_stage(nominal_stage(folder, vreg, sources, trim_vreg, line_gain), seeds, check)
 
 
+def running_state(path, stop):
+    """Node voltages of a run's last point, which must lie at stop."""
+    vectors = rawfile.read(path)
+    if "time" not in vectors or abs(vectors["time"][-1] - stop) > 1e-15:
+        raise MeasureError(f"{Path(path).name}: the run does not end at {stop * 1e9:.4f} ns")
+    return rawfile.node_state(vectors)
+
+
 def path_supply(vreg, line_gain):
     """Line supply of the path channels, from the line's gain in ps per mV at vreg."""
     if not line_gain > 0:
@@ -736,11 +790,9 @@ def nominal_stage(folder, vreg, sources=None, trim_vreg=None, line_gain=None):
     cells = (selector, renamed.get("mixer", "mixer"))
     records, common, tap, seconds = front_levels(folder, vreg, cells, CHANNELS | PATH_CHANNELS, "nominal",
                                                  subcircuits + supply_lines, NOMINAL_STOP, NOMINAL_FIT_START, delays=True,
-                                                 supplies=supplies, volts=volts)
+                                                 supplies=supplies, volts=volts, keep_state=True)
     cpu += seconds
-    # The seeds start Newton from the nominal operating point, which their draws move by millivolts.
-    # gmin stepping on each seed deck took a sixth of its CPU.
-    start = newton_start(folder / "nominal.log", "detector", "every seed deck")
+    running = running_state(folder / "nominal_state.raw", NOMINAL_STOP)
     nominal_taus = joint_time_constants(list(records.values()))
     nominal = detector_levels(records, nominal_taus)
     slope = path_slopes(nominal, tap)
@@ -750,9 +802,9 @@ def nominal_stage(folder, vreg, sources=None, trim_vreg=None, line_gain=None):
     values, seconds = comparator_thresholds(folder, vdd, common["N"], bit_probes(comparator_cell), subcircuits)
     cpu += seconds
     centre, weights = bit_weights(values)
-    state = {"folder": str(folder), "vreg": vreg, "line_gain": line_gain, "sources": sources, "supply_lines": supply_lines,
+    state = {"folder": str(folder), "vreg": vreg, "line_gain": line_gain, "running": running, "sources": sources, "supply_lines": supply_lines,
              "supplies": supplies, "volts": volts, "subcircuits": subcircuits, "records": records, "common": common, "tap": tap,
-             "start": start, "nominal_taus": nominal_taus, "levels": nominal, "slope": slope, "centre": centre,
+             "nominal_taus": nominal_taus, "levels": nominal, "slope": slope, "centre": centre,
              "weights": weights, "comparator": comparator_cell, "path": path_offset(tap)}
     row = calibrated_row(state, nominal, calibration.thresholds(centre, weights), state["path"], tap, slope)
     if row["range_end"]:
@@ -808,15 +860,14 @@ def seed_stage(state, seeds=SEEDS, check=True):
 
     # seeds start from the nominal state, so that mostly their own deviation settles
     channels = CHANNELS | PATH_CHANNELS
-    states = {key: (common[key], state["levels"][key] * 1e-3) for key in channels}
     rows, paths, taps, cells = {}, {}, {}, {seed: seed_cells(seed, sources) for seed in seeds}
     for seed in seeds:
         texts, names = cells[seed]
         rows[seed], _, taps[seed], seconds = front_levels(folder, vreg, (names["dsel"], names["mixer"]), channels,
                                                           f"seed{seed}", texts + state["supply_lines"],
-                                                          SEED_STOP, FIT_START, states, delays=True,
-                                                          supplies=state["supplies"], nodesets=state["start"],
-                                                          volts=state["volts"])
+                                                          SEED_STOP, FIT_START, delays=True,
+                                                          supplies=state["supplies"], volts=state["volts"],
+                                                          initial=state["running"])
         paths[seed] = path_offset(taps[seed])
         cpu += seconds
     taus = joint_time_constants([record for row in rows.values() for record in row.values()]) if rows else None

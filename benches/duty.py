@@ -31,30 +31,38 @@ def clock_pulse(delay, high_ps, inverted=False):
     return f"pulse({low} {high} {delay:.4e} {EDGE} {EDGE} {width:.4e} {PERIOD:.4e})"
 
 
-def channel(name, polarity, error_ps, cells, vreg, state=None):
+def channel(name, polarity, error_ps, cells, vreg, state=None, running=False):
     """Selector and mixer in duty mode, L/LB and P4/P0 from line-like drivers.
 
     L is high error_ps longer than half a period, and P4 follows it half a period later with the
     same high time, as the line passes it on. The filter starts from state (common mode,
-    difference), by default at VREG/2.
+    difference), by default at VREG/2. A running channel's clocks start on their waveforms and its
+    filter takes no start, for a deck that starts from a whole running state.
     """
     common, difference = state or (vreg / 2, 0.0)
     selector, mixer = cells
-    late = START + PERIOD / 2
-    sources = {"L": clock_pulse(START, error_ps), "LB": clock_pulse(START, error_ps, True),
+    # a running channel's clocks start a period earlier, so that they are on their waveforms at time 0
+    early = START - (PERIOD if running else 0.0)
+    late = early + PERIOD / 2
+    sources = {"L": clock_pulse(early, error_ps), "LB": clock_pulse(early, error_ps, True),
                "P4": clock_pulse(late, error_ps), "P0": clock_pulse(late, error_ps, True)}
     lines = []
     for signal, shape in sources.items():
-        lines += detector.clock_source(f"V{name}{signal}", f"S{name}{signal}", shape, 1 if signal in ("L", "P4") else -1)
+        if running:
+            lines.append(f"V{name}{signal} S{name}{signal} 0 {shape}")
+        else:
+            lines += detector.clock_source(f"V{name}{signal}", f"S{name}{signal}", shape,
+                                           1 if signal in ("L", "P4") else -1)
         lines += detector.driver(f"D{name}{signal}", f"{name}{signal}", f"S{name}{signal}")
     lines += detector.select_lines(name, POLARITIES[polarity])
     controls = " ".join(f"{name}{select}" for select in detector.SELECTS)
     lines += [f"X{name}S {name}L {name}LB 0 VREG {name}P4 {name}P0 {controls} "
               f"{name}LO {name}LOB {name}RF {name}RFB VREG 0 {selector}",
               f"X{name}M {name}LO {name}LOB {name}RF {name}RFB 0 {name}MP {name}MN VREG 0 {mixer}",
-              f"X{name}F {name}MP {name}MN {name}FP {name}FN 0 lpf",
-              f".ic v({name}FP)={common + difference / 2:.5f} v({name}FN)={common - difference / 2:.5f} "
-              f"v(X{name}F.MP)={common + difference / 2:.5f} v(X{name}F.MN)={common - difference / 2:.5f}"]
+              f"X{name}F {name}MP {name}MN {name}FP {name}FN 0 lpf"]
+    if not running:
+        lines.append(f".ic v({name}FP)={common + difference / 2:.5f} v({name}FN)={common - difference / 2:.5f} "
+                     f"v(X{name}F.MP)={common + difference / 2:.5f} v(X{name}F.MN)={common - difference / 2:.5f}")
     return lines
 
 
@@ -64,14 +72,16 @@ def channel(name, polarity, error_ps, cells, vreg, state=None):
 MID_RAIL_START = re.compile(r"pwl\(0 \{-?vreg/2\} [-+0-9.e]+ 0\)")
 
 
-def run(folder, vreg, name, channels, subcircuits, stop, fit_start, nodesets=None):
+def run(folder, vreg, name, channels, subcircuits, stop, fit_start, initial=None, keep_state=False):
     """Settling records of every channel's filter output in mV, its last common mode, and the CPU.
 
-    nodesets gives node voltages to start the operating point's Newton iteration from.
+    initial is a whole running state from which the deck starts, and keep_state writes the deck's
+    own last point to NAME_state.raw.
     """
-    text, vectors = detector.front_deck(folder, vreg, channels, subcircuits, stop, f"{name}.txt")
-    if nodesets:
-        text = detector.with_nodesets(text, nodesets)
+    text, vectors = detector.front_deck(folder, vreg, channels, subcircuits, stop, f"{name}.txt",
+                                        state_file=f"{name}_state.raw" if keep_state else None)
+    if initial:
+        text = detector.with_state(text, initial)
     try:
         cpu = comparator.run_deck(text, folder, name)
     except ngspice.SimulationError as error:
@@ -116,25 +126,23 @@ def renamed_nodes(values, source, target):
     return renamed
 
 
-def mismatch_levels(folder, vreg, levels, common, known, start=None):
-    """Settled outputs of every seed in both polarities at the known error, started from the
-    nominal state, and the CPU.
+def mismatch_levels(folder, vreg, running, known):
+    """Settled outputs of every seed in both polarities at the known error, and the CPU.
 
-    start is the nominal deck's initial solution. Each seed channel then starts Newton from its
-    nominal channel's operating point, which the seed's draws move by millivolts.
+    running is the nominal deck's last point, a whole number of periods after time 0. Each seed
+    channel starts from its nominal channel's state there, so that only the seed's own deviation
+    settles.
     """
-    states = {polarity: (common[f"{polarity}{known}"], levels[f"{polarity}{known}"] * 1e-3) for polarity in POLARITIES}
-    channels, subcircuits, nodesets = {}, [], {}
+    channels, subcircuits, initial = {}, [], {}
     for seed in SEEDS:
         texts, names = detector.seed_cells(seed, {"sacomp": None})
         subcircuits += texts
         for polarity in POLARITIES:
             key = f"M{seed}{polarity}"
             channels[key] = channel(key, polarity, SEED_ERROR_PS, (names["dsel"], names["mixer"]), vreg,
-                                    states[polarity])
-            if start:
-                nodesets.update(renamed_nodes(start, f"{polarity}{known}", key))
-    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START, nodesets)
+                                    running=True)
+            initial.update(renamed_nodes(running, f"{polarity}{known}", key))
+    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START, initial)
     return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
 
 
@@ -182,16 +190,14 @@ def main(argv=None):
     channels = {f"{polarity}{k}": channel(f"{polarity}{k}", polarity, error, ("dsel", "mixer"), vreg)
                 for polarity in POLARITIES for k, error in enumerate(ERRORS_PS)}
     records, common, cpu = run(folder, vreg, "nominal", channels, [], detector.NOMINAL_STOP,
-                               detector.NOMINAL_FIT_START)
+                               detector.NOMINAL_FIT_START, keep_state=seeds)
     levels = detector.detector_levels(records, detector.joint_time_constants(list(records.values())))
     direct, inverted = slope(levels, "D"), slope(levels, "I")
     known = ERRORS_PS.index(SEED_ERROR_PS)
 
     if seeds:
-        # Gmin stepping on the 24 channels of the seed deck took half of its CPU, so the seeds start
-        # Newton from the nominal deck's operating point instead.
-        start = detector.newton_start(folder / "nominal.log", "duty", "the seed deck")
-        seed_levels, seconds = mismatch_levels(folder, vreg, levels, common, known, start)
+        running = detector.running_state(folder / "nominal_state.raw", detector.NOMINAL_STOP)
+        seed_levels, seconds = mismatch_levels(folder, vreg, running, known)
         cpu += seconds
         single, both = [], []
         for seed in SEEDS:

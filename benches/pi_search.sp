@@ -36,6 +36,26 @@ NMPP6 MXP6 P6 VREG VREG pmos_rvt nfin=2
 NMNP6 MXP6 P6 0 0 nmos_rvt nfin=2
 CWMXP6 MXP6 0 {cwire}
 XFLS L P1 P3 S45 S135 VDD VREG 0 flsamp
+* the detector's input buffers added 56 fins of gate to every tap and the line's fixed loads gave
+* them back, so the taps the selector reads carry them here
+Ndet_L_n DL L 0 0 nmos_rvt nfin=28
+Ndet_L_p DL L VREG VREG pmos_rvt nfin=28
+Cw_DL DL 0 {cwire}
+Ndet_LB_n DLB LB 0 0 nmos_rvt nfin=28
+Ndet_LB_p DLB LB VREG VREG pmos_rvt nfin=28
+Cw_DLB DLB 0 {cwire}
+Ndet_P2_n DP2 P2 0 0 nmos_rvt nfin=28
+Ndet_P2_p DP2 P2 VREG VREG pmos_rvt nfin=28
+Cw_DP2 DP2 0 {cwire}
+Ndet_P6_n DP6 P6 0 0 nmos_rvt nfin=28
+Ndet_P6_p DP6 P6 VREG VREG pmos_rvt nfin=28
+Cw_DP6 DP6 0 {cwire}
+Ndet_P4_n DP4 P4 0 0 nmos_rvt nfin=28
+Ndet_P4_p DP4 P4 VREG VREG pmos_rvt nfin=28
+Cw_DP4 DP4 0 {cwire}
+Ndet_P0_n DP0 P0 0 0 nmos_rvt nfin=28
+Ndet_P0_p DP0 P0 VREG VREG pmos_rvt nfin=28
+Cw_DP0 DP0 0 {cwire}
 
 * interpolator inputs
 NIP0 IX0 P0 VREG VREG pmos_rvt nfin=2

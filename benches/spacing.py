@@ -20,6 +20,8 @@ EIGHTH = PERIOD / 8
 # input clock as in the receiver bench
 EDGE = 25e-12
 SOURCE_OHMS = 50
+# the mixer's input inverters behind the selector, as spice/mixer.sp has them
+MIXER_INPUT_FINS = 16
 INPUT_LOW = 0.30
 INPUT_HIGH = 0.60
 
@@ -274,8 +276,9 @@ class Line:
             buffered = ["L", "LB", "P2", "P6"]
         # the mixer's input inverters; its switch stacks sit one inverter further on
         for net in buffered:
-            lines += [f"Nmx_{net}_p MX_{net} {net} VREG VREG pmos_rvt nfin=2",
-                      f"Nmx_{net}_n MX_{net} {net} 0 0 nmos_rvt nfin=2", f"Cw_MX_{net} MX_{net} 0 {{cwire}}"]
+            lines += [f"Nmx_{net}_p MX_{net} {net} VREG VREG pmos_rvt nfin={MIXER_INPUT_FINS}",
+                      f"Nmx_{net}_n MX_{net} {net} 0 0 nmos_rvt nfin={MIXER_INPUT_FINS}",
+                      f"Cw_MX_{net} MX_{net} 0 {{cwire}}"]
         lines += ["* false-lock sampler", "Xfls L P1 P3 S45 S135 VDD VREG 0 flsamp"]
         lines += ["* interpolator at code 0, and its output buffer"]
         controls = {}

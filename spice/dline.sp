@@ -20,11 +20,11 @@ Nikoutb_p LB L VREG VREG pmos_lvt nfin=64
 Nikoutb_n LB L VSS VSS nmos_lvt nfin=64
 
 * fixed load
-* 768 fins: a stage's fixed load
-Nifix_out_p IFIX_L L VREG VREG pmos_lvt nfin=768
-Nifix_out_n IFIX_L L VSS VSS nmos_lvt nfin=768
-Nifix_outb_p IFIX_LB LB VREG VREG pmos_lvt nfin=768
-Nifix_outb_n IFIX_LB LB VSS VSS nmos_lvt nfin=768
+* 746 fins: a stage's fixed load
+Nifix_out_p IFIX_L L VREG VREG pmos_lvt nfin=746
+Nifix_out_n IFIX_L L VSS VSS nmos_lvt nfin=746
+Nifix_outb_p IFIX_LB LB VREG VREG pmos_lvt nfin=746
+Nifix_outb_n IFIX_LB LB VSS VSS nmos_lvt nfin=746
 
 * band loads
 * Each load is a switch into the gate of an inverter, which keeps its capacitance nearly flat over
@@ -101,35 +101,35 @@ Nd7_p D7 P7 VREG VREG pmos_rvt nfin=2
 Nd7_n D7 P7 VSS VSS nmos_rvt nfin=2
 
 * selector copies on the taps the detector never reads
-* Every selector input drives two conducting switches into buffer gates and two open ones. The copy
-* lumps them into one conducting and one open switch of twice the size.
+* Every selector input drives two conducting switches into 16-fin buffer gates and two open ones.
+* The copy lumps them into one conducting and one open switch of twice the size.
 Nsc_P1_n SC_P1 VREG P1 VSS nmos_slvt nfin=8
 Nsc_P1_p SC_P1 VSS P1 VREG pmos_slvt nfin=8
 Nso_P1_n SO_P1 VSS P1 VSS nmos_slvt nfin=8
 Nso_P1_p SO_P1 VREG P1 VREG pmos_slvt nfin=8
-Nsb_P1_n SY_P1 SC_P1 VSS VSS nmos_rvt nfin=4
-Nsb_P1_p SY_P1 SC_P1 VREG VREG pmos_rvt nfin=4
+Nsb_P1_n SY_P1 SC_P1 VSS VSS nmos_rvt nfin=32
+Nsb_P1_p SY_P1 SC_P1 VREG VREG pmos_rvt nfin=32
 Rsb_P1 SC_P1 VSS {100k*rfac}
 Nsc_P5_n SC_P5 VREG P5 VSS nmos_slvt nfin=8
 Nsc_P5_p SC_P5 VSS P5 VREG pmos_slvt nfin=8
 Nso_P5_n SO_P5 VSS P5 VSS nmos_slvt nfin=8
 Nso_P5_p SO_P5 VREG P5 VREG pmos_slvt nfin=8
-Nsb_P5_n SY_P5 SC_P5 VSS VSS nmos_rvt nfin=4
-Nsb_P5_p SY_P5 SC_P5 VREG VREG pmos_rvt nfin=4
+Nsb_P5_n SY_P5 SC_P5 VSS VSS nmos_rvt nfin=32
+Nsb_P5_p SY_P5 SC_P5 VREG VREG pmos_rvt nfin=32
 Rsb_P5 SC_P5 VSS {100k*rfac}
 Nsc_P3_n SC_P3 VREG P3 VSS nmos_slvt nfin=8
 Nsc_P3_p SC_P3 VSS P3 VREG pmos_slvt nfin=8
 Nso_P3_n SO_P3 VSS P3 VSS nmos_slvt nfin=8
 Nso_P3_p SO_P3 VREG P3 VREG pmos_slvt nfin=8
-Nsb_P3_n SY_P3 SC_P3 VSS VSS nmos_rvt nfin=4
-Nsb_P3_p SY_P3 SC_P3 VREG VREG pmos_rvt nfin=4
+Nsb_P3_n SY_P3 SC_P3 VSS VSS nmos_rvt nfin=32
+Nsb_P3_p SY_P3 SC_P3 VREG VREG pmos_rvt nfin=32
 Rsb_P3 SC_P3 VSS {100k*rfac}
 Nsc_P7_n SC_P7 VREG P7 VSS nmos_slvt nfin=8
 Nsc_P7_p SC_P7 VSS P7 VREG pmos_slvt nfin=8
 Nso_P7_n SO_P7 VSS P7 VSS nmos_slvt nfin=8
 Nso_P7_p SO_P7 VREG P7 VREG pmos_slvt nfin=8
-Nsb_P7_n SY_P7 SC_P7 VSS VSS nmos_rvt nfin=4
-Nsb_P7_p SY_P7 SC_P7 VREG VREG pmos_rvt nfin=4
+Nsb_P7_n SY_P7 SC_P7 VSS VSS nmos_rvt nfin=32
+Nsb_P7_p SY_P7 SC_P7 VREG VREG pmos_rvt nfin=32
 Rsb_P7 SC_P7 VSS {100k*rfac}
 
 * half-line trim

@@ -82,31 +82,31 @@ NRT2BN DR2B RSB2 P0 VSS nmos_slvt nfin=4
 NRT2BP DR2B RS2 P0 VREG pmos_slvt nfin=4
 
 * dummy buffers
-* 2 fins rvt: gate copy of the mixer's input inverters
-NDL0AN DYL0A DL0A VSS VSS nmos_rvt nfin=2
-NDL0AP DYL0A DL0A VREG VREG pmos_rvt nfin=2
-NDL0BN DYL0B DL0B VSS VSS nmos_rvt nfin=2
-NDL0BP DYL0B DL0B VREG VREG pmos_rvt nfin=2
-NDL1AN DYL1A DL1A VSS VSS nmos_rvt nfin=2
-NDL1AP DYL1A DL1A VREG VREG pmos_rvt nfin=2
-NDL1BN DYL1B DL1B VSS VSS nmos_rvt nfin=2
-NDL1BP DYL1B DL1B VREG VREG pmos_rvt nfin=2
-NDL2AN DYL2A DL2A VSS VSS nmos_rvt nfin=2
-NDL2AP DYL2A DL2A VREG VREG pmos_rvt nfin=2
-NDL2BN DYL2B DL2B VSS VSS nmos_rvt nfin=2
-NDL2BP DYL2B DL2B VREG VREG pmos_rvt nfin=2
-NDR0AN DYR0A DR0A VSS VSS nmos_rvt nfin=2
-NDR0AP DYR0A DR0A VREG VREG pmos_rvt nfin=2
-NDR0BN DYR0B DR0B VSS VSS nmos_rvt nfin=2
-NDR0BP DYR0B DR0B VREG VREG pmos_rvt nfin=2
-NDR1AN DYR1A DR1A VSS VSS nmos_rvt nfin=2
-NDR1AP DYR1A DR1A VREG VREG pmos_rvt nfin=2
-NDR1BN DYR1B DR1B VSS VSS nmos_rvt nfin=2
-NDR1BP DYR1B DR1B VREG VREG pmos_rvt nfin=2
-NDR2AN DYR2A DR2A VSS VSS nmos_rvt nfin=2
-NDR2AP DYR2A DR2A VREG VREG pmos_rvt nfin=2
-NDR2BN DYR2B DR2B VSS VSS nmos_rvt nfin=2
-NDR2BP DYR2B DR2B VREG VREG pmos_rvt nfin=2
+* 16 fins rvt: gate copy of the mixer's input inverters
+NDL0AN DYL0A DL0A VSS VSS nmos_rvt nfin=16
+NDL0AP DYL0A DL0A VREG VREG pmos_rvt nfin=16
+NDL0BN DYL0B DL0B VSS VSS nmos_rvt nfin=16
+NDL0BP DYL0B DL0B VREG VREG pmos_rvt nfin=16
+NDL1AN DYL1A DL1A VSS VSS nmos_rvt nfin=16
+NDL1AP DYL1A DL1A VREG VREG pmos_rvt nfin=16
+NDL1BN DYL1B DL1B VSS VSS nmos_rvt nfin=16
+NDL1BP DYL1B DL1B VREG VREG pmos_rvt nfin=16
+NDL2AN DYL2A DL2A VSS VSS nmos_rvt nfin=16
+NDL2AP DYL2A DL2A VREG VREG pmos_rvt nfin=16
+NDL2BN DYL2B DL2B VSS VSS nmos_rvt nfin=16
+NDL2BP DYL2B DL2B VREG VREG pmos_rvt nfin=16
+NDR0AN DYR0A DR0A VSS VSS nmos_rvt nfin=16
+NDR0AP DYR0A DR0A VREG VREG pmos_rvt nfin=16
+NDR0BN DYR0B DR0B VSS VSS nmos_rvt nfin=16
+NDR0BP DYR0B DR0B VREG VREG pmos_rvt nfin=16
+NDR1AN DYR1A DR1A VSS VSS nmos_rvt nfin=16
+NDR1AP DYR1A DR1A VREG VREG pmos_rvt nfin=16
+NDR1BN DYR1B DR1B VSS VSS nmos_rvt nfin=16
+NDR1BP DYR1B DR1B VREG VREG pmos_rvt nfin=16
+NDR2AN DYR2A DR2A VSS VSS nmos_rvt nfin=16
+NDR2AP DYR2A DR2A VREG VREG pmos_rvt nfin=16
+NDR2BN DYR2B DR2B VSS VSS nmos_rvt nfin=16
+NDR2BP DYR2B DR2B VREG VREG pmos_rvt nfin=16
 
 * duty mode rail hold
 * 2 fins lvt: holds RF high and RFB low against the off switches

@@ -17,14 +17,16 @@ Nkoutb_p OUTB OUT VREG VREG pmos_lvt nfin=64
 Nkoutb_n OUTB OUT VSS VSS nmos_lvt nfin=64
 
 * fixed load
-* 768 fins: 38 times the first cut's 20 rather than 32, to make up for its external gate loads,
-* which count for little at this size, and so that band 2 still reaches 90 degrees at the window
-* bottom at ff, -40 C, where band 3 at 0.5 V leaves the interpolator's INL at 4.5 ps. It also
-* slows band 0 at the top codes, which leaves under 1 ps of fast margin at ss, 105 C
-Nfix_out_p FIX_OUT OUT VREG VREG pmos_lvt nfin=768
-Nfix_out_n FIX_OUT OUT VSS VSS nmos_lvt nfin=768
-Nfix_outb_p FIX_OUTB OUTB VREG VREG pmos_lvt nfin=768
-Nfix_outb_n FIX_OUTB OUTB VSS VSS nmos_lvt nfin=768
+* 746 fins: set at 768, 38 times the first cut's 20 rather than 32, to make up for its external
+* gate loads, which count for little at this size, and so that band 2 still reaches 90 degrees at
+* the window bottom at ff, -40 C, where band 3 at 0.5 V leaves the interpolator's INL at 4.5 ps. It
+* also slows band 0 at the top codes, which leaves under 1 ps of fast margin at ss, 105 C. Every tap
+* now carries 56 more fins of rvt buffer gate through the selector or its copies, which 22 fewer
+* fins on each side give back, from band bench runs at ss, 105 C with 12, 16 and 28 fewer.
+Nfix_out_p FIX_OUT OUT VREG VREG pmos_lvt nfin=746
+Nfix_out_n FIX_OUT OUT VSS VSS nmos_lvt nfin=746
+Nfix_outb_p FIX_OUTB OUTB VREG VREG pmos_lvt nfin=746
+Nfix_outb_n FIX_OUTB OUTB VSS VSS nmos_lvt nfin=746
 
 * band loads
 * Each load is a switch into the gate of an inverter, which keeps its capacitance nearly flat over

@@ -1,58 +1,65 @@
 .subckt mixer L LB RF RFB TMODE OUTP OUTN VREG VSS
 
 * lo buffer
-* 2 fins rvt: the standard gate load of a tap, here behind a selector switch
-NLIA LA L VSS VSS nmos_rvt nfin=2
-NLIAP LA L VREG VREG pmos_rvt nfin=2
-NLIB LAB LB VSS VSS nmos_rvt nfin=2
-NLIBP LAB LB VREG VREG pmos_rvt nfin=2
-* 6 fins a stack: 13 ps edges (10 to 90 percent) on the switch gates at VREG 0.5 V
+* 16 fins rvt: these four inverters set the timing offset that the swap trim takes out, 0.8 to
+* 0.9 ps sigma over the detector mismatch run's draws against 2.3 ps with 2 fins. A draw keeps a
+* tenth to a quarter of its offset after the trim, because the two port configurations' slopes
+* differ along the supply path. Every tap carries two of them through the selector, and the line's
+* fixed loads give the added 56 fins back.
+NLIA LA L VSS VSS nmos_rvt nfin=16
+NLIAP LA L VREG VREG pmos_rvt nfin=16
+NLIB LAB LB VSS VSS nmos_rvt nfin=16
+NLIBP LAB LB VREG VREG pmos_rvt nfin=16
+* 12 fins a stack: 27 ps edges (10 to 90 percent) on the 16-fin quad's gates at VREG 0.45 V, tt
 * The enable devices are always on here, so the lo path matches the rf path device for device.
-NLOEN LON VREG VSS VSS nmos_lvt nfin=6
-NLON LO LA LON VSS nmos_lvt nfin=6
-NLOP LO LA LOP VREG pmos_lvt nfin=6
-NLOEP LOP VSS VREG VREG pmos_lvt nfin=6
-NLBEN LBN VREG VSS VSS nmos_lvt nfin=6
-NLBN LOB LAB LBN VSS nmos_lvt nfin=6
-NLBP LOB LAB LBP VREG pmos_lvt nfin=6
-NLBEP LBP VSS VREG VREG pmos_lvt nfin=6
+NLOEN LON VREG VSS VSS nmos_lvt nfin=12
+NLON LO LA LON VSS nmos_lvt nfin=12
+NLOP LO LA LOP VREG pmos_lvt nfin=12
+NLOEP LOP VSS VREG VREG pmos_lvt nfin=12
+NLBEN LBN VREG VSS VSS nmos_lvt nfin=12
+NLBN LOB LAB LBN VSS nmos_lvt nfin=12
+NLBP LOB LAB LBP VREG pmos_lvt nfin=12
+NLBEP LBP VSS VREG VREG pmos_lvt nfin=12
 
 * rf buffer, tri-stated in test mode
 * same sizes as the lo buffer
-NRIA RA RF VSS VSS nmos_rvt nfin=2
-NRIAP RA RF VREG VREG pmos_rvt nfin=2
-NRIB RAB RFB VSS VSS nmos_rvt nfin=2
-NRIBP RAB RFB VREG VREG pmos_rvt nfin=2
-NRFEN RFN TMB VSS VSS nmos_lvt nfin=6
-NRFN RD RA RFN VSS nmos_lvt nfin=6
-NRFP RD RA RFP VREG pmos_lvt nfin=6
-NRFEP RFP TMODE VREG VREG pmos_lvt nfin=6
-NRBEN RBN TMB VSS VSS nmos_lvt nfin=6
-NRBN RDB RAB RBN VSS nmos_lvt nfin=6
-NRBP RDB RAB RBP VREG pmos_lvt nfin=6
-NRBEP RBP TMODE VREG VREG pmos_lvt nfin=6
+NRIA RA RF VSS VSS nmos_rvt nfin=16
+NRIAP RA RF VREG VREG pmos_rvt nfin=16
+NRIB RAB RFB VSS VSS nmos_rvt nfin=16
+NRIBP RAB RFB VREG VREG pmos_rvt nfin=16
+NRFEN RFN TMB VSS VSS nmos_lvt nfin=12
+NRFN RD RA RFN VSS nmos_lvt nfin=12
+NRFP RD RA RFP VREG pmos_lvt nfin=12
+NRFEP RFP TMODE VREG VREG pmos_lvt nfin=12
+NRBEN RBN TMB VSS VSS nmos_lvt nfin=12
+NRBN RDB RAB RBN VSS nmos_lvt nfin=12
+NRBP RDB RAB RBP VREG pmos_lvt nfin=12
+NRBEP RBP TMODE VREG VREG pmos_lvt nfin=12
 
 * switching quad
-* 4 fins slvt: about 1.5 kohm at VREG 0.5 V, small against the filter input resistor
-NS1N OUTP LO RD VSS nmos_slvt nfin=4
-NS1P OUTP LOB RD VREG pmos_slvt nfin=4
-NS2N OUTP LOB RDB VSS nmos_slvt nfin=4
-NS2P OUTP LO RDB VREG pmos_slvt nfin=4
-NS3N OUTN LO RDB VSS nmos_slvt nfin=4
-NS3P OUTN LOB RDB VREG pmos_slvt nfin=4
-NS4N OUTN LOB RD VSS nmos_slvt nfin=4
-NS4P OUTN LO RD VREG pmos_slvt nfin=4
+* 16 fins slvt: a switch's threshold moves the mean of the normal and swapped nulls, which the swap
+* trim leaves, by up to 0.15 ps a sigma at 4 fins (the pmos side, near the filter's common mode of
+* 0.19 V) and 0.03 ps at 16. rvt switches read the two slopes alike along the supply path but
+* doubled that mean's sigma.
+NS1N OUTP LO RD VSS nmos_slvt nfin=16
+NS1P OUTP LOB RD VREG pmos_slvt nfin=16
+NS2N OUTP LOB RDB VSS nmos_slvt nfin=16
+NS2P OUTP LO RDB VREG pmos_slvt nfin=16
+NS3N OUTN LO RDB VSS nmos_slvt nfin=16
+NS3P OUTN LOB RDB VREG pmos_slvt nfin=16
+NS4N OUTN LOB RD VSS nmos_slvt nfin=16
+NS4P OUTN LO RD VREG pmos_slvt nfin=16
 
 * rf buffer load trim
 * LO and LOB drive switch gates while RD and RDB drive switch channels, which load less. A dummy
 * inverter on each rf output slows the rf path toward the lo path. Its size is set from the null
 * of the detector testbench, not from the buffer delays alone, because switch timing also moves it.
-* 8 fins slvt: null near quadrature at tt without the selector, 0.79 ps late with it, which the
-* swap trim removes
-NDRN DRD RD VSS VSS nmos_slvt nfin=8
-NDRP DRD RD VREG VREG pmos_slvt nfin=8
-NDBN DRDB RDB VSS VSS nmos_slvt nfin=8
-NDBP DRDB RDB VREG VREG pmos_slvt nfin=8
+* 22 fins slvt: with the selector the normal and swapped nulls sit +0.25 and -0.37 ps from
+* quadrature at tt, so the swap search starts one or two codes from the offset trim
+NDRN DRD RD VSS VSS nmos_slvt nfin=22
+NDRP DRD RD VREG VREG pmos_slvt nfin=22
+NDBN DRDB RDB VSS VSS nmos_slvt nfin=22
+NDBP DRDB RDB VREG VREG pmos_slvt nfin=22
 
 * test mode control
 * 1 fin: static

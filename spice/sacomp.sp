@@ -41,8 +41,11 @@ NKP6 TB6 T6 VDD VDD pmos_rvt nfin=1
 * A set bit moves its capacitor from OB to OA, which lowers the threshold. An open switch leaves
 * its capacitor in series with the switched node, so each node carries 1 fF of its own. The wire
 * estimate on that node does not scale with cfac, and without the 1 fF the large bits lost weight
-* at ss and the step from code 63 to 64 went the wrong way. Sizes are set against the simulated
-* weight of each bit at tt and ss: about 1.5 mV a step at tt and 2 mV at ss.
+* at ss and the step from code 63 to 64 went the wrong way. Bits 0 to 4 are set against the
+* simulated weight of each bit at tt and ss (0.25 V common mode), about 1.5 mV a step at tt and 2 mV
+* at ss. Bits 5 and 6 are set against the carry steps measured at the filter's common mode (0.185 to
+* 0.200 V), which puts them within 0.6 to 1.4 mean steps at tt and ss but leaves the step from code
+* 63 to 64 near two mean steps at ff.
 * switch fins grow with the capacitor, so every bit settles within about 5 ps of the latch edge
 NTA0 CA0 T0 VSS VSS nmos_slvt nfin=1
 NTB0 CB0 TB0 VSS VSS nmos_slvt nfin=1
@@ -76,14 +79,14 @@ CPA4 CA4 VSS {1f*cfac}
 CPB4 CB4 VSS {1f*cfac}
 NTA5 CA5 T5 VSS VSS nmos_slvt nfin=5
 NTB5 CB5 TB5 VSS VSS nmos_slvt nfin=5
-CA5 OA CA5 {1665a*cfac}
-CB5 OB CB5 {1665a*cfac}
+CA5 OA CA5 {1637a*cfac}
+CB5 OB CB5 {1637a*cfac}
 CPA5 CA5 VSS {1f*cfac}
 CPB5 CB5 VSS {1f*cfac}
 NTA6 CA6 T6 VSS VSS nmos_slvt nfin=8
 NTB6 CB6 TB6 VSS VSS nmos_slvt nfin=8
-CA6 OA CA6 {2780a*cfac}
-CB6 OB CB6 {2780a*cfac}
+CA6 OA CA6 {2726a*cfac}
+CB6 OB CB6 {2726a*cfac}
 CPA6 CA6 VSS {1f*cfac}
 CPB6 CB6 VSS {1f*cfac}
 

@@ -214,3 +214,10 @@ def test_mismatch_copies_need_fins_and_known_cells():
         mismatch.copies(cells, "leaf", "s1", np.random.default_rng(1))
     with pytest.raises(mismatch.MismatchError):
         mismatch.copies(cells, "other", "s1", np.random.default_rng(1))
+
+
+def test_the_mixer_input_copies_match_the_mixer():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "mixer.sp").read_text()
+    fins = {line.split()[0]: int(line.split("nfin=")[1]) for line in text.splitlines()
+            if line.split()[:1] and line.split()[0] in ("NLIA", "NLIAP", "NRIA", "NRIAP")}
+    assert fins == dict.fromkeys(("NLIA", "NLIAP", "NRIA", "NRIAP"), spacing.MIXER_INPUT_FINS)

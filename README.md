@@ -73,7 +73,7 @@ make rtl        # lint the logic and compile it for d_cosim
 
 `make test` runs the project's tests, and `make` the closed-loop run at the typical corner (`signoff sim signoff/habqdll.toml loop --corner tt`).
 
-`make CORNER=ss band` runs one block bench at one corner outside signoff (band, rx, div16, coldstart, rdac, ldo_step, psrr, detector, comparator, pi, flsamp, spacing, duty, model, noise, reset), and `make rtl-bench` the logic bench. The model bench fits the loop model at the corner and prints its rows; the rtl bench runs the logic under Verilator around that model (doc/model.rst, doc/logic.rst). `make model-params` writes the model fit and the random-jitter estimate of each corner to habqdll/params (all three are committed), and `python3 benches/model.py --check habqdll/params/tt.json` compares a fresh DAC sweep and reference step with it in under a minute. Mismatch runs with 30 seeds are make targets: `make spacing30`, `make detector-mismatch30` and `make rdac30`. `make loop-trims` runs the tt loop with and without the swap trim. `make crossings JOBS=2` runs each block's shortest bench at four crossings of devices, temperature, supply and passives, two at a time, and writes its table to build/crossings/table.rst (Design notes, Crossings). `make wireloads JOBS=3 NOMINAL=build/signoff/habqdll/report.json` runs every transistor bench at the corners of its rows with twice the wire load on every net and writes each row's figure and margin beside the nominal run's to build/wireloads/table.rst (Design notes, Doubled wire loads). `make flow` takes the logic through the OpenROAD flow in build/flow and prints its slack, violations, power, area and cell count. `make signoff` runs `signoff run signoff/habqdll.toml`, and `bash .ci/run` runs what CI runs.
+`make CORNER=ss band` runs one block bench at one corner outside signoff (band, rx, div16, coldstart, rdac, ldo_step, psrr, detector, comparator, pi, flsamp, spacing, duty, model, noise, reset), and `make rtl-bench` the logic bench. The model bench fits the loop model at the corner and prints its rows; the rtl bench runs the logic under Verilator around that model (doc/model.rst, doc/logic.rst). `make model-params` writes the model fit and the random-jitter estimate of each corner to habqdll/params (all three are committed), and `python3 benches/model.py --check habqdll/params/tt.json` compares a fresh DAC sweep and reference step with it in under a minute. Mismatch runs with 30 seeds are make targets: `make spacing30`, `make detector-mismatch30` and `make rdac30`. `make detector-mismatch-second` runs the detector's second set of twelve draws (seeds 1001 to 1012), and `make detector-top` runs the whole IP open-loop in normal and swap mode four codes either side of lock and compares its detector slopes with the detector bench's. `make loop-trims` runs the tt loop with and without the swap trim. `make crossings JOBS=2` runs each block's shortest bench at four crossings of devices, temperature, supply and passives, two at a time, and writes its table to build/crossings/table.rst (Design notes, Crossings). `make wireloads JOBS=3 NOMINAL=build/signoff/habqdll/report.json` runs every transistor bench at the corners of its rows with twice the wire load on every net and writes each row's figure and margin beside the nominal run's to build/wireloads/table.rst (Design notes, Doubled wire loads). `make flow` takes the logic through the OpenROAD flow in build/flow and prints its slack, violations, power, area and cell count. `make signoff` runs `signoff run signoff/habqdll.toml`, and `bash .ci/run` runs what CI runs.
 
 `make datasheet REPORT=build/signoff/habqdll/report.json RUN="..."` redraws the block diagram, recounts the area table and rewrites the figures tables of the datasheet and of this README from a sign-off report, where RUN names the run that made it.
 
