@@ -151,6 +151,65 @@ def top_run(folder, band, code, mode, vdd, stop=STOP):
             "record": (times, means * 1e3), "last_mv": last * 1e3}
 
 
+# the whole IP's nominal calibration: both port configurations two codes either side of the lock
+# estimate, and the test mode in both at the estimate
+CALIBRATION_STEP = 2
+OFFSET_MODES = ("offset", "offset_swap")
+
+
+def crossing_line(runs, mode, codes, quadrature_ps):
+    """(level at quadrature in mV, slope in mV/ps) of one mode, from its runs at two codes."""
+    points = [(reading(runs, mode, code, "delay_ps"), reading(runs, mode, code, "level_mv")) for code in codes]
+    slope = two_point_slope(*points[0], *points[1])
+    return points[0][1] + slope * (quadrature_ps - points[0][0]), slope
+
+
+def calibration_row(runs, codes, code, table, quadrature_ps):
+    """The sequencer's offset and swap trims and the predicted residual from whole-IP readings.
+
+    runs holds the normal and swap runs at both codes and the test-mode runs ("offset",
+    "offset_swap") at code, each with its settled delay and level; the slopes are those along the
+    code path, as the loop moves the tap.
+    """
+    normal = crossing_line(runs, "normal", codes, quadrature_ps)
+    swapped = crossing_line(runs, "swap", codes, quadrature_ps)
+    tmode = tuple(reading(runs, mode, code, "level_mv") for mode in OFFSET_MODES)
+    row = calibration.calibrate(normal, swapped, tmode, table, quadrature_ps)
+    return row | {"normal": normal, "swapped": swapped, "tmode_mv": tmode}
+
+
+def top_calibration(folder, band, code, vdd, table):
+    """The nominal detector calibrated as the sequencer does it on the whole IP, the runs and the CPU.
+
+    Six open-loop runs: normal and swap two codes either side of code, both test-mode configurations
+    at code. The detector bench's drivers do not give the line's taps, so its nominal trim can sit a
+    picosecond away from the whole IP's, and the loop runs at this one.
+    """
+    folder = Path(folder)
+    codes = (code - CALIBRATION_STEP, code + CALIBRATION_STEP)
+    if not 0 <= codes[0] < codes[1] <= 127:
+        raise measure.MeasureError(f"codes {codes[0]} and {codes[1]} leave the DAC")
+    jobs = {(mode, value): folder / f"{mode}_c{value}" for mode in MODES for value in codes}
+    jobs |= {(mode, code): folder / f"{mode}_c{code}" for mode in OFFSET_MODES}
+    started = os.times()
+    runs, failures = {}, []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(top_run, path, band, key[1], key[0], vdd) for key, path in jobs.items()}
+        for key, future in futures.items():
+            try:
+                runs[key] = future.result()
+            except (ngspice.SimulationError, measure.MeasureError, rawfile.RawError, OSError) as error:
+                failures.append(f"{key[0]} mode, code {key[1]}: {error}")
+    ended = os.times()
+    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
+    levels, _, _ = settled_levels({key: run["record"] for key, run in runs.items()})
+    for key, run in runs.items():
+        run["level_mv"] = levels[key]
+    return calibration_row(runs, codes, code, table, PERIOD / 4 * 1e12), runs, cpu
+
+
 def main():
     point = ngspice.corner()
     vdd = point["vdd"]

@@ -601,6 +601,19 @@ def detector_start(folder, vreg, line_gain):
     return state, detector.start_seeds(state, detector.SEEDS + detector.SECOND_SEEDS)
 
 
+def whole_ip_trims(folder, found, vdd, state):
+    """The nominal detector's offset and swap trims from whole-IP runs at the lock estimate, with the
+    nominal comparator's threshold table of the detector bench, and the CPU."""
+    from benches import detector_top
+
+    table = calibration.thresholds(state["centre"], state["weights"])
+    row, runs, cpu = detector_top.top_calibration(Path(folder) / "top_trims", found["band"], found["code"], vdd, table)
+    for (mode, code), run in sorted(runs.items()):
+        print(f"loop: whole IP {mode} at code {code}: delay {run['delay_ps']:.3f} ps, level {run['level_mv']:+.3f} mV",
+              file=sys.stderr)
+    return row, cpu
+
+
 def main():
     point = ngspice.corner()
     vdd = point["vdd"]
@@ -613,17 +626,23 @@ def main():
     found = lock_estimate(folder, vdd, params, details, {"trim": CENTRE_TRIM})
     # A nominal calibration that fails leaves the loop at the centre trim, so that lock is still shown.
     # The static error is then not printed, and its row fails as missing, as it does when the seeds fail.
-    nominal, seeds = None, None
+    # The trims are the whole IP's, as the sequencer would find them; the detector bench's nominal
+    # calibration serves the seeds and the comparator's threshold table.
+    nominal, seeds, top, cpu_top = None, None, None, 0.0
     try:
         code = int(min(max(found["code"], 0), 127))
         line_gain = -params.tap_s_per_v(found["band"], params.vreg(found["band"], code, FREQUENCY), FREQUENCY) * 1e9
         state, seeds = detector_start(ngspice.workdir("loop_detector"), found["vreg"], line_gain)
         nominal = state["nominal"]
-        trim = nominal["trim_code"] if use_swap else nominal["offset_code"]
-        trims = f"offset trim {nominal['offset_code']}, swap flip {nominal['swap_code']}"
+        top, cpu_top = whole_ip_trims(folder, found, vdd, state)
+        if top["range_end"]:
+            raise calibration.CalibrationError("the whole IP's offset or swap search ends at a range end")
+        trim = top["trim_code"] if use_swap else top["offset_code"]
+        trims = (f"whole IP: offset trim {top['offset_code']}, swap flip {top['swap_code']}; detector bench: "
+                 f"offset trim {nominal['offset_code']}, swap flip {nominal['swap_code']}, trim {nominal['trim_code']}")
     except (calibration.CalibrationError, measure.MeasureError, ngspice.SimulationError) as error:
         print(f"loop: detector calibration failed ({error}); the loop runs at the centre trim", file=sys.stderr)
-        trim, trims = CENTRE_TRIM, "uncalibrated"
+        trim, trims, top = CENTRE_TRIM, "uncalibrated", None
     print(f"model lock code {found['model_code']:.1f}; "
           f"lock near band {found['band']} code {found['code']}, VREG {found['vreg']:.4f} V, "
           f"{found['gain'] * 1e12:.3f} ps a code, preset {found['preset']}, comparator trim {trim} "
@@ -686,7 +705,9 @@ def main():
         residuals = detector.report(detector_result, prefix="loop")
         ends = sum(row["range_end"] for row in detector_result["seeds"].values())
         print(f"calibration_range_ends = {ends}")
-        if detector_result["check"] == 1:
+        if top is None:
+            print("loop: the whole IP gave no trim, so the static error is not printed", file=sys.stderr)
+        elif detector_result["check"] == 1:
             for name, suffix in (("first", ""), ("second", "_second")):
                 if residuals.get(name) is not None:
                     print(f"static_error{suffix}_ps = {abs(figures['tap_error']) * 1e12 + residuals[name]:.3f}")
@@ -703,6 +724,11 @@ def main():
     print(f"lock_band = {found['band']}")
     print(f"lock_code = {figures['code']}")
     print(f"comparator_trim = {trim}")
+    if top is not None:
+        print(f"whole_ip_offset_trim = {top['offset_code']}")
+        print(f"whole_ip_swap_flip = {top['swap_code']}")
+        print(f"whole_ip_residual_ps = {top['residual_ps']:.3f}")
+        print(f"cpu_whole_ip_trims_s = {cpu_top:.1f}")
     print(f"line_gain_ps_per_code = {found['gain'] * 1e12:.4f}")
     print(f"code_spread_lsb = {figures['code_spread']}")
     print(f"code_median_distance_lsb = {figures['median_distance']:.1f}")

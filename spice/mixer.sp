@@ -10,16 +10,19 @@ NLIA LA L VSS VSS nmos_rvt nfin=16
 NLIAP LA L VREG VREG pmos_rvt nfin=16
 NLIB LAB LB VSS VSS nmos_rvt nfin=16
 NLIBP LAB LB VREG VREG pmos_rvt nfin=16
-* 12 fins a stack: 27 ps edges (10 to 90 percent) on the 16-fin quad's gates at VREG 0.45 V, tt
+* 24 fins a stack, a fanout of 1.5 on the input inverter. The lighter that load, the more the
+* inverter's delay follows the tap's own edge: the whole IP's normal null sat 1.3, 1.0 and 0.3 ps
+* from the detector bench's with 12, 24 and 48-fin stacks (tt), while the mismatch run's residual
+* figures were lowest at 24. 19 ps edges (10 to 90 percent) on the quad's gates at VREG 0.45 V, tt.
 * The enable devices are always on here, so the lo path matches the rf path device for device.
-NLOEN LON VREG VSS VSS nmos_lvt nfin=12
-NLON LO LA LON VSS nmos_lvt nfin=12
-NLOP LO LA LOP VREG pmos_lvt nfin=12
-NLOEP LOP VSS VREG VREG pmos_lvt nfin=12
-NLBEN LBN VREG VSS VSS nmos_lvt nfin=12
-NLBN LOB LAB LBN VSS nmos_lvt nfin=12
-NLBP LOB LAB LBP VREG pmos_lvt nfin=12
-NLBEP LBP VSS VREG VREG pmos_lvt nfin=12
+NLOEN LON VREG VSS VSS nmos_lvt nfin=24
+NLON LO LA LON VSS nmos_lvt nfin=24
+NLOP LO LA LOP VREG pmos_lvt nfin=24
+NLOEP LOP VSS VREG VREG pmos_lvt nfin=24
+NLBEN LBN VREG VSS VSS nmos_lvt nfin=24
+NLBN LOB LAB LBN VSS nmos_lvt nfin=24
+NLBP LOB LAB LBP VREG pmos_lvt nfin=24
+NLBEP LBP VSS VREG VREG pmos_lvt nfin=24
 
 * rf buffer, tri-stated in test mode
 * same sizes as the lo buffer
@@ -27,14 +30,14 @@ NRIA RA RF VSS VSS nmos_rvt nfin=16
 NRIAP RA RF VREG VREG pmos_rvt nfin=16
 NRIB RAB RFB VSS VSS nmos_rvt nfin=16
 NRIBP RAB RFB VREG VREG pmos_rvt nfin=16
-NRFEN RFN TMB VSS VSS nmos_lvt nfin=12
-NRFN RD RA RFN VSS nmos_lvt nfin=12
-NRFP RD RA RFP VREG pmos_lvt nfin=12
-NRFEP RFP TMODE VREG VREG pmos_lvt nfin=12
-NRBEN RBN TMB VSS VSS nmos_lvt nfin=12
-NRBN RDB RAB RBN VSS nmos_lvt nfin=12
-NRBP RDB RAB RBP VREG pmos_lvt nfin=12
-NRBEP RBP TMODE VREG VREG pmos_lvt nfin=12
+NRFEN RFN TMB VSS VSS nmos_lvt nfin=24
+NRFN RD RA RFN VSS nmos_lvt nfin=24
+NRFP RD RA RFP VREG pmos_lvt nfin=24
+NRFEP RFP TMODE VREG VREG pmos_lvt nfin=24
+NRBEN RBN TMB VSS VSS nmos_lvt nfin=24
+NRBN RDB RAB RBN VSS nmos_lvt nfin=24
+NRBP RDB RAB RBP VREG pmos_lvt nfin=24
+NRBEP RBP TMODE VREG VREG pmos_lvt nfin=24
 
 * switching quad
 * 16 fins slvt: a switch's threshold moves the mean of the normal and swapped nulls, which the swap

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import detector_top  # noqa: E402
+from habqdll import calibration  # noqa: E402
 from habqdll.measure import MeasureError  # noqa: E402
 
 CODES = (10, 18)
@@ -112,3 +113,42 @@ def test_settled_levels_refuse_short_garbled_or_misfitting_records():
     stepped = settling(5.0, 30.0, times) + np.where(times > times[16], 4.0, 0.0)
     with pytest.raises(MeasureError, match="misses"):
         detector_top.settled_levels({"a": (times, stepped)})
+
+
+def calibration_runs(timing, offset_mv=0.0, gain=6.0, code=14, step=2, delays=(79.0, 77.0)):
+    """Whole-IP readings of a detector whose normal null lies timing ps late and its swapped null as
+    far early, both moved by a dc offset, with equal slopes, at the two codes and test-mode runs."""
+    runs = {}
+    for value, delay in zip((code - step, code + step), delays):
+        runs[("normal", value)] = {"delay_ps": delay, "level_mv": offset_mv - gain * (delay - 78.125 - timing)}
+        runs[("swap", value)] = {"delay_ps": delay, "level_mv": offset_mv - gain * (delay - 78.125 + timing)}
+    runs[("offset", code)] = {"level_mv": offset_mv + 2.5}
+    runs[("offset_swap", code)] = {"level_mv": offset_mv - 2.5}
+    return runs
+
+
+@pytest.mark.parametrize("timing", [2.0, -2.0])
+def test_whole_ip_calibration_puts_the_null_at_quadrature_for_either_sign(timing):
+    table = calibration.thresholds(0.0, [1.5 * 2 ** k for k in range(7)])
+    row = detector_top.calibration_row(calibration_runs(timing), (12, 16), 14, table, 78.125)
+    assert row["normal"] == (pytest.approx(6.0 * timing), pytest.approx(-6.0))
+    assert row["swapped"] == (pytest.approx(-6.0 * timing), pytest.approx(-6.0))
+    assert row["offset_trimmed_ps"] == pytest.approx(timing, abs=0.15)
+    assert abs(row["residual_ps"]) < 0.15 and not row["range_end"]
+    assert (row["swap_code"] - row["offset_code"]) * timing > 0
+
+
+def test_whole_ip_calibration_takes_the_offset_from_both_test_modes():
+    table = calibration.thresholds(0.0, [1.5 * 2 ** k for k in range(7)])
+    row = detector_top.calibration_row(calibration_runs(0.0, offset_mv=-6.0), (12, 16), 14, table, 78.125)
+    assert row["offset_code"] == 68 and row["tmode_mv"] == (pytest.approx(-3.5), pytest.approx(-8.5))
+
+
+def test_whole_ip_calibration_fails_without_a_run_or_with_equal_delays():
+    table = calibration.thresholds(0.0, [1.5 * 2 ** k for k in range(7)])
+    runs = calibration_runs(1.0)
+    del runs[("offset_swap", 14)]
+    with pytest.raises(MeasureError):
+        detector_top.calibration_row(runs, (12, 16), 14, table, 78.125)
+    with pytest.raises(MeasureError):
+        detector_top.calibration_row(calibration_runs(1.0, delays=(78.0, 78.0)), (12, 16), 14, table, 78.125)
