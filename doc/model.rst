@@ -54,7 +54,7 @@ Calls take seconds, hertz and volts. The fits cover input frequencies of 2.5 to 
    step = model.phase_step(params, 3.2e9, 2e-12)
    budget = jitter.load_corner("ss").budget()
 
-``lock_time``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. At some inputs the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz (0.704 at tt and 2.5 GHz and 0.697 at ff and 3.2 GHz, ``tracking_response`` of the model with the committed fits, and still 0.85 at 0.25 MHz at tt, 2.5 GHz, against 1.03 at tt, 4 GHz), so the report gives ``< 2.0000`` there. Why the answer at those inputs stays near 0.8 down to 0.25 MHz has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
+``lock_time``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. At some inputs the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz (0.694 at ff and 2.5 GHz, ``tracking_response`` of the model with the committed fits, and still 0.86 at 0.25 MHz, against 0.9 to 1.1 at 2 MHz at the other corners and inputs of 2.5, 3.2 and 4 GHz), so the report gives ``< 2.0000`` there. Why the answer at that input stays near 0.8 down to 0.25 MHz has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
 
 The report prints the generator lines of the fit and the estimate, then one row a figure with its unit and its source (``fit`` or ``estimate``):
 

@@ -57,12 +57,15 @@ NS4P OUTN LO RD VREG pmos_slvt nfin=16
 * LO and LOB drive switch gates while RD and RDB drive switch channels, which load less. A dummy
 * inverter on each rf output slows the rf path toward the lo path. Its size is set from the null
 * of the detector testbench, not from the buffer delays alone, because switch timing also moves it.
-* 22 fins slvt: with the selector the normal and swapped nulls sit +0.25 and -0.37 ps from
-* quadrature at tt, so the swap search starts one or two codes from the offset trim
-NDRN DRD RD VSS VSS nmos_slvt nfin=22
-NDRP DRD RD VREG VREG pmos_slvt nfin=22
-NDBN DRDB RDB VSS VSS nmos_slvt nfin=22
-NDBP DRDB RDB VREG VREG pmos_slvt nfin=22
+* 19 fins slvt: with the selector the normal and swapped nulls sit +0.35 and -0.23 ps from
+* quadrature at tt, +0.13 and +0.08 at ss and +0.75 and -0.53 at ff (model bench), so the swap
+* search starts within two codes of the offset trim. Band search reads the normal null before the
+* swap trim: with 22 fins it sat 0.48 ps early at ss, and the model then missed band 0 at 4 GHz,
+* whose fast margin at ss, 105 C is under 1 ps.
+NDRN DRD RD VSS VSS nmos_slvt nfin=19
+NDRP DRD RD VREG VREG pmos_slvt nfin=19
+NDBN DRDB RDB VSS VSS nmos_slvt nfin=19
+NDBP DRDB RDB VREG VREG pmos_slvt nfin=19
 
 * test mode control
 * 1 fin: static
