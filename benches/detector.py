@@ -327,7 +327,7 @@ def front_channel(name, mode, tmode, offset_ps, cells, start=0.1e-9, ic=None, su
     return lines
 
 
-def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=(), state_file=None):
+def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=(), state_file=None, step=MISMATCH_STEP):
     lines = ["detector front end"] + ngspice.header(folder) + [
         f".param vreg={vreg:.5f}",
         "VDD VDD 0 {vdd}",
@@ -341,7 +341,7 @@ def front_deck(folder, vreg, channels, subcircuits, stop, data, extra=(), state_
     # devices of the OSDI model. 10 Gohm from every node (50 pA at 0.5 V) gives it one.
     lines += [".options method=trap noopiter rshunt=1e10",
               ".control",
-              f"tran {MISMATCH_STEP:.3e} {stop:.4e} 0 {MISMATCH_STEP:.3e}",
+              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
               f"wrdata {data} " + " ".join(f"v({v})" for v in vectors),
               *(["set filetype=binary", f"write {state_file}"] if state_file else []),
               "echo habqdll_done",

@@ -21,6 +21,12 @@ SEEDS = tuple(range(1, 13))
 # the duty seeds keep 5 ns, the length their mean error was measured with
 SEED_STOP = 5e-9
 SEED_ERROR_PS = 3.0
+# The mean of both polarities is read to a few hundredths of a picosecond, while a 4 ps step moves
+# a settled level by up to 2.6% with the other channels' edges in the deck: at tt, +3 ps and 4 ps
+# the nominal deck settled at 9.926 mV and a seed deck of the same cells at 9.583 mV, which read the
+# mean 0.10 ps low, and with 2 ps they settled at 9.619 and about 9.61 mV (1 ps: 9.675 and about
+# 9.67). The mismatch bench's decks, nominal and seeds, therefore run with 2 ps.
+SEED_STEP = 2e-12
 POLARITIES = {"D": "duty", "I": "duty_inverted"}
 
 
@@ -72,14 +78,15 @@ def channel(name, polarity, error_ps, cells, vreg, state=None, running=False):
 MID_RAIL_START = re.compile(r"pwl\(0 \{-?vreg/2\} [-+0-9.e]+ 0\)")
 
 
-def run(folder, vreg, name, channels, subcircuits, stop, fit_start, initial=None, keep_state=False):
+def run(folder, vreg, name, channels, subcircuits, stop, fit_start, initial=None, keep_state=False,
+        step=detector.MISMATCH_STEP):
     """Settling records of every channel's filter output in mV, its last common mode, and the CPU.
 
     initial is a whole running state from which the deck starts, and keep_state writes the deck's
     own last point to NAME_state.raw.
     """
     text, vectors = detector.front_deck(folder, vreg, channels, subcircuits, stop, f"{name}.txt",
-                                        state_file=f"{name}_state.raw" if keep_state else None)
+                                        state_file=f"{name}_state.raw" if keep_state else None, step=step)
     if initial:
         text = detector.with_state(text, initial)
     try:
@@ -142,7 +149,8 @@ def mismatch_levels(folder, vreg, running, known):
             channels[key] = channel(key, polarity, SEED_ERROR_PS, (names["dsel"], names["mixer"]), vreg,
                                     running=True)
             initial.update(renamed_nodes(running, f"{polarity}{known}", key))
-    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START, initial)
+    records, _, cpu = run(folder, vreg, "seeds", channels, subcircuits, SEED_STOP, detector.FIT_START, initial,
+                          step=SEED_STEP)
     return detector.detector_levels(records, detector.joint_time_constants(list(records.values()))), cpu
 
 
@@ -190,7 +198,8 @@ def main(argv=None):
     channels = {f"{polarity}{k}": channel(f"{polarity}{k}", polarity, error, ("dsel", "mixer"), vreg)
                 for polarity in POLARITIES for k, error in enumerate(ERRORS_PS)}
     records, common, cpu = run(folder, vreg, "nominal", channels, [], detector.NOMINAL_STOP,
-                               detector.NOMINAL_FIT_START, keep_state=seeds)
+                               detector.NOMINAL_FIT_START, keep_state=seeds,
+                               step=SEED_STEP if seeds else detector.MISMATCH_STEP)
     levels = detector.detector_levels(records, detector.joint_time_constants(list(records.values())))
     direct, inverted = slope(levels, "D"), slope(levels, "I")
     known = ERRORS_PS.index(SEED_ERROR_PS)

@@ -30,7 +30,9 @@ PERIOD = 1 / FREQUENCY
 QUARTER = PERIOD / 4
 UPDATE = 16 * PERIOD
 WINDOW = 16
-START_CODES = 14
+# The closed loop settles up to 3 codes from the model's estimate, toward the preset (code 23
+# against 20 at ff with the whole IP's trims), so the preset keeps 4 codes above the least start.
+START_CODES = 16
 MIN_START_CODES = 12
 MAX_UPDATES = 48
 # 4 ps moved L to P2 by 0.003 ps, its falling edge by 0.025 ps and the filter output by 0.09 mV against

@@ -103,3 +103,21 @@ def test_rail_start_replaces_both_mid_rail_offsets():
 
 def test_rail_start_leaves_other_sources_alone():
     assert not duty.MID_RAIL_START.search("VREG VREG 0 {vreg}\nVX X 0 pwl(0 0 2e-11 {vreg})")
+
+
+def test_seed_and_nominal_decks_of_the_mismatch_bench_take_the_fine_step(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(text, folder, name):
+        decks.append(text)
+        raise duty.ngspice.SimulationError("captured")
+
+    monkeypatch.setattr(duty.comparator, "run_deck", capture)
+    channels = {"D1": duty.channel("D1", "D", 3.0, ("dsel", "mixer"), 0.45)}
+    for step in (duty.SEED_STEP, duty.detector.MISMATCH_STEP):
+        with pytest.raises(duty.ngspice.SimulationError):
+            duty.run(tmp_path, 0.45, "seeds", channels, [], duty.SEED_STOP, duty.detector.FIT_START, step=step)
+    fine, coarse = decks
+    assert duty.SEED_STEP == pytest.approx(2e-12) and duty.SEED_STEP < duty.detector.MISMATCH_STEP
+    assert f"tran {duty.SEED_STEP:.3e} {duty.SEED_STOP:.4e} 0 {duty.SEED_STEP:.3e}" in fine
+    assert f"tran {duty.detector.MISMATCH_STEP:.3e} " in coarse and f"{duty.SEED_STEP:.3e}" not in coarse
