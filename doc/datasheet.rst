@@ -391,10 +391,9 @@ The Source column says where a figure comes from:
 
 Notes on the table:
 
-* Mismatch figures (``tap_spacing``, ``duty_mean_error`` and the detector part of ``static_error``) are the larger of the worst seed and \|mean\| + 3σ over seeds 1 to 12, with a threshold offset of 15 mV × sqrt(2/nfin) on every device.
-* The loop run starts about 14 codes from lock with the trims preset from the bench's own calibration of the nominal deck and the lock window register at 16. The model shows the default window of 64.
+* Mismatch figures (``tap_spacing``, ``duty_mean_error`` and the detector part of ``static_error``) are the larger of the worst seed and \|mean\| + 3σ over seeds 1 to 12, with a threshold offset of 15 mV × sqrt(2/nfin) on every device. ``static_error_second_draws`` takes the detector part from a second set of twelve draws (seeds 1001 to 1012), and ``calibration_range_ends`` counts the draws of both sets whose offset or swap search ends at code 0 or 127. The detector's slopes are read along the line's supply path, as the loop moves the tap.
+* The loop run starts 13 to 16 codes from lock with the trims that the bench's own calibration of the nominal detector on the whole IP finds, and the lock window register at 16. The model shows the default window of 64.
 * ``power`` is the power of the transistor blocks at 3.2 GHz in lock at tt. The logic's power comes from the OpenROAD flow, which is not yet run, so the total against 6 mW is not yet known.
-* The logic bench and model rows of this run were made before the hand-over count rose from 8 to 16 outward decisions. signoff/pending gives the logic bench's listed misses after that change (benches/rtl.py at tt).
 
 Plots
 -----

@@ -25,7 +25,7 @@ Loop start
    The whole deck has no reliable DC operating point (the line, the tri-state interpolator and the dynamic divider float at DC), so the loop bench starts from uic. DAC and regulator are preset from operating points of their own, the line from complementary rails, and the logic and divider are held in reset for 6 ns while the deck settles. PRESET_REGULATOR keeps the regulator enabled through that reset, because VREG is preset.
 
 Line scaled for matching
-   Every line device is 32 times the first cut's fins, so that the non-junction spacings meet their budget from mismatch runs (Tap spacing, below). The fixed load is 768 fins rather than 640, and band 3 adds 1.5 band steps (480 fins) rather than 15% more delay, because two steps left band 3 at 1.39 times band 2 at ff, 105 C and no overlap (Band range, attempt 7).
+   Every line device is 32 times the first cut's fins, so that the non-junction spacings meet their budget from mismatch runs (Tap spacing, below). The fixed load was 768 fins rather than 640, and is 746 since the detector's input buffers grew (Detector and calibration, Swap trim along the supply path), and band 3 adds 1.5 band steps (480 fins) rather than 15% more delay, because two steps left band 3 at 1.39 times band 2 at ff, 105 C and no overlap (Band range, attempt 7).
 
 Window reference inside the DAC
    The fixed window comes from a flavour-difference reference placed inside rdac.sp, since it serves only the DAC string and keeps the DAC's ports.
@@ -1054,7 +1054,7 @@ Phase detector
 --------------
 
 Null error from unequal buffer loads
-   The RF buffer drives switch channels, which load less than the switch gates that the LO buffer drives, so the RF path was about 4.5 ps fast and the null sat 3.7 ps off quadrature. A dummy inverter on each RF output (8 fins slvt) gives +0.33 ps at tt and +0.21 ps at ss.
+   The RF buffer drives switch channels, which load less than the switch gates that the LO buffer drives, so the RF path was about 4.5 ps fast and the null sat 3.7 ps off quadrature. A dummy inverter on each RF output (8 fins slvt) gave +0.33 ps at tt and +0.21 ps at ss without the selector, but with it the nominal detector's normal and swapped nulls sat +2.35 and −2.48 ps from quadrature at the lock supply (tt), a timing offset that the swap trim had to take out at every die. With the larger buffers and quad of the present mixer the dummy is 19 fins slvt, and the nominal nulls sit +0.35 and −0.23 ps (tt), +0.13 and +0.08 ps (ss) and +0.75 and −0.53 ps (ff) from quadrature (model bench at the lock supplies, Swap trim along the supply path).
 
 Trim not binary
    Each switched trim node carries about 0.1 fF in series, so the first capacitor values gave a 15 mV step at code 31 to 32. The capacitors are sized against that parasitic and switched with complements on both sides (1.25 mV largest step at tt). At ss the 31 to 32 step still goes the wrong way by 1.25 mV, because the wire estimate does not scale with cfac. Segmenting the two top bits is the planned fix.
@@ -1146,7 +1146,7 @@ Comparator trim of 7 bits
         - 157
         - 310
 
-   At the filter's common mode the steps are about 1.6 times larger, so the range at ff is ±118.8 mV where the detector uses it (Trim range and the codes of the calibration, below).
+   At the filter's common mode the steps are about 1.6 times larger, so the range at ff is ±118.8 mV where the detector uses it. There the carry steps into bits 5 and 6 were 1.6 to 2.8 mean steps, and those two capacitors are now 1637 and 2726 aF (Trim range and the codes of the calibration, below).
 
 Comparator decks at ff, -40 C
    Decks with several comparators stop with "timestep too small" at a latch decision at ff, -40 C, and single ones now and then. The stop moves with the time step, with the group of comparators and with the tolerances. None of the options tried (gear, reltol, abstol, chgtol, vntol, itl4, xmu, rshunt), capacitors on the latch and pair nodes, other flavours or the removal of the output latch cleared it in every case, while tt and ss at -40 C and ff at 25 C run clean. A deck that stops is now run again with a shorter step, and in the mismatch run a comparator search deck that still stops is split in two. A 4 ps step made the same stop appear at tt, so comparator decks keep 2 ps. With this the comparator bench gives its first ff figures (16 decks run again, 310 s of CPU): thresholds falling over every measured code, carry steps of at least 1.86 mV, a range of −71.4 to +73.7 mV about code 64, and a decision held across every update. The cause is open.
@@ -1155,132 +1155,193 @@ Operating point of the mismatch decks
    With several selector and mixer copies in one deck, gmin and source stepping failed, and for some seeds the operating point was found only by the transient's own fallback, which the run checker rejects. A 10 GOhm shunt on every node (``rshunt=1e10``, 50 pA at 0.5 V) gives every deck a direct operating point.
 
 Filter settling in short runs
-   The filter takes about 10 ns to settle to 2%. A run that starts with the taps at a rail puts the whole of VREG across the filter until the first edges, and the first runs left a transient of 25 mV. The taps now start at mid-rail, the nominal detector runs 9 ns to give the settled state of every configuration, every seed starts from that state, and its settled output is fitted with two time constants shared by every record of the run. Against 12 ns runs of three duty-mode seeds, a seed run of 3.2 ns read the mean of both polarities 0.07 to 0.26 ps off, and a run of 5 ns fitted from 2.5 ns 0.02 to 0.05 ps off, so seeds run 5 ns.
+   The filter takes about 10 ns to settle to 2%. A run that starts with the taps at a rail puts the whole of VREG across the filter until the first edges, and the first runs left a transient of 25 mV. The taps now start at mid-rail, the nominal detector runs 28 periods (8.75 ns) to give the settled state of every configuration, every seed starts from the nominal run's last point (Swap trim along the supply path), and its settled output is fitted with two time constants shared by every record of the run. Against 12 ns runs of three duty-mode seeds, a seed run of 3.2 ns read the mean of both polarities 0.07 to 0.26 ps off, and a run of 5 ns fitted from 2.5 ns 0.02 to 0.05 ps off, so seeds run 5 ns.
 
 Comparator common mode
    The trim steps depend on the comparator's input common mode: the bit weights are about 1.6 times larger at the filter's common mode in normal mode (0.185 to 0.188 V in the loop bench) than at 0.25 V. The mismatch run finds the thresholds at the filter's own common mode. The thresholds summed from single-bit weights missed the direct threshold at the final code by up to 0.8 mV, so the final code of every seed is measured directly.
 
 Trim range and the codes of the calibration
-   ``python3 benches/comparator.py range CM`` runs the threshold search of the comparator bench at the input common mode CM, with a bracket of ±300 mV and 15 bisection steps. At the filter's common mode of the nominal detector in normal mode (0.1851, 0.1876 and 0.1856 V at tt, ss and ff, loop bench of the CI run of commit 0d9739b) it gives the thresholds below (schematic, ``HABQDLL_CORNER=CORNER python3 benches/comparator.py range CM`` on commit 69203d1 with the search deck's common mode as a parameter, 46 to 56 s of CPU a corner).
+   ``python3 benches/comparator.py range CM`` runs the threshold search of the comparator bench at the input common mode CM, with a bracket of ±300 mV and 15 bisection steps. At the filter's common mode in normal mode (0.185 to 0.188 V over corners with the first mixer) the first sizes stepped 1.6 to 2.8 mean steps across the carries into bits 5 and 6, so a calibration whose codes straddled code 64 halved a distance that held one large step. Bits 5 and 6 are now 1637 and 2726 aF (from 1665 and 2780). The thresholds below are those of ``HABQDLL_CORNER=CORNER python3 benches/comparator.py range 0.185`` on the present comparator (commit c073673, schematic, about 50 s of CPU a corner), with each carry step as a multiple of the mean step.
 
    .. list-table::
       :header-rows: 1
 
-      * - Threshold (mV)
+      * - At 0.185 V
         - tt
         - ss
         - ff
-        - ff, cwire 0.3 fF
-      * - code 0
-        - 144.86
-        - 171.89
-        - 118.77
-        - 95.11
-      * - code 64
-        - −2.43
-        - −2.19
-        - −2.65
-        - −3.69
-      * - code 127
-        - −144.92
-        - −171.91
-        - −118.84
-        - −95.17
-      * - middle of the range
-        - −0.03
-        - −0.01
-        - −0.03
-        - −0.03
-      * - mean step
-        - 2.282
-        - 2.707
-        - 1.871
-        - 1.498
+      * - threshold at code 0 (mV)
+        - 143.20
+        - 172.88
+        - 117.73
+      * - threshold at code 64 (mV)
+        - −1.46
+        - −1.07
+        - −1.86
+      * - threshold at code 127 (mV)
+        - −143.23
+        - −172.88
+        - −117.78
+      * - mean step (mV)
+        - 2.255
+        - 2.723
+        - 1.854
+      * - steps 31 to 32, 63 to 64 and 95 to 96 (mean steps)
+        - 0.97, 1.28, 0.99
+        - 0.69, 0.78, 0.69
+        - 1.37, 1.97, 1.38
 
-   The range is centred on zero input difference to within 0.04 mV. Code 64 sits 0.8 to 1.4 steps below the middle, because bit 6 weighs 1.6 to 2.8 steps more than bits 0 to 5 together (the step from code 63 to 64).
+   At 0.200 V the carry steps are 0.90, 1.14 and 0.90 mean steps at tt, 0.63, 0.67 and 0.63 at ss and 1.28, 1.80 and 1.29 at ff, and the ranges are 1.1 to 1.3% narrower than with the first sizes. A smaller bit 6 would bring ff's step from code 63 to 64 under 1.4 mean steps but takes the same step at ss below 0.6 and, at the comparator bench's 0.25 V common mode, toward the wrong sign (0.46 mV at ss now), because that step differs between ss and ff by about 1.3 mean steps whatever the size. The comparator bench gives comp_trim_monotonic = 1 and comp_q_stable = 1 at tt, ss and ff with these sizes.
 
-   The codes that the calibration needs are not centred there. Each seed goes from its offset trim code V0 up to its swap flip Vs, and its final trim lies at V0 − (Vs − V0)/2, so the codes reach twice as far above V0 as below it. The nominal detector takes its offset trim at code 63 at every corner and flips in swap mode at codes 77, 74 and 81 at tt, ss and ff, because its normal and swapped outputs sit about +18 and −18 mV from the null at quadrature, the port asymmetry that the swap trim removes. Over seeds 1 to 12 of the loop bench's detector mismatch run (CI run of commit 0d9739b, schematic) the codes are:
+   The present mixer puts the filter's common mode at 0.205, 0.201 and 0.209 V at tt, ss and ff (loop bench of commit 6676846), within 0.01 V of the 0.200 V column above. The codes that the calibration needs sit about the middle of the range now that the nominal nulls lie within 0.8 ps of quadrature: in that run the nominal detector of the detector bench takes its offset trim at code 64, 64 and 63 and flips in swap mode at 66, 65 and 68 at tt, ss and ff, and the whole IP takes its offset trim at 64, 64 and 63 and flips at 63, 62 and 63. Over both sets of draws of that run the codes are:
 
    .. list-table::
       :header-rows: 1
 
-      * - Codes
+      * - Codes, seeds 1 to 12 and 1001 to 1012
         - tt
         - ss
         - ff
       * - offset trim
-        - 54 to 77
-        - 54 to 75
-        - 53 to 79
+        - 48 to 82
+        - 48 to 82
+        - 47 to 84
       * - swap flip
-        - 50 to 97
-        - 52 to 90
-        - 47 to 109
+        - 47 to 93
+        - 46 to 88
+        - 47 to 100
       * - final trim
-        - 41 to 68
-        - 45 to 69
-        - 35 to 66
+        - 48 to 82
+        - 49 to 81
+        - 46 to 85
       * - middle of the codes used
-        - 69
-        - 67.5
-        - 72
+        - 70
+        - 67
+        - 73
       * - spare codes below and above
-        - 41 and 30
-        - 45 and 37
-        - 35 and 18
+        - 47 and 34
+        - 46 and 39
+        - 46 and 27
 
-   The codes used are centred 4 to 8.5 codes above the middle of the range (63.5), which is 11 to 16 mV lower in threshold. Centring them would take every threshold about 13 mV lower at the filter's common mode (about 6 codes), for example a fixed offset in the comparator. That would leave 25 to 42 spare codes on either side at every corner, against 18 to 45 now. With every wire load doubled the nominal detector's swap flip at ff moves from code 81 to 98 and the step falls to 1.50 mV, and one seed's swap target (−83.28 mV) fell 4.76 mV below its range (Doubled wire loads). A table 13 mV lower would have put that target inside the range. The comparator circuit is unchanged, and the twelve seeds bound the codes only roughly (the 30-seed runs at ss and ff have not been made).
+   The offset trim's spread is the comparator's own offset, about 9 codes of sigma, and the swap flips spread by twice the timing offset in codes. No draw ends a search at code 0 or 127 (calibration_range_ends 0 at every corner). The codes used still sit 3.5 to 9.5 codes above the middle of the range (63.5), because the swap flips reach further above the offset trims than below them.
 
 Calibration residual
-   The detector mismatch run (``python3 benches/detector.py mismatch 12``, or ``make detector-mismatch``) calibrates every seed as the sequencer would. The offset trim nulls the mean of both test-mode readings, the swap search finds the code at which swap mode flips with the line held at the offset-trimmed lock, and the trim is then set to V0 − (Vs − V0)/2 in codes, halves rounded toward V0. The threshold at each seed's final code is measured directly, and seed 1 is also run at its computed trim with its own comparator 0.2 ps either side of the predicted null. At every corner its decisions bracket the null. Line supply near lock is 0.71, 0.76 and 0.66 of VDD at tt, ss and ff.
+   The detector mismatch run (``python3 benches/detector.py mismatch 12``, or ``make detector-mismatch``) calibrates every seed as the sequencer would. The offset trim nulls the mean of both test-mode readings, the swap search finds the code at which swap mode flips with the line held at the offset-trimmed lock, and the trim is then set to V0 − (Vs − V0)/2 in codes, halves rounded toward V0. The threshold at each seed's final code is measured directly, and seed 1 is also run at its computed trim with its own comparator 0.2 ps either side of the predicted null. At every corner its decisions bracket the null. In the loop bench the run takes the loop's lock supply (0.4472, 0.4465 and 0.4489 V at tt, ss and ff) and both sets of draws, seeds 1 to 12 and 1001 to 1012, and reads each configuration's slope along the line's supply path (Swap trim along the supply path).
 
    .. list-table::
       :header-rows: 1
 
-      * - Figure over seeds 1 to 12 (ps)
+      * - Figure (ps), first set / second set
         - tt
         - ss
         - ff
       * - untrimmed, comparator at code 64 (static_error_untrimmed_ps)
-        - 7.30
-        - 7.76
-        - 7.63
+        - 8.30 / 11.81
+        - 9.46 / 14.51
+        - 7.86 / 10.74
       * - null of selector, mixer and filter
-        - 4.58
-        - 4.53
-        - 5.38
+        - 3.05 / 4.06
+        - 2.69 / 3.42
+        - 3.54 / 4.70
       * - after the offset trim alone
-        - 4.69
-        - 4.64
-        - 5.48
+        - 2.90 / 3.95
+        - 2.44 / 3.40
+        - 3.67 / 4.83
       * - mean of normal and swapped nulls
-        - 0.60
-        - 0.49
-        - 0.72
+        - 0.48 / 0.66
+        - 0.53 / 0.68
+        - 0.49 / 0.58
       * - selector's share of the swap residual
-        - 0.045
-        - 0.078
-        - 0.037
+        - 0.100 / 0.139
+        - 0.133 / 0.199
+        - 0.060 / 0.086
       * - calibrated residual (detector_residual_ps)
-        - 1.07 (mean +0.16, σ 0.30)
-        - 0.81 (mean +0.17, σ 0.21)
-        - 0.96 (mean +0.14, σ 0.28)
-      * - CPU of the run (s)
-        - 385
-        - 429
-        - 906
+        - 0.74 (mean +0.07, σ 0.22) / 1.18 (mean −0.03, σ 0.39)
+        - 0.92 (mean +0.22, σ 0.24) / 1.22 (mean +0.15, σ 0.36)
+        - 0.68 (mean −0.03, σ 0.22) / 1.11 (mean −0.00, σ 0.37)
+      * - CPU of the run, both sets (s)
+        - 847
+        - 818
+        - 856
 
-   The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: the seeds' 5 ns front-end runs take about 240 s, the comparator searches about 100 s, and at ff the stopped comparator decks more than double the searches.
+   The figures are those of the loop bench of commit 6676846 (schematic, three loop benches side by side on eight cores). With the loop's tap error (−0.537, +0.114 and −0.984 ps) they give static_error 1.276, 1.038 and 1.660 ps and static_error_second_draws 1.719, 1.331 and 2.093 ps at tt, ss and ff.
 
-   The 30-seed run at tt (``make detector-mismatch30``, seeds 1 to 30, line supply 0.71 VDD, 1569 s of CPU) gives a calibrated residual of 1.16 ps (mean +0.06 ps, σ 0.37 ps), untrimmed 7.33 ps, a mean of normal and swapped nulls of 0.76 ps and a selector share of 0.054 ps.
+   The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the part of each draw's timing offset that unequal slopes along the supply path leave (Swap trim along the supply path) and the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: both sets take 818 to 856 s.
+
+   On the first mixer, the 30-seed run at tt (``make detector-mismatch30``, seeds 1 to 30, line supply 0.71 VDD, 1569 s of CPU) gives a calibrated residual of 1.16 ps (mean +0.06 ps, σ 0.37 ps), untrimmed 7.33 ps, a mean of normal and swapped nulls of 0.76 ps and a selector share of 0.054 ps.
 
    The 30-seed runs at ss and ff (``make CORNER=ss detector-mismatch30`` and the same at ff, commit e44fbc7, line supply 0.5054 V at ss and 0.4851 V at ff, transistor schematics) give a calibrated residual of 1.06 ps at ss (mean -0.19 ps, σ 0.29 ps, untrimmed 7.70 ps) and 1.31 ps at ff (mean -0.02 ps, σ 0.43 ps, untrimmed 7.53 ps), in about 660 s of CPU each. At ff the run's own check passed: seed 1, run whole at its computed trim 0.2 ps either side of its computed null, read early on the early side and late on the late side. At ss the check failed. Seed 1 (trim 60, computed residual -0.169 ps) read late on both sides (77.76 and 78.16 ps), so its true null lies more than 0.2 ps early of the computed one. In the loop bench at ss, whose line supply and offset trim point differ, the same seed's check passed. The ss figure is therefore not confirmed by its own check, which stays open in signoff/pending (dr12_detector_mismatch).
 
+Swap trim along the supply path
+   A second set of twelve draws (seeds 1001 to 1012, each drawn from one ``random.Random(seed)`` stream over the selector, mixer and comparator in file order) gave the detector mismatch run a calibrated residual of 2.02 ps at tt and 0.4472 V, against 1.29 ps for seeds 1 to 12, with swap flips up to code 124. On the whole IP the two port configurations read different slopes when the tap moves with the DAC code: ``make detector-top`` at tt (codes 10 and 18 of band 1, whole IP open-loop, schematic) read −6.70 mV/ps normal and −7.75 mV/ps swapped, while the mismatch run, which moved the tap at a fixed VREG, used −7.57 and −7.38 mV/ps.
+
+   Cause. VREG supplies the detector as well as the line, and the detector's timing offset moves with its supply: the nominal detector's normal null moved by −0.041 ps/mV and its swapped null by +0.053 ps/mV at tt, and those of draw 1005 by −0.128 and +0.138 ps/mV. Along the loop's path (0.37 ps of tap delay a mV at the lock point) the normal slope therefore falls and the swapped one rises. The swap trim halves the code distance from the offset trim to the swap flip, which is exact only for equal slopes, so a draw with timing offset e keeps about e (1 − swapped slope / normal slope), and the ratio itself grows with e (1.23 nominal, 2.2 for draw 1005). The timing offset came from the mixer's 2-fin input inverters, 0.6 to 0.94 ps a device sigma and 2.3 ps in all (each device of the selector and mixer moved alone by its sigma, tt), and the nominal detector carried 2.4 ps of its own, so every draw's swap flip started 14 to 16 codes above its offset trim. Draws 1004 and 1005 (timing offsets 6.5 and 11 ps) put the swap target past code 127, where the sequencer raises ERROR.
+
+   Bench. The detector mismatch run now reads each configuration's slope along that path, from a second channel with the tap 4 ps late and VREG lowered by 4 ps over the line's gain (from the loop's own fit), for the nominal detector and for every seed, and its check runs each side on the supply at which the loop would put the tap there. Both sets run beside the loop run, every search that ends at code 0 or 127 counts in ``calibration_range_ends``, and a set with such a draw prints no residual. On the unchanged detector the loop bench at tt (commit 48a740e) then gave static_error 2.601 ps, two draws of the second set at a range end and no figure for that set. The loop run at the nominal trim settled 0.467 ps early, where the arithmetic along the path puts it 0.448 ps early. ``make detector-top`` compares the bench's path slopes with the whole IP's at the whole IP's own line gain (0.412 ps/mV): within 0.6% normal and 3.4% swapped at tt.
+
+   The seed decks started with the clocks at mid-rail and only the filter at the nominal level, and the kick of the first edges, which the 3.76 ns seed run fits only in part, read both configurations 0.3 ps low once the mixer was larger (seeds without mismatch against the nominal run, 8-fin input inverters, tt). Every seed deck now starts from the nominal run's whole last point, 28 periods after time 0, with its clocks a period early so that they run on their waveforms from time 0. Seeds without mismatch then read within 0.05 ps of the nominal run, and with mismatch 3.76 ns seed runs agree with 9 ns ones. The duty bench's seeds start the same way.
+
+   Fix. The mixer's input inverters are 16 fins, its stacks 24 fins and the switching quad 16 fins. The quad's pmos switches had moved the mean of both nulls, which the swap trim keeps, by 0.15 ps a device sigma at 4 fins (0.30 ps in all), and over both sets that mean's sigma is now 0.13 to 0.15 ps. The RF dummy load is 19 fins, which puts the nominal nulls of the detector bench within 0.8 ps of quadrature at every corner, the normal one late (+0.35, +0.13 and +0.75 ps at tt, ss and ff, model bench), so the nominal swap flip lies within two codes of the offset trim. Band search reads the normal null before the swap trim, and with 22 fins it sat 0.48 ps early at ss, where band 0's fast margin at 105 C is under 1 ps: the model bench's band search then missed band 0 at 4 GHz. The selector's dummy buffers and the line's selector copies follow the input inverters, which adds 56 fins of rvt gate to every tap, and the line's fixed loads are 22 fins smaller on each side to give it back. With 12 and 28 fewer the band bench's ss, 105 C fast margin moved by +0.11 and +0.28 ps, and with 22 fewer every band margin at tt, ss and ff (-40 and 105 C) lies within 0.1 ps of the CI run of commit a8c05f3. The benches that stand in for the detector with gate pairs (band, model, noise, interpolator, psrr, regulator step) carry the same 56 fins on the taps the selector reads. Bits 5 and 6 of the comparator trim are 1637 and 2726 aF (Trim range and the codes of the calibration).
+
+   Attempts, each a detector mismatch run of both sets at the lock supplies (0.4472, 0.4453 and 0.4494 V at tt, ss and ff), schematic. Figures are the calibrated residual of the first and second set in ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mixer
+        - tt
+        - ss
+        - ff
+        - Result
+      * - 2-fin input inverters, 6-fin stacks, 4-fin quad (before)
+        - 2.83, two draws at code 127
+        -
+        -
+        - timing offset sigma 3.0 ps, slope ratio 1.29 ± 0.30
+      * - 8-fin input inverters, 12-fin stacks, 16-fin slvt quad
+        - 1.05 and 1.00
+        - 0.86 and 0.97
+        - 0.77 and 1.85
+        - draw 1005 at ff: timing offset 3.1 ps, slope ratio 1.48, residual −1.56 ps
+      * - 8-fin input inverters, 12-fin stacks, 16-fin rvt quad
+        - 1.32 and 1.30
+        -
+        -
+        - slopes alike along the path (ratio 1.05 ± 0.11) but the mean of both nulls at 0.27 ps sigma, from the quad's smaller overdrive
+      * - 16-fin input inverters, 12-fin stacks
+        - 1.01 and 0.77
+        - 1.07 and 1.10
+        - 1.11 and 1.25
+        - the loop settled 1.92, 1.49 and 0.98 ps early (clean-clone CI run of commit c073673), see below
+      * - 16-fin input inverters, 48-fin stacks
+        - 0.89 and 1.39
+        - 1.61 and 1.65
+        - 0.70 and 1.61
+        - timing offset sigma 0.99 to 1.17 ps; an rvt quad on these stacks gave 0.74 and 1.48 at tt
+      * - 16-fin input inverters, 24-fin stacks, 22-fin dummy
+        - 0.56 and 0.97
+        - 0.74 and 1.15
+        - 0.88 and 0.92
+        - timing offset sigma 0.84 to 1.02 ps, slope ratio 1.08 to 1.24, codes 43 to 96
+      * - the same with the 19-fin dummy (adopted; loop bench of commit 6676846)
+        - 0.74 and 1.18
+        - 0.92 and 1.22
+        - 0.68 and 1.11
+        - slope ratio 0.93 to 1.46, codes 46 to 100; static_error_second_draws 2.093 ps at ff, see below
+
+   The nominal trim from the whole IP. With 12-fin stacks the loop settled 1.92, 1.49 and 0.98 ps early at tt, ss and ff, where the detector bench's arithmetic put its nominal trim 0.48 ps early at most. Open-loop runs of the whole IP (``make detector-top``, tt) put the normal null 1.3 ps and the swapped null 0.3 ps from the bench's, so the bench's drivers gave the nominal detector another timing offset than the line's taps do. The lightly loaded input inverters' delay follows the edge at their input: with 12, 24 and 48-fin stacks the whole IP's normal null sat 1.3, 1.0 and 0.3 ps from the bench's. Drivers sized to the line's edges at tt (L rising in 45 ps and falling in 36 ps, P2 in 48 and 41 ps, 10 to 90 percent) moved the bench's normal and swapped nulls both early, by 1.2 and 1.8 ps (−1.50 and −1.60 ps against the whole IP's −1.62 and +0.49 ps), and driving P4 and P0 as the line does changed neither, so no driver of the bench stands in for the whole IP's nominal detector. The loop bench therefore calibrates the nominal detector on the whole IP, as the sequencer does: six open-loop runs at the lock estimate (normal and swap two codes either side, both test-mode configurations at it) give the offset and swap trims with the detector bench's comparator table, and the loop runs at that trim. At tt this gives offset trim 64, swap flip 60 and trim 66 (predicted residual −0.13 ps), where the bench gives 64, 63 and 64, in 332 s of CPU. The detector bench still calibrates every draw of both sets.
+
+   The trim's quantization takes a large share of what is left. A code is 0.37 ps at tt and 0.48 ps at ss along the path, the offset search's rounding passes into the result whole and the halving's by half.
+
+   Result. With the whole IP's trims the loop bench of commit 6676846 (schematic) settles with a tap error of −0.537, +0.114 and −0.984 ps at tt, ss and ff, and gives static_error 1.276, 1.038 and 1.660 ps on seeds 1 to 12 and static_error_second_draws 1.719, 1.331 and 2.093 ps on the second set, with no draw at a range end. The second set misses at ff by 0.09 ps (signoff/pending). There the whole IP's trims (offset 63, swap flip 63) leave its open-loop nulls 0.50 ps early of quadrature, and the closed loop sits another 0.49 ps early, dithering between codes 23 and 24 where the whole IP's normal output crosses the comparator's threshold at code 21.8. Two parts of that are known. The comparator decides on the filter's output at its clock edge, not on its mean: the filter carries a ripple of about 3 mV peak to peak at the input clock, and the clock edge (CKDIV, 80 ps into the input period at ff) falls near its low point, so the comparator reads 1.38 mV below the mean in the loop (0.44 mV at tt and under 0.05 mV at ss, where the edge falls 102 and 131 ps into the period). The whole IP's open-loop runs at ff read the same 1.48 to 1.51 mV in both port configurations and 0.00 to 0.03 mV in both test modes, so the offset trim does not see it and the swap trim does not remove it: it moves the lock by about 0.23 ps at 6 mV/ps, as it would on silicon. The rest is the threshold table, whose bit weights the nominal stage reads on a grid of 0.78 mV cells (1.56 mV for bit 0 at ff, where the comparator bench gives a 1.854 mV mean step), and the integrator's dither. A third pole between the filter and the comparator, which takes the ripple down without slowing the loop's decisions, is the next step; it changes the detector's time constants, which the committed model fits and the logic bench follow.
+
 Duty-mode bench
-   The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.58 mV/ps and the inverted one −3.58 mV/ps (3.50 and −3.50 at ss), and each comparator decision has the sign of its filter output. With select 2 wired straight (the fault patch) the inverted polarity reads +3.55 mV/ps, the sign check fails and the mean of both polarities reads 0.00 ps for a 3 ps error (run at tt in a patched copy). Nominal cells read a known +3 ps as 2.95 ps in either polarity. With mismatch on selector and mixer (seeds 1 to 12, 296 s of CPU for the whole bench at tt, 43 s at ss and 31 s at ff without the seeds) one polarity alone is off by a figure of 7.7 ps (σ about 2.5 ps, from the LO buffer), and the mean of both by 0.13 ps, which is the selector's path mismatch. Three of these seeds run for 12 ns read the mean 0.02 to 0.06 ps below the 5 ns runs. The seeds run at tt only; ss and ff print slope and sign.
+   The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.32 mV/ps and the inverted one −3.32 mV/ps, nominal cells read a known +3 ps as 2.99 and 3.00 ps, and each comparator decision has the sign of its filter output (``HABQDLL_CORNER=tt python3 benches/duty.py``, commit 6676846, schematic, 32 s of CPU). On the first mixer the fault patch (select 2 wired straight) made the inverted polarity read +3.55 mV/ps, so the sign check failed and the mean of both polarities read 0.00 ps for a 3 ps error.
+
+   The mismatch bench (``python3 benches/duty.py --seeds``, duty_mismatch in sign-off, seeds 1 to 12, tt only) reads each seed's two polarities at +3 ps, each seed starting from the nominal run's last point, and takes the mean of both with the nominal direct slope. Its decks run with a 2 ps step. With the 4 ps step of the detector's decks, seeds without mismatch read the mean 0.105 ps low (2.895 against the nominal deck's 2.997 ps): a seed deck started afresh settled at 9.583 mV where the nominal deck of the same cells settled at 9.926 mV, because that step moves a settled level by up to 2.6% with the other channels' edges in the deck. With 2 ps both settle at 9.61 to 9.62 mV, and with 1 ps at about 9.67 mV (tt, +3 ps, runs of 12 to 20 ns). With 4 ps the bench read duty_mean_error 0.304 ps (clean-clone CI run of commit 4aa801c); with 2 ps it reads 0.186 ps (mean −0.025 ps, σ 0.054 ps) and one polarity alone 2.84 ps, in 258 s of CPU (commit 6676846, tt, schematic). Runs with mismatch on one part alone (4 ps step) spread the mean of both polarities by σ 0.049 ps from the selector and 0.029 ps from the mixer, whose input inverters give 0.026 ps of it. The seeds run at tt only; ss and ff print slope and sign.
 
 Nominal null with the selector
-   The detector bench at tt (selector, mixer, filter and comparator, no mismatch, 370 s of CPU) reads a gain of 7.69 mV/ps, a null 0.79 ps late (0.26 ps without the selector), a test-mode output of −3.08 mV and a filter settling time of 10.6 ns. The selector loads LO and RF alike, but the RF buffer's dummy load was sized for a null near quadrature without it. The swap trim takes this offset out with the rest, so the dummy is left as it is.
+   The detector bench at tt (selector, mixer, filter and comparator, no mismatch, 370 s of CPU) read a gain of 7.69 mV/ps with the first mixer, a null 0.79 ps late (0.26 ps without the selector), a test-mode output of −3.08 mV and a filter settling time of 10.6 ns. The selector loads LO and RF alike, but the RF buffer's dummy load had been sized for a null near quadrature without it, and the swap trim took that offset out with the rest. The present mixer's dummy is sized with the selector (Null error from unequal buffer loads). Its fit in the model bench at tt (schematic, the committed tt fit) reads a gain of 6.14 mV/ps, a timing offset of +0.29 ps, a test-mode output of −20.2 mV in normal mode, which the offset trim cancels against the swapped one, and filter time constants of 0.5 and 1.1 ns. The detector bench itself has not been run on the present mixer.
 
 Interpolator and sampler
 ------------------------
@@ -3007,6 +3068,9 @@ Logic bench with the measured comparator noise
    Supply jitter and the ripple's phase (design review DR3). At 3.2 GHz the 200 MHz updates are locked to the 100 MHz ripple, so the loop's decisions could turn the ripple into code steps that depend on its phase. The loop model now starts the ripple (30 mV pk-pk, 100 MHz, comparator noise off as in the transistor run) in lock at 16 phases and reads the 90-degree tap's peak-to-peak error over three ripple periods after 5 ns (``model.ripple_phase_spread``). The spread over the phases, as a share of the largest, is the project row supply_jitter_ripple_phase (at most 10% at ss). The model bench at ss (``signoff sim signoff/habqdll.toml model --corner ss`` at commit 1f9fa39 plus this change) gave 0.242 ps pk-pk at every phase, a spread of 0.0005%, with LOCK held: the two decisions a ripple period read the ripple at opposite phases and never make the four equal decisions of a code step. The transistor figure (1.88 ps at the interpolator output) is mostly the direct VDD paths of the interpolator and its gates, which the model does not carry; over whole ripple periods their peak-to-peak does not depend on the phase. In the linear test plant with a pass-through VREG ripple, some phases do add a code step (0.4 ps), which tests/test_model.py keeps as the known answer of the measure.
 
    Lock time, attempt 3: acquire after band search now starts from the slow guard (code 6), where band search leaves the code, instead of the fast guard (code 121). The worst case of the lock time is the slowest input, 2.5 GHz, which band search finds last (band 3, three bands rejected) and whose null lies near the slow end of that band, 60 codes from code 121. In the model with the fits of the clean-clone CI run of commit 0d9739b the worst lock time went from 3.878, 3.753 and 4.032 µs to 3.712, 3.600 and 3.667 µs at tt, ss and ff; tracking bandwidth and the VDD-step excursions are unchanged, and nulls near code 121 now take up to about 60 updates longer (at most 3.56 µs at tt). The logic bench then gave 24 passed and 2 failed (swap_trim_on_a_timing_offset at -4 ps now passes, with 0.02 steps from the null), cold start in 527 updates against 580 and a dither spread of 1 LSB against 2. In the Icarus harness one noisy cold start (tests/test_rtl.py, 15% of decisions flipped within 3 trim codes of the threshold, seed 7) now lands DTRIM at 13 against 12: a majority of 8 with that flip rate is wrong about once in 20 votes near the threshold, and that case stays as a listed expected failure.
+
+Logic bench around the resized detector
+   The committed fits were made again after the detector was resized (Detector and calibration, Swap trim along the supply path). In the tt fit the detector's gain fell from 7.49 to 6.14 mV/ps, its timing offset went from +2.51 to +0.29 ps, the comparator's trim step from 2.31 to 2.00 mV and the test-mode output from −5.1 to −20.2 mV, and the comparator noise estimate is 2.44 mV rms. Around it the logic bench (``python3 benches/rtl.py``, the committed tt fit of commit 4aa801c) lists three misses of 26: hold_off_the_null (0.778 of the decisions 1 LSB off the null read late) and input_at_4p2ghz_raises_error as before, and harmonic_escape_from_the_longest_delay, which after the failed harmonic check is still in the check in band 3 at code 112. An intermediate fit with 12-fin mixer stacks listed five, and cold_start, harmonic_escape_from_the_longest_delay and swap_trim_on_a_timing_offset at +4 ps each passed there with one parameter of the earlier fit put back (the timing offset, the filter's time constants and the trim step). Each of these cases compares a search through the comparator's noise with the plant's noiseless answer within one code, so a change of the plant reshuffles which of them pass. The harmonic escape has not been analysed further and stays a listed miss (signoff/pending, logic_bench_failures).
 
 Run cost of the CI run
    The CI run of commit 4efecf2, with four sign-off jobs on eight cores, did not finish within its 120 minutes. A sign-off run of the same commit on a clean clone here, with eight jobs on the eight cores and nothing else running beside it (run folder runs/ci_head), had finished every bench but the loop's after 47 minutes and the loop bench after 67 minutes, and its faults ran after that. Its benches took about 166 minutes of CPU without the loop bench, and the loop bench 48.1, 52.4 and 55.6 minutes at tt, ss and ff (loop run 1829, 2072 and 2274 s, detector mismatch run 661, 692 and 689 s, model fit 360, 345 and 322 s), all raised by the load of eight jobs. The model bench took 637 to 708 s a corner, and the fault on vdd_step_lock runs it again at all three. About 300 minutes of CPU cannot end within 120 minutes on four jobs, so CI now runs one job a core: more jobs raise every bench's CPU time with the load, but the wall time is the limit that a landing must meet, and the CPU sum is printed with the job count at which it was measured. The plan's four jobs on eight cores stand again once the sum is under 180 minutes (run_cost in signoff/pending).
