@@ -151,6 +151,25 @@ def top_run(folder, band, code, mode, vdd, stop=STOP):
             "record": (times, means * 1e3), "last_mv": last * 1e3}
 
 
+def run_jobs(jobs, band, vdd):
+    """Open-loop runs of the whole IP side by side, jobs keyed by (mode, code) to their folders, and
+    the CPU of all of them; any run that fails fails the whole, naming each failure."""
+    started = os.times()
+    runs, failures = {}, []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(top_run, path, band, key[1], key[0], vdd) for key, path in jobs.items()}
+        for key, future in futures.items():
+            try:
+                runs[key] = future.result()
+            except (ngspice.SimulationError, measure.MeasureError, rawfile.RawError, OSError) as error:
+                failures.append(f"{key[0]} mode, code {key[1]}: {error}")
+    ended = os.times()
+    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
+    return runs, cpu
+
+
 # the whole IP's nominal calibration: both port configurations two codes either side of the lock
 # estimate, and the test mode in both at the estimate
 CALIBRATION_STEP = 2
@@ -191,19 +210,7 @@ def top_calibration(folder, band, code, vdd, table):
         raise measure.MeasureError(f"codes {codes[0]} and {codes[1]} leave the DAC")
     jobs = {(mode, value): folder / f"{mode}_c{value}" for mode in MODES for value in codes}
     jobs |= {(mode, code): folder / f"{mode}_c{code}" for mode in OFFSET_MODES}
-    started = os.times()
-    runs, failures = {}, []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(top_run, path, band, key[1], key[0], vdd) for key, path in jobs.items()}
-        for key, future in futures.items():
-            try:
-                runs[key] = future.result()
-            except (ngspice.SimulationError, measure.MeasureError, rawfile.RawError, OSError) as error:
-                failures.append(f"{key[0]} mode, code {key[1]}: {error}")
-    ended = os.times()
-    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
-    if failures:
-        raise measure.MeasureError("; ".join(failures))
+    runs, cpu = run_jobs(jobs, band, vdd)
     levels, _, _ = settled_levels({key: run["record"] for key, run in runs.items()})
     for key, run in runs.items():
         run["level_mv"] = levels[key]
@@ -230,20 +237,8 @@ def main():
           f"record {RECORD_START * 1e9:g} to {STOP * 1e9:.3f} ns", file=sys.stderr)
 
     # four runs of the whole IP, side by side
-    started = os.times()
     jobs = {(mode, code): folder / f"{mode}_c{code}" for mode in MODES for code in codes}
-    runs, failures = {}, []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(top_run, path, band, key[1], key[0], vdd) for key, path in jobs.items()}
-        for key, future in futures.items():
-            try:
-                runs[key] = future.result()
-            except (ngspice.SimulationError, measure.MeasureError, rawfile.RawError, OSError) as error:
-                failures.append(f"{key[0]} mode, code {key[1]}: {error}")
-    ended = os.times()
-    cpu_top = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
-    if failures:
-        raise measure.MeasureError("; ".join(failures))
+    runs, cpu_top = run_jobs(jobs, band, vdd)
 
     # settled levels and slopes
     levels, taus, misfits = settled_levels({key: run["record"] for key, run in runs.items()})

@@ -152,3 +152,30 @@ def test_whole_ip_calibration_fails_without_a_run_or_with_equal_delays():
         detector_top.calibration_row(runs, (12, 16), 14, table, 78.125)
     with pytest.raises(MeasureError):
         detector_top.calibration_row(calibration_runs(1.0, delays=(78.0, 78.0)), (12, 16), 14, table, 78.125)
+
+
+def test_run_jobs_keys_each_run_by_its_mode_and_code(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(path, band, code, mode, vdd):
+        seen.append((path.name, band, code, mode, vdd))
+        return {"mode": mode, "code": code}
+
+    monkeypatch.setattr(detector_top, "top_run", fake_run)
+    jobs = {("normal", 10): tmp_path / "normal_c10", ("swap", 18): tmp_path / "swap_c18"}
+    result, cpu = detector_top.run_jobs(jobs, 1, 0.7)
+    assert result == {("normal", 10): {"mode": "normal", "code": 10}, ("swap", 18): {"mode": "swap", "code": 18}}
+    assert sorted(seen) == [("normal_c10", 1, 10, "normal", 0.7), ("swap_c18", 1, 18, "swap", 0.7)]
+    assert cpu >= 0
+
+
+def test_run_jobs_fails_naming_every_failed_run(tmp_path, monkeypatch):
+    def fake_run(path, band, code, mode, vdd):
+        if mode == "swap":
+            raise MeasureError("no settled delay")
+        return {"mode": mode}
+
+    monkeypatch.setattr(detector_top, "top_run", fake_run)
+    jobs = {("normal", 10): tmp_path / "a", ("swap", 10): tmp_path / "b", ("swap", 18): tmp_path / "c"}
+    with pytest.raises(MeasureError, match=r"swap mode, code 10: no settled delay; swap mode, code 18"):
+        detector_top.run_jobs(jobs, 1, 0.7)
