@@ -393,7 +393,7 @@ Notes on the table:
 
 * Mismatch figures (``tap_spacing``, ``duty_mean_error`` and the detector part of ``static_error``) are the larger of the worst seed and \|mean\| + 3σ over seeds 1 to 12, with a threshold offset of 15 mV × sqrt(2/nfin) on every device. ``static_error_second_draws`` takes the detector part from a second set of twelve draws (seeds 1001 to 1012), and ``calibration_range_ends`` counts the draws of both sets whose offset or swap search ends at code 0 or 127. The detector's slopes are read along the line's supply path, as the loop moves the tap.
 * The loop run starts 13 to 16 codes from lock with the trims that the bench's own calibration of the nominal detector on the whole IP finds, and the lock window register at 16. The model shows the default window of 64.
-* ``power`` is the power of the transistor blocks at 3.2 GHz in lock at tt. The logic's power comes from the OpenROAD flow, which is not yet run, so the total against 6 mW is not yet known.
+* ``power`` is the power of the transistor blocks at 3.2 GHz in lock at tt. The logic's power from the OpenROAD flow is the ``logic_power`` row, and the two add to 3.82 mW at tt against 6 mW.
 
 Plots
 -----
