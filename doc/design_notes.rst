@@ -1338,7 +1338,7 @@ Swap trim along the supply path
 Duty-mode bench
    The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.32 mV/ps and the inverted one −3.32 mV/ps, nominal cells read a known +3 ps as 2.99 and 3.00 ps, and each comparator decision has the sign of its filter output (``HABQDLL_CORNER=tt python3 benches/duty.py``, commit 6676846, schematic, 32 s of CPU). On the first mixer the fault patch (select 2 wired straight) made the inverted polarity read +3.55 mV/ps, so the sign check failed and the mean of both polarities read 0.00 ps for a 3 ps error.
 
-   The mismatch bench (``python3 benches/duty.py --seeds``, duty_mismatch in sign-off, seeds 1 to 12, tt only) reads each seed's two polarities at +3 ps, each seed starting from the nominal run's last point, and takes the mean of both with the nominal direct slope. Its decks run with a 2 ps step. With the 4 ps step of the detector's decks, seeds without mismatch read the mean 0.105 ps low (2.895 against the nominal deck's 2.997 ps): a seed deck started afresh settled at 9.583 mV where the nominal deck of the same cells settled at 9.926 mV, because that step moves a settled level by up to 2.6% with the other channels' edges in the deck. With 2 ps both settle at 9.61 to 9.62 mV, and with 1 ps at about 9.67 mV (tt, +3 ps, runs of 12 to 20 ns). With 4 ps the bench read duty_mean_error 0.304 ps (clean-clone CI run of commit 4aa801c); with 2 ps it reads 0.186 ps (mean −0.025 ps, σ 0.054 ps) and one polarity alone 2.84 ps, in 258 s of CPU (commit 6676846, tt, schematic). Runs with mismatch on one part alone (4 ps step) spread the mean of both polarities by σ 0.049 ps from the selector and 0.029 ps from the mixer, whose input inverters give 0.026 ps of it. The seeds run at tt only; ss and ff print slope and sign.
+   The mismatch bench (``python3 benches/duty.py --seeds``, duty_mismatch in sign-off, seeds 1 to 12, tt only) reads each seed's two polarities at +3 ps, each seed starting from the nominal run's last point, and takes the mean of both with the nominal direct slope. Its decks run with a 2 ps step. With the 4 ps step of the detector's decks, seeds without mismatch read the mean 0.105 ps low (2.895 against the nominal deck's 2.997 ps): a seed deck started afresh settled at 9.583 mV where the nominal deck of the same cells settled at 9.926 mV, because that step moves a settled level by up to 2.6% with the other channels' edges in the deck. With 2 ps both settle at 9.61 to 9.62 mV, and with 1 ps at about 9.67 mV (tt, +3 ps, runs of 12 to 20 ns). With 4 ps the bench read duty_mean_error 0.304 ps (clean-clone CI run of commit 4aa801c); with 2 ps it reads 0.186 ps (mean −0.025 ps, σ 0.054 ps) and one polarity alone 2.84 ps, in 258 s of CPU (commit 6676846, tt, schematic). Runs with mismatch on one part alone (4 ps step, commit 4aa801c, tt, schematic, seeds 1 to 12) spread the mean of both polarities by σ 0.049 ps from the selector and 0.029 ps from the mixer, whose input inverters give 0.026 ps of it. The seeds run at tt only; ss and ff print slope and sign.
 
 Nominal null with the selector
    The detector bench at tt (selector, mixer, filter and comparator, no mismatch, 370 s of CPU) read a gain of 7.69 mV/ps with the first mixer, a null 0.79 ps late (0.26 ps without the selector), a test-mode output of −3.08 mV and a filter settling time of 10.6 ns. The selector loads LO and RF alike, but the RF buffer's dummy load had been sized for a null near quadrature without it, and the swap trim took that offset out with the rest. The present mixer's dummy is sized with the selector (Null error from unequal buffer loads). Its fit in the model bench at tt (schematic, the committed tt fit) reads a gain of 6.14 mV/ps, a timing offset of +0.29 ps, a test-mode output of −20.2 mV in normal mode, which the offset trim cancels against the swapped one, and filter time constants of 0.5 and 1.1 ns. The detector bench itself has not been run on the present mixer.

@@ -105,7 +105,7 @@ def test_rail_start_leaves_other_sources_alone():
     assert not duty.MID_RAIL_START.search("VREG VREG 0 {vreg}\nVX X 0 pwl(0 0 2e-11 {vreg})")
 
 
-def test_seed_and_nominal_decks_of_the_mismatch_bench_take_the_fine_step(tmp_path, monkeypatch):
+def test_run_writes_the_step_it_is_given_into_its_deck(tmp_path, monkeypatch):
     decks = []
 
     def capture(text, folder, name):
