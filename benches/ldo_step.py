@@ -92,8 +92,8 @@ UPDATE_CYCLES = 16
 IGNORED_UPDATES = 4
 VREG_BAND = 0.22e-3
 DELAY_BAND = 0.1e-12
-# the detector filter of the tt fit (habqdll/params/tt.json)
-FILTER_TAUS = (1.4e-9, 1.5e-9)
+# the detector filter's two time constants in the tt fit (habqdll/params/tt.json), which a test compares
+FILTER_TAUS = (0.7e-9, 1.9e-9)
 FILTER_HOLD = 20e-9
 
 

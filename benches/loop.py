@@ -194,7 +194,8 @@ def probe_start(folder, code, band, vdd):
     values.update({f"xdut.{net.lower()}": value for net, value in bandbench.tap_start(vreg).items()})
     values.update({"xdut.ck": 0.0, "xdut.ckb": vreg, "xdut.xrx.vddp": vdd})
     values.update({f"xdut.xrx.{node}": vdd / 2 for node in ("dxp", "dxn", "dyp", "dyn")})
-    values.update({f"xdut.{node}": vreg / 2 for node in ("mxp", "mxn", "flp", "fln", "xlpf.mp", "xlpf.mn")})
+    filter_nodes = ("mxp", "mxn", "flp", "fln", "xlpf.mp", "xlpf.mn", "xlpf.m2p", "xlpf.m2n")
+    values.update({f"xdut.{node}": vreg / 2 for node in filter_nodes})
     return values, cpu
 
 

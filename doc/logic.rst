@@ -107,7 +107,7 @@ Every calibration reading is a vote of 8 decisions. A vote reads high when more 
    * - entering the harmonic check or a new set of samples in track
      - 1, after a two-flop synchroniser on S45 and S135
 
-The settling after a code, band or mode change is set by the filter's two time constants (1.4 and 1.5 ns in the tt fit), against which the regulator (640 MHz, damping 0.79) is fast. In the loop model at 4 GHz (4 ns an update) the largest band-search swing, 165 mV at the comparator from code 121 to code 6 in band 1, is within 0.009 trim steps of its final value at the fifth decision and within 0.11 steps at the fourth. Mode changes at the null move the comparator input by 27 mV or less. Both figures come from the model's plant with the tt fit (habqdll/params/tt.json) and its noise off. The regulator's fit comes from a step of four codes, so the settling of a full-range code step on transistors has not been measured.
+The settling after a code, band or mode change is set by the filter's two time constants (0.7 and 1.9 ns in the tt fit, which stand for the filter's three sections), against which the regulator (640 MHz, damping 0.79) is fast. In the loop model at 4 GHz (4 ns an update) the largest band-search swing, 206 mV at the comparator from code 121 to code 6 in band 1, is within 0.014 trim steps of its final value at the fifth decision and within 0.12 steps at the fourth. Mode changes at the null move the comparator input by 27 mV or less. Both figures come from the model's plant with the tt fit (habqdll/params/tt.json) and its noise off. The regulator's fit comes from a step of four codes, so the settling of a full-range code step on transistors has not been measured.
 
 A vote of 8 decisions against one of 16 changes the calibration little at the comparator noise expected. In the loop model (lock_time at 3.2 GHz, tt fit, seeds 1 to 40) the swap-trim result spread by 0.31 codes (standard deviation) with either count at 0.5 mV rms of noise, by 0.57 against 0.45 codes at 1.3 mV and by 0.67 against 0.55 codes at 2.2 mV. The mean tap error over the lock window spread by 0.13 against 0.10 ps at 1.3 mV and 0.17 against 0.13 ps at 2.2 mV, with a largest error of 0.41 ps (votes of 8, 2.2 mV).
 

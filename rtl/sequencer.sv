@@ -88,7 +88,7 @@ module sequencer #(
 
     // decisions ignored before a vote, on top of those taken while it starts (two for the first trial of
     // a search, else one); four in all after a code, band or mode change settle the largest band-search
-    // swing to a hundredth of a trim step at 4 GHz through the filter's 1.4 and 1.5 ns
+    // swing to 0.014 of a trim step at 4 GHz through the filter's 0.7 and 1.9 ns of the tt fit
     localparam logic [4:0] SETTLE_TRIM = 5'd0;
     localparam logic [4:0] SETTLE_LINE = 5'd2;
     localparam logic [4:0] SETTLE_MODE = 5'd2;

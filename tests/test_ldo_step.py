@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -143,12 +144,18 @@ def test_filter_settles_after_a_settled_line():
     edges = np.arange(0, 30e-9, 0.25e-9)
     delays = np.where(edges < START, 50e-12, 80e-12)
     settle, residual = ldo_step.filtered_settle(edges, delays, START, 29e-9, 80e-12)
-    assert settle == pytest.approx(11.45e-9, abs=0.05e-9)
+    # a 30 ps step comes within 0.1 ps at 11.71 ns, from the closed form of the tt fit's two poles
+    assert settle == pytest.approx(11.71e-9, abs=0.05e-9)
     a, b = ldo_step.FILTER_TAUS
     x = 16e-9
     expected = -30e-12 * (b * np.exp(-x / b) - a * np.exp(-x / a)) / (b - a)
     assert residual == pytest.approx(expected, rel=0.05)
     assert residual < 0
+
+
+def test_filter_time_constants_are_those_of_the_committed_tt_fit():
+    fit = json.loads((Path(__file__).resolve().parent.parent / "habqdll/params/tt.json").read_text())
+    assert list(ldo_step.FILTER_TAUS) == pytest.approx(fit["filter_taus_s"], rel=1e-9)
 
 
 def test_step_figures_take_the_worst_step_in_updates():
