@@ -36,6 +36,9 @@ Crossed select 2 of the LO selector
 Slew after 32 equal decisions
    The SLEW register resets to 32 rather than 16, because at 16 the ss loop ran a limit cycle of four codes (Closed loop, Code walk at ss).
 
+Low-pass filter of three sections
+   The detector's low-pass has three RC sections rather than two. The comparator samples the filter at one phase of the mixer's ripple at twice the input clock, an offset that neither the test mode nor the swap trim sees, and behind two sections it set about 0.23 ps of the static error at ff; the third section on the comparator's inputs takes it to under 0.01 ps (Detector and calibration, Swap trim along the supply path).
+
 Transistor loop run stops at lock
    The loop run stops once LOCK rises, with the lock window register preset to 16, and runs at a 4 ps maximum step at tt and ss and 3 ps at ff (Closed loop, Loop run cost).
 
@@ -1193,7 +1196,7 @@ Trim range and the codes of the calibration
 
    At 0.200 V the carry steps are 0.90, 1.14 and 0.90 mean steps at tt, 0.63, 0.67 and 0.63 at ss and 1.28, 1.80 and 1.29 at ff, and the ranges are 1.1 to 1.3% narrower than with the first sizes. A smaller bit 6 would bring ff's step from code 63 to 64 under 1.4 mean steps but takes the same step at ss below 0.6 and, at the comparator bench's 0.25 V common mode, toward the wrong sign (0.46 mV at ss now), because that step differs between ss and ff by about 1.3 mean steps whatever the size. The comparator bench gives comp_trim_monotonic = 1 and comp_q_stable = 1 at tt, ss and ff with these sizes.
 
-   The present mixer puts the filter's common mode at 0.205, 0.201 and 0.209 V at tt, ss and ff (loop bench of commit 6676846), within 0.01 V of the 0.200 V column above. The codes that the calibration needs sit about the middle of the range now that the nominal nulls lie within 0.8 ps of quadrature: in that run the nominal detector of the detector bench takes its offset trim at code 64, 64 and 63 and flips in swap mode at 66, 65 and 68 at tt, ss and ff, and the whole IP takes its offset trim at 64, 64 and 63 and flips at 63, 62 and 63. Over both sets of draws of that run the codes are:
+   The present mixer puts the filter's common mode at 0.205, 0.201 and 0.209 V at tt, ss and ff (loop bench of commit 6676846; the third filter section moves no DC level), within 0.01 V of the 0.200 V column above. The codes that the calibration needs sit about the middle of the range now that the nominal nulls lie within 0.8 ps of quadrature: in the loop bench on the circuit of commit b3e6160 the nominal detector of the detector bench takes its offset trim at code 64, 64 and 63 and flips in swap mode at 66, 65 and 68 at tt, ss and ff, and the whole IP takes its offset trim at 64, 64 and 63 and flips at 63, 62 and 63. Over both sets of draws of that run the codes are:
 
    .. list-table::
       :header-rows: 1
@@ -1207,20 +1210,20 @@ Trim range and the codes of the calibration
         - 48 to 82
         - 47 to 84
       * - swap flip
-        - 47 to 93
-        - 46 to 88
+        - 47 to 94
+        - 45 to 89
         - 47 to 100
       * - final trim
         - 48 to 82
-        - 49 to 81
+        - 49 to 82
         - 46 to 85
       * - middle of the codes used
-        - 70
+        - 70.5
         - 67
         - 73
       * - spare codes below and above
-        - 47 and 34
-        - 46 and 39
+        - 47 and 33
+        - 45 and 38
         - 46 and 27
 
    The offset trim's spread is the comparator's own offset, about 9 codes of sigma, and the swap flips spread by twice the timing offset in codes. No draw ends a search at code 0 or 127 (calibration_range_ends 0 at every corner). The codes used still sit 3.5 to 9.5 codes above the middle of the range (63.5), because the swap flips reach further above the offset trims than below them.
@@ -1236,37 +1239,37 @@ Calibration residual
         - ss
         - ff
       * - untrimmed, comparator at code 64 (static_error_untrimmed_ps)
-        - 8.30 / 11.81
-        - 9.46 / 14.51
-        - 7.86 / 10.74
+        - 8.33 / 11.82
+        - 9.48 / 14.36
+        - 7.84 / 10.73
       * - null of selector, mixer and filter
-        - 3.05 / 4.06
-        - 2.69 / 3.42
-        - 3.54 / 4.70
+        - 3.19 / 4.22
+        - 2.83 / 3.54
+        - 3.42 / 4.57
       * - after the offset trim alone
-        - 2.90 / 3.95
-        - 2.44 / 3.40
-        - 3.67 / 4.83
+        - 3.04 / 4.10
+        - 2.66 / 3.66
+        - 3.56 / 4.70
       * - mean of normal and swapped nulls
-        - 0.48 / 0.66
-        - 0.53 / 0.68
-        - 0.49 / 0.58
+        - 0.50 / 0.69
+        - 0.56 / 0.69
+        - 0.47 / 0.56
       * - selector's share of the swap residual
         - 0.100 / 0.139
         - 0.133 / 0.199
         - 0.060 / 0.086
       * - calibrated residual (detector_residual_ps)
-        - 0.74 (mean +0.07, σ 0.22) / 1.18 (mean −0.03, σ 0.39)
-        - 0.92 (mean +0.22, σ 0.24) / 1.22 (mean +0.15, σ 0.36)
-        - 0.68 (mean −0.03, σ 0.22) / 1.11 (mean −0.00, σ 0.37)
+        - 0.68 (mean +0.10, σ 0.19) / 1.11 (mean −0.05, σ 0.35)
+        - 1.00 (mean +0.09, σ 0.30) / 1.26 (mean +0.22, σ 0.35)
+        - 0.77 (mean −0.05, σ 0.24) / 0.93 (mean +0.06, σ 0.29)
       * - CPU of the run, both sets (s)
-        - 847
-        - 818
-        - 856
+        - 1599
+        - 1571
+        - 1649
 
-   The figures are those of the loop bench of commit 6676846 (schematic, three loop benches side by side on eight cores). With the loop's tap error (−0.537, +0.114 and −0.984 ps) they give static_error 1.276, 1.038 and 1.660 ps and static_error_second_draws 1.719, 1.331 and 2.093 ps at tt, ss and ff.
+   The figures are those of the loop bench on the circuit of commit b3e6160 (schematic, three loop benches side by side on eight cores beside the model fits of two corners; with the loop benches alone the run of commit 6676846 took 818 to 856 s). With the loop's tap error (−0.523, −0.136 and −0.538 ps) they give static_error 1.198, 1.133 and 1.312 ps and static_error_second_draws 1.635, 1.396 and 1.464 ps at tt, ss and ff.
 
-   The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the part of each draw's timing offset that unequal slopes along the supply path leave (Swap trim along the supply path) and the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: both sets take 818 to 856 s.
+   The residual follows the mean of the normal and swapped nulls seed by seed. That mean is the part of the mixer's offset that is not a timing offset and that the test mode, with the RF pair shorted, does not see. The rest is the part of each draw's timing offset that unequal slopes along the supply path leave (Swap trim along the supply path) and the quantization of two searches and the halving, up to about one step (0.2 to 0.3 ps). The run misses its CPU budget of 240 s a corner: both sets took 818 to 856 s in the loop bench of commit 6676846, three loop benches side by side on eight cores.
 
    On the first mixer, the 30-seed run at tt (``make detector-mismatch30``, seeds 1 to 30, line supply 0.71 VDD, 1569 s of CPU) gives a calibrated residual of 1.16 ps (mean +0.06 ps, σ 0.37 ps), untrimmed 7.33 ps, a mean of normal and swapped nulls of 0.76 ps and a selector share of 0.054 ps.
 
@@ -1288,7 +1291,7 @@ Swap trim along the supply path
    .. list-table::
       :header-rows: 1
 
-      * - Mixer
+      * - Detector
         - tt
         - ss
         - ff
@@ -1323,17 +1326,24 @@ Swap trim along the supply path
         - 0.74 and 1.15
         - 0.88 and 0.92
         - timing offset sigma 0.84 to 1.02 ps, slope ratio 1.08 to 1.24, codes 43 to 96
-      * - the same with the 19-fin dummy (adopted; loop bench of commit 6676846)
+      * - the same with the 19-fin dummy (loop bench of commit 6676846)
         - 0.74 and 1.18
         - 0.92 and 1.22
         - 0.68 and 1.11
         - slope ratio 0.93 to 1.46, codes 46 to 100; static_error_second_draws 2.093 ps at ff, see below
+      * - the same with a third filter section (adopted; loop bench on the circuit of commit b3e6160)
+        - 0.68 and 1.11
+        - 1.00 and 1.26
+        - 0.77 and 0.93
+        - codes 45 to 100; static_error_second_draws 1.635, 1.396 and 1.464 ps, see below
 
    The nominal trim from the whole IP. With 12-fin stacks the loop settled 1.92, 1.49 and 0.98 ps early at tt, ss and ff, where the detector bench's arithmetic put its nominal trim 0.48 ps early at most. Open-loop runs of the whole IP (``make detector-top``, tt) put the normal null 1.3 ps and the swapped null 0.3 ps from the bench's, so the bench's drivers gave the nominal detector another timing offset than the line's taps do. The lightly loaded input inverters' delay follows the edge at their input: with 12, 24 and 48-fin stacks the whole IP's normal null sat 1.3, 1.0 and 0.3 ps from the bench's. Drivers sized to the line's edges at tt (L rising in 45 ps and falling in 36 ps, P2 in 48 and 41 ps, 10 to 90 percent) moved the bench's normal and swapped nulls both early, by 1.2 and 1.8 ps (−1.50 and −1.60 ps against the whole IP's −1.62 and +0.49 ps), and driving P4 and P0 as the line does changed neither, so no driver of the bench stands in for the whole IP's nominal detector. The loop bench therefore calibrates the nominal detector on the whole IP, as the sequencer does: six open-loop runs at the lock estimate (normal and swap two codes either side, both test-mode configurations at it) give the offset and swap trims with the detector bench's comparator table, and the loop runs at that trim. At tt this gives offset trim 64, swap flip 60 and trim 66 (predicted residual −0.13 ps), where the bench gives 64, 63 and 64, in 332 s of CPU. The detector bench still calibrates every draw of both sets.
 
    The trim's quantization takes a large share of what is left. A code is 0.37 ps at tt and 0.48 ps at ss along the path, the offset search's rounding passes into the result whole and the halving's by half.
 
-   Result. With the whole IP's trims the loop bench of commit 6676846 (schematic) settles with a tap error of −0.537, +0.114 and −0.984 ps at tt, ss and ff, and gives static_error 1.276, 1.038 and 1.660 ps on seeds 1 to 12 and static_error_second_draws 1.719, 1.331 and 2.093 ps on the second set, with no draw at a range end. The second set misses at ff by 0.09 ps (signoff/pending). There the whole IP's trims (offset 63, swap flip 63) leave its open-loop nulls 0.50 ps early of quadrature, and the closed loop sits another 0.49 ps early, dithering between codes 23 and 24 where the whole IP's normal output crosses the comparator's threshold at code 21.8. Two parts of that are known. The comparator decides on the filter's output at its clock edge, not on its mean: the filter carries a ripple of about 3 mV peak to peak at the input clock, and the clock edge (CKDIV, 80 ps into the input period at ff) falls near its low point, so the comparator reads 1.38 mV below the mean in the loop (0.44 mV at tt and under 0.05 mV at ss, where the edge falls 102 and 131 ps into the period). The whole IP's open-loop runs at ff read the same 1.48 to 1.51 mV in both port configurations and 0.00 to 0.03 mV in both test modes, so the offset trim does not see it and the swap trim does not remove it: it moves the lock by about 0.23 ps at 6 mV/ps, as it would on silicon. The rest is the threshold table, whose bit weights the nominal stage reads on a grid of 0.78 mV cells (1.56 mV for bit 0 at ff, where the comparator bench gives a 1.854 mV mean step), and the integrator's dither. A third pole between the filter and the comparator, which takes the ripple down without slowing the loop's decisions, is the next step; it changes the detector's time constants, which the committed model fits and the logic bench follow.
+   Result of the mixer sizes. With the whole IP's trims the loop bench of commit 6676846 (schematic) settled with a tap error of −0.537, +0.114 and −0.984 ps at tt, ss and ff, and gave static_error 1.276, 1.038 and 1.660 ps on seeds 1 to 12 and static_error_second_draws 1.719, 1.331 and 2.093 ps on the second set, with no draw at a range end, so the second set missed at ff by 0.09 ps. There the whole IP's trims (offset 63, swap flip 63) left its open-loop nulls 0.50 ps early of quadrature, and the closed loop sat another 0.49 ps early, dithering between codes 23 and 24 where the whole IP's normal output crosses the comparator's threshold at code 21.8. The comparator decides on the filter's output at its clock edge, not on its mean: behind two sections the filter carried a ripple of about 3 mV peak to peak at twice the input clock, and the clock edge (CKDIV, 80 ps into the input period at ff) fell near its low point, so the comparator read 1.38 mV below the mean in the loop (0.44 mV at tt and under 0.05 mV at ss, where the edge falls 102 and 131 ps into the period). The whole IP's open-loop runs at ff read the same 1.48 to 1.51 mV in both port configurations and 0.00 to 0.03 mV in both test modes, so the offset trim does not see it and the swap trim does not remove it: it moved the lock by about 0.23 ps at 6 mV/ps, as it would on silicon. The rest is the threshold table, whose bit weights the nominal stage reads on a grid of 0.78 mV cells (1.56 mV for bit 0 at ff, where the comparator bench gives a 1.854 mV mean step), and the integrator's dither.
+
+   Fix: a third filter section. The filter now has a third RC section on the comparator's inputs, 30 kohm and 11.7 fF (0.35 ns), where the plan had two (Changes to the plan, Low-pass filter of three sections). Its capacitor equals the second section's, so the comparator's kick lands on the same capacitance. At ff the ripple at the comparator went from 3.13 to 0.52 mV peak to peak in the whole IP's open-loop normal run at band 2 code 20 (a 28 ns run, the filter's mean −4.131 and −4.124 mV), and in the detector bench at ff the filter's output at the comparator's evaluating edge sat 1.69 mV below the mean of the period before it with two sections and 0.02 mV with three. The detector bench's other figures at ff stayed: gain 6.503 mV/ps, null −0.077 ps from quadrature and test-mode offset −9.74 mV with both filters; its lpf_ripple_mv (the largest departure from the mean over an update) went from 2.41 to 3.40 mV, because it now catches the comparator's kick at the reset edge, a short spike of 3.4 mV from the mean, and the filter's settling to 2% from 12.58 to 12.73 ns. The loop bench on the circuit of commit b3e6160 (schematic, one corner a run) settles with a tap error of −0.523, −0.136 and −0.538 ps at tt, ss and ff, and gives static_error 1.198, 1.133 and 1.312 ps and static_error_second_draws 1.635, 1.396 and 1.464 ps, with no draw at a range end (calibration_range_ends 0 at every corner). The whole IP's trims are the same codes as before (offset 64, 64 and 63, swap flip 63, 62 and 63). The model's fit of the detector has two time constants, 0.7 and 1.9 ns at tt (0.5 and 1.1 ns with two sections), which the committed fits now carry (make model-params), and four ignored decisions still settle the largest band-search swing to 0.014 of a trim step at 4 GHz in the model (Logic, Searches and votes).
 
 Duty-mode bench
    The duty bench (``benches/duty.py``) drives L/LB and P4/P0 through the selector from line-like clocks whose high time is 3 ps short or long, with the RF pair held at opposite rails, and reads both LO polarities (select 0, then select 2) on the filter, and then a comparator at code 64 fed with each settled output. At tt the direct polarity reads 3.32 mV/ps and the inverted one −3.32 mV/ps, nominal cells read a known +3 ps as 2.99 and 3.00 ps, and each comparator decision has the sign of its filter output (``HABQDLL_CORNER=tt python3 benches/duty.py``, commit 6676846, schematic, 32 s of CPU). On the first mixer the fault patch (select 2 wired straight) made the inverted polarity read +3.55 mV/ps, so the sign check failed and the mean of both polarities read 0.00 ps for a 3 ps error.
@@ -2977,7 +2987,7 @@ Model parameters at the corner
    Design failures met. The test-mode records overshoot while the common mode settles, so fitted with poles of their own they read -3.2 to -5.4 mV depending on the window; every channel now takes the two poles fitted to the normal, swapped and +5 ps records. The receiver run with the divider found no operating point at ff, -40 C at some pairs of VDD and VREG; the divider's first-stage gate pairs now load CKD, as in the band bench, both runs start at the nominal VDD and VDD moves at 1.5 ns.
 
 Comparator input noise
-   ``comparator.input_noise`` gives the comparator's input-referred noise from charge kicks and .noise at its bias points, an estimate because ngspice's transient has no device noise. One transient holds a reference comparator at its threshold, two copies at plus and minus the gain step and 50 kicked copies (charges on XA, XB, OA, OB and TAIL at ten instants around the clock edge). The differential of the latch at the read time, where the gain reaches 15, gives each kick's input-referred sensitivity. .noise of held decks at each instant gives every device's current density, and the variance is the sum over devices and instants of S/2 times the squared sensitivity. The filter's thermal noise at the comparator input (2kT/C of its 11.7 fF outputs, 0.82 mV) is added, since it is independent from one decision to the next.
+   ``comparator.input_noise`` gives the comparator's input-referred noise from charge kicks and .noise at its bias points, an estimate because ngspice's transient has no device noise. One transient holds a reference comparator at its threshold, two copies at plus and minus the gain step and 50 kicked copies (charges on XA, XB, OA, OB and TAIL at ten instants around the clock edge). The differential of the latch at the read time, where the gain reaches 15, gives each kick's input-referred sensitivity. .noise of held decks at each instant gives every device's current density, and the variance is the sum over devices and instants of S/2 times the squared sensitivity. The filter's thermal noise at the comparator input, from .noise of the filter with the comparator held mid-integration, is added, since it is independent from one decision to the next: 0.814 mV of the 2.514 mV at tt with three sections (model fit of commit b3e6160, comparator 2.379 mV), about the 2kT/C of the 11.7 fF on each output.
 
    At a common mode of 0.22 V (``HABQDLL_CORNER=<corner> python3 benches/comparator.py noise 0.22``) it gave 2.22, 2.57 and 1.90 mV rms at tt, ss and ff, with the input pair (0.92 and 0.98 mV at tt) and the reset of OA and OB sampled at the clock edge (0.91 and 0.95 mV) the largest parts. The integration is short (XA falls within 8 ps of the edge), which is why the figure is large for a StrongARM. A transient with seeded noise currents (numpy's default_rng, seeds 1 to 3, 120 copies) gave 1.86 mV against the estimate's 2.06 mV for the comparator alone at tt, 0.22 V, and a probit fit of its decisions 2.07 mV, within the 6.5% statistical error of a 120-copy figure.
 
@@ -2989,10 +2999,10 @@ Tracking bandwidth with the measured noise
 Lock time with the model's logic matched to the RTL
    The model's lock time is run by its Python copy of the logic. That copy ignored no decisions before a vote and left out the harmonic check, so at tt it gave 3.77 us where the logic as built needed more. tests/test_rtl.py now drives the copy with a Python copy of the Icarus harness's detector and compares it with the RTL on every edge: they agree in the cold start, band search with its errors, the swap, half-line and duty trims, harmonic escape, a harmonic lock found in track and loss of lock, and in the logic bench's cold start at 3.2 GHz (821 updates in both). Four differences at the DAC's range ends, none on the lock-time path, stayed as expected failures there at first. The copy now counts an outward decision from the code at which it was taken, keeps acquire's update count across a hand-over with a load edge that takes no decision, pins on 32 outward decisions in acquire too, and restarts a timed-out acquire from its first code and band; the four cases agree with the RTL on every edge, and the model's lock times, tracking bandwidth and VDD-step excursions on the fits of tt, ss and ff from the clean-clone CI run of commit 0d9739b are unchanged to the last printed digit. With the copy matched, the model gave 5.79 us at tt (2.5 GHz, band 3, 905 updates from the end of the offset trim).
 
-   Attempt 1, votes of 8 decisions in place of 16 on the 7-bit TRIM searches, gave 4.74 us (741 updates). In the loop model (3.2 GHz, tt fit, seeds 1 to 40) this widens the swap trim's spread from 0.55 to 0.67 codes and the lock-window tap error's from 0.13 to 0.17 ps (largest 0.41 ps) at 2.2 mV of comparator noise, against the 2 ps of static error allowed. Attempt 2 also cut the decisions ignored after a DAC code, band or detector-mode change to 4, from 17 and 8. At 4 GHz the largest band-search swing in the model (165 mV) lies within 0.009 trim steps of its final value at the fifth decision, and on transistors the same steps settle within four updates at every corner (Band search settling). Both changes are in rtl/sequencer.sv and in the model together. With the comparator noise measured at the filter's common mode the worst case is 3.94 us at tt and 3.75 us at ss, and 4.03 us at ff, over the limit (``model.lock_time`` over the bench's cases with the fits of modelp/tt3, ss3 and ff2 and the noise of main/g1). The model bench on the committed tree then gave 3.88 us at tt and 4.032 us at ff (comparator noise 2.75 and 2.39 mV rms, run folders main/save3_tt and main/model_ff; tracking bandwidth 8.14 and 8.40 MHz, vdd_step_lock 1 at both). lock_time stays in signoff/pending with these two attempts.
+   Attempt 1, votes of 8 decisions in place of 16 on the 7-bit TRIM searches, gave 4.74 us (741 updates). In the loop model (3.2 GHz, tt fit, seeds 1 to 40) this widens the swap trim's spread from 0.55 to 0.67 codes and the lock-window tap error's from 0.13 to 0.17 ps (largest 0.41 ps) at 2.2 mV of comparator noise, against the 2 ps of static error allowed. Attempt 2 also cut the decisions ignored after a DAC code, band or detector-mode change to 4, from 17 and 8. At 4 GHz the largest band-search swing in the model (165 mV) lay within 0.009 trim steps of its final value at the fifth decision with the fit of that time (206 mV and 0.014 steps with the present fit, Logic, Searches and votes), and on transistors the same steps settle within four updates at every corner (Band search settling). Both changes are in rtl/sequencer.sv and in the model together. With the comparator noise measured at the filter's common mode the worst case is 3.94 us at tt and 3.75 us at ss, and 4.03 us at ff, over the limit (``model.lock_time`` over the bench's cases with the fits of modelp/tt3, ss3 and ff2 and the noise of main/g1). The model bench on the committed tree then gave 3.88 us at tt and 4.032 us at ff (comparator noise 2.75 and 2.39 mV rms, run folders main/save3_tt and main/model_ff; tracking bandwidth 8.14 and 8.40 MHz, vdd_step_lock 1 at both). lock_time stays in signoff/pending with these two attempts.
 
 Band search settling
-   Band search ignores four decisions after a new code, band or detector mode, 16 ns at 4 GHz. Its two largest steps were run on transistors with the regulator deck's loads at 4 GHz (``python3 benches/ldo_step.py --band-steps``, run folders bigstep/tt, ss and ff): code 121 to 6 in band 0, and band 0 to 1 at code 6 to 121. VREG came within 0.22 mV and the L to P2 delay of each cycle within 0.1 ps of their final values within 2.87, 2.87 and 3.83 updates at tt, ss and ff, and passed through the detector filter's two poles within 3.36, 3.72 and 3.52 updates, leaving at most 0.061 ps at the first counted decision. The slowest is VREG after the band switch at ss, a regulator tail of about 3 ns under the heavier band 1 load.
+   Band search ignores four decisions after a new code, band or detector mode, 16 ns at 4 GHz. Its two largest steps were run on transistors with the regulator deck's loads at 4 GHz (``HABQDLL_CORNER=CORNER python3 benches/ldo_step.py --band-steps`` on commit b3e6160, about 200 s of CPU a corner): code 121 to 6 in band 0, and band 0 to 1 at code 6 to 121. VREG came within 0.22 mV and the L to P2 delay of each cycle within 0.1 ps of their final values within 2.88, 2.87 and 3.83 updates at tt, ss and ff, and passed through the detector filter's two fitted poles (0.7 and 1.9 ns, the tt fit) within 3.39, 3.71 and 3.53 updates, leaving at most 0.060 ps at the first counted decision (3.36, 3.72 and 3.52 updates and 0.061 ps in the first runs of these steps, with poles of 1.4 and 1.5 ns). The slowest is VREG after the band switch at ss, a regulator tail of about 3 ns under the heavier band 1 load.
 
    These runs showed that every deck started with uic from a preset drifts. The DAC alone, started with uic from the line deck's preset, reproduces the drift: the reference amplifier's output W jumps from 577 to about 660 mV within 15 ns and creeps back, and T16 follows through its 1.6 us filter, so VREF rises by 10 to 80 uV/ns for over 100 ns. Started from its own operating point the DAC shows none. ngspice refuses .ic on the devices' internal nodes, which then start from 0 V under uic, the likely cause of the kick. The drift made the ff and tt band steps look slower than they are (11.5 and 15.3 ns), and it was the likely cause of the VREG drift at a held code after lock in the loop run, which the start forced from the probe's last point removed (Per-corner preset and stationary ends).
 
@@ -3071,6 +3081,9 @@ Logic bench with the measured comparator noise
 
 Logic bench around the resized detector
    The committed fits were made again after the detector was resized (Detector and calibration, Swap trim along the supply path). In the tt fit the detector's gain fell from 7.49 to 6.14 mV/ps, its timing offset went from +2.51 to +0.29 ps, the comparator's trim step from 2.31 to 2.00 mV and the test-mode output from −5.1 to −20.2 mV, and the comparator noise estimate is 2.44 mV rms. Around it the logic bench (``python3 benches/rtl.py``, the committed tt fit of commit 4aa801c) lists three misses of 26: hold_off_the_null (0.778 of the decisions 1 LSB off the null read late) and input_at_4p2ghz_raises_error as before, and harmonic_escape_from_the_longest_delay, which after the failed harmonic check is still in the check in band 3 at code 112. An intermediate fit with 12-fin mixer stacks listed five, and cold_start, harmonic_escape_from_the_longest_delay and swap_trim_on_a_timing_offset at +4 ps each passed there with one parameter of the earlier fit put back (the timing offset, the filter's time constants and the trim step). Each of these cases compares a search through the comparator's noise with the plant's noiseless answer within one code, so a change of the plant reshuffles which of them pass. The harmonic escape has not been analysed further and stays a listed miss (signoff/pending, logic_bench_failures).
+
+Logic bench around the three-section filter
+   With the third filter section the tt fit's time constants are 0.7 and 1.9 ns (from 0.5 and 1.1 ns), the gain 6.11 mV/ps, the trim step 1.97 mV and the comparator noise estimate 2.51 mV rms. Around it the logic bench (``python3 benches/rtl.py``, the committed tt fit of commit b3e6160, 207 s of CPU) lists three misses of 26. hold_off_the_null (0.771 of the decisions read late) and input_at_4p2ghz_raises_error miss as before, and harmonic_escape_from_the_longest_delay passes. cold_start now misses: its duty reference search ends at TRIM 62 where the plant gives 63, and the duty trim that follows at 21 where the plant, from its own reference, gives 18. One trim step of 1.97 mV is about 2.3 DTRIM codes at the fit's duty gain (2.85 mV/ps) and 0.295 ps a code, so the check's one code of tolerance cannot hold a reference one step off. With the comparator's noise off (the same fit with comparator_noise_v 0 through HABQDLL_MODEL_PARAMS, ``python3 benches/rtl.py --case cold_start``, 37 s of CPU) every trim comes within one code of the plant's, the duty reference at 63 and the duty trim at 18, and the case passes, so the miss is the noise of the bench's fixed seed in the 8-decision votes of the duty reference search. The case stays as a listed miss (signoff/pending, logic_bench_failures).
 
 Run cost of the CI run
    The CI run of commit 4efecf2, with four sign-off jobs on eight cores, did not finish within its 120 minutes. A sign-off run of the same commit on a clean clone here, with eight jobs on the eight cores and nothing else running beside it (run folder runs/ci_head), had finished every bench but the loop's after 47 minutes and the loop bench after 67 minutes, and its faults ran after that. Its benches took about 166 minutes of CPU without the loop bench, and the loop bench 48.1, 52.4 and 55.6 minutes at tt, ss and ff (loop run 1829, 2072 and 2274 s, detector mismatch run 661, 692 and 689 s, model fit 360, 345 and 322 s), all raised by the load of eight jobs. The model bench took 637 to 708 s a corner, and the fault on vdd_step_lock runs it again at all three. About 300 minutes of CPU cannot end within 120 minutes on four jobs, so CI now runs one job a core: more jobs raise every bench's CPU time with the load, but the wall time is the limit that a landing must meet, and the CPU sum is printed with the job count at which it was measured. The plan's four jobs on eight cores stand again once the sum is under 180 minutes (run_cost in signoff/pending).

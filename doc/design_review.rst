@@ -251,10 +251,10 @@ The second cut (scaled line, selector and trims, sequencer, fitted model) was re
      - Mend the paths, and hold the output's shift to a project row.
      - not built: the second design round takes it; signoff/pending (dr8_vdd_step)
    * - S8
-     - A second set of twelve detector draws, slopes read along the supply path, missed static error and put two swap targets past code 127.
+     - A second set of detector draws missed static error and put two swap targets past code 127.
      - blocks static error
-     - 16-fin mixer input inverters and quad, balanced nulls, whole-IP nominal trims.
-     - loop bench rows static_error_second_draws and calibration_range_ends; the second set misses at ff by 0.09 ps (signoff/pending)
+     - 16-fin mixer inputs and quad, whole-IP trims, third filter section.
+     - rows static_error_second_draws and calibration_range_ends, met
 
 Review of revision 3
 --------------------

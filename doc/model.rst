@@ -163,7 +163,7 @@ Every parameter is measured by the model bench at the corner of the fit, and its
      - regulator alone at VDD 35 mV below and above nominal, into the lock band's line resistance
    * - detector_gain_v_per_s, filter_taus_s, timing_offset_s, detector_offset_v, detector_vreg_v
      - detector
-     - selector, mixer and filter at the lock VREG, normal and swapped at quadrature and normal 5 ps late, two poles shared by these three channels
+     - selector, mixer and filter at the lock VREG, normal and swapped at quadrature and normal 5 ps late, two poles shared by these three channels, which stand for the filter's three sections
    * - tmode_feedthrough_v
      - detector
      - test mode in the normal and the swapped port configuration, half their difference
