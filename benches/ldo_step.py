@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from habqdll import measure, ngspice  # noqa: E402
+from habqdll import measure, model, ngspice  # noqa: E402
 import psrr  # noqa: E402
 import rdac  # noqa: E402
 
@@ -92,8 +92,8 @@ UPDATE_CYCLES = 16
 IGNORED_UPDATES = 4
 VREG_BAND = 0.22e-3
 DELAY_BAND = 0.1e-12
-# the detector filter's two time constants in the tt fit (habqdll/params/tt.json), which a test compares
-FILTER_TAUS = (0.7e-9, 1.9e-9)
+# the detector filter's two time constants, read from the committed tt fit (habqdll/params/tt.json)
+FILTER_TAUS = tuple(model.load_corner("tt").filter_taus_s)
 FILTER_HOLD = 20e-9
 
 
