@@ -87,7 +87,7 @@ RIPPLE_PERIODS = 3
 TLOCK = re.compile(r"(?m)^habqdll_tlock\s+([-+0-9.eE]+)\s*$")
 
 
-def top_instance(ripple=False):
+def top_instance(ripple=False, period=PERIOD):
     """The habqdll instance with its input clock, supply, reset and output load.
 
     The supply node is not named VDD: with the 113 nodes of this instance ngspice turned a node
@@ -95,13 +95,13 @@ def top_instance(ripple=False):
     """
     rows = [" ".join(PORTS[start:start + 12]) for start in range(0, len(PORTS), 12)]
     lines = ["xdut " + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ habqdll"]
-    half, edge = PERIOD / 2, 25e-12
+    half, edge = period / 2, 25e-12
     lines += [
         "vdd SUPPLY vrip {vdd}",
         # the ripple source stays at 0 V until the run has locked; the control block then starts it
         f"vripple vrip 0 sin(0 0 {RIPPLE_HZ:g} 0)" if ripple else "vripple vrip 0 0",
-        f"vckp srcp 0 pulse(0.3 0.6 0 {edge:g} {edge:g} {half - edge:g} {PERIOD:g})",
-        f"vckn srcn 0 pulse(0.6 0.3 0 {edge:g} {edge:g} {half - edge:g} {PERIOD:g})",
+        f"vckp srcp 0 pulse(0.3 0.6 0 {edge:g} {edge:g} {half - edge:g} {period:g})",
+        f"vckn srcn 0 pulse(0.6 0.3 0 {edge:g} {edge:g} {half - edge:g} {period:g})",
         "rckp srcp CKIN_P 50",
         "rckn srcn CKIN_N 50",
         "cload CKOUT 0 20f",
@@ -180,7 +180,7 @@ def ic_lines(values, width=16):
             for start in range(0, len(items), width)]
 
 
-def probe_start(folder, code, band, vdd):
+def probe_start(folder, code, band, vdd, frequency=FREQUENCY):
     """Initial conditions of the open-loop probe, which starts with uic.
 
     ngspice 45 does not start the charges of OSDI devices from the initial conditions, so a uic start
@@ -189,7 +189,7 @@ def probe_start(folder, code, band, vdd):
     the band's running line as a resistor, the line from complementary rails, the receiver's VDD-side
     bias near its trip point and the detector filter at its common mode.
     """
-    values, cpu = operating_point(folder, code, bandbench.LINE_LOAD[band])
+    values, cpu = operating_point(folder, code, bandbench.line_load(band, frequency))
     vreg = values["xdut.vreg"]
     values.update({f"xdut.{net.lower()}": value for net, value in bandbench.tap_start(vreg).items()})
     values.update({"xdut.ck": 0.0, "xdut.ckb": vreg, "xdut.xrx.vddp": vdd})

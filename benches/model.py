@@ -680,9 +680,19 @@ def fit_for_corner(folder, lean=False):
     return params, details
 
 
+def cold_start_line(case):
+    """The stderr line of a cold start from reset (model.cold_start)."""
+    if case["locked"]:
+        outcome = f"LOCK in band {case['band']} at code {case['code']}"
+    else:
+        outcome = f"no LOCK, {case['reason']}, in band {case['band']} at code {case['code']}"
+    return (f"model: cold start at {case['frequency_hz'] / 1e9:.3f} GHz: {outcome} after {case['updates']} updates "
+            f"({case['seconds'] * 1e6:.2f} us), regulator wait {case['wait']} updates")
+
+
 def figures(params):
-    """Lock time, tracking bandwidth and VDD steps of the model at this corner (model.corner_figures),
-    with every case on stderr."""
+    """Lock time, tracking bandwidth, VDD steps and cold starts of the model at this corner
+    (model.corner_figures), with every case on stderr."""
     results = model.corner_figures(params)
     for case in results["lock"]:
         frequency, band, code = case["frequency_hz"], case["edge_band"], case["edge_code"]
@@ -692,6 +702,8 @@ def figures(params):
     for step in results["steps"]:
         print(f"model: VDD step {step['size_v'] * 1e3:+.0f} mV at {step['frequency_hz'] / 1e9:g} GHz: excursion "
               f"{step['excursion_s'] * 1e12:.3f} ps, LOCK held {step['held']}", file=sys.stderr)
+    for case in results["cold_start"]:
+        print(cold_start_line(case), file=sys.stderr)
     ripple = results["ripple"]
     print(f"model: ripple of 30 mV at 100 MHz at {len(ripple['jitters_s'])} phases: tap jitter "
           f"{', '.join(f'{jitter * 1e12:.3f}' for jitter in ripple['jitters_s'])} ps pk-pk, LOCK held "
@@ -857,6 +869,7 @@ def fit_and_report(args, started, folder, rj):
     for key, reason in results["failures"].items():
         print(f"model: {key} cannot be given: {reason}", file=sys.stderr)
     print(f"vdd_step_lock = {results['vdd_step_lock']}")
+    print(f"cold_start_lock = {results['cold_start_lock']}")
     print(f"lock_cases = {results['lock_cases']}")
     print(f"model_cpu_s = {ngspice.total_cpu() - started:.1f}")
 

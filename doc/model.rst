@@ -38,8 +38,10 @@ Calls take seconds, hertz and volts. The fits cover input frequencies of 2.5 to 
      - record of the updates after a step of the line delay taken in lock: per update ``code``, ``error_ps`` (90-degree tap error), ``cycle_errors_ps`` (16 an update), ``lock`` and ``updates_s`` (time from the step), with ``reference_ps`` and ``code_before`` from before the step
    * - ``model.vdd_step(params, frequency_hz, size_v)``
      - (excursion in s, LOCK held throughout as 1 or 0, record of the updates after the step)
+   * - ``model.cold_start(params, frequency_hz, seed=1, registers=None)``
+     - a dict of one start from reset with the plant cold, the reference rising with ``reference_tau_s`` from LDO_EN: ``locked`` (1 or 0), ``band`` and ``code`` at the end, ``updates``, ``seconds``, ``wait`` (the regulator wait in updates) and ``reason`` (the logic's reason for ERROR, or the state it was still in); ``model.cold_start_lock(params)`` gives 1 when both 2.5 and 4 GHz lock, and both cases
    * - ``model.corner_figures(params)``
-     - the model bench's rows at the fit's corner: ``lock_time_us`` (worst of the range ends, 3.2 GHz and every band edge), ``tracking_bw_mhz`` at 4 GHz, ``vdd_step_excursion_ps`` and ``vdd_step_lock`` over +-35 mV at 2.5, 3.2 and 4 GHz, and every case
+     - the model bench's rows at the fit's corner: ``lock_time_us`` (worst of the range ends, 3.2 GHz and every band edge), ``tracking_bw_mhz`` at 4 GHz, ``vdd_step_excursion_ps`` and ``vdd_step_lock`` over +-35 mV at 2.5, 3.2 and 4 GHz, ``cold_start_lock``, and every case
    * - ``jitter.load_corner(corner)``
      - the random-jitter estimate (``Estimate``): ``rj_ps``, ``source_ps()``, ``flicker_ps()``, ``budget()`` and the lock ``point`` it was made at
    * - ``report.make_report(corner, frequency_hz)``
@@ -54,7 +56,7 @@ Calls take seconds, hertz and volts. The fits cover input frequencies of 2.5 to 
    step = model.phase_step(params, 3.2e9, 2e-12)
    budget = jitter.load_corner("ss").budget()
 
-``lock_time``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. At some inputs the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz (0.694 at ff and 2.5 GHz, ``tracking_response`` of the model with the committed fits, and still 0.86 at 0.25 MHz, against 0.9 to 1.1 at 2 MHz at the other corners and inputs of 2.5, 3.2 and 4 GHz), so the report gives ``< 2.0000`` there. Why the answer at that input stays near 0.8 down to 0.25 MHz has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
+``lock_time``, ``cold_start``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. At some inputs the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz (0.694 at ff and 2.5 GHz, ``tracking_response`` of the model with the committed fits, and still 0.86 at 0.25 MHz, against 0.9 to 1.1 at 2 MHz at the other corners and inputs of 2.5, 3.2 and 4 GHz), so the report gives ``< 2.0000`` there. Why the answer at that input stays near 0.8 down to 0.25 MHz has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
 
 The report prints the generator lines of the fit and the estimate, then one row a figure with its unit and its source (``fit`` or ``estimate``):
 

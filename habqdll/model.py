@@ -34,6 +34,7 @@ PINNED_UPDATES = 32
 VDD_STEP_V = 0.035
 LOCK_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
 STEP_FREQUENCIES = (SLOW_HZ, NOMINAL_HZ, FAST_HZ)
+COLD_START_FREQUENCIES = (SLOW_HZ, FAST_HZ)
 RIPPLE_PHASES = 16
 
 CORNERS = ("tt", "ss", "ff")
@@ -955,6 +956,40 @@ def lock_time(params, frequency, seed=1, registers=None, updates=20000, **distur
     return (record["updates"] - trimmed) * CYCLES_PER_UPDATE / frequency, record
 
 
+def cold_start(params, frequency, seed=1, registers=None, updates=20000):
+    """Reset to LOCK with the plant cold: the reference, the regulator and the line start from 0 V when
+    LDO_EN rises, and band search reads whatever the reference has reached when the wait ends.
+
+    The logic starts at reset with the registers given (the reset values by default) and the comparator
+    carries the fit's noise, drawn from seed. Returns a dict with ``locked`` (1 or 0), ``band`` and
+    ``code`` at the last update (at LOCK when locked), ``updates`` taken, ``seconds``, ``wait`` (the
+    regulator wait in updates) and ``reason``, the logic's reason for ERROR or the state it was still
+    in after the wait and ``updates`` more.
+    """
+    registers = registers or Registers()
+    plant = Plant(params, frequency, seed=seed)
+    logic = Logic(registers, start="reset")
+    limit = registers.start_wait + 1 + updates
+    record = run_loop(plant, logic, limit, until_lock=True)
+    locked = int(not record["error"] and record["lock"][-1] == 1)
+    if locked:
+        reason = ""
+    elif record["error"]:
+        reason = logic.reason
+    else:
+        reason = f"no LOCK within {limit} updates, still in {logic.state}"
+    return {"frequency_hz": float(frequency), "locked": locked, "band": record["band"][-1],
+            "code": record["code"][-1], "updates": record["updates"],
+            "seconds": record["updates"] * CYCLES_PER_UPDATE / frequency, "wait": registers.start_wait,
+            "reason": reason}
+
+
+def cold_start_lock(params, registers=None, seed=1):
+    """1 when a cold start locks at both ends of the input range, else 0, and the case of each end."""
+    cases = [cold_start(params, frequency, seed=seed, registers=registers) for frequency in COLD_START_FREQUENCIES]
+    return min(case["locked"] for case in cases), cases
+
+
 def band_edge_frequencies(params, low=2.5e9, high=4.0e9):
     """Input frequencies whose lock point lies next to a guard code of each band, inside [low, high]."""
     result = []
@@ -1230,8 +1265,9 @@ def ripple_phase_spread(params, frequency, phases=4, **options):
 def corner_figures(params):
     """The model bench's rows at the fit's corner: the worst lock time over the range ends, 3.2 GHz and
     every band edge, the tracking bandwidth at 4 GHz, the VDD steps of +-35 mV at 2.5, 3.2 and 4
-    GHz, and the spread of the tap's ripple jitter over 16 ripple phases at 3.2 GHz. A bandwidth that the model cannot give is left out with its reason in ``failures``; the other
-    rows are still given. ``lock`` and ``steps`` hold every case."""
+    GHz, a cold start from reset at 2.5 and 4 GHz, and the spread of the tap's ripple jitter over 16
+    ripple phases at 3.2 GHz. A bandwidth that the model cannot give is left out with its reason in
+    ``failures``; the other rows are still given. ``lock``, ``steps`` and ``cold_start`` hold every case."""
     results = {"failures": {}, "lock": [], "steps": []}
     cases = [(None, None, frequency) for frequency in LOCK_FREQUENCIES]
     cases += band_edge_frequencies(params, SLOW_HZ, FAST_HZ)
@@ -1255,6 +1291,8 @@ def corner_figures(params):
                                      "held": held})
     results["vdd_step_excursion_ps"] = max(step["excursion_s"] for step in results["steps"]) * 1e12
     results["vdd_step_lock"] = min(step["held"] for step in results["steps"])
+
+    results["cold_start_lock"], results["cold_start"] = cold_start_lock(params)
 
     # at 3.2 GHz the 200 MHz updates are locked to a 100 MHz ripple, so its phase could matter
     spread, jitters, held = ripple_phase_spread(params, NOMINAL_HZ, phases=RIPPLE_PHASES)

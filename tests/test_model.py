@@ -263,6 +263,47 @@ def test_cold_start_waits_and_the_reference_rises_with_its_time_constant():
     assert values[-1] == pytest.approx(params.vref(64) * (1 - math.exp(-1)), rel=0.02)
 
 
+@pytest.mark.parametrize("wait, locked", [(2048, 0), (8192, 1)])
+def test_cold_start_at_ss_needs_a_wait_as_long_as_the_reference(wait, locked):
+    # at 4 GHz 2048 updates are 8.2 us, where the ss reference (3.58 us) is still tens of LSB low and band
+    # 0 reads late at its fast guard
+    figure, cases = model.cold_start_lock(model.load_corner("ss"), model.Registers(start_wait=wait))
+    assert figure == locked
+    assert [case["frequency_hz"] for case in cases] == [2.5e9, 4.0e9]
+    assert all(case["wait"] == wait for case in cases)
+    fast = cases[1]
+    assert fast["locked"] == locked
+    if locked:
+        assert fast["band"] == 0 and fast["reason"] == "" and fast["updates"] > wait
+    else:
+        assert fast["reason"] == "above range" and (fast["band"], fast["code"]) == (0, model.FAST_GUARD)
+        assert cases[0]["locked"] == 1
+
+
+def test_cold_start_waits_the_reset_value_of_the_register():
+    case = model.cold_start(linear_params(), 3.2e9)
+    assert case["wait"] == model.Registers().start_wait == 2048
+    assert case["locked"] == 1 and case["band"] == 1 and abs(case["code"] - LOCK_CODE) <= 2
+    assert case["updates"] > 2048 and case["seconds"] == pytest.approx(case["updates"] * 16 / 3.2e9)
+
+
+def test_cold_start_without_lock_names_the_state_it_stopped_in():
+    case = model.cold_start(linear_params(), 3.2e9, registers=model.Registers(start_wait=100), updates=50)
+    assert case["locked"] == 0 and case["updates"] == 151
+    assert case["reason"] == "no LOCK within 151 updates, still in offset"
+
+
+@pytest.mark.parametrize("changes, message", [({"reference_tau_s": float("nan")}, "not finite"),
+                                              ({"reference_tau_s": -3.58e-6}, "positive"),
+                                              ({"vref_v": [0.5] * 127}, "vref_v"),
+                                              ({"comparator_noise_v": float("nan")}, "comparator_noise_v")])
+def test_cold_start_of_a_garbled_fit_fails(changes, message):
+    params = model.load_corner("ss")
+    garbled = model.Params(**{**params.__dict__, **changes})
+    with pytest.raises(model.ModelError, match=message):
+        model.cold_start_lock(garbled)
+
+
 def test_comparator_noise_is_seeded():
     params = linear_params(comparator_noise_v=2e-3)
     first, _ = settled_loop(params, 41, skip_all(lock_window=16), 100)
@@ -811,6 +852,31 @@ def test_harmonic_check_counts_eight_synchronised_samples(harmonic, passed):
         assert rows[15]["state"] == "acquire" and rows[15]["band"] == 0 and rows[15]["code"] == model.FAST_GUARD
 
 
+def cold_start_stand_in(failing):
+    def cold_start(params, frequency, seed=1, registers=None):
+        locked = int(frequency != failing)
+        return {"frequency_hz": frequency, "locked": locked, "band": 0, "code": 121 if not locked else 30,
+                "updates": 8300, "seconds": 8300 * 16 / frequency, "wait": 8192,
+                "reason": "" if locked else "above range"}
+    return cold_start
+
+
+@pytest.mark.parametrize("failing", [2.5e9, 4.0e9, None])
+def test_cold_start_figure_is_the_worst_end_and_each_end_is_printed(monkeypatch, failing):
+    monkeypatch.setattr(model, "cold_start", cold_start_stand_in(failing))
+    figure, cases = model.cold_start_lock(linear_params())
+    assert figure == (1 if failing is None else 0)
+    lines = [modelbench.cold_start_line(case) for case in cases]
+    assert lines[0].startswith("model: cold start at 2.500 GHz: ")
+    assert lines[1].startswith("model: cold start at 4.000 GHz: ")
+    for case, line in zip(cases, lines):
+        if case["frequency_hz"] == failing:
+            assert "no LOCK, above range, in band 0 at code 121 after 8300 updates" in line
+        else:
+            assert "LOCK in band 0 at code 30 after 8300 updates" in line and "no LOCK" not in line
+        assert line.endswith("regulator wait 8192 updates")
+
+
 def test_figures_keep_the_others_when_the_bandwidth_fails(monkeypatch):
     record = {"band": [1], "code": [40], "updates": 600}
     monkeypatch.setattr(modelbench.model, "band_edge_frequencies", lambda *arguments: [])
@@ -822,10 +888,12 @@ def test_figures_keep_the_others_when_the_bandwidth_fails(monkeypatch):
     monkeypatch.setattr(modelbench.model, "tracking_bandwidth", no_bandwidth)
     monkeypatch.setattr(modelbench.model, "vdd_step",
                         lambda params, frequency, size: (0.3e-12 if size > 0 else 0.4e-12, int(frequency < 4e9), None))
+    monkeypatch.setattr(modelbench.model, "cold_start", cold_start_stand_in(4.0e9))
     results = modelbench.figures(linear_params())
     assert results["lock_time_us"] == pytest.approx(3.0)
     assert results["vdd_step_excursion_ps"] == pytest.approx(0.4)
     assert results["vdd_step_lock"] == 0
+    assert results["cold_start_lock"] == 0
     assert "tracking_bw_mhz" not in results and "below -3 dB" in results["failures"]["tracking_bw_mhz"]
 
 
