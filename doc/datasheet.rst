@@ -142,7 +142,7 @@ The analog top is the subcircuit habqdll in spice/habqdll.sp. Every control inpu
      -
      -
 
-The logic's own ports (register port, LOCK, ERROR, the DAC code and the decoded selects) are listed in doc/logic.rst, section Ports. Its port order is fixed, because benches/cosim.py maps the ports into d_cosim by position. CKOUT swings to VDD, while the eight taps and the interpolator output swing to VREG (about 0.43 to 0.54 V at tt from the band bench, Design notes, Window reference).
+The logic's own ports (register port, LOCK, ERROR, the DAC code and the decoded selects) are listed in the logic description (Logic, Ports). Its port order is fixed, because benches/cosim.py maps the ports into d_cosim by position. CKOUT swings to VDD, while the eight taps and the interpolator output swing to VREG (about 0.43 to 0.54 V at tt from the band bench, Design notes, Window reference).
 
 Registers
 ---------
@@ -201,7 +201,7 @@ The register port (REG_ADDR[3:0], REG_WDATA[7:0], REG_WE) is written on the risi
      - WAIT
      - [7:0]
      - 128
-     - regulator wait in units of 16 CKDIV cycles
+     - regulator wait in units of 64 CKDIV cycles
    * - 0x9
      - STATE
      - [3:0] state, [5:4] band in use, [7] acquire restarted
@@ -238,7 +238,7 @@ The register port (REG_ADDR[3:0], REG_WDATA[7:0], REG_WE) is written on the risi
      - 64 (PRESET_TRIM)
      - offset trim V0, the reference of the swap trim
 
-The presets are module parameters of habqdll_logic (doc/logic.rst, section Presets). During a search the TRIM, HTRIM and DTRIM pins carry the trial code while the registers keep their values.
+The presets are module parameters of habqdll_logic (Logic, Presets). During a search the TRIM, HTRIM and DTRIM pins carry the trial code while the registers keep their values.
 
 Sequencer
 ---------
@@ -259,7 +259,7 @@ After reset the sequencer brings the regulator up, trims the detector, finds the
    * - 0
      - regulator up
      - LDO_EN high, DAC held
-     - WAIT × 16 cycles (2048 after reset)
+     - WAIT × 64 cycles (8192 after reset)
    * - 1
      - offset trim
      - TRIM searched with TMODE in both port configurations
@@ -297,7 +297,9 @@ After reset the sequencer brings the regulator up, trims the detector, finds the
      - DAC code and band from BYPASS_CODE and BAND
      - bypass cleared: acquire, harmonic check, track
 
-Band search always starts at the shortest delay of band 0 (code 121), so the first null met is the fundamental. The 270-degree crossing reads the other way round at the two guard codes and is never accepted. Every calibration reading is a vote of 8 decisions, and the decisions of a settling time after each change are ignored (doc/logic.rst, section Searches and votes).
+The regulator wait lets the DAC's reference, which rises behind its RC filter once LDO_EN is high, settle before band search reads code 121 (Logic, Sequencer). A shorter WAIT can leave band 0 reading late at code 121 near 4 GHz at ss, and band search then raises ERROR (above range). From reset to LOCK a cold start takes 8838 to 8932 updates in the loop model with the committed fits of tt, ss and ff, which is 35.4 to 35.5 µs at 4 GHz and 57.0 to 57.2 µs at 2.5 GHz (``model.cold_start``, seed 1, row cold_start_lock).
+
+Band search always starts at the shortest delay of band 0 (code 121), so the first null met is the fundamental. The 270-degree crossing reads the other way round at the two guard codes and is never accepted. Every calibration reading is a vote of 8 decisions, and the decisions of a settling time after each change are ignored (Logic, Searches and votes).
 
 .. figure:: timing/startup.png
 
@@ -372,7 +374,7 @@ Mismatch puts errors where the 90-degree lock cannot see them, so the detector m
      - 3 and 4 (duty, L and P4 polarities)
      - DTRIM
 
-The offset trim takes the mean of both port configurations because the test-mode output changes sign with the ports. The swap trim reads the null in both port configurations at the held code, and the half difference of the two trim codes is the detector's timing offset in trim codes. In duty mode the reading of each polarity carries the LO buffer's own term, which cancels only in the mean of both, so the comparator is set to that mean before DTRIM is searched. After the duty trim TRIM returns to its swap-trim value and the line reacquires. doc/logic.rst, section Calibration arithmetic, gives the arithmetic and the search lengths.
+The offset trim takes the mean of both port configurations because the test-mode output changes sign with the ports. The swap trim reads the null in both port configurations at the held code, and the half difference of the two trim codes is the detector's timing offset in trim codes. In duty mode the reading of each polarity carries the LO buffer's own term, which cancels only in the mean of both, so the comparator is set to that mean before DTRIM is searched. After the duty trim TRIM returns to its swap-trim value and the line reacquires. The logic description (Logic, Calibration arithmetic) gives the arithmetic and the search lengths.
 
 Performance
 -----------

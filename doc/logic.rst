@@ -24,7 +24,7 @@ After reset the sequencer enables the regulator, trims the detector's offset, fi
    * - 0
      - regulator up
      - LDO_EN high from the first edge after reset, DAC held
-     - WAIT × 16 cycles (2048 at reset); to offset trim, or band search when the offset trim is skipped
+     - WAIT × 64 cycles (8192 at reset); to offset trim, or band search when the offset trim is skipped
    * - 1
      - offset trim
      - TMODE with normal ports (mode 5), then swapped ports (mode 6); a 7-bit TRIM search in each, 8 decisions a bit; TRIM and OFFSET set to the mean of the two codes
@@ -61,6 +61,8 @@ After reset the sequencer enables the regulator, trims the detector's offset, fi
      - bypass
      - DAC code from BYPASS_CODE, band from BAND, integrator loaded with BYPASS_CODE
      - bypass cleared: acquire from BYPASS_CODE in band BAND, then harmonic check and track
+
+The regulator wait lets the DAC's reference settle before band search reads band 0 at code 121. The reference starts with LDO_EN behind its RC filter, whose time constant is 3.58 µs in the committed ss fit, so in the loop model VREF at code 121 comes within 1 LSB of its final value 23 µs after LDO_EN rises (3.58 µs × ln(547 mV / 0.88 mV)). The reset value of WAIT gives 8192 updates, 32.8 µs at 4 GHz and 52.4 µs at 2.5 GHz. A shorter wait leaves VREF low at ss, band 0 then reads late at its fast guard at 4 GHz, and band search raises ERROR (above range). In the loop model (``model.cold_start``, seed 1, committed ss fit) a wait of 2048 updates does this at 3.8, 3.9 and 4 GHz, while 3.7 GHz locks. The model bench's row cold_start_lock runs the cold start from reset at 2.5 and 4 GHz.
 
 "+" at a guard code means CMP high there (the tap is early, more delay is needed) and "−" means CMP low (the tap is late). A band is accepted only when the tap is early at code 121, its shortest delay, and late at code 6, its longest, so that the null lies between the guards on the stable side. The reverse reading (− at 121, + at 6) is the 270-degree crossing and is not accepted. Band search always starts at the shortest delay of band 0, which is the shortest-delay preset: the first null met from there is the fundamental.
 
@@ -115,7 +117,7 @@ The searches are successive approximations from the most significant bit down, s
 
 The reference search of the swap trim covers only the four codes from V0 − 2 to V0 + 1 (from 0 to 3 when V0 is below 2, and from 124 to 127 when it is above 125), with votes of 8 decisions. A result at either end of this window is used as it is and raises no ERROR.
 
-A 7-bit search takes 74 updates (13 for the first trial, 10 for each later one and one to take the result), a 5-bit HTRIM or DTRIM search 62 (13, then 12 for each later trial, and one), the swap reference 24 and a guard code of the band search 13. In the Icarus harness of tests/test_rtl.py (logic alone, behavioural detector, null in band 1) the cold start took 2048 updates for the regulator wait, 148 for the offset trim, 52 for the band search, 98 for the swap trim, 62 for the half-line trim, 210 for the duty trim (74, 74 and 62), 10 for the harmonic check and 7 or 8 for each reacquire near the null. From the end of the offset trim to LOCK it took 533 updates with the default lock window of 64, which is 2.7 µs at 3.2 GHz (5 ns an update) and 3.4 µs at 2.5 GHz. Acquire after band search starts from code 6, where the search's last vote left the code, and not from code 121. The slowest inputs need the most band search (three rejected bands for 2.5 GHz in band 3) and lock near the slow end of their band, so this start shortens the worst lock time of the model from 4.03 to 3.67 µs at ff, 3.75 to 3.60 µs at ss and 3.88 to 3.71 µs at tt (model, fits of the clean-clone CI run of commit 0d9739b), while a lock near code 121 takes up to about 60 updates longer than before. Each further band that band search rejects adds up to 26 updates.
+A 7-bit search takes 74 updates (13 for the first trial, 10 for each later one and one to take the result), a 5-bit HTRIM or DTRIM search 62 (13, then 12 for each later trial, and one), the swap reference 24 and a guard code of the band search 13. In the Icarus harness of tests/test_rtl.py (logic alone, behavioural detector, null in band 1) the cold start took 8192 updates for the regulator wait, 148 for the offset trim, 52 for the band search, 98 for the swap trim, 62 for the half-line trim, 210 for the duty trim (74, 74 and 62), 10 for the harmonic check and 7 or 8 for each reacquire near the null. From the end of the offset trim to LOCK it took 533 updates with the default lock window of 64, which is 2.7 µs at 3.2 GHz (5 ns an update) and 3.4 µs at 2.5 GHz. Acquire after band search starts from code 6, where the search's last vote left the code, and not from code 121. The slowest inputs need the most band search (three rejected bands for 2.5 GHz in band 3) and lock near the slow end of their band, so this start shortens the worst lock time of the model from 4.03 to 3.67 µs at ff, 3.75 to 3.60 µs at ss and 3.88 to 3.71 µs at tt (model, fits of the clean-clone CI run of commit 0d9739b), while a lock near code 121 takes up to about 60 updates longer than before. Each further band that band search rejects adds up to 26 updates.
 
 Calibration arithmetic
 ----------------------
@@ -312,8 +314,8 @@ Writes take effect on the CKDIV edge that samples REG_WE. A result of the sequen
      - read, write
    * - 0x8
      - WAIT
-     - [7:0] regulator wait in units of 16 CKDIV cycles
-     - 128 (2048 cycles)
+     - [7:0] regulator wait in units of 64 CKDIV cycles
+     - 128 (8192 cycles)
      - read, write
    * - 0x9
      - STATE
@@ -393,13 +395,13 @@ The transistor loop run (benches/loop.py) starts from a preset VREG, so it build
 Timing diagrams
 ---------------
 
-The diagrams are drawn from short closed-loop runs of the RTL. rtl/tb/trace_cases.py runs the top under cocotb and Verilator, as the logic bench does, with the loop model's plant at the committed tt fit (habqdll/params/tt.json) around it, and records the logic's outputs once an update. ``make timing-diagrams`` runs the six cases and redraws every PNG under doc/timing with scripts/timing_diagrams.py, which writes the case into each PNG's subtitle and into its metadata (Software, Source). The logic is the RTL and the loop is the model, so the settling of the filter and the code of the null are the model's at tt and not the transistors'. The figures quoted below come from the run of the RTL of commit 9b29eca.
+The diagrams are drawn from short closed-loop runs of the RTL. rtl/tb/trace_cases.py runs the top under cocotb and Verilator, as the logic bench does, with the loop model's plant at the committed tt fit (habqdll/params/tt.json) around it, and records the logic's outputs once an update. ``make timing-diagrams`` runs the six cases and redraws every PNG under doc/timing with scripts/timing_diagrams.py, which writes the case into each PNG's subtitle and into its metadata (Software, Source). The logic is the RTL and the loop is the model, so the settling of the filter and the code of the null are the model's at tt and not the transistors'. The figures quoted below come from the run of the RTL of commit 9b29eca, except those of the startup and error cases, which were drawn again with the regulator wait of 8192 updates around the tt fit of commit e69bf10.
 
 The x axis counts CKDIV updates from the release of RST_N, one row a rising edge. The state row names each state where the name fits and otherwise shows its STATE code from the sequencer table. "CMP high in 8" is the share of high decisions in the last 8 updates. Red dashed lines mark register writes and changes of the input, drawn from the update on which they take effect.
 
 .. figure:: timing/startup.png
 
-   Cold start at 3.2 GHz (case startup). The regulator wait of 2048 updates is drawn squeezed. The offset trim takes 148 updates in modes 5 and 6, band search rejects band 0 and accepts band 1 after 52, and LOCK rises at update 2726, 526 updates after the offset trim, when the 64-update lock window closes, which the harmonic check does not delay.
+   Cold start at 3.2 GHz (case startup). The regulator wait of 8192 updates is drawn squeezed. The offset trim takes 148 updates in modes 5 and 6, band search rejects band 0 and accepts band 1 after 52, and LOCK rises at update 8857, 517 updates after the offset trim, when the 64-update lock window closes, which the harmonic check does not delay.
 
 .. figure:: timing/hold.png
 

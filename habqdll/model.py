@@ -524,7 +524,7 @@ class Registers:
     step_count: int = 8
     slew_count: int = 32
     lock_window: int = 64
-    start_wait: int = 2048
+    start_wait: int = 8192
     acquire_first_step: int = 2
     acquire_limit: int = 512
     harmonic_check: bool = True

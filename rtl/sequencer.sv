@@ -106,7 +106,7 @@ module sequencer #(
     logic [1:0]  s135_sync;
     logic [1:0]  phase;
     logic [1:0]  owed;
-    logic [11:0] wait_count;
+    logic [13:0] wait_count;
     logic [9:0]  acquire_count;
     logic [6:0]  acquire_code;
     logic [1:0]  acquire_band;
@@ -352,7 +352,7 @@ module sequencer #(
             restarted        <= 1'b0;
             phase            <= 2'd0;
             owed             <= OWE_SWAP;
-            wait_count       <= 12'd0;
+            wait_count       <= 14'd0;
             acquire_count    <= 10'd0;
             acquire_code     <= PRESET_CODE;
             acquire_band     <= PRESET_BAND;
@@ -406,14 +406,14 @@ module sequencer #(
             end else if (advance) begin
                 case (state)
                     REGULATOR_UP: begin
-                        if (wait_count >= {start_wait, 4'd0}) begin
+                        if (wait_count >= {start_wait, 6'd0}) begin
                             if (!skip[SKIP_OFFSET]) begin
                                 begin_search(OFFSET_TRIM, 2'd0);
                             end else begin
                                 begin_band_search();
                             end
                         end else begin
-                            wait_count <= wait_count + 12'd1;
+                            wait_count <= wait_count + 14'd1;
                         end
                     end
 

@@ -67,7 +67,7 @@ FIGURES = {
               ("rst_n", "state", "mode", "band", "code", "cmp", "trim", "lock", "error"), True),
 }
 
-# the regulator wait (2048 updates) is drawn as this many
+# the regulator wait (8192 updates) is drawn as this many
 CUT_WIDTH = 40
 
 # width of a 5.5-point character as a share of the drawn span

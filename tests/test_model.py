@@ -282,9 +282,9 @@ def test_cold_start_at_ss_needs_a_wait_as_long_as_the_reference(wait, locked):
 
 def test_cold_start_waits_the_reset_value_of_the_register():
     case = model.cold_start(linear_params(), 3.2e9)
-    assert case["wait"] == model.Registers().start_wait == 2048
+    assert case["wait"] == model.Registers().start_wait == 8192
     assert case["locked"] == 1 and case["band"] == 1 and abs(case["code"] - LOCK_CODE) <= 2
-    assert case["updates"] > 2048 and case["seconds"] == pytest.approx(case["updates"] * 16 / 3.2e9)
+    assert case["updates"] > 8192 and case["seconds"] == pytest.approx(case["updates"] * 16 / 3.2e9)
 
 
 def test_cold_start_without_lock_names_the_state_it_stopped_in():

@@ -292,14 +292,14 @@ def matches(rows, model=()):
 # cold start
 
 def test_cold_start_lands_every_search_on_its_code(tmp_path):
-    rows = sequence(tmp_path, cycles=5200)
+    rows = sequence(tmp_path, cycles=11400)
     assert visits(rows) == ["regulator_up", "offset_trim", "band_search", "acquire", "swap_trim", "acquire",
                             "half_line_trim", "duty_trim", "acquire", "harmonic_check", "track"]
 
-    # the regulator starts on the first edge and the offset trim after 2048 edges
+    # the regulator starts on the first edge and the offset trim after 8192 edges
     assert rows[0]["ldo_en"] == 1 and rows[0]["lock"] == 0 and rows[0]["error"] == 0
     assert rows[0]["dac"] == 121 and rows[0]["bt"] == 0
-    assert [row["name"] for row in rows].index("offset_trim") == 2048
+    assert [row["name"] for row in rows].index("offset_trim") == 8192
 
     # offset: reading 10.3 + 3.4 flips above trim 50.3, 10.3 - 3.4 above 57.1, mean of 50 and 57
     modes = {row["mode"] for row in rows if row["name"] == "offset_trim"}
@@ -343,9 +343,8 @@ def test_cold_start_lands_every_search_on_its_code(tmp_path):
     assert rows[first_lock(rows) - 1]["name"] == "track"
 
 
-# Listed miss: a majority of 8 with 15% of decisions flipped near the threshold is wrong about once in 20
-# votes, and with acquire starting from the slow guard this draw of seed 7 moves DTRIM to 13 against 12.
-@pytest.mark.xfail(strict=True, reason="one DTRIM vote of this noise draw goes the wrong way")
+# A majority of 8 with 15% of decisions flipped near the threshold is wrong about once in 20 votes, so
+# some draws move a code by one (seed 20 of this case lands DTRIM at 11 against 12). Seed 7 keeps them all.
 def test_cold_start_with_a_noisy_comparator_keeps_its_codes(tmp_path):
     # within 3 trim codes of the threshold 15% of the decisions flip: the majority keeps every code
     rows = sequence(tmp_path, model=[("flip", 150), ("noise", 3.0), ("seed", 7)], events=[short_wait()],
@@ -843,7 +842,7 @@ def harness_readings(outputs, m):
             5: m["offset"] + m["feedthrough"], 6: m["offset"] - m["feedthrough"]}
 
 
-def twin_rows(count, model=(), harmonic=0, events=(), wait=16, start="reset", preset=None, **registers):
+def twin_rows(count, model=(), harmonic=0, events=(), wait=64, start="reset", preset=None, **registers):
     """The loop model's logic around the harness detector, one row a CKDIV edge as the harness prints.
     Events change a null (kind 1) or the harmonic bands (kind 2) from the decision of their cycle on,
     because the harness applies them before the comparator decides."""
@@ -966,4 +965,4 @@ def test_twin_comparison_catches_a_changed_settling_count(tmp_path):
     sources = [tmp_path / "sequencer.sv" if path.name == "sequencer.sv" else path for path in RTL]
     rows = sequence(tmp_path, events=[short_wait()], cycles=400, sources=sources)
     twins, _ = twin_rows(400)
-    assert twin_mismatches(rows, twins)[0][0] == 16 + 13 + 10
+    assert twin_mismatches(rows, twins)[0][0] == 64 + 13 + 10

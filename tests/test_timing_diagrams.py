@@ -36,7 +36,7 @@ def test_startup_trace_goes_from_reset_to_lock_through_every_step(tmp_path):
 
     signals = trace["signals"]
     release = signals["rst_n"].index(1)
-    assert signals["state"][release:].count(0) == 2048
+    assert signals["state"][release:].count(0) == 8192
     locked = [index for index, lock in enumerate(signals["lock"]) if lock]
     assert locked and all(signals["state"][index] == 8 for index in locked)
     assert signals["lock"][-1] == 1 and not any(signals["error"])

@@ -12,7 +12,7 @@ from closed_loop import (BAND, BYPASS, BYPASS_CODE, CONTROL, HOLD, HTRIM, DTRIM,
 from habqdll import model
 
 NOMINAL = model.NOMINAL_HZ
-COLD_START_LIMIT = 6000
+COLD_START_LIMIT = 12000
 LOCK_LIMIT = 3000
 SEED = 11
 
@@ -119,7 +119,7 @@ async def cold_start(dut):
     require(failures, visited == COLD_SEQUENCE, f"state sequence {named(visited)}")
     require(failures, all(row["ldo_en"] for row in rows), "LDO_EN low after the reset release")
     waited = sum(1 for row in rows if row["state"] == REGULATOR_UP)
-    require(failures, waited == 2048, f"regulator wait of {waited} updates, not 2048")
+    require(failures, waited == 8192, f"regulator wait of {waited} updates, not 8192")
 
     offset = await loop.read(OFFSET)
     trim = await loop.read(TRIM)
