@@ -37,9 +37,13 @@ def run_stop(period):
     return math.ceil(STOP / period - 1e-6) * period
 
 
-def guard_deck(name, code, band, mode, start, stop, period):
+# At tt, -40 C a 4 GHz run with the loop bench's 4 ps step stopped with "timestep too small" on the
+# receiver's output at about 3 ns, so a run that stops that way is run again with a shorter step.
+RETRY_STEPS = (3e-12, 2e-12)
+
+
+def guard_deck(name, code, band, mode, start, stop, period, step):
     levels = controls.reset_state(code, band, trim=loop.CENTRE_TRIM, htrim=loop.HTRIM, dtrim=loop.DTRIM, mode=mode)
-    step = loop.max_step()
     lines = [f"habqdll guard vote, {mode} mode, band {band}, code {code}", *ngspice.header(None),
              *loop.static_controls(levels), *loop.top_instance(period=period), "vrst RSTB 0 0", *loop.ic_lines(start),
              ".options method=trap noinit rshunt=1e10", ".control", "save " + " ".join(VECTORS.values()),
@@ -58,7 +62,18 @@ def guard_run(folder, band, code, mode, vdd, frequency):
     stop = run_stop(period)
     name = f"guard_{mode}_b{band}_c{code}"
     start, _ = loop.probe_start(folder, code, band, vdd, frequency)
-    ngspice.run(guard_deck(name, code, band, mode, start, stop, period), folder, name, minutes=60)
+    steps = [loop.max_step()] + [step for step in RETRY_STEPS if step < loop.max_step()]
+    for attempt, step in enumerate(steps):
+        try:
+            ngspice.run(guard_deck(name, code, band, mode, start, stop, period, step), folder, name, minutes=60)
+            break
+        except ngspice.SimulationError:
+            log = folder / f"{name}.log"
+            stopped = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stopped or attempt == len(steps) - 1:
+                raise
+            print(f"guard: {name} stopped with timestep too small at a {step * 1e12:g} ps step, run again at "
+                  f"{steps[attempt + 1] * 1e12:g} ps", file=sys.stderr)
     raw = rawfile.read(folder / f"{name}.raw")
     missing = [vector for vector in ["time", *VECTORS.values()] if vector not in raw]
     if missing:

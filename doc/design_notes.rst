@@ -310,10 +310,14 @@ Attempt 6
 Start of the reference
    From EN rising (DAC alone, code 0, 50 ps enable edge), VREF is within 1% of its final value
    after 5.0 us at ff, -40 C and 11.8 us at ss, 105 C, where the filter's time constant is 2.3 us.
-   The regulator-up wait of 2048 CKDIV cycles is 8.2 us at 4 GHz, so at ss a 4 GHz start enters
-   the offset trim with VREF about 3% low. The first cut's filter (40 kOhm, 50 pF) was slower
-   still. A slower enable ramp (20 ns through 1 kOhm) stops every ss run with "timestep too small"
-   on EN, with the first cut's DAC as well, so the check uses a 50 ps edge.
+   With the present filter (11 kOhm and 150 pF), at code 121 with the regulator as its load at ss,
+   105 C and EN driven through 100 Ohm with a 20 ps edge, VREF is within 1% after 13.9 us and within
+   1 LSB (0.88 mV) after 19.9 us (transistors, a 45 us run outside CI), and the loop model's
+   first-order start with the ss fit's 3.58 us takes 16.5 and 23.1 us. The regulator-up wait is
+   8192 CKDIV cycles, 32.8 us at 4 GHz. The earlier 2048 cycles (8.2 us) left VREF about 38 LSB low
+   there, and band search then raised ERROR (Repairs of the second cut, Band search at the top of
+   the input range). A slower enable ramp (20 ns through 1 kOhm) stops every ss run with "timestep
+   too small" on EN, with the first cut's DAC as well, so the check uses a 50 ps edge.
 
 Attempt 7
    Scaled line as committed (drivers 128 fins, band steps 320 fins, band 3 two steps of 640

@@ -255,6 +255,11 @@ The second cut (scaled line, selector and trims, sequencer, fitted model) was re
      - blocks static error
      - 16-fin mixer inputs and quad, whole-IP trims, third filter section.
      - rows static_error_second_draws and calibration_range_ends, met
+   * - S9
+     - At 4 GHz, ss, 105 C band search raised ERROR: band 0's fast margin (0.85 ps) lies below the untrimmed detector's null offset, and the reference rose too late.
+     - blocks lock
+     - Wait of 8192 updates; band 0's margin still open.
+     - cold_start_lock; guard_votes, pending
 
 Review of revision 3
 --------------------
