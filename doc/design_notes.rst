@@ -3089,6 +3089,79 @@ Logic bench around the resized detector
 Logic bench around the three-section filter
    With the third filter section the tt fit's time constants are 0.7 and 1.9 ns (from 0.5 and 1.1 ns), the gain 6.11 mV/ps, the trim step 1.97 mV and the comparator noise estimate 2.51 mV rms. Around it the logic bench (``python3 benches/rtl.py``, the committed tt fit of commit b3e6160, 207 s of CPU) lists three misses of 26. hold_off_the_null (0.771 of the decisions read late) and input_at_4p2ghz_raises_error miss as before, and harmonic_escape_from_the_longest_delay passes. cold_start now misses: its duty reference search ends at TRIM 62 where the plant gives 63, and the duty trim that follows at 21 where the plant, from its own reference, gives 18. One trim step of 1.97 mV is about 2.3 DTRIM codes at the fit's duty gain (2.85 mV/ps) and 0.295 ps a code, so the check's one code of tolerance cannot hold a reference one step off. With the comparator's noise off (the same fit with comparator_noise_v 0 through HABQDLL_MODEL_PARAMS, ``python3 benches/rtl.py --case cold_start``, 37 s of CPU) every trim comes within one code of the plant's, the duty reference at 63 and the duty trim at 18, and the case passes, so the miss is the noise of the bench's fixed seed in the 8-decision votes of the duty reference search. The case stays as a listed miss (signoff/pending, logic_bench_failures).
 
+Band search at the top of the input range
+   At ss, 105 C band search could take a 4 GHz input as above range and raise ERROR. Band search reads band 0's fast guard (code 121) before the swap trim, so the vote follows the offset-trimmed detector's null, and band 0 reaches only 0.85 ps past the quarter period there (band_fast_edge, clean-clone CI run of commit 1e1b721). At a cold start the reference made it worse: the regulator wait of 2048 updates is 8.19 us at 4 GHz, and the reference at code 121 was still about 38 LSB low on transistors when band search began.
+
+   Two rows show the fault. The guard bench (``python3 benches/guard.py``, row guard_votes, both temperatures at every corner) runs the whole IP open-loop at band 0's fast guard at 4 GHz and at the slow guard of the band that holds 2.5 GHz in the committed fit. It reads the normal-mode level against the threshold that the offset trim sets, the mean of both test-mode levels read at the preset (band 0, code 121), and converts the difference to ps with the slope between the guard and a code four steps toward the middle of the range. The draws are the detector bench's front ends of seeds 1 to 12 (selector and mixer, normal mode and both test-mode configurations) at the guard's VREG, with the bench's 3.2 GHz drivers, each as a shift of its offset-trimmed null against the nominal detector's. A vote counts as wrong when it reads the wrong way or lies within half a trim step of the threshold, where the rounding of the offset trim decides. The comparator's noise is not included. The model bench's row cold_start_lock runs a cold start from reset at 2.5 and 4 GHz with the reference rising from 0 V (``model.cold_start``, seed 1).
+
+   Guard bench on the circuit of commit e69bf10 (schematic; margins in ps, nominal and the least of the draws; 950 to 1220 s of CPU a point with four runs side by side):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Fast guard, nominal
+        - Fast guard, least draw
+        - Slow guard band
+        - Slow guard, nominal
+        - Slow guard, least draw
+        - Wrong votes
+      * - tt, -40 C
+        - 12.048
+        - 11.298
+        - 3
+        - 17.300
+        - 15.338
+        - 0
+      * - tt, 105 C
+        - 7.190
+        - 6.559
+        - 3
+        - 22.114
+        - 21.093
+        - 0
+      * - ss, -40 C
+        - 5.008
+        - 3.688
+        - 2
+        - 6.395
+        - 3.582
+        - 0
+      * - ss, 105 C
+        - -0.337
+        - -1.121
+        - 2
+        - 13.767
+        - 12.209
+        - 9
+      * - ff, -40 C
+        - 24.366
+        - 23.771
+        - 3
+        - 6.622
+        - 5.410
+        - 0
+      * - ff, 105 C
+        - 14.417
+        - 13.918
+        - 3
+        - 9.176
+        - 8.332
+        - 0
+
+   At ss, 105 C band 0 at code 121 sits 0.146 ps early of the quarter period, and the nominal detector's offset-trimmed null lies 0.483 ps early of it, 0.337 ps earlier than the tap. The draws move the null by -0.78 to +0.72 ps. The whole IP's slope there is 8.84 mV/ps against 5.95 mV/ps on the detector bench's drivers at 3.2 GHz. At tt, -40 C the 4 GHz runs stopped with "timestep too small" on the receiver's output at the loop bench's 4 ps step, so a run that stops that way runs again at 3 ps and then 2 ps.
+
+   Fix of the cold start. WAIT counts in units of 64 updates, and its reset value of 128 gives 8192 updates, 32.8 us at 4 GHz (Start of the reference). cold_start_lock is then 1 at tt, ss and ff with the committed fits, and at ss 4 GHz locks in band 0 at code 113 (with 2048 updates it raised ERROR at 3.8, 3.9 and 4 GHz, model).
+
+   Band 0's margin is not mended. Four sizings of the line's loads were tried (band bench at six points, interpolator bench at ff, model fits at tt, ss and ff, schematic), and none is adopted:
+
+   #. Fixed load 686 fins: fast margin 4.15 ps at ss, 105 C, but the slow margin at ff, -40 C fell from 4.66 to 1.48 ps.
+   #. Fixed load 686 fins and band 3 at 560 fins: every band row met (fast 4.07 ps at ss, 105 C, slow 5.18 ps at ff, -40 C, overlap at least 22.6%), but band 2 then gives 77.3 ps at the window bottom at ff, -40 C, below a quarter period at 3.2 GHz, and the interpolator bench moves to band 3 at 0.485 V, where its INL is 3.61 ps against 2.5 ps.
+   #. Fixed load 680 fins and band 2 at 400 fins: every band row met (fast 4.40 ps at ss, 105 C, slow 4.88 ps at ff, -40 C, overlap at least 34.6%), interpolator INL 2.16 ps at ff, and no wrong vote at ss, 105 C (nominal margin 3.61 ps, least draw 2.83 ps), tt, -40 C and ff, -40 C. But the 3.2 GHz lock moves from band 1 at code 14 to band 2 at code 52 at tt and from band 0 at code 20 to band 1 at code 56 at ss. There the regulator's VDD rejection at DC is 0.073 rather than 0.027, the VDD-step excursion 1.56 ps, and supply_jitter_ripple_phase reads 26.5% against 10%. Around the new tt fit the logic bench lists five misses of 26: swap_trim_on_a_timing_offset at +4 ps (1.38 trim steps) and input_above_the_line_raises_error (its input, 10% above band 0's reach, is 6.02 GHz, above the model's 6 GHz) join the three listed ones.
+   #. Fixed load 680 fins and band 1 at 386 fins, so that bands 1 to 3 keep their loads: every band row met (fast 4.42 ps at ss, 105 C, slow 4.23 ps at ff, -40 C, overlap at least 21.8%), and tt and ff keep their 3.2 GHz lock points. At ss the lock moves to band 1 at code 67 (VREG 0.476 V), where the regulator's VDD rejection at DC is 0.108, and LOCK drops in the VDD steps at 2.5 GHz and in the -35 mV steps at 3.2 and 4 GHz (vdd_step_lock 0).
+
+   Band 0 spans about 20 ps from code 6 to code 121 at ss, 105 C, and 3.2 GHz sits at its code 20, so a band 0 that reaches 4 ps further at code 121 can no longer hold 3.2 GHz there, and the ss lock moves up into band 1, where the regulator's rejection is poorer. Note that supply_jitter_ripple_phase depends on the loop's dither state when the ripple starts: the fit of commit e69bf10 gives 0.00% with 600 and 601 updates before the ripple and 25.3% and 37.0% with 602 and 603, and the third sizing's fit 26.5% with 600 and under 0.03% with 601 to 603. A repair needs either a regulator with more loop gain at ss, so that a lock higher in band 1 holds its VDD steps, or a band plan that keeps 3.2 GHz low in a band at ss. guard_votes stays in signoff/pending.
+
 Run cost of the CI run
    The CI run of commit 4efecf2, with four sign-off jobs on eight cores, did not finish within its 120 minutes. A sign-off run of the same commit on a clean clone here, with eight jobs on the eight cores and nothing else running beside it (run folder runs/ci_head), had finished every bench but the loop's after 47 minutes and the loop bench after 67 minutes, and its faults ran after that. Its benches took about 166 minutes of CPU without the loop bench, and the loop bench 48.1, 52.4 and 55.6 minutes at tt, ss and ff (loop run 1829, 2072 and 2274 s, detector mismatch run 661, 692 and 689 s, model fit 360, 345 and 322 s), all raised by the load of eight jobs. The model bench took 637 to 708 s a corner, and the fault on vdd_step_lock runs it again at all three. About 300 minutes of CPU cannot end within 120 minutes on four jobs, so CI now runs one job a core: more jobs raise every bench's CPU time with the load, but the wall time is the limit that a landing must meet, and the CPU sum is printed with the job count at which it was measured. The plan's four jobs on eight cores stand again once the sum is under 180 minutes (run_cost in signoff/pending).
 
