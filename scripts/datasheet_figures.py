@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # where each bench's figures come from
 SOURCES = {
-    "band": "transistors", "loop": "transistors", "spacing": "transistors", "pi": "transistors",
+    "band": "transistors", "guard": "transistors", "loop": "transistors", "spacing": "transistors", "pi": "transistors",
     "psrr": "transistors", "rx": "transistors", "comparator": "transistors", "duty": "transistors",
     "duty_mismatch": "transistors", "coldstart": "transistors", "obuf": "transistors",
     "model": "model", "rtl": "logic", "reset": "logic", "flow": "logic",
