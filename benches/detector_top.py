@@ -122,6 +122,26 @@ def top_deck(name, code, band, mode, start, stop):
     return "\n".join(lines) + "\n"
 
 
+def read_run(path, name, stop, period):
+    """Time, waves (VECTORS), VREG over the last four periods and settled L to P2 delay of a saved
+    whole-IP run, which must end at stop; a delay that still moves fails."""
+    raw = rawfile.read(path)
+    missing = [vector for vector in ["time", *VECTORS.values()] if vector not in raw]
+    if missing:
+        raise measure.MeasureError(f"{name}: no vector {', '.join(missing)}")
+    t = raw["time"]
+    if abs(t[-1] - stop) > 1e-15:
+        raise measure.MeasureError(f"{name}: ended at {t[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
+    wave = {key: raw[vector] for key, vector in VECTORS.items()}
+
+    vreg = loop.period_mean(t, wave["vreg"], period, 4)
+    delay, spread = measure.settled_delay(t, wave["l"], wave["p2"], float(np.median(wave["vreg"])) / 2,
+                                          count=4, period=period)
+    if spread > loop.SETTLE_SPREAD:
+        raise measure.MeasureError(f"{name}: delay moves by {spread * 1e12:.2f} ps over 4 cycles")
+    return t, wave, vreg, delay
+
+
 def top_run(folder, band, code, mode, vdd, stop=STOP):
     """Filter output record of one run (period means in mV from FIT_START), with its settled L to P2
     delay in ps and VREG in mV over the last four periods."""
@@ -131,20 +151,7 @@ def top_run(folder, band, code, mode, vdd, stop=STOP):
     name = f"top_{mode}_c{code}"
     start, _ = loop.probe_start(folder, code, band, vdd)
     ngspice.run(top_deck(name, code, band, mode, start, stop), folder, name, minutes=60)
-    raw = rawfile.read(folder / f"{name}.raw")
-    missing = [vector for vector in ["time", *VECTORS.values()] if vector not in raw]
-    if missing:
-        raise measure.MeasureError(f"{name}: no vector {', '.join(missing)}")
-    t = raw["time"]
-    if abs(t[-1] - stop) > 1e-15:
-        raise measure.MeasureError(f"{name}: ended at {t[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
-    wave = {key: raw[vector] for key, vector in VECTORS.items()}
-
-    vreg = loop.period_mean(t, wave["vreg"], PERIOD, 4)
-    delay, spread = measure.settled_delay(t, wave["l"], wave["p2"], float(np.median(wave["vreg"])) / 2,
-                                          count=4, period=PERIOD)
-    if spread > loop.SETTLE_SPREAD:
-        raise measure.MeasureError(f"{name}: delay moves by {spread * 1e12:.2f} ps over 4 cycles")
+    t, wave, vreg, delay = read_run(folder / f"{name}.raw", name, stop, PERIOD)
     times, means = detector.period_means(t, wave["flp"] - wave["fln"], FIT_START, PERIOD, stop)
     last = detector.window_mean(t, wave["flp"] - wave["fln"], stop - 4 * PERIOD, stop)
     return {"code": code, "mode": mode, "delay_ps": delay * 1e12, "vreg_mv": vreg * 1e3,

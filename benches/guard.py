@@ -7,8 +7,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -74,19 +72,7 @@ def guard_run(folder, band, code, mode, vdd, frequency):
                 raise
             print(f"guard: {name} stopped with timestep too small at a {step * 1e12:g} ps step, run again at "
                   f"{steps[attempt + 1] * 1e12:g} ps", file=sys.stderr)
-    raw = rawfile.read(folder / f"{name}.raw")
-    missing = [vector for vector in ["time", *VECTORS.values()] if vector not in raw]
-    if missing:
-        raise measure.MeasureError(f"{name}: no vector {', '.join(missing)}")
-    t = raw["time"]
-    if abs(t[-1] - stop) > 1e-15:
-        raise measure.MeasureError(f"{name}: ended at {t[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
-    wave = {key: raw[vector] for key, vector in VECTORS.items()}
-    vreg = loop.period_mean(t, wave["vreg"], period, 4)
-    delay, spread = measure.settled_delay(t, wave["l"], wave["p2"], float(np.median(wave["vreg"])) / 2,
-                                          count=4, period=period)
-    if spread > loop.SETTLE_SPREAD:
-        raise measure.MeasureError(f"{name}: delay moves by {spread * 1e12:.2f} ps over 4 cycles")
+    t, wave, vreg, delay = detector_top.read_run(folder / f"{name}.raw", name, stop, period)
     # whole periods back from the last point, which a rounding of the last edge must not pass
     count = math.floor((t[-1] - FIT_START) / period + 1e-6)
     times, means = detector.period_means(t, wave["flp"] - wave["fln"], t[-1] - count * period - 1e-16, period, t[-1])
