@@ -34,7 +34,7 @@ def spice_number(word):
     return float(word)
 
 
-def run_deck(text, folder, name, steps=RETRY_STEPS):
+def run_deck(text, folder, name, steps=RETRY_STEPS, minutes=30, bench="comparator"):
     """Run a deck; when it stops with "timestep too small", run it again with another step.
 
     At ff, -40 C, decks with comparators stop now and then with "timestep too small" at a latch
@@ -49,9 +49,9 @@ def run_deck(text, folder, name, steps=RETRY_STEPS):
         if attempt:
             step = f"{spice_number(words[1]) * factor:.3e}"
             lines[index] = " ".join([words[0], step, words[2], words[3], step] + words[5:])
-            print(f"comparator: {name} stopped with a time step too small, again at {step} s", file=sys.stderr)
+            print(f"{bench}: {name} stopped with a time step too small, again at {step} s", file=sys.stderr)
         try:
-            ngspice.run("\n".join(lines), folder, name)
+            ngspice.run("\n".join(lines), folder, name, minutes=minutes)
             break
         except ngspice.SimulationError as error:
             if "too small" not in str(error).lower() or attempt == len(steps) - 1:

@@ -110,12 +110,12 @@ def settled_levels(records):
     return levels, taus, misfits
 
 
-def top_deck(name, code, band, mode, start, stop):
+def top_deck(name, code, band, mode, start, stop, period=PERIOD):
     """The whole IP open-loop with the logic's outputs held, one detector mode, started like the probe."""
     levels = controls.reset_state(code, band, trim=TRIM, htrim=loop.HTRIM, dtrim=loop.DTRIM, mode=mode)
     step = loop.max_step()
     lines = [f"habqdll open-loop detector, {mode} mode, code {code}", *ngspice.header(None),
-             *loop.static_controls(levels), *loop.top_instance(), "vrst RSTB 0 0", *loop.ic_lines(start),
+             *loop.static_controls(levels), *loop.top_instance(period=period), "vrst RSTB 0 0", *loop.ic_lines(start),
              ".options method=trap noinit rshunt=1e10", ".control", "save " + " ".join(VECTORS.values()),
              f"tran {step:g} {stop:g} {RECORD_START:g} {step:g} uic", "set filetype=binary", f"write {name}.raw",
              "echo habqdll_done", ".endc", ".end"]
@@ -158,23 +158,30 @@ def top_run(folder, band, code, mode, vdd, stop=STOP):
             "record": (times, means * 1e3), "last_mv": last * 1e3}
 
 
-def run_jobs(jobs, band, vdd):
-    """Open-loop runs of the whole IP side by side, jobs keyed by (mode, code) to their folders, and
-    the CPU of all of them; any run that fails fails the whole, naming each failure."""
+def side_by_side(calls, describe):
+    """Simulations side by side, calls keyed to (function, arguments), their results by key and the CPU
+    of all of them; any run that fails fails the whole, naming each failure by describe(key)."""
     started = os.times()
-    runs, failures = {}, []
+    results, failures = {}, []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(top_run, path, band, key[1], key[0], vdd) for key, path in jobs.items()}
+        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in calls.items()}
         for key, future in futures.items():
             try:
-                runs[key] = future.result()
+                results[key] = future.result()
             except (ngspice.SimulationError, measure.MeasureError, rawfile.RawError, OSError) as error:
-                failures.append(f"{key[0]} mode, code {key[1]}: {error}")
+                failures.append(f"{describe(key)}: {error}")
     ended = os.times()
     cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
     if failures:
         raise measure.MeasureError("; ".join(failures))
-    return runs, cpu
+    return results, cpu
+
+
+def run_jobs(jobs, band, vdd):
+    """Open-loop runs of the whole IP side by side, jobs keyed by (mode, code) to their folders, and
+    the CPU of all of them; any run that fails fails the whole, naming each failure."""
+    calls = {key: (top_run, (path, band, key[1], key[0], vdd)) for key, path in jobs.items()}
+    return side_by_side(calls, lambda key: f"{key[0]} mode, code {key[1]}")
 
 
 # the whole IP's nominal calibration: both port configurations two codes either side of the lock

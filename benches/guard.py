@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from habqdll import calibration, controls, measure, model, ngspice, rawfile  # noqa: E402
-from benches import detector, detector_top, loop  # noqa: E402
+from habqdll import calibration, measure, model, ngspice, rawfile  # noqa: E402
+from benches import comparator, detector, detector_top, loop  # noqa: E402
 
 # guard points: input frequency, band (None for the band that holds the frequency) and code
 GUARDS = {"fast": (4.0e9, 0, model.FAST_GUARD), "slow": (2.5e9, None, model.SLOW_GUARD)}
@@ -36,18 +36,8 @@ def run_stop(period):
 
 
 # At tt, -40 C a 4 GHz run with the loop bench's 4 ps step stopped with "timestep too small" on the
-# receiver's output at about 3 ns, so a run that stops that way is run again with a shorter step.
-RETRY_STEPS = (3e-12, 2e-12)
-
-
-def guard_deck(name, code, band, mode, start, stop, period, step):
-    levels = controls.reset_state(code, band, trim=loop.CENTRE_TRIM, htrim=loop.HTRIM, dtrim=loop.DTRIM, mode=mode)
-    lines = [f"habqdll guard vote, {mode} mode, band {band}, code {code}", *ngspice.header(None),
-             *loop.static_controls(levels), *loop.top_instance(period=period), "vrst RSTB 0 0", *loop.ic_lines(start),
-             ".options method=trap noinit rshunt=1e10", ".control", "save " + " ".join(VECTORS.values()),
-             f"tran {step:g} {stop:g} {loop.START:g} {step:g} uic", "set filetype=binary", f"write {name}.raw",
-             "echo habqdll_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+# receiver's output at about 3 ns, so a run that stops that way is run again at 3 and then 2 ps.
+STEP_FACTORS = (1.0, 0.75, 0.5)
 
 
 def guard_run(folder, band, code, mode, vdd, frequency):
@@ -60,18 +50,8 @@ def guard_run(folder, band, code, mode, vdd, frequency):
     stop = run_stop(period)
     name = f"guard_{mode}_b{band}_c{code}"
     start, _ = loop.probe_start(folder, code, band, vdd, frequency)
-    steps = [loop.max_step()] + [step for step in RETRY_STEPS if step < loop.max_step()]
-    for attempt, step in enumerate(steps):
-        try:
-            ngspice.run(guard_deck(name, code, band, mode, start, stop, period, step), folder, name, minutes=60)
-            break
-        except ngspice.SimulationError:
-            log = folder / f"{name}.log"
-            stopped = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stopped or attempt == len(steps) - 1:
-                raise
-            print(f"guard: {name} stopped with timestep too small at a {step * 1e12:g} ps step, run again at "
-                  f"{steps[attempt + 1] * 1e12:g} ps", file=sys.stderr)
+    comparator.run_deck(detector_top.top_deck(name, code, band, mode, start, stop, period), folder, name,
+                        steps=STEP_FACTORS, minutes=60, bench="guard")
     t, wave, vreg, delay = detector_top.read_run(folder / f"{name}.raw", name, stop, period)
     # whole periods back from the last point, which a rounding of the last edge must not pass
     count = math.floor((t[-1] - FIT_START) / period + 1e-6)
@@ -88,21 +68,9 @@ def guard_jobs(band, code):
 
 def run_guard(folder, band, code, vdd, frequency):
     """Settled levels of a guard's runs, side by side, and their CPU; a failed run fails the whole."""
-    started = os.times()
-    runs, failures = {}, []
-    keys = guard_jobs(band, code)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {key: pool.submit(guard_run, Path(folder) / f"{key[0]}_b{key[1]}_c{key[2]}", *key[1:], key[0], vdd,
-                                    frequency) for key in keys}
-        for key, future in futures.items():
-            try:
-                runs[key] = future.result()
-            except (ngspice.SimulationError, measure.MeasureError, rawfile.RawError, OSError) as error:
-                failures.append(f"{key[0]} mode, band {key[1]}, code {key[2]}: {error}")
-    ended = os.times()
-    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
-    if failures:
-        raise measure.MeasureError("; ".join(failures))
+    calls = {key: (guard_run, (Path(folder) / f"{key[0]}_b{key[1]}_c{key[2]}", key[1], key[2], key[0], vdd, frequency))
+             for key in guard_jobs(band, code)}
+    runs, cpu = detector_top.side_by_side(calls, lambda key: f"{key[0]} mode, band {key[1]}, code {key[2]}")
     levels, taus, _ = detector_top.settled_levels({key: run["record"] for key, run in runs.items()})
     for key, run in runs.items():
         run["level_mv"] = levels[key]
@@ -202,25 +170,23 @@ def draw_shifts(folder, vreg, line_gain, seeds=SEEDS):
     return shifts, slope, cpu
 
 
-def holding_band(frequency):
+def holding_band(params, frequency):
     """The band that band search accepts at the frequency in the committed fit of this corner."""
-    point = ngspice.corner()
-    params = model.load_corner(point["name"])
     band = params.search_band(frequency)
     if band is None:
-        raise measure.MeasureError(f"the committed {point['name']} fit has no band for {frequency / 1e9:g} GHz")
-    return band, params
+        raise measure.MeasureError(f"the committed {params.corner} fit has no band for {frequency / 1e9:g} GHz")
+    return band
 
 
 def main():
     point = ngspice.corner()
     vdd = point["vdd"]
     folder = ngspice.workdir(f"guard_{point['name']}_{point['temp']:g}")
+    params = model.load_corner(point["name"])
     results, cpu_top, cpu_draws = {}, 0.0, 0.0
     for guard, (frequency, band, code) in GUARDS.items():
-        params = model.load_corner(point["name"])
         if band is None:
-            band, params = holding_band(frequency)
+            band = holding_band(params, frequency)
         runs, taus, seconds = run_guard(folder / guard, band, code, vdd, frequency)
         cpu_top += seconds
         neighbour = guard_jobs(band, code)[1]

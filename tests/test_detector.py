@@ -206,7 +206,7 @@ def test_front_channel_on_its_own_supply():
 def test_run_deck_retries_a_step_too_small_with_another_step(monkeypatch, tmp_path):
     seen = []
 
-    def fake_run(text, folder, name):
+    def fake_run(text, folder, name, minutes=30):
         line = next(line for line in text.split("\n") if line.startswith("tran "))
         seen.append(line)
         if len(seen) < 3:
@@ -222,7 +222,7 @@ def test_run_deck_retries_a_step_too_small_with_another_step(monkeypatch, tmp_pa
 
 
 def test_run_deck_passes_other_errors_and_gives_up_after_the_ladder(monkeypatch, tmp_path):
-    def other(text, folder, name):
+    def other(text, folder, name, minutes=30):
         raise detector.ngspice.SimulationError(f"{name}: unknown subckt")
 
     monkeypatch.setattr(detector.comparator.ngspice, "run", other)
@@ -230,7 +230,7 @@ def test_run_deck_passes_other_errors_and_gives_up_after_the_ladder(monkeypatch,
         detector.comparator.run_deck("title\ntran 4.000e-12 8e-10 0 4.000e-12\n.end", tmp_path, "x")
     calls = []
 
-    def always(text, folder, name):
+    def always(text, folder, name, minutes=30):
         calls.append(text)
         raise detector.ngspice.SimulationError(f"{name}: Timestep too small")
 
