@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import contextlib
-import io
 import os
 import sys
 from pathlib import Path
@@ -34,12 +32,12 @@ def spice_number(word):
     return float(word)
 
 
-def run_deck(text, folder, name, steps=RETRY_STEPS, minutes=30, bench="comparator"):
+def run_deck(text, folder, name, steps=RETRY_STEPS, minutes=30, bench="comparator", notes=None):
     """Run a deck; when it stops with "timestep too small", run it again with another step.
 
     At ff, -40 C, decks with comparators stop now and then with "timestep too small" at a latch
     decision, at a time that moves with the step, so a different step gets through. Returns the
-    CPU seconds of every attempt.
+    CPU seconds of every attempt. The rerun notices go to stderr, or to the list notes if given.
     """
     started = os.times()
     lines = text.split("\n")
@@ -49,7 +47,11 @@ def run_deck(text, folder, name, steps=RETRY_STEPS, minutes=30, bench="comparato
         if attempt:
             step = f"{spice_number(words[1]) * factor:.3e}"
             lines[index] = " ".join([words[0], step, words[2], words[3], step] + words[5:])
-            print(f"{bench}: {name} stopped with a time step too small, again at {step} s", file=sys.stderr)
+            notice = f"{bench}: {name} stopped with a time step too small, again at {step} s"
+            if notes is None:
+                print(notice, file=sys.stderr)
+            else:
+                notes.append(notice)
         try:
             ngspice.run("\n".join(lines), folder, name, minutes=minutes)
             break
@@ -278,6 +280,11 @@ KICK_SWING_LIMIT = 0.1
 # early. The reset switches turn off within a few ps of the edge, where the instants crowd.
 INSTANTS = (-1.0, -0.45, -0.18, -0.06, 0.0, 0.06, 0.16, 0.32, 0.55, 0.85)
 KICK_START = 10e-12
+# Every clean kick deck finds its operating point by dynamic gmin stepping alone (noopiter). A deck
+# that found none spent 17 minutes at ff in true gmin stepping, source stepping and the transient
+# operating point before failing all the same, so those three are switched off. optran's first
+# argument 0 keeps noopiter, and its step of 0 deselects the transient operating point.
+KICK_SEARCH = ("set dyngmin", "optran 0 1 0 0 10u 0")
 # the filter's input capacitance is taken at the bias point of this instant, mid-integration
 SOURCE_INSTANT = 0.32
 FLICKER_LOW_HZ = 1e6
@@ -294,11 +301,9 @@ def noise_tools():
 
 def quiet_run(text, folder, name, notes):
     """run_deck with its rerun notices kept in notes rather than printed."""
-    captured = io.StringIO()
-    with contextlib.redirect_stderr(captured):
-        seconds = run_deck(text, folder, name)
-    notes += [line for line in captured.getvalue().splitlines() if line]
-    return seconds
+    # the notices are passed by hand: a redirected sys.stderr would also catch the lines of the
+    # decks that the model fit runs beside the noise estimate
+    return run_deck(text, folder, name, notes=notes)
 
 
 def charge_kicks(kicks):
@@ -311,8 +316,9 @@ def charge_kicks(kicks):
     return lines
 
 
-def noise_deck(folder, name, copies, common, stop, saved, extra=(), fall=NOISE_FALL):
-    """Comparators at code 64, each with its own filter and clock driver, written to a binary raw file."""
+def noise_deck(folder, name, copies, common, stop, saved, extra=(), fall=NOISE_FALL, control=()):
+    """Comparators at code 64, each with its own filter and clock driver, written to a binary raw file,
+    with control lines ahead of the transient."""
     parts = []
     for copy, diff in copies.items():
         parts += comparator(copy, CENTRE, common + diff / 2, common - diff / 2)
@@ -327,6 +333,7 @@ def noise_deck(folder, name, copies, common, stop, saved, extra=(), fall=NOISE_F
         # detector's comparator decks
         ".options method=trap noopiter rshunt=1e10",
         ".control",
+        *control,
         "set filetype=binary",
         f"tran {NOISE_STEP} {stop:.4e} 0 {NOISE_STEP}",
         f"write {name}.raw",
@@ -616,7 +623,7 @@ def input_noise(folder, vdd, common):
     saved = nets + [f"x{copy.lower()}.{node}" for copy in copies for node in ("oa", "ob")]
     saved += [node for node, _, _ in kicks]
     text = noise_deck(folder, "kicks", copies, common, edge + READ_SPAN * span, saved, charge_kicks(kicks),
-                      NOISE_FALL + shift)
+                      NOISE_FALL + shift, KICK_SEARCH)
     cpu += quiet_run(text, folder, "kicks", notes)
     wave = noise.read_raw(folder / "kicks.raw")
     t = wave["time"]

@@ -3,6 +3,7 @@
 
 import math
 import os
+import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +21,8 @@ PERIOD = loop.PERIOD
 MODES = ("normal", "swap")
 CODE_STEP = 4
 TRIM = loop.CENTRE_TRIM
-WORKERS = 4
+# the six calibration runs go at once
+WORKERS = 6
 # The uic start leaves a fast transient that two time constants do not follow before about 5 ns, so
 # the fit starts there. Against runs to 25.6 ns (tt), a fit from 3.1 ns put both slopes 1% low, and one
 # from 5 ns 0.3% low (0.6% against a fit of the long runs with a 6 ns tail, which follows the regulator's
@@ -211,12 +213,11 @@ def calibration_row(runs, codes, code, table, quadrature_ps):
     return row | {"normal": normal, "swapped": swapped, "tmode_mv": tmode}
 
 
-def top_calibration(folder, band, code, vdd, table):
-    """The nominal detector calibrated as the sequencer does it on the whole IP, the runs and the CPU.
+def calibration_runs(folder, band, code, vdd):
+    """The whole IP's six open-loop calibration runs at a code, each with its settled level, the two
+    codes of the port configurations and the CPU.
 
-    Six open-loop runs: normal and swap two codes either side of code, both test-mode configurations
-    at code. The detector bench's drivers do not give the line's taps, so its nominal trim can sit a
-    picosecond away from the whole IP's, and the loop runs at this one.
+    Normal and swap two codes either side of code, both test-mode configurations at code.
     """
     folder = Path(folder)
     codes = (code - CALIBRATION_STEP, code + CALIBRATION_STEP)
@@ -228,7 +229,47 @@ def top_calibration(folder, band, code, vdd, table):
     levels, _, _ = settled_levels({key: run["record"] for key, run in runs.items()})
     for key, run in runs.items():
         run["level_mv"] = levels[key]
-    return calibration_row(runs, codes, code, table, PERIOD / 4 * 1e12), runs, cpu
+    return runs, codes, cpu
+
+
+CALIBRATION_STAGE = ("import pickle, sys\n"
+                     "from benches import detector_top\n"
+                     "result = detector_top.calibration_runs(sys.argv[2], int(sys.argv[3]), int(sys.argv[4]), float(sys.argv[5]))\n"
+                     "open(sys.argv[1], 'wb').write(pickle.dumps(result))\n")
+
+
+def start_calibration(folder, band, code, vdd, minutes=60):
+    """calibration_runs in a process of its own, beside another simulation; its result comes back as a
+    pickle (calibration_result). Its ngspice runs are waited for only in result(), so the CPU figures
+    that the bench takes meanwhile never hold them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "calibration_runs.pickle"
+    return ngspice.Beside(CALIBRATION_STAGE, [output, folder.resolve(), band, code, repr(float(vdd))],
+                          folder / "calibration_runs.log", output, minutes)
+
+
+def calibration_result(path):
+    try:
+        result = pickle.loads(Path(path).read_bytes())
+    except pickle.UnpicklingError as error:
+        raise ValueError(f"garbled ({error})") from None
+    if not isinstance(result, tuple) or len(result) != 3 or not isinstance(result[0], dict):
+        raise ValueError("the calibration runs' result is not (runs, codes, cpu)")
+    runs, codes, cpu = result
+    calibration_codes(runs)
+    return runs, tuple(codes), float(cpu)
+
+
+def calibration_codes(runs):
+    """The two codes of the port configurations and the test-mode code of calibration runs keyed by
+    (mode, code); a set with other codes than two normal, and one test-mode code, fails."""
+    normal = sorted(code for mode, code in runs if mode == "normal")
+    tested = {code for mode, code in runs if mode in OFFSET_MODES}
+    if len(normal) != 2 or len(tested) != 1:
+        raise measure.MeasureError(f"calibration runs at normal codes {normal} and test-mode codes {sorted(tested)}: "
+                                   "two normal codes and one test-mode code are needed")
+    return tuple(normal), tested.pop()
 
 
 def main():

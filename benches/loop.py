@@ -604,17 +604,39 @@ def detector_start(folder, vreg, line_gain):
     return state, detector.start_seeds(state, detector.SEEDS + detector.SECOND_SEEDS)
 
 
-def whole_ip_trims(folder, found, vdd, state):
-    """The nominal detector's offset and swap trims from whole-IP runs at the lock estimate, with the
-    nominal comparator's threshold table of the detector bench, and the CPU."""
+def whole_ip_trims(started, state):
+    """The nominal detector's offset and swap trims from the whole IP's calibration runs at the lock
+    estimate (started by detector_top.start_calibration), with the nominal comparator's threshold
+    table of the detector bench, the runs and their CPU."""
     from benches import detector_top
 
+    runs, codes, cpu = started.result(detector_top.calibration_result)
+    _, code = detector_top.calibration_codes(runs)
     table = calibration.thresholds(state["centre"], state["weights"])
-    row, runs, cpu = detector_top.top_calibration(Path(folder) / "top_trims", found["band"], found["code"], vdd, table)
+    row = detector_top.calibration_row(runs, codes, code, table, detector_top.PERIOD / 4 * 1e12)
     for (mode, code), run in sorted(runs.items()):
         print(f"loop: whole IP {mode} at code {code}: delay {run['delay_ps']:.3f} ps, level {run['level_mv']:+.3f} mV",
               file=sys.stderr)
-    return row, cpu
+    return row, runs, cpu
+
+
+def whole_ip_model(params, runs):
+    """The loop's model with its detector's nulls and test-mode terms taken from the whole IP's
+    calibration runs, as the committed fits take them (benches/model.py whole_ip_front)."""
+    terms = modelbench.whole_ip_terms(runs, params.detector_gain_v_per_s, params.detector_vreg_v)
+    codes = terms["codes"]
+    source = (f"measured: whole IP open-loop at {params.corner} in the loop bench, normal and swapped at codes "
+              f"{codes[0]} and {codes[1]}, both test-mode configurations at code {terms['code']}, with the "
+              "detector's gain")
+    names = dict(zip(modelbench.DETECTOR_NULL_FIELDS, ("timing_offset", "offset", "feedthrough", "tmode_offset")))
+    values = {field: terms[key] for field, key in names.items()}
+    sources = dict(params.sources) | {field: source for field in names}
+    print(f"loop: model detector from the whole IP: nulls {terms['null_normal_ps']:+.3f} ps normal, "
+          f"{terms['null_swapped_ps']:+.3f} ps swapped, offset-trimmed {terms['trimmed_ps']:+.3f} ps; fitted "
+          f"{params.timing_offset_s * 1e12:+.3f} ps and {params.detector_offset_v * 1e3:+.3f} mV became "
+          f"{values['timing_offset_s'] * 1e12:+.3f} ps and {values['detector_offset_v'] * 1e3:+.3f} mV",
+          file=sys.stderr)
+    return model.Params(**{**params.__dict__, **values, "sources": sources}).check(), terms
 
 
 def main():
@@ -631,13 +653,20 @@ def main():
     # The static error is then not printed, and its row fails as missing, as it does when the seeds fail.
     # The trims are the whole IP's, as the sequencer would find them; the detector bench's nominal
     # calibration serves the seeds and the comparator's threshold table.
-    nominal, seeds, top, cpu_top = None, None, None, 0.0
+    nominal, seeds, top, top_runs, cpu_top = None, None, None, None, 0.0
     try:
         code = int(min(max(found["code"], 0), 127))
         line_gain = -params.tap_s_per_v(found["band"], params.vreg(found["band"], code, FREQUENCY), FREQUENCY) * 1e9
-        state, seeds = detector_start(ngspice.workdir("loop_detector"), found["vreg"], line_gain)
+        # the whole IP's calibration runs need nothing of the detector bench, so they run beside it
+        from benches import detector_top
+        started = detector_top.start_calibration(Path(folder) / "top_trims", found["band"], found["code"], vdd)
+        try:
+            state, seeds = detector_start(ngspice.workdir("loop_detector"), found["vreg"], line_gain)
+        except BaseException:
+            started.stop()
+            raise
         nominal = state["nominal"]
-        top, cpu_top = whole_ip_trims(folder, found, vdd, state)
+        top, top_runs, cpu_top = whole_ip_trims(started, state)
         if top["range_end"]:
             raise calibration.CalibrationError("the whole IP's offset or swap search ends at a range end")
         trim = top["trim_code"] if use_swap else top["offset_code"]
@@ -684,15 +713,17 @@ def main():
     figures = analyse(folder / "waves.txt", vdd, tlock if ripple else None)
 
     try:
-        if nominal is None:
-            raise model.ModelError("the comparator's threshold at the run's trim is unknown without the detector run")
+        if nominal is None or top_runs is None:
+            raise model.ModelError("the comparator's threshold at the run's trim and the whole IP's nulls are "
+                                   "unknown without the detector and whole-IP runs")
+        compared, _ = whole_ip_model(params, top_runs)
         threshold_mv = float(nominal["table"][trim])
-        agreement, measured, predicted, record = model_comparison(params, found, threshold_mv, folder / "waves.txt",
+        agreement, measured, predicted, record = model_comparison(compared, found, threshold_mv, folder / "waves.txt",
                                                                   vdd, tlock if ripple else None)
         print("model comparison, error per update in ps, transistors / model: "
               + " ".join(f"{a * 1e12:.2f}/{b * 1e12:.2f}" for a, b in zip(measured, predicted)), file=sys.stderr)
         print(f"model_error_pct = {agreement:.2f}")
-    except (model.ModelError, measure.MeasureError, KeyError, IndexError, ValueError) as error:
+    except (model.ModelError, modelbench.BenchError, measure.MeasureError, KeyError, IndexError, ValueError) as error:
         print(f"loop: model comparison failed ({type(error).__name__}: {error}); model_error_pct is not printed",
               file=sys.stderr)
 

@@ -6,7 +6,10 @@ import math
 import os
 import re
 import shutil
+import signal
 import sys
+import threading
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import fields
 from pathlib import Path
 
@@ -42,6 +45,8 @@ BAND_HZ = (NOMINAL_HZ, NOMINAL_HZ, NOMINAL_HZ, SLOW_HZ)
 SLOPE_POINTS = ((SLOW_HZ, (2, 6)), (FAST_HZ, (0, 121)))
 TRIM_BAND, TRIM_CODE = 1, 64
 TRIM_PROBE = 8
+# runs side by side in a fit; the whole IP's six calibration runs all start at once
+WORKERS = 6
 
 VDD_STEP = model.VDD_STEP_V
 REFERENCE_STEP_AT = 0.2e-6
@@ -59,6 +64,8 @@ DETECTOR_FIT_START = 2.5e-9
 FAR_OFFSET_PS = -70.0
 FRONT_CHANNELS = {"N": detector.CHANNELS["N"], "S": detector.CHANNELS["S"], "NK": detector.SLOPE_CHANNELS["NK"],
                   "TN": detector.CHANNELS["TN"], "TS": detector.CHANNELS["TS"], "FE": ("normal", False, FAR_OFFSET_PS)}
+# the model's detector terms that the whole IP's nulls set (whole_ip_front)
+DETECTOR_NULL_FIELDS = ("timing_offset_s", "detector_offset_v", "tmode_feedthrough_v", "tmode_offset_v")
 
 # ripple transfer in .ac with the line replaced by the resistance that draws its measured current
 RIPPLE_CODES = (0, 64, 127)
@@ -300,58 +307,125 @@ def line_point_details(path, period):
     return {"half_line": second - first, "duty": duty_l, "drift": duty_p4 - duty_l}
 
 
-def line_runs(folder, vdd, presets, frequency, points, htrim, dtrim, name, cycles):
-    """CPU seconds of the line deck, run again at the retry step after a time step too small."""
-    cpu = 0.0
-    for step in (LINE_STEP, RETRY_STEP):
-        for old in list(folder.glob("point*.txt")) + list(folder.glob("load*.txt")):
-            old.unlink()
-        started = os.times()
-        try:
-            ngspice.run(line_deck(folder, vdd, presets, frequency, points, htrim, dtrim, step, cycles), folder,
-                        f"line_{name}", minutes=20)
-            break
-        except ngspice.SimulationError as error:
-            if "too small" not in str(error).lower() or step == RETRY_STEP:
-                raise
-            print(f"model: line_{name} stopped with a time step too small, again at {RETRY_STEP}", file=sys.stderr)
-        finally:
-            ended = os.times()
-            cpu += (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
-    return cpu
+def line_plan(lean=False):
+    """The bands with line runs and the line decks of a fit, as (frequency, points, trim code, tag) in
+    the order of a serial fit."""
+    bands = [band for band, frequency in enumerate(BAND_HZ) if not lean or frequency == NOMINAL_HZ]
+    runs = {}
+    for band in bands:
+        runs.setdefault(BAND_HZ[band], []).extend((band, code) for code in LINE_CODES)
+    for frequency, point in ([] if lean else SLOPE_POINTS):
+        runs.setdefault(frequency, []).append(point)
+    decks = [(frequency, points, 16, "") for frequency, points in runs.items()]
+    decks.append((NOMINAL_HZ, [(TRIM_BAND, TRIM_CODE)], 16 + TRIM_PROBE, "_trims"))
+    return bands, decks
 
 
-def line_points(folder, frequency, points, name, tag):
-    """Delay, VREG and load current of every point of a finished line deck."""
+def deck_name(frequency, tag=""):
+    return f"{frequency / 1e9:g}ghz{tag}"
+
+
+def line_presets(folder, vdd, frequency, points, tag=""):
+    """Presets of every point of a line deck from one preset deck, and the CPU."""
+    name = deck_name(frequency, tag)
+    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency, points), folder, f"preset_{name}", minutes=10)
+    return bandbench.read_presets(folder / f"preset_{name}.log", vdd, len(points)), cpu
+
+
+def line_run(folder, vdd, preset, frequency, point, trim, name, step=LINE_STEP, cycles=None):
+    """One point of a line deck in a folder of its own: (CPU seconds, the SimulationError or None)."""
+    for old in list(folder.glob("point*.txt")) + list(folder.glob("load*.txt")):
+        old.unlink()
+    started = os.times()
+    error = None
+    try:
+        ngspice.run(line_deck(folder, vdd, {0: preset}, frequency, [point], trim, trim, step, cycles), folder,
+                    f"line_{name}", minutes=20)
+    except ngspice.SimulationError as failure:
+        error = failure
+    ended = os.times()
+    return (ended.children_user - started.children_user) + (ended.children_system - started.children_system), error
+
+
+def point_folder(folder, index):
+    return subfolder(folder, f"point{index}")
+
+
+def line_points(folder, frequency, points, name):
+    """Delay, VREG and load current of every point of a finished line deck, one folder a point."""
     result = {}
     for index, point in enumerate(points):
+        run = point_folder(folder, index)
         path = folder / f"line_{name}_point{index}.txt"
-        (folder / f"point{index}.txt").replace(path)
+        (run / "point0.txt").replace(path)
         delay, vreg = bandbench.quadrature_delay(path, 1 / frequency, taps=bandbench.TAPS)
         load = folder / f"line_{name}_load{index}.txt"
-        (folder / f"load{index}.txt").replace(load)
+        (run / "load0.txt").replace(load)
         _, current = load_current(load, 1 / frequency)
         result[point] = {"delay": delay, "vreg": vreg, "path": path, "load_a": current, "deck": f"line_{name}"}
-        print(f"model: band {point[0]} code {point[1]:3d} at {frequency / 1e9:g} GHz{tag}: VREG {vreg:.4f} V, "
-              f"L to P2 {delay * 1e12:.2f} ps, load {current * 1e3:.3f} mA", file=sys.stderr)
     return result
 
 
-def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
-    """L to P2 delay and VREG at each (band, code), started from presets as the band bench starts them."""
-    name = f"{frequency / 1e9:g}ghz{tag}"
-    _, cpu = ngspice.run(preset_deck(folder, vdd, frequency, points), folder, f"preset_{name}", minutes=10)
-    presets = bandbench.read_presets(folder / f"preset_{name}.log", vdd, len(points))
+def settle_line(folder, vdd, presets, frequency, points, trim, tag, first):
+    """Every point of a line deck from its first runs (first: CPU and error of each point at LINE_STEP),
+    with the retries of the deck run as one: the whole deck again at RETRY_STEP when its first failing
+    point stopped with a time step too small, and again with RETRY_CYCLES when a delay still moves.
+    Returns the points and the CPU."""
+    name = deck_name(frequency, tag)
+    cpu = sum(seconds for seconds, _ in first)
+    outcomes = first
     for cycles in (None, RETRY_CYCLES):
-        cpu += line_runs(folder, vdd, presets, frequency, points, htrim, dtrim, name, cycles)
+        for step in (LINE_STEP, RETRY_STEP):
+            if outcomes is None:
+                # a retry is rare, so its points run one after another
+                outcomes = []
+                for index, point in enumerate(points):
+                    outcomes.append(line_run(point_folder(folder, index), vdd, presets[index], frequency, point,
+                                             trim, name, step, cycles))
+                    cpu += outcomes[-1][0]
+                    if outcomes[-1][1] is not None:
+                        break
+            error = next((error for _, error in outcomes if error is not None), None)
+            outcomes = None
+            if error is None:
+                break
+            if "too small" not in str(error).lower() or step == RETRY_STEP:
+                raise error
+            print(f"model: line_{name} stopped with a time step too small, again at {RETRY_STEP}", file=sys.stderr)
         try:
-            result = line_points(folder, frequency, points, name, tag)
-            break
+            return line_points(folder, frequency, points, name), cpu
         except measure.MeasureError as error:
             if "delay moves" not in str(error) or cycles == RETRY_CYCLES:
                 raise
             print(f"model: line_{name}: {error}, again with {RETRY_CYCLES} cycles", file=sys.stderr)
-    return result, cpu
+
+
+def line_point_line(point, value, frequency, tag=""):
+    return (f"model: band {point[0]} code {point[1]:3d} at {frequency / 1e9:g} GHz{tag}: VREG {value['vreg']:.4f} V, "
+            f"L to P2 {value['delay'] * 1e12:.2f} ps, load {value['load_a'] * 1e3:.3f} mA")
+
+
+def line_steps(folder, vdd, decks):
+    """Runner steps of the line decks: a preset deck each, then every point in its own folder, then the
+    deck's points with their retries (settle_line) under the name line_NAME."""
+    steps = {}
+    for frequency, points, trim, tag in decks:
+        name = deck_name(frequency, tag)
+        group = subfolder(folder, f"line_{name}")
+        steps[f"preset_{name}"] = (
+            lambda done, group=group, frequency=frequency, points=points, tag=tag:
+                line_presets(group, vdd, frequency, points, tag), ())
+        for index, point in enumerate(points):
+            steps[f"line_{name} point {index}"] = (
+                lambda done, group=group, frequency=frequency, point=point, trim=trim, name=name, index=index:
+                    line_run(point_folder(group, index), vdd, done[f"preset_{name}"][0][index], frequency, point,
+                             trim, name), (f"preset_{name}",))
+        steps[f"line_{name}"] = (
+            lambda done, group=group, frequency=frequency, points=points, trim=trim, tag=tag, name=name:
+                settle_line(group, vdd, done[f"preset_{name}"][0], frequency, points, trim, tag,
+                            [done[f"line_{name} point {index}"] for index in range(len(points))]),
+            tuple(f"line_{name} point {index}" for index in range(len(points))))
+    return steps
 
 
 def fit_line(vref, points, bands=model.BANDS):
@@ -381,9 +455,34 @@ def period_slope(line, frequency, line_frequency, point):
     return (point["delay"] - (c0 + c1 * x + c2 * x * x)) / (1 / frequency - 1 / line_frequency)
 
 
+def detector_terms(normal, swapped, tmode_mv, gain_mv_per_ps):
+    """The model's timing offset, DC offset, test-mode feedthrough and test-mode offset (s and V) that
+    give a detector's nulls in both port configurations and its offset-trimmed null.
+
+    normal and swapped are (output at quadrature in mV, slope in mV/ps) of the two configurations,
+    tmode_mv the test-mode outputs in both, gain the model's detector gain in mV/ps. The model's
+    normal null lies timing + offset / gain from quadrature and its swapped null -timing + offset /
+    gain; the offset trim nulls the mean of both test-mode outputs, which leaves the model's normal
+    null at timing - tmode_offset / gain, and the detector's where its normal output meets that mean.
+    """
+    values = np.array([*normal, *swapped, *tmode_mv, gain_mv_per_ps], float)
+    if values.size != 7 or not np.all(np.isfinite(values)):
+        raise BenchError(f"detector readings that are not finite: {values.tolist()}")
+    if not (normal[1] < 0 and swapped[1] < 0 and gain_mv_per_ps > 0):
+        raise BenchError(f"slopes {normal[1]:.3f} and {swapped[1]:.3f} mV/ps, gain {gain_mv_per_ps:.3f} mV/ps: "
+                         "both outputs must fall as the tap moves late")
+    null_normal = -normal[0] / normal[1]
+    null_swapped = -swapped[0] / swapped[1]
+    timing = 0.5 * (null_normal - null_swapped)
+    trimmed = (0.5 * (tmode_mv[0] + tmode_mv[1]) - normal[0]) / normal[1]
+    return {"timing_offset": timing * 1e-12, "offset": gain_mv_per_ps * 0.5 * (null_normal + null_swapped) * 1e-3,
+            "feedthrough": feedthrough(*tmode_mv), "tmode_offset": gain_mv_per_ps * (timing - trimmed) * 1e-3,
+            "null_normal_ps": null_normal, "null_swapped_ps": null_swapped, "trimmed_ps": trimmed}
+
+
 def detector_front(folder, vreg):
-    """Gain, filter time constants, timing offset and DC offset of selector, mixer and filter, the
-    test-mode feedthrough, the output's reach far from quadrature and the filter's common mode."""
+    """Gain, filter time constants, timing offset, DC offset and test-mode terms of selector, mixer
+    and filter, the output's reach far from quadrature and the filter's common mode."""
     records, common, tap, cpu = detector.front_levels(folder, vreg, ("dsel", "mixer"), FRONT_CHANNELS, "detector",
                                                       [], DETECTOR_STOP, DETECTOR_FIT_START, delays=True)
     # the poles come from the channels near quadrature, where the mixer is linear
@@ -392,15 +491,46 @@ def detector_front(folder, vreg):
     gain = -(level["NK"] - level["N"]) / (tap["NK"]["tap"] - tap["N"]["tap"])
     if not gain > 0:
         raise BenchError(f"detector gain {gain:.3f} mV/ps: the output does not fall as the tap moves late")
-    null_normal = tap["N"]["tap"] + level["N"] / gain
-    null_swapped = tap["S"]["tap"] + level["S"] / gain
     quarter = detector.QUADRATURE * 1e12
-    return {"gain": gain * 1e9, "taus": sorted(taus), "timing_offset": 0.5 * (null_normal - null_swapped) * 1e-12,
-            "offset": gain * (0.5 * (null_normal + null_swapped) - quarter) * 1e-3,
-            "null_normal_ps": null_normal - quarter, "null_swapped_ps": null_swapped - quarter,
-            "tmode_mv": (level["TN"], level["TS"]), "feedthrough": feedthrough(level["TN"], level["TS"]),
-            "limit": output_limit(level["FE"], tap["FE"]["tap"], gain), "far_mv": level["FE"],
-            "far_tap_ps": tap["FE"]["tap"], "common": common["N"]}, cpu
+    lines = [(level[key] + gain * (tap[key]["tap"] - quarter), -gain) for key in ("N", "S")]
+    terms = detector_terms(*lines, (level["TN"], level["TS"]), gain)
+    return terms | {"gain": gain * 1e9, "taus": sorted(taus), "tmode_mv": (level["TN"], level["TS"]),
+                    "limit": output_limit(level["FE"], tap["FE"]["tap"], gain), "far_mv": level["FE"],
+                    "far_tap_ps": tap["FE"]["tap"], "common": common["N"]}, cpu
+
+
+def whole_ip_front(folder, band, code, vdd, gain_v_per_s, gain_vreg_v):
+    """The model's detector terms from the whole IP's open-loop calibration runs at a code, with the
+    model's gain (V/s, measured at gain_vreg_v), the runs and the CPU.
+
+    The detector bench's drivers give the nominal detector another null than the line's own taps
+    (Design notes, Swap trim along the supply path), so the nulls come from the whole IP, as the
+    sequencer calibrates it.
+    """
+    from benches import detector_top
+
+    runs, _, cpu = detector_top.calibration_runs(folder, band, code, vdd)
+    return whole_ip_terms(runs, gain_v_per_s, gain_vreg_v), cpu
+
+
+def whole_ip_terms(runs, gain_v_per_s, gain_vreg_v):
+    """detector_terms of whole-IP calibration runs (detector_top.calibration_runs: normal and swap at
+    two codes, both test-mode configurations at a third), with the model's gain scaled, as the plant
+    scales it, to the mean VREG of the normal runs."""
+    from benches import detector_top
+
+    codes, code = detector_top.calibration_codes(runs)
+    quarter = detector_top.PERIOD / 4 * 1e12
+    lines = [detector_top.crossing_line(runs, mode, codes, quarter) for mode in detector_top.MODES]
+    tmode = tuple(detector_top.reading(runs, mode, code, "level_mv") for mode in detector_top.OFFSET_MODES)
+    vreg = 0.5e-3 * sum(detector_top.reading(runs, "normal", value, "vreg_mv") for value in codes)
+    if not gain_vreg_v > 0:
+        raise BenchError(f"the detector gain's VREG {gain_vreg_v!r} V is not positive")
+    gain = gain_v_per_s * 1e-9 * vreg / gain_vreg_v
+    summary = {key: {name: float(run[name]) for name in ("delay_ps", "vreg_mv", "level_mv")}
+               for key, run in runs.items()}
+    return detector_terms(*lines, tmode, gain) | {"lines": lines, "tmode_mv": tmode, "codes": codes, "code": code,
+                                                  "vreg_v": vreg, "runs": summary}
 
 
 def feedthrough(normal_mv, swapped_mv):
@@ -450,6 +580,77 @@ def subfolder(folder, name):
     return path
 
 
+def worker_count():
+    """Runs of the fit side by side: WORKERS, or HABQDLL_MODEL_WORKERS on a machine shared with other runs."""
+    text = os.environ.get("HABQDLL_MODEL_WORKERS")
+    if text is None:
+        return WORKERS
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"HABQDLL_MODEL_WORKERS={text!r} is not a positive whole number")
+    return int(text)
+
+
+def stop_children(thread):
+    """Kill the processes that a thread started, which ends the ngspice run it waits for."""
+    try:
+        pids = Path(f"/proc/self/task/{thread}/children").read_text().split()
+    except OSError:
+        return
+    for pid in pids:
+        try:
+            os.kill(int(pid), signal.SIGKILL)
+        except (ProcessLookupError, ValueError):
+            pass
+
+
+def run_steps(steps, workers):
+    """Run steps side by side and return their results by name.
+
+    steps maps a name to (function, needs) in the order of a serial run; function is called with the
+    results so far once every step in needs has passed, and steps start in that order as workers come
+    free. After a failure no further step starts, and the runs of the steps that come later in the
+    order are killed, so the failure raised is the first in the order, as in a serial run.
+    """
+    order = list(steps)
+    results, failures, running, threads = {}, {}, {}, {}
+
+    def call(name, function):
+        threads[name] = threading.get_native_id()
+        return function(results)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        waiting = list(order)
+        while True:
+            if not failures:
+                for name in list(waiting):
+                    if len(running) >= workers:
+                        break
+                    function, needs = steps[name]
+                    if all(need in results for need in needs):
+                        waiting.remove(name)
+                        running[pool.submit(call, name, function)] = name
+            if not running:
+                break
+            done, _ = wait(running, timeout=1.0, return_when=FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                try:
+                    results[name] = future.result()
+                except Exception as error:
+                    failures[name] = error
+            if failures:
+                first = min(failures, key=order.index)
+                # a later run may start between two checks, so every pass kills again
+                for name in running.values():
+                    if order.index(name) > order.index(first) and name in threads:
+                        stop_children(threads[name])
+    if failures:
+        raise failures[min(failures, key=order.index)]
+    if waiting:
+        raise BenchError(f"steps {', '.join(waiting)} wait for steps that do not exist")
+    return results
+
+
 def ripple_gains(folder, vref, drops, points):
     """VREG ripple per volt of VDD ripple at RIPPLE_CODES from .ac of DAC and regulator, each code into
     the resistance that draws the band's measured line current at its VREG."""
@@ -492,8 +693,17 @@ def source_problems(params):
     return problems
 
 
-def fit_for_corner(folder, lean=False):
+def fit_for_corner(folder, lean=False, before_whole_ip=None, workers=None):
     """Measure the blocks at this corner and return the fitted model parameters (also written as JSON).
+
+    before_whole_ip, if given, is called once every shorter measurement has passed, just before the
+    whole IP's runs; the model bench starts the random-jitter estimate there, so that a fit that stops
+    early does not pay for it.
+
+    The runs go side by side, at most workers at a time (default worker_count()), in three groups: the
+    DAC, the reference and the line; then, at the lock point, the regulator, the detector's front,
+    the comparator and the duty and receiver runs; last the whole IP's runs. The first failure in the
+    order of a serial fit is raised.
 
     lean fits the model for 3.2 GHz alone, as the loop bench uses it: bands 0 to 2 at 3.2 GHz, with
     neither band 3 nor the period slopes (bands_measured 3), which saves the 2.5 and 4 GHz line runs.
@@ -506,6 +716,7 @@ def fit_for_corner(folder, lean=False):
         raise BenchError("benches/comparator.py has no input_noise(folder, vdd, common): the comparator noise "
                          "cannot be measured")
     folder = Path(folder)
+    workers = workers or worker_count()
     point = ngspice.corner()
     name, vdd = point["name"], point["vdd"]
     cpu = {}
@@ -515,29 +726,33 @@ def fit_for_corner(folder, lean=False):
         listed = ", ".join(decks[:-1]) + " and " + decks[-1] if len(decks) > 1 else decks[0]
         return f"{listed} at {name}"
 
-    vref, cpu["dac"] = dac_curve(folder)
+    # DAC, reference and every line point side by side
+    bands, decks = line_plan(lean)
+    steps = {"dac": (lambda done: dac_curve(subfolder(folder, "dac")), ()),
+             "reference": (lambda done: reference_step(subfolder(folder, "reference")), ())}
+    steps |= line_steps(folder, vdd, decks)
+    done = run_steps(steps, workers)
+
+    vref, cpu["dac"] = done["dac"]
     sources["vref_v"] = f"measured: {run('dac_sweep')}, DC sweep of the DAC alone over every code"
-    reference, cpu["reference"] = reference_step(folder)
+    reference, cpu["reference"] = done["reference"]
     sources["reference_tau_s"] = f"measured: {run('reference')}, VREF after a {VDD_STEP * 1e3:g} mV VDD step, first-order fit"
     sources["reference_vdd_gain"] = f"measured: {run('reference')}, final VREF change per VREF per volt of VDD"
 
     line, cpu["line"] = {}, 0.0
-    runs = {}
-    bands = [band for band, frequency in enumerate(BAND_HZ) if not lean or frequency == NOMINAL_HZ]
-    for band in bands:
-        runs.setdefault(BAND_HZ[band], []).extend((band, code) for code in LINE_CODES)
-    for frequency, point in ([] if lean else SLOPE_POINTS):
-        runs.setdefault(frequency, []).append(point)
     measured = {}
-    for frequency, points in runs.items():
-        result, seconds = run_line(folder, vdd, frequency, points)
-        cpu["line"] += seconds
-        measured[frequency] = result
+    for frequency, _, _, tag in decks:
+        deck = deck_name(frequency, tag)
+        result, seconds = done[f"line_{deck}"]
+        cpu["line"] += seconds + done[f"preset_{deck}"][1]
+        for place, value in result.items():
+            print(line_point_line(place, value, frequency, tag), file=sys.stderr)
+        if tag:
+            trimmed = result
+        else:
+            measured[frequency] = result
     for band in bands:
         line.update({point: value for point, value in measured[BAND_HZ[band]].items() if point[0] == band})
-    trimmed, seconds = run_line(folder, vdd, NOMINAL_HZ, [(TRIM_BAND, TRIM_CODE)], 16 + TRIM_PROBE,
-                                16 + TRIM_PROBE, "_trims")
-    cpu["line"] += seconds
     drops, lines = fit_line(vref, line, len(bands))
     frequencies = [BAND_HZ[band] if band in bands else math.nan for band in range(model.BANDS)]
     drops += [[math.nan] * 2] * (model.BANDS - len(bands))
@@ -589,7 +804,7 @@ def fit_for_corner(folder, lean=False):
         bands_measured=len(bands),
         detector_gain_v_per_s=7e9, detector_vreg_v=0.45,
         detector_limit_v=0.35, filter_taus_s=[1e-9, 1.5e-9], detector_offset_v=0.0, timing_offset_s=0.0,
-        tmode_feedthrough_v=0.0, trim_step_v=1e-3, comparator_noise_v=0.0,
+        tmode_feedthrough_v=0.0, tmode_offset_v=0.0, trim_step_v=1e-3, comparator_noise_v=0.0,
         duty_gain_v_per_s=3.5e9, duty_buffer_v=0.0, duty_error_s=base["duty"],
         duty_step_s=duty_step, line_duty_drift_s=base["drift"], half_line_error_s=base["half_line"],
         half_line_step_s=half_step, receiver_vdd_s_per_v=0.0,
@@ -604,7 +819,22 @@ def fit_for_corner(folder, lean=False):
     lock_vreg = draft.vreg(lock_band, code, NOMINAL_HZ)
 
     ohms = line_ohms(line, lock_band, lock_vreg)
-    ldo, cpu["regulator"] = regulator(folder, code, lock_band, vdd, ohms)
+
+    # regulator, detector, comparator, duty mode and receiver at the lock point, side by side
+    steps = {"regulator": (lambda done: regulator(subfolder(folder, "regulator"), code, lock_band, vdd, ohms), ()),
+             "detector": (lambda done: detector_front(subfolder(folder, "detector"), lock_vreg), ())}
+    if not lean:
+        steps["comparator noise"] = (lambda done: comparator.input_noise(folder, vdd, done["detector"][0]["common"]),
+                                     ("detector",))
+    steps["trim"] = (lambda done: comparator_trim(subfolder(folder, "trim"), vdd, done["detector"][0]["common"]),
+                     ("detector",))
+    if not lean:
+        steps["duty"] = (lambda done: duty.gain_and_buffer(subfolder(folder, "duty"), lock_vreg, DETECTOR_STOP,
+                                                           DETECTOR_FIT_START), ())
+        steps["receiver"] = (lambda done: rx.supply_sensitivity(subfolder(folder, "rx"), vdd, lock_vreg), ())
+    done = run_steps(steps, workers)
+
+    ldo, cpu["regulator"] = done["regulator"]
     sources["regulator_wn_rad_s"] = (f"measured: {run('regulator')}, VREG after a code step {code} to "
                                      f"{code + REGULATOR_CODES}, line running in band {lock_band} at 3.2 GHz, period "
                                      "averaged, second-order fit")
@@ -613,28 +843,32 @@ def fit_for_corner(folder, lean=False):
                                    f"+-{VDD_STEP * 1e3:g} mV into {ohms:.1f} ohm, the band {lock_band} line current "
                                    f"of {run(line[(lock_band, LINE_CODES[0])]['deck'])}")
 
-    front, cpu["detector"] = detector_front(folder, lock_vreg)
-    for key in ("detector_gain_v_per_s", "filter_taus_s", "timing_offset_s", "detector_offset_v"):
+    front, cpu["detector"] = done["detector"]
+    for key in ("detector_gain_v_per_s", "filter_taus_s"):
         sources[key] = (f"measured: {run('detector')}, selector, mixer and filter at VREG {lock_vreg:.4f} V, normal, "
                         "swapped and +5 ps")
+    nulls = front
+    if lean:
+        # the loop bench replaces these with its own whole-IP runs at its lock estimate
+        for key in DETECTOR_NULL_FIELDS:
+            sources[key] = (f"measured: {run('detector')}, selector, mixer and filter at VREG {lock_vreg:.4f} V, "
+                            "normal, swapped and both test-mode configurations")
     sources["detector_vreg_v"] = f"measured: {run('detector')}, the fitted VREG of the lock point, where it ran"
     sources["detector_limit_v"] = (f"measured: {run('detector')}, filter output with the tap {FAR_OFFSET_PS:+g} ps "
                                    "from quadrature, settled level")
-    sources["tmode_feedthrough_v"] = (f"measured: {run('detector')}, test-mode output in the normal and the swapped "
-                                      "port configuration, half their difference")
 
     unmeasured = "not measured (fit for the loop bench's model comparison, whose trajectory runs without it)"
     noise, noise_details = math.nan, {}
     if lean:
         sources["comparator_noise_v"] = unmeasured
     else:
-        noise, noise_details, cpu["comparator noise"] = comparator.input_noise(folder, vdd, front["common"])
+        noise, noise_details, cpu["comparator noise"] = done["comparator noise"]
         sources["comparator_noise_v"] = (f"measured: {run('ladder', 'kicks', 'device_noise', 'source_noise')}, comparator "
                                          f"input noise at code 64 with its filter at a common mode of {front['common']:.4f} V, "
                                          "charge kicks and .noise at their bias points (an estimate, as ngspice's transient "
                                          "has no device noise)")
 
-    trim, thresholds, cpu["trim"] = comparator_trim(folder, vdd, front["common"])
+    trim, thresholds, cpu["trim"] = done["trim"]
     sources["trim_step_v"] = (f"measured: {run('trim')}, comparator thresholds at codes "
                               f"{', '.join(map(str, TRIM_CODES))} at the filter's common mode of {front['common']:.4f} V "
                               "in normal mode, bits 0 to 6 summed over 127 codes")
@@ -644,17 +878,28 @@ def fit_for_corner(folder, lean=False):
         for key in ("duty_gain_v_per_s", "duty_buffer_v", "receiver_vdd_s_per_v"):
             sources[key] = unmeasured
     else:
-        terms, cpu["duty"] = duty.gain_and_buffer(subfolder(folder, "duty"), lock_vreg, DETECTOR_STOP, DETECTOR_FIT_START)
+        terms, cpu["duty"] = done["duty"]
         sources["duty_gain_v_per_s"] = (f"measured: {run('duty_gain')}, selector, mixer and filter in duty mode at VREG "
                                         f"{lock_vreg:.4f} V, both polarities at a high-time error of "
                                         f"{duty.SEED_ERROR_PS:+g} ps, half their difference")
         sources["duty_buffer_v"] = f"measured: {run('duty_gain')}, same channels, half the sum of both polarities"
 
-        receiver, cpu["receiver"] = rx.supply_sensitivity(subfolder(folder, "rx"), vdd, lock_vreg)
+        receiver, cpu["receiver"] = done["receiver"]
         sources["receiver_vdd_s_per_v"] = (f"measured: {run('rx_supply_low', 'rx_supply_high')}, CK delay of rx with the line "
                                            f"as load at 3.2 GHz, VREG {lock_vreg:.4f} V, largest change within "
                                            f"{rx.SUPPLY_CYCLES} cycles of a VDD step of -{rx.SUPPLY_STEP_MV:g} and "
                                            f"+{rx.SUPPLY_STEP_MV:g} mV")
+
+    if not lean:
+        # the whole IP's runs take half the fit's CPU, so they come after every shorter measurement
+        if before_whole_ip is not None:
+            before_whole_ip()
+        whole = subfolder(folder, "whole_ip")
+        nulls, cpu["whole IP"] = whole_ip_front(whole, lock_band, code, vdd, front["gain"], lock_vreg)
+        for key in DETECTOR_NULL_FIELDS:
+            sources[key] = (f"measured: {run('whole_ip')}, the whole IP open-loop at band {lock_band}, normal and swapped "
+                            f"at codes {nulls['codes'][0]} and {nulls['codes'][1]}, both test-mode configurations at "
+                            f"code {code}, with the detector's gain")
 
     sources["output_path_ratio"] = ("estimate from the netlist: stages from CK to the interpolator output against the "
                                     "two of L to P2; no figure of the model reads the output error")
@@ -664,8 +909,9 @@ def fit_for_corner(folder, lean=False):
         **{**draft.__dict__, "regulator_wn_rad_s": ldo["wn"], "regulator_zeta": ldo["zeta"],
            "regulator_vdd_dc": ldo["vdd_dc"], "detector_gain_v_per_s": front["gain"], "detector_vreg_v": lock_vreg,
            "detector_limit_v": front["limit"], "filter_taus_s": front["taus"],
-           "detector_offset_v": front["offset"], "timing_offset_s": front["timing_offset"],
-           "tmode_feedthrough_v": front["feedthrough"], "trim_step_v": trim, "comparator_noise_v": noise,
+           "detector_offset_v": nulls["offset"], "timing_offset_s": nulls["timing_offset"],
+           "tmode_feedthrough_v": nulls["feedthrough"], "tmode_offset_v": nulls["tmode_offset"],
+           "trim_step_v": trim, "comparator_noise_v": noise,
            "duty_gain_v_per_s": terms["gain_mv_per_ps"] * 1e9, "duty_buffer_v": terms["buffer_mv"] * 1e-3,
            "receiver_vdd_s_per_v": receiver, "sources": sources}).check()
     problems = source_problems(params)
@@ -675,7 +921,7 @@ def fit_for_corner(folder, lean=False):
                 generator=(f"generated by benches/model.py (fit_for_corner{', lean, for the loop bench' if lean else ''}), "
                            f"HABQDLL_CORNER={name} python3 benches/{'loop' if lean else 'model'}.py"))
     details = {"cpu": cpu, "lock_band": lock_band, "lock_code": lock_code, "lock_vreg": lock_vreg,
-               "regulator": ldo, "front": front, "ripple": ripple_details, "line_ohms": ohms,
+               "regulator": ldo, "front": front, "nulls": nulls, "ripple": ripple_details, "line_ohms": ohms,
                "thresholds": thresholds, "duty": terms, "noise": noise_details}
     return params, details
 
@@ -697,6 +943,9 @@ def figures(params):
     for case in results["lock"]:
         frequency, band, code = case["frequency_hz"], case["edge_band"], case["edge_code"]
         label = f"{frequency / 1e9:.3f} GHz" + (f" (band {band} lock near code {code})" if band is not None else "")
+        if "reason" in case:
+            print(f"model: lock at {label}: {case['reason']}", file=sys.stderr)
+            continue
         print(f"model: lock at {label}: {case['seconds'] * 1e6:.3f} us, band {case['band']}, code "
               f"{case['code']}, {case['updates']} updates", file=sys.stderr)
     for step in results["steps"]:
@@ -812,25 +1061,39 @@ def main(argv=None):
         return check(args[1])
     started = ngspice.total_cpu()
     folder = ngspice.workdir("model")
-    # the estimate reads nothing that the fit makes, so it runs beside it, and ends with the bench
-    rj = start_estimate(ngspice.workdir("model_noise"))
+    # the estimate reads nothing that the fit makes, so it runs beside the fit's whole-IP runs, which
+    # take longer, and ends with the bench
+    estimates = []
     try:
-        return fit_and_report(args, started, folder, rj)
+        return fit_and_report(args, started, folder, estimates)
     finally:
-        rj.stop()
+        for rj in estimates:
+            rj.stop()
 
 
-def fit_and_report(args, started, folder, rj):
-    """The fit, its figures and the random-jitter estimate of rj (a start_estimate process)."""
-    params, details = fit_for_corner(folder)
+def fit_and_report(args, started, folder, estimates):
+    """The fit, its figures and the random-jitter estimate, which the fit starts (start_estimate) before
+    its whole-IP runs and appends to estimates."""
+    params, details = fit_for_corner(
+        folder, before_whole_ip=lambda: estimates.append(start_estimate(ngspice.workdir("model_noise"))))
+    if len(estimates) != 1:
+        raise BenchError(f"the fit started {len(estimates)} random-jitter estimates, not one")
+    rj = estimates[0]
     if args:
         params.save(args[1], generator=f"generated by make model-params (HABQDLL_CORNER={params.corner} "
                                        f"python3 benches/model.py --save {args[1]})")
     band, code = details["lock_band"], details["lock_code"]
     gain = params.gain_s_per_code(band, int(round(code)), NOMINAL_HZ)
     print(f"model: lock at 3.2 GHz in band {band} near code {code:.1f}, VREG {details['lock_vreg']:.4f} V, "
-          f"{gain * 1e12:.3f} ps a code; detector nulls {details['front']['null_normal_ps']:+.3f} ps normal, "
+          f"{gain * 1e12:.3f} ps a code; detector bench nulls {details['front']['null_normal_ps']:+.3f} ps normal, "
           f"{details['front']['null_swapped_ps']:+.3f} ps swapped", file=sys.stderr)
+    nulls = details["nulls"]
+    print(f"model: whole IP at codes {nulls['codes'][0]} and {nulls['codes'][1]}: nulls {nulls['null_normal_ps']:+.3f} ps "
+          f"normal, {nulls['null_swapped_ps']:+.3f} ps swapped, offset-trimmed normal null {nulls['trimmed_ps']:+.3f} ps, "
+          f"test mode {nulls['tmode_mv'][0]:+.3f} and {nulls['tmode_mv'][1]:+.3f} mV", file=sys.stderr)
+    print(f"whole_ip_null_normal_ps = {nulls['null_normal_ps']:.4f}")
+    print(f"whole_ip_null_swapped_ps = {nulls['null_swapped_ps']:.4f}")
+    print(f"whole_ip_offset_trimmed_ps = {nulls['trimmed_ps']:.4f}")
     ldo = details["regulator"]
     print(f"model: regulator step of {ldo['size'] * 1e3:.3f} mV on VREG for {ldo['reference'] * 1e3:.3f} mV on VREF, "
           f"fn {ldo['wn'] / 2 / math.pi / 1e6:.1f} MHz, zeta {ldo['zeta']:.3f}, fit rms {ldo['fit_rms']:.3f} of the step",
@@ -842,7 +1105,7 @@ def fit_and_report(args, started, folder, rj):
               f"{ac['gain_vreg'] * 30:.3f} mV on VREG and {ac['gain_vref'] * 30:.3f} mV on VREF for 30 mV",
               file=sys.stderr)
     front = details["front"]
-    print(f"model: test mode {front['tmode_mv'][0]:+.3f} mV normal, {front['tmode_mv'][1]:+.3f} mV swapped; "
+    print(f"model: detector bench test mode {front['tmode_mv'][0]:+.3f} mV normal, {front['tmode_mv'][1]:+.3f} mV swapped; "
           f"tap at {front['far_tap_ps']:.2f} ps reads {front['far_mv']:.1f} mV; filter common mode "
           f"{front['common']:.4f} V", file=sys.stderr)
     listing = ", ".join(f"{trim_code}: {value:+.2f}" for trim_code, value in details["thresholds"].items())
@@ -887,7 +1150,9 @@ def fit_and_report(args, started, folder, rj):
             print(f"rj_{key} = {float(value):.4f}")
     if args:
         save_estimate(args[1], params.corner, estimate)
-    return 1 if results["failures"] else 0
+    # a row that the model cannot give is left unprinted, so sign-off fails it as missing, and the bench
+    # ends normally so that the rows it did give are still judged
+    return 0
 
 
 if __name__ == "__main__":

@@ -1816,9 +1816,9 @@ The logic (top habqdll_logic, every module in rtl/) goes through the stock OpenR
    * - margins
      - HOLD_SLACK_MARGIN = 20 ps, SETUP_SLACK_MARGIN = 0
    * - floorplan
-     - CORE_UTILIZATION = 35%, aspect ratio 1, CORE_MARGIN = 2 um, PLACE_DENSITY = 0.45
+     - CORE_UTILIZATION = 30%, aspect ratio 1, CORE_MARGIN = 2 um, PLACE_DENSITY = 0.40
    * - threads
-     - NUM_CORES = 1, because sign-off runs one bench a core
+     - NUM_CORES = 2, and two threads in the report sessions
    * - timing repair
      - SKIP_CTS_REPAIR_TIMING = 1, then flow/post_cts.tcl reads the SDC again with the tree built, repairs setup and hold and legalises
 
@@ -1862,40 +1862,75 @@ Figures
 
 Every slack is the worse of setup and hold (recovery and removal included) in a session that loads one corner's Liberty, the routed SPEF of OpenRCX and flow/constraint.sdc afresh. The script stops with an error when check_setup reports an unclocked register, an unconstrained endpoint or a combinational loop, or when any step or report is missing or does not parse. ``violations`` is the detailed router's DRC count plus the nets that break the antenna rule after routing, both read from the route log and checked against the router's DRC report. Power comes from the routed netlist at the typical corner (TC_NLDM_LIB_FILES) with CKDIV at 200 MHz (3.2 GHz input), every input toggling 0.2 times a cycle and OpenSTA propagating that activity through the logic. Area and cell count cover the logic's standard cells with the tie cells, not taps or fillers.
 
-Run: ``make flow`` (python3 flow/run.py) on the change that added the flow, over commit 9b29eca, on a machine with a load of about 11 on 8 cores. All figures come from the routed layout.
+Run: ``make flow`` (python3 flow/run.py) on branch speed-flow over commit ca74341, with the settings above, on a machine with 8 cores that ran two other flow runs and the jobs of two other users. All figures come from the routed layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - slack_slow_ns (hold, REG_WDATA[2] to registers.step_count[2])
-     - 0.0576
-   * - slack_fast_ns (hold, REG_WDATA[2] to registers.step_count[2])
-     - 0.0179
-   * - setup slack at slow (loop_integrator.anchor[6], a 3.8 ns path through the integrator's window arithmetic)
-     - 0.085 ns
+   * - slack_slow_ns (hold, RST_N to control.wait_count[4])
+     - 0.0618
+   * - slack_fast_ns (hold, RST_N to control.wait_count[4])
+     - 0.0187
+   * - setup slack at slow (RST_N to control.trim_search.decisions.done)
+     - 0.082 ns
    * - setup slack at fast
-     - 0.823 ns
+     - 0.813 ns
    * - violations
      - 0
    * - power_mw (typical, 200 MHz)
-     - 0.474
+     - 0.329
    * - area_um2
-     - 336.93 (core 886.9 um2)
+     - 336.74 (core 1023.7 um2)
    * - cells
-     - 2925, of which 250 flops and 251 tie cells
+     - 2938
    * - cpu_total_s
-     - 736 (13.5 minutes of wall time with one thread), of which 501 s detailed routing
+     - 1766 (18.0 minutes of wall time), of which 1247 s detailed routing (5_2_route)
 
-The same run with two threads gave the same figures in about the same CPU time and 9 minutes of wall time, and ``signoff sim signoff/habqdll.toml flow`` gave them again in 792 s of CPU beside a second flow run. Routing on M2 to M5 instead of M7 took as long. With the logic's 0.474 mW and the loop bench's 3.446 mW at tt (clean-clone CI run of commit 0d9739b), the goal power_total_mw reads 3.92 mW against 6 mW.
+With the logic's 0.329 mW and the loop bench's 3.446 mW at tt (clean-clone CI run of commit 0d9739b), the goal power_total_mw reads 3.78 mW against 6 mW.
 
 The platform's KLayout DRC deck (the flow's ``make drc``) is not part of the figure. A trial on an earlier layout of this logic had reached line 187 of its 561 after about 4 minutes and was stopped to keep the bench short. The flow's ``make lvs`` fails as installed and is not run either.
+
+Run time
+^^^^^^^^
+
+Detailed routing takes most of the flow's time. Its 0th and 1st passes cover the whole die and cost about 4 minutes of CPU each, almost regardless of the violation count. When a few violations survive the guide-tile passes, the router adds a stubborn-tiles pass, which took 4 to 14 minutes of CPU here and up to 3 GB. Pin access runs twice (in 5_1_grt and again in 5_2_route) and costs 1.5 to 2 minutes each time. The flow is deterministic. The 35% floorplan routed here wrote the same 5_2_route.odb (by its sha1 in the log) as the last CI run, and the 30% floorplan wrote the same one with one thread and with two. CPU time depends on the machine's load, because the same layout took 1844 s of routing CPU in the CI run (8 jobs on 8 cores) and 1675 s here.
+
+The settings were compared in runs of ``python3 flow/run.py`` over commit ca74341 on the machine of the figures above, three runs at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floorplan, threads
+     - Violations after pass 0, 1, 2
+     - Routing CPU
+     - Flow CPU, wall
+   * - 35%, 0.45, one thread
+     - 613, 43, 39 (stubborn-tiles pass of 846 s)
+     - 1675 s
+     - 2124 s, 36.0 min
+   * - 30%, 0.40, one thread
+     - 657, 58, 22 (stubborn-tiles pass of 278 s)
+     - 1072 s
+     - 1546 s, 26.4 min
+   * - 30%, 0.40, two threads
+     - 657, 58, 22 (stubborn-tiles pass of 257 s)
+     - 1247 s
+     - 1766 s, 18.0 min
+
+The 35% floorplan gave slack 0.0572 ns at slow and 0.0196 ns at fast, no violation, 0.326 mW, 335.56 um2 and 2919 cells. The 30% floorplan gave the figures of the Figures table with one thread and with two. Its gain comes from a shorter stubborn-tiles pass (one violation left instead of eight), not from fewer violations in pass 0. Two threads cost about 14% more CPU than one and cut the wall time by a third, which counts most when the flow runs alone at the end of CI. Four threads were not measured, because the trial machine allowed three cores for these runs.
+
+Rejected settings:
+
+* CORE_UTILIZATION = 25 with PLACE_DENSITY = 0.35 left 662 violations after pass 0, against 613 at 35% and 657 at 30%, and its pass 0 took 4.8 minutes of CPU with one thread. A later run with two threads, beside one other flow run, passed every row (0.0631 and 0.0186 ns, 0.331 mW, 336.78 um2, 2936 cells) in 1562 s of CPU and 15.8 minutes, 1074 s of it routing, after violations of 662, 47 and 44 and a stubborn-tiles pass of 179 s. It is not adopted because it was run once, under a lighter load than the 30% runs, and its gain comes again from the stubborn-tiles pass.
+* CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1 on the 35% floorplan cut pin access to 27 s but left 552 and then 48 violations after passes 0 and 1, which took 12.9 minutes of CPU together.
+* Routing on M2 to M5 instead of M7 took as long as M2 to M7 in an earlier trial.
 
 Layout fault
 ^^^^^^^^^^^^
 
-tests/faults/flow.patch writes the register read's output budget in percent (``set read_pct 10``) where the SDC takes a fraction of the period. On a copy of the tree with the patch applied, ``python3 flow/run.py`` printed ``slack_slow_ns = -38.7671`` and ``slack_fast_ns = -38.6288`` (725 s of CPU), so the fault fails the row logic_slack_slow.
+tests/faults/flow.patch writes the register read's output budget in percent (``set read_pct 10``) where the SDC takes a fraction of the period. On a copy of the tree over commit ca74341 with the settings above and the patch applied, ``python3 flow/run.py`` with one thread printed ``slack_slow_ns = -38.7423`` and ``slack_fast_ns = -38.6144`` (1449 s of CPU, 24.2 minutes of wall time, 999 s of it detailed routing, beside two other flow runs), so the fault fails the row logic_slack_slow.
 
 Tests
 ^^^^^
@@ -3162,6 +3197,21 @@ Band search at the top of the input range
 
    Band 0 spans about 20 ps from code 6 to code 121 at ss, 105 C, and 3.2 GHz sits at its code 20, so a band 0 that reaches 4 ps further at code 121 can no longer hold 3.2 GHz there, and the ss lock moves up into band 1, where the regulator's rejection is poorer. Note that supply_jitter_ripple_phase depends on the loop's dither state when the ripple starts: the fit of commit e69bf10 gives 0.00% with 600 and 601 updates before the ripple and 25.3% and 37.0% with 602 and 603, and the third sizing's fit 26.5% with 600 and under 0.03% with 601 to 603. A repair needs either a regulator with more loop gain at ss, so that a lock higher in band 1 holds its VDD steps, or a band plan that keeps 3.2 GHz low in a band at ss. guard_votes stays in signoff/pending.
 
+Model detector from the whole IP
+   Once the loop bench ran at the whole IP's trims (Detector and calibration), model_error_pct rose from 15.82%, 29.41% and 20.1% (clean-clone CI run of commit a8c05f3) to 37.23%, 39.04% and 36.63% at tt, ss and ff (clean-clone CI run of commit 1e1b721), over the 20% row at every corner. The transistor loop settled -0.40 to -0.66 ps from quadrature at tt, where the model settled +0.25 to +0.55 ps.
+
+   Cause. The model's timing offset and DC offset were fitted on the detector bench, whose drivers give the nominal detector another null than the line's own taps (Swap trim along the supply path). At tt that fit put the normal null at +0.347 ps and the swapped null at -0.240 ps, where the whole IP's open-loop runs at the loop's lock estimate put them at -0.549 and -0.170 ps (loop bench at tt on the circuit of commit a356d49, band 1, codes 14 and 18, schematic). The model therefore locked about 0.9 ps late of the circuit, which alone is about 20% of the initial error.
+
+   Fix. The model's detector nulls come from the whole IP, as the sequencer calibrates it: the six open-loop runs of the whole IP's calibration (normal and swapped two codes either side of the lock code, both test-mode configurations at it, ``calibration_runs`` in benches/detector_top.py). timing_offset_s and detector_offset_v give both nulls with the detector bench's gain. tmode_feedthrough_v is the part of the test-mode outputs that follows the ports. A new parameter, tmode_offset_v, is the test mode's own offset against the normal modes. It sets where the offset trim leaves the normal null, and the swap trim cannot see it, so the model's calibration now ends where the whole IP's does (-0.26 ps at tt in the model, against the whole IP's predicted residual of -0.34 ps with its trim codes). Gain, filter poles and output limit stay the detector bench's. The model bench makes these runs at its own lock code for the committed fits (``make model-params``), and the loop bench applies the same fit to its own whole-IP trims at its lock estimate before the comparison (``whole_ip_model``).
+
+   Result. On the loop runs of the circuit of commit a356d49 (schematic, one corner a run, the comparison recomputed from the same waves and whole-IP runs), model_error_pct went from 37.15%, 38.92% and 36.71% with the detector bench's terms to 18.29%, 16.44% and 17.16% at tt, ss and ff. The two trajectories now agree through the acquisition, and the largest difference left is in the dither after the first reversal (-1.07 against -0.14 ps at one update at tt). In the clean-clone CI run of commit bf112e8 the loop bench gave 18.37% at tt; at ss and ff it passed its 90-minute time-out on a machine that ran every bench at about half speed, before the comparison (signoff/pending, run_cost), and the time-outs are now doubled.
+
+   Second method. The closed transistor loop settled with a tap error of -0.523, -0.136 and -0.538 ps at tt, ss and ff, where the whole IP's open-loop normal null at the run's trim lies at -0.341, -0.134 and -0.506 ps (same runs). The model bench's own whole-IP runs at its lock code (codes 12 and 16 at tt) put the nulls at -0.411 and -0.144 ps, within 0.14 ps of the loop bench's at codes 14 and 18, because the null moves with VREG.
+
+   What the model now shows. At ss (105 C) band 0 at code 121 at 4 GHz sits 0.774 ps early of the quarter period in the model and the offset-trimmed null 0.602 ps early, 0.17 ps of margin, under the comparator noise of 2.86 mV rms (0.32 ps at the gain of 8.86 mV/ps there). In the model bench's lock-time case at 4 GHz (seed 1) band search read band 0's fast guard late and raised ERROR (above range), so lock_time is not given at ss (model bench on the committed ss fit); the transistors read that vote late too (guard_votes, Band search at the top of the input range). The cold start at 4 GHz at ss locked with its own draws (band 0, code 115). Before this change the model's null lay 0.9 ps later and hid the margin. In the logic bench the tt fit's test-mode offset of +1.60 mV (0.81 of a trim step), which no trim removes, adds to the held-code error of the swap search, and swap_trim_on_a_timing_offset ends -1.60 and -1.23 trim steps from 90 degrees at +4 and -4 ps, over its one-step check; cold_start now passes (``python3 benches/rtl.py``, 26 cases, 4 listed misses).
+
+   Cost. The whole-IP runs took 674.6 s of CPU in the model bench at tt (1407 s for the whole bench, on a machine running five other benches).
+
 Run cost of the CI run
    The CI run of commit 4efecf2, with four sign-off jobs on eight cores, did not finish within its 120 minutes. A sign-off run of the same commit on a clean clone here, with eight jobs on the eight cores and nothing else running beside it (run folder runs/ci_head), had finished every bench but the loop's after 47 minutes and the loop bench after 67 minutes, and its faults ran after that. Its benches took about 166 minutes of CPU without the loop bench, and the loop bench 48.1, 52.4 and 55.6 minutes at tt, ss and ff (loop run 1829, 2072 and 2274 s, detector mismatch run 661, 692 and 689 s, model fit 360, 345 and 322 s), all raised by the load of eight jobs. The model bench took 637 to 708 s a corner, and the fault on vdd_step_lock runs it again at all three. About 300 minutes of CPU cannot end within 120 minutes on four jobs, so CI now runs one job a core: more jobs raise every bench's CPU time with the load, but the wall time is the limit that a landing must meet, and the CPU sum is printed with the job count at which it was measured. The plan's four jobs on eight cores stand again once the sum is under 180 minutes (run_cost in signoff/pending).
 
@@ -3216,6 +3266,31 @@ Run cost of the CI run
    Tried and not kept. Fewer line cycles in the band bench move band 3 at code 127 at ss, 105 C by 0.122 ps with one cycle less. A shorter second warm-up in the spacing bench, reused as its first nominal run, saved 19% at tt, but at ss it shifted the seeds' VREF by 0.01 mV, which took seed 3 (0.0027 ps above the 0.1 ps lock tolerance) from two runs to one and moved worst_error_ps by 0.090 ps. The detector deck of the model fit started from each channel's own operating point saved 11.7 s at tt and nothing at ff, and in the full fit it moved the filter's common mode by 43 nV and comparator_noise_v by 3.7%, so it was not taken. KLU in place of Sparse executed 4.9% more instructions on a band deck, and on the comparator's kick deck it saved 8 s but moved the latch outputs at the end of the run. noopiter halved the held noise decks of the jitter estimate at tt, and at ff one bias point then converged to a wrong solution.
 
    The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. A second clean-clone CI run of commit 6090517, which changes only documents and the pending list, gave every row the same figure and summed 227.4 minutes in 45 minutes of wall time, with the comparator at 233.3 s and the loop bench at 31.6, 31.6 and 33.6 minutes. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with these runs' figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
+
+   The project's CI run of commit bf112e8 did not finish within its 120 minutes; its spec group alone took 5462 s. That commit added the model bench's six whole-IP runs (655 to 683 s of CPU a corner), which the planted fault reference_output_diode runs again at all three corners, because it reruns the model bench for vdd_step_lock. Under that fault the model bench stops at tt and ff in the comparator noise estimate (habqdll:faults:reference_output_diode in signoff/pending), and the whole-IP runs came before that stop. The fit now takes its measurements shortest first: the whole-IP runs come after the comparator noise, trim, duty and receiver runs, and the random-jitter estimate starts beside the whole-IP runs, which take longer, instead of beside the whole fit. Every run and figure of the fit is unchanged, and a fit that stops before the whole-IP runs pays for neither. Under the fault (model bench on a patched copy, schematic) the tt run now stops after 440 s of CPU, against 572 s with the whole-IP runs last but the estimate started with the fit; at ff it stops after 1418 s (1382 s in that second arrangement), because there the noise estimate's kick decks fail only after gmin and source stepping and take most of the run. The model bench at tt on the clean tree gives every parameter and figure of the committed tt fit (1437 s of CPU, 683 s of it in the whole-IP runs). The clean-clone CI run of commit 33bcdf7 exited 0 in 154 minutes on a machine that ran every bench at about half speed (obuf 4.2 to 4.8 s of CPU against 2.1 to 2.5 s), with its spec group in 6135 s and its faults in 2883 s after it. Each fault's own sign-off run goes one bench at a time, so that fault's model runs at tt, ss and ff (476, 1843 and 1443 s of CPU) run in series and are the run's tail, beside the flow fault (1481 s).
+
+   The model fit now runs its measurements side by side in a pool of ngspice processes, one thread each (``run_steps`` in benches/model.py, six at a time, or HABQDLL_MODEL_WORKERS on a shared machine). A run starts once the runs that it reads have passed. The DAC sweep, the reference step and the line decks come first. At the lock point follow the regulator, the detector's front and the duty and receiver runs, and the comparator noise and trim once the front has given its common mode. The six whole-IP runs come last, all at once, after the random-jitter estimate has started. Every line point runs in a deck and a folder of its own, because each point of a line deck starts from its own preset after ``reset`` and reads nothing of the points before it. The retries at 2 ps and with 14 cycles still take the whole deck, as before. After a failure no further run starts, the runs that a serial fit would have made later are killed, and the first failure in the serial order is raised. With runs side by side, a part's CPU line ("model: line runs ... s of CPU") counts every run that ended while that part ran, so the parts overlap, and model_cpu_s is the bench's total.
+
+   The kick deck of the comparator noise estimate now searches its operating point by dynamic gmin stepping alone (``KICK_SEARCH`` in benches/comparator.py: ``set dyngmin`` and ``optran 0 1 0 0 10u 0``, which keeps noopiter). Every clean kick deck converges there already. A deck that does not converge used to go on through true gmin stepping, source stepping and the transient operating point, which took about 17 minutes at ff under the fault reference_output_diode. The kick decks of the tt, ss and ff model runs of the CI run of commit 33bcdf7, run again with these lines, give raw files identical to the byte apart from the date.
+
+   .. list-table:: Model bench with the fit side by side (transistor-level schematic runs)
+      :header-rows: 1
+
+      * - Run
+        - Before
+        - After
+      * - Clean tree at tt, HABQDLL_MODEL_WORKERS=3 on a machine shared with other jobs
+        - 1790 s of wall time, model_cpu_s 1600.9 s (CI run of commit 33bcdf7, under load)
+        - 408 s of wall time, model_cpu_s 1023.8 s, cpu_total_s 1224.8 s
+      * - Fault reference_output_diode at ff on a patched copy, HABQDLL_MODEL_WORKERS=4, same machine
+        - 1334 s of wall time, cpu_total_s 1299.9 s (serial fit)
+        - 259 s of wall time, cpu_total_s 712.0 s
+
+   The clean run at tt gives every field of habqdll/params/tt.json and tt_jitter.json but the generator, and every printed figure of the CI run of commit 33bcdf7 but the CPU lines. Under the fault both runs stop with "kicks: ngspice exit 1", as in that CI run. The loop bench's lean fit at tt (HABQDLL_MODEL_WORKERS=3) took 268 s of wall time and equals the loop_model fit of that CI run in every field.
+
+   The loop bench runs the whole IP's six calibration runs at its lock estimate beside the detector bench's nominal stage, in a process of their own (``detector_top.start_calibration``), because they read nothing of it, and all six at once (``detector_top.WORKERS``). The model fit's whole-IP runs take the same six-wide pool. In the clean-clone CI run of commit 33bcdf7 the loop bench at ff spent 5 minutes of wall time in the nominal stage and then 11 minutes in the whole-IP runs, four and then two at a time. Run alone at tt on band 1 around code 16, the six runs in their own process gave the levels of that CI run's loop bench to the printed digit (-6.317 and +1.768 mV normal, -4.755 and +4.436 mV swapped, -15.832 and +15.715 mV in test mode) in 260 s of wall time and 929 s of CPU. Their CPU is counted in that process and printed as cpu_whole_ip_trims_s.
+
+   The clean-clone CI run of commit fecdb19 (``.ci/run`` with an empty HOME) ran nine sign-off jobs on the eight cores, so that the loop bench's three corners start with the band bench's six points, and every bench but the loop at nice 10 (signoff/habqdll.toml), because the model fit's and the guard bench's own pools had held the load at 14 to 18 and the loop runs, the longest chain, at about two thirds of a core. It took 111 minutes, 108.0 of them in sign-off: the spec group 5454 s and the faults 1026 s after it. The loop bench took 46 to 52 minutes of wall time a corner against 89 to 95 in the run of commit 33bcdf7, with every loop and model figure unchanged (model_error_pct 18.37, 16.32 and 17.08% at tt, ss and ff, lock_time 3.7248 us at tt). Under the fault reference_output_diode the model bench took 198, 623 and 202 s of wall time at tt, ss and ff against 476, 960 and 1445 s. The CPU sum was 787.6 minutes over 46 bench runs. At nice 10 the band bench's 2.5 GHz deck, started beside the loop runs, passed its 20-minute time-out at every point, so that run gave no band figure, and the band bench runs at nice 0 again. The spec group is now bound by its CPU sum on eight cores.
 
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
 

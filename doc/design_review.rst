@@ -260,6 +260,11 @@ The second cut (scaled line, selector and trims, sequencer, fitted model) was re
      - blocks lock
      - Wait of 8192 updates; band 0's margin still open.
      - cold_start_lock; guard_votes, pending
+   * - S10
+     - The model's detector nulls came from the detector bench's drivers, about 1 ps from the whole IP's, so model_agreement rose to 37%.
+     - blocks model agreement
+     - Nulls and a test-mode offset from whole-IP open-loop runs.
+     - model_agreement
 
 Review of revision 3
 --------------------

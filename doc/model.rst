@@ -56,7 +56,7 @@ Calls take seconds, hertz and volts. The fits cover input frequencies of 2.5 to 
    step = model.phase_step(params, 3.2e9, 2e-12)
    budget = jitter.load_corner("ss").budget()
 
-``lock_time``, ``cold_start``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. At some inputs the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz (0.694 at ff and 2.5 GHz, ``tracking_response`` of the model with the committed fits, and still 0.86 at 0.25 MHz, against 0.9 to 1.1 at 2 MHz at the other corners and inputs of 2.5, 3.2 and 4 GHz), so the report gives ``< 2.0000`` there. Why the answer at that input stays near 0.8 down to 0.25 MHz has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
+``lock_time``, ``cold_start``, ``phase_step`` and ``vdd_step`` carry the fit's comparator noise, drawn from ``seed`` (1, as in the model bench), so the code dithers by a step after lock and the records show it. The tracking bandwidth is taken with the comparator noiseless and bounds the product's bandwidth from above. Where the noiseless loop's answer to a one-code wander is already below -3 dB at 2 MHz, the report gives ``< 2.0000``. With the committed fits no input of 2.5, 3.2 or 4 GHz does so: the answer at 2 MHz lies between 0.719 (ss, 3.2 GHz) and 1.117 (ff, 2.5 GHz) (``tracking_response`` of the model), and the report's tracking bandwidth lies between 5.12 and 8.62 MHz. At ss and 3.2 GHz the answer is still 0.764 at 0.25 MHz; why it stays near 0.75 so far down has not been analysed. A step of the input phase moves L and the 90-degree tap together and leaves the detector's null in place, so ``phase_step`` applies the step to the line delay against a quarter period, as a delay change of the line would.
 
 The report prints the generator lines of the fit and the estimate, then one row a figure with its unit and its source (``fit`` or ``estimate``):
 
@@ -124,7 +124,7 @@ Parameters
    params, details = modelbench.fit_for_corner(folder)   # runs the short block benches
 
 
-``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json``, ``ss.json`` and ``ff.json`` are the fits of the present circuit, written by ``make model-params`` with the random-jitter estimate of each corner beside them; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters, and the logic bench still reads it.
+``Params.load`` fails (``model.ModelError``) on a missing file, garbled JSON, a missing or unknown field, or a value that is not finite. A copy fitted at tt is committed as ``tests/cases/model_params_tt.json`` for benches that do not run ngspice. ``habqdll/params/tt.json``, ``ss.json`` and ``ff.json`` are the fits of the present circuit, written by ``make model-params`` with the random-jitter estimate of each corner beside them; ``python3 benches/model.py --check habqdll/params/tt.json`` runs the DAC sweep and the reference step again (under a minute) and fails when VREF moves by more than 0.2 mV at any code or the reference time constant by more than 2%, printing the tracking bandwidth of the fresh curve. The copy in tests/cases predates the measured ripple, trim, duty, test-mode, limit, receiver and noise parameters and the whole-IP nulls; tests/test_model.py loads it, and the logic bench reads ``habqdll/params/tt.json``.
 
 The loop bench fits the model for 3.2 GHz alone (``fit_for_corner(folder, lean=True)``): bands 0 to 2 at 3.2 GHz, without band 3 and the period slopes. Such a fit has ``bands_measured = 3``, holds NaN in the rows it did not measure, and raises ``ModelError`` when a band or a frequency it did not measure is asked for. It also leaves the comparator noise, the duty gain and buffer term and the receiver's VDD sensitivity unmeasured (NaN, with a source that starts "not measured"), because the loop's trajectory runs without comparator noise, duty mode or a VDD change; the plant raises ``ModelError`` when a run asks for noise, duty mode or a VDD change from such a fit. A full fit must hold all four.
 
@@ -163,12 +163,12 @@ Every parameter is measured by the model bench at the corner of the fit, and its
    * - regulator_vdd_dc
      - supply
      - regulator alone at VDD 35 mV below and above nominal, into the lock band's line resistance
-   * - detector_gain_v_per_s, filter_taus_s, timing_offset_s, detector_offset_v, detector_vreg_v
+   * - detector_gain_v_per_s, filter_taus_s, detector_vreg_v
      - detector
      - selector, mixer and filter at the lock VREG, normal and swapped at quadrature and normal 5 ps late, two poles shared by these three channels, which stand for the filter's three sections
-   * - tmode_feedthrough_v
-     - detector
-     - test mode in the normal and the swapped port configuration, half their difference
+   * - timing_offset_s, detector_offset_v, tmode_feedthrough_v, tmode_offset_v
+     - whole_ip
+     - the whole IP open-loop at the lock band (the six runs of the sequencer's calibration): normal and swapped 2 codes either side of the lock code, each configuration's null where the straight line through its two settled filter outputs crosses 0; both test-mode configurations at the lock code. timing_offset_s and detector_offset_v give both nulls with the detector's gain, tmode_feedthrough_v is half the test-mode outputs' difference, and tmode_offset_v puts the normal null, at the threshold that nulls the mean of both test-mode outputs, where the whole IP has it. The detector bench's drivers give the nominal detector another null than the line's own taps (Design notes, Swap trim along the supply path)
    * - detector_limit_v
      - detector
      - normal mode with the tap 70 ps early of quadrature (8 ps after L)
@@ -278,6 +278,9 @@ Disturbances (keywords of Plant)
    * - tmode_feedthrough_v
      - test-mode output, +value in mode 5, -value in mode 6
      - params
+   * - tmode_offset_v
+     - the test mode's own offset, added in modes 5 and 6: the offset trim then leaves the normal null at 90 degrees + e - tmode_offset_v / G, and the swap trim cannot see it
+     - params
    * - duty_error_s, duty_buffer_v, line_duty_drift_s
      - duty reading: mode 3 reads S(d) + b, mode 4 reads -S(d + drift) + b
      - params
@@ -349,5 +352,5 @@ The loop bench runs ``model.trajectory`` beside the transistor loop run (``model
 
 The divider holds CKDIV low while the reset is low, so the comparator's latch keeps the decision it has at the start of the run, taken before the filter output has settled or carried in the preset. The logic's first edge after the release takes that decision, not one on the preset's filter output, and steps 2 LSB with it. The model takes the same decision before its first update, so its record also starts after one decision.
 
-The comparator table holds the comparator's own offset at code 64, which is not in the fitted ``detector_offset_v``, so the absolute threshold is used rather than its difference from code 64. The model's line runs carry the line's loads but not the rest of the IP, and the DAC and regulator are fitted without the rest of the IP as well, so the whole deck puts the tap later at the same code. The bench already places its lock estimate with that probe, and the model's delay is moved onto the probe at the probe's code, so that the model locks at the same estimate.
+The comparator table holds the comparator's own offset at code 64, which is not in the fitted ``detector_offset_v``, so the absolute threshold is used rather than its difference from code 64. The model's detector nulls and test-mode terms are those of the bench's own whole-IP trims at its lock estimate (``whole_ip_model`` in benches/loop.py, the fit of the committed parameters applied to those runs), so the model settles where the whole IP's open-loop null lies at the run's trim. The model's line runs carry the line's loads but not the rest of the IP, and the DAC and regulator are fitted without the rest of the IP as well, so the whole deck puts the tap later at the same code. The bench already places its lock estimate with that probe, and the model's delay is moved onto the probe at the probe's code, so that the model locks at the same estimate.
 

@@ -14,7 +14,7 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 DESIGN = "habqdll_logic"
 SIGNOFF_SDC = Path("/opt/signoff/sdc.tcl")
-THREADS = 1
+THREADS = 2
 POWER_PERIOD_PS = 5000
 CORNER_LIBS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 

@@ -94,6 +94,9 @@ class Params:
     detector_offset_v: float
     timing_offset_s: float
     tmode_feedthrough_v: float
+    # the test mode's own offset: its output less the normal modes' DC offset, as both port
+    # configurations read it alike
+    tmode_offset_v: float
     trim_step_v: float
     comparator_noise_v: float
     duty_gain_v_per_s: float
@@ -285,9 +288,9 @@ def triangle(delay, period, offset, gain, limit):
 class Plant:
     """The analog loop sampled once an input cycle; update() covers one CKDIV period."""
 
-    DISTURBANCES = {"detector_offset_v", "timing_offset_s", "tmode_feedthrough_v", "comparator_noise_v",
-                    "duty_error_s", "duty_buffer_v", "line_duty_drift_s", "half_line_error_s", "extra_delay_s",
-                    "delay_wander", "vdd_step", "vdd_ripple", "preset_code", "preset_band"}
+    DISTURBANCES = {"detector_offset_v", "timing_offset_s", "tmode_feedthrough_v", "tmode_offset_v",
+                    "comparator_noise_v", "duty_error_s", "duty_buffer_v", "line_duty_drift_s", "half_line_error_s",
+                    "extra_delay_s", "delay_wander", "vdd_step", "vdd_ripple", "preset_code", "preset_band"}
 
     def __init__(self, params, frequency_hz, seed=1, **disturbances):
         unknown = set(disturbances) - self.DISTURBANCES
@@ -391,9 +394,9 @@ class Plant:
         if mode == MODES["duty_p4"]:
             return clip(-duty_gain * (duty + s["line_duty_drift_s"]) + s["duty_buffer_v"], -limit, limit)
         if mode == MODES["offset"]:
-            return s["tmode_feedthrough_v"]
+            return s["tmode_feedthrough_v"] + s["tmode_offset_v"]
         if mode == MODES["offset_swap"]:
-            return -s["tmode_feedthrough_v"]
+            return -s["tmode_feedthrough_v"] + s["tmode_offset_v"]
         raise ModelError(f"detector mode {mode} is not defined")
 
     def threshold(self, trim):
@@ -1266,17 +1269,26 @@ def corner_figures(params):
     """The model bench's rows at the fit's corner: the worst lock time over the range ends, 3.2 GHz and
     every band edge, the tracking bandwidth at 4 GHz, the VDD steps of +-35 mV at 2.5, 3.2 and 4
     GHz, a cold start from reset at 2.5 and 4 GHz, and the spread of the tap's ripple jitter over 16
-    ripple phases at 3.2 GHz. A bandwidth that the model cannot give is left out with its reason in
-    ``failures``; the other rows are still given. ``lock``, ``steps`` and ``cold_start`` hold every case."""
+    ripple phases at 3.2 GHz. A lock time or bandwidth that the model cannot give (an input that does
+    not lock) is left out with its reason in ``failures``; the other rows are still given. ``lock``,
+    ``steps`` and ``cold_start`` hold every case, a lock case that did not lock with its ``reason``."""
     results = {"failures": {}, "lock": [], "steps": []}
     cases = [(None, None, frequency) for frequency in LOCK_FREQUENCIES]
     cases += band_edge_frequencies(params, SLOW_HZ, FAST_HZ)
     for band, code, frequency in cases:
-        seconds, record = lock_time(params, frequency)
-        results["lock"].append({"frequency_hz": frequency, "edge_band": band, "edge_code": code,
-                                "seconds": seconds, "band": record["band"][-1], "code": record["code"][-1],
-                                "updates": record["updates"]})
-    results["lock_time_us"] = max(case["seconds"] for case in results["lock"]) * 1e6
+        case = {"frequency_hz": frequency, "edge_band": band, "edge_code": code}
+        try:
+            seconds, record = lock_time(params, frequency)
+        except ModelError as error:
+            results["lock"].append(case | {"reason": str(error)})
+            continue
+        results["lock"].append(case | {"seconds": seconds, "band": record["band"][-1], "code": record["code"][-1],
+                                       "updates": record["updates"]})
+    missed = [case["reason"] for case in results["lock"] if "reason" in case]
+    if missed:
+        results["failures"]["lock_time_us"] = "; ".join(missed)
+    else:
+        results["lock_time_us"] = max(case["seconds"] for case in results["lock"]) * 1e6
     results["lock_cases"] = len(results["lock"])
 
     try:

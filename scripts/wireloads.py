@@ -20,8 +20,10 @@ CONFIG = ROOT / "signoff" / "habqdll.toml"
 OUT = ROOT / "build" / "wireloads"
 WIRE_FACTOR = 2.0
 
-# about the CPU seconds at one corner in the clean-clone CI run of commit 0d9739b, to start the longest first
-ESTIMATE_S = {"loop": 2000, "guard": 1100, "model": 500, "spacing": 570, "band": 260, "psrr": 210, "duty_mismatch": 200,
+# about the CPU seconds at one corner in the clean-clone CI run of commit 0d9739b, to start the longest first;
+# guard from the clean-clone CI run of commit e722b9b, and model with its whole-IP runs from its tt run
+# (1407 s on a loaded machine, Design notes, Model detector from the whole IP)
+ESTIMATE_S = {"loop": 2000, "guard": 1100, "model": 1000, "spacing": 570, "band": 260, "psrr": 210, "duty_mismatch": 200,
               "rx": 200, "coldstart": 125, "pi": 120, "comparator": 75, "duty": 37, "obuf": 3}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")

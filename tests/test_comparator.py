@@ -380,3 +380,28 @@ def test_probit_fit_recovers_threshold_and_noise():
 def test_normal_cdf_matches_known_values():
     assert comparator.normal_cdf([0.0, 1.0, -1.0, 2.0]) == pytest.approx([0.5, 0.841345, 0.158655, 0.977250],
                                                                          abs=1e-6)
+
+
+def test_quiet_run_keeps_its_rerun_notice_off_stderr(monkeypatch, tmp_path, capsys):
+    steps = []
+
+    def run(text, folder, name, minutes=30):
+        steps.append(next(line for line in text.split("\n") if line.startswith("tran ")))
+        if len(steps) == 1:
+            raise comparator.ngspice.SimulationError(f"{name}: doAnalyses: TRAN: Timestep too small")
+        return {}, 0.0
+
+    monkeypatch.setattr(comparator.ngspice, "run", run)
+    notes = []
+    comparator.quiet_run("* deck\ntran 2p 1e-10 0 2p\n.end", tmp_path, "kicks", notes)
+    assert len(steps) == 2 and steps[0] != steps[1]
+    assert len(notes) == 1 and notes[0].startswith("comparator: kicks stopped with a time step too small")
+    assert capsys.readouterr().err == ""
+
+
+def test_the_kick_deck_searches_by_dynamic_gmin_stepping_alone(tmp_path):
+    text = comparator.noise_deck(tmp_path, "kicks", {"R": 0.0}, 0.19, 1e-10, ["rq"], control=comparator.KICK_SEARCH)
+    lines = text.split("\n")
+    start = lines.index(".control")
+    assert lines[start + 1:start + 3] == ["set dyngmin", "optran 0 1 0 0 10u 0"]
+    assert "noopiter" in next(line for line in lines if line.startswith(".options"))

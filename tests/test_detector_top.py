@@ -1,4 +1,5 @@
 import math
+import pickle
 import sys
 from pathlib import Path
 
@@ -179,3 +180,27 @@ def test_run_jobs_fails_naming_every_failed_run(tmp_path, monkeypatch):
     jobs = {("normal", 10): tmp_path / "a", ("swap", 10): tmp_path / "b", ("swap", 18): tmp_path / "c"}
     with pytest.raises(MeasureError, match=r"swap mode, code 10: no settled delay; swap mode, code 18"):
         detector_top.run_jobs(jobs, 1, 0.7)
+
+
+def test_calibration_result_reads_the_runs_codes_and_cpu(tmp_path):
+    runs = {("normal", 12): {"level_mv": 1.0}, ("normal", 16): {"level_mv": -1.0},
+            ("swap", 12): {"level_mv": -2.0}, ("swap", 16): {"level_mv": 2.0},
+            ("offset", 14): {"level_mv": -9.0}, ("offset_swap", 14): {"level_mv": 9.0}}
+    path = tmp_path / "calibration_runs.pickle"
+    path.write_bytes(pickle.dumps((runs, [12, 16], 41)))
+    read, codes, cpu = detector_top.calibration_result(path)
+    assert read == runs and codes == (12, 16) and cpu == 41.0
+
+
+@pytest.mark.parametrize("content", [b"not a pickle", pickle.dumps({"runs": {}}),
+                                     pickle.dumps(({("normal", 12): {}}, (12, 16), 1.0))])
+def test_calibration_result_refuses_a_garbled_or_short_result(tmp_path, content):
+    path = tmp_path / "calibration_runs.pickle"
+    path.write_bytes(content)
+    with pytest.raises((ValueError, MeasureError)):
+        detector_top.calibration_result(path)
+
+
+def test_calibration_result_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        detector_top.calibration_result(tmp_path / "calibration_runs.pickle")

@@ -221,3 +221,27 @@ def test_stopped_run_with_a_reversal_in_the_reset_passes_and_one_after_fails(fol
     after = inside.replace("2.3e-11->2.2e-11", "4e-09->3.9e-09")
     with pytest.raises(ngspice.SimulationError):
         loop.run_to_lock(small_deck(["stop when v(lock_late) > 0.5", "tran 10p 20n", after]), folder)
+
+
+def test_the_loop_model_takes_the_whole_ip_nulls():
+    from habqdll import model
+
+    params = model.load_corner("tt")
+    runs = {}
+    quarter = loop.PERIOD / 4 * 1e12
+    # normal null 0.6 ps early, swapped 0.2 ps late at 7 mV/ps, test mode -15 and +15 mV
+    for mode, null in (("normal", -0.6), ("swap", 0.2)):
+        for code, delay in ((14, 78.7), (18, 77.3)):
+            runs[(mode, code)] = {"delay_ps": delay, "vreg_mv": params.detector_vreg_v * 1e3,
+                                  "level_mv": -7.0 * (delay - quarter - null)}
+    runs[("offset", 16)] = {"delay_ps": 78.0, "vreg_mv": 447.0, "level_mv": -15.0}
+    runs[("offset_swap", 16)] = {"delay_ps": 78.0, "vreg_mv": 447.0, "level_mv": 15.0}
+    compared, terms = loop.whole_ip_model(params, runs)
+    gain = params.detector_gain_v_per_s * 1e-9
+    assert compared.timing_offset_s == pytest.approx(-0.4e-12)
+    assert compared.timing_offset_s * 1e12 + compared.detector_offset_v * 1e3 / gain == pytest.approx(-0.6)
+    assert compared.tmode_feedthrough_v == pytest.approx(-15e-3)
+    assert compared.sources["timing_offset_s"].startswith("measured: whole IP open-loop at tt in the loop bench")
+    # everything else stays the fit's
+    assert compared.detector_gain_v_per_s == params.detector_gain_v_per_s
+    assert compared.filter_taus_s == params.filter_taus_s

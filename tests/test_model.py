@@ -35,7 +35,8 @@ def linear_params(**changes):
                   line_frequency_hz=[3.2e9] * 4, line_period_slope=[0.0, 0.0], line_period_vreg=[0.43, 0.53],
                   detector_gain_v_per_s=7.5e9, detector_vreg_v=0.48,
                   detector_limit_v=0.4, filter_taus_s=[1e-12, 1e-12], detector_offset_v=0.0, timing_offset_s=0.0,
-                  tmode_feedthrough_v=-3e-3, trim_step_v=1.5e-3, comparator_noise_v=0.0, duty_gain_v_per_s=3.5e9,
+                  tmode_feedthrough_v=-3e-3, tmode_offset_v=0.0, trim_step_v=1.5e-3, comparator_noise_v=0.0,
+                  duty_gain_v_per_s=3.5e9,
                   duty_buffer_v=0.0, duty_error_s=0.0, duty_step_s=0.5e-12, line_duty_drift_s=0.0,
                   half_line_error_s=0.0, half_line_step_s=0.2e-12, receiver_vdd_s_per_v=0.02e-9,
                   output_path_ratio=3.5)
@@ -145,6 +146,21 @@ def test_calibration_removes_offset_and_timing_offset():
     assert logic.trims_found["offset"] in (59, 60)
     assert logic.trim in (49, 50, 51)
     assert abs(np.mean(record["cycle_errors_ps"][-16 * 16:])) < 0.4
+
+
+@pytest.mark.parametrize("tmode_offset_v, offset_codes", [(4.5e-3, (60, 61, 62)), (-4.5e-3, (66, 67, 68))])
+def test_test_mode_offset_moves_the_offset_trim_and_the_lock(tmode_offset_v, offset_codes):
+    # the test mode reads 4.5 mV (3 codes of 1.5 mV) off the normal modes' offset, so the offset trim
+    # lands 3 codes off centre, lower for a higher reading, and the swap trim cannot see it: the tap
+    # settles -tmode_offset / gain from quadrature (-0.6 ps for +4.5 mV at 7.5 mV/ps)
+    params = linear_params(tmode_offset_v=tmode_offset_v)
+    plant = model.Plant(params, 3.2e9, preset_code=model.FAST_GUARD, preset_band=0)
+    logic = model.Logic(model.Registers(lock_window=16, skip_half_line=True, skip_duty=True), start="offset")
+    record = model.run_loop(plant, logic, 3000, until_lock=True)
+    assert record["lock"][-1] == 1
+    assert logic.trims_found["offset"] in offset_codes
+    settled = np.mean(record["cycle_errors_ps"][-16 * 16:])
+    assert settled == pytest.approx(-tmode_offset_v / 7.5e-3, abs=0.3)
 
 
 def test_offset_trim_alone_leaves_the_timing_offset():
@@ -780,6 +796,85 @@ def test_feedthrough_is_the_part_that_follows_the_ports(normal, swapped, expecte
     assert modelbench.feedthrough(normal, swapped) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_detector_terms_of_a_known_detector(sign):
+    # timing offset 1.5 ps, offset 3 mV, feedthrough -20 mV and test-mode offset 2 mV at 7 mV/ps, and
+    # all of them of the other sign
+    timing, offset, feed, tmode, gain = 1.5 * sign, 3.0 * sign, -20.0 * sign, 2.0 * sign, 7.0
+    normal = (gain * timing + offset, -gain)
+    swapped = (-gain * timing + offset, -gain)
+    readings = (feed + tmode + offset, -feed + tmode + offset)
+    terms = modelbench.detector_terms(normal, swapped, readings, gain)
+    assert terms["timing_offset"] == pytest.approx(timing * 1e-12)
+    assert terms["offset"] == pytest.approx(offset * 1e-3)
+    assert terms["feedthrough"] == pytest.approx(feed * 1e-3)
+    assert terms["tmode_offset"] == pytest.approx(tmode * 1e-3)
+    assert terms["null_normal_ps"] == pytest.approx(timing + offset / gain)
+    assert terms["null_swapped_ps"] == pytest.approx(-timing + offset / gain)
+
+
+def test_detector_terms_give_the_nulls_at_another_slope():
+    # the whole IP's slopes (8.1 and 6.2 mV/ps) differ from the model's gain (7 mV/ps); the model's
+    # nulls and offset-trimmed null still land on the detector's
+    normal, swapped, readings, gain = (-4.0, -8.1), (3.1, -6.2), (-24.0, 17.0), 7.0
+    terms = modelbench.detector_terms(normal, swapped, readings, gain)
+    timing, offset = terms["timing_offset"] * 1e12, terms["offset"] * 1e3
+    assert timing + offset / gain == pytest.approx(-4.0 / 8.1)
+    assert -timing + offset / gain == pytest.approx(3.1 / 6.2)
+    assert timing - terms["tmode_offset"] * 1e3 / gain == pytest.approx((-3.5 + 4.0) / -8.1)
+
+
+@pytest.mark.parametrize("normal, swapped, readings, gain", [
+    ((1.0, 7.0), (1.0, -7.0), (-20.0, 20.0), 7.0),
+    ((1.0, -7.0), (1.0, 7.0), (-20.0, 20.0), 7.0),
+    ((1.0, -7.0), (1.0, -7.0), (-20.0, 20.0), 0.0),
+    ((float("nan"), -7.0), (1.0, -7.0), (-20.0, 20.0), 7.0),
+    ((1.0, -7.0), (1.0, -7.0), (-20.0, -19.0), 7.0)])
+def test_detector_terms_refuse_garbled_readings(normal, swapped, readings, gain):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.detector_terms(normal, swapped, readings, gain)
+
+
+def whole_ip_runs(normal, swapped, readings, code=20, delays=(80.0, 76.0), vregs=(445.0, 451.0)):
+    """Calibration runs keyed as detector_top.calibration_runs keys them, on straight lines."""
+    quarter = 78.125
+    runs = {}
+    for (mode, (level, slope)) in (("normal", normal), ("swap", swapped)):
+        for value, delay, vreg in zip((code - 2, code + 2), delays, vregs):
+            runs[(mode, value)] = {"delay_ps": delay, "vreg_mv": vreg, "level_mv": level + slope * (delay - quarter)}
+    for mode, level in zip(("offset", "offset_swap"), readings):
+        runs[(mode, code)] = {"delay_ps": 78.0, "vreg_mv": 448.0, "level_mv": level}
+    return runs
+
+
+def test_whole_ip_terms_read_both_codes_and_scale_the_gain():
+    runs = whole_ip_runs((13.5, -7.0), (-7.5, -7.0), (-15.0, 25.0))
+    # the model's gain of 7 mV/ps at 0.4 V is 7.84 mV/ps at the runs' mean VREG of 0.448 V
+    terms = modelbench.whole_ip_terms(runs, 7e9, 0.4)
+    gain = 7.0 * 0.448 / 0.4
+    assert terms["null_normal_ps"] == pytest.approx(13.5 / 7.0)
+    assert terms["null_swapped_ps"] == pytest.approx(-7.5 / 7.0)
+    assert terms["offset"] * 1e3 == pytest.approx(gain * 0.5 * (13.5 - 7.5) / 7.0)
+    assert terms["feedthrough"] == pytest.approx(-20e-3)
+    assert terms["vreg_v"] == pytest.approx(0.448)
+
+
+def test_whole_ip_terms_read_the_codes_from_the_runs():
+    runs = whole_ip_runs((13.5, -7.0), (-7.5, -7.0), (-15.0, 25.0))
+    terms = modelbench.whole_ip_terms(runs, 7e9, 0.4)
+    assert terms["codes"] == (18, 22) and terms["code"] == 20
+    runs[("normal", 30)] = runs[("normal", 22)]
+    with pytest.raises(measure.MeasureError):
+        modelbench.whole_ip_terms(runs, 7e9, 0.4)
+
+
+def test_whole_ip_terms_need_every_run():
+    runs = whole_ip_runs((13.5, -7.0), (-7.5, -7.0), (-15.0, 25.0))
+    del runs[("offset_swap", 20)]
+    with pytest.raises(measure.MeasureError):
+        modelbench.whole_ip_terms(runs, 7e9, 0.4)
+
+
 def test_feedthrough_of_one_sign_fails():
     with pytest.raises(modelbench.BenchError):
         modelbench.feedthrough(-5.0, -4.0)
@@ -985,7 +1080,7 @@ def stand_in_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(modelbench, "dac_curve", lambda folder: (vref, 0.0))
     monkeypatch.setattr(modelbench, "reference_step", lambda folder: ({"tau": 1.6e-6, "gain": 0.03}, 0.0))
 
-    def run_line(folder, vdd, frequency, points, htrim=16, dtrim=16, tag=""):
+    def settle_line(folder, vdd, presets, frequency, points, trim, tag, first):
         result = {}
         for band, code in points:
             vreg = float(vref[code])
@@ -993,7 +1088,10 @@ def stand_in_runs(monkeypatch, tmp_path):
                                     "vreg": vreg, "path": f"{frequency:g}{tag}", "load_a": vreg / 160.0,
                                     "deck": f"line_{frequency / 1e9:g}ghz{tag}"}
         return result, 0.0
-    monkeypatch.setattr(modelbench, "run_line", run_line)
+    monkeypatch.setattr(modelbench, "line_presets", lambda folder, vdd, frequency, points, tag="": (
+        {index: {"vreg": 0.48} for index in range(len(points))}, 0.0))
+    monkeypatch.setattr(modelbench, "line_run", lambda *args, **kwargs: (0.0, None))
+    monkeypatch.setattr(modelbench, "settle_line", settle_line)
     monkeypatch.setattr(modelbench, "line_point_details",
                         lambda path, period: {"half_line": 0.5e-12 if "trims" in path else -0.2e-12,
                                               "duty": 2e-12 if "trims" in path else -0.3e-12, "drift": -1e-12})
@@ -1004,8 +1102,13 @@ def stand_in_runs(monkeypatch, tmp_path):
         {"wn": 4e9, "zeta": 0.8, "size": 3.4e-3, "reference": 3.5e-3, "fit_rms": 0.005, "vdd_dc": 0.009}, 0.0))
     monkeypatch.setattr(modelbench, "detector_front", lambda folder, vreg: (
         {"gain": 7.5e9, "taus": [1.4e-9, 1.5e-9], "timing_offset": 2.5e-12, "offset": 0.0, "null_normal_ps": 2.5,
-         "null_swapped_ps": -2.5, "tmode_mv": (-5.1, 5.2), "feedthrough": -5.15e-3, "limit": 0.41, "far_mv": 410.0,
+         "null_swapped_ps": -2.5, "tmode_mv": (-5.1, 5.2), "feedthrough": -5.15e-3, "tmode_offset": 0.4e-3,
+         "trimmed_ps": 2.45, "limit": 0.41, "far_mv": 410.0,
          "far_tap_ps": 8.3, "common": 0.1886}, 0.0))
+    monkeypatch.setattr(modelbench, "whole_ip_front", lambda folder, band, code, vdd, gain, vreg: (
+        {"timing_offset": -1.1e-12, "offset": -2.0e-3, "feedthrough": -5.15e-3, "tmode_offset": 0.9e-3,
+         "null_normal_ps": -1.4, "null_swapped_ps": 0.8, "trimmed_ps": -1.2, "tmode_mv": (-7.0, 3.3),
+         "codes": (code - 2, code + 2)}, 0.0))
     monkeypatch.setattr(modelbench, "comparator_trim",
                         lambda folder, vdd, common: (2.3e-3, {32: 72.3, 64: -2.0, 95: -72.3, 96: -76.2}, 0.0))
     monkeypatch.setattr(modelbench.duty, "gain_and_buffer", lambda folder, vreg, stop, start: (
@@ -1029,7 +1132,15 @@ def test_a_fit_names_a_run_at_its_corner_for_every_parameter(monkeypatch, tmp_pa
         for name in model.Params.LEAN_FIELDS:
             assert math.isnan(getattr(params, name)) and params.sources[name].startswith("not measured")
         assert not {"comparator noise", "duty", "receiver"} & set(details["cpu"])
+        # the loop bench sets the detector's nulls from its own whole-IP runs
+        assert params.timing_offset_s == 2.5e-12 and params.detector_offset_v == 0.0
+        assert params.tmode_offset_v == 0.4e-3
+        assert "whole IP" not in params.sources["timing_offset_s"]
     else:
+        assert params.timing_offset_s == -1.1e-12 and params.detector_offset_v == -2.0e-3
+        assert params.tmode_offset_v == 0.9e-3
+        for name in modelbench.DETECTOR_NULL_FIELDS:
+            assert params.sources[name].startswith("measured: whole_ip at tt, the whole IP open-loop")
         assert params.comparator_noise_v == 1.8e-3 and params.receiver_vdd_s_per_v == -2.3e-11
         assert params.duty_gain_v_per_s == pytest.approx(3.43e9) and params.duty_buffer_v == pytest.approx(0.02e-3)
     assert "ripple_ac0, ripple_ac64 and ripple_ac127 at tt" in params.sources["regulator_vdd_ripple"]
@@ -1039,48 +1150,156 @@ def test_a_fit_names_a_run_at_its_corner_for_every_parameter(monkeypatch, tmp_pa
     assert model.Params.load(tmp_path / "model_params.json").sources == params.sources
 
 
+def settle_stand_ins(monkeypatch, folder, outcomes, readings):
+    """line_run and line_points of a two-point deck replaced: each line_run call takes the next outcome
+    (an error or None), each line_points call the next reading (an error or a result)."""
+    from benches import model as bench
+    calls = []
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    def line_run(folder, vdd, preset, frequency, point, trim, name, step=bench.LINE_STEP, cycles=None):
+        calls.append((point, step, cycles))
+        return 1.0, outcomes.pop(0)
+
+    def line_points(*args):
+        reading = readings.pop(0)
+        if isinstance(reading, Exception):
+            raise reading
+        return reading
+
+    monkeypatch.setattr(bench, "line_run", line_run)
+    monkeypatch.setattr(bench, "line_points", line_points)
+    return calls
+
+
+POINTS = [(2, 6), (2, 121)]
+
+
+def test_settled_line_takes_the_first_runs_when_they_pass(monkeypatch, tmp_path):
+    from benches import model as bench
+    calls = settle_stand_ins(monkeypatch, tmp_path, [], [{"points": 2}])
+    result, cpu = bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(2.0, None), (3.0, None)])
+    assert result == {"points": 2} and cpu == 5.0 and calls == []
+
+
+def test_a_point_stopped_by_a_small_step_runs_the_whole_deck_again(monkeypatch, tmp_path):
+    from benches import model as bench
+    small = bench.ngspice.SimulationError("line_3.2ghz: doAnalyses: TRAN: Timestep too small")
+    calls = settle_stand_ins(monkeypatch, tmp_path, [None, None], [{"points": 2}])
+    result, cpu = bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(2.0, None), (3.0, small)])
+    assert result == {"points": 2} and cpu == 7.0
+    assert calls == [(point, bench.RETRY_STEP, None) for point in POINTS]
+
+
+def test_the_first_failing_point_decides_as_in_one_deck(monkeypatch, tmp_path):
+    from benches import model as bench
+    small = bench.ngspice.SimulationError("line_3.2ghz: timestep too small")
+    broken = bench.ngspice.SimulationError("line_3.2ghz: unknown subckt")
+    calls = settle_stand_ins(monkeypatch, tmp_path, [], [])
+    with pytest.raises(bench.ngspice.SimulationError, match="unknown subckt"):
+        bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, broken), (1.0, small)])
+    assert calls == []
+
+
 def test_line_points_that_still_move_run_again_with_more_cycles(monkeypatch, tmp_path):
     from benches import model as bench
-    from habqdll import measure
-    calls = []
-    monkeypatch.setattr(bench.ngspice, "run", lambda *args, **kwargs: ({}, 1.0))
-    monkeypatch.setattr(bench.bandbench, "read_presets", lambda *args: {0: {"vreg": 0.5}})
-    monkeypatch.setattr(bench, "line_runs", lambda *args: calls.append(args[-1]) or 2.0)
+    moving = measure.MeasureError("point0.txt: delay moves by 0.53 ps over 4 cycles")
+    calls = settle_stand_ins(monkeypatch, tmp_path, [None, None], [moving, {"points": 2}])
+    result, _ = bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, None), (1.0, None)])
+    assert result == {"points": 2}
+    assert calls == [(point, bench.LINE_STEP, bench.RETRY_CYCLES) for point in POINTS]
 
-    def points(*args):
-        if len(calls) == 1:
-            raise measure.MeasureError("point0.txt: delay moves by 0.53 ps over 4 cycles")
-        return {(2, 121): {"delay": 60e-12}}
-
-    monkeypatch.setattr(bench, "line_points", points)
-    result, cpu = bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
-    assert calls == [None, bench.RETRY_CYCLES]
-    assert result == {(2, 121): {"delay": 60e-12}}
-    assert cpu == 5.0
-
-    def garbled(*args):
-        raise measure.MeasureError("point0.txt: L and P2 are needed")
-
-    calls.clear()
-    monkeypatch.setattr(bench, "line_points", garbled)
-    with pytest.raises(measure.MeasureError):
-        bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
-    assert calls == [None]
+    calls = settle_stand_ins(monkeypatch, tmp_path, [], [measure.MeasureError("point0.txt: L and P2 are needed")])
+    with pytest.raises(measure.MeasureError, match="are needed"):
+        bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, None), (1.0, None)])
+    assert calls == []
 
 
 def test_line_points_that_move_after_the_retry_fail(monkeypatch, tmp_path):
     from benches import model as bench
-    from habqdll import measure
-    monkeypatch.setattr(bench.ngspice, "run", lambda *args, **kwargs: ({}, 1.0))
-    monkeypatch.setattr(bench.bandbench, "read_presets", lambda *args: {0: {"vreg": 0.5}})
-    monkeypatch.setattr(bench, "line_runs", lambda *args: 2.0)
+    moving = measure.MeasureError("point0.txt: delay moves by 0.6 ps over 4 cycles")
+    settle_stand_ins(monkeypatch, tmp_path, [None, None], [moving, moving])
+    with pytest.raises(measure.MeasureError, match="delay moves"):
+        bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, None), (1.0, None)])
 
-    def moving(*args):
-        raise measure.MeasureError("point0.txt: delay moves by 0.6 ps over 4 cycles")
 
-    monkeypatch.setattr(bench, "line_points", moving)
-    with pytest.raises(measure.MeasureError):
-        bench.run_line(tmp_path, 0.665, 3.2e9, [(2, 121)])
+def test_line_steps_split_every_deck_into_points_in_the_serial_order():
+    from benches import model as bench
+    bands, decks = bench.line_plan()
+    assert bands == [0, 1, 2, 3]
+    assert [(frequency, len(points), tag) for frequency, points, _, tag in decks] == [
+        (3.2e9, 9, ""), (2.5e9, 4, ""), (4.0e9, 1, ""), (3.2e9, 1, "_trims")]
+    bands, decks = bench.line_plan(lean=True)
+    assert bands == [0, 1, 2] and [len(points) for _, points, _, _ in decks] == [9, 1]
+
+
+# the fit's runner
+
+def test_steps_start_in_order_once_their_needs_have_passed():
+    started = []
+
+    def step(name, value):
+        def function(done):
+            started.append(name)
+            return value(done)
+        return function
+
+    steps = {"sum": (step("sum", lambda done: done["a"] + done["b"]), ("a", "b")),
+             "a": (step("a", lambda done: 1), ()),
+             "b": (step("b", lambda done: 2), ()),
+             "twice": (step("twice", lambda done: 2 * done["sum"]), ("sum",))}
+    assert modelbench.run_steps(steps, workers=1) == {"a": 1, "b": 2, "sum": 3, "twice": 6}
+    assert started == ["a", "b", "sum", "twice"]
+    with pytest.raises(modelbench.BenchError, match="steps x wait"):
+        modelbench.run_steps({"x": (lambda done: 1, ("missing",))}, workers=2)
+
+
+def test_a_failure_stops_the_later_steps_and_is_raised():
+    import subprocess
+    import time
+    started = []
+
+    def fails(done):
+        time.sleep(0.2)
+        raise measure.MeasureError("first")
+
+    def long_run(done):
+        started.append("long")
+        subprocess.run(["sleep", "30"], check=False)
+        raise measure.MeasureError("killed")
+
+    steps = {"fails": (fails, ()), "long": (long_run, ()),
+             "after": (lambda done: started.append("after"), ())}
+    begun = time.monotonic()
+    with pytest.raises(measure.MeasureError, match="first"):
+        modelbench.run_steps(steps, workers=2)
+    assert time.monotonic() - begun < 10
+    assert started == ["long"]
+
+
+def test_the_first_failure_in_the_order_is_raised():
+    import time
+
+    def late(done):
+        time.sleep(0.5)
+        raise measure.MeasureError("earlier in the order")
+
+    def early(done):
+        raise measure.MeasureError("later in the order")
+
+    with pytest.raises(measure.MeasureError, match="earlier in the order"):
+        modelbench.run_steps({"late": (late, ()), "early": (early, ())}, workers=2)
+
+
+def test_worker_count_reads_the_environment(monkeypatch):
+    monkeypatch.delenv("HABQDLL_MODEL_WORKERS", raising=False)
+    assert modelbench.worker_count() == modelbench.WORKERS
+    monkeypatch.setenv("HABQDLL_MODEL_WORKERS", "3")
+    assert modelbench.worker_count() == 3
+    for text in ("0", "two", "-1"):
+        monkeypatch.setenv("HABQDLL_MODEL_WORKERS", text)
+        with pytest.raises(modelbench.BenchError):
+            modelbench.worker_count()
 
 
 # the random-jitter estimate's figures from its own process beside the fit
