@@ -1862,7 +1862,7 @@ Figures
 
 Every slack is the worse of setup and hold (recovery and removal included) in a session that loads one corner's Liberty, the routed SPEF of OpenRCX and flow/constraint.sdc afresh. The script stops with an error when check_setup reports an unclocked register, an unconstrained endpoint or a combinational loop, or when any step or report is missing or does not parse. ``violations`` is the detailed router's DRC count plus the nets that break the antenna rule after routing, both read from the route log and checked against the router's DRC report. Power comes from the routed netlist at the typical corner (TC_NLDM_LIB_FILES) with CKDIV at 200 MHz (3.2 GHz input), every input toggling 0.2 times a cycle and OpenSTA propagating that activity through the logic. Area and cell count cover the logic's standard cells with the tie cells, not taps or fillers.
 
-Run: ``make flow`` (python3 flow/run.py) on branch speed-flow over commit ca74341, with the settings above, on a machine with 8 cores that ran two other flow runs and the jobs of two other users. All figures come from the routed layout.
+Run: ``make flow`` (python3 flow/run.py) on branch speed-flow over commit ca74341 (not in the history, see Run cost of the CI run), with the settings above, on a machine with 8 cores that ran two other flow runs and the jobs of two other users. All figures come from the routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -3267,6 +3267,8 @@ Run cost of the CI run
 
    The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. A second clean-clone CI run of commit 6090517, which changes only documents and the pending list, gave every row the same figure and summed 227.4 minutes in 45 minutes of wall time, with the comparator at 233.3 s and the loop bench at 31.6, 31.6 and 33.6 minutes. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with these runs' figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
 
+   Commits bf112e8, 33bcdf7, ca74341, fecdb19 and fb09902, named below, were made on a line of work whose CI runs did not finish within 120 minutes, so they are not in the history; their changes came in together as commit 478faf7.
+
    The project's CI run of commit bf112e8 did not finish within its 120 minutes; its spec group alone took 5462 s. That commit added the model bench's six whole-IP runs (655 to 683 s of CPU a corner), which the planted fault reference_output_diode runs again at all three corners, because it reruns the model bench for vdd_step_lock. Under that fault the model bench stops at tt and ff in the comparator noise estimate (habqdll:faults:reference_output_diode in signoff/pending), and the whole-IP runs came before that stop. The fit now takes its measurements shortest first: the whole-IP runs come after the comparator noise, trim, duty and receiver runs, and the random-jitter estimate starts beside the whole-IP runs, which take longer, instead of beside the whole fit. Every run and figure of the fit is unchanged, and a fit that stops before the whole-IP runs pays for neither. Under the fault (model bench on a patched copy, schematic) the tt run now stops after 440 s of CPU, against 572 s with the whole-IP runs last but the estimate started with the fit; at ff it stops after 1418 s (1382 s in that second arrangement), because there the noise estimate's kick decks fail only after gmin and source stepping and take most of the run. The model bench at tt on the clean tree gives every parameter and figure of the committed tt fit (1437 s of CPU, 683 s of it in the whole-IP runs). The clean-clone CI run of commit 33bcdf7 exited 0 in 154 minutes on a machine that ran every bench at about half speed (obuf 4.2 to 4.8 s of CPU against 2.1 to 2.5 s), with its spec group in 6135 s and its faults in 2883 s after it. Each fault's own sign-off run goes one bench at a time, so that fault's model runs at tt, ss and ff (476, 1843 and 1443 s of CPU) run in series and are the run's tail, beside the flow fault (1481 s).
 
    The model fit now runs its measurements side by side in a pool of ngspice processes, one thread each (``run_steps`` in benches/model.py, six at a time, or HABQDLL_MODEL_WORKERS on a shared machine). A run starts once the runs that it reads have passed. The DAC sweep, the reference step and the line decks come first. At the lock point follow the regulator, the detector's front and the duty and receiver runs, and the comparator noise and trim once the front has given its common mode. The six whole-IP runs come last, all at once, after the random-jitter estimate has started. Every line point runs in a deck and a folder of its own, because each point of a line deck starts from its own preset after ``reset`` and reads nothing of the points before it. The retries at 2 ps and with 14 cycles still take the whole deck, as before. After a failure no further run starts, the runs that a serial fit would have made later are killed, and the first failure in the serial order is raised. With runs side by side, a part's CPU line ("model: line runs ... s of CPU") counts every run that ended while that part ran, so the parts overlap, and model_cpu_s is the bench's total.
@@ -3291,6 +3293,8 @@ Run cost of the CI run
    The loop bench runs the whole IP's six calibration runs at its lock estimate beside the detector bench's nominal stage, in a process of their own (``detector_top.start_calibration``), because they read nothing of it, and all six at once (``detector_top.WORKERS``). The model fit's whole-IP runs take the same six-wide pool. In the clean-clone CI run of commit 33bcdf7 the loop bench at ff spent 5 minutes of wall time in the nominal stage and then 11 minutes in the whole-IP runs, four and then two at a time. Run alone at tt on band 1 around code 16, the six runs in their own process gave the levels of that CI run's loop bench to the printed digit (-6.317 and +1.768 mV normal, -4.755 and +4.436 mV swapped, -15.832 and +15.715 mV in test mode) in 260 s of wall time and 929 s of CPU. Their CPU is counted in that process and printed as cpu_whole_ip_trims_s.
 
    The clean-clone CI run of commit fecdb19 (``.ci/run`` with an empty HOME) ran nine sign-off jobs on the eight cores, so that the loop bench's three corners start with the band bench's six points, and every bench but the loop at nice 10 (signoff/habqdll.toml), because the model fit's and the guard bench's own pools had held the load at 14 to 18 and the loop runs, the longest chain, at about two thirds of a core. It took 111 minutes, 108.0 of them in sign-off: the spec group 5454 s and the faults 1026 s after it. The loop bench took 46 to 52 minutes of wall time a corner against 89 to 95 in the run of commit 33bcdf7, with every loop and model figure unchanged (model_error_pct 18.37, 16.32 and 17.08% at tt, ss and ff, lock_time 3.7248 us at tt). Under the fault reference_output_diode the model bench took 198, 623 and 202 s of wall time at tt, ss and ff against 476, 960 and 1445 s. The CPU sum was 787.6 minutes over 46 bench runs. At nice 10 the band bench's 2.5 GHz deck, started beside the loop runs, passed its 20-minute time-out at every point, so that run gave no band figure, and the band bench runs at nice 0 again. The spec group is now bound by its CPU sum on eight cores.
+
+   The project's CI run of commit fb09902, which put the band bench back at nice 0, did not finish within its 120 minutes on the landing machine: sign-off took 117.7 minutes (faults 1286 s) and summed 849.9 minutes of CPU, and ``make test`` was stopped at 76%. signoff queues its bench runs in the order of the rows that first name them, the specification's rows first, so the guard bench's six points (1829 to 2459 s of CPU each in that run) were queued 34th to 39th, behind every short bench, and ended the spec group. The guard_votes and duty_mean_error rows now come first among the project's rows (signoff/habqdll.toml), so the guard points and the duty seeds follow the flow bench and the short benches fill the cores at the end. ``make test`` runs beside sign-off at nice 10 and prints its log after it (``.ci/run``), because it takes about 1.6 minutes of one core alone.
 
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
 
