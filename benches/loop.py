@@ -648,6 +648,7 @@ def main():
 
     # the loop runs at 3.2 GHz in one band, so its model is fitted for 3.2 GHz alone
     params, details = modelbench.fit_for_corner(ngspice.workdir("loop_model"), lean=True)
+    print(modelbench.cache_line("loop", details), file=sys.stderr)
     found = lock_estimate(folder, vdd, params, details, {"trim": CENTRE_TRIM})
     # A nominal calibration that fails leaves the loop at the centre trim, so that lock is still shown.
     # The static error is then not printed, and its row fails as missing, as it does when the seeds fail.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model bench: short block runs at the corner, the fitted z-domain model and its figures."""
 
+import contextvars
 import json
 import math
 import os
@@ -18,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from habqdll import jitter, measure, model, ngspice  # noqa: E402
+from habqdll import deck_cache, jitter, measure, model, ngspice  # noqa: E402
 from benches import band as bandbench  # noqa: E402
 from benches import comparator, detector, duty, psrr, rx  # noqa: E402
 from benches import ldo_step  # noqa: E402
@@ -628,7 +629,8 @@ def run_steps(steps, workers):
                     function, needs = steps[name]
                     if all(need in results for need in needs):
                         waiting.remove(name)
-                        running[pool.submit(call, name, function)] = name
+                        # each step takes the caller's context, which holds the deck cache
+                        running[pool.submit(contextvars.copy_context().run, call, name, function)] = name
             if not running:
                 break
             done, _ = wait(running, timeout=1.0, return_when=FIRST_COMPLETED)
@@ -694,6 +696,21 @@ def source_problems(params):
 
 
 def fit_for_corner(folder, lean=False, before_whole_ip=None, workers=None):
+    """fit_runs with the fit's ngspice runs in the tree's deck cache (ngspice.cached), so that the
+    model bench and the loop bench's lean fit make each shared run once. details["deck_cache"] gives
+    the runs and how many came from the cache."""
+    with ngspice.cached() as tally:
+        params, details = fit_runs(folder, lean, before_whole_ip, workers)
+    details["deck_cache"] = {"hits": tally.hits, "runs": tally.runs, "unkeyed": list(tally.unkeyed)}
+    return params, details
+
+
+def cache_line(owner, details):
+    counts = details["deck_cache"]
+    return f"{owner}: {counts['hits']} of {counts['runs']} fit runs from the deck cache"
+
+
+def fit_runs(folder, lean=False, before_whole_ip=None, workers=None):
     """Measure the blocks at this corner and return the fitted model parameters (also written as JSON).
 
     before_whole_ip, if given, is called once every shorter measurement has passed, just before the
@@ -895,7 +912,9 @@ def fit_for_corner(folder, lean=False, before_whole_ip=None, workers=None):
         if before_whole_ip is not None:
             before_whole_ip()
         whole = subfolder(folder, "whole_ip")
-        nulls, cpu["whole IP"] = whole_ip_front(whole, lock_band, code, vdd, front["gain"], lock_vreg)
+        # no other fit makes these runs, so they stay out of the deck cache
+        with deck_cache.disabled():
+            nulls, cpu["whole IP"] = whole_ip_front(whole, lock_band, code, vdd, front["gain"], lock_vreg)
         for key in DETECTOR_NULL_FIELDS:
             sources[key] = (f"measured: {run('whole_ip')}, the whole IP open-loop at band {lock_band}, normal and swapped "
                             f"at codes {nulls['codes'][0]} and {nulls['codes'][1]}, both test-mode configurations at "
@@ -1119,6 +1138,7 @@ def fit_and_report(args, started, folder, estimates):
           "an estimate from .noise and charge-kick sensitivities", file=sys.stderr)
     for part, seconds in details["cpu"].items():
         print(f"model: {part} runs {seconds:.1f} s of CPU", file=sys.stderr)
+    print(cache_line("model", details), file=sys.stderr)
 
     results = figures(params)
     for line in parameter_lines(params):

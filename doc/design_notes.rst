@@ -3292,6 +3292,34 @@ Run cost of the CI run
 
    The clean-clone CI run of commit fecdb19 (``.ci/run`` with an empty HOME) ran nine sign-off jobs on the eight cores, so that the loop bench's three corners start with the band bench's six points, and every bench but the loop at nice 10 (signoff/habqdll.toml), because the model fit's and the guard bench's own pools had held the load at 14 to 18 and the loop runs, the longest chain, at about two thirds of a core. It took 111 minutes, 108.0 of them in sign-off: the spec group 5454 s and the faults 1026 s after it. The loop bench took 46 to 52 minutes of wall time a corner against 89 to 95 in the run of commit 33bcdf7, with every loop and model figure unchanged (model_error_pct 18.37, 16.32 and 17.08% at tt, ss and ff, lock_time 3.7248 us at tt). Under the fault reference_output_diode the model bench took 198, 623 and 202 s of wall time at tt, ss and ff against 476, 960 and 1445 s. The CPU sum was 787.6 minutes over 46 bench runs. At nice 10 the band bench's 2.5 GHz deck, started beside the loop runs, passed its 20-minute time-out at every point, so that run gave no band figure, and the band bench runs at nice 0 again. The spec group is now bound by its CPU sum on eight cores.
 
+   The model bench and the loop bench's lean fit make the same 35 ngspice runs at a corner, and under sign-off both start at once. The fit therefore runs its decks through a cache of ngspice runs that the processes of one tree share (habqdll/deck_cache.py, entered by ``ngspice.cached`` in ``fit_for_corner``). A run is keyed by its deck text with the run folder's path taken out, its run name, the content of every file that the deck includes (recursively, without full-line comments, because signoff's netlist names its bench in its first line), every other file of the run folder that the deck names, the .spiceinit files with the OSDI models they load, and ngspice's version and binary. The first process to reach a key holds a lock file with its pid, runs the deck and publishes every file that the run wrote in its folder, with the measures, by renaming a finished folder to build/deck_cache/KEY. A process that reaches the same key takes those files under the same names and the same measures with no CPU for the run, after waiting for the holder where the run is still going, for at most its own time-out. A failed run is never stored. A waiter whose holder has died, or whose holder's run failed, runs the deck itself, and an entry without a readable manifest or with a changed file is set aside and run again. A deck that reads files the key cannot follow (``load``, ``source``, d_cosim and the like) runs uncached, and so do the whole IP's runs, which no other fit makes. Each bench prints how many of its fit runs came from the cache (``model: 25 of 49 fit runs from the deck cache``). A copy of the tree that signoff makes for a planted fault has a cache of its own. Note that the model bench runs at nice 10 under sign-off, so the loop bench can wait for a shared run at that priority.
+
+   .. list-table:: Model fits through the deck cache (transistor-level schematic runs at tt, branch deck-cache on commit 478faf7, ``fit_for_corner`` from ``python3 -c`` with HABQDLL_MODEL_WORKERS=3 and the whole-IP pool at 3, on a machine shared with other jobs)
+      :header-rows: 1
+
+      * - Run
+        - Fit runs from the cache
+        - CPU (cpu_total_s)
+        - Wall time
+      * - Lean fit alone, cold cache
+        - 0 of 35
+        - 243.1 s
+        - 124 s
+      * - Full fit alone, cold cache
+        - 0 of 49
+        - 757.1 s
+        - 294 s
+      * - Full and lean fit started together, cold cache
+        - 25 of 49 and 10 of 35
+        - 629.5 and 115.7 s
+        - 263 and 100 s
+      * - Lean fit, warm cache
+        - 35 of 35
+        - 7.6 s
+        - 6 s
+
+   Started together, the two fits made each of the 35 shared runs once and took 745.2 s of CPU against 1000.2 s run apart. Every lean run is one of the full fit's, because the lean fit reaches the same lock point (band 1, code step 14 to 18, VREG 0.4458 V). The lean fit's model_params.json is identical to the byte in the cold, shared and warm runs, and so is the full fit's alone and shared.
+
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
 
 Doubled wire loads

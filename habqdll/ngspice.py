@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from habqdll import deck_cache
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
@@ -247,9 +249,26 @@ def run(deck, folder, name="deck", minutes=30):
     return execute(Path(path.name), folder, name, minutes)
 
 
+CACHE = ROOT / "build" / "deck_cache"
+
+
+def cached():
+    """Cache the ngspice runs of this context in build/deck_cache (deck_cache.enabled)."""
+    return deck_cache.enabled(CACHE)
+
+
 def execute(path, folder, name, minutes):
-    """ngspice on path with folder as its working directory, logged to folder/NAME.log."""
+    """ngspice on path with folder as its working directory, logged to folder/NAME.log; inside
+    cached(), a run of the same deck by this or another process of the tree is taken instead."""
     folder = Path(folder)
+    deck = path if Path(path).is_absolute() else folder / path
+    try:
+        return deck_cache.run(deck, folder, name, minutes, lambda: simulate(path, folder, name, minutes))
+    except deck_cache.CacheError as error:
+        raise SimulationError(str(error)) from None
+
+
+def simulate(path, folder, name, minutes):
     log = folder / f"{name}.log"
     # ngspice takes its .spiceinit from the deck's folder first and then from SPICE_USERINIT_DIR,
     # which signoff sets to its own, so a deck under benches/ is pointed at the run folder's
