@@ -366,38 +366,38 @@ def line_points(folder, frequency, points, name):
     return result
 
 
-def settle_line(folder, vdd, presets, frequency, points, trim, tag, first):
-    """Every point of a line deck from its first runs (first: CPU and error of each point at LINE_STEP),
-    with the retries of the deck run as one: the whole deck again at RETRY_STEP when its first failing
-    point stopped with a time step too small, and again with RETRY_CYCLES when a delay still moves.
-    Returns the points and the CPU."""
+def settle_line(folder, vdd, presets, frequency, points, trim, tag, outcomes, cycles=None, step=LINE_STEP, cpu=0.0):
+    """Every point of a line deck from its runs (outcomes: CPU and error of each point, run with cycles
+    and step), and the CPU: the whole deck again at RETRY_STEP when its first failing point stopped
+    with a time step too small, and again with RETRY_CYCLES when a delay still moves. A deck that runs
+    again gives an Expand of its points, each in a step of its own."""
     name = deck_name(frequency, tag)
-    cpu = sum(seconds for seconds, _ in first)
-    outcomes = first
-    for cycles in (None, RETRY_CYCLES):
-        for step in (LINE_STEP, RETRY_STEP):
-            if outcomes is None:
-                # a retry is rare, so its points run one after another
-                outcomes = []
-                for index, point in enumerate(points):
-                    outcomes.append(line_run(point_folder(folder, index), vdd, presets[index], frequency, point,
-                                             trim, name, step, cycles))
-                    cpu += outcomes[-1][0]
-                    if outcomes[-1][1] is not None:
-                        break
-            error = next((error for _, error in outcomes if error is not None), None)
-            outcomes = None
-            if error is None:
-                break
-            if "too small" not in str(error).lower() or step == RETRY_STEP:
-                raise error
-            print(f"model: line_{name} stopped with a time step too small, again at {RETRY_STEP}", file=sys.stderr)
-        try:
-            return line_points(folder, frequency, points, name), cpu
-        except measure.MeasureError as error:
-            if "delay moves" not in str(error) or cycles == RETRY_CYCLES:
-                raise
-            print(f"model: line_{name}: {error}, again with {RETRY_CYCLES} cycles", file=sys.stderr)
+    cpu += sum(seconds for seconds, _ in outcomes)
+    error = next((error for _, error in outcomes if error is not None), None)
+    if error is not None:
+        if "too small" not in str(error).lower() or step == RETRY_STEP:
+            raise error
+        print(f"model: line_{name} stopped with a time step too small, again at {RETRY_STEP}", file=sys.stderr)
+        return line_again(folder, vdd, presets, frequency, points, trim, tag, cycles, RETRY_STEP, cpu)
+    try:
+        return line_points(folder, frequency, points, name), cpu
+    except measure.MeasureError as error:
+        if "delay moves" not in str(error) or cycles == RETRY_CYCLES:
+            raise
+        print(f"model: line_{name}: {error}, again with {RETRY_CYCLES} cycles", file=sys.stderr)
+    return line_again(folder, vdd, presets, frequency, points, trim, tag, RETRY_CYCLES, LINE_STEP, cpu)
+
+
+def line_again(folder, vdd, presets, frequency, points, trim, tag, cycles, step, cpu):
+    """The points of a line deck run again with cycles and step, side by side, then settled again."""
+    name = deck_name(frequency, tag)
+    label = f"line_{name} at {step}" + (f" with {cycles} cycles" if cycles else "")
+    runs = {f"{label} point {index}": (
+        lambda done, index=index, point=point: line_run(point_folder(folder, index), vdd, presets[index], frequency,
+                                                        point, trim, name, step, cycles), ())
+        for index, point in enumerate(points)}
+    return Expand(runs, lambda done: settle_line(folder, vdd, presets, frequency, points, trim, tag,
+                                                 [done[key] for key in runs], cycles, step, cpu))
 
 
 def line_point_line(point, value, frequency, tag=""):
@@ -590,17 +590,31 @@ def worker_count():
     return int(text)
 
 
-def stop_children(thread):
-    """Kill the processes that a thread started, which ends the ngspice run it waits for."""
+def thread_children(thread):
+    """The processes that a thread started and that still run."""
     try:
-        pids = Path(f"/proc/self/task/{thread}/children").read_text().split()
+        return {int(pid) for pid in Path(f"/proc/self/task/{thread}/children").read_text().split()}
     except OSError:
-        return
-    for pid in pids:
+        return set()
+
+
+def stop_children(thread, spared=frozenset()):
+    """Kill the processes that a thread started, but those in spared, which ends the ngspice run it
+    waits for."""
+    for pid in thread_children(thread) - set(spared):
         try:
-            os.kill(int(pid), signal.SIGKILL)
-        except (ProcessLookupError, ValueError):
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
             pass
+
+
+class Expand:
+    """What a step returns to add steps (name to (function, needs)): they come just before it in the
+    order, and then(done) gives the step's result once they have passed."""
+
+    def __init__(self, steps, then):
+        self.steps = dict(steps)
+        self.then = then
 
 
 def run_steps(steps, workers):
@@ -608,14 +622,19 @@ def run_steps(steps, workers):
 
     steps maps a name to (function, needs) in the order of a serial run; function is called with the
     results so far once every step in needs has passed, and steps start in that order as workers come
-    free. After a failure no further step starts, and the runs of the steps that come later in the
-    order are killed, so the failure raised is the first in the order, as in a serial run.
+    free. A step that returns an Expand adds its steps to the run. After a failure no further step
+    starts, and the runs of the steps that come later in the order are killed, so the failure raised is
+    the first in the order, as in a serial run.
     """
+    steps = dict(steps)
     order = list(steps)
     results, failures, running, threads = {}, {}, {}, {}
 
     def call(name, function):
-        threads[name] = threading.get_native_id()
+        # a process that an earlier step left running on this thread (a script beside the fit) is
+        # not the step's own, so it is spared when the step is killed
+        thread = threading.get_native_id()
+        threads[name] = (thread, thread_children(thread))
         return function(results)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -634,16 +653,31 @@ def run_steps(steps, workers):
             done, _ = wait(running, timeout=1.0, return_when=FIRST_COMPLETED)
             for future in done:
                 name = running.pop(future)
+                threads.pop(name, None)
                 try:
-                    results[name] = future.result()
+                    value = future.result()
                 except Exception as error:
                     failures[name] = error
+                    continue
+                if not isinstance(value, Expand):
+                    results[name] = value
+                    continue
+                taken = [key for key in value.steps if key in steps]
+                if taken:
+                    failures[name] = BenchError(f"step {name} adds steps {', '.join(taken)} that exist already")
+                    continue
+                # the added steps take the place of the step in the order, which follows them
+                position = order.index(name)
+                order[position:position] = list(value.steps)
+                steps |= value.steps
+                steps[name] = (value.then, tuple(value.steps))
+                waiting = sorted(waiting + list(value.steps) + [name], key=order.index)
             if failures:
                 first = min(failures, key=order.index)
                 # a later run may start between two checks, so every pass kills again
                 for name in running.values():
                     if order.index(name) > order.index(first) and name in threads:
-                        stop_children(threads[name])
+                        stop_children(*threads[name])
     if failures:
         raise failures[min(failures, key=order.index)]
     if waiting:
@@ -693,17 +727,17 @@ def source_problems(params):
     return problems
 
 
-def fit_for_corner(folder, lean=False, before_whole_ip=None, workers=None):
+def fit_for_corner(folder, lean=False, at_comparator_noise=None, workers=None):
     """Measure the blocks at this corner and return the fitted model parameters (also written as JSON).
 
-    before_whole_ip, if given, is called once every shorter measurement has passed, just before the
-    whole IP's runs; the model bench starts the random-jitter estimate there, so that a fit that stops
-    early does not pay for it.
+    at_comparator_noise, if given, is called as the comparator noise estimate starts, once the
+    detector's front has passed; the model bench starts the random-jitter estimate there, beside the
+    rest of the fit.
 
     The runs go side by side, at most workers at a time (default worker_count()), in three groups: the
-    DAC, the reference and the line; then, at the lock point, the regulator, the detector's front,
-    the comparator and the duty and receiver runs; last the whole IP's runs. The first failure in the
-    order of a serial fit is raised.
+    DAC, the reference and the line, a deck that runs again with its points side by side; then, at
+    the lock point, the regulator, the detector's front, the comparator and the duty and receiver runs;
+    last the whole IP's runs. The first failure in the order of a serial fit is raised.
 
     lean fits the model for 3.2 GHz alone, as the loop bench uses it: bands 0 to 2 at 3.2 GHz, with
     neither band 3 nor the period slopes (bands_measured 3), which saves the 2.5 and 4 GHz line runs.
@@ -826,6 +860,10 @@ def fit_for_corner(folder, lean=False, before_whole_ip=None, workers=None):
     if not lean:
         steps["comparator noise"] = (lambda done: comparator.input_noise(folder, vdd, done["detector"][0]["common"]),
                                      ("detector",))
+    # the random-jitter estimate starts late enough that a fit stopping in the comparator noise wastes
+    # little of it, and early enough that it ends about with the whole-IP runs
+    if at_comparator_noise is not None:
+        steps["random-jitter estimate"] = (lambda done: at_comparator_noise(), ("detector",))
     steps["trim"] = (lambda done: comparator_trim(subfolder(folder, "trim"), vdd, done["detector"][0]["common"]),
                      ("detector",))
     if not lean:
@@ -891,9 +929,8 @@ def fit_for_corner(folder, lean=False, before_whole_ip=None, workers=None):
                                            f"+{rx.SUPPLY_STEP_MV:g} mV")
 
     if not lean:
-        # the whole IP's runs take half the fit's CPU, so they come after every shorter measurement
-        if before_whole_ip is not None:
-            before_whole_ip()
+        # the whole IP's runs take half the fit's CPU, so they come after every shorter measurement and
+        # a fit that stops in the comparator noise does not pay for them
         whole = subfolder(folder, "whole_ip")
         nulls, cpu["whole IP"] = whole_ip_front(whole, lock_band, code, vdd, front["gain"], lock_vreg)
         for key in DETECTOR_NULL_FIELDS:
@@ -1061,8 +1098,7 @@ def main(argv=None):
         return check(args[1])
     started = ngspice.total_cpu()
     folder = ngspice.workdir("model")
-    # the estimate reads nothing that the fit makes, so it runs beside the fit's whole-IP runs, which
-    # take longer, and ends with the bench
+    # the estimate reads nothing that the fit makes, so it runs beside the fit and ends with the bench
     estimates = []
     try:
         return fit_and_report(args, started, folder, estimates)
@@ -1072,10 +1108,10 @@ def main(argv=None):
 
 
 def fit_and_report(args, started, folder, estimates):
-    """The fit, its figures and the random-jitter estimate, which the fit starts (start_estimate) before
-    its whole-IP runs and appends to estimates."""
+    """The fit, its figures and the random-jitter estimate, which the fit starts (start_estimate) with its
+    comparator noise and appends to estimates."""
     params, details = fit_for_corner(
-        folder, before_whole_ip=lambda: estimates.append(start_estimate(ngspice.workdir("model_noise"))))
+        folder, at_comparator_noise=lambda: estimates.append(start_estimate(ngspice.workdir("model_noise"))))
     if len(estimates) != 1:
         raise BenchError(f"the fit started {len(estimates)} random-jitter estimates, not one")
     rj = estimates[0]

@@ -3267,9 +3267,26 @@ Run cost of the CI run
 
    The psrr bench was left as it is: each code is a 32 ns transient at its 4 ps step limit, a 10 ns start in place of 12 ns moves the code-64 ripple by 0.42% for 6% of its CPU, and the DAC's 1.65 us filter drifts through any start that a short run can give. The clean-clone CI run of commit 180be3e (``.ci/run`` with an empty HOME, eight jobs on the eight cores, nothing else running) took 44 minutes of wall time, 43.3 of them in sign-off (faults 640 s), and summed 214.7 minutes of CPU, with the loop bench at 28.9, 29.0 and 30.1 minutes at tt, ss and ff (loop run 1157, 1178 and 1190 s at 6.6, 5.5 and 7.7 s a simulated ns, detector mismatch run 325, 334 and 348 s, model fit 169, 148 and 154 s, held-code run 54, 48 and 72 s), spacing 483, 462 and 517 s, duty_mismatch 184 s, the logic bench 98 s and the model bench 452, 403 and 433 s. Every figure of the loop, model, spacing, interpolator, duty and receiver benches equals the runs above. The benches whose work had not changed took more CPU than in the run of commit 99f04aa: the comparator 171.8 against 211.8 s over its three corners (23%), the psrr bench 8%, the duty bench 12%, the cold start at tt and ss 14%, the band bench 3%, and the loop run's CPU per simulated ns rose by 15 to 18% at the same deck. A second clean-clone CI run of commit 6090517, which changes only documents and the pending list, gave every row the same figure and summed 227.4 minutes in 45 minutes of wall time, with the comparator at 233.3 s and the loop bench at 31.6, 31.6 and 33.6 minutes. The machine was slower by more than this round's savings, so the sum cannot show them, and run_cost stays in signoff/pending with these runs' figures. The loop run itself is the largest part left: it is set by the 31 to 43 updates that the loop takes from a start 14 codes off until LOCK has held for 16, and a start nearer the lock would change the figures that the run is there to make.
 
-   The project's CI run of commit bf112e8 did not finish within its 120 minutes; its spec group alone took 5462 s. That commit added the model bench's six whole-IP runs (655 to 683 s of CPU a corner), which the planted fault reference_output_diode runs again at all three corners, because it reruns the model bench for vdd_step_lock. Under that fault the model bench stops at tt and ff in the comparator noise estimate (habqdll:faults:reference_output_diode in signoff/pending), and the whole-IP runs came before that stop. The fit now takes its measurements shortest first: the whole-IP runs come after the comparator noise, trim, duty and receiver runs, and the random-jitter estimate starts beside the whole-IP runs, which take longer, instead of beside the whole fit. Every run and figure of the fit is unchanged, and a fit that stops before the whole-IP runs pays for neither. Under the fault (model bench on a patched copy, schematic) the tt run now stops after 440 s of CPU, against 572 s with the whole-IP runs last but the estimate started with the fit; at ff it stops after 1418 s (1382 s in that second arrangement), because there the noise estimate's kick decks fail only after gmin and source stepping and take most of the run. The model bench at tt on the clean tree gives every parameter and figure of the committed tt fit (1437 s of CPU, 683 s of it in the whole-IP runs). The clean-clone CI run of commit 33bcdf7 exited 0 in 154 minutes on a machine that ran every bench at about half speed (obuf 4.2 to 4.8 s of CPU against 2.1 to 2.5 s), with its spec group in 6135 s and its faults in 2883 s after it. Each fault's own sign-off run goes one bench at a time, so that fault's model runs at tt, ss and ff (476, 1843 and 1443 s of CPU) run in series and are the run's tail, beside the flow fault (1481 s).
+   The project's CI run of commit bf112e8 did not finish within its 120 minutes; its spec group alone took 5462 s. That commit added the model bench's six whole-IP runs (655 to 683 s of CPU a corner), which the planted fault reference_output_diode runs again at all three corners, because it reruns the model bench for vdd_step_lock. Under that fault the model bench stops at tt and ff in the comparator noise estimate (habqdll:faults:reference_output_diode in signoff/pending), and the whole-IP runs came before that stop. The fit then came to take its measurements shortest first: the whole-IP runs after the comparator noise, trim, duty and receiver runs, and the random-jitter estimate beside the whole-IP runs instead of beside the whole fit (the estimate now starts with the comparator noise, below). Every run and figure of the fit was unchanged, and a fit that stopped before the whole-IP runs paid for neither. Under the fault (model bench on a patched copy, schematic) the tt run now stops after 440 s of CPU, against 572 s with the whole-IP runs last but the estimate started with the fit; at ff it stops after 1418 s (1382 s in that second arrangement), because there the noise estimate's kick decks fail only after gmin and source stepping and take most of the run. The model bench at tt on the clean tree gives every parameter and figure of the committed tt fit (1437 s of CPU, 683 s of it in the whole-IP runs). The clean-clone CI run of commit 33bcdf7 exited 0 in 154 minutes on a machine that ran every bench at about half speed (obuf 4.2 to 4.8 s of CPU against 2.1 to 2.5 s), with its spec group in 6135 s and its faults in 2883 s after it. Each fault's own sign-off run goes one bench at a time, so that fault's model runs at tt, ss and ff (476, 1843 and 1443 s of CPU) run in series and are the run's tail, beside the flow fault (1481 s).
 
-   The model fit now runs its measurements side by side in a pool of ngspice processes, one thread each (``run_steps`` in benches/model.py, six at a time, or HABQDLL_MODEL_WORKERS on a shared machine). A run starts once the runs that it reads have passed. The DAC sweep, the reference step and the line decks come first. At the lock point follow the regulator, the detector's front and the duty and receiver runs, and the comparator noise and trim once the front has given its common mode. The six whole-IP runs come last, all at once, after the random-jitter estimate has started. Every line point runs in a deck and a folder of its own, because each point of a line deck starts from its own preset after ``reset`` and reads nothing of the points before it. The retries at 2 ps and with 14 cycles still take the whole deck, as before. After a failure no further run starts, the runs that a serial fit would have made later are killed, and the first failure in the serial order is raised. With runs side by side, a part's CPU line ("model: line runs ... s of CPU") counts every run that ended while that part ran, so the parts overlap, and model_cpu_s is the bench's total.
+   The model fit runs its measurements side by side in a pool of ngspice processes, one thread each (``run_steps`` in benches/model.py, six at a time, or HABQDLL_MODEL_WORKERS on a shared machine). A run starts once the runs that it reads have passed, and waiting runs start in the order of a serial fit as workers come free. The DAC sweep, the reference step and the line decks come first. At the lock point follow the regulator, the detector's front and the duty and receiver runs, and the comparator noise and trim once the front has given its common mode. The random-jitter estimate starts in a process of its own together with the comparator noise, and the six whole-IP runs come last, all at once. Every line point runs in a deck and a folder of its own, because each point of a line deck starts from its own preset after ``reset`` and reads nothing of the points before it. A deck that runs again at 2 ps or with 14 cycles still runs whole, and its points join the pool as steps of their own in the deck's place in the serial order (``Expand``). After a failure no further run starts, the runs that a serial fit would have made later are killed, and the first failure in the serial order is raised. A script beside the bench that is stopped (``ngspice.Beside.stop``) takes its ngspice runs with it, which would otherwise run on to their end. With runs side by side, a part's CPU line ("model: line runs ... s of CPU") counts every run that ended while that part ran, so the parts overlap, and model_cpu_s is the bench's total.
+
+   Under the fault reference_output_diode the fit at ss runs to its end, and its longest chain was the 3.2 GHz line deck run again with 14 cycles (band 2 at code 121 still moved by 0.54 ps), whose nine points took 89 s one after another, then the detector's front and the comparator noise, and last the random-jitter estimate, which took about 150 s against 82 to 97 s for each whole-IP run (first ss run of commit 478faf7 in the table below). The points of that deck now run side by side, and the estimate starts with the comparator noise. An earlier start is not taken, because at tt and ff the faulted fit stops in the comparator noise, and the estimate's CPU up to that stop is wasted. The whole-IP runs read only the lock band and code, but they still wait for every run at the lock point. Started at the lock point, they would share the cores with the front and the noise estimate and lengthen both, and under the fault at tt and ff they would be killed after about a minute each.
+
+   .. list-table:: Model bench under the fault reference_output_diode on a patched copy (transistor-level schematic runs, HABQDLL_MODEL_WORKERS=4, at most four ngspice runs at once, on a machine shared with other jobs)
+      :header-rows: 1
+
+      * - Corner
+        - Base commit 478faf7
+        - Branch model-wall
+      * - ss
+        - 426.7 and 472.0 s of wall time, 1074.7 and 1061.1 s of CPU (two runs, the second under a machine load of about 20)
+        - 341.8 s of wall time, 1087.0 s of CPU
+      * - tt
+        - 130.5 and 123.2 s of wall time, 307.9 and 298.3 s of CPU (two runs)
+        - 122.2 s of wall time, 309.2 s of CPU
+
+   CPU is that of the bench and every process below it, killed runs included. With at most four ngspice runs at once, the whole-IP runs go four and then two at a time, and the estimate takes one of the four beside them. Both versions print the same figures under the fault, vdd_step_lock 0 at ss, and stop at tt with "the gain copies are not symmetric about the reference at the read time". The clean model bench at ss on branch model-wall (HABQDLL_MODEL_WORKERS=2, transistor-level schematic runs) gives every printed figure of a clean run of commit 478faf7 at ss but the CPU lines, and a model_params.json equal to that run's in every field but the generator. Both give every field of habqdll/params/ss_jitter.json. Against habqdll/params/ss.json both differ in the last digits of ten fields (reference_tau_s by 1.5e-9 of itself, reference_vdd_gain by 5e-10, the others by at most 3e-14), and every printed parameter line is unchanged.
 
    The kick deck of the comparator noise estimate now searches its operating point by dynamic gmin stepping alone (``KICK_SEARCH`` in benches/comparator.py: ``set dyngmin`` and ``optran 0 1 0 0 10u 0``, which keeps noopiter). Every clean kick deck converges there already. A deck that does not converge used to go on through true gmin stepping, source stepping and the transient operating point, which took about 17 minutes at ff under the fault reference_output_diode. The kick decks of the tt, ss and ff model runs of the CI run of commit 33bcdf7, run again with these lines, give raw files identical to the byte apart from the date.
 

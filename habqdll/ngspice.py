@@ -5,6 +5,7 @@ import math
 import numbers
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -303,6 +304,19 @@ def check(text, name, returncode):
         raise SimulationError(f"{name}: analysis did not reach its end marker (echo habqdll_done)")
 
 
+def descendants(pid):
+    """Every process below pid, read from /proc."""
+    found = []
+    for task in Path(f"/proc/{pid}/task").glob("*"):
+        try:
+            children = (task / "children").read_text().split()
+        except OSError:
+            continue
+        for child in map(int, children):
+            found += [child] + descendants(child)
+    return found
+
+
 class Beside:
     """A Python script in a process of its own, so that its simulations run beside the bench's.
 
@@ -321,8 +335,19 @@ class Beside:
                                             stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
 
     def stop(self):
+        # the script's ngspice runs would go on without it, so they are killed with it; the script is
+        # held first so that it starts no run between the listing and the kill
         if self.process.poll() is None:
-            self.process.kill()
+            pid = self.process.pid
+            try:
+                os.kill(pid, signal.SIGSTOP)
+            except ProcessLookupError:
+                pass
+            for child in [pid] + descendants(pid):
+                try:
+                    os.kill(child, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
         self.process.wait()
 
     def result(self, read):

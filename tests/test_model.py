@@ -1150,6 +1150,29 @@ def test_a_fit_names_a_run_at_its_corner_for_every_parameter(monkeypatch, tmp_pa
     assert model.Params.load(tmp_path / "model_params.json").sources == params.sources
 
 
+def test_the_estimate_starts_once_the_detector_front_has_passed(monkeypatch, tmp_path):
+    stand_in_runs(monkeypatch, tmp_path)
+    started = []
+    stand_in = modelbench.detector_front
+
+    def front(folder, vreg):
+        started.append("front")
+        return stand_in(folder, vreg)
+
+    monkeypatch.setattr(modelbench, "detector_front", front)
+    modelbench.fit_for_corner(tmp_path, at_comparator_noise=lambda: started.append("estimate"))
+    assert started == ["front", "estimate"]
+
+    def broken(folder, vreg):
+        raise measure.MeasureError("front")
+
+    started.clear()
+    monkeypatch.setattr(modelbench, "detector_front", broken)
+    with pytest.raises(measure.MeasureError, match="front"):
+        modelbench.fit_for_corner(tmp_path, at_comparator_noise=lambda: started.append("estimate"))
+    assert started == []
+
+
 def settle_stand_ins(monkeypatch, folder, outcomes, readings):
     """line_run and line_points of a two-point deck replaced: each line_run call takes the next outcome
     (an error or None), each line_points call the next reading (an error or a result)."""
@@ -1175,10 +1198,18 @@ def settle_stand_ins(monkeypatch, folder, outcomes, readings):
 POINTS = [(2, 6), (2, 121)]
 
 
+def settle(first, folder):
+    """settle_line of a two-point deck as the fit's runner takes it, its runs again included."""
+    from benches import model as bench
+    steps = {"line_3.2ghz": (lambda done: bench.settle_line(folder, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "",
+                                                            first), ())}
+    return bench.run_steps(steps, workers=1)["line_3.2ghz"]
+
+
 def test_settled_line_takes_the_first_runs_when_they_pass(monkeypatch, tmp_path):
     from benches import model as bench
     calls = settle_stand_ins(monkeypatch, tmp_path, [], [{"points": 2}])
-    result, cpu = bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(2.0, None), (3.0, None)])
+    result, cpu = settle([(2.0, None), (3.0, None)], tmp_path)
     assert result == {"points": 2} and cpu == 5.0 and calls == []
 
 
@@ -1186,7 +1217,7 @@ def test_a_point_stopped_by_a_small_step_runs_the_whole_deck_again(monkeypatch, 
     from benches import model as bench
     small = bench.ngspice.SimulationError("line_3.2ghz: doAnalyses: TRAN: Timestep too small")
     calls = settle_stand_ins(monkeypatch, tmp_path, [None, None], [{"points": 2}])
-    result, cpu = bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(2.0, None), (3.0, small)])
+    result, cpu = settle([(2.0, None), (3.0, small)], tmp_path)
     assert result == {"points": 2} and cpu == 7.0
     assert calls == [(point, bench.RETRY_STEP, None) for point in POINTS]
 
@@ -1197,7 +1228,7 @@ def test_the_first_failing_point_decides_as_in_one_deck(monkeypatch, tmp_path):
     broken = bench.ngspice.SimulationError("line_3.2ghz: unknown subckt")
     calls = settle_stand_ins(monkeypatch, tmp_path, [], [])
     with pytest.raises(bench.ngspice.SimulationError, match="unknown subckt"):
-        bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, broken), (1.0, small)])
+        settle([(1.0, broken), (1.0, small)], tmp_path)
     assert calls == []
 
 
@@ -1205,14 +1236,31 @@ def test_line_points_that_still_move_run_again_with_more_cycles(monkeypatch, tmp
     from benches import model as bench
     moving = measure.MeasureError("point0.txt: delay moves by 0.53 ps over 4 cycles")
     calls = settle_stand_ins(monkeypatch, tmp_path, [None, None], [moving, {"points": 2}])
-    result, _ = bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, None), (1.0, None)])
+    result, _ = settle([(1.0, None), (1.0, None)], tmp_path)
     assert result == {"points": 2}
     assert calls == [(point, bench.LINE_STEP, bench.RETRY_CYCLES) for point in POINTS]
 
     calls = settle_stand_ins(monkeypatch, tmp_path, [], [measure.MeasureError("point0.txt: L and P2 are needed")])
     with pytest.raises(measure.MeasureError, match="are needed"):
-        bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, None), (1.0, None)])
+        settle([(1.0, None), (1.0, None)], tmp_path)
     assert calls == []
+
+
+def test_a_deck_that_runs_again_runs_its_points_side_by_side(monkeypatch, tmp_path):
+    import threading
+    from benches import model as bench
+    moving = measure.MeasureError("point0.txt: delay moves by 0.53 ps over 4 cycles")
+    settle_stand_ins(monkeypatch, tmp_path, [], [moving, {"points": 2}])
+    both = threading.Barrier(2, timeout=5)
+
+    def line_run(folder, vdd, preset, frequency, point, trim, name, step=bench.LINE_STEP, cycles=None):
+        both.wait()
+        return 1.0, None
+
+    monkeypatch.setattr(bench, "line_run", line_run)
+    steps = {"line_3.2ghz": (lambda done: bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "",
+                                                            [(1.0, None), (1.0, None)]), ())}
+    assert bench.run_steps(steps, workers=2)["line_3.2ghz"] == ({"points": 2}, 4.0)
 
 
 def test_line_points_that_move_after_the_retry_fail(monkeypatch, tmp_path):
@@ -1220,7 +1268,7 @@ def test_line_points_that_move_after_the_retry_fail(monkeypatch, tmp_path):
     moving = measure.MeasureError("point0.txt: delay moves by 0.6 ps over 4 cycles")
     settle_stand_ins(monkeypatch, tmp_path, [None, None], [moving, moving])
     with pytest.raises(measure.MeasureError, match="delay moves"):
-        bench.settle_line(tmp_path, 0.665, {0: {}, 1: {}}, 3.2e9, POINTS, 16, "", [(1.0, None), (1.0, None)])
+        settle([(1.0, None), (1.0, None)], tmp_path)
 
 
 def test_line_steps_split_every_deck_into_points_in_the_serial_order():
@@ -1289,6 +1337,95 @@ def test_the_first_failure_in_the_order_is_raised():
 
     with pytest.raises(measure.MeasureError, match="earlier in the order"):
         modelbench.run_steps({"late": (late, ()), "early": (early, ())}, workers=2)
+
+
+def test_added_steps_run_in_place_of_the_step_that_adds_them():
+    import threading
+    together = threading.Barrier(2, timeout=5)
+    started = []
+
+    def part(name, value):
+        def function(done):
+            started.append(name)
+            together.wait()
+            return value
+        return function
+
+    def deck(done):
+        started.append("deck")
+        return modelbench.Expand({"deck a": (part("deck a", 2), ()), "deck b": (part("deck b", 3), ("base",))},
+                                 lambda done: done["base"] + done["deck a"] + done["deck b"])
+
+    steps = {"base": (lambda done: 1, ()), "deck": (deck, ("base",)),
+             "after": (lambda done: 10 * done["deck"], ("deck",))}
+    results = modelbench.run_steps(steps, workers=2)
+    assert results == {"base": 1, "deck a": 2, "deck b": 3, "deck": 6, "after": 60}
+    assert started[0] == "deck" and sorted(started[1:]) == ["deck a", "deck b"]
+
+
+def test_a_failure_in_an_added_step_is_raised_in_its_place_in_the_order():
+    import time
+    started = []
+
+    def late(done):
+        time.sleep(0.5)
+        raise measure.MeasureError("added, earlier in the order")
+
+    def later(done):
+        time.sleep(0.1)
+        raise measure.MeasureError("later in the order")
+
+    steps = {"deck": (lambda done: modelbench.Expand({"deck again": (late, ())}, lambda done: 1), ()),
+             "other": (later, ()), "last": (lambda done: started.append("last"), ("other",))}
+    with pytest.raises(measure.MeasureError, match="added, earlier"):
+        modelbench.run_steps(steps, workers=3)
+    assert started == []
+
+
+def test_an_earlier_failure_kills_the_runs_of_added_steps():
+    import subprocess
+    import time
+    started = []
+
+    def fails(done):
+        time.sleep(0.5)
+        raise measure.MeasureError("first")
+
+    def long_run(done):
+        started.append("long")
+        subprocess.run(["sleep", "30"], check=False)
+        raise measure.MeasureError("killed")
+
+    steps = {"fails": (fails, ()),
+             "deck": (lambda done: modelbench.Expand({"deck again": (long_run, ())}, lambda done: 1), ()),
+             "after": (lambda done: started.append("after"), ("deck",))}
+    begun = time.monotonic()
+    with pytest.raises(measure.MeasureError, match="first"):
+        modelbench.run_steps(steps, workers=3)
+    assert time.monotonic() - begun < 10
+    assert started == ["long"]
+
+
+def test_an_added_step_may_not_take_a_name_in_use():
+    steps = {"a": (lambda done: 1, ()), "b": (lambda done: modelbench.Expand({"a": (lambda done: 2, ())}, None), ())}
+    with pytest.raises(modelbench.BenchError, match="exist already"):
+        modelbench.run_steps(steps, workers=1)
+
+
+def test_a_killed_step_spares_what_an_earlier_step_left_on_its_thread():
+    import subprocess
+    import threading
+    thread = threading.get_native_id()
+    beside = subprocess.Popen(["sleep", "30"])
+    try:
+        spared = modelbench.thread_children(thread)
+        run = subprocess.Popen(["sleep", "30"])
+        modelbench.stop_children(thread, spared)
+        assert run.wait(timeout=5) == -9
+        assert beside.poll() is None
+    finally:
+        beside.kill()
+        beside.wait()
 
 
 def test_worker_count_reads_the_environment(monkeypatch):

@@ -85,6 +85,30 @@ def test_a_script_beside_that_does_not_end_is_stopped_and_fails(tmp_path):
     assert late.process.poll() is not None
 
 
+def test_a_stopped_script_beside_takes_its_runs_with_it(tmp_path):
+    import time
+    script = ("import subprocess, sys\nrun = subprocess.Popen(['sleep', '30'])\n"
+              "open(sys.argv[1], 'w').write(str(run.pid))\nrun.wait()\n")
+    stand = beside(tmp_path, script)
+    for _ in range(100):
+        if (tmp_path / "out").exists() and (tmp_path / "out").read_text():
+            break
+        time.sleep(0.05)
+    run = int((tmp_path / "out").read_text())
+    stand.stop()
+    assert stand.process.poll() is not None
+    for _ in range(100):
+        try:
+            state = Path(f"/proc/{run}/stat").read_text().rsplit(")", 1)[1].split()[0]
+        except OSError:
+            break
+        if state == "Z":
+            break
+        time.sleep(0.05)
+    else:
+        raise AssertionError(f"the script's run {run} is still alive")
+
+
 def _clear_corner_env(monkeypatch):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                 "SIGNOFF_DIR", "HABQDLL_TEMP", "HABQDLL_VDD", "HABQDLL_RFAC", "HABQDLL_CFAC",
