@@ -3280,13 +3280,13 @@ Run cost of the CI run
         - Base commit 478faf7
         - Branch model-wall
       * - ss
-        - 426.7 and 472.0 s of wall time, 1074.7 and 1061.1 s of CPU (two runs, the second under a machine load of about 20)
-        - 341.8 s of wall time, 1087.0 s of CPU
+        - 426.7, 472.0 and 420.6 s of wall time, 1074.7, 1061.1 and 959.4 s of CPU (three runs)
+        - 341.8 and 356.4 s of wall time, 1087.0 and 1036.7 s of CPU (two runs)
       * - tt
         - 130.5 and 123.2 s of wall time, 307.9 and 298.3 s of CPU (two runs)
         - 122.2 s of wall time, 309.2 s of CPU
 
-   CPU is that of the bench and every process below it, killed runs included. With at most four ngspice runs at once, the whole-IP runs go four and then two at a time, and the estimate takes one of the four beside them. Both versions print the same figures under the fault, vdd_step_lock 0 at ss, and stop at tt with "the gain copies are not symmetric about the reference at the read time". The clean model bench at ss on branch model-wall (HABQDLL_MODEL_WORKERS=2, transistor-level schematic runs) gives every printed figure of a clean run of commit 478faf7 at ss but the CPU lines, and a model_params.json equal to that run's in every field but the generator. Both give every field of habqdll/params/ss_jitter.json. Against habqdll/params/ss.json both differ in the last digits of ten fields (reference_tau_s by 1.5e-9 of itself, reference_vdd_gain by 5e-10, the others by at most 3e-14), and every printed parameter line is unchanged.
+   CPU is that of the bench and every process below it, killed runs included. Other jobs loaded the machine throughout (load 3 to 30), so the wall time of one run varies by about 10%, and the last ss run of each column ran back to back with the other at a load of 20 to 30. With at most four ngspice runs at once, the whole-IP runs go four and then two at a time, and the estimate takes one of the four beside them. Both versions print the same figures under the fault, vdd_step_lock 0 at ss, and stop at tt with "the gain copies are not symmetric about the reference at the read time". The clean model bench at ss on branch model-wall (HABQDLL_MODEL_WORKERS=2, transistor-level schematic runs) gives every printed figure of a clean run of commit 478faf7 at ss but the CPU lines, and a model_params.json equal to that run's in every field but the generator. Both give every field of habqdll/params/ss_jitter.json. Against habqdll/params/ss.json both differ in the last digits of ten fields (reference_tau_s by 1.5e-9 of itself, reference_vdd_gain by 5e-10, the others by at most 3e-14), and every printed parameter line is unchanged.
 
    The kick deck of the comparator noise estimate now searches its operating point by dynamic gmin stepping alone (``KICK_SEARCH`` in benches/comparator.py: ``set dyngmin`` and ``optran 0 1 0 0 10u 0``, which keeps noopiter). Every clean kick deck converges there already. A deck that does not converge used to go on through true gmin stepping, source stepping and the transient operating point, which took about 17 minutes at ff under the fault reference_output_diode. The kick decks of the tt, ss and ff model runs of the CI run of commit 33bcdf7, run again with these lines, give raw files identical to the byte apart from the date.
 
