@@ -3313,7 +3313,7 @@ Run cost of the CI run
 
    The project's CI run of commit fb09902, which put the band bench back at nice 0, did not finish within its 120 minutes on the landing machine: sign-off took 117.7 minutes (faults 1286 s) and summed 849.9 minutes of CPU, and ``make test`` was stopped at 76%. signoff queues its bench runs in the order of the rows that first name them, the specification's rows first, so the guard bench's six points (1829 to 2459 s of CPU each in that run) were queued 34th to 39th, behind every short bench, and ended the spec group. The guard_votes and duty_mean_error rows now come first among the project's rows (signoff/habqdll.toml), so the guard points and the duty seeds follow the flow bench and the short benches fill the cores at the end. ``make test`` runs beside sign-off at nice 10 and prints its log after it (``.ci/run``), because it takes about 1.6 minutes of one core alone.
 
-   The model bench and the loop bench's lean fit make the same 35 ngspice runs at a corner, and under sign-off both start at once. The fit therefore runs its decks through a cache of ngspice runs that the processes of one tree share (habqdll/deck_cache.py, entered by ``ngspice.cached`` in ``fit_for_corner``). A run is keyed by its deck text with the run folder's path taken out, its run name, the content of every file that the deck includes (recursively, without full-line comments, because signoff's netlist names its bench in its first line), every other file of the run folder that the deck names, the .spiceinit files with the OSDI models they load, and ngspice's version and binary. The first process to reach a key holds a lock file with its pid, runs the deck and publishes every file that the run wrote in its folder, with the measures, by renaming a finished folder to build/deck_cache/KEY. A process that reaches the same key takes those files under the same names and the same measures with no CPU for the run, after waiting for the holder where the run is still going, for at most its own time-out. A failed run is never stored. A waiter whose holder has died, or whose holder's run failed, runs the deck itself, and an entry without a readable manifest or with a changed file is set aside and run again. A deck that reads files the key cannot follow (``load``, ``source``, d_cosim and the like) runs uncached, and so do the whole IP's runs, which no other fit makes. Each bench prints how many of its fit runs came from the cache (``model: 25 of 49 fit runs from the deck cache``). A copy of the tree that signoff makes for a planted fault has a cache of its own. Note that the model bench runs at nice 10 under sign-off, so the loop bench can wait for a shared run at that priority.
+   The model bench and the loop bench's lean fit make the same 35 ngspice runs at a corner. The fit therefore runs its decks through a cache of ngspice runs that the processes of one tree share (habqdll/deck_cache.py, entered by ``ngspice.cached`` in ``fit_for_corner``). A run is keyed by its deck text with the run folder's path taken out, its run name, the content of every file that the deck includes (recursively, without full-line comments, because signoff's netlist names its bench in its first line), every other file of the run folder that the deck names, the .spiceinit files with the OSDI models they load, and ngspice's version and binary. The first process to reach a key holds a lock file with its pid, runs the deck and publishes every file that the run wrote in its folder, with the measures, by renaming a finished folder to build/deck_cache/KEY. A process that reaches the same key takes those files under the same names and the same measures with no CPU for the run, after waiting for the holder where the run is still going, for at most its own time-out. A failed run is never stored. A waiter whose holder has died, or whose holder's run failed, runs the deck itself, and an entry without a readable manifest or with a changed file is set aside and run again. A deck that reads files the key cannot follow (``load``, ``source``, d_cosim and the like) runs uncached, and so do the whole IP's runs, which no other fit makes. Each bench prints how many of its fit runs came from the cache (``model: 25 of 49 fit runs from the deck cache``). A copy of the tree that signoff makes for a planted fault has a cache of its own. Note that the model bench runs at nice 10 under sign-off, so a loop bench that reached a shared run second would wait for it at that priority. signoff queues the loop bench's corners before the model bench's, so in the clean-clone CI run of commit 5318a90 the loop bench made its 35 runs first and the model bench took 35 of its 49 fit runs from the cache at every corner.
 
    .. list-table:: Model fits through the deck cache (transistor-level schematic runs at tt, branch deck-cache on commit 478faf7, ``fit_for_corner`` from ``python3 -c`` with HABQDLL_MODEL_WORKERS=3 and the whole-IP pool at 3, on a machine shared with other jobs)
       :header-rows: 1
@@ -3340,6 +3340,8 @@ Run cost of the CI run
         - 6 s
 
    Started together, the two fits made each of the 35 shared runs once and took 745.2 s of CPU against 1000.2 s run apart. Every lean run is one of the full fit's, because the lean fit reaches the same lock point (band 1, code step 14 to 18, VREG 0.4458 V). The lean fit's model_params.json is identical to the byte in the cold, shared and warm runs, and so is the full fit's alone and shared.
+
+   The clean-clone CI run of commit 5318a90 (``.ci/run`` with an empty HOME, nine jobs on the eight cores) exited 0 with SIGNOFF OPEN in 73 minutes, 73.3 of them in sign-off: the spec group took 3825 s and the faults 572 s after it. It summed 453.9 minutes of CPU over 46 bench runs, with the loop bench at 2977 to 3252 s a corner and 38 to 42 minutes of wall time, and the loop figures of the clean-clone CI run of commit fecdb19 (model_error_pct 18.37, 16.32 and 17.08% at tt, ss and ff, static_error 1.198, 1.133 and 1.312 ps, static_error_second_draws 1.635, 1.396 and 1.464 ps). The guard bench's points started 42 to 45 minutes into the run and ended by 61 minutes, beside the flow bench (41 to 62 minutes). ``make test`` ended within the sign-off run. The machine ran 1.65 to 1.9 times as fast as in the project's CI run of commit fb09902 (obuf 2.3 to 2.9 s of CPU against 3.7 to 5.3 s, the loop bench 2977 to 3252 s against 4893 to 5495 s), so the sums of the two runs cannot be compared directly, and on a machine of that speed this tree's CI would take about 110 to 125 minutes.
 
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
 

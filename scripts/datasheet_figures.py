@@ -164,7 +164,7 @@ def judge(row, corners, report, values, statuses, pending):
         texts = []
         for where in wanted[corner]:
             if found is None or where not in found:
-                texts.append("not run")
+                texts.append("no value")
                 not_run.append(where)
                 continue
             value = found[where]
@@ -174,15 +174,15 @@ def judge(row, corners, report, values, statuses, pending):
         cells[corner] = " / ".join(texts)
 
     if not_run and len(not_run) == sum(len(where) for where in wanted.values()):
-        status = "not run"
+        status = "no value"
     elif "min" not in row and "max" not in row:
-        status = "printed" if not not_run else "not run at " + ", ".join(not_run)
+        status = "printed" if not not_run else "no value at " + ", ".join(not_run)
     else:
         parts = []
         if missed:
             parts.append("missed at " + ", ".join(missed))
         if not_run:
-            parts.append("not run at " + ", ".join(not_run))
+            parts.append("no value at " + ", ".join(not_run))
         status = ", ".join(parts) or "met"
     if row.get("stretch") and status != "printed":
         status += " (stretch)" if status == "met" else " (stretch, gates nothing)"

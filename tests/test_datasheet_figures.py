@@ -69,8 +69,8 @@ def test_missing_figure_is_not_run(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     slack = rows((tmp_path / "figures.rst").read_text())["slack"]
-    assert slack[2] == "not run"
-    assert slack[7] == "not run (pending)"
+    assert slack[2] == "no value"
+    assert slack[7] == "no value (pending)"
     assert "met" not in slack[7]
 
 
@@ -158,8 +158,8 @@ def test_corner_missing_from_values_is_not_run(tmp_path):
     result = copy_case(tmp_path, values)
     assert result.returncode == 0, result.stderr
     inl = rows((tmp_path / "figures.rst").read_text())["inl"]
-    assert inl[4] == "not run"
-    assert inl[7] == "missed at ss, not run at ff (pending)"
+    assert inl[4] == "no value"
+    assert inl[7] == "missed at ss, no value at ff (pending)"
 
 
 def test_value_that_is_not_a_number_fails(tmp_path):
