@@ -297,7 +297,7 @@ After reset the sequencer brings the regulator up, trims the detector, finds the
      - DAC code and band from BYPASS_CODE and BAND
      - bypass cleared: acquire, harmonic check, track
 
-The default regulator wait lets the DAC's reference, which rises behind its RC filter once LDO_EN is high, settle before band search reads code 121 (Logic, Sequencer): on transistors at ss, 105 °C VREF comes within 1 LSB of code 121 19.9 µs after LDO_EN (schematic run outside CI, Design notes, Start of the reference), within the 32.8 µs of 8192 updates at 4 GHz. With the reference settled, band 0 still reads late at code 121 at 4 GHz at ss, 105 °C on transistors, so band search raises ERROR (above range) there (guard bench, row guard_votes, unmet). From reset to LOCK a cold start takes 8845 to 8935 updates in the loop model with the committed fits of tt, ss and ff, which is 35.4 to 35.6 µs at 4 GHz and 57.0 to 57.2 µs at 2.5 GHz (``model.cold_start``, seed 1, row cold_start_lock). The model's vote at band 0's fast guard at 4 GHz at ss has 0.17 ps of margin against 0.32 ps of comparator noise, so it goes either way with the draws: the cold start (seed 1) locks, while the model bench's lock-time case at 4 GHz (seed 1) raises ERROR (row lock_time, unmet at ss).
+The default regulator wait lets the DAC's reference, which rises behind its RC filter once LDO_EN is high, settle before band search reads code 121 (Logic, Sequencer): on transistors at ss, 105 °C VREF comes within 1 LSB of code 121 19.9 µs after LDO_EN (schematic run outside CI, Design notes, Start of the reference), within the 32.8 µs of 8192 updates at 4 GHz. With the reference settled, band 0 still reads late at code 121 at 4 GHz at ss, 105 °C on transistors, so band search raises ERROR (above range) there (guard bench, row guard_votes, unmet). From reset to LOCK a cold start takes 8845 to 8935 updates in the loop model with the committed fits of tt, ss and ff, which is 35.4 to 35.6 µs at 4 GHz and 57.0 to 57.2 µs at 2.5 GHz (``model.cold_start``, seed 1, row cold_start_lock). The model's vote at band 0's fast guard at 4 GHz at ss has 0.17 ps of margin against 0.32 ps of comparator noise, so it goes either way with the draws: the cold start (seed 1) locks, so row cold_start_lock does not show the transistors' failing guard vote, while the model bench's lock-time case at 4 GHz (seed 1) raises ERROR (row lock_time, unmet at ss).
 
 Band search always starts at the shortest delay of band 0 (code 121), so the first null met is the fundamental. The 270-degree crossing reads the other way round at the two guard codes and is never accepted. Every calibration reading is a vote of 8 decisions, and the decisions of a settling time after each change are ignored (Logic, Searches and votes).
 

@@ -3341,7 +3341,7 @@ Run cost of the CI run
 
    Started together, the two fits made each of the 35 shared runs once and took 745.2 s of CPU against 1000.2 s run apart. Every lean run is one of the full fit's, because the lean fit reaches the same lock point (band 1, code step 14 to 18, VREG 0.4458 V). The lean fit's model_params.json is identical to the byte in the cold, shared and warm runs, and so is the full fit's alone and shared.
 
-   The clean-clone CI run of commit 5318a90 (``.ci/run`` with an empty HOME, nine jobs on the eight cores) exited 0 with SIGNOFF OPEN in 73 minutes, 73.3 of them in sign-off: the spec group took 3825 s and the faults 572 s after it. It summed 453.9 minutes of CPU over 46 bench runs, with the loop bench at 2977 to 3252 s a corner and 38 to 42 minutes of wall time, and the loop figures of the clean-clone CI run of commit fecdb19 (model_error_pct 18.37, 16.32 and 17.08% at tt, ss and ff, static_error 1.198, 1.133 and 1.312 ps, static_error_second_draws 1.635, 1.396 and 1.464 ps). The guard bench's points started 42 to 45 minutes into the run and ended by 61 minutes, beside the flow bench (41 to 62 minutes). ``make test`` ended within the sign-off run. The machine ran 1.65 to 1.9 times as fast as in the project's CI run of commit fb09902 (obuf 2.3 to 2.9 s of CPU against 3.7 to 5.3 s, the loop bench 2977 to 3252 s against 4893 to 5495 s), so the sums of the two runs cannot be compared directly, and on a machine of that speed this tree's CI would take about 110 to 125 minutes.
+   The clean-clone CI run of commit 5318a90 (``.ci/run`` with an empty HOME, nine jobs on the eight cores) exited 0 with SIGNOFF OPEN in 73 minutes, 73.3 of them in sign-off: the spec group took 3825 s and the faults 572 s after it. It summed 453.9 minutes of CPU over 46 bench runs, with the loop bench at 2977 to 3252 s a corner and 38 to 42 minutes of wall time, and the loop figures of the clean-clone CI run of commit fecdb19 (model_error_pct 18.37, 16.32 and 17.08% at tt, ss and ff, static_error 1.198, 1.133 and 1.312 ps, static_error_second_draws 1.635, 1.396 and 1.464 ps). The guard bench's points started 42 to 45 minutes into the run and ended by 61 minutes, beside the flow bench (41 to 62 minutes). ``make test`` ended within the sign-off run. The machine ran 1.65 to 1.9 times as fast as in the project's CI run of commit fb09902 (obuf 2.3 to 2.9 s of CPU against 3.7 to 5.3 s, the loop bench 2977 to 3252 s against 4893 to 5495 s), so the sums of the two runs cannot be compared directly, and on a machine of that speed this tree's CI would take about 110 to 125 minutes. The clean-clone CI run of commit e22edf2, which adds the model fit's shorter chain, gave the same figures and verdicts in 75 minutes, 75.2 of them in sign-off (spec group 3943 s, faults 570 s), on a machine about a fifth slower than the run of commit 5318a90 (obuf 2.8 to 3.7 s of CPU, 557.2 minutes in all). Under the fault reference_output_diode its model runs took 402.2, 1062.1 and 364.8 s of CPU at tt, ss and ff, and the faults ended in 570 s against 572 s on the faster machine.
 
    Two findings of this work are open. The band bench's slow codes are not settled to 0.05 ps after 12 cycles from their uic start: band 3 at code 6, tt, -40 C reads 115.81 ps, 116.00 ps after 40 cycles and 116.32 ps from a full operating point, so slow_margin_ps reads about 0.5 ps low, on the safe side (band_slow_settling in signoff/pending). The comparator noise estimate is not smooth in the filter's common mode: at the tt fit's 0.188631622 V it gives 2.754 mV, at 3 nV more the check on the gain copies' symmetry stops it, and at 10 and 43 nV more it gives 2.850 and 2.855 mV, so a change upstream of a few nanovolts can move comparator_noise_v by 4% or stop the model bench (comparator_noise_smoothness in signoff/pending).
 
