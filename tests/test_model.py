@@ -1302,21 +1302,31 @@ def test_steps_start_in_order_once_their_needs_have_passed():
         modelbench.run_steps({"x": (lambda done: 1, ("missing",))}, workers=2)
 
 
-def test_a_failure_stops_the_later_steps_and_is_raised():
-    import subprocess
+def failing_after(seconds):
+    """A step that fails as "first" after seconds."""
     import time
-    started = []
 
     def fails(done):
-        time.sleep(0.2)
+        time.sleep(seconds)
         raise measure.MeasureError("first")
+    return fails
+
+
+def killed_sleeper(started):
+    """A step that notes its start in started and waits 30 s in a process of its own."""
+    import subprocess
 
     def long_run(done):
         started.append("long")
         subprocess.run(["sleep", "30"], check=False)
         raise measure.MeasureError("killed")
+    return long_run
 
-    steps = {"fails": (fails, ()), "long": (long_run, ()),
+
+def test_a_failure_stops_the_later_steps_and_is_raised():
+    import time
+    started = []
+    steps = {"fails": (failing_after(0.2), ()), "long": (killed_sleeper(started), ()),
              "after": (lambda done: started.append("after"), ())}
     begun = time.monotonic()
     with pytest.raises(measure.MeasureError, match="first"):
@@ -1383,20 +1393,10 @@ def test_a_failure_in_an_added_step_is_raised_in_its_place_in_the_order():
 
 
 def test_an_earlier_failure_kills_the_runs_of_added_steps():
-    import subprocess
     import time
     started = []
-
-    def fails(done):
-        time.sleep(0.5)
-        raise measure.MeasureError("first")
-
-    def long_run(done):
-        started.append("long")
-        subprocess.run(["sleep", "30"], check=False)
-        raise measure.MeasureError("killed")
-
-    steps = {"fails": (fails, ()),
+    long_run = killed_sleeper(started)
+    steps = {"fails": (failing_after(0.5), ()),
              "deck": (lambda done: modelbench.Expand({"deck again": (long_run, ())}, lambda done: 1), ()),
              "after": (lambda done: started.append("after"), ("deck",))}
     begun = time.monotonic()
